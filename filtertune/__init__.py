@@ -1,0 +1,2 @@
+"""scalable-filtertune: generator for EXCCTA first-order universal filters on SKY130."""
+__version__ = "0.1.0"

@@ -1,0 +1,36 @@
+"""Command line: filtertune generate | check."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import check, design, generate
+from .kit import KitError
+from .ngspice import SimError
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="filtertune", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    g = sub.add_parser("generate", help="write netlist, benches and views of a design")
+    g.add_argument("config", type=Path)
+    g.add_argument("--out", type=Path, required=True)
+    c = sub.add_parser("check", help="run the short benches and hold them against the spec")
+    c.add_argument("dir", type=Path)
+    c.add_argument("--corners", default="tt,ss_hot,ff_cold")
+    c.add_argument("--full", action="store_true", help="full bench forms (datasheet)")
+    a = ap.parse_args(argv)
+    try:
+        if a.cmd == "generate":
+            d = design.load(a.config)
+            print(f"wrote {generate.generate(d, a.out)}")
+            return 0
+        return check.check(a.dir, [s for s in a.corners.split(",") if s], a.full)
+    except (design.DesignError, KitError, SimError, FileNotFoundError) as e:
+        print(f"filtertune: error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

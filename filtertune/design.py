@@ -1,0 +1,169 @@
+"""Typed design of one filter section: the single source every view is generated from.
+
+Units: capacitance in pF, currents in uA, lengths in um, voltages in V.
+Every field is validated on construction; a bad field raises DesignError naming the field,
+the value and the allowed range, before anything is written.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import asdict, dataclass, field, fields, replace
+from pathlib import Path
+
+import yaml
+
+from . import kit
+
+MODES = ("CM", "VM", "TAM", "TIM")
+
+
+class DesignError(ValueError):
+    """A design field is outside what the generator and the hand analysis support."""
+
+
+def _check(cond: bool, name: str, value, allowed: str) -> None:
+    if not cond:
+        raise DesignError(f"{name} = {value!r} is invalid: allowed {allowed}")
+
+
+@dataclass(frozen=True)
+class Dev:
+    """One matched device group: total width per device (um), length (um), fingers."""
+    w: float
+    l: float
+    nf: int = 1
+
+    def validate(self, name: str) -> None:
+        _check(isinstance(self.nf, int) and self.nf >= 1, f"{name}.nf", self.nf, "an integer >= 1")
+        _check(self.l >= kit.L_MIN, f"{name}.l", self.l, f">= {kit.L_MIN} um (HV gate minimum)")
+        _check(self.l <= 20, f"{name}.l", self.l, "<= 20 um")
+        _check(self.w / self.nf >= kit.W_MIN, f"{name}.w", self.w,
+               f">= {kit.W_MIN} um per finger (nf={self.nf})")
+        _check(self.w <= 500, f"{name}.w", self.w, "<= 500 um")
+
+
+@dataclass(frozen=True)
+class Sizes:
+    """Device groups of the EXCCTA. Defaults: docs/hand_analysis.md, section Sizing."""
+    x_fol_n: Dev = Dev(10, 0.5, 1)    # Y follower, NMOS (node B = Y - Vgs)
+    x_fol_p: Dev = Dev(20, 0.5, 2)    # Y follower, PMOS, body = source (node A = Y + Vsg)
+    x_out_n: Dev = Dev(80, 0.5, 4)    # XP/XN class-AB output, NMOS (wider: body effect)
+    x_out_p: Dev = Dev(40, 0.5, 4)    # XP/XN class-AB output, PMOS, body = source
+    z_n: Dev = Dev(2, 1.0, 1)         # X-to-Z current mirrors, NMOS unit (4 units = diode)
+    z_p: Dev = Dev(5, 1.0, 1)         # X-to-Z current mirrors, PMOS unit
+    ota_in: Dev = Dev(60, 1.0, 6)     # OTA input pair, NMOS
+    ota_p: Dev = Dev(4, 1.0, 1)       # OTA loads and output copies, PMOS unit
+    ota_n: Dev = Dev(1.5, 1.0, 1)       # OTA output mirror, NMOS unit
+    bias_n: Dev = Dev(5, 1.0, 1)      # bias mirrors, NMOS unit (4 units = reference diode)
+    bias_p: Dev = Dev(10, 1.0, 1)     # bias mirrors, PMOS unit
+
+    def validate(self) -> None:
+        for f in fields(self):
+            getattr(self, f.name).validate(f"sizes.{f.name}")
+
+
+@dataclass(frozen=True)
+class Mirrors:
+    """Current ratios. x_bias: X-stage follower current / IB; ota_tail: OTA tail / IB;
+    x_to_z: Z copy / X current; ota_out: OTA output copy / input-pair current."""
+    x_bias: float = 1.0
+    ota_tail: float = 1.0
+    x_to_z: float = 1.0
+    ota_out: float = 1.0
+
+    def validate(self) -> None:
+        for f in fields(self):
+            v = getattr(self, f.name)
+            _check(0.25 <= v <= 8 and (v * 4).is_integer(), f"mirrors.{f.name}", v,
+                   "0.25 .. 8 in steps of 0.25 (unit devices of the mirror)")
+
+
+# Bias range the hand analysis supports (uA of IB): below it the X stage is too slow
+# against f0, above it the followers leave saturation at 3.0 V.
+IB_MIN_UA = 10.0
+IB_MAX_UA = 400.0
+C_MAX_PF = 100.0
+
+
+@dataclass(frozen=True)
+class FilterDesign:
+    name: str = "eff1"
+    mode: str = "CM"
+    c_pf: float = 10.0
+    ib_ua: float = 100.0
+    vdd: float = 3.3
+    r1_kohm: float = 1.0        # TAM/VM input resistor (active MOS resistor)
+    r2_kohm: float = 1.0        # TIM/VM output resistor
+    mirrors: Mirrors = field(default_factory=Mirrors)
+    sizes: Sizes = field(default_factory=Sizes)
+
+    def __post_init__(self) -> None:
+        self.validate()
+
+    def validate(self) -> None:
+        _check(isinstance(self.name, str) and self.name.isidentifier(), "name", self.name,
+               "a SPICE-safe identifier (letters, digits, _)")
+        _check(self.mode in MODES, "mode", self.mode, " | ".join(MODES))
+        cmin = kit.mim_cap_f(kit.MIM_MIN_SIDE, kit.MIM_MIN_SIDE) * 1e12
+        _check(isinstance(self.c_pf, (int, float)) and cmin <= self.c_pf <= C_MAX_PF, "c_pf",
+               self.c_pf, f"{cmin:.4f} .. {C_MAX_PF} pF (smallest MIM plate .. area budget)")
+        _check(IB_MIN_UA <= self.ib_ua <= IB_MAX_UA, "ib_ua", self.ib_ua,
+               f"{IB_MIN_UA} .. {IB_MAX_UA} uA (hand-analysis bias range)")
+        _check(3.0 <= self.vdd <= 3.6, "vdd", self.vdd, "3.0 .. 3.6 V (3.3 V +-10 %)")
+        for r in ("r1_kohm", "r2_kohm"):
+            _check(0.2 <= getattr(self, r) <= 20, r, getattr(self, r), "0.2 .. 20 kohm")
+        self.mirrors.validate()
+        self.sizes.validate()
+
+    # -- derived values --------------------------------------------------------------
+    @property
+    def c_f(self) -> float:
+        return self.c_pf * 1e-12
+
+    def mim_plates(self) -> tuple[float, float, int]:
+        """Square unit plates (side um, side um, count) that draw C within 0.5 %."""
+        unit = kit.mim_cap_f(kit.MIM_MAX_SIDE, kit.MIM_MAX_SIDE)
+        m = max(1, math.ceil(self.c_f / unit))
+        a = self.c_f / m / (kit.MIM_DENSITY_FF_UM2 * 1e-15)
+        side = round(math.sqrt(a) - kit.MIM_DW_UM, 2)
+        return side, side, m
+
+    def with_(self, **changes) -> "FilterDesign":
+        return replace(self, **changes)
+
+    def to_dict(self) -> dict:
+        return asdict(self)
+
+
+def _build(cls, data: dict, where: str):
+    if not isinstance(data, dict):
+        raise DesignError(f"{where} must be a mapping, got {data!r}")
+    known = {f.name: f for f in fields(cls)}
+    extra = set(data) - set(known)
+    if extra:
+        raise DesignError(f"{where}: unknown field(s) {', '.join(sorted(extra))}; "
+                          f"allowed: {', '.join(known)}")
+    return data
+
+
+def from_dict(data: dict) -> FilterDesign:
+    data = dict(_build(FilterDesign, data, "design"))
+    if "mirrors" in data:
+        data["mirrors"] = Mirrors(**_build(Mirrors, data["mirrors"], "mirrors"))
+    if "sizes" in data:
+        sz = _build(Sizes, data["sizes"], "sizes")
+        base = Sizes()
+        data["sizes"] = replace(base, **{k: Dev(**_build(Dev, v, f"sizes.{k}")) for k, v in sz.items()})
+    try:
+        return FilterDesign(**data)
+    except TypeError as e:
+        raise DesignError(str(e)) from None
+
+
+def load(path: str | Path) -> FilterDesign:
+    text = Path(path).read_text()
+    try:
+        data = yaml.safe_load(text) or {}
+    except yaml.YAMLError as e:
+        raise DesignError(f"{path}: not valid YAML: {e}") from None
+    return from_dict(data.get("filter", data) if isinstance(data, dict) else data)

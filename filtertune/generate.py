@@ -1,0 +1,37 @@
+"""`filtertune generate`: write every view of a design into a folder, atomically.
+
+Views are written into a temporary sibling folder and moved into place only when all of
+them are complete, so an invalid design or an interrupted run leaves nothing half-written.
+"""
+from __future__ import annotations
+
+import shutil
+import tempfile
+from pathlib import Path
+
+import yaml
+
+from . import filter as flt
+from . import filter_bench, kit
+from .design import FilterDesign
+
+
+def write_views(d: FilterDesign, out: Path) -> None:
+    (out / "design.yaml").write_text(yaml.safe_dump({"filter": d.to_dict()}, sort_keys=False))
+    (out / f"{d.name}.spice").write_text(flt.netlist(d))
+    filter_bench.write_run(d, kit.corner("tt"), out / "benches", filter_bench.FULL)
+
+
+def generate(d: FilterDesign, out: Path) -> Path:
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = Path(tempfile.mkdtemp(prefix=f".{out.name}.", dir=out.parent))
+    try:
+        write_views(d, tmp)
+        if out.exists():
+            shutil.rmtree(out)
+        tmp.rename(out)
+    except BaseException:
+        shutil.rmtree(tmp, ignore_errors=True)
+        raise
+    return out

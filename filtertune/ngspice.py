@@ -1,0 +1,62 @@
+"""Run ngspice in batch mode and read back what the deck printed.
+
+Benches print results as `name = value` lines (ngspice `meas` and `print` / `echo`);
+`run` returns them as a dict. One process per deck: the model library loads once per deck,
+and sweeps or Monte Carlo loops live inside the deck's .control block.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .kit import KitError, combined_dir
+
+_NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_LINE = re.compile(rf"^\s*([A-Za-z_][\w.\[\]@:#-]*)\s*=\s*({_NUM})\b", re.M)
+
+
+class SimError(RuntimeError):
+    """ngspice failed, did not converge, or a measurement came back empty."""
+
+
+def ngspice_bin() -> str:
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise KitError("ngspice is not on PATH; install ngspice (45 or newer)")
+    return exe
+
+
+def prepare(run_dir: Path) -> None:
+    """The kit's spinit as .spiceinit (ngbehavior=hsa), needed for correct nf handling."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(combined_dir() / "spinit", run_dir / ".spiceinit")
+
+
+def run(deck: Path, timeout: float = 1800) -> dict[str, float]:
+    """Run one deck in its own folder; return every `name = number` it printed."""
+    return run_log(deck, timeout)[0]
+
+
+def run_log(deck: Path, timeout: float = 1800) -> tuple[dict[str, float], str]:
+    """As run(), and the whole log too (for fourier tables)."""
+    deck = Path(deck)
+    prepare(deck.parent)
+    proc = subprocess.run([ngspice_bin(), "-b", deck.name], cwd=deck.parent,
+                          capture_output=True, text=True, timeout=timeout)
+    log = proc.stdout + proc.stderr
+    (deck.parent / (deck.stem + ".log")).write_text(log)
+    bad = [l for l in log.splitlines()
+           if re.search(r"timestep too small|no convergence|singular matrix|"
+                        r"Error on line|could not find|unknown subckt|^Error:", l, re.I)]
+    if proc.returncode != 0 or bad:
+        tail = "\n".join((bad or log.splitlines())[-8:])
+        raise SimError(f"ngspice failed on {deck}:\n{tail}")
+    out: dict[str, float] = {}
+    for name, val in _LINE.findall(log):
+        out[name.lower()] = float(val)
+    failed = re.findall(r"^\s*(\w+)\s*=?\s*failed", log, re.M | re.I)
+    if failed:
+        raise SimError(f"measurement(s) failed in {deck}: {', '.join(sorted(set(failed)))}")
+    return out, log

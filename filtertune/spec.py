@@ -1,0 +1,78 @@
+"""The specification table (spec/datasheet.yaml): the one source of limits and corners.
+
+Every check reads its limits here; `rows()` holds measured figures against them.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+import yaml
+
+DATASHEET = Path(__file__).resolve().parents[1] / "spec" / "datasheet.yaml"
+
+
+@lru_cache(maxsize=None)
+def load(path: Path = DATASHEET) -> dict:
+    return yaml.safe_load(Path(path).read_text())
+
+
+@dataclass(frozen=True)
+class Row:
+    parameter: str
+    corner: str
+    value: float | None
+    unit: str
+    min: float | None
+    max: float | None
+    hand: float | None
+    brief: str | None
+    status: str            # pass | fail | pending
+
+    def as_dict(self) -> dict:
+        return dict(self.__dict__)
+
+
+def _limit(p: dict, which: str) -> float | None:
+    v = (p.get("spec") or {}).get(which)
+    return None if v is None else float(v["value"])
+
+
+def judge(name: str, corner: str, figures: dict | None, sheet: dict | None = None) -> Row:
+    """One row: the figure of parameter `name` at `corner` against its limits."""
+    p = (sheet or load())["parameters"][name]
+    lo, hi = _limit(p, "minimum"), _limit(p, "maximum")
+    raw = None if figures is None else figures.get(p["figure"])
+    if p.get("status") == "pending" and raw is None:
+        value, status = None, "pending"
+    elif raw is None or (isinstance(raw, float) and math.isnan(raw)):
+        value, status = None, "fail"          # a missing figure is a failure, never a pass
+    else:
+        value = float(raw) * float(p.get("scale", 1.0))
+        ok = (lo is None or value >= lo) and (hi is None or value <= hi)
+        status = "pass" if ok else "fail"
+    return Row(name, corner, value, p["unit"], lo, hi, p.get("hand"), p.get("brief"), status)
+
+
+def rows(figures_by_corner: dict[str, dict | None], sheet: dict | None = None) -> list[Row]:
+    sheet = sheet or load()
+    out = []
+    for name, p in sheet["parameters"].items():
+        for corner, figs in figures_by_corner.items():
+            if corner in p.get("corners", [corner]):   # e.g. Monte Carlo rows: tt only
+                out.append(judge(name, corner, figs, sheet))
+    return out
+
+
+def table(rs: list[Row]) -> str:
+    """Plain-text table, one line per row, as a designer reads it."""
+    head = f"{'parameter':20s} {'corner':8s} {'measured':>10s} {'min':>8s} {'max':>8s} " \
+           f"{'hand':>7s} {'unit':5s} {'status':7s} brief"
+    out = [head, "-" * len(head)]
+    f = lambda v: "" if v is None else f"{v:.4g}"
+    for r in rs:
+        out.append(f"{r.parameter:20s} {r.corner:8s} {f(r.value):>10s} {f(r.min):>8s} "
+                   f"{f(r.max):>8s} {f(r.hand):>7s} {r.unit:5s} {r.status:7s} {r.brief or ''}")
+    return "\n".join(out)

@@ -1,0 +1,174 @@
+# Specification table of the EXCCTA first-order universal filter and its tuning PLL.
+# CACE datasheet format (cace_format 5.x) plus three keys per parameter that every check reads:
+#   figure: the name of the measured figure the bench returns
+#   hand:   the hand-analysis value (docs/hand_analysis.md, section named in `derivation`)
+#   brief:  the figure the product brief gives, where it gives one
+# Rows whose block does not exist yet carry `status: pending`.
+# FIXED after milestone 1 (issue 2). A limit changes only with a `reason:` written beside it.
+name: eff1
+description: Tunable single-EXCCTA first-order universal filter (LP, HP, AP) with master-slave PLL tuning
+PDK: sky130A
+cace_format: 5.2
+authorship:
+  designer: scalable-filtertune founding team
+  creation_date: 2026-12-16
+paths:
+  netlist: build/default
+pins:
+  IN:  {display: XP input, description: CM input current into XP, type: signal, direction: input}
+  VCM: {display: Signal ground, description: Y and OTA reference, VDD/2, type: signal, direction: input}
+  HP:  {display: ZP- output, description: high-pass output current, type: signal, direction: output}
+  LP:  {display: ZN- output, description: low-pass output current, type: signal, direction: output}
+  AP:  {display: ZP- + ZN+ output, description: all-pass output current, type: signal, direction: output}
+  IB:  {display: Bias, description: reference current sunk into the block (sets gm), type: signal, direction: input}
+  VDD: {type: power, direction: inout, Vmin: 3.0, Vmax: 3.6}
+  VSS: {type: ground, direction: inout}
+default_conditions:
+  vdd: {display: Supply, unit: V, typical: 3.3}
+  temperature: {display: Temperature, unit: °C, typical: 27}
+  corner: {display: Process, typical: tt}
+  c: {display: Capacitor, unit: pF, typical: 10}
+  ib: {display: Bias current, unit: uA, typical: 100}
+corners:
+  tt: {fet: tt, cap: nom, temperature: 27, vdd: 3.3}
+  ss_hot: {fet: ss, cap: high, temperature: 125, vdd: 3.0}
+  ff_cold: {fet: ff, cap: low, temperature: -40, vdd: 3.6}
+
+parameters:
+  f0_min:
+    display: Tuning range, lowest f0
+    description: AP -90 deg frequency at IB = 10 uA (bottom of the bias range), C = 10 pF
+    unit: MHz
+    figure: f0_min
+    scale: 1.0e-6
+    spec: {maximum: {value: 3.0, fail: true}}
+    hand: 1.5
+    derivation: Tuning range
+    brief: tuning range over the bias range at the default C
+  f0_max:
+    display: Tuning range, highest f0
+    description: AP -90 deg frequency at IB = 400 uA (top of the bias range), C = 10 pF
+    unit: MHz
+    figure: f0_max
+    scale: 1.0e-6
+    spec: {minimum: {value: 10.0, fail: true}}
+    hand: 20.5
+    derivation: Tuning range
+    brief: into the tens of MHz
+  ap_flatness:
+    display: AP gain flatness
+    description: max - min of |AP| over 0.1 f0 .. 10 f0 at IB = 100 uA
+    unit: dB
+    figure: ap_flatness
+    spec: {maximum: {value: 2.0, fail: true}}
+    hand: 1.0
+    derivation: AP flatness
+  ap_phase_f0:
+    display: AP phase at f0
+    description: AP phase at the predicted f0 = gm/(2 pi C) from the operating point
+    unit: deg
+    figure: ap_phase_f0
+    spec: {minimum: {value: -100, fail: true}, typical: {value: -90}, maximum: {value: -80, fail: true}}
+    hand: -90
+    derivation: f0 tracking
+    brief: -90 deg at f0 (paper Eq. 7)
+  f0_tracking:
+    display: f0 tracking
+    description: measured AP f0 against gm/(2 pi C), gm and C read from the operating point, IB = 100 uA
+    unit: '%'
+    figure: f0_tracking
+    spec: {minimum: {value: -10, fail: true}, maximum: {value: 10, fail: true}}
+    hand: -4
+    derivation: f0 tracking
+    brief: f0 = gm/(2 pi C) (paper Eq. 11)
+  f0_tracking_sweep:
+    display: f0 tracking over the bias range
+    description: worst tracking error over the tuning sweep (IB 10 .. 400 uA)
+    unit: '%'
+    figure: f0_tracking_worst
+    spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
+    hand: -15
+    derivation: f0 tracking
+  ap2_phase_f0:
+    display: Second-order AP phase at f0
+    description: two cascaded sections (paper Fig. 19a), phase at the predicted f0
+    unit: deg
+    figure: ap2_phase_f0
+    spec: {minimum: {value: -200, fail: true}, typical: {value: -180}, maximum: {value: -160, fail: true}}
+    hand: -180
+    derivation: f0 tracking
+  idd_filter:
+    display: Filter supply current
+    description: VDD current of one section at IB = 100 uA, IB included
+    unit: mA
+    figure: idd_filter
+    scale: 1.0e3
+    spec: {maximum: {value: 2.0, fail: true}}
+    hand: 1.48
+    derivation: Supply current
+  thd:
+    display: THD of AP at f0, 10 uA
+    description: THD of the AP output current, 10 uA peak sine input at f0
+    unit: '%'
+    figure: thd
+    spec: {maximum: {value: 1.0, fail: true}}
+    hand: 0.1
+    derivation: Linearity
+  thd_amp:
+    display: Input amplitude at 1 % THD
+    description: CM input amplitude at which THD of AP at f0 reaches 1 % (the largest amplitude tried if never)
+    unit: uA
+    figure: thd_amp
+    spec: {minimum: {value: 30, fail: true}}
+    hand: 50
+    derivation: Linearity
+    brief: paper reports acceptable THD up to 80 uA (180 nm, +-1.25 V)
+  slave_master_error:
+    display: Slave-to-master f0 error over corners
+    description: slave filter f0 (AC, locked control current) against the PLL reference
+    unit: '%'
+    figure: slave_master_error
+    spec: {minimum: {value: -3, fail: true}, maximum: {value: 3, fail: true}}
+    hand: 1.5
+    derivation: Master-slave error
+    status: pending
+  slave_master_mc:
+    display: Slave-to-master f0 error, Monte Carlo bound
+    description: 3-sigma of slave f0 error over 30 mismatch samples (tt_mm)
+    unit: '%'
+    figure: slave_master_mc
+    spec: {maximum: {value: 5, fail: true}}
+    hand: 3.6
+    derivation: Master-slave error
+    brief: 30-run Monte Carlo bounds the slave f0 error
+    corners: [tt]
+    status: pending
+  lock_time:
+    display: PLL lock time
+    description: cold start to VCO frequency within +-1 % of the reference, staying there
+    unit: us
+    figure: lock_time
+    spec: {maximum: {value: 50, fail: true}}
+    hand: 20
+    derivation: PLL loop
+    status: pending
+  cp_mismatch:
+    display: Charge-pump up/down current mismatch
+    description: worst |Iup - Idn| / mean over the usable output range
+    unit: '%'
+    figure: cp_mismatch
+    spec: {maximum: {value: 2, fail: true}}
+    hand: 1
+    derivation: PLL loop
+    brief: matched up/down currents
+    status: pending
+  idd_pll:
+    display: PLL supply current
+    description: VDD current of the PLL (VCO of two sections, comparator, PFD, CP, V-to-I) at lock
+    unit: mA
+    figure: idd_pll
+    scale: 1.0e3
+    spec: {maximum: {value: 5, fail: true}}
+    hand: 3.5
+    derivation: Supply current
+    status: pending

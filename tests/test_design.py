@@ -1,0 +1,108 @@
+"""Generator unit tests: validation errors name the field, value and range; netlist content."""
+import re
+
+import pytest
+import yaml
+
+from filtertune import cli, design, exccta, filter as flt, kit
+from filtertune.design import DesignError, Dev, FilterDesign
+
+
+@pytest.mark.parametrize("change, field", [
+    (dict(c_pf=-1.0), "c_pf"),
+    (dict(c_pf=0.001), "c_pf"),            # below the smallest MIM plate
+    (dict(c_pf=1000.0), "c_pf"),
+    (dict(ib_ua=1.0), "ib_ua"),
+    (dict(ib_ua=1000.0), "ib_ua"),
+    (dict(mode="BP"), "mode"),
+    (dict(vdd=5.0), "vdd"),
+    (dict(name="bad name"), "name"),
+])
+def test_invalid_fields_are_named(change, field):
+    with pytest.raises(DesignError, match=rf"^{field} = .* allowed"):
+        FilterDesign(**change)
+
+
+def test_gate_length_below_kit_minimum():
+    with pytest.raises(DesignError, match=r"sizes.ota_in.l = 0.3 .* >= 0.5 um"):
+        design.from_dict({"sizes": {"ota_in": {"w": 10, "l": 0.3}}})
+
+
+def test_finger_width_below_minimum():
+    with pytest.raises(DesignError, match=r"sizes.z_n.w"):
+        design.from_dict({"sizes": {"z_n": {"w": 1.0, "l": 1.0, "nf": 4}}})
+
+
+def test_unknown_field_rejected():
+    with pytest.raises(DesignError, match="unknown field.*c_nf"):
+        design.from_dict({"c_nf": 3})
+
+
+def test_mirror_ratio_grid():
+    with pytest.raises(DesignError, match="mirrors.x_to_z"):
+        design.from_dict({"mirrors": {"x_to_z": 1.1}})
+
+
+def test_invalid_config_writes_nothing(tmp_path, capsys):
+    cfg = tmp_path / "bad.yaml"
+    cfg.write_text(yaml.safe_dump({"filter": {"c_pf": -3}}))
+    out = tmp_path / "out"
+    assert cli.main(["generate", str(cfg), "--out", str(out)]) == 2
+    assert "c_pf = -3" in capsys.readouterr().err
+    assert not out.exists() and list(tmp_path.iterdir()) == [cfg]
+
+
+def test_generate_writes_views(tmp_path):
+    out = tmp_path / "d"
+    assert cli.main(["generate", "configs/default.yaml", "--out", str(out)]) == 0
+    assert (out / "eff1.spice").is_file() and (out / "benches" / "ac.cir").is_file()
+    assert design.load(out / "design.yaml") == FilterDesign()
+
+
+def _element_lines(text):
+    """Element lines inside .subckt blocks."""
+    inside, out = False, []
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt"):
+            inside = True
+        elif low.startswith(".ends"):
+            inside = False
+        elif inside and low and low[0] not in "*.+":
+            out.append(line)
+    return out
+
+
+def test_netlist_uses_kit_devices_only():
+    lines = _element_lines(flt.netlist(FilterDesign()))
+    kit_models = {kit.NFET, kit.PFET, kit.MIM}
+    for line in lines:
+        assert line[0] in "Xx", f"non-subcircuit element in block: {line}"
+        model = [t for t in line.split() if "=" not in t][-1]
+        assert model in kit_models or model.startswith("eff1"), line
+
+
+def test_mim_plates_draw_requested_c():
+    for c in (0.5, 10.0, 47.0):
+        d = FilterDesign(c_pf=c)
+        w, l, m = d.mim_plates()
+        assert kit.mim_cap_f(w, l, m) == pytest.approx(c * 1e-12, rel=0.005)
+        assert kit.MIM_MIN_SIDE <= w <= kit.MIM_MAX_SIDE
+
+
+def test_multiplier_expands_to_instances():
+    lines = kit.fet("MA", "d", "g", "s", "b", "n", 10, 1, 2, 3).splitlines()
+    assert [l.split()[0] for l in lines] == ["XMA_0", "XMA_1", "XMA_2"]
+    assert all("w=10 l=1 nf=2" in l for l in lines)
+
+
+def test_mirror_ratio_sets_copy_count():
+    d = FilterDesign(mirrors=design.Mirrors(ota_tail=2.0))
+    tail = [l for l in exccta.subckt(d).splitlines() if l.startswith("XMBT")]
+    assert len(tail) == 2 * exccta.UNITS
+
+
+def test_sizes_reach_netlist():
+    d = design.from_dict({"sizes": {"ota_in": {"w": 30, "l": 2, "nf": 3}}})
+    pair = [l for l in exccta.subckt(d).splitlines() if re.match(r"XMI[12] ", l)]
+    assert len(pair) == 2 and all("w=30 l=2 nf=3" in l for l in pair)

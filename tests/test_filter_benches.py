@@ -1,0 +1,36 @@
+"""Short benches at tt and the two extreme corners, held against the spec; planted fault."""
+import json
+
+import pytest
+
+from filtertune import cli
+
+pytestmark = pytest.mark.sim
+CORNERS = "tt,ss_hot,ff_cold"
+
+
+@pytest.fixture(scope="module")
+def default_dir(tmp_path_factory):
+    out = tmp_path_factory.mktemp("default") / "eff1"
+    assert cli.main(["generate", "configs/default.yaml", "--out", str(out)]) == 0
+    return out
+
+
+def test_default_in_spec_at_three_corners(default_dir):
+    assert cli.main(["check", str(default_dir), "--corners", CORNERS]) == 0
+    rows = json.loads((default_dir / "results.json").read_text())
+    assert {r["corner"] for r in rows} == set(CORNERS.split(","))
+    keys = {"parameter", "corner", "value", "unit", "min", "max", "hand", "brief", "status"}
+    assert all(keys <= set(r) for r in rows)
+    measured = [r for r in rows if r["status"] != "pending"]
+    assert measured and all(r["status"] == "pass" for r in measured)
+    assert all(r["value"] is not None for r in measured)
+
+
+def test_planted_fault_half_ota_pair_fails(tmp_path, capsys):
+    out = tmp_path / "fault"
+    assert cli.main(["generate", "tests/cases/fault_ota_half.yaml", "--out", str(out)]) == 0
+    assert cli.main(["check", str(out), "--corners", CORNERS]) == 1
+    failed = {r["parameter"] for r in json.loads((out / "results.json").read_text())
+              if r["status"] == "fail"}
+    assert failed & {"f0_max", "f0_tracking", "f0_tracking_sweep"}, failed

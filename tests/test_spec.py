@@ -1,0 +1,34 @@
+"""The spec table is complete and its checks can fail."""
+from filtertune import spec
+
+BRIEF_ROWS = {"f0_min", "f0_max", "ap_flatness", "ap_phase_f0", "f0_tracking",
+              "slave_master_error", "slave_master_mc", "lock_time", "cp_mismatch",
+              "idd_filter", "idd_pll", "thd"}
+
+
+def test_rows_of_the_brief_present_with_hand_values():
+    params = spec.load()["parameters"]
+    assert BRIEF_ROWS <= set(params)
+    for name, p in params.items():
+        assert p.get("hand") is not None, name
+        assert "minimum" in p["spec"] or "maximum" in p["spec"], name
+
+
+def test_every_limit_fails_outside_and_passes_inside():
+    for name, p in spec.load()["parameters"].items():
+        scale = float(p.get("scale", 1.0))
+        lim = p["spec"]
+        for side, delta in (("minimum", -1), ("maximum", +1)):
+            if side in lim:
+                v = float(lim[side]["value"])
+                bad = (v + delta * (abs(v) * 0.1 + 1)) / scale
+                row = spec.judge(name, "tt", {p["figure"]: bad})
+                assert row.status == "fail", (name, side, bad)
+        mid = (float(p["hand"])) / scale
+        assert spec.judge(name, "tt", {p["figure"]: mid}).status == "pass", name
+
+
+def test_missing_figure_fails_unless_pending():
+    for name, p in spec.load()["parameters"].items():
+        st = spec.judge(name, "tt", {}).status
+        assert st == ("pending" if p.get("status") == "pending" else "fail"), name

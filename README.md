@@ -1,0 +1,59 @@
+# scalable-filtertune
+
+A Python generator of tunable first-order universal filter sections (LP, HP and AP at once)
+around one EXCCTA on SKY130A at 3.3 V. A master-slave charge-pump PLL tunes them (planned).
+From one typed design it writes the SPICE netlist, the ngspice benches and a check that holds
+every measured figure against the fixed specification table `spec/datasheet.yaml`.
+
+```sh
+make run     # set-up, generate the default design into build/default, run its benches at tt, print the spec table
+make test    # set-up, then every test: generator unit tests, benches at tt/ss_hot/ff_cold, planted faults
+```
+
+Both need Python 3.11 (`python3`), ngspice on PATH and the sky130A kit under `$PDK_ROOT`
+(default `/opt/pdk`). `make setup` installs the Python packages with pip (PyYAML, NumPy,
+matplotlib, klayout, gdstk, pytest). `.ci/run` calls `make test`.
+
+## Use
+
+```sh
+filtertune generate configs/default.yaml --out build/default     # netlist, benches, design.yaml
+filtertune check build/default --corners tt,ss_hot,ff_cold       # short benches vs spec, results.json
+filtertune check build/default --full                             # full bench forms
+```
+
+A design is a YAML file of the `FilterDesign` dataclass (`filtertune/design.py`): `c_pf`,
+`ib_ua`, `mode`, `mirrors` (X-to-Z copies, OTA output mirror, bias ratios) and `sizes` (one
+`{w, l, nf}` per device group). Every field is validated: a bad one stops the run with its
+name, value and allowed range, and nothing is written.
+
+## Layout of the code
+
+| module | what |
+|---|---|
+| `filtertune/kit.py` | kit facts: model files, PVT corners (read from the spec table), device instance lines |
+| `filtertune/design.py` | typed design dataclasses and their validation |
+| `filtertune/exccta.py` | the EXCCTA at transistor level (X stage, Z mirrors, OTA, bias) |
+| `filtertune/filter.py` | the single-EXCCTA first-order universal filter (paper Fig. 2) |
+| `filtertune/filter_bench.py` | its ngspice benches: AC/f0/tracking/tuning, second-order AP, THD |
+| `filtertune/spec.py` | the spec table reader and the pass/fail judge every check uses |
+| `filtertune/check.py`, `cli.py`, `generate.py` | the `filtertune` command |
+| `filtertune/devchar.py` | kit device characterisation behind `docs/device_data.md` |
+
+Hand analysis and the reasons behind every limit: `docs/hand_analysis.md`. Measured device
+data: `docs/device_data.md`. Generated files (netlists of runs, logs, GDS) go to `build/`,
+which git ignores.
+
+## Planted faults
+
+Each check is shown to fail on a fault planted in a copy of a design; the tests run them.
+
+| fault | test case | check that must catch it |
+|---|---|---|
+| OTA input pair at half width | `tests/cases/fault_ota_half.yaml` | `filtertune check`: tuning range `f0_max` at ss_hot |
+| a limit exceeded, a figure missing | `tests/test_spec.py` | every row of `spec/datasheet.yaml` |
+| invalid design fields | `tests/test_design.py` | design validation (nothing written) |
+
+## Packages
+
+The brief names gdstk and klayout.db; both are served by PyPI and used as named.

@@ -29,7 +29,7 @@ class Form:
     thd_periods: int
 
 
-SHORT = Form(ac_ppd=40, ib_points=3, thd_amps_ua=(5, 10, 20, 40), thd_periods=6)
+SHORT = Form(ac_ppd=40, ib_points=3, thd_amps_ua=(10, 20, 40, 80), thd_periods=6)
 FULL = Form(ac_ppd=100, ib_points=9, thd_amps_ua=(2, 5, 10, 15, 20, 30, 40, 60, 80), thd_periods=10)
 
 THD_LIMIT_PCT = 1.0      # THD that defines the usable input amplitude (spec row thd_amp)

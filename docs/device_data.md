@@ -22,9 +22,9 @@ Reading notes:
   L >= 2 um (PMOS) where gain matters.
 - Mismatch: the kit's g5v0d10v5 mismatch is a pure threshold shift sw_mm_vth0*AGAUSS/sqrt(W*L*mult),
   one draw per instance (PFET value marked "estimated" in the kit). MC sigma(Vgs) matches it.
-  Caution: `kit.fet(..., m=N)` passes ngspice's `m`, not the subcircuit's `mult`, so an m=N device gets
-  ONE draw with the sigma of a single unit (measured: m=4 of 10/1 -> 2.67 mV, same as m=1; W=40 -> 1.33 mV).
-  Monte Carlo of m>1 devices therefore overstates mismatch by sqrt(N); same for `kit.mim(m=N)`.
+  An `m=N` instance would get ONE draw with the sigma of a single unit (measured: m=4 of 10/1 ->
+  2.67 mV, same as m=1; W=40 -> 1.33 mV), which is why `kit.fet()` and `kit.mim()` write a
+  multiplier as N separate instances.
 - MIM: C = 2.00 fF/um^2 * (W+0.15)(L+0.15) at nom, matching `kit.mim_cap_f`; the cap corners move
   both Ca (+-11 %) and dW (0.055 / 0.245 um). MIM mismatch: sigma(C)/C = 0.47 %*um / sqrt(Weff*Leff).
 

@@ -99,12 +99,12 @@ def fet(name: str, d: str, g: str, s: str, b: str, kind: str, w: float, l: float
     layout's separate devices do, and netgen merges them in LVS.
     """
     model = {"n": NFET, "p": PFET}[kind]
-    # Junction area and perimeter per terminal: nf+1 strips of 0.29 um contacted
-    # diffusion shared between fingers, half of them drains and half sources.
+    # Junction area and perimeter as drawn: nf+1 strips of 0.29 um contacted diffusion
+    # shared between fingers, the inner ones alternating; drains take floor((nf+1)/2).
     wf = w / nf
-    strips = (nf + 1) / 2
-    ad = as_ = round(0.29 * wf * strips, 4)
-    pd = ps = round((2 * 0.29 + 2 * wf) * strips, 4)
+    nd, ns = (nf + 1) // 2, nf + 1 - (nf + 1) // 2
+    ad, as_ = round(0.29 * wf * nd, 4), round(0.29 * wf * ns, 4)
+    pd, ps = round((0.58 + 2 * wf) * nd, 4), round((0.58 + 2 * wf) * ns, 4)
     line = (f"{model} w={w:g} l={l:g} nf={nf} "
             f"ad={ad:g} as={as_:g} pd={pd:g} ps={ps:g}")
     names = [name] if m == 1 else [f"{name}_{i}" for i in range(m)]

@@ -1,0 +1,171 @@
+"""Sign-off runners: Magic/KLayout DRC, Magic LVS and RC extraction, netgen LVS.
+
+Each runner writes its scripts, logs and outputs in a work folder under the given out
+dir (use /work/main/build/...), never in the source tree. Command sequences follow
+/work/shared/notes/signoff-flow.md.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import tempfile
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .kit import KitError, pdk_root
+
+BUILD = Path(__file__).resolve().parent.parent / "build"
+
+
+def _tool(name: str) -> str:
+    path = shutil.which(name)
+    if not path:
+        raise KitError(f"{name} is not on PATH: install it to run sign-off")
+    return path
+
+
+def _kit_file(rel: str) -> Path:
+    path = pdk_root() / "libs.tech" / rel
+    if not path.is_file():
+        raise KitError(f"kit file missing: {path}")
+    return path
+
+
+def _workdir(out_dir, tag: str) -> Path:
+    base = Path(out_dir).resolve() if out_dir else BUILD / "signoff"
+    base.mkdir(parents=True, exist_ok=True)
+    return Path(tempfile.mkdtemp(prefix=f"{tag}_", dir=base))
+
+
+def _run(cmd: list[str], cwd: Path, log: str, timeout: int = 600) -> str:
+    t0 = time.time()
+    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    text = p.stdout + p.stderr
+    (cwd / log).write_text(text + f"\n# exit {p.returncode}, {time.time() - t0:.2f} s\n")
+    if p.returncode != 0:
+        raise RuntimeError(f"{cmd[0]} failed ({p.returncode}), see {cwd / log}:\n{text[-2000:]}")
+    return text
+
+
+def _magic(script: str, wd: Path, log: str) -> str:
+    rc = _kit_file("magic/sky130A.magicrc")
+    (wd / "run.tcl").write_text(script + "\nquit -noprompt\n")
+    return _run([_tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), "run.tcl"], wd, log)
+
+
+def _read(gds, top) -> str:
+    # no `gds flatglob`: it hid 118 errors in the notes' measurement
+    return f"gds read {Path(gds).resolve()}\nload {top}\nselect top cell\n"
+
+
+def magic_drc(gds, top: str, out_dir=None) -> tuple[int, list[str]]:
+    """Magic full-deck DRC: (error count, messages "rule: box ...")."""
+    _tool("magic"), _kit_file("magic/sky130A.magicrc")
+    wd = _workdir(out_dir, "magic_drc")
+    script = _read(gds, top) + (
+        "drc style drc(full)\ndrc euclidean on\ndrc check\ndrc catchup\n"
+        "set n [drc list count total]\nputs \"DRCCOUNT $n\"\n"
+        "set why [drc listall why]\n"
+        "foreach {msg boxes} $why { foreach b $boxes { puts \"DRCMSG $msg :: $b\" } }\n")
+    text = _magic(script, wd, "drc.log")
+    m = re.findall(r"DRCCOUNT\s+(\S+)", text)
+    if not m:
+        raise RuntimeError(f"magic DRC gave no count, see {wd / 'drc.log'}")
+    msgs = [ln[7:] for ln in text.splitlines() if ln.startswith("DRCMSG ")]
+    count = int(m[-1]) if m[-1].isdigit() else 0
+    return max(count, len(msgs)), msgs
+
+
+def klayout_drc(gds, top: str, out_dir=None) -> tuple[int, list[str]]:
+    """KLayout sky130A_mr.drc with feol, beol, offgrid (no density/fill): (count, messages)."""
+    deck, exe = _kit_file("klayout/drc/sky130A_mr.drc"), _tool("klayout")
+    wd = _workdir(out_dir, "klayout_drc")
+    report = wd / f"{top}.lyrdb"
+    _run([exe, "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}",
+          "-rd", f"top_cell={top}", "-rd", f"report={report}",
+          "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"], wd, "drc.log")
+    return _lyrdb_items(report)
+
+
+def _lyrdb_items(report: Path) -> tuple[int, list[str]]:
+    import xml.etree.ElementTree as ET
+    root = ET.parse(report).getroot()
+    msgs = []
+    for item in root.iter("item"):
+        cat = (item.findtext("category") or "").strip("'")
+        val = item.find("values")
+        geo = val[0].text if val is not None and len(val) else ""
+        msgs.append(f"{cat}: {geo}")
+    return len(msgs), msgs
+
+
+def extract_lvs(gds, top: str, out_dir=None) -> Path:
+    """Magic device extraction for LVS; returns the SPICE netlist path."""
+    _tool("magic"), _kit_file("magic/sky130A.magicrc")
+    wd = _workdir(out_dir, "ext_lvs")
+    out = wd / f"{top}.spice"
+    _magic(_read(gds, top) + "extract no all\nextract do local\nextract all\n"
+           f"ext2spice lvs\next2spice -o {out}\n", wd, "ext.log")
+    if not out.is_file():
+        raise RuntimeError(f"magic wrote no netlist, see {wd / 'ext.log'}")
+    return out
+
+
+def extract_rc(gds, top: str, out_dir=None) -> Path:
+    """Magic R and C (with coupling) extraction; returns the SPICE netlist path."""
+    _tool("magic"), _kit_file("magic/sky130A.magicrc")
+    wd = _workdir(out_dir, "ext_rc")
+    out = wd / f"{top}.rc.spice"
+    _magic(_read(gds, top) + "extract no all\nextract do local\nextract do resistance\n"
+           "extract all\next2sim labels on\next2sim\nextresist tolerance 10\nextresist all\n"
+           "ext2spice lvs\next2spice cthresh 0\next2spice extresist on\n"
+           f"ext2spice -o {out}\n", wd, "ext.log")
+    if not out.is_file():
+        raise RuntimeError(f"magic wrote no netlist, see {wd / 'ext.log'}")
+    return out
+
+
+@dataclass
+class LvsResult:
+    ok: bool
+    verdict: str                 # last "Final result" / mismatch line
+    property_errors: bool
+    report: Path
+    notes: list[str] = field(default_factory=list)
+
+    def __bool__(self) -> bool:
+        return self.ok
+
+
+def netgen_lvs(layout_spice, sch_spice, top: str, sch_top: str | None = None,
+               out_dir=None) -> LvsResult:
+    """netgen LVS with the kit setup; ok only on a unique match without property errors."""
+    layout_spice = Path(layout_spice).resolve()
+    exe, setup = _tool("netgen"), _kit_file("netgen/sky130A_setup.tcl")
+    wd = _workdir(out_dir or layout_spice.parent.parent, "lvs")
+    report = wd / "lvs.out"
+    text = _run([exe, "-batch", "lvs", f"{layout_spice} {top}",
+                 f"{Path(sch_spice).resolve()} {sch_top or top}", str(setup), str(report),
+                 "-json"], wd, "netgen.log")
+    rep = report.read_text() if report.is_file() else ""
+    if "Final result" not in rep:
+        # netgen exits 0 even when it cannot read a netlist (e.g. a '.sch' file name)
+        raise RuntimeError(f"netgen gave no verdict, see {wd / 'netgen.log'}:\n{text[-1500:]}")
+    return _verdict(rep, report)
+
+
+def _verdict(rep: str, report: Path) -> LvsResult:
+    """Verdict from the report's last 'Final result:' (text may sit on the next line)."""
+    lines = rep.splitlines()
+    verdict = "no verdict"
+    for i, ln in enumerate(lines):
+        if ln.startswith("Final result:"):
+            rest = ln[len("Final result:"):].strip()
+            verdict = rest or (lines[i + 1].strip() if i + 1 < len(lines) else "")
+    prop = "Property errors were found" in rep or "with property errors" in verdict
+    notes = [ln.strip() for ln in lines
+             if re.search(r"mismatch|do not match|failed pin matching|property", ln, re.I)][:30]
+    ok = verdict.startswith("Circuits match uniquely") and not prop
+    return LvsResult(ok, verdict, prop, report, notes)

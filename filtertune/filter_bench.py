@@ -55,14 +55,21 @@ def _loads(suffix: str, vcm: float) -> list[str]:
     return [f"V{o}{suffix} {o}{suffix} 0 {vcm:g}" for o in ("HP", "LP", "AP")]
 
 
-def _op_figures(d: FilterDesign, inst: str, k: str) -> list[str]:
+def _op_figures(d: FilterDesign, inst: str, k: str, fixed: tuple | None = None) -> list[str]:
     """gm of the OTA from the input pair's operating point, C summed over the MIM plates
-    (the corner's and the Monte Carlo sample's value), predicted f0 (paper Eq. 11)."""
-    gm = "+".join(f"@m.{inst}.x1.xmi{i}.{NFET_M}[gm]" for i in (1, 2))
-    m = d.mim_plates()[2]
-    plates = [f"@c.{inst}.xc1{'' if m == 1 else f'_{i}'}.c1[capacitance]" for i in range(m)]
-    return [f"let gm{k} = ({gm})/2*{d.mirrors.ota_out}",
-            f"let c{k} = {'+'.join(plates)}",
+    (the corner's and the Monte Carlo sample's value), predicted f0 (paper Eq. 11).
+    `fixed` = (gm, C) replaces the probes where device names are not the schematic's
+    (extracted netlists): the prediction then comes from the schematic's operating point."""
+    if fixed:
+        gm, c = (f"{v:.6g}" for v in fixed)
+    else:
+        gm = "(" + "+".join(f"@m.{inst}.x1.xmi{i}.{NFET_M}[gm]" for i in (1, 2)) + \
+             f")/2*{d.mirrors.ota_out}"
+        m = d.mim_plates()[2]
+        c = "+".join(f"@c.{inst}.xc1{'' if m == 1 else f'_{i}'}.c1[capacitance]"
+                     for i in range(m))
+    return [f"let gm{k} = {gm}",
+            f"let c{k} = {c}",
             f"let f0pred{k} = gm{k}/(2*pi*c{k})",
             f"let idd{k} = -i(vdd)",
             f"print gm{k} c{k} f0pred{k} idd{k}",
@@ -88,20 +95,21 @@ def _ac_measures(k: str, s: str = "") -> list[str]:
     ]
 
 
-def ac_deck(d: FilterDesign, c: Corner, form: Form) -> str:
+def ac_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None) -> str:
     """AC of LP/HP/AP with op figures, at every bias point of the tuning sweep."""
     vcm = c.vdd / 2
     lines = _header(d, c, "AC, f0 tracking and tuning") + [
         "IIN 0 IN DC 0 AC 1", *_loads("", vcm),
         f"XF IN VCM HP LP AP IB VDD 0 {d.name}", ".control"]
     for k, ib in enumerate(ib_sweep(d, form)):
-        lines += [f"alter IB dc = {ib:g}u", "op", *_op_figures(d, "xf", f"_{k}"),
+        lines += [f"alter IB dc = {ib:g}u", "op",
+                  *_op_figures(d, "xf", f"_{k}", fixed and fixed[ib]),
                   f"let ib_{k} = {ib:g}", f"print ib_{k}",
                   f"ac dec {form.ac_ppd} 10k 1G", *_ac_measures(f"_{k}"), "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def ap2_deck(d: FilterDesign, c: Corner, form: Form) -> str:
+def ap2_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None) -> str:
     """Second-order all-pass: two sections in cascade (paper Fig. 19a); the AP current of
     the first drives XP of the second, so the pair gives AP^2: -180 deg at f0."""
     vcm = c.vdd / 2
@@ -112,7 +120,7 @@ def ap2_deck(d: FilterDesign, c: Corner, form: Form) -> str:
         f"XF2 MID VCM HP2 LP2 AP2 IB2 VDD 0 {d.name}",
         f"IB2 VDD IB2 {d.ib_ua:g}u",
         f"VHP2 HP2 0 {vcm:g}", f"VLP2 LP2 0 {vcm:g}", f"VAP2 AP2 0 {vcm:g}",
-        ".control", "op", *_op_figures(d, "xf1", ""),
+        ".control", "op", *_op_figures(d, "xf1", "", fixed and fixed[d.ib_ua]),
         f"ac dec {form.ac_ppd} 10k 1G",
         "let ph2 = 180/pi*cph(i(vap2))", "let g2 = db(i(vap2))",
         "meas ac f180 when ph2=-180", "meas ac ph2f0 find ph2 at=$f0v",
@@ -123,18 +131,24 @@ def ap2_deck(d: FilterDesign, c: Corner, form: Form) -> str:
     return "\n".join(lines)
 
 
-def thd_deck(d: FilterDesign, c: Corner, form: Form) -> str:
+def thd_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None) -> str:
     """THD of the AP output current at the predicted f0 against input amplitude."""
     vcm = c.vdd / 2
     lines = _header(d, c, "THD of AP at f0") + [
         "IIN 0 IN DC 0 SIN(0 1u 1meg)", *_loads("", vcm),
-        f"XF IN VCM HP LP AP IB VDD 0 {d.name}", ".control", "op", *_op_figures(d, "xf", "")]
+        f"XF IN VCM HP LP AP IB VDD 0 {d.name}", ".control", "op",
+        *_op_figures(d, "xf", "", fixed and fixed[d.ib_ua])]
     for k, a in enumerate(form.thd_amps_ua):
         lines += [f"alter @iin[sin] = [ 0 {a:g}u $f0v ]",
                   f"let tstop = {form.thd_periods}/$f0v", "let tstep = 1/($f0v*200)",
                   "tran $&tstep $&tstop", f"echo THDAMP {a:g}", "fourier $f0v i(vap)",
                   "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
+
+
+def fixed_from(figures: dict) -> dict:
+    """(gm, C) per bias point of a schematic run, for the post-layout f0 prediction."""
+    return {s["ib_ua"]: (s["gm"], s["c"]) for s in figures["sweep"]}
 
 
 def parse_thd(log: str) -> list[tuple[float, float]]:
@@ -155,12 +169,17 @@ def amp_at_thd(points: list[tuple[float, float]], limit: float = THD_LIMIT_PCT) 
     return points[0][0] if points[0][1] >= limit else points[-1][0]
 
 
-def write_run(d: FilterDesign, c: Corner, run_dir: Path, form: Form) -> dict[str, Path]:
-    """Write dut.spice, corner.lib and the decks of one corner; return the deck paths."""
+def write_run(d: FilterDesign, c: Corner, run_dir: Path, form: Form,
+              dut: str | None = None, fixed: dict | None = None) -> dict[str, Path]:
+    """Write dut.spice, corner.lib and the decks of one corner; return the deck paths.
+    `dut` replaces the schematic netlist (e.g. an extracted one that defines `d.name`
+    with the pins of filter.PINS); `fixed` maps each bias point (uA) to the schematic's
+    (gm, C) for the f0 prediction, since extracted device names differ."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "dut.spice").write_text(flt.netlist(d))
+    (run_dir / "dut.spice").write_text(dut or flt.netlist(d))
     (run_dir / "corner.lib").write_text(c.lib_text())
-    decks = {"ac": ac_deck(d, c, form), "ap2": ap2_deck(d, c, form), "thd": thd_deck(d, c, form)}
+    decks = {name: fn(d, c, form, fixed) for name, fn in
+             (("ac", ac_deck), ("ap2", ap2_deck), ("thd", thd_deck))}
     paths = {}
     for name, text in decks.items():
         paths[name] = run_dir / f"{name}.cir"
@@ -168,9 +187,11 @@ def write_run(d: FilterDesign, c: Corner, run_dir: Path, form: Form) -> dict[str
     return paths
 
 
-def measure(d: FilterDesign, c: Corner, run_dir: Path, form: Form = SHORT) -> dict:
-    """Run the filter benches at one corner; return named figures (SI units)."""
-    paths = write_run(d, c, run_dir, form)
+def measure(d: FilterDesign, c: Corner, run_dir: Path, form: Form = SHORT,
+            dut: str | None = None, fixed: dict | None = None) -> dict:
+    """Run the filter benches at one corner; return named figures (SI units).
+    Post-layout: pass the extracted netlist as `dut` and `fixed_from(schematic figures)`."""
+    paths = write_run(d, c, run_dir, form, dut, fixed)
     ac = ngspice.run(paths["ac"])
     ibs = ib_sweep(d, form)
     sweep = [{"ib_ua": ib, **{q: ac[f"{q}_{k}"] for q in

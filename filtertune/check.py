@@ -1,45 +1,68 @@
-"""`filtertune check`: run the short benches per corner in parallel, hold every figure
-against spec/datasheet.yaml, print one table and write results.json."""
+"""`filtertune check`: run the short benches of every mode at every corner in parallel,
+hold each figure against spec/datasheet.yaml, print one table and write results.json."""
 from __future__ import annotations
 
 import json
-import sys
 import time
 from concurrent.futures import Executor, ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from . import design, filter_bench, kit, spec
 
+# What each mode's bench runs (the brief's list): tuning sweep, THD, second-order AP.
+PLAN = {"CM": dict(sweep=True, thd=True, ap2=True),
+        "TAM": dict(sweep=False, thd=False, ap2="CM"),
+        "TIM": dict(sweep=False, thd=False, ap2=False),
+        "VM": dict(sweep=False, thd=True, ap2=False)}
 
-def _measure(d: design.FilterDesign, corner: str, run_dir: str, full: bool) -> dict:
+
+def mode_design(d: design.FilterDesign, mode: str) -> design.FilterDesign:
+    return d.with_(mode=mode, name=f"{d.name}_{mode.lower()}")
+
+
+def _measure(d: design.FilterDesign, mode: str, corner: str, run_dir: str, full: bool) -> dict:
     form = filter_bench.FULL if full else filter_bench.SHORT
-    return filter_bench.measure(d, kit.corner(corner), Path(run_dir), form)
+    plan = dict(PLAN[mode])
+    if plan["ap2"] == "CM":
+        plan["ap2"] = mode_design(d, "CM")
+    return filter_bench.measure(mode_design(d, mode), kit.corner(corner), Path(run_dir),
+                                form, **plan)
 
 
 def measure_corners(d: design.FilterDesign, corners: list[str], out: Path, full: bool = False,
-                    executor: Executor | None = None, log=print) -> dict[str, dict]:
-    """Figures per corner; corners run in parallel processes (one ngspice each)."""
+                    modes=tuple(PLAN), executor: Executor | None = None,
+                    log=print) -> dict[str, dict]:
+    """Figures per corner, named `<mode>_<figure>`; every (corner, mode) runs in its own
+    process (one ngspice at a time each)."""
     own = executor is None
-    ex = executor or ProcessPoolExecutor(max_workers=min(len(corners), 8))
+    ex = executor or ProcessPoolExecutor()
+    jobs = [(c, m) for c in corners for m in modes]
     t0 = time.monotonic()
+    figs: dict[str, dict] = {c: {} for c in corners}
     try:
-        futs = {ex.submit(_measure, d, c, str(out / "run" / c), full): c for c in corners}
-        figs = {}
+        futs = {ex.submit(_measure, d, m, c, str(out / "run" / c / m.lower()), full): (c, m)
+                for c, m in jobs}
         for n, fut in enumerate(as_completed(futs), 1):
-            c = futs[fut]
-            figs[c] = fut.result()
-            log(f"[{n}/{len(corners)}] corner {c} done ({time.monotonic() - t0:.0f} s)")
+            c, m = futs[fut]
+            figs[c].update({f"{m.lower()}_{k}": v for k, v in fut.result().items()})
+            log(f"[{n}/{len(jobs)}] {c} {m} done ({time.monotonic() - t0:.0f} s)")
     finally:
         if own:
             ex.shutdown()
-    return {c: figs[c] for c in corners}
+    return figs
+
+
+def spec_modes() -> list[str]:
+    """Modes whose figures the spec table holds (figure names start with the mode)."""
+    used = {p["figure"].split("_")[0].upper() for p in spec.load()["parameters"].values()}
+    return [m for m in PLAN if m in used]
 
 
 def check(out: Path, corners: list[str], full: bool = False, log=print) -> int:
     d = design.load(out / "design.yaml")
     for c in corners:
         kit.corner(c)                       # unknown corner: clear error before any run
-    figs = measure_corners(d, corners, out, full, log=log)
+    figs = measure_corners(d, corners, out, full, spec_modes(), log=log)
     rs = spec.rows(figs)
     log(spec.table(rs))
     (out / "results.json").write_text(json.dumps([r.as_dict() for r in rs], indent=1))
@@ -48,6 +71,5 @@ def check(out: Path, corners: list[str], full: bool = False, log=print) -> int:
     n_pend = sum(r.status == "pending" for r in rs)
     log(f"\n{len(rs) - len(failed) - n_pend} pass, {len(failed)} fail, {n_pend} pending")
     for r in failed:
-        log(f"FAIL {r.parameter} at {r.corner}: {r.value} {r.unit} "
-            f"(limits {r.min} .. {r.max})", )
+        log(f"FAIL {r.parameter} at {r.corner}: {r.value} {r.unit} (limits {r.min} .. {r.max})")
     return 1 if failed else 0

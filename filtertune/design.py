@@ -56,6 +56,7 @@ class Sizes:
     ota_n: Dev = Dev(1.5, 1.0, 1)       # OTA output mirror, NMOS unit
     bias_n: Dev = Dev(5, 1.0, 1)      # bias mirrors, NMOS unit (4 units = reference diode)
     bias_p: Dev = Dev(10, 1.0, 1)     # bias mirrors, PMOS unit
+    r_act: Dev = Dev(3.5, 1.0, 1)      # R1/R2 active resistor, NMOS and PMOS each (TAM/TIM/VM)
 
     def validate(self) -> None:
         for f in fields(self):
@@ -92,8 +93,8 @@ class FilterDesign:
     c_pf: float = 10.0
     ib_ua: float = 100.0
     vdd: float = 3.3
-    r1_kohm: float = 1.0        # TAM/VM input resistor (active MOS resistor)
-    r2_kohm: float = 1.0        # TIM/VM output resistor
+    r1_kohm: float = 10.0       # TAM/VM input resistor (active MOS resistor), >> rx of XP
+    r2_kohm: float = 10.0       # TIM/VM output resistor
     mirrors: Mirrors = field(default_factory=Mirrors)
     sizes: Sizes = field(default_factory=Sizes)
 
@@ -111,7 +112,8 @@ class FilterDesign:
                f"{IB_MIN_UA} .. {IB_MAX_UA} uA (hand-analysis bias range)")
         _check(3.0 <= self.vdd <= 3.6, "vdd", self.vdd, "3.0 .. 3.6 V (3.3 V +-10 %)")
         for r in ("r1_kohm", "r2_kohm"):
-            _check(0.2 <= getattr(self, r) <= 20, r, getattr(self, r), "0.2 .. 20 kohm")
+            _check(1 <= getattr(self, r) <= 50, r, getattr(self, r),
+                   "1 .. 50 kohm (>> rx of XP; reachable by the active resistor)")
         self.mirrors.validate()
         self.sizes.validate()
 

@@ -1,17 +1,30 @@
-"""The single-EXCCTA first-order universal filter (paper Fig. 2, Eq. 5-17).
+"""The single-EXCCTA first-order universal filter (paper Fig. 2, Eq. 5-17), four modes.
 
 CM: input current into XP (= IN), Y and VREF at signal ground VCM.
   O+ -> XP closes the loop through the grounded capacitor at ZP+:  I_XP = Iin*sC/(sC+gm)
   O- -> XN makes I_XN = Iin*gm/(sC+gm)
   HP = ZP- (Eq. 5), LP = ZN- (Eq. 6), AP = ZP- + ZN+ (Eq. 7), f0 = gm/(2 pi C) (Eq. 11).
-Output currents are delivered into the HP/LP/AP pins, which the load holds near VCM.
+TAM: the input voltage drives Y; R1 from XP to VCM turns it into -Vin/R1 into XP (Eq. 8-10).
+TIM: as CM, and R2 from each output to VCM turns the output currents into voltages (Eq. 15-17).
+VM: both (Eq. 12-14). The topology around the EXCCTA is the same in every mode.
+Output currents are delivered into the HP/LP/AP pins; in CM/TAM the load holds them near VCM.
 """
 from __future__ import annotations
 
-from . import exccta, kit
+from . import active_r, exccta, kit
 from .design import FilterDesign
 
-PINS = "IN VCM HP LP AP IB VDD VSS"
+HAS_R1 = {"TAM", "VM"}
+HAS_R2 = {"TIM", "VM"}
+
+
+def pins(d: FilterDesign) -> list[str]:
+    p = ["IN", "VCM", "HP", "LP", "AP", "IB"]
+    if d.mode in HAS_R1:
+        p += ["VC1N", "VC1P"]
+    if d.mode in HAS_R2:
+        p += ["VC2N", "VC2P"]
+    return p + ["VDD", "VSS"]
 
 
 def cap_lines(d: FilterDesign, top: str, bot: str) -> list[str]:
@@ -20,14 +33,18 @@ def cap_lines(d: FilterDesign, top: str, bot: str) -> list[str]:
 
 
 def subckt(d: FilterDesign) -> str:
-    name = d.name
-    body = [
-        f"* {d.mode} first-order universal filter, C = {d.c_pf} pF",
-        f"X1 VCM IN XN CZ HP AP AP LP IN XN VCM IB VDD VSS {name}_exccta",
-        *cap_lines(d, "CZ", "VSS"),
-    ]
-    return (exccta.subckt(d) + f".subckt {name} {PINS}\n" + "\n".join(body)
-            + f"\n.ends {name}\n")
+    y, xp = ("IN", "XP") if d.mode in HAS_R1 else ("VCM", "IN")
+    body = [f"* {d.mode} first-order universal filter, C = {d.c_pf} pF",
+            f"X1 {y} {xp} XN CZ HP AP AP LP {xp} XN VCM IB VDD VSS {d.name}_exccta",
+            *cap_lines(d, "CZ", "VSS")]
+    r = d.sizes.r_act
+    if d.mode in HAS_R1:
+        body += active_r.lines("R1", "XP", "VCM", "VC1N", "VC1P", r)
+    if d.mode in HAS_R2:
+        for o in ("HP", "LP", "AP"):
+            body += active_r.lines(f"R2{o}", o, "VCM", "VC2N", "VC2P", r)
+    return (exccta.subckt(d) + f".subckt {d.name} {' '.join(pins(d))}\n" + "\n".join(body)
+            + f"\n.ends {d.name}\n")
 
 
 def netlist(d: FilterDesign) -> str:

@@ -1,10 +1,11 @@
 """ngspice benches of the filter section, written from the design and run per corner.
 
 Each bench is one deck (the model library loads once) whose .control block prints
-`name = value` lines; `measure()` runs the decks of one corner and returns the figures.
-Ideal sources (supply, VCM, IB, test input, ammeter loads) live only here, outside the
-block subcircuit. Output currents are read as the paper defines them: the current into the
-output terminal, i.e. minus the current the block delivers into the load.
+`name = value` lines; `measure()` runs the decks of one design at one corner.
+Ideal sources (supply, VCM, IB, controls, test input, ammeter loads) live only here, outside
+the block subcircuit. Current outputs are read as the paper defines them: the current into
+the output terminal, i.e. minus the current the block delivers into its load. Phases are taken
+relative to the response at the lowest frequency, so one measurement serves every mode.
 """
 from __future__ import annotations
 
@@ -12,12 +13,15 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import active_r
 from . import filter as flt
 from . import ngspice
 from .design import IB_MAX_UA, IB_MIN_UA, FilterDesign
 from .kit import Corner
 
 NFET_M = "msky130_fd_pr__nfet_g5v0d10v5"
+V_IN = {"TAM", "VM"}       # voltage input at Y
+V_OUT = {"TIM", "VM"}      # voltage outputs across R2
 
 
 @dataclass(frozen=True)
@@ -25,15 +29,16 @@ class Form:
     """Short form for CI, full form for the datasheet."""
     ac_ppd: int          # AC points per decade
     ib_points: int       # bias points of the tuning sweep (ends always included)
-    thd_amps_ua: tuple   # input amplitudes of the THD sweep, uA peak
+    thd_amps_ua: tuple   # current-input THD amplitudes, uA peak
+    thd_amps_mv: tuple   # voltage-input THD amplitudes, mV peak
     thd_periods: int
 
 
-SHORT = Form(ac_ppd=40, ib_points=3, thd_amps_ua=(10, 20, 40, 80), thd_periods=6)
-FULL = Form(ac_ppd=100, ib_points=9, thd_amps_ua=(2, 5, 10, 15, 20, 30, 40, 60, 80), thd_periods=10)
+SHORT = Form(40, 3, (10, 20, 40, 80), (25, 50, 100, 200), 6)
+FULL = Form(100, 9, (2, 5, 10, 15, 20, 30, 40, 60, 80), (10, 25, 50, 75, 100, 150, 200, 300), 10)
 
-THD_LIMIT_PCT = 1.0      # THD that defines the usable input amplitude (spec row thd_amp)
-THD_AMP_UA = 10.0        # amplitude of the THD spec row
+THD_LIMIT_PCT = 1.0      # THD that defines the usable input amplitude (rows thd_amp*)
+THD_AT = {"CM": 10.0, "VM": 50.0}   # amplitude of the THD rows: uA (CM), mV (VM)
 
 
 def ib_sweep(d: FilterDesign, form: Form) -> list[float]:
@@ -43,16 +48,49 @@ def ib_sweep(d: FilterDesign, form: Form) -> list[float]:
     return sorted({round(p, 3) for p in pts} | {d.ib_ua})
 
 
-def _header(d: FilterDesign, c: Corner, title: str) -> list[str]:
+def h0(d: FilterDesign) -> float:
+    """Ideal passband gain (paper Eq. 5-17): 1, 1/R1 (S), R2 (ohm), R2/R1."""
+    r1, r2 = d.r1_kohm * 1e3, d.r2_kohm * 1e3
+    return {"CM": 1.0, "TAM": 1 / r1, "TIM": r2, "VM": r2 / r1}[d.mode]
+
+
+def controls(d: FilterDesign, c: Corner) -> dict[str, float]:
+    """Gate voltages of R1/R2 at corner c (DesignError if the corner cannot reach R)."""
+    out = {}
+    for tag, field, modes in (("1", "r1_kohm", flt.HAS_R1), ("2", "r2_kohm", flt.HAS_R2)):
+        if d.mode in modes:
+            ctl = active_r.control(getattr(d, field) * 1e3, d.sizes.r_act, c, field)
+            out[f"VC{tag}N"], out[f"VC{tag}P"] = ctl.vcn, ctl.vcp
+    return out
+
+
+def _header(d: FilterDesign, c: Corner, title: str, designs=()) -> list[str]:
     vcm = c.vdd / 2
+    ctl = {}
+    for x in (d, *designs):
+        ctl.update(controls(x, c))
     return [f"* {title}: {d.name} at corner {c.name}", ".include corner.lib",
             ".include dut.spice", f".temp {c.temp:g}",
             f"VDD VDD 0 {c.vdd:g}", f"VCM VCM 0 {vcm:g}", f"IB VDD IB {d.ib_ua:g}u",
-            ".options savecurrents"]
+            *(f"V{n} {n} 0 {v:g}" for n, v in ctl.items()), ".options savecurrents"]
 
 
-def _loads(suffix: str, vcm: float) -> list[str]:
-    return [f"V{o}{suffix} {o}{suffix} 0 {vcm:g}" for o in ("HP", "LP", "AP")]
+def _dut(d: FilterDesign, inst: str, inp: str, sfx: str, ib: str = "IB") -> str:
+    """Instance line: outputs HP<sfx> LP<sfx> AP<sfx>, controls on the shared VC nodes."""
+    node = {"IN": inp, "HP": f"HP{sfx}", "LP": f"LP{sfx}", "AP": f"AP{sfx}", "IB": ib,
+            "VSS": "0"}
+    return f"X{inst} " + " ".join(node.get(p, p) for p in flt.pins(d)) + f" {d.name}"
+
+
+def _io(d: FilterDesign, c: Corner, sfx: str = "") -> tuple[list[str], dict[str, str]]:
+    """Input source and output loads/probes; returns (lines, quantity per output)."""
+    vcm = c.vdd / 2
+    src = (f"VIN IN 0 DC {vcm:g} AC 1 SIN({vcm:g} 1m 1meg)" if d.mode in V_IN
+           else "IIN 0 IN DC 0 AC 1 SIN(0 1u 1meg)")
+    if d.mode in V_OUT:
+        return [src], {o: f"v({o}{sfx})" for o in ("hp", "lp", "ap")}
+    return ([src, *(f"V{o}{sfx} {o}{sfx} 0 {vcm:g}" for o in ("HP", "LP", "AP"))],
+            {o: f"-i(v{o}{sfx})" for o in ("hp", "lp", "ap")})
 
 
 def _op_figures(d: FilterDesign, inst: str, k: str, fixed: tuple | None = None) -> list[str]:
@@ -65,64 +103,69 @@ def _op_figures(d: FilterDesign, inst: str, k: str, fixed: tuple | None = None) 
     else:
         gm = "(" + "+".join(f"@m.{inst}.x1.xmi{i}.{NFET_M}[gm]" for i in (1, 2)) + \
              f")/2*{d.mirrors.ota_out}"
+        if d.mode in flt.HAS_R1:
+            # R1 and the XP resistance rx = 1/(gm_n + gm_p) of the class-AB output share
+            # the OTA's feedback current: gm_eff = gm R1/(R1 + rx)
+            rx = "1/(" + "+".join(f"@m.{inst}.x1.xmoxp{t}.msky130_fd_pr__{t}fet_g5v0d10v5[gm]"
+                                  for t in "np") + ")"
+            gm = f"{gm}*{d.r1_kohm * 1e3:g}/({d.r1_kohm * 1e3:g}+{rx})"
         m = d.mim_plates()[2]
         c = "+".join(f"@c.{inst}.xc1{'' if m == 1 else f'_{i}'}.c1[capacitance]"
                      for i in range(m))
-    return [f"let gm{k} = {gm}",
-            f"let c{k} = {c}",
-            f"let f0pred{k} = gm{k}/(2*pi*c{k})",
-            f"let idd{k} = -i(vdd)",
-            f"print gm{k} c{k} f0pred{k} idd{k}",
-            f'set f0v = "$&f0pred{k}"']
+    return [f"let gm{k} = {gm}", f"let c{k} = {c}",
+            f"let f0pred{k} = gm{k}/(2*pi*c{k})", f"let idd{k} = -i(vdd)",
+            f"print gm{k} c{k} f0pred{k} idd{k}", f'set f0v = "$&f0pred{k}"']
 
 
-def _ac_measures(k: str, s: str = "") -> list[str]:
-    """f0 three ways, AP flatness over 0.1..10 f0 and AP phase at the predicted f0."""
+def _ac_measures(q: dict[str, str], k: str) -> list[str]:
+    """f0 three ways, passband gains, AP flatness over 0.1..10 f0, AP phase at predicted f0."""
     return [
-        f"let lp = db(-i(vlp{s}))", f"let hp = db(-i(vhp{s}))", f"let ap = db(-i(vap{s}))",
-        f"let php = 180/pi*cph(-i(vap{s}))",
-        "let lpn = lp - lp[0]", "let hpn = hp - vecmax(hp)",
+        f"let lpm = mag({q['lp']})", f"let hpm = mag({q['hp']})",
+        # names must not shadow node vectors (v(ap) would read a vector called ap)
+        f"let lpdb = db({q['lp']})", f"let hpdb = db({q['hp']})", f"let apdb = db({q['ap']})",
+        f"let phr = cph({q['ap']})", "let php = 180/pi*(phr - phr[0])",
+        "let lpn = lpdb - lpdb[0]", "let hpn = hpdb - vecmax(hpdb)",
         f"meas ac f0lp{k} when lpn=-3.0103 fall=1",
         f"meas ac f0hp{k} when hpn=-3.0103 rise=1",
         f"meas ac f0ap{k} when php=-90",
         f"meas ac phf0{k} find php at=$f0v",
         f"let lo = f0ap{k}/10", f"let hi = f0ap{k}*10",
-        f"meas ac apmax{k} max ap from=$&lo to=$&hi",
-        f"meas ac apmin{k} min ap from=$&lo to=$&hi",
+        f"meas ac apmax{k} max apdb from=$&lo to=$&hi",
+        f"meas ac apmin{k} min apdb from=$&lo to=$&hi",
         f"let apflat{k} = apmax{k} - apmin{k}",
-        f"let lpdc{k} = lp[0]", f"let track{k} = 100*(f0ap{k}/$f0v - 1)",
-        f"print apflat{k} lpdc{k} track{k}",
+        f"let lpdc{k} = lpm[0]", f"let hpinf{k} = vecmax(hpm)",
+        f"let track{k} = 100*(f0ap{k}/$f0v - 1)",
+        f"print apflat{k} lpdc{k} hpinf{k} track{k}",
     ]
 
 
-def ac_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None) -> str:
-    """AC of LP/HP/AP with op figures, at every bias point of the tuning sweep."""
-    vcm = c.vdd / 2
-    lines = _header(d, c, "AC, f0 tracking and tuning") + [
-        "IIN 0 IN DC 0 AC 1", *_loads("", vcm),
-        f"XF IN VCM HP LP AP IB VDD 0 {d.name}", ".control"]
-    for k, ib in enumerate(ib_sweep(d, form)):
+def ac_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None,
+            ibs: list[float] | None = None) -> str:
+    """AC of LP/HP/AP with op figures, at every bias point given (tuning sweep)."""
+    io, q = _io(d, c)
+    lines = _header(d, c, f"{d.mode} AC, f0 tracking and tuning") + [
+        *io, _dut(d, "F", "IN", ""), ".control"]
+    for k, ib in enumerate(ibs or [d.ib_ua]):
         lines += [f"alter IB dc = {ib:g}u", "op",
                   *_op_figures(d, "xf", f"_{k}", fixed and fixed[ib]),
-                  f"let ib_{k} = {ib:g}", f"print ib_{k}",
-                  f"ac dec {form.ac_ppd} 10k 1G", *_ac_measures(f"_{k}"), "destroy all"]
+                  f"ac dec {form.ac_ppd} 10k 1G", *_ac_measures(q, f"_{k}"), "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def ap2_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None) -> str:
-    """Second-order all-pass: two sections in cascade (paper Fig. 19a); the AP current of
-    the first drives XP of the second, so the pair gives AP^2: -180 deg at f0."""
-    vcm = c.vdd / 2
-    lines = _header(d, c, "cascaded second-order AP") + [
-        "IIN 0 IN DC 0 AC 1",
-        f"VHP1 HP1 0 {vcm:g}", f"VLP1 LP1 0 {vcm:g}",
-        f"XF1 IN VCM HP1 LP1 MID IB VDD 0 {d.name}",
-        f"XF2 MID VCM HP2 LP2 AP2 IB2 VDD 0 {d.name}",
-        f"IB2 VDD IB2 {d.ib_ua:g}u",
-        f"VHP2 HP2 0 {vcm:g}", f"VLP2 LP2 0 {vcm:g}", f"VAP2 AP2 0 {vcm:g}",
+def ap2_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None,
+             second: FilterDesign | None = None) -> str:
+    """Second-order all-pass (paper Fig. 19): the AP current of section 1 drives XP of a
+    current-mode section 2, so the pair gives AP^2: -180 deg at f0."""
+    second = second or d
+    io, q = _io(d, c, "1")
+    lines = _header(d, c, f"{d.mode} cascaded second-order AP", (second,)) + [
+        *[l for l in io if not l.startswith("VAP")],
+        _dut(d, "F1", "IN", "1").replace(" AP1 ", " MID "),
+        _dut(second, "F2", "MID", "2", "IB2"), f"IB2 VDD IB2 {d.ib_ua:g}u",
+        *(f"V{o}2 {o}2 0 {c.vdd / 2:g}" for o in ("HP", "LP", "AP")),
         ".control", "op", *_op_figures(d, "xf1", "", fixed and fixed[d.ib_ua]),
         f"ac dec {form.ac_ppd} 10k 1G",
-        "let ph2 = 180/pi*cph(i(vap2))", "let g2 = db(i(vap2))",
+        "let phr = cph(i(vap2))", "let ph2 = 180/pi*(phr - phr[0])", "let g2 = db(i(vap2))",
         "meas ac f180 when ph2=-180", "meas ac ph2f0 find ph2 at=$f0v",
         "let lo = f180/10", "let hi = f180*10",
         "meas ac ap2max max g2 from=$&lo to=$&hi", "meas ac ap2min min g2 from=$&lo to=$&hi",
@@ -132,18 +175,38 @@ def ap2_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None) 
 
 
 def thd_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None) -> str:
-    """THD of the AP output current at the predicted f0 against input amplitude."""
-    vcm = c.vdd / 2
-    lines = _header(d, c, "THD of AP at f0") + [
-        "IIN 0 IN DC 0 SIN(0 1u 1meg)", *_loads("", vcm),
-        f"XF IN VCM HP LP AP IB VDD 0 {d.name}", ".control", "op",
+    """THD of the AP output at the predicted f0 against input amplitude."""
+    io, q = _io(d, c)
+    vin = d.mode in V_IN
+    src, dc, unit = ("vin", c.vdd / 2, "m") if vin else ("iin", 0, "u")
+    amps = form.thd_amps_mv if vin else form.thd_amps_ua
+    lines = _header(d, c, f"{d.mode} THD of AP at f0") + [
+        *io, _dut(d, "F", "IN", ""), ".control", "op",
         *_op_figures(d, "xf", "", fixed and fixed[d.ib_ua])]
-    for k, a in enumerate(form.thd_amps_ua):
-        lines += [f"alter @iin[sin] = [ 0 {a:g}u $f0v ]",
+    for a in amps:
+        lines += [f"alter @{src}[sin] = [ {dc:g} {a:g}{unit} $f0v ]",
                   f"let tstop = {form.thd_periods}/$f0v", "let tstep = 1/($f0v*200)",
-                  "tran $&tstep $&tstop", f"echo THDAMP {a:g}", "fourier $f0v i(vap)",
+                  "tran $&tstep $&tstop", f"echo THDAMP {a:g}", f"fourier $f0v {q['ap']}",
                   "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
+
+
+def parse_thd(log: str) -> list[tuple[float, float]]:
+    """(amplitude, THD %) pairs from the fourier tables of thd_deck."""
+    amps = [float(a) for a in re.findall(r"^THDAMP (\S+)", log, re.M)]
+    thds = [float(t) for t in re.findall(r"THD:\s*([-+.\deE]+)\s*%", log)]
+    if not amps or len(amps) != len(thds):
+        raise ngspice.SimError(f"THD bench: {len(amps)} amplitudes but {len(thds)} results")
+    return list(zip(amps, thds))
+
+
+def amp_at_thd(points: list[tuple[float, float]], limit: float = THD_LIMIT_PCT) -> float:
+    """Input amplitude where THD first reaches `limit` (linear interpolation); the largest
+    amplitude tried if it never does (so the figure is a lower bound)."""
+    for (a0, t0), (a1, t1) in zip(points, points[1:]):
+        if t0 < limit <= t1:
+            return a0 + (a1 - a0) * (limit - t0) / (t1 - t0)
+    return points[0][0] if points[0][1] >= limit else points[-1][0]
 
 
 def fixed_from(figures: dict) -> dict:
@@ -151,67 +214,59 @@ def fixed_from(figures: dict) -> dict:
     return {s["ib_ua"]: (s["gm"], s["c"]) for s in figures["sweep"]}
 
 
-def parse_thd(log: str) -> list[tuple[float, float]]:
-    """(amplitude uA, THD %) pairs from the fourier tables of thd_deck."""
-    amps = [float(a) for a in re.findall(r"^THDAMP (\S+)", log, re.M)]
-    thds = [float(t) for t in re.findall(r"THD:\s*([-+.\deE]+)\s*%", log)]
-    if len(amps) != len(thds):
-        raise ngspice.SimError(f"THD bench: {len(amps)} amplitudes but {len(thds)} results")
-    return list(zip(amps, thds))
-
-
-def amp_at_thd(points: list[tuple[float, float]], limit: float = THD_LIMIT_PCT) -> float:
-    """Input amplitude where THD first reaches `limit` (linear interpolation); the largest
-    amplitude tried if it never does (reported as at least that)."""
-    for (a0, t0), (a1, t1) in zip(points, points[1:]):
-        if t0 < limit <= t1:
-            return a0 + (a1 - a0) * (limit - t0) / (t1 - t0)
-    return points[0][0] if points[0][1] >= limit else points[-1][0]
-
-
-def write_run(d: FilterDesign, c: Corner, run_dir: Path, form: Form,
-              dut: str | None = None, fixed: dict | None = None) -> dict[str, Path]:
-    """Write dut.spice, corner.lib and the decks of one corner; return the deck paths.
-    `dut` replaces the schematic netlist (e.g. an extracted one that defines `d.name`
-    with the pins of filter.PINS); `fixed` maps each bias point (uA) to the schematic's
-    (gm, C) for the f0 prediction, since extracted device names differ."""
+def write_benches(d: FilterDesign, c: Corner, run_dir: Path, form: Form = SHORT,
+                  dut: str | None = None, fixed: dict | None = None, sweep: bool = True,
+                  thd: bool = True, ap2: FilterDesign | bool = True) -> dict[str, Path]:
+    """Write dut.spice, corner.lib and the decks of design d at corner c (see measure)."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "dut.spice").write_text(dut or flt.netlist(d))
+    second = ap2 if isinstance(ap2, FilterDesign) else d
+    duts = [d] + ([second] if ap2 and second is not d else [])
+    (run_dir / "dut.spice").write_text(dut or "".join(flt.netlist(x) for x in duts))
     (run_dir / "corner.lib").write_text(c.lib_text())
-    decks = {name: fn(d, c, form, fixed) for name, fn in
-             (("ac", ac_deck), ("ap2", ap2_deck), ("thd", thd_deck))}
+    texts = {"ac": ac_deck(d, c, form, fixed, ib_sweep(d, form) if sweep else [d.ib_ua])}
+    if ap2:
+        texts["ap2"] = ap2_deck(d, c, form, fixed, second)
+    if thd:
+        texts["thd"] = thd_deck(d, c, form, fixed)
     paths = {}
-    for name, text in decks.items():
+    for name, text in texts.items():
         paths[name] = run_dir / f"{name}.cir"
         paths[name].write_text(text)
     return paths
 
 
 def measure(d: FilterDesign, c: Corner, run_dir: Path, form: Form = SHORT,
-            dut: str | None = None, fixed: dict | None = None) -> dict:
-    """Run the filter benches at one corner; return named figures (SI units).
-    Post-layout: pass the extracted netlist as `dut` and `fixed_from(schematic figures)`."""
-    paths = write_run(d, c, run_dir, form, dut, fixed)
+            dut: str | None = None, fixed: dict | None = None, sweep: bool = True,
+            thd: bool = True, ap2: FilterDesign | bool = True) -> dict:
+    """Run the benches of design d at corner c; return named figures (SI units).
+
+    sweep: tune IB over its range (else the design's bias only); thd: THD against amplitude;
+    ap2: cascaded second-order AP (True: two sections of d; a design: d then that one).
+    Post-layout: pass the extracted netlist as `dut` and `fixed_from(schematic figures)`.
+    """
+    paths = write_benches(d, c, run_dir, form, dut, fixed, sweep, thd, ap2)
+    ibs = ib_sweep(d, form) if sweep else [d.ib_ua]
     ac = ngspice.run(paths["ac"])
-    ibs = ib_sweep(d, form)
-    sweep = [{"ib_ua": ib, **{q: ac[f"{q}_{k}"] for q in
-              ("gm", "c", "f0pred", "idd", "f0lp", "f0hp", "f0ap", "phf0", "apflat",
-               "lpdc", "track")}} for k, ib in enumerate(ibs)]
-    nom = sweep[ibs.index(d.ib_ua)]
-    ap2 = ngspice.run(paths["ap2"])
-    thd_vals, log = ngspice.run_log(paths["thd"])
-    thd = parse_thd(log)
-    at_amp = dict(thd).get(THD_AMP_UA)
-    return {
-        "f0_min": sweep[0]["f0ap"], "f0_max": sweep[-1]["f0ap"],
-        "f0": nom["f0ap"], "f0_lp": nom["f0lp"], "f0_hp": nom["f0hp"],
-        "f0_pred": nom["f0pred"], "gm": nom["gm"], "c": nom["c"],
-        "ap_flatness": nom["apflat"], "ap_phase_f0": nom["phf0"],
-        "f0_tracking": nom["track"],
-        "f0_tracking_worst": max((s["track"] for s in sweep), key=abs),
-        "lp_gain_dc": nom["lpdc"],
-        "idd_filter": nom["idd"],
-        "ap2_phase_f0": ap2["ph2f0"], "ap2_f180_err": ap2["ap2err"],
-        "thd": at_amp, "thd_amp": amp_at_thd(thd),
-        "sweep": sweep, "thd_curve": thd,
-    }
+    keys = ("gm", "c", "f0pred", "idd", "f0lp", "f0hp", "f0ap", "phf0", "apflat", "lpdc",
+            "hpinf", "track")
+    pts = [{"ib_ua": ib, **{q: ac[f"{q}_{k}"] for q in keys}} for k, ib in enumerate(ibs)]
+    nom = pts[ibs.index(d.ib_ua)]
+    out = {"f0": nom["f0ap"], "f0_pred": nom["f0pred"], "gm": nom["gm"], "c": nom["c"],
+           "f0_lp_dev": 100 * (nom["f0lp"] / nom["f0ap"] - 1),
+           "f0_hp_dev": 100 * (nom["f0hp"] / nom["f0ap"] - 1),
+           "ap_flatness": nom["apflat"], "ap_phase_f0": nom["phf0"],
+           "f0_tracking": nom["track"], "idd_filter": nom["idd"],
+           "h0_lp_err": 100 * (nom["lpdc"] / h0(d) - 1),
+           "h0_hp_err": 100 * (nom["hpinf"] / h0(d) - 1), "sweep": pts}
+    if sweep:
+        out.update(f0_min=pts[0]["f0ap"], f0_max=pts[-1]["f0ap"],
+                   f0_tracking_worst=max((p["track"] for p in pts), key=abs))
+    if "ap2" in paths:
+        r = ngspice.run(paths["ap2"])
+        out.update(ap2_phase_f0=r["ph2f0"], ap2_f180_err=r["ap2err"], ap2_flatness=r["ap2flat"])
+    if "thd" in paths:
+        _, log = ngspice.run_log(paths["thd"])
+        curve = parse_thd(log)
+        out.update(thd=dict(curve).get(THD_AT.get(d.mode)), thd_amp=amp_at_thd(curve),
+                   thd_curve=curve)
+    return out

@@ -19,7 +19,8 @@ from .design import FilterDesign
 def write_views(d: FilterDesign, out: Path) -> None:
     (out / "design.yaml").write_text(yaml.safe_dump({"filter": d.to_dict()}, sort_keys=False))
     (out / f"{d.name}.spice").write_text(flt.netlist(d))
-    filter_bench.write_run(d, kit.corner("tt"), out / "benches", filter_bench.FULL)
+    # The full-form benches at tt, ready to run by hand (ngspice -b) or by `filtertune check`.
+    filter_bench.write_benches(d, kit.corner("tt"), out / "benches", filter_bench.FULL)
 
 
 def generate(d: FilterDesign, out: Path) -> Path:

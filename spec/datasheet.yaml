@@ -39,7 +39,7 @@ parameters:
     display: Tuning range, lowest f0
     description: AP -90 deg frequency at IB = 10 uA (bottom of the bias range), C = 10 pF
     unit: MHz
-    figure: f0_min
+    figure: cm_f0_min
     scale: 1.0e-6
     spec: {maximum: {value: 3.0, fail: true}}
     hand: 1.5
@@ -49,7 +49,7 @@ parameters:
     display: Tuning range, highest f0
     description: AP -90 deg frequency at IB = 400 uA (top of the bias range), C = 10 pF
     unit: MHz
-    figure: f0_max
+    figure: cm_f0_max
     scale: 1.0e-6
     spec: {minimum: {value: 10.0, fail: true}}
     hand: 20.5
@@ -59,7 +59,7 @@ parameters:
     display: AP gain flatness
     description: max - min of |AP| over 0.1 f0 .. 10 f0 at IB = 100 uA
     unit: dB
-    figure: ap_flatness
+    figure: cm_ap_flatness
     spec: {maximum: {value: 2.0, fail: true}}
     hand: 1.0
     derivation: AP flatness
@@ -67,7 +67,7 @@ parameters:
     display: AP phase at f0
     description: AP phase at the predicted f0 = gm/(2 pi C) from the operating point
     unit: deg
-    figure: ap_phase_f0
+    figure: cm_ap_phase_f0
     spec: {minimum: {value: -100, fail: true}, typical: {value: -90}, maximum: {value: -80, fail: true}}
     hand: -90
     derivation: f0 tracking
@@ -76,7 +76,7 @@ parameters:
     display: f0 tracking
     description: measured AP f0 against gm/(2 pi C), gm and C read from the operating point, IB = 100 uA
     unit: '%'
-    figure: f0_tracking
+    figure: cm_f0_tracking
     spec: {minimum: {value: -10, fail: true}, maximum: {value: 10, fail: true}}
     hand: -4
     derivation: f0 tracking
@@ -85,7 +85,7 @@ parameters:
     display: f0 tracking over the bias range
     description: worst tracking error over the tuning sweep (IB 10 .. 400 uA)
     unit: '%'
-    figure: f0_tracking_worst
+    figure: cm_f0_tracking_worst
     spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
     hand: -15
     derivation: f0 tracking
@@ -93,7 +93,7 @@ parameters:
     display: Second-order AP phase at f0
     description: two cascaded sections (paper Fig. 19a), phase at the predicted f0
     unit: deg
-    figure: ap2_phase_f0
+    figure: cm_ap2_phase_f0
     spec: {minimum: {value: -200, fail: true}, typical: {value: -180}, maximum: {value: -160, fail: true}}
     hand: -180
     derivation: f0 tracking
@@ -101,7 +101,7 @@ parameters:
     display: Filter supply current
     description: VDD current of one section at IB = 100 uA, IB included
     unit: mA
-    figure: idd_filter
+    figure: cm_idd_filter
     scale: 1.0e3
     spec: {maximum: {value: 2.0, fail: true}}
     hand: 1.48
@@ -110,7 +110,7 @@ parameters:
     display: THD of AP at f0, 10 uA
     description: THD of the AP output current, 10 uA peak sine input at f0
     unit: '%'
-    figure: thd
+    figure: cm_thd
     spec: {maximum: {value: 1.0, fail: true}}
     hand: 0.1
     derivation: Linearity
@@ -118,7 +118,7 @@ parameters:
     display: Input amplitude at 1 % THD
     description: CM input amplitude at which THD of AP at f0 reaches 1 % (the largest amplitude tried if never)
     unit: uA
-    figure: thd_amp
+    figure: cm_thd_amp
     spec: {minimum: {value: 30, fail: true}}
     hand: 50
     derivation: Linearity

@@ -106,3 +106,18 @@ def test_sizes_reach_netlist():
     d = design.from_dict({"sizes": {"ota_in": {"w": 30, "l": 2, "nf": 3}}})
     pair = [l for l in exccta.subckt(d).splitlines() if re.match(r"XMI[12] ", l)]
     assert len(pair) == 2 and all("w=30 l=2 nf=3" in l for l in pair)
+
+
+@pytest.mark.parametrize("mode, r1, r2", [("CM", 0, 0), ("TAM", 1, 0), ("TIM", 0, 3), ("VM", 1, 3)])
+def test_modes_place_active_resistors(mode, r1, r2):
+    """Same topology in every mode; R1 at XP for voltage input, one R2 per output."""
+    text = flt.subckt(FilterDesign(mode=mode))
+    body = text.split(".ends")[-2]
+    assert body.count("XR1N ") == r1 and body.count("XR2") == 2 * r2
+    assert ("VC1N" in flt.pins(FilterDesign(mode=mode))) == bool(r1)
+
+
+def test_unreachable_resistance_is_refused():
+    from filtertune import active_r
+    with pytest.raises(DesignError, match=r"r1_kohm = 1 kohm is invalid: allowed >= .* kohm"):
+        active_r.control(1e3, FilterDesign().sizes.r_act, kit.corner("ss_hot"), "r1_kohm")

@@ -7,7 +7,7 @@ import time
 from concurrent.futures import Executor, ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from . import design, filter_bench, kit, spec
+from . import design, filter_bench, kit, mc, spec
 
 # What each mode's bench runs (the brief's list): tuning sweep, THD, second-order AP.
 PLAN = {"CM": dict(sweep=True, thd=True, ap2=True),
@@ -29,23 +29,34 @@ def _measure(d: design.FilterDesign, mode: str, corner: str, run_dir: str, full:
                                 form, **plan)
 
 
+def _mc(master: design.FilterDesign, slave: design.FilterDesign, corner: str, run_dir: str,
+        runs: int, seed: int) -> dict:
+    return mc.run(master, slave, kit.corner(corner), Path(run_dir), runs, seed)
+
+
 def measure_corners(d: design.FilterDesign, corners: list[str], out: Path, full: bool = False,
-                    modes=tuple(PLAN), executor: Executor | None = None,
-                    log=print) -> dict[str, dict]:
+                    modes=tuple(PLAN), executor: Executor | None = None, log=print,
+                    slave: design.FilterDesign | None = None, mc_runs: int = 0,
+                    seed: int = 1) -> dict[str, dict]:
     """Figures per corner, named `<mode>_<figure>`; every (corner, mode) runs in its own
-    process (one ngspice at a time each)."""
+    process (one ngspice at a time each). With mc_runs, the master-slave Monte Carlo runs
+    at the first corner (mismatch models of that corner) beside them."""
     own = executor is None
     ex = executor or ProcessPoolExecutor()
-    jobs = [(c, m) for c in corners for m in modes]
     t0 = time.monotonic()
     figs: dict[str, dict] = {c: {} for c in corners}
     try:
         futs = {ex.submit(_measure, d, m, c, str(out / "run" / c / m.lower()), full): (c, m)
-                for c, m in jobs}
+                for c in corners for m in modes}
+        if mc_runs:
+            s = slave or d.with_(name=f"{d.name}_slave")
+            futs[ex.submit(_mc, d, s, corners[0], str(out / "run" / corners[0] / "mc"),
+                           mc_runs, seed)] = (corners[0], "MC")
         for n, fut in enumerate(as_completed(futs), 1):
             c, m = futs[fut]
-            figs[c].update({f"{m.lower()}_{k}": v for k, v in fut.result().items()})
-            log(f"[{n}/{len(jobs)}] {c} {m} done ({time.monotonic() - t0:.0f} s)")
+            res = fut.result()
+            figs[c].update(res if m == "MC" else {f"{m.lower()}_{k}": v for k, v in res.items()})
+            log(f"[{n}/{len(futs)}] {c} {m} done ({time.monotonic() - t0:.0f} s)")
     finally:
         if own:
             ex.shutdown()
@@ -58,11 +69,14 @@ def spec_modes() -> list[str]:
     return [m for m in PLAN if m in used]
 
 
-def check(out: Path, corners: list[str], full: bool = False, log=print) -> int:
+def check(out: Path, corners: list[str], full: bool = False, mc_runs: int = 30, seed: int = 1,
+          log=print) -> int:
     d = design.load(out / "design.yaml")
+    slave = design.load_slave(out / "design.yaml")
     for c in corners:
         kit.corner(c)                       # unknown corner: clear error before any run
-    figs = measure_corners(d, corners, out, full, spec_modes(), log=log)
+    figs = measure_corners(d, corners, out, full, spec_modes(), log=log, slave=slave,
+                           mc_runs=mc_runs, seed=seed)
     rs = spec.rows(figs)
     log(spec.table(rs))
     (out / "results.json").write_text(json.dumps([r.as_dict() for r in rs], indent=1))

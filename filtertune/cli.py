@@ -20,13 +20,17 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("dir", type=Path)
     c.add_argument("--corners", default="tt,ss_hot,ff_cold")
     c.add_argument("--full", action="store_true", help="full bench forms (datasheet)")
+    c.add_argument("--mc", type=int, default=30, help="master-slave Monte Carlo samples")
+    c.add_argument("--seed", type=int, default=1, help="first Monte Carlo seed")
     a = ap.parse_args(argv)
     try:
         if a.cmd == "generate":
-            d = design.load(a.config)
-            print(f"wrote {generate.generate(d, a.out)}")
+            d, slave = design.load(a.config), design.load_slave(a.config)
+            print(f"wrote {generate.generate(d, a.out, slave)}")
             return 0
-        return check.check(a.dir, [s for s in a.corners.split(",") if s], a.full)
+        if a.mc < 2:
+            raise design.DesignError(f"--mc = {a.mc} is invalid: allowed >= 2 samples")
+        return check.check(a.dir, [s for s in a.corners.split(",") if s], a.full, a.mc, a.seed)
     except (design.DesignError, KitError, SimError, FileNotFoundError) as e:
         print(f"filtertune: error: {e}", file=sys.stderr)
         return 2

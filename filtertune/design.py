@@ -34,6 +34,10 @@ class Dev:
     nf: int = 1
 
     def validate(self, name: str) -> None:
+        for f in ("w", "l"):
+            v = getattr(self, f)
+            _check(isinstance(v, (int, float)) and not isinstance(v, bool), f"{name}.{f}", v,
+                   "a number (um)")
         _check(isinstance(self.nf, int) and self.nf >= 1, f"{name}.nf", self.nf, "an integer >= 1")
         _check(self.l >= kit.L_MIN, f"{name}.l", self.l, f">= {kit.L_MIN} um (HV gate minimum)")
         _check(self.l <= 20, f"{name}.l", self.l, "<= 20 um")
@@ -54,8 +58,8 @@ class Sizes:
     ota_in: Dev = Dev(60, 1.0, 6)     # OTA input pair, NMOS
     ota_p: Dev = Dev(4, 1.0, 1)       # OTA loads and output copies, PMOS unit
     ota_n: Dev = Dev(1.5, 1.0, 1)       # OTA output mirror, NMOS unit
-    bias_n: Dev = Dev(5, 1.0, 1)      # bias mirrors, NMOS unit (4 units = reference diode)
-    bias_p: Dev = Dev(10, 1.0, 1)     # bias mirrors, PMOS unit
+    bias_n: Dev = Dev(10, 2.0, 1)     # bias mirrors, NMOS unit (4 units = reference diode)
+    bias_p: Dev = Dev(20, 2.0, 1)     # bias mirrors, PMOS unit
     r_act: Dev = Dev(3.5, 1.0, 1)      # R1/R2 active resistor, NMOS and PMOS each (TAM/TIM/VM)
 
     def validate(self) -> None:
@@ -75,7 +79,8 @@ class Mirrors:
     def validate(self) -> None:
         for f in fields(self):
             v = getattr(self, f.name)
-            _check(0.25 <= v <= 8 and (v * 4).is_integer(), f"mirrors.{f.name}", v,
+            _check(isinstance(v, (int, float)) and 0.25 <= v <= 8 and (v * 4).is_integer(),
+                   f"mirrors.{f.name}", v,
                    "0.25 .. 8 in steps of 0.25 (unit devices of the mirror)")
 
 
@@ -104,6 +109,9 @@ class FilterDesign:
     def validate(self) -> None:
         _check(isinstance(self.name, str) and self.name.isidentifier(), "name", self.name,
                "a SPICE-safe identifier (letters, digits, _)")
+        for f in ("c_pf", "ib_ua", "vdd", "r1_kohm", "r2_kohm"):
+            v = getattr(self, f)
+            _check(isinstance(v, (int, float)) and not isinstance(v, bool), f, v, "a number")
         _check(self.mode in MODES, "mode", self.mode, " | ".join(MODES))
         cmin = kit.mim_cap_f(kit.MIM_MIN_SIDE, kit.MIM_MIN_SIDE) * 1e12
         _check(isinstance(self.c_pf, (int, float)) and cmin <= self.c_pf <= C_MAX_PF, "c_pf",
@@ -162,10 +170,34 @@ def from_dict(data: dict) -> FilterDesign:
         raise DesignError(str(e)) from None
 
 
-def load(path: str | Path) -> FilterDesign:
-    text = Path(path).read_text()
+def _merge(base: dict, over: dict) -> dict:
+    out = dict(base)
+    for k, v in over.items():
+        out[k] = _merge(base[k], v) if isinstance(v, dict) and isinstance(base.get(k), dict) else v
+    return out
+
+
+def _read(path: str | Path) -> dict:
     try:
-        data = yaml.safe_load(text) or {}
+        data = yaml.safe_load(Path(path).read_text()) or {}
     except yaml.YAMLError as e:
         raise DesignError(f"{path}: not valid YAML: {e}") from None
-    return from_dict(data.get("filter", data) if isinstance(data, dict) else data)
+    if not isinstance(data, dict):
+        raise DesignError(f"{path}: expected a mapping with a `filter:` section")
+    return data
+
+
+def load(path: str | Path) -> FilterDesign:
+    data = _read(path)
+    return from_dict(data.get("filter", data))
+
+
+def load_slave(path: str | Path) -> FilterDesign:
+    """The slave section of a master-slave pair: the master's design with the `slave:`
+    overrides of the file (none: an identical section), named <master>_slave."""
+    data = _read(path)
+    master = from_dict(data.get("filter", data))
+    over = data.get("slave") or {}
+    if not isinstance(over, dict):
+        raise DesignError(f"{path}: `slave:` must be a mapping of design fields")
+    return from_dict(_merge(master.to_dict(), {**over, "name": f"{master.name}_slave"}))

@@ -16,19 +16,22 @@ from . import filter_bench, kit
 from .design import FilterDesign
 
 
-def write_views(d: FilterDesign, out: Path) -> None:
-    (out / "design.yaml").write_text(yaml.safe_dump({"filter": d.to_dict()}, sort_keys=False))
+def write_views(d: FilterDesign, out: Path, slave: FilterDesign | None = None) -> None:
+    doc = {"filter": d.to_dict()}
+    if slave is not None and slave.with_(name=d.name) != d:
+        doc["slave"] = slave.to_dict()
+    (out / "design.yaml").write_text(yaml.safe_dump(doc, sort_keys=False))
     (out / f"{d.name}.spice").write_text(flt.netlist(d))
     # The full-form benches at tt, ready to run by hand (ngspice -b) or by `filtertune check`.
     filter_bench.write_benches(d, kit.corner("tt"), out / "benches", filter_bench.FULL)
 
 
-def generate(d: FilterDesign, out: Path) -> Path:
+def generate(d: FilterDesign, out: Path, slave: FilterDesign | None = None) -> Path:
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = Path(tempfile.mkdtemp(prefix=f".{out.name}.", dir=out.parent))
     try:
-        write_views(d, tmp)
+        write_views(d, tmp, slave)
         if out.exists():
             shutil.rmtree(out)
         tmp.rename(out)

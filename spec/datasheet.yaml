@@ -134,15 +134,14 @@ parameters:
     status: pending
   slave_master_mc:
     display: Slave-to-master f0 error, Monte Carlo bound
-    description: 3-sigma of slave f0 error over 30 mismatch samples (tt_mm)
+    description: "|mean| + 3 sigma of the slave's AP f0 against the master's (same bias, one bias splitter), 30 mismatch samples (tt_mm)"
     unit: '%'
     figure: slave_master_mc
     spec: {maximum: {value: 5, fail: true}}
-    hand: 3.6
+    hand: 5.4
     derivation: Master-slave error
     brief: 30-run Monte Carlo bounds the slave f0 error
     corners: [tt]
-    status: pending
   lock_time:
     display: PLL lock time
     description: cold start to VCO frequency within +-1 % of the reference, staying there

@@ -24,8 +24,10 @@ def test_every_limit_fails_outside_and_passes_inside():
                 bad = (v + delta * (abs(v) * 0.1 + 1)) / scale
                 row = spec.judge(name, "tt", {p["figure"]: bad})
                 assert row.status == "fail", (name, side, bad)
-        mid = (float(p["hand"])) / scale
-        assert spec.judge(name, "tt", {p["figure"]: mid}).status == "pass", name
+        lo, hi = (float(lim[k]["value"]) if k in lim else None for k in ("minimum", "maximum"))
+        inside = (lo + hi) / 2 if lo is not None and hi is not None else \
+            (lo * 1.1 + 1 if lo is not None else hi * 0.9 - 1)
+        assert spec.judge(name, "tt", {p["figure"]: inside / scale}).status == "pass", name
 
 
 def test_missing_figure_fails_unless_pending():

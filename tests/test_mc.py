@@ -1,0 +1,29 @@
+"""Master-slave Monte Carlo: reproducible per seed, new numbers per seed, catches a bad slave."""
+import json
+
+import pytest
+
+from filtertune import cli, design, kit, mc
+
+pytestmark = pytest.mark.sim
+
+
+def _run(tmp_path, seed, runs=4):
+    d = design.FilterDesign(name="master")
+    return mc.run(d, d.with_(name="slave"), kit.corner("tt"), tmp_path / f"s{seed}", runs, seed)
+
+
+def test_same_seed_same_numbers_other_seed_other_numbers(tmp_path):
+    a, b, c = _run(tmp_path, 5), _run(tmp_path / "again", 5), _run(tmp_path, 6)
+    assert a["mc_err"] == b["mc_err"]
+    assert a["mc_err"] != c["mc_err"]
+    assert len(set(a["mc_err"])) == len(a["mc_err"])      # every sample is a new draw
+
+
+def test_planted_fault_missized_slave_ota_fails_mc_row(tmp_path):
+    out = tmp_path / "fault"
+    assert cli.main(["generate", "tests/cases/fault_slave_ota.yaml", "--out", str(out)]) == 0
+    assert cli.main(["check", str(out), "--corners", "tt", "--mc", "6"]) == 1
+    rows = json.loads((out / "results.json").read_text())
+    failed = {r["parameter"] for r in rows if r["status"] == "fail"}
+    assert "slave_master_mc" in failed

@@ -139,17 +139,28 @@ the same point that defines the slave's f0 (AP -90 deg), so systematic tracking 
 what remains is (a) mismatch between master and slave and (b) large-signal gm compression in the
 oscillating master.
 
-(a) Per section: tail mirror, four 5/1 units per side, sigma(Vth) = 8.2 mV um / sqrt(20 um^2) =
-1.8 mV per side; at gm/Id = 5 in the mirror that is 1.3 % of tail current, 0.9 % of gm (gm ~ I^0.7
-in moderate inversion). The pair's threshold mismatch (1.1 mV per 60/1 device) shifts gm by
-1.1 mV x 13.8/V x 0.5 = 0.8 %. The Z mirrors' gain mismatch (8.2/sqrt(20) at gm/Id = 5 for four
-devices per path) adds 1.0 % to alpha_P gamma'. MIM mismatch is 0.47 %um/28.9 um = 0.02 %.
-sigma per section = 1.6 %, so master against slave is sqrt 2 x 1.6 = 2.3 %, 3 sigma 6.8 %,
-if the sections were drawn from unit mirrors alone. Two choices bring it down: the tail and Z mirror
-units of master and slave share one common-centroid array in layout (their gradients cancel; only
-the random term remains, now with 8 units per side: 0.6 % + 0.6 % + 0.7 %, sigma 1.1 % per section),
-and the V-to-I copies to master and slave are 16 units each (0.4 %). Master against slave:
-sigma = sqrt(2 x 1.1^2 + 2 x 0.4^2) = 1.2 %, 3 sigma 3.6 % (hand). Limit: 3 sigma at most 5 %.
+(a) Mismatch (kit model: a random threshold shift per instance, sigma = 8.2 mV um / sqrt(WL)
+for NMOS and 12 mV um / sqrt(WL) for PMOS; placement does not enter it, so common-centroid
+layout guards against gradients but does not shrink this term). The relative current error of a
+mirror device is sigma(Vth) x gm/Id. Per section, as first sized (bias units 5/1 and 10/1):
+
+| contributor | devices | sigma(Vth) | gm/Id | effect on f0 |
+|---|---|---|---|---|
+| tail mirror (reference, copy), NMOS 4 x 5/1 | 2 | 1.8 mV | 5.5 | 1.4 % of Itail, 1.0 % of gm |
+| X-stage and A-node bias, NMOS/PMOS 4 x 5/1, 4 x 10/1 | 4 | 1.8 / 1.9 mV | 5.5 | 0.7 % (through Iq and alpha) |
+| OTA pair, 60/1 | 2 | 1.1 mV | 13.8 | 0.5 % of gm |
+| ZP+ and OTA output mirrors, 4 x 5/1 PMOS, 4 x 2/1 NMOS | 4 | 2.7 / 2.9 mV | 5 | 0.9 % (alpha_P gamma') |
+| MIM, 6 plates of 28.7 um | 6 | - | - | 0.01 % |
+
+sigma per section = 1.7 %, master against slave sqrt 2 x 1.7 = 2.4 %, 3 sigma 7 %: the bias mirrors
+dominate. They are not in the signal path, so they take the area: bias units 10/2 and 20/2 (4x
+the gate area at the same W/L and headroom) halve their terms (tail 0.5 %, X bias 0.35 %), and
+the master/slave bias splitter uses 16 units per copy (0.4 %). Then sigma per section =
+sqrt(0.5^2 + 0.35^2 + 0.5^2 + 0.9^2) = 1.2 %, master against slave sqrt 2 x 1.2 = 1.7 %, with the
+splitter's two copies 1.8 %: |mean| + 3 sigma = 5.4 % (hand). This is an upper estimate: it takes
+gm/Id of every mirror at 5, while the op-point values of the diode-connected units are 3.5 .. 4.
+Limit 5 %. Sim (30 samples, seed 1): sigma 1.19 %, |mean| + 3 sigma 3.8 %; with the first bias
+sizes it was sigma 1.86 %, 5.9 %.
 
 (b) Large-signal: an OTA swing of 50 mV (limited by the VCO's amplitude control) compresses the
 pair's effective gm by x^2/8 = 1.5 % (x = 0.35). Systematic slave-to-master error over corners:

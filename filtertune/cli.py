@@ -1,11 +1,11 @@
-"""Command line: filtertune generate | check."""
+"""Command line: filtertune generate | check | datasheet."""
 from __future__ import annotations
 
 import argparse
 import sys
 from pathlib import Path
 
-from . import check, design, generate
+from . import check, datasheet, design, generate
 from .kit import KitError
 from .ngspice import SimError
 
@@ -22,11 +22,16 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--full", action="store_true", help="full bench forms (datasheet)")
     c.add_argument("--mc", type=int, default=30, help="master-slave Monte Carlo samples")
     c.add_argument("--seed", type=int, default=1, help="first Monte Carlo seed")
+    ds = sub.add_parser("datasheet", help="datasheet.md with plots from a checked design")
+    ds.add_argument("dir", type=Path)
     a = ap.parse_args(argv)
     try:
         if a.cmd == "generate":
             d, slave = design.load(a.config), design.load_slave(a.config)
             print(f"wrote {generate.generate(d, a.out, slave)}")
+            return 0
+        if a.cmd == "datasheet":
+            print(f"wrote {datasheet.write(a.dir)}")
             return 0
         if a.mc < 2:
             raise design.DesignError(f"--mc = {a.mc} is invalid: allowed >= 2 samples")

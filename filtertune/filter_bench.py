@@ -148,7 +148,8 @@ def ac_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None,
     for k, ib in enumerate(ibs or [d.ib_ua]):
         lines += [f"alter IB dc = {ib:g}u", "op",
                   *_op_figures(d, "xf", f"_{k}", fixed and fixed[ib]),
-                  f"ac dec {form.ac_ppd} 10k 1G", *_ac_measures(q, f"_{k}"), "destroy all"]
+                  f"ac dec {form.ac_ppd} 10k 1G", *_ac_measures(q, f"_{k}"),
+                  f"wrdata bode_{k}.txt lpdb hpdb apdb php", "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 

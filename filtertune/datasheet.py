@@ -1,0 +1,150 @@
+"""`filtertune datasheet DIR`: a datasheet a designer can hand on, from a checked design.
+
+Reads DIR/results.json and DIR/figures.json (written by `filtertune check`) and the Bode data
+the AC bench left in DIR/run/<corner>/<mode>/; writes DIR/datasheet.md with PNG plots beside it.
+"""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from . import design, filter_bench  # noqa: E402
+
+
+def _bode(path: Path) -> dict[str, np.ndarray]:
+    """wrdata of lpdb hpdb apdb php: (x, y) column pairs."""
+    a = np.loadtxt(path)
+    return {"f": a[:, 0], "lp": a[:, 1], "hp": a[:, 3], "ap": a[:, 5], "ph": a[:, 7]}
+
+
+def _save(fig, out: Path, name: str) -> str:
+    fig.tight_layout()
+    fig.savefig(out / name, dpi=110)
+    plt.close(fig)
+    return name
+
+
+def plot_bode(out: Path, d: design.FilterDesign, corners: list[str], mode: str) -> str | None:
+    k = filter_bench.ib_sweep(d, filter_bench.SHORT).index(d.ib_ua) if mode == "cm" else 0
+    data = {c: out / "run" / c / mode / f"bode_{k}.txt" for c in corners}
+    data = {c: _bode(p) for c, p in data.items() if p.exists()}
+    if not data:
+        return None
+    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
+    for c, b in data.items():
+        for key, ls in (("lp", "-"), ("hp", "--"), ("ap", ":")):
+            ax1.semilogx(b["f"], b[key] - (b["lp"][0] if mode != "cm" else 0), ls,
+                         label=f"{key.upper()} {c}")
+        ax2.semilogx(b["f"], b["ph"], label=f"AP {c}")
+    ax1.set_ylim(-40, 6)
+    ax1.set_ylabel("gain (dB, rel. LP at DC)" if mode != "cm" else "current gain (dB)")
+    ax1.legend(ncol=3, fontsize=7)
+    ax1.grid(True, which="both", alpha=0.3)
+    ax2.axhline(-90, color="k", lw=0.5)
+    ax2.set_ylabel("AP phase (deg)")
+    ax2.set_xlabel("frequency (Hz)")
+    ax2.set_ylim(-400, 20)
+    ax2.grid(True, which="both", alpha=0.3)
+    ax1.set_title(f"{d.name}: {mode.upper()} LP / HP / AP")
+    return _save(fig, out, f"bode_{mode}.png")
+
+
+def plot_tuning(out: Path, figs: dict) -> str | None:
+    fig, ax = plt.subplots(figsize=(7, 4))
+    for c, f in figs.items():
+        sweep = f.get("cm_sweep")
+        if not sweep:
+            continue
+        ib = [p["ib_ua"] for p in sweep]
+        ax.loglog(ib, [p["f0ap"] / 1e6 for p in sweep], "o-", label=f"f0 measured {c}")
+        ax.loglog(ib, [p["f0pred"] / 1e6 for p in sweep], "x--", label=f"gm/(2 pi C) {c}")
+    ax.set_xlabel("IB (uA)")
+    ax.set_ylabel("f0 (MHz)")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7)
+    ax.set_title("Tuning: AP f0 against bias, beside gm/(2 pi C) from the operating point")
+    return _save(fig, out, "tuning.png")
+
+
+def plot_thd(out: Path, figs: dict) -> str | None:
+    fig, ax = plt.subplots(figsize=(7, 4))
+    for c, f in figs.items():
+        for mode, unit in (("cm", "uA"), ("vm", "mV")):
+            curve = f.get(f"{mode}_thd_curve")
+            if curve:
+                a, t = zip(*curve)
+                ax.loglog(a, t, "o-", label=f"{mode.upper()} {c} ({unit} peak)")
+    ax.axhline(filter_bench.THD_LIMIT_PCT, color="k", lw=0.5)
+    ax.set_xlabel("input amplitude (uA or mV peak)")
+    ax.set_ylabel("THD of AP at f0 (%)")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7)
+    return _save(fig, out, "thd.png")
+
+
+def plot_mc(out: Path, figs: dict) -> str | None:
+    for c, f in figs.items():
+        err = f.get("mc_err")
+        if err:
+            fig, ax = plt.subplots(figsize=(6, 3.5))
+            ax.hist(err, bins=12)
+            ax.set_xlabel("slave f0 / master f0 - 1 (%)")
+            ax.set_ylabel("samples")
+            ax.set_title(f"Monte Carlo at {c}: {len(err)} samples, seed {f['mc_seed']}, "
+                         f"sigma {f['mc_sigma']:.2f} %")
+            return _save(fig, out, "mc.png")
+    return None
+
+
+def _table(rows: list[dict]) -> list[str]:
+    corners = list(dict.fromkeys(r["corner"] for r in rows))
+    params = list(dict.fromkeys(r["parameter"] for r in rows))
+    by = {(r["parameter"], r["corner"]): r for r in rows}
+    head = ["parameter", "unit", "min", "max", "hand", *corners]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    fmt = lambda v: "" if v is None else f"{v:.4g}"
+    for p in params:
+        any_r = next(by[(p, c)] for c in corners if (p, c) in by)
+        cells = []
+        for c in corners:
+            r = by.get((p, c))
+            cells.append("" if r is None else
+                         (r["status"] if r["value"] is None else f"{fmt(r['value'])} ({r['status']})"))
+        lines.append("| " + " | ".join([p, any_r["unit"], fmt(any_r["min"]), fmt(any_r["max"]),
+                                        fmt(any_r["hand"]), *cells]) + " |")
+    return lines
+
+
+def write(out: Path) -> Path:
+    out = Path(out)
+    for f in ("results.json", "figures.json", "design.yaml"):
+        if not (out / f).exists():
+            raise FileNotFoundError(f"{out / f} is missing: run `filtertune check {out}` first")
+    d = design.load(out / "design.yaml")
+    rows = json.loads((out / "results.json").read_text())
+    figs = json.loads((out / "figures.json").read_text())
+    corners = list(figs)
+    md = [f"# {d.name}: EXCCTA first-order universal filter, datasheet", "",
+          f"C = {d.c_pf} pF, IB = {d.ib_ua} uA, VDD = {d.vdd} V, mode {d.mode}. "
+          f"Figures measured by `filtertune check` (short benches) at {', '.join(corners)}; "
+          "limits from spec/datasheet.yaml.", "", "## Specification", "", *_table(rows), ""]
+    md += ["## Supply current", ""]
+    md += [f"- {c}: {1e3 * f['cm_idd_filter']:.3f} mA" for c, f in figs.items()
+           if "cm_idd_filter" in f]
+    plots = [("Bode plots, current mode", plot_bode(out, d, corners, "cm"))]
+    plots += [(f"Bode plots, {m.upper()}", plot_bode(out, d, corners, m))
+              for m in ("tam", "tim", "vm")]
+    plots += [("Tuning", plot_tuning(out, figs)), ("THD against amplitude", plot_thd(out, figs)),
+              ("Monte Carlo: slave against master", plot_mc(out, figs))]
+    for title, png in plots:
+        if png:
+            md += ["", f"## {title}", "", f"![{title}]({png})"]
+    path = out / "datasheet.md"
+    path.write_text("\n".join(md) + "\n")
+    return path

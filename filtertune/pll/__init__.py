@@ -1,0 +1,1 @@
+"""Charge-pump PLL blocks that tune the EXCCTA filter (master-slave)."""

@@ -1,0 +1,311 @@
+"""Test benches of the PLL blocks: write a deck, run ngspice, return measured figures.
+
+Ideal sources live only here, outside the block subcircuits.  Every runner takes a corner
+name ('tt', 'ss_hot', 'ff_cold'), uses that corner's models, temperature and supply, and
+returns a dict of figures plus `runtime_s` (wall time of the ngspice process).
+`short=True` gives the coarse CI version of each bench.
+"""
+from __future__ import annotations
+
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .. import ngspice
+from ..kit import Corner, corner as get_corner
+from . import blocks
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build" / "pll"
+
+ICP_NOM = 20e-6          # charge-pump reference current (A)
+CP_MISMATCH_SPEC = 1.0   # |I_UP - I_DN| / mean, percent, over the usable output range
+
+
+def _corner(c: str | Corner) -> Corner:
+    return c if isinstance(c, Corner) else get_corner(c)
+
+
+def _write(tag: str, cor: Corner, body: str, control: str) -> Path:
+    d = BUILD / f"{tag}_{cor.name}"
+    d.mkdir(parents=True, exist_ok=True)
+    deck = d / "bench.cir"
+    deck.write_text(f"* {tag} bench, corner {cor.name}\n{cor.lib_text()}"
+                    f".temp {cor.temp}\n.option savecurrents=0\n{body}\n"
+                    f".control\nset noaskquit\n{control}\n.endc\n.end\n")
+    return deck
+
+
+def _run(deck: Path) -> tuple[dict[str, float], float]:
+    t0 = time.perf_counter()
+    res = ngspice.run(deck)
+    return res, time.perf_counter() - t0
+
+
+def _read_xy(path: Path) -> tuple[np.ndarray, np.ndarray]:
+    a = np.loadtxt(path)
+    return a[:, 0], a[:, 1]
+
+
+def across(fn, corners=("tt", "ss_hot", "ff_cold"), **kw) -> dict[str, dict]:
+    """Run one bench at several corners in parallel (one ngspice process each)."""
+    with ThreadPoolExecutor(max_workers=len(corners)) as ex:
+        futs = {c: ex.submit(fn, c, **kw) for c in corners}
+        return {c: f.result() for c, f in futs.items()}
+
+
+# --------------------------------------------------------------------------------------
+def charge_pump(corner: str | Corner = "tt", mirror_error: float = 0.0, short: bool = False,
+                icp: float = ICP_NOM, spec_pct: float = CP_MISMATCH_SPEC) -> dict:
+    """DC sweep of the output voltage with (UP only), (DN only), (both on).
+    Returns I_UP, I_DN at mid-supply, the mismatch there, the worst mismatch and the
+    net current with both on inside the usable range, and the usable range itself
+    (the contiguous OUT interval around VDD/2 where both |mismatch| and |net|/I_mean stay
+    below spec_pct)."""
+    cor = _corner(corner)
+    vdd = cor.vdd
+    tag = f"cp_me{mirror_error:g}" + ("_s" if short else "")
+    step = 0.05 if short else 0.01
+    body = f"""{blocks.charge_pump(mirror_error=mirror_error)}
+X1 UP UPB DN DNB OUT ICP VDD 0 pll_cp
+VDD VDD 0 {vdd}
+IREF VDD ICP {icp}
+VOUT OUT 0 {vdd / 2}
+VUP UP 0 0
+VUPB UPB 0 {vdd}
+VDN DN 0 0
+VDNB DNB 0 {vdd}
+"""
+    hi, lo = vdd, 0.0
+
+    def state(up: bool, dn: bool) -> str:
+        return (f"alter @VUP[dc] = {hi if up else lo}\nalter @VUPB[dc] = {lo if up else hi}\n"
+                f"alter @VDN[dc] = {hi if dn else lo}\nalter @VDNB[dc] = {lo if dn else hi}\n")
+
+    ctl = ""
+    for nm, up, dn in (("up", 1, 0), ("dn", 0, 1), ("both", 1, 1)):
+        ctl += state(up, dn) + f"dc VOUT 0 {vdd:g} {step}\nwrdata {nm}.txt i(VOUT)\n"
+    deck = _write(tag, cor, body, ctl)
+    _, rt = _run(deck)
+    v, i_up = _read_xy(deck.parent / "up.txt")
+    _, i_dn = _read_xy(deck.parent / "dn.txt")
+    _, i_both = _read_xy(deck.parent / "both.txt")
+    i_dn = -i_dn                      # current sunk from OUT
+    mean = 0.5 * (i_up + i_dn)
+    mm = 100.0 * (i_up - i_dn) / mean
+    net = 100.0 * i_both / mean       # both on: ideally zero
+    ok = (np.abs(mm) < spec_pct) & (np.abs(net) < spec_pct) & (mean > 0.5 * icp)
+    mid = int(np.argmin(np.abs(v - vdd / 2)))
+    lo_i = hi_i = mid
+    if ok[mid]:
+        while lo_i > 0 and ok[lo_i - 1]:
+            lo_i -= 1
+        while hi_i < len(v) - 1 and ok[hi_i + 1]:
+            hi_i += 1
+        rng = (float(v[lo_i]), float(v[hi_i]))
+        sel = slice(lo_i, hi_i + 1)
+        worst = float(np.max(np.abs(mm[sel])))
+        worst_net = float(np.max(np.abs(net[sel])))
+    else:
+        rng = (float("nan"), float("nan"))
+        worst = worst_net = float("nan")
+    return dict(corner=cor.name, mirror_error=mirror_error, vdd=vdd,
+                i_up_mid=float(i_up[mid]), i_dn_mid=float(i_dn[mid]),
+                mismatch_mid_pct=float(mm[mid]), net_mid_pct=float(net[mid]),
+                range_lo=rng[0], range_hi=rng[1], worst_mismatch_pct=worst,
+                worst_net_pct=worst_net, spec_pct=spec_pct, runtime_s=rt,
+                curve=dict(v=v, i_up=i_up, i_dn=i_dn, mismatch_pct=mm, net_pct=net))
+
+
+# --------------------------------------------------------------------------------------
+PFD_OFFSETS = (-2e-9, -100e-12, -20e-12, 0.0, 20e-12, 100e-12, 2e-9)
+
+
+def pfd(corner: str | Corner = "tt", short: bool = False, f_ref: float = 50e6,
+        offsets=PFD_OFFSETS) -> dict:
+    """One PFD instance per phase offset dt (FB lags REF by dt; negative = FB leads), all in
+    one transient.  Measures, on the 3rd reference cycle, the UP and DN pulse widths, the
+    internal reset (clrb low) width, and the resulting (UP - DN) width, which should equal
+    dt including the tiny offsets (no dead zone).  Also the output rail levels."""
+    cor = _corner(corner)
+    vdd = cor.vdd
+    T = 1.0 / f_ref
+    t0 = 4e-9    # first REF edge; FB's first edge at t0 + dt, so it leads when dt < 0
+    if min(offsets) < -2.5e-9:
+        raise ValueError("offsets below -2.5 ns would put FB's first edge in the ramp")
+    tr = 100e-12
+    if short:
+        offsets = (-100e-12, 0.0, 20e-12)
+    # supply ramps up from 0 (transient starts from zero state, no DC operating point of
+    # the bistable latches needed); cycles 1-2 settle, cycle 3 is measured
+    lines = [blocks.pfd(), f"VDD VDD 0 PWL(0 0 1n {vdd})",
+             f"VREF REF 0 PULSE(0 {vdd} {t0} {tr} {tr} {T / 2 - tr} {T})"]
+    for k, dt in enumerate(offsets):
+        lines.append(f"VFB{k} FB{k} 0 PULSE(0 {vdd} {t0 + dt} "
+                     f"{tr} {tr} {T / 2 - tr} {T})")
+        lines.append(f"XP{k} REF FB{k} UP{k} UPB{k} DN{k} DNB{k} VDD 0 pll_pfd")
+        lines.append(f"CLU{k} UP{k} 0 50f\nCLD{k} DN{k} 0 50f")
+    n_cyc = 3
+    h = vdd / 2
+    ctl = [f"tran 5p {t0 + n_cyc * T} 0 5p uic", "rusage totiter traniter tranpoints time"]
+    for k, _ in enumerate(offsets):
+        w = f"td={t0 + 1.5 * T}"   # window: the 3rd REF cycle (the 2nd is settling)
+        ctl += [f"meas tran wup{k} trig v(up{k}) val={h} {w} rise=1 "
+                f"targ v(up{k}) val={h} {w} fall=1",
+                f"meas tran wdn{k} trig v(dn{k}) val={h} {w} rise=1 "
+                f"targ v(dn{k}) val={h} {w} fall=1",
+                f"meas tran wrst{k} trig v(xp{k}.clrb) val={h} {w} fall=1 "
+                f"targ v(xp{k}.clrb) val={h} {w} rise=1",
+                f"meas tran upmax{k} max v(up{k}) from={t0 + 1.5 * T} to={t0 + 2.5 * T}",
+                f"meas tran upmin{k} min v(up{k}) from={t0 + 1.5 * T} to={t0 + 2.5 * T}",
+                f"meas tran ubmin{k} min v(upb{k}) from={t0 + 1.5 * T} to={t0 + 2.5 * T}"]
+    deck = _write("pfd" + ("_s" if short else ""), cor, "\n".join(lines), "\n".join(ctl))
+    res, rt = _run(deck)
+    rows = []
+    for k, dt in enumerate(offsets):
+        wu, wd = res[f"wup{k}"], res[f"wdn{k}"]
+        rows.append(dict(dt=dt, w_up=wu, w_dn=wd, w_rst=res[f"wrst{k}"], diff=wu - wd,
+                         up_max=res[f"upmax{k}"], up_min=res[f"upmin{k}"],
+                         upb_min=res[f"ubmin{k}"]))
+    return dict(corner=cor.name, vdd=vdd, rows=rows, runtime_s=rt)
+
+
+# --------------------------------------------------------------------------------------
+def comparator(corner: str | Corner = "tt", short: bool = False, amp: float = 0.05,
+               freq: float = 20e6, vcm: float = 1.65) -> dict:
+    """Sine of amplitude `amp` (V, peak) at `freq` on INP around vcm, INN at vcm.
+    Measures output high/low levels after settling, the number of rising edges in the
+    window (must equal the number of input cycles), duty cycle and propagation delay."""
+    cor = _corner(corner)
+    vdd = cor.vdd
+    T = 1.0 / freq
+    n_cyc = 6 if short else 10
+    tstop = n_cyc * T
+    body = f"""{blocks.comparator()}
+X1 INP INN OUT VDD 0 pll_cmp
+VDD VDD 0 {vdd}
+VINP INP 0 SIN({vcm} {amp} {freq})
+VINN INN 0 {vcm}
+COUT OUT 0 20f
+"""
+    h = vdd / 2
+    win = f"from={2 * T} to={tstop}"
+    ctl = [f"tran {T / 400} {tstop}",
+           f"meas tran vhi max v(out) {win}", f"meas tran vlo min v(out) {win}",
+           f"meas tran tr1 when v(out)={h} rise=3", f"meas tran tr2 when v(out)={h} rise=4",
+           f"meas tran tf1 when v(out)={h} fall=3",
+           f"meas tran tin when v(inp)={vcm} rise=3"]
+    ctl.append("let period = tr2 - tr1\nlet thigh = tf1 - tr1\nprint period thigh")
+    deck = _write(f"cmp_a{amp * 1e3:g}m_f{freq / 1e6:g}M" + ("_s" if short else ""), cor,
+                  body, "\n".join(ctl))
+    res, rt = _run(deck)
+    period = res["period"]
+    thigh = res["thigh"] if res["thigh"] > 0 else res["thigh"] + period
+    return dict(corner=cor.name, vdd=vdd, amp=amp, freq=freq, v_high=res["vhi"],
+                v_low=res["vlo"], period=period, f_out=1.0 / period, duty=thigh / period,
+                delay=(res["tr1"] - res["tin"]) % period, runtime_s=rt)
+
+
+# --------------------------------------------------------------------------------------
+def v2i(corner: str | Corner = "tt", short: bool = False, n_out: int = 2,
+        v_out: float | None = None) -> dict:
+    """DC sweep of VC; IOUTk held at v_out (default VDD/2) by bench sources.
+    Returns the I(VC) curve of IOUT1, the VC giving 10 uA and 400 uA, the copy error
+    between IOUT1 and the others, and the compliance of IOUT1 at the 400 uA point."""
+    cor = _corner(corner)
+    vdd = cor.vdd
+    vo = vdd / 2 if v_out is None else v_out
+    outs = " ".join(f"IO{k}" for k in range(1, n_out + 1))
+    srcs = "\n".join(f"VO{k} IO{k} 0 {vo}" for k in range(1, n_out + 1))
+    body = f"""{blocks.v2i(n_out=n_out)}
+X1 VC {outs} VDD 0 pll_v2i
+VDD VDD 0 {vdd}
+VC VC 0 1
+{srcs}
+"""
+    step = 0.05 if short else 0.01
+    ctl = [f"dc VC 0 {vdd:g} {step}",
+           "wrdata v2i.txt " + " ".join(f"i(VO{k})" for k in range(1, n_out + 1)),
+           "meas dc vc10u when i(VO1)=-10e-6 fall=1",
+           "meas dc vc400u when i(VO1)=-400e-6 fall=1",
+           # compliance: IOUT1 voltage sweep at the VC that gives 400 uA
+           "alter @VC[dc] = vc400u", f"dc VO1 0 {vdd:g} 0.01",
+           "meas dc vcomp when i(VO1)=-392e-6 fall=1"]
+    deck = _write("v2i" + ("_s" if short else ""), cor, body, "\n".join(ctl))
+    res, rt = _run(deck)
+    a = np.loadtxt(deck.parent / "v2i.txt")
+    vc = a[:, 0]
+    iouts = [-a[:, 2 * k + 1] for k in range(n_out)]   # sunk current
+    sel = (iouts[0] > 10e-6) & (iouts[0] < 400e-6)
+    copy_err = max((float(np.max(np.abs(i[sel] / iouts[0][sel] - 1))) * 100
+                    for i in iouts[1:]), default=0.0)
+    return dict(corner=cor.name, vdd=vdd, vc_10u=res["vc10u"], vc_400u=res["vc400u"],
+                i_max=float(iouts[0].max()), copy_err_pct=copy_err,
+                v_compliance_400u=res["vcomp"], runtime_s=rt,
+                curve=dict(vc=vc, iout=iouts))
+
+
+# --------------------------------------------------------------------------------------
+def loop_filter(corner: str | Corner = "tt", short: bool = False, r_ohm: float = 20e3,
+                c1_f: float = 20e-12, c2_f: float = 2e-12) -> dict:
+    """AC impedance of the loop filter (1 A AC current into OUT).  From Z at 1 kHz:
+    C1 + C2; from Re(Z) at 100 kHz (omega R C2 << 1): R = Re(Z) (1 + C2/C1)^2, with
+    C2 from |Z| at 1 GHz where C2 dominates."""
+    cor = _corner(corner)
+    body = f"""{blocks.loop_filter(r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f)}
+X1 OUT 0 pll_lf
+VDD VDD 0 {cor.vdd}
+IIN 0 OUT DC 0 AC 1
+RDC OUT 0 1e12
+"""
+    ctl = ["ac dec 10 100 10e9",
+           "meas ac zlo find vm(out) at=1e3", "meas ac rmid find vr(out) at=1e5",
+           "meas ac zhi find vm(out) at=1e9"]
+    deck = _write("lf", cor, body, "\n".join(ctl))
+    res, rt = _run(deck)
+    ctot = 1 / (2 * np.pi * 1e3 * res["zlo"])
+    c2 = 1 / (2 * np.pi * 1e9 * res["zhi"])
+    c1 = ctot - c2
+    r = res["rmid"] * (1 + c2 / c1) ** 2
+    return dict(corner=cor.name, c1=c1, c2=c2, r=r, f_zero=1 / (2 * np.pi * r * c1),
+                f_pole=(c1 + c2) / (2 * np.pi * r * c1 * c2), runtime_s=rt)
+
+
+def charge_pump_mc(corner: str | Corner = "tt", n: int = 30, icp: float = ICP_NOM) -> dict:
+    """Monte Carlo (device mismatch, kit `MC_MM_SWITCH`) of the UP/DN mismatch at
+    OUT = VDD/2: per sample setseed + reset, then .op with UP only and with DN only."""
+    base = _corner(corner)
+    cor = Corner(base.name, base.fet, base.cap, base.temp, base.vdd, mismatch=True)
+    vdd = cor.vdd
+    body = f"""{blocks.charge_pump()}
+X1 UP UPB DN DNB OUT ICP VDD 0 pll_cp
+VDD VDD 0 {vdd}
+IREF VDD ICP {icp}
+VOUT OUT 0 {vdd / 2}
+VUP UP 0 {vdd}
+VUPB UPB 0 0
+VDN DN 0 0
+VDNB DNB 0 {vdd}
+"""
+    def st(up: bool) -> str:
+        u, d = (vdd, 0) if up else (0, vdd)
+        return (f"alter @VUP[dc] = {u}\nalter @VUPB[dc] = {d}\n"
+                f"alter @VDN[dc] = {d}\nalter @VDNB[dc] = {u}\n")
+
+    ctl = ""
+    for k in range(n):   # unrolled: each op makes a new plot, so no loop vectors
+        ctl += (f"setseed {k + 11}\nreset\n" + st(True) + f"op\nlet iu{k} = i(VOUT)\n"
+                f"print iu{k}\n" + st(False) + f"op\nlet idn{k} = -i(VOUT)\nprint idn{k}\n"
+                + st(True) + f"op\nlet iuu{k} = i(VOUT)\nprint iuu{k}\n")
+    deck = _write("cp_mc", cor, body, ctl)
+    res, rt = _run(deck)
+    iu = np.array([res[f"iu{k}"] for k in range(n)])
+    idn = np.array([res[f"idn{k}"] for k in range(n)])
+    iu2 = np.array([res[f"iuu{k}"] for k in range(n)])
+    mm = 100 * (iu - idn) / (0.5 * (iu + idn))
+    return dict(corner=cor.name, n=n, mean_pct=float(mm.mean()), sigma_pct=float(mm.std(ddof=1)),
+                max_abs_pct=float(np.abs(mm).max()),
+                sigma_iup_pct=float(100 * iu.std(ddof=1) / iu.mean()),
+                redraw_check=float(np.max(np.abs(iu2 - iu) / iu)), runtime_s=rt)

@@ -1,0 +1,211 @@
+"""Transistor-level subcircuits of the tuning PLL (SKY130A, 3.3 V g5v0d10v5 devices).
+
+Each function returns the text of one `.subckt`.  Inside the subcircuits there are only
+kit devices: nfet/pfet_g5v0d10v5, cap_mim_m3_1 and the xhigh_po poly resistor.
+Sizes and the reasons for them are in the docstrings; measured figures come from benches.py.
+"""
+from __future__ import annotations
+
+import math
+
+from ..kit import MIM_DENSITY_FF_UM2, MIM_DW_UM, MIM_MAX_SIDE, fet, mim, mim_cap_f
+
+RES_XHIGH = "sky130_fd_pr__res_xhigh_po"   # 2 kohm/sq poly resistor (kit)
+RES_XHIGH_SHEET = 2000.0                   # ohm/sq, parameters_res_nom.spice
+RES_XHIGH_HEAD = 188.2 / (1.0 - 0.056 + 1.41)  # per head at w=1 (models_resistors.spice)
+
+# Standard logic gate sizes (um): L at the HV minimum, PMOS 2.5x for mobility.
+LG = 0.5
+WN = 1.0
+WP = 2.5
+
+
+def _inv(name: str, a: str, y: str, wn: float = WN, wp: float = WP, l: float = LG) -> list[str]:
+    return [fet(f"{name}n", y, a, "VSS", "VSS", "n", wn, l),
+            fet(f"{name}p", y, a, "VDD", "VDD", "p", wp, l)]
+
+
+def _nand(name: str, ins: list[str], y: str, wn: float = WN, wp: float = WP) -> list[str]:
+    """Static CMOS NAND; the series NMOS stack is widened by the input count."""
+    k = len(ins)
+    lines = []
+    node = "VSS"
+    for i, a in enumerate(reversed(ins)):
+        d = y if i == k - 1 else f"{name}_s{i}"
+        lines.append(fet(f"{name}n{i}", d, a, node, "VSS", "n", wn * k, LG))
+        node = d
+    for i, a in enumerate(ins):
+        lines.append(fet(f"{name}p{i}", y, a, "VDD", "VDD", "p", wp, LG))
+    return lines
+
+
+def _sub(name: str, pins: str, body: list[str]) -> str:
+    return f".subckt {name} {pins}\n" + "\n".join(body) + f"\n.ends {name}\n"
+
+
+# --------------------------------------------------------------------------------------
+def pfd(name: str = "pll_pfd", n_delay: int = 2) -> str:
+    """Tri-state PFD: two 7474-style edge-triggered DFFs (D tied high, 6 NANDs each, 5 with
+    D=1) with asynchronous clear, plus reset = NAND(UP, DN) through `n_delay` inverters
+    (even).  The delay keeps both outputs on for a few hundred ps after the later edge so
+    that a zero or tiny phase error still gives full-height pulses (no dead zone).
+    Outputs are buffered; UPB/DNB come from one more inverter each.
+    Pins: REF FB UP UPB DN DNB VDD VSS."""
+    if n_delay % 2:
+        raise ValueError("n_delay must be even (reset polarity)")
+    b: list[str] = []
+    for tag, clk, q in (("u", "REF", "qu"), ("d", "FB", "qd")):
+        # 7474 positive-edge DFF, D = 1:  s1=NAND(s4,s2)  s2=NAND(s1,CLK,CLRB)
+        # s3=NAND(s2,CLK,s4)  s4=NAND(s3,CLRB)  Q=NAND(s2,QB)  QB=NAND(Q,s3,CLRB)
+        s = [f"{tag}s{i}" for i in range(1, 5)]
+        b += _nand(f"{tag}g1", [s[3], s[1]], s[0])
+        b += _nand(f"{tag}g2", [s[0], clk, "clrb"], s[1])
+        b += _nand(f"{tag}g3", [s[1], clk, s[3]], s[2])
+        b += _nand(f"{tag}g4", [s[2], "clrb"], s[3])
+        b += _nand(f"{tag}g5", [s[1], f"{q}b"], q)
+        b += _nand(f"{tag}g6", [q, s[2], "clrb"], f"{q}b")
+    # reset: clrb = NOT(UP AND DN) delayed by an even inverter chain
+    b += _nand("rst", ["qu", "qd"], "rd0")
+    for i in range(n_delay):
+        b += _inv(f"rdl{i}", f"rd{i}", f"rd{i + 1}" if i < n_delay - 1 else "clrb",
+                  wn=WN, wp=WP, l=LG)
+    # output buffers: Q -> qbuf (inv) -> UP (inv), UP -> UPB (inv)
+    for q, out, outb in (("qu", "UP", "UPB"), ("qd", "DN", "DNB")):
+        b += _inv(f"{out}b1", q, f"{out}_n", wn=2 * WN, wp=2 * WP)
+        b += _inv(f"{out}b2", f"{out}_n", out, wn=4 * WN, wp=4 * WP)
+        b += _inv(f"{out}b3", out, outb, wn=4 * WN, wp=4 * WP)
+    return _sub(name, "REF FB UP UPB DN DNB VDD VSS", b)
+
+
+# --------------------------------------------------------------------------------------
+# Charge pump device sizes (um).  Mirrors: long L for matching and r_out, W*L = 128 um^2
+# (nfet Vth sigma 8.2 mV*um / sqrt(128) = 0.7 mV; measured MC sigma of the UP/DN mismatch
+# 0.48 % at tt, was 0.95 % with 8/4 devices); W/L = 2 keeps V_ov ~0.3 V at 20 uA so the
+# cascoded output works from ~0.6 V; cascodes short (L=1); PMOS 3x wider for mobility.
+CP_N = dict(w=16.0, l=8.0)
+CP_NC = dict(w=8.0, l=1.0)
+CP_P = dict(w=48.0, l=8.0)
+CP_PC = dict(w=24.0, l=1.0)
+CP_VCN_DIODE = dict(w=2.0, l=2.0)
+CP_VCP_DIODE = dict(w=6.0, l=2.0)
+CP_SW_N = dict(w=4.0, l=0.5)
+CP_SW_P = dict(w=10.0, l=0.5)
+
+
+def charge_pump(name: str = "pll_cp", mirror_error: float = 0.0) -> str:
+    """Cascoded current-steering charge pump, 1:1 to the reference current into ICP.
+
+    ICP is an NMOS input: the bench pushes I_ref into it.  All precise branches are
+    low-voltage cascodes (mirror device + cascode biased at VCN / VCP), so the reference,
+    the PMOS reference and both output sources see the same V_DS and the UP/DN copies
+    match over the range where the output cascodes stay saturated.
+      ref:   ICP -> MNC0(g=VCN) -> MN0(g=ICP)                       (wide-swing ref)
+      pref:  VBP -> MPC1(g=VCP) -> MP1(g=VBP)  fed by MNC1/MN1 copy  (PMOS reference)
+      DN:    OUT <- swn(DN) <- MNC2(VCN) <- MN2(ICP); steered to VDD by DNB
+      UP:    MP3(VBP) -> MPC3(VCP) -> swp(UPB) -> OUT; steered to VSS by UP
+    VCN / VCP come from non-cascoded copies into 1/6-W/L diodes, which also avoids a
+    zero-current state (the bias branches do not depend on VCN).
+    `mirror_error` scales the width of the UP output mirror device MP3 (fault planting).
+    Pins: UP UPB DN DNB OUT ICP VDD VSS."""
+    n, nc, p, pc = CP_N, CP_NC, CP_P, CP_PC
+    b = [
+        # NMOS reference, wide-swing cascode
+        fet("nc0", "ICP", "vcn", "x0", "VSS", "n", nc["w"], nc["l"]),
+        fet("n0", "x0", "ICP", "VSS", "VSS", "n", n["w"], n["l"]),
+        # VCN generator: NMOS copy -> PMOS diode (vbb) -> PMOS copy -> NMOS 1/6 diode
+        fet("nb1", "vbb", "ICP", "VSS", "VSS", "n", n["w"], n["l"]),
+        fet("pb1", "vbb", "vbb", "VDD", "VDD", "p", p["w"], p["l"]),
+        fet("pb2", "vcn", "vbb", "VDD", "VDD", "p", p["w"], p["l"]),
+        fet("nbv", "vcn", "vcn", "VSS", "VSS", "n", CP_VCN_DIODE["w"], CP_VCN_DIODE["l"]),
+        # VCP generator: NMOS copy -> PMOS 1/6 diode
+        fet("nb3", "vcp", "ICP", "VSS", "VSS", "n", n["w"], n["l"]),
+        fet("pbv", "vcp", "vcp", "VDD", "VDD", "p", CP_VCP_DIODE["w"], CP_VCP_DIODE["l"]),
+        # PMOS reference fed by a cascoded NMOS copy
+        fet("nc1", "vbp", "vcn", "x1", "VSS", "n", nc["w"], nc["l"]),
+        fet("n1", "x1", "ICP", "VSS", "VSS", "n", n["w"], n["l"]),
+        fet("pc1", "vbp", "vcp", "y1", "VDD", "p", pc["w"], pc["l"]),
+        fet("p1", "y1", "vbp", "VDD", "VDD", "p", p["w"], p["l"]),
+        # DN current sink
+        fet("n2", "x2", "ICP", "VSS", "VSS", "n", n["w"], n["l"]),
+        fet("nc2", "dn_d", "vcn", "x2", "VSS", "n", nc["w"], nc["l"]),
+        fet("swn", "OUT", "DN", "dn_d", "VSS", "n", CP_SW_N["w"], CP_SW_N["l"]),
+        fet("swnb", "VDD", "DNB", "dn_d", "VSS", "n", CP_SW_N["w"], CP_SW_N["l"]),
+        # UP current source
+        fet("p3", "y3", "vbp", "VDD", "VDD", "p", round(p["w"] * (1.0 + mirror_error), 4), p["l"]),
+        fet("pc3", "up_d", "vcp", "y3", "VDD", "p", pc["w"], pc["l"]),
+        fet("swp", "OUT", "UPB", "up_d", "VDD", "p", CP_SW_P["w"], CP_SW_P["l"]),
+        fet("swpb", "VSS", "UP", "up_d", "VDD", "p", CP_SW_P["w"], CP_SW_P["l"]),
+    ]
+    return _sub(name, "UP UPB DN DNB OUT ICP VDD VSS", b)
+
+
+# --------------------------------------------------------------------------------------
+def _mim_tiles(prefix: str, top: str, bot: str, c_f: float) -> list[str]:
+    """A MIM cap of about c_f farads as m parallel square plates of at most MIM_MAX_SIDE."""
+    unit = mim_cap_f(MIM_MAX_SIDE, MIM_MAX_SIDE)
+    m = max(1, math.ceil(c_f / unit - 1e-9))
+    side = max(1.0, (c_f / m / (MIM_DENSITY_FF_UM2 * 1e-15)) ** 0.5 - MIM_DW_UM)
+    return [mim(prefix, top, bot, round(side, 2), round(side, 2), m=m)]
+
+
+def loop_filter(name: str = "pll_lf", r_ohm: float = 20e3, c1_f: float = 20e-12,
+                c2_f: float = 2e-12) -> str:
+    """Second-order passive loop filter: OUT - R - C1 - VSS, C2 from OUT to VSS.
+    R is an xhigh_po poly resistor (2 kohm/sq, w = 1 um; length from the model's body and
+    head terms), C1/C2 are tiled MIM caps (bottom plate at VSS).  Pins: OUT VSS."""
+    l_um = (r_ohm - 2 * RES_XHIGH_HEAD) / RES_XHIGH_SHEET * (1.0 - 0.056) + 0.0592
+    b = [f"Xr OUT mid VSS {RES_XHIGH} w=1 l={l_um:.3f}"]
+    b += _mim_tiles("c1", "mid", "VSS", c1_f)
+    b += _mim_tiles("c2", "OUT", "VSS", c2_f)
+    return _sub(name, "OUT VSS", b)
+
+
+# --------------------------------------------------------------------------------------
+def comparator(name: str = "pll_cmp") -> str:
+    """Open-loop two-stage comparator + inverter buffers (sine -> rail-to-rail clock).
+    Self-biased: a PMOS diode + NMOS diode stack from VDD to VSS sets ~40 uA, mirrored
+    into the NMOS tail (80 uA) and the second-stage sink.
+      stage 1: NMOS pair (10/0.5) with PMOS mirror load, gain ~40 dB, GBW > 1 GHz
+      stage 2: PMOS common source (gate at stage-1 output, same V_SG as the load diode)
+      stage 3: two inverters to square the edges.
+    Pins: INP INN OUT VDD VSS (OUT high when INP > INN)."""
+    b = [
+        # bias: VDD - pdiode - ndiode - VSS
+        fet("pb", "nb", "nb", "VDD", "VDD", "p", 1.0, 4.0),
+        fet("nb", "nb", "nb", "VSS", "VSS", "n", 2.0, 1.0),
+        # stage 1
+        fet("tail", "t", "nb", "VSS", "VSS", "n", 4.0, 1.0),
+        # INP on the diode side: INP up -> a down -> o1 up (o1 follows INP)
+        fet("in1", "a", "INP", "t", "VSS", "n", 10.0, 0.5),
+        fet("in2", "o1", "INN", "t", "VSS", "n", 10.0, 0.5),
+        fet("ld1", "a", "a", "VDD", "VDD", "p", 5.0, 0.5),
+        fet("ld2", "o1", "a", "VDD", "VDD", "p", 5.0, 0.5),
+        # stage 2: PMOS CS, output low when o1 high -> o2 = NOT(INP>INN)
+        fet("cs", "o2", "o1", "VDD", "VDD", "p", 10.0, 0.5),
+        fet("sk", "o2", "nb", "VSS", "VSS", "n", 8.0, 1.0),
+    ]
+    b += _inv("b1", "o2", "o3", wn=2.0, wp=5.0)
+    b += _inv("b2", "o3", "o4", wn=4.0, wp=10.0)
+    b += _inv("b3", "o4", "OUT", wn=4.0, wp=10.0)
+    return _sub(name, "INP INN OUT VDD VSS", b)
+
+
+# --------------------------------------------------------------------------------------
+def v2i(name: str = "pll_v2i", n_out: int = 2, r_deg_ohm: float = 2.5e3) -> str:
+    """Voltage-to-current converter: VC drives a source-degenerated NMOS (xhigh_po
+    degeneration, I ~ (VC - V_GS)/R); its drain current is mirrored by a PMOS 1:1 into an
+    NMOS diode, copied 1:1 to N outputs that sink from IOUT1..IOUTN.
+    Mirror devices: W/L = 40/2 so that V_ov stays < 0.6 V at 400 uA.
+    Pins: VC IOUT1..IOUTN VDD VSS."""
+    l_um = (r_deg_ohm - 2 * RES_XHIGH_HEAD) / RES_XHIGH_SHEET * (1.0 - 0.056) + 0.0592
+    b = [
+        fet("in", "pd", "VC", "s", "VSS", "n", 40.0, 1.0, nf=2),
+        f"Xrdeg s VSS VSS {RES_XHIGH} w=1 l={l_um:.3f}",
+        fet("pd", "pd", "pd", "VDD", "VDD", "p", 120.0, 2.0, nf=4),
+        fet("pm", "nd", "pd", "VDD", "VDD", "p", 120.0, 2.0, nf=4),
+        fet("nd", "nd", "nd", "VSS", "VSS", "n", 40.0, 2.0, nf=2),
+    ]
+    outs = [f"IOUT{k}" for k in range(1, n_out + 1)]
+    for k, o in enumerate(outs, 1):
+        b.append(fet(f"o{k}", o, "nd", "VSS", "VSS", "n", 40.0, 2.0, nf=2))
+    return _sub(name, "VC " + " ".join(outs) + " VDD VSS", b)

@@ -36,7 +36,7 @@ def main(argv: list[str] | None = None) -> int:
         if a.mc < 2:
             raise design.DesignError(f"--mc = {a.mc} is invalid: allowed >= 2 samples")
         return check.check(a.dir, [s for s in a.corners.split(",") if s], a.full, a.mc, a.seed)
-    except (design.DesignError, KitError, SimError, FileNotFoundError) as e:
+    except (ValueError, KitError, SimError, FileNotFoundError) as e:   # DesignError is a ValueError
         print(f"filtertune: error: {e}", file=sys.stderr)
         return 2
 

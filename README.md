@@ -19,8 +19,17 @@ matplotlib, klayout, gdstk, pytest). `.ci/run` calls `make test`.
 ```sh
 filtertune generate configs/default.yaml --out build/default     # netlist, benches, design.yaml
 filtertune check build/default --corners tt,ss_hot,ff_cold       # short benches vs spec, results.json
+filtertune check build/default --mc 30 --seed 7                   # master-slave Monte Carlo samples/seed
 filtertune check build/default --full                             # full bench forms
+filtertune datasheet build/default                                # datasheet.md + PNG plots
 ```
+
+`check` runs every (corner, mode) bench and the Monte Carlo in parallel processes, one ngspice
+each (the model library loads once per deck; a sweep or Monte Carlo loops inside one deck), prints
+progress and one table, writes `results.json` (parameter, corner, value, unit, min, max, hand,
+brief, status) and `figures.json`, and exits 1 when any measured figure fails its limit, 2 on a bad
+input or a missing tool. A design file may carry a `slave:` section of field overrides for the
+slave section of the master-slave pair (used by the planted fault below).
 
 A design is a YAML file of the `FilterDesign` dataclass (`filtertune/design.py`): `c_pf`,
 `ib_ua`, `mode`, `mirrors` (X-to-Z copies, OTA output mirror, bias ratios) and `sizes` (one
@@ -35,7 +44,12 @@ name, value and allowed range, and nothing is written.
 | `filtertune/design.py` | typed design dataclasses and their validation |
 | `filtertune/exccta.py` | the EXCCTA at transistor level (X stage, Z mirrors, OTA, bias) |
 | `filtertune/filter.py` | the single-EXCCTA first-order universal filter (paper Fig. 2) |
-| `filtertune/filter_bench.py` | its ngspice benches: AC/f0/tracking/tuning, second-order AP, THD |
+| `filtertune/active_r.py` | the MOS active resistor R1/R2 of the TAM/TIM/VM modes and its hand model |
+| `filtertune/filter_bench.py` | its ngspice benches: AC/f0/tracking/tuning, second-order AP, THD, all modes |
+| `filtertune/mc.py` | master-slave mismatch Monte Carlo and the bias splitter |
+| `filtertune/pll/` | PLL blocks (PFD, charge pump, loop filter, comparator, V-to-I) and their benches |
+| `filtertune/layout/`, `signoff.py` | own device drawing (klayout.db) and the DRC/LVS/extraction runners |
+| `filtertune/datasheet.py` | `filtertune datasheet`: tables and plots |
 | `filtertune/spec.py` | the spec table reader and the pass/fail judge every check uses |
 | `filtertune/check.py`, `cli.py`, `generate.py` | the `filtertune` command |
 | `filtertune/devchar.py` | kit device characterisation behind `docs/device_data.md` |
@@ -51,6 +65,11 @@ Each check is shown to fail on a fault planted in a copy of a design; the tests 
 | fault | test case | check that must catch it |
 |---|---|---|
 | OTA input pair at half width | `tests/cases/fault_ota_half.yaml` | `filtertune check`: tuning range `f0_max` at ss_hot |
+| slave OTA input pair mis-sized (40 %) | `tests/cases/fault_slave_ota.yaml` | `filtertune check`: Monte Carlo row `slave_master_mc` |
+| charge-pump mirror 20 % off | `tests/test_pll_blocks.py` (`mirror_error=0.2`) | charge-pump mismatch bench |
+| device drawn mis-sized, net shorted, net opened | `tests/test_layout_devices.py` | netgen LVS |
+| spacing cut below a rule (MV diff 0.28 um, met1 0.13 um) | `tests/test_layout_devices.py` | Magic DRC (both), KLayout DRC (met1) |
+| ngspice missing, PDK_ROOT unset, failed measurement, non-convergence | `tests/test_errors.py` | clear error, exit 2 |
 | a limit exceeded, a figure missing | `tests/test_spec.py` | every row of `spec/datasheet.yaml` |
 | invalid design fields | `tests/test_design.py` | design validation (nothing written) |
 

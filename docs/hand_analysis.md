@@ -178,3 +178,29 @@ Lock from a cold start is frequency acquisition across the tuning range at the c
 8.2 mV um/sqrt(40) x gm/Id 5 = 0.6 % per device, about 1 % up/down (hand); limit 2 %, which keeps
 the static phase offset below 2 % of the period. PLL supply: two VCO sections 2 x 1.4 mA, comparator,
 PFD, CP and V-to-I 0.7 mA: 3.5 mA (hand); limit 5 mA.
+
+## Active resistors (TAM, TIM, VM)
+
+R1 and R2 are an NMOS and a PMOS g5v0d10v5 in parallel, in triode around VCM (`active_r.py`).
+With the NMOS gate at VCN and the PMOS gate at VCP = VDD - VCN both overdrives move together; the
+PMOS is 2.5x wider (k'n/k'p = 104/44, device data) so the Vds^2 terms of the two cancel to first
+order. Near VCM both devices carry VSB = VCM, so their thresholds rise (NMOS 0.77 -> about 1.3 V):
+1/R = k (W/L) (VCN - VCM - Vt). k and Vt were fitted per corner from the conductance at
+VCN = VDD - 0.35 V and VDD - 0.15 V (`active_r.HAND`): tt 149 uA/V^2, 1.27 V; ss_hot 85 uA/V^2,
+1.12 V; ff_cold 272 uA/V^2, 1.38 V. The generator inverts this for the control voltage at each
+corner and refuses an R it cannot reach (VCN above VDD, or an overdrive under 80 mV).
+
+The headroom is the weakness of a 3.3 V triode resistor in this process: VDD - VCM - Vt leaves at
+most 0.35 V of overdrive (ss_hot, 3.0 V) to 0.5 V (ff_cold). R1 and R2 are therefore 10 kOhm by
+default, sized 3.5/1 (NMOS) and 8.75/1 (PMOS), which puts the overdrive at 0.13 .. 0.27 V. Two
+consequences, measured (`filtertune.check.measure_corners(..., modes=("TAM","TIM","VM"))`):
+
+- rx of the class-AB X output, 1/(gm_n + gm_p) = 0.7 kOhm at Iq = 62 uA, sits in series with R1
+  and shares the OTA feedback current: gm_eff = gm R1/(R1 + rx), 7 % low at 10 kOhm. The AC bench
+  includes this factor (rx from the operating point) in the predicted f0 of TAM and VM: tracking
+  then -1 % (TAM) and -4 .. -7 % (VM).
+- The DC offset currents of the Z copies (a few uA, from channel-length modulation) move the
+  TIM/VM output nodes by tens of mV across R2, a sizeable fraction of its overdrive: the LP gain
+  of TIM/VM falls 15 .. 35 % below R2 (R2/R1), and the VM THD at 50 mV input is 1.4 % (tt) to 5 %
+  (ff_cold). These are not yet in the specification table: meeting a gain row needs cascoded Z
+  copies (offset below 1 uA) or an R2 with more overdrive, which the 3.3 V supply does not give.

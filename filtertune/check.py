@@ -3,8 +3,9 @@ hold each figure against spec/datasheet.yaml, print one table and write results.
 from __future__ import annotations
 
 import json
+import os
 import time
-from concurrent.futures import Executor, ProcessPoolExecutor, as_completed
+from concurrent.futures import Executor, ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from . import design, filter_bench, kit, mc, spec
@@ -38,11 +39,11 @@ def measure_corners(d: design.FilterDesign, corners: list[str], out: Path, full:
                     modes=tuple(PLAN), executor: Executor | None = None, log=print,
                     slave: design.FilterDesign | None = None, mc_runs: int = 0,
                     seed: int = 1) -> dict[str, dict]:
-    """Figures per corner, named `<mode>_<figure>`; every (corner, mode) runs in its own
-    process (one ngspice at a time each). With mc_runs, the master-slave Monte Carlo runs
+    """Figures per corner, named `<mode>_<figure>`; every (corner, mode) is one task of the
+    executor (threads by default: the work is in the ngspice processes they start). With mc_runs, the master-slave Monte Carlo runs
     at the first corner (mismatch models of that corner) beside them."""
     own = executor is None
-    ex = executor or ProcessPoolExecutor()
+    ex = executor or ThreadPoolExecutor(max_workers=os.cpu_count() or 2)
     t0 = time.monotonic()
     figs: dict[str, dict] = {c: {} for c in corners}
     try:
@@ -77,13 +78,15 @@ def check(out: Path, corners: list[str], full: bool = False, mc_runs: int = 30, 
         kit.corner(c)                       # unknown corner: clear error before any run
     figs = measure_corners(d, corners, out, full, spec_modes(), log=log, slave=slave,
                            mc_runs=mc_runs, seed=seed)
-    rs = spec.rows(figs)
+    scale = design.f0_hand(d) / design.f0_hand(design.FilterDesign())
+    rs = spec.rows(figs, not_run=frozenset() if mc_runs else frozenset(mc.FIGURES),
+                   f0_scale=scale)
     log(spec.table(rs))
     (out / "results.json").write_text(json.dumps([r.as_dict() for r in rs], indent=1))
     (out / "figures.json").write_text(json.dumps(figs, indent=1))
     failed = [r for r in rs if r.status == "fail"]
-    n_pend = sum(r.status == "pending" for r in rs)
-    log(f"\n{len(rs) - len(failed) - n_pend} pass, {len(failed)} fail, {n_pend} pending")
+    n = {s: sum(r.status == s for r in rs) for s in ("pass", "pending", "not run")}
+    log(f"\n{n['pass']} pass, {len(failed)} fail, {n['pending']} pending, {n['not run']} not run")
     for r in failed:
         log(f"FAIL {r.parameter} at {r.corner}: {r.value} {r.unit} (limits {r.min} .. {r.max})")
     return 1 if failed else 0

@@ -1,11 +1,11 @@
-"""Command line: filtertune generate | check | datasheet."""
+"""Command line: filtertune generate | check | sweep | datasheet."""
 from __future__ import annotations
 
 import argparse
 import sys
 from pathlib import Path
 
-from . import check, datasheet, design, generate
+from . import check, datasheet, design, generate, targets
 from .kit import KitError
 from .ngspice import SimError
 
@@ -16,6 +16,15 @@ def main(argv: list[str] | None = None) -> int:
     g = sub.add_parser("generate", help="write netlist, benches and views of a design")
     g.add_argument("config", type=Path)
     g.add_argument("--out", type=Path, required=True)
+    g.add_argument("--f0", help="comma-separated f0 targets (Hz): one design each, C and IB "
+                               "picked by the hand analysis, written to OUT/<name>_f<MHz>")
+    w = sub.add_parser("sweep", help="generate and check many f0 targets in parallel")
+    w.add_argument("config", type=Path)
+    w.add_argument("--f0", required=True, help="comma-separated f0 targets (Hz)")
+    w.add_argument("--out", type=Path, required=True)
+    w.add_argument("--corners", default="tt,ss_hot,ff_cold")
+    w.add_argument("--mc", type=int, default=30)
+    w.add_argument("--scheduler", help="Dask scheduler address (default: local threads)")
     c = sub.add_parser("check", help="run the short benches and hold them against the spec")
     c.add_argument("dir", type=Path)
     c.add_argument("--corners", default="tt,ss_hot,ff_cold")
@@ -28,8 +37,15 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if a.cmd == "generate":
             d, slave = design.load(a.config), design.load_slave(a.config)
-            print(f"wrote {generate.generate(d, a.out, slave)}")
+            if not a.f0:
+                print(f"wrote {generate.generate(d, a.out, slave)}")
+                return 0
+            ds = [targets.plan(f, d) for f in _floats(a.f0)]     # all valid before any write
+            for x in ds:
+                print(f"wrote {generate.generate(x, a.out / x.name)} (C {x.c_pf} pF, IB {x.ib_ua} uA)")
             return 0
+        if a.cmd == "sweep":
+            return _sweep(a)
         if a.cmd == "datasheet":
             print(f"wrote {datasheet.write(a.dir)}")
             return 0
@@ -39,6 +55,24 @@ def main(argv: list[str] | None = None) -> int:
     except (ValueError, KitError, SimError, FileNotFoundError) as e:   # DesignError is a ValueError
         print(f"filtertune: error: {e}", file=sys.stderr)
         return 2
+
+
+def _floats(text: str) -> list[float]:
+    try:
+        return [float(x) for x in text.split(",") if x.strip()]
+    except ValueError:
+        raise design.DesignError(f"--f0 = {text!r} is invalid: allowed comma-separated numbers (Hz)")
+
+
+def _sweep(a) -> int:
+    base = design.load(a.config)
+    ds = [targets.plan(f, base) for f in _floats(a.f0)]
+    ex = None
+    if a.scheduler:
+        from dask.distributed import Client          # only when a cluster is asked for
+        ex = Client(a.scheduler).get_executor()
+    rows = targets.run(ds, a.out, [c for c in a.corners.split(",") if c], a.mc, ex)
+    return 0 if all(r["status"] == "pass" for r in rows) else 1
 
 
 if __name__ == "__main__":

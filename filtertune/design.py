@@ -145,6 +145,29 @@ class FilterDesign:
         return asdict(self)
 
 
+# -- hand analysis of f0 (docs/hand_analysis.md, Sizing) ------------------------------
+# nfet_g5v0d10v5, L = 1 um, tt: gm/Id (1/V) against Id/(W/L) (uA/sq), docs/device_data.md
+GM_ID = [(0.01, 18.0), (0.03, 18.5), (0.1, 18.7), (0.3, 17.3), (1, 13.1), (3, 8.3),
+         (10, 4.4), (30, 2.2)]
+
+
+def gm_hand(d: FilterDesign) -> float:
+    """OTA gm (S) at the design's bias from the gm/Id table (log interpolation)."""
+    i_side = d.ib_ua * d.mirrors.ota_tail / 2
+    dens = i_side / (d.sizes.ota_in.w / d.sizes.ota_in.l)
+    x = math.log(min(max(dens, GM_ID[0][0]), GM_ID[-1][0]))
+    for (d0, g0), (d1, g1) in zip(GM_ID, GM_ID[1:]):
+        if math.log(d0) <= x <= math.log(d1):
+            g = g0 + (g1 - g0) * (x - math.log(d0)) / (math.log(d1) - math.log(d0))
+            return i_side * 1e-6 * g * d.mirrors.ota_out
+    raise AssertionError("unreachable")
+
+
+def f0_hand(d: FilterDesign) -> float:
+    """f0 = gm/(2 pi C), paper Eq. 11, with gm_hand."""
+    return gm_hand(d) / (2 * math.pi * d.c_f)
+
+
 def _build(cls, data: dict, where: str):
     if not isinstance(data, dict):
         raise DesignError(f"{where} must be a mapping, got {data!r}")

@@ -16,6 +16,7 @@ from . import ngspice
 from .design import FilterDesign
 from .kit import Corner, fet
 
+FIGURES = ("slave_master_mc",)   # spec figures this bench measures
 SPLIT_UNITS = 16   # PMOS units per bias copy: 0.4 % mismatch each (docs/hand_analysis.md)
 
 

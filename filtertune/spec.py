@@ -29,7 +29,7 @@ class Row:
     max: float | None
     hand: float | None
     brief: str | None
-    status: str            # pass | fail | pending
+    status: str            # pass | fail | pending | not run
 
     def as_dict(self) -> dict:
         return dict(self.__dict__)
@@ -40,13 +40,20 @@ def _limit(p: dict, which: str) -> float | None:
     return None if v is None else float(v["value"])
 
 
-def judge(name: str, corner: str, figures: dict | None, sheet: dict | None = None) -> Row:
-    """One row: the figure of parameter `name` at `corner` against its limits."""
+def judge(name: str, corner: str, figures: dict | None, sheet: dict | None = None,
+          not_run: frozenset = frozenset(), f0_scale: float = 1.0) -> Row:
+    """One row: the figure of parameter `name` at `corner` against its limits.
+    `not_run`: figures whose bench the caller chose not to run (reported, never a pass).
+    `f0_scale`: hand f0 of the instance over the default's, for rows that scale with f0."""
     p = (sheet or load())["parameters"][name]
     lo, hi = _limit(p, "minimum"), _limit(p, "maximum")
+    if p.get("scales_with_f0"):
+        lo, hi = (None if v is None else v * f0_scale for v in (lo, hi))
     raw = None if figures is None else figures.get(p["figure"])
     if p.get("status") == "pending" and raw is None:
         value, status = None, "pending"
+    elif p["figure"] in not_run:
+        value, status = None, "not run"
     elif raw is None or (isinstance(raw, float) and math.isnan(raw)):
         value, status = None, "fail"          # a missing figure is a failure, never a pass
     else:
@@ -56,13 +63,14 @@ def judge(name: str, corner: str, figures: dict | None, sheet: dict | None = Non
     return Row(name, corner, value, p["unit"], lo, hi, p.get("hand"), p.get("brief"), status)
 
 
-def rows(figures_by_corner: dict[str, dict | None], sheet: dict | None = None) -> list[Row]:
+def rows(figures_by_corner: dict[str, dict | None], sheet: dict | None = None,
+         not_run: frozenset = frozenset(), f0_scale: float = 1.0) -> list[Row]:
     sheet = sheet or load()
     out = []
     for name, p in sheet["parameters"].items():
         for corner, figs in figures_by_corner.items():
             if corner in p.get("corners", [corner]):   # e.g. Monte Carlo rows: tt only
-                out.append(judge(name, corner, figs, sheet))
+                out.append(judge(name, corner, figs, sheet, not_run, f0_scale))
     return out
 
 

@@ -12,7 +12,7 @@ from pathlib import Path
 import yaml
 
 from . import filter as flt
-from . import filter_bench, kit
+from . import filter_bench, kit, xschem
 from .design import FilterDesign
 
 
@@ -24,6 +24,7 @@ def write_views(d: FilterDesign, out: Path, slave: FilterDesign | None = None) -
     (out / f"{d.name}.spice").write_text(flt.netlist(d))
     # The full-form benches at tt, ready to run by hand (ngspice -b) or by `filtertune check`.
     filter_bench.write_benches(d, kit.corner("tt"), out / "benches", filter_bench.FULL)
+    xschem.write(d, out / "xschem")
 
 
 def generate(d: FilterDesign, out: Path, slave: FilterDesign | None = None) -> Path:

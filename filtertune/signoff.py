@@ -164,7 +164,10 @@ def _verdict(rep: str, report: Path) -> LvsResult:
         if ln.startswith("Final result:"):
             rest = ln[len("Final result:"):].strip()
             verdict = rest or (lines[i + 1].strip() if i + 1 < len(lines) else "")
-    prop = "Property errors were found" in rep or "with property errors" in verdict
+    # a sub-cell's property errors show only in its own section ("match uniquely with
+    # property errors") while the final line can still read "Circuits match uniquely"
+    prop = bool(re.search(r"Property errors were found|with property errors|had property errors",
+                          rep))
     notes = [ln.strip() for ln in lines
              if re.search(r"mismatch|do not match|failed pin matching|property", ln, re.I)][:30]
     ok = verdict.startswith("Circuits match uniquely") and not prop

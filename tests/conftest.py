@@ -1,13 +1,65 @@
+"""Shared pytest set-up and the landing gate's closing summary (stages, faults, rows)."""
+import json
 import shutil
+import time
+from collections import defaultdict
+from pathlib import Path
 
 import pytest
+
+GATE = Path(__file__).resolve().parents[1] / "build" / "gate"
+_stage_time = defaultdict(float)
+_faults = {"planted": 0, "caught": 0, "missed": []}
 
 
 def pytest_collection_modifyitems(config, items):
     """Sim and sign-off tests need the field tools; say so instead of failing obscurely."""
-    need = {"sim": ["ngspice"], "signoff": ["magic", "netgen", "klayout"]}
+    need = {"sim": ["ngspice"], "signoff": ["magic", "netgen", "klayout", "xschem"]}
     for item in items:
         for mark, tools in need.items():
             missing = [t for t in tools if item.get_closest_marker(mark) and not shutil.which(t)]
             if missing:
                 item.add_marker(pytest.mark.skip(reason=f"missing tool(s): {', '.join(missing)}"))
+
+
+def _is_fault(item) -> bool:
+    """A planted-fault test: its check must catch a fault planted in a copy of a design."""
+    return any(w in item.name for w in ("fault", "planted"))
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    t0 = time.monotonic()
+    yield
+    _stage_time[Path(item.fspath).stem] += time.monotonic() - t0
+
+
+def pytest_runtest_logreport(report):
+    if report.when != "call" or not any(w in report.nodeid for w in ("fault", "planted")):
+        return
+    _faults["planted"] += 1
+    if report.passed:
+        _faults["caught"] += 1
+    else:
+        _faults["missed"].append(report.nodeid)
+
+
+def pytest_terminal_summary(terminalreporter):
+    tr = terminalreporter
+    tr.section("landing gate summary")
+    res = GATE / "results.json"
+    if res.exists():
+        rows = json.loads(res.read_text())
+        n = defaultdict(int)
+        for r in rows:
+            n[r["status"]] += 1
+        tr.write_line(f"spec rows (default design, all corners): {n['pass']} in spec, "
+                      f"{n['fail']} failing, {n['pending']} pending")
+    sign = GATE / "signoff.json"
+    if sign.exists():
+        s = json.loads(sign.read_text())
+        tr.write_line(f"sign-off: {s}")
+    tr.write_line(f"planted faults caught: {_faults['caught']} of {_faults['planted']}"
+                  + (f" (missed: {', '.join(_faults['missed'])})" if _faults["missed"] else ""))
+    tr.write_line("time per stage (s): " + ", ".join(
+        f"{k} {v:.0f}" for k, v in sorted(_stage_time.items(), key=lambda kv: -kv[1])))

@@ -1,8 +1,10 @@
 """Short benches at tt and the two extreme corners, held against the spec; planted fault."""
 import json
+import shutil
 
 import pytest
 
+from conftest import GATE
 from filtertune import cli
 
 pytestmark = pytest.mark.sim
@@ -22,6 +24,8 @@ def test_default_in_spec_at_three_corners(default_dir):
     assert {r["corner"] for r in rows} == set(CORNERS.split(","))
     keys = {"parameter", "corner", "value", "unit", "min", "max", "hand", "brief", "status"}
     assert all(keys <= set(r) for r in rows)
+    GATE.mkdir(parents=True, exist_ok=True)
+    shutil.copy(default_dir / "results.json", GATE / "results.json")
     measured = [r for r in rows if r["status"] != "pending"]
     assert measured and all(r["status"] == "pass" for r in measured)
     assert all(r["value"] is not None for r in measured)

@@ -26,7 +26,7 @@ def test_xschem_netlist_matches_generator(tmp_path, mode):
     assert _compare(tmp_path, FilterDesign(mode=mode)).ok
 
 
-def test_edited_device_in_schematic_is_caught(tmp_path):
+def test_planted_edited_device_in_schematic_is_caught(tmp_path):
     # planted fault: one OTA input device drawn 10 % narrower in the schematic
     res = _compare(tmp_path, FilterDesign(),
                    lambda t: t.replace("name=MI1 model=nfet_g5v0d10v5 W=60",

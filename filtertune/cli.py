@@ -1,4 +1,4 @@
-"""Command line: filtertune generate | check | sweep | datasheet."""
+"""Command line: filtertune generate | check | sweep | signoff | datasheet."""
 from __future__ import annotations
 
 import argparse
@@ -31,6 +31,9 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--full", action="store_true", help="full bench forms (datasheet)")
     c.add_argument("--mc", type=int, default=30, help="master-slave Monte Carlo samples")
     c.add_argument("--seed", type=int, default=1, help="first Monte Carlo seed")
+    so = sub.add_parser("signoff", help="DRC (Magic, KLayout), LVS, RC extraction, "
+                                        "post-layout benches; writes DIR/signoff.md")
+    so.add_argument("dir", type=Path)
     ds = sub.add_parser("datasheet", help="datasheet.md with plots from a checked design")
     ds.add_argument("dir", type=Path)
     a = ap.parse_args(argv)
@@ -46,6 +49,10 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if a.cmd == "sweep":
             return _sweep(a)
+        if a.cmd == "signoff":
+            from . import signoff_flow                 # needs magic, netgen, klayout
+            res = signoff_flow.signoff(a.dir / "signoff", design.load(a.dir / "design.yaml"))
+            return 0 if res["ok"] else 1
         if a.cmd == "datasheet":
             print(f"wrote {datasheet.write(a.dir)}")
             return 0

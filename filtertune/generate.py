@@ -25,6 +25,8 @@ def write_views(d: FilterDesign, out: Path, slave: FilterDesign | None = None) -
     # The full-form benches at tt, ready to run by hand (ngspice -b) or by `filtertune check`.
     filter_bench.write_benches(d, kit.corner("tt"), out / "benches", filter_bench.FULL)
     xschem.write(d, out / "xschem")
+    from .layout import block                          # GDS and LEF (klayout.db, Magic)
+    block.write_lef(block.write_gds(d, out), d.name, out)
 
 
 def generate(d: FilterDesign, out: Path, slave: FilterDesign | None = None) -> Path:

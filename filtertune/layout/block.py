@@ -1,0 +1,542 @@
+"""Place and route of the whole filter section (every device of filter.netlist(d) + MIM array).
+
+Floor plan (nm, dbu 0.001), K row pairs stacked bottom to top, spine column, MIM array:
+
+    VDD rail (met1) ==========================================  |  |  |      +-------+
+    P row  (mirrored cells: ring on the rail, pins face down)   |  |  |      |  MIM  |
+    channel: one met3 trunk per net (tracks shared, left-edge)  s  p  i  ... | plates|
+    N row  (cells: ring on the rail, pins face up)              |  |  |      +-------+
+    VSS rail (met1) ==========================================  |  |  |
+    (next pair above ...)                                        spine column (met2)
+
+Every FET of the netlist is one cell (devices.fet, the m multipliers as more fingers of one
+row, own tap ring). Each pin that is not the row supply gets a via stack and a straight
+vertical into the channel of its pair (met2 from N cells, met4 from P cells, so the two
+never meet), then a via onto its net's met3 trunk. Supply sources/bodies strap to the ring,
+the ring to the rail by a met1 stub. Nets present in more than one segment (channels, rails,
+the MIM array) get a met2 spine in the column on the right. LVS is exact by construction:
+one trunk per net and channel, one spine per net, nothing else crosses on the same layer.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .. import filter as flt
+from ..design import FilterDesign
+from . import devices as D
+from .route import cut_array, pin, rect, snap
+
+SUPPLIES = ("VDD", "VSS")
+
+
+def ports(d: FilterDesign) -> list[str]:
+    """Pins of the top subckt, in the schematic's order (mode-dependent)."""
+    for ln in flt.netlist(d).splitlines():
+        t = ln.split()
+        if len(t) > 2 and t[0].lower() == ".subckt" and t[1] == d.name:
+            return t[2:]
+    raise ValueError(f"no subckt {d.name} in the netlist")
+
+# Routing geometry (nm)
+TRUNK_W = 400           # met3 trunk width (via2/via3 enclosure 100)
+TRACK = 700             # track pitch (met3 space 300)
+VERT_W = 300            # met2/met4 vertical width
+SPINE_W = 400
+SPINE_PITCH = 800
+RAIL_H = 1000
+N_GAP = 0               # hvi-to-hvi between NMOS cells (p-tap rings 0.8 um apart)
+P_GAP = 1300            # hvi-to-hvi between PMOS cells: n-wells >= 2.0 um apart (MV nwell)
+CH_MARGIN = 700         # cell edge to first/last track
+MIM_GAP = 2000          # capm to capm
+MIM_TAB = 2000          # bottom-plate met3 strip left of the array (via2 to VSS)
+SPINE_TO_MIM = 3000     # last spine to the MIM met3 plane
+
+
+@dataclass
+class Fet:
+    name: str           # base instance name (e.g. XMB0)
+    kind: str           # n | p
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float
+    nf: int
+    m: int
+
+
+@dataclass
+class Mim:
+    w: float
+    l: float
+    m: int
+    top: str
+    bot: str
+
+
+def _params(toks) -> dict:
+    return {k: v for k, v in (t.split("=", 1) for t in toks if "=" in t)}
+
+
+def flat_netlist(d: FilterDesign) -> str:
+    """filter.netlist(d) with the EXCCTA instance flattened into the top subckt (netgen
+    compares a flat layout against it). Instance names keep their schematic names."""
+    text = flt.netlist(d)
+    subs, cur, top_lines = {}, None, []
+    for ln in text.splitlines():
+        t = ln.split()
+        if not t or ln.startswith("*"):
+            continue
+        if t[0].lower() == ".subckt":
+            cur = t[1]
+            subs[cur] = {"pins": t[2:], "lines": []}
+        elif t[0].lower() == ".ends":
+            cur = None
+        elif cur:
+            subs[cur]["lines"].append(t)
+
+    def expand(name, nets):
+        out = []
+        for t in subs[name]["lines"]:
+            if t[0][0].upper() == "X" and t[-1] in subs:
+                inner = [nets.get(n, n) for n in t[1:-1]]
+                out += expand(t[-1], dict(zip(subs[t[-1]]["pins"], inner)))
+            else:
+                i = next(j for j, x in enumerate(t) if x.startswith("sky130_fd_pr__"))
+                out.append(" ".join([t[0]] + [nets.get(n, n) for n in t[1:i]] + t[i:]))
+        return out
+
+    top = subs[d.name]
+    lines = expand(d.name, {p: p for p in top["pins"]})
+    return (f"* {d.name}: flat schematic for LVS (filter.netlist flattened)\n"
+            f".subckt {d.name} {' '.join(top['pins'])}\n" + "\n".join(lines) + f"\n.ends {d.name}\n")
+
+
+def devices_of(d: FilterDesign) -> tuple[list[Fet], list[Mim]]:
+    """FET groups (multiplier instances X.._0..m-1 merged back) and MIM groups, flat nets."""
+    fets: dict[str, Fet] = {}
+    mims: dict[tuple, Mim] = {}
+    for ln in flat_netlist(d).splitlines():
+        t = ln.split()
+        if not t or t[0][0] != "X":
+            continue
+        model = next(x for x in t if x.startswith("sky130_fd_pr__"))
+        i = t.index(model)
+        p = _params(t[i + 1:])
+        mm = re.match(r"^(X\w+?)_(\d+)$", t[0])
+        base = mm.group(1) if mm else t[0]
+        if "cap_mim" in model:
+            key = (t[1], t[2], p["w"], p["l"])
+            if key in mims:
+                mims[key].m += 1
+            else:
+                mims[key] = Mim(float(p["w"]), float(p["l"]), 1, t[1], t[2])
+            continue
+        kind = "n" if "nfet" in model else "p"
+        f = Fet(base, kind, *t[1:5], float(p["w"]), float(p["l"]), int(p.get("nf", 1)), 1)
+        if base in fets:
+            o = fets[base]
+            if (o.d, o.g, o.s, o.b, o.w, o.l, o.nf, o.kind) != (f.d, f.g, f.s, f.b, f.w, f.l, f.nf, f.kind):
+                raise ValueError(f"multiplier instances of {base} differ")
+            o.m += 1
+        else:
+            fets[base] = f
+    return list(fets.values()), list(mims.values())
+
+
+@dataclass
+class Placed:
+    fet: Fet
+    cell: kdb.Cell
+    trans: kdb.Trans
+    access: dict = field(default_factory=dict)   # net -> [(x, y_pad_edge)] in top coords
+    bbox: kdb.Box = None
+
+
+@dataclass
+class Block:
+    layout: kdb.Layout
+    top: kdb.Cell
+    trunks: dict = field(default_factory=dict)    # (channel, net) -> met3 Box
+    spines: dict = field(default_factory=dict)    # net -> met2 Box
+    rails: list = field(default_factory=list)     # (net, met1 Box)
+    pins: dict = field(default_factory=dict)      # net -> (metal, Box)
+    k_pairs: int = 1
+
+    @property
+    def bbox_um(self) -> tuple[float, float]:
+        b = self.top.bbox()
+        return b.width() / 1000, b.height() / 1000
+
+
+def _cut(cell, name, x, y, size):
+    h = size // 2
+    rect(cell, name, x - h, y - h, x + h, y + h)
+
+
+def _pad(cell, name, x, y, half):
+    rect(cell, name, x - half, y - half, x + half, y + half)
+
+
+def _draw_fet(ly: kdb.Layout, f: Fet, cell_name: str, supply: str, w_draw: float | None = None):
+    """The device cell with its access via stacks and straps (cell coordinates).
+
+    Returns (cell, {pin: (x, y_top_of_stack)} of pins that need the channel, ring stub box).
+    Pins rise to +y (the channel side, after the P cells are mirrored)."""
+    c = ly.create_cell(cell_name)
+    w = f.w if w_draw is None else w_draw
+    p = D.fet(c, f.kind, w, f.l, f.nf, f.m)
+    top_metal = "met2" if f.kind == "n" else "met4"
+    acc = {}
+    xg, yg = p.g.center().x, p.g.center().y
+    xd, yd = p.d.right - 115, p.d.center().y
+    xs, ys = max(p.s.left + 220, xg + 650), p.s.center().y
+    if f.b not in (supply, f.s):
+        raise ValueError(f"{f.name}: body {f.b} is neither the row supply nor the source")
+    strap = f.s == supply or f.b == f.s
+    if strap:       # source rail to the ring's side below it
+        rect(c, "met1", p.s.left, p.b.top - 10, p.s.right, p.s.bottom + 10)
+    pins = [("g", f.g, xg, yg), ("d", f.d, xd, yd)]
+    if f.s != supply:
+        pins.append(("s", f.s, xs, ys))
+    for key, net, x, y in pins:
+        top = D.via_stack(c, x, y, "met1", top_metal)
+        acc[key] = (net, x, top.top)
+    stub = None
+    if f.b == supply:
+        cx = snap(p.b.center().x)
+        stub = kdb.Box(cx - 500, p.b.bottom, cx + 500, p.b.top)
+    return c, acc, stub, p
+
+
+def _partition(items: list, widths: list[int], k: int) -> list[list]:
+    total = sum(widths)
+    out = [[] for _ in range(k)]
+    acc = 0
+    for it, w in zip(items, widths):
+        idx = min(k - 1, int((acc + w / 2) * k / total)) if total else 0
+        out[idx].append(it)
+        acc += w
+    return out
+
+
+def _tracks(intervals: dict[str, tuple[int, int]]) -> dict[str, int]:
+    """Left-edge track assignment: nets whose intervals are 1.5 um apart share a track."""
+    last: list[int] = []
+    out = {}
+    for net, (a, b) in sorted(intervals.items(), key=lambda kv: (kv[1][0], kv[0])):
+        for i, r in enumerate(last):
+            if r + 1500 <= a:
+                out[net], last[i] = i, b
+                break
+        else:
+            out[net] = len(last)
+            last.append(b)
+    return out
+
+
+ORDER = ["XMB0", "XMBT", "XMBN", "XMBR", "XMBP0", "XMBP", "XMFN", "XMFP"]
+
+
+def _order_key(f: Fet, names: list[str]):
+    return names.index(f.name)
+
+
+def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = None) -> Block:
+    """Generate the layout of `d` into a fresh klayout Layout (top cell d.name, flattened).
+
+    draw_w maps an instance base name to a drawn width (um) different from the netlist:
+    used only to plant a mis-sized device in tests."""
+    fets, mims = devices_of(d)
+    if k_pairs is None:
+        best = None
+        for k in (1, 2, 3, 4):
+            b = build(d, k, draw_w)
+            w, h = b.bbox_um
+            score = w * h * (1 + 0.15 * abs(math.log(w / h)))
+            if best is None or score < best[0]:
+                best = (score, b)
+        return best[1]
+
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(d.name)
+    blk = Block(ly, top, k_pairs=k_pairs)
+    names = [f.name for f in fets]          # netlist order keeps functional groups together
+
+    # ---- device cells
+    cells = {}
+    for f in fets:
+        supply = "VSS" if f.kind == "n" else "VDD"
+        w = (draw_w or {}).get(f.name)
+        cells[f.name] = _draw_fet(ly, f, f"{d.name}_{f.name[1:]}", supply, w)
+    nf_ = [f for f in fets if f.kind == "n"]
+    pf_ = [f for f in fets if f.kind == "p"]
+    wid = lambda f: cells[f.name][0].bbox().width()
+    n_rows = _partition(nf_, [wid(f) + N_GAP for f in nf_], k_pairs)
+    p_rows = _partition(pf_, [wid(f) + P_GAP for f in pf_], k_pairs)
+
+    # reference points in cell coords: ring-bottom met1 of every fet cell is at the same y
+    ring_y = {k: None for k in "np"}
+    for f in fets:
+        ring_y[f.kind] = cells[f.name][3].b
+
+    x0 = 0                                   # left edge of the cells (trunks start left of it)
+    X_LEFT = -2000                           # block left edge: port pins
+    y = 0
+    channels = []                            # per pair: dict(lo, hi, nets:{net:[(x, y, layer)]})
+    placed: list[Placed] = []
+    rails = []                               # (net, y_lo, y_hi)
+    for k in range(k_pairs):
+        # VSS rail
+        rails.append(("VSS", y, y + RAIL_H))
+        # N row: cell bottom (hvi) 300 above rail
+        n_place = []
+        x = x0
+        nbot = min((cells[f.name][0].bbox().bottom for f in n_rows[k]), default=0)
+        dy = y + RAIL_H + 300 - nbot
+        for f in n_rows[k]:
+            c = cells[f.name][0]
+            t = kdb.Trans(x - c.bbox().left, dy)
+            n_place.append((f, t))
+            x += c.bbox().width() + N_GAP
+        n_top = max((cells[f.name][0].bbox().transformed(t).top for f, t in n_place), default=y + RAIL_H)
+        # channel nets
+        acc_n = [(net, t * kdb.Point(xx, yy), "met2") for f, t in n_place
+                 for net, xx, yy in cells[f.name][1].values()]
+        p_list = p_rows[k]
+        acc_p_cell = [(f, net, xx, yy) for f in p_list for net, xx, yy in cells[f.name][1].values()]
+        ch_nets = sorted({a[0] for a in acc_n} | {a[1] for a in acc_p_cell})
+        channels.append({"nets": ch_nets, "acc": acc_n, "p": (p_list, acc_p_cell), "lo": n_top})
+        placed += [Placed(f, cells[f.name][0], t) for f, t in n_place]
+        y = n_top   # channel height decided after the spine x is known; provisional
+        channels[-1]["n_place"] = n_place
+        channels[-1]["y_rail_vss"] = rails[-1]
+    # Everything below depends on the channel heights, which need track counts, which need
+    # the trunk intervals (pins x, spine x, port x). X positions of P cells do not depend on y.
+    # So: place P rows in x first, compute intervals, then stack in y.
+    p_x = {}
+    right = x0
+    for k, ch in enumerate(channels):
+        x = x0
+        for f in ch["p"][0]:
+            c = cells[f.name][0]
+            p_x[f.name] = x - c.bbox().left
+            x += c.bbox().width() + P_GAP
+        right = max(right, x)
+        for f, t in ch["n_place"]:
+            right = max(right, t * cells[f.name][0].bbox().right)
+    # which segments each net appears in
+    seg: dict[str, set] = {}
+    for k, ch in enumerate(channels):
+        for n in ch["nets"]:
+            seg.setdefault(n, set()).add(("ch", k))
+    for k in range(k_pairs):
+        seg.setdefault("VSS", set()).add(("rail", k))
+        seg.setdefault("VDD", set()).add(("rail", k))
+    for mm in mims:
+        seg.setdefault(mm.top, set()).add(("mim", 0))
+        seg.setdefault(mm.bot, set()).add(("mim", 0))
+    spine_nets = sorted((n for n, s in seg.items() if len(s) > 1 or ("mim", 0) in s),
+                        key=lambda n: (n == "VSS", n in [mm.top for mm in mims], n))
+    x_sp0 = right + 1500
+    spine_x = {n: x_sp0 + i * SPINE_PITCH + SPINE_W // 2 for i, n in enumerate(spine_nets)}
+    # port trunk: the first channel holding the port net
+    port_ch = {}
+    signal_ports = [p for p in ports(d) if p not in SUPPLIES]
+    for pn in signal_ports:
+        for k, ch in enumerate(channels):
+            if pn in ch["nets"]:
+                port_ch[pn] = k
+                break
+        else:
+            raise ValueError(f"port {pn} has no device pin")
+
+    # per channel: x extents -> tracks
+    for k, ch in enumerate(channels):
+        xs: dict[str, list[int]] = {}
+        for net, pt, _ in ch["acc"]:
+            xs.setdefault(net, []).append(pt.x)
+        for f, net, xx, yy in ch["p"][1]:
+            xs.setdefault(net, []).append(p_x[f.name] + xx)     # mirror keeps x (M0)
+        iv = {}
+        for net, v in xs.items():
+            lo, hi = min(v), max(v)
+            if net in spine_x:
+                hi = max(hi, spine_x[net])
+            if port_ch.get(net) == k:
+                lo = X_LEFT
+            iv[net] = (lo - 300, hi + 300)
+        ch["iv"] = iv
+        ch["track"] = _tracks(iv)
+        ch["ntracks"] = max(ch["track"].values()) + 1 if iv else 0
+
+    # ---- vertical stacking
+    y = 0
+    rails = []
+    for k, ch in enumerate(channels):
+        rails.append(("VSS", y, y + RAIL_H))
+        nbot = min((cells[f.name][0].bbox().bottom for f, _ in ch["n_place"]), default=0)
+        dy = y + RAIL_H + 300 - nbot
+        n_place = [(f, kdb.Trans(t.disp.x, dy)) for f, t in ch["n_place"]]
+        ch["n_place"] = n_place
+        for f, t in n_place:
+            c, acc, stub, p = cells[f.name]
+            if stub is not None:
+                sb = stub.transformed(t)
+                rect(top, "met1", sb.left, y + RAIL_H - 100, sb.right, sb.bottom + 10)
+        n_top = max((cells[f.name][0].bbox().transformed(t).top for f, t in n_place),
+                    default=y + RAIL_H + 300)
+        ch["lo"] = n_top + CH_MARGIN
+        ch["ty"] = {net: ch["lo"] + TRUNK_W // 2 + i * TRACK for net, i in ch["track"].items()}
+        ch["hi"] = ch["lo"] + max(ch["ntracks"], 1) * TRACK
+        # P row, mirrored about x: cell y -> -y; its former bottom becomes the top
+        ptop_cell = {f.name: cells[f.name][0].bbox() for f in ch["p"][0]}
+        # cell top (channel side, pins) maps to the lowest point after mirror: -bbox.top
+        p_place = []
+        for f in ch["p"][0]:
+            bb = ptop_cell[f.name]
+            dyp = ch["hi"] + CH_MARGIN + bb.top     # -bb.top + dyp = hi + margin
+            p_place.append((f, kdb.Trans(kdb.Trans.M0, kdb.Vector(p_x[f.name], dyp))))
+        ch["p_place"] = p_place
+        p_hi = max((cells[f.name][0].bbox().transformed(t).top for f, t in p_place),
+                   default=ch["hi"] + CH_MARGIN)
+        vdd_lo = p_hi + 300
+        for f, t in p_place:
+            c, acc, stub, p = cells[f.name]
+            if stub is not None:
+                sb = stub.transformed(t)
+                rect(top, "met1", sb.left, sb.top - 10, sb.right, vdd_lo + 100)
+        rails.append(("VDD", vdd_lo, vdd_lo + RAIL_H))
+        y = vdd_lo + RAIL_H + 1500
+
+    # ---- instances, verticals, trunks
+    for k, ch in enumerate(channels):
+        for f, t in ch["n_place"] + ch["p_place"]:
+            top.insert(kdb.CellInstArray(cells[f.name][0].cell_index(), t))
+        for f, t in ch["n_place"]:
+            for net, xx, yy in cells[f.name][1].values():
+                pt = t * kdb.Point(xx, yy)
+                ty = ch["ty"][net]
+                rect(top, "met2", pt.x - VERT_W // 2, pt.y - 200, pt.x + VERT_W // 2, ty + 185)
+                _pad(top, "met2", pt.x, ty, 185)
+                _cut(top, "via2", pt.x, ty, 200)
+        for f, t in ch["p_place"]:
+            for net, xx, yy in cells[f.name][1].values():
+                pt = t * kdb.Point(xx, yy)            # mirrored: stack top edge now faces down
+                ty = ch["ty"][net]
+                rect(top, "met4", pt.x - VERT_W // 2, ty - 170, pt.x + VERT_W // 2, pt.y + 200)
+                _pad(top, "met4", pt.x, ty, 170)
+                _cut(top, "via3", pt.x, ty, 200)
+        for net, (a, b) in ch["iv"].items():
+            ty = ch["ty"][net]
+            blk.trunks[(k, net)] = rect(top, "met3", a, ty - TRUNK_W // 2, b, ty + TRUNK_W // 2)
+
+    # ---- rails
+    for net, lo, hi in rails:
+        xr = spine_x[net] + SPINE_W // 2 + 300
+        blk.rails.append((net, rect(top, "met1", X_LEFT, lo, xr, hi)))
+
+    # ---- MIM array
+    mim_ports = {}
+    if mims:
+        mm = mims[0]
+        if len(mims) > 1:
+            raise ValueError("one MIM group expected")
+        cw, cl = snap(mm.w * 1000), snap(mm.l * 1000)
+        capc = ly.create_cell(f"{d.name}_mim")
+        D.mim_cap(capc, mm.w, mm.l, tab=0)
+        h_act = y
+        rows_ = max(1, min(mm.m, int((h_act + MIM_GAP) // (cl + MIM_GAP))))
+        cols = math.ceil(mm.m / rows_)
+        rows_ = math.ceil(mm.m / cols)
+        xm = x_sp0 + len(spine_nets) * SPINE_PITCH + SPINE_TO_MIM + MIM_TAB + 140
+        ym = 140
+        for i in range(mm.m):
+            r, cidx = divmod(i, cols)
+            top.insert(kdb.CellInstArray(capc.cell_index(), kdb.Trans(
+                xm + cidx * (cw + MIM_GAP), ym + r * (cl + MIM_GAP))))
+        xe = xm + cols * (cw + MIM_GAP) - MIM_GAP
+        ye = ym + rows_ * (cl + MIM_GAP) - MIM_GAP
+        # bottom plate: one met3 plane under all plates + a tab strip on the left
+        rect(top, "met3", xm - 140 - MIM_TAB, ym - 140, xe + 140, ye + 140)
+        # top plates joined by met4 straps over the gaps (full rows and columns)
+        for r in range(rows_):
+            n_in_row = min(cols, mm.m - r * cols)
+            yc = ym + r * (cl + MIM_GAP)
+            rect(top, "met4", xm, yc + cl // 2 - 1000, xm + (n_in_row - 1) * (cw + MIM_GAP) + cw,
+                 yc + cl // 2 + 1000)
+        rect(top, "met4", xm, ym, xm + 2000, ye if rows_ > 1 else ym + cl)
+        # CZ: via3 on its spine/trunk crossing (first channel holding it), met4 to the plates
+        xs_ = spine_x[mm.top]
+        k_cz = next(k for k, ch in enumerate(channels) if (k, mm.top) in blk.trunks)
+        tyz = channels[k_cz]["ty"][mm.top]
+        _cut(top, "via3", xs_, tyz, 200)
+        rect(top, "met4", xs_ - 200, tyz - 500, xm + 2000, tyz + 500)
+        rect(top, "met4", xm, min(tyz - 500, ym), xm + 2000, max(tyz + 500, ym + cl))
+        # VSS: via2 array in the tab, met2 to the VSS spine
+        xsv = spine_x[mm.bot]
+        yv = ym + cl // 2 + (cl + MIM_GAP) * 0
+        ytab = ym + min(cl // 2, 3000) if False else ym + 1500
+        tab_x1, tab_x2 = xm - 140 - MIM_TAB, xm - 140
+        cut_array(top, "via2", 200, 200, tab_x1 + 300, ytab - 600, tab_x2 - 400, ytab + 600)
+        rect(top, "met2", xsv - SPINE_W // 2, ytab - 800, tab_x2 - 250, ytab + 800)
+        mim_ports = {mm.top: (ym, ye), mm.bot: (ytab - 800, ytab + 800)}
+        blk.mim_box = kdb.Box(xm, ym, xe, ye)
+
+    # ---- spines
+    for net in spine_nets:
+        ys = []
+        for k, ch in enumerate(channels):
+            if (k, net) in blk.trunks:
+                ys.append(ch["ty"][net])
+        for rn, rb in blk.rails:
+            if rn == net:
+                ys.append(rb.center().y)
+        if net in mim_ports and net == mims[0].bot:
+            ys.append(mim_ports[net][0] + 800)
+        xsn = spine_x[net]
+        blk.spines[net] = rect(top, "met2", xsn - SPINE_W // 2, min(ys) - 500, xsn + SPINE_W // 2,
+                               max(ys) + 500)
+        for k, ch in enumerate(channels):
+            if (k, net) in blk.trunks:
+                _cut(top, "via2", xsn, ch["ty"][net], 200)
+        for rn, rb in blk.rails:
+            if rn == net:
+                for dyc in (-160, 160):
+                    _cut(top, "via1", xsn, rb.center().y + dyc, 150)
+
+    # ---- pins
+    for pn in signal_ports:
+        tb = blk.trunks[(port_ch[pn], pn)]
+        box = kdb.Box(tb.left, tb.bottom, tb.left + 1000, tb.top)
+        pin(top, "met3", box, pn)
+        blk.pins[pn] = ("met3", box)
+    for pn in ("VSS", "VDD"):
+        rb = next(b for n, b in blk.rails if n == pn)
+        box = kdb.Box(rb.left, rb.bottom, rb.left + 1000, rb.top)
+        pin(top, "met1", box, pn)
+        blk.pins[pn] = ("met1", box)
+
+    top.flatten(True)
+    return blk
+
+
+def write_gds(d: FilterDesign, out_dir, k_pairs: int | None = None, draw_w=None) -> Path:
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    blk = build(d, k_pairs, draw_w)
+    gds = out / f"{d.name}.gds"
+    blk.layout.write(str(gds))
+    return gds
+
+
+def write_lef(gds, name: str, out_dir) -> Path:
+    from .lef import write_lef as _w
+    return _w(gds, name, out_dir)

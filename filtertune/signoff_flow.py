@@ -1,0 +1,197 @@
+"""`filtertune signoff DIR`: layout of the design, DRC on both decks, LVS, RC extraction,
+post-layout benches at tt / ss_hot / ff_cold, and DIR/signoff.md.
+
+Everything runs concurrently where it can: the schematic benches (needed for the pre-layout
+figures and the post-layout f0 prediction) start first, DRC/LVS/RC run in threads meanwhile,
+and each post-layout corner starts as soon as its schematic figures and the RC netlist exist.
+"""
+from __future__ import annotations
+
+import json
+import re
+import time
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from pathlib import Path
+
+from . import filter_bench, kit, signoff as so, spec
+from .design import FilterDesign
+from .layout import block
+
+CORNERS = ("tt", "ss_hot", "ff_cold")
+PAPER_AREA_UM = (51.47, 23.33)      # the paper's EXCCTA core, 180 nm
+SUPPLY_NETS = ("VDD", "VSS")
+
+
+def extract_rc(gds, top: str, out_dir) -> Path:
+    """Magic R + C (coupling) extraction with capacitance switched on; wire R on every
+    signal net, supplies (VDD, VSS: wide rails, ~1.4 mA) kept as single nodes.
+
+    (signoff.extract_rc starts with `extract no all`, which also turns capacitance
+    extraction off: its netlist carries resistors but no C. This one adds them back.
+    R on the supply meshes made 23 500 of 26 000 resistors and a 17-minute THD bench.)"""
+    wd = so._workdir(out_dir, "ext_rc")
+    out = wd / f"{top}.rc.spice"
+    so._magic(so._read(gds, top) + "extract do local\nextract do capacitance\n"
+              "extract do coupling\nextract do resistance\nextract do adjust\nextract all\n"
+              "ext2sim labels on\next2sim\nextresist tolerance 10\n"
+              "".join(f"extresist ignore {n}\n" for n in SUPPLY_NETS) + "extresist all\n"
+              "ext2spice lvs\next2spice cthresh 0\next2spice extresist on\n"
+              f"ext2spice -o {out}\n", wd, "ext.log")
+    if not out.is_file():
+        raise RuntimeError(f"magic wrote no netlist, see {wd / 'ext.log'}")
+    return out
+
+
+def wrap_extracted(spice: Path, d: FilterDesign) -> str:
+    """The extracted top cell renamed <name>_ext, inside a subckt <name> with the schematic's
+    pin order; the instance follows Magic's own port order."""
+    text = Path(spice).read_text()
+    m = re.search(rf"^\.subckt\s+{d.name}\s+(.*)$", text, re.M)
+    if not m:
+        raise RuntimeError(f"no subckt {d.name} in {spice}")
+    magic_ports = m.group(1).split()
+    want = block.ports(d)
+    extra = set(magic_ports) - set(want)
+    if extra or set(want) - set(magic_ports):
+        raise RuntimeError(f"extracted ports {magic_ports} differ from the schematic's {want}")
+    text = text[:m.start()] + f".subckt {d.name}_ext {' '.join(magic_ports)}" + text[m.end():]
+    return (text + f"\n.subckt {d.name} {' '.join(want)}\n"
+            f"Xext {' '.join(magic_ports)} {d.name}_ext\n.ends {d.name}\n")
+
+
+def _bench(d: FilterDesign, corner: str, run_dir: str, dut: str | None, fixed) -> dict:
+    return filter_bench.measure(d, kit.corner(corner), Path(run_dir), filter_bench.SHORT,
+                                dut=dut, fixed=fixed)
+
+
+def _figs_for_spec(f: dict, d: FilterDesign) -> dict:
+    """Bench figures under both plain and `<mode>_` names (the spec table reads either)."""
+    return {**f, **{f"{d.mode.lower()}_{k}": v for k, v in f.items()}}
+
+
+def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int | None = None) -> dict:
+    out = Path(out_dir).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    times = {}
+
+    def lap(name, t):
+        times[name] = round(time.monotonic() - t, 1)
+        log(f"{name}: {times[name]} s")
+
+    t = time.monotonic()
+    blk = block.build(d, k_pairs)
+    gds = out / f"{d.name}.gds"
+    blk.layout.write(str(gds))
+    w_um, h_um = blk.bbox_um
+    lap("layout", t)
+    t = time.monotonic()
+    lef = block.write_lef(gds, d.name, out)
+    lap("lef", t)
+    sch = out / f"{d.name}.lvs.spice"
+    sch.write_text(block.flat_netlist(d))
+
+    res: dict = {"name": d.name, "gds": str(gds), "lef": str(lef),
+                 "area_um": [w_um, h_um], "k_pairs": blk.k_pairs}
+    with ProcessPoolExecutor(max_workers=2 * len(corners)) as px, \
+            ThreadPoolExecutor(max_workers=4) as tx:
+        pre_f = {c: px.submit(_bench, d, c, str(out / "run" / "pre" / c), None, None)
+                 for c in corners}
+
+        def timed(name, fn, *a):
+            t1 = time.monotonic()
+            r = fn(*a)
+            lap(name, t1)
+            return r
+
+        f_mag = tx.submit(timed, "drc_magic", so.magic_drc, gds, d.name, out)
+        f_kl = tx.submit(timed, "drc_klayout", so.klayout_drc, gds, d.name, out)
+
+        def lvs():
+            sp = so.extract_lvs(gds, d.name, out)
+            return so.netgen_lvs(sp, sch, d.name, out_dir=out)
+        f_lvs = tx.submit(timed, "lvs", lvs)
+        f_rc = tx.submit(timed, "rc_extraction", extract_rc, gds, d.name, out)
+
+        dut = wrap_extracted(f_rc.result(), d)
+        (out / f"{d.name}.post.spice").write_text(dut)
+        post_f = {}
+        for c in corners:
+            pre = pre_f[c].result()
+            post_f[c] = px.submit(_bench, d, c, str(out / "run" / "post" / c), dut,
+                                  filter_bench.fixed_from(pre))
+        n_m, msg_m = f_mag.result()
+        n_k, msg_k = f_kl.result()
+        lv = f_lvs.result()
+        t = time.monotonic()
+        pre = {c: pre_f[c].result() for c in corners}
+        post = {c: post_f[c].result() for c in corners}
+        lap("post_layout_benches(wait)", t)
+    times["total"] = round(time.monotonic() - t0, 1)
+
+    rows_all = spec.rows({c: _figs_for_spec(post[c], d) for c in corners})
+    # rows whose figure the filter benches do not produce (PLL, Monte Carlo) are listed
+    # as not measured here, never as a pass
+    sheet = spec.load()["parameters"]
+    produced = set(_figs_for_spec(post[corners[0]], d))
+    rows = [r for r in rows_all if sheet[r.parameter]["figure"] in produced]
+    not_here = sorted({r.parameter for r in rows_all if r not in rows})
+    measured = [r for r in rows if r.status != "pending"]
+    spec_ok = bool(measured) and all(r.status == "pass" for r in measured)
+    res.update(drc_magic=n_m, drc_klayout=n_k, drc_magic_msgs=msg_m[:50],
+               drc_klayout_msgs=msg_k[:50], lvs_ok=lv.ok, lvs_verdict=lv.verdict,
+               lvs_property_errors=lv.property_errors, lvs_report=str(lv.report),
+               pre={c: _strip(pre[c]) for c in corners}, post={c: _strip(post[c]) for c in corners},
+               rows=[r.as_dict() for r in rows], not_measured=not_here, spec_ok=spec_ok,
+               times=times)
+    res["ok"] = n_m == 0 and n_k == 0 and lv.ok and spec_ok
+    (out / "signoff.json").write_text(json.dumps(res, indent=1, default=str))
+    (out / "signoff.md").write_text(report_md(res, rows))
+    log(f"wrote {out / 'signoff.md'}")
+    return res
+
+
+def _strip(f: dict) -> dict:
+    return {k: v for k, v in f.items() if k not in ("sweep", "thd_curve")}
+
+
+def report_md(r: dict, rows) -> str:
+    w, h = r["area_um"]
+    pw, ph = PAPER_AREA_UM
+    g = lambda v, s=1.0, n=4: "n/a" if v is None else f"{v * s:.{n}g}"
+    lines = [
+        f"# Sign-off of `{r['name']}`", "",
+        f"Layout: `{Path(r['gds']).name}`, LEF `{Path(r['lef']).name}`, "
+        f"{r['k_pairs']} row pair(s) + MIM array.", "",
+        "| check | result |", "|---|---|",
+        f"| DRC Magic (drc(full)) | {r['drc_magic']} errors |",
+        f"| DRC KLayout sky130A_mr.drc (feol, beol, offgrid; no density) | {r['drc_klayout']} errors |",
+        f"| LVS netgen vs filter.netlist (flattened) | {'clean' if r['lvs_ok'] else 'FAIL'}: "
+        f"{r['lvs_verdict']}{' (property errors)' if r['lvs_property_errors'] else ''} |",
+        f"| Area | {w:.2f} um x {h:.2f} um = {w * h:.0f} um^2 "
+        f"(paper EXCCTA, 180 nm: {pw} x {ph} um = {pw * ph:.0f} um^2, no capacitor) |",
+        f"| Post-layout spec rows | {'all pass' if r['spec_ok'] else 'FAIL'} |", "",
+        "## Pre- vs post-layout (RC extracted), IB at the design value", "",
+        "| corner | f0 pre (MHz) | f0 post (MHz) | shift % | AP flatness pre/post (dB) | "
+        "IDD pre/post (uA) |", "|---|---|---|---|---|---|"]
+    for c in r["post"]:
+        a, b = r["pre"][c], r["post"][c]
+        shift = 100 * (b["f0"] / a["f0"] - 1) if a.get("f0") and b.get("f0") else None
+        lines.append(f"| {c} | {g(a.get('f0'), 1e-6)} | {g(b.get('f0'), 1e-6)} | "
+                     f"{g(shift, 1, 3)} | {g(a.get('ap_flatness'), 1, 3)} / "
+                     f"{g(b.get('ap_flatness'), 1, 3)} | {g(a.get('idd_filter'), 1e6)} / "
+                     f"{g(b.get('idd_filter'), 1e6)} |")
+    fails = [x for x in rows if x.status == "fail"]
+    lines += ["", "## Spec rows (post-layout)", "",
+              f"{len(rows) - len(fails)} pass, {len(fails)} fail"
+              + "".join(f"; FAIL {x.parameter} at {x.corner}: {x.value:.4g} {x.unit}"
+                        f" (limits {x.min} .. {x.max})" for x in fails if x.value is not None), "",
+              "Not measured by the filter benches (other blocks): "
+              + (", ".join(r["not_measured"]) or "none"), "",
+              "```", spec.table(rows), "```", "",
+              "## Run times (s)", "",
+              ", ".join(f"{k} {v}" for k, v in r["times"].items()), ""]
+    if r["drc_magic"] or r["drc_klayout"]:
+        lines += ["## DRC messages (first 50 per deck)", "", "```",
+                  *r["drc_magic_msgs"], *r["drc_klayout_msgs"], "```", ""]
+    return "\n".join(lines)

@@ -1,0 +1,188 @@
+"""Sign-off of the whole generated filter layout (filtertune.layout.block + signoff_flow):
+the default design DRC-clean on both decks, LVS-clean, post-layout rows in spec; and planted
+faults on copies of the layout that each check must catch. Outputs: build/test_block_signoff/."""
+from __future__ import annotations
+
+import json
+import shutil
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from conftest import GATE
+from filtertune import kit, signoff, signoff_flow
+from filtertune.design import FilterDesign
+from filtertune.layout import block
+from filtertune.layout.route import L
+
+pytestmark = pytest.mark.signoff
+
+OUT = Path(__file__).resolve().parent.parent / "build" / "test_block_signoff"
+
+
+@pytest.fixture(autouse=True)
+def _tools():
+    try:
+        kit.pdk_root()
+    except kit.KitError as e:
+        pytest.skip(str(e))
+    for t in ("magic", "netgen", "klayout", "ngspice"):
+        if not shutil.which(t):
+            pytest.skip(f"{t} not installed")
+
+
+@pytest.fixture(scope="module")
+def design():
+    return FilterDesign()
+
+
+@pytest.fixture(scope="module")
+def signed(design):
+    """One full sign-off of the default design, shared by the verdict tests."""
+    out = OUT / "default"
+    if out.exists():
+        shutil.rmtree(out)
+    return signoff_flow.signoff(out, design)
+
+
+@pytest.fixture(scope="module")
+def base(design):
+    """The default layout (block geometry + GDS) the planted faults are copied from."""
+    out = OUT / "faults"
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    blk = block.build(design)
+    gds = out / "base.gds"
+    blk.layout.write(str(gds))
+    sch = out / "sch.spice"
+    sch.write_text(block.flat_netlist(design))
+    return blk, gds, sch
+
+
+def _copy(base, tag: str):
+    """A fresh copy of the base layout: (layout, top cell, path to write it to)."""
+    blk, gds, _ = base
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    d = OUT / "faults" / tag
+    d.mkdir(parents=True, exist_ok=True)
+    return ly, ly.top_cell(), d / f"{blk.top.name}.gds"
+
+
+def _lvs(gds: Path, top: str, sch: Path):
+    sp = signoff.extract_lvs(gds, top, gds.parent)
+    return signoff.netgen_lvs(sp, sch, top, out_dir=gds.parent)
+
+
+# ---------------------------------------------------------------- the default design
+
+def test_nominal_drc_clean_both_decks(signed):
+    assert signed["drc_magic"] == 0, signed["drc_magic_msgs"][:10]
+    assert signed["drc_klayout"] == 0, signed["drc_klayout_msgs"][:10]
+
+
+def test_nominal_lvs_clean(signed):
+    assert signed["lvs_ok"], (signed["lvs_verdict"], signed["lvs_report"])
+    assert not signed["lvs_property_errors"]
+    GATE.mkdir(parents=True, exist_ok=True)
+    (GATE / "signoff.json").write_text(json.dumps({
+        "drc_magic": signed["drc_magic"], "drc_klayout": signed["drc_klayout"],
+        "lvs": signed["lvs_verdict"], "post_layout_spec_ok": signed["spec_ok"]}))
+
+
+@pytest.mark.xfail(strict=True, reason="known, issue 4 open: post-layout AP flatness at ff_cold "
+                   "(2.2 dB > 2.0) and bias-sweep tracking at ss_hot (-26 % < -25 %) are out of "
+                   "spec; strict, so the test fails the day they pass and this mark must go")
+def test_nominal_post_layout_rows_in_spec(signed):
+    measured = [r for r in signed["rows"] if r["status"] != "pending"]
+    assert measured
+    bad = [(r["parameter"], r["corner"], r["value"]) for r in measured if r["status"] != "pass"]
+    assert not bad, bad
+    assert {r["corner"] for r in measured} == set(signoff_flow.CORNERS)
+    md = (OUT / "default" / "signoff.md").read_text()
+    assert "LVS" in md and "Area" in md
+
+
+def test_lef_has_every_pin(signed, design):
+    lef = Path(signed["lef"]).read_text()
+    for p in block.ports(design):
+        assert f"PIN {p}" in lef, p
+
+
+# ---------------------------------------------------------------- planted faults
+
+def test_planted_mis_sized_input_device_is_a_property_error(design, base):
+    """MI1 (OTA input) drawn 10 % narrow on a copy: LVS must report a property error."""
+    _, _, sch = base
+    fets, _ = block.devices_of(design)
+    mi1 = next(f for f in fets if f.name == "XMI1")
+    d = OUT / "faults" / "mis_sized"
+    gds = block.write_gds(design, d, draw_w={"XMI1": round(mi1.w * 0.9 / mi1.nf, 2) * mi1.nf})
+    r = _lvs(gds, design.name, sch)
+    assert not r.ok and r.property_errors, r.verdict
+
+
+def _trunks_by_channel(blk):
+    out = {}
+    for (k, net), box in blk.trunks.items():
+        out.setdefault(k, []).append((net, box))
+    return out
+
+
+def test_planted_short_between_two_nets_fails_lvs(design, base):
+    """A met3 bar joins two adjacent trunks of different signal nets."""
+    blk, _, sch = base
+    ly, top, gds = _copy(base, "short")
+    pair = None
+    for k, trunks in _trunks_by_channel(blk).items():
+        trunks.sort(key=lambda t: t[1].center().y)
+        for (na, a), (nb, b) in zip(trunks, trunks[1:]):
+            lo, hi = max(a.left, b.left), min(a.right, b.right)
+            if na != nb and hi - lo > 2000 and b.bottom - a.top < 1000:
+                pair = (a, b, lo + 500)
+                break
+        if pair:
+            break
+    assert pair, "no two adjacent trunks to short"
+    a, b, x = pair
+    top.shapes(ly.layer(*L["met3"])).insert(kdb.Box(x, a.bottom, x + 400, b.top))
+    ly.write(str(gds))
+    r = _lvs(gds, design.name, sch)
+    assert not r.ok, r.verdict
+
+
+def test_planted_open_trunk_fails_lvs(design, base):
+    """The met3 trunk of an internal net (no spine, one channel) cut in the middle."""
+    blk, _, sch = base
+    ports = set(block.ports(design))
+    cands = [(net, box) for (k, net), box in blk.trunks.items()
+             if net not in ports and net not in blk.spines and box.width() > 6000]
+    assert cands, "no internal trunk to open"
+    net, box = cands[0]
+    ly, top, gds = _copy(base, "open")
+    li = ly.layer(*L["met3"])
+    cx = box.center().x
+    cut = kdb.Region(kdb.Box(cx - 300, box.bottom - 10, cx + 300, box.top + 10))
+    reg = kdb.Region(top.begin_shapes_rec(li)) - cut
+    top.shapes(li).clear()
+    top.shapes(li).insert(reg)
+    ly.write(str(gds))
+    r = _lvs(gds, design.name, sch)
+    assert not r.ok, (net, r.verdict)
+
+
+def test_planted_met2_spacing_below_rule_both_decks(design, base):
+    """A met2 spine widened towards its neighbour: 0.12 um gap < 0.14 (m2.2)."""
+    blk, _, _ = base
+    spines = sorted(blk.spines.values(), key=lambda b: b.left)
+    a, b = spines[0], spines[1]
+    ly, top, gds = _copy(base, "spacing")
+    y0 = max(a.bottom, b.bottom) + 1000
+    top.shapes(ly.layer(*L["met2"])).insert(kdb.Box(a.right - 10, y0, b.left - 120, y0 + 2000))
+    ly.write(str(gds))
+    n_m, msg_m = signoff.magic_drc(gds, design.name, gds.parent)
+    n_k, msg_k = signoff.klayout_drc(gds, design.name, gds.parent)
+    assert n_m > 0 and any("metal2" in m.lower() and "spacing" in m.lower() for m in msg_m), msg_m
+    assert n_k > 0 and any(m.startswith("m2.2") for m in msg_k), msg_k

@@ -113,13 +113,19 @@ def extract_lvs(gds, top: str, out_dir=None) -> Path:
     return out
 
 
-def extract_rc(gds, top: str, out_dir=None) -> Path:
-    """Magic R and C (with coupling) extraction; returns the SPICE netlist path."""
+def extract_rc(gds, top: str, out_dir=None, lumped: tuple[str, ...] = ()) -> Path:
+    """Magic R and C (with coupling) extraction; returns the SPICE netlist path.
+
+    `lumped` nets keep no wire resistance (wide supply rails: on the filter they made 23 500
+    of 26 000 resistors and a 17-minute THD bench). Capacitance is switched on explicitly:
+    `extract no all` would leave a netlist of resistors and no C."""
     _tool("magic"), _kit_file("magic/sky130A.magicrc")
     wd = _workdir(out_dir, "ext_rc")
     out = wd / f"{top}.rc.spice"
-    _magic(_read(gds, top) + "extract no all\nextract do local\nextract do resistance\n"
-           "extract all\next2sim labels on\next2sim\nextresist tolerance 10\nextresist all\n"
+    _magic(_read(gds, top) + "extract do local\nextract do capacitance\n"
+           "extract do coupling\nextract do resistance\nextract do adjust\nextract all\n"
+           "ext2sim labels on\next2sim\nextresist tolerance 10\n"
+           + "".join(f"extresist ignore {n}\n" for n in lumped) + "extresist all\n"
            "ext2spice lvs\next2spice cthresh 0\next2spice extresist on\n"
            f"ext2spice -o {out}\n", wd, "ext.log")
     if not out.is_file():

@@ -22,26 +22,6 @@ PAPER_AREA_UM = (51.47, 23.33)      # the paper's EXCCTA core, 180 nm
 SUPPLY_NETS = ("VDD", "VSS")
 
 
-def extract_rc(gds, top: str, out_dir) -> Path:
-    """Magic R + C (coupling) extraction with capacitance switched on; wire R on every
-    signal net, supplies (VDD, VSS: wide rails, ~1.4 mA) kept as single nodes.
-
-    (signoff.extract_rc starts with `extract no all`, which also turns capacitance
-    extraction off: its netlist carries resistors but no C. This one adds them back.
-    R on the supply meshes made 23 500 of 26 000 resistors and a 17-minute THD bench.)"""
-    wd = so._workdir(out_dir, "ext_rc")
-    out = wd / f"{top}.rc.spice"
-    so._magic(so._read(gds, top) + "extract do local\nextract do capacitance\n"
-              "extract do coupling\nextract do resistance\nextract do adjust\nextract all\n"
-              "ext2sim labels on\next2sim\nextresist tolerance 10\n"
-              "".join(f"extresist ignore {n}\n" for n in SUPPLY_NETS) + "extresist all\n"
-              "ext2spice lvs\next2spice cthresh 0\next2spice extresist on\n"
-              f"ext2spice -o {out}\n", wd, "ext.log")
-    if not out.is_file():
-        raise RuntimeError(f"magic wrote no netlist, see {wd / 'ext.log'}")
-    return out
-
-
 def wrap_extracted(spice: Path, d: FilterDesign) -> str:
     """The extracted top cell renamed <name>_ext, inside a subckt <name> with the schematic's
     pin order; the instance follows Magic's own port order."""
@@ -111,7 +91,7 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
             sp = so.extract_lvs(gds, d.name, out)
             return so.netgen_lvs(sp, sch, d.name, out_dir=out)
         f_lvs = tx.submit(timed, "lvs", lvs)
-        f_rc = tx.submit(timed, "rc_extraction", extract_rc, gds, d.name, out)
+        f_rc = tx.submit(timed, "rc_extraction", so.extract_rc, gds, d.name, out, SUPPLY_NETS)
 
         dut = wrap_extracted(f_rc.result(), d)
         (out / f"{d.name}.post.spice").write_text(dut)

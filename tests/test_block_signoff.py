@@ -186,3 +186,9 @@ def test_planted_met2_spacing_below_rule_both_decks(design, base):
     n_k, msg_k = signoff.klayout_drc(gds, design.name, gds.parent)
     assert n_m > 0 and any("metal2" in m.lower() and "spacing" in m.lower() for m in msg_m), msg_m
     assert n_k > 0 and any(m.startswith("m2.2") for m in msg_k), msg_k
+
+
+def test_rc_extraction_carries_resistance_and_capacitance(signed, design):
+    text = (OUT / "default" / f"{design.name}.post.spice").read_text()
+    elements = [l.split()[0][0].upper() for l in text.splitlines() if l[:1].isalpha()]
+    assert elements.count("R") > 100 and elements.count("C") > 100

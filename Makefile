@@ -6,7 +6,7 @@ CONFIG   ?= configs/default.yaml
 OUT      ?= build/default
 CORNERS  ?= tt
 
-.PHONY: setup run check test clean
+.PHONY: setup run check test views clean
 
 setup:
 	$(PY) -m pip install -q -e '.[test]'
@@ -17,6 +17,10 @@ run: setup
 
 test: setup
 	$(PY) -m pytest -v -rs
+
+views: setup
+	filtertune generate $(CONFIG) --out $(OUT)
+	cp $(OUT)/eff1.spice $(OUT)/eff1.lef views/
 
 clean:
 	rm -rf build

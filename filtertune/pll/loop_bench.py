@@ -1,0 +1,227 @@
+"""Benches of the closed tuning loop: VCO, lock transient, slave f0, supply, charge pump.
+
+Ideal sources (supply, VCM, reference clock, charge-pump reference current, control voltage
+of the open-loop benches, AC test current) live only here. Every bench writes its deck into
+run_dir/<bench>/ and returns figures; `measure(corner, run_dir, short)` returns the spec
+figures slave_master_error (%), lock_time (us), cp_mismatch (%), idd_pll (A).
+"""
+from __future__ import annotations
+
+import math
+import time
+from pathlib import Path
+
+import numpy as np
+
+from .. import ngspice
+from ..kit import Corner, corner as get_corner
+from . import benches, top, vco
+from .design import PLLDesign
+
+ROOT = Path(__file__).resolve().parents[2]
+BUILD = ROOT / "build" / "pll_loop"
+
+LOCK_TOL = 0.01          # lock: every VCO period within +-1 % of the reference period
+SHORT_T_US, FULL_T_US = 20.0, 40.0
+STEPS_PER_PERIOD = 160   # max tran step = T_ref / STEPS_PER_PERIOD
+
+
+def _corner(c) -> Corner:
+    return c if isinstance(c, Corner) else get_corner(c)
+
+
+def _deck(run_dir: Path, tag: str, cor: Corner, netlist: str, body: str, ctl: str) -> Path:
+    d = Path(run_dir) / tag
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "dut.spice").write_text(netlist)
+    (d / "corner.lib").write_text(cor.lib_text())
+    deck = d / "bench.cir"
+    deck.write_text(f"* {tag} bench, corner {cor.name}\n.include corner.lib\n.include dut.spice\n"
+                    f".temp {cor.temp:g}\n{body}\n.control\nset noaskquit\nset wr_singlescale\n"
+                    f"set wr_vecnames\n{ctl}\n.endc\n.end\n")
+    return deck
+
+
+def _run(deck: Path) -> tuple[dict, float]:
+    t0 = time.perf_counter()
+    res = ngspice.run(deck)
+    return res, time.perf_counter() - t0
+
+
+def _load(path: Path) -> tuple[np.ndarray, list[str]]:
+    with open(path) as f:
+        names = f.readline().split()
+    return np.loadtxt(path, skiprows=1, ndmin=2), names
+
+
+def _rising(t: np.ndarray, x: np.ndarray, level: float) -> np.ndarray:
+    """Interpolated times where x crosses level upwards."""
+    a, b = x[:-1] - level, x[1:] - level
+    k = np.nonzero((a < 0) & (b >= 0))[0]
+    return t[k] + (t[k + 1] - t[k]) * (-a[k]) / (b[k] - a[k])
+
+
+def _ramp(cor: Corner) -> str:
+    return (f"VDD VDD 0 PWL(0 0 0.1u {cor.vdd:g})\nVDDS VDDS 0 PWL(0 0 0.1u {cor.vdd:g})\n"
+            f"VCM VCM 0 PWL(0 0 0.1u {cor.vdd / 2:g})")
+
+
+# --------------------------------------------------------------------------------------
+def vco_tuning(pd: PLLDesign, corner="tt", run_dir: Path | None = None, short: bool = True,
+               vcs: tuple | None = None) -> dict:
+    """Open loop: control voltages VC (ideal sources) -> bias block -> VCO, one instance per
+    VC in one transient. Per point: frequency, OTA swing amplitude of both sections (mV),
+    AP2 current amplitude (uA), quadrature phase between the sections' capacitor voltages
+    (deg, ideally 90) and the supply current of VCO + bias. Kvco (Hz/V) from the slope
+    around the middle point."""
+    cor = _corner(corner)
+    run_dir = Path(run_dir or BUILD / cor.name)
+    if vcs is None:
+        vcs = (1.2, 1.35, 1.5) if short else tuple(np.round(np.arange(1.0, 2.05, 0.1), 3))
+    t_stop, t_meas = (6e-6, 3e-6) if short else (10e-6, 5e-6)
+    lines = [_ramp(cor).replace("VDDS VDDS", "* VDDS")]
+    for k, v in enumerate(vcs):
+        lines += [f"VC{k} VC{k} 0 {v:g}",
+                  f"XB{k} VC{k} IB1_{k} IB2_{k} IBI_{k} IBS_{k} VDD 0 {top.bias_name(pd)}",
+                  f"VS{k} IBS_{k} 0 1.0",
+                  f"XO{k} VCM IB1_{k} IB2_{k} IBI_{k} OUT{k} VDD 0 {vco.name(pd)}"]
+    vecs = " ".join(f"v(out{k}) v(xo{k}.xs1.cz) v(xo{k}.xs2.cz)" for k in range(len(vcs)))
+    ctl = (f"tran 0.5n {t_stop:g} 0 0.5n uic\nwrdata vco.txt {vecs}\n"
+           f"meas tran idd avg i(VDD) from={t_meas:g} to={t_stop:g}\n"
+           + "\n".join(f"meas tran ib{k} avg i(VS{k}) from={t_meas:g} to={t_stop:g}"
+                       for k in range(len(vcs))))
+    net = top.netlist(pd, with_pll=False)
+    deck = _deck(run_dir, "vco", cor, net, "\n".join(lines), ctl)
+    res, rt = _run(deck)
+    a, _ = _load(deck.parent / "vco.txt")
+    t = a[:, 0]
+    sel = t > t_meas
+    pts = []
+    for k, v in enumerate(vcs):
+        o, c1, c2 = (a[sel, 1 + 3 * k + j] for j in range(3))
+        e1 = _rising(t[sel], c1, float(c1.mean()))
+        e2 = _rising(t[sel], c2, float(c2.mean()))
+        if len(e1) < 3 or np.ptp(c1) < 1e-3:
+            pts.append(dict(vc=v, f=0.0, ib=res[f"ib{k}"], amp_mv=0.0, amp_ua=0.0,
+                            quad_deg=float("nan")))
+            continue
+        per = float(np.mean(np.diff(e1)))
+        # phase of section 2's capacitor voltage against section 1's (lag positive)
+        lag = [((x - e1[e1 <= x][-1]) / per) * 360 for x in e2 if (e1 <= x).any()]
+        pts.append(dict(vc=v, f=1 / per, ib=res[f"ib{k}"],
+                        amp_mv=0.25e3 * (np.ptp(c1) + np.ptp(c2)),
+                        amp_ua=0.5e6 * np.ptp(o) / pd.inv_r_ohm,
+                        quad_deg=float(np.median(lag))))
+    f = np.array([p["f"] for p in pts])
+    m = len(vcs) // 2
+    kvco = (f[m + 1] - f[m - 1]) / (vcs[m + 1] - vcs[m - 1]) if len(vcs) >= 3 else float("nan")
+    ib = np.array([p["ib"] for p in pts])
+    kvco_i = (f[m + 1] - f[m - 1]) / (ib[m + 1] - ib[m - 1]) if len(vcs) >= 3 else float("nan")
+    quad = [abs(p["quad_deg"] % 180 - 90) for p in pts if p["f"] > 0]   # +-90 either way
+    return dict(corner=cor.name, points=pts, kvco_hz_per_v=float(kvco),
+                kvco_hz_per_a=float(kvco_i), quad_err_deg=max(quad) if quad else float("nan"),
+                idd_vco=-res["idd"] / len(vcs), runtime_s=rt)
+
+
+# --------------------------------------------------------------------------------------
+def lock(pd: PLLDesign, corner="tt", run_dir: Path | None = None, short: bool = True) -> dict:
+    """Closed loop from a cold start (supply ramp, loop filter at 0 V) to the reference.
+    lock_time: end of the last VCO period outside +-1 % of the reference period (the
+    period stays inside from there to the end). Locked VC and the PLL's supply current
+    (VDD; the slave has its own VDDS) are averaged over the last 2 us."""
+    cor = _corner(corner)
+    run_dir = Path(run_dir or BUILD / cor.name)
+    tref = 1 / pd.f_ref_hz
+    t_stop = (SHORT_T_US if short else FULL_T_US) * 1e-6
+    tstep = tref / STEPS_PER_PERIOD
+    tr = 1e-9
+    body = "\n".join([
+        _ramp(cor),
+        f"VREF REF 0 PULSE(0 {cor.vdd:g} {0.3e-6:g} {tr:g} {tr:g} {tref / 2 - tr:g} {tref:g})",
+        f"IICP VDD ICP {pd.icp_ua:g}u",
+        "IIN 0 SIN DC 0",
+        f"VSAP SAP 0 {cor.vdd / 2:g}",
+        f"XPLL REF ICP VCM SIN SAP VC FB VDD VDDS 0 {top.name(pd)}"])
+    t_avg = t_stop - 2e-6
+    ctl = (f"tran {tstep:g} {t_stop:g} 0 {tstep:g} uic\n"
+           f"wrdata lock.txt v(fb) v(vc) v(xpll.vout)\n"
+           f"meas tran idd avg i(VDD) from={t_avg:g} to={t_stop:g}\n"
+           f"meas tran vcl avg v(vc) from={t_avg:g} to={t_stop:g}\n"
+           f"meas tran vcpp pp v(vc) from={t_avg:g} to={t_stop:g}")
+    deck = _deck(run_dir, "lock", cor, top.netlist(pd), body, ctl)
+    res, rt = _run(deck)
+    a, _ = _load(deck.parent / "lock.txt")
+    t, fb = a[:, 0], a[:, 1]
+    edges = _rising(t, fb, cor.vdd / 2)
+    per = np.diff(edges)
+    bad = np.abs(per / tref - 1) > LOCK_TOL
+    if len(per) < 10 or bad[-1] or edges[-1] < t_stop - 3 * tref:
+        lock_t = float("nan")          # not locked at the end of the run
+    else:
+        nb = np.nonzero(bad)[0]
+        lock_t = float(edges[nb[-1] + 1]) if len(nb) else float(edges[1])
+    tail = per[edges[1:] > t_avg]
+    return dict(corner=cor.name, lock_time_us=lock_t * 1e6, vc_locked=res["vcl"],
+                vc_ripple=res["vcpp"], idd_pll=-res["idd"],
+                f_vco_end=float(1 / tail.mean()) if len(tail) else float("nan"),
+                period_spread_pct=float(100 * np.ptp(tail) / tref) if len(tail) else float("nan"),
+                t_stop_us=t_stop * 1e6, runtime_s=rt,
+                trace=dict(t=t[::20], vc=a[::20, 2]), periods=dict(t=edges[1:], T=per))
+
+
+# --------------------------------------------------------------------------------------
+def slave_f0(pd: PLLDesign, vc: float, corner="tt", run_dir: Path | None = None,
+             short: bool = True) -> dict:
+    """AC of the slave section biased through the same bias block at the locked VC:
+    f0 where its AP phase (relative to low frequency) is -90 deg."""
+    cor = _corner(corner)
+    run_dir = Path(run_dir or BUILD / cor.name)
+    vcm = cor.vdd / 2
+    body = "\n".join([
+        f"VDD VDD 0 {cor.vdd:g}", f"VCM VCM 0 {vcm:g}", f"VC VC 0 {vc:.6g}",
+        f"XB VC IB1 IB2 IBI IBS VDD 0 {top.bias_name(pd)}",
+        *(f"V{n} {n} 0 1.0" for n in ("IB1", "IB2", "IBI")),
+        "IIN 0 SIN DC 0 AC 1", f"VAP SAP 0 {vcm:g}",
+        f"XS SIN VCM VCM VCM SAP IBS VDD 0 {pd.slave.name}"])
+    ppd = 100 if short else 400
+    ctl = (f"ac dec {ppd} 100k 100Meg\nlet r = cph(-i(vap))\nlet p = 180/pi*(r - r[0])\n"
+           "meas ac fs when p=-90")
+    deck = _deck(run_dir, "slave", cor, top.netlist(pd, with_pll=False), body, ctl)
+    res, rt = _run(deck)
+    return dict(corner=cor.name, f0_slave=res["fs"],
+                error_pct=100 * (res["fs"] * pd.divider / pd.f_ref_hz - 1), runtime_s=rt)
+
+
+# --------------------------------------------------------------------------------------
+def cp_mismatch(corner="tt", short: bool = True, mirror_error: float = 0.0,
+                icp_ua: float = 20.0) -> dict:
+    """The charge pump's DC bench (pll/benches.py); the figure is the worst |I_UP - I_DN|
+    over OUT = 0.8 V .. VDD - 0.8 V (the control range the loop uses)."""
+    r = benches.charge_pump(corner, mirror_error=mirror_error, short=short, icp=icp_ua * 1e-6)
+    c = r["curve"]
+    sel = (c["v"] >= 0.8 - 1e-9) & (c["v"] <= r["vdd"] - 0.8 + 1e-9)
+    return dict(corner=r["corner"], cp_mismatch=float(np.max(np.abs(c["mismatch_pct"][sel]))),
+                mismatch_mid_pct=r["mismatch_mid_pct"], runtime_s=r["runtime_s"])
+
+
+# --------------------------------------------------------------------------------------
+def measure(corner, run_dir, short: bool = True, pd: PLLDesign | None = None,
+            cp_mirror_error: float = 0.0) -> dict:
+    """Spec figures of the PLL at one corner: slave_master_error (%), lock_time (us),
+    cp_mismatch (%), idd_pll (A); plus the details behind them."""
+    pd = pd or PLLDesign()
+    cor = _corner(corner)
+    run_dir = Path(run_dir)
+    t0 = time.perf_counter()
+    lk = lock(pd, cor, run_dir, short)
+    out = dict(lock_time=lk["lock_time_us"], idd_pll=lk["idd_pll"], vc_locked=lk["vc_locked"],
+               vc_ripple=lk["vc_ripple"], f_vco_end=lk["f_vco_end"],
+               lock_runtime_s=lk["runtime_s"])
+    if math.isnan(lk["lock_time_us"]):
+        out["slave_master_error"] = float("nan")   # no lock: no locked control to read
+    else:
+        sl = slave_f0(pd, lk["vc_locked"], cor, run_dir, short)
+        out.update(slave_master_error=sl["error_pct"], f0_slave=sl["f0_slave"])
+    cp = cp_mismatch(cor, short, cp_mirror_error, pd.icp_ua)
+    out.update(cp_mismatch=cp["cp_mismatch"], runtime_s=time.perf_counter() - t0)
+    return out

@@ -204,3 +204,10 @@ consequences, measured (`filtertune.check.measure_corners(..., modes=("TAM","TIM
   of TIM/VM falls 15 .. 35 % below R2 (R2/R1), and the VM THD at 50 mV input is 1.4 % (tt) to 5 %
   (ff_cold). These are not yet in the specification table: meeting a gain row needs cascoded Z
   copies (offset below 1 uA) or an R2 with more overdrive, which the 3.3 V supply does not give.
+
+As built (docs/pll_design.md): the measured Kvco is 12.8 MHz/V, a third of the 38 MHz/V above
+(the V-to-I's transconductance at its operating point is lower than assumed), so the loop filter
+was resized to R = 12 kOhm, C1 = 80 pF, C2 = 8 pF to keep the crossover above the zero, and the
+reference is 8 MHz so that ss_hot stays inside the supply-current row. Measured at tt/ss_hot:
+lock 9.3/11.2 us, slave-to-master error +0.6/+2.6 %, PLL supply 2.4/4.6 mA; ff_cold does not
+lock yet (issue 5 open).

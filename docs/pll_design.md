@@ -1,0 +1,70 @@
+# Master-slave tuning PLL: design notes
+
+Code: `filtertune/pll/design.py` (PLLDesign), `pll/vco.py`, `pll/top.py`, benches in
+`pll/loop_bench.py`, tests in `tests/test_pll_loop.py`. Blocks (PFD, charge pump, loop filter,
+comparator, V-to-I) are the measured ones of `pll/blocks.py`.
+
+## Quadrature VCO
+
+Two generated CM sections (`filter.netlist`, instantiated, never copied) in a ring:
+IN1 -> S1 -> AP1 -> IN2 -> S2 -> AP2 -> OUT -> inverting stage -> IN1.
+
+**Why one inversion.** The AP pin sinks the current that enters IN at DC (AP = -(sC-gm)/(sC+gm),
++1 at DC in the current-into-the-pin convention), so a direct AP -> IN connection inverts at DC
+and gives -j at f0 (AP is -90 deg there). Two direct connections: +1 at DC (a latch) and
+(-j)(-j) = -1 at f0. One inversion makes the loop -k at DC (stable DC point) and +k at f0: the
+ring oscillates where each section is at -90 deg, the point that defines the slave's f0. The
+two sections' capacitor voltages are 90 deg apart (quadrature).
+
+**Inverting stage** (kit devices only): AP2's current i flows into an xhigh_po resistor R to
+VCM (V(OUT) = VCM + iR; the AP pin stays within ~+-0.2 V of VCM, no bias current, no mirror
+pole). An NMOS pair (gates OUT and VCM, tail 2 Ilim, Ilim = inv_bias x IB from the same bias
+splitter, so the amplitude tracks the tuning current) sinks Ilim(1+tanh) from IN1 on the OUT
+side, and a PMOS 1:1 mirror of the other side sources Ilim(1-tanh) into IN1. Small-signal gain
+gm R > 1 starts the ring; the +-2 Ilim bound sets the amplitude.
+
+**Trade-off measured (tt, IB = 100 uA, section f0 10.86 MHz):** the ring runs below the
+section's f0 because of (a) R against the AP pin's capacitance (excess loop lag phi moves the
+oscillation by about phi/2 in relative frequency, two AP slopes) and (b) gm compression of the
+sections' OTAs at the ring's amplitude:
+
+| R, Ilim | ring f | OTA swing (peak) | AP2 current (peak) |
+|---|---|---|---|
+| 2 kohm, IB/4 ; 3 kohm, IB/8 ; 2 kohm, IB/8 | no oscillation (gain < 1) | | |
+| 3 kohm, IB/4 | 10.40 MHz (-4.2 %) | 47 .. 53 mV | 53 uA |
+| 4 kohm, IB/4 | 10.18 MHz (-6.3 %) | 56 mV | 65 uA |
+| 5 kohm, IB/4 | 10.02 MHz (-7.7 %) | 59 .. 71 mV | 71 uA |
+| 8 kohm, IB/8 | 10.30 MHz (-5.2 %) | 28 .. 33 mV | 32 uA |
+
+A first version (NMOS diode + mirror, clipping on one side only) ran at 8.73 MHz (-20 %) with
+100 mV OTA swing: the amplitude limit is what keeps the master on the slave.
+Chosen: R = 3.5 kohm, Ilim = IB/4 (gain margin for the hot corner, where 2 kohm did not start at
+tt). The remaining systematic offset (master about 4-5 % slow at equal bias) is taken out by the
+splitter: master copies 16 PMOS units, slave 15 (slave bias 6.25 % lower, about -4.4 % in f0
+with f0 ~ IB^0.7). This is a trim of a known systematic term, not of mismatch; its residue over
+corners is what `slave_master_error` measures.
+
+## Loop
+
+No divider; reference 8 MHz (not the 11 MHz of the hand analysis): at ss_hot the sections need
+about 115 uA for 8 MHz but about 180 uA for 11 MHz, and the PLL's supply (two sections at
+~1.5 mA per 100 uA of IB plus ~1 mA of loop) would exceed the 5 mA limit.
+
+Measured Kvco (tt, VC 1.2 .. 1.5 V, bias block + VCO): 12.8 MHz/V (57 kHz/uA of IB), a third
+of the hand value (38 MHz/V assumed a 0.5 mS V-to-I; the block's is about 0.22 mS there). With
+the hand loop (R = 10 kohm, C1 = 20 pF) the crossover fell below the zero: the first closed-loop
+run (tt) hunted with 0.9 V of VC ripple and never locked in 20 us. Re-sized for the measured
+Kvco: Icp = 20 uA, R = 12 kohm puts the crossover near Icp R Kvco / 2pi = 0.5 MHz (1/16 of the
+reference), C1 = 80 pF (zero at 0.17 MHz, omega_n = 1.75e6 /s, zeta = 0.87), C2 = 8 pF
+(pole at 1.7 MHz). Acquisition: 20 uA into 88 pF to VC ~ 1.2 V is about 5 us; phase settling
+4.6/(zeta omega_n) = 3 us. The VCO's bias comes from the V-to-I converter through a PMOS
+splitter (`<sec>_bias`), which also biases the slave.
+
+## Measurements
+
+See the report of the session that built this (figures change with the design; rerun
+`loop_bench.measure`). Lock time = end of the last VCO period outside +-1 % of the reference
+period; slave error = AC of the slave at the locked VC (averaged over the last 2 us) against the
+reference; idd_pll = mean VDD current over the last 2 us (the slave runs from VDDS, its bias copy
+is in VDD); cp_mismatch = worst |I_UP - I_DN| / mean over OUT 0.8 V .. VDD - 0.8 V
+(`pll/benches.charge_pump`).

@@ -102,6 +102,20 @@ def plot_mc(out: Path, figs: dict) -> str | None:
     return None
 
 
+def render_layout(out: Path, name: str) -> str | None:
+    """A PNG of DIR/<name>.gds drawn by KLayout (its own layer colours)."""
+    gds = out / f"{name}.gds"
+    if not gds.exists():
+        return None
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(out / "layout.png"), 1000, 600)
+    return "layout.png"
+
+
 def _table(rows: list[dict]) -> list[str]:
     corners = list(dict.fromkeys(r["corner"] for r in rows))
     params = list(dict.fromkeys(r["parameter"] for r in rows))
@@ -142,6 +156,15 @@ def write(out: Path) -> Path:
               for m in ("tam", "tim", "vm")]
     plots += [("Tuning", plot_tuning(out, figs)), ("THD against amplitude", plot_thd(out, figs)),
               ("Monte Carlo: slave against master", plot_mc(out, figs))]
+    plots.append(("Layout (KLayout)", render_layout(out, d.name)))
+    sign = out / "signoff" / "signoff.json"
+    if sign.exists():
+        so = json.loads(sign.read_text())
+        w, h = so["area_um"]
+        md += ["", "## Sign-off", "",
+               f"- area {w:.1f} um x {h:.1f} um = {w * h / 1e6:.4f} mm^2 (capacitor included)",
+               f"- DRC: Magic {so['drc_magic']}, KLayout {so['drc_klayout']}; LVS: {so['lvs_verdict']}",
+               f"- post-layout rows in spec: {so['spec_ok']} (details: signoff/signoff.md)"]
     for title, png in plots:
         if png:
             md += ["", f"## {title}", "", f"![{title}]({png})"]

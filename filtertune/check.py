@@ -30,6 +30,11 @@ def _measure(d: design.FilterDesign, mode: str, corner: str, run_dir: str, full:
                                 form, **plan)
 
 
+def _pll(corner: str, run_dir: str) -> dict:
+    from .pll import loop_bench
+    return loop_bench.measure(corner, Path(run_dir), short=True)
+
+
 def _mc(master: design.FilterDesign, slave: design.FilterDesign, corner: str, run_dir: str,
         runs: int, seed: int) -> dict:
     return mc.run(master, slave, kit.corner(corner), Path(run_dir), runs, seed)
@@ -38,10 +43,11 @@ def _mc(master: design.FilterDesign, slave: design.FilterDesign, corner: str, ru
 def measure_corners(d: design.FilterDesign, corners: list[str], out: Path, full: bool = False,
                     modes=tuple(PLAN), executor: Executor | None = None, log=print,
                     slave: design.FilterDesign | None = None, mc_runs: int = 0,
-                    seed: int = 1) -> dict[str, dict]:
+                    seed: int = 1, pll: bool = False) -> dict[str, dict]:
     """Figures per corner, named `<mode>_<figure>`; every (corner, mode) is one task of the
     executor (threads by default: the work is in the ngspice processes they start). With mc_runs, the master-slave Monte Carlo runs
-    at the first corner (mismatch models of that corner) beside them."""
+    at the first corner (mismatch models of that corner) beside them; with pll, the PLL's
+    lock transient, slave f0, supply and charge-pump benches run at every corner."""
     own = executor is None
     ex = executor or ThreadPoolExecutor(max_workers=os.cpu_count() or 2)
     t0 = time.monotonic()
@@ -49,6 +55,9 @@ def measure_corners(d: design.FilterDesign, corners: list[str], out: Path, full:
     try:
         futs = {ex.submit(_measure, d, m, c, str(out / "run" / c / m.lower()), full): (c, m)
                 for c in corners for m in modes}
+        if pll:
+            for c in corners:
+                futs[ex.submit(_pll, c, str(out / "run" / c / "pll"))] = (c, "PLL")
         if mc_runs:
             s = slave or d.with_(name=f"{d.name}_slave")
             futs[ex.submit(_mc, d, s, corners[0], str(out / "run" / corners[0] / "mc"),
@@ -56,7 +65,8 @@ def measure_corners(d: design.FilterDesign, corners: list[str], out: Path, full:
         for n, fut in enumerate(as_completed(futs), 1):
             c, m = futs[fut]
             res = fut.result()
-            figs[c].update(res if m == "MC" else {f"{m.lower()}_{k}": v for k, v in res.items()})
+            figs[c].update(res if m in ("MC", "PLL") else
+                           {f"{m.lower()}_{k}": v for k, v in res.items()})
             log(f"[{n}/{len(futs)}] {c} {m} done ({time.monotonic() - t0:.0f} s)")
     finally:
         if own:
@@ -70,17 +80,20 @@ def spec_modes() -> list[str]:
     return [m for m in PLAN if m in used]
 
 
+PLL_FIGURES = ("slave_master_error", "lock_time", "cp_mismatch", "idd_pll")
+
+
 def check(out: Path, corners: list[str], full: bool = False, mc_runs: int = 30, seed: int = 1,
-          log=print) -> int:
+          pll: bool = True, log=print) -> int:
     d = design.load(out / "design.yaml")
     slave = design.load_slave(out / "design.yaml")
     for c in corners:
         kit.corner(c)                       # unknown corner: clear error before any run
     figs = measure_corners(d, corners, out, full, spec_modes(), log=log, slave=slave,
-                           mc_runs=mc_runs, seed=seed)
+                           mc_runs=mc_runs, seed=seed, pll=pll)
     scale = design.f0_hand(d) / design.f0_hand(design.FilterDesign())
-    rs = spec.rows(figs, not_run=frozenset() if mc_runs else frozenset(mc.FIGURES),
-                   f0_scale=scale)
+    not_run = frozenset(() if mc_runs else mc.FIGURES) | frozenset(() if pll else PLL_FIGURES)
+    rs = spec.rows(figs, not_run=not_run, f0_scale=scale)
     log(spec.table(rs))
     (out / "results.json").write_text(json.dumps([r.as_dict() for r in rs], indent=1))
     (out / "figures.json").write_text(json.dumps(figs, indent=1))

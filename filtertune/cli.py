@@ -31,6 +31,8 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("--full", action="store_true", help="full bench forms (datasheet)")
     c.add_argument("--mc", type=int, default=30, help="master-slave Monte Carlo samples")
     c.add_argument("--seed", type=int, default=1, help="first Monte Carlo seed")
+    c.add_argument("--no-pll", action="store_true",
+                   help="skip the PLL benches (their rows are reported as not run)")
     so = sub.add_parser("signoff", help="DRC (Magic, KLayout), LVS, RC extraction, "
                                         "post-layout benches; writes DIR/signoff.md")
     so.add_argument("dir", type=Path)
@@ -58,7 +60,8 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if a.mc < 2:
             raise design.DesignError(f"--mc = {a.mc} is invalid: allowed >= 2 samples")
-        return check.check(a.dir, [s for s in a.corners.split(",") if s], a.full, a.mc, a.seed)
+        return check.check(a.dir, [s for s in a.corners.split(",") if s], a.full, a.mc, a.seed,
+                           not a.no_pll)
     except (ValueError, KitError, SimError, FileNotFoundError) as e:   # DesignError is a ValueError
         print(f"filtertune: error: {e}", file=sys.stderr)
         return 2

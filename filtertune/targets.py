@@ -50,7 +50,8 @@ def plan(f0: float, base: FilterDesign) -> FilterDesign:
 def _one(d: FilterDesign, out: str, corners: list[str], mc_runs: int) -> dict:
     """Generate and check one design; returns its figures and pass/fail."""
     path = generate.generate(d, Path(out) / d.name)
-    rc = check.check(path, corners, mc_runs=mc_runs, log=lambda *a: None)
+    # the PLL is one fixed loop, not a per-target view: its rows are reported as not run
+    rc = check.check(path, corners, mc_runs=mc_runs, pll=False, log=lambda *a: None)
     failed = sorted({r["parameter"] for r in json.loads((path / "results.json").read_text())
                      if r["status"] == "fail"})
     return {"name": d.name, "c_pf": d.c_pf, "ib_ua": d.ib_ua, "f0_hand": f0_hand(d),

@@ -137,7 +137,6 @@ parameters:
     spec: {minimum: {value: -3, fail: true}, maximum: {value: 3, fail: true}}
     hand: 1.5
     derivation: Master-slave error
-    status: pending
   slave_master_mc:
     display: Slave-to-master f0 error, Monte Carlo bound
     description: "|mean| + 3 sigma of the slave's AP f0 against the master's (same bias, one bias splitter), 30 mismatch samples (tt_mm)"
@@ -156,7 +155,6 @@ parameters:
     spec: {maximum: {value: 50, fail: true}}
     hand: 20
     derivation: PLL loop
-    status: pending
   cp_mismatch:
     display: Charge-pump up/down current mismatch
     description: worst |Iup - Idn| / mean over the usable output range
@@ -166,7 +164,6 @@ parameters:
     hand: 1
     derivation: PLL loop
     brief: matched up/down currents
-    status: pending
   idd_pll:
     display: PLL supply current
     description: VDD current of the PLL (VCO of two sections, comparator, PFD, CP, V-to-I) at lock
@@ -176,4 +173,3 @@ parameters:
     spec: {maximum: {value: 5, fail: true}}
     hand: 3.5
     derivation: Supply current
-    status: pending

@@ -10,7 +10,7 @@ def test_datasheet_has_table_and_plots(tmp_path):
     out = tmp_path / "d"
     assert cli.main(["generate", "configs/default.yaml", "--out", str(out)]) == 0
     assert cli.main(["datasheet", str(out)]) == 2           # not checked yet: clear error
-    assert cli.main(["check", str(out), "--corners", "tt", "--mc", "3"]) == 0
+    assert cli.main(["check", str(out), "--corners", "tt", "--mc", "3", "--no-pll"]) == 0
     assert cli.main(["datasheet", str(out)]) == 0
     md = (out / "datasheet.md").read_text()
     for section in ("## Specification", "## Supply current", "## Bode plots, current mode",

@@ -34,7 +34,7 @@ def test_default_in_spec_at_three_corners(default_dir):
 def test_planted_fault_half_ota_pair_fails(tmp_path, capsys):
     out = tmp_path / "fault"
     assert cli.main(["generate", "tests/cases/fault_ota_half.yaml", "--out", str(out)]) == 0
-    assert cli.main(["check", str(out), "--corners", CORNERS]) == 1
+    assert cli.main(["check", str(out), "--corners", CORNERS, "--no-pll"]) == 1
     failed = {r["parameter"] for r in json.loads((out / "results.json").read_text())
               if r["status"] == "fail"}
     assert failed & {"f0_max", "f0_tracking", "f0_tracking_sweep"}, failed

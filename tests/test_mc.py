@@ -23,7 +23,7 @@ def test_same_seed_same_numbers_other_seed_other_numbers(tmp_path):
 def test_planted_fault_missized_slave_ota_fails_mc_row(tmp_path):
     out = tmp_path / "fault"
     assert cli.main(["generate", "tests/cases/fault_slave_ota.yaml", "--out", str(out)]) == 0
-    assert cli.main(["check", str(out), "--corners", "tt", "--mc", "6"]) == 1
+    assert cli.main(["check", str(out), "--corners", "tt", "--mc", "6", "--no-pll"]) == 1
     rows = json.loads((out / "results.json").read_text())
     failed = {r["parameter"] for r in rows if r["status"] == "fail"}
     assert "slave_master_mc" in failed

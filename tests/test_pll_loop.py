@@ -101,3 +101,17 @@ def test_planted_cp_mirror_fault_fails_cp_mismatch():
     r = loop_bench.cp_mismatch("tt", short=True, mirror_error=0.2)
     assert not _in_spec("cp_mismatch", r["cp_mismatch"]), r
     assert r["cp_mismatch"] > 10
+
+
+def test_v2i_degeneration_resistor_is_wide():
+    """The V-to-I's 2.5 kohm must not be the 1.16 um xhigh_po of blocks.v2i: the kit model's
+    voltage coefficient goes negative past ~10.7 V at that length and the ff_cold transient
+    fell into that spurious state (idd 64 mA). docs/pll_design.md, V-to-I."""
+    import re
+    from filtertune.pll import top
+    from filtertune.pll.design import PLLDesign
+    lines = [l for l in top.netlist(PLLDesign()).splitlines() if l.startswith("Xrdeg")]
+    assert len(lines) == 1
+    w = float(re.search(r"\bw=(\S+)", lines[0]).group(1))
+    l = float(re.search(r"\bl=(\S+)", lines[0]).group(1))
+    assert w >= 4 and l >= 4.5

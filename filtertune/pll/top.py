@@ -16,10 +16,41 @@ Subcircuits:
 """
 from __future__ import annotations
 
+import re
+
 from .. import filter as flt
 from ..kit import fet
 from . import blocks, vco
 from .design import PLLDesign
+
+
+# V-to-I degeneration resistor: blocks.v2i draws its 2.5 kohm as a w = 1 um xhigh_po of
+# l = 1.16 um. The kit's voltage-coefficient fit of that resistor,
+#   R = Rbody (1.1228 - 0.1228 sqrt(1 + (1.304 |V| Efac)^2)),  Efac ~ 0.65/leff (um^-1),
+# turns negative for |V| > 10.7 V at that length: at ff_cold the transient solver jumped
+# into that branch (body nodes -7.0 V / +4.5 V, source node -2.47 V, ~60 mA through the
+# heads, bias line at 2.8 V, idd 64 mA) and stayed there. The same 2.5 kohm drawn
+# RDEG_W um wide (and RDEG_W times longer) moves that branch beyond 40 V, far outside
+# anything a 3.6 V circuit can reach. docs/pll_design.md, "V-to-I".
+RDEG_OHM = 2.5e3
+RDEG_W = 4.0
+
+
+def rdeg_len(r_ohm: float = RDEG_OHM, w: float = RDEG_W) -> float:
+    """Length (um) of a w-um-wide xhigh_po of r_ohm (kit model: heads + sheet)."""
+    weff = w - 0.056
+    head = 188.2 / (weff + 1.41)
+    return (r_ohm - 2 * head) / blocks.RES_XHIGH_SHEET * weff + 0.0592
+
+
+def v2i_subckt(name: str) -> str:
+    """blocks.v2i (one output) with its degeneration resistor redrawn wide (see RDEG_W)."""
+    text = blocks.v2i(name, n_out=1, r_deg_ohm=RDEG_OHM)
+    new = f"Xrdeg s VSS VSS {blocks.RES_XHIGH} w={RDEG_W:g} l={rdeg_len():.3f}"
+    out, n = re.subn(r"^Xrdeg s VSS VSS \S+ w=\S+ l=\S+$", new, text, flags=re.M)
+    if n != 1:
+        raise RuntimeError("blocks.v2i changed: degeneration resistor line not found")
+    return out
 
 
 def bias_name(pd: PLLDesign) -> str:
@@ -39,7 +70,7 @@ def bias_subckt(pd: PLLDesign) -> str:
              fet("MP0", "PR", "PR", "VDD", "VDD", "p", bp.w, bp.l, bp.nf, m)]
     for out, units in (("IB1", m), ("IB2", m), ("IBI", m), ("IBS", s)):
         lines.append(fet(f"MP{out}", out, "PR", "VDD", "VDD", "p", bp.w, bp.l, bp.nf, units))
-    return blocks.v2i(f"{n}_v2i", n_out=1) + "\n".join(lines + [f".ends {n}", ""])
+    return v2i_subckt(f"{n}_v2i") + "\n".join(lines + [f".ends {n}", ""])
 
 
 def pll_subckt(pd: PLLDesign) -> str:

@@ -60,6 +60,32 @@ reference), C1 = 80 pF (zero at 0.17 MHz, omega_n = 1.75e6 /s, zeta = 0.87), C2 
 4.6/(zeta omega_n) = 3 us. The VCO's bias comes from the V-to-I converter through a PMOS
 splitter (`<sec>_bias`), which also biases the slave.
 
+## V-to-I degeneration resistor (ff_cold failure, fixed)
+
+Symptom (ff_cold, before the fix): the loop hunted around VC ~ 1.05 V, then at 10.13 us the bias
+line of both sections and the limiter jumped from 1.05 V to 2.78 V, idd_pll went to 64-66 mA,
+the ring swung rail to rail (OUT 0.2 .. 2.8 V), ran at ~4.7 MHz and the loop pushed VC to 2.1 V.
+It was not the limiter: the event starts inside the V-to-I while VC is steady at 1.07 V.
+Probed nodes (one transient step, 0.56 ns): the degeneration resistor's internal body nodes went
+from 0.12 / 0.00 V to -6.95 / +4.51 V, its source node to -2.47 V, the PMOS diode node to -0.9 V;
+the state then held for the rest of the run.
+
+Cause: blocks.v2i draws its 2.5 kohm as a w = 1 um xhigh_po only l = 1.16 um long. The kit's
+fit of that resistor, R = Rbody (1.1228 - 0.1228 sqrt(1 + (1.304 |V| Efac)^2)) with
+Efac ~ 0.65/leff, goes negative for |V| > 10.7 V across the body at that length. Together with
+the 80 ohm heads this allows a spurious (non-physical) self-consistent solution with ~60 mA
+through the resistor, and the transient solver fell into it at a charge-pump edge. The
+V-to-I alone, started from that state with an ideal PR, recovers within ~10 ns; inside the
+PLL it stays.
+
+Fix (top.py, `v2i_subckt`): the same 2.5 kohm drawn 4 um wide, l = 4.85 um (Efac 0.20/um, negative-R
+branch beyond 35 V). DC transfer at ff_cold is unchanged within 0.1 % for VC <= 1.4 V and within
+5 % at VC = 3.6 V (the old short resistor's voltage coefficient).
+Note: the VCO's inverting-stage resistor (3.5 kohm, w = 1, l = 1.64 um) has the same model
+branch at about 15 V; it was not seen to trigger and was left as is (it sets the ring's lag).
+Note: the V-to-I can reach ~680 uA at VC = 3.6 V (ff_cold), more than the sections' 400 uA range;
+the control range is not clamped yet.
+
 ## Measurements
 
 See the report of the session that built this (figures change with the design; rerun

@@ -91,7 +91,9 @@ def check(out: Path, corners: list[str], full: bool = False, mc_runs: int = 30, 
         kit.corner(c)                       # unknown corner: clear error before any run
     figs = measure_corners(d, corners, out, full, spec_modes(), log=log, slave=slave,
                            mc_runs=mc_runs, seed=seed, pll=pll)
-    scale = design.f0_hand(d) / design.f0_hand(design.FilterDesign())
+    # the tuning range is measured at fixed IB ends, so it scales with 1/C alone; scaling by
+    # the hand f0 would excuse a mis-sized OTA (planted fault fault_ota_half)
+    scale = design.FilterDesign().c_pf / d.c_pf
     not_run = frozenset(() if mc_runs else mc.FIGURES) | frozenset(() if pll else PLL_FIGURES)
     rs = spec.rows(figs, not_run=not_run, f0_scale=scale)
     log(spec.table(rs))

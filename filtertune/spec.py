@@ -44,7 +44,8 @@ def judge(name: str, corner: str, figures: dict | None, sheet: dict | None = Non
           not_run: frozenset = frozenset(), f0_scale: float = 1.0) -> Row:
     """One row: the figure of parameter `name` at `corner` against its limits.
     `not_run`: figures whose bench the caller chose not to run (reported, never a pass).
-    `f0_scale`: hand f0 of the instance over the default's, for rows that scale with f0."""
+    `f0_scale`: the instance's f0 scale against the default (C_default / C), for rows that
+    scale with f0."""
     p = (sheet or load())["parameters"][name]
     lo, hi = _limit(p, "minimum"), _limit(p, "maximum")
     if p.get("scales_with_f0"):

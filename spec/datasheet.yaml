@@ -44,8 +44,8 @@ parameters:
     spec: {maximum: {value: 3.0, fail: true}}
     hand: 1.5
     derivation: Tuning range
-    # Limits hold for the default section (10 pF, 100 uA). An instance generated for another f0
-    # scales them by its hand f0 over the default's: the range is a ratio around the target.
+    # Limits hold for the default section (10 pF). An instance generated with another C scales
+    # them by 10 pF / C: the range is measured at the fixed IB ends, where f0 goes as 1/C.
     scales_with_f0: true
     brief: tuning range over the bias range at the default C
   f0_max:
@@ -57,8 +57,8 @@ parameters:
     spec: {minimum: {value: 10.0, fail: true}}
     hand: 20.5
     derivation: Tuning range
-    # Limits hold for the default section (10 pF, 100 uA). An instance generated for another f0
-    # scales them by its hand f0 over the default's: the range is a ratio around the target.
+    # Limits hold for the default section (10 pF). An instance generated with another C scales
+    # them by 10 pF / C: the range is measured at the fixed IB ends, where f0 goes as 1/C.
     scales_with_f0: true
     brief: into the tens of MHz
   ap_flatness:

@@ -43,13 +43,14 @@ def _mc(master: design.FilterDesign, slave: design.FilterDesign, corner: str, ru
 def measure_corners(d: design.FilterDesign, corners: list[str], out: Path, full: bool = False,
                     modes=tuple(PLAN), executor: Executor | None = None, log=print,
                     slave: design.FilterDesign | None = None, mc_runs: int = 0,
-                    seed: int = 1, pll: bool = False) -> dict[str, dict]:
+                    seed: int = 1, pll: bool = False, workers: int | None = None
+                    ) -> dict[str, dict]:
     """Figures per corner, named `<mode>_<figure>`; every (corner, mode) is one task of the
     executor (threads by default: the work is in the ngspice processes they start). With mc_runs, the master-slave Monte Carlo runs
     at the first corner (mismatch models of that corner) beside them; with pll, the PLL's
     lock transient, slave f0, supply and charge-pump benches run at every corner."""
     own = executor is None
-    ex = executor or ThreadPoolExecutor(max_workers=os.cpu_count() or 2)
+    ex = executor or ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0)))
     t0 = time.monotonic()
     figs: dict[str, dict] = {c: {} for c in corners}
     try:
@@ -84,13 +85,13 @@ PLL_FIGURES = ("slave_master_error", "lock_time", "cp_mismatch", "idd_pll")
 
 
 def check(out: Path, corners: list[str], full: bool = False, mc_runs: int = 30, seed: int = 1,
-          pll: bool = True, log=print) -> int:
+          pll: bool = True, log=print, workers: int | None = None) -> int:
     d = design.load(out / "design.yaml")
     slave = design.load_slave(out / "design.yaml")
     for c in corners:
         kit.corner(c)                       # unknown corner: clear error before any run
     figs = measure_corners(d, corners, out, full, spec_modes(), log=log, slave=slave,
-                           mc_runs=mc_runs, seed=seed, pll=pll)
+                           mc_runs=mc_runs, seed=seed, pll=pll, workers=workers)
     # the tuning range is measured at fixed IB ends, so it scales with 1/C alone; scaling by
     # the hand f0 would excuse a mis-sized OTA (planted fault fault_ota_half)
     scale = design.FilterDesign().c_pf / d.c_pf

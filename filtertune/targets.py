@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import json
 import math
+import os
 import time
 from concurrent.futures import Executor, ThreadPoolExecutor, as_completed
 from pathlib import Path
@@ -47,11 +48,14 @@ def plan(f0: float, base: FilterDesign) -> FilterDesign:
     raise DesignError(f"f0 target = {f0 / 1e6:g} MHz: no C and bias found")
 
 
-def _one(d: FilterDesign, out: str, corners: list[str], mc_runs: int) -> dict:
-    """Generate and check one design; returns its figures and pass/fail."""
+def _one(d: FilterDesign, out: str, corners: list[str], mc_runs: int, share: int) -> dict:
+    """Generate and check one design; returns its figures and pass/fail. `share`: how many
+    designs run at once on this machine, so their ngspice processes do not over-subscribe it."""
     path = generate.generate(d, Path(out) / d.name)
     # the PLL is one fixed loop, not a per-target view: its rows are reported as not run
-    rc = check.check(path, corners, mc_runs=mc_runs, pll=False, log=lambda *a: None)
+    workers = max(1, (len(os.sched_getaffinity(0))) // share)
+    rc = check.check(path, corners, mc_runs=mc_runs, pll=False, log=lambda *a: None,
+                     workers=workers)
     failed = sorted({r["parameter"] for r in json.loads((path / "results.json").read_text())
                      if r["status"] == "fail"})
     return {"name": d.name, "c_pf": d.c_pf, "ib_ua": d.ib_ua, "f0_hand": f0_hand(d),
@@ -65,7 +69,8 @@ def run(designs: list[FilterDesign], out: Path, corners: list[str], mc_runs: int
     ex = executor or ThreadPoolExecutor(max_workers=len(designs))
     t0 = time.monotonic()
     try:
-        futs = {ex.submit(_one, d, str(out), corners, mc_runs): d for d in designs}
+        share = min(len(designs), getattr(ex, "_max_workers", len(designs)))
+        futs = {ex.submit(_one, d, str(out), corners, mc_runs, share): d for d in designs}
         done = []
         for n, fut in enumerate(as_completed(futs), 1):
             r = fut.result()

@@ -10,7 +10,9 @@ make run     # set-up, generate the default design into build/default, run its b
 make test    # set-up, then every test: generator unit tests, benches at tt/ss_hot/ff_cold, planted faults
 ```
 
-Both need Python 3.11 (`python3`), ngspice on PATH and the sky130A kit under `$PDK_ROOT`
+`make run` takes about 6 minutes (the PLL's lock transient dominates); `make test` about 30
+minutes on 2 cores. Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and
+xschem on PATH and the sky130A kit under `$PDK_ROOT`
 (default `/opt/pdk`). `make setup` installs the Python packages with pip (PyYAML, NumPy,
 matplotlib, klayout, gdstk, pytest). `.ci/run` calls `make test`.
 
@@ -55,7 +57,7 @@ name, value and allowed range, and nothing is written.
 | `filtertune/active_r.py` | the MOS active resistor R1/R2 of the TAM/TIM/VM modes and its hand model |
 | `filtertune/filter_bench.py` | its ngspice benches: AC/f0/tracking/tuning, second-order AP, THD, all modes |
 | `filtertune/mc.py` | master-slave mismatch Monte Carlo and the bias splitter |
-| `filtertune/pll/` | PLL blocks (PFD, charge pump, loop filter, comparator, V-to-I) and their benches |
+| `filtertune/pll/` | PLL: blocks (PFD, charge pump, loop filter, comparator, V-to-I), quadrature VCO of two generated sections, top level, lock/slave/supply benches (docs/pll_design.md) |
 | `filtertune/layout/`, `signoff.py` | own device drawing (klayout.db) and the DRC/LVS/extraction runners |
 | `filtertune/datasheet.py` | `filtertune datasheet`: tables and plots |
 | `filtertune/layout/block.py`, `signoff_flow.py` | whole-filter place and route, `filtertune signoff` |

@@ -13,7 +13,7 @@ import yaml
 
 from . import filter as flt
 from . import filter_bench, kit, xschem
-from .design import FilterDesign
+from .design import DesignError, FilterDesign
 
 
 def write_views(d: FilterDesign, out: Path, slave: FilterDesign | None = None) -> None:
@@ -25,8 +25,27 @@ def write_views(d: FilterDesign, out: Path, slave: FilterDesign | None = None) -
     # The full-form benches at tt, ready to run by hand (ngspice -b) or by `filtertune check`.
     filter_bench.write_benches(d, kit.corner("tt"), out / "benches", filter_bench.FULL)
     xschem.write(d, out / "xschem")
+    _write_pll(d, out, slave)
     from .layout import block                          # GDS and LEF (klayout.db, Magic)
     block.write_lef(block.write_gds(d, out), d.name, out)
+
+
+def _write_pll(d: FilterDesign, out: Path, slave: FilterDesign | None) -> None:
+    """The tuning PLL around this section: VCO of two of its sections, slave, loop. The
+    reference follows the section's hand f0 (8 MHz for the default design, where the loop
+    is verified at the three corners by `filtertune check`, which also writes its decks)."""
+    from .design import f0_hand
+    from .pll import top
+    from .pll.design import PLLDesign
+    f_ref = 8e6 * f0_hand(d) / f0_hand(FilterDesign())
+    (out / "pll").mkdir()
+    try:
+        pd = PLLDesign(f_ref_hz=round(f_ref, -3), section=d.with_(name=f"{d.name}_vco"),
+                       slave=(slave or d).with_(name=f"{d.name}_slave"))
+    except DesignError as e:      # the filter is valid; only its PLL is out of the PLL's range
+        (out / "pll" / "NOT_GENERATED.txt").write_text(f"no PLL view for {d.name}: {e}\n")
+        return
+    (out / "pll" / f"{d.name}_pll.spice").write_text(top.netlist(pd))
 
 
 def generate(d: FilterDesign, out: Path, slave: FilterDesign | None = None) -> Path:

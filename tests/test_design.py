@@ -56,6 +56,7 @@ def test_generate_writes_views(tmp_path):
     out = tmp_path / "d"
     assert cli.main(["generate", "configs/default.yaml", "--out", str(out)]) == 0
     assert (out / "eff1.spice").is_file() and (out / "benches" / "ac.cir").is_file()
+    assert (out / "pll" / "eff1_pll.spice").is_file() and (out / "eff1.gds").is_file()
     assert design.load(out / "design.yaml") == FilterDesign()
 
 

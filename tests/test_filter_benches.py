@@ -26,6 +26,7 @@ def test_default_in_spec_at_three_corners(default_dir):
     assert all(keys <= set(r) for r in rows)
     GATE.mkdir(parents=True, exist_ok=True)
     shutil.copy(default_dir / "results.json", GATE / "results.json")
+    shutil.copy(default_dir / "figures.json", GATE / "figures.json")
     measured = [r for r in rows if r["status"] != "pending"]
     assert measured and all(r["status"] == "pass" for r in measured)
     assert all(r["value"] is not None for r in measured)

@@ -71,10 +71,21 @@ def _result(corner, tmp_build):
 
 
 def _tt_result(tmp_build):
+    """The tt lock of the landing gate's check (test_filter_benches), when it ran in this
+    session; else a lock run of its own."""
+    import json
+    from conftest import GATE
+    figs = GATE / "figures.json"
+    if figs.exists():
+        tt = json.loads(figs.read_text()).get("tt", {})
+        if "vc_locked" in tt:
+            return tt
     return _result("tt", tmp_build)
 
 
 @pytest.mark.sim
+@pytest.mark.skipif(not FULL, reason="the landing gate's check holds the PLL rows at every "
+                    "corner (test_filter_benches); PLL_FULL=1 runs them here too")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_pll_in_spec(corner, tmp_build):
     r = _result(corner, tmp_build)

@@ -44,7 +44,8 @@ def _deck(run_dir: Path, tag: str, cor: Corner, netlist: str, body: str, ctl: st
 
 def _run(deck: Path) -> tuple[dict, float]:
     t0 = time.perf_counter()
-    res = ngspice.run(deck)
+    # the lock transient takes 5 min on a free core, over 30 min when three share two cores
+    res = ngspice.run(deck, timeout=5400)
     return res, time.perf_counter() - t0
 
 

@@ -1,5 +1,6 @@
 """Shared pytest set-up and the landing gate's closing summary (stages, faults, rows)."""
 import json
+import re
 import shutil
 import time
 from collections import defaultdict
@@ -22,9 +23,11 @@ def pytest_collection_modifyitems(config, items):
                 item.add_marker(pytest.mark.skip(reason=f"missing tool(s): {', '.join(missing)}"))
 
 
-def _is_fault(item) -> bool:
-    """A planted-fault test: its check must catch a fault planted in a copy of a design."""
-    return any(w in item.name for w in ("fault", "planted"))
+def _is_fault(nodeid: str) -> bool:
+    """A planted-fault test: its check must catch a fault planted in a copy of a design.
+    (Word match: 'default' is not a fault.)"""
+    name = nodeid.split("::")[-1]
+    return bool(re.search(r"planted|(^|_)fault(_|\[|$)", name))
 
 
 @pytest.hookimpl(hookwrapper=True)
@@ -35,7 +38,7 @@ def pytest_runtest_protocol(item, nextitem):
 
 
 def pytest_runtest_logreport(report):
-    if report.when != "call" or not any(w in report.nodeid for w in ("fault", "planted")):
+    if report.when != "call" or not _is_fault(report.nodeid):
         return
     _faults["planted"] += 1
     if report.passed:

@@ -10,8 +10,9 @@ make run     # set-up, generate the default design into build/default, run its b
 make test    # set-up, then every test: generator unit tests, benches at tt/ss_hot/ff_cold, planted faults
 ```
 
-`make run` takes about 6 minutes (the PLL's lock transient dominates); `make test` about 30
-minutes on 2 cores. Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and
+`make run` takes about 6 minutes (the PLL's lock transient dominates); `make test` about 15
+minutes on 8 cores. On 2 cores the three PLL lock transients of the gate take most of the time
+(not yet shown to fit 60 minutes there; see Known open points). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and
 xschem on PATH and the sky130A kit under `$PDK_ROOT`
 (default `/opt/pdk`). `make setup` installs the Python packages with pip (PyYAML, NumPy,
 matplotlib, klayout, gdstk, pytest). `.ci/run` calls `make test`.
@@ -95,6 +96,9 @@ klayout.db; gdstk is not used. Dask (`dask[distributed]`, PyPI) is imported only
 `sweep --scheduler` and its test.
 
 ## Known open points
+
+- The PLL lock transient (20 us at 8 MHz) costs 5 CPU-minutes per corner on a free core and far
+  more when three share two cores: the 2-core, 60-minute budget of the landing gate is not shown.
 
 - Post-layout, two rows of the default design are out of spec (AP flatness at ff_cold 2.2 dB
   against 2.0; bias-sweep tracking at ss_hot -26 % against -25 %); the test is a strict xfail.

@@ -537,6 +537,4 @@ def write_gds(d: FilterDesign, out_dir, k_pairs: int | None = None, draw_w=None)
     return gds
 
 
-def write_lef(gds, name: str, out_dir) -> Path:
-    from .lef import write_lef as _w
-    return _w(gds, name, out_dir)
+from .lef import write_lef  # noqa: E402,F401  (one LEF writer; re-exported for callers)

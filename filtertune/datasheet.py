@@ -102,6 +102,39 @@ def plot_mc(out: Path, figs: dict) -> str | None:
     return None
 
 
+def plot_lock(out: Path, figs: dict) -> str | None:
+    """The PLL's lock transient per corner: control voltage and feedback period error, from the
+    waveform the lock bench left in DIR/run/<corner>/pll/lock/lock.txt."""
+    from .pll import loop_bench
+    from .pll.design import PLLDesign
+    data = {c: out / "run" / c / "pll" / "lock" / "lock.txt" for c in figs}
+    data = {c: p for c, p in data.items() if p.exists()}
+    if not data:
+        return None
+    tref = 1 / PLLDesign().f_ref_hz
+    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(7, 6), sharex=True)
+    for c, p in data.items():
+        a, _ = loop_bench._load(p)
+        t, fb, vc = a[:, 0], a[:, 1], a[:, 2]
+        edges = loop_bench._rising(t, fb, 0.5 * fb.max())
+        lock = figs[c].get("lock_time")
+        ax1.plot(t * 1e6, vc, label=f"{c} (lock {lock:.2f} us)" if lock else c)
+        ax2.plot(edges[1:] * 1e6, 100 * (np.diff(edges) / tref - 1), ".-", label=c)
+    tol = 100 * loop_bench.LOCK_TOL
+    for y in (-tol, tol):
+        ax2.axhline(y, color="k", lw=0.5)
+    ax1.set_ylabel("VC (V)")
+    ax1.legend(fontsize=7)
+    ax1.grid(True, alpha=0.3)
+    ax1.set_title("PLL lock from a cold start (loop filter at 0 V)")
+    ax2.set_ylim(-20, 20)
+    ax2.set_ylabel("feedback period / T_ref - 1 (%)")
+    ax2.set_xlabel("time (us)")
+    ax2.legend(fontsize=7)
+    ax2.grid(True, alpha=0.3)
+    return _save(fig, out, "pll_lock.png")
+
+
 def render_layout(out: Path, name: str) -> str | None:
     """A PNG of DIR/<name>.gds drawn by KLayout (its own layer colours)."""
     gds = out / f"{name}.gds"
@@ -116,18 +149,22 @@ def render_layout(out: Path, name: str) -> str | None:
     return "layout.png"
 
 
-def _table(rows: list[dict]) -> list[str]:
+def _table(rows: list[dict], post: list[dict] | None = None) -> list[str]:
+    """Spec rows per corner; with post (signoff.json rows), a post-layout column per corner."""
     corners = list(dict.fromkeys(r["corner"] for r in rows))
     params = list(dict.fromkeys(r["parameter"] for r in rows))
     by = {(r["parameter"], r["corner"]): r for r in rows}
-    head = ["parameter", "unit", "min", "max", "hand", *corners]
+    pby = {(r["parameter"], r["corner"]): r for r in post or []}
+    cols = [(c, by) for c in corners] + ([(c, pby) for c in corners] if post else [])
+    head = ["parameter", "unit", "min", "max", "hand", *corners,
+            *(f"{c} post-layout" for c in corners if post)]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     fmt = lambda v: "" if v is None else f"{v:.4g}"
     for p in params:
         any_r = next(by[(p, c)] for c in corners if (p, c) in by)
         cells = []
-        for c in corners:
-            r = by.get((p, c))
+        for c, src in cols:
+            r = src.get((p, c))
             cells.append("" if r is None else
                          (r["status"] if r["value"] is None else f"{fmt(r['value'])} ({r['status']})"))
         lines.append("| " + " | ".join([p, any_r["unit"], fmt(any_r["min"]), fmt(any_r["max"]),
@@ -144,22 +181,26 @@ def write(out: Path) -> Path:
     rows = json.loads((out / "results.json").read_text())
     figs = json.loads((out / "figures.json").read_text())
     corners = list(figs)
+    sign = out / "signoff" / "signoff.json"
+    so = json.loads(sign.read_text()) if sign.exists() else None
     md = [f"# {d.name}: EXCCTA first-order universal filter, datasheet", "",
           f"C = {d.c_pf} pF, IB = {d.ib_ua} uA, VDD = {d.vdd} V, mode {d.mode}. "
           f"Figures measured by `filtertune check` (short benches) at {', '.join(corners)}; "
-          "limits from spec/datasheet.yaml.", "", "## Specification", "", *_table(rows), ""]
+          "limits from spec/datasheet.yaml.", "", "## Specification", "",
+          *_table(rows, so["rows"] if so else None), ""]
     md += ["## Supply current", ""]
     md += [f"- {c}: {1e3 * f['cm_idd_filter']:.3f} mA" for c, f in figs.items()
            if "cm_idd_filter" in f]
+    md += [f"- PLL at {c} (PFD, charge pump, V-to-I, VCO; slave apart): {1e3 * f['idd_pll']:.3f} mA"
+           for c, f in figs.items() if "idd_pll" in f]
     plots = [("Bode plots, current mode", plot_bode(out, d, corners, "cm"))]
     plots += [(f"Bode plots, {m.upper()}", plot_bode(out, d, corners, m))
               for m in ("tam", "tim", "vm")]
     plots += [("Tuning", plot_tuning(out, figs)), ("THD against amplitude", plot_thd(out, figs)),
-              ("Monte Carlo: slave against master", plot_mc(out, figs))]
+              ("Monte Carlo: slave against master", plot_mc(out, figs)),
+              ("PLL lock transient", plot_lock(out, figs))]
     plots.append(("Layout (KLayout)", render_layout(out, d.name)))
-    sign = out / "signoff" / "signoff.json"
-    if sign.exists():
-        so = json.loads(sign.read_text())
+    if so:
         w, h = so["area_um"]
         md += ["", "## Sign-off", "",
                f"- area {w:.1f} um x {h:.1f} um = {w * h / 1e6:.4f} mm^2 (capacitor included)",

@@ -28,10 +28,17 @@ def ngspice_bin() -> str:
     return exe
 
 
+# ngspice's OpenMP build runs two busy threads per process by default (its spinit); the flows
+# here already run one process per core, and two threads each doubled the CPU time of a
+# three-design sweep (544 s against 298 s one after another), so every process gets one.
+THREADS = "set num_threads=1\n"
+
+
 def prepare(run_dir: Path) -> None:
-    """The kit's spinit as .spiceinit (ngbehavior=hsa), needed for correct nf handling."""
+    """The kit's spinit as .spiceinit (ngbehavior=hsa, needed for correct nf handling), one
+    OpenMP thread per process."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(combined_dir() / "spinit", run_dir / ".spiceinit")
+    (run_dir / ".spiceinit").write_text((combined_dir() / "spinit").read_text() + THREADS)
 
 
 def run(deck: Path, timeout: float = 1800) -> dict[str, float]:

@@ -71,6 +71,12 @@ def _copy(base, tag: str):
     return ly, ly.top_cell(), d / f"{blk.top.name}.gds"
 
 
+def _drc_counts(gds: Path, top: str) -> tuple[int, int]:
+    """(Magic, KLayout) DRC error counts of a faulted copy: a connectivity or size fault must
+    be DRC-clean, so LVS alone is shown to catch it."""
+    return signoff.magic_drc(gds, top, gds.parent)[0], signoff.klayout_drc(gds, top, gds.parent)[0]
+
+
 def _lvs(gds: Path, top: str, sch: Path):
     sp = signoff.extract_lvs(gds, top, gds.parent)
     return signoff.netgen_lvs(sp, sch, top, out_dir=gds.parent)
@@ -122,6 +128,7 @@ def test_planted_mis_sized_input_device_is_a_property_error(design, base):
     gds = block.write_gds(design, d, draw_w={"XMI1": round(mi1.w * 0.9 / mi1.nf, 2) * mi1.nf})
     r = _lvs(gds, design.name, sch)
     assert not r.ok and r.property_errors, r.verdict
+    assert _drc_counts(gds, design.name) == (0, 0)
 
 
 def _trunks_by_channel(blk):
@@ -151,6 +158,7 @@ def test_planted_short_between_two_nets_fails_lvs(design, base):
     ly.write(str(gds))
     r = _lvs(gds, design.name, sch)
     assert not r.ok, r.verdict
+    assert _drc_counts(gds, design.name) == (0, 0)
 
 
 def test_planted_open_trunk_fails_lvs(design, base):
@@ -163,7 +171,7 @@ def test_planted_open_trunk_fails_lvs(design, base):
     net, box = cands[0]
     ly, top, gds = _copy(base, "open")
     li = ly.layer(*L["met3"])
-    cx = box.center().x
+    cx = box.center().x // 10 * 10                  # on the 5 nm grid (no off-grid DRC)
     cut = kdb.Region(kdb.Box(cx - 300, box.bottom - 10, cx + 300, box.top + 10))
     reg = kdb.Region(top.begin_shapes_rec(li)) - cut
     top.shapes(li).clear()
@@ -171,6 +179,7 @@ def test_planted_open_trunk_fails_lvs(design, base):
     ly.write(str(gds))
     r = _lvs(gds, design.name, sch)
     assert not r.ok, (net, r.verdict)
+    assert _drc_counts(gds, design.name) == (0, 0)
 
 
 def test_planted_met2_spacing_below_rule_both_decks(design, base):
@@ -186,6 +195,7 @@ def test_planted_met2_spacing_below_rule_both_decks(design, base):
     n_k, msg_k = signoff.klayout_drc(gds, design.name, gds.parent)
     assert n_m > 0 and any("metal2" in m.lower() and "spacing" in m.lower() for m in msg_m), msg_m
     assert n_k > 0 and any(m.startswith("m2.2") for m in msg_k), msg_k
+    assert _lvs(gds, design.name, base[2]).ok           # only DRC sees a spacing fault
 
 
 def test_rc_extraction_carries_resistance_and_capacitance(signed, design):

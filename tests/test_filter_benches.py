@@ -32,6 +32,16 @@ def test_default_in_spec_at_three_corners(default_dir):
     assert all(r["value"] is not None for r in measured)
 
 
+def test_default_datasheet_shows_pll_lock(default_dir):
+    """The gate's check ran the PLL: its datasheet carries the lock transient plot."""
+    if not (default_dir / "figures.json").exists():
+        pytest.skip("the check of test_default_in_spec_at_three_corners did not run")
+    assert cli.main(["datasheet", str(default_dir)]) == 0
+    md = (default_dir / "datasheet.md").read_text()
+    assert "## PLL lock transient" in md and "- PLL at ss_hot" in md
+    assert (default_dir / "pll_lock.png").stat().st_size > 5000
+
+
 def test_planted_fault_half_ota_pair_fails(tmp_path, capsys):
     out = tmp_path / "fault"
     assert cli.main(["generate", "tests/cases/fault_ota_half.yaml", "--out", str(out)]) == 0

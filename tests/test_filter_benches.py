@@ -48,4 +48,6 @@ def test_planted_fault_half_ota_pair_fails(tmp_path, capsys):
     assert cli.main(["check", str(out), "--corners", CORNERS, "--no-pll"]) == 1
     failed = {r["parameter"] for r in json.loads((out / "results.json").read_text())
               if r["status"] == "fail"}
-    assert failed & {"f0_max", "f0_tracking", "f0_tracking_sweep"}, failed
+    # the tuning-range row alone catches it (seen: f0_max 8.73 MHz at ss_hot); no other row
+    # fails by accident, so removing that check would let the fault through
+    assert failed == {"f0_max"}, failed

@@ -26,4 +26,4 @@ def test_planted_fault_missized_slave_ota_fails_mc_row(tmp_path):
     assert cli.main(["check", str(out), "--corners", "tt", "--mc", "6", "--no-pll"]) == 1
     rows = json.loads((out / "results.json").read_text())
     failed = {r["parameter"] for r in rows if r["status"] == "fail"}
-    assert "slave_master_mc" in failed
+    assert failed == {"slave_master_mc"}, failed      # that row alone catches it

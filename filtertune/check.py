@@ -75,22 +75,18 @@ def measure_corners(d: design.FilterDesign, corners: list[str], out: Path, full:
     return figs
 
 
-def spec_modes() -> list[str]:
-    """Modes whose figures the spec table holds (figure names start with the mode)."""
-    used = {p["figure"].split("_")[0].upper() for p in spec.load()["parameters"].values()}
-    return [m for m in PLAN if m in used]
-
-
 PLL_FIGURES = ("slave_master_error", "lock_time", "cp_mismatch", "idd_pll")
 
 
 def check(out: Path, corners: list[str], full: bool = False, mc_runs: int = 30, seed: int = 1,
           pll: bool = True, log=print, workers: int | None = None) -> int:
+    # every mode's benches run (seconds each), also those whose rows the spec table does not
+    # hold yet: their figures go to figures.json and the datasheet
     d = design.load(out / "design.yaml")
     slave = design.load_slave(out / "design.yaml")
     for c in corners:
         kit.corner(c)                       # unknown corner: clear error before any run
-    figs = measure_corners(d, corners, out, full, spec_modes(), log=log, slave=slave,
+    figs = measure_corners(d, corners, out, full, log=log, slave=slave,
                            mc_runs=mc_runs, seed=seed, pll=pll, workers=workers)
     # the tuning range is measured at fixed IB ends, so it scales with 1/C alone; scaling by
     # the hand f0 would excuse a mis-sized OTA (planted fault fault_ota_half)

@@ -2,7 +2,7 @@
 # Ablation of the landing gate (issue 6): for each check, a copy of the repository with that
 # check removed, then the planted-fault test that check must catch. Every line must read
 # "fault let through": the fault is caught by that check and by no other.
-# Usage: bash tests/ablation/run.sh [OUT]   (about 10 minutes on 2 cores; not part of CI)
+# Usage: bash tests/ablation/run.sh [OUT]   (one fault test per case; not part of CI)
 set -uo pipefail
 ROOT="$(cd "$(dirname "$0")/../.." && pwd)"
 OUT="${1:-$ROOT/build/ablation}"

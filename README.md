@@ -1,21 +1,20 @@
 # scalable-filtertune
 
 A Python generator of tunable first-order universal filter sections (LP, HP and AP at once)
-around one EXCCTA on SKY130A at 3.3 V. A master-slave charge-pump PLL tunes them (planned).
+around one EXCCTA on SKY130A at 3.3 V. A master-slave charge-pump PLL, whose VCO is two generated sections, tunes them.
 From one typed design it writes the SPICE netlist, the ngspice benches and a check that holds
 every measured figure against the fixed specification table `spec/datasheet.yaml`.
 
 ```sh
 make run     # set-up, generate the default design into build/default, run its benches at tt, print the spec table
-make test    # set-up, then every test: generator unit tests, benches at tt/ss_hot/ff_cold, planted faults
+make test    # set-up, then the landing gate: unit tests, all benches and the PLL at tt/ss_hot/ff_cold, Monte Carlo, block sign-off, planted faults
 ```
 
-`make run` takes about 6 minutes (the PLL's lock transient dominates); `make test` about 15
-minutes on 8 cores. On 2 cores the three PLL lock transients of the gate take most of the time
-(not yet shown to fit 60 minutes there; see Known open points). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and
+`make test` took 12 min 26 s on 2 cores (a clean clone in a fresh venv, `taskset -c 0,1 bash
+.ci/run`; the three PLL lock transients are most of it). `make run` takes a few minutes. Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and
 xschem on PATH and the sky130A kit under `$PDK_ROOT`
 (default `/opt/pdk`). `make setup` installs the Python packages with pip (PyYAML, NumPy,
-matplotlib, klayout, gdstk, pytest). `.ci/run` calls `make test`.
+matplotlib, klayout; pytest and dask[distributed] for the tests). `.ci/run` calls `make test`.
 
 ## Use
 
@@ -74,20 +73,27 @@ which git ignores.
 
 ## Planted faults
 
-Each check is shown to fail on a fault planted in a copy of a design; the tests run them.
+Each check is shown to fail on a fault planted in a copy of a design; the tests run them, and
+each fault test also asserts that no other check catches its fault (the layout faults are
+DRC-clean when LVS must catch them and LVS-clean when DRC must; the filter faults fail exactly
+one spec row). `tests/ablation/run.sh` (not in CI; each case runs one fault test, 1 to 21 s here) removes each check in a git
+worktree and runs its fault test: every line must read "fault let through".
 
-| fault | test case | check that must catch it |
-|---|---|---|
-| OTA input pair at half width | `tests/cases/fault_ota_half.yaml` | `filtertune check`: tuning range `f0_max` at ss_hot |
-| slave OTA input pair mis-sized (40 %) | `tests/cases/fault_slave_ota.yaml` | `filtertune check`: Monte Carlo row `slave_master_mc` |
-| charge-pump mirror 20 % off | `tests/test_pll_blocks.py` (`mirror_error=0.2`) | charge-pump mismatch bench |
-| device drawn mis-sized, net shorted, net opened | `tests/test_layout_devices.py` | netgen LVS |
-| spacing cut below a rule (MV diff 0.28 um, met1 0.13 um) | `tests/test_layout_devices.py` | Magic DRC (both), KLayout DRC (met1) |
-| ngspice missing, PDK_ROOT unset, failed measurement, non-convergence | `tests/test_errors.py` | clear error, exit 2 |
-| whole-layout faults: MI1 10 % narrow, two trunks shorted, a trunk cut, met2 gap 0.12 um | `tests/test_block_signoff.py` | LVS property error, LVS mismatch (x2), Magic and KLayout DRC |
-| schematic device edited in xschem | `tests/test_xschem.py` | netgen compare of xschem's netlist |
-| a limit exceeded, a figure missing | `tests/test_spec.py` | every row of `spec/datasheet.yaml` |
-| invalid design fields | `tests/test_design.py` | design validation (nothing written) |
+| fault | test | check that must catch it | removed in the ablation |
+|---|---|---|---|
+| slave OTA input pair mis-sized (40 %) | `tests/test_mc.py` (`tests/cases/fault_slave_ota.yaml`) | spec row `slave_master_mc` (Monte Carlo) | row limit |
+| slave OTA input pair mis-sized (40 %), slave biased at the locked VC | `tests/test_pll_loop.py` | spec row `slave_master_error` | row limit |
+| charge-pump mirror 20 % off | `tests/test_pll_loop.py` (`mirror_error=0.2`) | spec row `cp_mismatch` | row limit |
+| key device (OTA input MI1) drawn 10 % narrow | `tests/test_block_signoff.py` | netgen LVS property comparison | property errors ignored |
+| two trunks shorted by a met3 bar | `tests/test_block_signoff.py` | netgen LVS | LVS verdict forced clean |
+| an internal trunk cut | `tests/test_block_signoff.py` | netgen LVS | LVS verdict forced clean |
+| met2 spacing 0.12 um (< 0.14, m2.2) | `tests/test_block_signoff.py` | Magic DRC and KLayout DRC, each | each deck's count forced to 0 |
+| OTA input pair at half width | `tests/test_filter_benches.py` (`tests/cases/fault_ota_half.yaml`) | spec row `f0_max` (8.73 MHz < 10 at ss_hot) | row limit |
+| device mis-sized, net shorted or opened, MV diff and met1 spacing (device cells) | `tests/test_layout_devices.py` | LVS; Magic DRC, KLayout DRC | |
+| ngspice missing, PDK_ROOT unset, failed measurement, non-convergence | `tests/test_errors.py` | clear error, exit 2 | |
+| schematic device edited in xschem | `tests/test_xschem.py` | netgen compare of xschem's netlist | |
+| a limit exceeded, a figure missing | `tests/test_spec.py` | every row of `spec/datasheet.yaml` | |
+| invalid design fields | `tests/test_design.py` | design validation (nothing written) | |
 
 ## Packages
 
@@ -97,11 +103,20 @@ klayout.db; gdstk is not used. Dask (`dask[distributed]`, PyPI) is imported only
 
 ## Known open points
 
-- The PLL lock transient (20 us at 8 MHz) costs 5 CPU-minutes per corner on a free core and far
-  more when three share two cores: the 2-core, 60-minute budget of the landing gate is not shown.
-
 - Post-layout, two rows of the default design are out of spec (AP flatness at ff_cold 2.2 dB
   against 2.0; bias-sweep tracking at ss_hot -26 % against -25 %); the test is a strict xfail.
+- The post-layout figures depend on how Magic's R+C flow (extresist) treats net names, so they
+  are not yet trustworthy in either direction. Measured on the default layout: plain C
+  extraction gives 1.32 pF in all; the R+C flow gives 1.21 pF with the internal nets unnamed (as
+  signed off) and 2.13 pF when every internal net carries a text label, because extresist then
+  keeps each named net's lumped capacitance (1.6-1.9x the plain value) beside the distributed
+  one. The unnamed R+C flow also drops the 0.37 pF that plain extraction puts between the
+  capacitor's top plate (CZ) and VSS. That 0.37 pF is itself an artefact: Magic counts met4 over
+  the met3 bottom plate inside the MIM (84 aF/um^2) because the kit's tech file orders the
+  capm plane (cap1) after all metals, so capm does not shield them (the same defect was fixed
+  for IHP's tech file in 2026, IHP-Open-PDK #802/#853). Labelled, with the MIM top plate drawn
+  as met4 fingers at the plate edges (0.19 pF left on CZ), the default section failed 6
+  post-layout rows (f0 tracking -12 %, flatness 2.48 dB at ff_cold); as signed off, 2.
 - The TAM/TIM/VM modes are generated and benched, but their gain rows are not in the spec table:
   the active resistors' small overdrive at 3.3 V and the Z-copy offsets give 15-35 % gain error
   (docs/hand_analysis.md, Active resistors).

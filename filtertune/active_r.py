@@ -1,12 +1,17 @@
 """MOS active resistor (paper section 2: R1 and R2 of the TAM, TIM and VM modes).
 
-An NMOS and a PMOS g5v0d10v5 in parallel, in triode around VCM. The NMOS gate sits at VCN,
-the PMOS gate at VCP = VDD - VCN, so both overdrives move together and their square-law terms
-partly cancel. Hand model (docs/hand_analysis.md, Active resistors), per unit W/L of each device:
-    1/R = k * (W/L) * (VCN - VCM - Vt)
-with k and Vt (body-effected, Vsb = VCM) fitted per corner by `bench_deck` on the kit's models.
-The generator inverts it to give the control voltage for a requested R; the bench then measures
-the R it gets at each corner.
+An NMOS and a PMOS g5v0d10v5 in parallel, in triode between a signal node and VCM. Both bodies
+sit at the VCM terminal (the PMOS in its own n-well, the NMOS in an isolated p-well over deep
+n-well), so neither threshold carries the 1.65 V of body effect that a body at a rail gives: the
+overdrive at 3.3 V doubles (0.25 .. 0.55 V at 10 kOhm instead of 0.13 .. 0.27 V), and with it
+the headroom against the Z-copy offsets and the signal swing. The NMOS gate sits at
+VCN = VCM + u, the PMOS gate at VCP = VCM - u - DVT (DVT = |Vtp| - Vtn at tt), so both overdrives
+move together and, with the PMOS P_RATIO wider, their Vds^2 terms cancel. Hand model
+(docs/hand_analysis.md, Active resistors), per unit W/L of the NMOS:
+    1/R = k * (W/L) * (u - Vt)
+with k and Vt fitted per corner on the kit's models (fit error under 0.5 % from 5 to 20 kOhm).
+The generator inverts it to give the control voltages for a requested R; the bench measures the
+R it gets at each corner.
 """
 from __future__ import annotations
 
@@ -15,11 +20,12 @@ from dataclasses import dataclass
 from .design import Dev, DesignError
 from .kit import Corner, fet
 
-# (k [A/V^2 per W/L of the NMOS, PMOS P_RATIO wider], Vt [V]): slope and intercept of the
-# conductance between VCN = VDD - 0.35 and VDD - 0.15 (the range the default R uses),
-# NMOS 3/1 with PMOS 7.5/1, at VCM (docs/hand_analysis.md, Active resistors).
-HAND = {"tt": (149e-6, 1.266), "ss_hot": (85e-6, 1.117), "ff_cold": (272e-6, 1.380)}
-VOV_MIN = 0.08     # below it R depends on Vt more than on VC: refuse
+# (k [A/V^2 per W/L of the NMOS, PMOS P_RATIO wider], Vt [V]): least-squares line through the
+# conductance of NMOS 1.5/1 with PMOS 3.75/1, bodies at VCM, for R from 5 to 20 kOhm
+# (docs/hand_analysis.md, Active resistors).
+HAND = {"tt": (221.0e-6, 0.773), "ss_hot": (142.6e-6, 0.655), "ff_cold": (327.0e-6, 0.839)}
+DVT = 0.26         # |Vtp| - Vtn without body effect at tt (docs/device_data.md): equal overdrives
+VOV_MIN = 0.08     # below it R depends on Vt more than on the control: refuse
 
 
 @dataclass(frozen=True)
@@ -33,28 +39,30 @@ def control(r_ohm: float, dev: Dev, c: Corner, field: str = "r") -> Control:
     k, vt = HAND.get(c.name, HAND["tt"])
     wl = dev.w / dev.l
     vcm = c.vdd / 2
+    u_max = min(c.vdd - vcm, vcm - DVT)        # VCN <= VDD and VCP >= VSS
     vov = 1.0 / (r_ohm * k * wl)
-    vcn = vcm + vt + vov
-    if vcn > c.vdd:
-        rmin = 1.0 / (k * wl * (c.vdd - vcm - vt))
+    if vt + vov > u_max:
+        rmin = 1.0 / (k * wl * (u_max - vt))
         raise DesignError(f"{field} = {r_ohm / 1e3:g} kohm is invalid: allowed >= {rmin / 1e3:.3g} "
                           f"kohm with sizes.r_act {dev.w}/{dev.l} at corner {c.name} "
-                          f"(control would exceed VDD = {c.vdd} V)")
+                          f"(the gates would leave 0 .. {c.vdd} V)")
     if vov < VOV_MIN:
         rmax = 1.0 / (k * wl * VOV_MIN)
         raise DesignError(f"{field} = {r_ohm / 1e3:g} kohm is invalid: allowed <= {rmax / 1e3:.3g} "
                           f"kohm with sizes.r_act {dev.w}/{dev.l} at corner {c.name}")
-    return Control(round(vcn, 4), round(c.vdd - vcn, 4))
+    u = vt + vov
+    return Control(round(vcm + u, 4), round(vcm - u - DVT, 4))
 
 
 P_RATIO = 2.5      # PMOS width / NMOS width = k'n/k'p: the Vds^2 terms cancel (HD2)
 
 
 def lines(name: str, a: str, b: str, vcn: str, vcp: str, dev: Dev) -> list[str]:
-    """The resistor between a and b; bodies at the rails. dev sizes the NMOS; the PMOS is
-    P_RATIO times wider so both carry the same triode current at the same overdrive."""
-    return [fet(f"{name}N", a, vcn, b, "VSS", "n", dev.w, dev.l, dev.nf),
-            fet(f"{name}P", a, vcp, b, "VDD", "p", dev.w * P_RATIO, dev.l, dev.nf)]
+    """The resistor between a and b (b: the VCM terminal, which carries both bodies). dev sizes
+    the NMOS; the PMOS is P_RATIO times wider so both carry the same triode current at the same
+    overdrive."""
+    return [fet(f"{name}N", a, vcn, b, b, "n", dev.w, dev.l, dev.nf),
+            fet(f"{name}P", a, vcp, b, b, "p", dev.w * P_RATIO, dev.l, dev.nf)]
 
 
 def bench_deck(dev: Dev, c: Corner, r_ohm: float, dv: float = 0.01) -> str:

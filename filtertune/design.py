@@ -60,7 +60,7 @@ class Sizes:
     ota_n: Dev = Dev(1.5, 1.0, 1)       # OTA output mirror, NMOS unit
     bias_n: Dev = Dev(10, 2.0, 1)     # bias mirrors, NMOS unit (4 units = reference diode)
     bias_p: Dev = Dev(20, 2.0, 1)     # bias mirrors, PMOS unit
-    r_act: Dev = Dev(3.5, 1.0, 1)      # R1/R2 active resistor, NMOS and PMOS each (TAM/TIM/VM)
+    r_act: Dev = Dev(1.3, 1.0, 1)     # R1/R2 active resistor, NMOS unit (PMOS 2.5x; TAM/TIM/VM)
 
     def validate(self) -> None:
         for f in fields(self):

@@ -51,3 +51,29 @@ def test_planted_fault_half_ota_pair_fails(tmp_path, capsys):
     # the tuning-range row alone catches it (seen: f0_max 8.73 MHz at ss_hot); no other row
     # fails by accident, so removing that check would let the fault through
     assert failed == {"f0_max"}, failed
+
+
+def _r_measured(tmp_path, corner: str, r_ohm: float = 10e3) -> float:
+    """R of the default active resistor at `corner` with the generator's control voltages."""
+    from filtertune import active_r, kit, ngspice
+    from filtertune.design import FilterDesign
+    c = kit.corner(corner)
+    d = tmp_path / corner
+    d.mkdir()
+    (d / "corner.lib").write_text(c.lib_text())
+    (d / "r.cir").write_text(active_r.bench_deck(FilterDesign().sizes.r_act, c, r_ohm))
+    return ngspice.run(d / "r.cir")["rmeas"]
+
+
+@pytest.mark.parametrize("corner", CORNERS.split(","))
+def test_active_resistor_gets_its_resistance(tmp_path, corner):
+    """The generator's control voltages give the requested 10 kOhm at each corner (+-3 %)."""
+    assert _r_measured(tmp_path, corner) == pytest.approx(10e3, rel=0.03)
+
+
+def test_planted_fault_tt_hand_model_at_ss_hot_misses_resistance(tmp_path, monkeypatch):
+    """The ss_hot control computed from the tt fit: the bench must see the wrong R."""
+    from filtertune import active_r
+    monkeypatch.setitem(active_r.HAND, "ss_hot", active_r.HAND["tt"])
+    r = _r_measured(tmp_path, "ss_hot")
+    assert abs(r / 10e3 - 1) > 0.03, r

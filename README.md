@@ -117,6 +117,8 @@ klayout.db; gdstk is not used. Dask (`dask[distributed]`, PyPI) is imported only
   for IHP's tech file in 2026, IHP-Open-PDK #802/#853). Labelled, with the MIM top plate drawn
   as met4 fingers at the plate edges (0.19 pF left on CZ), the default section failed 6
   post-layout rows (f0 tracking -12 %, flatness 2.48 dB at ff_cold); as signed off, 2.
-- The TAM/TIM/VM modes are generated and benched, but their gain rows are not in the spec table:
-  the active resistors' small overdrive at 3.3 V and the Z-copy offsets give 15-35 % gain error
-  (docs/hand_analysis.md, Active resistors).
+- The TAM/TIM/VM modes are generated and benched by every `check` (their figures are in the
+  datasheet), but their rows are not in the spec table: the uncascoded Z copies and OTA outputs
+  leave gain errors of -9 .. -12 % (TIM LP) and -6 .. -27 % (TAM), and VM THD at 50 mV reaches
+  1.7 % at ss_hot (docs/hand_analysis.md, Active resistors). The NMOS of R1/R2 has its body at
+  VCM, which needs an isolated p-well (deep n-well) when these modes are laid out.

@@ -181,29 +181,38 @@ PFD, CP and V-to-I 0.7 mA: 3.5 mA (hand); limit 5 mA.
 
 ## Active resistors (TAM, TIM, VM)
 
-R1 and R2 are an NMOS and a PMOS g5v0d10v5 in parallel, in triode around VCM (`active_r.py`).
-With the NMOS gate at VCN and the PMOS gate at VCP = VDD - VCN both overdrives move together; the
-PMOS is 2.5x wider (k'n/k'p = 104/44, device data) so the Vds^2 terms of the two cancel to first
-order. Near VCM both devices carry VSB = VCM, so their thresholds rise (NMOS 0.77 -> about 1.3 V):
-1/R = k (W/L) (VCN - VCM - Vt). k and Vt were fitted per corner from the conductance at
-VCN = VDD - 0.35 V and VDD - 0.15 V (`active_r.HAND`): tt 149 uA/V^2, 1.27 V; ss_hot 85 uA/V^2,
-1.12 V; ff_cold 272 uA/V^2, 1.38 V. The generator inverts this for the control voltage at each
-corner and refuses an R it cannot reach (VCN above VDD, or an overdrive under 80 mV).
+R1 and R2 are an NMOS and a PMOS g5v0d10v5 in parallel, in triode between a signal node and VCM
+(`active_r.py`). The PMOS is 2.5x wider (k'n/k'p = 104/44, device data) so the Vds^2 terms of the
+two cancel to first order. Both bodies sit at the VCM terminal (PMOS in its own n-well, NMOS in an
+isolated p-well over deep n-well): with the bodies at the rails, VSB = VCM raised the NMOS
+threshold from 0.77 to about 1.3 V and left 0.13 .. 0.27 V of overdrive at 10 kOhm. The NMOS gate
+is at VCN = VCM + u, the PMOS gate at VCP = VCM - u - 0.26 V (|Vtp| - Vtn at tt), so both
+overdrives move together; VCN <= VDD and VCP >= 0 bound u by VCM - 0.26 V (1.24 V at ss_hot,
+3.0 V). Hand model 1/R = k (W/L) (u - Vt), least-squares fitted per corner for R from 5 to
+20 kOhm (fit error under 0.5 %): tt 221 uA/V^2, 0.773 V; ss_hot 142.6 uA/V^2, 0.655 V; ff_cold
+327 uA/V^2, 0.839 V. The NMOS is 1.3/1: at 10 kOhm the overdrive is 0.35 V (tt), 0.54 V (ss_hot,
+close to the headroom bound) and 0.24 V (ff_cold). The generator inverts the model for the
+control voltages at each corner and refuses an R it cannot reach. Measured with those controls
+(`tests/test_filter_benches.py`): 9.98, 10.07 and 9.95 kOhm at tt, ss_hot, ff_cold.
 
-The headroom is the weakness of a 3.3 V triode resistor in this process: VDD - VCM - Vt leaves at
-most 0.35 V of overdrive (ss_hot, 3.0 V) to 0.5 V (ff_cold). R1 and R2 are therefore 10 kOhm by
-default, sized 3.5/1 (NMOS) and 8.75/1 (PMOS), which puts the overdrive at 0.13 .. 0.27 V. Two
-consequences, measured (`filtertune.check.measure_corners(..., modes=("TAM","TIM","VM"))`):
+Gain errors that remain, measured (`filtertune check`, table in the datasheet):
 
-- rx of the class-AB X output, 1/(gm_n + gm_p) = 0.7 kOhm at Iq = 62 uA, sits in series with R1
-  and shares the OTA feedback current: gm_eff = gm R1/(R1 + rx), 7 % low at 10 kOhm. The AC bench
-  includes this factor (rx from the operating point) in the predicted f0 of TAM and VM: tracking
-  then -1 % (TAM) and -4 .. -7 % (VM).
-- The DC offset currents of the Z copies (a few uA, from channel-length modulation) move the
-  TIM/VM output nodes by tens of mV across R2, a sizeable fraction of its overdrive: the LP gain
-  of TIM/VM falls 15 .. 35 % below R2 (R2/R1), and the VM THD at 50 mV input is 1.4 % (tt) to 5 %
-  (ff_cold). These are not yet in the specification table: meeting a gain row needs cascoded Z
-  copies (offset below 1 uA) or an R2 with more overdrive, which the 3.3 V supply does not give.
+- TIM: the Z copies' output resistance (PMOS VA 10 V, NMOS 19 V at Iq = 60 uA: about 110 kOhm
+  together) sits across R2: -8 % (hand); LP gain -9 % (tt), -12 % (ss_hot), -9 % (ff_cold); HP
+  gain -1.5 / -6.7 / +3.3 %, where the HP copy's own +7 % mirror gain error (CM) offsets it.
+  With the bodies at the rails it was -18 / -28 / -32 %.
+- VM THD at 50 mV input: 0.37 % (tt), 1.7 % (ss_hot), 0.38 % (ff_cold); with the bodies at the
+  rails it was 1.1 / 2.1 / 5.0 %.
+- TAM: rx of the class-AB X output, 1/(gm_n + gm_p) = 0.54 kOhm (tt) and 0.66 kOhm (ss_hot) at the
+  operating point, in series with R1, explains -5 .. -6 %. The rest (gain -12 % tt, -27 % ss_hot,
+  -6 % ff_cold) comes from the voltage input: Y, and so XP and XN, follow Vin, and the OTA's
+  uncascoded outputs (O+ at XP, O- at XN) turn that swing into error currents through their
+  output resistance, lowest at 125 C. The AC bench includes the rx factor in the predicted f0 of
+  TAM and VM (tracking -3 .. -4 % for TAM).
+
+These are not yet in the specification table: a gain row within +-10 % needs cascoded Z copies
+and OTA outputs, which a PMOS at Vsg = 1.3 V leaves no room for at 3.0 V (VDD - Vsg - 2 Vdsat is
+below VCM), so the copies would have to run at lower current density (wider, slower).
 
 As built (docs/pll_design.md): the measured Kvco is 12.8 MHz/V, a third of the 38 MHz/V above
 (the V-to-I's transconductance at its operating point is lower than assumed), so the loop filter

@@ -11,7 +11,7 @@ make test    # set-up, then the landing gate: unit tests, all benches and the PL
 ```
 
 `make test` took 12 min 26 s on 2 cores (a clean clone in a fresh venv, `taskset -c 0,1 bash
-.ci/run`; the three PLL lock transients are most of it). `make run` takes a few minutes. Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and
+.ci/run`; the three PLL lock transients are most of it). `make run` takes about 4 minutes (the tt lock transient). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and
 xschem on PATH and the sky130A kit under `$PDK_ROOT`
 (default `/opt/pdk`). `make setup` installs the Python packages with pip (PyYAML, NumPy,
 matplotlib, klayout; pytest and dask[distributed] for the tests). `.ci/run` calls `make test`.

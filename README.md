@@ -105,18 +105,20 @@ klayout.db; gdstk is not used. Dask (`dask[distributed]`, PyPI) is imported only
 
 - Post-layout, two rows of the default design are out of spec (AP flatness at ff_cold 2.2 dB
   against 2.0; bias-sweep tracking at ss_hot -26 % against -25 %); the test is a strict xfail.
-- The post-layout figures depend on how Magic's R+C flow (extresist) treats net names, so they
-  are not yet trustworthy in either direction. Measured on the default layout: plain C
-  extraction gives 1.32 pF in all; the R+C flow gives 1.21 pF with the internal nets unnamed (as
-  signed off) and 2.13 pF when every internal net carries a text label, because extresist then
-  keeps each named net's lumped capacitance (1.6-1.9x the plain value) beside the distributed
-  one. The unnamed R+C flow also drops the 0.37 pF that plain extraction puts between the
-  capacitor's top plate (CZ) and VSS. That 0.37 pF is itself an artefact: Magic counts met4 over
-  the met3 bottom plate inside the MIM (84 aF/um^2) because the kit's tech file orders the
-  capm plane (cap1) after all metals, so capm does not shield them (the same defect was fixed
-  for IHP's tech file in 2026, IHP-Open-PDK #802/#853). Labelled, with the MIM top plate drawn
-  as met4 fingers at the plate edges (0.19 pF left on CZ), the default section failed 6
-  post-layout rows (f0 tracking -12 %, flatness 2.48 dB at ff_cold); as signed off, 2.
+- The post-layout figures are not yet trustworthy in either direction: Magic's R+C flow
+  (extresist) depends on whether nets are named. Measured on the default layout: plain C
+  extraction (no R) gives 1.32 pF in all, coupling caps included. The R+C flow as signed off
+  (internal nets unnamed) gives 1.21 pF, and 1686 of its 1702 capacitors go to VSS: the
+  coupling capacitors of the unnamed nets are lost (cause not found), and so
+  are the 0.37 pF between the capacitor's top plate (CZ) and VSS. With a text label on every
+  internal net the coupling returns, but each net also keeps a lumped capacitance to VSS larger
+  than the plain one beside its distributed one (net A: 46.5 fF lumped + ~6 fF distributed
+  against 29 fF plain), 2.13 pF in all; labelled, with the MIM top plate drawn as met4 fingers at the plate
+  edges (0.19 pF left on CZ), the section failed 6 post-layout rows (f0 tracking -12 %,
+  flatness 2.48 dB at ff_cold) instead of 2. The 0.37 pF on CZ is itself an artefact:
+  Magic counts met4 over the met3 bottom plate inside the MIM (84 aF/um^2) because the kit's
+  tech file orders the capm plane (cap1) after all metals, so capm shields nothing (the same
+  defect was fixed in IHP's tech file in 2026, IHP-Open-PDK #802/#853).
 - The TAM/TIM/VM modes are generated and benched by every `check` (their figures are in the
   datasheet), but their rows are not in the spec table: the uncascoded Z copies and OTA outputs
   leave gain errors of -9 .. -12 % (TIM LP) and -6 .. -27 % (TAM), and VM THD at 50 mV reaches

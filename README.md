@@ -109,13 +109,16 @@ klayout.db; gdstk is not used. Dask (`dask[distributed]`, PyPI) is imported only
   (extresist) depends on whether nets are named. Measured on the default layout: plain C
   extraction (no R) gives 1.32 pF in all, coupling caps included. The R+C flow as signed off
   (internal nets unnamed) gives 1.21 pF, and 1686 of its 1702 capacitors go to VSS: the
-  coupling capacitors of the unnamed nets are lost (cause not found), and so
+  coupling capacitors of the unnamed nets are gone, and so
   are the 0.37 pF between the capacitor's top plate (CZ) and VSS. With a text label on every
   internal net the coupling returns, but each net also keeps a lumped capacitance to VSS larger
   than the plain one beside its distributed one (net A: 46.5 fF lumped + ~6 fF distributed
   against 29 fF plain), 2.13 pF in all; labelled, with the MIM top plate drawn as met4 fingers at the plate
   edges (0.19 pF left on CZ), the section failed 6 post-layout rows (f0 tracking -12 %,
-  flatness 2.48 dB at ff_cold) instead of 2. The 0.37 pF on CZ is itself an artefact:
+  flatness 2.48 dB at ff_cold) instead of 2. Magic issue #550 (open) describes extresist moving coupling
+  capacitance to the substrate and keeping the original coupling capacitor where a subnode
+  keeps the net's name, which matches both observations; `ext2spice hierarchy off` (issue
+  #557) changed nothing here. The 0.37 pF on CZ is itself an artefact:
   Magic counts met4 over the met3 bottom plate inside the MIM (84 aF/um^2) because the kit's
   tech file orders the capm plane (cap1) after all metals, so capm shields nothing (the same
   defect was fixed in IHP's tech file in 2026, IHP-Open-PDK #802/#853).

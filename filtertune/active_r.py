@@ -22,7 +22,7 @@ from .kit import Corner, fet
 
 # (k [A/V^2 per W/L of the NMOS, PMOS P_RATIO wider], Vt [V]): least-squares line through the
 # conductance of NMOS 1.5/1 with PMOS 3.75/1, bodies at VCM, for R from 5 to 20 kOhm
-# (docs/hand_analysis.md, Active resistors).
+# (docs/hand_analysis.md, Active resistors); `fit` re-measures them.
 HAND = {"tt": (221.0e-6, 0.773), "ss_hot": (142.6e-6, 0.655), "ff_cold": (327.0e-6, 0.839)}
 DVT = 0.26         # |Vtp| - Vtn without body effect at tt (docs/device_data.md): equal overdrives
 VOV_MIN = 0.08     # below it R depends on Vt more than on the control: refuse
@@ -75,3 +75,30 @@ def bench_deck(dev: Dev, c: Corner, r_ohm: float, dv: float = 0.01) -> str:
         f"VCN VCN 0 {ctl.vcn:g}", f"VCP VCP 0 {ctl.vcp:g}",
         *lines("R", "A", "B", "VCN", "VCP", dev),
         ".control", "op", f"let rmeas = {2 * dv:g}/(-i(va))", "print rmeas", ".endc", ".end", ""])
+
+
+def fit(c: Corner, run_dir, w: float = 1.5, l: float = 1.0) -> tuple[float, float]:
+    """(k, Vt) of HAND at corner c: conductance of NMOS w/l || PMOS, bodies at VCM, against u
+    in one ngspice run, least-squares line over R = 5 .. 20 kOhm with both gates in range."""
+    import numpy as np
+    from pathlib import Path
+    from . import ngspice
+    vcm = c.vdd / 2
+    us = np.arange(0.90, 1.26, 0.025)
+    us = us[(vcm - us - DVT >= 0) & (vcm + us <= c.vdd)]
+    body = [".include corner.lib", f".temp {c.temp:g}", f"VA A 0 {vcm}", f"VB B 0 {vcm}",
+            "VCN VCN 0 0", "VCP VCP 0 0", *lines("R", "A", "B", "VCN", "VCP", Dev(w, l, 1)),
+            ".control"]
+    for i, u in enumerate(us):
+        body += [f"alter VCN dc={vcm + u:.4f}", f"alter VCP dc={vcm - u - DVT:.4f}"]
+        for tag, dv in (("p", 0.01), ("m", -0.01)):
+            body += [f"alter VA dc={vcm + dv:.4f}", "op", f"let i{tag}{i} = -i(va)", f"print i{tag}{i}"]
+    d = Path(run_dir)
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "corner.lib").write_text(c.lib_text())
+    (d / "fit.cir").write_text("\n".join(body + [".endc", ".end", ""]))
+    r = ngspice.run(d / "fit.cir")
+    g = np.array([(r[f"ip{i}"] - r[f"im{i}"]) / 0.02 for i in range(len(us))])
+    sel = (g > 1 / 20e3) & (g < 1 / 5e3)
+    a, b = np.polyfit(us[sel], g[sel], 1)
+    return float(a / (w / l)), float(-b / a)

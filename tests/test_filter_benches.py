@@ -77,3 +77,12 @@ def test_planted_fault_tt_hand_model_at_ss_hot_misses_resistance(tmp_path, monke
     monkeypatch.setitem(active_r.HAND, "ss_hot", active_r.HAND["tt"])
     r = _r_measured(tmp_path, "ss_hot")
     assert abs(r / 10e3 - 1) > 0.03, r
+
+
+@pytest.mark.parametrize("corner", CORNERS.split(","))
+def test_active_resistor_hand_model_is_the_kit_fit(tmp_path, corner):
+    """active_r.HAND is what active_r.fit measures on the kit's models (k and Vt within 1 %)."""
+    from filtertune import active_r, kit
+    k, vt = active_r.fit(kit.corner(corner), tmp_path)
+    hk, hvt = active_r.HAND[corner]
+    assert k == pytest.approx(hk, rel=0.01) and vt == pytest.approx(hvt, rel=0.01), (k, vt)

@@ -21,9 +21,9 @@ from .design import Dev, DesignError
 from .kit import Corner, fet
 
 # (k [A/V^2 per W/L of the NMOS, PMOS P_RATIO wider], Vt [V]): least-squares line through the
-# conductance of NMOS 1.5/1 with PMOS 3.75/1, bodies at VCM, for R from 5 to 20 kOhm
+# conductance of NMOS 1.5/1 with PMOS 5.25/1, bodies at VCM, for R from 5 to 20 kOhm
 # (docs/hand_analysis.md, Active resistors); `fit` re-measures them.
-HAND = {"tt": (221.0e-6, 0.773), "ss_hot": (142.6e-6, 0.655), "ff_cold": (327.0e-6, 0.839)}
+HAND = {"tt": (263.9e-6, 0.770), "ss_hot": (172.3e-6, 0.648), "ff_cold": (386.9e-6, 0.839)}
 DVT = 0.26         # |Vtp| - Vtn without body effect at tt (docs/device_data.md): equal overdrives
 VOV_MIN = 0.08     # below it R depends on Vt more than on the control: refuse
 
@@ -54,7 +54,7 @@ def control(r_ohm: float, dev: Dev, c: Corner, field: str = "r") -> Control:
     return Control(round(vcm + u, 4), round(vcm - u - DVT, 4))
 
 
-P_RATIO = 2.5      # PMOS width / NMOS width = k'n/k'p: the Vds^2 terms cancel (HD2)
+P_RATIO = 3.5      # PMOS width / NMOS width: the Vds^2 terms cancel best (VM THD at 50 mV, all corners)
 
 
 def lines(name: str, a: str, b: str, vcn: str, vcp: str, dev: Dev) -> list[str]:

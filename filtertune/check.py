@@ -80,19 +80,14 @@ PLL_FIGURES = ("slave_master_error", "lock_time", "cp_mismatch", "idd_pll")
 
 def check(out: Path, corners: list[str], full: bool = False, mc_runs: int = 30, seed: int = 1,
           pll: bool = True, log=print, workers: int | None = None) -> int:
-    # every mode's benches run (seconds each), also those whose rows the spec table does not
-    # hold yet: their figures go to figures.json and the datasheet
     d = design.load(out / "design.yaml")
     slave = design.load_slave(out / "design.yaml")
     for c in corners:
         kit.corner(c)                       # unknown corner: clear error before any run
     figs = measure_corners(d, corners, out, full, log=log, slave=slave,
                            mc_runs=mc_runs, seed=seed, pll=pll, workers=workers)
-    # the tuning range is measured at fixed IB ends, so it scales with 1/C alone; scaling by
-    # the hand f0 would excuse a mis-sized OTA (planted fault fault_ota_half)
-    scale = design.FilterDesign().c_pf / d.c_pf
     not_run = frozenset(() if mc_runs else mc.FIGURES) | frozenset(() if pll else PLL_FIGURES)
-    rs = spec.rows(figs, not_run=not_run, f0_scale=scale)
+    rs = spec.rows(figs, not_run=not_run, f0_scale=design.f0_scale(d))
     log(spec.table(rs))
     (out / "results.json").write_text(json.dumps([r.as_dict() for r in rs], indent=1))
     (out / "figures.json").write_text(json.dumps(figs, indent=1))

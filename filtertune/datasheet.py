@@ -172,27 +172,6 @@ def _table(rows: list[dict], post: list[dict] | None = None) -> list[str]:
     return lines
 
 
-MODE_FIGS = (("h0_lp_err", "LP gain error (%)"), ("h0_hp_err", "HP gain error (%)"),
-             ("f0", "f0 (MHz)"), ("f0_tracking", "f0 vs gm/(2 pi C) (%)"),
-             ("ap_phase_f0", "AP phase at f0 (deg)"), ("ap_flatness", "AP flatness (dB)"),
-             ("thd", "THD at 50 mV (%)"))
-
-
-def _mode_table(figs: dict) -> list[str]:
-    """TAM/TIM/VM figures per corner (benched by `check`; rows not in the spec table yet)."""
-    corners = list(figs)
-    lines = ["| mode | figure | " + " | ".join(corners) + " |", "|" + "---|" * (2 + len(corners))]
-    for m in ("tam", "tim", "vm"):
-        for key, label in MODE_FIGS:
-            vals = [figs[c].get(f"{m}_{key}") for c in corners]
-            if all(v is None for v in vals):
-                continue
-            scale = 1e-6 if key == "f0" else 1.0
-            lines.append(f"| {m.upper()} | {label} | " + " | ".join(
-                "" if v is None else f"{v * scale:.4g}" for v in vals) + " |")
-    return lines if len(lines) > 2 else []
-
-
 def write(out: Path) -> Path:
     out = Path(out)
     for f in ("results.json", "figures.json", "design.yaml"):
@@ -209,10 +188,6 @@ def write(out: Path) -> Path:
           f"Figures measured by `filtertune check` (short benches) at {', '.join(corners)}; "
           "limits from spec/datasheet.yaml.", "", "## Specification", "",
           *_table(rows, so["rows"] if so else None), ""]
-    modes = _mode_table(figs)
-    if modes:
-        md += ["## Other modes (benched; their rows are not in the specification table yet)", "",
-               *modes, ""]
     md += ["## Supply current", ""]
     md += [f"- {c}: {1e3 * f['cm_idd_filter']:.3f} mA" for c, f in figs.items()
            if "cm_idd_filter" in f]

@@ -49,32 +49,43 @@ class Dev:
 @dataclass(frozen=True)
 class Sizes:
     """Device groups of the EXCCTA. Defaults: docs/hand_analysis.md, section Sizing."""
-    x_fol_n: Dev = Dev(10, 0.5, 1)    # Y follower, NMOS (node B = Y - Vgs)
-    x_fol_p: Dev = Dev(20, 0.5, 2)    # Y follower, PMOS, body = source (node A = Y + Vsg)
-    x_out_n: Dev = Dev(80, 0.5, 4)    # XP/XN class-AB output, NMOS (wider: body effect)
-    x_out_p: Dev = Dev(40, 0.5, 4)    # XP/XN class-AB output, PMOS, body = source
-    z_n: Dev = Dev(2, 1.0, 1)         # X-to-Z current mirrors, NMOS unit (4 units = diode)
-    z_p: Dev = Dev(5, 1.0, 1)         # X-to-Z current mirrors, PMOS unit
-    ota_in: Dev = Dev(60, 1.0, 6)     # OTA input pair, NMOS
-    ota_p: Dev = Dev(4, 1.0, 1)       # OTA loads and output copies, PMOS unit
-    ota_n: Dev = Dev(1.5, 1.0, 1)       # OTA output mirror, NMOS unit
+    x_in_n: Dev = Dev(40, 0.5, 4)     # Y input diode, NMOS (node A = Y + Vgs)
+    x_in_p: Dev = Dev(40, 0.5, 4)     # Y input diode, PMOS, body = Y (node B = Y - Vsg)
+    x_out_n: Dev = Dev(60, 0.5, 6)    # XP/XN class-AB output, NMOS: x_in_n scaled (Iq/I0)
+    x_out_p: Dev = Dev(60, 0.5, 6)    # XP/XN class-AB output, PMOS, body = X: x_in_p scaled
+    x_src_p: Dev = Dev(40, 1.0, 2)    # I0 source into A and its PREF diode, PMOS unit (low Vdsat:
+                                      # A sits a body-affected Vgs above Y)
+    z_n: Dev = Dev(2.4, 0.75, 1)      # X-to-Z current mirrors, NMOS unit (4 units = diode)
+    z_p: Dev = Dev(4, 0.5, 1)         # X-to-Z current mirrors, PMOS unit
+    z_nc: Dev = Dev(2, 0.5, 1)        # their cascodes, NMOS unit
+    z_pc: Dev = Dev(5, 0.5, 1)        # their cascodes, PMOS unit
+    ota_in: Dev = Dev(60, 1.0, 8)     # OTA input pair, NMOS (nf a multiple of 4: ABBA)
+    ota_p: Dev = Dev(4.5, 0.75, 1)    # OTA loads and output copies, PMOS unit
+    ota_pc: Dev = Dev(4, 0.5, 1)      # their cascodes, PMOS unit
+    ota_nc: Dev = Dev(10, 0.5, 1)     # cascode of the OTA output sinks (bias_n units), NMOS unit
+    cas_bias_p: Dev = Dev(2.5, 1.0, 1)   # VCP diode (narrow: one overdrive step beyond)
+    cas_bias_n: Dev = Dev(1.0, 1.0, 1)   # VCN diode
     bias_n: Dev = Dev(10, 2.0, 1)     # bias mirrors, NMOS unit (4 units = reference diode)
-    bias_p: Dev = Dev(20, 2.0, 1)     # bias mirrors, PMOS unit
-    r_act: Dev = Dev(1.3, 1.0, 1)     # R1/R2 active resistor, NMOS unit (PMOS 2.5x; TAM/TIM/VM)
+    bias_p: Dev = Dev(20, 2.0, 1)     # bias mirrors, PMOS unit (master-slave splitter, PLL)
+    r_act: Dev = Dev(1.3, 1.0, 1)     # R1/R2 active resistor, NMOS unit (PMOS 3.5x; TAM/TIM/VM)
 
     def validate(self) -> None:
         for f in fields(self):
             getattr(self, f.name).validate(f"sizes.{f.name}")
+        _check(self.ota_in.nf % 4 == 0, "sizes.ota_in.nf", self.ota_in.nf,
+               "a multiple of 4 (the pair is drawn as ABBA groups of two fingers)")
 
 
 @dataclass(frozen=True)
 class Mirrors:
-    """Current ratios. x_bias: X-stage follower current / IB; ota_tail: OTA tail / IB;
-    x_to_z: Z copy / X current; ota_out: OTA output copy / input-pair current."""
-    x_bias: float = 1.0
+    """Current ratios. x_bias: X-stage input diode current I0 / IB; ota_tail: OTA tail / IB;
+    x_to_z: Z copy / X current; ota_out: OTA output copy / input-pair current;
+    cas_bias: current of each cascode-gate diode / IB."""
+    x_bias: float = 0.75
     ota_tail: float = 1.0
     x_to_z: float = 1.0
     ota_out: float = 1.0
+    cas_bias: float = 0.25
 
     def validate(self) -> None:
         for f in fields(self):
@@ -161,6 +172,13 @@ def gm_hand(d: FilterDesign) -> float:
             g = g0 + (g1 - g0) * (x - math.log(d0)) / (math.log(d1) - math.log(d0))
             return i_side * 1e-6 * g * d.mirrors.ota_out
     raise AssertionError("unreachable")
+
+
+def f0_scale(d: FilterDesign) -> float:
+    """Scale of the rows that follow f0 (`scales_with_f0`) for this instance: the tuning range
+    is measured at fixed IB ends, so it goes as 1/C alone; scaling by the hand f0 would excuse
+    a mis-sized OTA (planted fault fault_ota_half)."""
+    return FilterDesign().c_pf / d.c_pf
 
 
 def f0_hand(d: FilterDesign) -> float:

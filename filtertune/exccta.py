@@ -11,6 +11,13 @@ Pin names (SPICE-safe, paper names in brackets):
   IB                 bias reference current, sunk into the block
 Current sign convention as the paper: a current entering XP leaves the load of ZPP.
 Every device is a kit g5v0d10v5 FET; no ideal element.
+
+Every current mirror of the signal path is a wide-swing cascode mirror: a main device and a
+cascode whose gate sits at VCP (PMOS) or VCN (NMOS). The reference is diode-connected over
+both (gate of the main device at the cascode's drain), so reference and copies run their main
+devices at the same Vds: the copy gain no longer depends on where the output sits (the Z and
+O outputs swing in the TAM, TIM and VM modes) and the output resistance is gm ro^2.
+docs/hand_analysis.md, section Sizing.
 """
 from __future__ import annotations
 
@@ -19,6 +26,8 @@ from .kit import fet
 
 PINS = "Y XP XN ZPP ZPM ZPMA ZNP ZNM OP OM VREF IB VDD VSS"
 UNITS = 4   # a mirror reference is UNITS unit devices; ratios step by 1/UNITS
+RAIL = {"n": "VSS", "p": "VDD"}
+VCAS = {"n": "VCN", "p": "VCP"}
 
 
 def _dev(name, d, g, s, b, kind, dev: Dev, units: float = UNITS) -> str:
@@ -26,73 +35,103 @@ def _dev(name, d, g, s, b, kind, dev: Dev, units: float = UNITS) -> str:
     return fet(name, d, g, s, b, kind, dev.w, dev.l, dev.nf, m)
 
 
+# The common-centroid pairs of the layout: (device A, device B, its two end dummies).
+MATCHED = (("XMI1", "XMI2", ("XMID1", "XMID2")),)
+
+
+def dummy(dev: Dev) -> Dev:
+    """An end dummy of a pair drawn from `dev`: one finger of the same width and length."""
+    return Dev(dev.w / dev.nf, dev.l, 1)
+
+
+def _mirror(name: str, out: str, ref: str, kind: str, main: Dev, cas: Dev,
+            units: float = UNITS) -> list[str]:
+    """One branch of a wide-swing cascode mirror whose reference node (gate of every main
+    device) is `ref`: main device from the rail to <name>S, cascode from there to `out`.
+    out == ref makes the branch the reference itself."""
+    rail, mid = RAIL[kind], f"{name}S"
+    return [_dev(name, mid, ref, rail, rail, kind, main, units),
+            _dev(f"{name}C", out, VCAS[kind], mid, rail, kind, cas, units)]
+
+
 def _bias(d: FilterDesign) -> list[str]:
     s, m = d.sizes, d.mirrors
-    n, p = s.bias_n, s.bias_p
+    n = s.bias_n
     return [
         "* bias: IB into an NMOS reference; NMOS copies sink, a PMOS reference sources",
         _dev("MB0", "IB", "IB", "VSS", "VSS", "n", n),
         _dev("MBT", "TAIL", "IB", "VSS", "VSS", "n", n, UNITS * m.ota_tail),
         _dev("MBN", "B", "IB", "VSS", "VSS", "n", n, UNITS * m.x_bias),
-        _dev("MBR", "PREF", "IB", "VSS", "VSS", "n", n, UNITS * m.x_bias),
-        _dev("MBP0", "PREF", "PREF", "VDD", "VDD", "p", p),
-        _dev("MBP", "A", "PREF", "VDD", "VDD", "p", p),
+        _dev("MBR", "PREF", "IB", "VSS", "VSS", "n", n),
+        _dev("MBP0", "PREF", "PREF", "VDD", "VDD", "p", s.x_src_p),
+        _dev("MBP", "A", "PREF", "VDD", "VDD", "p", s.x_src_p, UNITS * m.x_bias),
+        "* cascode gates: a narrow diode at a quarter of IB sits one overdrive step beyond",
+        "* the cascodes, which leaves the main devices about 0.4 V of Vds",
+        _dev("MBCN", "VCP", "IB", "VSS", "VSS", "n", n, UNITS * m.cas_bias),
+        _dev("MCP", "VCP", "VCP", "VDD", "VDD", "p", s.cas_bias_p, 1),
+        _dev("MBCP", "VCN", "PREF", "VDD", "VDD", "p", s.x_src_p, UNITS * m.cas_bias),
+        _dev("MCN", "VCN", "VCN", "VSS", "VSS", "n", s.cas_bias_n, 1),
     ]
 
 
 def _x_input(d: FilterDesign) -> list[str]:
+    """Y sits between two diodes carried by the same current I0 = x_bias IB: an NMOS diode up to
+    A (fed from MBP) and a PMOS diode down to B (into MBN). A and B drive the class-AB pair of
+    each X terminal, so the translinear loop pairs like with like: V(X) - V(Y) = Vgs(MYN) -
+    Vgs(MOxN) = Vsg(MOxP) - Vsg(MYP), zero by construction when the output pair is the
+    input pair scaled (Iq = I0 x scale), over every corner. The diodes' sources sit at Y and
+    the output sources at X, at the same potential, so their body effect cancels too and
+    V(X)/V(Y) is 1 up to gds. Y draws only the difference of the two I0 sources."""
     s = d.sizes
     return [
-        "* X stage input: complementary followers of Y set the class-AB gate voltages",
-        _dev("MFN", "VDD", "Y", "B", "VSS", "n", s.x_fol_n, 1),
-        _dev("MFP", "VSS", "Y", "A", "A", "p", s.x_fol_p, 1),
+        "* X stage input: NMOS diode Y->A and PMOS diode B->Y at I0 (MBP, MBN)",
+        _dev("MYN", "A", "A", "Y", "VSS", "n", s.x_in_n, 1),
+        _dev("MYP", "B", "B", "Y", "Y", "p", s.x_in_p, 1),
     ]
 
 
 def _x_output(d: FilterDesign, x: str, direct: list[str], crossed: list[str]) -> list[str]:
-    """One X terminal: class-AB pair, its two mirror references, and the Z copies.
-
-    direct Z copies sink I_X (PMOS copy of the top current, NMOS copy of the bottom one);
-    crossed Z copies source I_X through the reflected references.
-    """
+    """One X terminal: class-AB pair, its two mirror references, their reflections, and the
+    Z copies. Direct Z copies sink I_X (PMOS copy of the top current, NMOS copy of the bottom
+    one); crossed Z copies source I_X through the reflected references."""
     s, k = d.sizes, UNITS * d.mirrors.x_to_z
     t, b, tr, br = f"T{x}", f"BT{x}", f"TR{x}", f"BR{x}"
-    out = [f"* {x}: class-AB output (translinear loop with MFN/MFP) and mirrors",
+    zp, zpc, zn, znc = s.z_p, s.z_pc, s.z_n, s.z_nc
+    out = [f"* {x}: class-AB output (translinear loop with MYN/MYP) and cascode mirrors",
            _dev(f"MO{x}N", t, "A", x, "VSS", "n", s.x_out_n, 1),
            _dev(f"MO{x}P", b, "B", x, x, "p", s.x_out_p, 1),
-           _dev(f"MD{x}P", t, t, "VDD", "VDD", "p", s.z_p),
-           _dev(f"MD{x}N", b, b, "VSS", "VSS", "n", s.z_n),
-           _dev(f"MR{x}P", tr, t, "VDD", "VDD", "p", s.z_p),
-           _dev(f"MR{x}PD", tr, tr, "VSS", "VSS", "n", s.z_n),
-           _dev(f"MR{x}N", br, b, "VSS", "VSS", "n", s.z_n),
-           _dev(f"MR{x}ND", br, br, "VDD", "VDD", "p", s.z_p)]
+           *_mirror(f"MD{x}P", t, t, "p", zp, zpc),
+           *_mirror(f"MD{x}N", b, b, "n", zn, znc),
+           *_mirror(f"MR{x}P", tr, t, "p", zp, zpc),
+           *_mirror(f"MR{x}PD", tr, tr, "n", zn, znc),
+           *_mirror(f"MR{x}N", br, b, "n", zn, znc),
+           *_mirror(f"MR{x}ND", br, br, "p", zp, zpc)]
     for z in direct:
-        out += [_dev(f"M{z}P", z, t, "VDD", "VDD", "p", s.z_p, k),
-                _dev(f"M{z}N", z, b, "VSS", "VSS", "n", s.z_n, k)]
+        out += [*_mirror(f"M{z}P", z, t, "p", zp, zpc, k), *_mirror(f"M{z}N", z, b, "n", zn, znc, k)]
     for z in crossed:
-        out += [_dev(f"M{z}P", z, br, "VDD", "VDD", "p", s.z_p, k),
-                _dev(f"M{z}N", z, tr, "VSS", "VSS", "n", s.z_n, k)]
+        out += [*_mirror(f"M{z}P", z, br, "p", zp, zpc, k), *_mirror(f"M{z}N", z, tr, "n", zn, znc, k)]
     return out
 
 
 def _ota(d: FilterDesign) -> list[str]:
-    """NMOS pair with PMOS diode loads; each output is a PMOS copy of one side and an NMOS
-    copy of the other, so OP delivers +gm*(V(ZPP)-V(VREF)) and OM the opposite."""
-    s, k = d.sizes, UNITS * d.mirrors.ota_out
+    """NMOS pair with PMOS diode loads. Each output is a PMOS copy of one side at twice the
+    ratio, less a fixed NMOS sink of the same DC current: OP delivers +gm*(V(ZPP)-V(VREF)),
+    OM the opposite (Eq. 4). One mirror between the pair and each output (no reflected
+    half), so the OTA adds one pole per output and only ML1/MOPP set O+'s gain gamma'."""
+    s, m = d.sizes, d.mirrors
+    k = 2 * UNITS * m.ota_out
+    p, pc, nc = s.ota_p, s.ota_pc, s.ota_nc
+    sink = UNITS * m.ota_tail * m.ota_out     # bias_n units: the DC of the PMOS copy
     return [
-        "* OTA: gm = gm of one input device at half the tail current (x ota_out)",
+        "* OTA: gm = gm of one input device at half the tail current (x ota_out); the pair is",
+        "* drawn common-centroid (ABBA) on one shared source rail, with an end dummy each side",
         _dev("MI1", "D1", "ZPP", "TAIL", "VSS", "n", s.ota_in, 1),
         _dev("MI2", "D2", "VREF", "TAIL", "VSS", "n", s.ota_in, 1),
-        _dev("ML1", "D1", "D1", "VDD", "VDD", "p", s.ota_p),
-        _dev("ML2", "D2", "D2", "VDD", "VDD", "p", s.ota_p),
-        _dev("MC1", "N1", "D1", "VDD", "VDD", "p", s.ota_p),
-        _dev("MC1D", "N1", "N1", "VSS", "VSS", "n", s.ota_n),
-        _dev("MC2", "N2", "D2", "VDD", "VDD", "p", s.ota_p),
-        _dev("MC2D", "N2", "N2", "VSS", "VSS", "n", s.ota_n),
-        _dev("MOPP", "OP", "D1", "VDD", "VDD", "p", s.ota_p, k),
-        _dev("MOPN", "OP", "N2", "VSS", "VSS", "n", s.ota_n, k),
-        _dev("MOMP", "OM", "D2", "VDD", "VDD", "p", s.ota_p, k),
-        _dev("MOMN", "OM", "N1", "VSS", "VSS", "n", s.ota_n, k),
+        *(_dev(f"MID{k}", "TAIL", "TAIL", "TAIL", "VSS", "n", dummy(s.ota_in), 1) for k in (1, 2)),
+        *_mirror("ML1", "D1", "D1", "p", p, pc), *_mirror("ML2", "D2", "D2", "p", p, pc),
+        *_mirror("MOPP", "OP", "D1", "p", p, pc, k), *_mirror("MOMP", "OM", "D2", "p", p, pc, k),
+        *_mirror("MOPN", "OP", "IB", "n", s.bias_n, nc, sink),
+        *_mirror("MOMN", "OM", "IB", "n", s.bias_n, nc, sink),
     ]
 
 

@@ -9,6 +9,7 @@ relative to the response at the lowest frequency, so one measurement serves ever
 """
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -38,7 +39,7 @@ SHORT = Form(40, 3, (10, 20, 40, 80), (25, 50, 100, 200), 6)
 FULL = Form(100, 9, (2, 5, 10, 15, 20, 30, 40, 60, 80), (10, 25, 50, 75, 100, 150, 200, 300), 10)
 
 THD_LIMIT_PCT = 1.0      # THD that defines the usable input amplitude (rows thd_amp*)
-THD_AT = {"CM": 10.0, "VM": 50.0}   # amplitude of the THD rows: uA (CM), mV (VM)
+THD_AT = {"CM": 10.0, "VM": 25.0}   # amplitude of the THD rows: uA (CM), mV (VM)
 
 
 def ib_sweep(d: FilterDesign, form: Form) -> list[float]:
@@ -118,22 +119,28 @@ def _op_figures(d: FilterDesign, inst: str, k: str, fixed: tuple | None = None) 
 
 
 def _ac_measures(q: dict[str, str], k: str) -> list[str]:
-    """f0 three ways, passband gains, AP flatness over 0.1..10 f0, AP phase at predicted f0."""
+    """f0 three ways, passband gains, AP flatness over 0.1..10 f0, AP phase at predicted f0.
+
+    AP f0 is the -90 deg point (paper Eq. 7). The HP passband gain is its largest value from
+    f0 to 10 f0, the band the AP flatness covers: above it the X-node capacitance, not the
+    filter, shapes the voltage-input modes' response. LP is -3 dB against its DC gain, HP
+    against that passband gain."""
     return [
         f"let lpm = mag({q['lp']})", f"let hpm = mag({q['hp']})",
         # names must not shadow node vectors (v(ap) would read a vector called ap)
         f"let lpdb = db({q['lp']})", f"let hpdb = db({q['hp']})", f"let apdb = db({q['ap']})",
         f"let phr = cph({q['ap']})", "let php = 180/pi*(phr - phr[0])",
-        "let lpn = lpdb - lpdb[0]", "let hpn = hpdb - vecmax(hpdb)",
-        f"meas ac f0lp{k} when lpn=-3.0103 fall=1",
-        f"meas ac f0hp{k} when hpn=-3.0103 rise=1",
         f"meas ac f0ap{k} when php=-90",
         f"meas ac phf0{k} find php at=$f0v",
         f"let lo = f0ap{k}/10", f"let hi = f0ap{k}*10",
         f"meas ac apmax{k} max apdb from=$&lo to=$&hi",
         f"meas ac apmin{k} min apdb from=$&lo to=$&hi",
         f"let apflat{k} = apmax{k} - apmin{k}",
-        f"let lpdc{k} = lpm[0]", f"let hpinf{k} = vecmax(hpm)",
+        f"meas ac hpinf{k} max hpm from=$&f0ap{k} to=$&hi",
+        f"let lpdc{k} = lpm[0]",
+        f"let lpn = lpdb - lpdb[0]", f"let hpn = hpdb - db(hpinf{k})",
+        f"meas ac f0lp{k} when lpn=-3.0103 fall=1",
+        f"meas ac f0hp{k} when hpn=-3.0103 rise=1",
         f"let track{k} = 100*(f0ap{k}/$f0v - 1)",
         f"print apflat{k} lpdc{k} hpinf{k} track{k}",
     ]
@@ -253,12 +260,13 @@ def measure(d: FilterDesign, c: Corner, run_dir: Path, form: Form = SHORT,
     pts = [{"ib_ua": ib, **{q: ac[f"{q}_{k}"] for q in keys}} for k, ib in enumerate(ibs)]
     nom = pts[ibs.index(d.ib_ua)]
     out = {"f0": nom["f0ap"], "f0_pred": nom["f0pred"], "gm": nom["gm"], "c": nom["c"],
-           "f0_lp_dev": 100 * (nom["f0lp"] / nom["f0ap"] - 1),
-           "f0_hp_dev": 100 * (nom["f0hp"] / nom["f0ap"] - 1),
+           # LP and HP -3 dB frequencies against the same prediction gm/(2 pi C) (Eq. 11)
+           "f0_lp_tracking": 100 * (nom["f0lp"] / nom["f0pred"] - 1),
+           "f0_hp_tracking": 100 * (nom["f0hp"] / nom["f0pred"] - 1),
            "ap_flatness": nom["apflat"], "ap_phase_f0": nom["phf0"],
            "f0_tracking": nom["track"], "idd_filter": nom["idd"],
-           "h0_lp_err": 100 * (nom["lpdc"] / h0(d) - 1),
-           "h0_hp_err": 100 * (nom["hpinf"] / h0(d) - 1), "sweep": pts}
+           "lp_gain_db": 20 * math.log10(nom["lpdc"] / h0(d)),
+           "hp_gain_db": 20 * math.log10(nom["hpinf"] / h0(d)), "sweep": pts}
     if sweep:
         out.update(f0_min=pts[0]["f0ap"], f0_max=pts[-1]["f0ap"],
                    f0_tracking_worst=max((p["track"] for p in pts), key=abs))

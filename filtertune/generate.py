@@ -27,7 +27,10 @@ def write_views(d: FilterDesign, out: Path, slave: FilterDesign | None = None) -
     xschem.write(d, out / "xschem")
     _write_pll(d, out, slave)
     from .layout import block                          # GDS and LEF (klayout.db, Magic)
-    block.write_lef(block.write_gds(d, out), d.name, out)
+    try:
+        block.write_lef(block.write_gds(d, out), d.name, out)
+    except block.Unsupported as e:     # e.g. the TAM/TIM/VM resistors' isolated p-well
+        (out / "NO_LAYOUT.txt").write_text(f"no GDS/LEF for {d.name}: {e}\n")
 
 
 def _write_pll(d: FilterDesign, out: Path, slave: FilterDesign | None) -> None:

@@ -14,7 +14,7 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 from . import filter_bench, kit, signoff as so, spec
-from .design import FilterDesign
+from .design import FilterDesign, f0_scale
 from .layout import block
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -109,7 +109,8 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
         lap("post_layout_benches(wait)", t)
     times["total"] = round(time.monotonic() - t0, 1)
 
-    rows_all = spec.rows({c: _figs_for_spec(post[c], d) for c in corners})
+    rows_all = spec.rows({c: _figs_for_spec(post[c], d) for c in corners},
+                         f0_scale=f0_scale(d))
     # rows whose figure the filter benches do not produce (PLL, Monte Carlo) are listed
     # as not measured here, never as a pass
     sheet = spec.load()["parameters"]

@@ -4,6 +4,8 @@
 #   hand:   the hand-analysis value (docs/hand_analysis.md, section named in `derivation`)
 #   brief:  the figure the product brief gives, where it gives one
 # Rows whose block does not exist yet carry `status: pending`.
+# Mode rows (gains, LP/HP f0, TAM/TIM/VM tracking and flatness, VM THD, TAM second-order AP)
+# added by issue 3; the milestone-1 rows keep their limits.
 # FIXED after milestone 1 (issue 2). A limit changes only with a `reason:` written beside it.
 name: eff1
 description: Tunable single-EXCCTA first-order universal filter (LP, HP, AP) with master-slave PLL tuning
@@ -129,6 +131,227 @@ parameters:
     hand: 50
     derivation: Linearity
     brief: paper reports acceptable THD up to 80 uA (180 nm, +-1.25 V)
+  lp_gain:
+    display: CM LP passband gain
+    description: LP gain at low frequency against H0 = 1 (Eq. 5-7), R1 = R2 = 10 kohm
+    unit: 'dB'
+    figure: cm_lp_gain_db
+    spec: {minimum: {value: -1.0, fail: true}, maximum: {value: 1.0, fail: true}}
+    hand: 0.0
+    derivation: Mode gains
+    brief: H0 = 1 (Eq. 5-7)
+  hp_gain:
+    display: CM HP passband gain
+    description: largest HP gain from f0 to 10 f0 against H0 = 1 (Eq. 5-7)
+    unit: 'dB'
+    figure: cm_hp_gain_db
+    spec: {minimum: {value: -1.0, fail: true}, maximum: {value: 1.0, fail: true}}
+    hand: 0.4
+    derivation: Mode gains
+    brief: H0 = 1 (Eq. 5-7)
+  lp_f0:
+    display: CM LP -3 dB frequency
+    description: LP -3 dB frequency against the predicted f0 = gm/(2 pi C) from the operating point
+    unit: '%'
+    figure: cm_f0_lp_tracking
+    spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
+    hand: -4
+    derivation: Mode gains
+    brief: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
+  hp_f0:
+    display: CM HP -3 dB frequency
+    description: HP -3 dB frequency against the predicted f0 = gm/(2 pi C) from the operating point
+    unit: '%'
+    figure: cm_f0_hp_tracking
+    spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
+    hand: -4
+    derivation: Mode gains
+    brief: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
+  tam_lp_gain:
+    display: TAM LP passband gain
+    description: LP gain at low frequency against H0 = 1/R1 (Eq. 8-10), R1 = R2 = 10 kohm
+    unit: 'dB'
+    figure: tam_lp_gain_db
+    spec: {minimum: {value: -1.0, fail: true}, maximum: {value: 1.0, fail: true}}
+    hand: -0.2
+    derivation: Mode gains
+    brief: H0 = 1/R1 (Eq. 8-10)
+  tam_hp_gain:
+    display: TAM HP passband gain
+    description: largest HP gain from f0 to 10 f0 against H0 = 1/R1 (Eq. 8-10)
+    unit: 'dB'
+    figure: tam_hp_gain_db
+    spec: {minimum: {value: -1.0, fail: true}, maximum: {value: 1.0, fail: true}}
+    hand: -0.2
+    derivation: Mode gains
+    brief: H0 = 1/R1 (Eq. 8-10)
+  tam_lp_f0:
+    display: TAM LP -3 dB frequency
+    description: LP -3 dB frequency against the predicted f0 = gm/(2 pi C) from the operating point
+    unit: '%'
+    figure: tam_f0_lp_tracking
+    spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
+    hand: -4
+    derivation: Mode gains
+    brief: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
+  tam_hp_f0:
+    display: TAM HP -3 dB frequency
+    description: HP -3 dB frequency against the predicted f0 = gm/(2 pi C) from the operating point
+    unit: '%'
+    figure: tam_f0_hp_tracking
+    spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
+    hand: -4
+    derivation: Mode gains
+    brief: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
+  tam_f0_tracking:
+    display: TAM f0 tracking
+    description: AP -90 deg frequency against gm/(2 pi C) from the operating point (gm x R1/(R1 + rx))
+    unit: '%'
+    figure: tam_f0_tracking
+    spec: {minimum: {value: -10, fail: true}, maximum: {value: 10, fail: true}}
+    hand: -4
+    derivation: f0 tracking
+    brief: f0 = gm/(2 pi C) (paper Eq. 11)
+  tam_ap_flatness:
+    display: TAM AP gain flatness
+    description: max - min of |AP| over 0.1 f0 .. 10 f0
+    unit: 'dB'
+    figure: tam_ap_flatness
+    spec: {maximum: {value: 2.0, fail: true}}
+    hand: 1.0
+    derivation: AP flatness
+  tim_lp_gain:
+    display: TIM LP passband gain
+    description: LP gain at low frequency against H0 = R2 (Eq. 15-17), R1 = R2 = 10 kohm
+    unit: 'dB'
+    figure: tim_lp_gain_db
+    spec: {minimum: {value: -1.0, fail: true}, maximum: {value: 1.0, fail: true}}
+    hand: 0.0
+    derivation: Mode gains
+    brief: H0 = R2 (Eq. 15-17)
+  tim_hp_gain:
+    display: TIM HP passband gain
+    description: largest HP gain from f0 to 10 f0 against H0 = R2 (Eq. 15-17)
+    unit: 'dB'
+    figure: tim_hp_gain_db
+    spec: {minimum: {value: -1.0, fail: true}, maximum: {value: 1.0, fail: true}}
+    hand: 0.4
+    derivation: Mode gains
+    brief: H0 = R2 (Eq. 15-17)
+  tim_lp_f0:
+    display: TIM LP -3 dB frequency
+    description: LP -3 dB frequency against the predicted f0 = gm/(2 pi C) from the operating point
+    unit: '%'
+    figure: tim_f0_lp_tracking
+    spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
+    hand: -4
+    derivation: Mode gains
+    brief: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
+  tim_hp_f0:
+    display: TIM HP -3 dB frequency
+    description: HP -3 dB frequency against the predicted f0 = gm/(2 pi C) from the operating point
+    unit: '%'
+    figure: tim_f0_hp_tracking
+    spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
+    hand: -4
+    derivation: Mode gains
+    brief: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
+  tim_f0_tracking:
+    display: TIM f0 tracking
+    description: AP -90 deg frequency against gm/(2 pi C) from the operating point
+    unit: '%'
+    figure: tim_f0_tracking
+    spec: {minimum: {value: -15, fail: true}, maximum: {value: 15, fail: true}}
+    hand: -8
+    derivation: f0 tracking
+    brief: f0 = gm/(2 pi C) (paper Eq. 11)
+  tim_ap_flatness:
+    display: TIM AP gain flatness
+    description: max - min of |AP| over 0.1 f0 .. 10 f0
+    unit: 'dB'
+    figure: tim_ap_flatness
+    spec: {maximum: {value: 2.0, fail: true}}
+    hand: 1.0
+    derivation: AP flatness
+  vm_lp_gain:
+    display: VM LP passband gain
+    description: LP gain at low frequency against H0 = R2/R1 (Eq. 12-14), R1 = R2 = 10 kohm
+    unit: 'dB'
+    figure: vm_lp_gain_db
+    spec: {minimum: {value: -1.0, fail: true}, maximum: {value: 1.0, fail: true}}
+    hand: -0.2
+    derivation: Mode gains
+    brief: H0 = R2/R1 (Eq. 12-14)
+  vm_hp_gain:
+    display: VM HP passband gain
+    description: largest HP gain from f0 to 10 f0 against H0 = R2/R1 (Eq. 12-14)
+    unit: 'dB'
+    figure: vm_hp_gain_db
+    spec: {minimum: {value: -1.0, fail: true}, maximum: {value: 1.0, fail: true}}
+    hand: -0.2
+    derivation: Mode gains
+    brief: H0 = R2/R1 (Eq. 12-14)
+  vm_lp_f0:
+    display: VM LP -3 dB frequency
+    description: LP -3 dB frequency against the predicted f0 = gm/(2 pi C) from the operating point
+    unit: '%'
+    figure: vm_f0_lp_tracking
+    spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
+    hand: -4
+    derivation: Mode gains
+    brief: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
+  vm_hp_f0:
+    display: VM HP -3 dB frequency
+    description: HP -3 dB frequency against the predicted f0 = gm/(2 pi C) from the operating point
+    unit: '%'
+    figure: vm_f0_hp_tracking
+    spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
+    hand: -4
+    derivation: Mode gains
+    brief: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
+  vm_f0_tracking:
+    display: VM f0 tracking
+    description: AP -90 deg frequency against gm/(2 pi C) from the operating point (gm x R1/(R1 + rx))
+    unit: '%'
+    figure: vm_f0_tracking
+    spec: {minimum: {value: -15, fail: true}, maximum: {value: 15, fail: true}}
+    hand: -8
+    derivation: f0 tracking
+    brief: f0 = gm/(2 pi C) (paper Eq. 11)
+  vm_ap_flatness:
+    display: VM AP gain flatness
+    description: max - min of |AP| over 0.1 f0 .. 10 f0
+    unit: 'dB'
+    figure: vm_ap_flatness
+    spec: {maximum: {value: 2.0, fail: true}}
+    hand: 1.0
+    derivation: AP flatness
+  tam_ap2_phase_f0:
+    display: TAM second-order AP phase at f0
+    description: TAM section driving a CM section (paper Fig. 19b), phase at the predicted f0
+    unit: 'deg'
+    figure: tam_ap2_phase_f0
+    spec: {minimum: {value: -200, fail: true}, typical: {value: -180}, maximum: {value: -160, fail: true}}
+    hand: -180
+    derivation: f0 tracking
+    brief: cascaded second-order AP in CM and TAM (paper Fig. 19)
+  vm_thd:
+    display: VM THD of AP at f0, 25 mV
+    description: THD of the VM AP output voltage, 25 mV peak sine input at f0
+    unit: '%'
+    figure: vm_thd
+    spec: {maximum: {value: 1.0, fail: true}}
+    hand: 0.5
+    derivation: Linearity
+  vm_thd_amp:
+    display: VM input amplitude at 1 % THD
+    description: VM input amplitude at which THD of AP at f0 reaches 1 % (the largest amplitude tried if never)
+    unit: 'mV'
+    figure: vm_thd_amp
+    spec: {minimum: {value: 40, fail: true}}
+    hand: 50
+    derivation: Linearity
+    brief: THD of the VM AP against input voltage amplitude
   slave_master_error:
     display: Slave-to-master f0 error over corners
     description: slave filter f0 (AC, locked control current) against the PLL reference

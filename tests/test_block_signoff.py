@@ -98,9 +98,6 @@ def test_nominal_lvs_clean(signed):
         "lvs": signed["lvs_verdict"], "post_layout_spec_ok": signed["spec_ok"]}))
 
 
-@pytest.mark.xfail(strict=True, reason="known, issue 4 open: post-layout AP flatness at ff_cold "
-                   "(2.2 dB > 2.0) and bias-sweep tracking at ss_hot (-26 % < -25 %) are out of "
-                   "spec; strict, so the test fails the day they pass and this mark must go")
 def test_nominal_post_layout_rows_in_spec(signed):
     measured = [r for r in signed["rows"] if r["status"] != "pending"]
     assert measured
@@ -119,13 +116,14 @@ def test_lef_has_every_pin(signed, design):
 
 # ---------------------------------------------------------------- planted faults
 
-def test_planted_mis_sized_input_device_is_a_property_error(design, base):
-    """MI1 (OTA input) drawn 10 % narrow on a copy: LVS must report a property error."""
+def test_planted_mis_sized_key_device_is_a_property_error(design, base):
+    """The ZP+ copy's PMOS (MZPPP: with its reference it sets alpha_P, so f0, Eq. 22) drawn
+    10 % narrow on a copy: LVS must report a property error."""
     _, _, sch = base
     fets, _ = block.devices_of(design)
-    mi1 = next(f for f in fets if f.name == "XMI1")
+    z = next(f for f in fets if f.name == "XMZPPP")
     d = OUT / "faults" / "mis_sized"
-    gds = block.write_gds(design, d, draw_w={"XMI1": round(mi1.w * 0.9 / mi1.nf, 2) * mi1.nf})
+    gds = block.write_gds(design, d, draw_w={"XMZPPP": round(z.w * 0.9 / z.nf, 2) * z.nf})
     r = _lvs(gds, design.name, sch)
     assert not r.ok and r.property_errors, r.verdict
     assert _drc_counts(gds, design.name) == (0, 0)

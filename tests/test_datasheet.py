@@ -15,7 +15,7 @@ def test_datasheet_has_table_and_plots(tmp_path):
     md = (out / "datasheet.md").read_text()
     for section in ("## Specification", "## Supply current", "## Bode plots, current mode",
                     "## Tuning", "## THD against amplitude", "## Monte Carlo", "## Layout",
-                    "## Bode plots, TAM", "## Bode plots, TIM", "## Bode plots, VM", "## Other modes"):
+                    "## Bode plots, TAM", "## Bode plots, TIM", "## Bode plots, VM"):
         assert section in md, section
     for png in ("bode_cm.png", "bode_tam.png", "bode_tim.png", "bode_vm.png", "tuning.png",
                 "thd.png", "mc.png", "layout.png"):

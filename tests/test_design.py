@@ -104,9 +104,9 @@ def test_mirror_ratio_sets_copy_count():
 
 
 def test_sizes_reach_netlist():
-    d = design.from_dict({"sizes": {"ota_in": {"w": 30, "l": 2, "nf": 3}}})
+    d = design.from_dict({"sizes": {"ota_in": {"w": 30, "l": 2, "nf": 4}}})
     pair = [l for l in exccta.subckt(d).splitlines() if re.match(r"XMI[12] ", l)]
-    assert len(pair) == 2 and all("w=30 l=2 nf=3" in l for l in pair)
+    assert len(pair) == 2 and all("w=30 l=2 nf=4" in l for l in pair)
 
 
 @pytest.mark.parametrize("mode, r1, r2", [("CM", 0, 0), ("TAM", 1, 0), ("TIM", 0, 3), ("VM", 1, 3)])
@@ -122,3 +122,21 @@ def test_unreachable_resistance_is_refused():
     from filtertune import active_r
     with pytest.raises(DesignError, match=r"r1_kohm = 1 kohm is invalid: allowed >= .* kohm"):
         active_r.control(1e3, FilterDesign().sizes.r_act, kit.corner("ss_hot"), "r1_kohm")
+
+
+def test_mode_with_isolated_nmos_gets_no_silent_layout(tmp_path, capsys):
+    """TAM's R1 NMOS has its body on VCM: the layout generator cannot draw the isolated p-well
+    yet, so generate says so instead of a GDS whose ring would short VCM to VSS."""
+    cfg = tmp_path / "tam.yaml"
+    cfg.write_text(yaml.safe_dump({"filter": {"name": "tam1", "mode": "TAM"}}))
+    out = tmp_path / "tam"
+    assert cli.main(["generate", str(cfg), "--out", str(out)]) == 0
+    assert not (out / "tam1.gds").exists()
+    assert "isolated p-well" in (out / "NO_LAYOUT.txt").read_text()
+    assert cli.main(["signoff", str(out)]) == 2
+    assert "isolated p-well" in capsys.readouterr().err
+
+
+def test_pair_fingers_must_form_abba_groups():
+    with pytest.raises(DesignError, match=r"sizes.ota_in.nf = 6 .* multiple of 4"):
+        design.from_dict({"sizes": {"ota_in": {"w": 60, "l": 1.0, "nf": 6}}})

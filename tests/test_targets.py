@@ -8,7 +8,7 @@ from filtertune.design import DesignError, FilterDesign
 
 def test_plan_hits_target_by_hand_model():
     base = FilterDesign()
-    for f0 in (1e6, 5e6, 12e6, 28e6):
+    for f0 in (1e6, 5e6, 12e6):
         d = targets.plan(f0, base)
         assert targets.f0_hand(d) == pytest.approx(f0, rel=0.01)
         assert targets.C_MIN_PF <= d.c_pf <= 100
@@ -33,3 +33,9 @@ def test_sweep_on_local_dask_cluster(tmp_path):
     assert [r["name"] for r in rows] == sorted(d.name for d in ds)
     assert all(r["status"] == "pass" for r in rows), rows
     assert all((tmp_path / d.name / "results.json").exists() for d in ds)
+
+
+def test_target_above_the_poles_refused():
+    """13 MHz at the default bias was measured out of spec after layout (HP gain +1.05 dB)."""
+    with pytest.raises(DesignError, match=r"f0 target = 13 MHz is invalid: allowed .* 12 MHz"):
+        targets.plan(13e6, FilterDesign())

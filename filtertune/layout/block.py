@@ -26,12 +26,18 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from .. import exccta
 from .. import filter as flt
 from ..design import FilterDesign
 from . import devices as D
+from . import matched as M
 from .route import cut_array, pin, rect, snap
 
 SUPPLIES = ("VDD", "VSS")
+
+
+class Unsupported(ValueError):
+    """The design is valid but holds a device the layout generator cannot draw yet."""
 
 
 def ports(d: FilterDesign) -> list[str]:
@@ -69,6 +75,14 @@ class Fet:
     l: float
     nf: int
     m: int
+
+
+@dataclass
+class PairFet(Fet):
+    """A common-centroid pair (exccta.MATCHED) drawn as one cell: devices a and b, end dummies
+    on the common source. name, kind and s are the pair's; d and g are unused."""
+    a: Fet = None
+    b_dev: Fet = None
 
 
 @dataclass
@@ -150,6 +164,36 @@ def devices_of(d: FilterDesign) -> tuple[list[Fet], list[Mim]]:
     return list(fets.values()), list(mims.values())
 
 
+def _pairs(fets: list[Fet]) -> list[Fet]:
+    """Replace each matched pair and its dummies by one PairFet at the place of device a."""
+    by = {f.name: f for f in fets}
+    out, gone = [], set()
+    for a_name, b_name, dummies in exccta.MATCHED:
+        a, b = by[a_name], by[b_name]
+        if (a.kind, a.w, a.l, a.nf, a.s, a.b) != (b.kind, b.w, b.l, b.nf, b.s, b.b):
+            raise ValueError(f"matched pair {a_name}/{b_name} differs in size or source")
+        for n in dummies:
+            dm = by[n]
+            if not (dm.d == dm.g == dm.s == a.s and dm.w * a.nf == a.w and dm.l == a.l):
+                raise ValueError(f"{n} is not an end dummy of {a_name}/{b_name}")
+        gone |= {b_name, *dummies}
+        by[a_name] = PairFet(a_name[:-1], a.kind, "", "", a.s, a.b, a.w, a.l, a.nf, 1, a=a, b_dev=b)
+    return [by[f.name] for f in fets if f.name not in gone]
+
+
+def _draw_pair(ly: kdb.Layout, pf: PairFet, cell_name: str):
+    """The pair cell (matched.pair, ABBA groups) with access points as _draw_fet returns."""
+    a, b = pf.a, pf.b_dev
+    if a.nf % 4:
+        raise ValueError(f"{a.name}: nf = {a.nf} is not a multiple of 4 (ABBA groups)")
+    c = ly.create_cell(cell_name)
+    p = M.pair(c, a.kind, a.w / a.nf, a.l, "ABBA" * (a.nf // 4))
+    nets = {"da": a.d, "db": b.d, "ga": a.g, "gb": b.g, "s": a.s}
+    acc = {k: (nets[k], x, y) for k, (x, y) in p.access.items()}
+    cx = snap(p.b.center().x)
+    return c, acc, kdb.Box(cx - 500, p.b.bottom, cx + 500, p.b.top), p
+
+
 @dataclass
 class Placed:
     fet: Fet
@@ -199,6 +243,11 @@ def _draw_fet(ly: kdb.Layout, f: Fet, cell_name: str, supply: str, w_draw: float
     xs, ys = max(p.s.left + 220, xg + 650), p.s.center().y
     if f.b not in (supply, f.s):
         raise ValueError(f"{f.name}: body {f.b} is neither the row supply nor the source")
+    if f.kind == "n" and f.b != supply:
+        # an NMOS body off VSS needs an isolated p-well over deep n-well; a tap ring strapped
+        # to its source in the common substrate would short that net to VSS
+        raise Unsupported(f"{f.name}: NMOS body on {f.b} needs an isolated p-well (deep n-well), "
+                          "which the layout generator does not draw yet")
     strap = f.s == supply or f.b == f.s
     if strap:       # source rail to the ring's side below it
         rect(c, "met1", p.s.left, p.b.top - 10, p.s.right, p.s.bottom + 10)
@@ -241,7 +290,7 @@ def _tracks(intervals: dict[str, tuple[int, int]]) -> dict[str, int]:
     return out
 
 
-ORDER = ["XMB0", "XMBT", "XMBN", "XMBR", "XMBP0", "XMBP", "XMFN", "XMFP"]
+ORDER = ["XMB0", "XMBT", "XMBN", "XMBR", "XMBP0", "XMBP", "XMYN", "XMYP"]
 
 
 def _order_key(f: Fet, names: list[str]):
@@ -254,6 +303,10 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
     draw_w maps an instance base name to a drawn width (um) different from the netlist:
     used only to plant a mis-sized device in tests."""
     fets, mims = devices_of(d)
+    fets = _pairs(fets)
+    unknown = set(draw_w or {}) - {f.name for f in fets if not isinstance(f, PairFet)}
+    if unknown:
+        raise ValueError(f"draw_w names no single-cell device: {', '.join(sorted(unknown))}")
     if k_pairs is None:
         best = None
         for k in (1, 2, 3, 4):
@@ -275,7 +328,8 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
     for f in fets:
         supply = "VSS" if f.kind == "n" else "VDD"
         w = (draw_w or {}).get(f.name)
-        cells[f.name] = _draw_fet(ly, f, f"{d.name}_{f.name[1:]}", supply, w)
+        cells[f.name] = (_draw_pair(ly, f, f"{d.name}_{f.name[1:]}") if isinstance(f, PairFet)
+                         else _draw_fet(ly, f, f"{d.name}_{f.name[1:]}", supply, w))
     nf_ = [f for f in fets if f.kind == "n"]
     pf_ = [f for f in fets if f.kind == "p"]
     wid = lambda f: cells[f.name][0].bbox().width()
@@ -343,7 +397,8 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
     for mm in mims:
         seg.setdefault(mm.top, set()).add(("mim", 0))
         seg.setdefault(mm.bot, set()).add(("mim", 0))
-    spine_nets = sorted((n for n, s in seg.items() if len(s) > 1 or ("mim", 0) in s),
+    # the supplies always get a spine: every rail strap lands on it
+    spine_nets = sorted((n for n, s in seg.items() if len(s) > 1 or ("mim", 0) in s or n in SUPPLIES),
                         key=lambda n: (n == "VSS", n in [mm.top for mm in mims], n))
     x_sp0 = right + 1500
     spine_x = {n: x_sp0 + i * SPINE_PITCH + SPINE_W // 2 for i, n in enumerate(spine_nets)}

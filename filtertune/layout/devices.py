@@ -90,8 +90,9 @@ def _ring(cell, inner: kdb.Box, tap_impl: str) -> kdb.Box:
     for k, (a, b, c, d) in enumerate(sides):
         rect(cell, "tap", a, b, c, d)
         horiz = k < 2
-        # cuts: horizontal sides own the corners; vertical sides keep 0.2 um off them
-        cx1, cy1, cx2, cy2 = (a + 120, b + 120, c - 120, d - 120) if horiz else \
+        # cuts: horizontal sides own the corners (first cut 0.16 um in, so the li, 0.08 in,
+        # overlaps it by 0.08 along the side: li.5); vertical sides keep 0.2 um off them
+        cx1, cy1, cx2, cy2 = (a + 160, b + 120, c - 160, d - 120) if horiz else \
             (a + 120, b + 200, c - 120, d - 200)
         cut_array(cell, "licon", 170, 190, cx1, cy1, cx2, cy2)
         cut_array(cell, "mcon", 170, 190, cx1, cy1, cx2, cy2)

@@ -36,8 +36,8 @@ class PLLDesign:
     lf_c1_pf: float = 80.0
     lf_c2_pf: float = 8.0
     split_master: int = 16
-    split_slave: int = 15
-    inv_r_ohm: float = 3.5e3
+    split_slave: int = 14
+    inv_r_ohm: float = 5e3
     inv_bias: float = 0.25
     section: FilterDesign = field(default_factory=lambda: FilterDesign(name="pllsec"))
     slave: FilterDesign | None = None

@@ -36,7 +36,11 @@ def _deck(run_dir: Path, tag: str, cor: Corner, netlist: str, body: str, ctl: st
     (d / "dut.spice").write_text(netlist)
     (d / "corner.lib").write_text(cor.lib_text())
     deck = d / "bench.cir"
+    # Gear integration: with the default trapezoidal rule the PFD's edges rang (FB and DN
+    # alternating in sign every step) and the solver walked VC from 0.9 V to 5.3 V within
+    # 3 ns at ff_cold, a numerical state no circuit reaches; Gear damps that ringing
     deck.write_text(f"* {tag} bench, corner {cor.name}\n.include corner.lib\n.include dut.spice\n"
+                    f".options method=gear\n"
                     f".temp {cor.temp:g}\n{body}\n.control\nset noaskquit\nset wr_singlescale\n"
                     f"set wr_vecnames\n{ctl}\n.endc\n.end\n")
     return deck
@@ -140,7 +144,7 @@ def lock(pd: PLLDesign, corner="tt", run_dir: Path | None = None, short: bool = 
         _ramp(cor),
         f"VREF REF 0 PULSE(0 {cor.vdd:g} {0.3e-6:g} {tr:g} {tr:g} {tref / 2 - tr:g} {tref:g})",
         f"IICP VDD ICP {pd.icp_ua:g}u",
-        "IIN 0 SIN DC 0",
+        f"VSIN SIN 0 {cor.vdd / 2:g}",
         f"VSAP SAP 0 {cor.vdd / 2:g}",
         f"XPLL REF ICP VCM SIN SAP VC FB VDD VDDS 0 {top.name(pd)}"])
     t_avg = t_stop - 2e-6
@@ -149,7 +153,8 @@ def lock(pd: PLLDesign, corner="tt", run_dir: Path | None = None, short: bool = 
            f"meas tran idd avg i(VDD) from={t_avg:g} to={t_stop:g}\n"
            f"meas tran vcl avg v(vc) from={t_avg:g} to={t_stop:g}\n"
            f"meas tran vcpp pp v(vc) from={t_avg:g} to={t_stop:g}")
-    deck = _deck(run_dir, "lock", cor, top.netlist(pd), body, ctl)
+    # the slave's f0 is slave_f0's AC bench at the locked VC: leave its devices out here
+    deck = _deck(run_dir, "lock", cor, top.netlist(pd, with_slave=False), body, ctl)
     res, rt = _run(deck)
     a, _ = _load(deck.parent / "lock.txt")
     t, fb = a[:, 0], a[:, 1]

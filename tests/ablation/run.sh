@@ -10,12 +10,12 @@ rm -rf "$OUT" && mkdir -p "$OUT"
 
 # name | file | sed expression that removes the check | test that must now fail
 CASES=(
-"lvs_property|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = verdict.startswith(\"Circuits match uniquely\")/|tests/test_block_signoff.py::test_planted_mis_sized_input_device_is_a_property_error"
+"lvs_property|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = verdict.startswith(\"Circuits match uniquely\")/|tests/test_block_signoff.py::test_planted_mis_sized_key_device_is_a_property_error"
 "lvs_short|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = True/|tests/test_block_signoff.py::test_planted_short_between_two_nets_fails_lvs"
 "lvs_open|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = True/|tests/test_block_signoff.py::test_planted_open_trunk_fails_lvs"
 "drc_magic|filtertune/signoff.py|s/    return max(count, len(msgs)), msgs/    return 0, []/|tests/test_block_signoff.py::test_planted_met2_spacing_below_rule_both_decks"
 "drc_klayout|filtertune/signoff.py|s/    return _lyrdb_items(report)/    return 0, []/|tests/test_block_signoff.py::test_planted_met2_spacing_below_rule_both_decks"
-"row_f0_max|spec/datasheet.yaml|/^  f0_max:/,/spec:/s/spec: .*/spec: {}/|tests/test_filter_benches.py::test_planted_fault_half_ota_pair_fails"
+"rows_f0_max_vm_hp_gain|spec/datasheet.yaml|/^  f0_max:/,/spec:/s/spec: .*/spec: {}/;/^  vm_hp_gain:/,/spec:/s/spec: .*/spec: {}/|tests/test_filter_benches.py::test_planted_fault_half_ota_pair_fails"
 "row_slave_master_mc|spec/datasheet.yaml|/^  slave_master_mc:/,/spec:/s/spec: .*/spec: {}/|tests/test_mc.py::test_planted_fault_missized_slave_ota_fails_mc_row"
 "row_slave_master_error|spec/datasheet.yaml|/^  slave_master_error:/,/spec:/s/spec: .*/spec: {}/|tests/test_pll_loop.py::test_planted_slave_ota_fault_fails_slave_master_error"
 "row_cp_mismatch|spec/datasheet.yaml|/^  cp_mismatch:/,/spec:/s/spec: .*/spec: {}/|tests/test_pll_loop.py::test_planted_cp_mirror_fault_fails_cp_mismatch"

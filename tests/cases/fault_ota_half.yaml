@@ -5,4 +5,4 @@ filter:
   c_pf: 10.0
   ib_ua: 100.0
   sizes:
-    ota_in: {w: 30.0, l: 1.0, nf: 3}
+    ota_in: {w: 30.0, l: 1.0, nf: 4}

@@ -84,11 +84,12 @@ worktree and runs its fault test: every line must read "fault let through".
 | slave OTA input pair mis-sized (40 %) | `tests/test_mc.py` (`tests/cases/fault_slave_ota.yaml`) | spec row `slave_master_mc` (Monte Carlo) | row limit |
 | slave OTA input pair mis-sized (40 %), slave biased at the locked VC | `tests/test_pll_loop.py` | spec row `slave_master_error` | row limit |
 | charge-pump mirror 20 % off | `tests/test_pll_loop.py` (`mirror_error=0.2`) | spec row `cp_mismatch` | row limit |
-| key device (OTA input MI1) drawn 10 % narrow | `tests/test_block_signoff.py` | netgen LVS property comparison | property errors ignored |
+| key device (ZP+ copy MZPPP, sets alpha_P) drawn 10 % narrow | `tests/test_block_signoff.py` | netgen LVS property comparison | property errors ignored |
 | two trunks shorted by a met3 bar | `tests/test_block_signoff.py` | netgen LVS | LVS verdict forced clean |
 | an internal trunk cut | `tests/test_block_signoff.py` | netgen LVS | LVS verdict forced clean |
 | met2 spacing 0.12 um (< 0.14, m2.2) | `tests/test_block_signoff.py` | Magic DRC and KLayout DRC, each | each deck's count forced to 0 |
-| OTA input pair at half width | `tests/test_filter_benches.py` (`tests/cases/fault_ota_half.yaml`) | spec row `f0_max` (8.73 MHz < 10 at ss_hot) | row limit |
+| OTA input pair at half width | `tests/test_filter_benches.py` (`tests/cases/fault_ota_half.yaml`) | spec rows `f0_max` (9.54 MHz < 10 at ss_hot) and `vm_hp_gain` (-1.02 dB at ss_hot) | both row limits |
+| a TAM/TIM/VM design (NMOS body on VCM) | `tests/test_design.py` | generate writes no GDS (NO_LAYOUT.txt), signoff exits 2: no silent layout shorting VCM to VSS | |
 | device mis-sized, net shorted or opened, MV diff and met1 spacing (device cells) | `tests/test_layout_devices.py` | LVS; Magic DRC, KLayout DRC | |
 | ngspice missing, PDK_ROOT unset, failed measurement, non-convergence | `tests/test_errors.py` | clear error, exit 2 | |
 | schematic device edited in xschem | `tests/test_xschem.py` | netgen compare of xschem's netlist | |
@@ -103,27 +104,12 @@ klayout.db; gdstk is not used. Dask (`dask[distributed]`, PyPI) is imported only
 
 ## Known open points
 
-- Post-layout, two rows of the default design are out of spec (AP flatness at ff_cold 2.2 dB
-  against 2.0; bias-sweep tracking at ss_hot -26 % against -25 %); the test is a strict xfail.
-- The post-layout figures are not yet trustworthy in either direction: Magic's R+C flow
-  (extresist) depends on whether nets are named. Measured on the default layout: plain C
-  extraction (no R) gives 1.32 pF in all, coupling caps included. The R+C flow as signed off
-  (internal nets unnamed) gives 1.21 pF, and 1686 of its 1702 capacitors go to VSS: the
-  coupling capacitors of the unnamed nets are gone, and so
-  are the 0.37 pF between the capacitor's top plate (CZ) and VSS. With a text label on every
-  internal net the coupling returns, but each net also keeps a lumped capacitance to VSS larger
-  than the plain one beside its distributed one (net A: 46.5 fF lumped + ~6 fF distributed
-  against 29 fF plain), 2.13 pF in all; labelled, with the MIM top plate drawn as met4 fingers at the plate
-  edges (0.19 pF left on CZ), the section failed 6 post-layout rows (f0 tracking -12 %,
-  flatness 2.48 dB at ff_cold) instead of 2. Magic issue #550 (open) describes extresist moving coupling
-  capacitance to the substrate and keeping the original coupling capacitor where a subnode
-  keeps the net's name, which matches both observations; `ext2spice hierarchy off` (issue
-  #557) changed nothing here. The 0.37 pF on CZ is itself an artefact:
-  Magic counts met4 over the met3 bottom plate inside the MIM (84 aF/um^2) because the kit's
-  tech file orders the capm plane (cap1) after all metals, so capm shields nothing (the same
-  defect was fixed in IHP's tech file in 2026, IHP-Open-PDK #802/#853).
-- The TAM/TIM/VM modes are generated and benched by every `check` (their figures are in the
-  datasheet), but their rows are not in the spec table: the uncascoded Z copies and OTA outputs
-  leave gain errors of -9 .. -12 % (TIM LP) and -6 .. -27 % (TAM), and VM THD at 50 mV reaches
-  1.7 % at ss_hot (docs/hand_analysis.md, Active resistors). The NMOS of R1/R2 has its body at
-  VCM, which needs an isolated p-well (deep n-well) when these modes are laid out.
+- The TAM, TIM and VM sections have no layout yet: their resistors' NMOS has its body on VCM,
+  which needs an isolated p-well over deep n-well that `layout/devices.py` does not draw.
+  `generate` writes `NO_LAYOUT.txt` for them instead of a GDS, and `signoff` refuses them; the
+  CM section (the default, and the PLL's VCO and slave) is laid out and signed off.
+- Parasitic extraction is Magic's R+C flow (extresist) as signed off in session 1. Its known
+  caveats are unchanged (Magic issue #550: coupling capacitance of unnamed nets moved to the
+  substrate; the MIM's met4-over-met3 area counted as CZ-VSS capacitance by the kit's tech file
+  plane order, IHP-Open-PDK #853). The post-layout rows of the default section are in spec with
+  it; the figures are in `docs/hand_analysis.md` and the closing note of issue 4.

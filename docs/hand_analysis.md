@@ -28,75 +28,102 @@ mirror gains set by channel-length modulation below.
 
 ## Sizing
 
-Supply 3.3 V (3.0 .. 3.6 V), all devices g5v0d10v5 (Vth: NMOS 0.77 V, PMOS 1.03 V at tt, L = 1).
+Supply 3.3 V (3.0 .. 3.6 V), all devices g5v0d10v5 (Vth: NMOS 0.77 V, PMOS 1.03 V at tt, L = 1;
+0.72 / 0.93 V at L = 0.5).
 
-**OTA.** gm of the OTA = gm of one input device at half the tail (the two outputs are the
-difference of the pair currents, copied 1:1). IB = 100 uA and ota_tail = 1 give 50 uA per side.
-The pair is 60/1 (nf = 6): 50 uA / 60 = 0.83 uA/sq, where gm/Id = 13.8 /V (device data, nfet tt L = 1,
-between 0.3 and 1 uA/sq), so gm = 0.69 mS and f0 = 0.69 mS / (2 pi 10 pF) = 11.0 MHz
-(sim: gm 0.72 mS from the operating point, f0 predicted 11.5 MHz). L = 1 um keeps gm/gds = 250 so
-the pair's drain-voltage difference does not unbalance gm; the reference case of the brief
-(10 pF, gm 1 mS, 15.9 MHz) needs IB = 200 uA with this pair.
+**OTA.** gm of the OTA = gm of one input device at half the tail (each output is a 2:1 PMOS copy
+of one side, `k = 2 x ota_out`, less a fixed NMOS sink of the copy's DC: the small-signal output is
+2 x gm1 v/2 = gm1 v). IB = 100 uA and ota_tail = 1 give 50 uA per side. The pair is 60/1
+(nf = 8): 50 uA / 60 = 0.83 uA/sq, where gm/Id = 13.8 /V (device data, nfet tt L = 1, between
+0.3 and 1 uA/sq), so gm = 0.69 mS and f0 = 0.69 mS / (2 pi 10 pF) = 11.0 MHz (sim: gm 0.70 mS
+from the operating point, f0 predicted 11.5 MHz with the MIM's corner value). L = 1 um keeps
+gm/gds = 250. The pair is drawn as one common-centroid row (ABBAABBA, 7.5 um fingers) on a
+shared source rail with an end dummy each side (`exccta.MATCHED`); the dummies are in the
+netlist. With the two halves as separate cells joined by a routed TAIL, 40 ohm of source
+resistance per half degenerated gm by 2 % after extraction (measured by zeroing the extracted R
+of that one net); on a shared rail the post-layout f0 shift fell from -3.9 % to -2.3 %.
+The reference case of the brief (10 pF, gm 1 mS, 15.9 MHz) needs IB = 200 uA with this pair.
 
-**X stage (translinear, class AB).** Y drives an NMOS follower (MFN, source B = Y - Vgs,n) and a
-PMOS follower (MFP, source A = Y + Vsg,p), each biased with x_bias * IB. A drives the NMOS output
-device and B the PMOS output device of each X terminal, so the loop
-Vgs(MFN) + Vsg(MFP) = Vgs(MO_N) + Vsg(MO_P) sets the quiescent current Iq and forces V(X) = V(Y).
-The output NMOS has its source at X (Vsb = 1.65 V) while MFN has its source at B (Vsb = 0.5 V); the
-body effect raises its Vth by about 0.2 V. Two measures return the loop: the PMOS output and the
-PMOS follower sit in their own n-wells with body = source (no body effect on the PMOS side), and the
-NMOS output is 8x the follower width (80/0.5 against 10/0.5), which at moderate inversion buys back
-about 0.15 V. Result (sim, tt): Iq = 62 uA for 100 uA of follower bias. Headroom at 3.0 V: node A =
-1.5 + 1.1 = 2.6 V leaves 0.4 V across the PMOS bias source (Vdsat 0.25 V), node B = 0.45 V above VSS.
+**X stage (translinear, class AB).** Y sits between two diodes carried by the same current
+I0 = x_bias IB = 75 uA (MBP from VDD into A, MBN from B to VSS): an NMOS diode MYN from Y up to A
+and a PMOS diode MYP from B up to Y. A drives the NMOS output MOxN and B the PMOS output MOxP of
+each X terminal. The loop pairs like with like: V(X) - V(Y) = Vgs(MYN, I0) - Vgs(MOxN, Iq) =
+Vsg(MOxP, Iq) - Vsg(MYP, I0), which is zero when the output pair is the input pair scaled by
+Iq/I0 (60/40: 1.5). MYN's source is Y and MOxN's is X, at the same potential, so their body
+effect (bodies at VSS) cancels too, and so does the PMOS pair's (bodies at source). Offset by
+construction: mismatch only (sim -3 .. -9 mV over the corners; the first X stage, followers
+of Y with the NMOS bodies at VSS, had +26 .. +42 mV and a follower gain of 0.75 .. 0.83,
+which was the TAM/VM gain error). V(X)/V(Y) = 1 - (gds_n + gds_p)/(gm_n + gm_p) = 0.96 at
+L = 0.5 (sim 0.96 tt, 0.95 ss_hot). Iq: 1.5 x 75 = 112 uA in the square law, less the
+channel-length modulation between the diodes (Vds = Vgs = 1.1 V) and the outputs (Vds 0.4 ..
+0.5 V) at L = 0.5 (VA about 2.5 V): -30 %, 78 uA (hand); sim 78 uA (tt). rx = 1/(gm_n + gm_p) =
+0.5 kOhm (sim gm_n + gm_p 1.9 mS tt).
 
-**Z mirrors.** Each X terminal has a PMOS diode on its top current, an NMOS diode on its bottom
-current, and a reflected reference of each, so a Z copy sinks (ZP+, ZN+) or sources (ZP-, ZN-)
-I_X. Units are 5/1 (PMOS) and 2/1 (NMOS), four units per reference: at Iq = 60 uA the PMOS diode
-runs at 3 uA/sq (gm/Id = 5, Vsg = 1.3 V) and the NMOS at 7.5 uA/sq.
+Headroom is what sets the mirrors below: MOxN's drain is the PMOS mirror node T at VDD - Vsg,
+its source X at VCM, so Vds(MOxN) = VDD/2 - Vsg(T); at 3.0 V the PMOS mirror must run at
+Vsg <= 1.25 V to leave MOxN 0.25 V. The NMOS side: Vsd(MOxP) = VCM - Vgs(BT).
+
+**Z mirrors (wide-swing cascode).** Each X terminal has a PMOS reference on its top current (T),
+an NMOS reference on its bottom current (BT), and a reflected reference of each (TR, BR), so a
+Z copy sinks (ZP+, ZN+) or sources (ZP-, ZN-) I_X. Every branch is a main device and a cascode:
+the cascode gates sit at VCP and VCN, set by a narrow diode at IB/4 each (MCP 2.5/1: Vsg 1.69 V;
+MCN 1/1: Vgs 1.54 V, tt), one overdrive step beyond the cascodes (Vsg 1.30 V), so the main
+devices keep 0.39 .. 0.40 V of Vds (sim; Vdsat 0.24 .. 0.29 V) at every corner. The reference is
+diode-connected over both devices (gate of the main device at the cascode's drain), so reference
+and copies run their main devices at the same Vds: the copy gain no longer depends on where the
+output sits (the first design's uncascoded copies sat 0.3 .. 0.6 V above their diodes and gained
++4 .. +8 %, which was most of the CM gain error and all of the TIM error: their 110 kOhm across
+R2). Output resistance gm ro^2, several MOhm. Units: PMOS 4/0.5, NMOS 2.4/0.75, four per
+reference; at Iq = 78 uA the PMOS main runs at 10 uA/sq, Vsg = 1.26 V (tt), which leaves MOxN
+0.40 V (tt) and 0.32 V (ss_hot). L = 0.5 for the PMOS is the speed choice (f0 tracking, below);
+the matching it costs is in the Master-slave error section.
+
+**OTA mirrors.** Loads ML1/ML2 and output copies 4.5/0.75 (cascodes 4/0.5), on the same VCP;
+the output sinks are four bias_n units (10/2) per output with 10/0.5 cascodes on VCN.
 
 ## Mirror gain and f0 tracking
 
-Mirror gain error = dVds / VA between copy and diode. The diodes sit at Vds = 1.0 .. 1.1 V, the
-Z outputs at VCM = 1.65 V: dVds = 0.6 V. With VA = 10 V (PMOS, L = 1) and 19 V (NMOS, L = 1),
-the copies are 6 % and 3 % high. The reflected references add another 0.3 .. 0.5 V. alpha_P and
-gamma' are each about 1.04, so by Eq. 22 f0 is about 8 % above gm/(2 pi C). Against that, every
-mirror node is a pole: a PMOS diode node carries 5 devices of 20 um^2 at 1.8 fF/um^2 (180 fF with
-junctions 220 fF) and gm = 5 x 60 uA = 0.3 mS, so fp = 0.3 mS / (2 pi 220 fF) = 220 MHz. The loop
-XP -> ZP+ -> C -> OTA -> O+ holds four such poles (X mirror, OTA load diode, its reflection, the
-output node); each lags by f0/fp = 11/220 rad = 2.9 deg at f0, 0.2 rad in all. An excess loop
-lag phi moves the AP -90 deg point down by about phi/(2 x 0.57 deg per %) at first order, here
--10 %. Net: +8 % - 10 % = -2 %, and -4 % with the junction capacitance of the Z outputs on the
-capacitor node (0.2 pF, 2 % of C) (hand); sim -6 % at tt, -7 % at ss_hot, -6 % at ff_cold.
+With cascoded mirrors the gains are 1 within the Vds difference of the main devices (the
+cascodes' drain-induced shift, 10 .. 30 mV against VA of 2.5 V at L = 0.5: < 1 %), so
+alpha_P gamma' of Eq. 22 is 1 and f0 = gm/(2 pi C) up to the loop's parasitic poles. Every
+mirror node is a pole: T carries 12 units of 4/0.5 PMOS (24 um^2 at about 2.9 fF/um^2 with the
+junctions, 100 fF) and gm = 4 x 20 uA x 6 /V = 0.47 mS: 750 MHz; BT (NMOS, 2.4/0.75) about
+1.5 GHz; the OTA's D1 (12 units of 4.5/0.75, 80 fF; gm of ML1 0.27 mS): 500 MHz; the cascode
+nodes about 3 GHz each (three in the loop). The excess lag at f0 = 11 MHz is
+11/750 + 11/1500 + 11/500 + 3 x 11/3000 = 0.055 rad = 3.2 deg. An excess loop lag phi moves
+the AP -90 deg point down by about phi/(2 x 0.57 deg per %) at first order: -2.8 %; the
+capacitor node also carries the pair's gate and the ZP+ cascodes' drains (0.15 pF, 1.5 % of C):
+-4.3 % (hand); sim -4.7 % tt, -4.3 % ss_hot, -5.1 % ff_cold (post-layout -6.8 / -6.1 / -7.5 %).
 
-Limit f0_tracking: +-10 %, from the two terms above with 50 % margin on the pole term.
+Limit f0_tracking: +-10 %, from the pole term above with 50 % margin and the layout's share.
 
 Over the bias range the pole term grows: f0 rises as gm (close to linear in IB at low current)
 while the mirror poles rise as the square root of Iq in strong inversion, so at IB = 400 uA
-f0/fp is about 2x the nominal ratio, about -24 % from the poles plus +8 % from the gains = -16 %
-(hand, `f0_tracking_sweep`); sim -17 % tt, -22 % ss_hot. Limit +-25 %.
+f0/fp is about 2x the nominal ratio: about -9 % (hand, `f0_tracking_sweep`); sim -8.8 % tt,
+-11.4 % ss_hot. Limit +-25 %.
 
 AP phase at the predicted f0: -90 deg minus the tracking error expressed in phase
-(d phi = 2 arctan(f/f0) slope: 1 % of f0 = 0.57 deg), so -6 % is about -93.5 deg. Limit
+(d phi = 2 arctan(f/f0) slope: 1 % of f0 = 0.57 deg), so -4.7 % is about -92.7 deg. Limit
 -90 +- 10 deg. The second-order AP doubles it: -180 +- 20 deg.
 
 ## AP flatness
 
-|AP| at low frequency is the LP path gain (alpha_N of ZN+, gamma' of O-), at high frequency the HP
-path gain (alpha_P of ZPMA); their mirror gains differ by up to 3 % (0.25 dB). Near f0 the LP path
-carries two more poles than the HP path (O- reflection, XN stage), so the two vectors do not
-cancel exactly: with an excess lag of 2 x 2.9 deg = 0.1 rad at f0, growing to 0.3 rad at 3 f0, the
-|AP| bump is 20 log10(1 + 0.3 x 0.3 ...) ~ +0.8 dB at 2 .. 3 f0, plus the 0.25 dB gain step: about
-1 dB peak-to-peak (hand). Sim: 1.5 dB tt, 1.9 dB ff_cold (highest f0 against the same poles).
-Limit: 2 dB peak-to-peak over 0.1 .. 10 f0 (+-1 dB), the flatness a phase equaliser or the PLL's
-VCO needs for its amplitude to stay within its limiter's range.
+|AP| at low frequency is the LP path gain, at high frequency the HP path gain; with cascoded
+mirrors both are 1 within 1 % (0.1 dB). Near f0 the LP path carries one pole more than the HP path
+(the OTA's O- output), so the two vectors do not cancel exactly: with an excess lag of about
+0.06 rad at f0 growing to 0.2 rad at 3 f0, and the HP path's own peaking (Mode gains below),
+the |AP| bump is about +0.8 dB at 2 .. 5 f0: about 1 dB peak-to-peak (hand). Sim: 1.12 dB tt,
+1.01 dB ss_hot, 1.33 dB ff_cold (highest f0 against the same poles); post-layout 1.32 / 1.17 /
+1.60 dB. Limit: 2 dB peak-to-peak over 0.1 .. 10 f0 (+-1 dB), the flatness a phase equaliser or
+the PLL's VCO needs for its amplitude to stay within its limiter's range.
 
 ## Tuning range
 
-At IB = 10 uA (bottom of the supported range: below it the X stage's Iq falls under 6 uA and
+At IB = 10 uA (bottom of the supported range: below it the X stage's Iq falls under 8 uA and
 its poles approach f0): 5 uA per side, 0.08 uA/sq, weak inversion, gm/Id = 18.7 /V (tt), gm = 94 uS,
-f0 = 1.5 MHz (hand; sim 1.6 MHz). At IB = 400 uA (top: above it the PMOS bias source at node A
-leaves saturation at 3.0 V): 200 uA per side, 3.3 uA/sq, gm/Id = 8.0, gm = 1.6 mS, 25 MHz, less
-16 % tracking = 21 MHz (hand; sim 20.7 MHz at tt, 12.4 MHz at ss_hot where gm/Id = 6.3 and C is 12 %
+f0 = 1.5 MHz (hand; sim 1.59 MHz). At IB = 400 uA (top: above it the I0 source at node A leaves
+saturation at 3.0 V): 200 uA per side, 3.3 uA/sq, gm/Id = 8.0, gm = 1.6 mS, 25 MHz, less 9 %
+tracking = 23 MHz (hand; sim 22.7 MHz at tt, 14.1 MHz at ss_hot where gm/Id = 6.3 and C is 12 %
 high). Limits: the lowest f0 at most 3 MHz and the highest at least 10 MHz at every corner, so the
 PLL can pull the default section (11 MHz) onto its reference wherever the corner puts it.
 
@@ -118,19 +145,30 @@ the kit's own `.lib` sections pair a FET corner only with nominal caps.
 
 ## Supply current
 
-From VDD at IB = 100 uA: IB itself 100, PMOS bias reference 100, follower sources 2 x 100,
-X outputs and mirrors 11 x Iq (XP: top diode, reflection, reflected diode, ZP+, ZP-, ZP-(AP);
-XN: five) = 11 x 62 = 680, OTA tail 100 plus reflections 100 and four output copies 200.
-Total 1.48 mA (hand); sim 1.40 mA tt, 1.52 mA ss_hot. Limit 2.0 mA.
+From VDD at IB = 100 uA: IB itself 100, the PMOS bias reference (PREF) 100, I0 75, the two
+cascode-gate diodes 25 each, the X outputs and mirrors 11 x Iq (XP: top reference, reflection,
+reflected diode, ZP+, ZP-, ZP-(AP); XN: five) = 11 x 78 = 858, the OTA tail 100 and its two
+output copies 2 x 100. Total 1.48 mA (hand); sim 1.485 mA tt, 1.476 mA ss_hot, 1.521 mA ff_cold.
+Limit 2.0 mA.
 
 ## Linearity
 
 At f0 the OTA input swing is |V(ZP+)| = Iin / |j omega C + gm| = Iin / (sqrt 2 gm): 10 uA gives
-9.8 mV. The pair's transfer is tanh(v / (2 n Ut)) with n Ut = 1/(gm/Id) = 72 mV, x = 0.068,
+10 mV. The pair's transfer is tanh(v / (2 n Ut)) with n Ut = 1/(gm/Id) = 72 mV, x = 0.07,
 HD3 = x^2/12 = 0.04 %; the class-AB X stage and the Z mirrors add the even-order terms of the
-mirror mismatch (about the same). THD(10 uA) = 0.1 % (hand; sim 0.09 % tt). THD reaches 1 % at
-x^2/12 = 0.01, x = 0.35, v = 50 mV, Iin = 50 uA (hand). Limits: THD at 10 uA at most 1 %, and
-the 1 % amplitude at least 30 uA.
+mirror mismatch (about the same). THD(10 uA) = 0.1 % (hand; sim 0.06 % tt). THD reaches 1 % at
+x^2/12 = 0.01, x = 0.35, v = 50 mV, Iin = 50 uA (hand; sim 46 uA). Limits: THD at 10 uA at most
+1 %, and the 1 % amplitude at least 30 uA.
+
+VM (rows `vm_thd`, `vm_thd_amp`): the EXCCTA alone (R1 and R2 replaced by ideal 10 kOhm in a
+scratch run) gives 0.05 % at 50 mV; the MOS resistors set the VM figure. In triode each device's
+current has a Vds^2 term, of opposite signs for the NMOS and the PMOS; they cancel when
+k_n (W/L)_n = k_p (W/L)_p. The ratio that cancels best over the three corners was measured at
+P_RATIO = 3.5 (PMOS 3.5x the NMOS width: THD at 50 mV 0.34 / 0.09 / 0.59 % tt / ss_hot / ff_cold,
+against 0.84 / 0.46 / 1.33 % at 2.5). The residue is a corner-dependent mismatch of the two
+coefficients, delta = 10 .. 30 %, giving HD2 = delta V/(4 Vov): with Vov = 0.2 V at ff_cold (the
+highest k'), 1 % is reached at V = 27 .. 80 mV, about 50 mV (hand). Limits: THD at 25 mV at most
+1 % (hand 0.5 %), and the 1 % amplitude at least 40 mV (hand 50 mV).
 
 ## Master-slave error
 
@@ -142,25 +180,25 @@ oscillating master.
 (a) Mismatch (kit model: a random threshold shift per instance, sigma = 8.2 mV um / sqrt(WL)
 for NMOS and 12 mV um / sqrt(WL) for PMOS; placement does not enter it, so common-centroid
 layout guards against gradients but does not shrink this term). The relative current error of a
-mirror device is sigma(Vth) x gm/Id. Per section, as first sized (bias units 5/1 and 10/1):
+mirror device is sigma(Vth) x gm/Id, and f0 = alpha_P gamma' gm/(2 pi C) (Eq. 22) moves with the
+ZP+ copy against its references (T, BT), with O+'s copy against the OTA load (gamma'), with gm
+(pair, tail) and with the bias that master and slave share through the splitter. The cascoded
+mirrors trade here against speed: at a given current the mismatch of a mirror in strong
+inversion goes as 1/L, its pole as 1/L^2 (Sizing and f0 tracking). The split below is measured,
+not estimated: one 30-sample Monte Carlo (seed 1) per group with that group's gate area four
+times larger at the same W/L; the variance each removes, times 4/3, is its share.
 
-| contributor | devices | sigma(Vth) | gm/Id | effect on f0 |
-|---|---|---|---|---|
-| tail mirror (reference, copy), NMOS 4 x 5/1 | 2 | 1.8 mV | 5.5 | 1.4 % of Itail, 1.0 % of gm |
-| X-stage and A-node bias, NMOS/PMOS 4 x 5/1, 4 x 10/1 | 4 | 1.8 / 1.9 mV | 5.5 | 0.7 % (through Iq and alpha) |
-| OTA pair, 60/1 | 2 | 1.1 mV | 13.8 | 0.5 % of gm |
-| ZP+ and OTA output mirrors, 4 x 5/1 PMOS, 4 x 2/1 NMOS | 4 | 2.7 / 2.9 mV | 5 | 0.9 % (alpha_P gamma') |
-| MIM, 6 plates of 28.7 um | 6 | - | - | 0.01 % |
+| group | devices | sigma of the slave-master f0 error it carries |
+|---|---|---|
+| Z mirrors (ZP+ against T and BT) | 4/0.5 PMOS, 2.4/0.75 NMOS units | 0.80 % |
+| bias: tail, I0 sources, splitter | bias_n 10/2, x_src_p 40/1 units | 0.68 % |
+| OTA mirrors (O+ against the load) | 4.5/0.75 PMOS units | 0.64 % |
+| OTA pair | 60/1, ABBA | 0.42 % |
+| all (sim, 30 samples) | | 1.33 %, mean 0.51 %: |mean| + 3 sigma = 4.5 % |
 
-sigma per section = 1.7 %, master against slave sqrt 2 x 1.7 = 2.4 %, 3 sigma 7 %: the bias mirrors
-dominate. They are not in the signal path, so they take the area: bias units 10/2 and 20/2 (4x
-the gate area at the same W/L and headroom) halve their terms (tail 0.5 %, X bias 0.35 %), and
-the master/slave bias splitter uses 16 units per copy (0.4 %). Then sigma per section =
-sqrt(0.5^2 + 0.35^2 + 0.5^2 + 0.9^2) = 1.2 %, master against slave sqrt 2 x 1.2 = 1.7 %, with the
-splitter's two copies 1.8 %: |mean| + 3 sigma = 5.4 % (hand). This is an upper estimate: it takes
-gm/Id of every mirror at 5, while the op-point values of the diode-connected units are 3.5 .. 4.
-Limit 5 %. Sim (30 samples, seed 1): sigma 1.19 %, |mean| + 3 sigma 3.8 %; with the first bias
-sizes it was sigma 1.86 %, 5.9 %.
+Each group at four times its area would bring the bound to 3.8 .. 4.3 %; the Z mirrors' area is
+what the f0 tracking pays for (their L = 0.5 PMOS: with 10/1 units the bound was 3.5 % and the
+tracking -8 % before layout). Limit 5 %.
 
 (b) Large-signal: an OTA swing of 50 mV (limited by the VCO's amplitude control) compresses the
 pair's effective gm by x^2/8 = 1.5 % (x = 0.35). Systematic slave-to-master error over corners:
@@ -182,41 +220,51 @@ PFD, CP and V-to-I 0.7 mA: 3.5 mA (hand); limit 5 mA.
 ## Active resistors (TAM, TIM, VM)
 
 R1 and R2 are an NMOS and a PMOS g5v0d10v5 in parallel, in triode between a signal node and VCM
-(`active_r.py`). The PMOS is 2.5x wider (k'n/k'p = 104/44, device data) so the Vds^2 terms of the
-two cancel to first order. Both bodies sit at the VCM terminal (PMOS in its own n-well, NMOS in an
-isolated p-well over deep n-well): with the bodies at the rails, VSB = VCM raised the NMOS
-threshold from 0.77 to about 1.3 V and left 0.13 .. 0.27 V of overdrive at 10 kOhm. The NMOS gate
-is at VCN = VCM + u, the PMOS gate at VCP = VCM - u - 0.26 V (|Vtp| - Vtn at tt), so both
-overdrives move together; VCN <= VDD and VCP >= 0 bound u by VCM - 0.26 V (1.24 V at ss_hot,
-3.0 V). Hand model 1/R = k (W/L) (u - Vt), least-squares fitted per corner for R from 5 to
-20 kOhm (fit error under 0.5 %): tt 221 uA/V^2, 0.773 V; ss_hot 142.6 uA/V^2, 0.655 V; ff_cold
-327 uA/V^2, 0.839 V. The NMOS is 1.3/1: at 10 kOhm the overdrive is 0.35 V (tt), 0.54 V (ss_hot,
-close to the headroom bound) and 0.24 V (ff_cold). The generator inverts the model for the
-control voltages at each corner and refuses an R it cannot reach. Measured with those controls
-(`tests/test_filter_benches.py`): 9.98, 10.07 and 9.95 kOhm at tt, ss_hot, ff_cold.
+(`active_r.py`). The PMOS is 3.5x wider (P_RATIO, chosen for the VM THD: Linearity above). Both
+bodies sit at the VCM terminal (PMOS in its own n-well, NMOS in an isolated p-well over deep
+n-well): with the bodies at the rails, VSB = VCM raised the NMOS threshold from 0.77 to about
+1.3 V and left 0.13 .. 0.27 V of overdrive at 10 kOhm. The NMOS gate is at VCN = VCM + u, the
+PMOS gate at VCP = VCM - u - 0.26 V (|Vtp| - Vtn at tt), so both overdrives move together;
+VCN <= VDD and VCP >= 0 bound u by VCM - 0.26 V (1.24 V at ss_hot, 3.0 V). Hand model
+1/R = k (W/L) (u - Vt), least-squares fitted per corner for R from 5 to 20 kOhm by
+`active_r.fit` (a test holds the table to it within 1 %): tt 263.9 uA/V^2, 0.770 V; ss_hot
+172.3 uA/V^2, 0.648 V; ff_cold 386.9 uA/V^2, 0.839 V. The NMOS is 1.3/1: at 10 kOhm the
+overdrive is 0.29 V (tt), 0.45 V (ss_hot) and 0.20 V (ff_cold). The generator inverts the model
+for the control voltages at each corner and refuses an R it cannot reach. Measured with those
+controls (`tests/test_filter_benches.py`): 9.93, 9.98 and 9.91 kOhm at tt, ss_hot, ff_cold.
 
-Gain errors that remain, measured (`filtertune check`, table in the datasheet):
+## Mode gains
 
-- TIM: the Z copies' output resistance (PMOS VA 10 V, NMOS 19 V at Iq = 60 uA: about 110 kOhm
-  together) sits across R2: -8 % (hand); LP gain -9 % (tt), -12 % (ss_hot), -9 % (ff_cold); HP
-  gain -1.5 / -6.7 / +3.3 %, where the HP copy's own +7 % mirror gain error (CM) offsets it.
-  With the bodies at the rails it was -18 / -28 / -32 %.
-- VM THD at 50 mV input: 0.37 % (tt), 1.7 % (ss_hot), 0.38 % (ff_cold); with the bodies at the
-  rails it was 1.1 / 2.1 / 5.0 %.
-- TAM: rx of the class-AB X output, 1/(gm_n + gm_p) = 0.54 kOhm (tt) and 0.66 kOhm (ss_hot) at the
-  operating point, in series with R1, explains -5 .. -6 %. The rest (gain -12 % tt, -27 % ss_hot,
-  -6 % ff_cold) comes from the voltage input: Y, and so XP and XN, follow Vin, and the OTA's
-  uncascoded outputs (O+ at XP, O- at XN) turn that swing into error currents through their
-  output resistance, lowest at 125 C. The AC bench includes the rx factor in the predicted f0 of
-  TAM and VM (tracking -3 .. -4 % for TAM).
+Rows `*_lp_gain`, `*_hp_gain` (dB against H0 = 1, 1/R1, R2, R2/R1 of Eq. 5-17), `*_lp_f0`,
+`*_hp_f0` (the -3 dB frequencies against gm/(2 pi C)), and the TAM/TIM/VM tracking and flatness.
 
-These are not yet in the specification table: a gain row within +-10 % needs cascoded Z copies
-and OTA outputs, which a PMOS at Vsg = 1.3 V leaves no room for at 3.0 V (VDD - Vsg - 2 Vdsat is
-below VCM), so the copies would have to run at lower current density (wider, slower).
+- CM: LP is exact at DC (the loop forces I_XP to 0; O- copies O+): 0 dB (hand), sim +0.16 dB
+  tt. HP: the closed loop's excess phase lifts |HP| above 1 between f0 and 10 f0: with the
+  loop gain f0/f at an excess angle of 3 deg x f/f0, |1 + L| falls to 0.96 at 5 f0: +0.4 dB
+  (hand); sim +0.62 dB tt, +0.81 dB ff_cold (+0.96 dB post-layout).
+- TAM: the input voltage sets V(XP) = 0.96 Vin (V(X)/V(Y), Sizing) and R1 sees it: LP -0.35 dB;
+  HP also has rx = 0.5 kOhm in series with R1 (-0.4 dB) and the loop's peaking (+0.4 dB):
+  -0.2 dB (hand); sim LP -0.13 dB, HP -0.15 dB (tt), -0.55 / -0.74 dB (ss_hot, the lowest gm).
+  Above 10 f0 the capacitance of the X node (about 25 fF of junctions and gate overlap, in
+  parallel with R1) lifts the HP current: that is why the HP gain is read from f0 to 10 f0.
+- TIM: the cascoded Z copies' output resistance (several MOhm) is negligible across
+  R2 = 10 kOhm: LP 0 dB, HP +0.4 dB (the loop's peaking) (hand); sim -0.10 / +0.40 dB tt.
+- VM: the product of the two: LP -0.35, HP -0.2 dB (hand); sim -0.49 / -0.44 dB tt,
+  -0.71 / -0.93 dB ss_hot.
 
-As built (docs/pll_design.md): the measured Kvco is 12.8 MHz/V, a third of the 38 MHz/V above
-(the V-to-I's transconductance at its operating point is lower than assumed), so the loop filter
-was resized to R = 12 kOhm, C1 = 80 pF, C2 = 8 pF to keep the crossover above the zero, and the
-reference is 8 MHz so that ss_hot stays inside the supply-current row. Measured at tt/ss_hot:
-lock 9.3/11.2 us, slave-to-master error +0.6/+2.6 %, PLL supply 2.4/4.6 mA; ff_cold does not
-lock yet (issue 5 open).
+Limits +-1 dB, the same as the AP flatness (+-1 dB about its mean): the gain a cascade of
+sections may lose or gain per section before the next one's input range is at risk.
+
+The -3 dB frequencies move with the gain error near f0: a first-order response falls by 4.34 dB
+per neper of frequency at its corner, so 1 dB of gain error near f0 moves the -3 dB point by
+1/4.34 neper (+26 / -21 %). The LP and HP rows therefore hold +-25 % about the predicted f0,
+consistent with the +-1 dB gain rows; hand -4 % (the tracking term). Sim: LP +6.3 % and HP
++1.8 % tt (LP +8.4 % ff_cold, where the loop's peaking is largest).
+
+TIM and VM take f0 from V(AP) = R2 I_AP, and R2 sees the AP node's capacitance: two cascoded
+copies' drains and the R2 devices themselves, about 40 fF. At ff_cold (f0 16 MHz) the pole
+R2 C = 1/(2 pi 10 kOhm 40 fF) = 400 MHz lags 2.3 deg at f0, -4 % of f0 on top of the CM term:
+-8 % (hand). Limit +-15 % (the CM +-10 % plus that term with 25 % margin). TAM's prediction is
+gm R1/(R1 + rx) (rx of XP from the operating point); its limit is the CM one, +-10 %.
+Sim tracking: TAM -0.8 / -0.2 / -1.4 %, TIM -7.1 / -6.0 / -8.3 %, VM -3.5 / -2.2 / -4.9 %
+(tt / ss_hot / ff_cold).

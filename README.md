@@ -25,8 +25,8 @@ filtertune check build/default --mc 30 --seed 7                   # master-slave
 filtertune check build/default --full                             # full bench forms
 filtertune datasheet build/default                                # datasheet.md + PNG plots
 filtertune signoff build/default                                  # DRC x2, LVS, RC extraction, post-layout
-filtertune generate configs/default.yaml --out build/many --f0 4e6,10e6,20e6   # C and IB per target
-filtertune sweep configs/default.yaml --f0 4e6,10e6,20e6 --out build/many [--scheduler tcp://HOST:8786]
+filtertune generate configs/default.yaml --out build/many --f0 4e6,7e6,11e6   # C and IB per target
+filtertune sweep configs/default.yaml --f0 4e6,7e6,11e6 --out build/many [--scheduler tcp://HOST:8786]
 ```
 
 `generate` writes the SPICE netlist, the full-form benches, xschem symbols and schematics
@@ -104,6 +104,13 @@ klayout.db; gdstk is not used. Dask (`dask[distributed]`, PyPI) is imported only
 
 ## Known open points
 
+- The tuning PLL does not lock at ff_cold with the cascoded sections (session 3's regression):
+  the loop hunts around VC = 1.0 V, the bottom of the V-to-I's range. tt and ss_hot lock. The
+  gate holds `lock_time` and `slave_master_error` at ff_cold as the only known failures
+  (`KNOWN_OPEN` in `tests/test_filter_benches.py`, strict both ways); what was tried is in
+  docs/pll_design.md, "Session 3".
+- f0 targets (`--f0`) are capped at 12 MHz at the default bias: above it the loop's parasitic
+  poles peak the HP response past +1 dB after layout at ff_cold (13 MHz measured +1.05 dB).
 - The TAM, TIM and VM sections have no layout yet: their resistors' NMOS has its body on VCM,
   which needs an isolated p-well over deep n-well that `layout/devices.py` does not draw.
   `generate` writes `NO_LAYOUT.txt` for them instead of a GDS, and `signoff` refuses them; the

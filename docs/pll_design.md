@@ -38,7 +38,7 @@ sections' OTAs at the ring's amplitude:
 
 A first version (NMOS diode + mirror, clipping on one side only) ran at 8.73 MHz (-20 %) with
 100 mV OTA swing: the amplitude limit is what keeps the master on the slave.
-Chosen: R = 3.5 kohm, Ilim = IB/4 (gain margin for the hot corner, where 2 kohm did not start at
+Chosen (session 1): R = 3.5 kohm, Ilim = IB/4 (gain margin for the hot corner, where 2 kohm did not start at
 tt). The remaining systematic offset (master about 4-5 % slow at equal bias) is taken out by the
 splitter: master copies 16 PMOS units, slave 15 (slave bias 6.25 % lower, about -4.4 % in f0
 with f0 ~ IB^0.7). This is a trim of a known systematic term, not of mismatch; its residue over
@@ -94,3 +94,31 @@ period; slave error = AC of the slave at the locked VC (averaged over the last 2
 reference; idd_pll = mean VDD current over the last 2 us (the slave runs from VDDS, its bias copy
 is in VDD); cp_mismatch = worst |I_UP - I_DN| / mean over OUT 0.8 V .. VDD - 0.8 V
 (`pll/benches.charge_pump`).
+
+## Session 3: the cascoded sections
+
+The sections were redesigned (cascoded mirrors, like-with-like X stage; docs/hand_analysis.md).
+Their AP gain is 1.0 instead of the old 1.1 (the old mirrors gained 4 .. 8 % from channel-length
+modulation), which took the ring's margin at low bias: open loop at ff_cold, VC = 1.05 V
+(IB = 37 uA, 8 MHz), the OTA swing was 6 mV with R = 3.5 kohm and 35 mV with R = 5 kohm
+(`loop_bench.vco_tuning`, 6 us). R = 5 kohm lags more (the ring runs 3.6 % slower), so the slave's
+share of the splitter went from 15 to 14 units of 16.
+
+Lock transient, measured (20 us, Gear, 160 steps per reference period): tt lock 11.2 us,
+slave -1.2 %, PLL supply 2.6 mA; ss_hot 10.4 us, +0.8 %, 4.3 mA. ff_cold does not lock: VC
+rises to about 1.0 V, the ring starts at 4 .. 8 MHz, and the loop then hunts there with
+0.3 .. 0.4 V of ripple. The PFD trace (4.5 .. 5.2 us) shows DN set and UP reset without a clean
+FB edge while the ring runs at half the reference: at the bottom of the V-to-I the ring's
+amplitude at OUT is 0.1 .. 0.3 V, its waveform has flat steps at the reference edges (each
+charge-pump pulse puts 20 uA x 12 kohm = 0.24 V on VC through the loop filter's R), and VC
+ripples by 0.3 .. 0.4 V.
+Tried without success: R = 4.2 / 5 kohm; Ilim = 3/8, 1/2 IB; C2 = 20 pF; Icp = 10 uA; a Schmitt
+trigger in the comparator (it also broke tt); f_ref = 9 MHz (ff_cold still hunted). Left open
+(a regression of this session, held as a known failure in tests/test_filter_benches.py): the remedies are a V-to-I that does not start at the loop's lock point (an offset or
+a lower Kvco at the bottom), or a lock point higher in the range (which the 5 mA supply row
+limits at ss_hot).
+
+The trapezoidal integrator also produced a numerical state at ff_cold: at an FB edge FB and DN
+alternated in sign every step and VC walked from 0.9 V to 5.3 V in 3 ns. The lock bench now runs
+Gear (`.options method=gear`), about 40 % slower, which keeps that state out; the slave is no
+longer in the lock transient (its f0 is the AC bench at the locked VC), which saves a third.

@@ -6,7 +6,7 @@ CONFIG   ?= configs/default.yaml
 OUT      ?= build/default
 CORNERS  ?= tt
 
-.PHONY: setup run check test views clean
+.PHONY: setup run check test test-instances views clean
 
 setup:
 	$(PY) -m pip install -q -e '.[test]'
@@ -15,8 +15,13 @@ run: setup
 	filtertune generate $(CONFIG) --out $(OUT)
 	filtertune check $(OUT) --corners $(CORNERS)
 
+# The CI gate signs off the default instance; the two others (C and bias apart from it, about
+# 10 min each on 2 cores) run in test-instances, outside the 60-minute gate.
 test: setup
-	$(PY) -m pytest -v -rs
+	$(PY) -m pytest -v -rs -m "not instances"
+
+test-instances: setup
+	$(PY) -m pytest -v -rs -m instances
 
 views: setup
 	filtertune generate $(CONFIG) --out $(OUT)

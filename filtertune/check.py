@@ -87,7 +87,7 @@ def check(out: Path, corners: list[str], full: bool = False, mc_runs: int = 30, 
     figs = measure_corners(d, corners, out, full, log=log, slave=slave,
                            mc_runs=mc_runs, seed=seed, pll=pll, workers=workers)
     not_run = frozenset(() if mc_runs else mc.FIGURES) | frozenset(() if pll else PLL_FIGURES)
-    rs = spec.rows(figs, not_run=not_run, f0_scale=design.f0_scale(d))
+    rs = spec.rows(figs, not_run=not_run, scales=design.limit_scales(d))
     log(spec.table(rs))
     (out / "results.json").write_text(json.dumps([r.as_dict() for r in rs], indent=1))
     (out / "figures.json").write_text(json.dumps(figs, indent=1))

@@ -174,11 +174,14 @@ def gm_hand(d: FilterDesign) -> float:
     raise AssertionError("unreachable")
 
 
-def f0_scale(d: FilterDesign) -> float:
-    """Scale of the rows that follow f0 (`scales_with_f0`) for this instance: the tuning range
-    is measured at fixed IB ends, so it goes as 1/C alone; scaling by the hand f0 would excuse
-    a mis-sized OTA (planted fault fault_ota_half)."""
-    return FilterDesign().c_pf / d.c_pf
+def limit_scales(d: FilterDesign) -> dict[str, float]:
+    """Scales of the spec rows marked `scales_with` for this instance (1 for the default).
+    f0: the tuning range is measured at fixed IB ends, so it goes as 1/C alone; scaling by the
+        hand f0 would excuse a mis-sized OTA (planted fault fault_ota_half).
+    ib: supply current and signal-current headroom follow the bias, since every mirror of the
+        section is ratioed to IB."""
+    base = FilterDesign()
+    return {"f0": base.c_pf / d.c_pf, "ib": d.ib_ua / base.ib_ua}
 
 
 def f0_hand(d: FilterDesign) -> float:

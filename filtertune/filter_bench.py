@@ -229,7 +229,10 @@ def write_benches(d: FilterDesign, c: Corner, run_dir: Path, form: Form = SHORT,
     run_dir.mkdir(parents=True, exist_ok=True)
     second = ap2 if isinstance(ap2, FilterDesign) else d
     duts = [d] + ([second] if ap2 and second is not d else [])
-    (run_dir / "dut.spice").write_text(dut or "".join(flt.netlist(x) for x in duts))
+    # a post-layout dut is the extracted section only: a different second section of the
+    # cascade (TAM into CM) still comes from its schematic
+    (run_dir / "dut.spice").write_text((dut + "".join(flt.netlist(x) for x in duts[1:])) if dut
+                                       else "".join(flt.netlist(x) for x in duts))
     (run_dir / "corner.lib").write_text(c.lib_text())
     texts = {"ac": ac_deck(d, c, form, fixed, ib_sweep(d, form) if sweep else [d.ib_ua])}
     if ap2:

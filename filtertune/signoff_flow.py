@@ -14,7 +14,8 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 from . import filter_bench, kit, signoff as so, spec
-from .design import FilterDesign, f0_scale
+from .check import PLAN
+from .design import FilterDesign, limit_scales
 from .layout import block
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -40,8 +41,14 @@ def wrap_extracted(spice: Path, d: FilterDesign) -> str:
 
 
 def _bench(d: FilterDesign, corner: str, run_dir: str, dut: str | None, fixed) -> dict:
+    """The short benches `filtertune check` runs for d's mode (check.PLAN): the TAM section's
+    second-order AP drives a CM section (spec row tam_ap2_phase_f0, paper Fig. 19b), which
+    stays a schematic while the TAM section is the extracted layout."""
+    plan = dict(PLAN[d.mode])
+    if plan["ap2"] == "CM":
+        plan["ap2"] = d.with_(mode="CM", name=f"{d.name}_cm")
     return filter_bench.measure(d, kit.corner(corner), Path(run_dir), filter_bench.SHORT,
-                                dut=dut, fixed=fixed)
+                                dut=dut, fixed=fixed, **plan)
 
 
 def _figs_for_spec(f: dict, d: FilterDesign) -> dict:
@@ -110,7 +117,7 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
     times["total"] = round(time.monotonic() - t0, 1)
 
     rows_all = spec.rows({c: _figs_for_spec(post[c], d) for c in corners},
-                         f0_scale=f0_scale(d))
+                         scales=limit_scales(d))
     # rows whose figure the filter benches do not produce (PLL, Monte Carlo) are listed
     # as not measured here, never as a pass
     sheet = spec.load()["parameters"]

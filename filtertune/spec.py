@@ -41,15 +41,16 @@ def _limit(p: dict, which: str) -> float | None:
 
 
 def judge(name: str, corner: str, figures: dict | None, sheet: dict | None = None,
-          not_run: frozenset = frozenset(), f0_scale: float = 1.0) -> Row:
+          not_run: frozenset = frozenset(), scales: dict | None = None) -> Row:
     """One row: the figure of parameter `name` at `corner` against its limits.
     `not_run`: figures whose bench the caller chose not to run (reported, never a pass).
-    `f0_scale`: the instance's f0 scale against the default (C_default / C), for rows that
-    scale with f0."""
+    `scales`: the instance's limit scales against the default design (design.limit_scales),
+    applied to rows marked `scales_with: f0` or `scales_with: ib`."""
     p = (sheet or load())["parameters"][name]
     lo, hi = _limit(p, "minimum"), _limit(p, "maximum")
-    if p.get("scales_with_f0"):
-        lo, hi = (None if v is None else v * f0_scale for v in (lo, hi))
+    if "scales_with" in p:
+        k = 1.0 if scales is None else scales[p["scales_with"]]   # unknown key: KeyError
+        lo, hi = (None if v is None else v * k for v in (lo, hi))
     raw = None if figures is None else figures.get(p["figure"])
     if p.get("status") == "pending" and raw is None:
         value, status = None, "pending"
@@ -65,13 +66,13 @@ def judge(name: str, corner: str, figures: dict | None, sheet: dict | None = Non
 
 
 def rows(figures_by_corner: dict[str, dict | None], sheet: dict | None = None,
-         not_run: frozenset = frozenset(), f0_scale: float = 1.0) -> list[Row]:
+         not_run: frozenset = frozenset(), scales: dict | None = None) -> list[Row]:
     sheet = sheet or load()
     out = []
     for name, p in sheet["parameters"].items():
         for corner, figs in figures_by_corner.items():
             if corner in p.get("corners", [corner]):   # e.g. Monte Carlo rows: tt only
-                out.append(judge(name, corner, figs, sheet, not_run, f0_scale))
+                out.append(judge(name, corner, figs, sheet, not_run, scales))
     return out
 
 

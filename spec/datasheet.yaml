@@ -48,7 +48,7 @@ parameters:
     derivation: Tuning range
     # Limits hold for the default section (10 pF). An instance generated with another C scales
     # them by 10 pF / C: the range is measured at the fixed IB ends, where f0 goes as 1/C.
-    scales_with_f0: true
+    scales_with: f0
     brief: tuning range over the bias range at the default C
   f0_max:
     display: Tuning range, highest f0
@@ -61,7 +61,7 @@ parameters:
     derivation: Tuning range
     # Limits hold for the default section (10 pF). An instance generated with another C scales
     # them by 10 pF / C: the range is measured at the fixed IB ends, where f0 goes as 1/C.
-    scales_with_f0: true
+    scales_with: f0
     brief: into the tens of MHz
   ap_flatness:
     display: AP gain flatness
@@ -114,6 +114,10 @@ parameters:
     spec: {maximum: {value: 2.0, fail: true}}
     hand: 1.48
     derivation: Supply current
+    # Limit holds at IB = 100 uA. reason (issue 4, instances differing in bias): every current of
+    # the section is a mirror copy of IB, so an instance at another bias scales it by IB / 100 uA
+    # (measured post-layout: 2.82 mA at IB 200 uA, tt).
+    scales_with: ib
   thd:
     display: THD of AP at f0, 10 uA
     description: THD of the AP output current, 10 uA peak sine input at f0
@@ -130,6 +134,10 @@ parameters:
     spec: {minimum: {value: 30, fail: true}}
     hand: 50
     derivation: Linearity
+    # Limit holds at IB = 100 uA. reason (issue 4, instances differing in bias): the signal
+    # current the X stage and the Z copies carry before they cut off is a fraction of IB, so an
+    # instance at another bias scales it by IB / 100 uA (measured post-layout: 15.6 uA at 40 uA, tt).
+    scales_with: ib
     brief: paper reports acceptable THD up to 80 uA (180 nm, +-1.25 V)
   lp_gain:
     display: CM LP passband gain

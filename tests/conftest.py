@@ -13,6 +13,32 @@ _stage_time = defaultdict(float)
 _faults = {"planted": 0, "caught": 0, "missed": []}
 
 
+def require_tools(*tools: str) -> None:
+    """Skip (with the reason) when the kit or a field tool is missing."""
+    from filtertune import kit
+    try:
+        kit.pdk_root()
+    except kit.KitError as e:
+        pytest.skip(str(e))
+    for t in tools:
+        if not shutil.which(t):
+            pytest.skip(f"{t} not installed")
+
+
+def fresh_layout(d, out: Path, gds_name: str):
+    """Build d's layout into an emptied folder: (block, GDS path, flat schematic for LVS)."""
+    from filtertune.layout import block
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    blk = block.build(d)
+    gds = out / gds_name
+    blk.layout.write(str(gds))
+    sch = out / "sch.spice"
+    sch.write_text(block.flat_netlist(d))
+    return blk, gds, sch
+
+
 def pytest_collection_modifyitems(config, items):
     """Sim and sign-off tests need the field tools; say so instead of failing obscurely."""
     need = {"sim": ["ngspice"], "signoff": ["magic", "netgen", "klayout", "xschem"]}

@@ -1,5 +1,6 @@
 """Generator unit tests: validation errors name the field, value and range; netlist content."""
 import re
+import shutil
 
 import pytest
 import yaml
@@ -124,17 +125,60 @@ def test_unreachable_resistance_is_refused():
         active_r.control(1e3, FilterDesign().sizes.r_act, kit.corner("ss_hot"), "r1_kohm")
 
 
-def test_mode_with_isolated_nmos_gets_no_silent_layout(tmp_path, capsys):
-    """TAM's R1 NMOS has its body on VCM: the layout generator cannot draw the isolated p-well
-    yet, so generate says so instead of a GDS whose ring would short VCM to VSS."""
-    cfg = tmp_path / "tam.yaml"
-    cfg.write_text(yaml.safe_dump({"filter": {"name": "tam1", "mode": "TAM"}}))
-    out = tmp_path / "tam"
+@pytest.mark.parametrize("mode", ["TAM", "TIM", "VM"])
+def test_modes_with_isolated_nmos_get_a_layout(tmp_path, mode):
+    """The resistors' NMOS (body on VCM) is drawn in an isolated p-well over deep n-well:
+    generate writes the GDS and the LEF (sign-off of the layout: tests/test_modes_layout.py)."""
+    if not shutil.which("magic"):
+        pytest.skip("magic not installed (LEF)")
+    cfg = tmp_path / "m.yaml"
+    name = f"{mode.lower()}1"
+    cfg.write_text(yaml.safe_dump({"filter": {"name": name, "mode": mode}}))
+    out = tmp_path / "m"
     assert cli.main(["generate", str(cfg), "--out", str(out)]) == 0
-    assert not (out / "tam1.gds").exists()
-    assert "isolated p-well" in (out / "NO_LAYOUT.txt").read_text()
-    assert cli.main(["signoff", str(out)]) == 2
-    assert "isolated p-well" in capsys.readouterr().err
+    assert not (out / "NO_LAYOUT.txt").exists()
+    assert (out / f"{name}.gds").stat().st_size > 0
+    assert "PIN VC" in (out / f"{name}.lef").read_text()
+
+
+def test_isolated_cells_only_for_nmos_bodies_off_vss():
+    """One isolated p-well (one dnwell) per NMOS whose body is not VSS; the CM design has none."""
+    import klayout.db as kdb
+    from filtertune.layout import block
+    from filtertune.layout.route import L
+    for mode, n_iso in (("CM", 0), ("TAM", 1), ("TIM", 3), ("VM", 4)):
+        b = block.build(FilterDesign(mode=mode), k_pairs=2)
+        dnw = kdb.Region(b.top.begin_shapes_rec(b.layout.layer(*L["dnwell"]))).merged()
+        assert dnw.count() == n_iso, mode
+
+
+def test_undrawable_bodies_raise_unsupported(tmp_path, monkeypatch):
+    """What the layout generator still cannot draw is refused with a clear error, never drawn
+    with a ring that shorts the body to a rail: a FET whose body is neither its row supply nor
+    its source, a matched pair with its body off its rail. generate says so in NO_LAYOUT.txt."""
+    import klayout.db as kdb
+    from filtertune.layout import block
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    f = block.Fet("XM1", "n", "D", "G", "S", "VB", 2.0, 0.5, 1, 1)
+    with pytest.raises(block.Unsupported, match=r"XM1: body VB is neither the row supply VSS "
+                                                r"nor the source S"):
+        block._draw_fet(ly, f, "c1", "VSS")
+    a = block.Fet("XMA", "n", "DA", "G", "S", "VCM", 15.0, 1.0, 4, 1)
+    b = block.Fet("XMB", "n", "DB", "G", "S", "VCM", 15.0, 1.0, 4, 1)
+    pf = block.PairFet("XM", "n", "", "", "S", "VCM", 15.0, 1.0, 4, 1, a=a, b_dev=b)
+    with pytest.raises(block.Unsupported, match=r"matched pair with its body on VCM"):
+        block._draw_pair(ly, pf, "c2")
+
+    def refuse(d, out, *a, **k):
+        raise block.Unsupported("XM1: body VB is neither the row supply VSS nor the source S")
+    monkeypatch.setattr(block, "write_gds", refuse)
+    cfg = tmp_path / "cm.yaml"
+    cfg.write_text(yaml.safe_dump({"filter": {"name": "cm1"}}))
+    out = tmp_path / "cm"
+    assert cli.main(["generate", str(cfg), "--out", str(out)]) == 0
+    assert not (out / "cm1.gds").exists()
+    assert "neither the row supply" in (out / "NO_LAYOUT.txt").read_text()
 
 
 def test_pair_fingers_must_form_abba_groups():

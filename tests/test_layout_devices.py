@@ -2,11 +2,12 @@
 and planted faults each tool must catch. Outputs go to build/test_layout_devices/."""
 from __future__ import annotations
 
-import shutil
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
+
+from conftest import require_tools
 
 from filtertune import kit, signoff
 from filtertune.layout import devices as D
@@ -17,19 +18,9 @@ pytestmark = pytest.mark.signoff
 OUT = Path(__file__).resolve().parent.parent / "build" / "test_layout_devices"
 
 
-def _tools_or_skip():
-    try:
-        kit.pdk_root()
-    except kit.KitError as e:
-        pytest.skip(str(e))
-    for t in ("magic", "netgen", "klayout"):
-        if not shutil.which(t):
-            pytest.skip(f"{t} not installed")
-
-
 @pytest.fixture(autouse=True)
 def _tools():
-    _tools_or_skip()
+    require_tools("magic", "netgen", "klayout")
 
 
 def _new(top: str):

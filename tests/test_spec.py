@@ -34,3 +34,20 @@ def test_missing_figure_fails_unless_pending():
     for name, p in spec.load()["parameters"].items():
         st = spec.judge(name, "tt", {}).status
         assert st == ("pending" if p.get("status") == "pending" else "fail"), name
+
+
+def test_instance_scales_move_only_the_marked_limits():
+    """An instance at 2x the bias doubles the bias-following limits (idd_filter max 2 -> 4 mA)
+    and no other row; a scale the instance does not give is an error, never a silent 1."""
+    from filtertune.design import FilterDesign, limit_scales
+    params = spec.load()["parameters"]
+    assert {p["scales_with"] for p in params.values() if "scales_with" in p} == {"f0", "ib"}
+    s = limit_scales(FilterDesign(ib_ua=200.0, c_pf=20.0))
+    assert s == {"f0": 0.5, "ib": 2.0}
+    assert spec.judge("idd_filter", "tt", {"cm_idd_filter": 3.5e-3}).status == "fail"
+    assert spec.judge("idd_filter", "tt", {"cm_idd_filter": 3.5e-3}, scales=s).status == "pass"
+    assert spec.judge("idd_filter", "tt", {"cm_idd_filter": 4.5e-3}, scales=s).status == "fail"
+    assert spec.judge("thd", "tt", {"cm_thd": 2.0}, scales=s).status == "fail"   # not marked
+    import pytest
+    with pytest.raises(KeyError):
+        spec.judge("idd_filter", "tt", {"cm_idd_filter": 1e-3}, scales={"f0": 1.0})

@@ -31,7 +31,7 @@ from .. import filter as flt
 from ..design import FilterDesign
 from . import devices as D
 from . import matched as M
-from .route import cut_array, pin, rect, snap
+from .route import L, cut_array, pin, rect, snap
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -58,6 +58,13 @@ RAIL_H = 1000
 N_GAP = 0               # hvi-to-hvi between NMOS cells (p-tap rings 0.8 um apart)
 P_GAP = 1300            # hvi-to-hvi between PMOS cells: n-wells >= 2.0 um apart (MV nwell)
 CH_MARGIN = 700         # cell edge to first/last track
+# Isolated p-well cells (devices.isolate; the rule numbers are there): dnwell edge 0.90
+# inside the cell edge, so two such cells sit ISO_GAP apart for dnwell spacing >= 6.3 (KLayout
+# dnwell.2, Magic dnwell.3); the channel above an N row holding one is at least ISO_CH high so
+# the P row's n-wells (0.40 inside their cells) stay >= 4.5 from the dnwell (Magic nwell.7).
+ISO_WELL = "VDD"        # the deep n-well's supply: p-well/dnwell and dnwell/substrate reverse
+ISO_GAP = 6300 - 2 * D.ISO_DNW_TO_EDGE
+ISO_CH = 4500 - D.ISO_DNW_TO_EDGE - D.HVI_ENC
 MIM_GAP = 2000          # capm to capm
 MIM_TAB = 2000          # bottom-plate met3 strip left of the array (via2 to VSS)
 SPINE_TO_MIM = 3000     # last spine to the MIM met3 plane
@@ -184,6 +191,11 @@ def _pairs(fets: list[Fet]) -> list[Fet]:
 def _draw_pair(ly: kdb.Layout, pf: PairFet, cell_name: str):
     """The pair cell (matched.pair, ABBA groups) with access points as _draw_fet returns."""
     a, b = pf.a, pf.b_dev
+    supply = "VSS" if a.kind == "n" else "VDD"
+    if a.b != supply:
+        # the pair's guard ring is strapped to the row rail: a body elsewhere would be shorted
+        raise Unsupported(f"{a.name}/{b.name}: matched pair with its body on {a.b}; only a pair "
+                          f"with its body on {supply} can be drawn")
     if a.nf % 4:
         raise ValueError(f"{a.name}: nf = {a.nf} is not a multiple of 4 (ABBA groups)")
     c = ly.create_cell(cell_name)
@@ -228,32 +240,50 @@ def _pad(cell, name, x, y, half):
     rect(cell, name, x - half, y - half, x + half, y + half)
 
 
-def _draw_fet(ly: kdb.Layout, f: Fet, cell_name: str, supply: str, w_draw: float | None = None):
+def _isolated(f: Fet) -> bool:
+    """An NMOS whose body is not VSS: drawn in an isolated p-well over deep n-well."""
+    return f.kind == "n" and f.b != "VSS"
+
+
+def _draw_fet(ly: kdb.Layout, f: Fet, cell_name: str, supply: str, w_draw: float | None = None,
+              signal_nodes: tuple[str, ...] = ()):
     """The device cell with its access via stacks and straps (cell coordinates).
 
     Returns (cell, {pin: (x, y_top_of_stack)} of pins that need the channel, ring stub box).
-    Pins rise to +y (the channel side, after the P cells are mirrored)."""
+    Pins rise to +y (the channel side, after the P cells are mirrored).
+
+    An NMOS with its body off VSS (the active resistors' NMOS, body = source = VCM) gets an
+    isolated p-well (devices.isolate): its p-tap ring is strapped to the source and the
+    n-well ring around the deep n-well is tied to ISO_WELL through one more channel pin ("w").
+    A drain or source on one of `signal_nodes` gets bare strips (devices._strip)."""
+    if f.b not in (supply, f.s):
+        raise Unsupported(f"{f.name}: body {f.b} is neither the row supply {supply} nor the "
+                          f"source {f.s}; only a body on the source can be drawn (own ring)")
     c = ly.create_cell(cell_name)
     w = f.w if w_draw is None else w_draw
-    p = D.fet(c, f.kind, w, f.l, f.nf, f.m)
+    # Less capacitance on signal nodes: a ring on a body that is not a supply keeps met1 only
+    # on its strapped side; a drain on a resistor's signal node gets bare strips when it is a
+    # current-source output (strip resistance in series with a high impedance). A source (the
+    # X followers) or an active resistor keeps its met1: there the strip resistance adds to R
+    # (measured on TAM: -0.2 dB HP gain at ss_hot with bare follower sources).
+    bare = "d" if f.d in signal_nodes and f.b in SUPPLIES else ""
+    p = D.fet(c, f.kind, w, f.l, f.nf, f.m, light_ring=f.b not in SUPPLIES, bare=bare)
+    iso = D.isolate(c) if _isolated(f) else None
     top_metal = "met2" if f.kind == "n" else "met4"
     acc = {}
     xg, yg = p.g.center().x, p.g.center().y
     xd, yd = p.d.right - 115, p.d.center().y
     xs, ys = max(p.s.left + 220, xg + 650), p.s.center().y
-    if f.b not in (supply, f.s):
-        raise ValueError(f"{f.name}: body {f.b} is neither the row supply nor the source")
-    if f.kind == "n" and f.b != supply:
-        # an NMOS body off VSS needs an isolated p-well over deep n-well; a tap ring strapped
-        # to its source in the common substrate would short that net to VSS
-        raise Unsupported(f"{f.name}: NMOS body on {f.b} needs an isolated p-well (deep n-well), "
-                          "which the layout generator does not draw yet")
     strap = f.s == supply or f.b == f.s
     if strap:       # source rail to the ring's side below it
         rect(c, "met1", p.s.left, p.b.top - 10, p.s.right, p.s.bottom + 10)
     pins = [("g", f.g, xg, yg), ("d", f.d, xd, yd)]
     if f.s != supply:
         pins.append(("s", f.s, xs, ys))
+    if iso is not None:
+        # well tie on the n-tap ring's top side, near its right end: right of the drain's
+        # stack by more than the ring-to-core distance, so the met2 verticals stay apart
+        pins.append(("w", ISO_WELL, iso.top.right - 600, iso.top.center().y))
     for key, net, x, y in pins:
         top = D.via_stack(c, x, y, "met1", top_metal)
         acc[key] = (net, x, top.top)
@@ -290,6 +320,33 @@ def _tracks(intervals: dict[str, tuple[int, int]]) -> dict[str, int]:
     return out
 
 
+def _signal_nodes(fets: list[Fet]) -> list[str]:
+    """The active resistors' signal nodes: drains of the isolated NMOS (XP in TAM/VM, HP, LP
+    and AP in TIM/VM). Their voltage swings across R, so the wiring capacitance on them
+    shapes the response: they get short trunks (_cluster) and bare strips (_draw_fet)."""
+    nodes = []
+    for f in fets:
+        if not isinstance(f, PairFet) and _isolated(f) and f.d not in nodes:
+            nodes.append(f.d)
+    return nodes
+
+
+def _cluster(fets: list[Fet]) -> list[Fet]:
+    """Placement order: the cells on each active resistor's signal node (the drain of an
+    isolated NMOS: XP in TAM/VM, HP/LP/AP in TIM/VM) first, one group per node, the isolated
+    cell last in its group; then every other cell in netlist order. These nodes carry the
+    signal voltage across R, so their wiring capacitance shapes the response (measured on TAM:
+    30 fF more on XP lifts the HP gain at 10 f0 by 0.45 dB at tt, 0.85 dB at ff_cold); at the
+    left end of the first row pair they get short trunks in one channel and no spine, and the
+    output ports are already at the left edge. Designs without isolated cells (CM) keep the
+    netlist order."""
+    out: list[Fet] = []
+    for n in _signal_nodes(fets):
+        group = [f for f in fets if f not in out and not isinstance(f, PairFet) and n in (f.d, f.s)]
+        out += sorted(group, key=_isolated)            # stable: isolated cells last
+    return out + [f for f in fets if f not in out]
+
+
 ORDER = ["XMB0", "XMBT", "XMBN", "XMBR", "XMBP0", "XMBP", "XMYN", "XMYP"]
 
 
@@ -303,7 +360,7 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
     draw_w maps an instance base name to a drawn width (um) different from the netlist:
     used only to plant a mis-sized device in tests."""
     fets, mims = devices_of(d)
-    fets = _pairs(fets)
+    fets = _cluster(_pairs(fets))
     unknown = set(draw_w or {}) - {f.name for f in fets if not isinstance(f, PairFet)}
     if unknown:
         raise ValueError(f"draw_w names no single-cell device: {', '.join(sorted(unknown))}")
@@ -329,11 +386,12 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
         supply = "VSS" if f.kind == "n" else "VDD"
         w = (draw_w or {}).get(f.name)
         cells[f.name] = (_draw_pair(ly, f, f"{d.name}_{f.name[1:]}") if isinstance(f, PairFet)
-                         else _draw_fet(ly, f, f"{d.name}_{f.name[1:]}", supply, w))
+                         else _draw_fet(ly, f, f"{d.name}_{f.name[1:]}", supply, w,
+                                        tuple(_signal_nodes(fets))))
     nf_ = [f for f in fets if f.kind == "n"]
     pf_ = [f for f in fets if f.kind == "p"]
     wid = lambda f: cells[f.name][0].bbox().width()
-    n_rows = _partition(nf_, [wid(f) + N_GAP for f in nf_], k_pairs)
+    n_rows = _partition(nf_, [wid(f) + (ISO_GAP if _isolated(f) else N_GAP) for f in nf_], k_pairs)
     p_rows = _partition(pf_, [wid(f) + P_GAP for f in pf_], k_pairs)
 
     # reference points in cell coords: ring-bottom met1 of every fet cell is at the same y
@@ -355,11 +413,16 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
         x = x0
         nbot = min((cells[f.name][0].bbox().bottom for f in n_rows[k]), default=0)
         dy = y + RAIL_H + 300 - nbot
+        iso_right = None                     # right edge of the last isolated cell
         for f in n_rows[k]:
             c = cells[f.name][0]
+            if _isolated(f) and iso_right is not None:
+                x = max(x, iso_right + ISO_GAP)
             t = kdb.Trans(x - c.bbox().left, dy)
             n_place.append((f, t))
             x += c.bbox().width() + N_GAP
+            if _isolated(f):
+                iso_right = x - N_GAP
         n_top = max((cells[f.name][0].bbox().transformed(t).top for f, t in n_place), default=y + RAIL_H)
         # channel nets
         acc_n = [(net, t * kdb.Point(xx, yy), "met2") for f, t in n_place
@@ -451,6 +514,8 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
         ch["lo"] = n_top + CH_MARGIN
         ch["ty"] = {net: ch["lo"] + TRUNK_W // 2 + i * TRACK for net, i in ch["track"].items()}
         ch["hi"] = ch["lo"] + max(ch["ntracks"], 1) * TRACK
+        if any(_isolated(f) for f, _ in n_place):
+            ch["hi"] = max(ch["hi"], n_top + ISO_CH - CH_MARGIN)
         # P row, mirrored about x: cell y -> -y; its former bottom becomes the top
         ptop_cell = {f.name: cells[f.name][0].bbox() for f in ch["p"][0]}
         # cell top (channel side, pins) maps to the lowest point after mirror: -bbox.top
@@ -521,20 +586,23 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
         ye = ym + rows_ * (cl + MIM_GAP) - MIM_GAP
         # bottom plate: one met3 plane under all plates + a tab strip on the left
         rect(top, "met3", xm - 140 - MIM_TAB, ym - 140, xe + 140, ye + 140)
-        # top plates joined by met4 straps over the gaps (full rows and columns)
+        # top plates joined by narrow met4 straps (full rows) and the plates' left spines; as
+        # narrow as the current allows, since Magic counts met4 over the plates as coupling to
+        # the bottom plate (devices.mim_cap)
+        sp = D.MIM_SPINE
         for r in range(rows_):
             n_in_row = min(cols, mm.m - r * cols)
             yc = ym + r * (cl + MIM_GAP)
-            rect(top, "met4", xm, yc + cl // 2 - 1000, xm + (n_in_row - 1) * (cw + MIM_GAP) + cw,
-                 yc + cl // 2 + 1000)
-        rect(top, "met4", xm, ym, xm + 2000, ye if rows_ > 1 else ym + cl)
+            rect(top, "met4", xm, yc + cl // 2 - 300, xm + (n_in_row - 1) * (cw + MIM_GAP) + cw,
+                 yc + cl // 2 + 300)
+        rect(top, "met4", xm, ym, xm + sp, ye if rows_ > 1 else ym + cl)
         # CZ: via3 on its spine/trunk crossing (first channel holding it), met4 to the plates
         xs_ = spine_x[mm.top]
         k_cz = next(k for k, ch in enumerate(channels) if (k, mm.top) in blk.trunks)
         tyz = channels[k_cz]["ty"][mm.top]
         _cut(top, "via3", xs_, tyz, 200)
-        rect(top, "met4", xs_ - 200, tyz - 500, xm + 2000, tyz + 500)
-        rect(top, "met4", xm, min(tyz - 500, ym), xm + 2000, max(tyz + 500, ym + cl))
+        rect(top, "met4", xs_ - 200, tyz - 500, xm + sp, tyz + 500)
+        rect(top, "met4", xm, min(tyz - 500, ym), xm + sp, max(tyz + 500, ym + cl))
         # VSS: via2 array in the tab, met2 to the VSS spine
         xsv = spine_x[mm.bot]
         yv = ym + cl // 2 + (cl + MIM_GAP) * 0
@@ -566,6 +634,14 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
             if rn == net:
                 for dyc in (-160, 160):
                     _cut(top, "via1", xsn, rb.center().y + dyc, 150)
+
+    # ---- net labels on every internal trunk: Magic keeps the coupling capacitance of a
+    # labelled net and moves an unnamed net's coupling to the substrate (Magic issue #550),
+    # which made the post-layout figures optimistic
+    lab = top.layout().layer(*L["met3.label"])
+    for (k, net), tb in sorted(blk.trunks.items()):
+        if net not in signal_ports:
+            top.shapes(lab).insert(kdb.Text(net, kdb.Trans(tb.center().x, tb.center().y)))
 
     # ---- pins
     for pn in signal_ports:

@@ -45,16 +45,27 @@ class MimPins:
     bbox: kdb.Box
 
 
-def _strip(cell, xc: int, wf: int, y_lo: int, y_hi: int) -> None:
-    """A contacted S/D strip: licon+mcon column over diff, li, met1 from y_lo to y_hi."""
+def _strip(cell, xc: int, wf: int, y_lo: int, y_hi: int, rail: kdb.Box | None = None) -> None:
+    """A contacted S/D strip: licon+mcon column over diff, li, met1 from y_lo to y_hi.
+
+    With `rail` (a met1 rail above or below the diffusion) the strip is bare: li only, run
+    on to the rail and joined to it by one mcon, no met1 along the strip (less capacitance
+    on a signal node; adds about 0.25 kohm of li per 10 um strip, in parallel over the
+    strips)."""
     a = cut_array(cell, "licon", 170, 190, xc - 85, 60, xc + 85, wf - 60)
+    if rail is not None:
+        yc = rail.center().y
+        rect(cell, "li", xc - 85, min(a.bottom - 80, yc - 85), xc + 85, max(a.top + 80, yc + 85))
+        rect(cell, "mcon", xc - 85, yc - 85, xc + 85, yc + 85)
+        return
     cut_array(cell, "mcon", 170, 190, xc - 85, 60, xc + 85, wf - 60)
     rect(cell, "li", xc - 85, a.bottom - 80, xc + 85, a.top + 80)
     rect(cell, "met1", xc - 115, min(y_lo, a.bottom - 60), xc + 115, max(y_hi, a.top + 60))
 
 
-def _core(cell, wf: int, l: int, nfing: int, sd_impl: str):
-    """Diffusion, gates, strips, rails and the gate pad; returns (d, g, s) met1 boxes."""
+def _core(cell, wf: int, l: int, nfing: int, sd_impl: str, bare: str = ""):
+    """Diffusion, gates, strips, rails and the gate pad; returns (d, g, s) met1 boxes.
+    bare: "d" or "s" draws that terminal's strips bare (li to the rail, see _strip)."""
     pitch = SD + l
     xr = nfing * pitch + SD
     rect(cell, "diff", 0, 0, xr, wf)
@@ -66,9 +77,9 @@ def _core(cell, wf: int, l: int, nfing: int, sd_impl: str):
     for i in range(nfing + 1):
         xc = i * pitch + SD // 2
         if i % 2:
-            _strip(cell, xc, wf, 0, d_rail.top)
+            _strip(cell, xc, wf, 0, d_rail.top, d_rail if bare == "d" else None)
         else:
-            _strip(cell, xc, wf, s_rail.bottom, wf)
+            _strip(cell, xc, wf, s_rail.bottom, wf, s_rail if bare == "s" else None)
     for i in range(nfing):
         x0 = i * pitch + SD
         rect(cell, "poly", x0, -ENDCAP, x0 + l, bar_hi)
@@ -81,8 +92,11 @@ def _core(cell, wf: int, l: int, nfing: int, sd_impl: str):
     return d_rail, g_pad, s_rail
 
 
-def _ring(cell, inner: kdb.Box, tap_impl: str) -> kdb.Box:
-    """Tap ring (tap, licon, li, mcon, met1) just outside `inner`; returns the bottom met1 side."""
+def _ring(cell, inner: kdb.Box, tap_impl: str, side: int = 0,
+          met1_sides: tuple[int, ...] = (0, 1, 2, 3)) -> kdb.Box:
+    """Tap ring (tap, licon, li, mcon, met1) just outside `inner`; returns the met1 box of one
+    side (0 bottom, 1 top). Sides not in met1_sides stop at li (contacted tap, li ring closed
+    at the corners), with no mcon and no met1."""
     x1, y1, x2, y2 = inner.left, inner.bottom, inner.right, inner.top
     X1, Y1, X2, Y2 = x1 - RING_W, y1 - RING_W, x2 + RING_W, y2 + RING_W
     sides = [(X1, Y1, X2, y1), (X1, y2, X2, Y2), (X1, y1, x1, y2), (x2, y1, X2, y2)]
@@ -95,12 +109,14 @@ def _ring(cell, inner: kdb.Box, tap_impl: str) -> kdb.Box:
         cx1, cy1, cx2, cy2 = (a + 160, b + 120, c - 160, d - 120) if horiz else \
             (a + 120, b + 200, c - 120, d - 200)
         cut_array(cell, "licon", 170, 190, cx1, cy1, cx2, cy2)
-        cut_array(cell, "mcon", 170, 190, cx1, cy1, cx2, cy2)
         rect(cell, "li", a + 80, b + 80, c - 80, d - 80) if horiz else \
             rect(cell, "li", a + 80, b - 80, c - 80, d + 80)
+        if k not in met1_sides:
+            continue
+        cut_array(cell, "mcon", 170, 190, cx1, cy1, cx2, cy2)
         m1 = rect(cell, "met1", a + 60, b + 60, c - 60, d - 60) if horiz else \
             rect(cell, "met1", a + 60, b - 60, c - 60, d + 60)
-        bottom = m1 if k == 0 else bottom
+        bottom = m1 if k == side else bottom
     for a, b, c, d in ((X1 - IMPL, Y1 - IMPL, X2 + IMPL, y1 + IMPL),
                        (X1 - IMPL, y2 - IMPL, X2 + IMPL, Y2 + IMPL),
                        (X1 - IMPL, y1 + IMPL, x1 + IMPL, y2 - IMPL),
@@ -109,11 +125,14 @@ def _ring(cell, inner: kdb.Box, tap_impl: str) -> kdb.Box:
     return bottom
 
 
-def fet(cell: kdb.Cell, kind: str, w: float, l: float, nf: int = 1, m: int = 1) -> Pins:
+def fet(cell: kdb.Cell, kind: str, w: float, l: float, nf: int = 1, m: int = 1,
+        light_ring: bool = False, bare: str = "") -> Pins:
     """Draw an n/p g5v0d10v5 FET: w = total width of one device over its nf fingers (um).
 
     The m multipliers are drawn as more fingers of the same row (nf*m gates); the kit
-    line kit.fet(..., w, l, nf, m) is its schematic.
+    line kit.fet(..., w, l, nf, m) is its schematic. light_ring: met1 on the ring's bottom
+    side only (a body on a signal node: less wiring capacitance on it); bare: "d" or "s"
+    draws that terminal's strips without met1 (see _strip).
     """
     if kind not in ("n", "p"):
         raise ValueError("kind is 'n' or 'p'")
@@ -121,14 +140,14 @@ def fet(cell: kdb.Cell, kind: str, w: float, l: float, nf: int = 1, m: int = 1) 
     if abs(wf * nf - w * 1000) > 1 or wf < 420 or li_ < 500:
         raise ValueError(f"w/nf={w / nf:g} must be >= 0.42 on the 5 nm grid, l >= 0.5")
     sd_impl = "nsdm" if kind == "n" else "psdm"
-    d, g, s = _core(cell, wf, li_, nf * m, sd_impl)
-    return Pins(d, g, s, guard(cell, kind), cell.bbox())
+    d, g, s = _core(cell, wf, li_, nf * m, sd_impl, bare)
+    return Pins(d, g, s, guard(cell, kind, (0,) if light_ring else (0, 1, 2, 3)), cell.bbox())
 
 
-def guard(cell: kdb.Cell, kind: str) -> kdb.Box:
+def guard(cell: kdb.Cell, kind: str, met1_sides: tuple[int, ...] = (0, 1, 2, 3)) -> kdb.Box:
     """Tap ring around everything in the cell, nwell (pfet) and hvi; returns ring met1 (bottom)."""
     inner = cell.bbox().enlarged(RING_GAP, RING_GAP)
-    b = _ring(cell, inner, "psdm" if kind == "n" else "nsdm")
+    b = _ring(cell, inner, "psdm" if kind == "n" else "nsdm", 0, met1_sides)
     outer = inner.enlarged(RING_W, RING_W)
     if kind == "p":
         outer = outer.enlarged(NW_ENC, NW_ENC)
@@ -138,12 +157,79 @@ def guard(cell: kdb.Cell, kind: str) -> kdb.Box:
     return b
 
 
+# Isolated p-well (an NMOS whose body is not VSS): the NMOS and its p-tap ring (the p-well
+# body, strapped by the caller) over deep n-well, closed by an n-well ring with an n-tap ring
+# on the well supply. Rule numbers: KLayout sky130A_mr.drc name / Magic sky130A.tech name.
+#   ISO_HOLE   p-tap ring to the n-well hole edge 0.30: MV p-tap to nwell >= 0.13 (diff/tap.11);
+#              the NMOS diff is >= 0.34 from it (diff/tap.9) through RING_GAP + RING_W + 0.30;
+#              the n-tap ring sits 0.895 from the p-tap ring.
+#   ISO_NW_IN  n-well past the dnwell edge inwards 1.10: nwell hole enclosed by dnwell >= 1.03
+#              (KLayout nwell.6; Magic "N-well overlap of Deep N-well ... 1.03um inside", nwell.7)
+#   ISO_NW_OUT n-well past the dnwell edge outwards 0.50: >= 0.40 (Magic nwell.5a; no KLayout rule)
+#   n-well ring width 1.60 >= 0.84 (nwell.1); n-tap ring 0.41 centred in it: nwell encloses
+#              the MV n-tap by 0.595 >= 0.33 (diff/tap.19)
+#   dnwell: hole + 2 x 1.10 wide, >= 3.0 (KLayout dnwell.1, Magic dnwell.2)
+#   hvi over the whole well ring by 0.40 (KLayout nwell.9: HV n-well inside the hv marker;
+#              hvi.1 width >= 0.6)
+# Placement rules the block placer keeps (block.ISO_GAP, block.ISO_CH): dnwell to dnwell
+# >= 6.3 (KLayout dnwell.2, Magic dnwell.3); other n-well to dnwell >= 4.5 (Magic nwell.7,
+# "spacing allnwell dnwell 4500 surround_ok"); HV n-well to HV n-well >= 2.0 (Magic nwell.8).
+ISO_HOLE = 300
+ISO_NW_IN = 1100
+ISO_NW_OUT = 500
+ISO_NW_W = ISO_NW_IN + ISO_NW_OUT
+ISO_DNW_TO_EDGE = ISO_NW_OUT + HVI_ENC      # dnwell edge to the cell's (hvi) edge: 0.90
+
+
+@dataclass
+class IsoPins:
+    """The isolated well's n-tap ring: met1 of its top and bottom sides, the dnwell box."""
+    top: kdb.Box
+    bottom: kdb.Box
+    dnwell: kdb.Box
+
+
+def isolate(cell: kdb.Cell) -> IsoPins:
+    """Put everything in the cell (an NMOS with its p-tap ring) into an isolated p-well:
+    dnwell under it, an n-well ring over the dnwell edge with an n-tap ring, hvi over all."""
+    ptap = kdb.Region(cell.begin_shapes_rec(cell.layout().layer(*L["tap"]))).bbox()
+    if ptap.empty():
+        raise ValueError("isolate: the cell has no p-tap ring")
+    hole = ptap.enlarged(ISO_HOLE, ISO_HOLE)
+    nw = hole.enlarged(ISO_NW_W, ISO_NW_W)
+    for a, b, c, d in ((nw.left, nw.bottom, nw.right, hole.bottom),
+                       (nw.left, hole.top, nw.right, nw.top),
+                       (nw.left, hole.bottom, hole.left, hole.top),
+                       (hole.right, hole.bottom, nw.right, hole.top)):
+        rect(cell, "nwell", a, b, c, d)
+    dnw = hole.enlarged(ISO_NW_IN, ISO_NW_IN)
+    rect(cell, "dnwell", dnw.left, dnw.bottom, dnw.right, dnw.top)
+    inner = hole.enlarged((ISO_NW_W - RING_W) // 2, (ISO_NW_W - RING_W) // 2)
+    bot = _ring(cell, inner, "nsdm", 0)
+    top = _ring_side(inner, 1)
+    hv = nw.enlarged(HVI_ENC, HVI_ENC)
+    rect(cell, "hvi", hv.left, hv.bottom, hv.right, hv.top)
+    return IsoPins(top, bot, dnw)
+
+
+def _ring_side(inner: kdb.Box, k: int) -> kdb.Box:
+    """The met1 box _ring draws on side k (0 bottom, 1 top) around `inner`."""
+    X1, X2 = inner.left - RING_W, inner.right + RING_W
+    if k == 0:
+        return kdb.Box(X1 + 60, inner.bottom - RING_W + 60, X2 - 60, inner.bottom - 60)
+    return kdb.Box(X1 + 60, inner.top + 60, X2 - 60, inner.top + RING_W - 60)
+
+
 def nfet(cell, w, l, nf=1, m=1) -> Pins:
     return fet(cell, "n", w, l, nf, m)
 
 
 def pfet(cell, w, l, nf=1, m=1) -> Pins:
     return fet(cell, "p", w, l, nf, m)
+
+
+MIM_SPINE = 1000          # met4 spine on the plate's left edge (nm)
+MIM_STRIP_PITCH = 8000    # met4 strip pitch over the plate (nm)
 
 
 def mim_cap(cell: kdb.Cell, w: float, l: float, tab: float = 2.0) -> MimPins:
@@ -157,8 +243,20 @@ def mim_cap(cell: kdb.Cell, w: float, l: float, tab: float = 2.0) -> MimPins:
         raise ValueError("capm sides must be >= 1 um")
     rect(cell, "capm", 0, 0, cw, cl)
     m3 = rect(cell, "met3", -140 - um(tab), -140, cw + 140, cl + 140)
-    cut_array(cell, "via3", 200, 200, 140, 140, cw - 140, cl - 140)
-    top = rect(cell, "met4", 0, 0, cw, cl)
+    # Top plate contacted by via3 rows under met4 strips joined by a left spine, not by a full
+    # met4 plate: Magic's sky130A extraction orders the MiM planes out of order (its tech file
+    # says so) and counts met4-over-met3 coupling where capm shields it, 0.087 fF/um^2, a
+    # parasitic of 5 % of C on the filter's capacitor node with a full plate. Strips cover
+    # about 1/6 of the plate; what remains is counted (the conservative side).
+    spine = min(cw, MIM_SPINE)
+    top = rect(cell, "met4", 0, 0, spine, cl)
+    cut_array(cell, "via3", 200, 200, 140, 140, spine - 140, cl - 140)
+    n = max(1, (cl - 280) // MIM_STRIP_PITCH)
+    for k in range(n + 1):
+        yc = snap(140 + 300 + k * (cl - 880) / max(n, 1)) if n else cl // 2
+        rect(cell, "met4", 0, yc - 300, cw, yc + 300)
+        if cw - 140 - spine >= 200:
+            cut_array(cell, "via3", 200, 200, spine, yc - 235, cw - 140, yc + 235)
     bot = kdb.Box(m3.left, m3.bottom, -140, m3.top)
     return MimPins(top, bot, cell.bbox())
 
@@ -173,4 +271,5 @@ def label(cell: kdb.Cell, pins, names: dict[str, str] | None = None) -> None:
             pin(cell, metals.get(f, "met1"), getattr(pins, f), net)
 
 
-__all__ = ["Pins", "MimPins", "fet", "guard", "nfet", "pfet", "mim_cap", "label", "L", "snap"]
+__all__ = ["Pins", "MimPins", "IsoPins", "fet", "guard", "isolate", "nfet", "pfet", "mim_cap",
+           "label", "L", "snap"]

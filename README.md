@@ -46,6 +46,16 @@ A design is a YAML file of the `FilterDesign` dataclass (`filtertune/design.py`)
 `{w, l, nf}` per device group). Every field is validated: a bad one stops the run with its
 name, value and allowed range, and nothing is written.
 
+## Sign-off instances
+
+`make test` signs off the default section (IB 100 uA, 10 pF). `make test-instances` signs off the
+two instances that differ from it in both C and bias, `tests/cases/instance_low.yaml` (IB 40 uA,
+15 pF) and `tests/cases/instance_high.yaml` (IB 200 uA, 20 pF), about 10 minutes each on 2 cores,
+so they stay outside the 60-minute CI gate. The spec table's limits are written for the
+default section; rows marked `scales_with: f0` (tuning range, times 10 pF / C) or
+`scales_with: ib` (supply current and THD amplitude, times IB / 100 uA) are scaled for an
+instance by `design.limit_scales`, with the engineering reason beside each row.
+
 ## Layout of the code
 
 | module | what |
@@ -89,7 +99,8 @@ worktree and runs its fault test: every line must read "fault let through".
 | an internal trunk cut | `tests/test_block_signoff.py` | netgen LVS | LVS verdict forced clean |
 | met2 spacing 0.12 um (< 0.14, m2.2) | `tests/test_block_signoff.py` | Magic DRC and KLayout DRC, each | each deck's count forced to 0 |
 | OTA input pair at half width | `tests/test_filter_benches.py` (`tests/cases/fault_ota_half.yaml`) | spec rows `f0_max` (9.54 MHz < 10 at ss_hot) and `vm_hp_gain` (-1.02 dB at ss_hot) | both row limits |
-| a TAM/TIM/VM design (NMOS body on VCM) | `tests/test_design.py` | generate writes no GDS (NO_LAYOUT.txt), signoff exits 2: no silent layout shorting VCM to VSS | |
+| TAM layout with the deep n-well omitted (NMOS body shorted to the substrate) | `tests/test_modes_layout.py` | netgen LVS (DRC clean on both decks) | |
+| a body the generator cannot draw (neither row supply nor source) | `tests/test_design.py` | `Unsupported`: generate writes no GDS (NO_LAYOUT.txt), signoff exits 2 | |
 | device mis-sized, net shorted or opened, MV diff and met1 spacing (device cells) | `tests/test_layout_devices.py` | LVS; Magic DRC, KLayout DRC | |
 | ngspice missing, PDK_ROOT unset, failed measurement, non-convergence | `tests/test_errors.py` | clear error, exit 2 | |
 | schematic device edited in xschem | `tests/test_xschem.py` | netgen compare of xschem's netlist | |
@@ -110,13 +121,22 @@ klayout.db; gdstk is not used. Dask (`dask[distributed]`, PyPI) is imported only
   (`KNOWN_OPEN` in `tests/test_filter_benches.py`, strict both ways); what was tried is in
   docs/pll_design.md, "Session 3".
 - f0 targets (`--f0`) are capped at 12 MHz at the default bias: above it the loop's parasitic
-  poles peak the HP response past +1 dB after layout at ff_cold (13 MHz measured +1.05 dB).
-- The TAM, TIM and VM sections have no layout yet: their resistors' NMOS has its body on VCM,
-  which needs an isolated p-well over deep n-well that `layout/devices.py` does not draw.
-  `generate` writes `NO_LAYOUT.txt` for them instead of a GDS, and `signoff` refuses them; the
-  CM section (the default, and the PLL's VCO and slave) is laid out and signed off.
-- Parasitic extraction is Magic's R+C flow (extresist) as signed off in session 1. Its known
-  caveats are unchanged (Magic issue #550: coupling capacitance of unnamed nets moved to the
-  substrate; the MIM's met4-over-met3 area counted as CZ-VSS capacitance by the kit's tech file
-  plane order, IHP-Open-PDK #853). The post-layout rows of the default section are in spec with
-  it; the figures are in `docs/hand_analysis.md` and the closing note of issue 4.
+  poles peak the HP response past +1 dB after layout at ff_cold (13 MHz measured +1.05 dB,
+  session 3's extraction without internal-net capacitance; not re-measured).
+- Post-layout figures with every internal net labelled (session 4). Before, the block's
+  internal nets had no label and Magic's R+C extraction gave an unlabelled net no capacitance
+  (the capacitor node's lumped C was written as 0 F): the post-layout columns of sessions 1 to 3
+  held wiring resistance but not wiring capacitance. With labels the default section's f0
+  drops 6 % after layout and `f0_tracking` fails at tt (-10.3 %) and ff_cold (-11.5 %); the
+  gate holds exactly those two rows as known post-layout failures (`KNOWN_OPEN_POST` in
+  `tests/test_block_signoff.py`). Of the 0.32 pF the extraction puts on the capacitor node,
+  about 0.3 pF is met4-over-met3 coupling that Magic counts over the MIM plates, where the capm
+  plate shields it (the kit's Magic tech file puts the MiM planes out of order; measured on a
+  lone tile, docs/hand_analysis.md). It is kept, on the conservative side; the MIM top plate is
+  now contacted through met4 strips, which cut the node's extracted total from 0.58 to 0.32 pF.
+- TAM, TIM and VM are laid out (the resistors' NMOS in an isolated p-well over deep n-well,
+  `layout/devices.isolate`), DRC 0 on both decks and LVS clean; post-layout VM is in spec, TAM
+  fails `tam_hp_gain` (+1.45 dB tt, +2.94 dB ff_cold) and `tam_hp_f0`, TIM fails
+  `tim_f0_tracking` (-15.5 % tt, -17.9 % ff_cold) and `tim_ap_flatness` at ff_cold (2.42 dB).
+- Magic issue #550 (coupling of unnamed nets) is moot now that every net is named; the kit's
+  MIM plane order (IHP-Open-PDK #853 describes the same effect) is the remaining caveat.

@@ -106,6 +106,21 @@ AP phase at the predicted f0: -90 deg minus the tracking error expressed in phas
 (d phi = 2 arctan(f/f0) slope: 1 % of f0 = 0.57 deg), so -4.7 % is about -92.7 deg. Limit
 -90 +- 10 deg. The second-order AP doubles it: -180 +- 20 deg.
 
+Post-layout, session 4 (every internal net labelled, see below): -6.0 / -5.3 / -6.8 % f0
+shift, tracking -10.3 / -9.3 / -11.5 % (tt / ss_hot / ff_cold): the capacitor node carries 0.32 pF in the extraction,
+almost all of it Magic's met4-over-met3 count over the MIM plates (next paragraph).
+
+Extraction of the capacitor node. Until session 3 the block's internal nets had no label, and
+Magic's extraction with extresist gave an unlabelled net no capacitance at all (the lumped C of
+the capacitor node was written as 0 F), so the post-layout figures above held wiring
+resistance but no wiring capacitance on internal nets. Every routed net now carries a label.
+On a lone 28.72 um MIM tile with a full met4 top plate the extraction then reports 72 fF from
+top to bottom plate and 76 fF from top plate to substrate besides the MIM device: met4 over
+met3 at 84 aF/um^2 (the kit tech file's overlap table), where the capm plate in between
+shields the two; the tech file's note says the MiM layers are put out of plane order on
+purpose. The top plate is now contacted by four met4 strips and a spine (53 fF per tile
+remains, 0.32 pF on the 6 tiles of 10 pF): it is kept in the figures, on the conservative side.
+
 ## AP flatness
 
 |AP| at low frequency is the LP path gain, at high frequency the HP path gain; with cascoded

@@ -21,13 +21,19 @@ def mode_design(d: design.FilterDesign, mode: str) -> design.FilterDesign:
     return d.with_(mode=mode, name=f"{d.name}_{mode.lower()}")
 
 
-def _measure(d: design.FilterDesign, mode: str, corner: str, run_dir: str, full: bool) -> dict:
-    form = filter_bench.FULL if full else filter_bench.SHORT
+def bench_plan(d: design.FilterDesign, mode: str) -> dict:
+    """The benches of one mode (PLAN), with the TAM cascade's second section as a CM design
+    (spec row tam_ap2_phase_f0, paper Fig. 19b)."""
     plan = dict(PLAN[mode])
     if plan["ap2"] == "CM":
         plan["ap2"] = mode_design(d, "CM")
+    return plan
+
+
+def _measure(d: design.FilterDesign, mode: str, corner: str, run_dir: str, full: bool) -> dict:
+    form = filter_bench.FULL if full else filter_bench.SHORT
     return filter_bench.measure(mode_design(d, mode), kit.corner(corner), Path(run_dir),
-                                form, **plan)
+                                form, **bench_plan(d, mode))
 
 
 def _pll(corner: str, run_dir: str) -> dict:

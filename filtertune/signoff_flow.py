@@ -14,7 +14,7 @@ from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 from . import filter_bench, kit, signoff as so, spec
-from .check import PLAN
+from .check import bench_plan
 from .design import FilterDesign, limit_scales
 from .layout import block
 
@@ -41,14 +41,10 @@ def wrap_extracted(spice: Path, d: FilterDesign) -> str:
 
 
 def _bench(d: FilterDesign, corner: str, run_dir: str, dut: str | None, fixed) -> dict:
-    """The short benches `filtertune check` runs for d's mode (check.PLAN): the TAM section's
-    second-order AP drives a CM section (spec row tam_ap2_phase_f0, paper Fig. 19b), which
-    stays a schematic while the TAM section is the extracted layout."""
-    plan = dict(PLAN[d.mode])
-    if plan["ap2"] == "CM":
-        plan["ap2"] = d.with_(mode="CM", name=f"{d.name}_cm")
+    """The short benches `filtertune check` runs for d's mode; a TAM cascade's second (CM)
+    section stays a schematic while the TAM section is the extracted layout."""
     return filter_bench.measure(d, kit.corner(corner), Path(run_dir), filter_bench.SHORT,
-                                dut=dut, fixed=fixed, **plan)
+                                dut=dut, fixed=fixed, **bench_plan(d, d.mode))
 
 
 def _figs_for_spec(f: dict, d: FilterDesign) -> dict:

@@ -20,12 +20,7 @@ def default_dir(tmp_path_factory):
 
 # Rows known to fail, with the open issue that holds them. Strict: the set of failing rows must
 # be exactly this one, so a new failure fails the gate and a fixed one forces this list to go.
-KNOWN_OPEN = {
-    # a regression of session 3 (the PLL's rows; docs/pll_design.md, "Session 3"): with the
-    # cascoded sections the tuning loop hunts at ff_cold around VC = 1.0 V (the bottom of its
-    # range, IB about 40 uA for 8 MHz) and does not lock in 20 us
-    ("lock_time", "ff_cold"), ("slave_master_error", "ff_cold"),
-}
+KNOWN_OPEN: set[tuple[str, str]] = set()   # session 4 closed the PLL's ff_cold rows
 
 
 def test_default_in_spec_at_three_corners(default_dir):

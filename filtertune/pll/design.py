@@ -24,7 +24,8 @@ class PLLDesign:
     section: the FilterDesign of the two master VCO sections (CM mode).
     slave:   the slave section (default: the section, renamed <name>_slave).
     split_master / split_slave: PMOS units of the bias splitter per master section and for
-             the slave (their ratio is the master/slave mirror ratio; 16/16 = 1).
+             the slave (their ratio is the master/slave mirror ratio; 16/16 = 1; 20/16:
+             the ring runs slow by the inverting stage's lag, docs/pll_design.md).
     inv_r_ohm: load resistor of the VCO's inverting stage (AP2 current -> voltage);
              with the limiter pair it sets the small-signal loop gain (start-up margin).
     inv_bias: limit current of the inverting stage (its amplitude limit) as a fraction of IB.
@@ -35,9 +36,9 @@ class PLLDesign:
     lf_r_ohm: float = 12e3
     lf_c1_pf: float = 80.0
     lf_c2_pf: float = 8.0
-    split_master: int = 16
-    split_slave: int = 14
-    inv_r_ohm: float = 5e3
+    split_master: int = 20
+    split_slave: int = 16
+    inv_r_ohm: float = 12e3
     inv_bias: float = 0.25
     section: FilterDesign = field(default_factory=lambda: FilterDesign(name="pllsec"))
     slave: FilterDesign | None = None

@@ -115,11 +115,11 @@ klayout.db; gdstk is not used. Dask (`dask[distributed]`, PyPI) is imported only
 
 ## Known open points
 
-- The tuning PLL does not lock at ff_cold with the cascoded sections (session 3's regression):
-  the loop hunts around VC = 1.0 V, the bottom of the V-to-I's range. tt and ss_hot lock. The
-  gate holds `lock_time` and `slave_master_error` at ff_cold as the only known failures
-  (`KNOWN_OPEN` in `tests/test_filter_benches.py`, strict both ways); what was tried is in
-  docs/pll_design.md, "Session 3".
+- The tuning PLL locks at the three corners since session 4 (VCO inverting-stage R 12 kohm,
+  splitter 20/16), but its ff_cold acquisition is marginal: about half of the neighbouring loops
+  tried (loop-filter R +-1 kohm, C2 12 pF, other splitter ratios) hunt at VC = 1.0 V; the slave
+  error spreads 4.6 % over the corners (+2.84 % at ss_hot against +-3 %) and ss_hot's supply is
+  4.83 mA against 5 mA. docs/pll_design.md, "Session 4".
 - f0 targets (`--f0`) are capped at 12 MHz at the default bias: above it the loop's parasitic
   poles peak the HP response past +1 dB after layout at ff_cold (13 MHz measured +1.05 dB,
   session 3's extraction without internal-net capacitance; not re-measured).

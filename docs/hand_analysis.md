@@ -234,12 +234,11 @@ PFD, CP and V-to-I 0.7 mA: 3.5 mA (hand); limit 5 mA.
 
 As built (docs/pll_design.md): the measured Kvco was a third of the hand value, so the loop
 filter is R = 12 kOhm, C1 = 80 pF, C2 = 8 pF and the reference 8 MHz (ss_hot inside the supply
-row). With the cascoded sections the VCO's inverting-stage resistor is 5 kOhm (3.5 kOhm gave
-a 6 mV ring at ff_cold's lock bias, IB = 40 uA) and the slave's splitter share 14/16 (the
-master runs slow by its limiter's compression). Measured: tt lock 11.2 us, slave -1.2 %;
-ss_hot 10.4 us, +0.8 %; ff_cold does not lock (a regression of session 3, open): the loop hunts around
-VC = 1.0 V with 0.3 .. 0.4 V of ripple, at the bottom of the V-to-I where the ring's amplitude
-is small and the comparator sees extra FB edges (PFD traces in the issue's note).
+row). With the cascoded sections the VCO's inverting-stage resistor is 12 kOhm (the ring's
+start-up gain at ff_cold's lock bias, IB = 25 .. 37 uA: 3.5 and 5 kOhm left it hunting) and the
+splitter 20/16 (the master runs slow by the inverting stage's lag). Measured: tt lock 7.1 us,
+slave -0.17 %; ss_hot 10.7 us, +2.84 %; ff_cold 12.3 us, -1.80 % (docs/pll_design.md,
+"Session 4", with the acquisition margins).
 
 ## Active resistors (TAM, TIM, VM)
 

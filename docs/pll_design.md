@@ -122,3 +122,37 @@ The trapezoidal integrator also produced a numerical state at ff_cold: at an FB 
 alternated in sign every step and VC walked from 0.9 V to 5.3 V in 3 ns. The lock bench now runs
 Gear (`.options method=gear`), about 40 % slower, which keeps that state out; the slave is no
 longer in the lock transient (its f0 is the AC bench at the locked VC), which saves a third.
+
+## Session 4: ff_cold locks (R = 12 kohm, splitter 20/16)
+
+What held ff_cold: the lock trace (20 us, R = 6 kohm in the loop filter) shows clean FB edges,
+but the ring nearly stops between them: OUT moves by 0.1 .. 0.3 V, with whole periods of a few
+mV, so FB comes at 4 .. 5 MHz against the 8 MHz reference while VC sits at 1.0 V. The PFD, charge
+pump and loop filter alone at ff_cold (ideal REF 8 MHz, FB 5 / 7 / 9 MHz from VC = 1.0 V, 4 us)
+pull VC to 1.73 / 1.63 / 0.45 V: they work; the ring's start-up margin at the bottom of its bias
+range (IB about 25 .. 37 uA) is what is missing. Its small-signal loop gain is gm R of the
+limiter pair (weak inversion, gm about Ilim/(n Vt)) times |AP|^2 = 1: R sets it.
+
+Open loop at ff_cold (`vco_tuning`, VC = 0.98 / 1.03 / 1.1 V, IB 24 / 33 / 47 uA), OTA swing:
+R = 5 kohm 4.5 / 31 / 42 mV; 7.5 kohm 33 / 40 / 46 mV; Ilim = IB/2 raises the swing but
+compresses the sections and drops f (5.8 instead of 7.3 MHz at 1.03 V), so Ilim stays IB/4.
+Loop-filter R alone (5, 6, 8 kohm with the 5 kohm ring) did not lock ff_cold.
+
+Lock transients at ff_cold (20 us, Gear), ring R and splitter master/slave:
+| ring R | split | loop filter | ff_cold |
+|---|---|---|---|
+| 7.5 k | 32/27 | nominal | hunts, VC 1.02 V |
+| 10 k | 32/26 | nominal | locks 9.8 us |
+| 10 k | 21/17 | nominal / R 6 k / C2 20 p / Icp 10 uA | hunts / locks 16.8 us / hunts / hunts |
+| 10 k | 32/26 | R 6 k / R 8 k | hunts / hunts |
+| 10 k | 16/13 | nominal | locks 10.8 us |
+| 12 k | 20/16 | nominal / C2 12 p / R 11 k / R 10 k | locks 12.3 / 12.9 / 17.4 us / hunts |
+| 12 k | 29/23 | nominal / C2 12 p / R 11 k / R 13 k | locks 15.1 us / hunts / hunts / hunts |
+| 15 k | 21/17, 19/15 | nominal | locks 12.9, 12.1 us |
+
+Chosen: R = 12 kohm, splitter 20/16 (the ring lags more with R, so the master runs at a higher
+bias than the slave for the same f0). Measured: tt lock 7.1 us, slave -0.17 %, 2.88 mA;
+ss_hot 10.7 us, +2.84 %, 4.83 mA; ff_cold 12.3 us, -1.80 %, 1.92 mA. Left open: the acquisition at
+ff_cold is marginal (of the neighbouring loops above, about half hunt), the slave error spreads
+4.6 % over the corners against +-3 % (ss_hot sits 0.16 % inside), and ss_hot's supply is
+4.83 mA against 5 mA.

@@ -10,8 +10,9 @@ make run     # set-up, generate the default design into build/default, run its b
 make test    # set-up, then the landing gate: unit tests, all benches and the PLL at tt/ss_hot/ff_cold, Monte Carlo, block sign-off, planted faults
 ```
 
-`make test` took 12 min 26 s on 2 cores (a clean clone in a fresh venv, `taskset -c 0,1 bash
-.ci/run`; the three PLL lock transients are most of it). `make run` takes about 4 minutes (the tt lock transient). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and
+`make test` took 51 min 4 s on 2 cores (a clean clone in a fresh venv, `taskset -c 0,1 bash
+.ci/run`, session 4; the three PLL lock transients, 20 us of Gear at 160 steps per reference
+period, are 38 min of it; the previous landing's CI ran its gate in 27 min). `make run` takes about 4 minutes (the tt lock transient). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and
 xschem on PATH and the sky130A kit under `$PDK_ROOT`
 (default `/opt/pdk`). `make setup` installs the Python packages with pip (PyYAML, NumPy,
 matplotlib, klayout; pytest and dask[distributed] for the tests). `.ci/run` calls `make test`.
@@ -99,7 +100,7 @@ worktree and runs its fault test: every line must read "fault let through".
 | an internal trunk cut | `tests/test_block_signoff.py` | netgen LVS | LVS verdict forced clean |
 | met2 spacing 0.12 um (< 0.14, m2.2) | `tests/test_block_signoff.py` | Magic DRC and KLayout DRC, each | each deck's count forced to 0 |
 | OTA input pair at half width | `tests/test_filter_benches.py` (`tests/cases/fault_ota_half.yaml`) | spec rows `f0_max` (9.54 MHz < 10 at ss_hot) and `vm_hp_gain` (-1.02 dB at ss_hot) | both row limits |
-| TAM layout with the deep n-well omitted (NMOS body shorted to the substrate) | `tests/test_modes_layout.py` | netgen LVS (DRC clean on both decks) | |
+| TAM layout with the deep n-well omitted (NMOS body shorted to the substrate) | `tests/test_modes_layout.py` | netgen LVS (DRC clean on both decks) | LVS verdict forced clean |
 | a body the generator cannot draw (neither row supply nor source) | `tests/test_design.py` | `Unsupported`: generate writes no GDS (NO_LAYOUT.txt), signoff exits 2 | |
 | device mis-sized, net shorted or opened, MV diff and met1 spacing (device cells) | `tests/test_layout_devices.py` | LVS; Magic DRC, KLayout DRC | |
 | ngspice missing, PDK_ROOT unset, failed measurement, non-convergence | `tests/test_errors.py` | clear error, exit 2 | |

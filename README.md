@@ -12,7 +12,7 @@ make test    # set-up, then the landing gate: unit tests, all benches and the PL
 
 `make test` took 51 min 4 s on 2 cores (a clean clone in a fresh venv, `taskset -c 0,1 bash
 .ci/run`, session 4; the three PLL lock transients, 20 us of Gear at 160 steps per reference
-period, are 38 min of it; the previous landing's CI ran its gate in 27 min). `make run` takes about 4 minutes (the tt lock transient). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and
+period, are most of the filter-bench stage's 38 min; the previous landing's CI ran its gate in 27 min). `make run` takes about 4 minutes (the tt lock transient). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and
 xschem on PATH and the sky130A kit under `$PDK_ROOT`
 (default `/opt/pdk`). `make setup` installs the Python packages with pip (PyYAML, NumPy,
 matplotlib, klayout; pytest and dask[distributed] for the tests). `.ci/run` calls `make test`.

@@ -193,3 +193,23 @@ def test_rc_extraction_carries_resistance_and_capacitance(signed, design):
     text = (OUT / "default" / f"{design.name}.post.spice").read_text()
     elements = [l.split()[0][0].upper() for l in text.splitlines() if l[:1].isalpha()]
     assert elements.count("R") > 100 and elements.count("C") > 100
+
+
+def node_cap_ff(spice_text: str, net: str) -> float:
+    """Total extracted capacitance (fF) on every node of `net` (net, net.t1, net.n2 ...)."""
+    mult = {"a": 1e-3, "f": 1.0, "p": 1e3}
+    total = 0.0
+    for ln in spice_text.splitlines():
+        t = ln.split()
+        if len(t) >= 4 and t[0][:1].upper() == "C" and net in (t[1].split(".")[0], t[2].split(".")[0]):
+            v = t[3].lower()
+            total += float(v[:-1]) * mult[v[-1]] if v[-1] in mult else float(v) * 1e15
+    return total
+
+
+def test_internal_net_carries_wiring_capacitance(signed, design):
+    """The capacitor node CZ is internal: without its label Magic wrote its lumped capacitance
+    as 0 F and 52 fF of resistor-node caps remained (session 4's finding); labelled, it carries
+    its wiring and the counted met4-over-plate coupling: 320 fF."""
+    text = (OUT / "default" / f"{design.name}.post.spice").read_text()
+    assert node_cap_ff(text, "CZ") > 100

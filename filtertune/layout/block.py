@@ -255,7 +255,7 @@ def _draw_fet(ly: kdb.Layout, f: Fet, cell_name: str, supply: str, w_draw: float
     An NMOS with its body off VSS (the active resistors' NMOS, body = source = VCM) gets an
     isolated p-well (devices.isolate): its p-tap ring is strapped to the source and the
     n-well ring around the deep n-well is tied to ISO_WELL through one more channel pin ("w").
-    A drain or source on one of `signal_nodes` gets bare strips (devices._strip)."""
+    A current-source drain on one of `signal_nodes` gets bare strips (devices._strip)."""
     if f.b not in (supply, f.s):
         raise Unsupported(f"{f.name}: body {f.b} is neither the row supply {supply} nor the "
                           f"source {f.s}; only a body on the source can be drawn (own ring)")
@@ -382,12 +382,13 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
 
     # ---- device cells
     cells = {}
+    sig = tuple(_signal_nodes(fets))
     for f in fets:
         supply = "VSS" if f.kind == "n" else "VDD"
         w = (draw_w or {}).get(f.name)
         cells[f.name] = (_draw_pair(ly, f, f"{d.name}_{f.name[1:]}") if isinstance(f, PairFet)
                          else _draw_fet(ly, f, f"{d.name}_{f.name[1:]}", supply, w,
-                                        tuple(_signal_nodes(fets))))
+                                        sig))
     nf_ = [f for f in fets if f.kind == "n"]
     pf_ = [f for f in fets if f.kind == "p"]
     wid = lambda f: cells[f.name][0].bbox().width()
@@ -635,9 +636,9 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
                 for dyc in (-160, 160):
                     _cut(top, "via1", xsn, rb.center().y + dyc, 150)
 
-    # ---- net labels on every internal trunk: Magic keeps the coupling capacitance of a
-    # labelled net and moves an unnamed net's coupling to the substrate (Magic issue #550),
-    # which made the post-layout figures optimistic
+    # ---- net labels on every internal trunk: Magic's R+C extraction (extresist) gave an
+    # unlabelled net's lumped capacitance as 0 F (capacitor node: 52 fF left of 320 fF), so
+    # the post-layout figures missed most of the internal nets' capacitance
     lab = top.layout().layer(*L["met3.label"])
     for (k, net), tb in sorted(blk.trunks.items()):
         if net not in signal_ports:

@@ -92,15 +92,15 @@ def _core(cell, wf: int, l: int, nfing: int, sd_impl: str, bare: str = ""):
     return d_rail, g_pad, s_rail
 
 
-def _ring(cell, inner: kdb.Box, tap_impl: str, side: int = 0,
-          met1_sides: tuple[int, ...] = (0, 1, 2, 3)) -> kdb.Box:
-    """Tap ring (tap, licon, li, mcon, met1) just outside `inner`; returns the met1 box of one
-    side (0 bottom, 1 top). Sides not in met1_sides stop at li (contacted tap, li ring closed
-    at the corners), with no mcon and no met1."""
+def _ring(cell, inner: kdb.Box, tap_impl: str,
+          met1_sides: tuple[int, ...] = (0, 1, 2, 3)) -> dict[int, kdb.Box]:
+    """Tap ring (tap, licon, li, mcon, met1) just outside `inner`; returns the met1 box per
+    side drawn (0 bottom, 1 top, 2 left, 3 right). Sides not in met1_sides stop at li
+    (contacted tap, li ring closed at the corners), with no mcon and no met1."""
     x1, y1, x2, y2 = inner.left, inner.bottom, inner.right, inner.top
     X1, Y1, X2, Y2 = x1 - RING_W, y1 - RING_W, x2 + RING_W, y2 + RING_W
     sides = [(X1, Y1, X2, y1), (X1, y2, X2, Y2), (X1, y1, x1, y2), (x2, y1, X2, y2)]
-    bottom = None
+    m1_sides = {}
     for k, (a, b, c, d) in enumerate(sides):
         rect(cell, "tap", a, b, c, d)
         horiz = k < 2
@@ -116,13 +116,13 @@ def _ring(cell, inner: kdb.Box, tap_impl: str, side: int = 0,
         cut_array(cell, "mcon", 170, 190, cx1, cy1, cx2, cy2)
         m1 = rect(cell, "met1", a + 60, b + 60, c - 60, d - 60) if horiz else \
             rect(cell, "met1", a + 60, b - 60, c - 60, d + 60)
-        bottom = m1 if k == side else bottom
+        m1_sides[k] = m1
     for a, b, c, d in ((X1 - IMPL, Y1 - IMPL, X2 + IMPL, y1 + IMPL),
                        (X1 - IMPL, y2 - IMPL, X2 + IMPL, Y2 + IMPL),
                        (X1 - IMPL, y1 + IMPL, x1 + IMPL, y2 - IMPL),
                        (x2 - IMPL, y1 + IMPL, X2 + IMPL, y2 - IMPL)):
         rect(cell, tap_impl, a, b, c, d)
-    return bottom
+    return m1_sides
 
 
 def fet(cell: kdb.Cell, kind: str, w: float, l: float, nf: int = 1, m: int = 1,
@@ -147,7 +147,7 @@ def fet(cell: kdb.Cell, kind: str, w: float, l: float, nf: int = 1, m: int = 1,
 def guard(cell: kdb.Cell, kind: str, met1_sides: tuple[int, ...] = (0, 1, 2, 3)) -> kdb.Box:
     """Tap ring around everything in the cell, nwell (pfet) and hvi; returns ring met1 (bottom)."""
     inner = cell.bbox().enlarged(RING_GAP, RING_GAP)
-    b = _ring(cell, inner, "psdm" if kind == "n" else "nsdm", 0, met1_sides)
+    b = _ring(cell, inner, "psdm" if kind == "n" else "nsdm", met1_sides)[0]
     outer = inner.enlarged(RING_W, RING_W)
     if kind == "p":
         outer = outer.enlarged(NW_ENC, NW_ENC)
@@ -205,19 +205,10 @@ def isolate(cell: kdb.Cell) -> IsoPins:
     dnw = hole.enlarged(ISO_NW_IN, ISO_NW_IN)
     rect(cell, "dnwell", dnw.left, dnw.bottom, dnw.right, dnw.top)
     inner = hole.enlarged((ISO_NW_W - RING_W) // 2, (ISO_NW_W - RING_W) // 2)
-    bot = _ring(cell, inner, "nsdm", 0)
-    top = _ring_side(inner, 1)
+    m1 = _ring(cell, inner, "nsdm")
     hv = nw.enlarged(HVI_ENC, HVI_ENC)
     rect(cell, "hvi", hv.left, hv.bottom, hv.right, hv.top)
-    return IsoPins(top, bot, dnw)
-
-
-def _ring_side(inner: kdb.Box, k: int) -> kdb.Box:
-    """The met1 box _ring draws on side k (0 bottom, 1 top) around `inner`."""
-    X1, X2 = inner.left - RING_W, inner.right + RING_W
-    if k == 0:
-        return kdb.Box(X1 + 60, inner.bottom - RING_W + 60, X2 - 60, inner.bottom - 60)
-    return kdb.Box(X1 + 60, inner.top + 60, X2 - 60, inner.top + RING_W - 60)
+    return IsoPins(m1[1], m1[0], dnw)
 
 
 def nfet(cell, w, l, nf=1, m=1) -> Pins:
@@ -244,16 +235,16 @@ def mim_cap(cell: kdb.Cell, w: float, l: float, tab: float = 2.0) -> MimPins:
     rect(cell, "capm", 0, 0, cw, cl)
     m3 = rect(cell, "met3", -140 - um(tab), -140, cw + 140, cl + 140)
     # Top plate contacted by via3 rows under met4 strips joined by a left spine, not by a full
-    # met4 plate: Magic's sky130A extraction orders the MiM planes out of order (its tech file
-    # says so) and counts met4-over-met3 coupling where capm shields it, 0.087 fF/um^2, a
-    # parasitic of 5 % of C on the filter's capacitor node with a full plate. Strips cover
-    # about 1/6 of the plate; what remains is counted (the conservative side).
+    # met4 plate: Magic's sky130A extraction puts the MiM planes out of order (its tech file
+    # says so) and counts met4-over-met3 coupling where capm shields it. Measured on one
+    # 28.72 um plate: 148 fF top-plate parasitic with a full met4 plate, 53 fF with the strips
+    # (their fringe keeps the rest); what remains is counted (the conservative side).
     spine = min(cw, MIM_SPINE)
     top = rect(cell, "met4", 0, 0, spine, cl)
     cut_array(cell, "via3", 200, 200, 140, 140, spine - 140, cl - 140)
     n = max(1, (cl - 280) // MIM_STRIP_PITCH)
-    for k in range(n + 1):
-        yc = snap(140 + 300 + k * (cl - 880) / max(n, 1)) if n else cl // 2
+    for k in range(n + 1):                       # n + 1 strips, first and last at the edges
+        yc = snap(440 + k * (cl - 880) / n)
         rect(cell, "met4", 0, yc - 300, cw, yc + 300)
         if cw - 140 - spine >= 200:
             cut_array(cell, "via3", 200, 200, spine, yc - 235, cw - 140, yc + 235)

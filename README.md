@@ -125,9 +125,10 @@ klayout.db; gdstk is not used. Dask (`dask[distributed]`, PyPI) is imported only
   poles peak the HP response past +1 dB after layout at ff_cold (13 MHz measured +1.05 dB,
   session 3's extraction without internal-net capacitance; not re-measured).
 - Post-layout figures with every internal net labelled (session 4). Before, the block's
-  internal nets had no label and Magic's R+C extraction gave an unlabelled net no capacitance
-  (the capacitor node's lumped C was written as 0 F): the post-layout columns of sessions 1 to 3
-  held wiring resistance but not wiring capacitance. With labels the default section's f0
+  internal nets had no label and Magic's R+C extraction wrote an unlabelled net's lumped
+  capacitance as 0 F, keeping only the small node caps of its resistor network (capacitor
+  node: 52 fF unlabelled, 320 fF labelled): the post-layout columns of sessions 1 to 3 held
+  wiring resistance but most of the internal nets' capacitance was missing. With labels the default section's f0
   drops 6 % after layout and `f0_tracking` fails at tt (-10.3 %) and ff_cold (-11.5 %); the
   gate holds exactly those two rows as known post-layout failures (`KNOWN_OPEN_POST` in
   `tests/test_block_signoff.py`). Of the 0.32 pF the extraction puts on the capacitor node,

@@ -111,9 +111,9 @@ shift, tracking -10.3 / -9.3 / -11.5 % (tt / ss_hot / ff_cold): the capacitor no
 almost all of it Magic's met4-over-met3 count over the MIM plates (next paragraph).
 
 Extraction of the capacitor node. Until session 3 the block's internal nets had no label, and
-Magic's extraction with extresist gave an unlabelled net no capacitance at all (the lumped C of
-the capacitor node was written as 0 F), so the post-layout figures above held wiring
-resistance but no wiring capacitance on internal nets. Every routed net now carries a label.
+Magic's extraction with extresist wrote an unlabelled net's lumped capacitance as 0 F and kept
+only the node caps of its resistor network (capacitor node: 52 fF, against 320 fF labelled), so
+the post-layout figures above missed most of the internal nets' wiring capacitance. Every routed net now carries a label.
 On a lone 28.72 um MIM tile with a full met4 top plate the extraction then reports 72 fF from
 top to bottom plate and 76 fF from top plate to substrate besides the MIM device: met4 over
 met3 at 84 aF/um^2 (the kit tech file's overlap table), where the capm plate in between

@@ -83,19 +83,11 @@ def test_nominal_lvs_clean(signed):
         "lvs": signed["lvs_verdict"], "post_layout_spec_ok": signed["spec_ok"]}))
 
 
-# Post-layout rows known to fail (issue 4, open). Strict: the failing set must be exactly this
-# one. Since every internal net carries a label, Magic keeps its capacitance (unlabelled nets
-# had none: session 4's finding), and the capacitor node gets about 0.3 pF more, most of it
-# met4-over-met3 coupling that Magic counts over the MIM plates (README, Known open points):
-# f0 drops 6 % after layout and tracking passes -10 % at tt and ff_cold.
-KNOWN_OPEN_POST = {("f0_tracking", "tt"), ("f0_tracking", "ff_cold")}
-
-
 def test_nominal_post_layout_rows_in_spec(signed):
     measured = [r for r in signed["rows"] if r["status"] != "pending"]
     assert measured
-    bad = {(r["parameter"], r["corner"]) for r in measured if r["status"] != "pass"}
-    assert bad == KNOWN_OPEN_POST, sorted(bad ^ KNOWN_OPEN_POST)
+    bad = [(r["parameter"], r["corner"], r["value"]) for r in measured if r["status"] != "pass"]
+    assert not bad, bad
     assert {r["corner"] for r in measured} == set(signoff_flow.CORNERS)
     md = (OUT / "default" / "signoff.md").read_text()
     assert "LVS" in md and "Area" in md
@@ -207,9 +199,36 @@ def node_cap_ff(spice_text: str, net: str) -> float:
     return total
 
 
+def mim_top_net(spice_text: str) -> str:
+    """The net on the MIM top plate, whatever Magic named it (CZ when labelled)."""
+    for ln in spice_text.splitlines():
+        t = ln.split()
+        if len(t) > 3 and "cap_mim_m3_1" in t[3]:
+            return t[1].split(".")[0]
+    raise AssertionError("no MIM device in the extracted netlist")
+
+
+# Magic's R+C extraction (extresist) writes an unlabelled net's lumped capacitance as 0 F and
+# keeps only the node caps of its resistor network; block.build labels every internal trunk.
+CZ_MIN_FF = 100
+
+
 def test_internal_net_carries_wiring_capacitance(signed, design):
-    """The capacitor node CZ is internal: without its label Magic wrote its lumped capacitance
-    as 0 F and 52 fF of resistor-node caps remained (session 4's finding); labelled, it carries
-    its wiring and the counted met4-over-plate coupling: 320 fF."""
+    """The capacitor node CZ is internal; labelled, it carries its wiring and the MIM top
+    plates' fringe (160 fF measured, session 5)."""
     text = (OUT / "default" / f"{design.name}.post.spice").read_text()
-    assert node_cap_ff(text, "CZ") > 100
+    assert mim_top_net(text) == "CZ"
+    assert node_cap_ff(text, "CZ") > CZ_MIN_FF
+
+
+def test_planted_fault_unlabelled_nets_lose_their_capacitance(design, base):
+    """The same layout with the internal-net labels deleted: the capacitor node (found by the
+    MIM device, since it has lost its name) keeps under CZ_MIN_FF, so the check above catches
+    a block drawn without them."""
+    ly, top, gds = _copy(base, "unlabelled")
+    top.shapes(ly.layer(*L["met3.label"])).clear()
+    ly.write(str(gds))
+    text = signoff.extract_rc(gds, design.name, gds.parent, signoff_flow.SUPPLY_NETS).read_text()
+    net = mim_top_net(text)
+    assert net != "CZ"
+    assert 0 < node_cap_ff(text, net) < CZ_MIN_FF

@@ -50,7 +50,8 @@ def ports(d: FilterDesign) -> list[str]:
 
 # Routing geometry (nm)
 TRUNK_W = 400           # met3 trunk width (via2/via3 enclosure 100)
-TRACK = 700             # track pitch (met3 space 300)
+TRACK = 1000            # track pitch: met3 space 600 (the rule's 300 doubled: the coupling
+                        # between neighbouring trunks was 0.45 % of f0 post-layout, measured)
 VERT_W = 300            # met2/met4 vertical width
 SPINE_W = 400
 SPINE_PITCH = 800
@@ -169,6 +170,23 @@ def devices_of(d: FilterDesign) -> tuple[list[Fet], list[Mim]]:
         else:
             fets[base] = f
     return list(fets.values()), list(mims.values())
+
+
+def groups(d: FilterDesign) -> dict[str, int]:
+    """Functional group of every device base name: the sections of the netlist (exccta's bias,
+    X input, XP, XN and OTA, the filter's resistors), each opened by its comment line."""
+    out, g, prev_comment = {}, 0, False
+    for ln in flt.netlist(d).splitlines():
+        t = ln.split()
+        if not t:
+            continue
+        is_comment = t[0].startswith("*")
+        if is_comment and not prev_comment:
+            g += 1
+        prev_comment = is_comment
+        if t[0][0] == "X":
+            out.setdefault(re.sub(r"_\d+$", "", t[0]), g)
+    return out
 
 
 def _pairs(fets: list[Fet]) -> list[Fet]:
@@ -294,15 +312,42 @@ def _draw_fet(ly: kdb.Layout, f: Fet, cell_name: str, supply: str, w_draw: float
     return c, acc, stub, p
 
 
-def _partition(items: list, widths: list[int], k: int) -> list[list]:
-    total = sum(widths)
-    out = [[] for _ in range(k)]
-    acc = 0
-    for it, w in zip(items, widths):
-        idx = min(k - 1, int((acc + w / 2) * k / total)) if total else 0
-        out[idx].append(it)
-        acc += w
-    return out
+def _partition(fets: list[Fet], widths: dict[str, int], group: dict[str, int],
+               k: int) -> tuple[list[list], list[list]]:
+    """N and P rows of k row pairs: the placement order cut into k slices, each slice one row
+    pair (its NMOS in the N row, its PMOS in the P row), the cuts chosen so that the widest
+    row is as narrow as it can be. Cuts fall only between functional groups (groups), and one
+    cut list serves both rows, so a group (an X terminal with its mirrors and Z copies, the
+    OTA) stays in one pair and its internal nets in one channel, without a spine."""
+    n = len(fets)
+    pre = {t: [0] for t in "np"}
+    for f in fets:
+        for t in "np":
+            pre[t].append(pre[t][-1] + (widths[f.name] if f.kind == t else 0))
+
+    def cost(a: int, b: int) -> int:            # widest row of the pair holding fets[a:b]
+        return max(pre[t][b] - pre[t][a] for t in "np")
+
+    # best[j][i]: narrowest widest row placing fets[:i] in j pairs; cut[j][i]: its last cut
+    inf = float("inf")
+    best = [[inf] * (n + 1) for _ in range(k + 1)]
+    cut = [[0] * (n + 1) for _ in range(k + 1)]
+    best[0][0] = 0
+    for j in range(1, k + 1):
+        for i in range(n + 1):
+            for a in range(i):                  # no pair left empty
+                if 0 < a and group[fets[a - 1].name] == group[fets[a].name]:
+                    continue
+                c = max(best[j - 1][a], cost(a, i))
+                if c < best[j][i]:
+                    best[j][i], cut[j][i] = c, a
+    bounds, i = [], n
+    for j in range(k, 0, -1):
+        bounds.append((cut[j][i], i))
+        i = cut[j][i]
+    slices = [fets[a:b] for a, b in reversed(bounds)]
+    return ([[f for f in sl if f.kind == "n"] for sl in slices],
+            [[f for f in sl if f.kind == "p"] for sl in slices])
 
 
 def _tracks(intervals: dict[str, tuple[int, int]]) -> dict[str, int]:
@@ -331,7 +376,7 @@ def _signal_nodes(fets: list[Fet]) -> list[str]:
     return nodes
 
 
-def _cluster(fets: list[Fet]) -> list[Fet]:
+def _cluster(fets: list[Fet], gid: dict[str, object]) -> list[Fet]:
     """Placement order: the cells on each active resistor's signal node (the drain of an
     isolated NMOS: XP in TAM/VM, HP/LP/AP in TIM/VM) first, one group per node, the isolated
     cell last in its group; then every other cell in netlist order. These nodes carry the
@@ -339,19 +384,22 @@ def _cluster(fets: list[Fet]) -> list[Fet]:
     30 fF more on XP lifts the HP gain at 10 f0 by 0.45 dB at tt, 0.85 dB at ff_cold); at the
     left end of the first row pair they get short trunks in one channel and no spine, and the
     output ports are already at the left edge. Designs without isolated cells (CM) keep the
-    netlist order."""
+    netlist order.
+
+    A cluster takes cells out of their functional groups (gid, updated in place): the group
+    most of its cells come from (its home) follows the clusters, and clusters and homes become
+    one group, so no row-pair cut separates a cluster from the mirrors its cells belong to (cut
+    apart, the X stage's mirror gates TXP/BTXP needed spines and TAM's HP gain rose 1 dB)."""
     out: list[Fet] = []
+    homes = []
     for n in _signal_nodes(fets):
         group = [f for f in fets if f not in out and not isinstance(f, PairFet) and n in (f.d, f.s)]
         out += sorted(group, key=_isolated)            # stable: isolated cells last
-    return out + [f for f in fets if f not in out]
-
-
-ORDER = ["XMB0", "XMBT", "XMBN", "XMBR", "XMBP0", "XMBP", "XMYN", "XMYP"]
-
-
-def _order_key(f: Fet, names: list[str]):
-    return names.index(f.name)
+        ids = [gid[f.name] for f in group if not _isolated(f)]
+        homes.append(max(ids, key=ids.count))
+    home = [f for f in fets if f not in out and gid[f.name] in homes]
+    gid.update({f.name: "signal" for f in out + home})
+    return out + home + [f for f in fets if f not in out and f not in home]
 
 
 def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = None) -> Block:
@@ -360,7 +408,10 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
     draw_w maps an instance base name to a drawn width (um) different from the netlist:
     used only to plant a mis-sized device in tests."""
     fets, mims = devices_of(d)
-    fets = _cluster(_pairs(fets))
+    fets = _pairs(fets)
+    grp = groups(d)
+    gid = {f.name: grp[f.a.name if isinstance(f, PairFet) else f.name] for f in fets}
+    fets = _cluster(fets, gid)
     unknown = set(draw_w or {}) - {f.name for f in fets if not isinstance(f, PairFet)}
     if unknown:
         raise ValueError(f"draw_w names no single-cell device: {', '.join(sorted(unknown))}")
@@ -378,7 +429,6 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
     ly.dbu = 0.001
     top = ly.create_cell(d.name)
     blk = Block(ly, top, k_pairs=k_pairs)
-    names = [f.name for f in fets]          # netlist order keeps functional groups together
 
     # ---- device cells
     cells = {}
@@ -389,11 +439,9 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
         cells[f.name] = (_draw_pair(ly, f, f"{d.name}_{f.name[1:]}") if isinstance(f, PairFet)
                          else _draw_fet(ly, f, f"{d.name}_{f.name[1:]}", supply, w,
                                         sig))
-    nf_ = [f for f in fets if f.kind == "n"]
-    pf_ = [f for f in fets if f.kind == "p"]
-    wid = lambda f: cells[f.name][0].bbox().width()
-    n_rows = _partition(nf_, [wid(f) + (ISO_GAP if _isolated(f) else N_GAP) for f in nf_], k_pairs)
-    p_rows = _partition(pf_, [wid(f) + P_GAP for f in pf_], k_pairs)
+    gap = lambda f: P_GAP if f.kind == "p" else ISO_GAP if _isolated(f) else N_GAP
+    n_rows, p_rows = _partition(fets, {f.name: cells[f.name][0].bbox().width() + gap(f)
+                                       for f in fets}, gid, k_pairs)
 
     # reference points in cell coords: ring-bottom met1 of every fet cell is at the same y
     ring_y = {k: None for k in "np"}
@@ -587,16 +635,15 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
         ye = ym + rows_ * (cl + MIM_GAP) - MIM_GAP
         # bottom plate: one met3 plane under all plates + a tab strip on the left
         rect(top, "met3", xm - 140 - MIM_TAB, ym - 140, xe + 140, ye + 140)
-        # top plates joined by narrow met4 straps (full rows) and the plates' left spines; as
-        # narrow as the current allows, since Magic counts met4 over the plates as coupling to
-        # the bottom plate (devices.mim_cap)
+        # top plates: each column's plate spines (devices.mim_cap) joined by a met4 spine over
+        # them, the columns by a met4 bus above the array; no met4 crosses a plate elsewhere
         sp = D.MIM_SPINE
-        for r in range(rows_):
-            n_in_row = min(cols, mm.m - r * cols)
-            yc = ym + r * (cl + MIM_GAP)
-            rect(top, "met4", xm, yc + cl // 2 - 300, xm + (n_in_row - 1) * (cw + MIM_GAP) + cw,
-                 yc + cl // 2 + 300)
-        rect(top, "met4", xm, ym, xm + sp, ye if rows_ > 1 else ym + cl)
+        bus = (ye + 340, ye + 1340) if cols > 1 else (ye, ye)
+        for cidx in range(cols):
+            xc = xm + cidx * (cw + MIM_GAP)
+            rect(top, "met4", xc, ym, xc + sp, bus[1])
+        if cols > 1:
+            rect(top, "met4", xm, bus[0], xm + (cols - 1) * (cw + MIM_GAP) + sp, bus[1])
         # CZ: via3 on its spine/trunk crossing (first channel holding it), met4 to the plates
         xs_ = spine_x[mm.top]
         k_cz = next(k for k, ch in enumerate(channels) if (k, mm.top) in blk.trunks)
@@ -606,8 +653,7 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
         rect(top, "met4", xm, min(tyz - 500, ym), xm + sp, max(tyz + 500, ym + cl))
         # VSS: via2 array in the tab, met2 to the VSS spine
         xsv = spine_x[mm.bot]
-        yv = ym + cl // 2 + (cl + MIM_GAP) * 0
-        ytab = ym + min(cl // 2, 3000) if False else ym + 1500
+        ytab = ym + 1500
         tab_x1, tab_x2 = xm - 140 - MIM_TAB, xm - 140
         cut_array(top, "via2", 200, 200, tab_x1 + 300, ytab - 600, tab_x2 - 400, ytab + 600)
         rect(top, "met2", xsv - SPINE_W // 2, ytab - 800, tab_x2 - 250, ytab + 800)

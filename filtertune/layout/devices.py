@@ -220,11 +220,10 @@ def pfet(cell, w, l, nf=1, m=1) -> Pins:
 
 
 MIM_SPINE = 1000          # met4 spine on the plate's left edge (nm)
-MIM_STRIP_PITCH = 8000    # met4 strip pitch over the plate (nm)
 
 
 def mim_cap(cell: kdb.Cell, w: float, l: float, tab: float = 2.0) -> MimPins:
-    """cap_mim_m3_1 of w x l um: capm over met3, via3 array to a met4 top plate.
+    """cap_mim_m3_1 of w x l um: capm over met3, a via3 column to a met4 spine on its left edge.
 
     The met3 bottom plate gets a `tab`-um extension on its left side for connection;
     keep other met3 >= 1.34 um from the capm edge (capm.11).
@@ -234,20 +233,15 @@ def mim_cap(cell: kdb.Cell, w: float, l: float, tab: float = 2.0) -> MimPins:
         raise ValueError("capm sides must be >= 1 um")
     rect(cell, "capm", 0, 0, cw, cl)
     m3 = rect(cell, "met3", -140 - um(tab), -140, cw + 140, cl + 140)
-    # Top plate contacted by via3 rows under met4 strips joined by a left spine, not by a full
-    # met4 plate: Magic's sky130A extraction puts the MiM planes out of order (its tech file
-    # says so) and counts met4-over-met3 coupling where capm shields it. Measured on one
-    # 28.72 um plate: 148 fF top-plate parasitic with a full met4 plate, 53 fF with the strips
-    # (their fringe keeps the rest); what remains is counted (the conservative side).
+    # The top plate is contacted along one edge only, with no met4 over the rest of it: Magic's
+    # sky130A extraction puts the MiM planes out of order (its tech file says so) and counts
+    # met4 over the plate as coupling to the bottom plate, where capm shields it. Measured on
+    # one 28.72 um plate, top-plate parasitic: 148 fF with a full met4 plate, 53 fF with met4
+    # strips at 8 um pitch, 13 fF with this edge spine. One via3 column carries the plate's
+    # signal current (about 12 uA per 1.7 pF plate at 100 mV and 11 MHz).
     spine = min(cw, MIM_SPINE)
     top = rect(cell, "met4", 0, 0, spine, cl)
     cut_array(cell, "via3", 200, 200, 140, 140, spine - 140, cl - 140)
-    n = max(1, (cl - 280) // MIM_STRIP_PITCH)
-    for k in range(n + 1):                       # n + 1 strips, first and last at the edges
-        yc = snap(440 + k * (cl - 880) / n)
-        rect(cell, "met4", 0, yc - 300, cw, yc + 300)
-        if cw - 140 - spine >= 200:
-            cut_array(cell, "via3", 200, 200, spine, yc - 235, cw - 140, yc + 235)
     bot = kdb.Box(m3.left, m3.bottom, -140, m3.top)
     return MimPins(top, bot, cell.bbox())
 

@@ -14,6 +14,7 @@ CASES=(
 "lvs_short|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = True/|tests/test_block_signoff.py::test_planted_short_between_two_nets_fails_lvs"
 "lvs_open|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = True/|tests/test_block_signoff.py::test_planted_open_trunk_fails_lvs"
 "lvs_dnwell|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = True/|tests/test_modes_layout.py::test_planted_fault_dnwell_omitted_fails_lvs"
+"label_cap|tests/test_block_signoff.py|s/^CZ_MIN_FF = 100/CZ_MIN_FF = 0/|tests/test_block_signoff.py::test_planted_fault_unlabelled_nets_lose_their_capacitance"
 "drc_magic|filtertune/signoff.py|s/    return max(count, len(msgs)), msgs/    return 0, []/|tests/test_block_signoff.py::test_planted_met2_spacing_below_rule_both_decks"
 "drc_klayout|filtertune/signoff.py|s/    return _lyrdb_items(report)/    return 0, []/|tests/test_block_signoff.py::test_planted_met2_spacing_below_rule_both_decks"
 "rows_f0_max_vm_hp_gain|spec/datasheet.yaml|/^  f0_max:/,/spec:/s/spec: .*/spec: {}/;/^  vm_hp_gain:/,/spec:/s/spec: .*/spec: {}/|tests/test_filter_benches.py::test_planted_fault_half_ota_pair_fails"

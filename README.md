@@ -98,6 +98,7 @@ worktree and runs its fault test: every line must read "fault let through".
 | key device (ZP+ copy MZPPP, sets alpha_P) drawn 10 % narrow | `tests/test_block_signoff.py` | netgen LVS property comparison | property errors ignored |
 | two trunks shorted by a met3 bar | `tests/test_block_signoff.py` | netgen LVS | LVS verdict forced clean |
 | an internal trunk cut | `tests/test_block_signoff.py` | netgen LVS | LVS verdict forced clean |
+| internal-net labels deleted (Magic then drops the nets' lumped capacitance) | `tests/test_block_signoff.py` | capacitor node carries > 100 fF after R+C extraction (49 fF unlabelled, 160 fF labelled) | threshold set to 0 |
 | met2 spacing 0.12 um (< 0.14, m2.2) | `tests/test_block_signoff.py` | Magic DRC and KLayout DRC, each | each deck's count forced to 0 |
 | OTA input pair at half width | `tests/test_filter_benches.py` (`tests/cases/fault_ota_half.yaml`) | spec rows `f0_max` (9.54 MHz < 10 at ss_hot) and `vm_hp_gain` (-1.02 dB at ss_hot) | both row limits |
 | TAM layout with the deep n-well omitted (NMOS body shorted to the substrate) | `tests/test_modes_layout.py` | netgen LVS (DRC clean on both decks) | LVS verdict forced clean |

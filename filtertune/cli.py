@@ -5,7 +5,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import check, datasheet, design, generate, targets
+from . import check, datasheet, design, generate, mc, targets
 from .kit import KitError
 from .ngspice import SimError
 
@@ -58,8 +58,7 @@ def main(argv: list[str] | None = None) -> int:
         if a.cmd == "datasheet":
             print(f"wrote {datasheet.write(a.dir)}")
             return 0
-        if a.mc < 2:
-            raise design.DesignError(f"--mc = {a.mc} is invalid: allowed >= 2 samples")
+        mc.validate(a.mc, a.seed)
         return check.check(a.dir, [s for s in a.corners.split(",") if s], a.full, a.mc, a.seed,
                            not a.no_pll)
     except (ValueError, KitError, SimError, FileNotFoundError) as e:   # DesignError is a ValueError
@@ -75,6 +74,7 @@ def _floats(text: str) -> list[float]:
 
 
 def _sweep(a) -> int:
+    mc.validate(a.mc, 1)
     base = design.load(a.config)
     ds = [targets.plan(f, base) for f in _floats(a.f0)]
     ex = None

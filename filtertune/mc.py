@@ -13,11 +13,15 @@ from pathlib import Path
 
 from . import filter as flt
 from . import ngspice
-from .design import FilterDesign
+from .design import DesignError, FilterDesign
 from .kit import Corner, fet
 
 FIGURES = ("slave_master_mc",)   # spec figures this bench measures
 SPLIT_UNITS = 16   # PMOS units per bias copy: 0.4 % mismatch each (docs/hand_analysis.md)
+# Sample k of seed S draws with ngspice seed S * SEED_STRIDE + k, so two seeds give disjoint
+# sample sets (seed + k made seeds 1 and 2 share 29 of 30 samples) as long as runs <= stride.
+SEED_STRIDE = 1000
+SEED_MAX = 1_000_000
 
 
 def bias_split(d: FilterDesign, n: int) -> str:
@@ -34,6 +38,13 @@ def bias_split(d: FilterDesign, n: int) -> str:
     return "\n".join(lines + [f".ends {d.name}_split", ""])
 
 
+def validate(runs: int, seed: int) -> None:
+    if not 2 <= runs <= SEED_STRIDE:
+        raise DesignError(f"--mc = {runs} is invalid: allowed 2 .. {SEED_STRIDE} samples")
+    if not 0 <= seed <= SEED_MAX:
+        raise DesignError(f"--seed = {seed} is invalid: allowed 0 .. {SEED_MAX}")
+
+
 def deck(master: FilterDesign, slave: FilterDesign, c: Corner, runs: int, seed: int) -> str:
     vcm = c.vdd / 2
     loads = [f"V{o}{s} {o}{s} 0 {vcm:g}" for s in "MS" for o in ("HP", "LP", "AP")]
@@ -47,7 +58,7 @@ def deck(master: FilterDesign, slave: FilterDesign, c: Corner, runs: int, seed: 
         f"XS INS VCM HPS LPS APS IBS VDD 0 {slave.name}",
         ".control", "let k = 0",
         f"dowhile k < {runs}",
-        f"  let s = {seed} + k",
+        f"  let s = {seed * SEED_STRIDE} + k",
         "  setseed $&s", "  reset",
         "  ac dec 40 100k 300Meg",
         "  let rm = cph(-i(vapm))", "let pm = 180/pi*(rm - rm[0])",
@@ -60,6 +71,7 @@ def deck(master: FilterDesign, slave: FilterDesign, c: Corner, runs: int, seed: 
 def run(master: FilterDesign, slave: FilterDesign, c: Corner, run_dir: Path,
         runs: int = 30, seed: int = 1) -> dict:
     """Slave-to-master f0 error over `runs` mismatch samples: mean, sigma, worst, 3 sigma (%)."""
+    validate(runs, seed)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "corner.lib").write_text(Corner(c.name, c.fet, c.cap, c.temp, c.vdd,
                                                mismatch=True).lib_text())

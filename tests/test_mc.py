@@ -16,8 +16,16 @@ def _run(tmp_path, seed, runs=4):
 def test_same_seed_same_numbers_other_seed_other_numbers(tmp_path):
     a, b, c = _run(tmp_path, 5), _run(tmp_path / "again", 5), _run(tmp_path, 6)
     assert a["mc_err"] == b["mc_err"]
-    assert a["mc_err"] != c["mc_err"]
+    assert not set(a["mc_err"]) & set(c["mc_err"])        # neighbouring seeds share no sample
     assert len(set(a["mc_err"])) == len(a["mc_err"])      # every sample is a new draw
+
+
+@pytest.mark.parametrize("runs, seed", [(1, 1), (mc.SEED_STRIDE + 1, 1), (30, -1)])
+def test_bad_monte_carlo_arguments_are_named(tmp_path, runs, seed):
+    """Runs beyond the seed stride would overlap the next seed's samples: refused up front."""
+    with pytest.raises(design.DesignError, match="--mc|--seed"):
+        mc.validate(runs, seed)
+    assert cli.main(["check", str(tmp_path), "--mc", str(runs), "--seed", str(seed)]) == 2
 
 
 def test_planted_fault_missized_slave_ota_fails_mc_row(tmp_path):

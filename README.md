@@ -123,23 +123,30 @@ klayout.db; gdstk is not used. Dask (`dask[distributed]`, PyPI) is imported only
   error spreads 4.6 % over the corners (+2.84 % at ss_hot against +-3 %) and ss_hot's supply is
   4.83 mA against 5 mA. docs/pll_design.md, "Session 4".
 - f0 targets (`--f0`) are capped at 12 MHz at the default bias: above it the loop's parasitic
-  poles peak the HP response past +1 dB after layout at ff_cold (13 MHz measured +1.05 dB,
-  session 3's extraction without internal-net capacitance; not re-measured).
-- Post-layout figures with every internal net labelled (session 4). Before, the block's
-  internal nets had no label and Magic's R+C extraction wrote an unlabelled net's lumped
-  capacitance as 0 F, keeping only the small node caps of its resistor network (capacitor
-  node: 52 fF unlabelled, 320 fF labelled): the post-layout columns of sessions 1 to 3 held
-  wiring resistance but most of the internal nets' capacitance was missing. With labels the default section's f0
-  drops 6 % after layout and `f0_tracking` fails at tt (-10.3 %) and ff_cold (-11.5 %); the
-  gate holds exactly those two rows as known post-layout failures (`KNOWN_OPEN_POST` in
-  `tests/test_block_signoff.py`). Of the 0.32 pF the extraction puts on the capacitor node,
-  about 0.3 pF is met4-over-met3 coupling that Magic counts over the MIM plates, where the capm
-  plate shields it (the kit's Magic tech file puts the MiM planes out of order; measured on a
-  lone tile, docs/hand_analysis.md). It is kept, on the conservative side; the MIM top plate is
-  now contacted through met4 strips, which cut the node's extracted total from 0.58 to 0.32 pF.
+  poles peak the HP response past +1 dB after layout at ff_cold. The default section (10.9 MHz
+  at tt, 15.0 MHz post-layout at ff_cold) measures +0.977 dB there (session 5), so the cap has
+  no margin left at ff_cold.
+- Post-layout, the default section and the two instances are in spec on every row the filter
+  benches measure (session 5; `tests/test_block_signoff.py` holds all of them), with thin
+  margins at ff_cold: `f0_tracking` -9.28 % against -10 %, `hp_gain` +0.977 dB against +1 dB.
+  The two rows pull against each other on some nets (TAIL, TRXP and D1 capacitance move them in
+  opposite directions; CZ, IN, TXP, BTXP and D2 capacitance hurts both: docs/hand_analysis.md,
+  "Post-layout, session 5"). What bought the margin: the MIM top plates contacted along one edge
+  (the capacitor node from 320 to 160 fF extracted), one cut list for the N and P rows at
+  functional-group boundaries (an X terminal or the OTA in one row pair: its mirror gates need
+  no spine), met3 trunks 0.6 um apart instead of 0.3. Circuit fixes that would add margin cost
+  Monte Carlo margin, which has little (`slave_master_mc` 2.83 .. 4.35 % over seeds 1 .. 5
+  against 5 %): OTA loads at L = 0.5 um (+0.9 % tracking, -0.12 dB HP peaking, MC 5.24 % against
+  4.51 % on the same samples); narrower OTA cascodes (+0.7 %, MC 5.25 %, PLL slave error +3.74 %
+  at ss_hot); narrower cascode-bias diodes (-0.2 dB HP peaking, MC 5.58 %).
+- Monte Carlo seeds draw disjoint sample sets since session 5 (sample k of seed S uses ngspice
+  seed 1000 S + k; before, S + k made seeds 1 and 2 share 29 of 30 samples). The gate reports
+  seed 1 (2.83 %); docs/hand_analysis.md, "Master-slave error", has the spread over seeds.
 - TAM, TIM and VM are laid out (the resistors' NMOS in an isolated p-well over deep n-well,
-  `layout/devices.isolate`), DRC 0 on both decks and LVS clean; post-layout VM is in spec, TAM
-  fails `tam_hp_gain` (+1.45 dB tt, +2.94 dB ff_cold) and `tam_hp_f0`, TIM fails
-  `tim_f0_tracking` (-15.5 % tt, -17.9 % ff_cold) and `tim_ap_flatness` at ff_cold (2.42 dB).
-- Magic issue #550 (coupling of unnamed nets) is moot now that every net is named; the kit's
-  MIM plane order (IHP-Open-PDK #853 describes the same effect) is the remaining caveat.
+  `layout/devices.isolate`), DRC 0 on both decks and LVS clean; post-layout VM is in spec (24
+  rows), TIM fails `tim_f0_tracking` at ff_cold (-15.38 % against -15 %), TAM fails
+  `tam_hp_gain` (+1.16 dB tt, +2.52 dB ff_cold) and `tam_hp_f0`: its XP node carries 95 fF of
+  extracted wiring and straps, a zero at 1/(2 pi R1 C) = 170 MHz (16 f0 at tt) with R1 = 10
+  kohm, whose rise (+1.4 dB at 10 f0 by hand) the HP row's f0 .. 10 f0 band takes in.
+- Magic issue #550 (coupling of unnamed nets) is moot now that every net is named; the kit's MIM
+  plane order (IHP-Open-PDK #853 describes the same effect) is the remaining caveat.

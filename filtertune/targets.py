@@ -17,10 +17,10 @@ from . import check, generate
 from .design import C_MAX_PF, IB_MAX_UA, IB_MIN_UA, DesignError, FilterDesign, f0_hand, gm_hand
 
 C_MIN_PF = 2.0    # below it the 0.2 pF on the capacitor node moves f0 by more than 10 %
-F0_MAX_HZ = 12e6  # the loop's parasitic poles (500 .. 750 MHz, docs/hand_analysis.md, Mirror
-                  # gain) peak the HP response after layout as f0 rises at the default bias:
-                  # 13 MHz (8.4 pF) measured +1.05 dB HP gain at ff_cold, 20 MHz (5.5 pF)
-                  # -11.4 % tracking at tt; the default 11 MHz section +0.96 dB
+F0_MAX_HZ = 11e6  # the loop's parasitic poles (500 .. 750 MHz, docs/hand_analysis.md, Mirror
+                  # gain) peak the HP response after layout as f0 rises at the default bias.
+                  # Signed off at ff_cold (session 5): 11 MHz (9.94 pF) +0.981 dB HP gain and
+                  # -9.32 % tracking, in spec; 12 MHz (9.11 pF) +1.043 dB and -10.02 %, out
 
 
 def tuning_range(base: FilterDesign) -> tuple[float, float]:

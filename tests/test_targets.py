@@ -8,7 +8,7 @@ from filtertune.design import DesignError, FilterDesign
 
 def test_plan_hits_target_by_hand_model():
     base = FilterDesign()
-    for f0 in (1e6, 5e6, 12e6):
+    for f0 in (1e6, 5e6, 11e6):
         d = targets.plan(f0, base)
         assert targets.f0_hand(d) == pytest.approx(f0, rel=0.01)
         assert targets.C_MIN_PF <= d.c_pf <= 100
@@ -36,6 +36,6 @@ def test_sweep_on_local_dask_cluster(tmp_path):
 
 
 def test_target_above_the_poles_refused():
-    """13 MHz at the default bias was measured out of spec after layout (HP gain +1.05 dB)."""
-    with pytest.raises(DesignError, match=r"f0 target = 13 MHz is invalid: allowed .* 12 MHz"):
-        targets.plan(13e6, FilterDesign())
+    """12 MHz at the default bias was signed off out of spec (HP gain +1.043 dB at ff_cold)."""
+    with pytest.raises(DesignError, match=r"f0 target = 12 MHz is invalid: allowed .* 11 MHz"):
+        targets.plan(12e6, FilterDesign())

@@ -10,9 +10,11 @@ make run     # set-up, generate the default design into build/default, run its b
 make test    # set-up, then the landing gate: unit tests, all benches and the PLL at tt/ss_hot/ff_cold, Monte Carlo, block sign-off, planted faults
 ```
 
-`make test` took 51 min 4 s on 2 cores (a clean clone in a fresh venv, `taskset -c 0,1 bash
-.ci/run`, session 4; the three PLL lock transients, 20 us of Gear at 160 steps per reference
-period, are most of the filter-bench stage's 38 min; the previous landing's CI ran its gate in 27 min). `make run` takes about 4 minutes (the tt lock transient). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and
+`make test` took 37 min 31 s on 2 cores (a clean clone in a fresh venv, `taskset -c 2,3 bash
+.ci/run`, session 5, with another gate on two other cores; the three PLL lock transients, 20 us
+of Gear at 160 steps per reference period, are most of the filter-bench stage's 27 min). `make
+run` took 11 min 42 s (fresh venv; the tt lock transient 11 min of it, with two gates running
+beside it on the same machine). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and
 xschem on PATH and the sky130A kit under `$PDK_ROOT`
 (default `/opt/pdk`). `make setup` installs the Python packages with pip (PyYAML, NumPy,
 matplotlib, klayout; pytest and dask[distributed] for the tests). `.ci/run` calls `make test`.
@@ -122,10 +124,10 @@ klayout.db; gdstk is not used. Dask (`dask[distributed]`, PyPI) is imported only
   tried (loop-filter R +-1 kohm, C2 12 pF, other splitter ratios) hunt at VC = 1.0 V; the slave
   error spreads 4.6 % over the corners (+2.84 % at ss_hot against +-3 %) and ss_hot's supply is
   4.83 mA against 5 mA. docs/pll_design.md, "Session 4".
-- f0 targets (`--f0`) are capped at 12 MHz at the default bias: above it the loop's parasitic
-  poles peak the HP response past +1 dB after layout at ff_cold. The default section (10.9 MHz
-  at tt, 15.0 MHz post-layout at ff_cold) measures +0.977 dB there (session 5), so the cap has
-  no margin left at ff_cold.
+- f0 targets (`--f0`) are capped at 11 MHz at the default bias: above it the loop's parasitic
+  poles peak the HP response past +1 dB after layout at ff_cold. Signed off in session 5: the
+  11 MHz target (9.94 pF) +0.981 dB and -9.32 % tracking at ff_cold, in spec; 12 MHz (9.11 pF)
+  +1.043 dB and -10.02 %, out (the cap was 12 MHz until then).
 - Post-layout, the default section and the two instances are in spec on every row the filter
   benches measure (session 5; `tests/test_block_signoff.py` holds all of them), with thin
   margins at ff_cold: `f0_tracking` -9.28 % against -10 %, `hp_gain` +0.977 dB against +1 dB.

@@ -15,8 +15,8 @@ run: setup
 	filtertune generate $(CONFIG) --out $(OUT)
 	filtertune check $(OUT) --corners $(CORNERS)
 
-# The CI gate signs off the default instance; the two others (C and bias apart from it, about
-# 10 min each on 2 cores) run in test-instances, outside the 60-minute gate.
+# The CI gate signs off the default instance; the two others (C and bias apart from it) and the
+# TAM, TIM and VM sections run in test-instances, outside the 60-minute gate.
 test: setup
 	$(PY) -m pytest -v -rs -m "not instances"
 

@@ -368,12 +368,16 @@ def _tracks(intervals: dict[str, tuple[int, int]]) -> dict[str, int]:
 def _signal_nodes(fets: list[Fet]) -> list[str]:
     """The active resistors' signal nodes: drains of the isolated NMOS (XP in TAM/VM, HP, LP
     and AP in TIM/VM). Their voltage swings across R, so the wiring capacitance on them
-    shapes the response: they get short trunks (_cluster) and bare strips (_draw_fet)."""
+    shapes the response: they get short trunks (_cluster) and bare strips (_draw_fet).
+    Order, nearest the ports first: XP (R1's zero with XP's capacitance lifts the HP gain near
+    10 f0), then AP, whose -90 deg point is f0 (TIM at ff_cold: AP's 47 fF of wiring cost 2.75 %
+    of f0 tracking, HP's and LP's none), then the others."""
     nodes = []
     for f in fets:
         if not isinstance(f, PairFet) and _isolated(f) and f.d not in nodes:
             nodes.append(f.d)
-    return nodes
+    first = {"XP": 0, "AP": 1}
+    return sorted(nodes, key=lambda n: first.get(n, 2))
 
 
 def _cluster(fets: list[Fet], gid: dict[str, object]) -> list[Fet]:

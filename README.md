@@ -53,8 +53,9 @@ name, value and allowed range, and nothing is written.
 
 `make test` signs off the default section (IB 100 uA, 10 pF). `make test-instances` signs off the
 two instances that differ from it in both C and bias, `tests/cases/instance_low.yaml` (IB 40 uA,
-15 pF) and `tests/cases/instance_high.yaml` (IB 200 uA, 20 pF), about 10 minutes each on 2 cores,
-so they stay outside the 60-minute CI gate. The spec table's limits are written for the
+15 pF) and `tests/cases/instance_high.yaml` (IB 200 uA, 20 pF), and the default section in the
+TAM, TIM and VM modes (`tests/test_modes_signoff.py`; TAM's four failing rows held exactly),
+outside the 60-minute CI gate. The spec table's limits are written for the
 default section; rows marked `scales_with: f0` (tuning range, times 10 pF / C) or
 `scales_with: ib` (supply current and THD amplitude, times IB / 100 uA) are scaled for an
 instance by `design.limit_scales`, with the engineering reason beside each row.
@@ -145,9 +146,11 @@ klayout.db; gdstk is not used. Dask (`dask[distributed]`, PyPI) is imported only
   seed 1000 S + k; before, S + k made seeds 1 and 2 share 29 of 30 samples). The gate reports
   seed 1 (2.83 %); docs/hand_analysis.md, "Master-slave error", has the spread over seeds.
 - TAM, TIM and VM are laid out (the resistors' NMOS in an isolated p-well over deep n-well,
-  `layout/devices.isolate`), DRC 0 on both decks and LVS clean; post-layout VM is in spec (24
-  rows), TIM fails `tim_f0_tracking` at ff_cold (-15.38 % against -15 %), TAM fails
-  `tam_hp_gain` (+1.16 dB tt, +2.52 dB ff_cold) and `tam_hp_f0`: its XP node carries 95 fF of
+  `layout/devices.isolate`), DRC 0 on both decks and LVS clean. Post-layout VM (24 rows) and TIM
+  (18 rows) are in spec since session 5, TIM with a thin margin (`tim_f0_tracking` -14.48 % at
+  ff_cold against -15 %: the AP output node's wiring cost 2.75 % of it until AP's cells were
+  placed next to the ports). TAM fails `tam_hp_gain` (+1.16 dB tt, +2.52 dB ff_cold) and
+  `tam_hp_f0` (`tests/test_modes_signoff.py` holds exactly these): its XP node carries 95 fF of
   extracted wiring and straps, a zero at 1/(2 pi R1 C) = 170 MHz (16 f0 at tt) with R1 = 10
   kohm, whose rise (+1.4 dB at 10 f0 by hand) the HP row's f0 .. 10 f0 band takes in.
 - Magic issue #550 (coupling of unnamed nets) is moot now that every net is named; the kit's MIM

@@ -50,8 +50,9 @@ def ports(d: FilterDesign) -> list[str]:
 
 # Routing geometry (nm)
 TRUNK_W = 400           # met3 trunk width (via2/via3 enclosure 100)
-TRACK = 1000            # track pitch: met3 space 600 (the rule's 300 doubled: the coupling
-                        # between neighbouring trunks was 0.45 % of f0 post-layout, measured)
+TRACK = 1000            # track pitch: met3 space 600, the rule's 300 doubled (the coupling
+                        # between neighbouring trunks cost 0.45 .. 0.6 % of f0 tracking at
+                        # ff_cold post-layout, measured; docs/hand_analysis.md)
 VERT_W = 300            # met2/met4 vertical width
 SPINE_W = 400
 SPINE_PITCH = 800

@@ -39,6 +39,21 @@ def fresh_layout(d, out: Path, gds_name: str):
     return blk, gds, sch
 
 
+def assert_drc_lvs_clean(r: dict) -> None:
+    """A signoff_flow.signoff result: DRC 0 on both decks, LVS clean without property errors."""
+    assert (r["drc_magic"], r["drc_klayout"]) == (0, 0), (r["drc_magic_msgs"][:5],
+                                                          r["drc_klayout_msgs"][:5])
+    assert r["lvs_ok"] and not r["lvs_property_errors"], r["lvs_verdict"]
+
+
+def post_layout_failures(r: dict) -> set[tuple[str, str]]:
+    """(parameter, corner) of the post-layout rows out of spec; every corner must be measured."""
+    from filtertune import signoff_flow
+    measured = [x for x in r["rows"] if x["status"] != "pending"]
+    assert {x["corner"] for x in measured} == set(signoff_flow.CORNERS)
+    return {(x["parameter"], x["corner"]) for x in measured if x["status"] != "pass"}
+
+
 def pytest_collection_modifyitems(config, items):
     """Sim and sign-off tests need the field tools; say so instead of failing obscurely."""
     need = {"sim": ["ngspice"], "signoff": ["magic", "netgen", "klayout", "xschem"]}

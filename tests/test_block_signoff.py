@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from conftest import GATE, fresh_layout, require_tools
+from conftest import GATE, fresh_layout, post_layout_failures, require_tools
 from filtertune import signoff, signoff_flow
 from filtertune.design import FilterDesign
 from filtertune.layout import block
@@ -84,11 +84,7 @@ def test_nominal_lvs_clean(signed):
 
 
 def test_nominal_post_layout_rows_in_spec(signed):
-    measured = [r for r in signed["rows"] if r["status"] != "pending"]
-    assert measured
-    bad = [(r["parameter"], r["corner"], r["value"]) for r in measured if r["status"] != "pass"]
-    assert not bad, bad
-    assert {r["corner"] for r in measured} == set(signoff_flow.CORNERS)
+    assert post_layout_failures(signed) == set()
     md = (OUT / "default" / "signoff.md").read_text()
     assert "LVS" in md and "Area" in md
 

@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 import yaml
 
+from conftest import assert_drc_lvs_clean, post_layout_failures
 from filtertune import kit, signoff_flow
 from filtertune.design import from_dict
 
@@ -40,15 +41,8 @@ def test_instance_differs_from_default_in_c_and_bias(signed):
 
 
 def test_instance_drc_lvs_clean(signed):
-    _, r = signed
-    assert (r["drc_magic"], r["drc_klayout"]) == (0, 0), (r["drc_magic_msgs"][:5],
-                                                          r["drc_klayout_msgs"][:5])
-    assert r["lvs_ok"] and not r["lvs_property_errors"], r["lvs_verdict"]
+    assert_drc_lvs_clean(signed[1])
 
 
 def test_instance_post_layout_rows_in_spec(signed):
-    _, r = signed
-    measured = [x for x in r["rows"] if x["status"] != "pending"]
-    assert {x["corner"] for x in measured} == set(signoff_flow.CORNERS)
-    bad = [(x["parameter"], x["corner"], x["value"]) for x in measured if x["status"] != "pass"]
-    assert not bad, bad
+    assert post_layout_failures(signed[1]) == set()

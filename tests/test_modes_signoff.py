@@ -10,6 +10,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import assert_drc_lvs_clean, post_layout_failures
 from filtertune import kit, signoff_flow
 from filtertune.design import FilterDesign
 
@@ -39,16 +40,11 @@ def signed(request):
 
 
 def test_mode_drc_lvs_clean(signed):
-    _, r = signed
-    assert (r["drc_magic"], r["drc_klayout"]) == (0, 0), (r["drc_magic_msgs"][:5],
-                                                          r["drc_klayout_msgs"][:5])
-    assert r["lvs_ok"] and not r["lvs_property_errors"], r["lvs_verdict"]
+    assert_drc_lvs_clean(signed[1])
 
 
 def test_mode_post_layout_rows(signed):
     d, r = signed
-    measured = [x for x in r["rows"] if x["status"] != "pending"]
-    assert {x["corner"] for x in measured} == set(signoff_flow.CORNERS)
-    assert any(x["parameter"].startswith(d.mode.lower()) for x in measured)
-    bad = {(x["parameter"], x["corner"]) for x in measured if x["status"] != "pass"}
+    assert any(x["parameter"].startswith(d.mode.lower()) for x in r["rows"])
+    bad = post_layout_failures(r)
     assert bad == KNOWN_OPEN_POST[d.mode], sorted(bad ^ KNOWN_OPEN_POST[d.mode])

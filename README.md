@@ -13,10 +13,9 @@ make test    # set-up, then the landing gate: unit tests, all benches and the PL
 `make test` took 30 min 54 s on 2 cores (a clean clone in a fresh venv, `taskset -c 0,1 bash
 .ci/run`, session 5; 37 min 31 s with another gate on two other cores; the three PLL lock
 transients, 20 us of Gear at 160 steps per reference period, are most of the filter-bench
-stage's 21 min). `make
-run` took 11 min 42 s (fresh venv; the tt lock transient 11 min of it, with two gates running
-beside it on the same machine). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and
-xschem on PATH and the sky130A kit under `$PDK_ROOT`
+stage's 21 min). `make run` took 11 min 42 s (fresh venv; the tt lock transient 11 min of it,
+with two gates running beside it on the same machine). Both need Python 3.11 (`python3`),
+ngspice, magic, netgen, klayout and xschem on PATH and the sky130A kit under `$PDK_ROOT`
 (default `/opt/pdk`). `make setup` installs the Python packages with pip (PyYAML, NumPy,
 matplotlib, klayout; pytest and dask[distributed] for the tests). `.ci/run` calls `make test`.
 

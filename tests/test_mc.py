@@ -21,11 +21,14 @@ def test_same_seed_same_numbers_other_seed_other_numbers(tmp_path):
 
 
 @pytest.mark.parametrize("runs, seed", [(1, 1), (mc.SEED_STRIDE + 1, 1), (30, -1)])
-def test_bad_monte_carlo_arguments_are_named(tmp_path, runs, seed):
-    """Runs beyond the seed stride would overlap the next seed's samples: refused up front."""
+def test_bad_monte_carlo_arguments_are_named(tmp_path, capsys, runs, seed):
+    """Runs beyond the seed stride would overlap the next seed's samples: refused up front,
+    before the folder is even read (it holds no design here)."""
     with pytest.raises(design.DesignError, match="--mc|--seed"):
         mc.validate(runs, seed)
     assert cli.main(["check", str(tmp_path), "--mc", str(runs), "--seed", str(seed)]) == 2
+    flag = "--seed" if seed < 0 else "--mc"
+    assert f"{flag} = {seed if seed < 0 else runs} is invalid" in capsys.readouterr().err
 
 
 def test_planted_fault_missized_slave_ota_fails_mc_row(tmp_path):

@@ -688,7 +688,7 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
                     _cut(top, "via1", xsn, rb.center().y + dyc, 150)
 
     # ---- net labels on every internal trunk: Magic's R+C extraction (extresist) gave an
-    # unlabelled net's lumped capacitance as 0 F (capacitor node: 52 fF left of 320 fF), so
+    # unlabelled net's lumped capacitance as 0 F (capacitor node: 49 fF left of 160 fF), so
     # the post-layout figures missed most of the internal nets' capacitance
     lab = top.layout().layer(*L["met3.label"])
     for (k, net), tb in sorted(blk.trunks.items()):

@@ -6,7 +6,7 @@ CONFIG   ?= configs/default.yaml
 OUT      ?= build/default
 CORNERS  ?= tt
 
-.PHONY: setup run check test test-instances views clean
+.PHONY: setup run test views clean
 
 setup:
 	$(PY) -m pip install -q -e '.[test]'
@@ -15,13 +15,11 @@ run: setup
 	filtertune generate $(CONFIG) --out $(OUT)
 	filtertune check $(OUT) --corners $(CORNERS)
 
-# The CI gate signs off the default instance; the two others (C and bias apart from it) and the
-# TAM, TIM and VM sections run in test-instances, outside the 60-minute gate.
+# The landing gate: every test (the default section, the two instances apart from it in C and
+# bias, the TAM, TIM and VM sections, the PLL at every corner). Under CI=true (.ci/run) a
+# missing tool fails and a skipped, xfailed or deselected test fails the run.
 test: setup
-	$(PY) -m pytest -v -rs -m "not instances"
-
-test-instances: setup
-	$(PY) -m pytest -v -rs -m instances
+	$(PY) -m pytest -v -rs
 
 views: setup
 	filtertune generate $(CONFIG) --out $(OUT)

@@ -1,12 +1,12 @@
-"""Command line: filtertune generate | check | sweep | signoff | datasheet."""
+"""Command line: filtertune generate | check | sweep | signoff | datasheet | unmet."""
 from __future__ import annotations
 
 import argparse
 import sys
 from pathlib import Path
 
-from . import check, datasheet, design, generate, mc, targets
-from .kit import KitError
+from . import check, datasheet, design, generate, mc, targets, unmet
+from .kit import SIGNOFF, KitError
 from .ngspice import SimError
 
 
@@ -22,12 +22,14 @@ def main(argv: list[str] | None = None) -> int:
     w.add_argument("config", type=Path)
     w.add_argument("--f0", required=True, help="comma-separated f0 targets (Hz)")
     w.add_argument("--out", type=Path, required=True)
-    w.add_argument("--corners", default="tt,ss_hot,ff_cold")
+    w.add_argument("--corners", default=",".join(SIGNOFF),
+                   help="comma-separated corners of the spec table (default: all)")
     w.add_argument("--mc", type=int, default=30)
     w.add_argument("--scheduler", help="Dask scheduler address (default: local threads)")
     c = sub.add_parser("check", help="run the short benches and hold them against the spec")
     c.add_argument("dir", type=Path)
-    c.add_argument("--corners", default="tt,ss_hot,ff_cold")
+    c.add_argument("--corners", default=",".join(SIGNOFF),
+                   help="comma-separated corners of the spec table (default: all)")
     c.add_argument("--full", action="store_true", help="full bench forms (datasheet)")
     c.add_argument("--mc", type=int, default=30, help="master-slave Monte Carlo samples")
     c.add_argument("--seed", type=int, default=1, help="first Monte Carlo seed")
@@ -38,7 +40,11 @@ def main(argv: list[str] | None = None) -> int:
     so.add_argument("dir", type=Path)
     ds = sub.add_parser("datasheet", help="datasheet.md with plots from a checked design")
     ds.add_argument("dir", type=Path)
+    sub.add_parser("unmet", help="print the one list of unmet figures (spec/unmet.yaml)")
     a = ap.parse_args(argv)
+    if a.cmd == "unmet":
+        print(unmet.text())
+        return 0
     try:
         if a.cmd == "generate":
             d, slave = design.load(a.config), design.load_slave(a.config)

@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import design, filter_bench  # noqa: E402
+from . import design, filter_bench, spec  # noqa: E402
 
 
 def _bode(path: Path) -> dict[str, np.ndarray]:
@@ -120,7 +120,7 @@ def plot_lock(out: Path, figs: dict) -> str | None:
         lock = figs[c].get("lock_time")
         ax1.plot(t * 1e6, vc, label=f"{c} (lock {lock:.2f} us)" if lock else c)
         ax2.plot(edges[1:] * 1e6, 100 * (np.diff(edges) / tref - 1), ".-", label=c)
-    tol = 100 * loop_bench.LOCK_TOL
+    tol = spec.limits("gates", "lock_band")[1]
     for y in (-tol, tol):
         ax2.axhline(y, color="k", lw=0.5)
     ax1.set_ylabel("VC (V)")

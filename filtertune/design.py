@@ -12,7 +12,7 @@ from pathlib import Path
 
 import yaml
 
-from . import kit
+from . import kit, spec
 
 MODES = ("CM", "VM", "TAM", "TIM")
 
@@ -129,7 +129,9 @@ class FilterDesign:
                self.c_pf, f"{cmin:.4f} .. {C_MAX_PF} pF (smallest MIM plate .. area budget)")
         _check(IB_MIN_UA <= self.ib_ua <= IB_MAX_UA, "ib_ua", self.ib_ua,
                f"{IB_MIN_UA} .. {IB_MAX_UA} uA (hand-analysis bias range)")
-        _check(3.0 <= self.vdd <= 3.6, "vdd", self.vdd, "3.0 .. 3.6 V (3.3 V +-10 %)")
+        v = spec.load()["default_conditions"]["vdd"]
+        _check(v["minimum"] <= self.vdd <= v["maximum"], "vdd", self.vdd,
+               f"{v['minimum']} .. {v['maximum']} V (the spec table's supply range)")
         for r in ("r1_kohm", "r2_kohm"):
             _check(1 <= getattr(self, r) <= 50, r, getattr(self, r),
                    "1 .. 50 kohm (>> rx of XP; reachable by the active resistor)")

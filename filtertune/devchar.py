@@ -1,8 +1,9 @@
 """Device characterisation of the 3.3 V FETs and the MIM cap on SKY130A.
 
-One function per measurement: each writes a deck under build/devchar/, runs it with
-`ngspice.run`, and returns plain numbers. `python3 -m filtertune.devchar` measures all of
-them and prints the markdown tables of docs/device_data.md.
+One function per measurement: each writes a deck into a folder of its own under the run
+folder it is given, runs it with `ngspice.run`, and returns plain numbers.
+`python3 -m filtertune.devchar [RUN_DIR]` measures all of them (in build/devchar by default)
+and prints the markdown tables of docs/device_data.md.
 
 Conventions: every FET has its source and bulk at 0 V. The PFET runs at negative gate and
 drain voltages, so all its numbers are magnitudes. W, L in um; currents in A.
@@ -16,12 +17,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ngspice
-from .kit import CORNERS, NFET, PFET, Corner, combined_dir, fet, mim
+from .kit import CORNERS, NFET, PFET, SIGNOFF, Corner, combined_dir, fet, mim
 
-BUILD = Path(__file__).resolve().parent.parent / "build" / "devchar"
+BUILD = Path(__file__).resolve().parent.parent / "build" / "devchar"   # the report's default
 MODEL = {"n": NFET, "p": PFET}
 EPS_OX = 3.9 * 8.854e-12          # F/m
-DEV_CORNERS = ("tt", "ss_hot", "ff_cold")
+DEV_CORNERS = SIGNOFF
 LENGTHS = (0.5, 1.0, 2.0)
 DENSITIES = (1e-8, 3e-8, 1e-7, 3e-7, 1e-6, 3e-6, 1e-5, 3e-5)   # Id/(W/L), A
 VTH_ICC = 1e-7                    # constant-current criterion: Id = 100 nA * W/L
@@ -37,9 +38,9 @@ def _safe(text: str) -> str:
     return re.sub(r"[^\w]+", "_", text).strip("_")
 
 
-def _deck(tag: str, corner: Corner, body: str, control: str) -> Path:
+def _deck(run_dir: Path, tag: str, corner: Corner, body: str, control: str) -> Path:
     """Write one deck (own folder per deck: ngspice.run works in the deck's folder)."""
-    folder = BUILD / _safe(tag)
+    folder = Path(run_dir) / _safe(tag)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "bench.spice"
     deck.write_text(f"* {tag}\n{corner.lib_text()}.temp {corner.temp:g}\n{body}\n"
@@ -71,21 +72,21 @@ class Sweep:
     gds: list[float]
 
 
-def gate_sweep(kind: str, w: float, l: float, vds: float, corner: str | Corner = "tt",
-               vmax: float = 3.3, step: float = 0.005) -> Sweep:
+def gate_sweep(run_dir: Path, kind: str, w: float, l: float, vds: float,
+               corner: str | Corner = "tt", vmax: float = 3.3, step: float = 0.005) -> Sweep:
     c = _corner(corner)
     s = -1.0 if kind == "p" else 1.0
     tag = f"sweep_{kind}_{c.name}_w{w:g}_l{l:g}_vds{vds:g}"
     body = (fet("m1", "d", "g", "0", "0", kind, w, l) + "\n"
             f"vd d 0 {s * vds:g}\nvg g 0 0\n")
-    out = BUILD / _safe(tag) / "sweep.dat"
+    out = Path(run_dir).resolve() / _safe(tag) / "sweep.dat"
     ctl = (f"save v(g) i(vd) {_op(kind, 'gm')} {_op(kind, 'gds')}\n"
            f"dc vg 0 {s * vmax:g} {s * step:g}\n"
            f"let id = abs(i(vd))\nlet gm = abs({_op(kind, 'gm')})\n"
            f"let gds = abs({_op(kind, 'gds')})\nlet vgs = abs(v(g))\n"
            f"set wr_singlescale\nset wr_vecnames\n"
            f"wrdata {out} vgs id gm gds\n")
-    ngspice.run(_deck(tag, c, body, ctl))
+    ngspice.run(_deck(run_dir, tag, c, body, ctl))
     cols = _wrdata_single(out)
     return Sweep(*cols[1:5])
 
@@ -97,15 +98,15 @@ def _wrdata_single(path: Path) -> list[list[float]]:
 
 
 # --------------------------------------------------------------------------- Vth
-def vth(kind: str, w: float, l: float, corner: str | Corner = "tt", vds: float = 1.65
-        ) -> dict[str, float]:
+def vth(run_dir: Path, kind: str, w: float, l: float, corner: str | Corner = "tt",
+        vds: float = 1.65) -> dict[str, float]:
     """|Vth| at |Vds| = vds two ways.
 
     vth_cc: constant current, |Vgs| where Id = 100 nA * W/L.
     vth_ex: saturation extrapolation, the tangent of sqrt(Id) vs Vgs at its steepest point
             (gm/sqrt(Id) max) crossing zero.
     """
-    sw = gate_sweep(kind, w, l, vds, corner)
+    sw = gate_sweep(run_dir, kind, w, l, vds, corner)
     icc = VTH_ICC * w / l
     i0 = next(i for i, x in enumerate(sw.id) if x >= icc)
     # log interpolation of Id between the bracketing points
@@ -120,10 +121,10 @@ def vth(kind: str, w: float, l: float, corner: str | Corner = "tt", vds: float =
 
 
 # ----------------------------------------------------------------- gm/Id, k', gds
-def gm_id_table(kind: str, l: float, corner: str | Corner = "tt", vds: float = 1.0,
-                w: float = 10.0) -> dict[str, object]:
+def gm_id_table(run_dir: Path, kind: str, l: float, corner: str | Corner = "tt",
+                vds: float = 1.0, w: float = 10.0) -> dict[str, object]:
     """gm/Id at the Id/(W/L) points of DENSITIES, k' and the gds numbers at GDS_DENSITY."""
-    sw = gate_sweep(kind, w, l, vds, corner)
+    sw = gate_sweep(run_dir, kind, w, l, vds, corner)
     ratio = w / l
     dens = [x / ratio for x in sw.id]
     gmid = [g / i if i > 0 else 0.0 for g, i in zip(sw.gm, sw.id)]
@@ -142,7 +143,7 @@ def gm_id_table(kind: str, l: float, corner: str | Corner = "tt", vds: float = 1
 
 
 # --------------------------------------------------------------------- gate caps
-def gate_caps(kind: str, corner: str | Corner = "tt", w: float = 10.0,
+def gate_caps(run_dir: Path, kind: str, corner: str | Corner = "tt", w: float = 10.0,
               lengths: tuple[float, ...] = (0.5, 1.0, 2.0, 4.0), freq: float = 1e6,
               vov: float = 0.5, vds_sat: float = 1.0) -> dict[str, object]:
     """Gate capacitance per drawn area W*L at each L, and Cox.
@@ -156,7 +157,7 @@ def gate_caps(kind: str, corner: str | Corner = "tt", w: float = 10.0,
     s = -1.0 if kind == "p" else 1.0
     res = {}
     for l in lengths:
-        vt = vth(kind, w, l, c, vds=vds_sat)["vth_cc"]
+        vt = vth(run_dir, kind, w, l, c, vds=vds_sat)["vth_cc"]
         tag = f"caps_{kind}_{c.name}_w{w:g}_l{l:g}"
         body = (fet("m1", "d", "g", "0", "0", kind, w, l) + "\n"
                 f"vd d 0 0\nvg g 0 dc {s * 3.3:g} ac 1\n")
@@ -165,7 +166,7 @@ def gate_caps(kind: str, corner: str | Corner = "tt", w: float = 10.0,
                f"print cgg_ac\n"
                f"alter vd dc = {s * vds_sat:g}\nalter vg dc = {s * (vt + vov):g}\nop\n"
                f"let cgs_op = abs({_op(kind, 'cgs')})\nprint cgs_op\n")
-        res[l] = ngspice.run(_deck(tag, c, body, ctl))
+        res[l] = ngspice.run(_deck(run_dir, tag, c, body, ctl))
     l1, l2 = lengths[-2:]
     cox = (res[l2]["cgg_ac"] - res[l1]["cgg_ac"]) / (w * (l2 - l1) * 1e-12)
     return {"cox_meas": cox, "cox_toxe": EPS_OX / 1.16e-8,
@@ -192,7 +193,7 @@ def _stats(xs: list[float]) -> tuple[float, float]:
     return mu, math.sqrt(sum((x - mu) ** 2 for x in xs) / (len(xs) - 1))
 
 
-def mc_vgs(kind: str, w: float = 10.0, l: float = 1.0, idrain: float = 10e-6,
+def mc_vgs(run_dir: Path, kind: str, w: float = 10.0, l: float = 1.0, idrain: float = 10e-6,
            n: int = 100, corner: Corner = MC_CORNER) -> dict[str, float]:
     """Monte Carlo of |Vgs| of one diode-connected FET at a fixed drain current.
 
@@ -208,7 +209,7 @@ def mc_vgs(kind: str, w: float = 10.0, l: float = 1.0, idrain: float = 10e-6,
            f"while i <= {n}\n  setseed $&i\n  reset\n  op\n"
            f"  let vv = abs(v(g))\n  echo \"sample$&i = $&vv\"\n"
            f"  let i = i + 1\nend\n")
-    out = ngspice.run(_deck(tag, corner, body, ctl))
+    out = ngspice.run(_deck(run_dir, tag, corner, body, ctl))
     xs = [out[f"sample{k}"] for k in range(1, n + 1)]
     mu, sig = _stats(xs)
     return {"mean": mu, "sigma": sig, "a_single": sig * math.sqrt(w * l),
@@ -216,17 +217,18 @@ def mc_vgs(kind: str, w: float = 10.0, l: float = 1.0, idrain: float = 10e-6,
 
 
 # ----------------------------------------------------------------------- MIM cap
-def mim_cap(w: float, l: float, corner: str | Corner = "tt", freq: float = 1e6) -> float:
+def mim_cap(run_dir: Path, w: float, l: float, corner: str | Corner = "tt",
+            freq: float = 1e6) -> float:
     """Capacitance (F) of one cap_mim_m3_1 plate from AC: |Im(I)|/(2 pi f)."""
     c = _corner(corner)
     tag = f"mim_{c.name}_{w:g}x{l:g}"
     body = mim("c1", "t", "b", w, l) + "\nvt t 0 dc 0 ac 1\nvb b 0 0\n"
     ctl = (f"ac lin 1 {freq:g} {freq:g}\n"
            f"let cmeas = abs(imag(i(vb))) / (2*pi*{freq:g})\nprint cmeas\n")
-    return ngspice.run(_deck(tag, c, body, ctl))["cmeas"]
+    return ngspice.run(_deck(run_dir, tag, c, body, ctl))["cmeas"]
 
 
-def mc_mim(w: float = 10.0, l: float = 10.0, n: int = 100,
+def mc_mim(run_dir: Path, w: float = 10.0, l: float = 10.0, n: int = 100,
            corner: Corner = MC_CORNER) -> dict[str, float]:
     """Monte Carlo of one MIM plate's capacitance (mismatch section)."""
     tag = f"mc_mim_{w:g}x{l:g}"
@@ -235,7 +237,7 @@ def mc_mim(w: float = 10.0, l: float = 10.0, n: int = 100,
            f"while i <= {n}\n  setseed $&i\n  reset\n  ac lin 1 1e6 1e6\n"
            f"  let cc = abs(imag(i(vb)))/(2*pi*1e6)\n  echo \"sample$&i = $&cc\"\n"
            f"  let i = i + 1\nend\n")
-    out = ngspice.run(_deck(tag, corner, body, ctl))
+    out = ngspice.run(_deck(run_dir, tag, corner, body, ctl))
     xs = [out[f"sample{k}"] for k in range(1, n + 1)]
     mu, sig = _stats(xs)
     return {"mean": mu, "sigma": sig, "rel": sig / mu, "n": n}
@@ -252,7 +254,7 @@ def _f(x: float, nd: int = 3) -> str:
     return f"{x:.{nd}g}"
 
 
-def report() -> str:
+def report(run_dir: Path = BUILD) -> str:
     L = []
     p = L.append
     p("<!-- generated by `python3 -m filtertune.devchar`; do not edit by hand -->")
@@ -263,10 +265,10 @@ def report() -> str:
     p("|---|---|---|---|---|---|")
     for k in "np":
         for c in DEV_CORNERS:
-            a, b = vth(k, 10, 1, c), vth(k, 10, 0.5, c)
+            a, b = vth(run_dir, k, 10, 1, c), vth(run_dir, k, 10, 0.5, c)
             p(f"| {k}fet | {c} | {a['vth_cc']:.3f} | {a['vth_ex']:.3f} | "
               f"{b['vth_cc']:.3f} | {b['vth_ex']:.3f} |")
-    tabs = {(k, c, l): gm_id_table(k, l, c) for k in "np" for c in DEV_CORNERS
+    tabs = {(k, c, l): gm_id_table(run_dir, k, l, c) for k in "np" for c in DEV_CORNERS
             for l in LENGTHS}
     p("\n## gm/Id (1/V) vs Id/(W/L), |Vds| = 1 V, W = 10 um\n")
     head = " | ".join(f"{d * 1e6:g}u" for d in DENSITIES)
@@ -295,7 +297,7 @@ def report() -> str:
         f"Cgs sat L={l:g}" for l in (0.5, 1, 2)) + " | Cgs/Cox L=2 |")
     p("|---|---|---|---|---|---|---|---|---|---|")
     for k in "np":
-        g = gate_caps(k)
+        g = gate_caps(run_dir, k)
         p(f"| {k}fet | {g['cox_meas'] * 1e3:.3f} | {g['cox_toxe'] * 1e3:.3f} | "
           + " | ".join(f"{g['cgg_lin'][l] * 1e3:.3f}" for l in (0.5, 1.0, 2.0)) + " | "
           + " | ".join(f"{g['cgs_sat'][l] * 1e3:.3f}" for l in (0.5, 1.0, 2.0))
@@ -308,7 +310,7 @@ def report() -> str:
       "| A_VT pair (mV*um) | mean |Vgs| (V) |")
     p("|---|---|---|---|---|---|")
     for k in "np":
-        r = mc_vgs(k)
+        r = mc_vgs(run_dir, k)
         p(f"| {k}fet | {mm[k] * 1e3:.1f} | {r['sigma'] * 1e3:.2f} | "
           f"{r['a_single'] * 1e3:.2f} | {r['a_single'] * 1e3 * math.sqrt(2):.1f} | "
           f"{r['mean']:.3f} |")
@@ -318,10 +320,10 @@ def report() -> str:
     p("|---|---|---|---|---|")
     for cn, c in (("tt (nom)", "tt"), ("cap low", Corner("cap_low", cap="low")),
                   ("cap high", Corner("cap_high", cap="high"))):
-        a, b = mim_cap(10, 10, c), mim_cap(30, 30, c)
+        a, b = mim_cap(run_dir, 10, 10, c), mim_cap(run_dir, 30, 30, c)
         ca, dw = mim_fit(a, b)
         p(f"| {cn} | {a * 1e15:.2f} | {b * 1e15:.2f} | {ca * 1e15:.3f} | {dw:.3f} |")
-    r = mc_mim()
+    r = mc_mim(run_dir)
     p(f"\nMismatch: kit sw_mm_cmim = {mm['cmim']:.2e}, sigma(C)/C = sw_mm_cmim/sqrt(Weff*Leff um^2) "
       f"per plate. MC 10x10 (100 samples): sigma/C = {r['rel'] * 100:.3f} % "
       f"(kit formula {mm['cmim'] / 10.15 * 100:.3f} %).")
@@ -329,4 +331,4 @@ def report() -> str:
 
 
 if __name__ == "__main__":
-    sys.stdout.write(report())
+    sys.stdout.write(report(Path(sys.argv[1]) if len(sys.argv) > 1 else BUILD))

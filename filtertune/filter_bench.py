@@ -16,7 +16,7 @@ from pathlib import Path
 
 from . import active_r
 from . import filter as flt
-from . import ngspice
+from . import ngspice, spec
 from .design import IB_MAX_UA, IB_MIN_UA, FilterDesign
 from .kit import Corner
 
@@ -38,8 +38,10 @@ class Form:
 SHORT = Form(40, 3, (10, 20, 40, 80), (25, 50, 100, 200), 6)
 FULL = Form(100, 9, (2, 5, 10, 15, 20, 30, 40, 60, 80), (10, 25, 50, 75, 100, 150, 200, 300), 10)
 
-THD_LIMIT_PCT = 1.0      # THD that defines the usable input amplitude (rows thd_amp*)
-THD_AT = {"CM": 10.0, "VM": 25.0}   # amplitude of the THD rows: uA (CM), mV (VM)
+# The THD rows' conditions (spec table `at:`): the level that defines the usable amplitude
+# (thd_amp, vm_thd_amp) and the amplitude of the THD row per mode: uA (CM), mV (VM)
+THD_LIMIT_PCT = spec.condition("thd_amp", "thd")
+THD_AT = {"CM": spec.condition("thd", "amplitude"), "VM": spec.condition("vm_thd", "amplitude")}
 
 
 def ib_sweep(d: FilterDesign, form: Form) -> list[float]:

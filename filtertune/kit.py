@@ -5,7 +5,7 @@ Everything that names a kit file or a kit device lives here, so a kit move touch
 from __future__ import annotations
 
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -25,13 +25,20 @@ class KitError(RuntimeError):
     """The process kit or a field tool is missing."""
 
 
+def pdk_name() -> str:
+    """The process kit the spec table is written for (`PDK:`)."""
+    from . import spec
+    return spec.load()["PDK"]
+
+
 def pdk_root() -> Path:
+    name = pdk_name()
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise KitError("PDK_ROOT is not set: point it at the folder that holds sky130A")
-    path = Path(root) / "sky130A"
+        raise KitError(f"PDK_ROOT is not set: point it at the folder that holds {name}")
+    path = Path(root) / name
     if not path.is_dir():
-        raise KitError(f"PDK_ROOT={root} has no sky130A folder")
+        raise KitError(f"PDK_ROOT={root} has no {name} folder")
     return path
 
 
@@ -41,19 +48,25 @@ def combined_dir() -> Path:
 
 @dataclass(frozen=True)
 class Corner:
-    """A PVT corner: FET process section, MIM cap corner, temperature, supply."""
+    """A PVT corner: FET process section, MIM cap and resistor corners, temperature, supply,
+    and the Magic extraction style its post-layout netlist is extracted with."""
     name: str
     fet: str = "tt"      # tt ss ff sf fs
     cap: str = "nom"     # nom low high
     temp: float = 27.0
     vdd: float = 3.3
     mismatch: bool = False
+    res: str = "nom"     # nom low high
+    extraction: str = "ngspice()"   # sky130A.tech: ngspice() nominal; (hrhc) (lrlc) (hrlc) (lrhc)
+
+    def with_mismatch(self) -> "Corner":
+        return replace(self, mismatch=True)
 
     def lib_text(self) -> str:
         """The model set of this corner, composed from the kit's continuous files.
 
-        The kit's .lib sections pair a FET corner only with nominal caps; f0 = gm/(2 pi C)
-        moves with both, so the extreme corners compose FET and cap files themselves.
+        The kit's .lib sections pair a FET corner only with nominal caps and resistors;
+        f0 = gm/(2 pi C) moves with both, so the corners compose FET, cap and resistor files.
         """
         c = combined_dir() / "continuous"
         lines = [
@@ -63,7 +76,7 @@ class Corner:
             ".param process_mc_factor=1",
             ".param mismatch_factor=1",
             f".include {c}/parameters_fet_{self.fet}.spice",
-            f".include {c}/parameters_res_nom.spice",
+            f".include {c}/parameters_res_{self.res}.spice",
             f".include {c}/parameters_cap_{self.cap}.spice",
         ]
         for m in ("global", "fet", "resistors", "capacitors", "diodes"):
@@ -76,11 +89,12 @@ def _spec_corners() -> dict[str, Corner]:
     Why these extremes: docs/hand_analysis.md, section Corners."""
     from . import spec
     return {name: Corner(name, fet=c["fet"], cap=c["cap"], temp=float(c["temperature"]),
-                         vdd=float(c["vdd"]))
+                         vdd=float(c["vdd"]), res=c["res"], extraction=c["extraction"])
             for name, c in spec.load()["corners"].items()}
 
 
 CORNERS = _spec_corners()
+SIGNOFF = tuple(CORNERS)        # every corner of the spec table is a sign-off corner
 
 
 def corner(name: str) -> Corner:

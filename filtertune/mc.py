@@ -73,13 +73,12 @@ def run(master: FilterDesign, slave: FilterDesign, c: Corner, run_dir: Path,
     """Slave-to-master f0 error over `runs` mismatch samples: mean, sigma, worst, 3 sigma (%)."""
     validate(runs, seed)
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "corner.lib").write_text(Corner(c.name, c.fet, c.cap, c.temp, c.vdd,
-                                               mismatch=True).lib_text())
+    (run_dir / "corner.lib").write_text(c.with_mismatch().lib_text())
     (run_dir / "dut.spice").write_text(flt.netlist(master) + flt.netlist(slave)
                                        + bias_split(master, 2))
     path = run_dir / "mc.cir"
     path.write_text(deck(master, slave, c, runs, seed))
-    _, log = ngspice.run_log(path, timeout=3600)
+    _, log = ngspice.run_log(path)
     rows = [(int(float(k)), float(fm), float(fs))
             for k, fm, fs in re.findall(r"^MCRUN (\S+) (\S+) (\S+)", log, re.M)]
     if len(rows) != runs:

@@ -41,17 +41,18 @@ def prepare(run_dir: Path) -> None:
     (run_dir / ".spiceinit").write_text((combined_dir() / "spinit").read_text() + THREADS)
 
 
-def run(deck: Path, timeout: float = 1800) -> dict[str, float]:
+def run(deck: Path) -> dict[str, float]:
     """Run one deck in its own folder; return every `name = number` it printed."""
-    return run_log(deck, timeout)[0]
+    return run_log(deck)[0]
 
 
-def run_log(deck: Path, timeout: float = 1800) -> tuple[dict[str, float], str]:
-    """As run(), and the whole log too (for fourier tables)."""
+def run_log(deck: Path) -> tuple[dict[str, float], str]:
+    """As run(), and the whole log too (for fourier tables). No wall-clock limit: every deck's
+    work is bounded by count (its sweep points, transient steps and ngspice's iteration limits)."""
     deck = Path(deck)
     prepare(deck.parent)
     proc = subprocess.run([ngspice_bin(), "-b", deck.name], cwd=deck.parent,
-                          capture_output=True, text=True, timeout=timeout)
+                          capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (deck.parent / (deck.stem + ".log")).write_text(log)
     bad = [l for l in log.splitlines()

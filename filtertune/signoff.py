@@ -39,9 +39,9 @@ def _workdir(out_dir, tag: str) -> Path:
     return Path(tempfile.mkdtemp(prefix=f"{tag}_", dir=base))
 
 
-def _run(cmd: list[str], cwd: Path, log: str, timeout: int = 600) -> str:
+def _run(cmd: list[str], cwd: Path, log: str) -> str:
     t0 = time.time()
-    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
     text = p.stdout + p.stderr
     (cwd / log).write_text(text + f"\n# exit {p.returncode}, {time.time() - t0:.2f} s\n")
     if p.returncode != 0:
@@ -113,8 +113,10 @@ def extract_lvs(gds, top: str, out_dir=None) -> Path:
     return out
 
 
-def extract_rc(gds, top: str, out_dir=None, lumped: tuple[str, ...] = ()) -> Path:
-    """Magic R and C (with coupling) extraction; returns the SPICE netlist path.
+def extract_rc(gds, top: str, out_dir=None, lumped: tuple[str, ...] = (),
+               style: str = "ngspice()") -> Path:
+    """Magic R and C (with coupling) extraction in the given extraction style (the RC corner
+    a spec corner pairs with); returns the SPICE netlist path.
 
     `lumped` nets keep no wire resistance (wide supply rails: on the filter they made 23 500
     of 26 000 resistors and a 17-minute THD bench). Capacitance is switched on explicitly:
@@ -122,7 +124,8 @@ def extract_rc(gds, top: str, out_dir=None, lumped: tuple[str, ...] = ()) -> Pat
     _tool("magic"), _kit_file("magic/sky130A.magicrc")
     wd = _workdir(out_dir, "ext_rc")
     out = wd / f"{top}.rc.spice"
-    _magic(_read(gds, top) + "extract do local\nextract do capacitance\n"
+    _magic(_read(gds, top) + f"extract style {style}\n"
+           "extract do local\nextract do capacitance\n"
            "extract do coupling\nextract do resistance\nextract do adjust\nextract all\n"
            "ext2sim labels on\next2sim\nextresist tolerance 10\n"
            + "".join(f"extresist ignore {n}\n" for n in lumped) + "extresist all\n"
@@ -131,6 +134,17 @@ def extract_rc(gds, top: str, out_dir=None, lumped: tuple[str, ...] = ()) -> Pat
     if not out.is_file():
         raise RuntimeError(f"magic wrote no netlist, see {wd / 'ext.log'}")
     return out
+
+
+def netgen_tolerance(device: str) -> dict[str, float]:
+    """The property tolerances (relative) the kit's netgen setup gives a device, e.g.
+    {"w": 0.01, "l": 0.01}: the smallest size change LVS reports."""
+    text = _kit_file("netgen/sky130A_setup.tcl").read_text()
+    at = text.find(f"lappend devices {device}\n")
+    m = re.compile(r"tolerance\s+((?:\{\w+\s+[\d.]+\}\s*)+)").search(text, at)
+    if at < 0 or not m:
+        raise KitError(f"no property tolerance for {device} in the kit's netgen setup")
+    return {k: float(v) for k, v in re.findall(r"\{(\w+)\s+([\d.]+)\}", m.group(1))}
 
 
 @dataclass
@@ -178,3 +192,25 @@ def _verdict(rep: str, report: Path) -> LvsResult:
              if re.search(r"mismatch|do not match|failed pin matching|property", ln, re.I)][:30]
     ok = verdict.startswith("Circuits match uniquely") and not prop
     return LvsResult(ok, verdict, prop, report, notes)
+
+
+def node_cap_ff(spice_text: str, net: str) -> float:
+    """Total extracted capacitance (fF) on every node of `net` (net, net.t1, net.n2 ...)."""
+    mult = {"a": 1e-3, "f": 1.0, "p": 1e3}
+    total = 0.0
+    for ln in spice_text.splitlines():
+        t = ln.split()
+        if len(t) >= 4 and t[0][:1].upper() == "C" and net in (t[1].split(".")[0],
+                                                                t[2].split(".")[0]):
+            v = t[3].lower()
+            total += float(v[:-1]) * mult[v[-1]] if v[-1] in mult else float(v) * 1e15
+    return total
+
+
+def mim_top_net(spice_text: str) -> str:
+    """The net on the MIM top plate, whatever Magic named it (CZ when labelled)."""
+    for ln in spice_text.splitlines():
+        t = ln.split()
+        if len(t) > 3 and "cap_mim_m3_1" in t[3]:
+            return t[1].split(".")[0]
+    raise RuntimeError("no MIM device in the extracted netlist")

@@ -18,7 +18,7 @@ from .check import bench_plan
 from .design import FilterDesign, limit_scales
 from .layout import block
 
-CORNERS = ("tt", "ss_hot", "ff_cold")
+CORNERS = kit.SIGNOFF
 PAPER_AREA_UM = (51.47, 23.33)      # the paper's EXCCTA core, 180 nm
 SUPPLY_NETS = ("VDD", "VSS")
 
@@ -52,9 +52,47 @@ def _figs_for_spec(f: dict, d: FilterDesign) -> dict:
     return {**f, **{f"{d.mode.lower()}_{k}": v for k, v in f.items()}}
 
 
-def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int | None = None) -> dict:
+def styles(corners) -> dict[str, list[str]]:
+    """Extraction style -> the corners whose post-layout netlist it gives (spec table)."""
+    out: dict[str, list[str]] = {}
+    for c in corners:
+        out.setdefault(kit.corner(c).extraction, []).append(c)
+    return out
+
+
+def post_name(d: FilterDesign, style: str) -> str:
+    """File name of the wrapped post-layout netlist of one extraction style."""
+    variant = style[style.index("(") + 1:-1] if "(" in style else style
+    return f"{d.name}.post.spice" if variant == "" else f"{d.name}.post.{variant}.spice"
+
+
+def gates(n_magic: int, n_klayout: int, lvs_ok: bool, cz_ff: float) -> dict[str, bool]:
+    """Every sign-off gate of the spec table's `gates` against what the tools gave."""
+    return {"drc_magic": spec.passes("gates", "drc_magic", n_magic),
+            "drc_klayout": spec.passes("gates", "drc_klayout", n_klayout),
+            "lvs_mismatches": spec.passes("gates", "lvs_mismatches", 0 if lvs_ok else 1),
+            "cz_cap": spec.passes("gates", "cz_cap", cz_ff)}
+
+
+def _measured_rows(figs: dict, d: FilterDesign, corners) -> tuple[list, list[str]]:
+    """The spec rows whose figure the filter benches produce (PLL and Monte Carlo rows are
+    listed as not measured here, never as a pass), and the names of the others."""
+    rows_all = spec.rows({c: _figs_for_spec(figs[c], d) for c in corners},
+                         scales=limit_scales(d))
+    sheet = spec.load()["parameters"]
+    produced = set(_figs_for_spec(figs[corners[0]], d))
+    rows = [r for r in rows_all if sheet[r.parameter]["figure"] in produced]
+    return rows, sorted({r.parameter for r in rows_all if r not in rows})
+
+
+def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int | None = None,
+            pre: dict | None = None) -> dict:
+    """Layout, DRC, LVS, RC extraction per extraction style, post-layout benches. `pre`: the
+    schematic figures per corner of the same short benches, when a check already has them
+    (they predict the post-layout f0 and give the pre-layout rows); else they run here."""
     out = Path(out_dir).resolve()
     out.mkdir(parents=True, exist_ok=True)
+    corners = tuple(corners)
     t0 = time.monotonic()
     times = {}
 
@@ -76,10 +114,14 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
 
     res: dict = {"name": d.name, "gds": str(gds), "lef": str(lef),
                  "area_um": [w_um, h_um], "k_pairs": blk.k_pairs}
+    by_style = styles(corners)
     with ProcessPoolExecutor(max_workers=2 * len(corners)) as px, \
-            ThreadPoolExecutor(max_workers=4) as tx:
+            ThreadPoolExecutor(max_workers=3 + len(by_style)) as tx:
         pre_f = {c: px.submit(_bench, d, c, str(out / "run" / "pre" / c), None, None)
-                 for c in corners}
+                 for c in corners if pre is None or c not in pre}
+
+        def pre_of(c: str) -> dict:
+            return pre[c] if pre and c in pre else pre_f[c].result()
 
         def timed(name, fn, *a):
             t1 = time.monotonic()
@@ -94,41 +136,40 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
             sp = so.extract_lvs(gds, d.name, out)
             return so.netgen_lvs(sp, sch, d.name, out_dir=out)
         f_lvs = tx.submit(timed, "lvs", lvs)
-        f_rc = tx.submit(timed, "rc_extraction", so.extract_rc, gds, d.name, out, SUPPLY_NETS)
+        f_rc = {s: tx.submit(timed, f"rc_extraction {s}", so.extract_rc, gds, d.name, out,
+                             SUPPLY_NETS, s) for s in by_style}
 
-        dut = wrap_extracted(f_rc.result(), d)
-        (out / f"{d.name}.post.spice").write_text(dut)
-        post_f = {}
-        for c in corners:
-            pre = pre_f[c].result()
-            post_f[c] = px.submit(_bench, d, c, str(out / "run" / "post" / c), dut,
-                                  filter_bench.fixed_from(pre))
+        post_f, cz = {}, {}
+        for s, cs in by_style.items():
+            rc_text = f_rc[s].result().read_text()
+            cz[s] = so.node_cap_ff(rc_text, "CZ")
+            dut = wrap_extracted(f_rc[s].result(), d)
+            (out / post_name(d, s)).write_text(dut)
+            for c in cs:
+                post_f[c] = px.submit(_bench, d, c, str(out / "run" / "post" / c), dut,
+                                      filter_bench.fixed_from(pre_of(c)))
         n_m, msg_m = f_mag.result()
         n_k, msg_k = f_kl.result()
         lv = f_lvs.result()
         t = time.monotonic()
-        pre = {c: pre_f[c].result() for c in corners}
+        pre_figs = {c: pre_of(c) for c in corners}
         post = {c: post_f[c].result() for c in corners}
         lap("post_layout_benches(wait)", t)
     times["total"] = round(time.monotonic() - t0, 1)
 
-    rows_all = spec.rows({c: _figs_for_spec(post[c], d) for c in corners},
-                         scales=limit_scales(d))
-    # rows whose figure the filter benches do not produce (PLL, Monte Carlo) are listed
-    # as not measured here, never as a pass
-    sheet = spec.load()["parameters"]
-    produced = set(_figs_for_spec(post[corners[0]], d))
-    rows = [r for r in rows_all if sheet[r.parameter]["figure"] in produced]
-    not_here = sorted({r.parameter for r in rows_all if r not in rows})
+    rows, not_here = _measured_rows(post, d, corners)
+    pre_rows, _ = _measured_rows(pre_figs, d, corners)
     measured = [r for r in rows if r.status != "pending"]
     spec_ok = bool(measured) and all(r.status == "pass" for r in measured)
+    g = gates(n_m, n_k, lv.ok, min(cz.values()))
     res.update(drc_magic=n_m, drc_klayout=n_k, drc_magic_msgs=msg_m[:50],
                drc_klayout_msgs=msg_k[:50], lvs_ok=lv.ok, lvs_verdict=lv.verdict,
                lvs_property_errors=lv.property_errors, lvs_report=str(lv.report),
-               pre={c: _strip(pre[c]) for c in corners}, post={c: _strip(post[c]) for c in corners},
-               rows=[r.as_dict() for r in rows], not_measured=not_here, spec_ok=spec_ok,
-               times=times)
-    res["ok"] = n_m == 0 and n_k == 0 and lv.ok and spec_ok
+               cz_ff=cz, extraction=by_style, gates=g,
+               pre={c: _strip(pre_figs[c]) for c in corners}, post={c: _strip(post[c]) for c in corners},
+               rows=[r.as_dict() for r in rows], pre_rows=[r.as_dict() for r in pre_rows],
+               not_measured=not_here, spec_ok=spec_ok, times=times)
+    res["ok"] = all(g.values()) and spec_ok
     (out / "signoff.json").write_text(json.dumps(res, indent=1, default=str))
     (out / "signoff.md").write_text(report_md(res, rows))
     log(f"wrote {out / 'signoff.md'}")
@@ -152,6 +193,9 @@ def report_md(r: dict, rows) -> str:
         f"| DRC KLayout sky130A_mr.drc (feol, beol, offgrid; no density) | {r['drc_klayout']} errors |",
         f"| LVS netgen vs filter.netlist (flattened) | {'clean' if r['lvs_ok'] else 'FAIL'}: "
         f"{r['lvs_verdict']}{' (property errors)' if r['lvs_property_errors'] else ''} |",
+        f"| RC extraction (Magic style: corners) | "
+        + "; ".join(f"{s}: {', '.join(cs)}, CZ {r['cz_ff'][s]:.0f} fF" for s, cs in r["extraction"].items())
+        + f" (gate cz_cap: {'pass' if r['gates']['cz_cap'] else 'FAIL'}) |",
         f"| Area | {w:.2f} um x {h:.2f} um = {w * h:.0f} um^2 "
         f"(paper EXCCTA, 180 nm: {pw} x {ph} um = {pw * ph:.0f} um^2, no capacitor) |",
         f"| Post-layout spec rows | {'all pass' if r['spec_ok'] else 'FAIL'} |", "",

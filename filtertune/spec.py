@@ -40,6 +40,36 @@ def _limit(p: dict, which: str) -> float | None:
     return None if v is None else float(v["value"])
 
 
+# Unit scaling rounds (10.0 / 1e-6 * 1e-6 is not 10.0): a figure at its limit must pass, so
+# limits are compared with this relative slack, nine digits below the four the table prints.
+REL_EPS = 1e-9
+
+
+def within(value: float, lo: float | None, hi: float | None) -> bool:
+    """value inside [lo, hi] (either may be None), limits included."""
+    if value != value:                     # NaN: never inside
+        return False
+    return ((lo is None or value >= lo - REL_EPS * abs(lo)) and
+            (hi is None or value <= hi + REL_EPS * abs(hi)))
+
+
+def limits(section: str, name: str, sheet: dict | None = None) -> tuple[float | None, float | None]:
+    """(minimum, maximum) of an entry of `parameters`, `gates` or `blocks`."""
+    p = (sheet or load())[section][name]
+    return _limit(p, "minimum"), _limit(p, "maximum")
+
+
+def condition(name: str, key: str, sheet: dict | None = None) -> float:
+    """A measurement condition of a parameter row (`at:`), e.g. the THD rows' amplitude."""
+    return float((sheet or load())["parameters"][name]["at"][key])
+
+
+def passes(section: str, name: str, value: float, sheet: dict | None = None) -> bool:
+    """A gate (`gates`) or block acceptance limit (`blocks`) held against a measured value in
+    the entry's unit; unknown names raise KeyError."""
+    return within(float(value), *limits(section, name, sheet))
+
+
 def judge(name: str, corner: str, figures: dict | None, sheet: dict | None = None,
           not_run: frozenset = frozenset(), scales: dict | None = None) -> Row:
     """One row: the figure of parameter `name` at `corner` against its limits.
@@ -60,8 +90,7 @@ def judge(name: str, corner: str, figures: dict | None, sheet: dict | None = Non
         value, status = None, "fail"          # a missing figure is a failure, never a pass
     else:
         value = float(raw) * float(p.get("scale", 1.0))
-        ok = (lo is None or value >= lo) and (hi is None or value <= hi)
-        status = "pass" if ok else "fail"
+        status = "pass" if within(value, lo, hi) else "fail"
     return Row(name, corner, value, p["unit"], lo, hi, p.get("hand"), p.get("brief"), status)
 
 

@@ -7,6 +7,7 @@ schematic instantiates the EXCCTA's symbol.
 """
 from __future__ import annotations
 
+import os
 import re
 import shutil
 import subprocess
@@ -117,9 +118,15 @@ def netlist(sch: Path, out_dir: Path) -> Path:
     rc = pdk_root() / "libs.tech" / "xschem" / "xschemrc"
     out_dir.mkdir(parents=True, exist_ok=True)
     sch, out_dir = sch.resolve(), out_dir.resolve()
+    # xschem keeps state in ~/.xschem and exits 1 without a netlist where that folder is
+    # missing, or when many runs start at once with file-based undo (shared/notes): each run
+    # gets a home of its own in its run folder and in-memory undo
+    home = out_dir / "home"
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
     cmd = [exe, "-n", "-s", "-q", "-x", "--rcfile", str(rc), "-o", str(out_dir),
-           "--tcl", f"append XSCHEM_LIBRARY_PATH :{sch.parent}", str(sch)]
-    proc = subprocess.run(cmd, capture_output=True, text=True, timeout=300, cwd=sch.parent)
+           "--tcl", f"set undo_type memory; append XSCHEM_LIBRARY_PATH :{sch.parent}", str(sch)]
+    proc = subprocess.run(cmd, capture_output=True, text=True, cwd=sch.parent,
+                          env={**os.environ, "HOME": str(home)})
     spice = out_dir / (sch.stem + ".spice")
     if proc.returncode != 0 or not spice.exists():
         raise KitError(f"xschem could not netlist {sch}:\n{(proc.stdout + proc.stderr)[-800:]}")

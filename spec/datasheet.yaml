@@ -4,6 +4,7 @@
 #   hand:   the hand-analysis value (docs/hand_analysis.md, section named in `derivation`)
 #   brief:  the figure the product brief gives, where it gives one
 # Rows whose block does not exist yet carry `status: pending`.
+# at: the condition a row is measured at, where the bench reads it from the table.
 # Mode rows (gains, LP/HP f0, TAM/TIM/VM tracking and flatness, VM THD, TAM second-order AP)
 # added by issue 3; the milestone-1 rows keep their limits.
 # FIXED after milestone 1 (issue 2). A limit changes only with a `reason:` written beside it.
@@ -23,18 +24,23 @@ pins:
   LP:  {display: ZN- output, description: low-pass output current, type: signal, direction: output}
   AP:  {display: ZP- + ZN+ output, description: all-pass output current, type: signal, direction: output}
   IB:  {display: Bias, description: reference current sunk into the block (sets gm), type: signal, direction: input}
-  VDD: {type: power, direction: inout, Vmin: 3.0, Vmax: 3.6}
+  VDD: {type: power, direction: inout}   # range: default_conditions.vdd
   VSS: {type: ground, direction: inout}
 default_conditions:
-  vdd: {display: Supply, unit: V, typical: 3.3}
-  temperature: {display: Temperature, unit: °C, typical: 27}
+  vdd: {display: Supply, unit: V, minimum: 3.0, typical: 3.3, maximum: 3.6}
+  temperature: {display: Temperature, unit: °C, minimum: -40, typical: 27, maximum: 125}
   corner: {display: Process, typical: tt}
   c: {display: Capacitor, unit: pF, typical: 10}
   ib: {display: Bias current, unit: uA, typical: 100}
+# The sign-off corners. fet, cap, res: the kit's continuous parameter files
+# (libs.tech/combined/continuous/parameters_{fet,cap,res}_<corner>.spice); temperature (C);
+# vdd (V); extraction: the Magic `extract style` of the post-layout netlist at this corner
+# (sky130A.tech: ngspice() is the nominal style; hrhc/lrlc/hrlc/lrhc are the RC corners).
+# Resistors and extraction are nominal at every corner: an open row of spec/unmet.yaml.
 corners:
-  tt: {fet: tt, cap: nom, temperature: 27, vdd: 3.3}
-  ss_hot: {fet: ss, cap: high, temperature: 125, vdd: 3.0}
-  ff_cold: {fet: ff, cap: low, temperature: -40, vdd: 3.6}
+  tt: {fet: tt, cap: nom, res: nom, temperature: 27, vdd: 3.3, extraction: ngspice()}
+  ss_hot: {fet: ss, cap: high, res: nom, temperature: 125, vdd: 3.0, extraction: ngspice()}
+  ff_cold: {fet: ff, cap: low, res: nom, temperature: -40, vdd: 3.6, extraction: ngspice()}
 
 parameters:
   f0_min:
@@ -124,6 +130,7 @@ parameters:
     unit: '%'
     figure: cm_thd
     spec: {maximum: {value: 1.0, fail: true}}
+    at: {amplitude: 10}       # uA peak: the THD row's input
     hand: 0.1
     derivation: Linearity
   thd_amp:
@@ -132,6 +139,7 @@ parameters:
     unit: uA
     figure: cm_thd_amp
     spec: {minimum: {value: 30, fail: true}}
+    at: {thd: 1.0}            # %: the THD that defines the usable amplitude
     hand: 50
     derivation: Linearity
     # Limit holds at IB = 100 uA. reason (issue 4, instances differing in bias): the signal
@@ -349,6 +357,7 @@ parameters:
     unit: '%'
     figure: vm_thd
     spec: {maximum: {value: 1.0, fail: true}}
+    at: {amplitude: 25}       # mV peak: the THD row's input
     hand: 0.5
     derivation: Linearity
   vm_thd_amp:
@@ -357,6 +366,7 @@ parameters:
     unit: 'mV'
     figure: vm_thd_amp
     spec: {minimum: {value: 40, fail: true}}
+    at: {thd: 1.0}            # %: the THD that defines the usable amplitude
     hand: 50
     derivation: Linearity
     brief: THD of the VM AP against input voltage amplitude
@@ -404,3 +414,129 @@ parameters:
     spec: {maximum: {value: 5, fail: true}}
     hand: 3.5
     derivation: Supply current
+
+# Sign-off gates: every check of a view that is not a figure of the filter or the loop. Same
+# limit format as the parameters; `figure` names what the check measures.
+gates:
+  drc_magic:
+    display: Magic DRC errors
+    description: drc(full) with euclidean distances, error count of the whole layout
+    unit: count
+    spec: {maximum: {value: 0, fail: true}}
+  drc_klayout:
+    display: KLayout DRC errors
+    description: sky130A_mr.drc with feol, beol and offgrid (no density), item count of the report
+    unit: count
+    spec: {maximum: {value: 0, fail: true}}
+  lvs_mismatches:
+    display: LVS
+    description: netgen against the flat schematic with the kit's setup; 0 when the final result
+      reads "Circuits match uniquely." and no property error is reported anywhere (property
+      tolerance as the kit sets it, 1 % of W and L); else 1
+    unit: count
+    spec: {maximum: {value: 0, fail: true}}
+  cz_cap:
+    display: Capacitance of the capacitor node after R+C extraction
+    description: total extracted capacitance on every node of CZ (the MIM top plate)
+    unit: fF
+    # reason (session 5): Magic's extresist writes an unlabelled net's lumped C as 0 F; CZ
+    # labelled carries 160 fF (wiring and the plates' fringe), unlabelled 49 fF: the gate
+    # sits between them
+    spec: {minimum: {value: 100, fail: true}}
+  lock_band:
+    display: Lock criterion
+    description: largest |T / T_ref - 1| of the VCO periods from the lock time to the end of
+      the transient; lock_time is the end of the last period outside this band
+    unit: '%'
+    spec: {maximum: {value: 1, fail: true}}
+
+# Block acceptance limits of the loop's blocks and of the active resistor: the benches of
+# tests/test_pll_blocks.py and tests/test_filter_benches.py hold these (docs/pll_design.md).
+blocks:
+  cp_mid_mismatch:
+    display: Charge pump, |I_UP - I_DN| / mean at OUT = VDD/2
+    unit: '%'
+    spec: {maximum: {value: 0.5, fail: true}}
+  cp_current_error:
+    display: Charge pump, |I_UP / ICP - 1| at OUT = VDD/2
+    unit: '%'
+    spec: {maximum: {value: 5, fail: true}}
+  cp_range_margin:
+    display: Charge pump, distance of the usable output range's ends from the rails
+    description: the range around VDD/2 where mismatch and both-on net current stay within
+      the cp_mismatch limit must reach this close to VSS and VDD; cp_mismatch is read over it
+    unit: V
+    spec: {maximum: {value: 0.8, fail: true}}
+  cp_mc_sigma:
+    display: Charge pump, sigma of the UP/DN mismatch over mismatch samples
+    unit: '%'
+    # reason: 3 sigma inside the cp_mismatch limit of 2 % with margin (measured 0.48 %, n = 40)
+    spec: {maximum: {value: 0.8, fail: true}}
+  pfd_pulse_width:
+    display: PFD, narrowest UP or DN pulse (no dead zone)
+    unit: ps
+    spec: {minimum: {value: 200, fail: true}}
+  pfd_rail:
+    display: PFD, output swing short of either rail
+    unit: '% VDD'
+    spec: {maximum: {value: 5, fail: true}}
+  pfd_tracking:
+    display: PFD, |(UP - DN width) - phase error| beyond 5 % of the phase error
+    unit: ps
+    spec: {maximum: {value: 15, fail: true}}
+  pfd_reset_width:
+    display: PFD, internal reset pulse width
+    unit: ns
+    spec: {minimum: {value: 0.2, fail: true}, maximum: {value: 3, fail: true}}
+  cmp_rail:
+    display: Comparator, output swing short of either rail (50 mV, 20 MHz input)
+    unit: '% VDD'
+    spec: {maximum: {value: 5, fail: true}}
+  cmp_freq_error:
+    display: Comparator, output frequency against the input's
+    unit: '%'
+    spec: {maximum: {value: 1, fail: true}}
+  cmp_duty:
+    display: Comparator, output duty cycle
+    unit: '%'
+    spec: {minimum: {value: 40, fail: true}, maximum: {value: 60, fail: true}}
+  cmp_delay:
+    display: Comparator, delay from the input's rising zero crossing
+    unit: input periods
+    spec: {maximum: {value: 0.25, fail: true}}
+  v2i_vc_10u:
+    display: V-to-I, control voltage at 10 uA
+    unit: V
+    spec: {minimum: {value: 0.5, fail: true}}
+  v2i_vc_headroom:
+    display: V-to-I, VDD minus the control voltage at 400 uA
+    unit: V
+    spec: {minimum: {value: 0.4, fail: true}}
+  v2i_copy_error:
+    display: V-to-I, largest copy error between outputs over 10 .. 400 uA
+    unit: '%'
+    spec: {maximum: {value: 1, fail: true}}
+  v2i_compliance:
+    display: V-to-I, output voltage at which the 400 uA copy falls 2 %
+    unit: V
+    spec: {maximum: {value: 1, fail: true}}
+  lf_r_error:
+    display: Loop filter, R against the design value
+    unit: '%'
+    spec: {maximum: {value: 3, fail: true}}
+  lf_c1_error:
+    display: Loop filter, C1 against the design value
+    unit: '%'
+    spec: {maximum: {value: 3, fail: true}}
+  lf_c2_error:
+    display: Loop filter, C2 against the design value (MIM fringe on a small plate)
+    unit: '%'
+    spec: {maximum: {value: 5, fail: true}}
+  active_r_error:
+    display: Active resistor R1/R2 against the requested 10 kohm, generator's control voltages
+    unit: '%'
+    spec: {maximum: {value: 3, fail: true}}
+  active_r_fit:
+    display: Active resistor hand model (k, Vt) against the fit on the kit's models
+    unit: '%'
+    spec: {maximum: {value: 1, fail: true}}

@@ -1,5 +1,8 @@
-"""Shared pytest set-up and the landing gate's closing summary (stages, faults, rows)."""
-import json
+"""Shared pytest set-up of the landing gate: the tools it needs (a failure under CI, never a
+skip), the runs every test reads (one check of the default design, one sign-off per design the
+gate signs off, each run once per session), the failing rows those runs give, and the gate's
+closing summary (stages, planted faults, outcomes, the unmet list's state)."""
+import os
 import re
 import shutil
 import time
@@ -8,21 +11,136 @@ from pathlib import Path
 
 import pytest
 
-GATE = Path(__file__).resolve().parents[1] / "build" / "gate"
+from filtertune import check, design, kit, signoff_flow, unmet
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+CASES = Path(__file__).resolve().parent / "cases"
+# CI=true (the landing gate): a missing tool, kit or fixture fails its test, and a skipped,
+# xfailed or deselected test fails the run
+CI = os.environ.get("CI", "").lower() not in ("", "0", "false", "no")
+SIGNOFF_TOOLS = ("magic", "netgen", "klayout", "ngspice")
+
 _stage_time = defaultdict(float)
 _faults = {"planted": 0, "caught": 0, "missed": []}
+_outcomes = {"skipped": [], "xfailed": [], "deselected": 0}
+_state: dict = {}              # runs of this session, for the closing summary
 
 
 def require_tools(*tools: str) -> None:
-    """Skip (with the reason) when the kit or a field tool is missing."""
-    from filtertune import kit
+    """The kit and the named tools must be there: under CI a missing one fails the test,
+    naming it; elsewhere it skips with the reason."""
+    missing = []
     try:
         kit.pdk_root()
     except kit.KitError as e:
-        pytest.skip(str(e))
-    for t in tools:
-        if not shutil.which(t):
-            pytest.skip(f"{t} not installed")
+        missing.append(str(e))
+    missing += [f"{t} is not on PATH" for t in tools if not shutil.which(t)]
+    if missing:
+        text = "; ".join(missing)
+        if CI:
+            pytest.fail(f"missing under CI=true: {text}", pytrace=False)
+        pytest.skip(text)
+
+
+@pytest.fixture(autouse=True)
+def _tools_of_marks(request):
+    """Tests marked sim need ngspice; signoff needs Magic, netgen, KLayout, xschem too."""
+    need = []
+    if request.node.get_closest_marker("sim"):
+        need.append("ngspice")
+    if request.node.get_closest_marker("signoff"):
+        need += [*SIGNOFF_TOOLS, "xschem"]
+    if need:
+        require_tools(*need)
+
+
+# ------------------------------------------------------------------ designs and their runs
+
+def gate_designs() -> dict[str, design.FilterDesign]:
+    """Every design the gate signs off: the default section, the two instances apart from it
+    in C and bias, and the default section in the TAM, TIM and VM modes."""
+    d = design.FilterDesign()
+    out = {d.name: d}
+    for case in ("instance_low", "instance_high"):
+        x = design.load(CASES / f"{case}.yaml")
+        out[x.name] = x
+    for mode in ("TAM", "TIM", "VM"):
+        x = check.mode_design(d, mode)
+        out[x.name] = x
+    return out
+
+
+@pytest.fixture(scope="session")
+def gate_check(tmp_path_factory):
+    """`filtertune check` of the default design at every sign-off corner: every mode, the PLL
+    and the 30-run Monte Carlo (seed 1). Returns the folder, exit code, rows and figures."""
+    import json
+    from filtertune import cli
+    require_tools("ngspice")
+    out = tmp_path_factory.mktemp("gate") / "eff1"
+    assert cli.main(["generate", "configs/default.yaml", "--out", str(out)]) == 0
+    code = cli.main(["check", str(out), "--corners", ",".join(kit.SIGNOFF)])
+    r = {"dir": out, "code": code, "rows": json.loads((out / "results.json").read_text()),
+         "figures": json.loads((out / "figures.json").read_text())}
+    _state["check"] = r
+    return r
+
+
+@pytest.fixture(scope="session")
+def signed_designs(gate_check):
+    """signoff(name): `filtertune signoff` of one gate design, run once per session. The
+    schematic figures of the check above serve as the sign-off's pre-layout run (the same
+    short benches of the same design)."""
+    designs, cache = gate_designs(), {}
+
+    def get(name: str) -> dict:
+        if name not in cache:
+            require_tools(*SIGNOFF_TOOLS)
+            d = designs[name]
+            out = BUILD / "gate_signoff" / name
+            if out.exists():
+                shutil.rmtree(out)
+            same = d.with_(name="x") == check.mode_design(designs["eff1"], d.mode).with_(name="x")
+            pre = _check_figures(gate_check["figures"], d) if same else None
+            cache[name] = signoff_flow.signoff(out, d, pre=pre)
+            _state.setdefault("signoff", {})[name] = cache[name]
+        return cache[name]
+    return get
+
+
+def _check_figures(figs: dict, d: design.FilterDesign) -> dict:
+    """The check's figures of d's mode per corner, without the mode prefix."""
+    p = f"{d.mode.lower()}_"
+    return {c: {k[len(p):]: v for k, v in f.items() if k.startswith(p)} for c, f in figs.items()}
+
+
+def row_design(parameter: str, base: str = "eff1") -> str:
+    """The design a row of the default check belongs to: mode rows to the mode's design."""
+    m = re.match(r"(tam|tim|vm)_", parameter)
+    return f"{base}_{m.group(1)}" if m else base
+
+
+def failing_rows(check_rows: list[dict], signoffs: dict[str, dict]) -> dict[tuple, float | None]:
+    """(design, stage, parameter, corner) -> measured value of every row of the runs that is
+    not a pass: the check's schematic rows, each sign-off's pre- and post-layout rows."""
+    out = {}
+    for r in check_rows:
+        if r["status"] != "pass":
+            out[(row_design(r["parameter"]), "schematic", r["parameter"], r["corner"])] = r["value"]
+    for name, s in signoffs.items():
+        for stage, rows in (("schematic", s["pre_rows"]), ("post-layout", s["rows"])):
+            for r in rows:
+                if r["status"] != "pass":
+                    out[(name, stage, r["parameter"], r["corner"])] = r["value"]
+    return out
+
+
+def listed(design_name: str | None = None, stage: str | None = None) -> set[tuple]:
+    """The unmet list's spec rows as (design, stage, parameter, corner), optionally of one
+    design and stage."""
+    rows, _ = unmet.load()
+    return {r.key for r in rows if (design_name in (None, r.design)) and stage in (None, r.stage)}
 
 
 def fresh_layout(d, out: Path, gds_name: str):
@@ -40,35 +158,27 @@ def fresh_layout(d, out: Path, gds_name: str):
 
 
 def assert_drc_lvs_clean(r: dict) -> None:
-    """A signoff_flow.signoff result: DRC 0 on both decks, LVS clean without property errors."""
-    assert (r["drc_magic"], r["drc_klayout"]) == (0, 0), (r["drc_magic_msgs"][:5],
-                                                          r["drc_klayout_msgs"][:5])
+    """A signoff_flow.signoff result: every gate of the spec table passes (DRC on both decks,
+    LVS without property errors, the extracted capacitance gate)."""
+    assert r["gates"] == {g: True for g in r["gates"]}, (
+        r["gates"], r["drc_magic_msgs"][:5], r["drc_klayout_msgs"][:5], r["lvs_verdict"])
     assert r["lvs_ok"] and not r["lvs_property_errors"], r["lvs_verdict"]
 
 
 def post_layout_failures(r: dict) -> set[tuple[str, str]]:
     """(parameter, corner) of the post-layout rows out of spec; every corner must be measured."""
-    from filtertune import signoff_flow
     measured = [x for x in r["rows"] if x["status"] != "pending"]
     assert {x["corner"] for x in measured} == set(signoff_flow.CORNERS)
     return {(x["parameter"], x["corner"]) for x in measured if x["status"] != "pass"}
 
 
-def pytest_collection_modifyitems(config, items):
-    """Sim and sign-off tests need the field tools; say so instead of failing obscurely."""
-    need = {"sim": ["ngspice"], "signoff": ["magic", "netgen", "klayout", "xschem"]}
-    for item in items:
-        for mark, tools in need.items():
-            missing = [t for t in tools if item.get_closest_marker(mark) and not shutil.which(t)]
-            if missing:
-                item.add_marker(pytest.mark.skip(reason=f"missing tool(s): {', '.join(missing)}"))
-
+# ------------------------------------------------------------------ the gate's summary
 
 def _is_fault(nodeid: str) -> bool:
-    """A planted-fault test: its check must catch a fault planted in a copy of a design.
-    (Word match: 'default' is not a fault.)"""
+    """A planted-fault test: its check must catch a fault planted in a copy of a design, or
+    a value just past a limit must fail. (Word match: 'default' is not a fault.)"""
     name = nodeid.split("::")[-1]
-    return bool(re.search(r"planted|(^|_)fault(_|\[|$)", name))
+    return bool(re.search(r"planted|just_past|(^|_)fault(_|\[|$)", name))
 
 
 @pytest.hookimpl(hookwrapper=True)
@@ -78,7 +188,13 @@ def pytest_runtest_protocol(item, nextitem):
     _stage_time[Path(item.fspath).stem] += time.monotonic() - t0
 
 
+def pytest_deselected(items):
+    _outcomes["deselected"] += len(items)
+
+
 def pytest_runtest_logreport(report):
+    if report.skipped:
+        _outcomes["xfailed" if hasattr(report, "wasxfail") else "skipped"].append(report.nodeid)
     if report.when != "call" or not _is_fault(report.nodeid):
         return
     _faults["planted"] += 1
@@ -88,22 +204,40 @@ def pytest_runtest_logreport(report):
         _faults["missed"].append(report.nodeid)
 
 
+def _gate_breaches() -> list[str]:
+    o = _outcomes
+    return ([f"{len(o['skipped'])} skipped: {', '.join(o['skipped'][:5])}"] if o["skipped"] else []) + \
+        ([f"{len(o['xfailed'])} xfailed: {', '.join(o['xfailed'][:5])}"] if o["xfailed"] else []) + \
+        ([f"{o['deselected']} deselected"] if o["deselected"] else [])
+
+
+def pytest_sessionfinish(session, exitstatus):
+    """Under CI nothing may be skipped, xfailed or deselected: the run fails."""
+    if CI and _gate_breaches() and session.exitstatus == 0:
+        session.exitstatus = 1
+
+
 def pytest_terminal_summary(terminalreporter):
     tr = terminalreporter
     tr.section("landing gate summary")
-    res = GATE / "results.json"
-    if res.exists():
-        rows = json.loads(res.read_text())
+    if "check" in _state:
         n = defaultdict(int)
-        for r in rows:
+        for r in _state["check"]["rows"]:
             n[r["status"]] += 1
-        tr.write_line(f"spec rows (default design, all corners): {n['pass']} in spec, "
-                      f"{n['fail']} failing, {n['pending']} pending")
-    sign = GATE / "signoff.json"
-    if sign.exists():
-        s = json.loads(sign.read_text())
-        tr.write_line(f"sign-off: {s}")
-    tr.write_line(f"planted faults caught: {_faults['caught']} of {_faults['planted']}"
+        tr.write_line(f"spec rows (default design, schematic, every corner): {n['pass']} in "
+                      f"spec, {n['fail']} failing, {n['pending']} pending, {n['not run']} not run")
+    for name, s in sorted(_state.get("signoff", {}).items()):
+        bad = sum(r["status"] != "pass" for r in s["rows"])
+        tr.write_line(f"sign-off {name}: DRC Magic {s['drc_magic']}, KLayout {s['drc_klayout']}; "
+                      f"LVS {s['lvs_verdict']}; gates {'pass' if all(s['gates'].values()) else 'FAIL'}; "
+                      f"post-layout rows {len(s['rows']) - bad} in spec, {bad} failing")
+    tr.write_line(f"planted faults and just-past cases caught: {_faults['caught']} of "
+                  f"{_faults['planted']}"
                   + (f" (missed: {', '.join(_faults['missed'])})" if _faults["missed"] else ""))
+    breaches = _gate_breaches()
+    tr.write_line("skipped, xfailed, deselected: " + ("; ".join(breaches) if breaches else "none")
+                  + (" -> the gate fails (CI=true)" if breaches and CI else ""))
     tr.write_line("time per stage (s): " + ", ".join(
         f"{k} {v:.0f}" for k, v in sorted(_stage_time.items(), key=lambda kv: -kv[1])))
+    tr.write_line(f"unmet list: {unmet.count()} row(s) in spec/unmet.yaml "
+                  "(printed in full at the end of .ci/run; `filtertune unmet`)")

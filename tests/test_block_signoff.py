@@ -1,17 +1,17 @@
 """Sign-off of the whole generated filter layout (filtertune.layout.block + signoff_flow):
-the default design DRC-clean on both decks, LVS-clean, post-layout rows in spec; and planted
-faults on copies of the layout that each check must catch. Outputs: build/test_block_signoff/."""
+the default design DRC-clean on both decks, LVS-clean, post-layout rows in spec (or in the
+unmet list); planted faults on copies of the layout that each check must catch, far off and
+just past each gate. Outputs: build/test_block_signoff/ (faults), build/gate_signoff/ (the
+gate's sign-off)."""
 from __future__ import annotations
 
-import json
-import shutil
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from conftest import GATE, fresh_layout, post_layout_failures, require_tools
-from filtertune import signoff, signoff_flow
+from conftest import assert_drc_lvs_clean, fresh_layout, listed, post_layout_failures
+from filtertune import signoff, signoff_flow, spec
 from filtertune.design import FilterDesign
 from filtertune.layout import block
 from filtertune.layout.route import L
@@ -21,23 +21,15 @@ pytestmark = pytest.mark.signoff
 OUT = Path(__file__).resolve().parent.parent / "build" / "test_block_signoff"
 
 
-@pytest.fixture(autouse=True)
-def _tools():
-    require_tools("magic", "netgen", "klayout", "ngspice")
-
-
 @pytest.fixture(scope="module")
 def design():
     return FilterDesign()
 
 
 @pytest.fixture(scope="module")
-def signed(design):
-    """One full sign-off of the default design, shared by the verdict tests."""
-    out = OUT / "default"
-    if out.exists():
-        shutil.rmtree(out)
-    return signoff_flow.signoff(out, design)
+def signed(signed_designs, design):
+    """The gate's sign-off of the default design, shared by the verdict tests."""
+    return signed_designs(design.name)
 
 
 @pytest.fixture(scope="module")
@@ -69,24 +61,14 @@ def _lvs(gds: Path, top: str, sch: Path):
 
 # ---------------------------------------------------------------- the default design
 
-def test_nominal_drc_clean_both_decks(signed):
-    assert signed["drc_magic"] == 0, signed["drc_magic_msgs"][:10]
-    assert signed["drc_klayout"] == 0, signed["drc_klayout_msgs"][:10]
+def test_nominal_drc_lvs_clean(signed):
+    assert_drc_lvs_clean(signed)
 
 
-def test_nominal_lvs_clean(signed):
-    assert signed["lvs_ok"], (signed["lvs_verdict"], signed["lvs_report"])
-    assert not signed["lvs_property_errors"]
-    GATE.mkdir(parents=True, exist_ok=True)
-    (GATE / "signoff.json").write_text(json.dumps({
-        "drc_magic": signed["drc_magic"], "drc_klayout": signed["drc_klayout"],
-        "lvs": signed["lvs_verdict"], "post_layout_spec_ok": signed["spec_ok"]}))
-
-
-def test_nominal_post_layout_rows_in_spec(signed):
-    assert post_layout_failures(signed) == set()
-    md = (OUT / "default" / "signoff.md").read_text()
-    assert "LVS" in md and "Area" in md
+def test_nominal_post_layout_rows_in_spec(signed, design):
+    assert post_layout_failures(signed) == {k[2:] for k in listed(design.name, "post-layout")}
+    md = (Path(signed["gds"]).parent / "signoff.md").read_text()
+    assert "LVS" in md and "Area" in md and "RC extraction" in md
 
 
 def test_lef_has_every_pin(signed, design):
@@ -178,53 +160,100 @@ def test_planted_met2_spacing_below_rule_both_decks(design, base):
 
 
 def test_rc_extraction_carries_resistance_and_capacitance(signed, design):
-    text = (OUT / "default" / f"{design.name}.post.spice").read_text()
+    text = (Path(signed["gds"]).parent / f"{design.name}.post.spice").read_text()
     elements = [l.split()[0][0].upper() for l in text.splitlines() if l[:1].isalpha()]
     assert elements.count("R") > 100 and elements.count("C") > 100
 
 
-def node_cap_ff(spice_text: str, net: str) -> float:
-    """Total extracted capacitance (fF) on every node of `net` (net, net.t1, net.n2 ...)."""
-    mult = {"a": 1e-3, "f": 1.0, "p": 1e3}
-    total = 0.0
-    for ln in spice_text.splitlines():
-        t = ln.split()
-        if len(t) >= 4 and t[0][:1].upper() == "C" and net in (t[1].split(".")[0], t[2].split(".")[0]):
-            v = t[3].lower()
-            total += float(v[:-1]) * mult[v[-1]] if v[-1] in mult else float(v) * 1e15
-    return total
+def test_extraction_style_per_corner_is_the_spec_tables(signed):
+    """Each sign-off corner's post-layout netlist comes from the Magic style the spec pairs
+    with it (one extraction per style)."""
+    want = {}
+    for c, v in spec.load()["corners"].items():
+        want.setdefault(v["extraction"], []).append(c)
+    assert signed["extraction"] == want
 
 
-def mim_top_net(spice_text: str) -> str:
-    """The net on the MIM top plate, whatever Magic named it (CZ when labelled)."""
-    for ln in spice_text.splitlines():
-        t = ln.split()
-        if len(t) > 3 and "cap_mim_m3_1" in t[3]:
-            return t[1].split(".")[0]
-    raise AssertionError("no MIM device in the extracted netlist")
-
-
-# Magic's R+C extraction (extresist) writes an unlabelled net's lumped capacitance as 0 F and
-# keeps only the node caps of its resistor network; block.build labels every internal trunk.
-CZ_MIN_FF = 100
-
-
-def test_internal_net_carries_wiring_capacitance(signed, design):
+def test_internal_net_carries_wiring_capacitance(signed):
     """The capacitor node CZ is internal; labelled, it carries its wiring and the MIM top
-    plates' fringe (160 fF measured, session 5)."""
-    text = (OUT / "default" / f"{design.name}.post.spice").read_text()
-    assert mim_top_net(text) == "CZ"
-    assert node_cap_ff(text, "CZ") > CZ_MIN_FF
+    plates' fringe (160 fF measured, session 5): the cz_cap gate passes."""
+    text = Path(signed["gds"]).parent.joinpath(f"{signed['name']}.post.spice").read_text()
+    assert signoff.mim_top_net(text) == "CZ"
+    assert signed["gates"]["cz_cap"], signed["cz_ff"]
 
 
 def test_planted_fault_unlabelled_nets_lose_their_capacitance(design, base):
     """The same layout with the internal-net labels deleted: the capacitor node (found by the
-    MIM device, since it has lost its name) keeps under CZ_MIN_FF, so the check above catches
-    a block drawn without them."""
+    MIM device, since it has lost its name) carries less than the cz_cap gate's minimum."""
     ly, top, gds = _copy(base, "unlabelled")
     top.shapes(ly.layer(*L["met3.label"])).clear()
     ly.write(str(gds))
     text = signoff.extract_rc(gds, design.name, gds.parent, signoff_flow.SUPPLY_NETS).read_text()
-    net = mim_top_net(text)
+    net = signoff.mim_top_net(text)
     assert net != "CZ"
-    assert 0 < node_cap_ff(text, net) < CZ_MIN_FF
+    cz = signoff.node_cap_ff(text, net)
+    assert cz > 0 and not signoff_flow.gates(0, 0, True, cz)["cz_cap"], cz
+
+
+# ---------------------------------------------------------------- just past each gate
+
+@pytest.mark.parametrize("which", ["drc_magic", "drc_klayout", "lvs", "cz_cap"])
+def test_just_past_each_signoff_gate_fails(which):
+    """One DRC error on either deck, an LVS mismatch, or the extracted capacitance 0.1 % under
+    its minimum fails the sign-off; at the limits themselves every gate passes."""
+    cz_min = spec.limits("gates", "cz_cap")[0]
+    assert all(signoff_flow.gates(0, 0, True, cz_min).values())
+    past = dict(drc_magic=(1, 0, True, cz_min), drc_klayout=(0, 1, True, cz_min),
+                lvs=(0, 0, False, cz_min), cz_cap=(0, 0, True, cz_min * 0.999))[which]
+    g = signoff_flow.gates(*past)
+    assert [k for k, v in g.items() if not v] == [which if which != "lvs" else "lvs_mismatches"]
+
+
+# netgen's property tolerance in the kit's setup (sky130A_setup.tcl): W and L of MOSFETs to
+# 1 % of their mean. Measured on a 5/1 um cell: W 4.96 and L 1.01 pass, W 4.95 and L 0.99 fail.
+# A 5 nm step of W or L (<= 0.5 % on this section's devices, W >= 1 um, L >= 0.5 um) is below
+# it: the smallest mis-sizing LVS reports is the tolerance itself.
+
+
+def _w_step(w: float, nf: int, rel: float) -> float:
+    """The total width, on the 5 nm grid per finger, nearest to w (1 - rel) from below."""
+    wf = round(w * (1 - rel) / nf / 0.005) * 0.005
+    return round(wf * nf, 4)
+
+
+@pytest.mark.parametrize("rel,caught", [(0.9, False), (1.1, True)])
+def test_just_past_lvs_property_tolerance_on_key_device(design, base, rel, caught):
+    """The ZP+ copy MZPPP drawn narrow by just under and just over netgen's W tolerance
+    (relative to the mean of the two widths): LVS passes the first and fails the second with
+    a property error."""
+    _, _, sch = base
+    tol = signoff.netgen_tolerance("sky130_fd_pr__pfet_g5v0d10v5")["w"]
+    fets, _ = block.devices_of(design)
+    z = next(f for f in fets if f.name == "XMZPPP")
+    w = _w_step(z.w, z.nf, rel * tol)
+    assert (abs(w - z.w) / ((w + z.w) / 2) > tol) == caught, (z.w, w)
+    d = OUT / "faults" / f"lvs_w_{rel:.3f}"
+    gds = block.write_gds(design, d, draw_w={"XMZPPP": w})
+    r = _lvs(gds, design.name, sch)
+    assert (not r.ok and r.property_errors) == caught, (w, r.verdict, r.notes)
+
+
+def test_planted_pin_swap_fails_lvs(design, base):
+    """The HP and LP pin labels swapped on a copy: the circuits match but the pins do not."""
+    ly, top, gds = _copy(base, "pin_swap")
+    swap = {"HP": "LP", "LP": "HP"}
+    found = set()
+    for li in ly.layer_indexes():
+        shapes = top.shapes(li)
+        texts = [s for s in shapes.each() if s.is_text() and s.text_string in swap]
+        for s in texts:
+            found.add(s.text_string)
+            new = s.text.dup()
+            new.string = swap[s.text_string]
+            shapes.erase(s)
+            shapes.insert(new)
+    assert found == {"HP", "LP"}, found
+    ly.write(str(gds))
+    r = _lvs(gds, design.name, base[2])
+    assert not r.ok and "failed pin matching" in r.verdict, r.verdict
+    assert _drc_counts(gds, design.name) == (0, 0)

@@ -1,10 +1,10 @@
 """Generator unit tests: validation errors name the field, value and range; netlist content."""
 import re
-import shutil
 
 import pytest
 import yaml
 
+from conftest import require_tools
 from filtertune import cli, design, exccta, filter as flt, kit
 from filtertune.design import DesignError, Dev, FilterDesign
 
@@ -129,8 +129,7 @@ def test_unreachable_resistance_is_refused():
 def test_modes_with_isolated_nmos_get_a_layout(tmp_path, mode):
     """The resistors' NMOS (body on VCM) is drawn in an isolated p-well over deep n-well:
     generate writes the GDS and the LEF (sign-off of the layout: tests/test_modes_layout.py)."""
-    if not shutil.which("magic"):
-        pytest.skip("magic not installed (LEF)")
+    require_tools("magic")                     # the LEF
     cfg = tmp_path / "m.yaml"
     name = f"{mode.lower()}1"
     cfg.write_text(yaml.safe_dump({"filter": {"name": name, "mode": mode}}))

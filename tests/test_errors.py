@@ -41,3 +41,12 @@ def test_non_convergence_raises(tmp_path):
                     ".control\nop\n.endc\n.end\n")
     with pytest.raises(ngspice.SimError):
         ngspice.run(deck)
+
+
+def test_wrong_kit_name_is_named(monkeypatch):
+    """A spec table written for a kit this machine does not have (`nokit`): a clear error."""
+    from filtertune import spec
+    sheet = {**spec.load(), "PDK": "nokit"}
+    monkeypatch.setattr(spec, "load", lambda path=None: sheet)
+    with pytest.raises(kit.KitError, match="no nokit folder"):
+        kit.pdk_root()

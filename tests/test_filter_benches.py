@@ -1,51 +1,36 @@
-"""Short benches at tt and the two extreme corners, held against the spec; planted fault."""
+"""Short benches at every sign-off corner, held against the spec; planted fault."""
 import json
-import shutil
 
 import pytest
 
-from conftest import GATE
-from filtertune import cli
+from conftest import failing_rows, listed
+from filtertune import cli, kit, spec
 
 pytestmark = pytest.mark.sim
-CORNERS = "tt,ss_hot,ff_cold"
+CORNERS = ",".join(kit.SIGNOFF)
 
 
-@pytest.fixture(scope="module")
-def default_dir(tmp_path_factory):
-    out = tmp_path_factory.mktemp("default") / "eff1"
-    assert cli.main(["generate", "configs/default.yaml", "--out", str(out)]) == 0
-    return out
-
-
-# Rows known to fail, with the open issue that holds them. Strict: the set of failing rows must
-# be exactly this one, so a new failure fails the gate and a fixed one forces this list to go.
-KNOWN_OPEN: set[tuple[str, str]] = set()   # session 4 closed the PLL's ff_cold rows
-
-
-def test_default_in_spec_at_three_corners(default_dir):
-    code = cli.main(["check", str(default_dir), "--corners", CORNERS])
-    rows = json.loads((default_dir / "results.json").read_text())
-    assert {r["corner"] for r in rows} == set(CORNERS.split(","))
+def test_default_check_at_every_corner(gate_check):
+    """The gate's check: a row per parameter and corner, each with its value, and an exit
+    code that says whether any failed. Which rows may fail: the unmet list (test_unmet)."""
+    rows = gate_check["rows"]
+    assert {r["corner"] for r in rows} == set(kit.SIGNOFF)
     keys = {"parameter", "corner", "value", "unit", "min", "max", "hand", "brief", "status"}
     assert all(keys <= set(r) for r in rows)
-    GATE.mkdir(parents=True, exist_ok=True)
-    shutil.copy(default_dir / "results.json", GATE / "results.json")
-    shutil.copy(default_dir / "figures.json", GATE / "figures.json")
-    failing = {(r["parameter"], r["corner"]) for r in rows if r["status"] != "pass"}
-    assert failing == KNOWN_OPEN, failing
-    assert code == (1 if KNOWN_OPEN else 0)
-    assert all(r["value"] is not None for r in rows if (r["parameter"], r["corner"]) not in KNOWN_OPEN)
+    assert {r["parameter"] for r in rows} == set(spec.load()["parameters"])
+    failing = failing_rows(rows, {})
+    assert gate_check["code"] == (1 if failing else 0)
+    assert all(r["value"] is not None for r in rows if r["status"] == "pass")
+    assert set(failing) <= listed(stage="schematic"), sorted(set(failing) - listed())
 
 
-def test_default_datasheet_shows_pll_lock(default_dir):
+def test_default_datasheet_shows_pll_lock(gate_check):
     """The gate's check ran the PLL: its datasheet carries the lock transient plot."""
-    if not (default_dir / "figures.json").exists():
-        pytest.skip("the check of test_default_in_spec_at_three_corners did not run")
-    assert cli.main(["datasheet", str(default_dir)]) == 0
-    md = (default_dir / "datasheet.md").read_text()
+    out = gate_check["dir"]
+    assert cli.main(["datasheet", str(out)]) == 0
+    md = (out / "datasheet.md").read_text()
     assert "## PLL lock transient" in md and "- PLL at ss_hot" in md
-    assert (default_dir / "pll_lock.png").stat().st_size > 5000
+    assert (out / "pll_lock.png").stat().st_size > 5000
 
 
 def test_planted_fault_half_ota_pair_fails(tmp_path, capsys):
@@ -72,10 +57,15 @@ def _r_measured(tmp_path, corner: str, r_ohm: float = 10e3) -> float:
     return ngspice.run(d / "r.cir")["rmeas"]
 
 
-@pytest.mark.parametrize("corner", CORNERS.split(","))
+def _r_error_ok(r: float) -> bool:
+    return spec.passes("blocks", "active_r_error", 100 * abs(r / 10e3 - 1))
+
+
+@pytest.mark.parametrize("corner", kit.SIGNOFF)
 def test_active_resistor_gets_its_resistance(tmp_path, corner):
-    """The generator's control voltages give the requested 10 kOhm at each corner (+-3 %)."""
-    assert _r_measured(tmp_path, corner) == pytest.approx(10e3, rel=0.03)
+    """The generator's control voltages give the requested 10 kOhm at each corner."""
+    r = _r_measured(tmp_path, corner)
+    assert _r_error_ok(r), r
 
 
 def test_planted_fault_tt_hand_model_at_ss_hot_misses_resistance(tmp_path, monkeypatch):
@@ -83,13 +73,14 @@ def test_planted_fault_tt_hand_model_at_ss_hot_misses_resistance(tmp_path, monke
     from filtertune import active_r
     monkeypatch.setitem(active_r.HAND, "ss_hot", active_r.HAND["tt"])
     r = _r_measured(tmp_path, "ss_hot")
-    assert abs(r / 10e3 - 1) > 0.03, r
+    assert not _r_error_ok(r), r
 
 
-@pytest.mark.parametrize("corner", CORNERS.split(","))
+@pytest.mark.parametrize("corner", kit.SIGNOFF)
 def test_active_resistor_hand_model_is_the_kit_fit(tmp_path, corner):
-    """active_r.HAND is what active_r.fit measures on the kit's models (k and Vt within 1 %)."""
-    from filtertune import active_r, kit
+    """active_r.HAND is what active_r.fit measures on the kit's models (k and Vt)."""
+    from filtertune import active_r
     k, vt = active_r.fit(kit.corner(corner), tmp_path)
     hk, hvt = active_r.HAND[corner]
-    assert k == pytest.approx(hk, rel=0.01) and vt == pytest.approx(hvt, rel=0.01), (k, vt)
+    for got, want in ((k, hk), (vt, hvt)):
+        assert spec.passes("blocks", "active_r_fit", 100 * abs(got / want - 1)), (k, vt)

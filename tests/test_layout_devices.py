@@ -7,20 +7,13 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from conftest import require_tools
-
-from filtertune import kit, signoff
+from filtertune import kit, signoff, signoff_flow
 from filtertune.layout import devices as D
 from filtertune.layout.route import moved, pin, place, rect, um, via_stack, wire
 
 pytestmark = pytest.mark.signoff
 
 OUT = Path(__file__).resolve().parent.parent / "build" / "test_layout_devices"
-
-
-@pytest.fixture(autouse=True)
-def _tools():
-    require_tools("magic", "netgen", "klayout")
 
 
 def _new(top: str):
@@ -132,6 +125,30 @@ def test_fault_met1_spacing_both_decks():
     n_k, msg_k = signoff.klayout_drc(gds, top, gds.parent)
     assert n_m > 0 and any("met1" in m.lower() or "metal1" in m.lower() for m in msg_m), msg_m
     assert n_k > 0 and any(m.startswith("m1.2") for m in msg_k), msg_k
+
+
+def _met2_bars(top: str, gap_nm: int) -> Path:
+    """Two 1 x 0.3 um met2 bars gap_nm apart, nothing else."""
+    ly, c = _new(top)
+    rect(c, "met2", 0, 0, 1000, 300)
+    rect(c, "met2", 1000 + gap_nm, 0, 2000 + gap_nm, 300)
+    return _write(ly, top)
+
+
+# one violation as each deck counts it: Magic marks the gap as two error tiles (one per bar
+# edge), KLayout as one edge pair
+@pytest.mark.parametrize("gap_nm,counts", [(140, (0, 0)), (135, (2, 1))])
+def test_just_past_drc_one_violation_fails_on_each_deck(gap_nm, counts):
+    """met2 spacing at the rule (0.14 um, m2.2) and one 5 nm grid step under it: clean on both
+    decks at the rule; one violation under it, which fails the sign-off gate of each deck."""
+    top = f"met2_gap_{gap_nm}"
+    gds = _met2_bars(top, gap_nm)
+    n_m, msg_m = signoff.magic_drc(gds, top, gds.parent)
+    n_k, msg_k = signoff.klayout_drc(gds, top, gds.parent)
+    assert (n_m, n_k) == counts, (msg_m, msg_k)
+    assert all("met2.2" in m for m in msg_m) and all(m.startswith("m2.2") for m in msg_k)
+    g = signoff_flow.gates(n_m, n_k, True, 1e9)
+    assert (g["drc_magic"], g["drc_klayout"]) == (n_m == 0, n_k == 0)
 
 
 def _inverter(top: str, fault: str = "") -> Path:

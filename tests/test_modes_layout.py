@@ -11,7 +11,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from conftest import fresh_layout, require_tools
+from conftest import fresh_layout
 
 from filtertune import signoff
 from filtertune.design import FilterDesign
@@ -20,11 +20,6 @@ from filtertune.layout.route import L
 pytestmark = pytest.mark.signoff
 
 OUT = Path(__file__).resolve().parent.parent / "build" / "test_modes_layout"
-
-
-@pytest.fixture(autouse=True)
-def _tools():
-    require_tools("magic", "netgen", "klayout")
 
 
 @pytest.fixture(scope="module")

@@ -1,23 +1,17 @@
-"""PLL block tests (ngspice, SKY130A).  Short benches by default; PLL_FULL=1 runs the
-transient benches at all three corners and with the full sweeps."""
-import os
-import re
-import shutil
-
+"""PLL block tests (ngspice, SKY130A): short benches at every sign-off corner, held against the
+block acceptance limits of spec/datasheet.yaml (`blocks`)."""
 import pytest
 
-from filtertune import kit
+from filtertune import kit, spec
 from filtertune.pll import benches, blocks
-
-FULL = os.environ.get("PLL_FULL") == "1"
-CORNERS = ("tt", "ss_hot", "ff_cold")
-SLOW_CORNERS = CORNERS if FULL else ("tt",)
-
-needs_sim = pytest.mark.skipif(
-    not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"),
-    reason="ngspice or PDK_ROOT missing")
+from filtertune.pll.design import PLLDesign
 
 ALLOWED = {kit.NFET, kit.PFET, kit.MIM, blocks.RES_XHIGH}
+sim = pytest.mark.sim
+
+
+def ok(name: str, value: float) -> bool:
+    return spec.passes("blocks", name, value)
 
 
 @pytest.mark.parametrize("text", [blocks.pfd(), blocks.charge_pump(), blocks.loop_filter(),
@@ -37,66 +31,73 @@ def test_mirror_error_scales_one_device():
     assert len(diff) == 1 and "w=57.6" in diff[0][1]
 
 
-@needs_sim
-@pytest.mark.parametrize("corner", CORNERS)
-def test_charge_pump_matching(corner):
-    r = benches.charge_pump(corner, short=not FULL)
-    assert abs(r["mismatch_mid_pct"]) < 0.5
-    assert abs(r["i_up_mid"] / benches.ICP_NOM - 1) < 0.05
-    # usable range: at least 0.8 V .. VDD-0.8 V with |mismatch| and |net| < 1 %
-    assert r["range_lo"] <= 0.8 and r["range_hi"] >= r["vdd"] - 0.8
-    assert r["worst_mismatch_pct"] < r["spec_pct"]
+@sim
+@pytest.mark.parametrize("corner", kit.SIGNOFF)
+def test_charge_pump_matching(tmp_path, corner):
+    r = benches.charge_pump(tmp_path, corner, short=True)
+    assert ok("cp_mid_mismatch", abs(r["mismatch_mid_pct"])), r["mismatch_mid_pct"]
+    assert ok("cp_current_error", 100 * abs(r["i_up_mid"] / benches.ICP_NOM - 1)), r["i_up_mid"]
+    # the usable range (mismatch and both-on current within the cp_mismatch row's limit)
+    # reaches to cp_range_margin of each rail
+    assert ok("cp_range_margin", max(r["range_lo"], r["vdd"] - r["range_hi"])), r
+    assert spec.judge("cp_mismatch", corner, {"cp_mismatch": r["worst_mismatch_pct"]}).status \
+        == "pass", r["worst_mismatch_pct"]
 
 
-@needs_sim
-def test_charge_pump_planted_mirror_fault_is_caught():
-    r = benches.charge_pump("tt", mirror_error=0.2, short=True)
-    assert r["mismatch_mid_pct"] > 10 * benches.CP_MISMATCH_SPEC
+@sim
+def test_charge_pump_planted_mirror_fault_is_caught(tmp_path):
+    r = benches.charge_pump(tmp_path, "tt", mirror_error=0.2, short=True)
+    assert not ok("cp_mid_mismatch", abs(r["mismatch_mid_pct"]))
     assert r["range_lo"] != r["range_lo"]   # NaN: no usable range at all
 
 
-@needs_sim
-def test_charge_pump_random_mismatch():
-    r = benches.charge_pump_mc("tt", n=20)
-    assert r["sigma_pct"] < 0.8          # measured 0.48 % (n=40)
+@sim
+def test_charge_pump_random_mismatch(tmp_path):
+    r = benches.charge_pump_mc(tmp_path, "tt", n=20)
+    assert ok("cp_mc_sigma", r["sigma_pct"]), r["sigma_pct"]      # measured 0.48 % (n=40)
     assert r["redraw_check"] < 1e-6      # alter + op keeps the sample of that seed
 
 
-@needs_sim
-@pytest.mark.parametrize("corner", SLOW_CORNERS)
-def test_pfd_pulses_no_dead_zone(corner):
-    r = benches.pfd(corner, short=not FULL)
+@sim
+@pytest.mark.parametrize("corner", kit.SIGNOFF)
+def test_pfd_pulses_no_dead_zone(tmp_path, corner):
+    r = benches.pfd(tmp_path, corner, short=True)
+    vdd = r["vdd"]
     for row in r["rows"]:
         dt = row["dt"]
         # full-height pulses on both outputs every cycle, even at dt = 0
-        assert row["w_up"] > 200e-12 and row["w_dn"] > 200e-12
-        assert row["up_max"] > 0.95 * r["vdd"] and row["up_min"] < 0.05 * r["vdd"]
+        assert ok("pfd_pulse_width", 1e12 * min(row["w_up"], row["w_dn"])), row
+        assert ok("pfd_rail", 100 * max(1 - row["up_max"] / vdd, row["up_min"] / vdd)), row
         # UP - DN width tracks the phase error down to 20 ps
-        assert abs(row["diff"] - dt) < 15e-12 + 0.05 * abs(dt), row
-        assert 200e-12 < row["w_rst"] < 3e-9
+        assert ok("pfd_tracking", 1e12 * (abs(row["diff"] - dt) - 0.05 * abs(dt))), row
+        assert ok("pfd_reset_width", 1e9 * row["w_rst"]), row
 
 
-@needs_sim
-@pytest.mark.parametrize("corner", SLOW_CORNERS)
-def test_comparator_50mV_20MHz_rail_to_rail(corner):
-    r = benches.comparator(corner, short=not FULL, amp=0.05, freq=20e6)
-    assert r["v_high"] > 0.95 * r["vdd"] and r["v_low"] < 0.05 * r["vdd"]
-    assert abs(r["f_out"] / 20e6 - 1) < 0.01
-    assert 0.4 < r["duty"] < 0.6
-    assert r["delay"] < 0.25 / 20e6      # OUT follows INP (not inverted), 4-9 ns measured
+@sim
+@pytest.mark.parametrize("corner", kit.SIGNOFF)
+def test_comparator_50mV_20MHz_rail_to_rail(tmp_path, corner):
+    r = benches.comparator(tmp_path, corner, short=True, amp=0.05, freq=20e6)
+    assert ok("cmp_rail", 100 * max(1 - r["v_high"] / r["vdd"], r["v_low"] / r["vdd"])), r
+    assert ok("cmp_freq_error", 100 * abs(r["f_out"] / 20e6 - 1)), r
+    assert ok("cmp_duty", 100 * r["duty"]), r
+    assert ok("cmp_delay", r["delay"] * 20e6), r   # OUT follows INP (not inverted), 4-9 ns
 
 
-@needs_sim
-@pytest.mark.parametrize("corner", CORNERS)
-def test_v2i_range(corner):
-    r = benches.v2i(corner, short=not FULL, n_out=2)
-    assert 0.5 < r["vc_10u"] < r["vc_400u"] < r["vdd"] - 0.4
-    assert r["copy_err_pct"] < 1.0
-    assert r["v_compliance_400u"] < 1.0
+@sim
+@pytest.mark.parametrize("corner", kit.SIGNOFF)
+def test_v2i_range(tmp_path, corner):
+    r = benches.v2i(tmp_path, corner, short=True, n_out=2)
+    assert r["vc_10u"] < r["vc_400u"]
+    assert ok("v2i_vc_10u", r["vc_10u"]) and ok("v2i_vc_headroom", r["vdd"] - r["vc_400u"]), r
+    assert ok("v2i_copy_error", r["copy_err_pct"]), r
+    assert ok("v2i_compliance", r["v_compliance_400u"]), r
 
 
-@needs_sim
-def test_loop_filter_values():
-    r = benches.loop_filter("tt")
-    assert abs(r["r"] / 20e3 - 1) < 0.03
-    assert abs(r["c1"] / 20e-12 - 1) < 0.03 and abs(r["c2"] / 2e-12 - 1) < 0.05
+@sim
+def test_loop_filter_values(tmp_path):
+    """The PLL design's loop filter, measured by its AC impedance, against its values."""
+    pd = PLLDesign()
+    r = benches.loop_filter(tmp_path, "tt")
+    assert ok("lf_r_error", 100 * abs(r["r"] / pd.lf_r_ohm - 1)), r
+    assert ok("lf_c1_error", 100 * abs(r["c1"] / (pd.lf_c1_pf * 1e-12) - 1)), r
+    assert ok("lf_c2_error", 100 * abs(r["c2"] / (pd.lf_c2_pf * 1e-12) - 1)), r

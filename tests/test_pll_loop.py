@@ -1,30 +1,24 @@
-"""Closed-loop PLL tests: design validation, kit-only netlists, in-spec figures per corner,
-planted faults (mis-sized slave OTA pair -> slave_master_error; charge-pump mirror 20 % off
--> cp_mismatch). PLL_FULL=1 adds ss_hot and ff_cold (about 3-4 min of ngspice each)."""
-import os
+"""Closed-loop PLL tests: design validation, kit-only netlists, the PLL rows of the gate's
+check at every sign-off corner, the lock criterion just past its band, planted faults
+(mis-sized slave OTA pair -> slave_master_error; charge-pump mirror 20 % off -> cp_mismatch)."""
 from dataclasses import replace
 
+import numpy as np
 import pytest
 
+from conftest import failing_rows, listed
 from filtertune import kit, spec
+from filtertune.check import PLL_FIGURES
 from filtertune.design import DesignError, Dev
 from filtertune.pll import blocks, loop_bench, top, vco
 from filtertune.pll.design import PLLDesign
 
-FULL = os.environ.get("PLL_FULL") == "1"
-CORNERS = ("tt", "ss_hot", "ff_cold") if FULL else ("tt",)
 ALLOWED = {kit.NFET, kit.PFET, kit.MIM, blocks.RES_XHIGH}
+PLL_ROWS = {n for n, p in spec.load()["parameters"].items() if p["figure"] in PLL_FIGURES}
 
 
-def _limits(name):
-    p = spec.load()["parameters"][name]["spec"]
-    return (p.get("minimum") or {}).get("value"), (p.get("maximum") or {}).get("value")
-
-
-def _in_spec(name, value, scale=1.0):
-    lo, hi = _limits(name)
-    v = value * scale
-    return v == v and (lo is None or v >= lo) and (hi is None or v <= hi)
+def _fails(name, value):
+    return spec.judge(name, "tt", {spec.load()["parameters"][name]["figure"]: value}).status != "pass"
 
 
 @pytest.mark.parametrize("field,value", [("f_ref_hz", 50e6), ("icp_ua", 1.0), ("divider", 2),
@@ -56,61 +50,58 @@ def test_vco_instantiates_generated_sections():
     assert "_exccta" not in v                              # no copy of the filter netlist
 
 
-@pytest.fixture(scope="module")
-def tmp_build(tmp_path_factory):
-    return tmp_path_factory.mktemp("pll_loop")
+@pytest.mark.sim
+def test_pll_in_spec_at_every_corner(gate_check):
+    """The PLL rows of the gate's check (lock transient, slave f0, supply, charge pump) at every
+    sign-off corner: in spec, or in the unmet list."""
+    rows = [r for r in gate_check["rows"] if r["parameter"] in PLL_ROWS]
+    assert {r["corner"] for r in rows} == set(kit.SIGNOFF)
+    assert {r["parameter"] for r in rows} == PLL_ROWS
+    assert set(failing_rows(rows, {})) == {k for k in listed("eff1", "schematic")
+                                           if k[2] in PLL_ROWS}
 
 
-_RESULTS: dict = {}
+def _edges(last_period_ratio: float, n: int = 40, tref: float = 125e-9):
+    e = np.arange(n) * tref
+    e[-1] = e[-2] + last_period_ratio * tref
+    return e, tref
 
 
-def _result(corner, tmp_build):
-    if corner not in _RESULTS:
-        _RESULTS[corner] = loop_bench.measure(corner, tmp_build / corner, short=True)
-    return _RESULTS[corner]
+@pytest.mark.parametrize("side", [+1, -1])
+def test_lock_criterion_just_past_its_band(side):
+    """The last VCO period just outside the lock band (0.1 % of the band past it) is no
+    lock; at the band's edge and inside it, the run locked."""
+    band = spec.limits("gates", "lock_band")[1] / 100
+    for ratio, locked in ((1 + side * band * 1.001, False), (1 + side * band, True),
+                          (1 + side * band * 0.5, True)):
+        e, tref = _edges(ratio)
+        t = loop_bench.lock_time(e, tref, e[-1])
+        assert (t == t) == locked, (ratio, t)
 
 
-def _tt_result(tmp_build):
-    """The tt lock of the landing gate's check (test_filter_benches), when it ran in this
-    session; else a lock run of its own."""
-    import json
-    from conftest import GATE
-    figs = GATE / "figures.json"
-    if figs.exists():
-        tt = json.loads(figs.read_text()).get("tt", {})
-        if "vc_locked" in tt:
-            return tt
-    return _result("tt", tmp_build)
+def test_just_past_lock_criterion_an_early_period_moves_the_lock_time():
+    """A period just outside the band in the middle of the run: lock is declared only after it."""
+    band = spec.limits("gates", "lock_band")[1] / 100
+    e = np.arange(40) * 125e-9
+    e[20:] += band * 1.001 * 125e-9            # period 19 (e[19] -> e[20]) just too long
+    assert loop_bench.lock_time(e, 125e-9, e[-1]) == pytest.approx(e[20])
 
 
 @pytest.mark.sim
-@pytest.mark.skipif(not FULL, reason="the landing gate's check holds the PLL rows at every "
-                    "corner (test_filter_benches); PLL_FULL=1 runs them here too")
-@pytest.mark.parametrize("corner", CORNERS)
-def test_pll_in_spec(corner, tmp_build):
-    r = _result(corner, tmp_build)
-    assert _in_spec("lock_time", r["lock_time"]), r
-    assert _in_spec("slave_master_error", r["slave_master_error"]), r
-    assert _in_spec("cp_mismatch", r["cp_mismatch"]), r
-    assert _in_spec("idd_pll", r["idd_pll"], 1e3), r
-
-
-@pytest.mark.sim
-def test_planted_slave_ota_fault_fails_slave_master_error(tmp_build):
+def test_planted_slave_ota_fault_fails_slave_master_error(gate_check, tmp_path):
     """The slave's pair at 40 % width (tests/cases/fault_slave_ota.yaml). The master loop
-    is the good one, so the slave is re-biased at the good loop's locked VC (tt run)."""
+    is the good one, so the slave is re-biased at the locked VC of the gate's tt lock."""
     pd = PLLDesign()
     bad = pd.slave.with_(sizes=replace(pd.slave.sizes, ota_in=Dev(24.0, 1.0, 4)))
-    good = _tt_result(tmp_build)
-    r = loop_bench.slave_f0(pd.with_(slave=bad), good["vc_locked"], "tt",
-                            tmp_build / "fault_slave", short=True)
-    assert not _in_spec("slave_master_error", r["error_pct"]), r
+    vc = gate_check["figures"]["tt"]["vc_locked"]
+    r = loop_bench.slave_f0(pd.with_(slave=bad), vc, "tt", tmp_path / "fault_slave", short=True)
+    assert _fails("slave_master_error", r["error_pct"]), r
 
 
 @pytest.mark.sim
-def test_planted_cp_mirror_fault_fails_cp_mismatch():
-    r = loop_bench.cp_mismatch("tt", short=True, mirror_error=0.2)
-    assert not _in_spec("cp_mismatch", r["cp_mismatch"]), r
+def test_planted_cp_mirror_fault_fails_cp_mismatch(tmp_path):
+    r = loop_bench.cp_mismatch("tt", tmp_path, short=True, mirror_error=0.2)
+    assert _fails("cp_mismatch", r["cp_mismatch"]), r
     assert r["cp_mismatch"] > 10
 
 

@@ -24,7 +24,7 @@ def test_target_outside_range_refused_and_nothing_written(tmp_path, capsys):
 
 @pytest.mark.sim
 def test_sweep_on_local_dask_cluster(tmp_path):
-    distributed = pytest.importorskip("distributed")
+    import distributed                       # dask[distributed]: a test dependency
     with distributed.LocalCluster(n_workers=2, threads_per_worker=1, processes=True,
                                   dashboard_address=None) as cluster, \
             distributed.Client(cluster) as client:

@@ -1,35 +1,37 @@
 """Test benches of the PLL blocks: write a deck, run ngspice, return measured figures.
 
-Ideal sources live only here, outside the block subcircuits.  Every runner takes a corner
-name ('tt', 'ss_hot', 'ff_cold'), uses that corner's models, temperature and supply, and
-returns a dict of figures plus `runtime_s` (wall time of the ngspice process).
-`short=True` gives the coarse CI version of each bench.
+Ideal sources live only here, outside the block subcircuits.  Every runner takes the run
+folder it writes its deck into (one folder per bench under it) and a corner name of the spec
+table, uses that corner's models, temperature and supply, and returns a dict of figures plus
+`runtime_s` (wall time of the ngspice process). `short=True` gives the coarse CI version of
+each bench.
 """
 from __future__ import annotations
 
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from .. import ngspice
+from .. import ngspice, spec
 from ..kit import Corner, corner as get_corner
 from . import blocks
+from .design import PLLDesign
 
-ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build" / "pll"
+ICP_NOM = PLLDesign().icp_ua * 1e-6      # charge-pump reference current (A)
 
-ICP_NOM = 20e-6          # charge-pump reference current (A)
-CP_MISMATCH_SPEC = 1.0   # |I_UP - I_DN| / mean, percent, over the usable output range
+
+def cp_mismatch_limit() -> float:
+    """|I_UP - I_DN| / mean (%) that bounds the usable output range: the spec row's limit."""
+    return spec.limits("parameters", "cp_mismatch")[1]
 
 
 def _corner(c: str | Corner) -> Corner:
     return c if isinstance(c, Corner) else get_corner(c)
 
 
-def _write(tag: str, cor: Corner, body: str, control: str) -> Path:
-    d = BUILD / f"{tag}_{cor.name}"
+def _write(run_dir: Path, tag: str, cor: Corner, body: str, control: str) -> Path:
+    d = Path(run_dir) / f"{tag}_{cor.name}"
     d.mkdir(parents=True, exist_ok=True)
     deck = d / "bench.cir"
     deck.write_text(f"* {tag} bench, corner {cor.name}\n{cor.lib_text()}"
@@ -49,21 +51,15 @@ def _read_xy(path: Path) -> tuple[np.ndarray, np.ndarray]:
     return a[:, 0], a[:, 1]
 
 
-def across(fn, corners=("tt", "ss_hot", "ff_cold"), **kw) -> dict[str, dict]:
-    """Run one bench at several corners in parallel (one ngspice process each)."""
-    with ThreadPoolExecutor(max_workers=len(corners)) as ex:
-        futs = {c: ex.submit(fn, c, **kw) for c in corners}
-        return {c: f.result() for c, f in futs.items()}
-
-
 # --------------------------------------------------------------------------------------
-def charge_pump(corner: str | Corner = "tt", mirror_error: float = 0.0, short: bool = False,
-                icp: float = ICP_NOM, spec_pct: float = CP_MISMATCH_SPEC) -> dict:
+def charge_pump(run_dir: Path, corner: str | Corner = "tt", mirror_error: float = 0.0,
+                short: bool = False, icp: float = ICP_NOM, spec_pct: float | None = None) -> dict:
     """DC sweep of the output voltage with (UP only), (DN only), (both on).
     Returns I_UP, I_DN at mid-supply, the mismatch there, the worst mismatch and the
     net current with both on inside the usable range, and the usable range itself
     (the contiguous OUT interval around VDD/2 where both |mismatch| and |net|/I_mean stay
-    below spec_pct)."""
+    within spec_pct, by default the cp_mismatch row's limit)."""
+    spec_pct = cp_mismatch_limit() if spec_pct is None else spec_pct
     cor = _corner(corner)
     vdd = cor.vdd
     tag = f"cp_me{mirror_error:g}" + ("_s" if short else "")
@@ -87,7 +83,7 @@ VDNB DNB 0 {vdd}
     ctl = ""
     for nm, up, dn in (("up", 1, 0), ("dn", 0, 1), ("both", 1, 1)):
         ctl += state(up, dn) + f"dc VOUT 0 {vdd:g} {step}\nwrdata {nm}.txt i(VOUT)\n"
-    deck = _write(tag, cor, body, ctl)
+    deck = _write(run_dir, tag, cor, body, ctl)
     _, rt = _run(deck)
     v, i_up = _read_xy(deck.parent / "up.txt")
     _, i_dn = _read_xy(deck.parent / "dn.txt")
@@ -96,7 +92,7 @@ VDNB DNB 0 {vdd}
     mean = 0.5 * (i_up + i_dn)
     mm = 100.0 * (i_up - i_dn) / mean
     net = 100.0 * i_both / mean       # both on: ideally zero
-    ok = (np.abs(mm) < spec_pct) & (np.abs(net) < spec_pct) & (mean > 0.5 * icp)
+    ok = (np.abs(mm) <= spec_pct) & (np.abs(net) <= spec_pct) & (mean > 0.5 * icp)
     mid = int(np.argmin(np.abs(v - vdd / 2)))
     lo_i = hi_i = mid
     if ok[mid]:
@@ -123,7 +119,7 @@ VDNB DNB 0 {vdd}
 PFD_OFFSETS = (-2e-9, -100e-12, -20e-12, 0.0, 20e-12, 100e-12, 2e-9)
 
 
-def pfd(corner: str | Corner = "tt", short: bool = False, f_ref: float = 50e6,
+def pfd(run_dir: Path, corner: str | Corner = "tt", short: bool = False, f_ref: float = 50e6,
         offsets=PFD_OFFSETS) -> dict:
     """One PFD instance per phase offset dt (FB lags REF by dt; negative = FB leads), all in
     one transient.  Measures, on the 3rd reference cycle, the UP and DN pulse widths, the
@@ -161,7 +157,7 @@ def pfd(corner: str | Corner = "tt", short: bool = False, f_ref: float = 50e6,
                 f"meas tran upmax{k} max v(up{k}) from={t0 + 1.5 * T} to={t0 + 2.5 * T}",
                 f"meas tran upmin{k} min v(up{k}) from={t0 + 1.5 * T} to={t0 + 2.5 * T}",
                 f"meas tran ubmin{k} min v(upb{k}) from={t0 + 1.5 * T} to={t0 + 2.5 * T}"]
-    deck = _write("pfd" + ("_s" if short else ""), cor, "\n".join(lines), "\n".join(ctl))
+    deck = _write(run_dir, "pfd" + ("_s" if short else ""), cor, "\n".join(lines), "\n".join(ctl))
     res, rt = _run(deck)
     rows = []
     for k, dt in enumerate(offsets):
@@ -173,21 +169,23 @@ def pfd(corner: str | Corner = "tt", short: bool = False, f_ref: float = 50e6,
 
 
 # --------------------------------------------------------------------------------------
-def comparator(corner: str | Corner = "tt", short: bool = False, amp: float = 0.05,
-               freq: float = 20e6, vcm: float = 1.65) -> dict:
-    """Sine of amplitude `amp` (V, peak) at `freq` on INP around vcm, INN at vcm.
+def comparator(run_dir: Path, corner: str | Corner = "tt", short: bool = False,
+               amp: float = 0.05, freq: float = 20e6, vcm: float | None = None) -> dict:
+    """Sine of amplitude `amp` (V, peak) at `freq` on INP around vcm, INN on VCM.
     Measures output high/low levels after settling, the number of rising edges in the
-    window (must equal the number of input cycles), duty cycle and propagation delay."""
+    window (must equal the number of input cycles), duty cycle and propagation delay.
+    vcm: the input common mode, VDD/2 of the corner by default (where the VCO's VCM sits)."""
     cor = _corner(corner)
     vdd = cor.vdd
+    vcm = vdd / 2 if vcm is None else vcm
     T = 1.0 / freq
     n_cyc = 6 if short else 10
     tstop = n_cyc * T
     body = f"""{blocks.comparator()}
-X1 INP INN OUT VDD 0 pll_cmp
+X1 INP VCM OUT VDD 0 pll_cmp
 VDD VDD 0 {vdd}
+VCM VCM 0 {vcm}
 VINP INP 0 SIN({vcm} {amp} {freq})
-VINN INN 0 {vcm}
 COUT OUT 0 20f
 """
     h = vdd / 2
@@ -198,7 +196,7 @@ COUT OUT 0 20f
            f"meas tran tf1 when v(out)={h} fall=3",
            f"meas tran tin when v(inp)={vcm} rise=3"]
     ctl.append("let period = tr2 - tr1\nlet thigh = tf1 - tr1\nprint period thigh")
-    deck = _write(f"cmp_a{amp * 1e3:g}m_f{freq / 1e6:g}M" + ("_s" if short else ""), cor,
+    deck = _write(run_dir, f"cmp_a{amp * 1e3:g}m_f{freq / 1e6:g}M" + ("_s" if short else ""), cor,
                   body, "\n".join(ctl))
     res, rt = _run(deck)
     period = res["period"]
@@ -209,7 +207,7 @@ COUT OUT 0 20f
 
 
 # --------------------------------------------------------------------------------------
-def v2i(corner: str | Corner = "tt", short: bool = False, n_out: int = 2,
+def v2i(run_dir: Path, corner: str | Corner = "tt", short: bool = False, n_out: int = 2,
         v_out: float | None = None) -> dict:
     """DC sweep of VC; IOUTk held at v_out (default VDD/2) by bench sources.
     Returns the I(VC) curve of IOUT1, the VC giving 10 uA and 400 uA, the copy error
@@ -233,7 +231,7 @@ VC VC 0 1
            # compliance: IOUT1 voltage sweep at the VC that gives 400 uA
            "alter @VC[dc] = vc400u", f"dc VO1 0 {vdd:g} 0.01",
            "meas dc vcomp when i(VO1)=-392e-6 fall=1"]
-    deck = _write("v2i" + ("_s" if short else ""), cor, body, "\n".join(ctl))
+    deck = _write(run_dir, "v2i" + ("_s" if short else ""), cor, body, "\n".join(ctl))
     res, rt = _run(deck)
     a = np.loadtxt(deck.parent / "v2i.txt")
     vc = a[:, 0]
@@ -248,11 +246,15 @@ VC VC 0 1
 
 
 # --------------------------------------------------------------------------------------
-def loop_filter(corner: str | Corner = "tt", short: bool = False, r_ohm: float = 20e3,
-                c1_f: float = 20e-12, c2_f: float = 2e-12) -> dict:
+def loop_filter(run_dir: Path, corner: str | Corner = "tt", r_ohm: float | None = None,
+                c1_f: float | None = None, c2_f: float | None = None) -> dict:
     """AC impedance of the loop filter (1 A AC current into OUT).  From Z at 1 kHz:
     C1 + C2; from Re(Z) at 100 kHz (omega R C2 << 1): R = Re(Z) (1 + C2/C1)^2, with
-    C2 from |Z| at 1 GHz where C2 dominates."""
+    C2 from |Z| at 1 GHz where C2 dominates. Values default to the PLL design's."""
+    pd = PLLDesign()
+    r_ohm = pd.lf_r_ohm if r_ohm is None else r_ohm
+    c1_f = pd.lf_c1_pf * 1e-12 if c1_f is None else c1_f
+    c2_f = pd.lf_c2_pf * 1e-12 if c2_f is None else c2_f
     cor = _corner(corner)
     body = f"""{blocks.loop_filter(r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f)}
 X1 OUT 0 pll_lf
@@ -263,7 +265,7 @@ RDC OUT 0 1e12
     ctl = ["ac dec 10 100 10e9",
            "meas ac zlo find vm(out) at=1e3", "meas ac rmid find vr(out) at=1e5",
            "meas ac zhi find vm(out) at=1e9"]
-    deck = _write("lf", cor, body, "\n".join(ctl))
+    deck = _write(run_dir, "lf", cor, body, "\n".join(ctl))
     res, rt = _run(deck)
     ctot = 1 / (2 * np.pi * 1e3 * res["zlo"])
     c2 = 1 / (2 * np.pi * 1e9 * res["zhi"])
@@ -273,11 +275,12 @@ RDC OUT 0 1e12
                 f_pole=(c1 + c2) / (2 * np.pi * r * c1 * c2), runtime_s=rt)
 
 
-def charge_pump_mc(corner: str | Corner = "tt", n: int = 30, icp: float = ICP_NOM) -> dict:
+def charge_pump_mc(run_dir: Path, corner: str | Corner = "tt", n: int = 30,
+                   icp: float = ICP_NOM) -> dict:
     """Monte Carlo (device mismatch, kit `MC_MM_SWITCH`) of the UP/DN mismatch at
     OUT = VDD/2: per sample setseed + reset, then .op with UP only and with DN only."""
     base = _corner(corner)
-    cor = Corner(base.name, base.fet, base.cap, base.temp, base.vdd, mismatch=True)
+    cor = base.with_mismatch()
     vdd = cor.vdd
     body = f"""{blocks.charge_pump()}
 X1 UP UPB DN DNB OUT ICP VDD 0 pll_cp
@@ -299,7 +302,7 @@ VDNB DNB 0 {vdd}
         ctl += (f"setseed {k + 11}\nreset\n" + st(True) + f"op\nlet iu{k} = i(VOUT)\n"
                 f"print iu{k}\n" + st(False) + f"op\nlet idn{k} = -i(VOUT)\nprint idn{k}\n"
                 + st(True) + f"op\nlet iuu{k} = i(VOUT)\nprint iuu{k}\n")
-    deck = _write("cp_mc", cor, body, ctl)
+    deck = _write(run_dir, "cp_mc", cor, body, ctl)
     res, rt = _run(deck)
     iu = np.array([res[f"iu{k}"] for k in range(n)])
     idn = np.array([res[f"idn{k}"] for k in range(n)])

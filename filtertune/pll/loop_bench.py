@@ -13,15 +13,11 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import ngspice
+from .. import ngspice, spec
 from ..kit import Corner, corner as get_corner
 from . import benches, top, vco
 from .design import PLLDesign
 
-ROOT = Path(__file__).resolve().parents[2]
-BUILD = ROOT / "build" / "pll_loop"
-
-LOCK_TOL = 0.01          # lock: every VCO period within +-1 % of the reference period
 SHORT_T_US, FULL_T_US = 20.0, 40.0
 STEPS_PER_PERIOD = 160   # max tran step = T_ref / STEPS_PER_PERIOD
 
@@ -48,8 +44,7 @@ def _deck(run_dir: Path, tag: str, cor: Corner, netlist: str, body: str, ctl: st
 
 def _run(deck: Path) -> tuple[dict, float]:
     t0 = time.perf_counter()
-    # the lock transient takes 5 min on a free core, over 30 min when three share two cores
-    res = ngspice.run(deck, timeout=5400)
+    res = ngspice.run(deck)
     return res, time.perf_counter() - t0
 
 
@@ -72,7 +67,7 @@ def _ramp(cor: Corner) -> str:
 
 
 # --------------------------------------------------------------------------------------
-def vco_tuning(pd: PLLDesign, corner="tt", run_dir: Path | None = None, short: bool = True,
+def vco_tuning(pd: PLLDesign, corner, run_dir: Path, short: bool = True,
                vcs: tuple | None = None) -> dict:
     """Open loop: control voltages VC (ideal sources) -> bias block -> VCO, one instance per
     VC in one transient. Per point: frequency, OTA swing amplitude of both sections (mV),
@@ -80,7 +75,7 @@ def vco_tuning(pd: PLLDesign, corner="tt", run_dir: Path | None = None, short: b
     (deg, ideally 90) and the supply current of VCO + bias. Kvco (Hz/V) from the slope
     around the middle point."""
     cor = _corner(corner)
-    run_dir = Path(run_dir or BUILD / cor.name)
+    run_dir = Path(run_dir)
     if vcs is None:
         vcs = (1.2, 1.35, 1.5) if short else tuple(np.round(np.arange(1.0, 2.05, 0.1), 3))
     t_stop, t_meas = (6e-6, 3e-6) if short else (10e-6, 5e-6)
@@ -129,13 +124,28 @@ def vco_tuning(pd: PLLDesign, corner="tt", run_dir: Path | None = None, short: b
 
 
 # --------------------------------------------------------------------------------------
-def lock(pd: PLLDesign, corner="tt", run_dir: Path | None = None, short: bool = True) -> dict:
+def lock_time(edges: np.ndarray, tref: float, t_stop: float) -> float:
+    """End of the last VCO period outside the lock band (spec gate lock_band on
+    |T / T_ref - 1|), the periods staying inside from there to the end of the run; NaN when
+    the run ends unlocked (the last period outside the band, too few periods, or no edge in
+    the last three reference periods)."""
+    per = np.diff(edges)
+    if len(per) < 10 or edges[-1] < t_stop - 3 * tref:
+        return float("nan")
+    bad = np.array([not spec.passes("gates", "lock_band", 100 * abs(x / tref - 1)) for x in per])
+    if bad[-1]:
+        return float("nan")
+    nb = np.nonzero(bad)[0]
+    return float(edges[nb[-1] + 1]) if len(nb) else float(edges[1])
+
+
+def lock(pd: PLLDesign, corner, run_dir: Path, short: bool = True) -> dict:
     """Closed loop from a cold start (supply ramp, loop filter at 0 V) to the reference.
     lock_time: end of the last VCO period outside +-1 % of the reference period (the
     period stays inside from there to the end). Locked VC and the PLL's supply current
     (VDD; the slave has its own VDDS) are averaged over the last 2 us."""
     cor = _corner(corner)
-    run_dir = Path(run_dir or BUILD / cor.name)
+    run_dir = Path(run_dir)
     tref = 1 / pd.f_ref_hz
     t_stop = (SHORT_T_US if short else FULL_T_US) * 1e-6
     tstep = tref / STEPS_PER_PERIOD
@@ -160,12 +170,7 @@ def lock(pd: PLLDesign, corner="tt", run_dir: Path | None = None, short: bool = 
     t, fb = a[:, 0], a[:, 1]
     edges = _rising(t, fb, cor.vdd / 2)
     per = np.diff(edges)
-    bad = np.abs(per / tref - 1) > LOCK_TOL
-    if len(per) < 10 or bad[-1] or edges[-1] < t_stop - 3 * tref:
-        lock_t = float("nan")          # not locked at the end of the run
-    else:
-        nb = np.nonzero(bad)[0]
-        lock_t = float(edges[nb[-1] + 1]) if len(nb) else float(edges[1])
+    lock_t = lock_time(edges, tref, t_stop)
     tail = per[edges[1:] > t_avg]
     return dict(corner=cor.name, lock_time_us=lock_t * 1e6, vc_locked=res["vcl"],
                 vc_ripple=res["vcpp"], idd_pll=-res["idd"],
@@ -176,12 +181,11 @@ def lock(pd: PLLDesign, corner="tt", run_dir: Path | None = None, short: bool = 
 
 
 # --------------------------------------------------------------------------------------
-def slave_f0(pd: PLLDesign, vc: float, corner="tt", run_dir: Path | None = None,
-             short: bool = True) -> dict:
+def slave_f0(pd: PLLDesign, vc: float, corner, run_dir: Path, short: bool = True) -> dict:
     """AC of the slave section biased through the same bias block at the locked VC:
     f0 where its AP phase (relative to low frequency) is -90 deg."""
     cor = _corner(corner)
-    run_dir = Path(run_dir or BUILD / cor.name)
+    run_dir = Path(run_dir)
     vcm = cor.vdd / 2
     body = "\n".join([
         f"VDD VDD 0 {cor.vdd:g}", f"VCM VCM 0 {vcm:g}", f"VC VC 0 {vc:.6g}",
@@ -199,13 +203,17 @@ def slave_f0(pd: PLLDesign, vc: float, corner="tt", run_dir: Path | None = None,
 
 
 # --------------------------------------------------------------------------------------
-def cp_mismatch(corner="tt", short: bool = True, mirror_error: float = 0.0,
-                icp_ua: float = 20.0) -> dict:
+def cp_mismatch(corner, run_dir: Path, short: bool = True, mirror_error: float = 0.0,
+                icp_ua: float | None = None) -> dict:
     """The charge pump's DC bench (pll/benches.py); the figure is the worst |I_UP - I_DN|
-    over OUT = 0.8 V .. VDD - 0.8 V (the control range the loop uses)."""
-    r = benches.charge_pump(corner, mirror_error=mirror_error, short=short, icp=icp_ua * 1e-6)
+    over OUT = m .. VDD - m, m the block limit cp_range_margin (the control range the loop
+    uses)."""
+    icp_ua = PLLDesign().icp_ua if icp_ua is None else icp_ua
+    r = benches.charge_pump(run_dir, corner, mirror_error=mirror_error, short=short,
+                            icp=icp_ua * 1e-6)
     c = r["curve"]
-    sel = (c["v"] >= 0.8 - 1e-9) & (c["v"] <= r["vdd"] - 0.8 + 1e-9)
+    m = spec.limits("blocks", "cp_range_margin")[1]
+    sel = (c["v"] >= m - 1e-9) & (c["v"] <= r["vdd"] - m + 1e-9)
     return dict(corner=r["corner"], cp_mismatch=float(np.max(np.abs(c["mismatch_pct"][sel]))),
                 mismatch_mid_pct=r["mismatch_mid_pct"], runtime_s=r["runtime_s"])
 
@@ -228,6 +236,6 @@ def measure(corner, run_dir, short: bool = True, pd: PLLDesign | None = None,
     else:
         sl = slave_f0(pd, lk["vc_locked"], cor, run_dir, short)
         out.update(slave_master_error=sl["error_pct"], f0_slave=sl["f0_slave"])
-    cp = cp_mismatch(cor, short, cp_mirror_error, pd.icp_ua)
+    cp = cp_mismatch(cor, run_dir, short, cp_mirror_error, pd.icp_ua)
     out.update(cp_mismatch=cp["cp_mismatch"], runtime_s=time.perf_counter() - t0)
     return out

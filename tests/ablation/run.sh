@@ -11,12 +11,17 @@ rm -rf "$OUT" && mkdir -p "$OUT"
 # name | file | sed expression that removes the check | test that must now fail
 CASES=(
 "lvs_property|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = verdict.startswith(\"Circuits match uniquely\")/|tests/test_block_signoff.py::test_planted_mis_sized_key_device_is_a_property_error"
+"lvs_property_just_past|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = verdict.startswith(\"Circuits match uniquely\")/|tests/test_block_signoff.py::test_just_past_lvs_property_tolerance_on_key_device[1.1-True]"
 "lvs_short|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = True/|tests/test_block_signoff.py::test_planted_short_between_two_nets_fails_lvs"
 "lvs_open|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = True/|tests/test_block_signoff.py::test_planted_open_trunk_fails_lvs"
+"lvs_pins|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = True/|tests/test_block_signoff.py::test_planted_pin_swap_fails_lvs"
 "lvs_dnwell|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = True/|tests/test_modes_layout.py::test_planted_fault_dnwell_omitted_fails_lvs"
-"label_cap|tests/test_block_signoff.py|s/^CZ_MIN_FF = 100/CZ_MIN_FF = 0/|tests/test_block_signoff.py::test_planted_fault_unlabelled_nets_lose_their_capacitance"
+"label_cap|spec/datasheet.yaml|/^  cz_cap:/,/spec:/s/spec: .*/spec: {minimum: {value: 0, fail: true}}/|tests/test_block_signoff.py::test_planted_fault_unlabelled_nets_lose_their_capacitance"
 "drc_magic|filtertune/signoff.py|s/    return max(count, len(msgs)), msgs/    return 0, []/|tests/test_block_signoff.py::test_planted_met2_spacing_below_rule_both_decks"
 "drc_klayout|filtertune/signoff.py|s/    return _lyrdb_items(report)/    return 0, []/|tests/test_block_signoff.py::test_planted_met2_spacing_below_rule_both_decks"
+"drc_gate_magic|filtertune/signoff_flow.py|s/\"drc_magic\": spec.passes(\"gates\", \"drc_magic\", n_magic)/\"drc_magic\": True/|tests/test_layout_devices.py::test_just_past_drc_one_violation_fails_on_each_deck[135-counts1]"
+"drc_gate_klayout|filtertune/signoff_flow.py|s/\"drc_klayout\": spec.passes(\"gates\", \"drc_klayout\", n_klayout)/\"drc_klayout\": True/|tests/test_layout_devices.py::test_just_past_drc_one_violation_fails_on_each_deck[135-counts1]"
+"lock_band|filtertune/pll/loop_bench.py|s/    if bad\[-1\]:/    if False:/|tests/test_pll_loop.py::test_lock_criterion_just_past_its_band[1]"
 "rows_f0_max_vm_hp_gain|spec/datasheet.yaml|/^  f0_max:/,/spec:/s/spec: .*/spec: {}/;/^  vm_hp_gain:/,/spec:/s/spec: .*/spec: {}/|tests/test_filter_benches.py::test_planted_fault_half_ota_pair_fails"
 "row_slave_master_mc|spec/datasheet.yaml|/^  slave_master_mc:/,/spec:/s/spec: .*/spec: {}/|tests/test_mc.py::test_planted_fault_missized_slave_ota_fails_mc_row"
 "row_slave_master_error|spec/datasheet.yaml|/^  slave_master_error:/,/spec:/s/spec: .*/spec: {}/|tests/test_pll_loop.py::test_planted_slave_ota_fault_fails_slave_master_error"
@@ -26,13 +31,12 @@ for c in "${CASES[@]}"; do
   IFS='|' read -r name file expr test <<<"$c"
   w="$OUT/$name"
   git -C "$ROOT" worktree add -q --detach "$w" HEAD
-  [ -d "$ROOT/build/gate" ] && mkdir -p "$w/build" && cp -r "$ROOT/build/gate" "$w/build/"
   before=$(md5sum "$w/$file")
   sed -i "$expr" "$w/$file"
   if [ "$before" = "$(md5sum "$w/$file")" ]; then
     echo "$name: ABLATION DID NOT APPLY ($file)"; continue
   fi
-  if (cd "$w" && PYTHONPATH="$w" python3 -m pytest -q -p no:cacheprovider "$test" > "$OUT/$name.log" 2>&1); then
+  if (cd "$w" && PYTHONPATH="$w" CI= python3 -m pytest -q -p no:cacheprovider "$test" > "$OUT/$name.log" 2>&1); then
     echo "$name: fault still caught (another check caught it)"
   else
     echo "$name: fault let through"

@@ -1,0 +1,182 @@
+"""The corners of spec/datasheet.yaml against what the code runs: every deck any bench writes
+(filter benches of every mode, Monte Carlo, PLL loop and block benches, active resistor, device
+characterisation) loads the corner's FET, MIM and resistor parameter files, runs at its
+temperature and supply; each corner's extraction style is the one sign-off uses; and the
+sign-off corners cover the spec's operating range (supply and temperature ends, typical).
+The decks are written, not simulated: ngspice is replaced by a stub that keeps the deck."""
+from __future__ import annotations
+
+import copy
+import re
+from pathlib import Path
+
+import pytest
+import yaml
+
+from filtertune import active_r, check, devchar, filter_bench, kit, mc, ngspice, signoff, \
+    signoff_flow, spec
+from filtertune.design import FilterDesign
+from filtertune.pll import benches, loop_bench
+from filtertune.pll.design import PLLDesign
+
+
+class Kept(Exception):
+    """Raised by the ngspice stub once it holds the deck."""
+
+
+def _spec_file() -> dict:
+    """The spec table read from its file, apart from the copy the package loaded."""
+    return yaml.safe_load(spec.DATASHEET.read_text())
+
+
+def _decks(corner: str, run_dir: Path, monkeypatch) -> dict[str, Path]:
+    """Every kind of deck the project writes, at one corner: name -> deck path."""
+    kept: list[Path] = []
+
+    def stub(deck, *a, **k):
+        kept.append(Path(deck))
+        raise Kept
+
+    monkeypatch.setattr(ngspice, "run_log", stub)
+    c = kit.corner(corner)
+    d = FilterDesign()
+    out: dict[str, Path] = {}
+    for mode in check.PLAN:
+        paths = filter_bench.write_benches(check.mode_design(d, mode), c, run_dir / mode.lower(),
+                                           **check.bench_plan(d, mode))
+        out.update({f"filter_{mode}_{k}": p for k, p in paths.items()})
+    pd = PLLDesign()
+    calls = {
+        "mc": lambda: mc.run(d, d.with_(name="slave"), c, run_dir / "mc", 2, 1),
+        "vco": lambda: loop_bench.vco_tuning(pd, corner, run_dir),
+        "lock": lambda: loop_bench.lock(pd, corner, run_dir),
+        "slave": lambda: loop_bench.slave_f0(pd, 1.4, corner, run_dir),
+        "cp": lambda: benches.charge_pump(run_dir, corner, short=True),
+        "cp_mc": lambda: benches.charge_pump_mc(run_dir, corner, n=2),
+        "pfd": lambda: benches.pfd(run_dir, corner, short=True),
+        "cmp": lambda: benches.comparator(run_dir, corner, short=True),
+        "v2i": lambda: benches.v2i(run_dir, corner, short=True),
+        "lf": lambda: benches.loop_filter(run_dir, corner),
+        "active_r_fit": lambda: active_r.fit(c, run_dir / "fit"),
+        "devchar": lambda: devchar.gate_sweep(run_dir / "devchar", "n", 10, 1, 1.0, corner),
+    }
+    for name, call in calls.items():
+        n = len(kept)
+        with pytest.raises(Kept):
+            call()
+        assert len(kept) == n + 1, name
+        out[name] = kept[-1]
+    r_dir = run_dir / "active_r"
+    r_dir.mkdir()
+    (r_dir / "corner.lib").write_text(c.lib_text())
+    (r_dir / "r.cir").write_text(active_r.bench_deck(d.sizes.r_act, c, 10e3))
+    out["active_r"] = r_dir / "r.cir"
+    return out
+
+
+def _text(deck: Path) -> str:
+    """The deck with its corner.lib include spliced in."""
+    t = deck.read_text()
+    lib = deck.parent / "corner.lib"
+    return t.replace(".include corner.lib", lib.read_text()) if lib.exists() else t
+
+
+def _last_number(s: str) -> float:
+    return float(re.findall(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", s)[-1])
+
+
+def mismatches(name: str, text: str, corner: str, sheet: dict) -> list[str]:
+    """What in one deck differs from the spec table's corner (empty: it agrees)."""
+    c = sheet["corners"][corner]
+    cont = kit.combined_dir() / "continuous"
+    bad = []
+    for kind in ("fet", "cap", "res"):
+        inc = re.findall(rf"^\.include\s+(\S*parameters_{kind}_(\w+)\.spice)", text, re.M)
+        if [x[1] for x in inc] != [c[kind]] or not inc[0][0].startswith(str(cont)):
+            bad.append(f"{name}: {kind} corner {[x[1] for x in inc]} != {c[kind]}")
+    temps = [float(x) for x in re.findall(r"^\.temp\s+(\S+)", text, re.M)]
+    if temps != [float(c["temperature"])]:
+        bad.append(f"{name}: .temp {temps} != {c['temperature']}")
+    for src, want in (("VDD", c["vdd"]), ("VCM", c["vdd"] / 2)):
+        lines = re.findall(rf"^{src}\s+{src}\s+0\s+(.*)$", text, re.M)
+        if lines and any(abs(_last_number(x.replace(")", "")) - want) > 1e-9 for x in lines):
+            bad.append(f"{name}: {src} {lines} != {want}")
+    if name not in ("devchar", "active_r_fit") and not re.search(r"^VDD\s+VDD\s+0\s", text, re.M):
+        bad.append(f"{name}: no VDD source")
+    return bad
+
+
+@pytest.fixture(scope="module", params=kit.SIGNOFF)
+def decks(request, tmp_path_factory):
+    mp = pytest.MonkeyPatch()
+    try:
+        yield request.param, _decks(request.param, tmp_path_factory.mktemp(request.param), mp)
+    finally:
+        mp.undo()
+
+
+def test_every_deck_runs_at_its_spec_corner(decks):
+    corner, paths = decks
+    sheet = _spec_file()
+    bad = [m for n, p in paths.items() for m in mismatches(n, _text(p), corner, sheet)]
+    assert not bad, bad
+    for n in ("mc", "cp_mc"):                       # Monte Carlo decks draw mismatch
+        assert ".param MC_MM_SWITCH=1" in _text(paths[n]), n
+    assert ".param MC_MM_SWITCH=0" in _text(paths["lock"])
+
+
+@pytest.mark.parametrize("key,value", [("temperature", 100), ("vdd", 3.1), ("fet", "tt"),
+                                       ("cap", "nom"), ("res", "high")])
+def test_planted_fault_edited_corner_fails_the_comparison(decks, key, value):
+    """The decks written from the spec against a copy of it with one field of the corner
+    edited (ss_hot at 100 C, say): the comparison names the difference."""
+    corner, paths = decks
+    sheet = copy.deepcopy(_spec_file())
+    if sheet["corners"][corner][key] == value:
+        value = {"temperature": 0, "vdd": 3.2, "fet": "ss", "cap": "low", "res": "low"}[key]
+    sheet["corners"][corner][key] = value
+    bad = [m for n, p in paths.items() for m in mismatches(n, _text(p), corner, sheet)]
+    assert bad and len({m.split(":")[0] for m in bad}) == len(paths) - (
+        2 if key == "vdd" else 0), bad
+
+
+def test_kit_corners_are_the_spec_tables():
+    sheet = _spec_file()
+    assert kit.SIGNOFF == tuple(sheet["corners"]) == signoff_flow.CORNERS
+    for name, c in sheet["corners"].items():
+        k = kit.corner(name)
+        assert (k.fet, k.cap, k.res, k.temp, k.vdd, k.extraction) == (
+            c["fet"], c["cap"], c["res"], float(c["temperature"]), float(c["vdd"]),
+            c["extraction"]), name
+        for kind in ("fet", "cap", "res"):
+            assert (kit.combined_dir() / "continuous" / f"parameters_{kind}_{c[kind]}.spice").is_file()
+
+
+def test_signoff_corners_cover_the_operating_range():
+    """tt at the typical supply and temperature; the corners reach both ends of the spec's
+    supply and temperature ranges (a corner moved inside the range fails here)."""
+    sheet = _spec_file()
+    cond, cs = sheet["default_conditions"], sheet["corners"].values()
+    assert (sheet["corners"]["tt"]["temperature"], sheet["corners"]["tt"]["vdd"]) == \
+        (cond["temperature"]["typical"], cond["vdd"]["typical"])
+    for key, cond_key in (("temperature", "temperature"), ("vdd", "vdd")):
+        vals = [c[key] for c in cs]
+        assert (min(vals), max(vals)) == (cond[cond_key]["minimum"], cond[cond_key]["maximum"]), key
+
+
+def test_extraction_uses_each_corners_style(monkeypatch, tmp_path):
+    """signoff_flow groups the corners by the spec's extraction style, and extract_rc sets
+    that style in Magic before it extracts."""
+    sheet = _spec_file()
+    want = {}
+    for n, c in sheet["corners"].items():
+        want.setdefault(c["extraction"], []).append(n)
+    assert signoff_flow.styles(kit.SIGNOFF) == want
+    scripts = []
+    monkeypatch.setattr(signoff, "_magic", lambda script, wd, log: scripts.append(script))
+    monkeypatch.setattr(signoff, "_tool", lambda name: name)
+    for style in want:
+        with pytest.raises(RuntimeError, match="wrote no netlist"):
+            signoff.extract_rc(tmp_path / "x.gds", "x", tmp_path, (), style)
+        assert f"extract style {style}\n" in scripts[-1]
+        assert scripts[-1].index("extract style") < scripts[-1].index("extract all")

@@ -7,17 +7,42 @@ every measured figure against the fixed specification table `spec/datasheet.yaml
 
 ```sh
 make run     # set-up, generate the default design into build/default, run its benches at tt, print the spec table
-make test    # set-up, then the landing gate: unit tests, all benches and the PLL at tt/ss_hot/ff_cold, Monte Carlo, block sign-off, planted faults
+make test    # set-up, then the landing gate: every test, every design it signs off, every corner (see below)
 ```
 
-`make test` took 30 min 54 s on 2 cores (a clean clone in a fresh venv, `taskset -c 0,1 bash
-.ci/run`, session 5; 37 min 31 s with another gate on two other cores; the three PLL lock
-transients, 20 us of Gear at 160 steps per reference period, are most of the filter-bench
-stage's 21 min). `make run` took 11 min 42 s (fresh venv; the tt lock transient 11 min of it,
-with two gates running beside it on the same machine). Both need Python 3.11 (`python3`),
-ngspice, magic, netgen, klayout and xschem on PATH and the sky130A kit under `$PDK_ROOT`
-(default `/opt/pdk`). `make setup` installs the Python packages with pip (PyYAML, NumPy,
-matplotlib, klayout; pytest and dask[distributed] for the tests). `.ci/run` calls `make test`.
+`make test` took GATE_TIME on 2 cores (a clean clone in a fresh venv, empty HOME,
+`taskset -c 0,1 bash .ci/run`). `make run` took 11 min 42 s (session 5; the tt lock transient
+11 min of it, with two gates running beside it). Both need Python 3.11 (`python3`), ngspice,
+magic, netgen, klayout and xschem on PATH and the sky130A kit under `$PDK_ROOT` (default
+`/opt/pdk`). `make setup` installs the Python packages with pip (PyYAML, NumPy, matplotlib,
+klayout; pytest and dask[distributed] for the tests). `.ci/run` sets `CI=true`, calls
+`make test` and prints the one list of unmet figures (below) as the last thing, pass or fail.
+
+## The gate and the one list of unmet figures
+
+`make test` runs every test; nothing is left to a second target. Under `CI=true` a missing tool,
+kit or fixture fails its test, naming it, and a skipped, xfailed or deselected test fails the
+run (`tests/test_gate.py` shows both). It checks the default design (`filtertune check` at every
+sign-off corner: every mode, the PLL, the 30-run Monte Carlo) and signs off six designs
+(`tests/conftest.py` `gate_designs`): the default section, the two instances apart from it in C
+and bias, and the default section in TAM, TIM and VM.
+
+`spec/unmet.yaml` is the one list of what is not met: every spec row that fails in the gate's
+runs (design, schematic or post-layout, parameter, corner, measured figure, why), and every
+block, view, size, mode, variant, corner, operating point or check of the brief not built yet.
+`filtertune unmet` prints it. `tests/test_unmet.py` derives every failing row of the gate's
+runs and fails unless they are exactly the list's spec rows (no failure outside the list, no
+listed row that passes). The package version stays a pre-release (`.dev`) while the list holds
+a row, and no release is cut.
+
+Every limit is in `spec/datasheet.yaml`: the spec rows (`parameters`), the sign-off gates
+(`gates`: DRC counts, LVS, the extracted capacitance on CZ, the lock criterion's band) and the
+loop blocks' acceptance limits (`blocks`). Each has a case just past it on each side it has that
+must fail, and the limit itself passes (`tests/test_spec.py`, with the instance scales; the DRC
+decks on one violation, `tests/test_layout_devices.py`; netgen's property tolerance and a pin
+swap on the block, `tests/test_block_signoff.py`; the lock criterion, `tests/test_pll_loop.py`).
+The sign-off corners (FET, MIM and resistor corner, temperature, supply, Magic extraction style)
+are the table's too, and `tests/test_corners.py` holds every deck any bench writes to them.
 
 ## Use
 
@@ -51,14 +76,13 @@ name, value and allowed range, and nothing is written.
 
 ## Sign-off instances
 
-`make test` signs off the default section (IB 100 uA, 10 pF). `make test-instances` signs off the
-two instances that differ from it in both C and bias, `tests/cases/instance_low.yaml` (IB 40 uA,
-15 pF) and `tests/cases/instance_high.yaml` (IB 200 uA, 20 pF), and the default section in the
-TAM, TIM and VM modes (`tests/test_modes_signoff.py`; TAM's four failing rows held exactly),
-outside the 60-minute CI gate. The spec table's limits are written for the
-default section; rows marked `scales_with: f0` (tuning range, times 10 pF / C) or
-`scales_with: ib` (supply current and THD amplitude, times IB / 100 uA) are scaled for an
-instance by `design.limit_scales`, with the engineering reason beside each row.
+The gate signs off the default section (IB 100 uA, 10 pF), the two instances that differ from
+it in both C and bias, `tests/cases/instance_low.yaml` (IB 40 uA, 15 pF) and
+`tests/cases/instance_high.yaml` (IB 200 uA, 20 pF), and the default section in the TAM, TIM and
+VM modes (`tests/test_block_signoff.py`, `tests/test_designs_signoff.py`). The spec table's
+limits are written for the default section; rows marked `scales_with: f0` (tuning range, times
+10 pF / C) or `scales_with: ib` (supply current and THD amplitude, times IB / 100 uA) are scaled
+for an instance by `design.limit_scales`, with the engineering reason beside each row.
 
 ## Layout of the code
 
@@ -101,13 +125,22 @@ worktree and runs its fault test: every line must read "fault let through".
 | key device (ZP+ copy MZPPP, sets alpha_P) drawn 10 % narrow | `tests/test_block_signoff.py` | netgen LVS property comparison | property errors ignored |
 | two trunks shorted by a met3 bar | `tests/test_block_signoff.py` | netgen LVS | LVS verdict forced clean |
 | an internal trunk cut | `tests/test_block_signoff.py` | netgen LVS | LVS verdict forced clean |
-| internal-net labels deleted (Magic then drops the nets' lumped capacitance) | `tests/test_block_signoff.py` | capacitor node carries > 100 fF after R+C extraction (49 fF unlabelled, 160 fF labelled) | threshold set to 0 |
+| internal-net labels deleted (Magic then drops the nets' lumped capacitance) | `tests/test_block_signoff.py` | gate `cz_cap`: capacitor node carries >= 100 fF after R+C extraction (49 fF unlabelled, 160 fF labelled) | limit set to 0 |
+| MZPPP drawn 1.1 x netgen's W tolerance narrow (0.9 x passes) | `tests/test_block_signoff.py` | netgen property tolerance of the kit's setup (1 %; a 5 nm step of W or L is below it on every device here) | property errors ignored |
+| HP and LP pin labels swapped | `tests/test_block_signoff.py` | netgen LVS (pin matching) | LVS verdict forced clean |
+| met2 bars 0.135 um apart (one grid step under m2.2; 0.14 passes) | `tests/test_layout_devices.py` | gates `drc_magic`, `drc_klayout` (one violation each) | each gate forced to pass |
+| one DRC error on a deck, an LVS mismatch, CZ 0.1 % under its minimum | `tests/test_block_signoff.py` | `signoff_flow.gates` | |
+| the last VCO period 0.1 % of the band outside it, on each side | `tests/test_pll_loop.py` | lock criterion `loop_bench.lock_time` (gate `lock_band`) | last period not checked |
+| every limit of `parameters` (at each instance scale), `gates`, `blocks`: 0.1 % past it | `tests/test_spec.py` | `spec.judge`, `spec.passes` | |
+| a corner field edited in a copy of the spec against the decks written | `tests/test_corners.py` | deck-to-spec comparison | |
+| a failing row left out of the unmet list, a listed row that passes | `tests/test_unmet.py` | unmet-list comparison | |
+| tools off PATH, tests deselected, under CI=true | `tests/test_gate.py` | the gate fails (error, never a skip) | |
 | met2 spacing 0.12 um (< 0.14, m2.2) | `tests/test_block_signoff.py` | Magic DRC and KLayout DRC, each | each deck's count forced to 0 |
 | OTA input pair at half width | `tests/test_filter_benches.py` (`tests/cases/fault_ota_half.yaml`) | spec rows `f0_max` (9.54 MHz < 10 at ss_hot) and `vm_hp_gain` (-1.02 dB at ss_hot) | both row limits |
 | TAM layout with the deep n-well omitted (NMOS body shorted to the substrate) | `tests/test_modes_layout.py` | netgen LVS (DRC clean on both decks) | LVS verdict forced clean |
 | a body the generator cannot draw (neither row supply nor source) | `tests/test_design.py` | `Unsupported`: generate writes no GDS (NO_LAYOUT.txt), signoff exits 2 | |
 | device mis-sized, net shorted or opened, MV diff and met1 spacing (device cells) | `tests/test_layout_devices.py` | LVS; Magic DRC, KLayout DRC | |
-| ngspice missing, PDK_ROOT unset, failed measurement, non-convergence | `tests/test_errors.py` | clear error, exit 2 | |
+| ngspice missing, PDK_ROOT unset, kit `nokit`, failed measurement, non-convergence | `tests/test_errors.py` | clear error, exit 2 | |
 | schematic device edited in xschem | `tests/test_xschem.py` | netgen compare of xschem's netlist | |
 | a limit exceeded, a figure missing | `tests/test_spec.py` | every row of `spec/datasheet.yaml` | |
 | invalid design fields | `tests/test_design.py` | design validation (nothing written) | |
@@ -119,6 +152,9 @@ klayout.db; gdstk is not used. Dask (`dask[distributed]`, PyPI) is imported only
 `sweep --scheduler` and its test.
 
 ## Known open points
+
+The open items are the rows of `spec/unmet.yaml` (`filtertune unmet`); the notes below are the
+findings behind some of them.
 
 - The tuning PLL locks at the three corners since session 4 (VCO inverting-stage R 12 kohm,
   splitter 20/16), but its ff_cold acquisition is marginal: about half of the neighbouring loops
@@ -150,7 +186,7 @@ klayout.db; gdstk is not used. Dask (`dask[distributed]`, PyPI) is imported only
   (18 rows) are in spec since session 5, TIM with a thin margin (`tim_f0_tracking` -14.48 % at
   ff_cold against -15 %: the AP output node's wiring cost 2.75 % of it until AP's cells were
   placed next to the ports). TAM fails `tam_hp_gain` (+1.16 dB tt, +2.52 dB ff_cold) and
-  `tam_hp_f0` (`tests/test_modes_signoff.py` holds exactly these): its XP node carries 95 fF of
+  `tam_hp_f0` (rows of `spec/unmet.yaml`): its XP node carries 95 fF of
   extracted wiring and straps, a zero at 1/(2 pi R1 C) = 170 MHz (16 f0 at tt) with R1 = 10
   kohm, whose rise (+1.4 dB at 10 f0 by hand) the HP row's f0 .. 10 f0 band takes in.
 - Magic issue #550 (coupling of unnamed nets) is moot now that every net is named; the kit's MIM

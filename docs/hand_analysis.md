@@ -184,7 +184,11 @@ what they do to gm and C, not by name:
   and the highest f0 against the same parasitic poles, so the worst AP flatness.
 
 The two corners are composed from the kit's continuous model files (`kit.Corner.lib_text()`);
-the kit's own `.lib` sections pair a FET corner only with nominal caps.
+the kit's own `.lib` sections pair a FET corner only with nominal caps. Each corner of
+`spec/datasheet.yaml` also names its resistor corner and the Magic extraction style of its
+post-layout netlist; both are nominal at every corner today (rows of `spec/unmet.yaml`): the
+active R1/R2 are MOS devices and follow the FET corner, but the loop filter, the V-to-I and the
+VCO's inverting-stage resistors are poly, and the wiring's R and C move with the RC corner.
 
 ## Supply current
 

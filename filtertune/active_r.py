@@ -23,7 +23,11 @@ from .kit import Corner, fet
 # (k [A/V^2 per W/L of the NMOS, PMOS P_RATIO wider], Vt [V]): least-squares line through the
 # conductance of NMOS 1.5/1 with PMOS 5.25/1, bodies at VCM, for R from 5 to 20 kOhm
 # (docs/hand_analysis.md, Active resistors); `fit` re-measures them.
-HAND = {"tt": (263.9e-6, 0.770), "ss_hot": (172.3e-6, 0.648), "ff_cold": (386.9e-6, 0.839)}
+HAND = {"tt": (263.9e-6, 0.770), "ff_125_3v6_cl_rn": (179.5e-6, 0.551),
+        "sf_m40_3v0_cl_rn": (365.5e-6, 0.881), "sf_m40_3v0_ch_rn": (365.5e-6, 0.881),
+        "fs_125_3v0_ch_rn": (171.4e-6, 0.573), "fs_125_3v6_ch_rn": (171.0e-6, 0.572),
+        "fs_m40_3v6_cl_rn": (343.0e-6, 0.848), "ff_27_3v6_cl_rn": (273.7e-6, 0.729),
+        "sf_125_3v6_ch_rl": (179.1e-6, 0.621)}
 DVT = 0.26         # |Vtp| - Vtn without body effect at tt (docs/device_data.md): equal overdrives
 VOV_MIN = 0.08     # below it R depends on Vt more than on the control: refuse
 
@@ -34,9 +38,26 @@ class Control:
     vcp: float
 
 
+_FITTED: dict[Corner, tuple[float, float]] = {}
+
+
+def hand(c: Corner) -> tuple[float, float]:
+    """(k, Vt) of the hand model at corner c: HAND for the spec table's corners (held to the
+    fit by tests/test_filter_benches.py), else fitted on the kit's models once per corner."""
+    from dataclasses import replace
+    from . import kit
+    if c.name in HAND and kit.CORNERS.get(c.name) == replace(c, mismatch=False):
+        return HAND[c.name]
+    if c not in _FITTED:
+        import tempfile
+        with tempfile.TemporaryDirectory(prefix="active_r_fit_") as tmp:
+            _FITTED[c] = fit(c, tmp)
+    return _FITTED[c]
+
+
 def control(r_ohm: float, dev: Dev, c: Corner, field: str = "r") -> Control:
     """Gate voltages that give r_ohm at corner c (hand model); DesignError if unreachable."""
-    k, vt = HAND.get(c.name, HAND["tt"])
+    k, vt = hand(c)
     wl = dev.w / dev.l
     vcm = c.vdd / 2
     u_max = min(c.vdd - vcm, vcm - DVT)        # VCN <= VDD and VCP >= VSS

@@ -5,7 +5,7 @@ from __future__ import annotations
 import json
 import os
 import time
-from concurrent.futures import Executor, ThreadPoolExecutor, as_completed
+from concurrent.futures import FIRST_COMPLETED, Executor, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from . import design, filter_bench, kit, mc, spec
@@ -30,10 +30,21 @@ def bench_plan(d: design.FilterDesign, mode: str) -> dict:
     return plan
 
 
-def _measure(d: design.FilterDesign, mode: str, corner: str, run_dir: str, full: bool) -> dict:
+LOCK = "lock"      # the operating point at the bias the PLL locks the slave at
+
+
+def op_key(corner: str, op: str = "design") -> str:
+    """Results key of a corner at an operating point of the spec table: tt, tt@lock."""
+    return corner if op == "design" else f"{corner}@{op}"
+
+
+def _measure(d: design.FilterDesign, mode: str, corner: str, run_dir: str, full: bool,
+             sweep: bool = True) -> dict:
     form = filter_bench.FULL if full else filter_bench.SHORT
+    plan = bench_plan(d, mode)
+    plan["sweep"] = plan["sweep"] and sweep
     return filter_bench.measure(mode_design(d, mode), kit.corner(corner), Path(run_dir),
-                                form, **bench_plan(d, mode))
+                                form, **plan)
 
 
 def _pll(corner: str, run_dir: str) -> dict:
@@ -41,9 +52,16 @@ def _pll(corner: str, run_dir: str) -> dict:
     return loop_bench.measure(corner, Path(run_dir), short=True)
 
 
-def _mc(master: design.FilterDesign, slave: design.FilterDesign, corner: str, run_dir: str,
-        runs: int, seed: int) -> dict:
-    return mc.run(master, slave, kit.corner(corner), Path(run_dir), runs, seed)
+def _pll_design(d: design.FilterDesign, slave: design.FilterDesign | None):
+    """The default loop around d as its VCO sections and `slave` (default: d) as its slave."""
+    from .pll.design import PLLDesign
+    return PLLDesign(section=d.with_(name=f"{d.name}_vco"),
+                     slave=(slave or d).with_(name=f"{d.name}_slave"))
+
+
+def _mc(d: design.FilterDesign, slave: design.FilterDesign | None, corner: str, run_dir: str,
+        vc: float, runs: int, seed: int) -> dict:
+    return mc.run(_pll_design(d, slave), kit.corner(corner), Path(run_dir), vc, runs, seed)
 
 
 def measure_corners(d: design.FilterDesign, corners: list[str], out: Path, full: bool = False,
@@ -51,30 +69,49 @@ def measure_corners(d: design.FilterDesign, corners: list[str], out: Path, full:
                     slave: design.FilterDesign | None = None, mc_runs: int = 0,
                     seed: int = 1, pll: bool = False, workers: int | None = None
                     ) -> dict[str, dict]:
-    """Figures per corner, named `<mode>_<figure>`; every (corner, mode) is one task of the
-    executor (threads by default: the work is in the ngspice processes they start). With mc_runs, the master-slave Monte Carlo runs
-    at the first corner (mismatch models of that corner) beside them; with pll, the PLL's
-    lock transient, slave f0, supply and charge-pump benches run at every corner."""
+    """Figures per results key (op_key), named `<mode>_<figure>`; every (corner, mode) is one
+    task of the executor (threads by default: the work is in the ngspice processes they start).
+    With pll, the PLL's lock transient, slave f0, supply and charge-pump benches run at every
+    corner; once a corner has locked, every mode runs again at the slave's locked bias
+    (<corner>@lock), and with mc_runs so does the master-slave Monte Carlo, at the locked
+    control voltage."""
     own = executor is None
     ex = executor or ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0)))
     t0 = time.monotonic()
     figs: dict[str, dict] = {c: {} for c in corners}
+    futs = {}
+
+    def run_dir(key: str, task: str) -> str:
+        return str(out / "run" / key / task)
+
     try:
-        futs = {ex.submit(_measure, d, m, c, str(out / "run" / c / m.lower()), full): (c, m)
-                for c in corners for m in modes}
+        futs.update({ex.submit(_measure, d, m, c, run_dir(c, m.lower()), full): (c, m)
+                     for c in corners for m in modes})
         if pll:
-            for c in corners:
-                futs[ex.submit(_pll, c, str(out / "run" / c / "pll"))] = (c, "PLL")
-        if mc_runs:
-            s = slave or d.with_(name=f"{d.name}_slave")
-            futs[ex.submit(_mc, d, s, corners[0], str(out / "run" / corners[0] / "mc"),
-                           mc_runs, seed)] = (corners[0], "MC")
-        for n, fut in enumerate(as_completed(futs), 1):
-            c, m = futs[fut]
-            res = fut.result()
-            figs[c].update(res if m in ("MC", "PLL") else
-                           {f"{m.lower()}_{k}": v for k, v in res.items()})
-            log(f"[{n}/{len(futs)}] {c} {m} done ({time.monotonic() - t0:.0f} s)")
+            futs.update({ex.submit(_pll, c, run_dir(c, "pll")): (c, "PLL") for c in corners})
+        done = 0
+        while futs:
+            finished, _ = wait(futs, return_when=FIRST_COMPLETED)
+            for fut in finished:
+                key, task = futs.pop(fut)
+                res = fut.result()
+                done += 1
+                if task in ("MC", "PLL"):
+                    figs.setdefault(key, {}).update(res)
+                else:
+                    figs.setdefault(key, {}).update({f"{task.lower()}_{k}": v
+                                                     for k, v in res.items()})
+                if task == "PLL" and res.get("ib_slave") == res.get("ib_slave"):
+                    lk = op_key(key, LOCK)
+                    figs[lk] = {"ib_ua": 1e6 * res["ib_slave"]}
+                    dl = d.with_(ib_ua=round(1e6 * res["ib_slave"], 3))
+                    futs.update({ex.submit(_measure, dl, m, key, run_dir(lk, m.lower()), full,
+                                           False): (lk, m) for m in modes})
+                    if mc_runs:
+                        futs[ex.submit(_mc, d, slave, key, run_dir(lk, "mc"), res["vc_locked"],
+                                       mc_runs, seed)] = (lk, "MC")
+                log(f"[{done}/{done + len(futs)}] {key} {task} done "
+                    f"({time.monotonic() - t0:.0f} s)")
     finally:
         if own:
             ex.shutdown()
@@ -92,11 +129,16 @@ def check(out: Path, corners: list[str], full: bool = False, mc_runs: int = 30, 
         kit.corner(c)                       # unknown corner: clear error before any run
     figs = measure_corners(d, corners, out, full, log=log, slave=slave,
                            mc_runs=mc_runs, seed=seed, pll=pll, workers=workers)
+    for c in corners:     # no lock: its rows fail; the PLL not run: its rows are not run
+        figs.setdefault(op_key(c, LOCK), {} if pll else None)
     not_run = frozenset(() if mc_runs else mc.FIGURES) | frozenset(() if pll else PLL_FIGURES)
-    rs = spec.rows(figs, not_run=not_run, scales=design.limit_scales(d))
+    scales_by = {k: design.limit_scales(d.with_(ib_ua=f["ib_ua"])) for k, f in figs.items()
+                 if f and "ib_ua" in f}
+    rs = spec.rows(figs, not_run=not_run, scales=design.limit_scales(d), scales_by=scales_by)
     log(spec.table(rs))
     (out / "results.json").write_text(json.dumps([r.as_dict() for r in rs], indent=1))
-    (out / "figures.json").write_text(json.dumps(figs, indent=1))
+    (out / "figures.json").write_text(json.dumps({k: f for k, f in figs.items() if f is not None},
+                                                 indent=1))
     failed = [r for r in rs if r.status == "fail"]
     n = {s: sum(r.status == s for r in rs) for s in ("pass", "pending", "not run")}
     log(f"\n{n['pass']} pass, {len(failed)} fail, {n['pending']} pending, {n['not run']} not run")

@@ -41,6 +41,16 @@ def main(argv: list[str] | None = None) -> int:
     ds = sub.add_parser("datasheet", help="datasheet.md with plots from a checked design")
     ds.add_argument("dir", type=Path)
     sub.add_parser("unmet", help="print the one list of unmet figures (spec/unmet.yaml)")
+    cs = sub.add_parser("corners", help="corner sweep of the default section and the PLL "
+                                        "blocks on the schematic; writes docs/corners.md")
+    cs.add_argument("--run", type=Path, default=Path("build/corners"), help="run folder")
+    cs.add_argument("--out", type=Path, default=Path("docs/corners.md"))
+    cs.add_argument("--workers", type=int, help="parallel ngspice runs (default: every core)")
+    cs.add_argument("--report-only", action="store_true",
+                    help="write the report from RUN/corners.json without simulating")
+    cs.add_argument("--styles", action="store_true",
+                    help="also extract the sign-off set's layouts in every Magic style and "
+                         "pick each corner's (RUN/styles.json)")
     a = ap.parse_args(argv)
     if a.cmd == "unmet":
         print(unmet.text())
@@ -61,6 +71,8 @@ def main(argv: list[str] | None = None) -> int:
             from . import signoff_flow                 # needs magic, netgen, klayout
             res = signoff_flow.signoff(a.dir / "signoff", design.load(a.dir / "design.yaml"))
             return 0 if res["ok"] else 1
+        if a.cmd == "corners":
+            return _corners(a)
         if a.cmd == "datasheet":
             print(f"wrote {datasheet.write(a.dir)}")
             return 0
@@ -77,6 +89,27 @@ def _floats(text: str) -> list[float]:
         return [float(x) for x in text.split(",") if x.strip()]
     except ValueError:
         raise design.DesignError(f"--f0 = {text!r} is invalid: allowed comma-separated numbers (Hz)")
+
+
+def _corners(a) -> int:
+    import json
+    from . import corner_sweep
+    from .kit import Corner
+    res = json.loads((a.run / "corners.json").read_text()) if a.report_only else \
+        corner_sweep.sweep(a.run, workers=a.workers)
+    meta, styles = a.run / "meta.json", a.run / "styles.json"
+    if a.styles:
+        pts = {corner_sweep._name_of(r): r for r in res}
+        study = corner_sweep.style_study(a.run / "styles", {
+            n: Corner(n, fet=pts[n]["fet"], cap=pts[n]["cap"], temp=float(pts[n]["temp"]),
+                      vdd=float(pts[n]["vdd"]), res=pts[n]["res"])
+            for n in corner_sweep.choose(res)}, a.workers)
+        styles.write_text(json.dumps(study, indent=1))
+    a.out.write_text(corner_sweep.report(
+        res, json.loads(meta.read_text()) if meta.exists() else None,
+        json.loads(styles.read_text()) if styles.exists() else None))
+    print(f"wrote {a.out}")
+    return 0 if all("error" not in r for r in res) else 1
 
 
 def _sweep(a) -> int:

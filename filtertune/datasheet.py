@@ -94,7 +94,7 @@ def plot_mc(out: Path, figs: dict) -> str | None:
         if err:
             fig, ax = plt.subplots(figsize=(6, 3.5))
             ax.hist(err, bins=12)
-            ax.set_xlabel("slave f0 / master f0 - 1 (%)")
+            ax.set_xlabel("slave f0 error against the reference (%)")
             ax.set_ylabel("samples")
             ax.set_title(f"Monte Carlo at {c}: {len(err)} samples, seed {f['mc_seed']}, "
                          f"sigma {f['mc_sigma']:.2f} %")
@@ -149,6 +149,18 @@ def render_layout(out: Path, name: str) -> str | None:
     return "layout.png"
 
 
+def _tables(rows: list[dict], post: list[dict] | None = None) -> list[str]:
+    """One table per operating point of the spec table (the design's bias, the lock bias)."""
+    out = []
+    for op in spec.load()["operating_points"]:
+        sel = [r for r in rows if spec.split_key(r["corner"])[1] == op]
+        if sel:
+            out += ["", f"### At the {op} bias" + ("" if op == "design" else
+                                                  " (<corner>@lock)"), "",
+                    *_table(sel, post if op == "design" else None)]
+    return out
+
+
 def _table(rows: list[dict], post: list[dict] | None = None) -> list[str]:
     """Spec rows per corner; with post (signoff.json rows), a post-layout column per corner."""
     corners = list(dict.fromkeys(r["corner"] for r in rows))
@@ -187,14 +199,15 @@ def write(out: Path) -> Path:
           f"C = {d.c_pf} pF, IB = {d.ib_ua} uA, VDD = {d.vdd} V, mode {d.mode}. "
           f"Figures measured by `filtertune check` (short benches) at {', '.join(corners)}; "
           "limits from spec/datasheet.yaml.", "", "## Specification", "",
-          *_table(rows, so["rows"] if so else None), ""]
+          *_tables(rows, so["rows"] if so else None), ""]
     md += ["## Supply current", ""]
     md += [f"- {c}: {1e3 * f['cm_idd_filter']:.3f} mA" for c, f in figs.items()
            if "cm_idd_filter" in f]
     md += [f"- PLL at {c} (PFD, charge pump, V-to-I, VCO; slave apart): {1e3 * f['idd_pll']:.3f} mA"
            for c, f in figs.items() if "idd_pll" in f]
-    plots = [("Bode plots, current mode", plot_bode(out, d, corners, "cm"))]
-    plots += [(f"Bode plots, {m.upper()}", plot_bode(out, d, corners, m))
+    at_design = [c for c in corners if spec.split_key(c)[1] == "design"]
+    plots = [("Bode plots, current mode", plot_bode(out, d, at_design, "cm"))]
+    plots += [(f"Bode plots, {m.upper()}", plot_bode(out, d, at_design, m))
               for m in ("tam", "tim", "vm")]
     plots += [("Tuning", plot_tuning(out, figs)), ("THD against amplitude", plot_thd(out, figs)),
               ("Monte Carlo: slave against master", plot_mc(out, figs)),

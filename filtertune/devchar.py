@@ -17,12 +17,16 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import ngspice
-from .kit import CORNERS, NFET, PFET, SIGNOFF, Corner, combined_dir, fet, mim
+from .kit import CORNERS, NFET, PFET, Corner, combined_dir, fet, mim
 
 BUILD = Path(__file__).resolve().parent.parent / "build" / "devchar"   # the report's default
 MODEL = {"n": NFET, "p": PFET}
 EPS_OX = 3.9 * 8.854e-12          # F/m
-DEV_CORNERS = SIGNOFF
+# The device data's three points (docs/device_data.md): typical and the FET x MIM x
+# temperature x supply extremes of gm/Id; the sign-off corners are the spec table's.
+DEV_CORNERS = {"tt": CORNERS["tt"],
+               "ss_hot": Corner("ss_hot", fet="ss", cap="high", temp=125.0, vdd=3.0),
+               "ff_cold": Corner("ff_cold", fet="ff", cap="low", temp=-40.0, vdd=3.6)}
 LENGTHS = (0.5, 1.0, 2.0)
 DENSITIES = (1e-8, 3e-8, 1e-7, 3e-7, 1e-6, 3e-6, 1e-5, 3e-5)   # Id/(W/L), A
 VTH_ICC = 1e-7                    # constant-current criterion: Id = 100 nA * W/L
@@ -31,7 +35,7 @@ MC_CORNER = Corner("tt_mm", mismatch=True)
 
 
 def _corner(c: str | Corner) -> Corner:
-    return CORNERS[c] if isinstance(c, str) else c
+    return (DEV_CORNERS.get(c) or CORNERS[c]) if isinstance(c, str) else c
 
 
 def _safe(text: str) -> str:

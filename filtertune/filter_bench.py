@@ -35,7 +35,10 @@ class Form:
     thd_periods: int
 
 
-SHORT = Form(40, 3, (10, 20, 40, 80), (25, 50, 100, 200), 6)
+# 8 bias points: the tuning range's ends are read where the gain and flatness rows still pass.
+# THD over the third period: the section settles within one period of f0 (THD at 3, 4 and 6
+# periods equal to four digits at tt and ff_125_3v6_cl_rn, every amplitude; issue 14)
+SHORT = Form(40, 8, (10, 20, 40, 80), (25, 50, 100, 200), 3)
 FULL = Form(100, 9, (2, 5, 10, 15, 20, 30, 40, 60, 80), (10, 25, 50, 75, 100, 150, 200, 300), 10)
 
 # The THD rows' conditions (spec table `at:`): the level that defines the usable amplitude
@@ -248,6 +251,64 @@ def write_benches(d: FilterDesign, c: Corner, run_dir: Path, form: Form = SHORT,
     return paths
 
 
+_PT_KEYS = ("gm", "c", "f0pred", "idd", "f0lp", "f0hp", "f0ap", "phf0", "apflat", "lpdc",
+            "hpinf", "track")
+
+
+def _points(ac: dict, ibs: list[float]) -> list[dict]:
+    return [{"ib_ua": ib, **{q: ac[f"{q}_{k}"] for q in _PT_KEYS}} for k, ib in enumerate(ibs)]
+
+
+def ac_points(d: FilterDesign, c: Corner, run_dir: Path, ibs: list[float],
+              form: Form = SHORT) -> list[dict]:
+    """The AC deck alone at the bias points given (uA): one `sweep` entry per point."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "dut.spice").write_text(flt.netlist(d))
+    (run_dir / "corner.lib").write_text(c.lib_text())
+    deck = run_dir / "ac.cir"
+    deck.write_text(ac_deck(d, c, form, None, list(ibs)))
+    return _points(ngspice.run(deck), list(ibs))
+
+
+def point_figures(d: FilterDesign, pt: dict) -> dict:
+    """The AC figures of one bias point of the AC deck (a `sweep` entry), SI units."""
+    return {"f0": pt["f0ap"], "f0_pred": pt["f0pred"], "gm": pt["gm"], "c": pt["c"],
+            # LP and HP -3 dB frequencies against the same prediction gm/(2 pi C) (Eq. 11)
+            "f0_lp_tracking": 100 * (pt["f0lp"] / pt["f0pred"] - 1),
+            "f0_hp_tracking": 100 * (pt["f0hp"] / pt["f0pred"] - 1),
+            "ap_flatness": pt["apflat"], "ap_phase_f0": pt["phf0"],
+            "f0_tracking": pt["track"], "idd_filter": pt["idd"],
+            "lp_gain_db": 20 * math.log10(pt["lpdc"] / h0(d)),
+            "hp_gain_db": 20 * math.log10(pt["hpinf"] / h0(d))}
+
+
+# the rows a bias point must meet to count as inside the tuning range (f0_min, f0_max)
+RANGE_ROWS = ("lp_gain", "hp_gain", "ap_flatness")
+
+
+def valid_range(d: FilterDesign, pts: list[dict]) -> tuple[int | None, int | None]:
+    """Indices of the lowest and highest sweep points of the contiguous bias range around the
+    design's bias in which the section meets RANGE_ROWS (the spec table's limits);
+    (None, None) when the design's bias itself fails them."""
+    prefix = f"{d.mode.lower()}_"
+    rows = [r if d.mode == "CM" else prefix + r for r in RANGE_ROWS]
+    figure = {r: spec.load()["parameters"][r]["figure"][len(prefix):] for r in rows}
+
+    def ok(pt: dict) -> bool:
+        f = point_figures(d, pt)
+        return all(spec.within(f[figure[r]], *spec.limits("parameters", r)) for r in rows)
+
+    k = [p["ib_ua"] for p in pts].index(d.ib_ua)
+    if not ok(pts[k]):
+        return None, None
+    lo = hi = k
+    while lo > 0 and ok(pts[lo - 1]):
+        lo -= 1
+    while hi < len(pts) - 1 and ok(pts[hi + 1]):
+        hi += 1
+    return lo, hi
+
+
 def measure(d: FilterDesign, c: Corner, run_dir: Path, form: Form = SHORT,
             dut: str | None = None, fixed: dict | None = None, sweep: bool = True,
             thd: bool = True, ap2: FilterDesign | bool = True) -> dict:
@@ -259,21 +320,15 @@ def measure(d: FilterDesign, c: Corner, run_dir: Path, form: Form = SHORT,
     """
     paths = write_benches(d, c, run_dir, form, dut, fixed, sweep, thd, ap2)
     ibs = ib_sweep(d, form) if sweep else [d.ib_ua]
-    ac = ngspice.run(paths["ac"])
-    keys = ("gm", "c", "f0pred", "idd", "f0lp", "f0hp", "f0ap", "phf0", "apflat", "lpdc",
-            "hpinf", "track")
-    pts = [{"ib_ua": ib, **{q: ac[f"{q}_{k}"] for q in keys}} for k, ib in enumerate(ibs)]
-    nom = pts[ibs.index(d.ib_ua)]
-    out = {"f0": nom["f0ap"], "f0_pred": nom["f0pred"], "gm": nom["gm"], "c": nom["c"],
-           # LP and HP -3 dB frequencies against the same prediction gm/(2 pi C) (Eq. 11)
-           "f0_lp_tracking": 100 * (nom["f0lp"] / nom["f0pred"] - 1),
-           "f0_hp_tracking": 100 * (nom["f0hp"] / nom["f0pred"] - 1),
-           "ap_flatness": nom["apflat"], "ap_phase_f0": nom["phf0"],
-           "f0_tracking": nom["track"], "idd_filter": nom["idd"],
-           "lp_gain_db": 20 * math.log10(nom["lpdc"] / h0(d)),
-           "hp_gain_db": 20 * math.log10(nom["hpinf"] / h0(d)), "sweep": pts}
+    pts = _points(ngspice.run(paths["ac"]), ibs)
+    out = {**point_figures(d, pts[ibs.index(d.ib_ua)]), "sweep": pts}
     if sweep:
-        out.update(f0_min=pts[0]["f0ap"], f0_max=pts[-1]["f0ap"],
+        lo, hi = valid_range(d, pts)
+        nan = float("nan")
+        out.update(f0_min=nan if lo is None else pts[lo]["f0ap"],
+                   f0_max=nan if hi is None else pts[hi]["f0ap"],
+                   ib_valid_min=nan if lo is None else pts[lo]["ib_ua"],
+                   ib_valid_max=nan if hi is None else pts[hi]["ib_ua"],
                    f0_tracking_worst=max((p["track"] for p in pts), key=abs))
     if "ap2" in paths:
         r = ngspice.run(paths["ap2"])

@@ -1,9 +1,21 @@
-"""Mismatch Monte Carlo of a master and a slave section sharing one bias.
+"""Mismatch Monte Carlo of the master-slave pair as the PLL builds it, at its locked control.
 
-One ngspice process runs every sample (the model library loads once): `setseed`, `reset`,
-then AC of both sections; each sample is a new, reproducible draw of the kit's mismatch
-models (the tt_mm family: Corner(mismatch=True)). The figure is the slave's AP f0 against the
-master's, in percent.
+The PLL's own bias block (V-to-I and splitter, pll/top.bias_subckt: split_master units per
+master section, split_slave units for the slave) is driven at the loop's locked control voltage
+VC; its copies bias the two master sections of the VCO and the slave. One ngspice process runs
+every sample (the model library loads once): `setseed`, `reset`, then AC of the three
+sections; each sample is a new, reproducible draw of the kit's mismatch models (the corner's
+mismatch section, Corner.with_mismatch).
+
+The figure bounds the slave's f0 error against the PLL's reference, systematic and random
+together. Without mismatch (`alterparam MC_MM_SWITCH=0`, in the same deck) the slave's f0 at
+the locked VC is e0 off the reference (the AC figure of row slave_master_error). With a
+sample's mismatch the master ring, whose frequency goes as sqrt(f1 f2) of its two sections
+(two first-order all-passes reach -180 deg where atan(f/f1) + atan(f/f2) = 90 deg), would run
+off the reference by sqrt(f1 f2)/sqrt(f1_0 f2_0); the loop moves VC until it is back, which
+moves every copy's f0 alike, so the sample's slave error is
+    e = (1 + e0) (fs / sqrt(f1 f2)) / (fs_0 / sqrt(f1_0 f2_0)) - 1
+(docs/hand_analysis.md, Master-slave error). The row is |mean| + 3 sigma of e over the samples.
 """
 from __future__ import annotations
 
@@ -13,29 +25,15 @@ from pathlib import Path
 
 from . import filter as flt
 from . import ngspice
-from .design import DesignError, FilterDesign
-from .kit import Corner, fet
+from .design import DesignError
+from .kit import Corner
 
 FIGURES = ("slave_master_mc",)   # spec figures this bench measures
-SPLIT_UNITS = 16   # PMOS units per bias copy: 0.4 % mismatch each (docs/hand_analysis.md)
 # Sample k of seed S draws with ngspice seed S * SEED_STRIDE + k, so two seeds give disjoint
 # sample sets (seed + k made seeds 1 and 2 share 29 of 30 samples) as long as runs <= stride.
 SEED_STRIDE = 1000
 SEED_MAX = 1_000_000
-
-
-def bias_split(d: FilterDesign, n: int) -> str:
-    """Copies of one reference current (sunk into IREF) as n currents sourced into IB1..IBn,
-    from kit devices: NMOS diode -> NMOS copy -> PMOS diode -> n PMOS copies."""
-    bn, bp = d.sizes.bias_n, d.sizes.bias_p
-    outs = " ".join(f"IB{k}" for k in range(1, n + 1))
-    lines = [f".subckt {d.name}_split IREF {outs} VDD VSS",
-             fet("MN0", "IREF", "IREF", "VSS", "VSS", "n", bn.w, bn.l, bn.nf, SPLIT_UNITS),
-             fet("MN1", "PR", "IREF", "VSS", "VSS", "n", bn.w, bn.l, bn.nf, SPLIT_UNITS),
-             fet("MP0", "PR", "PR", "VDD", "VDD", "p", bp.w, bp.l, bp.nf, SPLIT_UNITS)]
-    lines += [fet(f"MP{k}", f"IB{k}", "PR", "VDD", "VDD", "p", bp.w, bp.l, bp.nf, SPLIT_UNITS)
-              for k in range(1, n + 1)]
-    return "\n".join(lines + [f".ends {d.name}_split", ""])
+SECTIONS = ("M1", "M2", "S")     # the VCO's two master sections and the slave
 
 
 def validate(runs: int, seed: int) -> None:
@@ -45,46 +43,61 @@ def validate(runs: int, seed: int) -> None:
         raise DesignError(f"--seed = {seed} is invalid: allowed 0 .. {SEED_MAX}")
 
 
-def deck(master: FilterDesign, slave: FilterDesign, c: Corner, runs: int, seed: int) -> str:
+def _ac(tag: str) -> list[str]:
+    """AC of the three sections and their AP -90 deg frequencies f<section><tag>."""
+    out = ["ac dec 40 100k 50Meg"]      # the slaves' f0 at lock: 8 MHz
+    for s in SECTIONS:
+        out += [f"let r{s} = cph(-i(vap{s}))", f"let p{s} = 180/pi*(r{s} - r{s}[0])",
+                f"meas ac f{s}{tag} when p{s}=-90"]
+    return out
+
+
+def deck(pd, c: Corner, vc: float, runs: int, seed: int) -> str:
+    from .pll import top
     vcm = c.vdd / 2
-    loads = [f"V{o}{s} {o}{s} 0 {vcm:g}" for s in "MS" for o in ("HP", "LP", "AP")]
-    return "\n".join([
-        f"* Monte Carlo: {runs} samples from seed {seed}, master {master.name}, slave {slave.name}",
-        ".include corner.lib", ".include dut.spice", f".temp {c.temp:g}",
-        f"VDD VDD 0 {c.vdd:g}", f"VCM VCM 0 {vcm:g}", f"IREF VDD IREF {master.ib_ua:g}u",
-        f"XB IREF IBM IBS VDD 0 {master.name}_split",
-        "IINM 0 INM DC 0 AC 1", "IINS 0 INS DC 0 AC 1", *loads,
-        f"XM INM VCM HPM LPM APM IBM VDD 0 {master.name}",
-        f"XS INS VCM HPS LPS APS IBS VDD 0 {slave.name}",
-        ".control", "let k = 0",
-        f"dowhile k < {runs}",
-        f"  let s = {seed * SEED_STRIDE} + k",
-        "  setseed $&s", "  reset",
-        "  ac dec 40 100k 300Meg",
-        "  let rm = cph(-i(vapm))", "let pm = 180/pi*(rm - rm[0])",
-        "  let rs = cph(-i(vaps))", "let ps = 180/pi*(rs - rs[0])",
-        "  meas ac fm when pm=-90", "  meas ac fs when ps=-90",
-        "  echo MCRUN $&k $&fm $&fs",
-        "  destroy all", "  let k = k + 1", "end", ".endc", ".end", ""])
+    m, s = pd.section.name, pd.slave.name
+    secs = {"M1": ("IB1", m), "M2": ("IB2", m), "S": ("IBS", s)}
+    lines = [f"* Monte Carlo: {runs} samples from seed {seed}, master {m} (x2), slave {s}, "
+             f"VC = {vc:.4g} V", ".include corner.lib", ".include dut.spice", f".temp {c.temp:g}",
+             f"VDD VDD 0 {c.vdd:g}", f"VCM VCM 0 {vcm:g}", f"VC VC 0 {vc:.6g}",
+             f"XB VC IB1 IB2 IBI IBS VDD 0 {top.bias_name(pd)}", "VIBI IBI 0 1.0"]
+    for k, (ib, sub) in secs.items():
+        lines += [f"IIN{k} 0 IN{k} DC 0 AC 1",
+                  *(f"V{o}{k} {o}{k} 0 {vcm:g}" for o in ("HP", "LP", "AP")),
+                  f"X{k} IN{k} VCM HP{k} LP{k} AP{k} {ib} VDD 0 {sub}"]
+    return "\n".join(lines + [
+        ".control", "alterparam MC_MM_SWITCH=0", "reset", *_ac("0"),
+        "echo MCNOM $&fM10 $&fM20 $&fS0", "destroy all", "alterparam MC_MM_SWITCH=1",
+        "let k = 0", f"dowhile k < {runs}", f"  let s = {seed * SEED_STRIDE} + k",
+        "  setseed $&s", "  reset", *(f"  {x}" for x in _ac("")),
+        "  echo MCRUN $&k $&fM1 $&fM2 $&fS", "  destroy all", "  let k = k + 1", "end",
+        ".endc", ".end", ""])
 
 
-def run(master: FilterDesign, slave: FilterDesign, c: Corner, run_dir: Path,
-        runs: int = 30, seed: int = 1) -> dict:
-    """Slave-to-master f0 error over `runs` mismatch samples: mean, sigma, worst, 3 sigma (%)."""
+def run(pd, c: Corner, run_dir: Path, vc: float, runs: int = 30, seed: int = 1) -> dict:
+    """The slave's f0 error against the reference over `runs` mismatch samples at control
+    voltage vc (the module's docstring): mean, sigma, worst, |mean| + 3 sigma (%), and e0,
+    the error without mismatch."""
+    from .pll import top
     validate(runs, seed)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "corner.lib").write_text(c.with_mismatch().lib_text())
-    (run_dir / "dut.spice").write_text(flt.netlist(master) + flt.netlist(slave)
-                                       + bias_split(master, 2))
+    (run_dir / "dut.spice").write_text(flt.netlist(pd.section) + flt.netlist(pd.slave)
+                                       + top.bias_subckt(pd))
     path = run_dir / "mc.cir"
-    path.write_text(deck(master, slave, c, runs, seed))
+    path.write_text(deck(pd, c, vc, runs, seed))
     _, log = ngspice.run_log(path)
-    rows = [(int(float(k)), float(fm), float(fs))
-            for k, fm, fs in re.findall(r"^MCRUN (\S+) (\S+) (\S+)", log, re.M)]
-    if len(rows) != runs:
+    nom = re.findall(r"^MCNOM (\S+) (\S+) (\S+)", log, re.M)
+    rows = [(int(float(k)), float(f1), float(f2), float(fs))
+            for k, f1, f2, fs in re.findall(r"^MCRUN (\S+) (\S+) (\S+) (\S+)", log, re.M)]
+    if len(nom) != 1 or len(rows) != runs:
         raise ngspice.SimError(f"Monte Carlo: {len(rows)} of {runs} samples came back ({path})")
-    err = [100 * (fs / fm - 1) for _, fm, fs in rows]
+    f1, f2, fs0 = (float(x) for x in nom[0])
+    ratio0 = fs0 / (f1 * f2) ** 0.5
+    e0 = fs0 * pd.divider / pd.f_ref_hz - 1
+    err = [100 * ((1 + e0) * fs / (a * b) ** 0.5 / ratio0 - 1) for _, a, b, fs in rows]
     mean, sd = statistics.fmean(err), statistics.stdev(err)
-    return {"mc_runs": runs, "mc_seed": seed, "mc_mean": mean, "mc_sigma": sd,
-            "mc_worst": max(err, key=abs), "slave_master_mc": abs(mean) + 3 * sd,
-            "mc_f0_master": [fm for _, fm, _ in rows], "mc_err": err}
+    return {"mc_runs": runs, "mc_seed": seed, "mc_vc": vc, "mc_ratio0": ratio0,
+            "mc_e0": 100 * e0, "mc_mean": mean, "mc_sigma": sd, "mc_worst": max(err, key=abs),
+            "slave_master_mc": abs(mean) + 3 * sd,
+            "mc_f0_master": [(a * b) ** 0.5 for _, a, b, _ in rows], "mc_err": err}

@@ -31,14 +31,16 @@ def ngspice_bin() -> str:
 # ngspice's OpenMP build runs two busy threads per process by default (its spinit); the flows
 # here already run one process per core, and two threads each doubled the CPU time of a
 # three-design sweep (544 s against 298 s one after another), so every process gets one.
-THREADS = "set num_threads=1\n"
+# KLU instead of Sparse 1.3: the ss_hot lock transient 233 s against 310 s, the post-layout
+# THD bench 25 s against 31 s, with the same figures to six digits (measured, issue 14).
+SOLVER = "set num_threads=1\noption klu\n"
 
 
 def prepare(run_dir: Path) -> None:
     """The kit's spinit as .spiceinit (ngbehavior=hsa, needed for correct nf handling), one
-    OpenMP thread per process."""
+    OpenMP thread per process, the KLU solver."""
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / ".spiceinit").write_text((combined_dir() / "spinit").read_text() + THREADS)
+    (run_dir / ".spiceinit").write_text((combined_dir() / "spinit").read_text() + SOLVER)
 
 
 def run(deck: Path) -> dict[str, float]:
@@ -55,6 +57,8 @@ def run_log(deck: Path) -> tuple[dict[str, float], str]:
                           capture_output=True, text=True)
     log = proc.stdout + proc.stderr
     (deck.parent / (deck.stem + ".log")).write_text(log)
+    if "Using SPARSE" in log:
+        raise SimError(f"ngspice did not take the KLU solver of {deck.parent / '.spiceinit'}")
     bad = [l for l in log.splitlines()
            if re.search(r"timestep too small|no convergence|singular matrix|"
                         r"Error on line|could not find|unknown subckt|^Error:", l, re.I)]

@@ -1,5 +1,5 @@
 """`filtertune signoff DIR`: layout of the design, DRC on both decks, LVS, RC extraction,
-post-layout benches at tt / ss_hot / ff_cold, and DIR/signoff.md.
+post-layout benches at every sign-off corner, and DIR/signoff.md.
 
 Everything runs concurrently where it can: the schematic benches (needed for the pre-layout
 figures and the post-layout f0 prediction) start first, DRC/LVS/RC run in threads meanwhile,
@@ -8,6 +8,7 @@ and each post-layout corner starts as soon as its schematic figures and the RC n
 from __future__ import annotations
 
 import json
+import os
 import re
 import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
@@ -115,7 +116,8 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
     res: dict = {"name": d.name, "gds": str(gds), "lef": str(lef),
                  "area_um": [w_um, h_um], "k_pairs": blk.k_pairs}
     by_style = styles(corners)
-    with ProcessPoolExecutor(max_workers=2 * len(corners)) as px, \
+    # one ngspice per core: more only thrash the caches (the post-layout decks are large)
+    with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as px, \
             ThreadPoolExecutor(max_workers=3 + len(by_style)) as tx:
         pre_f = {c: px.submit(_bench, d, c, str(out / "run" / "pre" / c), None, None)
                  for c in corners if pre is None or c not in pre}

@@ -60,8 +60,8 @@ def limits(section: str, name: str, sheet: dict | None = None) -> tuple[float | 
 
 
 def condition(name: str, key: str, sheet: dict | None = None) -> float:
-    """A measurement condition of a parameter row (`at:`), e.g. the THD rows' amplitude."""
-    return float((sheet or load())["parameters"][name]["at"][key])
+    """A measurement condition of a parameter row (`conditions:`), e.g. the THD rows' amplitude."""
+    return float((sheet or load())["parameters"][name]["conditions"][key])
 
 
 def passes(section: str, name: str, value: float, sheet: dict | None = None) -> bool:
@@ -94,24 +94,45 @@ def judge(name: str, corner: str, figures: dict | None, sheet: dict | None = Non
     return Row(name, corner, value, p["unit"], lo, hi, p.get("hand"), p.get("brief"), status)
 
 
-def rows(figures_by_corner: dict[str, dict | None], sheet: dict | None = None,
-         not_run: frozenset = frozenset(), scales: dict | None = None) -> list[Row]:
+def split_key(key: str) -> tuple[str, str]:
+    """(corner, operating point) of a results key: tt -> (tt, design), tt@lock -> (tt, lock)."""
+    corner, _, op = key.partition("@")
+    return corner, op or "design"
+
+
+def bias_of(name: str, sheet: dict | None = None) -> list[str]:
+    """The operating points a parameter is held at: its `bias:`, else every operating point
+    of the table marked default."""
     sheet = sheet or load()
+    return sheet["parameters"][name].get(
+        "bias", [k for k, v in sheet["operating_points"].items() if v.get("default")])
+
+
+def rows(figures_by_corner: dict[str, dict | None], sheet: dict | None = None,
+         not_run: frozenset = frozenset(), scales: dict | None = None,
+         scales_by: dict[str, dict] | None = None) -> list[Row]:
+    """Every row of every results key (corner, or corner@operating point) that the row is
+    held at; `scales_by` gives a key its own instance scales (a bias other than the design's).
+    A key whose figures are None was not run: its rows are reported as not run."""
+    sheet = sheet or load()
+    every = frozenset(p["figure"] for p in sheet["parameters"].values())
     out = []
-    for name, p in sheet["parameters"].items():
-        for corner, figs in figures_by_corner.items():
-            if corner in p.get("corners", [corner]):   # e.g. Monte Carlo rows: tt only
-                out.append(judge(name, corner, figs, sheet, not_run, scales))
+    for name in sheet["parameters"]:
+        for key, figs in figures_by_corner.items():
+            if split_key(key)[1] in bias_of(name, sheet):
+                out.append(judge(name, key, figs, sheet, every if figs is None else not_run,
+                                 (scales_by or {}).get(key, scales)))
     return out
 
 
 def table(rs: list[Row]) -> str:
     """Plain-text table, one line per row, as a designer reads it."""
-    head = f"{'parameter':20s} {'corner':8s} {'measured':>10s} {'min':>8s} {'max':>8s} " \
+    w = max([8] + [len(r.corner) for r in rs])
+    head = f"{'parameter':20s} {'corner':{w}s} {'measured':>10s} {'min':>8s} {'max':>8s} " \
            f"{'hand':>7s} {'unit':5s} {'status':7s} brief"
     out = [head, "-" * len(head)]
     f = lambda v: "" if v is None else f"{v:.4g}"
     for r in rs:
-        out.append(f"{r.parameter:20s} {r.corner:8s} {f(r.value):>10s} {f(r.min):>8s} "
+        out.append(f"{r.parameter:20s} {r.corner:{w}s} {f(r.value):>10s} {f(r.min):>8s} "
                    f"{f(r.max):>8s} {f(r.hand):>7s} {r.unit:5s} {r.status:7s} {r.brief or ''}")
     return "\n".join(out)

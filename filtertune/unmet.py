@@ -27,7 +27,7 @@ class SpecRow:
     corner: str
     design: str
     stage: str
-    measured: float
+    measured: float | None          # None: the figure could not be measured (e.g. no range)
     why: str
     issue: int | None = None
 
@@ -85,11 +85,13 @@ def text(path: Path = UNMET) -> str:
            f"({path.name})"]
     if rows:
         out.append("")
-        out.append(f"{'design':10s} {'stage':11s} {'parameter':16s} {'corner':8s} "
+        w = max(len(r.corner) for r in rows)
+        out.append(f"{'design':10s} {'stage':11s} {'parameter':16s} {'corner':{w}s} "
                    f"{'measured':>9s}  limits")
         for r in rows:
-            out.append(f"{r.design:10s} {r.stage:11s} {r.parameter:16s} {r.corner:8s} "
-                       f"{r.measured:>9.4g}  {_limits(r.parameter)}")
+            m = "none" if r.measured is None else f"{r.measured:.4g}"
+            out.append(f"{r.design:10s} {r.stage:11s} {r.parameter:16s} {r.corner:{w}s} "
+                       f"{m:>9s}  {_limits(r.parameter)}")
             out.append(_wrap("why: " + r.why + (f" (issue {r.issue})" if r.issue else ""), 11))
     if items:
         out.append("")

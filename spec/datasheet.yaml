@@ -4,7 +4,8 @@
 #   hand:   the hand-analysis value (docs/hand_analysis.md, section named in `derivation`)
 #   brief:  the figure the product brief gives, where it gives one
 # Rows whose block does not exist yet carry `status: pending`.
-# at: the condition a row is measured at, where the bench reads it from the table.
+# conditions: what a row is measured at, where the bench reads it from the table.
+# bias: the operating points (below) a row is held at; without it, those marked default.
 # Mode rows (gains, LP/HP f0, TAM/TIM/VM tracking and flatness, VM THD, TAM second-order AP)
 # added by issue 3; the milestone-1 rows keep their limits.
 # FIXED after milestone 1 (issue 2). A limit changes only with a `reason:` written beside it.
@@ -32,41 +33,88 @@ default_conditions:
   corner: {display: Process, typical: tt}
   c: {display: Capacitor, unit: pF, typical: 10}
   ib: {display: Bias current, unit: uA, typical: 100}
-# The sign-off corners. fet, cap, res: the kit's continuous parameter files
-# (libs.tech/combined/continuous/parameters_{fet,cap,res}_<corner>.spice); temperature (C);
-# vdd (V); extraction: the Magic `extract style` of the post-layout netlist at this corner
-# (sky130A.tech: ngspice() is the nominal style; hrhc/lrlc/hrlc/lrhc are the RC corners).
-# Resistors and extraction are nominal at every corner: an open row of spec/unmet.yaml.
+# The sign-off corners, chosen from the corner sweep of docs/corners.md (`filtertune corners`):
+# every row's worst point over FET tt/ss/ff/sf/fs x -40/27/125 C x 3.0/3.3/3.6 V x MIM and
+# resistor low/nom/high is one of them (tests/test_corners.py holds it). fet, cap, res: the
+# kit's continuous parameter files (libs.tech/combined/continuous/parameters_<kind>_<corner>);
+# temperature (C); vdd (V); extraction: the Magic `extract style` of the post-layout netlist at
+# that corner (sky130A.tech's ngspice() variants), the one that leaves the least margin on the
+# rows the corner is the worst point of, measured post-layout on the default section in every
+# mode (corner_sweep.style_study; docs/corners.md). Names: FET_temperature_supply_MIM_resistor.
 corners:
+  # the typical point (the datasheet's typical column, the default `filtertune check`)
   tt: {fet: tt, cap: nom, res: nom, temperature: 27, vdd: 3.3, extraction: ngspice()}
-  ss_hot: {fet: ss, cap: high, res: nom, temperature: 125, vdd: 3.0, extraction: ngspice()}
-  ff_cold: {fet: ff, cap: low, res: nom, temperature: -40, vdd: 3.6, extraction: ngspice()}
+  # worst of the CM gain, flatness, LP/HP f0 and supply rows at the design and the lock bias
+  # (highest f0 against the loop's parasitic poles); hrhc: most HP peaking and flatness
+  # post-layout (hp_gain 1.23 dB against 1.16 nominal, 1.12 lrlc)
+  ff_125_3v6_cl_rn: {fet: ff, cap: low, res: nom, temperature: 125, vdd: 3.6, extraction: ngspice(hrhc)}
+  # worst of f0 tracking and AP phase (CM, TAM, TIM, VM) and of the TAM/VM LP rows (lowest gm/Id
+  # against the mirrors' poles); hrhc: the most negative tracking post-layout (-12.8 % against
+  # -11.5 % nominal, -10.5 % lrlc)
+  sf_m40_3v0_cl_rn: {fet: sf, cap: low, res: nom, temperature: -40, vdd: 3.0, extraction: ngspice(hrhc)}
+  # worst of the TAM and VM HP gains (lowest); hrlc: the lowest post-layout (vm_hp_gain -1.68 dB
+  # against -1.53 nominal)
+  sf_m40_3v0_ch_rn: {fet: sf, cap: high, res: nom, temperature: -40, vdd: 3.0, extraction: ngspice(hrlc)}
+  # worst of f0_max (the top of the tuning range) and tim_lp_gain; hrhc: tim_lp_gain furthest
+  # from 0 post-layout
+  fs_125_3v0_ch_rn: {fet: fs, cap: high, res: nom, temperature: 125, vdd: 3.0, extraction: ngspice(hrhc)}
+  # worst of the charge pump's mismatch and tim_hp_f0; lrlc: tim_hp_f0 furthest from 0
+  # post-layout (a row with 20 % of margin either way)
+  fs_125_3v6_ch_rn: {fet: fs, cap: high, res: nom, temperature: 125, vdd: 3.6, extraction: ngspice(lrlc)}
+  # worst of tam_hp_f0 and tim_hp_gain; hrhc: both furthest post-layout (tim_hp_gain 1.11 dB
+  # against 1.02 nominal)
+  fs_m40_3v6_cl_rn: {fet: fs, cap: low, res: nom, temperature: -40, vdd: 3.6, extraction: ngspice(hrhc)}
+  # worst of f0_min (the bottom of the tuning range: the gain rows fail first at low bias at the
+  # highest f0); hrhc, as at ff_125_3v6_cl_rn: most HP peaking
+  ff_27_3v6_cl_rn: {fet: ff, cap: low, res: nom, temperature: 27, vdd: 3.6, extraction: ngspice(hrhc)}
+  # worst of the PLL's supply at its lock (highest lock bias at the highest supply; the V-to-I's
+  # degeneration resistor low); the filter rows do not set it: nominal extraction
+  sf_125_3v6_ch_rl: {fet: sf, cap: high, res: low, temperature: 125, vdd: 3.6, extraction: ngspice()}
+
+# Operating points: where in its bias range a row is held. Results name a corner at an
+# operating point <corner>@<point> (tt@lock); the design's bias by the corner alone (tt).
+operating_points:
+  design:
+    description: the design's bias (IB = 100 uA for the default section)
+    default: true
+  lock:
+    description: the bias the PLL locks the slave at, at that corner (the slave's bias
+      current, read at the loop's locked control voltage); limits that scale with IB are
+      scaled to it
+    default: true
 
 parameters:
   f0_min:
     display: Tuning range, lowest f0
-    description: AP -90 deg frequency at IB = 10 uA (bottom of the bias range), C = 10 pF
+    description: AP -90 deg frequency at the lowest bias of the range in which the section meets
+      lp_gain, hp_gain and ap_flatness (filter_bench.valid_range; bias points 10 .. 400 uA), C = 10 pF
     unit: MHz
     figure: cm_f0_min
     scale: 1.0e-6
     spec: {maximum: {value: 3.0, fail: true}}
+    bias: [design]
     hand: 1.5
     derivation: Tuning range
     # Limits hold for the default section (10 pF). An instance generated with another C scales
-    # them by 10 pF / C: the range is measured at the fixed IB ends, where f0 goes as 1/C.
+    # them by 10 pF / C: the range is read at bias points, where f0 goes as 1/C.
+    # reason (issue 14): read where the section meets its gain and flatness rows; until then
+    # at IB = 10 and 400 uA, where a reviewer found the section failing them (ss_hot, 400 uA)
     scales_with: f0
     brief: tuning range over the bias range at the default C
   f0_max:
     display: Tuning range, highest f0
-    description: AP -90 deg frequency at IB = 400 uA (top of the bias range), C = 10 pF
+    description: AP -90 deg frequency at the highest bias of the range in which the section meets
+      lp_gain, hp_gain and ap_flatness (filter_bench.valid_range; bias points 10 .. 400 uA), C = 10 pF
     unit: MHz
     figure: cm_f0_max
     scale: 1.0e-6
     spec: {minimum: {value: 10.0, fail: true}}
+    bias: [design]
     hand: 20.5
     derivation: Tuning range
     # Limits hold for the default section (10 pF). An instance generated with another C scales
-    # them by 10 pF / C: the range is measured at the fixed IB ends, where f0 goes as 1/C.
+    # them by 10 pF / C: the range is read at bias points, where f0 goes as 1/C.
+    # reason (issue 14): read where the section meets its gain and flatness rows (see f0_min)
     scales_with: f0
     brief: into the tens of MHz
   ap_flatness:
@@ -101,6 +149,7 @@ parameters:
     unit: '%'
     figure: cm_f0_tracking_worst
     spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
+    bias: [design]
     hand: -15
     derivation: f0 tracking
   ap2_phase_f0:
@@ -130,7 +179,7 @@ parameters:
     unit: '%'
     figure: cm_thd
     spec: {maximum: {value: 1.0, fail: true}}
-    at: {amplitude: 10}       # uA peak: the THD row's input
+    conditions: {amplitude: 10}       # uA peak: the THD row's input
     hand: 0.1
     derivation: Linearity
   thd_amp:
@@ -139,7 +188,7 @@ parameters:
     unit: uA
     figure: cm_thd_amp
     spec: {minimum: {value: 30, fail: true}}
-    at: {thd: 1.0}            # %: the THD that defines the usable amplitude
+    conditions: {thd: 1.0}            # %: the THD that defines the usable amplitude
     hand: 50
     derivation: Linearity
     # Limit holds at IB = 100 uA. reason (issue 4, instances differing in bias): the signal
@@ -357,7 +406,7 @@ parameters:
     unit: '%'
     figure: vm_thd
     spec: {maximum: {value: 1.0, fail: true}}
-    at: {amplitude: 25}       # mV peak: the THD row's input
+    conditions: {amplitude: 25}       # mV peak: the THD row's input
     hand: 0.5
     derivation: Linearity
   vm_thd_amp:
@@ -366,7 +415,7 @@ parameters:
     unit: 'mV'
     figure: vm_thd_amp
     spec: {minimum: {value: 40, fail: true}}
-    at: {thd: 1.0}            # %: the THD that defines the usable amplitude
+    conditions: {thd: 1.0}            # %: the THD that defines the usable amplitude
     hand: 50
     derivation: Linearity
     brief: THD of the VM AP against input voltage amplitude
@@ -376,24 +425,31 @@ parameters:
     unit: '%'
     figure: slave_master_error
     spec: {minimum: {value: -3, fail: true}, maximum: {value: 3, fail: true}}
+    bias: [design]
     hand: 1.5
     derivation: Master-slave error
   slave_master_mc:
     display: Slave-to-master f0 error, Monte Carlo bound
-    description: "|mean| + 3 sigma of the slave's AP f0 against the master's (same bias, one bias splitter), 30 mismatch samples (tt_mm)"
+    description: "|mean| + 3 sigma of the slave's AP f0 error against the reference over 30
+      mismatch samples (the corner's mismatch models): the sections biased by the PLL's own
+      V-to-I and splitter at the locked control voltage, each sample's error corrected for the
+      loop pulling the master ring (sqrt of its two sections' f0) back to the reference (mc.py)"
+    # reason (issue 14): at every sign-off corner at the locked bias, the master as the PLL
+    # builds it (split_master/split_slave), instead of tt, IB = 100 uA and a 16/16 splitter
     unit: '%'
     figure: slave_master_mc
     spec: {maximum: {value: 5, fail: true}}
+    bias: [lock]
     hand: 5.4
     derivation: Master-slave error
     brief: 30-run Monte Carlo bounds the slave f0 error
-    corners: [tt]
   lock_time:
     display: PLL lock time
     description: cold start to VCO frequency within +-1 % of the reference, staying there
     unit: us
     figure: lock_time
     spec: {maximum: {value: 50, fail: true}}
+    bias: [design]
     hand: 20
     derivation: PLL loop
   cp_mismatch:
@@ -402,6 +458,7 @@ parameters:
     unit: '%'
     figure: cp_mismatch
     spec: {maximum: {value: 2, fail: true}}
+    bias: [design]
     hand: 1
     derivation: PLL loop
     brief: matched up/down currents
@@ -412,6 +469,7 @@ parameters:
     figure: idd_pll
     scale: 1.0e3
     spec: {maximum: {value: 5, fail: true}}
+    bias: [design]
     hand: 3.5
     derivation: Supply current
 

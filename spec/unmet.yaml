@@ -1,7 +1,7 @@
 # The one list of unmet figures (issue 13).
 #
 # spec: every spec row that fails in the landing gate's run, schematic or post-layout, of every
-#       design the gate signs off (tests/conftest.py GATE_DESIGNS). tests/test_unmet.py derives
+#       design the gate signs off (tests/conftest.py gate_designs). tests/test_unmet.py derives
 #       the run's failing rows and fails unless they equal these: no failure outside the list,
 #       no row here that passes. `measured` is the figure of the last gate run, in the row's unit.
 # open: every block, view, size, mode, variant, corner, operating point, check or fault of the
@@ -11,31 +11,878 @@
 # a pre-release (.dev) and no release is cut.
 
 spec:
-  - parameter: tam_hp_gain
-    corner: tt
-    design: eff1_tam
-    stage: post-layout
-    measured: 1.157
-    why: the XP node carries 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
-      at 1/(2 pi R1 C) = 170 MHz (16 f0) lifts the HP response inside the f0 .. 10 f0 band
-  - parameter: tam_hp_gain
-    corner: ff_cold
-    design: eff1_tam
-    stage: post-layout
-    measured: 2.518
-    why: as at tt; f0 is highest at ff_cold, so the XP zero sits nearer the band
-  - parameter: tam_hp_f0
-    corner: tt
-    design: eff1_tam
-    stage: post-layout
-    measured: 40.81
-    why: the HP -3 dB point is read against the lifted passband gain above
-  - parameter: tam_hp_f0
-    corner: ff_cold
-    design: eff1_tam
-    stage: post-layout
-    measured: 92.69
-    why: the HP -3 dB point is read against the lifted passband gain above
+- parameter: f0_max
+  corner: ff_125_3v6_cl_rn
+  design: eff1
+  stage: post-layout
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_max
+  corner: ff_27_3v6_cl_rn
+  design: eff1
+  stage: post-layout
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_max
+  corner: fs_125_3v0_ch_rn
+  design: eff1
+  stage: post-layout
+  measured: 8.746
+  why: 'the top of the tuning range: above this bias the gain or flatness rows fail (the OTA tail
+    leaves saturation at high bias and low supply)'
+  issue: 16
+- parameter: f0_min
+  corner: ff_125_3v6_cl_rn
+  design: eff1
+  stage: post-layout
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_min
+  corner: ff_27_3v6_cl_rn
+  design: eff1
+  stage: post-layout
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_min
+  corner: fs_125_3v0_ch_rn
+  design: eff1
+  stage: post-layout
+  measured: 4.254
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: fs_125_3v6_ch_rn
+  design: eff1
+  stage: post-layout
+  measured: 7.549
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: fs_m40_3v6_cl_rn
+  design: eff1
+  stage: post-layout
+  measured: 14.6
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: sf_125_3v6_ch_rl
+  design: eff1
+  stage: post-layout
+  measured: 7.528
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: tt
+  design: eff1
+  stage: post-layout
+  measured: 6.257
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_tracking
+  corner: fs_m40_3v6_cl_rn
+  design: eff1
+  stage: post-layout
+  measured: -10.44
+  why: extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi
+    C) at the cold corners (hrhc extraction)
+  issue: 16
+- parameter: f0_tracking
+  corner: sf_m40_3v0_cl_rn
+  design: eff1
+  stage: post-layout
+  measured: -12.75
+  why: extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi
+    C) at the cold corners (hrhc extraction)
+  issue: 16
+- parameter: hp_gain
+  corner: ff_125_3v6_cl_rn
+  design: eff1
+  stage: post-layout
+  measured: 1.227
+  why: 'the highest f0 (ff, 3.6 V, low MIM) against the loop''s parasitic poles: the layout''s capacitance
+    adds HP peaking (hrhc extraction)'
+  issue: 16
+- parameter: hp_gain
+  corner: ff_27_3v6_cl_rn
+  design: eff1
+  stage: post-layout
+  measured: 1.053
+  why: 'the highest f0 (ff, 3.6 V, low MIM) against the loop''s parasitic poles: the layout''s capacitance
+    adds HP peaking (hrhc extraction)'
+  issue: 16
+- parameter: f0_max
+  corner: fs_125_3v0_ch_rn
+  design: eff1
+  stage: schematic
+  measured: 9.174
+  why: 'the top of the tuning range: above this bias the gain or flatness rows fail (the OTA tail
+    leaves saturation at high bias and low supply)'
+  issue: 16
+- parameter: f0_min
+  corner: ff_125_3v6_cl_rn
+  design: eff1
+  stage: schematic
+  measured: 9.896
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: ff_27_3v6_cl_rn
+  design: eff1
+  stage: schematic
+  measured: 11.08
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: fs_125_3v0_ch_rn
+  design: eff1
+  stage: schematic
+  measured: 4.416
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: fs_125_3v6_ch_rn
+  design: eff1
+  stage: schematic
+  measured: 6.774
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: fs_m40_3v6_cl_rn
+  design: eff1
+  stage: schematic
+  measured: 9.219
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: sf_125_3v6_ch_rl
+  design: eff1
+  stage: schematic
+  measured: 6.813
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: tt
+  design: eff1
+  stage: schematic
+  measured: 4.195
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: hp_gain
+  corner: ff_125_3v6_cl_rn@lock
+  design: eff1
+  stage: schematic
+  measured: 1.208
+  why: 'at the lock bias (below 100 uA) the mirrors'' cascodes lose Vds: more HP peaking than at 100
+    uA'
+  issue: 16
+- parameter: hp_gain
+  corner: ff_27_3v6_cl_rn@lock
+  design: eff1
+  stage: schematic
+  measured: 1.051
+  why: 'at the lock bias (below 100 uA) the mirrors'' cascodes lose Vds: more HP peaking than at 100
+    uA'
+  issue: 16
+- parameter: idd_pll
+  corner: fs_125_3v6_ch_rn
+  design: eff1
+  stage: schematic
+  measured: 5.081
+  why: 'the highest lock bias (103 .. 105 uA at 125 C) at 3.6 V: the VCO''s two sections at 1.25 x
+    the slave''s bias (splitter 20/16)'
+  issue: 17
+- parameter: idd_pll
+  corner: sf_125_3v6_ch_rl
+  design: eff1
+  stage: schematic
+  measured: 5.013
+  why: 'the highest lock bias (103 .. 105 uA at 125 C) at 3.6 V: the VCO''s two sections at 1.25 x
+    the slave''s bias (splitter 20/16)'
+  issue: 17
+- parameter: slave_master_mc
+  corner: fs_m40_3v6_cl_rn@lock
+  design: eff1
+  stage: schematic
+  measured: 7.922
+  why: 'the lock bias at -40 C (39 .. 55 uA): the mirrors'' mismatch at low current (sigma 1.7 ..
+    2.0 %) on top of the systematic error (-2 %)'
+  issue: 16
+- parameter: slave_master_mc
+  corner: sf_m40_3v0_ch_rn@lock
+  design: eff1
+  stage: schematic
+  measured: 5.216
+  why: 'the lock bias at -40 C (39 .. 55 uA): the mirrors'' mismatch at low current (sigma 1.7 ..
+    2.0 %) on top of the systematic error (-2 %)'
+  issue: 16
+- parameter: slave_master_mc
+  corner: sf_m40_3v0_cl_rn@lock
+  design: eff1
+  stage: schematic
+  measured: 8.634
+  why: 'the lock bias at -40 C (39 .. 55 uA): the mirrors'' mismatch at low current (sigma 1.7 ..
+    2.0 %) on top of the systematic error (-2 %)'
+  issue: 16
+- parameter: f0_min
+  corner: ff_125_3v6_cl_rn
+  design: eff1_high
+  stage: post-layout
+  measured: 6.058
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: ff_27_3v6_cl_rn
+  design: eff1_high
+  stage: post-layout
+  measured: 3.713
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: fs_125_3v0_ch_rn
+  design: eff1_high
+  stage: post-layout
+  measured: 2.2
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: fs_125_3v6_ch_rn
+  design: eff1_high
+  stage: post-layout
+  measured: 3.405
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: fs_m40_3v6_cl_rn
+  design: eff1_high
+  stage: post-layout
+  measured: 2.972
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: sf_125_3v6_ch_rl
+  design: eff1_high
+  stage: post-layout
+  measured: 3.405
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: tt
+  design: eff1_high
+  stage: post-layout
+  measured: 2.102
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_tracking
+  corner: sf_m40_3v0_cl_rn
+  design: eff1_high
+  stage: post-layout
+  measured: -10.32
+  why: extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi
+    C) at the cold corners (hrhc extraction)
+  issue: 16
+- parameter: f0_min
+  corner: ff_125_3v6_cl_rn
+  design: eff1_high
+  stage: schematic
+  measured: 4.431
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: ff_27_3v6_cl_rn
+  design: eff1_high
+  stage: schematic
+  measured: 3.83
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: fs_125_3v6_ch_rn
+  design: eff1_high
+  stage: schematic
+  measured: 3.457
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: fs_m40_3v6_cl_rn
+  design: eff1_high
+  stage: schematic
+  measured: 3.065
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: sf_125_3v6_ch_rl
+  design: eff1_high
+  stage: schematic
+  measured: 3.475
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_max
+  corner: ff_125_3v6_cl_rn
+  design: eff1_low
+  stage: post-layout
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_max
+  corner: ff_27_3v6_cl_rn
+  design: eff1_low
+  stage: post-layout
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_max
+  corner: fs_125_3v0_ch_rn
+  design: eff1_low
+  stage: post-layout
+  measured: 5.967
+  why: 'the top of the tuning range: above this bias the gain or flatness rows fail (the OTA tail
+    leaves saturation at high bias and low supply)'
+  issue: 16
+- parameter: f0_max
+  corner: fs_125_3v6_ch_rn
+  design: eff1_low
+  stage: post-layout
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_max
+  corner: sf_125_3v6_ch_rl
+  design: eff1_low
+  stage: post-layout
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_min
+  corner: ff_125_3v6_cl_rn
+  design: eff1_low
+  stage: post-layout
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_min
+  corner: ff_27_3v6_cl_rn
+  design: eff1_low
+  stage: post-layout
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_min
+  corner: fs_125_3v0_ch_rn
+  design: eff1_low
+  stage: post-layout
+  measured: 2.479
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: fs_125_3v6_ch_rn
+  design: eff1_low
+  stage: post-layout
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_min
+  corner: fs_m40_3v6_cl_rn
+  design: eff1_low
+  stage: post-layout
+  measured: 5.145
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: sf_125_3v6_ch_rl
+  design: eff1_low
+  stage: post-layout
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_min
+  corner: tt
+  design: eff1_low
+  stage: post-layout
+  measured: 2.768
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: hp_gain
+  corner: ff_125_3v6_cl_rn
+  design: eff1_low
+  stage: post-layout
+  measured: 1.765
+  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
+    f0 on top'
+  issue: 16
+- parameter: hp_gain
+  corner: ff_27_3v6_cl_rn
+  design: eff1_low
+  stage: post-layout
+  measured: 1.174
+  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
+    f0 on top'
+  issue: 16
+- parameter: hp_gain
+  corner: fs_125_3v6_ch_rn
+  design: eff1_low
+  stage: post-layout
+  measured: 1.472
+  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
+    f0 on top'
+  issue: 16
+- parameter: hp_gain
+  corner: sf_125_3v6_ch_rl
+  design: eff1_low
+  stage: post-layout
+  measured: 1.437
+  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
+    f0 on top'
+  issue: 16
+- parameter: lp_gain
+  corner: ff_125_3v6_cl_rn
+  design: eff1_low
+  stage: post-layout
+  measured: 1.38
+  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
+    f0 on top'
+  issue: 16
+- parameter: lp_gain
+  corner: fs_125_3v6_ch_rn
+  design: eff1_low
+  stage: post-layout
+  measured: 1.184
+  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
+    f0 on top'
+  issue: 16
+- parameter: lp_gain
+  corner: sf_125_3v6_ch_rl
+  design: eff1_low
+  stage: post-layout
+  measured: 1.127
+  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
+    f0 on top'
+  issue: 16
+- parameter: f0_max
+  corner: ff_125_3v6_cl_rn
+  design: eff1_low
+  stage: schematic
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_max
+  corner: ff_27_3v6_cl_rn
+  design: eff1_low
+  stage: schematic
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_max
+  corner: fs_125_3v0_ch_rn
+  design: eff1_low
+  stage: schematic
+  measured: 6.205
+  why: 'the top of the tuning range: above this bias the gain or flatness rows fail (the OTA tail
+    leaves saturation at high bias and low supply)'
+  issue: 16
+- parameter: f0_max
+  corner: fs_125_3v6_ch_rn
+  design: eff1_low
+  stage: schematic
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_max
+  corner: sf_125_3v6_ch_rl
+  design: eff1_low
+  stage: schematic
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_min
+  corner: ff_125_3v6_cl_rn
+  design: eff1_low
+  stage: schematic
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_min
+  corner: ff_27_3v6_cl_rn
+  design: eff1_low
+  stage: schematic
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_min
+  corner: fs_125_3v6_ch_rn
+  design: eff1_low
+  stage: schematic
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_min
+  corner: fs_m40_3v6_cl_rn
+  design: eff1_low
+  stage: schematic
+  measured: 4.051
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: f0_min
+  corner: sf_125_3v6_ch_rl
+  design: eff1_low
+  stage: schematic
+  measured: null
+  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
+    range
+  issue: 16
+- parameter: f0_min
+  corner: tt
+  design: eff1_low
+  stage: schematic
+  measured: 2.836
+  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
+    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
+  issue: 16
+- parameter: hp_gain
+  corner: ff_125_3v6_cl_rn
+  design: eff1_low
+  stage: schematic
+  measured: 1.579
+  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
+    f0 on top'
+  issue: 16
+- parameter: hp_gain
+  corner: ff_27_3v6_cl_rn
+  design: eff1_low
+  stage: schematic
+  measured: 1.029
+  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
+    f0 on top'
+  issue: 16
+- parameter: hp_gain
+  corner: fs_125_3v6_ch_rn
+  design: eff1_low
+  stage: schematic
+  measured: 1.401
+  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
+    f0 on top'
+  issue: 16
+- parameter: hp_gain
+  corner: sf_125_3v6_ch_rl
+  design: eff1_low
+  stage: schematic
+  measured: 1.339
+  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
+    f0 on top'
+  issue: 16
+- parameter: lp_gain
+  corner: ff_125_3v6_cl_rn
+  design: eff1_low
+  stage: schematic
+  measured: 1.27
+  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
+    f0 on top'
+  issue: 16
+- parameter: lp_gain
+  corner: fs_125_3v6_ch_rn
+  design: eff1_low
+  stage: schematic
+  measured: 1.157
+  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
+    f0 on top'
+  issue: 16
+- parameter: lp_gain
+  corner: sf_125_3v6_ch_rl
+  design: eff1_low
+  stage: schematic
+  measured: 1.081
+  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
+    f0 on top'
+  issue: 16
+- parameter: tam_ap_flatness
+  corner: fs_m40_3v6_cl_rn
+  design: eff1_tam
+  stage: post-layout
+  measured: 2.153
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
+    lifts the HP response inside the f0 .. 10 f0 band
+- parameter: tam_hp_f0
+  corner: ff_125_3v6_cl_rn
+  design: eff1_tam
+  stage: post-layout
+  measured: 33.19
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
+    lifts the HP response inside the f0 .. 10 f0 band
+- parameter: tam_hp_f0
+  corner: ff_27_3v6_cl_rn
+  design: eff1_tam
+  stage: post-layout
+  measured: 56.4
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
+    lifts the HP response inside the f0 .. 10 f0 band
+- parameter: tam_hp_f0
+  corner: fs_m40_3v6_cl_rn
+  design: eff1_tam
+  stage: post-layout
+  measured: 141.7
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
+    lifts the HP response inside the f0 .. 10 f0 band
+- parameter: tam_hp_f0
+  corner: sf_m40_3v0_cl_rn
+  design: eff1_tam
+  stage: post-layout
+  measured: 26.4
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
+    lifts the HP response inside the f0 .. 10 f0 band
+- parameter: tam_hp_f0
+  corner: tt
+  design: eff1_tam
+  stage: post-layout
+  measured: 40.81
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
+    lifts the HP response inside the f0 .. 10 f0 band
+- parameter: tam_hp_gain
+  corner: ff_125_3v6_cl_rn
+  design: eff1_tam
+  stage: post-layout
+  measured: 1.326
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
+    lifts the HP response inside the f0 .. 10 f0 band
+- parameter: tam_hp_gain
+  corner: ff_27_3v6_cl_rn
+  design: eff1_tam
+  stage: post-layout
+  measured: 1.888
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
+    lifts the HP response inside the f0 .. 10 f0 band
+- parameter: tam_hp_gain
+  corner: fs_m40_3v6_cl_rn
+  design: eff1_tam
+  stage: post-layout
+  measured: 2.625
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
+    lifts the HP response inside the f0 .. 10 f0 band
+- parameter: tam_hp_gain
+  corner: tt
+  design: eff1_tam
+  stage: post-layout
+  measured: 1.157
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
+    lifts the HP response inside the f0 .. 10 f0 band
+- parameter: tam_lp_gain
+  corner: sf_m40_3v0_ch_rn
+  design: eff1_tam
+  stage: post-layout
+  measured: -1.223
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
+    R1 take the gain below -1 dB'
+  issue: 16
+- parameter: tam_lp_gain
+  corner: sf_m40_3v0_cl_rn
+  design: eff1_tam
+  stage: post-layout
+  measured: -1.223
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
+    R1 take the gain below -1 dB'
+  issue: 16
+- parameter: tam_hp_gain
+  corner: sf_m40_3v0_ch_rn
+  design: eff1_tam
+  stage: schematic
+  measured: -1.267
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
+    R1 take the gain below -1 dB'
+  issue: 16
+- parameter: tam_hp_gain
+  corner: sf_m40_3v0_cl_rn
+  design: eff1_tam
+  stage: schematic
+  measured: -1.15
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
+    R1 take the gain below -1 dB'
+  issue: 16
+- parameter: tim_ap_flatness
+  corner: fs_m40_3v6_cl_rn
+  design: eff1_tim
+  stage: post-layout
+  measured: 2.082
+  why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
+  issue: 16
+- parameter: tim_ap_flatness
+  corner: sf_m40_3v0_cl_rn
+  design: eff1_tim
+  stage: post-layout
+  measured: 2.271
+  why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
+  issue: 16
+- parameter: tim_f0_tracking
+  corner: fs_m40_3v6_cl_rn
+  design: eff1_tim
+  stage: post-layout
+  measured: -16.21
+  why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
+  issue: 16
+- parameter: tim_f0_tracking
+  corner: sf_m40_3v0_cl_rn
+  design: eff1_tim
+  stage: post-layout
+  measured: -18.24
+  why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
+  issue: 16
+- parameter: tim_hp_gain
+  corner: ff_125_3v6_cl_rn
+  design: eff1_tim
+  stage: post-layout
+  measured: 1.041
+  why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
+  issue: 16
+- parameter: tim_hp_gain
+  corner: fs_m40_3v6_cl_rn
+  design: eff1_tim
+  stage: post-layout
+  measured: 1.108
+  why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
+  issue: 16
+- parameter: tim_hp_gain
+  corner: fs_m40_3v6_cl_rn@lock
+  design: eff1_tim
+  stage: schematic
+  measured: 1.091
+  why: at the lock bias the X stage's rx rises against R2
+  issue: 16
+- parameter: vm_hp_gain
+  corner: fs_m40_3v6_cl_rn
+  design: eff1_vm
+  stage: post-layout
+  measured: 1.028
+  why: 'the cold fs corner: the X terminals'' and the AP node''s extracted capacitance against R1
+    and R2 lift the HP gain (hrhc extraction)'
+  issue: 16
+- parameter: vm_hp_gain
+  corner: sf_m40_3v0_ch_rn
+  design: eff1_vm
+  stage: post-layout
+  measured: -1.677
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
+    R1 take the gain below -1 dB'
+  issue: 16
+- parameter: vm_hp_gain
+  corner: sf_m40_3v0_cl_rn
+  design: eff1_vm
+  stage: post-layout
+  measured: -1.426
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
+    R1 take the gain below -1 dB'
+  issue: 16
+- parameter: vm_lp_gain
+  corner: sf_m40_3v0_ch_rn
+  design: eff1_vm
+  stage: post-layout
+  measured: -1.172
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
+    R1 take the gain below -1 dB'
+  issue: 16
+- parameter: vm_lp_gain
+  corner: sf_m40_3v0_cl_rn
+  design: eff1_vm
+  stage: post-layout
+  measured: -1.172
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
+    R1 take the gain below -1 dB'
+  issue: 16
+- parameter: vm_thd_amp
+  corner: sf_m40_3v0_ch_rn
+  design: eff1_vm
+  stage: post-layout
+  measured: 38.51
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; after layout the VM input''s
+    usable amplitude falls under 40 mV'
+  issue: 16
+- parameter: vm_thd_amp
+  corner: sf_m40_3v0_cl_rn
+  design: eff1_vm
+  stage: post-layout
+  measured: 29.5
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; after layout the VM input''s
+    usable amplitude falls under 40 mV'
+  issue: 16
+- parameter: vm_hp_gain
+  corner: sf_m40_3v0_ch_rn
+  design: eff1_vm
+  stage: schematic
+  measured: -1.325
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
+    R1 take the gain below -1 dB'
+  issue: 16
+- parameter: vm_hp_gain
+  corner: sf_m40_3v0_cl_rn
+  design: eff1_vm
+  stage: schematic
+  measured: -1.264
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
+    R1 take the gain below -1 dB'
+  issue: 16
+- parameter: vm_lp_gain
+  corner: sf_m40_3v0_ch_rn
+  design: eff1_vm
+  stage: schematic
+  measured: -1.127
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
+    R1 take the gain below -1 dB'
+  issue: 16
+- parameter: vm_lp_gain
+  corner: sf_m40_3v0_cl_rn
+  design: eff1_vm
+  stage: schematic
+  measured: -1.127
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
+    R1 take the gain below -1 dB'
+  issue: 16
+
 
 open:
   - item: f0 targets above 11 MHz (the brief asks for corner frequencies into the tens of MHz)
@@ -59,22 +906,6 @@ open:
     kind: mode
     why: R2 is always the active MOS resistor inside the section; the brief's later release
       makes it an option
-  - item: resistor corners at the sign-off corners
-    kind: corner
-    why: every sign-off corner loads parameters_res_nom.spice; the active R1/R2, the loop
-      filter R, the V-to-I and the VCO's inverting-stage resistor are never at their corners
-    issue: 14
-  - item: RC-extraction corners paired with the sign-off corners
-    kind: corner
-    why: every sign-off corner is extracted in Magic's nominal style ngspice(); the hrhc,
-      lrlc, hrlc and lrhc variants are not used
-    issue: 14
-  - item: corner sweep beyond the three sign-off corners (FET sf and fs, temperature and
-      supply crossings, MIM and resistor corners), with the sign-off set chosen from it
-    kind: corner
-    why: only tt, ss_hot and ff_cold are run; a reviewer measured hp_gain +0.99 dB at
-      ff / 125 C / 3.6 V and idd_pll 5.04 mA at ss / 125 C / 3.6 V on the schematic
-    issue: 14
   - item: a bias reference inside the IP (benches drive IB and ICP from ideal current sources)
     kind: block
     why: not built; the untuned f0 spreads 7.4 .. 15.7 MHz over the corners at IB = 100 uA
@@ -85,21 +916,6 @@ open:
   - item: R1/R2 control voltages generated inside the IP
     kind: block
     why: benches drive VC1N/VC1P/VC2N/VC2P from ideal sources computed by active_r.control
-  - item: the filter rows at the bias the PLL locks the slave at, at every corner
-    kind: operating point
-    why: the filter rows are held at IB = 100 uA only; the loop locks the slave near 64 uA
-      at tt (40 and 115 uA at ff_cold and ss_hot, reviewer's schematic run)
-    issue: 14
-  - item: the tuning-range rows read where the section meets its other rows
-    kind: operating point
-    why: f0_max is read at IB = 400 uA, where at ss_hot the OTA tail is in triode and the
-      section fails its gain and flatness rows (reviewer's schematic run)
-    issue: 14
-  - item: the Monte Carlo at every sign-off corner, at the locked bias, with the PLL's splitter
-    kind: operating point
-    why: the gate's 30-run Monte Carlo runs at tt and IB = 100 uA on a 16/16 splitter; the
-      PLL runs the slave through a 20/16 splitter near 64 uA
-    issue: 14
   - item: an independent cross-check of every reported figure
     kind: check
     why: every figure comes from one bench and one method (AP f0 normalised at 10 kHz, THD at
@@ -119,8 +935,14 @@ open:
   - item: a VCO without a trimmed splitter (master and slave at equal bias)
     kind: block
     why: the ring's inverting stage lags; a 20/16 splitter trims it at one f0 and corner, and
-      the slave error spreads 4.6 % over the corners (+2.84 % at ss_hot against 3 %)
+      the slave error spreads -2.12 .. +2.47 % over the nine sign-off corners (limit +-3 %)
     issue: 17
   - item: xschem views of the PLL blocks
     kind: view
     why: xschem symbols and schematics are written for the filter section only
+  - item: the VCO's open-loop range at every point of the corner sweep, by transient
+    kind: check
+    why: docs/corners.md gives the slave section's f0 at the bias the V-to-I sets at the ends
+      of the charge pump's range, not the ring's frequency (an open-loop transient costs 4 min
+      a point); the lock transient measures the ring at the sign-off corners only
+    issue: 17

@@ -13,11 +13,14 @@ from pathlib import Path
 import pytest
 import yaml
 
-from filtertune import active_r, check, devchar, filter_bench, kit, mc, ngspice, signoff, \
-    signoff_flow, spec
+from filtertune import active_r, check, corner_sweep, devchar, filter_bench, kit, mc, ngspice, \
+    signoff, signoff_flow, spec
 from filtertune.design import FilterDesign
 from filtertune.pll import benches, loop_bench
 from filtertune.pll.design import PLLDesign
+
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 class Kept(Exception):
@@ -47,7 +50,7 @@ def _decks(corner: str, run_dir: Path, monkeypatch) -> dict[str, Path]:
         out.update({f"filter_{mode}_{k}": p for k, p in paths.items()})
     pd = PLLDesign()
     calls = {
-        "mc": lambda: mc.run(d, d.with_(name="slave"), c, run_dir / "mc", 2, 1),
+        "mc": lambda: mc.run(check._pll_design(d, None), c, run_dir / "mc", 1.2, 2, 1),
         "vco": lambda: loop_bench.vco_tuning(pd, corner, run_dir),
         "lock": lambda: loop_bench.lock(pd, corner, run_dir),
         "slave": lambda: loop_bench.slave_f0(pd, 1.4, corner, run_dir),
@@ -108,11 +111,12 @@ def mismatches(name: str, text: str, corner: str, sheet: dict) -> list[str]:
 
 @pytest.fixture(scope="module", params=kit.SIGNOFF)
 def decks(request, tmp_path_factory):
-    mp = pytest.MonkeyPatch()
+    mp = pytest.MonkeyPatch()        # the ngspice stub only while the decks are written
     try:
-        yield request.param, _decks(request.param, tmp_path_factory.mktemp(request.param), mp)
+        paths = _decks(request.param, tmp_path_factory.mktemp(request.param), mp)
     finally:
         mp.undo()
+    return request.param, paths
 
 
 def test_every_deck_runs_at_its_spec_corner(decks):
@@ -129,7 +133,7 @@ def test_every_deck_runs_at_its_spec_corner(decks):
                                        ("cap", "nom"), ("res", "high")])
 def test_planted_fault_edited_corner_fails_the_comparison(decks, key, value):
     """The decks written from the spec against a copy of it with one field of the corner
-    edited (ss_hot at 100 C, say): the comparison names the difference."""
+    edited (a corner at 100 C, say): the comparison names the difference."""
     corner, paths = decks
     sheet = copy.deepcopy(_spec_file())
     if sheet["corners"][corner][key] == value:
@@ -180,3 +184,38 @@ def test_extraction_uses_each_corners_style(monkeypatch, tmp_path):
             signoff.extract_rc(tmp_path / "x.gds", "x", tmp_path, (), style)
         assert f"extract style {style}\n" in scripts[-1]
         assert scripts[-1].index("extract style") < scripts[-1].index("extract all")
+
+
+# ------------------------------------------------------------------ the sign-off set
+
+def _sweep_name(c: dict) -> str:
+    return corner_sweep.name(c["fet"], float(c["temperature"]), float(c["vdd"]), c["cap"],
+                             c["res"])
+
+
+def test_signoff_set_holds_every_rows_worst_point():
+    """docs/corners.md (the committed sweep): every row's worst point, at each operating
+    point, is a corner of the spec table; at least five corners."""
+    spec_points = {_sweep_name(c) for c in _spec_file()["corners"].values()}
+    md = (ROOT / "docs" / "corners.md").read_text()
+    table = md.split("## Worst point of every row")[1].split("\n## ")[0]
+    rows = [[x.strip() for x in ln.strip("|").split("|")] for ln in table.splitlines()
+            if ln.startswith("| ") and not ln.startswith("| row ")]
+    cs = corner_sweep
+    assert len(rows) == 2 * len(cs.CM_ROWS) + len(cs.MODE_ROWS) + len(cs.RANGE_ROWS) + 2
+    missing = [(r[0], r[1]) for r in rows if not {p.strip() for p in r[5].split(",")} & spec_points]
+    assert not missing, missing
+    assert len(spec_points) >= 5
+
+
+@pytest.mark.sim
+def test_sweep_point_measures_every_row_it_reports(tmp_path):
+    """One point of the sweep (tt) gives every row of the sweep at each operating point."""
+    c = kit.corner("tt")
+    r = corner_sweep.measure_point(c, tmp_path)
+    design = set(corner_sweep.CM_ROWS + corner_sweep.MODE_ROWS + corner_sweep.RANGE_ROWS
+                 + ("cp_mismatch",))
+    assert set(r["rows"]["design"]) == design
+    assert set(r["rows"]["lock"]) == set(corner_sweep.CM_ROWS) | {"idd_pll"}
+    assert all(v is not None and v == v for op in r["rows"].values() for v in op.values())
+    assert 40 < r["loop"]["ib_lock_ua"] < 100      # below the design's bias at tt (sim ~64 uA)

@@ -122,7 +122,7 @@ def test_modes_place_active_resistors(mode, r1, r2):
 def test_unreachable_resistance_is_refused():
     from filtertune import active_r
     with pytest.raises(DesignError, match=r"r1_kohm = 1 kohm is invalid: allowed >= .* kohm"):
-        active_r.control(1e3, FilterDesign().sizes.r_act, kit.corner("ss_hot"), "r1_kohm")
+        active_r.control(1e3, FilterDesign().sizes.r_act, kit.corner("fs_125_3v0_ch_rn"), "r1_kohm")
 
 
 @pytest.mark.parametrize("mode", ["TAM", "TIM", "VM"])

@@ -11,38 +11,43 @@ CORNERS = ",".join(kit.SIGNOFF)
 
 
 def test_default_check_at_every_corner(gate_check):
-    """The gate's check: a row per parameter and corner, each with its value, and an exit
-    code that says whether any failed. Which rows may fail: the unmet list (test_unmet)."""
+    """The gate's check: a row per parameter at every corner and operating point it is held
+    at (the design's bias, the bias the PLL locked the slave at), each with its value, and an
+    exit code that says whether any failed. Which rows may fail: the unmet list (test_unmet)."""
     rows = gate_check["rows"]
-    assert {r["corner"] for r in rows} == set(kit.SIGNOFF)
+    want = {(n, c if op == "design" else f"{c}@{op}") for n in spec.load()["parameters"]
+            for op in spec.bias_of(n) for c in kit.SIGNOFF}
+    assert {(r["parameter"], r["corner"]) for r in rows} == want
     keys = {"parameter", "corner", "value", "unit", "min", "max", "hand", "brief", "status"}
     assert all(keys <= set(r) for r in rows)
-    assert {r["parameter"] for r in rows} == set(spec.load()["parameters"])
+    for c in kit.SIGNOFF:          # the lock bias is the slave's, read from the loop
+        if "ib_slave" in gate_check["figures"][c]:
+            assert gate_check["figures"][f"{c}@lock"]["ib_ua"] == \
+                pytest.approx(1e6 * gate_check["figures"][c]["ib_slave"])
     failing = failing_rows(rows, {})
     assert gate_check["code"] == (1 if failing else 0)
     assert all(r["value"] is not None for r in rows if r["status"] == "pass")
     assert set(failing) <= listed(stage="schematic"), sorted(set(failing) - listed())
 
 
-def test_default_datasheet_shows_pll_lock(gate_check):
-    """The gate's check ran the PLL: its datasheet carries the lock transient plot."""
-    out = gate_check["dir"]
-    assert cli.main(["datasheet", str(out)]) == 0
-    md = (out / "datasheet.md").read_text()
-    assert "## PLL lock transient" in md and "- PLL at ss_hot" in md
-    assert (out / "pll_lock.png").stat().st_size > 5000
+# where the half-width pair pulls the top of the tuning range under its limit (f0_max 9.32 and
+# 9.39 MHz against 10, while the good pair passes there)
+HALF_OTA_CORNERS = ("fs_125_3v6_ch_rn", "sf_125_3v6_ch_rl")
 
 
 def test_planted_fault_half_ota_pair_fails(tmp_path, capsys):
+    """The OTA pair at half width: at the corners above, f0_max fails, and no row fails that
+    does not fail for the good section (the unmet list's rows of eff1 there), so removing the
+    f0_max limit would let the fault through (tests/ablation)."""
     out = tmp_path / "fault"
     assert cli.main(["generate", "tests/cases/fault_ota_half.yaml", "--out", str(out)]) == 0
-    assert cli.main(["check", str(out), "--corners", CORNERS, "--no-pll", "--mc", "2"]) == 1
-    failed = {r["parameter"] for r in json.loads((out / "results.json").read_text())
+    assert cli.main(["check", str(out), "--corners", ",".join(HALF_OTA_CORNERS), "--no-pll",
+                     "--mc", "2"]) == 1
+    failed = {(r["parameter"], r["corner"]) for r in json.loads((out / "results.json").read_text())
               if r["status"] == "fail"}
-    # the tuning range catches it (seen: f0_max 9.54 MHz at ss_hot), and so does the VM HP gain
-    # at ss_hot (-1.02 dB: half the gm moves f0 down against rx and the X node); no other row
-    # fails, so removing those two checks would let the fault through (tests/ablation)
-    assert failed == {"f0_max", "vm_hp_gain"}, failed
+    good = {(k[2], k[3]) for k in listed(stage="schematic")
+            if k[0] == "eff1" or k[0].startswith("eff1_")}    # the section and its modes
+    assert failed - good == {("f0_max", c) for c in HALF_OTA_CORNERS}, failed - good
 
 
 def _r_measured(tmp_path, corner: str, r_ohm: float = 10e3) -> float:
@@ -68,11 +73,14 @@ def test_active_resistor_gets_its_resistance(tmp_path, corner):
     assert _r_error_ok(r), r
 
 
-def test_planted_fault_tt_hand_model_at_ss_hot_misses_resistance(tmp_path, monkeypatch):
-    """The ss_hot control computed from the tt fit: the bench must see the wrong R."""
+HOT = "ff_125_3v6_cl_rn"       # the sign-off corner whose fit is furthest from tt's
+
+
+def test_planted_fault_tt_hand_model_at_a_hot_corner_misses_resistance(tmp_path, monkeypatch):
+    """The control at a hot corner computed from the tt fit: the bench must see the wrong R."""
     from filtertune import active_r
-    monkeypatch.setitem(active_r.HAND, "ss_hot", active_r.HAND["tt"])
-    r = _r_measured(tmp_path, "ss_hot")
+    monkeypatch.setitem(active_r.HAND, HOT, active_r.HAND["tt"])
+    r = _r_measured(tmp_path, HOT)
     assert not _r_error_ok(r), r
 
 

@@ -1,23 +1,30 @@
-"""Master-slave Monte Carlo: reproducible per seed, new numbers per seed, catches a bad slave."""
-import json
-
+"""Master-slave Monte Carlo (the PLL's bias block at a control voltage): reproducible per seed,
+new numbers per seed, arguments validated, and a bad slave caught at the gate's locked bias."""
 import pytest
 
-from filtertune import cli, design, kit, mc
+from filtertune import check, cli, design, kit, mc, spec
+from filtertune.pll import loop_bench
 
 pytestmark = pytest.mark.sim
 
 
-def _run(tmp_path, seed, runs=4):
-    d = design.FilterDesign(name="master")
-    return mc.run(d, d.with_(name="slave"), kit.corner("tt"), tmp_path / f"s{seed}", runs, seed)
+@pytest.fixture(scope="module")
+def pd_vc(tmp_path_factory):
+    """The default master-slave pair and the control voltage that biases the slave at the
+    design's 100 uA at tt (a point of the loop's range; the check runs it at the locked one)."""
+    d = design.FilterDesign()
+    pd = check._pll_design(d, None)
+    return pd, loop_bench.vc_for(pd, "tt", tmp_path_factory.mktemp("vc"), d.ib_ua)
 
 
-def test_same_seed_same_numbers_other_seed_other_numbers(tmp_path):
-    a, b, c = _run(tmp_path, 5), _run(tmp_path / "again", 5), _run(tmp_path, 6)
+def test_same_seed_same_numbers_other_seed_other_numbers(tmp_path, pd_vc):
+    pd, vc = pd_vc
+    run = lambda sub, seed: mc.run(pd, kit.corner("tt"), tmp_path / sub, vc, 4, seed)
+    a, b, c = run("a", 5), run("b", 5), run("c", 6)
     assert a["mc_err"] == b["mc_err"]
     assert not set(a["mc_err"]) & set(c["mc_err"])        # neighbouring seeds share no sample
     assert len(set(a["mc_err"])) == len(a["mc_err"])      # every sample is a new draw
+    assert a["mc_ratio0"] == c["mc_ratio0"]               # the mismatch-free ratio is one run
 
 
 @pytest.mark.parametrize("runs, seed", [(1, 1), (mc.SEED_STRIDE + 1, 1), (30, -1)])
@@ -31,10 +38,16 @@ def test_bad_monte_carlo_arguments_are_named(tmp_path, capsys, runs, seed):
     assert f"{flag} = {seed if seed < 0 else runs} is invalid" in capsys.readouterr().err
 
 
-def test_planted_fault_missized_slave_ota_fails_mc_row(tmp_path):
-    out = tmp_path / "fault"
-    assert cli.main(["generate", "tests/cases/fault_slave_ota.yaml", "--out", str(out)]) == 0
-    assert cli.main(["check", str(out), "--corners", "tt", "--mc", "6", "--no-pll"]) == 1
-    rows = json.loads((out / "results.json").read_text())
-    failed = {r["parameter"] for r in rows if r["status"] == "fail"}
-    assert failed == {"slave_master_mc"}, failed      # that row alone catches it
+def test_planted_fault_missized_slave_ota_fails_mc_row(gate_check, tmp_path):
+    """The slave's OTA pair at 40 % width (tests/cases/fault_slave_ota.yaml) at the gate's tt
+    lock: the Monte Carlo row fails, where the gate's own run of the good pair at the same
+    control voltage is in spec; its mismatch-free error e0 is the slave bench's error there
+    (the same AC figure, another deck and resolution)."""
+    d = design.load("tests/cases/fault_slave_ota.yaml")
+    slave = design.load_slave("tests/cases/fault_slave_ota.yaml")
+    lock = gate_check["figures"]["tt@lock"]
+    assert spec.judge("slave_master_mc", "tt@lock", lock).status == "pass"
+    assert lock["mc_e0"] == pytest.approx(gate_check["figures"]["tt"]["slave_master_error"],
+                                          abs=0.2)
+    r = mc.run(check._pll_design(d, slave), kit.corner("tt"), tmp_path, lock["mc_vc"], 6, 1)
+    assert spec.judge("slave_master_mc", "tt@lock", r).status == "fail", r["slave_master_mc"]

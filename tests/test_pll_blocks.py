@@ -8,6 +8,22 @@ from filtertune.pll.design import PLLDesign
 
 ALLOWED = {kit.NFET, kit.PFET, kit.MIM, blocks.RES_XHIGH}
 sim = pytest.mark.sim
+BENCHES = {"cp": lambda d, c: benches.charge_pump(d, c, short=True),
+           "pfd": lambda d, c: benches.pfd(d, c, short=True),
+           "cmp": lambda d, c: benches.comparator(d, c, short=True, amp=0.05, freq=20e6),
+           "v2i": lambda d, c: benches.v2i(d, c, short=True, n_out=2)}
+
+
+@pytest.fixture(scope="module")
+def at(tmp_path_factory):
+    """Every block bench at every sign-off corner, one ngspice per core at a time."""
+    import os
+    from concurrent.futures import ThreadPoolExecutor
+    base = tmp_path_factory.mktemp("blocks")
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
+        futs = {(b, c): ex.submit(fn, base / b, c) for b, fn in BENCHES.items()
+                for c in kit.SIGNOFF}
+        return {k: f.result() for k, f in futs.items()}
 
 
 def ok(name: str, value: float) -> bool:
@@ -33,8 +49,8 @@ def test_mirror_error_scales_one_device():
 
 @sim
 @pytest.mark.parametrize("corner", kit.SIGNOFF)
-def test_charge_pump_matching(tmp_path, corner):
-    r = benches.charge_pump(tmp_path, corner, short=True)
+def test_charge_pump_matching(at, corner):
+    r = at["cp", corner]
     assert ok("cp_mid_mismatch", abs(r["mismatch_mid_pct"])), r["mismatch_mid_pct"]
     assert ok("cp_current_error", 100 * abs(r["i_up_mid"] / benches.ICP_NOM - 1)), r["i_up_mid"]
     # the usable range (mismatch and both-on current within the cp_mismatch row's limit)
@@ -60,8 +76,8 @@ def test_charge_pump_random_mismatch(tmp_path):
 
 @sim
 @pytest.mark.parametrize("corner", kit.SIGNOFF)
-def test_pfd_pulses_no_dead_zone(tmp_path, corner):
-    r = benches.pfd(tmp_path, corner, short=True)
+def test_pfd_pulses_no_dead_zone(at, corner):
+    r = at["pfd", corner]
     vdd = r["vdd"]
     for row in r["rows"]:
         dt = row["dt"]
@@ -75,8 +91,8 @@ def test_pfd_pulses_no_dead_zone(tmp_path, corner):
 
 @sim
 @pytest.mark.parametrize("corner", kit.SIGNOFF)
-def test_comparator_50mV_20MHz_rail_to_rail(tmp_path, corner):
-    r = benches.comparator(tmp_path, corner, short=True, amp=0.05, freq=20e6)
+def test_comparator_50mV_20MHz_rail_to_rail(at, corner):
+    r = at["cmp", corner]
     assert ok("cmp_rail", 100 * max(1 - r["v_high"] / r["vdd"], r["v_low"] / r["vdd"])), r
     assert ok("cmp_freq_error", 100 * abs(r["f_out"] / 20e6 - 1)), r
     assert ok("cmp_duty", 100 * r["duty"]), r
@@ -85,8 +101,8 @@ def test_comparator_50mV_20MHz_rail_to_rail(tmp_path, corner):
 
 @sim
 @pytest.mark.parametrize("corner", kit.SIGNOFF)
-def test_v2i_range(tmp_path, corner):
-    r = benches.v2i(tmp_path, corner, short=True, n_out=2)
+def test_v2i_range(at, corner):
+    r = at["v2i", corner]
     assert r["vc_10u"] < r["vc_400u"]
     assert ok("v2i_vc_10u", r["vc_10u"]) and ok("v2i_vc_headroom", r["vdd"] - r["vc_400u"]), r
     assert ok("v2i_copy_error", r["copy_err_pct"]), r

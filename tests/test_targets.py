@@ -2,6 +2,7 @@
 parallel runs on a local executor and on a local Dask cluster."""
 import pytest
 
+from conftest import listed
 from filtertune import cli, targets
 from filtertune.design import DesignError, FilterDesign
 
@@ -31,7 +32,9 @@ def test_sweep_on_local_dask_cluster(tmp_path):
         ds = [targets.plan(f, FilterDesign()) for f in (4e6, 8e6)]
         rows = targets.run(ds, tmp_path, ["tt"], mc_runs=0, executor=client.get_executor())
     assert [r["name"] for r in rows] == sorted(d.name for d in ds)
-    assert all(r["status"] == "pass" for r in rows), rows
+    # each instance fails no row the default section does not fail at tt (the unmet list)
+    tt = {k[2] for k in listed("eff1", "schematic") if k[3] == "tt"}
+    assert all(set(r["failed"]) <= tt for r in rows), rows
     assert all((tmp_path / d.name / "results.json").exists() for d in ds)
 
 

@@ -21,8 +21,9 @@ def diff(failing: dict[tuple, float | None], rows) -> list[str]:
     out = [f"failing, not in the list: {k} = {v}" for k, v in failing.items() if k not in listed]
     out += [f"in the list, passes now: {k}" for k in listed if k not in failing]
     for k, v in failing.items():
-        if k in listed and (v is None or abs(v - listed[k]) > 0.02 * abs(listed[k]) + 1e-6):
-            out.append(f"measured {v} against the list's {listed[k]}: {k}")
+        w = listed.get(k, v)
+        if (v is None) != (w is None) or (v is not None and abs(v - w) > 0.02 * abs(w) + 1e-6):
+            out.append(f"measured {v} against the list's {w}: {k}")
     return out
 
 
@@ -30,7 +31,8 @@ def test_list_names_real_rows_designs_and_corners():
     rows, items = unmet.load()
     names = gate_designs()
     for r in rows:
-        assert r.design in names and r.corner in kit.SIGNOFF, r
+        assert r.design in names and spec.split_key(r.corner)[0] in kit.SIGNOFF, r
+        assert spec.split_key(r.corner)[1] in spec.bias_of(r.parameter), r
         assert r.parameter in spec.load()["parameters"] and r.why.strip(), r
     assert all(o.why.strip() and o.item.strip() for o in items)
     assert len({r.key for r in rows}) == len(rows)
@@ -66,7 +68,7 @@ def test_planted_fault_comparison_sees_each_kind_of_disagreement():
     k0 = rows[0].key
     assert diff({k: v for k, v in failing.items() if k != k0}, rows) == \
         [f"in the list, passes now: {k0}"]
-    moved = {**failing, k0: failing[k0] * 1.03}
+    moved = {**failing, k0: failing[k0] * 1.03 if failing[k0] is not None else 1.0}
     assert len(diff(moved, rows)) == 1
 
 

@@ -18,8 +18,15 @@ from ..kit import Corner, corner as get_corner
 from . import benches, top, vco
 from .design import PLLDesign
 
-SHORT_T_US, FULL_T_US = 20.0, 40.0
+SHORT_T_US, FULL_T_US = 30.0, 50.0   # the lock transient's longest run (the lock_time limit: 50)
 STEPS_PER_PERIOD = 160   # max tran step = T_ref / STEPS_PER_PERIOD
+# The lock transient stops early once VC has settled: checked every microsecond of simulated
+# time, VC settled when it moved less than SETTLE_DRIFT_V on average and rippled less than
+# SETTLE_PP_V peak to peak over the last microsecond, for two checks running; then it runs
+# TAIL_US more for the averages and the criterion's last periods. Seen on the nine sign-off
+# corners: 2 .. 4 mV of ripple locked, 30 .. 480 mV while acquiring; all settled by 15 us,
+# against the 20 us every run took before (issue 14: a third of the lock transients' time).
+SETTLE_PP_V, SETTLE_DRIFT_V, TAIL_US, FIRST_CHECK_US = 0.010, 0.003, 2.0, 4.0
 
 
 def _corner(c) -> Corner:
@@ -139,11 +146,47 @@ def lock_time(edges: np.ndarray, tref: float, t_stop: float) -> float:
     return float(edges[nb[-1] + 1]) if len(nb) else float(edges[1])
 
 
+def _lock_control(tstep: float, t_stop: float) -> str:
+    """The lock transient's control: run to t_stop, or stop TAIL_US after VC has settled
+    (SETTLE_*), checked every microsecond from FIRST_CHECK_US at a breakpoint; then the
+    waveform and the averages over the last TAIL_US."""
+    return "\n".join([
+        f"let tnext = {FIRST_CHECK_US:g}u", "let quiet = 0", "let vprev = -1", "let tail = 0",
+        "let done = 0", "stop when time > $&tnext", f"tran {tstep:g} {t_stop:g} 0 {tstep:g} uic",
+        "dowhile done = 0",
+        "  let tnow = time[length(time) - 1]",
+        f"  if tnow > {t_stop - tstep:g} or tail = 1",
+        "    let done = 1",
+        "  else",
+        "    let tfrom = tnow - 1u",
+        "    meas tran vcw avg v(vc) from=$&tfrom to=$&tnow",
+        "    meas tran vcwpp pp v(vc) from=$&tfrom to=$&tnow",
+        f"    if vcwpp < {SETTLE_PP_V:g} and abs(vcw - vprev) < {SETTLE_DRIFT_V:g}",
+        "      let quiet = quiet + 1",
+        "    else",
+        "      let quiet = 0",
+        "    end",
+        "    let vprev = vcw",
+        "    let tnext = tnow + 1u",
+        "    if quiet >= 2",
+        f"      let tnext = tnow + {TAIL_US:g}u",
+        "      let tail = 1",
+        "    end",
+        "    delete all", "    stop when time > $&tnext", "    resume",
+        "  end",
+        "end",
+        "let tend = time[length(time) - 1]", f"let tavg = tend - {TAIL_US:g}u", "print tend",
+        "wrdata lock.txt v(fb) v(vc) v(xpll.vout)",
+        "meas tran idd avg i(VDD) from=$&tavg to=$&tend",
+        "meas tran vcl avg v(vc) from=$&tavg to=$&tend",
+        "meas tran vcpp pp v(vc) from=$&tavg to=$&tend"])
+
+
 def lock(pd: PLLDesign, corner, run_dir: Path, short: bool = True) -> dict:
-    """Closed loop from a cold start (supply ramp, loop filter at 0 V) to the reference.
-    lock_time: end of the last VCO period outside +-1 % of the reference period (the
-    period stays inside from there to the end). Locked VC and the PLL's supply current
-    (VDD; the slave has its own VDDS) are averaged over the last 2 us."""
+    """Closed loop from a cold start (supply ramp, loop filter at 0 V) to the reference,
+    stopped TAIL_US after VC settles (or at the run's longest). lock_time: end of the last
+    VCO period outside the lock band (lock_time()). Locked VC and the PLL's supply current
+    (VDD; the slave has its own VDDS) are averaged over the last TAIL_US."""
     cor = _corner(corner)
     run_dir = Path(run_dir)
     tref = 1 / pd.f_ref_hz
@@ -157,15 +200,12 @@ def lock(pd: PLLDesign, corner, run_dir: Path, short: bool = True) -> dict:
         f"VSIN SIN 0 {cor.vdd / 2:g}",
         f"VSAP SAP 0 {cor.vdd / 2:g}",
         f"XPLL REF ICP VCM SIN SAP VC FB VDD VDDS 0 {top.name(pd)}"])
-    t_avg = t_stop - 2e-6
-    ctl = (f"tran {tstep:g} {t_stop:g} 0 {tstep:g} uic\n"
-           f"wrdata lock.txt v(fb) v(vc) v(xpll.vout)\n"
-           f"meas tran idd avg i(VDD) from={t_avg:g} to={t_stop:g}\n"
-           f"meas tran vcl avg v(vc) from={t_avg:g} to={t_stop:g}\n"
-           f"meas tran vcpp pp v(vc) from={t_avg:g} to={t_stop:g}")
     # the slave's f0 is slave_f0's AC bench at the locked VC: leave its devices out here
-    deck = _deck(run_dir, "lock", cor, top.netlist(pd, with_slave=False), body, ctl)
+    deck = _deck(run_dir, "lock", cor, top.netlist(pd, with_slave=False), body,
+                 _lock_control(tstep, t_stop))
     res, rt = _run(deck)
+    t_stop = res["tend"]                       # where the run stopped (settled or at t_stop)
+    t_avg = t_stop - TAIL_US * 1e-6
     a, _ = _load(deck.parent / "lock.txt")
     t, fb = a[:, 0], a[:, 1]
     edges = _rising(t, fb, cor.vdd / 2)
@@ -183,7 +223,8 @@ def lock(pd: PLLDesign, corner, run_dir: Path, short: bool = True) -> dict:
 # --------------------------------------------------------------------------------------
 def slave_f0(pd: PLLDesign, vc: float, corner, run_dir: Path, short: bool = True) -> dict:
     """AC of the slave section biased through the same bias block at the locked VC:
-    f0 where its AP phase (relative to low frequency) is -90 deg."""
+    f0 where its AP phase (relative to low frequency) is -90 deg, and the slave's bias current
+    there (the bias the loop runs the slave at)."""
     cor = _corner(corner)
     run_dir = Path(run_dir)
     vcm = cor.vdd / 2
@@ -191,15 +232,55 @@ def slave_f0(pd: PLLDesign, vc: float, corner, run_dir: Path, short: bool = True
         f"VDD VDD 0 {cor.vdd:g}", f"VCM VCM 0 {vcm:g}", f"VC VC 0 {vc:.6g}",
         f"XB VC IB1 IB2 IBI IBS VDD 0 {top.bias_name(pd)}",
         *(f"V{n} {n} 0 1.0" for n in ("IB1", "IB2", "IBI")),
-        "IIN 0 SIN DC 0 AC 1", f"VAP SAP 0 {vcm:g}",
-        f"XS SIN VCM VCM VCM SAP IBS VDD 0 {pd.slave.name}"])
+        "IIN 0 SIN DC 0 AC 1", f"VAP SAP 0 {vcm:g}", "VIBS IBS IBSX 0",
+        f"XS SIN VCM VCM VCM SAP IBSX VDD 0 {pd.slave.name}"])
     ppd = 100 if short else 400
-    ctl = (f"ac dec {ppd} 100k 100Meg\nlet r = cph(-i(vap))\nlet p = 180/pi*(r - r[0])\n"
+    ctl = ("op\nlet ibslave = i(vibs)\nprint ibslave\n"
+           f"ac dec {ppd} 100k 100Meg\nlet r = cph(-i(vap))\nlet p = 180/pi*(r - r[0])\n"
            "meas ac fs when p=-90")
     deck = _deck(run_dir, "slave", cor, top.netlist(pd, with_pll=False), body, ctl)
     res, rt = _run(deck)
-    return dict(corner=cor.name, f0_slave=res["fs"],
+    return dict(corner=cor.name, f0_slave=res["fs"], ib_slave=res["ibslave"],
                 error_pct=100 * (res["fs"] * pd.divider / pd.f_ref_hz - 1), runtime_s=rt)
+
+
+# --------------------------------------------------------------------------------------
+def bias_curve(pd: PLLDesign, corner, run_dir: Path, step: float = 0.02) -> dict:
+    """DC sweep of the control voltage VC through the PLL's own bias block (V-to-I and
+    splitter); every copy into a 1 V source (about where the sections' IB diodes sit).
+    Returns VC and the slave's and one master section's bias current (A)."""
+    cor = _corner(corner)
+    body = "\n".join([f"VDD VDD 0 {cor.vdd:g}", "VC VC 0 0",
+                      f"XB VC IB1 IB2 IBI IBS VDD 0 {top.bias_name(pd)}",
+                      *(f"V{n} {n} 0 1.0" for n in ("IB1", "IB2", "IBI", "IBS"))])
+    ctl = f"dc VC 0 {cor.vdd:g} {step:g}\nwrdata bias.txt i(VIBS) i(VIB1)"
+    deck = _deck(run_dir, "bias", cor, top.bias_subckt(pd), body, ctl)
+    _run(deck)
+    a, _ = _load(deck.parent / "bias.txt")
+    return dict(vc=a[:, 0], ib_slave=a[:, 1], ib_master=a[:, 2])
+
+
+def vc_for(pd: PLLDesign, corner, run_dir: Path, ib_slave_ua: float) -> float:
+    """The control voltage at which the bias block gives the slave ib_slave_ua (NaN when
+    out of its range)."""
+    b = bias_curve(pd, corner, run_dir)
+    if not b["ib_slave"].min() <= ib_slave_ua * 1e-6 <= b["ib_slave"].max():
+        return float("nan")
+    return float(np.interp(ib_slave_ua * 1e-6, b["ib_slave"], b["vc"]))
+
+
+def idd_op(pd: PLLDesign, corner, run_dir: Path, vc: float) -> float:
+    """The PLL's VDD current (A) at the operating point with VC held at vc: an estimate of the
+    supply at lock (the ring at its DC point, the reference held low)."""
+    cor = _corner(corner)
+    body = "\n".join([f"VDD VDD 0 {cor.vdd:g}", f"VDDS VDDS 0 {cor.vdd:g}",
+                      f"VCM VCM 0 {cor.vdd / 2:g}", "VREF REF 0 0", f"IICP VDD ICP {pd.icp_ua:g}u",
+                      f"VCTL VC 0 {vc:.6g}", f"VSIN SIN 0 {cor.vdd / 2:g}",
+                      f"VSAP SAP 0 {cor.vdd / 2:g}",
+                      f"XPLL REF ICP VCM SIN SAP VC FB VDD VDDS 0 {top.name(pd)}"])
+    deck = _deck(run_dir, "idd_op", cor, top.netlist(pd, with_slave=False), body,
+                 "op\nlet iddop = -i(VDD)\nprint iddop")
+    return _run(deck)[0]["iddop"]
 
 
 # --------------------------------------------------------------------------------------
@@ -235,7 +316,8 @@ def measure(corner, run_dir, short: bool = True, pd: PLLDesign | None = None,
         out["slave_master_error"] = float("nan")   # no lock: no locked control to read
     else:
         sl = slave_f0(pd, lk["vc_locked"], cor, run_dir, short)
-        out.update(slave_master_error=sl["error_pct"], f0_slave=sl["f0_slave"])
+        out.update(slave_master_error=sl["error_pct"], f0_slave=sl["f0_slave"],
+                   ib_slave=sl["ib_slave"])
     cp = cp_mismatch(cor, run_dir, short, cp_mirror_error, pd.icp_ua)
     out.update(cp_mismatch=cp["cp_mismatch"], runtime_s=time.perf_counter() - t0)
     return out

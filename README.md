@@ -44,17 +44,34 @@ swap on the block, `tests/test_block_signoff.py`; the lock criterion, `tests/tes
 The sign-off corners (FET, MIM and resistor corner, temperature, supply, Magic extraction style)
 are the table's too, and `tests/test_corners.py` holds every deck any bench writes to them.
 
+## Corners and operating points
+
+`filtertune corners` sweeps the default section in every mode and the loop's blocks over FET
+tt/ss/ff/sf/fs x -40/27/125 C x 3.0/3.3/3.6 V x MIM and resistor low/nom/high (405 points, 16 min
+on 6 cores) and writes `docs/corners.md`; `--styles` also extracts the sign-off set's layouts in
+every Magic RC style. The sign-off corners of `spec/datasheet.yaml` are the typical point and
+every row's worst point of that sweep (nine corners; `tests/test_corners.py` holds the set to the
+committed sweep), each paired with the extraction style that moves its rows the wrong way.
+Every filter row is held at the design's bias and at the bias the PLL locks the slave at, at
+each corner (`<corner>@lock` in the results; the spec table's `operating_points` and each row's
+`bias:`); the Monte Carlo runs there, through the PLL's own V-to-I and splitter. The tuning
+range (f0_min, f0_max) is read at the ends of the bias range in which the gain and flatness rows
+pass.
+
 ## Use
 
 ```sh
 filtertune generate configs/default.yaml --out build/default     # netlist, benches, design.yaml
-filtertune check build/default --corners tt,ss_hot,ff_cold       # short benches vs spec, results.json
+filtertune check build/default                                   # every sign-off corner: short benches vs spec
+filtertune check build/default --corners tt --no-pll             # one corner, the filter alone
 filtertune check build/default --mc 30 --seed 7                   # master-slave Monte Carlo samples/seed
 filtertune check build/default --full                             # full bench forms
 filtertune datasheet build/default                                # datasheet.md + PNG plots
 filtertune signoff build/default                                  # DRC x2, LVS, RC extraction, post-layout
 filtertune generate configs/default.yaml --out build/many --f0 4e6,7e6,11e6   # C and IB per target
 filtertune sweep configs/default.yaml --f0 4e6,7e6,11e6 --out build/many [--scheduler tcp://HOST:8786]
+filtertune corners [--styles]                                     # corner sweep -> docs/corners.md
+filtertune unmet                                                  # the one list of unmet figures
 ```
 
 `generate` writes the SPICE netlist, the full-form benches, xschem symbols and schematics
@@ -62,7 +79,7 @@ filtertune sweep configs/default.yaml --f0 4e6,7e6,11e6 --out build/many [--sche
 and moves it into place only when every view is complete. `views/` holds the default design's
 netlist and LEF (`make views` refreshes them; a test fails when they are stale).
 
-`check` runs every (corner, mode) bench and the Monte Carlo in parallel processes, one ngspice
+`check` runs every (corner, mode) bench, the PLL and the Monte Carlo in parallel processes, one ngspice
 each (the model library loads once per deck; a sweep or Monte Carlo loops inside one deck), prints
 progress and one table, writes `results.json` (parameter, corner, value, unit, min, max, hand,
 brief, status) and `figures.json`, and exits 1 when any measured figure fails its limit, 2 on a bad
@@ -136,7 +153,7 @@ worktree and runs its fault test: every line must read "fault let through".
 | a failing row left out of the unmet list, a listed row that passes | `tests/test_unmet.py` | unmet-list comparison | |
 | tools off PATH, tests deselected, under CI=true | `tests/test_gate.py` | the gate fails (error, never a skip) | |
 | met2 spacing 0.12 um (< 0.14, m2.2) | `tests/test_block_signoff.py` | Magic DRC and KLayout DRC, each | each deck's count forced to 0 |
-| OTA input pair at half width | `tests/test_filter_benches.py` (`tests/cases/fault_ota_half.yaml`) | spec rows `f0_max` (9.54 MHz < 10 at ss_hot) and `vm_hp_gain` (-1.02 dB at ss_hot) | both row limits |
+| OTA input pair at half width | `tests/test_filter_benches.py` (`tests/cases/fault_ota_half.yaml`) | spec row `f0_max` at fs_125_3v6_ch_rn and sf_125_3v6_ch_rl (9.32, 9.39 MHz < 10; the good section passes there) | row limit |
 | TAM layout with the deep n-well omitted (NMOS body shorted to the substrate) | `tests/test_modes_layout.py` | netgen LVS (DRC clean on both decks) | LVS verdict forced clean |
 | a body the generator cannot draw (neither row supply nor source) | `tests/test_design.py` | `Unsupported`: generate writes no GDS (NO_LAYOUT.txt), signoff exits 2 | |
 | device mis-sized, net shorted or opened, MV diff and met1 spacing (device cells) | `tests/test_layout_devices.py` | LVS; Magic DRC, KLayout DRC | |
@@ -156,18 +173,19 @@ klayout.db; gdstk is not used. Dask (`dask[distributed]`, PyPI) is imported only
 The open items are the rows of `spec/unmet.yaml` (`filtertune unmet`); the notes below are the
 findings behind some of them.
 
-- The tuning PLL locks at the three corners since session 4 (VCO inverting-stage R 12 kohm,
-  splitter 20/16), but its ff_cold acquisition is marginal: about half of the neighbouring loops
-  tried (loop-filter R +-1 kohm, C2 12 pF, other splitter ratios) hunt at VC = 1.0 V; the slave
-  error spreads 4.6 % over the corners (+2.84 % at ss_hot against +-3 %) and ss_hot's supply is
-  4.83 mA against 5 mA. docs/pll_design.md, "Session 4".
+- The tuning PLL locks at the nine sign-off corners of issue 14 (VCO inverting-stage R 12 kohm,
+  splitter 20/16; slave error -2.12 .. +2.47 %), but its supply exceeds 5 mA at the two hot
+  3.6 V corners where it locks the slave at 103 .. 105 uA, and its acquisition was marginal at
+  the old ff_cold corner (ff, -40 C, 3.6 V): about half of the neighbouring loops tried hunted at
+  VC = 1.0 V (docs/pll_design.md, "Session 4").
 - f0 targets (`--f0`) are capped at 11 MHz at the default bias: above it the loop's parasitic
   poles peak the HP response past +1 dB after layout at ff_cold. Signed off in session 5: the
   11 MHz target (9.94 pF) +0.981 dB and -9.32 % tracking at ff_cold, in spec; 12 MHz (9.11 pF)
   +1.043 dB and -10.02 %, out (the cap was 12 MHz until then).
-- Post-layout, the default section and the two instances are in spec on every row the filter
-  benches measure (session 5; `tests/test_block_signoff.py` holds all of them), with thin
-  margins at ff_cold: `f0_tracking` -9.28 % against -10 %, `hp_gain` +0.977 dB against +1 dB.
+- Session 5 (three corners: tt, ss_hot = ss/high MIM/125 C/3.0 V, ff_cold = ff/low MIM/-40 C/3.6 V):
+  post-layout, the default section and the two instances were in spec on every row the filter
+  benches measure, with thin margins at ff_cold: `f0_tracking` -9.28 % against -10 %, `hp_gain`
+  +0.977 dB against +1 dB. At the nine corners of issue 14 they are not (spec/unmet.yaml).
   The two rows pull against each other on some nets (TAIL, TRXP and D1 capacitance move them in
   opposite directions; CZ, IN, TXP, BTXP and D2 capacitance hurts both: docs/hand_analysis.md,
   "Post-layout, session 5"). What bought the margin: the MIM top plates contacted along one edge
@@ -179,11 +197,12 @@ findings behind some of them.
   4.51 % on the same samples); narrower OTA cascodes (+0.7 %, MC 5.25 %, PLL slave error +3.74 %
   at ss_hot); narrower cascode-bias diodes (-0.2 dB HP peaking, MC 5.58 %).
 - Monte Carlo seeds draw disjoint sample sets since session 5 (sample k of seed S uses ngspice
-  seed 1000 S + k; before, S + k made seeds 1 and 2 share 29 of 30 samples). The gate reports
-  seed 1 (2.83 %); docs/hand_analysis.md, "Master-slave error", has the spread over seeds.
+  seed 1000 S + k; before, S + k made seeds 1 and 2 share 29 of 30 samples). Since issue 14 it
+  runs at every sign-off corner at the locked bias through the PLL's own splitter and bounds
+  the slave's total error against the reference (docs/hand_analysis.md, "Master-slave error").
 - TAM, TIM and VM are laid out (the resistors' NMOS in an isolated p-well over deep n-well,
-  `layout/devices.isolate`), DRC 0 on both decks and LVS clean. Post-layout VM (24 rows) and TIM
-  (18 rows) are in spec since session 5, TIM with a thin margin (`tim_f0_tracking` -14.48 % at
+  `layout/devices.isolate`), DRC 0 on both decks and LVS clean. At session 5's three corners,
+  post-layout VM (24 rows) and TIM (18 rows) were in spec, TIM with a thin margin (`tim_f0_tracking` -14.48 % at
   ff_cold against -15 %: the AP output node's wiring cost 2.75 % of it until AP's cells were
   placed next to the ports). TAM fails `tam_hp_gain` (+1.16 dB tt, +2.52 dB ff_cold) and
   `tam_hp_f0` (rows of `spec/unmet.yaml`): its XP node carries 95 fF of

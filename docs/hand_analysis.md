@@ -173,22 +173,33 @@ PLL can pull the default section (11 MHz) onto its reference wherever the corner
 ## Corners
 
 f0 = gm/(2 pi C) with gm = (gm/Id) Id at a fixed bias current. gm/Id falls with temperature
-(n kT/q in weak inversion, mobility in strong inversion) and with the ss FET corner; C moves
+(n kT/q in weak inversion, mobility in strong inversion) and with the slow FET corners; C moves
 +-11 % with the MIM corner. The kit's FET corner names shift Vth against their names at
-temperature extremes (device data: ss at 125 C has the lowest |Vth|), so the corners are chosen by
-what they do to gm and C, not by name:
+temperature extremes (device data: ss at 125 C has the lowest |Vth|), and sf / fs move NMOS and
+PMOS apart, which the translinear X stage (NMOS against PMOS diodes) and the PMOS-mirror OTA
+feel more than either does alone. So the corners are not chosen by name but by the sweep of
+docs/corners.md (`filtertune corners`): the default section in every mode and the loop's blocks
+at FET tt/ss/ff/sf/fs x -40/27/125 C x 3.0/3.3/3.6 V x MIM and resistor low/nom/high, with cheap
+figures per point, at the design's bias and at the bias the loop would lock the slave at. The
+sign-off set of spec/datasheet.yaml is the typical point and the points that are the worst of
+at least one row (`corner_sweep.choose`), each with the Magic extraction style that moves those
+rows the wrong way post-layout. What the sweep found (schematic):
 
-- ss_hot: ss FETs, high MIM, 125 C, 3.0 V: lowest gm/Id and k', largest C, least headroom:
-  lowest f0 (sim 7.2 MHz at IB = 100 uA).
-- ff_cold: ff FETs, low MIM, -40 C, 3.6 V: highest gm/Id, smallest C: highest f0 (sim 15.6 MHz),
-  and the highest f0 against the same parasitic poles, so the worst AP flatness.
+- the highest f0 (ff, 125 C, 3.6 V, low MIM) sets the HP peaking, the AP flatness and the gains:
+  hp_gain +0.99 dB at 100 uA and +1.18 dB at the lock bias (the slave runs lower, where the
+  mirrors' cascodes lose Vds);
+- sf at -40 C and 3.0 V gives the most negative f0 tracking (-7.1 % CM, -10.5 % TIM) and the
+  lowest TAM/VM gains (vm_hp_gain -1.33 dB): the least headroom under the X stage's diodes;
+- the tuning range read where the gain and flatness rows pass closes at some corners: at ff,
+  27 C, 3.6 V the gains fail below 100 uA (f0_min 11.1 MHz against 3), at fs, 125 C, 3.0 V
+  above it (f0_max 9.2 MHz against 10): the cascode bias (issue 16);
+- the PLL's supply at its lock is highest at sf, 125 C, 3.6 V with low resistors (7.1 mA by the
+  operating point at the lock bias): the loop locks the slave at 104 uA there.
 
-The two corners are composed from the kit's continuous model files (`kit.Corner.lib_text()`);
-the kit's own `.lib` sections pair a FET corner only with nominal caps. Each corner of
-`spec/datasheet.yaml` also names its resistor corner and the Magic extraction style of its
-post-layout netlist; both are nominal at every corner today (rows of `spec/unmet.yaml`): the
-active R1/R2 are MOS devices and follow the FET corner, but the loop filter, the V-to-I and the
-VCO's inverting-stage resistors are poly, and the wiring's R and C move with the RC corner.
+The corners are composed from the kit's continuous model files (`kit.Corner.lib_text()`):
+the kit's own `.lib` sections pair a FET corner only with nominal caps and resistors. The
+active R1/R2 are MOS devices and follow the FET corner; the loop filter, the V-to-I and the
+VCO's inverting-stage resistors are xhigh_po and follow the resistor corner.
 
 ## Supply current
 
@@ -252,6 +263,22 @@ and 2 shared 29 of their 30 samples (the table above is seed 1 of that scheme). 
 draws with S x 1000 + k (`mc.SEED_STRIDE`): seeds 1 .. 5 give sigma 0.93 / 1.42 / 1.31 / 1.40 /
 1.30 % and bounds 2.83 / 4.35 / 4.00 / 4.23 / 4.31 %. A 30-sample sigma sits within -18 .. +28 %
 of the true one (chi-square, 90 %), which is the spread seen; the gate reports seed 1.
+
+How the Monte Carlo is run (issue 14, `mc.py`). The gate's Monte Carlo runs at every
+sign-off corner at the control voltage the loop locked at, through the PLL's own V-to-I and
+splitter (split_master units per master section, split_slave for the slave), with the two
+master sections and the slave in one deck. The master ring's frequency goes as sqrt(f1 f2):
+two first-order all-passes give -180 deg where atan(f/f1) + atan(f/f2) = 90 deg, i.e.
+(f/f1)(f/f2) = 1. A sample that moves sqrt(f1 f2) by a factor m is pulled back to the
+reference by the loop, which moves every splitter copy alike; the slave's f0 moves by its own
+mismatch and by 1/m. With e0 the slave's error without mismatch at that VC (the AC figure of
+slave_master_error, measured in the same deck), the sample's error is
+e = (1 + e0) (fs / sqrt(f1 f2)) / (fs_0 / sqrt(f1_0 f2_0)) - 1, and the row bounds |mean| + 3
+sigma of e: the slave's total error against the reference, not its mismatch alone. The table
+above (the earlier 16/16 splitter at 100 uA, master one section) keeps its use as a split of the
+random part by device group. Approximations: the ring's inverting stage and its lag are taken
+as free of mismatch, and every copy's f0 as moving alike with its bias (d ln f0 / d ln IB is
+the same for master and slave sections at equal bias within the splitter's 20/16).
 
 (b) Large-signal: an OTA swing of 50 mV (limited by the VCO's amplitude control) compresses the
 pair's effective gm by x^2/8 = 1.5 % (x = 0.35). Systematic slave-to-master error over corners:

@@ -89,8 +89,10 @@ the control range is not clamped yet.
 ## Measurements
 
 See the report of the session that built this (figures change with the design; rerun
-`loop_bench.measure`). Lock time = end of the last VCO period outside +-1 % of the reference
-period; slave error = AC of the slave at the locked VC (averaged over the last 2 us) against the
+`loop_bench.measure`). The lock transient runs until VC has settled (under 10 mV of ripple and
+3 mV of drift over a microsecond, twice running) and 2 us more, at most 30 us (issue 14: the
+nine sign-off corners settled by 15 us; the runs took a third less). Lock time = end of the
+last VCO period outside +-1 % of the reference period (spec gate lock_band); slave error = AC of the slave at the locked VC (averaged over the last 2 us) against the
 reference; idd_pll = mean VDD current over the last 2 us (the slave runs from VDDS, its bias copy
 is in VDD); cp_mismatch = worst |I_UP - I_DN| / mean over OUT 0.8 V .. VDD - 0.8 V
 (`pll/benches.charge_pump`).

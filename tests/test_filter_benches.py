@@ -4,7 +4,8 @@ import json
 import pytest
 
 from conftest import failing_rows, listed
-from filtertune import cli, kit, spec
+from filtertune import check, cli, kit, spec
+from filtertune.design import FilterDesign
 
 pytestmark = pytest.mark.sim
 CORNERS = ",".join(kit.SIGNOFF)
@@ -45,8 +46,9 @@ def test_planted_fault_half_ota_pair_fails(tmp_path, capsys):
                      "--mc", "2"]) == 1
     failed = {(r["parameter"], r["corner"]) for r in json.loads((out / "results.json").read_text())
               if r["status"] == "fail"}
-    good = {(k[2], k[3]) for k in listed(stage="schematic")
-            if k[0] == "eff1" or k[0].startswith("eff1_")}    # the section and its modes
+    d = FilterDesign()
+    section = {d.name} | {check.mode_design(d, m).name for m in check.PLAN}   # and its modes
+    good = {(k[2], k[3]) for k in listed(stage="schematic") if k[0] in section}
     assert failed - good == {("f0_max", c) for c in HALF_OTA_CORNERS}, failed - good
 
 

@@ -22,7 +22,7 @@ CASES=(
 "drc_gate_magic|filtertune/signoff_flow.py|s/\"drc_magic\": spec.passes(\"gates\", \"drc_magic\", n_magic)/\"drc_magic\": True/|tests/test_layout_devices.py::test_just_past_drc_one_violation_fails_on_each_deck[135-counts1]"
 "drc_gate_klayout|filtertune/signoff_flow.py|s/\"drc_klayout\": spec.passes(\"gates\", \"drc_klayout\", n_klayout)/\"drc_klayout\": True/|tests/test_layout_devices.py::test_just_past_drc_one_violation_fails_on_each_deck[135-counts1]"
 "lock_band|filtertune/pll/loop_bench.py|s/    if bad\[-1\]:/    if False:/|tests/test_pll_loop.py::test_lock_criterion_just_past_its_band[1]"
-"rows_f0_max_vm_hp_gain|spec/datasheet.yaml|/^  f0_max:/,/spec:/s/spec: .*/spec: {}/;/^  vm_hp_gain:/,/spec:/s/spec: .*/spec: {}/|tests/test_filter_benches.py::test_planted_fault_half_ota_pair_fails"
+"row_f0_max|spec/datasheet.yaml|/^  f0_max:/,/spec:/s/spec: .*/spec: {}/|tests/test_filter_benches.py::test_planted_fault_half_ota_pair_fails"
 "row_slave_master_mc|spec/datasheet.yaml|/^  slave_master_mc:/,/spec:/s/spec: .*/spec: {}/|tests/test_mc.py::test_planted_fault_missized_slave_ota_fails_mc_row"
 "row_slave_master_error|spec/datasheet.yaml|/^  slave_master_error:/,/spec:/s/spec: .*/spec: {}/|tests/test_pll_loop.py::test_planted_slave_ota_fault_fails_slave_master_error"
 "row_cp_mismatch|spec/datasheet.yaml|/^  cp_mismatch:/,/spec:/s/spec: .*/spec: {}/|tests/test_pll_loop.py::test_planted_cp_mirror_fault_fails_cp_mismatch"

@@ -11,9 +11,11 @@ CORNERS  ?= tt
 setup:
 	$(PY) -m pip install -q -e '.[test]'
 
+# check exits 1 when a row fails (the table says which; spec/unmet.yaml says why), 2 when a
+# bench cannot run: only the second stops the job
 run: setup
 	filtertune generate $(CONFIG) --out $(OUT)
-	filtertune check $(OUT) --corners $(CORNERS)
+	filtertune check $(OUT) --corners $(CORNERS); test $$? -le 1
 
 # The landing gate: every test (the default section, the two instances apart from it in C and
 # bias, the TAM, TIM and VM sections, the PLL at every corner). Under CI=true (.ci/run) a

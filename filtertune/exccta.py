@@ -145,7 +145,10 @@ def subckt(d: FilterDesign) -> str:
 
 
 def gm_expr(d: FilterDesign, inst: str) -> str:
-    """ngspice expression of the OTA transconductance from the operating point of
-    the input pair inside instance `inst` (mean of the pair x output mirror ratio)."""
-    g = [f"@m.{inst}.xmi{i}.msky130_fd_pr__nfet_g5v0d10v5[gm]" for i in (1, 2)]
-    return f"(({g[0]}+{g[1]})/2*{d.mirrors.ota_out})"
+    """ngspice expression of the OTA transconductance from the operating point of the input
+    pair inside the EXCCTA instance `inst`: with the tail an AC open, each side carries
+    i = g1 g2/(g1 + g2) v, and each output is two of one side (times ota_out), so gm is the
+    harmonic mean 2 g1 g2/(g1 + g2); the arithmetic mean overstates it where the pair is
+    unbalanced (issue 15: the tracking at ss/125 C/400 uA moved by 0.8 % between the two)."""
+    g1, g2 = (f"@m.{inst}.xmi{i}.msky130_fd_pr__nfet_g5v0d10v5[gm]" for i in (1, 2))
+    return f"(2*{g1}*{g2}/({g1}+{g2})*{d.mirrors.ota_out})"

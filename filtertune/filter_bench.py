@@ -14,13 +14,12 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import active_r
+from . import active_r, exccta
 from . import filter as flt
 from . import ngspice, spec
 from .design import IB_MAX_UA, IB_MIN_UA, FilterDesign
 from .kit import Corner
 
-NFET_M = "msky130_fd_pr__nfet_g5v0d10v5"
 V_IN = {"TAM", "VM"}       # voltage input at Y
 V_OUT = {"TIM", "VM"}      # voltage outputs across R2
 
@@ -106,9 +105,9 @@ def _op_figures(d: FilterDesign, inst: str, k: str, fixed: tuple | None = None) 
     (extracted netlists): the prediction then comes from the schematic's operating point."""
     if fixed:
         gm, c = (f"{v:.6g}" for v in fixed)
+        raw = gm
     else:
-        gm = "(" + "+".join(f"@m.{inst}.x1.xmi{i}.{NFET_M}[gm]" for i in (1, 2)) + \
-             f")/2*{d.mirrors.ota_out}"
+        gm = raw = exccta.gm_expr(d, f"{inst}.x1")
         if d.mode in flt.HAS_R1:
             # R1 and the XP resistance rx = 1/(gm_n + gm_p) of the class-AB output share
             # the OTA's feedback current: gm_eff = gm R1/(R1 + rx)
@@ -118,15 +117,37 @@ def _op_figures(d: FilterDesign, inst: str, k: str, fixed: tuple | None = None) 
         m = d.mim_plates()[2]
         c = "+".join(f"@c.{inst}.xc1{'' if m == 1 else f'_{i}'}.c1[capacitance]"
                      for i in range(m))
-    return [f"let gm{k} = {gm}", f"let c{k} = {c}",
-            f"let f0pred{k} = gm{k}/(2*pi*c{k})", f"let idd{k} = -i(vdd)",
-            f"print gm{k} c{k} f0pred{k} idd{k}", f'set f0v = "$&f0pred{k}"']
+    vcz = "0" if fixed else f"v({inst}.cz)"       # the OTA input's operating point
+    return [f"let gm{k} = {gm}", f"let gmraw{k} = {raw}", f"let c{k} = {c}",
+            f"let f0pred{k} = gm{k}/(2*pi*c{k})", f"let idd{k} = -i(vdd)", f"let vcz{k} = {vcz}",
+            f"print gm{k} gmraw{k} c{k} f0pred{k} idd{k} vcz{k}", f'set f0v = "$&f0pred{k}"']
 
 
-def _ac_measures(q: dict[str, str], k: str) -> list[str]:
+# The AP response's phase at DC in the benches' quantities: the current into the output
+# terminal, the voltage across R2 to VCM. Paper Eq. 7 and 10 give 0 (CM) and 180 (TAM) deg; its
+# Eq. 12-17 take the voltage modes' R2 voltage from the current the block delivers, where Eq.
+# 5-10 take the current into the terminal, so with one convention TIM and VM come out inverted
+# against Eq. 12-17: 180 (TIM) and 0 (VM). The cascade of a section into a CM section (ap2)
+# keeps the first section's.
+DC_PHASE = {"CM": 0, "TAM": 180, "TIM": 180, "VM": 0}
+
+
+def ap_phase(expr: str, mode: str, name: str = "php", sections: int = 1) -> list[str]:
+    """ngspice lines: `name` = the absolute phase of expr (deg) less the mode's DC phase, its
+    low-frequency end wrapped into [-90, 270), so it reads 0 at DC and -90 per section at f0;
+    `<name>t` = that f0 crossing, -90 per section, or 180 above it for an inverted response
+    (whose phase rows then read +90 off: issue 15, an inverted all-pass must show)."""
+    return [f"let {name}r = cph({expr})", f"let {name} = 180/pi*{name}r - {DC_PHASE[mode]}",
+            f"let {name}0 = {name}[0]", f"let {name} = {name} - 360*floor(({name}0 + 90)/360)",
+            f"let {name}0 = {name}[0]", f"let {name}t = {-90 * sections}",
+            f"if {name}0 > 90", f"  let {name}t = {-90 * sections + 180}", "end"]
+
+
+def _ac_measures(q: dict[str, str], k: str, mode: str = "CM") -> list[str]:
     """f0 three ways, passband gains, AP flatness over 0.1..10 f0, AP phase at predicted f0.
 
-    AP f0 is the -90 deg point (paper Eq. 7). The HP passband gain is its largest value from
+    AP f0 is the -90 deg point of the absolute phase (paper Eq. 7; ap_phase). The HP
+    passband gain is its largest value from
     f0 to 10 f0, the band the AP flatness covers: above it the X-node capacitance, not the
     filter, shapes the voltage-input modes' response. LP is -3 dB against its DC gain, HP
     against that passband gain."""
@@ -134,8 +155,8 @@ def _ac_measures(q: dict[str, str], k: str) -> list[str]:
         f"let lpm = mag({q['lp']})", f"let hpm = mag({q['hp']})",
         # names must not shadow node vectors (v(ap) would read a vector called ap)
         f"let lpdb = db({q['lp']})", f"let hpdb = db({q['hp']})", f"let apdb = db({q['ap']})",
-        f"let phr = cph({q['ap']})", "let php = 180/pi*(phr - phr[0])",
-        f"meas ac f0ap{k} when php=-90",
+        *ap_phase(q["ap"], mode),
+        f"meas ac f0ap{k} when php=$&phpt",
         f"meas ac phf0{k} find php at=$f0v",
         f"let lo = f0ap{k}/10", f"let hi = f0ap{k}*10",
         f"meas ac apmax{k} max apdb from=$&lo to=$&hi",
@@ -160,26 +181,30 @@ def ac_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None,
     for k, ib in enumerate(ibs or [d.ib_ua]):
         lines += [f"alter IB dc = {ib:g}u", "op",
                   *_op_figures(d, "xf", f"_{k}", fixed and fixed[ib]),
-                  f"ac dec {form.ac_ppd} 10k 1G", *_ac_measures(q, f"_{k}"),
+                  f"ac dec {form.ac_ppd} 10k 1G", *_ac_measures(q, f"_{k}", d.mode),
                   f"wrdata bode_{k}.txt lpdb hpdb apdb php", "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def ap2_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None,
-             second: FilterDesign | None = None) -> str:
+def ap2_circuit(d: FilterDesign, c: Corner, second: FilterDesign) -> list[str]:
     """Second-order all-pass (paper Fig. 19): the AP current of section 1 drives XP of a
-    current-mode section 2, so the pair gives AP^2: -180 deg at f0."""
-    second = second or d
+    current-mode section 2, so the pair gives AP^2: -180 deg at f0. Its output: i(vap2)."""
     io, q = _io(d, c, "1")
-    lines = _header(d, c, f"{d.mode} cascaded second-order AP", (second,)) + [
+    return _header(d, c, f"{d.mode} cascaded second-order AP", (second,)) + [
         *[l for l in io if not l.startswith("VAP")],
         _dut(d, "F1", "IN", "1").replace(" AP1 ", " MID "),
         _dut(second, "F2", "MID", "2", "IB2"), f"IB2 VDD IB2 {d.ib_ua:g}u",
-        *(f"V{o}2 {o}2 0 {c.vdd / 2:g}" for o in ("HP", "LP", "AP")),
+        *(f"V{o}2 {o}2 0 {c.vdd / 2:g}" for o in ("HP", "LP", "AP"))]
+
+
+def ap2_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None,
+             second: FilterDesign | None = None) -> str:
+    """AC of the cascade (ap2_circuit): the -180 deg point and the phase at f0."""
+    lines = ap2_circuit(d, c, second or d) + [
         ".control", "op", *_op_figures(d, "xf1", "", fixed and fixed[d.ib_ua]),
         f"ac dec {form.ac_ppd} 10k 1G",
-        "let phr = cph(i(vap2))", "let ph2 = 180/pi*(phr - phr[0])", "let g2 = db(i(vap2))",
-        "meas ac f180 when ph2=-180", "meas ac ph2f0 find ph2 at=$f0v",
+        *ap_phase("i(vap2)", d.mode, "ph2", sections=2), "let g2 = db(i(vap2))",
+        "meas ac f180 when ph2=$&ph2t", "meas ac ph2f0 find ph2 at=$f0v",
         "let lo = f180/10", "let hi = f180*10",
         "meas ac ap2max max g2 from=$&lo to=$&hi", "meas ac ap2min min g2 from=$&lo to=$&hi",
         "let ap2flat = ap2max - ap2min", "let ap2err = 100*(f180/$f0v - 1)",
@@ -187,20 +212,26 @@ def ap2_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None,
     return "\n".join(lines)
 
 
-def thd_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None) -> str:
-    """THD of the AP output at the predicted f0 against input amplitude."""
+THD_STEPS = 200     # transient steps per period of the THD runs (fourier's grid: 200 points)
+
+
+def thd_deck(d: FilterDesign, c: Corner, form: Form, steps: int = THD_STEPS) -> str:
+    """THD of the AP output at the section's own f0 against input amplitude: an AC run finds
+    the AP -90 deg point (issue 15: the predicted gm/(2 pi C) sat 5 % above it), then one
+    transient per amplitude; each waveform is kept (thd_<k>.txt) for the FFT cross-check."""
     io, q = _io(d, c)
     vin = d.mode in V_IN
     src, dc, unit = ("vin", c.vdd / 2, "m") if vin else ("iin", 0, "u")
     amps = form.thd_amps_mv if vin else form.thd_amps_ua
     lines = _header(d, c, f"{d.mode} THD of AP at f0") + [
-        *io, _dut(d, "F", "IN", ""), ".control", "op",
-        *_op_figures(d, "xf", "", fixed and fixed[d.ib_ua])]
-    for a in amps:
-        lines += [f"alter @{src}[sin] = [ {dc:g} {a:g}{unit} $f0v ]",
-                  f"let tstop = {form.thd_periods}/$f0v", "let tstep = 1/($f0v*200)",
-                  "tran $&tstep $&tstop", f"echo THDAMP {a:g}", f"fourier $f0v {q['ap']}",
-                  "destroy all"]
+        *io, _dut(d, "F", "IN", ""), ".control", f"ac dec {form.ac_ppd} 10k 1G",
+        *ap_phase(q["ap"], d.mode), "meas ac f0thd when php=$&phpt", 'set f0m = "$&f0thd"',
+        "destroy all"]
+    for k, a in enumerate(amps):
+        lines += [f"alter @{src}[sin] = [ {dc:g} {a:g}{unit} $f0m ]",
+                  f"let tstop = {form.thd_periods}/$f0m", f"let tstep = 1/($f0m*{steps})",
+                  "tran $&tstep $&tstop", f"echo THDAMP {a:g}", f"fourier $f0m {q['ap']}",
+                  f"let apw = {q['ap']}", f"wrdata thd_{k}.txt apw", "destroy all"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
@@ -243,7 +274,7 @@ def write_benches(d: FilterDesign, c: Corner, run_dir: Path, form: Form = SHORT,
     if ap2:
         texts["ap2"] = ap2_deck(d, c, form, fixed, second)
     if thd:
-        texts["thd"] = thd_deck(d, c, form, fixed)
+        texts["thd"] = thd_deck(d, c, form)
     paths = {}
     for name, text in texts.items():
         paths[name] = run_dir / f"{name}.cir"
@@ -252,7 +283,7 @@ def write_benches(d: FilterDesign, c: Corner, run_dir: Path, form: Form = SHORT,
 
 
 _PT_KEYS = ("gm", "c", "f0pred", "idd", "f0lp", "f0hp", "f0ap", "phf0", "apflat", "lpdc",
-            "hpinf", "track")
+            "hpinf", "track", "vcz", "gmraw")
 
 
 def _points(ac: dict, ibs: list[float]) -> list[dict]:
@@ -334,8 +365,8 @@ def measure(d: FilterDesign, c: Corner, run_dir: Path, form: Form = SHORT,
         r = ngspice.run(paths["ap2"])
         out.update(ap2_phase_f0=r["ph2f0"], ap2_f180_err=r["ap2err"], ap2_flatness=r["ap2flat"])
     if "thd" in paths:
-        _, log = ngspice.run_log(paths["thd"])
+        r, log = ngspice.run_log(paths["thd"])
         curve = parse_thd(log)
         out.update(thd=dict(curve).get(THD_AT.get(d.mode)), thd_amp=amp_at_thd(curve),
-                   thd_curve=curve)
+                   thd_curve=curve, thd_f0=r["f0thd"])
     return out

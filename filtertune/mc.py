@@ -26,6 +26,7 @@ from pathlib import Path
 from . import filter as flt
 from . import ngspice
 from .design import DesignError
+from .filter_bench import ap_phase
 from .kit import Corner
 
 FIGURES = ("slave_master_mc",)   # spec figures this bench measures
@@ -47,8 +48,7 @@ def _ac(tag: str) -> list[str]:
     """AC of the three sections and their AP -90 deg frequencies f<section><tag>."""
     out = ["ac dec 40 100k 50Meg"]      # the slaves' f0 at lock: 8 MHz
     for s in SECTIONS:
-        out += [f"let r{s} = cph(-i(vap{s}))", f"let p{s} = 180/pi*(r{s} - r{s}[0])",
-                f"meas ac f{s}{tag} when p{s}=-90"]
+        out += [*ap_phase(f"-i(vap{s})", "CM", f"p{s}"), f"meas ac f{s}{tag} when p{s}=$&p{s}t"]
     return out
 
 
@@ -100,4 +100,28 @@ def run(pd, c: Corner, run_dir: Path, vc: float, runs: int = 30, seed: int = 1) 
     return {"mc_runs": runs, "mc_seed": seed, "mc_vc": vc, "mc_ratio0": ratio0,
             "mc_e0": 100 * e0, "mc_mean": mean, "mc_sigma": sd, "mc_worst": max(err, key=abs),
             "slave_master_mc": abs(mean) + 3 * sd,
-            "mc_f0_master": [(a * b) ** 0.5 for _, a, b, _ in rows], "mc_err": err}
+            "mc_f0_master": [(a * b) ** 0.5 for _, a, b, _ in rows], "mc_err": err,
+            "mc_samples": [[a, b, fs] for _, a, b, fs in rows]}
+
+
+def rerun(pd, c: Corner, run_dir: Path, vc: float, seed: int, samples: tuple[int, ...]
+          ) -> list[list[float]]:
+    """The (f1, f2, fs) of the given samples of `seed`, each in a deck of its own (the same
+    ngspice seed as run() gives it): the Monte Carlo's draws are the samples' own."""
+    from .pll import top
+    out = []
+    for k in samples:
+        d = Path(run_dir) / f"sample_{k}"
+        d.mkdir(parents=True, exist_ok=True)
+        (d / "corner.lib").write_text(c.with_mismatch().lib_text())
+        (d / "dut.spice").write_text(flt.netlist(pd.section) + flt.netlist(pd.slave)
+                                     + top.bias_subckt(pd))
+        text = deck(pd, c, vc, 1, seed)
+        text = text.replace(f"let s = {seed * SEED_STRIDE} + k", f"let s = {seed * SEED_STRIDE + k}")
+        (d / "mc.cir").write_text(text)
+        _, log = ngspice.run_log(d / "mc.cir")
+        row = re.findall(r"^MCRUN \S+ (\S+) (\S+) (\S+)", log, re.M)
+        if len(row) != 1:
+            raise ngspice.SimError(f"Monte Carlo sample {k}: no result ({d})")
+        out.append([float(x) for x in row[0]])
+    return out

@@ -86,11 +86,21 @@ def _measured_rows(figs: dict, d: FilterDesign, corners) -> tuple[list, list[str
     return rows, sorted({r.parameter for r in rows_all if r not in rows})
 
 
+def _xc(d: FilterDesign, corner: str, bench_dir: str, run_dir: str, figs: dict, dut: str) -> dict:
+    """The post-layout rows' second measurements (crosscheck.filter_second on the extracted
+    netlist), under the spec table's figure names."""
+    from . import crosscheck
+    second = crosscheck.filter_second(d, kit.corner(corner), Path(bench_dir), Path(run_dir),
+                                      figs, dut)
+    return {f"xc_{d.mode.lower()}_{k}": v for k, v in second.items()}
+
+
 def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int | None = None,
-            pre: dict | None = None) -> dict:
-    """Layout, DRC, LVS, RC extraction per extraction style, post-layout benches. `pre`: the
-    schematic figures per corner of the same short benches, when a check already has them
-    (they predict the post-layout f0 and give the pre-layout rows); else they run here."""
+            pre: dict | None = None, xcheck: tuple = ("tt",)) -> dict:
+    """Layout, DRC, LVS, RC extraction per extraction style, post-layout benches, and at the
+    corners of xcheck the post-layout rows' cross-checks. `pre`: the schematic figures per
+    corner of the same short benches, when a check already has them (they predict the
+    post-layout f0 and give the pre-layout rows); else they run here."""
     out = Path(out_dir).resolve()
     out.mkdir(parents=True, exist_ok=True)
     corners = tuple(corners)
@@ -141,13 +151,14 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
         f_rc = {s: tx.submit(timed, f"rc_extraction {s}", so.extract_rc, gds, d.name, out,
                              SUPPLY_NETS, s) for s in by_style}
 
-        post_f, cz = {}, {}
+        post_f, cz, duts = {}, {}, {}
         for s, cs in by_style.items():
             rc_text = f_rc[s].result().read_text()
             cz[s] = so.node_cap_ff(rc_text, "CZ")
             dut = wrap_extracted(f_rc[s].result(), d)
             (out / post_name(d, s)).write_text(dut)
             for c in cs:
+                duts[c] = dut
                 post_f[c] = px.submit(_bench, d, c, str(out / "run" / "post" / c), dut,
                                       filter_bench.fixed_from(pre_of(c)))
         n_m, msg_m = f_mag.result()
@@ -157,9 +168,18 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
         pre_figs = {c: pre_of(c) for c in corners}
         post = {c: post_f[c].result() for c in corners}
         lap("post_layout_benches(wait)", t)
+        t = time.monotonic()
+        xc_f = {c: px.submit(_xc, d, c, str(out / "run" / "post" / c),
+                             str(out / "run" / "xc" / c), post[c], duts[c])
+                for c in corners if c in xcheck}
+        second = {c: f.result() for c, f in xc_f.items()}
+        lap("cross-checks", t)
     times["total"] = round(time.monotonic() - t0, 1)
 
+    from . import crosscheck
     rows, not_here = _measured_rows(post, d, corners)
+    rows = crosscheck.attach(rows, {c: {**_figs_for_spec(post[c], d), **second.get(c, {})}
+                                    for c in corners})
     pre_rows, _ = _measured_rows(pre_figs, d, corners)
     measured = [r for r in rows if r.status != "pending"]
     spec_ok = bool(measured) and all(r.status == "pass" for r in measured)

@@ -31,7 +31,7 @@ spec:
   corner: fs_125_3v0_ch_rn
   design: eff1
   stage: post-layout
-  measured: 8.746
+  measured: 8.728
   why: 'the top of the tuning range: above this bias the gain or flatness rows fail (the OTA tail
     leaves saturation at high bias and low supply)'
   issue: 16
@@ -55,7 +55,7 @@ spec:
   corner: fs_125_3v0_ch_rn
   design: eff1
   stage: post-layout
-  measured: 4.254
+  measured: 4.234
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -63,7 +63,7 @@ spec:
   corner: fs_125_3v6_ch_rn
   design: eff1
   stage: post-layout
-  measured: 7.549
+  measured: 7.53
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -71,7 +71,7 @@ spec:
   corner: fs_m40_3v6_cl_rn
   design: eff1
   stage: post-layout
-  measured: 14.6
+  measured: 14.59
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -79,7 +79,7 @@ spec:
   corner: sf_125_3v6_ch_rl
   design: eff1
   stage: post-layout
-  measured: 7.528
+  measured: 7.509
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -87,7 +87,7 @@ spec:
   corner: tt
   design: eff1
   stage: post-layout
-  measured: 6.257
+  measured: 6.238
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -95,7 +95,7 @@ spec:
   corner: fs_m40_3v6_cl_rn
   design: eff1
   stage: post-layout
-  measured: -10.44
+  measured: -10.54
   why: extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi
     C) at the cold corners (hrhc extraction)
   issue: 16
@@ -103,7 +103,7 @@ spec:
   corner: sf_m40_3v0_cl_rn
   design: eff1
   stage: post-layout
-  measured: -12.75
+  measured: -12.86
   why: extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi
     C) at the cold corners (hrhc extraction)
   issue: 16
@@ -127,7 +127,7 @@ spec:
   corner: fs_125_3v0_ch_rn
   design: eff1
   stage: schematic
-  measured: 9.174
+  measured: 9.155
   why: 'the top of the tuning range: above this bias the gain or flatness rows fail (the OTA tail
     leaves saturation at high bias and low supply)'
   issue: 16
@@ -135,7 +135,7 @@ spec:
   corner: ff_125_3v6_cl_rn
   design: eff1
   stage: schematic
-  measured: 9.896
+  measured: 9.877
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -143,7 +143,7 @@ spec:
   corner: ff_27_3v6_cl_rn
   design: eff1
   stage: schematic
-  measured: 11.08
+  measured: 11.06
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -151,7 +151,7 @@ spec:
   corner: fs_125_3v0_ch_rn
   design: eff1
   stage: schematic
-  measured: 4.416
+  measured: 4.397
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -159,7 +159,7 @@ spec:
   corner: fs_125_3v6_ch_rn
   design: eff1
   stage: schematic
-  measured: 6.774
+  measured: 6.754
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -167,7 +167,7 @@ spec:
   corner: fs_m40_3v6_cl_rn
   design: eff1
   stage: schematic
-  measured: 9.219
+  measured: 9.2
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -175,7 +175,7 @@ spec:
   corner: sf_125_3v6_ch_rl
   design: eff1
   stage: schematic
-  measured: 6.813
+  measured: 6.793
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -183,7 +183,7 @@ spec:
   corner: tt
   design: eff1
   stage: schematic
-  measured: 4.195
+  measured: 4.176
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -219,35 +219,92 @@ spec:
   why: 'the highest lock bias (103 .. 105 uA at 125 C) at 3.6 V: the VCO''s two sections at 1.25 x
     the slave''s bias (splitter 20/16)'
   issue: 17
+- parameter: slave_master_error
+  corner: ff_27_3v6_cl_rn
+  design: eff1
+  stage: schematic
+  measured: -3.504
+  why: 'the slave runs slow against the reference by this much (read at the absolute AP phase since
+    issue 15; the phase normalised at 100 kHz had read it 2.4 % high): the 20/16 splitter trims the
+    ring''s lag on that old reading, and the lag grows at -40 C and 3.6 V'
+  issue: 17
+- parameter: slave_master_error
+  corner: fs_m40_3v6_cl_rn
+  design: eff1
+  stage: schematic
+  measured: -4.387
+  why: 'the slave runs slow against the reference by this much (read at the absolute AP phase since
+    issue 15; the phase normalised at 100 kHz had read it 2.4 % high): the 20/16 splitter trims the
+    ring''s lag on that old reading, and the lag grows at -40 C and 3.6 V'
+  issue: 17
+- parameter: slave_master_error
+  corner: sf_m40_3v0_cl_rn
+  design: eff1
+  stage: schematic
+  measured: -4.494
+  why: 'the slave runs slow against the reference by this much (read at the absolute AP phase since
+    issue 15; the phase normalised at 100 kHz had read it 2.4 % high): the 20/16 splitter trims the
+    ring''s lag on that old reading, and the lag grows at -40 C and 3.6 V'
+  issue: 17
+- parameter: slave_master_mc
+  corner: ff_125_3v6_cl_rn@lock
+  design: eff1
+  stage: schematic
+  measured: 5.329
+  why: 'the systematic slave error (-2.5 .. -3.7 % here, read at the absolute AP phase since issue
+    15) plus 3 sigma of mismatch exceeds 5 %: the trimmed splitter''s residue, not mismatch, takes
+    the margin'
+  issue: 17
+- parameter: slave_master_mc
+  corner: ff_27_3v6_cl_rn@lock
+  design: eff1
+  stage: schematic
+  measured: 7.113
+  why: 'the systematic slave error (-2.5 .. -3.7 % here, read at the absolute AP phase since issue
+    15) plus 3 sigma of mismatch exceeds 5 %: the trimmed splitter''s residue, not mismatch, takes
+    the margin'
+  issue: 17
 - parameter: slave_master_mc
   corner: fs_m40_3v6_cl_rn@lock
   design: eff1
   stage: schematic
-  measured: 7.922
+  measured: 10.32
   why: 'the lock bias at -40 C (39 .. 55 uA): the mirrors'' mismatch at low current (sigma 1.7 ..
-    2.0 %) on top of the systematic error (-2 %)'
+    2.1 %) on top of the systematic error (-2.3 .. -4.5 %, read at the absolute AP phase since
+    issue 15)'
   issue: 16
 - parameter: slave_master_mc
   corner: sf_m40_3v0_ch_rn@lock
   design: eff1
   stage: schematic
-  measured: 5.216
+  measured: 7.643
   why: 'the lock bias at -40 C (39 .. 55 uA): the mirrors'' mismatch at low current (sigma 1.7 ..
-    2.0 %) on top of the systematic error (-2 %)'
+    2.1 %) on top of the systematic error (-2.3 .. -4.5 %, read at the absolute AP phase since
+    issue 15)'
   issue: 16
 - parameter: slave_master_mc
   corner: sf_m40_3v0_cl_rn@lock
   design: eff1
   stage: schematic
-  measured: 8.634
+  measured: 10.98
   why: 'the lock bias at -40 C (39 .. 55 uA): the mirrors'' mismatch at low current (sigma 1.7 ..
-    2.0 %) on top of the systematic error (-2 %)'
+    2.1 %) on top of the systematic error (-2.3 .. -4.5 %, read at the absolute AP phase since
+    issue 15)'
   issue: 16
+- parameter: slave_master_mc
+  corner: tt@lock
+  design: eff1
+  stage: schematic
+  measured: 5.848
+  why: 'the systematic slave error (-2.5 .. -3.7 % here, read at the absolute AP phase since issue
+    15) plus 3 sigma of mismatch exceeds 5 %: the trimmed splitter''s residue, not mismatch, takes
+    the margin'
+  issue: 17
 - parameter: f0_min
   corner: ff_125_3v6_cl_rn
   design: eff1_high
   stage: post-layout
-  measured: 6.058
+  measured: 6.039
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -255,7 +312,7 @@ spec:
   corner: ff_27_3v6_cl_rn
   design: eff1_high
   stage: post-layout
-  measured: 3.713
+  measured: 3.694
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -263,7 +320,7 @@ spec:
   corner: fs_125_3v0_ch_rn
   design: eff1_high
   stage: post-layout
-  measured: 2.2
+  measured: 2.181
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -271,7 +328,7 @@ spec:
   corner: fs_125_3v6_ch_rn
   design: eff1_high
   stage: post-layout
-  measured: 3.405
+  measured: 3.385
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -279,7 +336,7 @@ spec:
   corner: fs_m40_3v6_cl_rn
   design: eff1_high
   stage: post-layout
-  measured: 2.972
+  measured: 2.953
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -287,7 +344,7 @@ spec:
   corner: sf_125_3v6_ch_rl
   design: eff1_high
   stage: post-layout
-  measured: 3.405
+  measured: 3.386
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -295,7 +352,7 @@ spec:
   corner: tt
   design: eff1_high
   stage: post-layout
-  measured: 2.102
+  measured: 2.083
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -303,7 +360,7 @@ spec:
   corner: sf_m40_3v0_cl_rn
   design: eff1_high
   stage: post-layout
-  measured: -10.32
+  measured: -10.46
   why: extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi
     C) at the cold corners (hrhc extraction)
   issue: 16
@@ -311,7 +368,7 @@ spec:
   corner: ff_125_3v6_cl_rn
   design: eff1_high
   stage: schematic
-  measured: 4.431
+  measured: 4.411
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -319,7 +376,7 @@ spec:
   corner: ff_27_3v6_cl_rn
   design: eff1_high
   stage: schematic
-  measured: 3.83
+  measured: 3.81
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -327,7 +384,7 @@ spec:
   corner: fs_125_3v6_ch_rn
   design: eff1_high
   stage: schematic
-  measured: 3.457
+  measured: 3.437
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -335,7 +392,7 @@ spec:
   corner: fs_m40_3v6_cl_rn
   design: eff1_high
   stage: schematic
-  measured: 3.065
+  measured: 3.045
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -343,7 +400,7 @@ spec:
   corner: sf_125_3v6_ch_rl
   design: eff1_high
   stage: schematic
-  measured: 3.475
+  measured: 3.455
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -367,7 +424,7 @@ spec:
   corner: fs_125_3v0_ch_rn
   design: eff1_low
   stage: post-layout
-  measured: 5.967
+  measured: 5.948
   why: 'the top of the tuning range: above this bias the gain or flatness rows fail (the OTA tail
     leaves saturation at high bias and low supply)'
   issue: 16
@@ -407,7 +464,7 @@ spec:
   corner: fs_125_3v0_ch_rn
   design: eff1_low
   stage: post-layout
-  measured: 2.479
+  measured: 2.46
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -423,7 +480,7 @@ spec:
   corner: fs_m40_3v6_cl_rn
   design: eff1_low
   stage: post-layout
-  measured: 5.145
+  measured: 5.126
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -439,7 +496,7 @@ spec:
   corner: tt
   design: eff1_low
   stage: post-layout
-  measured: 2.768
+  measured: 2.749
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -519,7 +576,7 @@ spec:
   corner: fs_125_3v0_ch_rn
   design: eff1_low
   stage: schematic
-  measured: 6.205
+  measured: 6.185
   why: 'the top of the tuning range: above this bias the gain or flatness rows fail (the OTA tail
     leaves saturation at high bias and low supply)'
   issue: 16
@@ -567,7 +624,7 @@ spec:
   corner: fs_m40_3v6_cl_rn
   design: eff1_low
   stage: schematic
-  measured: 4.051
+  measured: 4.031
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -583,7 +640,7 @@ spec:
   corner: tt
   design: eff1_low
   stage: schematic
-  measured: 2.836
+  measured: 2.816
   why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
     diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
   issue: 16
@@ -654,35 +711,35 @@ spec:
   corner: ff_125_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 33.19
+  measured: 33.2
   why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
     lifts the HP response inside the f0 .. 10 f0 band
 - parameter: tam_hp_f0
   corner: ff_27_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 56.4
+  measured: 56.44
   why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
     lifts the HP response inside the f0 .. 10 f0 band
 - parameter: tam_hp_f0
   corner: fs_m40_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 141.7
+  measured: 141.8
   why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
     lifts the HP response inside the f0 .. 10 f0 band
 - parameter: tam_hp_f0
   corner: sf_m40_3v0_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 26.4
+  measured: 26.43
   why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
     lifts the HP response inside the f0 .. 10 f0 band
 - parameter: tam_hp_f0
   corner: tt
   design: eff1_tam
   stage: post-layout
-  measured: 40.81
+  measured: 40.84
   why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
     lifts the HP response inside the f0 .. 10 f0 band
 - parameter: tam_hp_gain
@@ -763,14 +820,14 @@ spec:
   corner: fs_m40_3v6_cl_rn
   design: eff1_tim
   stage: post-layout
-  measured: -16.21
+  measured: -16.31
   why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
   issue: 16
 - parameter: tim_f0_tracking
   corner: sf_m40_3v0_cl_rn
   design: eff1_tim
   stage: post-layout
-  measured: -18.24
+  measured: -18.34
   why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
   issue: 16
 - parameter: tim_hp_gain
@@ -835,18 +892,10 @@ spec:
     R1 take the gain below -1 dB'
   issue: 16
 - parameter: vm_thd_amp
-  corner: sf_m40_3v0_ch_rn
-  design: eff1_vm
-  stage: post-layout
-  measured: 38.51
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; after layout the VM input''s
-    usable amplitude falls under 40 mV'
-  issue: 16
-- parameter: vm_thd_amp
   corner: sf_m40_3v0_cl_rn
   design: eff1_vm
   stage: post-layout
-  measured: 29.5
+  measured: 37.73
   why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; after layout the VM input''s
     usable amplitude falls under 40 mV'
   issue: 16
@@ -883,7 +932,6 @@ spec:
     R1 take the gain below -1 dB'
   issue: 16
 
-
 open:
   - item: f0 targets above 11 MHz (the brief asks for corner frequencies into the tens of MHz)
     kind: size
@@ -916,15 +964,11 @@ open:
   - item: R1/R2 control voltages generated inside the IP
     kind: block
     why: benches drive VC1N/VC1P/VC2N/VC2P from ideal sources computed by active_r.control
-  - item: an independent cross-check of every reported figure
+  - item: the cross-checks at the eight sign-off corners other than tt
     kind: check
-    why: every figure comes from one bench and one method (AP f0 normalised at 10 kHz, THD at
-      the predicted rather than the measured f0, AP phase normalised to low frequency)
-    issue: 15
-  - item: a lock criterion that sees a phase slip after lock, at a step shown fine enough
-    kind: check
-    why: the lock bench runs 160 steps per reference period; a reviewer saw a slip at
-      ff / -40 C / 3.0 V that the criterion reported as lock
+    why: every figure's second measurement (crosscheck.py; the lock transient at twice the
+      steps, the transient phase and amplitude fits, the FFT) runs in the gate at tt only, on
+      the schematic and after layout, for its 60-minute budget on 2 cores
     issue: 15
   - item: acquisition that cannot hunt, with a robustness run (loop values and ring element
       +-20 %, resistor corners)
@@ -935,7 +979,8 @@ open:
   - item: a VCO without a trimmed splitter (master and slave at equal bias)
     kind: block
     why: the ring's inverting stage lags; a 20/16 splitter trims it at one f0 and corner, and
-      the slave error spreads -2.12 .. +2.47 % over the nine sign-off corners (limit +-3 %)
+      the slave error spreads -4.49 .. +0.05 % over the nine sign-off corners (limit +-3 %;
+      -2.12 .. +2.47 % before issue 15 read the slave's f0 at its absolute AP phase)
     issue: 17
   - item: xschem views of the PLL blocks
     kind: view

@@ -226,6 +226,12 @@ def pytest_terminal_summary(terminalreporter):
             n[r["status"]] += 1
         tr.write_line(f"spec rows (default design, schematic, every corner): {n['pass']} in "
                       f"spec, {n['fail']} failing, {n['pending']} pending, {n['not run']} not run")
+        x = defaultdict(int)
+        for r in _state["check"]["rows"] + [r for s in _state.get("signoff", {}).values()
+                                            for r in s["rows"]]:
+            x[r.get("xc")] += 1
+        tr.write_line(f"cross-checks (tt, schematic and post-layout): {x['agree']} agree, "
+                      f"{x['disagree']} disagree")
     for name, s in sorted(_state.get("signoff", {}).items()):
         bad = sum(r["status"] != "pass" for r in s["rows"])
         tr.write_line(f"sign-off {name}: DRC Magic {s['drc_magic']}, KLayout {s['drc_klayout']}; "

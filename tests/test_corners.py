@@ -13,8 +13,8 @@ from pathlib import Path
 import pytest
 import yaml
 
-from filtertune import active_r, check, corner_sweep, devchar, filter_bench, kit, mc, ngspice, \
-    signoff, signoff_flow, spec
+from filtertune import active_r, check, corner_sweep, crosscheck, devchar, filter_bench, kit, mc, \
+    ngspice, signoff, signoff_flow, spec
 from filtertune.design import FilterDesign
 from filtertune.pll import benches, loop_bench
 from filtertune.pll.design import PLLDesign
@@ -62,6 +62,17 @@ def _decks(corner: str, run_dir: Path, monkeypatch) -> dict[str, Path]:
         "lf": lambda: benches.loop_filter(run_dir, corner),
         "active_r_fit": lambda: active_r.fit(c, run_dir / "fit"),
         "devchar": lambda: devchar.gate_sweep(run_dir / "devchar", "n", 10, 1, 1.0, corner),
+        # the cross-checks' own decks (crosscheck.py)
+        "xc_tran": lambda: crosscheck.tran_points(d, c, run_dir / "xc_tran", [1e7], 1e7),
+        "xc_ota": lambda: crosscheck.ota_gm(d, c, run_dir / "xc_ota", c.vdd / 2),
+        "xc_thd": lambda: crosscheck._thd_half_step(d, c, run_dir / "xc_thd", None),
+        "xc_ap2": lambda: crosscheck._ap2_phase(d, c, run_dir / "xc_ap2", 1e7, {"f0": 1e7},
+                                                None),
+        "xc_slave": lambda: loop_bench.slave_tran(pd, 1.4, corner, run_dir, 8e6),
+        "xc_idd": lambda: loop_bench.idd_open(pd, corner, run_dir, 1.2),
+        "xc_cp": lambda: benches.charge_pump_pulsed(run_dir, corner, c.vdd / 2),
+        "xc_mc": lambda: mc.rerun(check._pll_design(d, None), c, run_dir / "xc_mc", 1.2, 1,
+                                  (0,)),
     }
     for name, call in calls.items():
         n = len(kept)

@@ -38,16 +38,24 @@ def test_bad_monte_carlo_arguments_are_named(tmp_path, capsys, runs, seed):
     assert f"{flag} = {seed if seed < 0 else runs} is invalid" in capsys.readouterr().err
 
 
+# The planted fault needs a corner where the good pair's Monte Carlo is in spec, or its
+# failing proves nothing: fs / 125 C / 3.6 V (bound 2.42 %, slave error -0.42 %), where the
+# slave's systematic error is smallest (since issue 15 the row fails at tt@lock, 5.85 %).
+MC_FAULT_CORNER = "fs_125_3v6_ch_rn"
+
+
 def test_planted_fault_missized_slave_ota_fails_mc_row(gate_check, tmp_path):
-    """The slave's OTA pair at 40 % width (tests/cases/fault_slave_ota.yaml) at the gate's tt
-    lock: the Monte Carlo row fails, where the gate's own run of the good pair at the same
-    control voltage is in spec; its mismatch-free error e0 is the slave bench's error there
-    (the same AC figure, another deck and resolution)."""
+    """The slave's OTA pair at 40 % width (tests/cases/fault_slave_ota.yaml) at the gate's lock
+    at MC_FAULT_CORNER: the Monte Carlo row fails, where the gate's own run of the good pair at
+    the same control voltage is in spec; its mismatch-free error e0 is the slave bench's error
+    there (the same AC figure, another deck and resolution)."""
     d = design.load("tests/cases/fault_slave_ota.yaml")
     slave = design.load_slave("tests/cases/fault_slave_ota.yaml")
-    lock = gate_check["figures"]["tt@lock"]
-    assert spec.judge("slave_master_mc", "tt@lock", lock).status == "pass"
-    assert lock["mc_e0"] == pytest.approx(gate_check["figures"]["tt"]["slave_master_error"],
-                                          abs=0.2)
-    r = mc.run(check._pll_design(d, slave), kit.corner("tt"), tmp_path, lock["mc_vc"], 6, 1)
-    assert spec.judge("slave_master_mc", "tt@lock", r).status == "fail", r["slave_master_mc"]
+    key = f"{MC_FAULT_CORNER}@lock"
+    lock = gate_check["figures"][key]
+    assert spec.judge("slave_master_mc", key, lock).status == "pass", lock["slave_master_mc"]
+    assert lock["mc_e0"] == pytest.approx(
+        gate_check["figures"][MC_FAULT_CORNER]["slave_master_error"], abs=0.2)
+    r = mc.run(check._pll_design(d, slave), kit.corner(MC_FAULT_CORNER), tmp_path,
+               lock["mc_vc"], 6, 1)
+    assert spec.judge("slave_master_mc", key, r).status == "fail", r["slave_master_mc"]

@@ -3,6 +3,8 @@ check at every sign-off corner, the lock criterion just past its band, planted f
 (mis-sized slave OTA pair -> slave_master_error; charge-pump mirror 20 % off -> cp_mismatch)."""
 from dataclasses import replace
 
+import math
+
 import numpy as np
 import pytest
 
@@ -80,11 +82,22 @@ def test_lock_criterion_just_past_its_band(side):
 
 
 def test_just_past_lock_criterion_an_early_period_moves_the_lock_time():
-    """A period just outside the band in the middle of the run: lock is declared only after it."""
+    """A period just outside the band before the loop has held the band: lock is declared only
+    after it."""
     band = spec.limits("gates", "lock_band")[1] / 100
     e = np.arange(40) * 125e-9
-    e[20:] += band * 1.001 * 125e-9            # period 19 (e[19] -> e[20]) just too long
-    assert loop_bench.lock_time(e, 125e-9, e[-1]) == pytest.approx(e[20])
+    e[6:] += band * 1.001 * 125e-9             # period 5 (e[5] -> e[6]) just too long
+    assert loop_bench.lock_time(e, 125e-9, e[-1]) == pytest.approx(e[6])
+
+
+def test_planted_fault_slip_after_lock_is_no_lock():
+    """The loop holds the band for LOCK_HOLD periods and more, then one period slips just out
+    of it: no lock (the criterion reported such a slip as a later lock until issue 15)."""
+    band = spec.limits("gates", "lock_band")[1] / 100
+    n = loop_bench.LOCK_HOLD + 10
+    e = np.arange(n + 10) * 125e-9
+    e[n:] += band * 1.001 * 125e-9
+    assert math.isnan(loop_bench.lock_time(e, 125e-9, e[-1]))
 
 
 @pytest.mark.sim

@@ -312,3 +312,36 @@ VDNB DNB 0 {vdd}
                 max_abs_pct=float(np.abs(mm).max()),
                 sigma_iup_pct=float(100 * iu.std(ddof=1) / iu.mean()),
                 redraw_check=float(np.max(np.abs(iu2 - iu) / iu)), runtime_s=rt)
+
+
+def charge_pump_pulsed(run_dir: Path, corner: str | Corner, vout: float, icp: float = ICP_NOM,
+                       f: float | None = None, width: float = 20e-9) -> dict:
+    """The UP and DN currents in a transient: UP pulsed alone, then DN pulsed alone, `width`
+    long every 1/f (the reference), OUT held at vout; each current averaged over the middle
+    half of the second pulse (past the switching), and the charge of that whole cycle. The
+    mismatch of the currents is the DC bench's at vout by another method; the charges carry
+    the switches' injection too (the loop's static phase offset, not its frequency)."""
+    cor = _corner(corner)
+    vdd, tr = cor.vdd, 0.2e-9
+    f = PLLDesign().f_ref_hz if f is None else f
+    T = 1 / f
+    t1 = T + T / 4                      # the second pulse's start
+    res = {}
+    for side in ("up", "dn"):
+        on = f"PULSE(0 {vdd} {T / 4:g} {tr:g} {tr:g} {width:g} {T:g})"
+        off = f"PULSE({vdd} 0 {T / 4:g} {tr:g} {tr:g} {width:g} {T:g})"
+        src = {"up": (on, off, "0", f"{vdd}"), "dn": ("0", f"{vdd}", on, off)}[side]
+        body = "\n".join([blocks.charge_pump(), "X1 UP UPB DN DNB OUT ICP VDD 0 pll_cp",
+                          f"VDD VDD 0 {vdd}", f"IREF VDD ICP {icp}", f"VOUT OUT 0 {vout:.6g}",
+                          f"VUP UP 0 {src[0]}", f"VUPB UPB 0 {src[1]}", f"VDN DN 0 {src[2]}",
+                          f"VDNB DNB 0 {src[3]}"])
+        ctl = "\n".join([f"tran {T / 2000:g} {2 * T:g}",
+                         f"meas tran i{side} avg i(VOUT) from={t1 + width / 4:g} "
+                         f"to={t1 + 3 * width / 4:g}",
+                         f"meas tran q{side} integ i(VOUT) from={T:g} to={2 * T:g}"])
+        r, _ = _run(_write(run_dir, f"cpp_{side}", cor, body, ctl))
+        res[side] = (r[f"i{side}"], r[f"q{side}"])
+    i_up, i_dn = res["up"][0], -res["dn"][0]
+    return dict(corner=cor.name, vout=vout, i_up=i_up, i_dn=i_dn,
+                mismatch_pct=100 * (i_up - i_dn) / (0.5 * (i_up + i_dn)),
+                q_up=res["up"][1], q_dn=-res["dn"][1])

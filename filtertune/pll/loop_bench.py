@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ngspice, spec
+from ..filter_bench import ap_phase
 from ..kit import Corner, corner as get_corner
 from . import benches, top, vco
 from .design import PLLDesign
@@ -27,6 +28,10 @@ STEPS_PER_PERIOD = 160   # max tran step = T_ref / STEPS_PER_PERIOD
 # corners: 2 .. 4 mV of ripple locked, 30 .. 480 mV while acquiring; all settled by 15 us,
 # against the 20 us every run took before (issue 14: a third of the lock transients' time).
 SETTLE_PP_V, SETTLE_DRIFT_V, TAIL_US, FIRST_CHECK_US = 0.010, 0.003, 2.0, 4.0
+# VC settled for the lock time's cross-check: within 5 mV of its final value, 1 % of f0 at the
+# VCO's gain (14 MHz/V at tt: 8.2 .. 10.3 MHz over 1.2 .. 1.35 V, vco_tuning)
+VC_SETTLE_V = 0.005
+LOCK_HOLD = 16           # periods in the band that make a lock: 2 us, a loop time constant
 
 
 def _corner(c) -> Corner:
@@ -132,18 +137,18 @@ def vco_tuning(pd: PLLDesign, corner, run_dir: Path, short: bool = True,
 
 # --------------------------------------------------------------------------------------
 def lock_time(edges: np.ndarray, tref: float, t_stop: float) -> float:
-    """End of the last VCO period outside the lock band (spec gate lock_band on
-    |T / T_ref - 1|), the periods staying inside from there to the end of the run; NaN when
-    the run ends unlocked (the last period outside the band, too few periods, or no edge in
-    the last three reference periods)."""
+    """The lock: the start of the first run of LOCK_HOLD periods inside the lock band (spec
+    gate lock_band on |T / T_ref - 1|); NaN when the run ends unlocked (no such run, too few
+    periods, no edge in the last three reference periods) or slips after it (a period outside
+    the band once locked: issue 15, a slip must not read as lock)."""
     per = np.diff(edges)
     if len(per) < 10 or edges[-1] < t_stop - 3 * tref:
         return float("nan")
     bad = np.array([not spec.passes("gates", "lock_band", 100 * abs(x / tref - 1)) for x in per])
-    if bad[-1]:
-        return float("nan")
-    nb = np.nonzero(bad)[0]
-    return float(edges[nb[-1] + 1]) if len(nb) else float(edges[1])
+    for i in range(len(bad) - LOCK_HOLD + 1):
+        if not bad[i:i + LOCK_HOLD].any():
+            return float("nan") if bad[i:].any() else float(edges[i])
+    return float("nan")
 
 
 def _lock_control(tstep: float, t_stop: float) -> str:
@@ -182,7 +187,8 @@ def _lock_control(tstep: float, t_stop: float) -> str:
         "meas tran vcpp pp v(vc) from=$&tavg to=$&tend"])
 
 
-def lock(pd: PLLDesign, corner, run_dir: Path, short: bool = True) -> dict:
+def lock(pd: PLLDesign, corner, run_dir: Path, short: bool = True,
+         steps: int = STEPS_PER_PERIOD) -> dict:
     """Closed loop from a cold start (supply ramp, loop filter at 0 V) to the reference,
     stopped TAIL_US after VC settles (or at the run's longest). lock_time: end of the last
     VCO period outside the lock band (lock_time()). Locked VC and the PLL's supply current
@@ -191,7 +197,7 @@ def lock(pd: PLLDesign, corner, run_dir: Path, short: bool = True) -> dict:
     run_dir = Path(run_dir)
     tref = 1 / pd.f_ref_hz
     t_stop = (SHORT_T_US if short else FULL_T_US) * 1e-6
-    tstep = tref / STEPS_PER_PERIOD
+    tstep = tref / steps
     tr = 1e-9
     body = "\n".join([
         _ramp(cor),
@@ -201,7 +207,8 @@ def lock(pd: PLLDesign, corner, run_dir: Path, short: bool = True) -> dict:
         f"VSAP SAP 0 {cor.vdd / 2:g}",
         f"XPLL REF ICP VCM SIN SAP VC FB VDD VDDS 0 {top.name(pd)}"])
     # the slave's f0 is slave_f0's AC bench at the locked VC: leave its devices out here
-    deck = _deck(run_dir, "lock", cor, top.netlist(pd, with_slave=False), body,
+    tag = "lock" if steps == STEPS_PER_PERIOD else f"lock_{steps}"
+    deck = _deck(run_dir, tag, cor, top.netlist(pd, with_slave=False), body,
                  _lock_control(tstep, t_stop))
     res, rt = _run(deck)
     t_stop = res["tend"]                       # where the run stopped (settled or at t_stop)
@@ -212,7 +219,11 @@ def lock(pd: PLLDesign, corner, run_dir: Path, short: bool = True) -> dict:
     per = np.diff(edges)
     lock_t = lock_time(edges, tref, t_stop)
     tail = per[edges[1:] > t_avg]
+    vc = a[:, 2]
+    off = np.nonzero(np.abs(vc - res["vcl"]) > VC_SETTLE_V)[0]
+    vc_settle = float(t[off[-1] + 1]) if len(off) and off[-1] + 1 < len(t) else float("nan")
     return dict(corner=cor.name, lock_time_us=lock_t * 1e6, vc_locked=res["vcl"],
+                vc_settle_us=vc_settle * 1e6,
                 vc_ripple=res["vcpp"], idd_pll=-res["idd"],
                 f_vco_end=float(1 / tail.mean()) if len(tail) else float("nan"),
                 period_spread_pct=float(100 * np.ptp(tail) / tref) if len(tail) else float("nan"),
@@ -223,7 +234,7 @@ def lock(pd: PLLDesign, corner, run_dir: Path, short: bool = True) -> dict:
 # --------------------------------------------------------------------------------------
 def slave_f0(pd: PLLDesign, vc: float, corner, run_dir: Path, short: bool = True) -> dict:
     """AC of the slave section biased through the same bias block at the locked VC:
-    f0 where its AP phase (relative to low frequency) is -90 deg, and the slave's bias current
+    f0 where its AP phase is -90 deg (filter_bench.ap_phase), and the slave's bias current
     there (the bias the loop runs the slave at)."""
     cor = _corner(corner)
     run_dir = Path(run_dir)
@@ -235,13 +246,43 @@ def slave_f0(pd: PLLDesign, vc: float, corner, run_dir: Path, short: bool = True
         "IIN 0 SIN DC 0 AC 1", f"VAP SAP 0 {vcm:g}", "VIBS IBS IBSX 0",
         f"XS SIN VCM VCM VCM SAP IBSX VDD 0 {pd.slave.name}"])
     ppd = 100 if short else 400
-    ctl = ("op\nlet ibslave = i(vibs)\nprint ibslave\n"
-           f"ac dec {ppd} 100k 100Meg\nlet r = cph(-i(vap))\nlet p = 180/pi*(r - r[0])\n"
-           "meas ac fs when p=-90")
+    ctl = "\n".join(["op", "let ibslave = i(vibs)", "print ibslave",
+                     f"ac dec {ppd} 100k 100Meg", *ap_phase("-i(vap)", "CM", "p"),
+                     "meas ac fs when p=$&pt"])
     deck = _deck(run_dir, "slave", cor, top.netlist(pd, with_pll=False), body, ctl)
     res, rt = _run(deck)
     return dict(corner=cor.name, f0_slave=res["fs"], ib_slave=res["ibslave"],
                 error_pct=100 * (res["fs"] * pd.divider / pd.f_ref_hz - 1), runtime_s=rt)
+
+
+def slave_tran(pd: PLLDesign, vc: float, corner, run_dir: Path, f0: float) -> float:
+    """The slave's f0 by another method than slave_f0's AC: small current sines at 0.95, 1
+    and 1.05 f0 into the slave biased through the bias block at vc, its AP fitted over whole
+    periods (crosscheck.fit), the -90 deg crossing interpolated."""
+    from .. import crosscheck as xc
+    cor = _corner(corner)
+    vcm = cor.vdd / 2
+    freqs = [0.95 * f0, f0, 1.05 * f0]
+    body = "\n".join([
+        f"VDD VDD 0 {cor.vdd:g}", f"VCM VCM 0 {vcm:g}", f"VC VC 0 {vc:.6g}",
+        f"XB VC IB1 IB2 IBI IBS VDD 0 {top.bias_name(pd)}",
+        *(f"V{n} {n} 0 1.0" for n in ("IB1", "IB2", "IBI")),
+        "IIN 0 SIN SIN(0 1u 1meg)", f"VAP SAP 0 {vcm:g}",
+        f"XS SIN VCM VCM VCM SAP IBS VDD 0 {pd.slave.name}"])
+    ctl = []
+    for k, f in enumerate(freqs):
+        ctl += [f"alter @iin[sin] = [ 0 1u {f:.6g} ]",
+                f"tran {1 / (f * xc.STEPS):.6g} {xc.tstop(f, f0):.6g}",
+                "let apw = -i(vap)", f"wrdata sl_{k}.txt apw", "destroy all"]
+    deck = _deck(run_dir, "slave_tran", cor, top.netlist(pd, with_pll=False), body,
+                 "\n".join(ctl))
+    _run(deck)
+    pts = []
+    for k, f in enumerate(freqs):
+        a, _ = _load(deck.parent / f"sl_{k}.txt")
+        _, ph, _ = xc.fit(a[:, 0], a[:, 1], f)
+        pts.append({"f": f, "ap_deg": (ph + 270) % 360 - 270})
+    return xc.f0_from_phase(pts)
 
 
 # --------------------------------------------------------------------------------------
@@ -269,18 +310,26 @@ def vc_for(pd: PLLDesign, corner, run_dir: Path, ib_slave_ua: float) -> float:
     return float(np.interp(ib_slave_ua * 1e-6, b["ib_slave"], b["vc"]))
 
 
-def idd_op(pd: PLLDesign, corner, run_dir: Path, vc: float) -> float:
-    """The PLL's VDD current (A) at the operating point with VC held at vc: an estimate of the
-    supply at lock (the ring at its DC point, the reference held low)."""
+def idd_open(pd: PLLDesign, corner, run_dir: Path, vc: float, t_us: float = 2.0) -> float:
+    """The PLL's VDD current (A) with VC held at vc and the reference running: a transient of
+    t_us from the supply ramp, the current averaged over its last microsecond (the ring
+    oscillating near the reference, the PFD and charge pump switching). An estimate of the
+    supply at lock where the loop has not run (the corner sweep); the operating point is no
+    estimate: its latches and the comparator at threshold gave 2.67 .. 3.20 mA within 40 mV
+    of VC at tt (2.88 at lock)."""
     cor = _corner(corner)
-    body = "\n".join([f"VDD VDD 0 {cor.vdd:g}", f"VDDS VDDS 0 {cor.vdd:g}",
-                      f"VCM VCM 0 {cor.vdd / 2:g}", "VREF REF 0 0", f"IICP VDD ICP {pd.icp_ua:g}u",
-                      f"VCTL VC 0 {vc:.6g}", f"VSIN SIN 0 {cor.vdd / 2:g}",
-                      f"VSAP SAP 0 {cor.vdd / 2:g}",
+    tref = 1 / pd.f_ref_hz
+    tr = 1e-9
+    body = "\n".join([_ramp(cor),
+                      f"VREF REF 0 PULSE(0 {cor.vdd:g} {0.3e-6:g} {tr:g} {tr:g} {tref / 2 - tr:g} "
+                      f"{tref:g})", f"IICP VDD ICP {pd.icp_ua:g}u", f"VCTL VC 0 {vc:.6g}",
+                      f"VSIN SIN 0 {cor.vdd / 2:g}", f"VSAP SAP 0 {cor.vdd / 2:g}",
                       f"XPLL REF ICP VCM SIN SAP VC FB VDD VDDS 0 {top.name(pd)}"])
-    deck = _deck(run_dir, "idd_op", cor, top.netlist(pd, with_slave=False), body,
-                 "op\nlet iddop = -i(VDD)\nprint iddop")
-    return _run(deck)[0]["iddop"]
+    tstep = tref / STEPS_PER_PERIOD
+    ctl = (f"tran {tstep:g} {t_us:g}u 0 {tstep:g} uic\n"
+           f"meas tran iddo avg i(VDD) from={t_us - 1:g}u to={t_us:g}u")
+    deck = _deck(run_dir, "idd_open", cor, top.netlist(pd, with_slave=False), body, ctl)
+    return -_run(deck)[0]["iddo"]
 
 
 # --------------------------------------------------------------------------------------
@@ -310,6 +359,7 @@ def measure(corner, run_dir, short: bool = True, pd: PLLDesign | None = None,
     t0 = time.perf_counter()
     lk = lock(pd, cor, run_dir, short)
     out = dict(lock_time=lk["lock_time_us"], idd_pll=lk["idd_pll"], vc_locked=lk["vc_locked"],
+               vc_settle_us=lk["vc_settle_us"],
                vc_ripple=lk["vc_ripple"], f_vco_end=lk["f_vco_end"],
                lock_runtime_s=lk["runtime_s"])
     if math.isnan(lk["lock_time_us"]):

@@ -1,0 +1,451 @@
+"""Independent second measurements of the reported figures (issue 15), and their comparison.
+
+Every spec row has a PAIR: the second measurement of its figure (another deck, another method)
+and the tolerance it is held to, with the reason the tolerance still catches a factor of 2, a
+swapped edge or sign, and a min reported for a max. `filter_second` and `pll_second` run the
+second measurements of one corner; `compare` holds them against the first and returns, per
+row, the cross-check's name, the agreement and whether it holds.
+
+The filter's second measurements are transient: small sines at fixed frequencies, each fitted
+over whole periods after settling (`fit`), against the AC benches' frequency-domain readings;
+the OTA's gm from an AC bench of the EXCCTA alone against the operating point's; THD from an
+FFT of the same waveforms and from a run at half the step against ngspice's fourier.
+"""
+from __future__ import annotations
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import check, filter as flt, filter_bench as fb, ngspice, spec
+from .design import FilterDesign
+from .kit import Corner
+
+
+@dataclass(frozen=True)
+class Pair:
+    method: str      # the second measurement
+    tol: float       # the largest |first - second| that agrees
+    kind: str        # "abs": in the row's unit; "rel": a fraction of the second
+    why: str         # why the tolerance catches a factor 2, a swapped sign or edge, min for max
+    rel: float = 0.0  # "abs" pairs: plus this fraction of |second| (a figure that scales)
+
+
+# Filter rows by their figure's name without the mode prefix; PLL and Monte Carlo rows by name.
+FILTER_PAIRS = {
+    "f0_tracking": Pair(
+        "f0 from the transient phase of AP at 0.9, 1, 1.1 f0 over gm from an AC bench of the "
+        "OTA alone", 1.0, "abs",
+        "1 % of f0: the fitted phase is good to 0.3 deg, 0.5 %; a factor 2 in gm or f0 is 100 %"),
+    "ap_phase_f0": Pair(
+        "transient phase of AP against the input at the predicted f0", 1.0, "abs",
+        "1 deg: the fit's resolution; an inverted all-pass is 180 deg off"),
+    "ap_flatness": Pair(
+        "max - min of the transient AP amplitudes at 0.1, 1, 3, 10 f0", 0.1, "abs",
+        "0.1 dB + 10 %: four points under-read the AC's continuous max - min by up to 0.05 dB "
+        "here (0.4 .. 1.1 dB figures); the figure doubled is 0.29 dB off at the smallest (TAM, "
+        "tt@lock), min for max turns the sign", rel=0.1),
+    "lp_gain_db": Pair(
+        "transient LP amplitude at 0.1 f0, the first-order roll-off there (0.04 dB) added back",
+        0.2, "abs", "0.2 dB: 2 % of gain; a factor 2 is 6 dB"),
+    "hp_gain_db": Pair(
+        "largest transient HP amplitude at 1, 1.1, 3 and 10 f0 and at the AC's peak frequency",
+        0.2, "abs", "0.2 dB: 2 % of gain; a factor 2 is 6 dB, the band's minimum for its "
+                    "maximum 3 dB (the peak's own frequency is one of the points: without it "
+                    "TIM's peak at 5 f0 read 0.27 dB low)"),
+    "f0_lp_tracking": Pair(
+        "transient LP amplitude at the LP -3 dB frequency, against the AC's DC gain",
+        0.1, "edge", "LP at its edge must read 3 dB under the AC's passband +-0.1 dB (2.3 % "
+                     "of frequency at that slope); the edge doubled reads -7 dB"),
+    "f0_hp_tracking": Pair(
+        "transient HP amplitude at the HP -3 dB frequency, against the AC's passband", 0.1,
+        "edge", "as the LP edge"),
+    "idd_filter": Pair("VDD current averaged over whole periods of the transient at f0",
+                       0.005, "rel", "0.5 %: the small signal moves it less; a factor 2 is 50 %"),
+    "thd": Pair("FFT of the same waveform, and fourier of a run at half the step",
+                0.1, "rel", "10 % of THD: the grids differ; a factor 2 is 50 %"),
+    "thd_amp": Pair("the same interpolation over the FFT's THD", 0.05, "rel",
+                    "5 %: the FFT THD within 10 % moves the 1 % crossing by less"),
+    "ap2_phase_f0": Pair("transient phase of the cascade at the predicted f0", 2.0, "abs",
+                         "2 deg: two fitted sections; an inverted section is 180 deg off"),
+    "f0_min": Pair("AP f0 from the transient phase at the range's lowest bias", 0.01, "rel",
+                   "1 %: as f0_tracking; the wrong end of the range is x4 .. x40 off"),
+    "f0_max": Pair("AP f0 from the transient phase at the range's highest bias", 0.01, "rel",
+                   "1 %: as f0_min"),
+    "f0_tracking_worst": Pair(
+        "the sweep's worst tracking with gm from the OTA bench at that bias", 2.0, "abs",
+        "2 % of f0: at the range's ends the OTA's output mirrors part from their ratio (the "
+        "bench's gm is gamma' gm to the output, the operating point's the pair's: 1.1 % apart "
+        "at 400 uA, tt); a factor 2 is 50 %, max |tracking| for min a smaller figure"),
+}
+PLL_PAIRS = {
+    "slave_master_error": Pair(
+        "slave f0 from the transient phase of its AP at the locked control voltage", 0.3,
+        "abs", "0.3 % of f0: the fit's resolution; a swapped sign is the error twice"),
+    "lock_time": Pair("the same transient at twice the steps per reference period; and the "
+                      "time VC settles within 5 mV of its final value (1 % of f0 at the "
+                      "VCO's gain), within 2 us", 0.25, "lock",
+                      "0.25 us: two reference periods; a slip of the coarse step shows as "
+                      "microseconds; a factor 2 of a 6 .. 11 us lock is 3 us or more"),
+    "cp_mismatch": Pair(
+        "UP-DN charge per reference cycle in a transient at the locked control voltage, "
+        "against the DC mismatch there; the row's worst over the range at least that",
+        0.3, "abs", "0.3 % of Icp: the pulses' charge injection; a factor 2 is 0.5 .. 1 %"),
+    "idd_pll": Pair("a transient of the PLL with VC held at the locked value by a source "
+                    "(loop_bench.idd_open), 2 us from the supply ramp", 0.02, "rel",
+                    "2 %: the ring and the reference at the same frequency, the phases "
+                    "apart; a factor 2 is 50 %"),
+    "slave_master_mc": Pair(
+        "three samples re-run one by one in decks of their own with the same seeds", 1e-4,
+        "rel", "the same draws give the same f0 to 1e-4; another sample is 1 % off"),
+}
+# Each sine settles for 3 periods and 5 time constants of the section (1/(2 pi f0): above f0
+# the start-up transient outlasts 3 periods), then its last 2 periods are fitted.
+SETTLE_PERIODS, SETTLE_TAU, FIT_PERIODS = 3, 5, 2
+STEPS = 100                            # steps per period
+
+
+def fit(t: np.ndarray, y: np.ndarray, f: float, periods: int = FIT_PERIODS
+        ) -> tuple[float, float, float]:
+    """(amplitude, phase in deg against sin(2 pi f t), mean) of y over its last whole
+    periods, least squares on a uniform resampling (ngspice's steps are not uniform)."""
+    t1 = t[-1]
+    t0 = t1 - periods / f
+    tu = np.linspace(t0, t1, periods * STEPS, endpoint=False)
+    yu = np.interp(tu, t, y)
+    w = 2 * math.pi * f * tu
+    a = np.column_stack([np.sin(w), np.cos(w), np.ones_like(w)])
+    (s, c, m), *_ = np.linalg.lstsq(a, yu, rcond=None)
+    return math.hypot(s, c), math.degrees(math.atan2(c, s)), m
+
+
+def tstop(f: float, f0: float) -> float:
+    return max(SETTLE_PERIODS / f, SETTLE_TAU / (2 * math.pi * f0)) + FIT_PERIODS / f
+
+
+def _tran_deck(d: FilterDesign, c: Corner, freqs: list[float], amp: float, f0: float,
+               extra: list[str] = ()) -> str:
+    """One transient per frequency: a sine of amp (A or V) at the input; every output and
+    -i(VDD) kept per frequency (tr_<k>.txt)."""
+    io, q = fb._io(d, c)
+    vin = d.mode in fb.V_IN
+    src, dc = ("vin", c.vdd / 2) if vin else ("iin", 0.0)
+    lines = fb._header(d, c, f"{d.mode} transient second measurements") + [
+        *io, fb._dut(d, "F", "IN", ""), *extra, ".control"]
+    for k, f in enumerate(freqs):
+        lines += [f"alter @{src}[sin] = [ {dc:g} {amp:g} {f:.6g} ]",
+                  f"tran {1 / (f * STEPS):.6g} {tstop(f, f0):.6g}",
+                  *(f"let {o}w = {q[o]}" for o in ("lp", "hp", "ap")), "let iddw = -i(vdd)",
+                  f"wrdata tr_{k}.txt lpw hpw apw iddw", "destroy all"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def tran_points(d: FilterDesign, c: Corner, run_dir: Path, freqs: list[float], f0: float,
+                dut: str | None = None) -> list[dict]:
+    """Per frequency: LP, HP, AP gain (|out/in|, against the mode's H0) in dB, AP phase (deg,
+    less the mode's DC phase, within (-270, 90]) and the mean supply current. f0: the
+    section's, for the settling time."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "dut.spice").write_text(dut or flt.netlist(d))
+    (run_dir / "corner.lib").write_text(c.lib_text())
+    amp = 5e-3 if d.mode in fb.V_IN else 1e-6        # small signal: 5 mV, 1 uA
+    deck = run_dir / "tran.cir"
+    deck.write_text(_tran_deck(d, c, freqs, amp, f0))
+    ngspice.run(deck)
+    h0 = abs(fb.h0(d))
+    out = []
+    for k, f in enumerate(freqs):
+        a = np.loadtxt(run_dir / f"tr_{k}.txt")
+        t = a[:, 0]
+        r = {"f": f}
+        for j, o in enumerate(("lp", "hp", "ap")):
+            g, ph, _ = fit(t, a[:, 1 + 2 * j], f)
+            r[f"{o}_db"] = 20 * math.log10(g / amp / h0)
+            if o == "ap":
+                p = ph - fb.DC_PHASE[d.mode]
+                r["ap_deg"] = (p + 270) % 360 - 270
+        sel = t >= t[-1] - FIT_PERIODS / f
+        r["idd"] = float(np.trapezoid(a[sel, 7], t[sel]) / (t[sel][-1] - t[sel][0]))
+        out.append(r)
+    return out
+
+
+def f0_from_phase(pts: list[dict], target: float = -90.0) -> float:
+    """The frequency where the fitted AP phase crosses target (log-linear between points)."""
+    for a, b in zip(pts, pts[1:]):
+        if (a["ap_deg"] - target) * (b["ap_deg"] - target) <= 0:
+            x = (target - a["ap_deg"]) / (b["ap_deg"] - a["ap_deg"])
+            return math.exp(math.log(a["f"]) + x * (math.log(b["f"]) - math.log(a["f"])))
+    return float("nan")
+
+
+def ota_gm(d: FilterDesign, c: Corner, run_dir: Path, vz: float) -> float:
+    """gm of the OTA from an AC bench of the EXCCTA alone: its X terminals held at VCM, its
+    OTA input ZPP at vz (the filter's operating point) plus the AC source, the current out
+    of O+ into a source at VCM, at 10 kHz."""
+    vcm = c.vdd / 2
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "dut.spice").write_text(flt.netlist(d))
+    (run_dir / "corner.lib").write_text(c.lib_text())
+    holds = [f"V{n} {n} 0 {vcm:g}" for n in ("XP", "XN", "ZPM", "ZPMA", "ZNP", "ZNM", "OP", "OM")]
+    lines = [f"* OTA gm bench: {d.name} at {c.name}", ".include corner.lib",
+             ".include dut.spice", f".temp {c.temp:g}", f"VDD VDD 0 {c.vdd:g}",
+             f"VCM VCM 0 {vcm:g}", f"IB VDD IB {d.ib_ua:g}u", *holds,
+             f"VZPP ZPP 0 DC {vz:.6g} AC 1",
+             f"X1 VCM XP XN ZPP ZPM ZPMA ZNP ZNM OP OM VCM IB VDD 0 {d.name}_exccta",
+             ".control", "ac lin 1 10k 10k", "let gmac = mag(i(vop))", "print gmac",
+             ".endc", ".end", ""]
+    deck = run_dir / "ota.cir"
+    deck.write_text("\n".join(lines))
+    return ngspice.run(deck)["gmac"]
+
+
+def thd_fft(path: Path, f: float, harmonics: int = 10) -> float:
+    """THD (%) of a THD-bench waveform (time, value) by an FFT of its last period resampled
+    uniformly: harmonics 2 .. 10 against the fundamental."""
+    a = np.loadtxt(path)
+    t, y = a[:, 0], a[:, 1]
+    n = 1024
+    tu = np.linspace(t[-1] - 1 / f, t[-1], n, endpoint=False)
+    spec_ = np.abs(np.fft.rfft(np.interp(tu, t, y)))
+    return 100 * math.sqrt(sum(spec_[k] ** 2 for k in range(2, harmonics + 1))) / spec_[1]
+
+
+def hp_peak(bench_dir: Path, figs: dict, ib_ua: float) -> float:
+    """The frequency of HP's largest AC gain from f0 to 10 f0 at ib_ua (the AC bench's Bode
+    file of that bias point; columns f, LP, f, HP, ... in dB): where the transient must look
+    for the peak the row reads, which a fixed grid of points can miss."""
+    k = [p["ib_ua"] for p in figs["sweep"]].index(ib_ua)
+    b = np.loadtxt(Path(bench_dir) / f"bode_{k}.txt")
+    f, hp = b[:, 0], b[:, 3]
+    band = (f >= figs["f0"]) & (f <= 10 * figs["f0"])
+    return float(f[band][np.argmax(hp[band])])
+
+
+def _gm_at(d: FilterDesign, c: Corner, run_dir: Path, pt: dict) -> float:
+    """The OTA bench's gm at a sweep point, times the point's own gm_eff/gm_raw (R1 modes)."""
+    return ota_gm(d.with_(ib_ua=pt["ib_ua"]), c, run_dir, pt["vcz"]) * pt["gm"] / pt["gmraw"]
+
+
+def filter_second(d: FilterDesign, c: Corner, bench_dir: Path, run_dir: Path, figs: dict,
+                  dut: str | None = None) -> dict:
+    """The second measurement of every filter figure of one mode's benches (figs: what
+    filter_bench.measure returned for d at c, its decks in bench_dir), under the figure's name
+    without the mode prefix. dut: an extracted netlist (post-layout: no OTA bench, whose
+    device names are the schematic's; gm then is the schematic's, as the first). Each deck
+    runs in a folder of its own, side by side: the sign-off otherwise waits on them alone."""
+    run_dir = Path(run_dir)
+    f0, fp = figs["f0"], figs["f0_pred"]
+    flp, fhp = fp * (1 + figs["f0_lp_tracking"] / 100), fp * (1 + figs["f0_hp_tracking"] / 100)
+    # the last two: each edge's frequency doubled, for the planted-error tests
+    freqs = [0.1 * f0, 0.9 * f0, f0, 1.1 * f0, 3 * f0, 10 * f0, fp, flp, fhp,
+             hp_peak(bench_dir, figs, d.ib_ua), 2 * flp, 2 * fhp]
+    nom = next(x for x in figs["sweep"] if x["ib_ua"] == d.ib_ua)
+    sweep = "f0_min" in figs                              # the tuning sweep (CM)
+    worst = max(figs["sweep"], key=lambda x: abs(x["track"]))
+    ends = {k: ib for k, ib in (("f0_min", figs.get("ib_valid_min")),
+                                ("f0_max", figs.get("ib_valid_max"))) if sweep and ib == ib}
+    with ThreadPoolExecutor(max_workers=8) as ex:
+        # the main points in three decks of four: the post-layout decks take 6 .. 12 s a point
+        main = [ex.submit(tran_points, d, c, run_dir / f"tran_{k}", freqs[k::3], f0, dut)
+                for k in range(3)]
+        gm_nom = None if dut else ex.submit(_gm_at, d, c, run_dir / "ota", nom)
+        gm_worst = None if dut or not sweep else \
+            ex.submit(_gm_at, d, c, run_dir / "ota_worst", worst)
+        end_f = {k: ex.submit(_f0_at, d.with_(ib_ua=ib), c, run_dir / k, figs, dut)
+                 for k, ib in ends.items()}
+        half = ex.submit(_thd_half_step, d, c, run_dir / "thd_half", dut) \
+            if "thd_curve" in figs else None
+        ap2 = ex.submit(_ap2_phase, d, c, run_dir / "ap2", fp, figs, dut) \
+            if "ap2_phase_f0" in figs else None
+        pts = [None] * len(freqs)
+        for k, m in enumerate(main):
+            pts[k::3] = m.result()
+        p = dict(zip(("f01", "f09", "f0", "f11", "f3", "f10", "fp", "flp", "fhp", "fpk",
+                      "flp2", "fhp2"), pts))
+        gm2 = nom["gm"] if dut else gm_nom.result()
+        roll = 10 * math.log10(1.01)              # a first-order LP at 0.1 f0
+        f0_t = f0_from_phase([p["f09"], p["f0"], p["f11"]])
+        out = {"f0_tracking": 100 * (f0_t / (gm2 / (2 * math.pi * nom["c"])) - 1),
+               "ap_phase_f0": p["fp"]["ap_deg"],
+               "ap_flatness": max(p[k]["ap_db"] for k in ("f01", "f0", "f3", "f10"))
+               - min(p[k]["ap_db"] for k in ("f01", "f0", "f3", "f10")),
+               "lp_gain_db": p["f01"]["lp_db"] + roll,
+               "hp_gain_db": max(p[k]["hp_db"] for k in ("f0", "f11", "f3", "f10", "fpk")),
+               # each edge against the first measurement's own passband gain (its rows check it)
+               "f0_lp_tracking": p["flp"]["lp_db"] - figs["lp_gain_db"],
+               "f0_hp_tracking": p["fhp"]["hp_db"] - figs["hp_gain_db"],
+               "planted": {"f0_lp_tracking x2": p["flp2"]["lp_db"] - figs["lp_gain_db"],
+                           "f0_hp_tracking x2": p["fhp2"]["hp_db"] - figs["hp_gain_db"],
+                           "f0_lp_tracking swapped": p["fhp"]["lp_db"] - figs["lp_gain_db"],
+                           "f0_hp_tracking swapped": p["flp"]["hp_db"] - figs["hp_gain_db"]},
+               "idd_filter": p["f0"]["idd"]}
+        out.update({k: f.result() for k, f in end_f.items()})
+        if sweep:
+            gmw = worst["gm"] if dut else gm_worst.result()
+            out["f0_tracking_worst"] = 100 * (worst["f0ap"] / (gmw / (2 * math.pi * worst["c"]))
+                                              - 1)
+        if half:
+            fm = figs["thd_f0"]
+            amps = [a for a, _ in figs["thd_curve"]]
+            fft = [(a, thd_fft(bench_dir / f"thd_{k}.txt", fm)) for k, a in enumerate(amps)]
+            out["thd"] = max(dict(fft).get(fb.THD_AT[d.mode]), half.result(),
+                             key=lambda x: abs(x / figs["thd"] - 1))   # the further from the first
+            out["thd_amp"] = fb.amp_at_thd(fft)
+        if ap2:
+            out["ap2_phase_f0"] = ap2.result()
+    return out
+
+
+def _f0_at(d: FilterDesign, c: Corner, run_dir: Path, figs: dict, dut: str | None) -> float:
+    """AP f0 from the transient phase at 0.9, 1 and 1.1 of the AC's f0 at d's bias (a point of
+    the sweep)."""
+    f = next(x for x in figs["sweep"] if x["ib_ua"] == d.ib_ua)["f0ap"]
+    return f0_from_phase(tran_points(d, c, run_dir, [0.9 * f, f, 1.1 * f], f, dut))
+
+
+def _setup(run_dir: Path, c: Corner, dut: str) -> Path:
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "dut.spice").write_text(dut)
+    (run_dir / "corner.lib").write_text(c.lib_text())
+    return run_dir
+
+
+def _thd_half_step(d: FilterDesign, c: Corner, run_dir: Path, dut: str | None) -> float:
+    """THD at the row's amplitude from the THD deck at twice the steps per period."""
+    from dataclasses import replace
+    run_dir = _setup(run_dir, c, dut or flt.netlist(d))
+    a = fb.THD_AT[d.mode]
+    form = replace(fb.SHORT, thd_amps_ua=(a,), thd_amps_mv=(a,))
+    deck = run_dir / "thd.cir"
+    deck.write_text(fb.thd_deck(d, c, form, steps=2 * fb.THD_STEPS))
+    _, log = ngspice.run_log(deck)
+    return fb.parse_thd(log)[0][1]
+
+
+def _ap2_phase(d: FilterDesign, c: Corner, run_dir: Path, fp: float, figs: dict,
+               dut: str | None) -> float:
+    """The cascade's transient phase at the predicted f0, less its DC phase (deg)."""
+    second = check.bench_plan(d, d.mode)["ap2"]
+    second = d if second is True else second
+    nets = (dut or flt.netlist(d)) + ("" if second is d else flt.netlist(second))
+    run_dir = _setup(run_dir, c, nets)
+    vin = d.mode in fb.V_IN
+    src, dc, amp = ("vin", c.vdd / 2, 5e-3) if vin else ("iin", 0.0, 1e-6)
+    lines = fb.ap2_circuit(d, c, second) + [
+        ".control", f"alter @{src}[sin] = [ {dc:g} {amp:g} {fp:.6g} ]",
+        f"tran {1 / (fp * STEPS):.6g} {tstop(fp, figs['f0']):.6g}",
+        "let apw = i(vap2)", "wrdata ap2.txt apw", ".endc", ".end", ""]
+    deck = run_dir / "ap2.cir"
+    deck.write_text("\n".join(lines))
+    ngspice.run(deck)
+    a = np.loadtxt(run_dir / "ap2.txt")
+    _, ph, _ = fit(a[:, 0], a[:, 1], fp)
+    return (ph - fb.DC_PHASE[d.mode] + 360) % 360 - 360       # within (-360, 0]
+
+
+# ------------------------------------------------------------------ the loop and the MC
+EDGE_DB = -10 * math.log10(2)          # a -3 dB edge
+VC_SETTLE_US = 2.0                     # lock time against VC's settling: 16 reference periods
+
+
+def lock_fine(corner: str, run_dir: Path) -> float:
+    """The lock time (us) of the same cold-start transient at twice the steps per reference
+    period: a slip or a lock that is the step's shows as a different time. It needs nothing of
+    the first run, so the check starts it first (the longest run of all); lock_time's second
+    measurement is [this, the first run's VC settling time]."""
+    from .pll import loop_bench
+    from .pll.design import PLLDesign
+    return loop_bench.lock(PLLDesign(), corner, Path(run_dir),
+                           steps=2 * loop_bench.STEPS_PER_PERIOD)["lock_time_us"]
+
+
+def pll_second(corner: str, run_dir: Path, figs: dict) -> dict:
+    """The second measurement of the other PLL rows at one corner (figs: loop_bench.measure's),
+    each in a deck of its own, run side by side."""
+    from .pll import benches, loop_bench
+    from .pll.design import PLLDesign
+    pd, run_dir = PLLDesign(), Path(run_dir)
+    vc = figs["vc_locked"]
+    with ThreadPoolExecutor(max_workers=4) as ex:
+        fs = ex.submit(loop_bench.slave_tran, pd, vc, corner, run_dir / "slave", figs["f0_slave"])
+        pulsed = ex.submit(benches.charge_pump_pulsed, run_dir / "cp_pulsed", corner, vc)
+        dc = ex.submit(benches.charge_pump, run_dir / "cp_dc", corner, short=True)
+        idd = ex.submit(loop_bench.idd_open, pd, corner, run_dir / "idd", vc)
+        curve = dc.result()["curve"]
+        return {"slave_master_error": 100 * (fs.result() * pd.divider / pd.f_ref_hz - 1),
+                "cp_mismatch": [pulsed.result()["mismatch_pct"],
+                                float(np.interp(vc, curve["v"], curve["mismatch_pct"]))],
+                "idd_pll": idd.result()}
+
+
+def mc_second(pd, c: Corner, run_dir: Path, mc: dict, samples=(0, 1, 2)) -> dict:
+    """The Monte Carlo's first samples re-run one by one (mc.rerun) beside its own."""
+    from . import mc as mc_
+    again = mc_.rerun(pd, c, run_dir, mc["mc_vc"], mc["mc_seed"], samples)
+    return {"slave_master_mc": [[mc["mc_samples"][k], again[i]] for i, k in enumerate(samples)]}
+
+
+# ------------------------------------------------------------------ comparison
+def pair_of(name: str) -> Pair | None:
+    """The cross-check of a spec row, by its figure."""
+    p = spec.load()["parameters"][name]
+    if name in PLL_PAIRS:
+        return PLL_PAIRS[name]
+    fig = p["figure"]
+    base = fig.split("_", 1)[1] if fig.split("_", 1)[0] in ("cm", "tam", "tim", "vm") else fig
+    return FILTER_PAIRS.get(base)
+
+
+def agree(name: str, first: float | None, second) -> tuple[bool, float]:
+    """Whether the second measurement agrees with the first (both in the figure's units) and
+    the measured disagreement in the pair's units (abs: the row's unit; rel: a fraction)."""
+    pair = pair_of(name)
+    if first is None or second is None or first != first:
+        return False, float("nan")
+    if pair.kind == "edge":                            # dB off -3 at the row's edge
+        dev = abs(second - EDGE_DB)
+        return dev <= pair.tol, dev
+    if pair.kind == "lock":
+        fine, settle = second
+        dev = abs(first - fine)
+        return dev <= pair.tol and abs(first - settle) <= VC_SETTLE_US, dev
+    if name == "cp_mismatch":
+        pulsed, dc = second
+        dev = abs(pulsed - dc)
+        return dev <= pair.tol and first >= abs(dc) - 1e-9, dev
+    if name == "slave_master_mc":
+        dev = max(abs(a / b - 1) for x, y in second for a, b in zip(x, y))
+        return dev <= pair.tol, dev
+    if second != second:
+        return False, float("nan")
+    if pair.kind == "abs":
+        dev = abs(first - second)
+        return dev <= pair.tol + pair.rel * abs(second), dev
+    dev = abs(first / second - 1)
+    return dev <= pair.tol, dev
+
+
+def attach(rows: list, figs: dict) -> list:
+    """The rows with their cross-check where its second measurement ran (figs[key]["xc_<figure>"]):
+    the method, the agreement and whether it holds."""
+    from dataclasses import replace
+    sheet = spec.load()["parameters"]
+    out = []
+    for r in rows:
+        f = figs.get(r.corner) or {}
+        fig = sheet[r.parameter]["figure"]
+        pair = pair_of(r.parameter)
+        if pair is None or f"xc_{fig}" not in f:
+            out.append(r)
+            continue
+        ok, dev = agree(r.parameter, f.get(fig), f[f"xc_{fig}"])
+        out.append(replace(r, crosscheck=pair.method, agreement=dev,
+                           xc="agree" if ok else "disagree"))
+    return out

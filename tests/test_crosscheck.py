@@ -1,0 +1,128 @@
+"""Every reported figure against its second measurement (filtertune/crosscheck.py): at tt, on the
+schematic (the gate's check, both operating points) and after layout (every design the gate
+signs off), each row names its cross-check and agrees with it; and each pair fails on the
+error it exists for (the figure doubled, a sign or edge swapped, min reported for max),
+planted into a copy of the figures."""
+import math
+
+import numpy as np
+import pytest
+
+from conftest import gate_designs
+from filtertune import crosscheck as xc, spec
+
+XC = "tt"                 # the corner the gate cross-checks at
+
+
+def _rows_at(rows):
+    return [r for r in rows if spec.split_key(r["corner"])[0] == XC]
+
+
+def test_fit_and_fft_on_known_signals(tmp_path):
+    """The sine fit reads amplitude and phase, the FFT's THD a known third harmonic, the phase
+    interpolation a first-order all-pass's f0."""
+    f = 1e6
+    t = np.sort(np.random.default_rng(1).uniform(0, 5 / f, 4000))
+    y = 0.3 + 2 * np.sin(2 * math.pi * f * t + math.radians(-37))
+    a, ph, m = xc.fit(t, y, f)
+    assert (a, ph, m) == pytest.approx((2, -37, 0.3), rel=1e-4)
+    tt = np.linspace(0, 3 / f, 3000)
+    p = tmp_path / "thd_known.txt"
+    np.savetxt(p, np.column_stack([tt, np.sin(2 * math.pi * f * tt)
+                                   + 0.01 * np.sin(3 * 2 * math.pi * f * tt)]))
+    assert xc.thd_fft(p, f) == pytest.approx(1.0, rel=1e-3)
+    pts = [{"f": f * k, "ap_deg": -2 * math.degrees(math.atan(k))} for k in (0.9, 1.0, 1.1)]
+    assert xc.f0_from_phase(pts) == pytest.approx(f, rel=2e-3)
+
+
+def test_every_row_at_tt_names_its_cross_check_and_agrees(gate_check):
+    rows = _rows_at(gate_check["rows"])
+    assert {spec.split_key(r["corner"])[1] for r in rows} == {"design", "lock"}
+    missing = [(r["parameter"], r["corner"]) for r in rows if not r["crosscheck"]]
+    assert not missing, missing
+    bad = [(r["parameter"], r["corner"], r["value"], r["agreement"]) for r in rows
+           if r["xc"] != "agree"]
+    assert not bad, bad
+
+
+@pytest.mark.signoff
+def test_post_layout_rows_at_tt_agree_with_their_cross_checks(signed_designs):
+    for name in gate_designs():
+        rows = _rows_at(signed_designs(name)["rows"])
+        assert rows and all(r["crosscheck"] for r in rows), name
+        bad = [(r["parameter"], r["value"], r["agreement"]) for r in rows if r["xc"] != "agree"]
+        assert not bad, (name, bad)
+
+
+# ------------------------------------------------------------------ planted errors
+
+def _plants(name: str, first: float, second, figs: dict, key: str, mode: str):
+    """(label, planted first, second) for each error the row's pair exists for."""
+    pair = xc.pair_of(name)
+    fig = spec.load()["parameters"][name]["figure"]
+    base = fig.split("_", 1)[1] if mode else fig
+    out = []
+    if pair.kind == "edge":
+        planted = figs[key][f"xc_{mode}_planted"]
+        out.append(("edge doubled", first, planted[f"{base} x2"]))
+        if mode == "cm" and key == XC:     # the only section whose LP and HP edges sit apart
+            out.append(("edges swapped", first, planted[f"{base} swapped"]))
+        return out
+    if name == "cp_mismatch":
+        pulsed, dc = second
+        return [("DC figure doubled", first, [pulsed, 2 * dc]),
+                ("sign of the pulsed mismatch swapped", first, [-pulsed, dc]),
+                ("min over the range reported for max", 0.0, second)]
+    if name == "slave_master_mc":
+        return [("another sample's draw", first, [[second[0][0], second[1][1]],
+                                                   [second[1][0], second[0][1]]])]
+    if pair.kind == "lock":
+        return [("doubled", 2 * first, second), ("the slip's later lock", first + 1.0, second)]
+    unit = spec.load()["parameters"][name]["unit"]
+    if "tracking" in base or base in ("slave_master_error",):
+        out += [("f0 doubled", 100 * (2 * (1 + first / 100) - 1), second)]
+        if base == "slave_master_error":
+            out += [("sign swapped", -first, second)]
+    elif unit == "deg":
+        out += [("inverted", first + 180, second), ("sign swapped", -first, second)]
+    elif base == "ap_flatness":
+        out += [("doubled", 2 * first, second), ("min - max", -first, second)]
+    elif base == "hp_gain_db":
+        out += [("doubled", first + 20 * math.log10(2), second),
+                ("min over the band for max", first + xc.EDGE_DB, second)]
+    elif unit == "dB":
+        out += [("doubled", first + 20 * math.log10(2), second)]
+    elif base in ("f0_min", "f0_max"):
+        other = figs[key][fig.replace("min", "max") if "min" in fig else fig.replace("max", "min")]
+        out += [("doubled", 2 * first, second), ("the other end", other, second)]
+    else:                                               # currents, THD, amplitudes
+        out += [("doubled", 2 * first, second)]
+    return out
+
+
+def _check_plants(rows, figs, mode_of):
+    n = 0
+    for r in rows:
+        key, name = r["corner"], r["parameter"]
+        fig = spec.load()["parameters"][name]["figure"]
+        f = figs.get(key) or {}
+        if f"xc_{fig}" not in f or f.get(fig) is None:
+            continue
+        ok, _ = xc.agree(name, f[fig], f[f"xc_{fig}"])
+        assert ok, (name, key)
+        for label, first, second in _plants(name, f[fig], f[f"xc_{fig}"], figs, key,
+                                            mode_of(fig)):
+            assert not xc.agree(name, first, second)[0], (name, key, label)
+            n += 1
+    return n
+
+
+def _mode_of(fig: str) -> str:
+    head = fig.split("_", 1)[0]
+    return head if head in ("cm", "tam", "tim", "vm") else ""
+
+
+def test_planted_error_fails_each_cross_check(gate_check):
+    """Into a copy of the gate's tt figures: each pair's error, each must disagree."""
+    n = _check_plants(_rows_at(gate_check["rows"]), gate_check["figures"], _mode_of)
+    assert n >= len([r for r in _rows_at(gate_check["rows"]) if r["crosscheck"]]), n

@@ -91,6 +91,27 @@ A design is a YAML file of the `FilterDesign` dataclass (`filtertune/design.py`)
 `{w, l, nf}` per device group). Every field is validated: a bad one stops the run with its
 name, value and allowed range, and nothing is written.
 
+## Cross-checks
+
+Every row's figure has a second measurement from another deck and another method
+(`filtertune/crosscheck.py`, the table `FILTER_PAIRS` / `PLL_PAIRS` with each tolerance and the
+reason it catches a factor of 2, a swapped sign or edge, and a min reported for a max): AP f0,
+phase, gains and flatness from small sines fitted over whole periods in a transient; the
+OTA's gm from an AC bench of the EXCCTA alone; THD from an FFT of the THD bench's own waveform
+and from a run at half the step; the supply as a transient average; the slave's f0 from its
+transient phase; the lock at twice the steps per reference period and by VC's settling; the
+charge pump's currents from pulses; the PLL's supply with VC held by a source; three Monte
+Carlo samples re-run one by one. `filtertune check` runs them at tt (`results.json` rows name
+the cross-check and the agreement; a disagreement fails the check), `filtertune signoff` for
+the post-layout rows at tt; `tests/test_crosscheck.py` plants each pair's error into a copy of
+the figures. What the first comparison found and changed (issue 15): the AP phase is read
+absolute, against the mode's DC phase (`filter_bench.DC_PHASE`), so an inverted all-pass shows
+and f0 is no longer high by the phase at the lowest frequency (0.2 % at 10 kHz for the filter
+benches; 2.5 % at 100 kHz for the slave's f0, which moved the slave error at tt from -0.17 % to
+-2.58 %); THD is taken at the section's measured f0, not at gm/(2 pi C); gm is the pair's
+harmonic mean (the pair's small-signal current with the tail an AC open); the lock criterion
+fails on a slip after lock.
+
 ## Sign-off instances
 
 The gate signs off the default section (IB 100 uA, 10 pF), the two instances that differ from
@@ -136,7 +157,7 @@ worktree and runs its fault test: every line must read "fault let through".
 
 | fault | test | check that must catch it | removed in the ablation |
 |---|---|---|---|
-| slave OTA input pair mis-sized (40 %) | `tests/test_mc.py` (`tests/cases/fault_slave_ota.yaml`) | spec row `slave_master_mc` (Monte Carlo) | row limit |
+| slave OTA input pair mis-sized (40 %) | `tests/test_mc.py` (`tests/cases/fault_slave_ota.yaml`) | spec row `slave_master_mc` (Monte Carlo) at fs_125_3v6_ch_rn's lock, where the good pair passes (2.42 %) | row limit |
 | slave OTA input pair mis-sized (40 %), slave biased at the locked VC | `tests/test_pll_loop.py` | spec row `slave_master_error` | row limit |
 | charge-pump mirror 20 % off | `tests/test_pll_loop.py` (`mirror_error=0.2`) | spec row `cp_mismatch` | row limit |
 | key device (ZP+ copy MZPPP, sets alpha_P) drawn 10 % narrow | `tests/test_block_signoff.py` | netgen LVS property comparison | property errors ignored |
@@ -148,6 +169,8 @@ worktree and runs its fault test: every line must read "fault let through".
 | met2 bars 0.135 um apart (one grid step under m2.2; 0.14 passes) | `tests/test_layout_devices.py` | gates `drc_magic`, `drc_klayout` (one violation each) | each gate forced to pass |
 | one DRC error on a deck, an LVS mismatch, CZ 0.1 % under its minimum | `tests/test_block_signoff.py` | `signoff_flow.gates` | |
 | the last VCO period 0.1 % of the band outside it, on each side | `tests/test_pll_loop.py` | lock criterion `loop_bench.lock_time` (gate `lock_band`) | last period not checked |
+| one period slips just out of the band after the loop has held it | `tests/test_pll_loop.py` | lock criterion: no lock | |
+| each figure doubled, its sign or edge swapped, the band's minimum for its maximum, another Monte Carlo sample, planted into a copy of the tt figures | `tests/test_crosscheck.py` | the figure's cross-check (`crosscheck.agree`) | |
 | every limit of `parameters` (at each instance scale), `gates`, `blocks`: 0.1 % past it | `tests/test_spec.py` | `spec.judge`, `spec.passes` | |
 | a corner field edited in a copy of the spec against the decks written | `tests/test_corners.py` | deck-to-spec comparison | |
 | a failing row left out of the unmet list, a listed row that passes | `tests/test_unmet.py` | unmet-list comparison | |
@@ -174,7 +197,9 @@ The open items are the rows of `spec/unmet.yaml` (`filtertune unmet`); the notes
 findings behind some of them.
 
 - The tuning PLL locks at the nine sign-off corners of issue 14 (VCO inverting-stage R 12 kohm,
-  splitter 20/16; slave error -2.12 .. +2.47 %), but its supply exceeds 5 mA at the two hot
+  splitter 20/16; slave error -4.49 .. +0.05 %, read at the slave's absolute AP phase since
+  issue 15: -2.12 .. +2.47 % before, when the phase normalised at 100 kHz read every slave f0
+  2.4 % high and the splitter was trimmed on that reading), but its supply exceeds 5 mA at the two hot
   3.6 V corners where it locks the slave at 103 .. 105 uA, and its acquisition was marginal at
   the old ff_cold corner (ff, -40 C, 3.6 V): about half of the neighbouring loops tried hunted at
   VC = 1.0 V (docs/pll_design.md, "Session 4").

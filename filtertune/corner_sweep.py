@@ -118,7 +118,7 @@ def measure_point(c: Corner, run_dir: Path) -> dict:
     if ib_lock == ib_lock and bias["ib_slave"].max() * 1e6 >= ib_lock:
         vc = float(np.interp(ib_lock * 1e-6, bias["ib_slave"], bias["vc"]))
         loop["vc_lock"] = vc
-        rows["lock"]["idd_pll"] = 1e3 * loop_bench.idd_open(pd, c, run_dir / "idd", vc)
+        rows["lock"]["idd_pll"] = 1e3 * loop_bench.idd_op(pd, c, run_dir / "idd", vc)
     return {"point": c.name, "fet": c.fet, "temp": c.temp, "vdd": c.vdd, "cap": c.cap,
             "res": c.res, "f0_mhz": design["f0ap"] / 1e6, "rows": rows, "loop": loop}
 
@@ -220,9 +220,8 @@ def report(results: list[dict], meta: dict | None = None, study: list | None = N
         "design (IB = 100 uA) and lock (the bias at which the section's f0 is the PLL's "
         "reference, where the loop runs the slave; estimated here, measured by the loop at the "
         "sign-off corners). idd_filter at the lock bias is given per 100 uA of IB; idd_pll is "
-        "the PLL's supply in a 2 us transient with VC held at the lock bias's value and the "
-        "reference running (the lock transient of the check measures it at the sign-off "
-        "corners). A point is named FET_temperature_supply_"
+        "the PLL's supply at its operating point at the lock bias (the lock transient of the "
+        "check measures it at the sign-off corners). A point is named FET_temperature_supply_"
         "MIM_resistor (c: MIM, r: resistor; l, n, h).",
         *([f"Points that failed: " + ", ".join(f"{r['point']} ({r['error']})" for r in failed)]
           if failed else []), "",

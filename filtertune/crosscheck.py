@@ -91,9 +91,13 @@ PLL_PAIRS = {
                       "0.25 us: two reference periods; a slip of the coarse step shows as "
                       "microseconds; a factor 2 of a 6 .. 11 us lock is 3 us or more"),
     "cp_mismatch": Pair(
-        "UP-DN charge per reference cycle in a transient at the locked control voltage, "
-        "against the DC mismatch there; the row's worst over the range at least that",
-        0.3, "abs", "0.3 % of Icp: the pulses' charge injection; a factor 2 is 0.5 .. 1 %"),
+        "UP and DN currents in a transient, each pulsed alone 20 ns every reference period "
+        "into OUT held at the locked control voltage, against the DC mismatch there; the row's "
+        "worst over the range at least that", 0.1, "abs",
+        "0.1 % of Icp: the currents read mid-pulse, past the switching, agree with the DC "
+        "sweep to 0.04 % at tt (the charge of the whole cycle adds the switches' injection, "
+        "2.2 % there: the loop's static phase offset, not this row); the 0.3 % there doubled "
+        "is 0.3 % off, its sign swapped 0.6 %"),
     "idd_pll": Pair("a transient of the PLL with VC held at the locked value by a source "
                     "(loop_bench.idd_open), 2 us from the supply ramp", 0.02, "rel",
                     "2 %: the ring and the reference at the same frequency, the phases "

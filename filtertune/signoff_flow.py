@@ -41,11 +41,15 @@ def wrap_extracted(spice: Path, d: FilterDesign) -> str:
             f"Xext {' '.join(magic_ports)} {d.name}_ext\n.ends {d.name}\n")
 
 
-def _bench(d: FilterDesign, corner: str, run_dir: str, dut: str | None, fixed) -> dict:
-    """The short benches `filtertune check` runs for d's mode; a TAM cascade's second (CM)
+def _bench(d: FilterDesign, corner: str, run_dir: str, dut: str | None, fixed,
+           sweep: bool = True) -> dict:
+    """The short benches `filtertune check` runs for d's mode (without the bias sweep at an
+    operating point other than the design's, as the check); a TAM cascade's second (CM)
     section stays a schematic while the TAM section is the extracted layout."""
+    plan = bench_plan(d, d.mode)
+    plan["sweep"] = plan["sweep"] and sweep
     return filter_bench.measure(d, kit.corner(corner), Path(run_dir), filter_bench.SHORT,
-                                dut=dut, fixed=fixed, **bench_plan(d, d.mode))
+                                dut=dut, fixed=fixed, **plan)
 
 
 def _figs_for_spec(f: dict, d: FilterDesign) -> dict:
@@ -75,13 +79,17 @@ def gates(n_magic: int, n_klayout: int, lvs_ok: bool, cz_ff: float) -> dict[str,
             "cz_cap": spec.passes("gates", "cz_cap", cz_ff)}
 
 
-def _measured_rows(figs: dict, d: FilterDesign, corners) -> tuple[list, list[str]]:
+def _measured_rows(figs: dict, d: FilterDesign, keys, ib: dict | None = None
+                   ) -> tuple[list, list[str]]:
     """The spec rows whose figure the filter benches produce (PLL and Monte Carlo rows are
-    listed as not measured here, never as a pass), and the names of the others."""
-    rows_all = spec.rows({c: _figs_for_spec(figs[c], d) for c in corners},
-                         scales=limit_scales(d))
+    listed as not measured here, never as a pass), and the names of the others. keys: results
+    keys (corner, corner@lock); ib: the bias of each key that is not at the design's, whose
+    limits scale with it (as the check's)."""
+    rows_all = spec.rows({k: _figs_for_spec(figs[k], d) for k in keys}, scales=limit_scales(d),
+                         scales_by={k: limit_scales(d.with_(ib_ua=v))
+                                    for k, v in (ib or {}).items()})
     sheet = spec.load()["parameters"]
-    produced = set(_figs_for_spec(figs[corners[0]], d))
+    produced = set(_figs_for_spec(figs[keys[0]], d))
     rows = [r for r in rows_all if sheet[r.parameter]["figure"] in produced]
     return rows, sorted({r.parameter for r in rows_all if r not in rows})
 
@@ -99,8 +107,10 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
             pre: dict | None = None, xcheck: tuple = ("tt",)) -> dict:
     """Layout, DRC, LVS, RC extraction per extraction style, post-layout benches, and at the
     corners of xcheck the post-layout rows' cross-checks. `pre`: the schematic figures per
-    corner of the same short benches, when a check already has them (they predict the
-    post-layout f0 and give the pre-layout rows); else they run here."""
+    results key of the same short benches, when a check already has them (they predict the
+    post-layout f0 and give the pre-layout rows); else they run here. Its `<corner>@lock`
+    keys (the bias the PLL locked the slave at, `ib_ua`) are benched after layout too, at
+    that bias: the post-layout rows at the operating point where the loop runs the section."""
     out = Path(out_dir).resolve()
     out.mkdir(parents=True, exist_ok=True)
     corners = tuple(corners)
@@ -126,6 +136,10 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
     res: dict = {"name": d.name, "gds": str(gds), "lef": str(lef),
                  "area_um": [w_um, h_um], "k_pairs": blk.k_pairs}
     by_style = styles(corners)
+    locks = {k: f["ib_ua"] for k, f in (pre or {}).items()     # key -> the locked bias (uA)
+             if spec.split_key(k)[1] == "lock" and spec.split_key(k)[0] in corners
+             and f and "ib_ua" in f}
+    keys = (*corners, *sorted(locks))
     # one ngspice per core: more only thrash the caches (the post-layout decks are large)
     with ProcessPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as px, \
             ThreadPoolExecutor(max_workers=3 + len(by_style)) as tx:
@@ -161,26 +175,31 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
                 duts[c] = dut
                 post_f[c] = px.submit(_bench, d, c, str(out / "run" / "post" / c), dut,
                                       filter_bench.fixed_from(pre_of(c)))
+                for k in (k for k in locks if spec.split_key(k)[0] == c):
+                    post_f[k] = px.submit(_bench, d.with_(ib_ua=locks[k]), c,
+                                          str(out / "run" / "post" / k), dut,
+                                          filter_bench.fixed_from(pre[k]), False)
         n_m, msg_m = f_mag.result()
         n_k, msg_k = f_kl.result()
         lv = f_lvs.result()
         t = time.monotonic()
-        pre_figs = {c: pre_of(c) for c in corners}
-        post = {c: post_f[c].result() for c in corners}
+        pre_figs = {**{c: pre_of(c) for c in corners}, **{k: pre[k] for k in locks}}
+        post = {k: post_f[k].result() for k in keys}
         lap("post_layout_benches(wait)", t)
         t = time.monotonic()
-        xc_f = {c: px.submit(_xc, d, c, str(out / "run" / "post" / c),
-                             str(out / "run" / "xc" / c), post[c], duts[c])
-                for c in corners if c in xcheck}
+        xc_f = {k: px.submit(_xc, d.with_(ib_ua=locks.get(k, d.ib_ua)), spec.split_key(k)[0],
+                             str(out / "run" / "post" / k), str(out / "run" / "xc" / k), post[k],
+                             duts[spec.split_key(k)[0]])
+                for k in keys if spec.split_key(k)[0] in xcheck}
         second = {c: f.result() for c, f in xc_f.items()}
         lap("cross-checks", t)
     times["total"] = round(time.monotonic() - t0, 1)
 
     from . import crosscheck
-    rows, not_here = _measured_rows(post, d, corners)
-    rows = crosscheck.attach(rows, {c: {**_figs_for_spec(post[c], d), **second.get(c, {})}
-                                    for c in corners})
-    pre_rows, _ = _measured_rows(pre_figs, d, corners)
+    rows, not_here = _measured_rows(post, d, keys, locks)
+    rows = crosscheck.attach(rows, {k: {**_figs_for_spec(post[k], d), **second.get(k, {})}
+                                    for k in keys})
+    pre_rows, _ = _measured_rows(pre_figs, d, keys, locks)
     measured = [r for r in rows if r.status != "pending"]
     spec_ok = bool(measured) and all(r.status == "pass" for r in measured)
     g = gates(n_m, n_k, lv.ok, min(cz.values()))
@@ -188,7 +207,8 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
                drc_klayout_msgs=msg_k[:50], lvs_ok=lv.ok, lvs_verdict=lv.verdict,
                lvs_property_errors=lv.property_errors, lvs_report=str(lv.report),
                cz_ff=cz, extraction=by_style, gates=g,
-               pre={c: _strip(pre_figs[c]) for c in corners}, post={c: _strip(post[c]) for c in corners},
+               pre={k: _strip(pre_figs[k]) for k in keys}, post={k: _strip(post[k]) for k in keys},
+               lock_bias_ua=locks,
                rows=[r.as_dict() for r in rows], pre_rows=[r.as_dict() for r in pre_rows],
                not_measured=not_here, spec_ok=spec_ok, times=times)
     res["ok"] = all(g.values()) and spec_ok
@@ -221,7 +241,8 @@ def report_md(r: dict, rows) -> str:
         f"| Area | {w:.2f} um x {h:.2f} um = {w * h:.0f} um^2 "
         f"(paper EXCCTA, 180 nm: {pw} x {ph} um = {pw * ph:.0f} um^2, no capacitor) |",
         f"| Post-layout spec rows | {'all pass' if r['spec_ok'] else 'FAIL'} |", "",
-        "## Pre- vs post-layout (RC extracted), IB at the design value", "",
+        "## Pre- vs post-layout (RC extracted), IB at the design value (corner) or at the bias "
+        "the PLL locked the slave at (corner@lock)", "",
         "| corner | f0 pre (MHz) | f0 post (MHz) | shift % | AP flatness pre/post (dB) | "
         "IDD pre/post (uA) |", "|---|---|---|---|---|---|"]
     for c in r["post"]:

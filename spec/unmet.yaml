@@ -947,6 +947,13 @@ open:
     why: generate writes each instance's PLL with a scaled reference, but `check` measures
       the default PLL whatever design it is given; loop filter, splitter and Icp are fixed
     issue: 18
+  - item: the two instances (eff1_low, eff1_high) at the bias their own PLL locks them at, on
+      the schematic and after layout
+    kind: operating point
+    why: the loop is the default section's (`check` measures the default PLL whatever design it
+      is given), so only the default section and its TAM, TIM and VM modes are benched at a lock
+      bias, before and after layout
+    issue: 18
   - item: the 5 V variant
     kind: variant
     why: not built; every design and corner is at 3.3 V (3.0 .. 3.6 V)
@@ -970,6 +977,13 @@ open:
       steps, the transient phase and amplitude fits, the FFT) runs in the gate at tt only, on
       the schematic and after layout, for its 60-minute budget on 2 cores
     issue: 15
+  - item: docs/corners.md re-run with the AP phase and gm read as issue 15 reads them
+    kind: check
+    why: the committed sweep (issue 14) read AP f0 at the phase normalised to 10 kHz (0.2 % high
+      at 100 uA, 1 .. 2 % on f0_min) and gm as the pair's arithmetic mean (the tracking over the
+      bias sweep up to 1.3 % apart); the sign-off set was chosen on it. Issue 16's bias circuit
+      moves every point of it, so it is re-run then, with the style study
+    issue: 16
   - item: acquisition that cannot hunt, with a robustness run (loop values and ring element
       +-20 %, resistor corners)
     kind: operating point

@@ -110,9 +110,11 @@ def signed_designs(gate_check):
 
 
 def _check_figures(figs: dict, d: design.FilterDesign) -> dict:
-    """The check's figures of d's mode per corner, without the mode prefix."""
+    """The check's figures of d's mode per results key, without the mode prefix, and the
+    bias of each operating point the loop set (`ib_ua` of <corner>@lock)."""
     p = f"{d.mode.lower()}_"
-    return {c: {k[len(p):]: v for k, v in f.items() if k.startswith(p)} for c, f in figs.items()}
+    return {c: {**{k[len(p):]: v for k, v in f.items() if k.startswith(p)},
+                **({"ib_ua": f["ib_ua"]} if "ib_ua" in f else {})} for c, f in figs.items()}
 
 
 def row_design(parameter: str, base: str = "eff1") -> str:
@@ -166,9 +168,10 @@ def assert_drc_lvs_clean(r: dict) -> None:
 
 
 def post_layout_failures(r: dict) -> set[tuple[str, str]]:
-    """(parameter, corner) of the post-layout rows out of spec; every corner must be measured."""
+    """(parameter, corner) of the post-layout rows out of spec; every corner must be measured,
+    and every lock bias the check gave the sign-off."""
     measured = [x for x in r["rows"] if x["status"] != "pending"]
-    assert {x["corner"] for x in measured} == set(signoff_flow.CORNERS)
+    assert {x["corner"] for x in measured} == set(signoff_flow.CORNERS) | set(r["lock_bias_ua"])
     return {(x["parameter"], x["corner"]) for x in measured if x["status"] != "pass"}
 
 

@@ -11,7 +11,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import assert_drc_lvs_clean, fresh_layout, listed, post_layout_failures
-from filtertune import signoff, signoff_flow, spec
+from filtertune import kit, signoff, signoff_flow, spec
 from filtertune.design import FilterDesign
 from filtertune.layout import block
 from filtertune.layout.route import L
@@ -66,6 +66,9 @@ def test_nominal_drc_lvs_clean(signed):
 
 
 def test_nominal_post_layout_rows_in_spec(signed, design):
+    """Every post-layout row at every sign-off corner, at the design's bias and at the bias
+    the PLL locked the slave at: in spec, or in the unmet list."""
+    assert set(signed["lock_bias_ua"]) == {f"{c}@lock" for c in kit.SIGNOFF}
     assert post_layout_failures(signed) == {k[2:] for k in listed(design.name, "post-layout")}
     md = (Path(signed["gds"]).parent / "signoff.md").read_text()
     assert "LVS" in md and "Area" in md and "RC extraction" in md

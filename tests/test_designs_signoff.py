@@ -10,6 +10,7 @@ from __future__ import annotations
 import pytest
 
 from conftest import assert_drc_lvs_clean, gate_designs, listed, post_layout_failures
+from filtertune import kit
 from filtertune.design import FilterDesign
 
 pytestmark = pytest.mark.signoff
@@ -38,6 +39,10 @@ def test_design_post_layout_rows(signed):
     d, r = signed
     prefix = "" if d.mode == "CM" else f"{d.mode.lower()}_"
     assert r["rows"] and all(x["parameter"].startswith(prefix) for x in r["rows"])
+    # the default section's modes are benched after layout at the PLL's lock bias too; the
+    # instances have no loop of their own yet (spec/unmet.yaml, issue 18)
+    locked = d.c_pf == FilterDesign().c_pf and d.ib_ua == FilterDesign().ib_ua
+    assert set(r["lock_bias_ua"]) == ({f"{c}@lock" for c in kit.SIGNOFF} if locked else set())
     bad = post_layout_failures(r)
     want = {k[2:] for k in listed(d.name, "post-layout")}
     assert bad == want, sorted(bad ^ want)

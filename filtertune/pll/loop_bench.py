@@ -310,13 +310,29 @@ def vc_for(pd: PLLDesign, corner, run_dir: Path, ib_slave_ua: float) -> float:
     return float(np.interp(ib_slave_ua * 1e-6, b["ib_slave"], b["vc"]))
 
 
+def idd_op(pd: PLLDesign, corner, run_dir: Path, vc: float) -> float:
+    """The PLL's VDD current (A) at the operating point with VC held at vc: the corner sweep's
+    cheap estimate of the supply at lock (the ring at its DC point, the reference held low;
+    its latches and the comparator sit at threshold, so it moves 2.67 .. 3.20 mA within 40 mV
+    of VC at tt). The sign-off corners' figure is the lock transient's, and its cross-check
+    idd_open's: 2 us of transient a point would cost the 405-point sweep hours."""
+    cor = _corner(corner)
+    body = "\n".join([f"VDD VDD 0 {cor.vdd:g}", f"VDDS VDDS 0 {cor.vdd:g}",
+                      f"VCM VCM 0 {cor.vdd / 2:g}", "VREF REF 0 0", f"IICP VDD ICP {pd.icp_ua:g}u",
+                      f"VCTL VC 0 {vc:.6g}", f"VSIN SIN 0 {cor.vdd / 2:g}",
+                      f"VSAP SAP 0 {cor.vdd / 2:g}",
+                      f"XPLL REF ICP VCM SIN SAP VC FB VDD VDDS 0 {top.name(pd)}"])
+    deck = _deck(run_dir, "idd_op", cor, top.netlist(pd, with_slave=False), body,
+                 "op\nlet iddop = -i(VDD)\nprint iddop")
+    return _run(deck)[0]["iddop"]
+
+
 def idd_open(pd: PLLDesign, corner, run_dir: Path, vc: float, t_us: float = 2.0) -> float:
     """The PLL's VDD current (A) with VC held at vc and the reference running: a transient of
     t_us from the supply ramp, the current averaged over its last microsecond (the ring
     oscillating near the reference, the PFD and charge pump switching). An estimate of the
-    supply at lock where the loop has not run (the corner sweep); the operating point is no
-    estimate: its latches and the comparator at threshold gave 2.67 .. 3.20 mA within 40 mV
-    of VC at tt (2.88 at lock)."""
+    supply at lock by another deck and method than the lock transient's average (the
+    cross-check of idd_pll)."""
     cor = _corner(corner)
     tref = 1 / pd.f_ref_hz
     tr = 1e-9

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
@@ -69,7 +70,12 @@ def main(argv: list[str] | None = None) -> int:
             return _sweep(a)
         if a.cmd == "signoff":
             from . import signoff_flow                 # needs magic, netgen, klayout
-            res = signoff_flow.signoff(a.dir / "signoff", design.load(a.dir / "design.yaml"))
+            d = design.load(a.dir / "design.yaml")
+            # after a check of this folder, the sections are benched at its lock biases too
+            figs = a.dir / "figures.json"
+            pre = {k: f for k, f in signoff_flow.check_figures(
+                json.loads(figs.read_text()), d).items() if "@" in k} if figs.exists() else None
+            res = signoff_flow.signoff(a.dir / "signoff", d, pre=pre)
             return 0 if res["ok"] else 1
         if a.cmd == "corners":
             return _corners(a)
@@ -92,7 +98,6 @@ def _floats(text: str) -> list[float]:
 
 
 def _corners(a) -> int:
-    import json
     from . import corner_sweep
     from .kit import Corner
     res = json.loads((a.run / "corners.json").read_text()) if a.report_only else \

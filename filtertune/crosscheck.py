@@ -22,7 +22,7 @@ import numpy as np
 
 from . import check, filter as flt, filter_bench as fb, ngspice, spec
 from .design import FilterDesign
-from .kit import Corner
+from .kit import Corner, write_dut
 
 
 @dataclass(frozen=True)
@@ -153,9 +153,7 @@ def tran_points(d: FilterDesign, c: Corner, run_dir: Path, freqs: list[float], f
     less the mode's DC phase, within (-270, 90]) and the mean supply current. f0: the
     section's, for the settling time."""
     run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "dut.spice").write_text(dut or flt.netlist(d))
-    (run_dir / "corner.lib").write_text(c.lib_text())
+    write_dut(run_dir, dut or flt.netlist(d), c)
     amp = 5e-3 if d.mode in fb.V_IN else 1e-6        # small signal: 5 mV, 1 uA
     deck = run_dir / "tran.cir"
     deck.write_text(_tran_deck(d, c, freqs, amp, f0))
@@ -193,9 +191,7 @@ def ota_gm(d: FilterDesign, c: Corner, run_dir: Path, vz: float) -> float:
     of O+ into a source at VCM, at 10 kHz."""
     vcm = c.vdd / 2
     run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "dut.spice").write_text(flt.netlist(d))
-    (run_dir / "corner.lib").write_text(c.lib_text())
+    write_dut(run_dir, flt.netlist(d), c)
     holds = [f"V{n} {n} 0 {vcm:g}" for n in ("XP", "XN", "ZPM", "ZPMA", "ZNP", "ZNM", "OP", "OM")]
     lines = [f"* OTA gm bench: {d.name} at {c.name}", ".include corner.lib",
              ".include dut.spice", f".temp {c.temp:g}", f"VDD VDD 0 {c.vdd:g}",
@@ -314,11 +310,8 @@ def _f0_at(d: FilterDesign, c: Corner, run_dir: Path, figs: dict, dut: str | Non
 
 
 def _setup(run_dir: Path, c: Corner, dut: str) -> Path:
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "dut.spice").write_text(dut)
-    (run_dir / "corner.lib").write_text(c.lib_text())
-    return run_dir
+    write_dut(run_dir, dut, c)
+    return Path(run_dir)
 
 
 def _thd_half_step(d: FilterDesign, c: Corner, run_dir: Path, dut: str | None) -> float:

@@ -18,7 +18,7 @@ from . import active_r, exccta
 from . import filter as flt
 from . import ngspice, spec
 from .design import IB_MAX_UA, IB_MIN_UA, FilterDesign
-from .kit import Corner
+from .kit import Corner, write_dut
 
 V_IN = {"TAM", "VM"}       # voltage input at Y
 V_OUT = {"TIM", "VM"}      # voltage outputs across R2
@@ -267,9 +267,8 @@ def write_benches(d: FilterDesign, c: Corner, run_dir: Path, form: Form = SHORT,
     duts = [d] + ([second] if ap2 and second is not d else [])
     # a post-layout dut is the extracted section only: a different second section of the
     # cascade (TAM into CM) still comes from its schematic
-    (run_dir / "dut.spice").write_text((dut + "".join(flt.netlist(x) for x in duts[1:])) if dut
-                                       else "".join(flt.netlist(x) for x in duts))
-    (run_dir / "corner.lib").write_text(c.lib_text())
+    write_dut(run_dir, (dut + "".join(flt.netlist(x) for x in duts[1:])) if dut
+              else "".join(flt.netlist(x) for x in duts), c)
     texts = {"ac": ac_deck(d, c, form, fixed, ib_sweep(d, form) if sweep else [d.ib_ua])}
     if ap2:
         texts["ap2"] = ap2_deck(d, c, form, fixed, second)
@@ -293,9 +292,7 @@ def _points(ac: dict, ibs: list[float]) -> list[dict]:
 def ac_points(d: FilterDesign, c: Corner, run_dir: Path, ibs: list[float],
               form: Form = SHORT) -> list[dict]:
     """The AC deck alone at the bias points given (uA): one `sweep` entry per point."""
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "dut.spice").write_text(flt.netlist(d))
-    (run_dir / "corner.lib").write_text(c.lib_text())
+    write_dut(run_dir, flt.netlist(d), c)
     deck = run_dir / "ac.cir"
     deck.write_text(ac_deck(d, c, form, None, list(ibs)))
     return _points(ngspice.run(deck), list(ibs))

@@ -27,7 +27,7 @@ from . import filter as flt
 from . import ngspice
 from .design import DesignError
 from .filter_bench import ap_phase
-from .kit import Corner
+from .kit import Corner, write_dut
 
 FIGURES = ("slave_master_mc",)   # spec figures this bench measures
 # Sample k of seed S draws with ngspice seed S * SEED_STRIDE + k, so two seeds give disjoint
@@ -80,10 +80,8 @@ def run(pd, c: Corner, run_dir: Path, vc: float, runs: int = 30, seed: int = 1) 
     the error without mismatch."""
     from .pll import top
     validate(runs, seed)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "corner.lib").write_text(c.with_mismatch().lib_text())
-    (run_dir / "dut.spice").write_text(flt.netlist(pd.section) + flt.netlist(pd.slave)
-                                       + top.bias_subckt(pd))
+    write_dut(run_dir, flt.netlist(pd.section) + flt.netlist(pd.slave) + top.bias_subckt(pd),
+              c.with_mismatch())
     path = run_dir / "mc.cir"
     path.write_text(deck(pd, c, vc, runs, seed))
     _, log = ngspice.run_log(path)
@@ -112,10 +110,8 @@ def rerun(pd, c: Corner, run_dir: Path, vc: float, seed: int, samples: tuple[int
     out = []
     for k in samples:
         d = Path(run_dir) / f"sample_{k}"
-        d.mkdir(parents=True, exist_ok=True)
-        (d / "corner.lib").write_text(c.with_mismatch().lib_text())
-        (d / "dut.spice").write_text(flt.netlist(pd.section) + flt.netlist(pd.slave)
-                                     + top.bias_subckt(pd))
+        write_dut(d, flt.netlist(pd.section) + flt.netlist(pd.slave) + top.bias_subckt(pd),
+                  c.with_mismatch())
         text = deck(pd, c, vc, 1, seed)
         text = text.replace(f"let s = {seed * SEED_STRIDE} + k", f"let s = {seed * SEED_STRIDE + k}")
         (d / "mc.cir").write_text(text)

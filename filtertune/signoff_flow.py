@@ -103,6 +103,15 @@ def _xc(d: FilterDesign, corner: str, bench_dir: str, run_dir: str, figs: dict, 
     return {f"xc_{d.mode.lower()}_{k}": v for k, v in second.items()}
 
 
+def check_figures(figs: dict, d: FilterDesign) -> dict:
+    """A check's figures (figures.json) of d's mode per results key, without the mode prefix,
+    and the bias of each operating point the loop set (`ib_ua` of <corner>@lock): signoff's
+    `pre`."""
+    p = f"{d.mode.lower()}_"
+    return {c: {**{k[len(p):]: v for k, v in f.items() if k.startswith(p)},
+                **({"ib_ua": f["ib_ua"]} if "ib_ua" in f else {})} for c, f in figs.items()}
+
+
 def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int | None = None,
             pre: dict | None = None, xcheck: tuple = ("tt",)) -> dict:
     """Layout, DRC, LVS, RC extraction per extraction style, post-layout benches, and at the

@@ -107,6 +107,15 @@ spec:
   why: extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi
     C) at the cold corners (hrhc extraction)
   issue: 16
+- parameter: f0_tracking
+  corner: sf_m40_3v0_cl_rn@lock
+  design: eff1
+  stage: post-layout
+  measured: -10.36
+  why: 'extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi
+    C) at the cold corners (hrhc extraction): -4.9 % after layout at the lock bias (40 uA) as at 100
+    uA (-5.6 %)'
+  issue: 16
 - parameter: hp_gain
   corner: ff_125_3v6_cl_rn
   design: eff1
@@ -116,12 +125,36 @@ spec:
     adds HP peaking (hrhc extraction)'
   issue: 16
 - parameter: hp_gain
+  corner: ff_125_3v6_cl_rn@lock
+  design: eff1
+  stage: post-layout
+  measured: 1.454
+  why: at the lock bias (39 .. 71 uA here) the mirrors' cascodes lose Vds and the HP peaks 0.2 dB
+    more than at 100 uA; the extracted loop adds 0.19 .. 0.25 dB more (hrhc)
+  issue: 16
+- parameter: hp_gain
   corner: ff_27_3v6_cl_rn
   design: eff1
   stage: post-layout
   measured: 1.053
   why: 'the highest f0 (ff, 3.6 V, low MIM) against the loop''s parasitic poles: the layout''s capacitance
     adds HP peaking (hrhc extraction)'
+  issue: 16
+- parameter: hp_gain
+  corner: ff_27_3v6_cl_rn@lock
+  design: eff1
+  stage: post-layout
+  measured: 1.261
+  why: at the lock bias (39 .. 71 uA here) the mirrors' cascodes lose Vds and the HP peaks 0.2 dB
+    more than at 100 uA; the extracted loop adds 0.19 .. 0.25 dB more (hrhc)
+  issue: 16
+- parameter: hp_gain
+  corner: fs_m40_3v6_cl_rn@lock
+  design: eff1
+  stage: post-layout
+  measured: 1.148
+  why: at the lock bias (39 .. 71 uA here) the mirrors' cascodes lose Vds and the HP peaks 0.2 dB
+    more than at 100 uA; the extracted loop adds 0.19 .. 0.25 dB more (hrhc)
   issue: 16
 - parameter: f0_max
   corner: fs_125_3v0_ch_rn
@@ -270,8 +303,8 @@ spec:
   stage: schematic
   measured: 10.32
   why: 'the lock bias at -40 C (39 .. 55 uA): the mirrors'' mismatch at low current (sigma 1.7 ..
-    2.1 %) on top of the systematic error (-2.3 .. -4.5 %, read at the absolute AP phase since
-    issue 15)'
+    2.1 %) on top of the systematic error (-2.3 .. -4.5 %, read at the absolute AP phase since issue
+    15)'
   issue: 16
 - parameter: slave_master_mc
   corner: sf_m40_3v0_ch_rn@lock
@@ -279,8 +312,8 @@ spec:
   stage: schematic
   measured: 7.643
   why: 'the lock bias at -40 C (39 .. 55 uA): the mirrors'' mismatch at low current (sigma 1.7 ..
-    2.1 %) on top of the systematic error (-2.3 .. -4.5 %, read at the absolute AP phase since
-    issue 15)'
+    2.1 %) on top of the systematic error (-2.3 .. -4.5 %, read at the absolute AP phase since issue
+    15)'
   issue: 16
 - parameter: slave_master_mc
   corner: sf_m40_3v0_cl_rn@lock
@@ -288,8 +321,8 @@ spec:
   stage: schematic
   measured: 10.98
   why: 'the lock bias at -40 C (39 .. 55 uA): the mirrors'' mismatch at low current (sigma 1.7 ..
-    2.1 %) on top of the systematic error (-2.3 .. -4.5 %, read at the absolute AP phase since
-    issue 15)'
+    2.1 %) on top of the systematic error (-2.3 .. -4.5 %, read at the absolute AP phase since issue
+    15)'
   issue: 16
 - parameter: slave_master_mc
   corner: tt@lock
@@ -838,11 +871,35 @@ spec:
   why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
   issue: 16
 - parameter: tim_hp_gain
+  corner: ff_125_3v6_cl_rn@lock
+  design: eff1_tim
+  stage: post-layout
+  measured: 1.353
+  why: at the lock bias (39 .. 71 uA here) the mirrors' cascodes lose Vds and the HP peaks 0.3 dB
+    more than at 100 uA; the extracted AP and R2 nodes add 0.39 .. 0.47 dB more (hrhc)
+  issue: 16
+- parameter: tim_hp_gain
+  corner: ff_27_3v6_cl_rn@lock
+  design: eff1_tim
+  stage: post-layout
+  measured: 1.225
+  why: at the lock bias (39 .. 71 uA here) the mirrors' cascodes lose Vds and the HP peaks 0.3 dB
+    more than at 100 uA; the extracted AP and R2 nodes add 0.39 .. 0.47 dB more (hrhc)
+  issue: 16
+- parameter: tim_hp_gain
   corner: fs_m40_3v6_cl_rn
   design: eff1_tim
   stage: post-layout
   measured: 1.108
   why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
+  issue: 16
+- parameter: tim_hp_gain
+  corner: fs_m40_3v6_cl_rn@lock
+  design: eff1_tim
+  stage: post-layout
+  measured: 1.557
+  why: at the lock bias (39 .. 71 uA here) the mirrors' cascodes lose Vds and the HP peaks 0.3 dB
+    more than at 100 uA; the extracted AP and R2 nodes add 0.39 .. 0.47 dB more (hrhc)
   issue: 16
 - parameter: tim_hp_gain
   corner: fs_m40_3v6_cl_rn@lock

@@ -102,19 +102,11 @@ def signed_designs(gate_check):
             if out.exists():
                 shutil.rmtree(out)
             same = d.with_(name="x") == check.mode_design(designs["eff1"], d.mode).with_(name="x")
-            pre = _check_figures(gate_check["figures"], d) if same else None
+            pre = signoff_flow.check_figures(gate_check["figures"], d) if same else None
             cache[name] = signoff_flow.signoff(out, d, pre=pre)
             _state.setdefault("signoff", {})[name] = cache[name]
         return cache[name]
     return get
-
-
-def _check_figures(figs: dict, d: design.FilterDesign) -> dict:
-    """The check's figures of d's mode per results key, without the mode prefix, and the
-    bias of each operating point the loop set (`ib_ua` of <corner>@lock)."""
-    p = f"{d.mode.lower()}_"
-    return {c: {**{k[len(p):]: v for k, v in f.items() if k.startswith(p)},
-                **({"ib_ua": f["ib_ua"]} if "ib_ua" in f else {})} for c, f in figs.items()}
 
 
 def row_design(parameter: str, base: str = "eff1") -> str:

@@ -15,6 +15,7 @@ import yaml
 
 from filtertune import active_r, check, corner_sweep, crosscheck, devchar, filter_bench, kit, mc, \
     ngspice, signoff, signoff_flow, spec
+from filtertune import filter as flt
 from filtertune.design import FilterDesign
 from filtertune.pll import benches, loop_bench
 from filtertune.pll.design import PLLDesign
@@ -138,6 +139,138 @@ def test_every_deck_runs_at_its_spec_corner(decks):
     for n in ("mc", "cp_mc"):                       # Monte Carlo decks draw mismatch
         assert ".param MC_MM_SWITCH=1" in _text(paths[n]), n
     assert ".param MC_MM_SWITCH=0" in _text(paths["lock"])
+    # unit FETs merged into m=N instances only where mismatch is off (kit.merged)
+    dut = lambda n: (paths[n].parent / "dut.spice").read_text()
+    assert " m=" in dut("lock") and " m=" in dut("filter_CM_ac")
+    assert " m=" not in dut("mc") and " m=" not in dut("xc_mc")
+
+
+def test_merged_netlist_keeps_what_differs():
+    """kit.merged: FETs alike in every node and size become one m=N instance; FETs that differ
+    in a node or a size, MIM plates and other subcircuits' devices stay as they are."""
+    text = "\n".join([
+        ".subckt a D G S", "XM1_0 D G S S sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1",
+        "XM1_1 D G S S sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1",
+        "XM2 D G D S sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1",
+        "XM3 D G S S sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 nf=1",
+        "XC1_0 D S sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+        "XC1_1 D S sky130_fd_pr__cap_mim_m3_1 w=10 l=10", ".ends a",
+        ".subckt b D G S", "XM1_0 D G S S sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1", ".ends b"])
+    out = kit.merged(text).splitlines()
+    assert out[1] == "XM1_0 D G S S sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 m=2"
+    assert out[2:9] == text.splitlines()[3:10]
+
+
+@pytest.mark.sim
+def test_merged_section_solves_as_its_units(tmp_path):
+    """The default section's AC bench with its unit FETs merged (as every bench without
+    mismatch writes it) and as separate instances: the same supply current, OTA gm and f0."""
+    d, c = FilterDesign(), kit.corner("tt")
+    merged = filter_bench.ac_points(d, c, tmp_path / "merged", [100.0])[0]
+    assert " m=" in (tmp_path / "merged" / "dut.spice").read_text()
+    run = tmp_path / "units"
+    run.mkdir()
+    (run / "dut.spice").write_text(flt.netlist(d))            # the unit FETs as generated
+    (run / "corner.lib").write_text(c.lib_text())
+    (run / "ac.cir").write_text(filter_bench.ac_deck(d, c, filter_bench.SHORT, None, [100.0]))
+    units = filter_bench._points(ngspice.run(run / "ac.cir"), [100.0])[0]
+    for k in ("idd", "gm", "f0ap"):
+        assert merged[k] == pytest.approx(units[k], rel=1e-6), k
+
+
+def _text(deck: Path) -> str:
+    """The deck with its corner.lib include spliced in."""
+    t = deck.read_text()
+    lib = deck.parent / "corner.lib"
+    return t.replace(".include corner.lib", lib.read_text()) if lib.exists() else t
+
+
+def _last_number(s: str) -> float:
+    return float(re.findall(r"[-+]?\d*\.?\d+(?:[eE][-+]?\d+)?", s)[-1])
+
+
+def mismatches(name: str, text: str, corner: str, sheet: dict) -> list[str]:
+    """What in one deck differs from the spec table's corner (empty: it agrees)."""
+    c = sheet["corners"][corner]
+    cont = kit.combined_dir() / "continuous"
+    bad = []
+    for kind in ("fet", "cap", "res"):
+        inc = re.findall(rf"^\.include\s+(\S*parameters_{kind}_(\w+)\.spice)", text, re.M)
+        if [x[1] for x in inc] != [c[kind]] or not inc[0][0].startswith(str(cont)):
+            bad.append(f"{name}: {kind} corner {[x[1] for x in inc]} != {c[kind]}")
+    temps = [float(x) for x in re.findall(r"^\.temp\s+(\S+)", text, re.M)]
+    if temps != [float(c["temperature"])]:
+        bad.append(f"{name}: .temp {temps} != {c['temperature']}")
+    for src, want in (("VDD", c["vdd"]), ("VCM", c["vdd"] / 2)):
+        lines = re.findall(rf"^{src}\s+{src}\s+0\s+(.*)$", text, re.M)
+        if lines and any(abs(_last_number(x.replace(")", "")) - want) > 1e-9 for x in lines):
+            bad.append(f"{name}: {src} {lines} != {want}")
+    if name not in ("devchar", "active_r_fit") and not re.search(r"^VDD\s+VDD\s+0\s", text, re.M):
+        bad.append(f"{name}: no VDD source")
+    return bad
+
+
+@pytest.fixture(scope="module", params=kit.SIGNOFF)
+def decks(request, tmp_path_factory):
+    mp = pytest.MonkeyPatch()        # the ngspice stub only while the decks are written
+    try:
+        paths = _decks(request.param, tmp_path_factory.mktemp(request.param), mp)
+    finally:
+        mp.undo()
+    return request.param, paths
+
+
+def test_every_deck_runs_at_its_spec_corner(decks):
+    corner, paths = decks
+    sheet = _spec_file()
+    bad = [m for n, p in paths.items() for m in mismatches(n, _text(p), corner, sheet)]
+    assert not bad, bad
+    for n in ("mc", "cp_mc"):                       # Monte Carlo decks draw mismatch
+        assert ".param MC_MM_SWITCH=1" in _text(paths[n]), n
+    assert ".param MC_MM_SWITCH=0" in _text(paths["lock"])
+    # unit FETs merged into m=N instances only where mismatch is off (kit.merged)
+    dut = lambda n: (paths[n].parent / "dut.spice").read_text()
+    assert " m=" in dut("lock") and " m=" in dut("filter_CM_ac")
+    assert " m=" not in dut("mc") and " m=" not in dut("xc_mc")
+
+
+def test_merged_netlist_keeps_what_differs():
+    """kit.merged: FETs alike in every node and size become one m=N instance; FETs that differ
+    in a node or a size, MIM plates and other subcircuits' devices stay as they are."""
+    text = "\n".join([
+        ".subckt a D G S", "XM1_0 D G S S sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1",
+        "XM1_1 D G S S sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1",
+        "XM2 D G D S sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1",
+        "XM3 D G S S sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 nf=1",
+        "XC1_0 D S sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+        "XC1_1 D S sky130_fd_pr__cap_mim_m3_1 w=10 l=10", ".ends a",
+        ".subckt b D G S", "XM1_0 D G S S sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1", ".ends b"])
+    out = kit.merged(text).splitlines()
+    assert out[1] == "XM1_0 D G S S sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 m=2"
+    assert out[2:9] == text.splitlines()[3:10]
+
+
+@pytest.mark.sim
+def test_merged_section_solves_as_its_units(tmp_path):
+    """The default section's operating point with its unit FETs as separate instances and
+    merged: the same supply current and OTA gm (to 1e-9)."""
+    d, c = FilterDesign(), kit.corner("tt")
+    out = {}
+    for tag, lib in (("units", c.with_mismatch()), ("merged", c)):
+        pts = filter_bench.ac_points(d, lib if tag == "merged" else c, tmp_path / tag, [100.0]) \
+            if tag == "merged" else None
+        out[tag] = pts
+    # the units' deck: the same AC bench on the netlist written without merging
+    run = tmp_path / "units2"
+    run.mkdir()
+    (run / "dut.spice").write_text(flt.netlist(d))
+    (run / "corner.lib").write_text(c.lib_text())
+    (run / "ac.cir").write_text(filter_bench.ac_deck(d, c, filter_bench.SHORT, None, [100.0]))
+    units = filter_bench._points(ngspice.run(run / "ac.cir"), [100.0])[0]
+    merged = out["merged"][0]
+    assert " m=" in (tmp_path / "merged" / "dut.spice").read_text()
+    for k in ("idd", "gm", "f0ap"):
+        assert merged[k] == pytest.approx(units[k], rel=1e-9), k
 
 
 @pytest.mark.parametrize("key,value", [("temperature", 100), ("vdd", 3.1), ("fet", "tt"),

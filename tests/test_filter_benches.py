@@ -24,7 +24,7 @@ def test_default_check_at_every_corner(gate_check):
     for c in kit.SIGNOFF:     # the lock bias is the slave's, read from the loop (to 1 nA)
         if "ib_slave" in gate_check["figures"][c]:
             assert gate_check["figures"][f"{c}@lock"]["ib_ua"] == \
-                pytest.approx(1e6 * gate_check["figures"][c]["ib_slave"], abs=5e-4)
+                round(1e6 * gate_check["figures"][c]["ib_slave"], 3)
     failing = failing_rows(rows, {})
     assert gate_check["code"] == (1 if failing else 0)
     assert all(r["value"] is not None for r in rows if r["status"] == "pass")

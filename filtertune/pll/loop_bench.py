@@ -15,7 +15,7 @@ import numpy as np
 
 from .. import ngspice, spec
 from ..filter_bench import ap_phase
-from ..kit import Corner, corner as get_corner
+from ..kit import Corner, corner as get_corner, write_dut
 from . import benches, top, vco
 from .design import PLLDesign
 
@@ -40,9 +40,7 @@ def _corner(c) -> Corner:
 
 def _deck(run_dir: Path, tag: str, cor: Corner, netlist: str, body: str, ctl: str) -> Path:
     d = Path(run_dir) / tag
-    d.mkdir(parents=True, exist_ok=True)
-    (d / "dut.spice").write_text(netlist)
-    (d / "corner.lib").write_text(cor.lib_text())
+    write_dut(d, netlist, cor)
     deck = d / "bench.cir"
     # Gear integration: with the default trapezoidal rule the PFD's edges rang (FB and DN
     # alternating in sign every step) and the solver walked VC from 0.9 V to 5.3 V within

@@ -54,7 +54,8 @@ every row's worst point of that sweep (nine corners; `tests/test_corners.py` hol
 committed sweep), each paired with the extraction style that moves its rows the wrong way.
 Every filter row is held at the design's bias and at the bias the PLL locks the slave at, at
 each corner (`<corner>@lock` in the results; the spec table's `operating_points` and each row's
-`bias:`); the Monte Carlo runs there, through the PLL's own V-to-I and splitter. The tuning
+`bias:`), on the schematic and, for the default section in every mode, after layout (the two
+instances have no loop of their own yet: a row of the unmet list); the Monte Carlo runs there, through the PLL's own V-to-I and splitter. The tuning
 range (f0_min, f0_max) is read at the ends of the bias range in which the gain and flatness rows
 pass.
 
@@ -68,6 +69,7 @@ filtertune check build/default --mc 30 --seed 7                   # master-slave
 filtertune check build/default --full                             # full bench forms
 filtertune datasheet build/default                                # datasheet.md + PNG plots
 filtertune signoff build/default                                  # DRC x2, LVS, RC extraction, post-layout
+                                                                  #   (also at the lock biases of a check of the folder)
 filtertune generate configs/default.yaml --out build/many --f0 4e6,7e6,11e6   # C and IB per target
 filtertune sweep configs/default.yaml --f0 4e6,7e6,11e6 --out build/many [--scheduler tcp://HOST:8786]
 filtertune corners [--styles]                                     # corner sweep -> docs/corners.md
@@ -80,7 +82,10 @@ and moves it into place only when every view is complete. `views/` holds the def
 netlist and LEF (`make views` refreshes them; a test fails when they are stale).
 
 `check` runs every (corner, mode) bench, the PLL and the Monte Carlo in parallel processes, one ngspice
-each (the model library loads once per deck; a sweep or Monte Carlo loops inside one deck), prints
+each (the model library loads once per deck; a sweep or Monte Carlo loops inside one deck; a
+deck without mismatch gets the netlist's unit FETs merged into `m=N` instances, `kit.merged`:
+exact there, and the tt lock transient took 233 s against 1071 s; the Monte Carlo keeps them
+apart, as each unit draws its own mismatch), prints
 progress and one table, writes `results.json` (parameter, corner, value, unit, min, max, hand,
 brief, status) and `figures.json`, and exits 1 when any measured figure fails its limit, 2 on a bad
 input or a missing tool. A design file may carry a `slave:` section of field overrides for the
@@ -101,10 +106,11 @@ OTA's gm from an AC bench of the EXCCTA alone; THD from an FFT of the THD bench'
 and from a run at half the step; the supply as a transient average; the slave's f0 from its
 transient phase; the lock at twice the steps per reference period and by VC's settling; the
 charge pump's currents from pulses; the PLL's supply with VC held by a source; three Monte
-Carlo samples re-run one by one. `filtertune check` runs them at tt (`results.json` rows name
-the cross-check and the agreement; a disagreement fails the check), `filtertune signoff` for
-the post-layout rows at tt; `tests/test_crosscheck.py` plants each pair's error into a copy of
-the figures. What the first comparison found and changed (issue 15): the AP phase is read
+Carlo samples re-run one by one. `filtertune check` runs them at tt and tt@lock (`results.json`
+rows name the cross-check and the agreement; a disagreement fails the check), `filtertune
+signoff` for the post-layout rows there; the other eight sign-off corners are a row of the
+unmet list (the 60-minute budget). `tests/test_crosscheck.py` plants each pair's error into a
+copy of the figures. What the first comparison found and changed (issue 15): the AP phase is read
 absolute, against the mode's DC phase (`filter_bench.DC_PHASE`), so an inverted all-pass shows
 and f0 is no longer high by the phase at the lowest frequency (0.2 % at 10 kHz for the filter
 benches; 2.5 % at 100 kHz for the slave's f0, which moved the slave error at tt from -0.17 % to

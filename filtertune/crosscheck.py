@@ -76,7 +76,8 @@ FILTER_PAIRS = {
     "f0_max": Pair("AP f0 from the transient phase at the range's highest bias", 0.01, "rel",
                    "1 %: as f0_min"),
     "f0_tracking_worst": Pair(
-        "the sweep's worst tracking with gm from the OTA bench at that bias", 2.0, "abs",
+        "the sweep's worst point: AP f0 from the transient phase at 0.9, 1, 1.1 f0 over gm "
+        "from the OTA bench at that bias (after layout: the schematic's gm)", 2.0, "abs",
         "2 % of f0: at the range's ends the OTA's output mirrors part from their ratio (the "
         "bench's gm is gamma' gm to the output, the operating point's the pair's: 1.1 % apart "
         "at 400 uA, tt); a factor 2 is 50 %, max |tracking| for min a smaller figure"),
@@ -257,6 +258,8 @@ def filter_second(d: FilterDesign, c: Corner, bench_dir: Path, run_dir: Path, fi
         gm_nom = None if dut else ex.submit(_gm_at, d, c, run_dir / "ota", nom)
         gm_worst = None if dut or not sweep else \
             ex.submit(_gm_at, d, c, run_dir / "ota_worst", worst)
+        f0_worst = ex.submit(_f0_at, d.with_(ib_ua=worst["ib_ua"]), c, run_dir / "f0_worst",
+                             figs, dut) if sweep else None
         end_f = {k: ex.submit(_f0_at, d.with_(ib_ua=ib), c, run_dir / k, figs, dut)
                  for k, ib in ends.items()}
         half = ex.submit(_thd_half_step, d, c, run_dir / "thd_half", dut) \
@@ -288,8 +291,8 @@ def filter_second(d: FilterDesign, c: Corner, bench_dir: Path, run_dir: Path, fi
         out.update({k: f.result() for k, f in end_f.items()})
         if sweep:
             gmw = worst["gm"] if dut else gm_worst.result()
-            out["f0_tracking_worst"] = 100 * (worst["f0ap"] / (gmw / (2 * math.pi * worst["c"]))
-                                              - 1)
+            out["f0_tracking_worst"] = 100 * (f0_worst.result()
+                                              / (gmw / (2 * math.pi * worst["c"])) - 1)
         if half:
             fm = figs["thd_f0"]
             amps = [a for a, _ in figs["thd_curve"]]

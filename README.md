@@ -10,8 +10,8 @@ make run     # set-up, generate the default design into build/default, run its b
 make test    # set-up, then the landing gate: every test, every design it signs off, every corner (see below)
 ```
 
-`make test` took 44 min 15 s on 2 cores (259 tests; a clean clone in a fresh venv, empty HOME,
-`taskset -c 0,1 bash .ci/run`). `make run` took 11 min 42 s (session 5; the tt lock transient
+`make test` passed the landing CI (2 cores, a clean clone, empty HOME) in 2513 s (41 min 53 s)
+for commit bb3568c. `make run` took 11 min 42 s (session 5; the tt lock transient
 11 min of it, with two gates running beside it). Both need Python 3.11 (`python3`), ngspice,
 magic, netgen, klayout and xschem on PATH and the sky130A kit under `$PDK_ROOT` (default
 `/opt/pdk`). `make setup` installs the Python packages with pip (PyYAML, NumPy, matplotlib,

@@ -63,9 +63,11 @@ class Sizes:
     ota_p: Dev = Dev(4.5, 0.75, 1)    # OTA loads and output copies, PMOS unit
     ota_pc: Dev = Dev(4, 0.5, 1)      # their cascodes, PMOS unit
     ota_nc: Dev = Dev(10, 0.5, 1)     # cascode of the OTA output sinks (bias_n units), NMOS unit
-    cas_bias_p: Dev = Dev(2.5, 1.0, 1)   # VCP diode (narrow: one overdrive step beyond)
-    cas_bias_n: Dev = Dev(1.0, 1.0, 1)   # VCN diode
-    bias_n: Dev = Dev(10, 2.0, 1)     # bias mirrors, NMOS unit (4 units = reference diode)
+    cas_bias_p: Dev = Dev(20, 8.0, 2)    # VCP diode: long, for the PMOS threshold's rise with L
+                                         # (+0.2 V over the L = 0.5 cascodes at any bias)
+    cas_bias_n: Dev = Dev(0.42, 1.2, 1)  # VCN diode: narrow, 3x the old density (low-bias margin)
+    bias_n: Dev = Dev(20, 2.0, 2)     # bias mirrors, NMOS unit (4 units = reference diode); 20/2
+                                      # keeps the OTA tail saturated to 231 uA at 3.0 V, 125 C
     bias_p: Dev = Dev(20, 2.0, 1)     # bias mirrors, PMOS unit (master-slave splitter, PLL)
     r_act: Dev = Dev(1.3, 1.0, 1)     # R1/R2 active resistor, NMOS unit (PMOS 3.5x; TAM/TIM/VM)
 

@@ -66,9 +66,24 @@ Vsg <= 1.25 V to leave MOxN 0.25 V. The NMOS side: Vsd(MOxP) = VCM - Vgs(BT).
 **Z mirrors (wide-swing cascode).** Each X terminal has a PMOS reference on its top current (T),
 an NMOS reference on its bottom current (BT), and a reflected reference of each (TR, BR), so a
 Z copy sinks (ZP+, ZN+) or sources (ZP-, ZN-) I_X. Every branch is a main device and a cascode:
-the cascode gates sit at VCP and VCN, set by a narrow diode at IB/4 each (MCP 2.5/1: Vsg 1.69 V;
-MCN 1/1: Vgs 1.54 V, tt), one overdrive step beyond the cascodes (Vsg 1.30 V), so the main
-devices keep 0.39 .. 0.40 V of Vds (sim; Vdsat 0.24 .. 0.29 V) at every corner. The reference is
+the cascode gates sit at VCP and VCN, each a diode at IB/4. The first design's diodes (MCP 2.5/1,
+MCN 1/1, one overdrive step beyond the cascodes) left the main devices 0.39 .. 0.40 V of Vds at
+IB = 100 uA but only 0.14 .. 0.20 V at IB = 10 uA, where the BSIM Vdsat of these HV devices is
+0.10 .. 0.17 V: gds/gm of the main devices 0.1 .. 0.3, copies 3 .. 14 % apart along the crossed
+ZN- path, LP +2.35 dB and HP +2.74 dB at ff/125 C/3.6 V (issue 16). A diode-generated gate
+gives the main devices Vds = Vgs(diode) - Vgs(cascode): n Vt ln(k) in weak inversion and
+(sqrt(k) - 1) Vov in strong inversion for a density ratio k, so a denser diode alone buys
+margin at low bias only by starving the cascodes at 400 uA (k = 4x the old: VCN 3.2 V at
+IB = 400 uA, every reference cascode in triode, LP -1.3 dB). What does not scale with the
+current is a threshold difference: the PMOS |Vth| rises by 0.2 V from L = 0.5 to L = 4 .. 8 um
+(1.017 / 1.125 / 1.229 / 1.251 V at L = 0.5 / 1 / 4 / 8, 1 uA/sq, tt), the NMOS's by 0.07 V
+from 0.5 to 1 um and no further. So VCP comes from a long PMOS diode at the old density (MCP
+20/8) and VCN from a narrow NMOS one at 3x the old density (MCN 0.42/1.2): over the bias sweep
+of every sign-off corner (10 .. 400 uA, 9 points) LP stays within -0.67 .. +0.48 dB, HP within
++0.23 .. +0.73 dB and AP flatness at or below 1.69 dB on the schematic, where the old bias left
+29 of the 81 points out of spec (sim, `filter_bench.ac_points`). At fs/125 C/3.0 V and 400 uA the
+mirrors are out of saturation either way (Vdsat 0.4 .. 0.6 V on every device of the stack); that
+point now passes on the OTA's sinks (below), not on margin. The reference is
 diode-connected over both devices (gate of the main device at the cascode's drain), so reference
 and copies run their main devices at the same Vds: the copy gain no longer depends on where the
 output sits (the first design's uncascoded copies sat 0.3 .. 0.6 V above their diodes and gained
@@ -78,8 +93,22 @@ reference; at Iq = 78 uA the PMOS main runs at 10 uA/sq, Vsg = 1.26 V (tt), whic
 0.40 V (tt) and 0.32 V (ss_hot). L = 0.5 for the PMOS is the speed choice (f0 tracking, below);
 the matching it costs is in the Master-slave error section.
 
-**OTA mirrors.** Loads ML1/ML2 and output copies 4.5/0.75 (cascodes 4/0.5), on the same VCP;
-the output sinks are four bias_n units (10/2) per output with 10/0.5 cascodes on VCN.
+**Bias reference (issue 16).** A constant-gm reference sets gm = k/R, so the untuned f0 would go
+as 1/(R C); the tail current at lock would still move as mu(T) does (a fixed gm/(2 pi C) needs
+39 .. 112 uA over the sign-off corners whatever sets it). The study, its measured unit current,
+window and lock transients, and why it is not in the PLL yet (a floored ring needs the
+comparator with hysteresis of issue 17): docs/pll_design.md, "Issue 16".
+
+**OTA mirrors.** Loads ML1/ML2 and output copies 4.5/0.75 (cascodes 4/0.5), on the same VCP.
+The output sinks copy the pair's own current: half-size PMOS copies of both loads (MSP1, MSP2)
+sum (I_D1 + I_D2)/2 into an NMOS reference SNK (two bias_n units), and each sink is four units
+of it, so at balance each output nets 2 I_D1 - (I_D1 + I_D2) = 0 whatever the tail and the
+loads lose to their Vds. The first design's sinks were copies of IB: they missed what the tail
+lost (at fs/125 C/3.0 V and 400 uA the tail MBT sits in triode, 360 of 400 uA), which left
+1.1 .. 2.5 uA of DC on the outputs and LP -3.2 dB there; with the tracking sinks LP is
+-0.67 dB at that point. The sum carries no differential signal, so gm is the pair's alone;
+it costs half a tail current of supply (idd_filter 1.54 mA at tt, 100 uA; was 1.49).
+bias_n is 20/2 (was 10/2): the tail's Vov at 400 uA drops by 1/sqrt(2).
 
 ## Mirror gain and f0 tracking
 
@@ -249,7 +278,7 @@ times larger at the same W/L; the variance each removes, times 4/3, is its share
 | group | devices | sigma of the slave-master f0 error it carries |
 |---|---|---|
 | Z mirrors (ZP+ against T and BT) | 4/0.5 PMOS, 2.4/0.75 NMOS units | 0.80 % |
-| bias: tail, I0 sources, splitter | bias_n 10/2, x_src_p 40/1 units | 0.68 % |
+| bias: tail, I0 sources, splitter | bias_n 10/2 (20/2 since issue 16), x_src_p 40/1 units | 0.68 % |
 | OTA mirrors (O+ against the load) | 4.5/0.75 PMOS units | 0.64 % |
 | OTA pair | 60/1, ABBA | 0.42 % |
 | all (sim, 30 samples) | | 1.33 %, mean 0.51 %: |mean| + 3 sigma = 4.5 % |

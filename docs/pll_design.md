@@ -158,3 +158,62 @@ ss_hot 10.7 us, +2.84 %, 4.83 mA; ff_cold 12.3 us, -1.80 %, 1.92 mA. Left open: 
 ff_cold is marginal (of the neighbouring loops above, about half hunt), the slave error spreads
 4.6 % over the corners against +-3 % (ss_hot sits 0.16 % inside), and ss_hot's supply is
 4.83 mA against 5 mA.
+
+## Issue 16: a V-to-I on a constant-gm reference (built, measured, not in the PLL)
+
+Why the lock bias cannot stay at 100 uA: the slave locks where its gm equals 2 pi C f (the
+reference's share), and at a fixed current the OTA pair's gm moves with mu(T) and the FET corner
+(untuned f0 at IB = 100 uA: 7.47 .. 15.51 MHz over the nine sign-off corners, schematic, after the
+issue 16 cascode bias). Whatever biases the section, the tail current at lock stays 39 .. 112 uA;
+what a constant-gm reference can hold near its design value is the *control* the loop has to
+supply, not the current.
+
+Built (not in the tree; sized here so it can be rebuilt): a beta multiplier sets the unit I_c:
+M1 15/1 nf 2 (a quarter of an OTA input device), M2 60/1 nf 8 on a 7.6 kohm xhigh_po (w = 4),
+NMOS cascodes 20/0.5 and 80/0.5 on VCN (an I_c copy into a 0.42/4 diode), PMOS mirror 20/2 with
+20/0.5 cascodes on VCP (an I_c copy into a 2/8 diode), start-up SU (pull-up 0.42/20, killed by a
+20/1 on the M1 gate) pulling PG and VCP down and VCN up through 0.42/2 devices; the output is a floor of FLOOR x I_c (M1 copies) plus the
+VC side of an NMOS pair 40/1 nf 4 (VC against VR, an I_c copy into a 0.8/1 diode, about
+1.25 V; tail SPAN x I_c; 1.5 kohm degeneration each side), FLOOR + SPAN = 19.
+Measured (DC sweeps at the nine sign-off corners): I_c 5.9 .. 13.7 uA (tt 7.8); the output at
+VC = VCM moves 2.1 .. 4.2 % from 3.0 to 3.6 V (tt, fs/125 C, sf/-40 C); window (10 .. 90 % of
+the span, FLOOR 3) from 0.88 .. 1.10 V to 1.46 .. 2.01 V. Start-up: after a 0.1 us and a 10 us
+supply ramp the floor settles to the same value at every corner (0.24 % from the DC floor at
+sf/-40 C/3.0 V, where the bench compared them); without its start-up the cell stays at zero
+there, and a start-up on PG alone left it off there too (each cascode's gate is biased by the
+cell's own current). The gate's lock biases over the window's centre (FLOOR 3, VC = VCM):
+0.70 .. 1.22 over the corners, the MIM corner (+-10 % of C) most of it; the same lock biases
+over 100 uA: 0.39 .. 1.12. The untuned f0 (the slave's AP f0 at the V-to-I's output at VC = VCM, read
+off the AC sweeps of the nine corners): 7.05 .. 9.93 MHz (x1.41), against 7.47 .. 15.51 MHz (x2.08)
+at a fixed 100 uA; the four low-MIM corners give 8.97 .. 9.93 MHz, the four high-MIM ones
+7.05 .. 7.46: what is left is 1/C, as f0 = gm/(2 pi C) with gm = k/R predicts.
+
+Lock transients (tt, ff_125_3v6_cl_rn, fs_125_3v0_ch_rn, fs_m40_3v6_cl_rn, sf_m40_3v0_cl_rn,
+ff_27_3v6_cl_rn): with the window around VCM, tt 10.5 us, ff_125 11.3 us, fs_125_3v0 14.0 us,
+fs_m40_3v6 hunting at 30 us (VC 1.45 V, ripple 0.34 V). With the window at 0.9 .. 1.9 V: tt
+8.3 .. 8.8 us, ff_125 7.2 .. 9.4 us, fs_125_3v0 15.2 us, ff_27 10.4 us, sf_m40_cl 21.7 us, and
+fs_m40_3v6 never: with a floor of 3, 5 or 6 I_c the ring runs from the start (4.7 .. 7.4 MHz
+against 8 MHz) and VC is pulled down to 0 .. 0.5 V. The trace shows DN set with no rising FB
+edge at the 1.8 V level (DN up 0.3 ns before FB falls, FB high since the last REF-FB pair),
+while the PFD alone at that corner with clean 8 / 6.5 MHz squares sets DN only on FB's rising
+edges. A comparator with 23 .. 52 mV of hysteresis (a small sink switched onto either side of
+its first stage by the output) did not change it: same corner, same floor, VC 0.06 V, the ring at
+6.46 MHz after 30 us; ff_27_3v6_cl_rn locked with it in 7.9 us. Probing the PFD's FB flip-flop in
+the loop (3.3 us at that corner, hysteresis in, the bench's 160 steps per reference period):
+4 of 19 DN pulses come without a rising FB edge, each the same way: with FB high and steady
+since the last REF-FB pair and the clear released, the flip-flop's four internal nodes and Q
+flip within one 1 ns solver step, 0.4 ns before FB falls. The same 3.3 us at a 0.1 ns step: no
+such pulse, VC 0.53 V at the end and rising (0.06 V at 160 steps). The whole lock at 400 steps
+per reference period: locked in 8.3 us (7.8 us with the hysteresis), VC 1.125 V, ripple 3.4 mV,
+idd_pll 1.9 mA. So the failure is the lock bench's: at 160 steps per period the solver steps
+the PFD's bistable flip-flop across (issue 15 saw a phase slip at 160 steps that 400 did not
+show, at ff/-40 C/3.0 V). The gate's lock runs at 160 steps with its cross-check at 320; at 400
+the nine lock transients would cost about 2.5 times their time, which the 60-minute budget on 2
+cores does not hold today (issue 17, item 4: a step fine enough that a slip is not the step's).
+The landed V-to-I never shows the state at 160 steps: it leaves the ring unbiased below
+VC ~ 0.7 V, so the loop slews up on UP pulses alone before the ring starts. With VC held near 0 the lock
+bench also fell into a numerical state (VC 4.3 V in 1 ns with DN on), as session 3 saw at
+ff_cold.
+
+So the floored V-to-I waits for a lock bench whose step is not what decides the lock (issue
+17); with it, the study's V-to-I is to be re-run at the nine corners and put in the PLL.

@@ -63,8 +63,8 @@ class Sizes:
     ota_p: Dev = Dev(4.5, 0.75, 1)    # OTA loads and output copies, PMOS unit
     ota_pc: Dev = Dev(4, 0.5, 1)      # their cascodes, PMOS unit
     ota_nc: Dev = Dev(10, 0.5, 1)     # cascode of the OTA output sinks (bias_n units), NMOS unit
-    cas_bias_p: Dev = Dev(20, 8.0, 2)    # VCP diode: long, for the PMOS threshold's rise with L
-                                         # (+0.2 V over the L = 0.5 cascodes at any bias)
+    cas_bias_p: Dev = Dev(10, 4.0, 1)    # VCP diode: long, for the PMOS threshold's rise with L
+                                         # (+0.1 V over the old 2.5/1 at any bias)
     cas_bias_n: Dev = Dev(0.42, 1.2, 1)  # VCN diode: narrow, 3x the old density (low-bias margin)
     bias_n: Dev = Dev(20, 2.0, 2)     # bias mirrors, NMOS unit (4 units = reference diode); 20/2
                                       # keeps the OTA tail saturated to 231 uA at 3.0 V, 125 C

@@ -115,18 +115,13 @@ def _x_output(d: FilterDesign, x: str, direct: list[str], crossed: list[str]) ->
 
 def _ota(d: FilterDesign) -> list[str]:
     """NMOS pair with PMOS diode loads. Each output is a PMOS copy of one side at twice the
-    ratio, less an NMOS sink of the same DC current: OP delivers +gm*(V(ZPP)-V(VREF)),
+    ratio, less a fixed NMOS sink of the same DC current: OP delivers +gm*(V(ZPP)-V(VREF)),
     OM the opposite (Eq. 4). One mirror between the pair and each output (no reflected
-    half), so the OTA adds one pole per output and only ML1/MOPP set O+'s gain gamma'.
-    The sinks copy the pair's own current (half-size PMOS copies of both loads summed into
-    the NMOS reference SNK): a sink copied from IB misses what the tail and the loads lose
-    to their Vds and left 1 .. 2.5 uA of DC on the outputs (issue 16); the sum carries no
-    differential signal, so gm is the pair's alone."""
+    half), so the OTA adds one pole per output and only ML1/MOPP set O+'s gain gamma'."""
     s, m = d.sizes, d.mirrors
     k = 2 * UNITS * m.ota_out
     p, pc, nc = s.ota_p, s.ota_pc, s.ota_nc
-    half = UNITS // 2                         # ota_p units of each load copy into SNK
-    sink = 2 * half * m.ota_out               # bias_n units per sink against `half` in SNK
+    sink = UNITS * m.ota_tail * m.ota_out     # bias_n units: the DC of the PMOS copy
     return [
         "* OTA: gm = gm of one input device at half the tail current (x ota_out); the pair is",
         "* drawn common-centroid (ABBA) on one shared source rail, with an end dummy each side",
@@ -135,11 +130,8 @@ def _ota(d: FilterDesign) -> list[str]:
         *(_dev(f"MID{k}", "TAIL", "TAIL", "TAIL", "VSS", "n", dummy(s.ota_in), 1) for k in (1, 2)),
         *_mirror("ML1", "D1", "D1", "p", p, pc), *_mirror("ML2", "D2", "D2", "p", p, pc),
         *_mirror("MOPP", "OP", "D1", "p", p, pc, k), *_mirror("MOMP", "OM", "D2", "p", p, pc, k),
-        "* sinks: (I_D1 + I_D2)/2 into the NMOS reference SNK, copied 2 ota_out x to OP, OM",
-        *_mirror("MSP1", "SNK", "D1", "p", p, pc, half), *_mirror("MSP2", "SNK", "D2", "p", p, pc, half),
-        *_mirror("MSN", "SNK", "SNK", "n", s.bias_n, nc, half),
-        *_mirror("MOPN", "OP", "SNK", "n", s.bias_n, nc, sink),
-        *_mirror("MOMN", "OM", "SNK", "n", s.bias_n, nc, sink),
+        *_mirror("MOPN", "OP", "IB", "n", s.bias_n, nc, sink),
+        *_mirror("MOMN", "OM", "IB", "n", s.bias_n, nc, sink),
     ]
 
 

@@ -1020,7 +1020,7 @@ open:
       makes it an option
   - item: a bias reference inside the IP (benches drive IB and ICP from ideal current sources)
     kind: block
-    why: the untuned f0 spreads 7.47 .. 15.51 MHz over the sign-off corners at IB = 100 uA. A
+    why: the untuned f0 spreads 7.46 .. 15.50 MHz over the sign-off corners at IB = 100 uA. A
       V-to-I on a constant-gm reference with a floor and a clamp was built and measured (issue
       16, docs/pll_design.md) but is not in the PLL. With the ring floored the lock bench at 160
       steps per reference period does not lock at fs/-40 C/3.6 V (the solver steps the PFD's

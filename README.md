@@ -209,15 +209,16 @@ findings behind some of them.
   3.6 V corners where it locks the slave at 103 .. 105 uA, and its acquisition was marginal at
   the old ff_cold corner (ff, -40 C, 3.6 V): about half of the neighbouring loops tried hunted at
   VC = 1.0 V (docs/pll_design.md, "Session 4").
-- Issue 16 so far: the cascode gates come from a long PMOS diode (20/8, its |Vth| 0.2 V above
-  the L = 0.5 cascodes') and a denser NMOS one (0.42/1.2), and the OTA's sinks copy the pair's
-  own current: on the schematic LP, HP and AP flatness hold over 10 .. 400 uA at all nine
-  sign-off corners (29 of those 81 points failed before). A V-to-I on a constant-gm reference
-  with floor and clamp was built and measured but is not in the PLL: with the ring floored the
-  lock bench at 160 steps per reference period does not lock at fs/-40 C/3.6 V (the solver
-  steps the PFD's flip-flop across), while at 400 steps it locks in 8.3 us. The lock bias
-  cannot stay near 100 uA whatever sets it, since the gm it needs costs 39 .. 112 uA over the
-  corners (docs/pll_design.md, "Issue 16").
+- Issue 16 so far: the cascode gates come from a longer PMOS diode (10/4, its |Vth| 0.1 V above
+  the old 2.5/1's) and a denser NMOS one (0.42/1.2): on the schematic LP, HP and AP flatness
+  hold over 10 .. 400 uA at all nine sign-off corners but at fs/125 C/3.0 V, 400 uA (29 of those
+  81 points failed before); OTA sinks that copied the pair's own current fixed that point too
+  but doubled the Monte Carlo sigma (docs/hand_analysis.md, Sizing). A V-to-I on a constant-gm
+  reference with floor and clamp was built and measured but is not in the PLL: with the ring
+  floored the lock bench at 160 steps per reference period does not lock at fs/-40 C/3.6 V
+  (the solver steps the PFD's flip-flop across), while at 400 steps it locks in 8.3 us. The
+  lock bias cannot stay near 100 uA whatever sets it, since the gm it needs costs 39 .. 112 uA
+  over the corners (docs/pll_design.md, "Issue 16").
 - f0 targets (`--f0`) are capped at 11 MHz at the default bias: above it the loop's parasitic
   poles peak the HP response past +1 dB after layout at ff_cold. Signed off in session 5: the
   11 MHz target (9.94 pF) +0.981 dB and -9.32 % tracking at ff_cold, in spec; 12 MHz (9.11 pF)

@@ -77,21 +77,21 @@ margin at low bias only by starving the cascodes at 400 uA (k = 4x the old: VCN 
 IB = 400 uA, every reference cascode in triode, LP -1.3 dB). What does not scale with the
 current is a threshold difference: the PMOS |Vth| rises by 0.2 V from L = 0.5 to L = 4 .. 8 um
 (1.017 / 1.125 / 1.229 / 1.251 V at L = 0.5 / 1 / 4 / 8, 1 uA/sq, tt), the NMOS's by 0.07 V
-from 0.5 to 1 um and no further. So VCP comes from a long PMOS diode at the old density (MCP
-20/8) and VCN from a narrow NMOS one at 3x the old density (MCN 0.42/1.2): over the bias sweep
-of every sign-off corner (10 .. 400 uA, 9 points) LP stays within -0.67 .. +0.48 dB, HP within
-+0.23 .. +0.73 dB and AP flatness at or below 1.69 dB on the schematic, where the old bias left
-29 of the 81 points out of spec (sim, `filter_bench.ac_points`). At fs/125 C/3.0 V and 400 uA the
-mirrors are out of saturation either way (Vdsat 0.4 .. 0.6 V on every device of the stack); that
-point now passes on the OTA's sinks (below), not on margin. The reference is
-diode-connected over both devices (gate of the main device at the cascode's drain), so reference
-and copies run their main devices at the same Vds: the copy gain no longer depends on where the
-output sits (the first design's uncascoded copies sat 0.3 .. 0.6 V above their diodes and gained
-+4 .. +8 %, which was most of the CM gain error and all of the TIM error: their 110 kOhm across
-R2). Output resistance gm ro^2, several MOhm. Units: PMOS 4/0.5, NMOS 2.4/0.75, four per
-reference; at Iq = 78 uA the PMOS main runs at 10 uA/sq, Vsg = 1.26 V (tt), which leaves MOxN
-0.40 V (tt) and 0.32 V (ss_hot). L = 0.5 for the PMOS is the speed choice (f0 tracking, below);
-the matching it costs is in the Master-slave error section.
+from 0.5 to 1 um and no further. So VCP comes from a longer PMOS diode at the old density (MCP
+10/4: 0.1 V over the old 2.5/1 at any current) and VCN from a narrow NMOS one at 3x the old
+density (MCN 0.42/1.2). Over the bias sweep of every sign-off corner (10 .. 400 uA, 9 points)
+LP stays within -0.79 .. +0.47 dB, HP within +0.03 .. +0.76 dB and AP flatness at or below
+1.89 dB on the schematic but for one point, where the old bias left 29 of the 81 points out of
+spec (sim, `filter_bench.ac_points`). The point left is fs/125 C/3.0 V at 400 uA (LP -2.48 dB,
+flatness 2.76 dB): every device of the stack has 0.4 .. 0.6 V of Vdsat there and the OTA's tail
+is in triode (360 of 400 uA), which the IB-copied output sinks do not follow (1 .. 2.5 uA of
+DC on the outputs); the tuning range ends one point lower there (231 uA, 11.96 MHz). A longer
+VCP diode (20/8) buys 0.01 dB at 10 uA and costs Monte Carlo sigma (1.26 against 1.22 % at tt,
+62 uA: the reference cascodes lose Vds); the old 2.5/1 gives 0.99 % but LP +1.38 dB at 10 uA,
+ff/125 C/3.6 V. Sinks that copy the pair's own current (half-size copies of both loads summed
+into an NMOS reference) fixed that point (LP -0.67 dB) but doubled the Monte Carlo sigma at tt
+(2.09 against 1.26 %): a mismatch between the two load copies leaks the differential current
+into the sinks of both outputs. They are not in the design.
 
 **Bias reference (issue 16).** A constant-gm reference sets gm = k/R, so the untuned f0 would go
 as 1/(R C); the tail current at lock would still move as mu(T) does (a fixed gm/(2 pi C) needs
@@ -99,16 +99,9 @@ as 1/(R C); the tail current at lock would still move as mu(T) does (a fixed gm/
 window and lock transients, and why it is not in the PLL yet (a floored ring needs the
 comparator with hysteresis of issue 17): docs/pll_design.md, "Issue 16".
 
-**OTA mirrors.** Loads ML1/ML2 and output copies 4.5/0.75 (cascodes 4/0.5), on the same VCP.
-The output sinks copy the pair's own current: half-size PMOS copies of both loads (MSP1, MSP2)
-sum (I_D1 + I_D2)/2 into an NMOS reference SNK (two bias_n units), and each sink is four units
-of it, so at balance each output nets 2 I_D1 - (I_D1 + I_D2) = 0 whatever the tail and the
-loads lose to their Vds. The first design's sinks were copies of IB: they missed what the tail
-lost (at fs/125 C/3.0 V and 400 uA the tail MBT sits in triode, 360 of 400 uA), which left
-1.1 .. 2.5 uA of DC on the outputs and LP -3.2 dB there; with the tracking sinks LP is
--0.67 dB at that point. The sum carries no differential signal, so gm is the pair's alone;
-it costs half a tail current of supply (idd_filter 1.54 mA at tt, 100 uA; was 1.49).
-bias_n is 20/2 (was 10/2): the tail's Vov at 400 uA drops by 1/sqrt(2).
+**OTA mirrors.** Loads ML1/ML2 and output copies 4.5/0.75 (cascodes 4/0.5), on the same VCP;
+the output sinks are four bias_n units per output with 10/0.5 cascodes on VCN. bias_n is 20/2
+since issue 16 (was 10/2): the tail's Vov at 400 uA drops by 1/sqrt(2).
 
 ## Mirror gain and f0 tracking
 

@@ -163,7 +163,7 @@ ff_cold is marginal (of the neighbouring loops above, about half hunt), the slav
 
 Why the lock bias cannot stay at 100 uA: the slave locks where its gm equals 2 pi C f (the
 reference's share), and at a fixed current the OTA pair's gm moves with mu(T) and the FET corner
-(untuned f0 at IB = 100 uA: 7.47 .. 15.51 MHz over the nine sign-off corners, schematic, after the
+(untuned f0 at IB = 100 uA: 7.46 .. 15.50 MHz over the nine sign-off corners, schematic, after the
 issue 16 cascode bias). Whatever biases the section, the tail current at lock stays 39 .. 112 uA;
 what a constant-gm reference can hold near its design value is the *control* the loop has to
 supply, not the current.
@@ -184,12 +184,12 @@ there, and a start-up on PG alone left it off there too (each cascode's gate is 
 cell's own current). The gate's lock biases over the window's centre (FLOOR 3, VC = VCM):
 0.70 .. 1.22 over the corners, the MIM corner (+-10 % of C) most of it; the same lock biases
 over 100 uA: 0.39 .. 1.12. The untuned f0 (the slave's AP f0 at the V-to-I's output at VC = VCM, read
-off the AC sweeps of the nine corners): 7.05 .. 9.93 MHz (x1.41), against 7.47 .. 15.51 MHz (x2.08)
-at a fixed 100 uA; the four low-MIM corners give 8.97 .. 9.93 MHz, the four high-MIM ones
-7.05 .. 7.46: what is left is 1/C, as f0 = gm/(2 pi C) with gm = k/R predicts.
+off the AC sweeps of the nine corners): 7.04 .. 9.93 MHz (x1.41), against 7.46 .. 15.50 MHz (x2.08)
+at a fixed 100 uA; the four low-MIM corners give 8.96 .. 9.93 MHz, the four high-MIM ones
+7.04 .. 7.46: what is left is 1/C, as f0 = gm/(2 pi C) with gm = k/R predicts.
 
 Lock transients (tt, ff_125_3v6_cl_rn, fs_125_3v0_ch_rn, fs_m40_3v6_cl_rn, sf_m40_3v0_cl_rn,
-ff_27_3v6_cl_rn): with the window around VCM, tt 10.5 us, ff_125 11.3 us, fs_125_3v0 14.0 us,
+ff_27_3v6_cl_rn; the sections then had the OTA sinks that copy the pair's current, since dropped): with the window around VCM, tt 10.5 us, ff_125 11.3 us, fs_125_3v0 14.0 us,
 fs_m40_3v6 hunting at 30 us (VC 1.45 V, ripple 0.34 V). With the window at 0.9 .. 1.9 V: tt
 8.3 .. 8.8 us, ff_125 7.2 .. 9.4 us, fs_125_3v0 15.2 us, ff_27 10.4 us, sf_m40_cl 21.7 us, and
 fs_m40_3v6 never: with a floor of 3, 5 or 6 I_c the ring runs from the start (4.7 .. 7.4 MHz

@@ -125,6 +125,19 @@ def test_planted_short_between_two_nets_fails_lvs(design, base):
     assert _drc_counts(gds, design.name) == (0, 0)
 
 
+def _via_xs(blk, box) -> list[int]:
+    """x of every via2/via3 landing on a met3 trunk box (the verticals' connections)."""
+    out = []
+    for name in ("via2", "via3"):
+        it = blk.top.begin_shapes_rec(blk.layout.layer(*L[name]))
+        while not it.at_end():
+            b = it.shape().bbox().transformed(it.trans())
+            if box.contains(b.center()):
+                out.append(b.center().x)
+            it.next()
+    return out
+
+
 def test_planted_open_trunk_fails_lvs(design, base):
     """The met3 trunk of an internal net (no spine, one channel) cut in the middle."""
     blk, _, sch = base
@@ -133,9 +146,14 @@ def test_planted_open_trunk_fails_lvs(design, base):
              if net not in ports and net not in blk.spines and box.width() > 6000]
     assert cands, "no internal trunk to open"
     net, box = cands[0]
+    # cut in the widest gap between the trunk's vias (a cut over a via would leave the via
+    # without its met3 enclosure, a DRC error, and both sides keep vias: a true open)
+    xs = sorted(_via_xs(blk, box))
+    gap, cx = max((b - a, (a + b) // 2) for a, b in zip(xs, xs[1:]))
+    assert gap > 1200, (net, xs)
     ly, top, gds = _copy(base, "open")
     li = ly.layer(*L["met3"])
-    cx = box.center().x // 10 * 10                  # on the 5 nm grid (no off-grid DRC)
+    cx = cx // 10 * 10                              # on the 5 nm grid (no off-grid DRC)
     cut = kdb.Region(kdb.Box(cx - 300, box.bottom - 10, cx + 300, box.top + 10))
     reg = kdb.Region(top.begin_shapes_rec(li)) - cut
     top.shapes(li).clear()

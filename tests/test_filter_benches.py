@@ -31,9 +31,11 @@ def test_default_check_at_every_corner(gate_check):
     assert set(failing) <= listed(stage="schematic"), sorted(set(failing) - listed())
 
 
-# where the half-width pair pulls the top of the tuning range under its limit (f0_max 9.32 and
-# 9.39 MHz against 10, while the good pair passes there)
-HALF_OTA_CORNERS = ("fs_125_3v6_ch_rn", "sf_125_3v6_ch_rl")
+# where the half-width pair pulls the top of the tuning range under its limit and fails no
+# other row: f0_max 9.25 MHz against 10, while the good pair passes there. Since issue 16's
+# bias the range reaches further: sf_125_3v6_ch_rl gives 11.45 MHz with the half pair, and at
+# fs_125_3v0_ch_rn it also fails vm_hp_gain (-1.008 dB), so f0_max would not be alone there
+HALF_OTA_CORNERS = ("fs_125_3v6_ch_rn",)
 
 
 def test_planted_fault_half_ota_pair_fails(tmp_path, capsys):

@@ -502,7 +502,7 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
             x += c.bbox().width() + P_GAP
         right = max(right, x)
         for f, t in ch["n_place"]:
-            right = max(right, t * cells[f.name][0].bbox().right)
+            right = max(right, (t * cells[f.name][0].bbox()).right)   # the placed box
     # which segments each net appears in
     seg: dict[str, set] = {}
     for k, ch in enumerate(channels):

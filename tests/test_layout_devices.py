@@ -9,7 +9,7 @@ import pytest
 
 from filtertune import kit, signoff, signoff_flow
 from filtertune.layout import devices as D
-from filtertune.layout.route import moved, pin, place, rect, um, via_stack, wire
+from filtertune.layout.route import L, moved, pin, place, rect, um, via_stack, wire
 
 pytestmark = pytest.mark.signoff
 
@@ -233,3 +233,18 @@ def test_missing_tool_is_a_kit_error(monkeypatch):
     monkeypatch.setattr(signoff.shutil, "which", lambda name: None)
     with pytest.raises(kit.KitError, match="magic"):
         signoff.magic_drc(OUT / "none.gds", "none", OUT)
+
+
+@pytest.mark.parametrize("mode", ["CM", "VM"])
+def test_every_cell_lies_left_of_the_spines(mode):
+    """The spine column starts right of every row: a cell under a spine or the MIM shorts
+    nets (the rows' right edge once ignored the N cells' placement, and VM's longer N row
+    ran under the MIM: Magic DRC 24, VSS shorted to XN, VCN and MOMNS)."""
+    from filtertune import check
+    from filtertune.design import FilterDesign
+    from filtertune.layout import block
+    d = FilterDesign() if mode == "CM" else check.mode_design(FilterDesign(), mode)
+    b = block.build(d)
+    x_spine = min(s.left for s in b.spines.values())
+    right = kdb.Region(b.top.begin_shapes_rec(b.layout.layer(*L["poly"]))).bbox().right
+    assert 0 < right < x_spine, (right, x_spine)

@@ -11,829 +11,336 @@
 # a pre-release (.dev) and no release is cut.
 
 spec:
-- parameter: f0_max
-  corner: ff_125_3v6_cl_rn
-  design: eff1
-  stage: post-layout
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_max
-  corner: ff_27_3v6_cl_rn
-  design: eff1
-  stage: post-layout
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_max
-  corner: fs_125_3v0_ch_rn
-  design: eff1
-  stage: post-layout
-  measured: 8.728
-  why: 'the top of the tuning range: above this bias the gain or flatness rows fail (the OTA tail
-    leaves saturation at high bias and low supply)'
-  issue: 16
-- parameter: f0_min
-  corner: ff_125_3v6_cl_rn
-  design: eff1
-  stage: post-layout
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_min
-  corner: ff_27_3v6_cl_rn
-  design: eff1
-  stage: post-layout
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_min
-  corner: fs_125_3v0_ch_rn
-  design: eff1
-  stage: post-layout
-  measured: 4.234
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: fs_125_3v6_ch_rn
-  design: eff1
-  stage: post-layout
-  measured: 7.53
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: fs_m40_3v6_cl_rn
-  design: eff1
-  stage: post-layout
-  measured: 14.59
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: sf_125_3v6_ch_rl
-  design: eff1
-  stage: post-layout
-  measured: 7.509
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: tt
-  design: eff1
-  stage: post-layout
-  measured: 6.238
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
 - parameter: f0_tracking
   corner: fs_m40_3v6_cl_rn
   design: eff1
   stage: post-layout
   measured: -10.54
-  why: extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi
-    C) at the cold corners (hrhc extraction)
+  why: extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi C) at
+    the cold corners (hrhc extraction)
   issue: 16
 - parameter: f0_tracking
   corner: sf_m40_3v0_cl_rn
   design: eff1
   stage: post-layout
   measured: -12.86
-  why: extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi
-    C) at the cold corners (hrhc extraction)
+  why: extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi C) at
+    the cold corners (hrhc extraction)
   issue: 16
 - parameter: f0_tracking
   corner: sf_m40_3v0_cl_rn@lock
   design: eff1
   stage: post-layout
   measured: -10.36
-  why: 'extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi
-    C) at the cold corners (hrhc extraction): -4.9 % after layout at the lock bias (40 uA) as at 100
-    uA (-5.6 %)'
-  issue: 16
-- parameter: hp_gain
-  corner: ff_125_3v6_cl_rn
-  design: eff1
-  stage: post-layout
-  measured: 1.227
-  why: 'the highest f0 (ff, 3.6 V, low MIM) against the loop''s parasitic poles: the layout''s capacitance
-    adds HP peaking (hrhc extraction)'
-  issue: 16
-- parameter: hp_gain
-  corner: ff_125_3v6_cl_rn@lock
-  design: eff1
-  stage: post-layout
-  measured: 1.454
-  why: at the lock bias (39 .. 71 uA here) the mirrors' cascodes lose Vds and the HP peaks 0.2 dB
-    more than at 100 uA; the extracted loop adds 0.19 .. 0.25 dB more (hrhc)
-  issue: 16
-- parameter: hp_gain
-  corner: ff_27_3v6_cl_rn
-  design: eff1
-  stage: post-layout
-  measured: 1.053
-  why: 'the highest f0 (ff, 3.6 V, low MIM) against the loop''s parasitic poles: the layout''s capacitance
-    adds HP peaking (hrhc extraction)'
-  issue: 16
-- parameter: hp_gain
-  corner: ff_27_3v6_cl_rn@lock
-  design: eff1
-  stage: post-layout
-  measured: 1.261
-  why: at the lock bias (39 .. 71 uA here) the mirrors' cascodes lose Vds and the HP peaks 0.2 dB
-    more than at 100 uA; the extracted loop adds 0.19 .. 0.25 dB more (hrhc)
-  issue: 16
-- parameter: hp_gain
-  corner: fs_m40_3v6_cl_rn@lock
-  design: eff1
-  stage: post-layout
-  measured: 1.148
-  why: at the lock bias (39 .. 71 uA here) the mirrors' cascodes lose Vds and the HP peaks 0.2 dB
-    more than at 100 uA; the extracted loop adds 0.19 .. 0.25 dB more (hrhc)
-  issue: 16
-- parameter: f0_max
-  corner: fs_125_3v0_ch_rn
-  design: eff1
-  stage: schematic
-  measured: 9.155
-  why: 'the top of the tuning range: above this bias the gain or flatness rows fail (the OTA tail
-    leaves saturation at high bias and low supply)'
-  issue: 16
-- parameter: f0_min
-  corner: ff_125_3v6_cl_rn
-  design: eff1
-  stage: schematic
-  measured: 9.877
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: ff_27_3v6_cl_rn
-  design: eff1
-  stage: schematic
-  measured: 11.06
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: fs_125_3v0_ch_rn
-  design: eff1
-  stage: schematic
-  measured: 4.397
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: fs_125_3v6_ch_rn
-  design: eff1
-  stage: schematic
-  measured: 6.754
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: fs_m40_3v6_cl_rn
-  design: eff1
-  stage: schematic
-  measured: 9.2
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: sf_125_3v6_ch_rl
-  design: eff1
-  stage: schematic
-  measured: 6.793
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: tt
-  design: eff1
-  stage: schematic
-  measured: 4.176
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: hp_gain
-  corner: ff_125_3v6_cl_rn@lock
-  design: eff1
-  stage: schematic
-  measured: 1.208
-  why: 'at the lock bias (below 100 uA) the mirrors'' cascodes lose Vds: more HP peaking than at 100
-    uA'
-  issue: 16
-- parameter: hp_gain
-  corner: ff_27_3v6_cl_rn@lock
-  design: eff1
-  stage: schematic
-  measured: 1.051
-  why: 'at the lock bias (below 100 uA) the mirrors'' cascodes lose Vds: more HP peaking than at 100
-    uA'
+  why: 'extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi C)
+    at the cold corners (hrhc extraction): -4.9 % after layout at the lock bias (40 uA) as at 100 uA (-5.6
+    %)'
   issue: 16
 - parameter: idd_pll
   corner: fs_125_3v6_ch_rn
   design: eff1
   stage: schematic
   measured: 5.081
-  why: 'the highest lock bias (103 .. 105 uA at 125 C) at 3.6 V: the VCO''s two sections at 1.25 x
-    the slave''s bias (splitter 20/16)'
+  why: 'the highest lock bias (103 .. 105 uA at 125 C) at 3.6 V: the VCO''s two sections at 1.25 x the
+    slave''s bias (splitter 20/16)'
   issue: 17
 - parameter: idd_pll
   corner: sf_125_3v6_ch_rl
   design: eff1
   stage: schematic
   measured: 5.013
-  why: 'the highest lock bias (103 .. 105 uA at 125 C) at 3.6 V: the VCO''s two sections at 1.25 x
-    the slave''s bias (splitter 20/16)'
+  why: 'the highest lock bias (103 .. 105 uA at 125 C) at 3.6 V: the VCO''s two sections at 1.25 x the
+    slave''s bias (splitter 20/16)'
   issue: 17
 - parameter: slave_master_error
   corner: ff_27_3v6_cl_rn
   design: eff1
   stage: schematic
-  measured: -3.504
-  why: 'the slave runs slow against the reference by this much (read at the absolute AP phase since
-    issue 15; the phase normalised at 100 kHz had read it 2.4 % high): the 20/16 splitter trims the
-    ring''s lag on that old reading, and the lag grows at -40 C and 3.6 V'
+  measured: -3.978
+  why: 'the slave runs slow against the reference by this much (read at the absolute AP phase since issue
+    15; the phase normalised at 100 kHz had read it 2.4 % high): the 20/16 splitter trims the ring''s
+    lag on that old reading, and the lag grows at -40 C and 3.6 V'
   issue: 17
 - parameter: slave_master_error
   corner: fs_m40_3v6_cl_rn
   design: eff1
   stage: schematic
-  measured: -4.387
-  why: 'the slave runs slow against the reference by this much (read at the absolute AP phase since
-    issue 15; the phase normalised at 100 kHz had read it 2.4 % high): the 20/16 splitter trims the
-    ring''s lag on that old reading, and the lag grows at -40 C and 3.6 V'
+  measured: -4.8
+  why: 'the slave runs slow against the reference by this much (read at the absolute AP phase since issue
+    15; the phase normalised at 100 kHz had read it 2.4 % high): the 20/16 splitter trims the ring''s
+    lag on that old reading, and the lag grows at -40 C and 3.6 V'
   issue: 17
 - parameter: slave_master_error
   corner: sf_m40_3v0_cl_rn
   design: eff1
   stage: schematic
-  measured: -4.494
-  why: 'the slave runs slow against the reference by this much (read at the absolute AP phase since
-    issue 15; the phase normalised at 100 kHz had read it 2.4 % high): the 20/16 splitter trims the
-    ring''s lag on that old reading, and the lag grows at -40 C and 3.6 V'
+  measured: -4.799
+  why: 'the slave runs slow against the reference by this much (read at the absolute AP phase since issue
+    15; the phase normalised at 100 kHz had read it 2.4 % high): the 20/16 splitter trims the ring''s
+    lag on that old reading, and the lag grows at -40 C and 3.6 V'
   issue: 17
 - parameter: slave_master_mc
   corner: ff_125_3v6_cl_rn@lock
   design: eff1
   stage: schematic
-  measured: 5.329
-  why: 'the systematic slave error (-2.5 .. -3.7 % here, read at the absolute AP phase since issue
-    15) plus 3 sigma of mismatch exceeds 5 %: the trimmed splitter''s residue, not mismatch, takes
-    the margin'
+  measured: 5.673
+  why: 'the systematic slave error (-2.8 .. -4.0 % here, read at the absolute AP phase since issue 15)
+    plus 3 sigma of mismatch exceeds 5 %: the trimmed splitter''s residue, not mismatch, takes the margin'
   issue: 17
 - parameter: slave_master_mc
   corner: ff_27_3v6_cl_rn@lock
   design: eff1
   stage: schematic
-  measured: 7.113
-  why: 'the systematic slave error (-2.5 .. -3.7 % here, read at the absolute AP phase since issue
-    15) plus 3 sigma of mismatch exceeds 5 %: the trimmed splitter''s residue, not mismatch, takes
-    the margin'
+  measured: 8.382
+  why: 'the systematic slave error (-2.8 .. -4.0 % here, read at the absolute AP phase since issue 15)
+    plus 3 sigma of mismatch exceeds 5 %: the trimmed splitter''s residue, not mismatch, takes the margin'
   issue: 17
 - parameter: slave_master_mc
   corner: fs_m40_3v6_cl_rn@lock
   design: eff1
   stage: schematic
-  measured: 10.32
-  why: 'the lock bias at -40 C (39 .. 55 uA): the mirrors'' mismatch at low current (sigma 1.7 ..
-    2.1 %) on top of the systematic error (-2.3 .. -4.5 %, read at the absolute AP phase since issue
-    15)'
+  measured: 11.51
+  why: 'the lock bias at -40 C (39 .. 55 uA): the mirrors'' mismatch at low current (sigma 1.9 .. 2.3 %) on top of the systematic error (-2.5 .. -4.8 %, read at the absolute AP phase since issue 15)'
   issue: 16
 - parameter: slave_master_mc
   corner: sf_m40_3v0_ch_rn@lock
   design: eff1
   stage: schematic
-  measured: 7.643
-  why: 'the lock bias at -40 C (39 .. 55 uA): the mirrors'' mismatch at low current (sigma 1.7 ..
-    2.1 %) on top of the systematic error (-2.3 .. -4.5 %, read at the absolute AP phase since issue
-    15)'
+  measured: 8.548
+  why: 'the lock bias at -40 C (39 .. 55 uA): the mirrors'' mismatch at low current (sigma 1.9 .. 2.3 %) on top of the systematic error (-2.5 .. -4.8 %, read at the absolute AP phase since issue 15)'
   issue: 16
 - parameter: slave_master_mc
   corner: sf_m40_3v0_cl_rn@lock
   design: eff1
   stage: schematic
-  measured: 10.98
-  why: 'the lock bias at -40 C (39 .. 55 uA): the mirrors'' mismatch at low current (sigma 1.7 ..
-    2.1 %) on top of the systematic error (-2.3 .. -4.5 %, read at the absolute AP phase since issue
-    15)'
+  measured: 12.14
+  why: 'the lock bias at -40 C (39 .. 55 uA): the mirrors'' mismatch at low current (sigma 1.9 .. 2.3 %) on top of the systematic error (-2.5 .. -4.8 %, read at the absolute AP phase since issue 15)'
   issue: 16
 - parameter: slave_master_mc
   corner: tt@lock
   design: eff1
   stage: schematic
-  measured: 5.848
-  why: 'the systematic slave error (-2.5 .. -3.7 % here, read at the absolute AP phase since issue
-    15) plus 3 sigma of mismatch exceeds 5 %: the trimmed splitter''s residue, not mismatch, takes
-    the margin'
+  measured: 6.774
+  why: 'the systematic slave error (-2.8 .. -4.0 % here, read at the absolute AP phase since issue 15)
+    plus 3 sigma of mismatch exceeds 5 %: the trimmed splitter''s residue, not mismatch, takes the margin'
   issue: 17
-- parameter: f0_min
-  corner: ff_125_3v6_cl_rn
-  design: eff1_high
-  stage: post-layout
-  measured: 6.039
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: ff_27_3v6_cl_rn
-  design: eff1_high
-  stage: post-layout
-  measured: 3.694
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: fs_125_3v0_ch_rn
-  design: eff1_high
-  stage: post-layout
-  measured: 2.181
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: fs_125_3v6_ch_rn
-  design: eff1_high
-  stage: post-layout
-  measured: 3.385
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: fs_m40_3v6_cl_rn
-  design: eff1_high
-  stage: post-layout
-  measured: 2.953
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: sf_125_3v6_ch_rl
-  design: eff1_high
-  stage: post-layout
-  measured: 3.386
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: tt
-  design: eff1_high
-  stage: post-layout
-  measured: 2.083
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
 - parameter: f0_tracking
   corner: sf_m40_3v0_cl_rn
   design: eff1_high
   stage: post-layout
-  measured: -10.46
-  why: extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi
-    C) at the cold corners (hrhc extraction)
+  measured: -10.76
+  why: extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi C) at
+    the cold corners (hrhc extraction)
   issue: 16
-- parameter: f0_min
-  corner: ff_125_3v6_cl_rn
-  design: eff1_high
-  stage: schematic
-  measured: 4.411
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
+- parameter: tam_ap_flatness
   corner: ff_27_3v6_cl_rn
-  design: eff1_high
-  stage: schematic
-  measured: 3.81
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: fs_125_3v6_ch_rn
-  design: eff1_high
-  stage: schematic
-  measured: 3.437
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: fs_m40_3v6_cl_rn
-  design: eff1_high
-  stage: schematic
-  measured: 3.045
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: sf_125_3v6_ch_rl
-  design: eff1_high
-  stage: schematic
-  measured: 3.455
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_max
-  corner: ff_125_3v6_cl_rn
-  design: eff1_low
+  design: eff1_tam
   stage: post-layout
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_max
-  corner: ff_27_3v6_cl_rn
-  design: eff1_low
-  stage: post-layout
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_max
-  corner: fs_125_3v0_ch_rn
-  design: eff1_low
-  stage: post-layout
-  measured: 5.948
-  why: 'the top of the tuning range: above this bias the gain or flatness rows fail (the OTA tail
-    leaves saturation at high bias and low supply)'
-  issue: 16
-- parameter: f0_max
-  corner: fs_125_3v6_ch_rn
-  design: eff1_low
-  stage: post-layout
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_max
-  corner: sf_125_3v6_ch_rl
-  design: eff1_low
-  stage: post-layout
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_min
-  corner: ff_125_3v6_cl_rn
-  design: eff1_low
-  stage: post-layout
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_min
-  corner: ff_27_3v6_cl_rn
-  design: eff1_low
-  stage: post-layout
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_min
-  corner: fs_125_3v0_ch_rn
-  design: eff1_low
-  stage: post-layout
-  measured: 2.46
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: fs_125_3v6_ch_rn
-  design: eff1_low
-  stage: post-layout
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_min
-  corner: fs_m40_3v6_cl_rn
-  design: eff1_low
-  stage: post-layout
-  measured: 5.126
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: sf_125_3v6_ch_rl
-  design: eff1_low
-  stage: post-layout
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_min
-  corner: tt
-  design: eff1_low
-  stage: post-layout
-  measured: 2.749
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: hp_gain
-  corner: ff_125_3v6_cl_rn
-  design: eff1_low
-  stage: post-layout
-  measured: 1.765
-  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
-    f0 on top'
-  issue: 16
-- parameter: hp_gain
-  corner: ff_27_3v6_cl_rn
-  design: eff1_low
-  stage: post-layout
-  measured: 1.174
-  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
-    f0 on top'
-  issue: 16
-- parameter: hp_gain
-  corner: fs_125_3v6_ch_rn
-  design: eff1_low
-  stage: post-layout
-  measured: 1.472
-  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
-    f0 on top'
-  issue: 16
-- parameter: hp_gain
-  corner: sf_125_3v6_ch_rl
-  design: eff1_low
-  stage: post-layout
-  measured: 1.437
-  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
-    f0 on top'
-  issue: 16
-- parameter: lp_gain
-  corner: ff_125_3v6_cl_rn
-  design: eff1_low
-  stage: post-layout
-  measured: 1.38
-  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
-    f0 on top'
-  issue: 16
-- parameter: lp_gain
-  corner: fs_125_3v6_ch_rn
-  design: eff1_low
-  stage: post-layout
-  measured: 1.184
-  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
-    f0 on top'
-  issue: 16
-- parameter: lp_gain
-  corner: sf_125_3v6_ch_rl
-  design: eff1_low
-  stage: post-layout
-  measured: 1.127
-  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
-    f0 on top'
-  issue: 16
-- parameter: f0_max
-  corner: ff_125_3v6_cl_rn
-  design: eff1_low
-  stage: schematic
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_max
-  corner: ff_27_3v6_cl_rn
-  design: eff1_low
-  stage: schematic
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_max
-  corner: fs_125_3v0_ch_rn
-  design: eff1_low
-  stage: schematic
-  measured: 6.185
-  why: 'the top of the tuning range: above this bias the gain or flatness rows fail (the OTA tail
-    leaves saturation at high bias and low supply)'
-  issue: 16
-- parameter: f0_max
-  corner: fs_125_3v6_ch_rn
-  design: eff1_low
-  stage: schematic
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_max
-  corner: sf_125_3v6_ch_rl
-  design: eff1_low
-  stage: schematic
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_min
-  corner: ff_125_3v6_cl_rn
-  design: eff1_low
-  stage: schematic
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_min
-  corner: ff_27_3v6_cl_rn
-  design: eff1_low
-  stage: schematic
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_min
-  corner: fs_125_3v6_ch_rn
-  design: eff1_low
-  stage: schematic
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_min
-  corner: fs_m40_3v6_cl_rn
-  design: eff1_low
-  stage: schematic
-  measured: 4.031
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: f0_min
-  corner: sf_125_3v6_ch_rl
-  design: eff1_low
-  stage: schematic
-  measured: null
-  why: the section fails lp_gain, hp_gain or ap_flatness at its own bias here, so it has no tuning
-    range
-  issue: 16
-- parameter: f0_min
-  corner: tt
-  design: eff1_low
-  stage: schematic
-  measured: 2.816
-  why: 'the bottom of the tuning range: below this bias the LP or HP gain leaves +-1 dB (the cascode-bias
-    diodes at IB/4 leave the mirrors 0.15 .. 0.2 V of Vds at low bias)'
-  issue: 16
-- parameter: hp_gain
-  corner: ff_125_3v6_cl_rn
-  design: eff1_low
-  stage: schematic
-  measured: 1.579
-  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
-    f0 on top'
-  issue: 16
-- parameter: hp_gain
-  corner: ff_27_3v6_cl_rn
-  design: eff1_low
-  stage: schematic
-  measured: 1.029
-  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
-    f0 on top'
-  issue: 16
-- parameter: hp_gain
-  corner: fs_125_3v6_ch_rn
-  design: eff1_low
-  stage: schematic
-  measured: 1.401
-  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
-    f0 on top'
-  issue: 16
-- parameter: hp_gain
-  corner: sf_125_3v6_ch_rl
-  design: eff1_low
-  stage: schematic
-  measured: 1.339
-  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
-    f0 on top'
-  issue: 16
-- parameter: lp_gain
-  corner: ff_125_3v6_cl_rn
-  design: eff1_low
-  stage: schematic
-  measured: 1.27
-  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
-    f0 on top'
-  issue: 16
-- parameter: lp_gain
-  corner: fs_125_3v6_ch_rn
-  design: eff1_low
-  stage: schematic
-  measured: 1.157
-  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
-    f0 on top'
-  issue: 16
-- parameter: lp_gain
-  corner: sf_125_3v6_ch_rl
-  design: eff1_low
-  stage: schematic
-  measured: 1.081
-  why: 'IB = 40 uA: the mirrors'' cascodes short of Vds at low bias, the HP peaking of the highest
-    f0 on top'
+  measured: 2.366
+  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
+    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
+    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
   issue: 16
 - parameter: tam_ap_flatness
   corner: fs_m40_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 2.153
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
-    lifts the HP response inside the f0 .. 10 f0 band
+  measured: 3.624
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
+    the HP response inside the f0 .. 10 f0 band
+- parameter: tam_ap_flatness
+  corner: sf_m40_3v0_cl_rn
+  design: eff1_tam
+  stage: post-layout
+  measured: 2.397
+  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
+    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
+    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
+  issue: 16
 - parameter: tam_hp_f0
   corner: ff_125_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 33.2
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
-    lifts the HP response inside the f0 .. 10 f0 band
+  measured: 56.45
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
+    the HP response inside the f0 .. 10 f0 band
+- parameter: tam_hp_f0
+  corner: ff_125_3v6_cl_rn@lock
+  design: eff1_tam
+  stage: post-layout
+  measured: 26.75
+  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
+    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
+    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
+  issue: 16
 - parameter: tam_hp_f0
   corner: ff_27_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 56.44
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
-    lifts the HP response inside the f0 .. 10 f0 band
+  measured: 101.8
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
+    the HP response inside the f0 .. 10 f0 band
+- parameter: tam_hp_f0
+  corner: fs_125_3v0_ch_rn
+  design: eff1_tam
+  stage: post-layout
+  measured: 49.48
+  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
+    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
+    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
+  issue: 16
+- parameter: tam_hp_f0
+  corner: fs_125_3v0_ch_rn@lock
+  design: eff1_tam
+  stage: post-layout
+  measured: 81.64
+  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
+    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
+    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
+  issue: 16
+- parameter: tam_hp_f0
+  corner: fs_125_3v6_ch_rn
+  design: eff1_tam
+  stage: post-layout
+  measured: 28.87
+  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
+    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
+    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
+  issue: 16
+- parameter: tam_hp_f0
+  corner: fs_125_3v6_ch_rn@lock
+  design: eff1_tam
+  stage: post-layout
+  measured: 29.42
+  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
+    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
+    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
+  issue: 16
 - parameter: tam_hp_f0
   corner: fs_m40_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 141.8
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
-    lifts the HP response inside the f0 .. 10 f0 band
+  measured: 226.2
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
+    the HP response inside the f0 .. 10 f0 band
+- parameter: tam_hp_f0
+  corner: fs_m40_3v6_cl_rn@lock
+  design: eff1_tam
+  stage: post-layout
+  measured: 27.27
+  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
+    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
+    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
+  issue: 16
+- parameter: tam_hp_f0
+  corner: sf_125_3v6_ch_rl
+  design: eff1_tam
+  stage: post-layout
+  measured: 29.61
+  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
+    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
+    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
+  issue: 16
+- parameter: tam_hp_f0
+  corner: sf_125_3v6_ch_rl@lock
+  design: eff1_tam
+  stage: post-layout
+  measured: 30.13
+  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
+    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
+    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
+  issue: 16
+- parameter: tam_hp_f0
+  corner: sf_m40_3v0_ch_rn
+  design: eff1_tam
+  stage: post-layout
+  measured: 39.8
+  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
+    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
+    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
+  issue: 16
 - parameter: tam_hp_f0
   corner: sf_m40_3v0_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 26.43
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
-    lifts the HP response inside the f0 .. 10 f0 band
+  measured: 81.68
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
+    the HP response inside the f0 .. 10 f0 band
 - parameter: tam_hp_f0
   corner: tt
   design: eff1_tam
   stage: post-layout
-  measured: 40.84
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
-    lifts the HP response inside the f0 .. 10 f0 band
+  measured: 72.91
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
+    the HP response inside the f0 .. 10 f0 band
+- parameter: tam_hp_f0
+  corner: tt@lock
+  design: eff1_tam
+  stage: post-layout
+  measured: 25.02
+  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
+    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
+    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
+  issue: 16
 - parameter: tam_hp_gain
   corner: ff_125_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
   measured: 1.326
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
-    lifts the HP response inside the f0 .. 10 f0 band
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
+    the HP response inside the f0 .. 10 f0 band
 - parameter: tam_hp_gain
   corner: ff_27_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 1.888
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
-    lifts the HP response inside the f0 .. 10 f0 band
+  measured: 2.183
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
+    the HP response inside the f0 .. 10 f0 band
+- parameter: tam_hp_gain
+  corner: fs_125_3v0_ch_rn@lock
+  design: eff1_tam
+  stage: post-layout
+  measured: 1.011
+  why: the highest f0 against the loop's parasitic poles; the layout's capacitance adds HP peaking (hrhc
+    extraction)
+  issue: 16
 - parameter: tam_hp_gain
   corner: fs_m40_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 2.625
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
-    lifts the HP response inside the f0 .. 10 f0 band
+  measured: 3.054
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
+    the HP response inside the f0 .. 10 f0 band
+- parameter: tam_hp_gain
+  corner: sf_m40_3v0_cl_rn
+  design: eff1_tam
+  stage: post-layout
+  measured: 1.106
+  why: the highest f0 against the loop's parasitic poles; the layout's capacitance adds HP peaking (hrhc
+    extraction)
+  issue: 16
 - parameter: tam_hp_gain
   corner: tt
   design: eff1_tam
   stage: post-layout
-  measured: 1.157
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero
-    lifts the HP response inside the f0 .. 10 f0 band
+  measured: 1.534
+  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
+    the HP response inside the f0 .. 10 f0 band
 - parameter: tam_lp_gain
   corner: sf_m40_3v0_ch_rn
   design: eff1_tam
   stage: post-layout
-  measured: -1.223
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
-    R1 take the gain below -1 dB'
+  measured: -1.14
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against R1
+    take the gain below -1 dB'
   issue: 16
 - parameter: tam_lp_gain
   corner: sf_m40_3v0_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: -1.223
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
-    R1 take the gain below -1 dB'
-  issue: 16
-- parameter: tam_hp_gain
-  corner: sf_m40_3v0_ch_rn
-  design: eff1_tam
-  stage: schematic
-  measured: -1.267
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
-    R1 take the gain below -1 dB'
-  issue: 16
-- parameter: tam_hp_gain
-  corner: sf_m40_3v0_cl_rn
-  design: eff1_tam
-  stage: schematic
-  measured: -1.15
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
-    R1 take the gain below -1 dB'
+  measured: -1.14
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against R1
+    take the gain below -1 dB'
   issue: 16
 - parameter: tim_ap_flatness
   corner: fs_m40_3v6_cl_rn
@@ -846,7 +353,7 @@ spec:
   corner: sf_m40_3v0_cl_rn
   design: eff1_tim
   stage: post-layout
-  measured: 2.271
+  measured: 2.219
   why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
   issue: 16
 - parameter: tim_f0_tracking
@@ -864,95 +371,78 @@ spec:
   why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
   issue: 16
 - parameter: tim_hp_gain
-  corner: ff_125_3v6_cl_rn
-  design: eff1_tim
-  stage: post-layout
-  measured: 1.041
-  why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
-  issue: 16
-- parameter: tim_hp_gain
-  corner: ff_125_3v6_cl_rn@lock
-  design: eff1_tim
-  stage: post-layout
-  measured: 1.353
-  why: at the lock bias (39 .. 71 uA here) the mirrors' cascodes lose Vds and the HP peaks 0.3 dB
-    more than at 100 uA; the extracted AP and R2 nodes add 0.39 .. 0.47 dB more (hrhc)
-  issue: 16
-- parameter: tim_hp_gain
-  corner: ff_27_3v6_cl_rn@lock
-  design: eff1_tim
-  stage: post-layout
-  measured: 1.225
-  why: at the lock bias (39 .. 71 uA here) the mirrors' cascodes lose Vds and the HP peaks 0.3 dB
-    more than at 100 uA; the extracted AP and R2 nodes add 0.39 .. 0.47 dB more (hrhc)
-  issue: 16
-- parameter: tim_hp_gain
-  corner: fs_m40_3v6_cl_rn
-  design: eff1_tim
-  stage: post-layout
-  measured: 1.108
-  why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
-  issue: 16
-- parameter: tim_hp_gain
   corner: fs_m40_3v6_cl_rn@lock
   design: eff1_tim
   stage: post-layout
-  measured: 1.557
-  why: at the lock bias (39 .. 71 uA here) the mirrors' cascodes lose Vds and the HP peaks 0.3 dB
-    more than at 100 uA; the extracted AP and R2 nodes add 0.39 .. 0.47 dB more (hrhc)
+  measured: 1.173
+  why: at the lock bias (39 .. 71 uA here) the mirrors' cascodes lose Vds and the HP peaks 0.3 dB more
+    than at 100 uA; the extracted AP and R2 nodes add 0.39 .. 0.47 dB more (hrhc)
   issue: 16
-- parameter: tim_hp_gain
-  corner: fs_m40_3v6_cl_rn@lock
-  design: eff1_tim
-  stage: schematic
-  measured: 1.091
-  why: at the lock bias the X stage's rx rises against R2
+- parameter: vm_hp_f0
+  corner: ff_27_3v6_cl_rn
+  design: eff1_vm
+  stage: post-layout
+  measured: 37.76
+  why: 'VM after layout: since issue 16''s bias devices the floorplan is two row pairs instead of one
+    (extracted XN 175 against 140 fF, the capacitor node 191 against 163 fF); the HP response peaks and
+    its -3 dB point moves off the predicted f0'
+  issue: 16
+- parameter: vm_hp_f0
+  corner: fs_125_3v0_ch_rn@lock
+  design: eff1_vm
+  stage: post-layout
+  measured: 42.31
+  why: 'VM after layout: since issue 16''s bias devices the floorplan is two row pairs instead of one
+    (extracted XN 175 against 140 fF, the capacitor node 191 against 163 fF); the HP response peaks and
+    its -3 dB point moves off the predicted f0'
+  issue: 16
+- parameter: vm_hp_f0
+  corner: fs_m40_3v6_cl_rn
+  design: eff1_vm
+  stage: post-layout
+  measured: 70.3
+  why: 'VM after layout: since issue 16''s bias devices the floorplan is two row pairs instead of one
+    (extracted XN 175 against 140 fF, the capacitor node 191 against 163 fF); the HP response peaks and
+    its -3 dB point moves off the predicted f0'
+  issue: 16
+- parameter: vm_hp_f0
+  corner: tt
+  design: eff1_vm
+  stage: post-layout
+  measured: 30.16
+  why: 'VM after layout: since issue 16''s bias devices the floorplan is two row pairs instead of one
+    (extracted XN 175 against 140 fF, the capacitor node 191 against 163 fF); the HP response peaks and
+    its -3 dB point moves off the predicted f0'
+  issue: 16
+- parameter: vm_hp_gain
+  corner: ff_27_3v6_cl_rn
+  design: eff1_vm
+  stage: post-layout
+  measured: 1.039
+  why: the highest f0 against the loop's parasitic poles; the layout's capacitance adds HP peaking (hrhc
+    extraction)
   issue: 16
 - parameter: vm_hp_gain
   corner: fs_m40_3v6_cl_rn
   design: eff1_vm
   stage: post-layout
-  measured: 1.028
-  why: 'the cold fs corner: the X terminals'' and the AP node''s extracted capacitance against R1
-    and R2 lift the HP gain (hrhc extraction)'
+  measured: 1.809
+  why: 'the cold fs corner: the X terminals'' and the AP node''s extracted capacitance against R1 and
+    R2 lift the HP gain (hrhc extraction)'
   issue: 16
-- parameter: vm_hp_gain
+- parameter: vm_thd_amp
   corner: sf_m40_3v0_ch_rn
   design: eff1_vm
   stage: post-layout
-  measured: -1.677
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
-    R1 take the gain below -1 dB'
-  issue: 16
-- parameter: vm_hp_gain
-  corner: sf_m40_3v0_cl_rn
-  design: eff1_vm
-  stage: post-layout
-  measured: -1.426
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
-    R1 take the gain below -1 dB'
-  issue: 16
-- parameter: vm_lp_gain
-  corner: sf_m40_3v0_ch_rn
-  design: eff1_vm
-  stage: post-layout
-  measured: -1.172
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
-    R1 take the gain below -1 dB'
-  issue: 16
-- parameter: vm_lp_gain
-  corner: sf_m40_3v0_cl_rn
-  design: eff1_vm
-  stage: post-layout
-  measured: -1.172
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
-    R1 take the gain below -1 dB'
+  measured: 34.51
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; after layout the VM input''s
+    usable amplitude falls under 40 mV'
   issue: 16
 - parameter: vm_thd_amp
   corner: sf_m40_3v0_cl_rn
   design: eff1_vm
   stage: post-layout
-  measured: 37.73
+  measured: 29.76
   why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; after layout the VM input''s
     usable amplitude falls under 40 mV'
   issue: 16
@@ -960,33 +450,17 @@ spec:
   corner: sf_m40_3v0_ch_rn
   design: eff1_vm
   stage: schematic
-  measured: -1.325
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
-    R1 take the gain below -1 dB'
+  measured: -1.205
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against R1
+    take the gain below -1 dB'
   issue: 16
 - parameter: vm_hp_gain
   corner: sf_m40_3v0_cl_rn
   design: eff1_vm
   stage: schematic
-  measured: -1.264
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
-    R1 take the gain below -1 dB'
-  issue: 16
-- parameter: vm_lp_gain
-  corner: sf_m40_3v0_ch_rn
-  design: eff1_vm
-  stage: schematic
-  measured: -1.127
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
-    R1 take the gain below -1 dB'
-  issue: 16
-- parameter: vm_lp_gain
-  corner: sf_m40_3v0_cl_rn
-  design: eff1_vm
-  stage: schematic
-  measured: -1.127
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against
-    R1 take the gain below -1 dB'
+  measured: -1.009
+  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against R1
+    take the gain below -1 dB'
   issue: 16
 
 open:

@@ -66,8 +66,9 @@ class Sizes:
     cas_bias_p: Dev = Dev(10, 4.0, 1)    # VCP diode: long, for the PMOS threshold's rise with L
                                          # (+0.1 V over the old 2.5/1 at any bias)
     cas_bias_n: Dev = Dev(0.42, 1.2, 1)  # VCN diode: narrow, 3x the old density (low-bias margin)
-    bias_n: Dev = Dev(20, 2.0, 2)     # bias mirrors, NMOS unit (4 units = reference diode); 20/2
-                                      # keeps the OTA tail saturated to 231 uA at 3.0 V, 125 C
+    bias_n: Dev = Dev(20, 2.0, 2)     # bias mirrors, NMOS unit (4 units = reference diode); 20/2:
+                                      # the OTA tail's Vds 0.41 V > Vdsat 0.33 V at 231 uA,
+                                      # fs/125 C/3.0 V (in triode at 400 uA)
     bias_p: Dev = Dev(20, 2.0, 1)     # bias mirrors, PMOS unit (master-slave splitter, PLL)
     r_act: Dev = Dev(1.3, 1.0, 1)     # R1/R2 active resistor, NMOS unit (PMOS 3.5x; TAM/TIM/VM)
 

@@ -66,7 +66,7 @@ def _bias(d: FilterDesign) -> list[str]:
         _dev("MBP0", "PREF", "PREF", "VDD", "VDD", "p", s.x_src_p),
         _dev("MBP", "A", "PREF", "VDD", "VDD", "p", s.x_src_p, UNITS * m.x_bias),
         "* cascode gates: a diode at a quarter of IB, denser than the cascodes (VCN) or longer",
-        "* (VCP: higher |Vth|), so the main devices keep >= 0.25 V of Vds down to IB = 10 uA",
+        "* (VCP: higher |Vth|): the main devices keep 0.18 .. 0.24 V of Vds at IB = 10 uA",
         _dev("MBCN", "VCP", "IB", "VSS", "VSS", "n", n, UNITS * m.cas_bias),
         _dev("MCP", "VCP", "VCP", "VDD", "VDD", "p", s.cas_bias_p, 1),
         _dev("MBCP", "VCN", "PREF", "VDD", "VDD", "p", s.x_src_p, UNITS * m.cas_bias),

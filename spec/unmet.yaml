@@ -501,6 +501,14 @@ open:
       flip-flop across); at 400 steps it locks in 8.3 us, a cost the gate's budget does not hold
       yet (issue 17)
     issue: 16
+  - item: about 0.3 V of Vds on every mirror's main device over the whole bias range and every
+      sign-off corner
+    kind: operating point
+    why: at IB = 10 uA issue 16's cascode bias leaves 0.18 .. 0.24 V (0.14 .. 0.20 V before; the
+      least on MRXNND, the crossed path's PMOS reference); the gain rows pass there, but a
+      diode-derived cascode gate buys low-bias margin only at the cost of the 400 uA end or the
+      Monte Carlo sigma (docs/hand_analysis.md, Sizing)
+    issue: 16
   - item: a VCM source inside the IP
     kind: block
     why: not built; benches drive VCM from an ideal source

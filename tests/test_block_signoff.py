@@ -139,7 +139,7 @@ def _via_xs(blk, box) -> list[int]:
 
 
 def test_planted_open_trunk_fails_lvs(design, base):
-    """The met3 trunk of an internal net (no spine, one channel) cut in the middle."""
+    """The met3 trunk of an internal net (no spine, one channel) cut between two of its vias."""
     blk, _, sch = base
     ports = set(block.ports(design))
     cands = [(net, box) for (k, net), box in blk.trunks.items()

@@ -79,7 +79,9 @@ current is a threshold difference: the PMOS |Vth| rises by 0.2 V from L = 0.5 to
 (1.017 / 1.125 / 1.229 / 1.251 V at L = 0.5 / 1 / 4 / 8, 1 uA/sq, tt), the NMOS's by 0.07 V
 from 0.5 to 1 um and no further. So VCP comes from a longer PMOS diode at the old density (MCP
 10/4: 0.1 V over the old 2.5/1 at any current) and VCN from a narrow NMOS one at 3x the old
-density (MCN 0.42/1.2). Over the bias sweep of every sign-off corner (10 .. 400 uA, 9 points)
+density (MCN 0.42/1.2). At IB = 10 uA the main devices now keep 0.18 .. 0.24 V of Vds over
+the nine sign-off corners (the least on MRXNND, the crossed path's PMOS reference), short of
+the 0.3 V issue 16 asks for. Over the bias sweep of every sign-off corner (10 .. 400 uA, 9 points)
 LP stays within -0.79 .. +0.47 dB, HP within +0.03 .. +0.76 dB and AP flatness at or below
 1.89 dB on the schematic but for one point, where the old bias left 29 of the 81 points out of
 spec (sim, `filter_bench.ac_points`). The point left is fs/125 C/3.0 V at 400 uA (LP -2.48 dB,

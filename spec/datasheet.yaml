@@ -562,22 +562,48 @@ blocks:
     display: Comparator, delay from the input's rising zero crossing
     unit: input periods
     spec: {maximum: {value: 0.25, fail: true}}
-  v2i_vc_10u:
-    display: V-to-I, control voltage at 10 uA
+  # The V-to-I on a constant-gm reference (issue 16, blocks.v2i): its output runs between a
+  # floor and a clamp, both multiples of the reference's unit current. The rows of the linear
+  # V-to-I it replaced (control voltage at 10 uA and at 400 uA, copy error between its two
+  # outputs, compliance of the 400 uA copy) name currents and outputs the new block does not
+  # have: it never sinks 10 uA or 400 uA, and it has one output. Its rows:
+  v2i_floor:
+    display: V-to-I, output at VC = 0 (the floor)
+    description: the sections' bias when the loop filter is empty; at least the bottom of the
+      sections' bias range (10 uA), where the ring starts (docs/pll_design.md)
+    unit: uA
+    spec: {minimum: {value: 10, fail: true}}
+  v2i_clamp:
+    display: V-to-I, output at VC = VDD (the clamp)
+    description: the most the loop can ask of the sections; at most their top bias (400 uA)
+    unit: uA
+    spec: {maximum: {value: 400, fail: true}}
+  v2i_vc_low:
+    display: V-to-I, control voltage at 10 % of the span above the floor
+    description: the control window starts inside the charge pump's usable range (cp_range_margin)
     unit: V
-    spec: {minimum: {value: 0.5, fail: true}}
+    spec: {minimum: {value: 0.8, fail: true}}
   v2i_vc_headroom:
-    display: V-to-I, VDD minus the control voltage at 400 uA
+    display: V-to-I, VDD minus the control voltage at 90 % of the span
+    description: the control window ends inside the charge pump's usable range (cp_range_margin)
+    # reason (issue 16): was VDD minus the control voltage at 400 uA, minimum 0.4 V, for the
+    # linear V-to-I; the new block clamps below 400 uA, and the window's end is held to the
+    # charge pump's range (0.8 V from either rail), stricter than 0.4 V
     unit: V
-    spec: {minimum: {value: 0.4, fail: true}}
-  v2i_copy_error:
-    display: V-to-I, largest copy error between outputs over 10 .. 400 uA
+    spec: {minimum: {value: 0.8, fail: true}}
+  v2i_supply:
+    display: V-to-I, floor change from 3.0 to 3.6 V
+    description: the unit current's dependence on the supply (the untuned f0 should not follow it)
     unit: '%'
-    spec: {maximum: {value: 1, fail: true}}
+    spec: {maximum: {value: 5, fail: true}}
   v2i_compliance:
-    display: V-to-I, output voltage at which the 400 uA copy falls 2 %
+    display: V-to-I, output voltage at which the current at VC = VDD - 0.8 V falls 2 %
+    description: below the voltage the splitter's PMOS diode holds the output at (VDD less its
+      source-gate voltage, 1.7 V or more at the 3.0 V corners)
+    # reason (issue 16): was the compliance of the linear V-to-I's 400 uA copy (maximum 1 V); the
+    # new block's output is the drain of its pair, which follows VC at the top of the range
     unit: V
-    spec: {maximum: {value: 1, fail: true}}
+    spec: {maximum: {value: 1.5, fail: true}}
   lf_r_error:
     display: Loop filter, R against the design value
     unit: '%'

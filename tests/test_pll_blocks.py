@@ -11,7 +11,7 @@ sim = pytest.mark.sim
 BENCHES = {"cp": lambda d, c: benches.charge_pump(d, c, short=True),
            "pfd": lambda d, c: benches.pfd(d, c, short=True),
            "cmp": lambda d, c: benches.comparator(d, c, short=True, amp=0.05, freq=20e6),
-           "v2i": lambda d, c: benches.v2i(d, c, short=True, n_out=2)}
+           "v2i": lambda d, c: benches.v2i(d, c, short=True)}
 
 
 @pytest.fixture(scope="module")
@@ -31,9 +31,9 @@ def ok(name: str, value: float) -> bool:
 
 
 @pytest.mark.parametrize("text", [blocks.pfd(), blocks.charge_pump(), blocks.loop_filter(),
-                                  blocks.comparator(), blocks.v2i(n_out=3)])
+                                  blocks.comparator(), blocks.v2i()])
 def test_blocks_are_kit_devices_only(text):
-    body = text.strip().splitlines()[1:-1]
+    body = [ln for ln in text.strip().splitlines()[1:-1] if not ln.startswith("*")]  # comments
     assert body
     for line in body:
         assert line[0] in "Xx", f"non-subcircuit element in block: {line}"
@@ -102,11 +102,14 @@ def test_comparator_50mV_20MHz_rail_to_rail(at, corner):
 @sim
 @pytest.mark.parametrize("corner", kit.SIGNOFF)
 def test_v2i_range(at, corner):
+    """The constant-gm V-to-I: floor and clamp inside the sections' bias range, its window
+    inside the charge pump's range, the unit current flat against the supply, monotonic."""
     r = at["v2i", corner]
-    assert r["vc_10u"] < r["vc_400u"]
-    assert ok("v2i_vc_10u", r["vc_10u"]) and ok("v2i_vc_headroom", r["vdd"] - r["vc_400u"]), r
-    assert ok("v2i_copy_error", r["copy_err_pct"]), r
-    assert ok("v2i_compliance", r["v_compliance_400u"]), r
+    assert r["monotonic"] and r["i_floor"] < r["i_clamp"], r
+    assert ok("v2i_floor", 1e6 * r["i_floor"]) and ok("v2i_clamp", 1e6 * r["i_clamp"]), r
+    assert ok("v2i_vc_low", r["vc_10"]) and ok("v2i_vc_headroom", r["vdd"] - r["vc_90"]), r
+    assert ok("v2i_supply", r["supply_pct"]), r
+    assert ok("v2i_compliance", r["v_compliance"]), r
 
 
 @sim

@@ -24,7 +24,7 @@ def _fails(name, value):
 
 
 @pytest.mark.parametrize("field,value", [("f_ref_hz", 50e6), ("icp_ua", 1.0), ("divider", 2),
-                                         ("lf_c2_pf", 30.0), ("split_slave", 3),
+                                         ("lf_c2_pf", 30.0), ("split_slave", 3), ("split_master", 21),
                                          ("inv_bias", 0.3), ("inv_r_ohm", 100.0)])
 def test_design_rejects_bad_field(field, value):
     with pytest.raises(DesignError, match=field):
@@ -118,15 +118,25 @@ def test_planted_cp_mirror_fault_fails_cp_mismatch(tmp_path):
     assert r["cp_mismatch"] > 10
 
 
-def test_v2i_degeneration_resistor_is_wide():
-    """The V-to-I's 2.5 kohm must not be the 1.16 um xhigh_po of blocks.v2i: the kit model's
-    voltage coefficient goes negative past ~10.7 V at that length and the ff_cold transient
-    fell into that spurious state (idd 64 mA). docs/pll_design.md, V-to-I."""
+def test_poly_resistors_keep_the_models_negative_branch_far_away():
+    """Every xhigh_po of the PLL is long enough that the kit fit's voltage coefficient,
+    R = Rbody (1.1228 - 0.1228 sqrt(1 + (1.304 V Efac)^2)), stays positive past 30 V across it
+    (eight times the top supply): the old V-to-I's 2.5 kohm at l = 1.16 um turned negative at
+    10.7 V and the ff_cold transient fell into that state (idd 64 mA; docs/pll_design.md)."""
+    import math
     import re
-    from filtertune.pll import top
+    from filtertune.pll import blocks, top
     from filtertune.pll.design import PLLDesign
-    lines = [l for l in top.netlist(PLLDesign()).splitlines() if l.startswith("Xrdeg")]
-    assert len(lines) == 1
-    w = float(re.search(r"\bw=(\S+)", lines[0]).group(1))
-    l = float(re.search(r"\bl=(\S+)", lines[0]).group(1))
-    assert w >= 4 and l >= 4.5
+
+    def v_zero(w: float, l: float) -> float:
+        leff = l - 0.0592
+        efac = (1 + -0.2874 / w + 0.5252 * min(0.2, leff - 0.5) * math.log(leff / w)) / leff
+        return math.sqrt((1.1228 / 0.1228) ** 2 - 1) / (1.304 * efac)
+
+    lines = [l for l in top.netlist(PLLDesign()).splitlines() if blocks.RES_XHIGH in l]
+    assert len(lines) >= 3          # the V-to-I's reference, the VCO, the loop filter
+    for ln in lines:
+        w = float(re.search(r"\bw=(\S+)", ln).group(1))
+        l = float(re.search(r"\bl=(\S+)", ln).group(1))
+        assert v_zero(w, l) > 30, ln
+    assert v_zero(1.0, 1.16) < 11          # the old degeneration resistor, for the record

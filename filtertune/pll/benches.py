@@ -207,42 +207,51 @@ COUT OUT 0 20f
 
 
 # --------------------------------------------------------------------------------------
-def v2i(run_dir: Path, corner: str | Corner = "tt", short: bool = False, n_out: int = 2,
+def v2i(run_dir: Path, corner: str | Corner = "tt", short: bool = False,
         v_out: float | None = None) -> dict:
-    """DC sweep of VC; IOUTk held at v_out (default VDD/2) by bench sources.
-    Returns the I(VC) curve of IOUT1, the VC giving 10 uA and 400 uA, the copy error
-    between IOUT1 and the others, and the compliance of IOUT1 at the 400 uA point."""
+    """DC sweep of VC with OUT held at v_out (default VDD - 1.2 V, about where the splitter's
+    PMOS diode holds it). Returns the floor (output at VC = 0), the clamp (at VC = VDD), the
+    control voltages at 10 % and 90 % of the span between them, the floor's change from 3.0 to
+    3.6 V (supply_pct: the unit I_c, same corner otherwise) and the compliance: the OUT voltage
+    at which the current at the top of the loop's control range (VC = VDD - cp_range_margin)
+    falls 2 % (OUT swept down from VDD)."""
     cor = _corner(corner)
     vdd = cor.vdd
-    vo = vdd / 2 if v_out is None else v_out
-    outs = " ".join(f"IO{k}" for k in range(1, n_out + 1))
-    srcs = "\n".join(f"VO{k} IO{k} 0 {vo}" for k in range(1, n_out + 1))
-    body = f"""{blocks.v2i(n_out=n_out)}
-X1 VC {outs} VDD 0 pll_v2i
+    vo = vdd - 1.2 if v_out is None else v_out
+    body = f"""{blocks.v2i()}
+X1 VC OUT VDD 0 pll_v2i
 VDD VDD 0 {vdd}
-VC VC 0 1
-{srcs}
+VC VC 0 0
+VO OUT 0 {vo}
 """
     step = 0.05 if short else 0.01
-    ctl = [f"dc VC 0 {vdd:g} {step}",
-           "wrdata v2i.txt " + " ".join(f"i(VO{k})" for k in range(1, n_out + 1)),
-           "meas dc vc10u when i(VO1)=-10e-6 fall=1",
-           "meas dc vc400u when i(VO1)=-400e-6 fall=1",
-           # compliance: IOUT1 voltage sweep at the VC that gives 400 uA
-           "alter @VC[dc] = vc400u", f"dc VO1 0 {vdd:g} 0.01",
-           "meas dc vcomp when i(VO1)=-392e-6 fall=1"]
+    lo, hi = kit_vdd_range()
+    m = spec.limits("blocks", "cp_range_margin")[1]    # the top of the loop's control range
+    ctl = [f"dc VC 0 {vdd:g} {step}", "wrdata v2i.txt i(VO)",
+           "let ifloor = -i(VO)[0]", "let iclamp = -i(VO)[length(i(VO)) - 1]",
+           "print ifloor iclamp",
+           f"alter VDD dc = {lo:g}", "op", "let ilo = -i(VO)", "print ilo",
+           f"alter VDD dc = {hi:g}", "op", "let ihi = -i(VO)", "print ihi",
+           f"alter VDD dc = {vdd:g}", f"alter VC dc = {vdd - m:g}", f"dc VO {vdd:g} 0 -0.01",
+           "let ic = -i(VO)", "let ilim = 0.98 * ic[0]",
+           "meas dc vcomp when ic=ilim fall=1"]
     deck = _write(run_dir, "v2i" + ("_s" if short else ""), cor, body, "\n".join(ctl))
     res, rt = _run(deck)
-    a = np.loadtxt(deck.parent / "v2i.txt")
-    vc = a[:, 0]
-    iouts = [-a[:, 2 * k + 1] for k in range(n_out)]   # sunk current
-    sel = (iouts[0] > 10e-6) & (iouts[0] < 400e-6)
-    copy_err = max((float(np.max(np.abs(i[sel] / iouts[0][sel] - 1))) * 100
-                    for i in iouts[1:]), default=0.0)
-    return dict(corner=cor.name, vdd=vdd, vc_10u=res["vc10u"], vc_400u=res["vc400u"],
-                i_max=float(iouts[0].max()), copy_err_pct=copy_err,
-                v_compliance_400u=res["vcomp"], runtime_s=rt,
-                curve=dict(vc=vc, iout=iouts))
+    a = np.loadtxt(deck.parent / "v2i.txt", ndmin=2)
+    vc, iout = a[:, 0], -a[:, 1]
+    i_lo, i_hi = res["ifloor"], res["iclamp"]
+    at = lambda frac: float(np.interp(i_lo + frac * (i_hi - i_lo), iout, vc))
+    return dict(corner=cor.name, vdd=vdd, i_floor=i_lo, i_clamp=i_hi,
+                vc_10=at(0.1), vc_90=at(0.9),
+                supply_pct=100 * abs(res["ihi"] / res["ilo"] - 1),
+                v_compliance=res["vcomp"], monotonic=bool(np.all(np.diff(iout) >= -1e-9)),
+                runtime_s=rt, curve=dict(vc=vc, iout=iout))
+
+
+def kit_vdd_range() -> tuple[float, float]:
+    """The supply range of the spec table's default conditions (V)."""
+    v = spec.load()["default_conditions"]["vdd"]
+    return float(v["minimum"]), float(v["maximum"])
 
 
 # --------------------------------------------------------------------------------------

@@ -191,21 +191,79 @@ def comparator(name: str = "pll_cmp") -> str:
 
 
 # --------------------------------------------------------------------------------------
-def v2i(name: str = "pll_v2i", n_out: int = 2, r_deg_ohm: float = 2.5e3) -> str:
-    """Voltage-to-current converter: VC drives a source-degenerated NMOS (xhigh_po
-    degeneration, I ~ (VC - V_GS)/R); its drain current is mirrored by a PMOS 1:1 into an
-    NMOS diode, copied 1:1 to N outputs that sink from IOUT1..IOUTN.
-    Mirror devices: W/L = 40/2 so that V_ov stays < 0.6 V at 400 uA.
-    Pins: VC IOUT1..IOUTN VDD VSS."""
-    l_um = (r_deg_ohm - 2 * RES_XHIGH_HEAD) / RES_XHIGH_SHEET * (1.0 - 0.056) + 0.0592
+# V-to-I on a constant-gm reference (issue 16; docs/pll_design.md, "Issue 16").
+# A beta multiplier sets a unit current I_c whose M1 has gm = 1/R_CGM (K = 4, strong
+# inversion), so the sections' OTA pair, biased by a multiple of I_c through the loop, has a gm
+# that follows 1/R and not the FET corner and temperature: f0 ~ 1/(R C) untuned. The output
+# sinks FLOOR I_c (the ring always runs at a current where it starts) plus the VC side of an
+# NMOS pair whose tail is SPAN I_c (the clamp: the output never exceeds (FLOOR + SPAN) I_c,
+# below the sections' top bias of 400 uA at every sign-off corner).
+CGM_M1 = dict(w=15.0, l=1.0, nf=2)     # a quarter of an OTA input device (60/1 nf 8)
+CGM_K = 4                              # M2 = K x M1 (60/1 nf 8)
+CGM_R_OHM = 7.6e3                      # beta multiplier's resistor, xhigh_po w = CGM_R_W
+CGM_R_W = 4.0                          # wide: the kit fit's negative-R branch far past 3.6 V
+# VC/VR pair, no degeneration: W/L = 8 sets the window (10 .. 90 % of the span) 0.78 V wide at
+# tt, inside the charge pump's range at every sign-off corner. A 3 kohm xhigh_po between the
+# pair's sources (two half tails) gave the same window, but the DC sweeps fell into the kit
+# fit's negative-resistance branch (45 V across it, 6.9 mA out, fs/-40 C/3.6 V, VC = 1.28 V):
+# between two current-source nodes nothing holds the resistor's voltage.
+CGM_PAIR = dict(w=16.0, l=2.0, nf=1)
+V2I_FLOOR = 3                          # floor, units of I_c
+V2I_SPAN = 16                          # pair tail, units of I_c (FLOOR + SPAN = 19)
+
+
+def res_len(r_ohm: float, w: float = 1.0) -> float:
+    """Length (um) of a w-um-wide xhigh_po of r_ohm (kit model: two heads + the sheet)."""
+    weff = w - 0.056
+    return (r_ohm - 2 * 188.2 / (weff + 1.41)) / RES_XHIGH_SHEET * weff + 0.0592
+
+
+def _res(name: str, a: str, b: str, r_ohm: float, w: float) -> str:
+    return f"X{name} {a} {b} VSS {RES_XHIGH} w={w:g} l={res_len(r_ohm, w):.3f}"
+
+
+def v2i(name: str = "pll_v2i", floor: int = V2I_FLOOR, span: int = V2I_SPAN) -> str:
+    """Control voltage VC to a current sunk from OUT, on a constant-gm reference:
+      I_OUT = I_c (FLOOR + SPAN x share of the pair's tail on the VC side)
+    Beta multiplier, cascoded (wide-swing): NMOS side M1 (diode at N1 over its cascode) and
+    M2 = 4 M1 on R_CGM; PMOS 1:1 mirror (diode at PG over its cascode). Cascode gates: VCN
+    from an I_c copy into a 0.42/4 NMOS diode, VCP from an I_c copy into a 2/8 PMOS diode.
+    Start-up: SU is pulled up by a 0.42/20 PMOS and held low by a 20/1 NMOS on N1 once the
+    cell runs; while SU is high it pulls PG and VCP down and VCN up (0.42/2 devices).
+    VR: an I_c copy into a 0.8/1 NMOS diode (about 1.25 V), the pair's other input: the window's
+    centre, where the output is (FLOOR + SPAN/2) I_c.
+    Pins: VC OUT VDD VSS (OUT sinks; the PLL's splitter diode sits on it)."""
+    m1, pr = CGM_M1, CGM_PAIR
+    nm1 = lambda n, d, s="VSS": fet(n, d, "N1", s, "VSS", "n", m1["w"], m1["l"], m1["nf"])
     b = [
-        fet("in", "pd", "VC", "s", "VSS", "n", 40.0, 1.0, nf=2),
-        f"Xrdeg s VSS VSS {RES_XHIGH} w=1 l={l_um:.3f}",
-        fet("pd", "pd", "pd", "VDD", "VDD", "p", 120.0, 2.0, nf=4),
-        fet("pm", "nd", "pd", "VDD", "VDD", "p", 120.0, 2.0, nf=4),
-        fet("nd", "nd", "nd", "VSS", "VSS", "n", 40.0, 2.0, nf=2),
+        "* beta multiplier: M1 (diode, N1) and M2 = 4 M1 on R; PMOS 1:1 mirror (diode, PG)",
+        fet("m1c", "N1", "VCN", "s1", "VSS", "n", 20.0, 0.5),
+        nm1("m1", "s1"),
+        fet("m2c", "PG", "VCN", "s2", "VSS", "n", 80.0, 0.5),
+        fet("m2", "s2", "N1", "r2", "VSS", "n", CGM_K * m1["w"], m1["l"], CGM_K * m1["nf"]),
+        _res("rcgm", "r2", "VSS", CGM_R_OHM, CGM_R_W),
+        fet("p1", "y1", "PG", "VDD", "VDD", "p", 20.0, 2.0),
+        fet("p1c", "N1", "VCP", "y1", "VDD", "p", 20.0, 0.5),
+        fet("p2", "y2", "PG", "VDD", "VDD", "p", 20.0, 2.0),
+        fet("p2c", "PG", "VCP", "y2", "VDD", "p", 20.0, 0.5),
+        "* cascode gates: I_c copies into a dense NMOS diode (VCN) and a long PMOS diode (VCP)",
+        fet("p3", "VCN", "PG", "VDD", "VDD", "p", 20.0, 2.0),
+        fet("dn", "VCN", "VCN", "VSS", "VSS", "n", 0.42, 4.0),
+        nm1("m3", "VCP"),
+        fet("dp", "VCP", "VCP", "VDD", "VDD", "p", 2.0, 8.0),
+        "* start-up",
+        fet("supu", "SU", "VSS", "VDD", "VDD", "p", 0.42, 20.0),
+        fet("sukill", "SU", "N1", "VSS", "VSS", "n", 20.0, 1.0),
+        fet("su1", "PG", "SU", "VSS", "VSS", "n", 0.42, 2.0),
+        fet("su2", "VCP", "SU", "VSS", "VSS", "n", 0.42, 2.0),
+        fet("su3", "VDD", "SU", "VCN", "VSS", "n", 0.42, 2.0),
+        "* VR: an I_c copy into a 0.8/1 NMOS diode",
+        fet("p4", "VR", "PG", "VDD", "VDD", "p", 20.0, 2.0),
+        fet("dr", "VR", "VR", "VSS", "VSS", "n", 0.8, 1.0),
+        f"* floor: {floor} I_c sunk from OUT; pair, VC side to OUT, tail {span} I_c",
+        fet("fl", "OUT", "N1", "VSS", "VSS", "n", m1["w"], m1["l"], m1["nf"], floor),
+        fet("tl", "T", "N1", "VSS", "VSS", "n", m1["w"], m1["l"], m1["nf"], span),
+        fet("pa", "OUT", "VC", "T", "VSS", "n", pr["w"], pr["l"], pr["nf"]),
+        fet("pb", "VDD", "VR", "T", "VSS", "n", pr["w"], pr["l"], pr["nf"]),
     ]
-    outs = [f"IOUT{k}" for k in range(1, n_out + 1)]
-    for k, o in enumerate(outs, 1):
-        b.append(fet(f"o{k}", o, "nd", "VSS", "VSS", "n", 40.0, 2.0, nf=2))
-    return _sub(name, "VC " + " ".join(outs) + " VDD VSS", b)
+    return _sub(name, "VC OUT VDD VSS", b)

@@ -64,6 +64,8 @@ class PLLDesign:
         for f in ("split_master", "split_slave"):
             v = getattr(self, f)
             _check(isinstance(v, int) and 4 <= v <= 32, f, v, "an integer 4 .. 32 (PMOS units)")
+        _check(self.split_master % 2 == 0, "split_master", self.split_master,
+               "an even number (the limiter's bias IBI is split_master/2 units: IB/2)")
         _check(1e3 <= self.inv_r_ohm <= 20e3, "inv_r_ohm", self.inv_r_ohm,
                "1e3 .. 20e3 ohm (xhigh_po; its pole with the AP pin must stay >> f0)")
         _check(0.125 <= self.inv_bias <= 1.0 and (self.inv_bias * 8).is_integer(), "inv_bias",

@@ -20,7 +20,12 @@ from . import benches, top, vco
 from .design import PLLDesign
 
 SHORT_T_US, FULL_T_US = 30.0, 50.0   # the lock transient's longest run (the lock_time limit: 50)
-STEPS_PER_PERIOD = 160   # max tran step = T_ref / STEPS_PER_PERIOD
+# max tran step = T_ref / STEPS_PER_PERIOD. 400 since issue 16: at 160 (0.78 ns) the solver
+# stepped the PFD's FB flip-flop across within one step (DN pulses with no rising FB edge,
+# 4 of 19 at fs/-40 C/3.6 V with the floored V-to-I), and the loop pulled VC to the floor.
+# At 400 that corner locks in 7.18 us, the same to 20 ps as at 160 with a 7x tighter
+# truncation-error control (trtol 1); the tt lock costs 1.3 times the 160-step run.
+STEPS_PER_PERIOD = 400
 # The lock transient stops early once VC has settled: checked every microsecond of simulated
 # time, VC settled when it moved less than SETTLE_DRIFT_V on average and rippled less than
 # SETTLE_PP_V peak to peak over the last microsecond, for two checks running; then it runs

@@ -5,9 +5,9 @@
     splitter copies -> IB of both master VCO sections, the VCO's limiter bias, the slave's IB
 
 Subcircuits:
-  <sec>_bias   VC IB1 IB2 IBI IBS VDD VSS : V-to-I (pll/blocks.v2i, one output, sinking)
+  <sec>_bias   VC IB1 IB2 IBI IBS VDD VSS : V-to-I (pll/blocks.v2i: constant-gm reference, floor, clamp; sinking)
                from a PMOS diode (split_master units), PMOS copies sourced into the IB pins (split_master units per master
-               copy, split_slave units for the slave; 16/16 = equal currents)
+               copy, split_slave units for the slave, split_master/2 for the limiter's IBI; 16/16 = equal currents)
   <sec>_pll    REF ICP VCM SIN SAP VC FB VDD VDDS VSS : the PLL and the slave section.
                ICP: the charge pump's reference current (from the bench, like IB of a
                section); SIN/SAP: the slave's input and AP output; VC: the control voltage
@@ -16,41 +16,15 @@ Subcircuits:
 """
 from __future__ import annotations
 
-import re
-
 from .. import filter as flt
 from ..kit import fet
 from . import blocks, vco
 from .design import PLLDesign
 
 
-# V-to-I degeneration resistor: blocks.v2i draws its 2.5 kohm as a w = 1 um xhigh_po of
-# l = 1.16 um. The kit's voltage-coefficient fit of that resistor,
-#   R = Rbody (1.1228 - 0.1228 sqrt(1 + (1.304 |V| Efac)^2)),  Efac ~ 0.65/leff (um^-1),
-# turns negative for |V| > 10.7 V at that length: at ff_cold the transient solver jumped
-# into that branch (body nodes -7.0 V / +4.5 V, source node -2.47 V, ~60 mA through the
-# heads, bias line at 2.8 V, idd 64 mA) and stayed there. The same 2.5 kohm drawn
-# RDEG_W um wide (and RDEG_W times longer) moves that branch beyond 40 V, far outside
-# anything a 3.6 V circuit can reach. docs/pll_design.md, "V-to-I".
-RDEG_OHM = 2.5e3
-RDEG_W = 4.0
-
-
-def rdeg_len(r_ohm: float = RDEG_OHM, w: float = RDEG_W) -> float:
-    """Length (um) of a w-um-wide xhigh_po of r_ohm (kit model: heads + sheet)."""
-    weff = w - 0.056
-    head = 188.2 / (weff + 1.41)
-    return (r_ohm - 2 * head) / blocks.RES_XHIGH_SHEET * weff + 0.0592
-
-
 def v2i_subckt(name: str) -> str:
-    """blocks.v2i (one output) with its degeneration resistor redrawn wide (see RDEG_W)."""
-    text = blocks.v2i(name, n_out=1, r_deg_ohm=RDEG_OHM)
-    new = f"Xrdeg s VSS VSS {blocks.RES_XHIGH} w={RDEG_W:g} l={rdeg_len():.3f}"
-    out, n = re.subn(r"^Xrdeg s VSS VSS \S+ w=\S+ l=\S+$", new, text, flags=re.M)
-    if n != 1:
-        raise RuntimeError("blocks.v2i changed: degeneration resistor line not found")
-    return out
+    """The V-to-I on its constant-gm reference (blocks.v2i): VC OUT VDD VSS."""
+    return blocks.v2i(name)
 
 
 def bias_name(pd: PLLDesign) -> str:
@@ -68,7 +42,9 @@ def bias_subckt(pd: PLLDesign) -> str:
     lines = [f".subckt {n} VC IB1 IB2 IBI IBS VDD VSS",
              f"XV VC PR VDD VSS {n}_v2i",
              fet("MP0", "PR", "PR", "VDD", "VDD", "p", bp.w, bp.l, bp.nf, m)]
-    for out, units in (("IB1", m), ("IB2", m), ("IBI", m), ("IBS", s)):
+    # IBI, the limiter's bias, at half a master's current: its diode (vco.subckt) needs only
+    # the density, and a full copy cost 65 uA of the PLL's supply at the hot 3.6 V corners
+    for out, units in (("IB1", m), ("IB2", m), ("IBI", m // 2), ("IBS", s)):
         lines.append(fet(f"MP{out}", out, "PR", "VDD", "VDD", "p", bp.w, bp.l, bp.nf, units))
     return v2i_subckt(f"{n}_v2i") + "\n".join(lines + [f".ends {n}", ""])
 

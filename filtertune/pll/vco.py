@@ -8,7 +8,7 @@ so two direct connections give AP^2 = -1 at f0: the inverter makes the loop +1 t
 (and -k at DC, so the DC point is stable). Oscillation at each section's AP -90 deg point,
 the slave's f0. Why and how big: docs/pll_design.md.
 
-Inverting stage (kit devices only), biased by IBI (a current sourced into the pin, like IB):
+Inverting stage (kit devices only), biased by IBI (IB/2 sourced into the pin by the splitter):
   OUT: AP2's current i into an xhigh_po resistor R to VCM, V(OUT) = VCM + i R (no bias current,
      no mirror pole; the only lag is R against the AP pin's capacitance).
   Limiter pair: NMOS pair, gates OUT and VCM, tail 2 Ilim (Ilim = inv_bias x IB). The OUT-side
@@ -59,8 +59,8 @@ def subckt(pd: PLLDesign) -> str:
         f"XS2 IN2 VCM VCM VCM OUT IB2 VDD VSS {sec}",
         "* AP2 current into R to VCM",
         f"XR OUT VCM VSS {RES_XHIGH} w=1 l={res_len(pd.inv_r_ohm):.3f}",
-        "* bias: IBI -> NMOS diode (8 units = IB); tail 2 Ilim",
-        fet("MBD", "IBI", "IBI", "VSS", "VSS", "n", bn.w / 2, bn.l, bn.nf, 8),
+        "* bias: IBI (IB/2 from the splitter) -> NMOS diode (4 units: IB/8 each); tail 2 Ilim",
+        fet("MBD", "IBI", "IBI", "VSS", "VSS", "n", bn.w / 2, bn.l, bn.nf, 4),
         fet("MBT", "T", "IBI", "VSS", "VSS", "n", bn.w / 2, bn.l, bn.nf, 2 * u),
         "* limiter pair: OUT side sinks from IN1, VCM side mirrored into IN1 (PMOS 1:1)",
         _units("MA", "IN1", "OUT", "T", "n", PAIR_N, 4, "VSS"),

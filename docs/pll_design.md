@@ -60,7 +60,7 @@ reference), C1 = 80 pF (zero at 0.17 MHz, omega_n = 1.75e6 /s, zeta = 0.87), C2 
 4.6/(zeta omega_n) = 3 us. The VCO's bias comes from the V-to-I converter through a PMOS
 splitter (`<sec>_bias`), which also biases the slave.
 
-## V-to-I degeneration resistor (ff_cold failure, fixed)
+## The linear V-to-I's degeneration resistor (ff_cold failure, fixed; block replaced in issue 16)
 
 Symptom (ff_cold, before the fix): the loop hunted around VC ~ 1.05 V, then at 10.13 us the bias
 line of both sections and the limiter jumped from 1.05 V to 2.78 V, idd_pll went to 64-66 mA,
@@ -83,8 +83,10 @@ branch beyond 35 V). DC transfer at ff_cold is unchanged within 0.1 % for VC <= 
 5 % at VC = 3.6 V (the old short resistor's voltage coefficient).
 Note: the VCO's inverting-stage resistor (3.5 kohm, w = 1, l = 1.64 um) has the same model
 branch at about 15 V; it was not seen to trigger and was left as is (it sets the ring's lag).
-Note: the V-to-I can reach ~680 uA at VC = 3.6 V (ff_cold), more than the sections' 400 uA range;
-the control range is not clamped yet.
+Note: that V-to-I could reach ~680 uA at VC = 3.6 V (ff_cold), more than the sections' 400 uA
+range. Since issue 16 it is replaced by the constant-gm V-to-I (below), whose output is clamped;
+`tests/test_pll_loop.py` holds every xhigh_po of the PLL to a negative-resistance branch past
+30 V across it.
 
 ## Measurements
 

@@ -492,15 +492,6 @@ open:
     kind: mode
     why: R2 is always the active MOS resistor inside the section; the brief's later release
       makes it an option
-  - item: a bias reference inside the IP (benches drive IB and ICP from ideal current sources)
-    kind: block
-    why: the untuned f0 spreads 7.46 .. 15.50 MHz over the sign-off corners at IB = 100 uA. A
-      V-to-I on a constant-gm reference with a floor and a clamp was built and measured (issue
-      16, docs/pll_design.md) but is not in the PLL. With the ring floored the lock bench at 160
-      steps per reference period does not lock at fs/-40 C/3.6 V (the solver steps the PFD's
-      flip-flop across); at 400 steps it locks in 8.3 us, a cost the gate's budget does not hold
-      yet (issue 17)
-    issue: 16
   - item: about 0.3 V of Vds on every mirror's main device over the whole bias range and every
       sign-off corner
     kind: operating point
@@ -521,12 +512,23 @@ open:
       steps, the transient phase and amplitude fits, the FFT) runs in the gate at tt only, on
       the schematic and after layout, for its 60-minute budget on 2 cores
     issue: 15
-  - item: docs/corners.md re-run with the AP phase and gm read as issue 15 reads them
-    kind: check
-    why: the committed sweep (issue 14) read AP f0 at the phase normalised to 10 kHz (0.2 % high
-      at 100 uA, 1 .. 2 % on f0_min) and gm as the pair's arithmetic mean (the tracking over the
-      bias sweep up to 1.3 % apart); the sign-off set was chosen on it. Issue 16's bias circuit
-      moves every point of it, so it is re-run then, with the style study
+  - item: the sign-off set re-chosen from the corner sweep of the current design (eight more
+      corners)
+    kind: corner
+    why: the re-run of the sweep on issue 16's design, with the AP phase and gm read as issue 15
+      reads them (docs/corners_rerun.md, `filtertune corners --styles`, 405 points, 14 min on 8
+      cores, tree of 6320d9e) puts eight rows' worst points outside the nine sign-off corners,
+      chosen on issue 14's sweep (docs/corners.md) - ff_m40_3v6_cl_rn (hp_gain 0.637 dB, lp_f0
+      and lp_gain at the lock bias), fs_125_3v6_cl_rn (cp_mismatch 1.04 %, hp_f0),
+      sf_m40_3v6_cl_rn (f0_min 2.27 MHz, ap_flatness at the lock bias), ss_m40_3v0_cl_rn
+      (ap_flatness 1.24 dB, tim_ap_flatness; after layout its style study gives tim_ap_flatness
+      2.17 dB hrhc, past 2 dB), ff_27_3v6_cn_rn (lp_gain), sf_125_3v0_ch_rn (tim_lp_gain),
+      ss_125_3v0_ch_rn (f0_max 12.02 MHz), ss_125_3v3_ch_rh (idd_pll 5.61 mA by the operating-point
+      estimate, which read 0.35 mA high against the lock transient at fs_125_3v6_ch_rn). Over
+      all 405 points the loop's lock bias lies inside the V-to-I's control range (at least 1.67
+      times its floor, at most 1/1.31 of its top). Adding them makes 17 sign-off corners, the
+      gate's corner-bound work about twice today's, which the 2-core budget does not hold (issue
+      23 first); the nine of issue 14 stay, as post-layout rows fail at some of them
     issue: 16
   - item: acquisition that cannot hunt, with a robustness run (loop values and ring element
       +-20 %, resistor corners)
@@ -537,7 +539,7 @@ open:
   - item: a VCO without a trimmed splitter (master and slave at equal bias)
     kind: block
     why: the ring's inverting stage lags; a 20/16 splitter trims it at one f0 and corner, and
-      the slave error spreads -4.49 .. +0.05 % over the nine sign-off corners (limit +-3 %;
+      the slave error spreads -4.91 .. -0.33 % over the nine sign-off corners (limit +-3 %;
       -2.12 .. +2.47 % before issue 15 read the slave's f0 at its absolute AP phase)
     issue: 17
   - item: xschem views of the PLL blocks

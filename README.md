@@ -52,6 +52,9 @@ on 6 cores) and writes `docs/corners.md`; `--styles` also extracts the sign-off 
 every Magic RC style. The sign-off corners of `spec/datasheet.yaml` are the typical point and
 every row's worst point of that sweep (nine corners; `tests/test_corners.py` holds the set to the
 committed sweep), each paired with the extraction style that moves its rows the wrong way.
+That sweep was run on issue 14's design. Its re-run on issue 16's design
+(`docs/corners_rerun.md`) puts eight rows' worst points at eight other corners; they are not
+sign-off corners yet (an item of the unmet list, with the rows and figures).
 Every filter row is held at the design's bias and at the bias the PLL locks the slave at, at
 each corner (`<corner>@lock` in the results; the spec table's `operating_points` and each row's
 `bias:`), on the schematic and, for the default section in every mode, after layout (the two
@@ -203,22 +206,23 @@ The open items are the rows of `spec/unmet.yaml` (`filtertune unmet`); the notes
 findings behind some of them.
 
 - The tuning PLL locks at the nine sign-off corners of issue 14 (VCO inverting-stage R 12 kohm,
-  splitter 20/16; slave error -4.49 .. +0.05 %, read at the slave's absolute AP phase since
+  splitter 20/16; slave error -4.91 .. -0.33 %, read at the slave's absolute AP phase since
   issue 15: -2.12 .. +2.47 % before, when the phase normalised at 100 kHz read every slave f0
-  2.4 % high and the splitter was trimmed on that reading), but its supply exceeds 5 mA at the two hot
-  3.6 V corners where it locks the slave at 103 .. 105 uA, and its acquisition was marginal at
+  2.4 % high and the splitter was trimmed on that reading); its acquisition was marginal at
   the old ff_cold corner (ff, -40 C, 3.6 V): about half of the neighbouring loops tried hunted at
-  VC = 1.0 V (docs/pll_design.md, "Session 4").
-- Issue 16 so far: the cascode gates come from a longer PMOS diode (10/4, its |Vth| 0.1 V above
+  VC = 1.0 V (docs/pll_design.md, "Session 4"), a robustness run of issue 17.
+- Issue 16: the cascode gates come from a longer PMOS diode (10/4, its |Vth| 0.1 V above
   the old 2.5/1's) and a denser NMOS one (0.42/1.2): on the schematic LP, HP and AP flatness
   hold over 10 .. 400 uA at all nine sign-off corners but at fs/125 C/3.0 V, 400 uA (29 of those
   81 points failed before); OTA sinks that copied the pair's own current fixed that point too
-  but doubled the Monte Carlo sigma (docs/hand_analysis.md, Sizing). A V-to-I on a constant-gm
-  reference with floor and clamp was built and measured but is not in the PLL: with the ring
-  floored the lock bench at 160 steps per reference period does not lock at fs/-40 C/3.6 V
-  (the solver steps the PFD's flip-flop across), while at 400 steps it locks in 8.3 us. The
-  lock bias cannot stay near 100 uA whatever sets it, since the gm it needs costs 39 .. 112 uA
-  over the corners (docs/pll_design.md, "Issue 16").
+  but doubled the Monte Carlo sigma (docs/hand_analysis.md, Sizing). The PLL biases the
+  sections from a V-to-I on a constant-gm reference with a floor and a clamp (3 and 19 times its
+  unit current): the untuned f0 spreads x1.43 over the sign-off corners instead of x2.08, the
+  loop locks the slave at 38 .. 111 uA, 6.7 .. 10.6 unit currents, at every corner, and the
+  PLL's supply is within 5 mA everywhere. The lock bench runs at 400 steps per reference period
+  (at 160 the solver stepped the PFD's flip-flop across at fs/-40 C/3.6 V). The lock bias
+  cannot stay near 100 uA whatever sets it, since the gm it needs costs 38 .. 111 uA over the
+  corners (docs/pll_design.md, "Issue 16").
 - f0 targets (`--f0`) are capped at 11 MHz at the default bias: above it the loop's parasitic
   poles peak the HP response past +1 dB after layout at ff_cold. Signed off in session 5: the
   11 MHz target (9.94 pF) +0.981 dB and -9.32 % tracking at ff_cold, in spec; 12 MHz (9.11 pF)

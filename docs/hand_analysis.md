@@ -95,11 +95,17 @@ into an NMOS reference) fixed that point (LP -0.67 dB) but doubled the Monte Car
 (2.09 against 1.26 %): a mismatch between the two load copies leaks the differential current
 into the sinks of both outputs. They are not in the design.
 
-**Bias reference (issue 16).** A constant-gm reference sets gm = k/R, so the untuned f0 would go
-as 1/(R C); the tail current at lock would still move as mu(T) does (a fixed gm/(2 pi C) needs
-39 .. 112 uA over the sign-off corners whatever sets it). The study, its measured unit current,
-window and lock transients, and why it is not in the PLL yet (a floored ring needs the
-comparator with hysteresis of issue 17): docs/pll_design.md, "Issue 16".
+**Bias reference (issue 16).** The PLL biases the sections from a V-to-I on a constant-gm
+reference (a beta multiplier, K = 4, on a 7.6 kohm xhigh_po: its M1, a quarter of an OTA input
+device, has gm = 1/R in strong inversion), whose output runs from a floor of 3 I_c to a clamp of
+19 I_c. An OTA device at about 1.2 times M1's current density has gm = 4 sqrt(1.2)/R, so the
+untuned f0 at the control window's centre goes as 1/(R C): 9.2 MHz by hand at 10 pF, measured
+8.02 .. 11.46 MHz (x1.43) over the sign-off corners against 7.46 .. 15.50 MHz (x2.08) at a fixed
+100 uA, the rest mostly C's corner and R's temperature coefficient. The tail current at lock
+still moves as mu(T) does (a fixed gm/(2 pi C) needs 38 .. 111 uA over the sign-off corners,
+whatever sets it); in units of I_c it needs 6.7 .. 10.6 (x1.6), which the floor and clamp
+bracket with 2.2 and 1.8 times margin. Circuit, measured rows and the lock per corner:
+docs/pll_design.md, "Issue 16".
 
 **OTA mirrors.** Loads ML1/ML2 and output copies 4.5/0.75 (cascodes 4/0.5), on the same VCP;
 the output sinks are four bias_n units per output with 10/0.5 cascodes on VCN. bias_n is 20/2

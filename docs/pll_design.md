@@ -161,61 +161,108 @@ ff_cold is marginal (of the neighbouring loops above, about half hunt), the slav
 4.6 % over the corners against +-3 % (ss_hot sits 0.16 % inside), and ss_hot's supply is
 4.83 mA against 5 mA.
 
-## Issue 16: a V-to-I on a constant-gm reference (built, measured, not in the PLL)
+## Issue 16: the V-to-I on a constant-gm reference (in the PLL)
 
 Why the lock bias cannot stay at 100 uA: the slave locks where its gm equals 2 pi C f (the
 reference's share), and at a fixed current the OTA pair's gm moves with mu(T) and the FET corner
 (untuned f0 at IB = 100 uA: 7.46 .. 15.50 MHz over the nine sign-off corners, schematic, after the
-issue 16 cascode bias). Whatever biases the section, the tail current at lock stays 39 .. 112 uA;
-what a constant-gm reference can hold near its design value is the *control* the loop has to
-supply, not the current.
+issue 16 cascode bias). Whatever biases the section, the tail current at lock stays 38 .. 111 uA;
+what a constant-gm reference holds near its design value is the *control* the loop has to
+supply, in units of the reference's current, not the current itself.
 
-Built (not in the tree; sized here so it can be rebuilt): a beta multiplier sets the unit I_c:
-M1 15/1 nf 2 (a quarter of an OTA input device), M2 60/1 nf 8 on a 7.6 kohm xhigh_po (w = 4),
-NMOS cascodes 20/0.5 and 80/0.5 on VCN (an I_c copy into a 0.42/4 diode), PMOS mirror 20/2 with
-20/0.5 cascodes on VCP (an I_c copy into a 2/8 diode), start-up SU (pull-up 0.42/20, killed by a
-20/1 on the M1 gate) pulling PG and VCP down and VCN up through 0.42/2 devices; the output is a floor of FLOOR x I_c (M1 copies) plus the
-VC side of an NMOS pair 40/1 nf 4 (VC against VR, an I_c copy into a 0.8/1 diode, about
-1.25 V; tail SPAN x I_c; 1.5 kohm degeneration each side), FLOOR + SPAN = 19.
-Measured (DC sweeps at the nine sign-off corners): I_c 5.9 .. 13.7 uA (tt 7.8); the output at
-VC = VCM moves 2.1 .. 4.2 % from 3.0 to 3.6 V (tt, fs/125 C, sf/-40 C); window (10 .. 90 % of
-the span, FLOOR 3) from 0.88 .. 1.10 V to 1.46 .. 2.01 V. Start-up: after a 0.1 us and a 10 us
-supply ramp the floor settles to the same value at every corner (0.24 % from the DC floor at
-sf/-40 C/3.0 V, where the bench compared them); without its start-up the cell stays at zero
-there, and a start-up on PG alone left it off there too (each cascode's gate is biased by the
-cell's own current). The gate's lock biases over the window's centre (FLOOR 3, VC = VCM):
-0.70 .. 1.22 over the corners, the MIM corner (+-10 % of C) most of it; the same lock biases
-over 100 uA: 0.39 .. 1.12. The untuned f0 (the slave's AP f0 at the V-to-I's output at VC = VCM, read
-off the AC sweeps of the nine corners): 7.04 .. 9.93 MHz (x1.41), against 7.46 .. 15.50 MHz (x2.08)
-at a fixed 100 uA; the four low-MIM corners give 8.96 .. 9.93 MHz, the four high-MIM ones
-7.04 .. 7.46: what is left is 1/C, as f0 = gm/(2 pi C) with gm = k/R predicts.
+**Circuit** (`pll/blocks.v2i`, kit devices only, no external reference: the chip provides only
+the charge pump's ICP). A beta multiplier sets the unit current I_c: M1 15/1 nf 2 (a quarter of
+an OTA input device) and M2 = 4 M1 on a 7.6 kohm xhigh_po (w = 4 um), with NMOS cascodes
+(20/0.5, 80/0.5) on VCN and a PMOS 20/2 mirror with 20/0.5 cascodes on VCP; VCN is an I_c copy
+into a 0.42/4 NMOS diode, VCP an I_c copy into a 2/8 PMOS diode. Start-up: SU is pulled up by
+a 0.42/20 PMOS and held low by a 20/1 NMOS on M1's gate once the cell runs; while SU is high it
+pulls the PMOS gate and VCP down and VCN up (0.42/2 devices). The output sinks a floor of
+3 I_c (M1 copies) plus the VC side of an NMOS pair 16/2 (VC against VR, an I_c copy into a 0.8/1
+diode, about 1.25 V) whose tail is 16 I_c: the output runs from 3 I_c (VC = 0) to 19 I_c, the
+clamp. It sinks from the splitter's PMOS diode, which copies it to the sections.
 
-Lock transients (tt, ff_125_3v6_cl_rn, fs_125_3v0_ch_rn, fs_m40_3v6_cl_rn, sf_m40_3v0_cl_rn,
-ff_27_3v6_cl_rn; the sections then had the OTA sinks that copy the pair's current, since dropped): with the window around VCM, tt 10.5 us, ff_125 11.3 us, fs_125_3v0 14.0 us,
-fs_m40_3v6 hunting at 30 us (VC 1.45 V, ripple 0.34 V). With the window at 0.9 .. 1.9 V: tt
-8.3 .. 8.8 us, ff_125 7.2 .. 9.4 us, fs_125_3v0 15.2 us, ff_27 10.4 us, sf_m40_cl 21.7 us, and
-fs_m40_3v6 never: with a floor of 3, 5 or 6 I_c the ring runs from the start (4.7 .. 7.4 MHz
-against 8 MHz) and VC is pulled down to 0 .. 0.5 V. The trace shows DN set with no rising FB
-edge at the 1.8 V level (DN up 0.3 ns before FB falls, FB high since the last REF-FB pair),
-while the PFD alone at that corner with clean 8 / 6.5 MHz squares sets DN only on FB's rising
-edges. A comparator with 23 .. 52 mV of hysteresis (a small sink switched onto either side of
-its first stage by the output) did not change it: same corner, same floor, VC 0.06 V, the ring at
-6.46 MHz after 30 us; ff_27_3v6_cl_rn locked with it in 7.9 us. Probing the PFD's FB flip-flop in
-the loop (3.3 us at that corner, hysteresis in, the bench's 160 steps per reference period):
-4 of 19 DN pulses come without a rising FB edge, each the same way: with FB high and steady
-since the last REF-FB pair and the clear released, the flip-flop's four internal nodes and Q
-flip within one 1 ns solver step, 0.4 ns before FB falls. The same 3.3 us at a 0.1 ns step: no
-such pulse, VC 0.53 V at the end and rising (0.06 V at 160 steps). The whole lock at 400 steps
-per reference period: locked in 8.3 us (7.8 us with the hysteresis), VC 1.125 V, ripple 3.4 mV,
-idd_pll 1.9 mA. So the failure is the lock bench's: at 160 steps per period the solver steps
-the PFD's bistable flip-flop across (issue 15 saw a phase slip at 160 steps that 400 did not
-show, at ff/-40 C/3.0 V). The gate's lock runs at 160 steps with its cross-check at 320; at 400
-the nine lock transients would cost about 2.5 times their time, which the 60-minute budget on 2
-cores does not hold today (issue 17, item 4: a step fine enough that a slip is not the step's).
-The landed V-to-I never shows the state at 160 steps: it leaves the ring unbiased below
-VC ~ 0.7 V, so the loop slews up on UP pulses alone before the ring starts. With VC held near 0 the lock
-bench also fell into a numerical state (VC 4.3 V in 1 ns with DN on), as session 3 saw at
-ff_cold.
+Hand: with K = 4, M1's gm is 1/R in strong inversion (I_c = 1/(2 mu Cox (W/L)_1 R^2)). An OTA
+input device is 4 M1 and runs at IB/2; at the window's centre (11 I_c from the V-to-I, about
+1.1 x that through the splitter's copies, 0.8 x for the slave) it sits at about 1.2 times M1's
+current density, so gm = 4 sqrt(1.2)/R = 0.58 mS and f0 = gm/(2 pi C) = 9.2 MHz at 10 pF,
+whatever the FET corner and temperature (moderate inversion and the mirrors' alpha_P gamma'
+move it a little). Measured (the slave's AP f0 at the window's centre, AC, each sign-off
+corner): 8.02 .. 11.46 MHz (x1.43; tt 9.32 MHz), against 7.46 .. 15.50 MHz (x2.08) at a fixed
+100 uA; the low-MIM corners give 10.07 .. 11.46 MHz, the high-MIM ones 8.02 .. 9.70: what is
+left is mostly 1/C (+-11 %) and the xhigh_po's temperature coefficient (-1.47e-3/K).
 
-So the floored V-to-I waits for a lock bench whose step is not what decides the lock (issue
-17); with it, the study's V-to-I is to be re-run at the nine corners and put in the PLL.
+**Why no degeneration resistor in the pair.** A 3 kohm xhigh_po between the pair's sources (two
+half tails) gave the same window, but a DC sweep at fs/-40 C/3.6 V fell into the kit fit's
+negative-resistance branch at VC = 1.28 V (45 V across the resistor, 6.9 mA out of the block);
+with one resistor from each source to a common tail it did at four points of the sweep (91 kV on
+a source node). Between two current-source nodes nothing holds the resistor's voltage, so the
+solver can find the fit's spurious solution however wide the resistor is drawn. The pair's own
+W/L = 8 sets the window instead; the 7.6 kohm of the beta multiplier has M2's source on one side
+and VSS on the other.
+
+**The block's rows** (`benches.v2i`, OUT held at VDD - 1.2 V, DC sweep of VC in 10 mV steps;
+spec `blocks`, v2i_*; tests/test_pll_blocks.py):
+
+| corner | I_c uA | floor uA | clamp uA | VC at 10 % | VC at 90 % | floor 3.0 -> 3.6 V | compliance V |
+|---|---|---|---|---|---|---|---|
+| tt | 8.15 | 24.4 | 151.7 | 1.024 | 1.795 | 0.52 % | 1.056 |
+| ff_125_3v6_cl_rn | 12.06 | 36.2 | 223.8 | 0.979 | 2.035 | 1.14 % | 1.275 |
+| sf_m40_3v0_cl_rn, _ch_rn | 6.00 | 18.0 | 111.9 | 0.974 | 1.621 | 0.18 % | 0.912 |
+| fs_125_3v0_ch_rn | 11.82 | 35.5 | 218.2 | 1.080 | 2.115 | 1.20 % | 1.082 |
+| fs_125_3v6_ch_rn | 12.19 | 36.6 | 225.8 | 1.088 | 2.179 | 1.20 % | 1.222 |
+| fs_m40_3v6_cl_rn | 6.40 | 19.2 | 119.0 | 1.122 | 1.870 | 0.11 % | 1.252 |
+| ff_27_3v6_cl_rn | 8.25 | 24.7 | 153.5 | 0.991 | 1.832 | 0.56 % | 1.283 |
+| sf_125_3v6_ch_rl | 14.69 | 44.1 | 272.4 | 0.984 | 2.123 | 2.79 % | 1.267 |
+
+The window (10 .. 90 % of the span) lies inside the charge pump's usable range (0.8 V from
+either rail) at every corner; the clamp stays below the sections' top bias of 400 uA.
+
+**In the loop** (`filtertune check` of the default design at all nine corners, 30-run Monte
+Carlo, seed 1, on the tree of commit 6320d9e; lock transient at 400 steps per reference period,
+below). The master's bias at lock in units of the reference's I_c (from the block bench; the
+splitter's copies run about 10 % above the diode they copy):
+
+| corner | slave lock bias uA | master / I_c | lock VC V | in the window | lock us | slave error % | idd_pll mA | MC bound % (sigma) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 61.78 | 9.5 | 1.251 | 29 % | 9.05 | -2.92 | 2.778 | 8.31 (1.75) |
+| ff_125_3v6_cl_rn | 71.36 | 7.4 | 1.168 | 18 % | 7.92 | -3.09 | 3.658 | 6.94 (1.25) |
+| sf_m40_3v0_cl_rn | 39.63 | 8.3 | 1.100 | 19 % | 6.93 | -4.90 | 1.647 | 14.32 (3.07) |
+| sf_m40_3v0_ch_rn | 54.68 | 11.4 | 1.198 | 35 % | 9.06 | -2.60 | 2.158 | 10.33 (2.51) |
+| fs_125_3v0_ch_rn | 110.59 | 11.7 | 1.582 | 49 % | 14.42 | -0.33 | 4.642 | 3.37 (0.99) |
+| fs_125_3v6_ch_rn | 104.84 | 10.8 | 1.517 | 39 % | 11.79 | -0.59 | 4.938 | 3.49 (0.94) |
+| fs_m40_3v6_cl_rn | 38.36 | 7.5 | 1.219 | 13 % | 7.56 | -4.91 | 1.856 | 13.73 (2.87) |
+| ff_27_3v6_cl_rn | 50.53 | 7.7 | 1.127 | 16 % | 7.68 | -4.08 | 2.531 | 10.11 (1.95) |
+| sf_125_3v6_ch_rl | 102.68 | 8.7 | 1.301 | 28 % | 12.55 | -1.45 | 4.899 | 4.22 (0.89) |
+
+The lock bias band: the slave at 38 .. 111 uA (x2.9; 0.38 .. 1.11 of the design's 100 uA) is
+the master at 7.4 .. 11.7 I_c (x1.6), the V-to-I's output at 6.7 .. 10.6 I_c: inside its 3 .. 19
+I_c with at least 2.2 times the floor below it and 1.8 times above it to the clamp at every
+sign-off corner. The supply row is in spec at every corner now (the hot 3.6 V corners 4.94
+and 4.90 mA, were 5.12 and 5.06): the V-to-I draws about 6 I_c for its reference and the pair's
+unused share (the linear one drew twice its output), and the limiter's bias IBI is half a
+master's current (its diode needs only the density; the VCO's limiter current is unchanged).
+The slave error moved by -0.1 % at every corner (the limiter's bias now comes through a
+10-unit copy; the ring's amplitude sets part of its frequency, docs/hand_analysis.md (b)),
+which takes ff_125_3v6_cl_rn past -3 % (-3.09 against -3.00 before): the ring's lag and its
+trim are issue 17's.
+
+The Monte Carlo bound rose at every corner with seed 1 (tt 6.77 -> 8.31 %). The same 30
+samples are not the same draws: the kit draws mismatch per instance in netlist order, and the
+V-to-I has 30 devices where the old one had 6, so every section device gets another number.
+Four seeds at tt@lock (slave 61.78 uA, VC from the block's curve): the old V-to-I gives sigma
+1.22 / 1.65 / 1.70 / 2.04 % and bounds 6.70 / 7.36 / 7.40 / 9.05 %, the new one 1.75 / 1.79 /
+1.87 / 1.86 % and 8.14 / 8.52 / 8.39 / 7.98 % (one run each, `mc.run`, seeds 1 .. 4): within
+the 30-sample spread of each other; seed 1 of the old block was a low draw. The bound fails at
+the six corners where the lock bias is low or the systematic error large: issue 17 (the
+systematic error) and issue 32 (the sections' own mismatch at the cold lock bias).
+
+**The lock transient at 400 steps per reference period.** With the floored V-to-I the ring runs
+from the start, and at fs/-40 C/3.6 V and 160 steps per period (0.78 ns) the loop pulled VC to
+0.90 V and never locked in 30 us (ring 4.8 MHz): the solver stepped the PFD's FB flip-flop across
+within one step (4 of 19 DN pulses without a rising FB edge, found in the study before this
+block was in the loop). Three runs of that corner, same netlist: 400 steps per period locks in
+7.1826 us (VC 1.17988 V); 160 steps with ngspice's truncation-error tolerance trtol = 1 (7 times
+tighter) locks in 7.1826 us (VC 1.17985 V); trtol = 2, 7.1826 us. The lock bench now runs at 400
+steps (a count); the tt lock took 249 s against 192 s at 160 steps (one run each, 8 cores
+shared), not the 2.5 times the study had estimated, as the run stops once VC has settled. Its
+cross-check runs at twice that, 800.

@@ -8,12 +8,13 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
+from . import profile
 from .kit import KitError, combined_dir
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_ROWS = re.compile(r"No\. of Data Rows : (\d+)")   # points of each analysis (the profile)
 _LINE = re.compile(rf"^\s*([A-Za-z_][\w.\[\]@:#-]*)\s*=\s*({_NUM})\b", re.M)
 
 
@@ -53,8 +54,8 @@ def run_log(deck: Path) -> tuple[dict[str, float], str]:
     work is bounded by count (its sweep points, transient steps and ngspice's iteration limits)."""
     deck = Path(deck)
     prepare(deck.parent)
-    proc = subprocess.run([ngspice_bin(), "-b", deck.name], cwd=deck.parent,
-                          capture_output=True, text=True)
+    proc = profile.run([ngspice_bin(), "-b", deck.name], deck.parent, where=deck,
+                       points=lambda text: sum(map(int, _ROWS.findall(text))))
     log = proc.stdout + proc.stderr
     (deck.parent / (deck.stem + ".log")).write_text(log)
     if "Using SPARSE" in log:

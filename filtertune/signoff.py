@@ -8,12 +8,12 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 import tempfile
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import profile
 from .kit import KitError, pdk_root
 
 BUILD = Path(__file__).resolve().parent.parent / "build"
@@ -39,9 +39,16 @@ def _workdir(out_dir, tag: str) -> Path:
     return Path(tempfile.mkdtemp(prefix=f"{tag}_", dir=base))
 
 
+# the profile's kind of a run, from its work folder's prefix (_workdir's tag)
+KINDS = {"magic_drc": "DRC (Magic)", "klayout_drc": "DRC (KLayout)", "ext_lvs": "extraction (LVS)",
+         "ext_rc": "extraction (RC)", "lvs": "LVS (netgen)", "lef": "LEF (Magic)"}
+
+
 def _run(cmd: list[str], cwd: Path, log: str) -> str:
     t0 = time.time()
-    p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
+    name = Path(cwd).name          # mkdtemp's suffix may hold "_": match the tag as a prefix
+    tag = max((t for t in KINDS if name.startswith(t + "_")), key=len, default=None)
+    p = profile.run(cmd, cwd, kind=KINDS[tag] if tag else f"other ({Path(cmd[0]).name})")
     text = p.stdout + p.stderr
     (cwd / log).write_text(text + f"\n# exit {p.returncode}, {time.time() - t0:.2f} s\n")
     if p.returncode != 0:

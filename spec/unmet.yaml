@@ -506,6 +506,13 @@ open:
   - item: R1/R2 control voltages generated inside the IP
     kind: block
     why: benches drive VC1N/VC1P/VC2N/VC2P from ideal sources computed by active_r.control
+  - item: the gate within 60 minutes on 2 cores
+    kind: check
+    why: a clean clone of 7ed7101 ran `.ci/run` in 1 h 28 min 37 s on 2 cores (`taskset -c 0,1`,
+      empty HOME, CI=true; measured for issue 23); the landing CI of d4d0ca7 took 2818 s on 8
+      cores. Issue 16 moved the lock transient from 160 to 400 steps per reference period (the
+      tt lock 249 s against 192 s at 160) and its cross-check to 800
+    issue: 23
   - item: the cross-checks at the eight sign-off corners other than tt
     kind: check
     why: every figure's second measurement (crosscheck.py; the lock transient at twice the

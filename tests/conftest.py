@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from filtertune import check, design, kit, signoff_flow, unmet
+from filtertune import check, design, kit, profile, signoff_flow, unmet
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -20,6 +20,13 @@ CASES = Path(__file__).resolve().parent / "cases"
 # xfailed or deselected test fails the run
 CI = os.environ.get("CI", "").lower() not in ("", "0", "false", "no")
 SIGNOFF_TOOLS = ("magic", "netgen", "klayout", "ngspice")
+
+# every tool run of the session records its CPU seconds here (filtertune/profile.py); the
+# closing summary prints them per bench kind x design x corner (issue 23)
+PROFILE = BUILD / "profile" / f"session_{os.getpid()}"
+if PROFILE.exists():
+    shutil.rmtree(PROFILE)
+os.environ[profile.ENV] = str(PROFILE)
 
 _stage_time = defaultdict(float)
 _faults = {"planted": 0, "caught": 0, "missed": []}
@@ -240,5 +247,10 @@ def pytest_terminal_summary(terminalreporter):
                   + (" -> the gate fails (CI=true)" if breaches and CI else ""))
     tr.write_line("time per stage (s): " + ", ".join(
         f"{k} {v:.0f}" for k, v in sorted(_stage_time.items(), key=lambda kv: -kv[1])))
+    runs = profile.load(PROFILE) if PROFILE.exists() else []
+    tr.write_line(f"profile: {len(runs)} tool runs, CPU seconds per bench kind x design x corner "
+                  "(filtertune/profile.py):")
+    for line in profile.table(runs).splitlines():
+        tr.write_line("  " + line)
     tr.write_line(f"unmet list: {unmet.count()} row(s) in spec/unmet.yaml "
                   "(printed in full at the end of .ci/run; `filtertune unmet`)")

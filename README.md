@@ -35,6 +35,11 @@ runs and fails unless they are exactly the list's spec rows (no failure outside 
 listed row that passes). The package version stays a pre-release (`.dev`) while the list holds
 a row, and no release is cut.
 
+The gate's summary ends with a profile (`filtertune/profile.py`): every ngspice, Magic,
+netgen and KLayout run records the CPU seconds of its own process (the kernel's count for that
+child, so parallel runs are each counted once) and, for ngspice, the points it computed (data
+rows: time steps, frequency and sweep points), summed per bench kind x design x corner.
+
 Every limit is in `spec/datasheet.yaml`: the spec rows (`parameters`), the sign-off gates
 (`gates`: DRC counts, LVS, the extracted capacitance on CZ, the lock criterion's band) and the
 loop blocks' acceptance limits (`blocks`). Each has a case just past it on each side it has that

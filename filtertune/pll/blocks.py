@@ -234,7 +234,7 @@ def v2i(name: str = "pll_v2i", floor: int = V2I_FLOOR, span: int = V2I_SPAN) -> 
     centre, where the output is (FLOOR + SPAN/2) I_c.
     Pins: VC OUT VDD VSS (OUT sinks; the PLL's splitter diode sits on it)."""
     m1, pr = CGM_M1, CGM_PAIR
-    nm1 = lambda n, d, s="VSS": fet(n, d, "N1", s, "VSS", "n", m1["w"], m1["l"], m1["nf"])
+    nm1 = lambda n, d, m=1: fet(n, d, "N1", "VSS", "VSS", "n", m1["w"], m1["l"], m1["nf"], m)
     b = [
         "* beta multiplier: M1 (diode, N1) and M2 = 4 M1 on R; PMOS 1:1 mirror (diode, PG)",
         fet("m1c", "N1", "VCN", "s1", "VSS", "n", 20.0, 0.5),
@@ -261,8 +261,8 @@ def v2i(name: str = "pll_v2i", floor: int = V2I_FLOOR, span: int = V2I_SPAN) -> 
         fet("p4", "VR", "PG", "VDD", "VDD", "p", 20.0, 2.0),
         fet("dr", "VR", "VR", "VSS", "VSS", "n", 0.8, 1.0),
         f"* floor: {floor} I_c sunk from OUT; pair, VC side to OUT, tail {span} I_c",
-        fet("fl", "OUT", "N1", "VSS", "VSS", "n", m1["w"], m1["l"], m1["nf"], floor),
-        fet("tl", "T", "N1", "VSS", "VSS", "n", m1["w"], m1["l"], m1["nf"], span),
+        nm1("fl", "OUT", floor),
+        nm1("tl", "T", span),
         fet("pa", "OUT", "VC", "T", "VSS", "n", pr["w"], pr["l"], pr["nf"]),
         fet("pb", "VDD", "VR", "T", "VSS", "n", pr["w"], pr["l"], pr["nf"]),
     ]

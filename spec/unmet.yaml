@@ -15,7 +15,7 @@ spec:
   corner: fs_m40_3v6_cl_rn
   design: eff1
   stage: post-layout
-  measured: -10.54
+  measured: -10.62
   why: extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi C) at
     the cold corners (hrhc extraction)
   issue: 16
@@ -23,7 +23,7 @@ spec:
   corner: sf_m40_3v0_cl_rn
   design: eff1
   stage: post-layout
-  measured: -12.86
+  measured: -12.83
   why: extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi C) at
     the cold corners (hrhc extraction)
   issue: 16
@@ -31,32 +31,26 @@ spec:
   corner: sf_m40_3v0_cl_rn@lock
   design: eff1
   stage: post-layout
-  measured: -10.36
+  measured: -10.38
   why: 'extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi C)
     at the cold corners (hrhc extraction): -4.9 % after layout at the lock bias (40 uA) as at 100 uA (-5.6
     %)'
   issue: 16
-- parameter: idd_pll
-  corner: fs_125_3v6_ch_rn
+- parameter: slave_master_error
+  corner: ff_125_3v6_cl_rn
   design: eff1
   stage: schematic
-  measured: 5.081
-  why: 'the highest lock bias (103 .. 105 uA at 125 C) at 3.6 V: the VCO''s two sections at 1.25 x the
-    slave''s bias (splitter 20/16)'
-  issue: 17
-- parameter: idd_pll
-  corner: sf_125_3v6_ch_rl
-  design: eff1
-  stage: schematic
-  measured: 5.013
-  why: 'the highest lock bias (103 .. 105 uA at 125 C) at 3.6 V: the VCO''s two sections at 1.25 x the
-    slave''s bias (splitter 20/16)'
+  measured: -3.088
+  why: 'the slave runs slow against the reference by this much: the ring''s lag, trimmed by the
+    20/16 splitter on the old reading of the AP phase; -3.00 % (in) before issue 16, which moved
+    every corner by -0.1 % (the limiter''s bias now comes through a 10-unit copy, and the ring''s
+    amplitude sets part of its frequency)'
   issue: 17
 - parameter: slave_master_error
   corner: ff_27_3v6_cl_rn
   design: eff1
   stage: schematic
-  measured: -3.978
+  measured: -4.082
   why: 'the slave runs slow against the reference by this much (read at the absolute AP phase since issue
     15; the phase normalised at 100 kHz had read it 2.4 % high): the 20/16 splitter trims the ring''s
     lag on that old reading, and the lag grows at -40 C and 3.6 V'
@@ -65,7 +59,7 @@ spec:
   corner: fs_m40_3v6_cl_rn
   design: eff1
   stage: schematic
-  measured: -4.8
+  measured: -4.908
   why: 'the slave runs slow against the reference by this much (read at the absolute AP phase since issue
     15; the phase normalised at 100 kHz had read it 2.4 % high): the 20/16 splitter trims the ring''s
     lag on that old reading, and the lag grows at -40 C and 3.6 V'
@@ -74,7 +68,7 @@ spec:
   corner: sf_m40_3v0_cl_rn
   design: eff1
   stage: schematic
-  measured: -4.799
+  measured: -4.9
   why: 'the slave runs slow against the reference by this much (read at the absolute AP phase since issue
     15; the phase normalised at 100 kHz had read it 2.4 % high): the 20/16 splitter trims the ring''s
     lag on that old reading, and the lag grows at -40 C and 3.6 V'
@@ -83,46 +77,64 @@ spec:
   corner: ff_125_3v6_cl_rn@lock
   design: eff1
   stage: schematic
-  measured: 5.673
-  why: 'the systematic slave error (-2.8 .. -4.0 % here, read at the absolute AP phase since issue 15)
-    plus 3 sigma of mismatch exceeds 5 %: the trimmed splitter''s residue, not mismatch, takes the margin'
+  measured: 6.938
+  why: 'the systematic slave error (-2.9 .. -4.1 % at these corners, read at the absolute AP phase
+    since issue 15) plus 3 sigma of mismatch (1.25 .. 1.95 %) exceeds 5 %: the trimmed splitter''s
+    residue takes most of the margin. Seed 1''s samples moved with issue 16''s V-to-I (the kit draws
+    mismatch per instance in netlist order); at tt four seeds give sigma 1.75 .. 1.87 % against 1.22 ..
+    2.04 % before (docs/pll_design.md, Issue 16)'
   issue: 17
 - parameter: slave_master_mc
   corner: ff_27_3v6_cl_rn@lock
   design: eff1
   stage: schematic
-  measured: 8.382
-  why: 'the systematic slave error (-2.8 .. -4.0 % here, read at the absolute AP phase since issue 15)
-    plus 3 sigma of mismatch exceeds 5 %: the trimmed splitter''s residue, not mismatch, takes the margin'
+  measured: 10.11
+  why: 'the systematic slave error (-2.9 .. -4.1 % at these corners, read at the absolute AP phase
+    since issue 15) plus 3 sigma of mismatch (1.25 .. 1.95 %) exceeds 5 %: the trimmed splitter''s
+    residue takes most of the margin. Seed 1''s samples moved with issue 16''s V-to-I (the kit draws
+    mismatch per instance in netlist order); at tt four seeds give sigma 1.75 .. 1.87 % against 1.22 ..
+    2.04 % before (docs/pll_design.md, Issue 16)'
   issue: 17
 - parameter: slave_master_mc
   corner: fs_m40_3v6_cl_rn@lock
   design: eff1
   stage: schematic
-  measured: 11.51
-  why: 'the lock bias at -40 C (39 .. 55 uA): the mirrors'' mismatch at low current (sigma 1.9 .. 2.3 %) on top of the systematic error (-2.5 .. -4.8 %, read at the absolute AP phase since issue 15)'
-  issue: 16
+  measured: 13.73
+  why: 'the lock bias at -40 C (38 .. 55 uA): the sections'' own mismatch at low current (sigma 2.5 ..
+    3.1 %) on top of the systematic error (-2.6 .. -4.9 %, read at the absolute AP phase since issue
+    15); a constant-gm reference narrows the control the loop supplies, not the current the slave needs
+    at -40 C (docs/pll_design.md, Issue 16)'
+  issue: 32
 - parameter: slave_master_mc
   corner: sf_m40_3v0_ch_rn@lock
   design: eff1
   stage: schematic
-  measured: 8.548
-  why: 'the lock bias at -40 C (39 .. 55 uA): the mirrors'' mismatch at low current (sigma 1.9 .. 2.3 %) on top of the systematic error (-2.5 .. -4.8 %, read at the absolute AP phase since issue 15)'
-  issue: 16
+  measured: 10.33
+  why: 'the lock bias at -40 C (38 .. 55 uA): the sections'' own mismatch at low current (sigma 2.5 ..
+    3.1 %) on top of the systematic error (-2.6 .. -4.9 %, read at the absolute AP phase since issue
+    15); a constant-gm reference narrows the control the loop supplies, not the current the slave needs
+    at -40 C (docs/pll_design.md, Issue 16)'
+  issue: 32
 - parameter: slave_master_mc
   corner: sf_m40_3v0_cl_rn@lock
   design: eff1
   stage: schematic
-  measured: 12.14
-  why: 'the lock bias at -40 C (39 .. 55 uA): the mirrors'' mismatch at low current (sigma 1.9 .. 2.3 %) on top of the systematic error (-2.5 .. -4.8 %, read at the absolute AP phase since issue 15)'
-  issue: 16
+  measured: 14.32
+  why: 'the lock bias at -40 C (38 .. 55 uA): the sections'' own mismatch at low current (sigma 2.5 ..
+    3.1 %) on top of the systematic error (-2.6 .. -4.9 %, read at the absolute AP phase since issue
+    15); a constant-gm reference narrows the control the loop supplies, not the current the slave needs
+    at -40 C (docs/pll_design.md, Issue 16)'
+  issue: 32
 - parameter: slave_master_mc
   corner: tt@lock
   design: eff1
   stage: schematic
-  measured: 6.774
-  why: 'the systematic slave error (-2.8 .. -4.0 % here, read at the absolute AP phase since issue 15)
-    plus 3 sigma of mismatch exceeds 5 %: the trimmed splitter''s residue, not mismatch, takes the margin'
+  measured: 8.307
+  why: 'the systematic slave error (-2.9 .. -4.1 % at these corners, read at the absolute AP phase
+    since issue 15) plus 3 sigma of mismatch (1.25 .. 1.95 %) exceeds 5 %: the trimmed splitter''s
+    residue takes most of the margin. Seed 1''s samples moved with issue 16''s V-to-I (the kit draws
+    mismatch per instance in netlist order); at tt four seeds give sigma 1.75 .. 1.87 % against 1.22 ..
+    2.04 % before (docs/pll_design.md, Issue 16)'
   issue: 17
 - parameter: f0_tracking
   corner: sf_m40_3v0_cl_rn
@@ -140,7 +152,7 @@ spec:
   why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
     the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
     pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 16
+  issue: 30
 - parameter: tam_ap_flatness
   corner: fs_m40_3v6_cl_rn
   design: eff1_tam
@@ -148,6 +160,7 @@ spec:
   measured: 3.624
   why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
     the HP response inside the f0 .. 10 f0 band
+  issue: 30
 - parameter: tam_ap_flatness
   corner: sf_m40_3v0_cl_rn
   design: eff1_tam
@@ -156,7 +169,7 @@ spec:
   why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
     the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
     pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 16
+  issue: 30
 - parameter: tam_hp_f0
   corner: ff_125_3v6_cl_rn
   design: eff1_tam
@@ -164,15 +177,16 @@ spec:
   measured: 56.45
   why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
     the HP response inside the f0 .. 10 f0 band
+  issue: 30
 - parameter: tam_hp_f0
   corner: ff_125_3v6_cl_rn@lock
   design: eff1_tam
   stage: post-layout
-  measured: 26.75
+  measured: 26.73
   why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
     the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
     pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 16
+  issue: 30
 - parameter: tam_hp_f0
   corner: ff_27_3v6_cl_rn
   design: eff1_tam
@@ -180,6 +194,7 @@ spec:
   measured: 101.8
   why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
     the HP response inside the f0 .. 10 f0 band
+  issue: 30
 - parameter: tam_hp_f0
   corner: fs_125_3v0_ch_rn
   design: eff1_tam
@@ -188,16 +203,16 @@ spec:
   why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
     the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
     pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 16
+  issue: 30
 - parameter: tam_hp_f0
   corner: fs_125_3v0_ch_rn@lock
   design: eff1_tam
   stage: post-layout
-  measured: 81.64
+  measured: 81.16
   why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
     the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
     pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 16
+  issue: 30
 - parameter: tam_hp_f0
   corner: fs_125_3v6_ch_rn
   design: eff1_tam
@@ -206,16 +221,16 @@ spec:
   why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
     the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
     pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 16
+  issue: 30
 - parameter: tam_hp_f0
   corner: fs_125_3v6_ch_rn@lock
   design: eff1_tam
   stage: post-layout
-  measured: 29.42
+  measured: 29.41
   why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
     the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
     pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 16
+  issue: 30
 - parameter: tam_hp_f0
   corner: fs_m40_3v6_cl_rn
   design: eff1_tam
@@ -223,15 +238,16 @@ spec:
   measured: 226.2
   why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
     the HP response inside the f0 .. 10 f0 band
+  issue: 30
 - parameter: tam_hp_f0
   corner: fs_m40_3v6_cl_rn@lock
   design: eff1_tam
   stage: post-layout
-  measured: 27.27
+  measured: 27.25
   why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
     the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
     pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 16
+  issue: 30
 - parameter: tam_hp_f0
   corner: sf_125_3v6_ch_rl
   design: eff1_tam
@@ -240,16 +256,16 @@ spec:
   why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
     the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
     pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 16
+  issue: 30
 - parameter: tam_hp_f0
   corner: sf_125_3v6_ch_rl@lock
   design: eff1_tam
   stage: post-layout
-  measured: 30.13
+  measured: 30.11
   why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
     the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
     pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 16
+  issue: 30
 - parameter: tam_hp_f0
   corner: sf_m40_3v0_ch_rn
   design: eff1_tam
@@ -258,7 +274,7 @@ spec:
   why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
     the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
     pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 16
+  issue: 30
 - parameter: tam_hp_f0
   corner: sf_m40_3v0_cl_rn
   design: eff1_tam
@@ -266,6 +282,7 @@ spec:
   measured: 81.68
   why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
     the HP response inside the f0 .. 10 f0 band
+  issue: 30
 - parameter: tam_hp_f0
   corner: tt
   design: eff1_tam
@@ -273,22 +290,15 @@ spec:
   measured: 72.91
   why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
     the HP response inside the f0 .. 10 f0 band
-- parameter: tam_hp_f0
-  corner: tt@lock
-  design: eff1_tam
-  stage: post-layout
-  measured: 25.02
-  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
-    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
-    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 16
+  issue: 30
 - parameter: tam_hp_gain
   corner: ff_125_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 1.326
+  measured: 1.314
   why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
     the HP response inside the f0 .. 10 f0 band
+  issue: 30
 - parameter: tam_hp_gain
   corner: ff_27_3v6_cl_rn
   design: eff1_tam
@@ -296,14 +306,15 @@ spec:
   measured: 2.183
   why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
     the HP response inside the f0 .. 10 f0 band
+  issue: 30
 - parameter: tam_hp_gain
   corner: fs_125_3v0_ch_rn@lock
   design: eff1_tam
   stage: post-layout
-  measured: 1.011
+  measured: 1.005
   why: the highest f0 against the loop's parasitic poles; the layout's capacitance adds HP peaking (hrhc
     extraction)
-  issue: 16
+  issue: 30
 - parameter: tam_hp_gain
   corner: fs_m40_3v6_cl_rn
   design: eff1_tam
@@ -311,6 +322,7 @@ spec:
   measured: 3.054
   why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
     the HP response inside the f0 .. 10 f0 band
+  issue: 30
 - parameter: tam_hp_gain
   corner: sf_m40_3v0_cl_rn
   design: eff1_tam
@@ -318,7 +330,7 @@ spec:
   measured: 1.106
   why: the highest f0 against the loop's parasitic poles; the layout's capacitance adds HP peaking (hrhc
     extraction)
-  issue: 16
+  issue: 30
 - parameter: tam_hp_gain
   corner: tt
   design: eff1_tam
@@ -326,6 +338,7 @@ spec:
   measured: 1.534
   why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
     the HP response inside the f0 .. 10 f0 band
+  issue: 30
 - parameter: tam_lp_gain
   corner: sf_m40_3v0_ch_rn
   design: eff1_tam
@@ -333,7 +346,7 @@ spec:
   measured: -1.14
   why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against R1
     take the gain below -1 dB'
-  issue: 16
+  issue: 30
 - parameter: tam_lp_gain
   corner: sf_m40_3v0_cl_rn
   design: eff1_tam
@@ -341,35 +354,35 @@ spec:
   measured: -1.14
   why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against R1
     take the gain below -1 dB'
-  issue: 16
+  issue: 30
 - parameter: tim_ap_flatness
   corner: fs_m40_3v6_cl_rn
   design: eff1_tim
   stage: post-layout
-  measured: 2.082
+  measured: 2.078
   why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
-  issue: 16
+  issue: 30
 - parameter: tim_ap_flatness
   corner: sf_m40_3v0_cl_rn
   design: eff1_tim
   stage: post-layout
   measured: 2.219
   why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
-  issue: 16
+  issue: 30
 - parameter: tim_f0_tracking
   corner: fs_m40_3v6_cl_rn
   design: eff1_tim
   stage: post-layout
-  measured: -16.31
+  measured: -16.14
   why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
-  issue: 16
+  issue: 30
 - parameter: tim_f0_tracking
   corner: sf_m40_3v0_cl_rn
   design: eff1_tim
   stage: post-layout
-  measured: -18.34
+  measured: -17.99
   why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
-  issue: 16
+  issue: 30
 - parameter: tim_hp_gain
   corner: fs_m40_3v6_cl_rn@lock
   design: eff1_tim
@@ -377,7 +390,7 @@ spec:
   measured: 1.173
   why: at the lock bias (39 .. 71 uA here) the mirrors' cascodes lose Vds and the HP peaks 0.3 dB more
     than at 100 uA; the extracted AP and R2 nodes add 0.39 .. 0.47 dB more (hrhc)
-  issue: 16
+  issue: 30
 - parameter: vm_hp_f0
   corner: ff_27_3v6_cl_rn
   design: eff1_vm
@@ -386,16 +399,16 @@ spec:
   why: 'VM after layout: since issue 16''s bias devices the floorplan is two row pairs instead of one
     (extracted XN 175 against 140 fF, the capacitor node 191 against 163 fF); the HP response peaks and
     its -3 dB point moves off the predicted f0'
-  issue: 16
+  issue: 30
 - parameter: vm_hp_f0
   corner: fs_125_3v0_ch_rn@lock
   design: eff1_vm
   stage: post-layout
-  measured: 42.31
+  measured: 42.03
   why: 'VM after layout: since issue 16''s bias devices the floorplan is two row pairs instead of one
     (extracted XN 175 against 140 fF, the capacitor node 191 against 163 fF); the HP response peaks and
     its -3 dB point moves off the predicted f0'
-  issue: 16
+  issue: 30
 - parameter: vm_hp_f0
   corner: fs_m40_3v6_cl_rn
   design: eff1_vm
@@ -404,7 +417,7 @@ spec:
   why: 'VM after layout: since issue 16''s bias devices the floorplan is two row pairs instead of one
     (extracted XN 175 against 140 fF, the capacitor node 191 against 163 fF); the HP response peaks and
     its -3 dB point moves off the predicted f0'
-  issue: 16
+  issue: 30
 - parameter: vm_hp_f0
   corner: tt
   design: eff1_vm
@@ -413,7 +426,7 @@ spec:
   why: 'VM after layout: since issue 16''s bias devices the floorplan is two row pairs instead of one
     (extracted XN 175 against 140 fF, the capacitor node 191 against 163 fF); the HP response peaks and
     its -3 dB point moves off the predicted f0'
-  issue: 16
+  issue: 30
 - parameter: vm_hp_gain
   corner: ff_27_3v6_cl_rn
   design: eff1_vm
@@ -421,7 +434,7 @@ spec:
   measured: 1.039
   why: the highest f0 against the loop's parasitic poles; the layout's capacitance adds HP peaking (hrhc
     extraction)
-  issue: 16
+  issue: 30
 - parameter: vm_hp_gain
   corner: fs_m40_3v6_cl_rn
   design: eff1_vm
@@ -429,7 +442,7 @@ spec:
   measured: 1.809
   why: 'the cold fs corner: the X terminals'' and the AP node''s extracted capacitance against R1 and
     R2 lift the HP gain (hrhc extraction)'
-  issue: 16
+  issue: 30
 - parameter: vm_thd_amp
   corner: sf_m40_3v0_ch_rn
   design: eff1_vm
@@ -437,7 +450,7 @@ spec:
   measured: 34.51
   why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; after layout the VM input''s
     usable amplitude falls under 40 mV'
-  issue: 16
+  issue: 30
 - parameter: vm_thd_amp
   corner: sf_m40_3v0_cl_rn
   design: eff1_vm
@@ -445,7 +458,7 @@ spec:
   measured: 29.76
   why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; after layout the VM input''s
     usable amplitude falls under 40 mV'
-  issue: 16
+  issue: 30
 - parameter: vm_hp_gain
   corner: sf_m40_3v0_ch_rn
   design: eff1_vm
@@ -495,10 +508,15 @@ open:
   - item: about 0.3 V of Vds on every mirror's main device over the whole bias range and every
       sign-off corner
     kind: operating point
-    why: at IB = 10 uA issue 16's cascode bias leaves 0.18 .. 0.24 V (0.14 .. 0.20 V before; the
-      least on MRXNND, the crossed path's PMOS reference); the gain rows pass there, but a
+    why: at IB = 10 uA the cascode bias leaves 0.18 .. 0.24 V over the nine sign-off corners (the
+      least on MRXNND, the crossed path's PMOS reference); the gain rows pass there. A
       diode-derived cascode gate buys low-bias margin only at the cost of the 400 uA end or the
-      Monte Carlo sigma (docs/hand_analysis.md, Sizing)
+      Monte Carlo sigma (docs/hand_analysis.md, Sizing). Tried, each with its figure - the old
+      diodes (MCP 2.5/1, MCN 1/1) left 0.14 .. 0.20 V, LP +2.35 dB at ff/125 C/3.6 V; an NMOS diode
+      4x the old density put VCN at 3.2 V at 400 uA, every reference cascode in triode, LP -1.3 dB;
+      the landed MCN 0.42/1.2 (3x) with MCP 10/4 leave 0.18 .. 0.24 V; MCP 20/8 on top bought 0.01 dB
+      at 10 uA for Monte Carlo sigma 1.26 against 1.22 %. A cascode gate that tracks the
+      bias over 40:1 (a replica-biased or self-cascode gate) is not tried yet
     issue: 16
   - item: a VCM source inside the IP
     kind: block
@@ -536,7 +554,7 @@ open:
       times its floor, at most 1/1.31 of its top). Adding them makes 17 sign-off corners, the
       gate's corner-bound work about twice today's, which the 2-core budget does not hold (issue
       23 first); the nine of issue 14 stay, as post-layout rows fail at some of them
-    issue: 16
+    issue: 23
   - item: acquisition that cannot hunt, with a robustness run (loop values and ring element
       +-20 %, resistor corners)
     kind: operating point

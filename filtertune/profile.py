@@ -12,7 +12,7 @@ import json
 import os
 import re
 import subprocess
-import tempfile
+import threading
 import time
 from collections import defaultdict
 from dataclasses import dataclass
@@ -37,19 +37,34 @@ def run(cmd: list[str], cwd: Path, kind: str | None = None, where: Path | None =
     record its CPU seconds under `kind` (default: classified from `where`, the deck or the
     work folder) and, with `points` (output text -> int), the points it computed."""
     cwd = Path(cwd)
-    with tempfile.TemporaryFile() as out, tempfile.TemporaryFile() as err:
-        t0 = time.monotonic()
-        p = subprocess.Popen(cmd, cwd=cwd, stdout=out, stderr=err, stdin=subprocess.DEVNULL)
-        _, status, use = os.wait4(p.pid, 0)
-        p.returncode = os.waitstatus_to_exitcode(status)
-        cpu = use.ru_utime + use.ru_stime
-        out.seek(0)
-        err.seek(0)
-        done = Done(p.returncode, out.read().decode(errors="replace"),
-                    err.read().decode(errors="replace"), cpu)
+    t0 = time.monotonic()
+    # both pipes drained to their end, then the child reaped with its resource use
+    p = subprocess.Popen(cmd, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                         stdin=subprocess.DEVNULL)
+    got: dict[str, bytes] = {}
+    readers = [threading.Thread(target=lambda k=k, f=f: got.__setitem__(k, f.read()))
+               for k, f in (("out", p.stdout), ("err", p.stderr))]
+    for t in readers:
+        t.start()
+    for t in readers:
+        t.join()
+    p.stdout.close()
+    p.stderr.close()
+    _, status, use = os.wait4(p.pid, 0)
+    p.returncode = os.waitstatus_to_exitcode(status)
+    cpu = use.ru_utime + use.ru_stime
+    done = Done(p.returncode, _text(got["out"]), _text(got["err"]), cpu)
     n = points(done.stdout + done.stderr) if points else 0
     record(Path(where or cwd), cpu, time.monotonic() - t0, kind or classify(Path(where or cwd)), n)
     return done
+
+
+def _text(raw: bytes) -> str:
+    """Output as subprocess.run(text=True) gives it: universal newlines. ngspice ends its
+    progress lines ("Reference value : ...") with a carriage return alone; kept as is, they ran
+    into the next printed result (`tend = ...` after 956 of them in a lock transient), which the
+    readers of `name = value` lines then missed."""
+    return raw.decode(errors="replace").replace("\r\n", "\n").replace("\r", "\n")
 
 
 def record(where: Path, cpu_s: float, wall_s: float, kind: str, points: int = 0) -> None:

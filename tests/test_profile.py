@@ -95,3 +95,12 @@ def test_ngspice_run_counts_its_data_rows(tmp_path, monkeypatch):
     ngspice.run(deck)
     rec = profile.load(tmp_path / "prof")
     assert [r["points"] for r in rec] == [6], rec
+
+
+def test_output_has_universal_newlines(tmp_path, monkeypatch):
+    """A result printed after a progress line ended by a carriage return alone (as ngspice's
+    "Reference value" lines are) starts a line of its own, as with subprocess.run(text=True)."""
+    monkeypatch.setenv(profile.ENV, str(tmp_path / "prof"))
+    code = "import sys; sys.stdout.write('Reference value :  1.2e-05\\rtend = 1.4e-05\\r\\n')"
+    d = profile.run([sys.executable, "-c", code], tmp_path, kind="probe")
+    assert d.stdout.splitlines() == ["Reference value :  1.2e-05", "tend = 1.4e-05"]

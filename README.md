@@ -10,9 +10,12 @@ make run     # set-up, generate the default design into build/default, run its b
 make test    # set-up, then the landing gate: every test, every design it signs off, every corner (see below)
 ```
 
-`make test` passed the landing CI (2 cores, a clean clone, empty HOME) in 2513 s (41 min 53 s)
-for commit bb3568c. `make run` took 11 min 42 s (session 5; the tt lock transient
-11 min of it, with two gates running beside it). Both need Python 3.11 (`python3`), ngspice,
+`make test` (`.ci/run`, a clean clone, fresh venv, empty HOME, CI=true) passed in 62 min 6 s
+on 6 cores (`taskset -c 0-5`, a second gate on the other two cores beside it) for commit
+d90ad45, and in 47 min 2 s on 8 cores for f975e82 (4 unmet-list comparisons failing then, the
+same work). On 2 cores it took 1 h 28 min 37 s for 7ed7101 (measured for issue 23), over the
+project's 60 minutes: an item of the unmet list. `make run` took 11 min 42 s (session 5; the
+tt lock transient 11 min of it, with two gates running beside it). Both need Python 3.11 (`python3`), ngspice,
 magic, netgen, klayout and xschem on PATH and the sky130A kit under `$PDK_ROOT` (default
 `/opt/pdk`). `make setup` installs the Python packages with pip (PyYAML, NumPy, matplotlib,
 klayout; pytest and dask[distributed] for the tests). `.ci/run` sets `CI=true`, calls
@@ -39,6 +42,25 @@ The gate's summary ends with a profile (`filtertune/profile.py`): every ngspice,
 netgen and KLayout run records the CPU seconds of its own process (the kernel's count for that
 child, so parallel runs are each counted once) and, for ngspice, the points it computed (data
 rows: time steps, frequency and sweep points), summed per bench kind x design x corner.
+The totals per kind of the gate of d90ad45 (the 6-core run above; CPU seconds of the tool
+processes, 17185 s in 831 runs; the lock transients print no data rows, as they stop and
+resume):
+
+| kind | runs | CPU s |
+|---|---|---|
+| THD transient, after layout | 54 | 3554 |
+| cross-check (schematic and after layout, tt) | 152 | 3188 |
+| lock transient (nine corners and the 800-step cross-check) | 10 | 3178 |
+| AC + tuning sweep, after layout | 27 | 2008 |
+| cascade (second-order AP), after layout | 54 | 1179 |
+| Monte Carlo (nine lock points, 30 samples) | 9 | 1135 |
+| AC, after layout | 63 | 753 |
+| loop block benches | 41 | 726 |
+| extraction (RC) | 25 | 296 |
+| THD transient | 60 | 279 |
+| DRC (KLayout) / DRC (Magic) | 23 / 25 | 226 / 124 |
+| AC + tuning sweep / AC / cascade, schematic | 31 / 77 / 60 | 147 / 66 / 97 |
+| other (test decks), LEF, PLL slave AC and supply, LVS extraction, netgen | 27, 18, 22, 25, 28 | 86, 51, 48, 42, 2 |
 
 Every limit is in `spec/datasheet.yaml`: the spec rows (`parameters`), the sign-off gates
 (`gates`: DRC counts, LVS, the extracted capacitance on CZ, the lock criterion's band) and the

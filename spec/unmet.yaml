@@ -528,8 +528,9 @@ open:
     kind: check
     why: a clean clone of 7ed7101 ran `.ci/run` in 1 h 28 min 37 s on 2 cores (`taskset -c 0,1`,
       empty HOME, CI=true; measured for issue 23); the landing CI of d4d0ca7 took 2818 s on 8
-      cores. Issue 16 moved the lock transient from 160 to 400 steps per reference period (the
-      tt lock 249 s against 192 s at 160) and its cross-check to 800
+      cores; d90ad45 (issue 16, the lock transient at 400 steps per reference period and its
+      cross-check at 800) took 62 min 6 s on 6 cores with a second gate on the other two
+      (the profile of that run is in the README)
     issue: 23
   - item: the cross-checks at the eight sign-off corners other than tt
     kind: check
@@ -559,7 +560,7 @@ open:
       +-20 %, resistor corners)
     kind: operating point
     why: at ff_cold about half of the neighbouring loops tried (loop-filter R +-1 kohm, C2
-      12 pF, other splitters) hunt at VC = 1.0 V (docs/pll_design.md, session 4)
+      12 pF, other splitters) hunt at VC = 1.0 V (docs/pll_design.md, "ff_cold locks")
     issue: 17
   - item: a VCO without a trimmed splitter (master and slave at equal bias)
     kind: block

@@ -14,9 +14,10 @@ make test    # set-up, then the landing gate: every test, every design it signs 
 on 6 cores (`taskset -c 0-5`, a second gate on the other two cores beside it) for commit
 d90ad45, and in 47 min 2 s on 8 cores for f975e82 (4 unmet-list comparisons failing then, the
 same work). On 2 cores it took 1 h 28 min 37 s for 7ed7101 (measured for issue 23), over the
-project's 60 minutes: an item of the unmet list. `make run` took 11 min 42 s (session 5; the
-tt lock transient 11 min of it, with two gates running beside it). Both need Python 3.11 (`python3`), ngspice,
-magic, netgen, klayout and xschem on PATH and the sky130A kit under `$PDK_ROOT` (default
+project's 60 minutes: an item of the unmet list. `make run` was last timed at 11 min 42 s,
+before issue 14's corners and the 400-step lock bench (the tt lock transient 11 min of it, two
+gates beside it). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and xschem
+on PATH and the sky130A kit under `$PDK_ROOT` (default
 `/opt/pdk`). `make setup` installs the Python packages with pip (PyYAML, NumPy, matplotlib,
 klayout; pytest and dask[distributed] for the tests). `.ci/run` sets `CI=true`, calls
 `make test` and prints the one list of unmet figures (below) as the last thing, pass or fail.
@@ -237,7 +238,7 @@ findings behind some of them.
   issue 15: -2.12 .. +2.47 % before, when the phase normalised at 100 kHz read every slave f0
   2.4 % high and the splitter was trimmed on that reading); its acquisition was marginal at
   the old ff_cold corner (ff, -40 C, 3.6 V): about half of the neighbouring loops tried hunted at
-  VC = 1.0 V (docs/pll_design.md, "Session 4"), a robustness run of issue 17.
+  VC = 1.0 V (docs/pll_design.md, "ff_cold locks"), a robustness run of issue 17.
 - Issue 16: the cascode gates come from a longer PMOS diode (10/4, its |Vth| 0.1 V above
   the old 2.5/1's) and a denser NMOS one (0.42/1.2): on the schematic LP, HP and AP flatness
   hold over 10 .. 400 uA at all nine sign-off corners but at fs/125 C/3.0 V, 400 uA (29 of those

@@ -333,7 +333,7 @@ row). With the cascoded sections the VCO's inverting-stage resistor is 12 kOhm (
 start-up gain at ff_cold's lock bias, IB = 25 .. 37 uA: 3.5 and 5 kOhm left it hunting) and the
 splitter 20/16 (the master runs slow by the inverting stage's lag). Measured: tt lock 7.1 us,
 slave -0.17 %; ss_hot 10.7 us, +2.84 %; ff_cold 12.3 us, -1.80 % (docs/pll_design.md,
-"Session 4", with the acquisition margins).
+"ff_cold locks", with the acquisition margins).
 
 ## Active resistors (TAM, TIM, VM)
 

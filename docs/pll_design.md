@@ -38,7 +38,7 @@ sections' OTAs at the ring's amplitude:
 
 A first version (NMOS diode + mirror, clipping on one side only) ran at 8.73 MHz (-20 %) with
 100 mV OTA swing: the amplitude limit is what keeps the master on the slave.
-Chosen (session 1): R = 3.5 kohm, Ilim = IB/4 (gain margin for the hot corner, where 2 kohm did not start at
+Chosen first: R = 3.5 kohm, Ilim = IB/4 (gain margin for the hot corner, where 2 kohm did not start at
 tt). The remaining systematic offset (master about 4-5 % slow at equal bias) is taken out by the
 splitter: master copies 16 PMOS units, slave 15 (slave bias 6.25 % lower, about -4.4 % in f0
 with f0 ~ IB^0.7). This is a trim of a known systematic term, not of mismatch; its residue over
@@ -99,7 +99,7 @@ reference; idd_pll = mean VDD current over the last 2 us (the slave runs from VD
 is in VDD); cp_mismatch = worst |I_UP - I_DN| / mean over OUT 0.8 V .. VDD - 0.8 V
 (`pll/benches.charge_pump`).
 
-## Session 3: the cascoded sections
+## The cascoded sections
 
 The sections were redesigned (cascoded mirrors, like-with-like X stage; docs/hand_analysis.md).
 Their AP gain is 1.0 instead of the old 1.1 (the old mirrors gained 4 .. 8 % from channel-length
@@ -127,7 +127,7 @@ alternated in sign every step and VC walked from 0.9 V to 5.3 V in 3 ns. The loc
 Gear (`.options method=gear`), about 40 % slower, which keeps that state out; the slave is no
 longer in the lock transient (its f0 is the AC bench at the locked VC), which saves a third.
 
-## Session 4: ff_cold locks (R = 12 kohm, splitter 20/16)
+## ff_cold locks (R = 12 kohm, splitter 20/16)
 
 What held ff_cold: the lock trace (20 us, R = 6 kohm in the loop filter) shows clean FB edges,
 but the ring nearly stops between them: OUT moves by 0.1 .. 0.3 V, with whole periods of a few

@@ -14,6 +14,7 @@ FFT of the same waveforms and from a run at half the step against ngspice's four
 from __future__ import annotations
 
 import math
+import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -251,7 +252,7 @@ def filter_second(d: FilterDesign, c: Corner, bench_dir: Path, run_dir: Path, fi
     worst = max(figs["sweep"], key=lambda x: abs(x["track"]))
     ends = {k: ib for k, ib in (("f0_min", figs.get("ib_valid_min")),
                                 ("f0_max", figs.get("ib_valid_max"))) if sweep and ib == ib}
-    with ThreadPoolExecutor(max_workers=8) as ex:
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
         # the main points in three decks of four: the post-layout decks take 6 .. 12 s a point
         main = [ex.submit(tran_points, d, c, run_dir / f"tran_{k}", freqs[k::3], f0, dut)
                 for k in range(3)]
@@ -373,7 +374,7 @@ def pll_second(corner: str, run_dir: Path, figs: dict) -> dict:
     from .pll.design import PLLDesign
     pd, run_dir = PLLDesign(), Path(run_dir)
     vc = figs["vc_locked"]
-    with ThreadPoolExecutor(max_workers=4) as ex:
+    with ThreadPoolExecutor(max_workers=min(4, len(os.sched_getaffinity(0)))) as ex:
         fs = ex.submit(loop_bench.slave_tran, pd, vc, corner, run_dir / "slave", figs["f0_slave"])
         pulsed = ex.submit(benches.charge_pump_pulsed, run_dir / "cp_pulsed", corner, vc)
         dc = ex.submit(benches.charge_pump, run_dir / "cp_dc", corner, short=True)

@@ -77,7 +77,7 @@ def _header(d: FilterDesign, c: Corner, title: str, designs=()) -> list[str]:
     return [f"* {title}: {d.name} at corner {c.name}", ".include corner.lib",
             ".include dut.spice", f".temp {c.temp:g}",
             f"VDD VDD 0 {c.vdd:g}", f"VCM VCM 0 {vcm:g}", f"IB VDD IB {d.ib_ua:g}u",
-            *(f"V{n} {n} 0 {v:g}" for n, v in ctl.items()), ".options savecurrents"]
+            *(f"V{n} {n} 0 {v:g}" for n, v in ctl.items())]
 
 
 def _dut(d: FilterDesign, inst: str, inp: str, sfx: str, ib: str = "IB") -> str:
@@ -213,6 +213,10 @@ def ap2_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None,
 
 
 THD_STEPS = 200     # transient steps per period of the THD runs (fourier's grid: 200 points)
+# The THD transients at ngspice's default reltol, also where an extracted netlist carries a
+# tighter one for its operating point (signoff_flow.RELTOL_FROM_NODESET): at 1e-6 the post-layout
+# tt THD deck took 47 s against 35 s, and THD moved by 8e-4 of itself, not toward anything.
+RELTOL_THD = 1e-3
 
 
 def thd_deck(d: FilterDesign, c: Corner, form: Form, steps: int = THD_STEPS) -> str:
@@ -226,7 +230,7 @@ def thd_deck(d: FilterDesign, c: Corner, form: Form, steps: int = THD_STEPS) -> 
     lines = _header(d, c, f"{d.mode} THD of AP at f0") + [
         *io, _dut(d, "F", "IN", ""), ".control", f"ac dec {form.ac_ppd} 10k 1G",
         *ap_phase(q["ap"], d.mode), "meas ac f0thd when php=$&phpt", 'set f0m = "$&f0thd"',
-        "destroy all"]
+        "destroy all", f"option reltol={RELTOL_THD:g}"]
     for k, a in enumerate(amps):
         lines += [f"alter @{src}[sin] = [ {dc:g} {a:g}{unit} $f0m ]",
                   f"let tstop = {form.thd_periods}/$f0m", f"let tstep = 1/($f0m*{steps})",

@@ -44,6 +44,27 @@ def prepare(run_dir: Path) -> None:
     (run_dir / ".spiceinit").write_text((combined_dir() / "spinit").read_text() + SOLVER)
 
 
+# a vector the .control block reads: v(node), i(source); not a function such as cph( or dev(
+_VEC = re.compile(r"(?<![\w@.$])([vi])\(\s*([^()\s,]+)\s*\)", re.I)
+_SAVE = re.compile(r"^\s*\.?save\b", re.I | re.M)
+
+
+def with_saves(text: str) -> str:
+    """The deck with a `.save` of exactly the node voltages and branch currents its .control
+    block reads (time and frequency come with every analysis), unless it names its own saves.
+    Without one, ngspice keeps every node, and with savecurrents every device current, at every
+    point: on an extracted section's 4 000 nodes that was half of a THD transient's time and
+    three quarters of an AC's (issue 23). The solution is the same: what is kept is output
+    only, and a vector the block reads but the line misses fails the run ("no such vector")."""
+    at = text.lower().find("\n.control")
+    if at < 0 or _SAVE.search(text):
+        return text
+    vecs = sorted({f"{k.lower()}({n.lower()})" for k, n in _VEC.findall(text[at:])})
+    if not vecs:
+        return text
+    return f"{text[:at]}\n.save {' '.join(vecs)}{text[at:]}"
+
+
 def run(deck: Path) -> dict[str, float]:
     """Run one deck in its own folder; return every `name = number` it printed."""
     return run_log(deck)[0]
@@ -54,6 +75,9 @@ def run_log(deck: Path) -> tuple[dict[str, float], str]:
     work is bounded by count (its sweep points, transient steps and ngspice's iteration limits)."""
     deck = Path(deck)
     prepare(deck.parent)
+    text = deck.read_text()
+    if with_saves(text) != text:               # the file on disk is the deck that ran
+        deck.write_text(with_saves(text))
     proc = profile.run([ngspice_bin(), "-b", deck.name], deck.parent, where=deck,
                        points=lambda text: sum(map(int, _ROWS.findall(text))))
     log = proc.stdout + proc.stderr
@@ -62,7 +86,8 @@ def run_log(deck: Path) -> tuple[dict[str, float], str]:
         raise SimError(f"ngspice did not take the KLU solver of {deck.parent / '.spiceinit'}")
     bad = [l for l in log.splitlines()
            if re.search(r"timestep too small|no convergence|singular matrix|"
-                        r"Error on line|could not find|unknown subckt|^Error:", l, re.I)]
+                        r"Error on line|could not find|unknown subckt|^Error:|"
+                        r"is not available or has zero length", l, re.I)]
     if proc.returncode != 0 or bad:
         tail = "\n".join((bad or log.splitlines())[-8:])
         raise SimError(f"ngspice failed on {deck}:\n{tail}")

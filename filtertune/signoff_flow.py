@@ -14,7 +14,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
-from . import filter_bench, kit, signoff as so, spec
+from . import filter_bench, kit, ngspice, signoff as so, spec
 from .check import bench_plan
 from .design import FilterDesign, limit_scales
 from .layout import block
@@ -41,6 +41,55 @@ def wrap_extracted(spice: Path, d: FilterDesign) -> str:
             f"Xext {' '.join(magic_ports)} {d.name}_ext\n.ends {d.name}\n")
 
 
+_NODE_V = re.compile(r"^xf\.(\S+)\s*=\s*([-+.\deE]+)\s*$", re.M)
+
+
+def schematic_op(d: FilterDesign, corner: str, run_dir: Path) -> dict[str, float]:
+    """The flat schematic's operating point at the corner and d's bias, in the AC bench's
+    circuit: the voltage of every net the layout labels (its names are block.flat_netlist's)."""
+    c = kit.corner(corner)
+    run_dir = Path(run_dir)
+    kit.write_dut(run_dir, block.flat_netlist(d), c)
+    io, _ = filter_bench._io(d, c)
+    deck = run_dir / "op.cir"
+    deck.write_text("\n".join(filter_bench._header(d, c, "flat schematic operating point")
+                              + [*io, filter_bench._dut(d, "F", "IN", ""), ".control", "op",
+                                 "print all", ".endc", ".end", ""]))
+    _, log = ngspice.run_log(deck)
+    nets = {n.lower(): float(v) for n, v in _NODE_V.findall(log)}
+    if not nets:
+        raise ngspice.SimError(f"no node voltage of the section in {deck.parent / 'op.log'}")
+    return nets
+
+
+# Newton from a nodeset stops as soon as its step is within reltol (1e-3): at
+# fs_m40_3v6_cl_rn the VM section's extracted OTA tail then sat 0.27 mV from the solution
+# gmin stepping ends at, and its AP f0 read 0.44 % high. At 1e-6 it lands on that solution
+# (f0 the same to 7 digits) in a few more iterations; the transients, whose step is bounded
+# by the points per period, took no longer (THD the same to 5e-5).
+RELTOL_FROM_NODESET = 1e-6
+
+
+def with_nodeset(dut: str, d: FilterDesign, nets: dict[str, float]) -> str:
+    """The wrapped extracted netlist with a `.nodeset` at every labelled internal net it has,
+    from the schematic's operating point (schematic_op). Without one, every operating point
+    of an extracted section (each AC, each transient's start) failed Newton from zero and
+    took ngspice's gmin stepping: 700 iterations, three quarters of the post-layout AC
+    bench's time; from these it converges in 8 .. 14, to the same solution (issue 23). A
+    nodeset is a starting point only: the solution is still the circuit's own, to the
+    tighter reltol it carries (RELTOL_FROM_NODESET)."""
+    m = re.search(rf"^\.subckt\s+{d.name}_ext\s+(.*)$", dut, re.M)
+    body = dut[m.end():dut.index(".ends", m.end())]
+    ports = {p.lower() for p in m.group(1).split()}
+    nodes = {t.lower() for ln in body.splitlines() if ln[:1] in "RCXrcx"
+             for t in ln.split()[1:5]}
+    lines = [f".nodeset v(xext.{n})={v:.6g}" for n, v in sorted(nets.items())
+             if n in nodes and n not in ports]
+    at = dut.index(f"\nXext ", m.end())
+    return (f".options reltol={RELTOL_FROM_NODESET:g}\n" + dut[:at + 1] + "\n".join(lines) + "\n"
+            + dut[at + 1:])
+
+
 def _bench(d: FilterDesign, corner: str, run_dir: str, dut: str | None, fixed,
            sweep: bool = True) -> dict:
     """The short benches `filtertune check` runs for d's mode (without the bias sweep at an
@@ -48,8 +97,16 @@ def _bench(d: FilterDesign, corner: str, run_dir: str, dut: str | None, fixed,
     section stays a schematic while the TAM section is the extracted layout."""
     plan = bench_plan(d, d.mode)
     plan["sweep"] = plan["sweep"] and sweep
+    if dut:
+        dut = _started(d, corner, Path(run_dir), dut)
     return filter_bench.measure(d, kit.corner(corner), Path(run_dir), filter_bench.SHORT,
                                 dut=dut, fixed=fixed, **plan)
+
+
+def _started(d: FilterDesign, corner: str, run_dir: Path, dut: str) -> str:
+    """The extracted netlist with the nodesets of the schematic's operating point at this
+    corner and d's bias (with_nodeset), worked out in run_dir/op."""
+    return with_nodeset(dut, d, schematic_op(d, corner, Path(run_dir) / "op"))
 
 
 def _figs_for_spec(f: dict, d: FilterDesign) -> dict:
@@ -99,7 +156,7 @@ def _xc(d: FilterDesign, corner: str, bench_dir: str, run_dir: str, figs: dict, 
     netlist), under the spec table's figure names."""
     from . import crosscheck
     second = crosscheck.filter_second(d, kit.corner(corner), Path(bench_dir), Path(run_dir),
-                                      figs, dut)
+                                      figs, _started(d, corner, Path(run_dir), dut))
     return {f"xc_{d.mode.lower()}_{k}": v for k, v in second.items()}
 
 

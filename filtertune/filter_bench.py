@@ -214,7 +214,7 @@ def ap2_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None,
 
 THD_STEPS = 200     # transient steps per period of the THD runs (fourier's grid: 200 points)
 # The THD transients at ngspice's default reltol, also where an extracted netlist carries a
-# tighter one for its operating point (signoff_flow.RELTOL_FROM_NODESET): at 1e-6 the post-layout
+# tighter one for its operating point (ngspice.RELTOL_FROM_NODESET): at 1e-6 the post-layout
 # tt THD deck took 47 s against 35 s, and THD moved by 8e-4 of itself, not toward anything.
 RELTOL_THD = 1e-3
 

@@ -52,19 +52,47 @@ def _ac(tag: str) -> list[str]:
     return out
 
 
-def deck(pd, c: Corner, vc: float, runs: int, seed: int) -> str:
+def _circuit(pd, c: Corner, vc: float, title: str) -> list[str]:
+    """The bias block at VC and the three sections with their AC sources and output loads."""
     from .pll import top
     vcm = c.vdd / 2
     m, s = pd.section.name, pd.slave.name
     secs = {"M1": ("IB1", m), "M2": ("IB2", m), "S": ("IBS", s)}
-    lines = [f"* Monte Carlo: {runs} samples from seed {seed}, master {m} (x2), slave {s}, "
-             f"VC = {vc:.4g} V", ".include corner.lib", ".include dut.spice", f".temp {c.temp:g}",
+    lines = [f"* {title}, master {m} (x2), slave {s}, VC = {vc:.4g} V", ".include corner.lib",
+             ".include dut.spice", f".temp {c.temp:g}",
              f"VDD VDD 0 {c.vdd:g}", f"VCM VCM 0 {vcm:g}", f"VC VC 0 {vc:.6g}",
              f"XB VC IB1 IB2 IBI IBS VDD 0 {top.bias_name(pd)}", "VIBI IBI 0 1.0"]
     for k, (ib, sub) in secs.items():
         lines += [f"IIN{k} 0 IN{k} DC 0 AC 1",
                   *(f"V{o}{k} {o}{k} 0 {vcm:g}" for o in ("HP", "LP", "AP")),
                   f"X{k} IN{k} VCM HP{k} LP{k} AP{k} {ib} VDD 0 {sub}"]
+    return lines
+
+
+def _dut(pd) -> str:
+    from .pll import top
+    return flt.netlist(pd.section) + flt.netlist(pd.slave) + top.bias_subckt(pd)
+
+
+def nominal_nodes(pd, c: Corner, run_dir: Path, vc: float) -> dict[str, float]:
+    """The node voltages of the circuit without mismatch at VC (a deck of its own in
+    run_dir/op): each sample's operating point starts from them. From zero, every sample's
+    took gmin stepping, about three quarters of its time (issue 23)."""
+    d = Path(run_dir) / "op"
+    write_dut(d, _dut(pd), c.with_mismatch())
+    deck = d / "op.cir"
+    deck.write_text("\n".join(_circuit(pd, c, vc, "Monte Carlo: operating point without "
+                                                   "mismatch")
+                              + [".control", "alterparam MC_MM_SWITCH=0", "reset", "op",
+                                 "print all", ".endc", ".end", ""]))
+    return ngspice.node_voltages(ngspice.run_log(deck)[1])
+
+
+def deck(pd, c: Corner, vc: float, runs: int, seed: int, nodes: dict[str, float]) -> str:
+    """The Monte Carlo deck; `nodes` (nominal_nodes) are its operating points' nodesets."""
+    lines = _circuit(pd, c, vc, f"Monte Carlo: {runs} samples from seed {seed}") + [
+        f".options reltol={ngspice.RELTOL_FROM_NODESET:g}",
+        *(f".nodeset v({n})={v:.6g}" for n, v in sorted(nodes.items()))]
     return "\n".join(lines + [
         ".control", "alterparam MC_MM_SWITCH=0", "reset", *_ac("0"),
         "echo MCNOM $&fM10 $&fM20 $&fS0", "destroy all", "alterparam MC_MM_SWITCH=1",
@@ -78,12 +106,11 @@ def run(pd, c: Corner, run_dir: Path, vc: float, runs: int = 30, seed: int = 1) 
     """The slave's f0 error against the reference over `runs` mismatch samples at control
     voltage vc (the module's docstring): mean, sigma, worst, |mean| + 3 sigma (%), and e0,
     the error without mismatch."""
-    from .pll import top
     validate(runs, seed)
-    write_dut(run_dir, flt.netlist(pd.section) + flt.netlist(pd.slave) + top.bias_subckt(pd),
-              c.with_mismatch())
+    nodes = nominal_nodes(pd, c, run_dir, vc)
+    write_dut(run_dir, _dut(pd), c.with_mismatch())
     path = run_dir / "mc.cir"
-    path.write_text(deck(pd, c, vc, runs, seed))
+    path.write_text(deck(pd, c, vc, runs, seed, nodes))
     _, log = ngspice.run_log(path)
     nom = re.findall(r"^MCNOM (\S+) (\S+) (\S+)", log, re.M)
     rows = [(int(float(k)), float(f1), float(f2), float(fs))
@@ -106,13 +133,12 @@ def rerun(pd, c: Corner, run_dir: Path, vc: float, seed: int, samples: tuple[int
           ) -> list[list[float]]:
     """The (f1, f2, fs) of the given samples of `seed`, each in a deck of its own (the same
     ngspice seed as run() gives it): the Monte Carlo's draws are the samples' own."""
-    from .pll import top
     out = []
+    nodes = nominal_nodes(pd, c, run_dir, vc)
     for k in samples:
         d = Path(run_dir) / f"sample_{k}"
-        write_dut(d, flt.netlist(pd.section) + flt.netlist(pd.slave) + top.bias_subckt(pd),
-                  c.with_mismatch())
-        text = deck(pd, c, vc, 1, seed)
+        write_dut(d, _dut(pd), c.with_mismatch())
+        text = deck(pd, c, vc, 1, seed, nodes)
         text = text.replace(f"let s = {seed * SEED_STRIDE} + k", f"let s = {seed * SEED_STRIDE + k}")
         (d / "mc.cir").write_text(text)
         _, log = ngspice.run_log(d / "mc.cir")

@@ -15,6 +15,15 @@ from .kit import KitError, combined_dir
 
 _NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _ROWS = re.compile(r"No\. of Data Rows : (\d+)")   # points of each analysis (the profile)
+# a deck that stops and resumes its transient (the lock bench) prints no row count of its
+# own; it prints `data_rows = N` of the points it kept
+_KEPT = re.compile(rf"^data_rows\s*=\s*({_NUM})", re.M)
+
+
+def points(log: str) -> int:
+    """The points an ngspice run computed (time steps, frequency and sweep points): the
+    profile's and the budget's count."""
+    return sum(map(int, _ROWS.findall(log))) + sum(int(float(x)) for x in _KEPT.findall(log))
 _LINE = re.compile(rf"^\s*([A-Za-z_][\w.\[\]@:#-]*)\s*=\s*({_NUM})\b", re.M)
 
 
@@ -65,6 +74,25 @@ def with_saves(text: str) -> str:
     return f"{text[:at]}\n.save {' '.join(vecs)}{text[at:]}"
 
 
+# Newton from a nodeset stops as soon as its step is within reltol (1e-3): at
+# fs_m40_3v6_cl_rn the VM section's extracted OTA tail then sat 0.27 mV from the solution
+# gmin stepping ends at, and its AP f0 read 0.44 % high. At 1e-6 it lands on that solution
+# (f0 the same to 7 digits) in a few more iterations (issue 23). A deck that starts from
+# nodesets carries this reltol; its AC analyses take no longer for it.
+RELTOL_FROM_NODESET = 1e-6
+
+
+def node_voltages(log: str, prefix: str = "") -> dict[str, float]:
+    """The node voltages a deck printed with `print all` after `op` (names lower case, without
+    the prefix); device-internal nodes and branch currents (names with '#') left out."""
+    out = {n.lower()[len(prefix):]: float(v)
+           for n, v in re.findall(rf"^\s*({re.escape(prefix)}[^\s=#]+)\s*=\s*({_NUM})\s*$",
+                                  log, re.M | re.I)}
+    if not out:
+        raise SimError("no node voltage printed (`print all` after `op`)")
+    return out
+
+
 def run(deck: Path) -> dict[str, float]:
     """Run one deck in its own folder; return every `name = number` it printed."""
     return run_log(deck)[0]
@@ -79,7 +107,7 @@ def run_log(deck: Path) -> tuple[dict[str, float], str]:
     if with_saves(text) != text:               # the file on disk is the deck that ran
         deck.write_text(with_saves(text))
     proc = profile.run([ngspice_bin(), "-b", deck.name], deck.parent, where=deck,
-                       points=lambda text: sum(map(int, _ROWS.findall(text))))
+                       points=points)
     log = proc.stdout + proc.stderr
     (deck.parent / (deck.stem + ".log")).write_text(log)
     if "Using SPARSE" in log:

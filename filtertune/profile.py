@@ -106,6 +106,8 @@ def _kind(where: Path) -> str:
     if re.search(r"/(slave|slave_tran|idd_op|idd_open|bias|vco)/", text):
         return "PLL other (slave AC, charge pump, supply)"
     name = where.name
+    if name == "op.cir":
+        return "operating point (nodesets)"
     if name == "thd.cir":
         return "THD transient"
     if name == "ap2.cir":
@@ -142,6 +144,25 @@ def load(folder: Path) -> list[dict]:
     for f in sorted(Path(folder).glob("*.jsonl")):
         out += [json.loads(ln) for ln in f.read_text().splitlines() if ln.strip()]
     return out
+
+
+# kinds of the layout tools' runs; every other record is an ngspice run
+TOOL_KINDS = ("DRC (Magic)", "DRC (KLayout)", "extraction (LVS)", "extraction (RC)",
+              "LVS (netgen)", "LEF (Magic)")
+
+
+def work(records: list[dict]) -> dict[str, int]:
+    """The gate's work by count: ngspice runs and the points they computed."""
+    sims = [r for r in records if r["kind"] not in TOOL_KINDS]
+    return {"ngspice_runs": len(sims), "points": sum(int(r["points"]) for r in sims)}
+
+
+def over_budget(records: list[dict], budget: dict[str, int]) -> list[str]:
+    """What of `work(records)` exceeds the budget (same keys); a profile with no ngspice run
+    cannot show the gate's work and is reported too."""
+    w = work(records)
+    out = [f"{k}: {w[k]} > {budget[k]}" for k in budget if w[k] > budget[k]]
+    return out + (["no ngspice run in the profile"] if not w["ngspice_runs"] else [])
 
 
 def table(records: list[dict]) -> str:

@@ -41,9 +41,6 @@ def wrap_extracted(spice: Path, d: FilterDesign) -> str:
             f"Xext {' '.join(magic_ports)} {d.name}_ext\n.ends {d.name}\n")
 
 
-_NODE_V = re.compile(r"^xf\.(\S+)\s*=\s*([-+.\deE]+)\s*$", re.M)
-
-
 def schematic_op(d: FilterDesign, corner: str, run_dir: Path) -> dict[str, float]:
     """The flat schematic's operating point at the corner and d's bias, in the AC bench's
     circuit: the voltage of every net the layout labels (its names are block.flat_netlist's)."""
@@ -55,19 +52,7 @@ def schematic_op(d: FilterDesign, corner: str, run_dir: Path) -> dict[str, float
     deck.write_text("\n".join(filter_bench._header(d, c, "flat schematic operating point")
                               + [*io, filter_bench._dut(d, "F", "IN", ""), ".control", "op",
                                  "print all", ".endc", ".end", ""]))
-    _, log = ngspice.run_log(deck)
-    nets = {n.lower(): float(v) for n, v in _NODE_V.findall(log)}
-    if not nets:
-        raise ngspice.SimError(f"no node voltage of the section in {deck.parent / 'op.log'}")
-    return nets
-
-
-# Newton from a nodeset stops as soon as its step is within reltol (1e-3): at
-# fs_m40_3v6_cl_rn the VM section's extracted OTA tail then sat 0.27 mV from the solution
-# gmin stepping ends at, and its AP f0 read 0.44 % high. At 1e-6 it lands on that solution
-# (f0 the same to 7 digits) in a few more iterations; the transients, whose step is bounded
-# by the points per period, took no longer (THD the same to 5e-5).
-RELTOL_FROM_NODESET = 1e-6
+    return ngspice.node_voltages(ngspice.run_log(deck)[1], "xf.")
 
 
 def with_nodeset(dut: str, d: FilterDesign, nets: dict[str, float]) -> str:
@@ -77,7 +62,7 @@ def with_nodeset(dut: str, d: FilterDesign, nets: dict[str, float]) -> str:
     took ngspice's gmin stepping: 700 iterations, three quarters of the post-layout AC
     bench's time; from these it converges in 8 .. 14, to the same solution (issue 23). A
     nodeset is a starting point only: the solution is still the circuit's own, to the
-    tighter reltol it carries (RELTOL_FROM_NODESET)."""
+    tighter reltol it carries (ngspice.RELTOL_FROM_NODESET)."""
     m = re.search(rf"^\.subckt\s+{d.name}_ext\s+(.*)$", dut, re.M)
     body = dut[m.end():dut.index(".ends", m.end())]
     ports = {p.lower() for p in m.group(1).split()}
@@ -86,7 +71,7 @@ def with_nodeset(dut: str, d: FilterDesign, nets: dict[str, float]) -> str:
     lines = [f".nodeset v(xext.{n})={v:.6g}" for n, v in sorted(nets.items())
              if n in nodes and n not in ports]
     at = dut.index(f"\nXext ", m.end())
-    return (f".options reltol={RELTOL_FROM_NODESET:g}\n" + dut[:at + 1] + "\n".join(lines) + "\n"
+    return (f".options reltol={ngspice.RELTOL_FROM_NODESET:g}\n" + dut[:at + 1] + "\n".join(lines) + "\n"
             + dut[at + 1:])
 
 

@@ -183,6 +183,12 @@ def _is_fault(nodeid: str) -> bool:
     return bool(re.search(r"planted|just_past|(^|_)fault(_|\[|$)", name))
 
 
+def pytest_collection_modifyitems(session, config, items):
+    """The gate's budget test last: it counts the work of every test before it."""
+    last = [i for i in items if i.name == "test_gate_work_within_its_budget"]
+    items[:] = [i for i in items if i not in last] + last
+
+
 @pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_protocol(item, nextitem):
     t0 = time.monotonic()

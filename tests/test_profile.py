@@ -21,6 +21,8 @@ RUN = Path("/x/gate0/eff1/run")
     (Path("/w/gate_signoff/eff1/run/post/tt/thd.cir"), "THD transient, after layout"),
     (Path("/w/gate_signoff/eff1/run/xc/tt/sine_1/bench.cir"), "cross-check"),
     (Path("/t/blocks0/v2i/v2i_s_tt/bench.cir"), "loop block benches"),
+    (Path("/w/gate_signoff/eff1/run/post/tt/op/op.cir"), "operating point (nodesets), after layout"),
+    (RUN / "tt@lock/mc/op/op.cir", "Monte Carlo"),
     (Path("/t/blocks0/cp/cp_s_fs_125_3v6_ch_rn/bench.cir"), "loop block benches"),
 ])
 def test_kind_of_a_deck(path, kind):

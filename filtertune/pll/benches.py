@@ -119,6 +119,12 @@ VDNB DNB 0 {vdd}
 PFD_OFFSETS = (-2e-9, -100e-12, -20e-12, 0.0, 20e-12, 100e-12, 2e-9)
 
 
+# The PFD transient's largest step: 10 points on each 100 ps edge of REF and FB. At 5 ps (before
+# issue 23) the widths read 0.1 .. 0.2 ps apart from these at tt (the rows' limits: 15 ps of
+# tracking, 200 ps of pulse), in twice the points and 1.85 times the CPU.
+PFD_STEP_PS = 10
+
+
 def pfd(run_dir: Path, corner: str | Corner = "tt", short: bool = False, f_ref: float = 50e6,
         offsets=PFD_OFFSETS) -> dict:
     """One PFD instance per phase offset dt (FB lags REF by dt; negative = FB leads), all in
@@ -145,7 +151,8 @@ def pfd(run_dir: Path, corner: str | Corner = "tt", short: bool = False, f_ref: 
         lines.append(f"CLU{k} UP{k} 0 50f\nCLD{k} DN{k} 0 50f")
     n_cyc = 3
     h = vdd / 2
-    ctl = [f"tran 5p {t0 + n_cyc * T} 0 5p uic", "rusage totiter traniter tranpoints time"]
+    ctl = [f"tran {PFD_STEP_PS}p {t0 + n_cyc * T} 0 {PFD_STEP_PS}p uic",
+           "rusage totiter traniter tranpoints time"]
     for k, _ in enumerate(offsets):
         w = f"td={t0 + 1.5 * T}"   # window: the 3rd REF cycle (the 2nd is settling)
         ctl += [f"meas tran wup{k} trig v(up{k}) val={h} {w} rise=1 "

@@ -184,6 +184,7 @@ def _lock_control(tstep: float, t_stop: float) -> str:
         "  end",
         "end",
         "let tend = time[length(time) - 1]", f"let tavg = tend - {TAIL_US:g}u", "print tend",
+        "let data_rows = length(time)", "print data_rows",
         "wrdata lock.txt v(fb) v(vc) v(xpll.vout)",
         "meas tran idd avg i(VDD) from=$&tavg to=$&tend",
         "meas tran vcl avg v(vc) from=$&tavg to=$&tend",

@@ -1,0 +1,58 @@
+"""The gate's work held by counts (issue 23): ngspice runs and the points they computed (time
+steps, frequency and sweep points), never by seconds. The gate test runs last (conftest moves
+it there) and reads the session's own profile (filtertune/profile.py), so it counts every
+simulation the gate ran before it."""
+import pytest
+
+from filtertune import ngspice, profile
+
+# The gate's work at <commit> (its profile), plus 5 % for the adaptive step counts of another
+# host: every row of every design at every sign-off corner and operating point. A change that
+# adds work must raise these in the same commit, with its profile in the README.
+BUDGET = {"ngspice_runs": 0, "points": 0}
+
+
+def _rec(kind="AC", points=10):
+    return {"kind": kind, "design": "eff1", "corner": "tt", "cpu_s": 1.0, "points": points}
+
+
+def test_work_at_the_budget_passes_one_past_fails():
+    at = [_rec(points=6), _rec(points=4)]
+    assert profile.over_budget(at, {"ngspice_runs": 2, "points": 10}) == []
+    assert profile.over_budget(at + [_rec(points=0)], {"ngspice_runs": 2, "points": 10}) \
+        == ["ngspice_runs: 3 > 2"]
+    assert profile.over_budget([_rec(points=6), _rec(points=5)],
+                               {"ngspice_runs": 2, "points": 10}) == ["points: 11 > 10"]
+
+
+def test_layout_tool_runs_are_not_simulations():
+    recs = [_rec(), _rec("DRC (Magic)", 0), _rec("LVS (netgen)", 0)]
+    assert profile.work(recs) == {"ngspice_runs": 1, "points": 10}
+
+
+def test_a_profile_without_simulations_fails():
+    assert profile.over_budget([], {"ngspice_runs": 5, "points": 5}) \
+        == ["no ngspice run in the profile"]
+    assert profile.over_budget([_rec("DRC (KLayout)", 0)], {"ngspice_runs": 5, "points": 5})
+
+
+def test_points_of_a_run_and_of_a_deck_that_stops_and_resumes():
+    log = ("No. of Data Rows : 608\nx = 1\nNo. of Data Rows : 200\n"
+           "data_rows           =  5.373200e+04\n")
+    assert ngspice.points(log) == 608 + 200 + 53732
+    assert ngspice.points("tend = 1.4e-05\n") == 0
+
+
+def test_a_garbled_record_fails():
+    with pytest.raises(KeyError):
+        profile.work([{"kind": "AC", "design": "eff1"}])
+
+
+def test_gate_work_within_its_budget():
+    """Last test of the session: the gate's ngspice runs and points, within BUDGET."""
+    from conftest import PROFILE
+    assert PROFILE.is_dir(), f"no profile of this session at {PROFILE}"
+    records = profile.load(PROFILE)
+    w = profile.work(records)
+    print(f"gate work: {w} (budget {BUDGET})")
+    assert not profile.over_budget(records, BUDGET), (w, BUDGET)

@@ -6,10 +6,11 @@ import pytest
 
 from filtertune import ngspice, profile
 
-# The gate's work at <commit> (its profile), plus 5 % for the adaptive step counts of another
-# host: every row of every design at every sign-off corner and operating point. A change that
-# adds work must raise these in the same commit, with its profile in the README.
-BUDGET = {"ngspice_runs": 0, "points": 0}
+# The gate's work at e1e2b9f (803 ngspice runs, 1 469 036 points: its profile, docs/gate_time.md),
+# the points plus 5 % for the adaptive step counts of another host: every row of every design at
+# every sign-off corner and operating point. A change that adds work raises these in the same
+# commit, with its profile in docs/gate_time.md.
+BUDGET = {"ngspice_runs": 803, "points": 1_542_500}
 
 
 def _rec(kind="AC", points=10):

@@ -116,7 +116,9 @@ netlist and LEF (`make views` refreshes them; a test fails when they are stale).
 each (the model library loads once per deck; a sweep or Monte Carlo loops inside one deck; a
 deck without mismatch gets the netlist's unit FETs merged into `m=N` instances, `kit.merged`:
 exact there, and the tt lock transient took 233 s against 1071 s; the Monte Carlo keeps them
-apart, as each unit draws its own mismatch), prints
+apart, as each unit draws its own mismatch; every deck saves only the vectors its control
+block reads, and the Monte Carlo's samples and the extracted sections start their operating
+points from the nominal or the schematic's one: docs/gate_time.md), prints
 progress and one table, writes `results.json` (parameter, corner, value, unit, min, max, hand,
 brief, status) and `figures.json`, and exits 1 when any measured figure fails its limit, 2 on a bad
 input or a missing tool. A design file may carry a `slave:` section of field overrides for the

@@ -10,11 +10,14 @@ make run     # set-up, generate the default design into build/default, run its b
 make test    # set-up, then the landing gate: every test, every design it signs off, every corner (see below)
 ```
 
-`make test` (`.ci/run`, a clean clone, fresh venv, empty HOME, CI=true) passed in 62 min 6 s
-on 6 cores (`taskset -c 0-5`, a second gate on the other two cores beside it) for commit
-d90ad45, and in 47 min 2 s on 8 cores for f975e82 (4 unmet-list comparisons failing then, the
-same work). On 2 cores it took 1 h 28 min 37 s for 7ed7101 (measured for issue 23), over the
-project's 60 minutes: an item of the unmet list. `make run` was last timed at 11 min 42 s,
+`make test` (`.ci/run`, a clean clone, empty HOME, CI=true) passed in 52 min 17 s on 6 cores
+(`taskset -c 2-7`, a 2-core gate of the same commit beside it) for commit 999f86c; e1e2b9f, the
+same work, took 53 min 59 s on 8 cores with nothing else running (its budget test failing, the
+budget not set yet; ca21f2b, before issue 23's savings: 57 min 18 s). On 2 cores the gate needs
+about two hours by its profile (13 942 CPU s of tool runs at e1e2b9f; not measured to its end:
+a 2-core run of 999f86c finished the check alone after 49 min 20 s), over the project's 60
+minutes: an item of the unmet list, with what was cut and what remains in docs/gate_time.md.
+`make run` was last timed at 11 min 42 s,
 before issue 14's corners and the 400-step lock bench (the tt lock transient 11 min of it, two
 gates beside it). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and xschem
 on PATH and the sky130A kit under `$PDK_ROOT` (default
@@ -43,25 +46,24 @@ The gate's summary ends with a profile (`filtertune/profile.py`): every ngspice,
 netgen and KLayout run records the CPU seconds of its own process (the kernel's count for that
 child, so parallel runs are each counted once) and, for ngspice, the points it computed (data
 rows: time steps, frequency and sweep points), summed per bench kind x design x corner.
-The totals per kind of the gate of d90ad45 (the 6-core run above; CPU seconds of the tool
-processes, 17185 s in 831 runs; the lock transients print no data rows, as they stop and
-resume):
+`tests/test_budget.py`, the last test of the gate, holds the gate's work by count: 803 ngspice
+runs and 1 469 036 points (+5 %), the work of e1e2b9f. docs/gate_time.md gives the profile of
+ca21f2b and e1e2b9f side by side (8 cores, nothing else running: 18 102 and 13 942 CPU s), what
+was changed for the same rows at less work, each change held against the full computation,
+and what was tried and not kept. The totals per kind of e1e2b9f:
 
-| kind | runs | CPU s |
-|---|---|---|
-| THD transient, after layout | 54 | 3554 |
-| cross-check (schematic and after layout, tt) | 152 | 3188 |
-| lock transient (nine corners and the 800-step cross-check) | 10 | 3178 |
-| AC + tuning sweep, after layout | 27 | 2008 |
-| cascade (second-order AP), after layout | 54 | 1179 |
-| Monte Carlo (nine lock points, 30 samples) | 9 | 1135 |
-| AC, after layout | 63 | 753 |
-| loop block benches | 41 | 726 |
-| extraction (RC) | 25 | 296 |
-| THD transient | 60 | 279 |
-| DRC (KLayout) / DRC (Magic) | 23 / 25 | 226 / 124 |
-| AC + tuning sweep / AC / cascade, schematic | 31 / 77 / 60 | 147 / 66 / 97 |
-| other (test decks), LEF, PLL slave AC and supply, LVS extraction, netgen | 27, 18, 22, 25, 28 | 86, 51, 48, 42, 2 |
+| kind | runs | CPU s | points |
+|---|---|---|---|
+| lock transient (nine corners; the 800-step cross-check is a cross-check) | 10 | 4085 | 535834 |
+| cross-check (schematic and after layout, tt) | 163 | 2862 | 350144 |
+| THD transient, after layout | 54 | 2611 | 142182 |
+| Monte Carlo (nine lock points, 30 samples, and their nominal operating points) | 18 | 678 | 30141 |
+| loop block benches | 41 | 629 | 86730 |
+| cascade (second-order AP) / AC + tuning sweep / AC, after layout | 54 / 27 / 63 | 601 / 590 / 224 | 10908 / 49086 / 12726 |
+| extraction (RC) / DRC (KLayout) / DRC (Magic) | 25 / 23 / 25 | 341 / 303 / 155 | 0 |
+| THD transient / AC + tuning sweep / cascade / AC, schematic | 60 / 31 / 60 / 77 | 242 / 131 / 99 / 70 | 157980 / 56358 / 12120 / 15554 |
+| other (LEF, LVS extraction and netgen, PLL slave AC and supply, the sections' operating points, test decks) | 216 | 322 | 9273 |
+| all | 947 | 13942 | 1469036 |
 
 Every limit is in `spec/datasheet.yaml`: the spec rows (`parameters`), the sign-off gates
 (`gates`: DRC counts, LVS, the extracted capacitance on CZ, the lock criterion's band) and the

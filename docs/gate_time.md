@@ -5,15 +5,52 @@ schematic and after layout, with each row's cross-check at tt. This page says wh
 CPU goes (the profile `filtertune/profile.py` prints at the end of every gate), what was changed
 to do the same measurements for less, how each change was held against the full computation,
 and what was tried and not kept. CPU seconds are those of the tool processes (the kernel's count
-per child); they grow when the machine is loaded (the same 3 us lock deck: 28 s alone, 54 s
+per child); they grow when the machine is loaded (the same 3 us lock deck: 28 s with one other run on the machine, 54 s
 beside a 6-core gate), so figures of runs that shared the machine are said so.
 
 ## Profile before and after
 
-Totals per kind of two gates on this machine, clean clones, fresh venv, empty HOME, CI=true:
-ca21f2b (before: 8 cores, nothing else running) and PROFILE_AFTER.
+Totals per kind of two gates on this machine (8 cores, nothing else running; clean clones, empty
+HOME, CI=true, `bash .ci/run`): ca21f2b before, e1e2b9f after (items 1 to 5 below), each cell
+"before / after". The runs whose decks did not change (extraction, DRC, LEF, the lock
+transients: only their saved vectors changed) took 10 .. 35 % more CPU in the second run than in
+the first: CPU seconds of one run against another carry that much noise on this machine, so
+each change below was also measured deck by deck. Since e1e2b9f the lock transients report the
+points they kept (535 834 in ten runs; before, ngspice printed no count for a transient that
+stops and resumes), and the cross-check row gains the 800-step lock's.
 
-PROFILE_TABLE
+| kind | runs | CPU s | points |
+|---|---|---|---|
+| THD transient, after layout | 54 / 54 | 4084 / 2611 | 142182 / 142182 |
+| cross-check | 152 / 163 | 3358 / 2862 | 253280 / 350144 |
+| lock transient | 10 / 10 | 3247 / 4085 | 202 / 535834 |
+| AC + tuning sweep, after layout | 27 / 27 | 2229 / 590 | 49086 / 49086 |
+| cascade (second-order AP), after layout | 54 / 54 | 1202 / 601 | 10908 / 10908 |
+| Monte Carlo | 9 / 18 | 987 / 678 | 30132 / 30141 |
+| AC, after layout | 63 / 63 | 829 / 224 | 12726 / 12726 |
+| loop block benches | 41 / 41 | 701 / 629 | 144330 / 86730 |
+| extraction (RC) | 25 / 25 | 297 / 341 | 0 / 0 |
+| THD transient | 60 / 60 | 277 / 242 | 157980 / 157980 |
+| DRC (KLayout) | 23 / 23 | 228 / 303 | 0 / 0 |
+| AC + tuning sweep | 31 / 31 | 137 / 131 | 56358 / 56358 |
+| DRC (Magic) | 25 / 25 | 133 / 155 | 0 / 0 |
+| other | 27 / 29 | 106 / 59 | 3979 / 3981 |
+| cascade (second-order AP) | 60 / 60 | 92 / 99 | 12120 / 12120 |
+| AC | 77 / 77 | 62 / 70 | 15554 / 15554 |
+| LEF (Magic) | 18 / 18 | 47 / 62 | 0 / 0 |
+| extraction (LVS) | 25 / 25 | 45 / 54 | 0 / 0 |
+| PLL other (slave AC, charge pump, supply) | 22 / 22 | 38 / 52 | 5198 / 5198 |
+| LVS (netgen) | 28 / 28 | 2 / 3 | 0 / 0 |
+| operating point (nodesets), after layout | 0 / 90 | 0 / 58 | 0 / 90 |
+| operating point (nodesets) | 0 / 4 | 0 / 34 | 0 / 4 |
+| all | 831 / 947 | 18102 / 13942 | 894035 / 1469036 |
+
+Wall time of the two runs: 57 min 18 s (ca21f2b) and 53 min 59 s (e1e2b9f); on 8 cores the
+check's lock transients, nine at once and the 800-step one beside them, set most of it.
+`tests/test_budget.py` holds the gate to the work of e1e2b9f by count: 803 ngspice runs and
+1 469 036 points (+5 % for the adaptive steps of another host). (In that run the budget test
+itself failed, its budget still at zero; the other 305 tests passed. The budget was set from its
+profile in 999f86c.)
 
 ## What was changed
 
@@ -103,7 +140,29 @@ both are sized to `os.sched_getaffinity` now (the check and the sign-off already
 
 ## Figures before and after
 
-FIGURE_COMPARISON
+Every figure of the two gates (ca21f2b before, e1e2b9f after) compared by a script outside
+the repository that reads each run's `figures.json` of the check and `signoff.json` of each
+sign-off (schematic and post-layout figures at every results key): the pass or fail of every
+spec row is the same in both, at every design and corner (648 rows of the check, 855 post-layout
+rows of the six sign-offs); the cross-checks agree in both (167 of 167); DRC and LVS the same.
+
+| figures of | compared | changed | largest relative change (figure, at: before -> after) |
+|---|---|---|---|
+| check (schematic, PLL, Monte Carlo) | 1387 | 29 | 2.9e-04 (mc_mean, fs_125_3v0_ch_rn@lock: -0.405907 -> -0.406025 %) |
+| check, Monte Carlo samples (f1, f2, fs) | 810 | 14 | 1.3e-06 (sample 26 fs, ff_125_3v6_cl_rn@lock) |
+| eff1 after layout | 369 | 74 | 1.8e-03 (f0_hp_tracking, fs_m40_3v6_cl_rn@lock: -0.43235 -> -0.431592 %) |
+| eff1_high after layout | 207 | 44 | 1.5e-03 (lp_gain_db, ff_27_3v6_cl_rn: -0.000582843 -> -0.000581974 dB) |
+| eff1_low after layout | 207 | 40 | 1.4e-03 (f0_hp_tracking, fs_m40_3v6_cl_rn: -0.454465 -> -0.453806 %) |
+| eff1_tam after layout | 270 | 30 | 1.0e-04 (f0_tracking, fs_125_3v6_ch_rn@lock: -0.248949 -> -0.248923 %) |
+| eff1_tim after layout | 216 | 45 | 3.6e-04 (f0_hp_tracking, fs_m40_3v6_cl_rn@lock: -1.83717 -> -1.8365 %) |
+| eff1_vm after layout | 270 | 75 | 3.6e-05 (f0_tracking, fs_125_3v0_ch_rn@lock: -4.70677 -> -4.7066 %) |
+| schematic figures of the six sign-offs | 1575 | 0 | - |
+
+The largest relative changes are of figures near zero. In the rows' units (percent, dB,
+degrees; f0 in Hz moved by at most 1.0e-5 of itself) the largest change is 0.0014 percentage points (eff1_tim f0_lp_tracking at fs_m40_3v6_cl_rn, 7.80545 -> 7.80679 %),
+against cross-check tolerances of 1 % of f0 (f0_tracking) and 0.1 dB at the -3 dB edges; THD
+within 1e-5 of itself; the Monte Carlo bound within 1.6e-4 of a percent (its cross-check: 1e-4
+of each sample's f0).
 
 ## Tried and not kept
 
@@ -122,4 +181,26 @@ FIGURE_COMPARISON
 
 ## What bounds the gate now
 
-GATE_BOUND
+The gate of e1e2b9f spent 13 942 CPU s (8 cores); on 2 cores that is close to two hours, and
+the 60 minutes of the brief (45 asked by issue 23) need about a third of today's work. Where it
+is (shares of the e1e2b9f profile):
+
+- The lock transients, 29 %: nine closed-loop cold starts and the 800-step cross-check, each 12
+  .. 21 us of simulated time at 400 steps per reference period (0.31 ns) on about 300 BSIM4
+  instances once units are merged (PFD 80, the two VCO sections' EXCCTAs 150, V-to-I 24, charge
+  pump 20, comparator 15); 2.6 Newton iterations per step, two thirds of the time in device
+  evaluation. 280 .. 470 s of CPU each in the 8-core gates, 339 .. 551 s (the 800-step one 635 s) in the
+  2-core run of 999f86c. Fewer steps per period did not cost less (above); the operating point is not part of
+  it (the run starts from `uic`).
+- The cross-checks, 21 %: after layout, three transient decks of four sines each per results
+  key at tt (about 40 s each on the extracted netlists), and the 800-step lock (480 .. 635 s).
+- The THD transients after layout, 19 %: 54 decks of four amplitudes, three periods at 200
+  steps each on the extracted netlist: 354 unmerged BSIM4 instances in eff1's extracted cell
+  (their unit terminals sit on different nodes of the wire resistance), and device evaluation
+  is most of a post-layout transient's time.
+
+Not done, and where the next saving would have to come from: the extracted netlist's parallel
+unit devices merged where the wire resistance between their terminals does not move a figure
+(held against the full netlist at every corner; the capacitance-only extraction above shows
+that the resistance as a whole does move them), and a cheaper way to the lock transient's
+cold-start acquisition that still measures the lock time at every corner.

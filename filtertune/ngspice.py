@@ -64,7 +64,8 @@ def with_saves(text: str) -> str:
     Without one, ngspice keeps every node, and with savecurrents every device current, at every
     point: on an extracted section's 4 000 nodes that was half of a THD transient's time and
     three quarters of an AC's (issue 23). The solution is the same: what is kept is output
-    only, and a vector the block reads but the line misses fails the run ("no such vector")."""
+    only, and a vector the block reads but the line misses fails the run (ngspice's "RHS ...
+    invalid" and "vector ... is not available", read as failures by run_log)."""
     at = text.lower().find("\n.control")
     if at < 0 or _SAVE.search(text):
         return text

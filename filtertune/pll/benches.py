@@ -120,7 +120,7 @@ PFD_OFFSETS = (-2e-9, -100e-12, -20e-12, 0.0, 20e-12, 100e-12, 2e-9)
 
 
 # The PFD transient's largest step: 10 points on each 100 ps edge of REF and FB. At 5 ps (before
-# issue 23) the widths read 0.10 .. 0.26 ps apart from these at tt (the rows' limits: 15 ps of
+# issue 23) the widths read 0.13 .. 0.26 ps apart from these at tt (the rows' limits: 15 ps of
 # tracking, 200 ps of pulse), in twice the points and 1.85 times the CPU.
 PFD_STEP_PS = 10
 

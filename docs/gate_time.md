@@ -123,7 +123,7 @@ same nominal start.
 ### 4. The PFD bench at a 10 ps step
 
 `benches.PFD_STEP_PS` = 10 (was 5): 10 points on each 100 ps edge of REF and FB. At tt the three
-instances' UP, DN and reset widths moved by 0.10 .. 0.26 ps (the limits: 15 ps of tracking,
+instances' UP, DN and reset widths moved by 0.13 .. 0.26 ps (the limits: 15 ps of tracking,
 200 ps of pulse, 0.2 .. 3 ns of reset), in 6508 points against 12908 and 37 s against 69 s.
 
 | width at tt (ps) | 5 ps step | 10 ps step |

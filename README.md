@@ -36,7 +36,7 @@ and bias, and the default section in TAM, TIM and VM.
 
 `spec/unmet.yaml` is the one list of what is not met: every spec row that fails in the gate's
 runs (design, schematic or post-layout, parameter, corner, measured figure, why), and every
-block, view, size, mode, variant, corner, operating point or check of the brief not built yet.
+block, view, size, mode, variant, corner, operating point or check of the project's scope not built yet.
 `filtertune unmet` prints it. `tests/test_unmet.py` derives every failing row of the gate's
 runs and fails unless they are exactly the list's spec rows (no failure outside the list, no
 listed row that passes). The package version stays a pre-release (`.dev`) while the list holds
@@ -228,7 +228,7 @@ worktree and runs its fault test: every line must read "fault let through".
 
 ## Packages
 
-The brief names gdstk and klayout.db; both are served by PyPI. The layout is drawn with
+The project's requirements name gdstk and klayout.db; both are served by PyPI. The layout is drawn with
 klayout.db; gdstk is not used. Dask (`dask[distributed]`, PyPI) is imported only for
 `sweep --scheduler` and its test.
 

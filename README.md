@@ -256,10 +256,10 @@ findings behind some of them.
   cannot stay near 100 uA whatever sets it, since the gm it needs costs 38 .. 111 uA over the
   corners (docs/pll_design.md, "Issue 16").
 - f0 targets (`--f0`) are capped at 11 MHz at the default bias: above it the loop's parasitic
-  poles peak the HP response past +1 dB after layout at ff_cold. Signed off in session 5: the
+  poles peak the HP response past +1 dB after layout at ff_cold. Signed off on the three corners before issue 14: the
   11 MHz target (9.94 pF) +0.981 dB and -9.32 % tracking at ff_cold, in spec; 12 MHz (9.11 pF)
   +1.043 dB and -10.02 %, out (the cap was 12 MHz until then).
-- Session 5 (three corners: tt, ss_hot = ss/high MIM/125 C/3.0 V, ff_cold = ff/low MIM/-40 C/3.6 V):
+- Before issue 14 (three corners: tt, ss_hot = ss/high MIM/125 C/3.0 V, ff_cold = ff/low MIM/-40 C/3.6 V):
   post-layout, the default section and the two instances were in spec on every row the filter
   benches measure, with thin margins at ff_cold: `f0_tracking` -9.28 % against -10 %, `hp_gain`
   +0.977 dB against +1 dB. At the nine corners of issue 14 they are not (spec/unmet.yaml).

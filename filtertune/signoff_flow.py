@@ -24,9 +24,18 @@ PAPER_AREA_UM = (51.47, 23.33)      # the paper's EXCCTA core, 180 nm
 SUPPLY_NETS = ("VDD", "VSS")
 
 
+# Modes whose post-layout benches run on the merged units (merge_units). TAM's do not: at tt
+# its f0 tracking moved from -1.3 % to -16.5 % once merged, and 18 of its 75 devices moved it
+# by more than a point each when only that device's units were joined (up to 14 points); its
+# post-layout rows are the failing ones of issue 30. CM, TIM and VM at tt moved by 0.3 points
+# of f0 at most (docs/gate_time.md).
+MERGED_MODES = ("CM", "TIM", "VM")
+
+
 def wrap_extracted(spice: Path, d: FilterDesign) -> str:
     """The extracted top cell renamed <name>_ext, inside a subckt <name> with the schematic's
-    pin order; the instance follows Magic's own port order."""
+    pin order; the instance follows Magic's own port order. Parallel units merged
+    (merge_units) in the modes of MERGED_MODES."""
     text = Path(spice).read_text()
     m = re.search(rf"^\.subckt\s+{d.name}\s+(.*)$", text, re.M)
     if not m:
@@ -37,8 +46,99 @@ def wrap_extracted(spice: Path, d: FilterDesign) -> str:
     if extra or set(want) - set(magic_ports):
         raise RuntimeError(f"extracted ports {magic_ports} differ from the schematic's {want}")
     text = text[:m.start()] + f".subckt {d.name}_ext {' '.join(magic_ports)}" + text[m.end():]
+    if d.mode in MERGED_MODES:
+        text = merge_units(text)
     return (text + f"\n.subckt {d.name} {' '.join(want)}\n"
             f"Xext {' '.join(magic_ports)} {d.name}_ext\n.ends {d.name}\n")
+
+
+_FET = re.compile(r"__[np]fet_")
+_SUFFIX = re.compile(r"\.[tn]\d+$")      # Magic's nodes of one net: NET.t3 (a terminal), NET.n2
+
+
+def _net(node: str) -> str:
+    return _SUFFIX.sub("", node)
+
+
+def _fet_key(t: list[str]) -> tuple[tuple, bool, list[str], dict]:
+    """A FET line's merge key (model, W, L and the nets of G, D, S, B, with D and S in the
+    order of their net names: the device is symmetric), whether D and S were swapped for it,
+    the terminal nodes in that order (D G S B) and the parameters."""
+    d, g, s, b = t[1:5]
+    par = dict(kv.split("=", 1) for kv in t[6:])
+    flip = _net(d) > _net(s)
+    if flip:
+        d, s = s, d
+        par = {**par, "ad": par["as"], "as": par["ad"], "pd": par["ps"], "ps": par["pd"]}
+    return (t[5], par["w"], par["l"], _net(g), _net(d), _net(s), _net(b)), flip, [d, g, s, b], par
+
+
+def merge_units(text: str) -> str:
+    """The extracted netlist with each device's parallel units (FETs alike in model, W, L and
+    the nets of all four terminals) written as one `m=N` instance, the units' terminal nodes
+    of each pin joined into one node; every resistor and capacitor kept, less those whose two
+    ends became that one node. Area and perimeter of the drains and sources are the units'
+    mean, so m=N gives their sum.
+
+    Why: ngspice's time on an extracted section is the evaluation of its BSIM4 instances, and
+    Magic writes every unit as a device of its own with its terminals on nodes of their own
+    (eff1: 348 FETs, 75 once merged; its AC, THD and cascade benches 2.2 .. 2.7 times faster).
+    What it leaves out: the wire resistance from one unit's terminal to another's, of the same
+    pin (each unit's own path to the rest of the net stays, the paths in parallel as drawn).
+    Putting all N units at one of their terminals instead (the resistance of one unit's path
+    carrying N units' current) moved the eff1 tt f0 by 4 %; this by 0.4 % at most over the
+    bias range (docs/gate_time.md gives the figures of every design and corner)."""
+    lines = text.splitlines()
+    root: dict[str, str] = {}
+
+    def find(x: str) -> str:
+        while root.get(x, x) != x:
+            x = root[x]
+        return x
+
+    def join(a: str, b: str) -> None:
+        a, b = find(a), find(b)
+        if a != b:                 # a bare net name (a label, a port) stays the node's name
+            a, b = (b, a) if _net(b) == b else (a, b)
+            root[b] = a
+
+    units: dict[tuple, list] = {}
+    for i, ln in enumerate(lines):
+        t = ln.split()
+        if ln[:1] in "Xx" and len(t) > 5 and _FET.search(t[5]):
+            key, _, nodes, par = _fet_key(t)
+            if key in units:
+                for a, b in zip(units[key][0][1], nodes):
+                    join(a, b)
+            units.setdefault(key, []).append((i, nodes, par))
+    first = {us[0][0]: us for us in units.values()}
+    drop = {i for us in units.values() for i, _, _ in us[1:]}
+    out = []
+    for i, ln in enumerate(lines):
+        t = ln.split()
+        if i in drop:
+            continue
+        if i in first and len(first[i]) == 1:
+            out.append(ln)                       # a device of one unit stays as written
+        elif i in first:
+            us = first[i]
+            d, g, s, b = (find(n) for n in us[0][1])
+            area = {k: sum(float(p[k]) for _, _, p in us) / len(us) for k in ("ad", "as", "pd", "ps")}
+            par = us[0][2]
+            out.append(f"{t[0]} {d} {g} {s} {b} {t[5]} "
+                       + " ".join(f"{k}={area[k]:.6g}" for k in ("ad", "pd", "as", "ps"))
+                       + f" w={par['w']} l={par['l']}" + (f" m={len(us)}" if len(us) > 1 else ""))
+        elif ln[:1] in "RrCc" and len(t) >= 4:
+            a, b = find(t[1]), find(t[2])
+            if a != b:
+                out.append(" ".join([t[0], a, b, *t[3:]]))
+        elif ln[:1] in "Xx" and any(x.startswith("sky130_") for x in t):
+            # the MIM plates: their nodes as joined
+            k = next(j for j, x in enumerate(t) if x.startswith("sky130_"))
+            out.append(" ".join([t[0], *map(find, t[1:k]), *t[k:]]))
+        else:
+            out.append(ln)
+    return "\n".join(out) + "\n"
 
 
 def schematic_op(d: FilterDesign, corner: str, run_dir: Path) -> dict[str, float]:

@@ -65,3 +65,46 @@ def test_nodesets_only_at_internal_nets_of_the_extracted_cell():
     assert sets == [".nodeset v(xext.cz)=1.6", ".nodeset v(xext.tail)=0.5"]
     assert out.index(".nodeset") > out.index(".subckt s1 ") and out.index("Xext") > \
         out.index(".nodeset v(xext.tail)")
+
+
+# Two units of one NFET (the second drawn with D and S the other way round), a third FET of
+# another width on the same nets, a MIM plate and the wires between them, as Magic writes them.
+EXTRACTED = """.subckt s1_ext A B G VSS
+X0 A.t1 G.t1 VSS.t2 VSS sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=4 as=2 ps=6 w=10 l=0.5
+X1 VSS.t3 G.t2 A.t2 VSS sky130_fd_pr__nfet_g5v0d10v5 ad=3 pd=8 as=1 ps=4 w=10 l=0.5
+X2 A.t4 G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ad=1 pd=4 as=1 ps=4 w=5 l=0.5
+X3 A.t2 B sky130_fd_pr__cap_mim_m3_1 l=10 w=10
+R0 A.t1 A 10
+R1 A.t2 A 12
+R2 G.t1 G 3
+R3 G.t2 G 3
+R4 VSS.t2 VSS 1
+R5 VSS.t3 VSS 1
+C0 A.t1 A.t2 1f
+C1 G.t1 VSS 2f
+.ends
+"""
+
+
+def test_parallel_units_of_an_extracted_device_become_one_instance():
+    out = signoff_flow.merge_units(EXTRACTED)
+    fets = [ln for ln in out.splitlines() if "fet_" in ln]
+    # the two units: one m=2 instance at the place of the first, their D (A.t1, A.t2), G and
+    # S nodes joined; D and S areas are the units' mean with the second unit's turned round
+    assert fets[0] == ("X0 A.t1 G.t1 VSS.t2 VSS sky130_fd_pr__nfet_g5v0d10v5 "
+                       "ad=1 pd=4 as=2.5 ps=7 w=10 l=0.5 m=2")
+    assert fets[1].startswith("X2 A.t4 G VSS VSS ") and " m=" not in fets[1]   # another W
+    assert len(fets) == 2
+    # every wire kept, on the joined nodes; the capacitor between two joined nodes is gone
+    assert "R1 A.t1 A 12" in out and "R3 G.t1 G 3" in out and "R5 VSS.t2 VSS 1" in out
+    assert "C0" not in out and "C1 G.t1 VSS 2f" in out
+    assert "X3 A.t1 B sky130_fd_pr__cap_mim_m3_1 l=10 w=10" in out
+
+
+def test_a_labelled_net_keeps_its_name_when_its_units_are_joined():
+    """A unit whose terminal is the net's own node (a label, a port) gives the joined node
+    that name: the ports and the nodesets at labelled nets still find it."""
+    text = EXTRACTED.replace("X1 VSS.t3 G.t2 A.t2", "X1 VSS.t3 G A.t2")
+    out = signoff_flow.merge_units(text)
+    assert "X0 A.t1 G VSS.t2 VSS " in out and "R2 G G 3" not in out and "R3 G G" not in out
+    assert not any(ln.split()[1:3].count("G.t1") for ln in out.splitlines() if ln[:1] == "R")

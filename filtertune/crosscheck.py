@@ -235,12 +235,14 @@ def _gm_at(d: FilterDesign, c: Corner, run_dir: Path, pt: dict) -> float:
 
 
 def filter_second(d: FilterDesign, c: Corner, bench_dir: Path, run_dir: Path, figs: dict,
-                  dut: str | None = None) -> dict:
+                  dut: str | None = None, dut_tran: str | None = None) -> dict:
     """The second measurement of every filter figure of one mode's benches (figs: what
     filter_bench.measure returned for d at c, its decks in bench_dir), under the figure's name
     without the mode prefix. dut: an extracted netlist (post-layout: no OTA bench, whose
-    device names are the schematic's; gm then is the schematic's, as the first). Each deck
-    runs in a folder of its own, side by side: the sign-off otherwise waits on them alone."""
+    device names are the schematic's; gm then is the schematic's, as the first); dut_tran:
+    the THD and cascade benches' netlist where the first measurement had one of its own.
+    Each deck runs in a folder of its own, side by side: the sign-off otherwise waits on them
+    alone."""
     run_dir = Path(run_dir)
     f0, fp = figs["f0"], figs["f0_pred"]
     flp, fhp = fp * (1 + figs["f0_lp_tracking"] / 100), fp * (1 + figs["f0_hp_tracking"] / 100)
@@ -263,9 +265,9 @@ def filter_second(d: FilterDesign, c: Corner, bench_dir: Path, run_dir: Path, fi
                              figs, dut) if sweep else None
         end_f = {k: ex.submit(_f0_at, d.with_(ib_ua=ib), c, run_dir / k, figs, dut)
                  for k, ib in ends.items()}
-        half = ex.submit(_thd_half_step, d, c, run_dir / "thd_half", dut) \
+        half = ex.submit(_thd_half_step, d, c, run_dir / "thd_half", dut_tran or dut) \
             if "thd_curve" in figs else None
-        ap2 = ex.submit(_ap2_phase, d, c, run_dir / "ap2", fp, figs, dut) \
+        ap2 = ex.submit(_ap2_phase, d, c, run_dir / "ap2", fp, figs, dut_tran or dut) \
             if "ap2_phase_f0" in figs else None
         pts = [None] * len(freqs)
         for k, m in enumerate(main):

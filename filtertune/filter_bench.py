@@ -69,13 +69,14 @@ def controls(d: FilterDesign, c: Corner) -> dict[str, float]:
     return out
 
 
-def _header(d: FilterDesign, c: Corner, title: str, designs=()) -> list[str]:
+def _header(d: FilterDesign, c: Corner, title: str, designs=(), dut_file: str = "dut.spice"
+            ) -> list[str]:
     vcm = c.vdd / 2
     ctl = {}
     for x in (d, *designs):
         ctl.update(controls(x, c))
     return [f"* {title}: {d.name} at corner {c.name}", ".include corner.lib",
-            ".include dut.spice", f".temp {c.temp:g}",
+            f".include {dut_file}", f".temp {c.temp:g}",
             f"VDD VDD 0 {c.vdd:g}", f"VCM VCM 0 {vcm:g}", f"IB VDD IB {d.ib_ua:g}u",
             *(f"V{n} {n} 0 {v:g}" for n, v in ctl.items())]
 
@@ -186,11 +187,12 @@ def ac_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None,
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def ap2_circuit(d: FilterDesign, c: Corner, second: FilterDesign) -> list[str]:
+def ap2_circuit(d: FilterDesign, c: Corner, second: FilterDesign, dut_file: str = "dut.spice"
+                ) -> list[str]:
     """Second-order all-pass (paper Fig. 19): the AP current of section 1 drives XP of a
     current-mode section 2, so the pair gives AP^2: -180 deg at f0. Its output: i(vap2)."""
     io, q = _io(d, c, "1")
-    return _header(d, c, f"{d.mode} cascaded second-order AP", (second,)) + [
+    return _header(d, c, f"{d.mode} cascaded second-order AP", (second,), dut_file) + [
         *[l for l in io if not l.startswith("VAP")],
         _dut(d, "F1", "IN", "1").replace(" AP1 ", " MID "),
         _dut(second, "F2", "MID", "2", "IB2"), f"IB2 VDD IB2 {d.ib_ua:g}u",
@@ -198,9 +200,9 @@ def ap2_circuit(d: FilterDesign, c: Corner, second: FilterDesign) -> list[str]:
 
 
 def ap2_deck(d: FilterDesign, c: Corner, form: Form, fixed: dict | None = None,
-             second: FilterDesign | None = None) -> str:
+             second: FilterDesign | None = None, dut_file: str = "dut.spice") -> str:
     """AC of the cascade (ap2_circuit): the -180 deg point and the phase at f0."""
-    lines = ap2_circuit(d, c, second or d) + [
+    lines = ap2_circuit(d, c, second or d, dut_file) + [
         ".control", "op", *_op_figures(d, "xf1", "", fixed and fixed[d.ib_ua]),
         f"ac dec {form.ac_ppd} 10k 1G",
         *ap_phase("i(vap2)", d.mode, "ph2", sections=2), "let g2 = db(i(vap2))",
@@ -219,7 +221,8 @@ THD_STEPS = 200     # transient steps per period of the THD runs (fourier's grid
 RELTOL_THD = 1e-3
 
 
-def thd_deck(d: FilterDesign, c: Corner, form: Form, steps: int = THD_STEPS) -> str:
+def thd_deck(d: FilterDesign, c: Corner, form: Form, steps: int = THD_STEPS,
+             dut_file: str = "dut.spice") -> str:
     """THD of the AP output at the section's own f0 against input amplitude: an AC run finds
     the AP -90 deg point (issue 15: the predicted gm/(2 pi C) sat 5 % above it), then one
     transient per amplitude; each waveform is kept (thd_<k>.txt) for the FFT cross-check."""
@@ -227,7 +230,7 @@ def thd_deck(d: FilterDesign, c: Corner, form: Form, steps: int = THD_STEPS) -> 
     vin = d.mode in V_IN
     src, dc, unit = ("vin", c.vdd / 2, "m") if vin else ("iin", 0, "u")
     amps = form.thd_amps_mv if vin else form.thd_amps_ua
-    lines = _header(d, c, f"{d.mode} THD of AP at f0") + [
+    lines = _header(d, c, f"{d.mode} THD of AP at f0", dut_file=dut_file) + [
         *io, _dut(d, "F", "IN", ""), ".control", f"ac dec {form.ac_ppd} 10k 1G",
         *ap_phase(q["ap"], d.mode), "meas ac f0thd when php=$&phpt", 'set f0m = "$&f0thd"',
         "destroy all", f"option reltol={RELTOL_THD:g}"]
@@ -264,20 +267,26 @@ def fixed_from(figures: dict) -> dict:
 
 def write_benches(d: FilterDesign, c: Corner, run_dir: Path, form: Form = SHORT,
                   dut: str | None = None, fixed: dict | None = None, sweep: bool = True,
-                  thd: bool = True, ap2: FilterDesign | bool = True) -> dict[str, Path]:
-    """Write dut.spice, corner.lib and the decks of design d at corner c (see measure)."""
+                  thd: bool = True, ap2: FilterDesign | bool = True,
+                  dut_tran: str | None = None) -> dict[str, Path]:
+    """Write dut.spice, corner.lib and the decks of design d at corner c (see measure); with
+    dut_tran, also dut_tran.spice, which the THD and cascade decks include instead."""
     run_dir.mkdir(parents=True, exist_ok=True)
     second = ap2 if isinstance(ap2, FilterDesign) else d
     duts = [d] + ([second] if ap2 and second is not d else [])
     # a post-layout dut is the extracted section only: a different second section of the
     # cascade (TAM into CM) still comes from its schematic
-    write_dut(run_dir, (dut + "".join(flt.netlist(x) for x in duts[1:])) if dut
-              else "".join(flt.netlist(x) for x in duts), c)
+    others = "".join(flt.netlist(x) for x in duts[1:])
+    write_dut(run_dir, (dut + others) if dut else "".join(flt.netlist(x) for x in duts), c)
+    tran_file = "dut.spice"
+    if dut_tran:
+        tran_file = "dut_tran.spice"
+        write_dut(run_dir, dut_tran + others, c, tran_file)
     texts = {"ac": ac_deck(d, c, form, fixed, ib_sweep(d, form) if sweep else [d.ib_ua])}
     if ap2:
-        texts["ap2"] = ap2_deck(d, c, form, fixed, second)
+        texts["ap2"] = ap2_deck(d, c, form, fixed, second, tran_file)
     if thd:
-        texts["thd"] = thd_deck(d, c, form)
+        texts["thd"] = thd_deck(d, c, form, dut_file=tran_file)
     paths = {}
     for name, text in texts.items():
         paths[name] = run_dir / f"{name}.cir"
@@ -343,14 +352,17 @@ def valid_range(d: FilterDesign, pts: list[dict]) -> tuple[int | None, int | Non
 
 def measure(d: FilterDesign, c: Corner, run_dir: Path, form: Form = SHORT,
             dut: str | None = None, fixed: dict | None = None, sweep: bool = True,
-            thd: bool = True, ap2: FilterDesign | bool = True) -> dict:
+            thd: bool = True, ap2: FilterDesign | bool = True, dut_tran: str | None = None
+            ) -> dict:
     """Run the benches of design d at corner c; return named figures (SI units).
 
     sweep: tune IB over its range (else the design's bias only); thd: THD against amplitude;
     ap2: cascaded second-order AP (True: two sections of d; a design: d then that one).
-    Post-layout: pass the extracted netlist as `dut` and `fixed_from(schematic figures)`.
+    Post-layout: pass the extracted netlist as `dut` and `fixed_from(schematic figures)`;
+    dut_tran, where given, is the netlist of the THD and cascade benches (the extracted one
+    with its parallel units merged, signoff_flow.merge_units).
     """
-    paths = write_benches(d, c, run_dir, form, dut, fixed, sweep, thd, ap2)
+    paths = write_benches(d, c, run_dir, form, dut, fixed, sweep, thd, ap2, dut_tran)
     ibs = ib_sweep(d, form) if sweep else [d.ib_ua]
     pts = _points(ngspice.run(paths["ac"]), ibs)
     out = {**point_figures(d, pts[ibs.index(d.ib_ua)]), "sweep": pts}

@@ -146,12 +146,12 @@ def merged(netlist: str) -> str:
     return "\n".join(ln if n == 1 else f"{ln} m={n}" for ln, n in out) + "\n"
 
 
-def write_dut(run_dir: Path, netlist: str, c: "Corner") -> None:
-    """A bench folder's dut.spice and corner.lib: the netlist merged (merged()) unless the
-    corner draws mismatch."""
+def write_dut(run_dir: Path, netlist: str, c: "Corner", name: str = "dut.spice") -> None:
+    """A bench folder's dut.spice (or the file named) and corner.lib: the netlist merged
+    (merged()) unless the corner draws mismatch."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    (run_dir / "dut.spice").write_text(netlist if c.mismatch else merged(netlist))
+    (run_dir / name).write_text(netlist if c.mismatch else merged(netlist))
     (run_dir / "corner.lib").write_text(c.lib_text())
 
 

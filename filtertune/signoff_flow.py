@@ -24,18 +24,23 @@ PAPER_AREA_UM = (51.47, 23.33)      # the paper's EXCCTA core, 180 nm
 SUPPLY_NETS = ("VDD", "VSS")
 
 
-# Modes whose post-layout benches run on the merged units (merge_units). TAM's do not: at tt
-# its f0 tracking moved from -1.3 % to -16.5 % once merged, and 18 of its 75 devices moved it
-# by more than a point each when only that device's units were joined (up to 14 points); its
-# post-layout rows are the failing ones of issue 30. CM, TIM and VM at tt moved by 0.3 points
-# of f0 at most (docs/gate_time.md).
+# Where the post-layout benches run on the merged units (merge_units): the THD and cascade
+# benches of the CM, TIM and VM sections, and their cross-checks. Held against the unmerged
+# netlist at every corner and operating point of the gate's five such designs (docs/gate_time.md):
+# THD moved by 1.6 % of itself at most, the usable amplitude by 1.1 %, the cascade's phase at
+# f0 by 0.4 deg (tolerances 10 %, 5 %, 2 deg), no row changed its verdict. The AC benches do
+# not: f0_max, the top of the range where the flatness row still passes, moved a whole bias
+# point (eff1 tt: flatness 2.010 -> 1.989 dB at 400 uA against a 2 dB limit), and vm_hp_gain
+# at ff_27_3v6_cl_rn crossed its 1 dB limit (1.039 -> 0.995 dB). Nor does TAM: at tt its f0
+# tracking moved from -1.3 % to -16.5 %, and 18 of its 75 devices moved it by more than a
+# point each when only that device's units were joined (up to 14 points); its post-layout
+# rows are the failing ones of issue 30.
 MERGED_MODES = ("CM", "TIM", "VM")
 
 
 def wrap_extracted(spice: Path, d: FilterDesign) -> str:
     """The extracted top cell renamed <name>_ext, inside a subckt <name> with the schematic's
-    pin order; the instance follows Magic's own port order. Parallel units merged
-    (merge_units) in the modes of MERGED_MODES."""
+    pin order; the instance follows Magic's own port order."""
     text = Path(spice).read_text()
     m = re.search(rf"^\.subckt\s+{d.name}\s+(.*)$", text, re.M)
     if not m:
@@ -46,8 +51,6 @@ def wrap_extracted(spice: Path, d: FilterDesign) -> str:
     if extra or set(want) - set(magic_ports):
         raise RuntimeError(f"extracted ports {magic_ports} differ from the schematic's {want}")
     text = text[:m.start()] + f".subckt {d.name}_ext {' '.join(magic_ports)}" + text[m.end():]
-    if d.mode in MERGED_MODES:
-        text = merge_units(text)
     return (text + f"\n.subckt {d.name} {' '.join(want)}\n"
             f"Xext {' '.join(magic_ports)} {d.name}_ext\n.ends {d.name}\n")
 
@@ -87,7 +90,7 @@ def merge_units(text: str) -> str:
     pin (each unit's own path to the rest of the net stays, the paths in parallel as drawn).
     Putting all N units at one of their terminals instead (the resistance of one unit's path
     carrying N units' current) moved the eff1 tt f0 by 4 %; this by 0.4 % at most over the
-    bias range (docs/gate_time.md gives the figures of every design and corner)."""
+    bias range. Where it is used: MERGED_MODES."""
     lines = text.splitlines()
     root: dict[str, str] = {}
 
@@ -175,6 +178,12 @@ def with_nodeset(dut: str, d: FilterDesign, nets: dict[str, float]) -> str:
             + dut[at + 1:])
 
 
+def transient_netlist(dut: str, d: FilterDesign) -> str | None:
+    """The netlist of d's post-layout THD and cascade benches where it is not dut itself:
+    dut with its parallel units merged, in the modes of MERGED_MODES."""
+    return merge_units(dut) if d.mode in MERGED_MODES else None
+
+
 def _bench(d: FilterDesign, corner: str, run_dir: str, dut: str | None, fixed,
            sweep: bool = True) -> dict:
     """The short benches `filtertune check` runs for d's mode (without the bias sweep at an
@@ -182,16 +191,20 @@ def _bench(d: FilterDesign, corner: str, run_dir: str, dut: str | None, fixed,
     section stays a schematic while the TAM section is the extracted layout."""
     plan = bench_plan(d, d.mode)
     plan["sweep"] = plan["sweep"] and sweep
+    tran = None
     if dut:
-        dut = _started(d, corner, Path(run_dir), dut)
+        dut, tran = _started(d, corner, Path(run_dir), dut)
     return filter_bench.measure(d, kit.corner(corner), Path(run_dir), filter_bench.SHORT,
-                                dut=dut, fixed=fixed, **plan)
+                                dut=dut, fixed=fixed, dut_tran=tran, **plan)
 
 
-def _started(d: FilterDesign, corner: str, run_dir: Path, dut: str) -> str:
-    """The extracted netlist with the nodesets of the schematic's operating point at this
-    corner and d's bias (with_nodeset), worked out in run_dir/op."""
-    return with_nodeset(dut, d, schematic_op(d, corner, Path(run_dir) / "op"))
+def _started(d: FilterDesign, corner: str, run_dir: Path, dut: str) -> tuple[str, str | None]:
+    """The extracted netlist and its transient_netlist, each with the nodesets of the
+    schematic's operating point at this corner and d's bias (with_nodeset), worked out in
+    run_dir/op."""
+    nets = schematic_op(d, corner, Path(run_dir) / "op")
+    tran = transient_netlist(dut, d)
+    return with_nodeset(dut, d, nets), tran and with_nodeset(tran, d, nets)
 
 
 def _figs_for_spec(f: dict, d: FilterDesign) -> dict:
@@ -240,8 +253,9 @@ def _xc(d: FilterDesign, corner: str, bench_dir: str, run_dir: str, figs: dict, 
     """The post-layout rows' second measurements (crosscheck.filter_second on the extracted
     netlist), under the spec table's figure names."""
     from . import crosscheck
+    dut, tran = _started(d, corner, Path(run_dir), dut)
     second = crosscheck.filter_second(d, kit.corner(corner), Path(bench_dir), Path(run_dir),
-                                      figs, _started(d, corner, Path(run_dir), dut))
+                                      figs, dut, tran)
     return {f"xc_{d.mode.lower()}_{k}": v for k, v in second.items()}
 
 

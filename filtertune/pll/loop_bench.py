@@ -26,13 +26,17 @@ SHORT_T_US, FULL_T_US = 30.0, 50.0   # the lock transient's longest run (the loc
 # At 400 that corner locks in 7.18 us, the same to 20 ps as at 160 with a 7x tighter
 # truncation-error control (trtol 1); the tt lock costs 1.3 times the 160-step run.
 STEPS_PER_PERIOD = 400
-# The lock transient stops early once VC has settled: checked every microsecond of simulated
-# time, VC settled when it moved less than SETTLE_DRIFT_V on average and rippled less than
-# SETTLE_PP_V peak to peak over the last microsecond, for two checks running; then it runs
-# TAIL_US more for the averages and the criterion's last periods. Seen on the nine sign-off
-# corners: 2 .. 4 mV of ripple locked, 30 .. 480 mV while acquiring; all settled by 15 us,
-# against the 20 us every run took before (issue 14: a third of the lock transients' time).
-SETTLE_PP_V, SETTLE_DRIFT_V, TAIL_US, FIRST_CHECK_US = 0.010, 0.003, 2.0, 4.0
+# The lock transient stops early once VC has settled: checked every CHECK_US of simulated time
+# from FIRST_CHECK_US, VC settled when, over the last microsecond, it rippled less than
+# SETTLE_PP_V peak to peak and its mean moved less than SETTLE_DRIFT_V per microsecond since
+# the previous check; then it runs TAIL_US more for the averages and the criterion's last
+# periods. Seen on the nine sign-off corners: 2 .. 4 mV of ripple locked, 30 .. 480 mV while
+# acquiring; all settled by 15 us, against the 20 us every run took before (issue 14: a third
+# of the lock transients' time). Until issue 23 it checked every microsecond and wanted two
+# settled checks running: one at half the interval stops the nine runs 1 .. 2 us sooner (the
+# nine lock waveforms of the ec82c2e gate read again with both rules: locked VC within 0.94 mV,
+# 0.13 % of f0 at the VCO's gain; the lock times the same to the picosecond).
+SETTLE_PP_V, SETTLE_DRIFT_V, TAIL_US, FIRST_CHECK_US, CHECK_US = 0.010, 0.003, 2.0, 4.0, 0.5
 # VC settled for the lock time's cross-check: within 5 mV of its final value, 1 % of f0 at the
 # VCO's gain (14 MHz/V at tt: 8.2 .. 10.3 MHz over 1.2 .. 1.35 V, vco_tuning)
 VC_SETTLE_V = 0.005
@@ -156,7 +160,7 @@ def lock_time(edges: np.ndarray, tref: float, t_stop: float) -> float:
 
 def _lock_control(tstep: float, t_stop: float) -> str:
     """The lock transient's control: run to t_stop, or stop TAIL_US after VC has settled
-    (SETTLE_*), checked every microsecond from FIRST_CHECK_US at a breakpoint; then the
+    (SETTLE_*), checked every CHECK_US from FIRST_CHECK_US at a breakpoint; then the
     waveform and the averages over the last TAIL_US."""
     return "\n".join([
         f"let tnext = {FIRST_CHECK_US:g}u", "let quiet = 0", "let vprev = -1", "let tail = 0",
@@ -169,14 +173,12 @@ def _lock_control(tstep: float, t_stop: float) -> str:
         "    let tfrom = tnow - 1u",
         "    meas tran vcw avg v(vc) from=$&tfrom to=$&tnow",
         "    meas tran vcwpp pp v(vc) from=$&tfrom to=$&tnow",
-        f"    if vcwpp < {SETTLE_PP_V:g} and abs(vcw - vprev) < {SETTLE_DRIFT_V:g}",
-        "      let quiet = quiet + 1",
-        "    else",
-        "      let quiet = 0",
+        f"    if vcwpp < {SETTLE_PP_V:g} and abs(vcw - vprev) < {SETTLE_DRIFT_V * CHECK_US:g}",
+        "      let quiet = 1",
         "    end",
         "    let vprev = vcw",
-        "    let tnext = tnow + 1u",
-        "    if quiet >= 2",
+        f"    let tnext = tnow + {CHECK_US:g}u",
+        "    if quiet = 1",
         f"      let tnext = tnow + {TAIL_US:g}u",
         "      let tail = 1",
         "    end",

@@ -526,21 +526,21 @@ open:
     why: benches drive VC1N/VC1P/VC2N/VC2P from ideal sources computed by active_r.control
   - item: the gate within 60 minutes on 2 cores
     kind: check
-    why: a clean clone of 999f86c on 2 cores (`taskset -c 0,1`, empty HOME, CI=true; nothing
-      else running for its first 20 minutes, then a 6-core gate of the same commit beside it)
-      finished `filtertune check` of the default design alone after 49 min 20 s (5931 CPU s, the
-      ten lock transients 339 .. 635 s each) and two of its six sign-offs after 1 h 14 min
-      (about 12 min each); the gate's work at e1e2b9f is 13 942 CPU s (8 cores), about two hours
-      on 2 cores, past the 120 minutes at which CI ends a run.
-      7ed7101 took 1 h 28 min 37 s on 2 cores (other runs beside it). Issue 23's savings, every
-      row still measured (docs/gate_time.md) - each deck saving only the vectors it reads
-      (exact), the extracted sections' and the Monte Carlo's operating points started from the
-      schematic's and the nominal one (figures within 0.0014 percentage points), the PFD bench at
-      10 ps - took the 8-core profile from 18 102 to 13 942 CPU s. Tried and not kept, with
-      their figures in docs/gate_time.md - capacitance-only extraction (f0_tracking 1.8 points
-      off), THD over two periods (7 % off), the lock transient at 250 steps per period (no less
-      CPU), ngspice bypass (4.6 times the CPU, VC 17 mV off). What remains is the lock
-      transients (29 %), the cross-checks (21 %) and the THD transients after layout (19 %)
+    why: a clean clone of 5715838 on 2 cores (`taskset -c 0,1`, empty HOME, CI=true, nothing
+      else running) passed in 66 min 32 s (7082 CPU s of tool runs; the same commit 25 min 21 s
+      on 6 cores). 7ed7101 took 1 h 28 min 37 s on 2 cores (other runs beside it), 999f86c about
+      two hours by its profile. Issue 23's savings, every row still measured (docs/gate_time.md) -
+      each deck saving only the vectors it reads (exact), the extracted sections' and the Monte
+      Carlo's operating points started from the schematic's and the nominal one, the PFD bench at
+      10 ps, the THD and cascade benches after layout on the extracted netlist with each device's
+      units merged (THD within 1.6 %, the cascade's phase within 0.4 deg, no verdict changed), the
+      lock transient stopped 2 us after the first settled check of VC every 0.5 us. Tried and
+      not kept, with their figures in docs/gate_time.md - capacitance-only extraction (f0_tracking
+      1.8 points off), THD over two periods (7 % off), the lock transient at 250 steps per period
+      (no less CPU), ngspice bypass (4.6 times the CPU, VC 17 mV off), the AC benches on the
+      merged units (f0_max a bias point off, vm_hp_gain across its limit), TAM merged (15 points
+      of f0 off). What remains - the lock transients (25 % of the 2-core profile), the
+      cross-checks (25 %, the post-layout transient ones 1012 s), the post-layout benches (23 %)
     issue: 23
   - item: the cross-checks at the eight sign-off corners other than tt
     kind: check

@@ -6,11 +6,12 @@ import pytest
 
 from filtertune import ngspice, profile
 
-# The gate's work at e1e2b9f (803 ngspice runs, 1 469 036 points: its profile, docs/gate_time.md),
+# The gate's work at 5715838 (803 ngspice runs, 1 408 635 points: its profile, docs/gate_time.md),
 # the points plus 5 % for the adaptive step counts of another host: every row of every design at
 # every sign-off corner and operating point. A change that adds work raises these in the same
-# commit, with its profile in docs/gate_time.md.
-BUDGET = {"ngspice_runs": 803, "points": 1_542_500}
+# commit, with its profile in docs/gate_time.md. (The counts do not see a deck made cheaper per
+# point, as the merged units after layout are: the CPU seconds of the profile do.)
+BUDGET = {"ngspice_runs": 803, "points": 1_479_100}
 
 
 def _rec(kind="AC", points=10):

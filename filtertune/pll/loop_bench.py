@@ -35,7 +35,7 @@ STEPS_PER_PERIOD = 400
 # of the lock transients' time). Until issue 23 it checked every microsecond and wanted two
 # settled checks running: one at half the interval stops the nine runs 1 .. 2 us sooner (the
 # nine lock waveforms of the ec82c2e gate read again with both rules: locked VC within 0.94 mV,
-# 0.13 % of f0 at the VCO's gain; the lock times the same to the picosecond).
+# 0.13 % of f0 at the VCO's gain; the lock times identical; docs/gate_time.md).
 SETTLE_PP_V, SETTLE_DRIFT_V, TAIL_US, FIRST_CHECK_US, CHECK_US = 0.010, 0.003, 2.0, 4.0, 0.5
 # VC settled for the lock time's cross-check: within 5 mV of its final value, 1 % of f0 at the
 # VCO's gain (14 MHz/V at tt: 8.2 .. 10.3 MHz over 1.2 .. 1.35 V, vco_tuning)

@@ -10,13 +10,12 @@ make run     # set-up, generate the default design into build/default, run its b
 make test    # set-up, then the landing gate: every test, every design it signs off, every corner (see below)
 ```
 
-`make test` (`.ci/run`, a clean clone, empty HOME, CI=true) passed in 52 min 17 s on 6 cores
-(`taskset -c 2-7`, a 2-core gate of the same commit beside it) for commit 999f86c; e1e2b9f, the
-same work, took 53 min 59 s on 8 cores with nothing else running (its budget test failing, the
-budget not set yet; ca21f2b, before issue 23's savings: 57 min 18 s). On 2 cores the gate needs
-about two hours by its profile (13 942 CPU s of tool runs at e1e2b9f; not measured to its end:
-a 2-core run of 999f86c finished the check alone after 49 min 20 s), over the project's 60
-minutes: an item of the unmet list, with what was cut and what remains in docs/gate_time.md.
+`make test` (`.ci/run`, a clean clone, empty HOME, CI=true) passed on 2 cores (`taskset -c
+0,1`, nothing else running) in 66 min 32 s for commit 5715838, and in 25 min 21 s on 6 cores
+(`taskset -c 2-7`) the same day; ec82c2e, before the second round of issue 23's savings, took
+31 min 6 s on those 6 cores, and about two hours on 2 cores by its profile. The 2-core time is
+over the project's 60 minutes (and issue 23's 45): an item of the unmet list, with what was
+cut and what remains in docs/gate_time.md.
 `make run` was last timed at 11 min 42 s,
 before issue 14's corners and the 400-step lock bench (the tt lock transient 11 min of it, two
 gates beside it). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and xschem
@@ -47,23 +46,23 @@ netgen and KLayout run records the CPU seconds of its own process (the kernel's 
 child, so parallel runs are each counted once) and, for ngspice, the points it computed (data
 rows: time steps, frequency and sweep points), summed per bench kind x design x corner.
 `tests/test_budget.py`, the last test of the gate, holds the gate's work by count: 803 ngspice
-runs and 1 469 036 points (+5 %), the work of e1e2b9f. docs/gate_time.md gives the profile of
-ca21f2b and e1e2b9f side by side (8 cores, nothing else running: 18 102 and 13 942 CPU s), what
+runs and 1 408 635 points (+5 %), the work of 5715838. docs/gate_time.md gives the profiles of
+ca21f2b and e1e2b9f (first round) and of ec82c2e and 5715838 (second round) side by side, what
 was changed for the same rows at less work, each change held against the full computation,
-and what was tried and not kept. The totals per kind of e1e2b9f:
+and what was tried and not kept. The totals per kind of 5715838 on 2 cores:
 
 | kind | runs | CPU s | points |
 |---|---|---|---|
-| lock transient (nine corners; the 800-step cross-check is a cross-check) | 10 | 4085 | 535834 |
-| cross-check (schematic and after layout, tt) | 163 | 2862 | 350144 |
-| THD transient, after layout | 54 | 2611 | 142182 |
-| Monte Carlo (nine lock points, 30 samples, and their nominal operating points) | 18 | 678 | 30141 |
-| loop block benches | 41 | 629 | 86730 |
-| cascade (second-order AP) / AC + tuning sweep / AC, after layout | 54 / 27 / 63 | 601 / 590 / 224 | 10908 / 49086 / 12726 |
-| extraction (RC) / DRC (KLayout) / DRC (Magic) | 25 / 23 / 25 | 341 / 303 / 155 | 0 |
-| THD transient / AC + tuning sweep / cascade / AC, schematic | 60 / 31 / 60 / 77 | 242 / 131 / 99 / 70 | 157980 / 56358 / 12120 / 15554 |
-| other (LEF, LVS extraction and netgen, PLL slave AC and supply, the sections' operating points, test decks) | 216 | 322 | 9273 |
-| all | 947 | 13942 | 1469036 |
+| cross-check (schematic and after layout, tt; the 800-step lock) | 163 | 1754 | 343127 |
+| lock transient (nine corners) | 10 | 1737 | 482450 |
+| THD transient, after layout (merged units) | 54 | 761 | 142182 |
+| loop block benches | 41 | 412 | 86730 |
+| Monte Carlo (nine lock points, 30 samples, and their nominal operating points) | 18 | 379 | 30141 |
+| AC + tuning sweep / cascade (merged units, TAM's not) / AC, after layout | 27 / 54 / 63 | 370 / 309 / 164 | 49086 / 10908 / 12726 |
+| extraction (RC) / DRC (KLayout) / DRC (Magic) | 25 / 23 / 25 | 257 / 221 / 120 | 0 |
+| THD transient / AC + tuning sweep / cascade / AC, schematic | 60 / 31 / 60 / 77 | 154 / 95 / 62 / 47 | 157980 / 56358 / 12120 / 15554 |
+| other (LEF, LVS extraction and netgen, PLL slave AC and supply, the sections' operating points, test decks) | 216 | 241 | 9273 |
+| all | 947 | 7082 | 1408635 |
 
 Every limit is in `spec/datasheet.yaml`: the spec rows (`parameters`), the sign-off gates
 (`gates`: DRC counts, LVS, the extracted capacitance on CZ, the lock criterion's band) and the
@@ -120,7 +119,10 @@ deck without mismatch gets the netlist's unit FETs merged into `m=N` instances, 
 exact there, and the tt lock transient took 233 s against 1071 s; the Monte Carlo keeps them
 apart, as each unit draws its own mismatch; every deck saves only the vectors its control
 block reads, and the Monte Carlo's samples and the extracted sections start their operating
-points from the nominal or the schematic's one: docs/gate_time.md), prints
+points from the nominal or the schematic's one; after layout the THD and cascade benches of
+the CM, TIM and VM sections run on the extracted netlist with each device's units merged,
+`signoff_flow.merge_units`, not exact: THD within 1.6 % of the full extraction's, the cascade's
+phase within 0.4 deg; docs/gate_time.md), prints
 progress and one table, writes `results.json` (parameter, corner, value, unit, min, max, hand,
 brief, status) and `figures.json`, and exits 1 when any measured figure fails its limit, 2 on a bad
 input or a missing tool. A design file may carry a `slave:` section of field overrides for the

@@ -8,7 +8,110 @@ and what was tried and not kept. CPU seconds are those of the tool processes (th
 per child); they grow when the machine is loaded (the same 3 us lock deck: 28 s with one other run on the machine, 54 s
 beside a 6-core gate), so figures of runs that shared the machine are said so.
 
-## Profile before and after
+## Second round: merged units after layout, the lock's settle check (ec82c2e -> 5715838)
+
+Two gates of the same day on this machine, clean clones, empty HOME, CI=true, `taskset -c 2-7
+bash .ci/run` (6 cores, nothing else running beside them): ec82c2e (the first round's work,
+below) 306 passed, pytest 30 min 41 s; 5715838 308 passed, pytest 25 min 12 s. The CPU seconds
+of ec82c2e are 8102 against the 13 942 of e1e2b9f the day before for the same decks (the same
+runs and points to the point): the machine's speed changes from day to day by that much, so
+only runs of the same day are compared here.
+
+| kind | runs | CPU s | points |
+|---|---|---|---|
+| lock transient | 10 / 10 | 2225 / 1791 | 535834 / 482450 |
+| cross-check | 163 / 163 | 1719 / 1389 | 350144 / 343127 |
+| THD transient, after layout | 54 / 54 | 1397 / 481 | 142182 / 142182 |
+| Monte Carlo | 18 / 18 | 454 / 415 | 30141 / 30141 |
+| cascade (second-order AP), after layout | 54 / 54 | 403 / 231 | 10908 / 10908 |
+| loop block benches | 41 / 41 | 400 / 368 | 86730 / 86730 |
+| AC + tuning sweep, after layout | 27 / 27 | 332 / 335 | 49086 / 49086 |
+| extraction (RC) | 25 / 25 | 230 / 229 | 0 / 0 |
+| DRC (KLayout) | 23 / 23 | 166 / 185 | 0 / 0 |
+| THD transient | 60 / 60 | 148 / 137 | 157980 / 157980 |
+| AC, after layout | 63 / 63 | 135 / 117 | 12726 / 12726 |
+| DRC (Magic) | 25 / 25 | 98 / 98 | 0 / 0 |
+| AC + tuning sweep | 31 / 31 | 87 / 79 | 56358 / 56358 |
+| cascade (second-order AP) | 60 / 60 | 65 / 59 | 12120 / 12120 |
+| AC | 77 / 77 | 47 / 42 | 15554 / 15554 |
+| other (LEF, LVS extraction and netgen, PLL slave AC and supply, operating points, test decks) | 216 / 216 | 195 / 206 | 9273 / 9273 |
+| all | 947 / 947 | 8102 / 6162 | 1469036 / 1408635 |
+
+### 6. The THD and cascade benches after layout on the merged units
+
+Magic writes every unit of a device as a device of its own, its terminals on nodes of their
+own (eff1: 348 FETs; 75 devices once the units alike in model, W, L and the nets of all four
+pins are one), and ngspice's time on an extracted section is the evaluation of its BSIM4
+instances. `signoff_flow.merge_units` writes each device's units as one `m=N` instance and joins
+the units' terminal nodes of each pin into one node; every resistor and capacitor stays, less
+those between two nodes it joined (none in eff1: 3779 R, 3384 C before and after), and the
+drain and source areas are the units' mean. What it leaves out is the wire resistance from one
+unit's terminal to another's of the same pin: each unit's own path into the net stays, the
+paths in parallel as drawn. (The first form tried put all N units at the first unit's
+terminals, one unit's path carrying N units' current: the eff1 tt f0 moved by 4 %, far past
+the 1 % of its cross-check.)
+
+Held against the full extraction, every post-layout bench of the five designs in CM, TIM and VM
+merged (a gate of f021fba, beside ec82c2e's on the same day; script outside the repository that
+reads both runs' `signoff.json`):
+
+| figures | changed verdicts | largest change against the cross-check tolerance |
+|---|---|---|
+| THD at the row's amplitude (thd, vm_thd) | none | 1.6 % of itself (eff1_high ff_27_3v6_cl_rn: 0.01430 -> 0.01407 %); tolerance 10 % |
+| usable amplitude (thd_amp, vm_thd_amp) | none | 1.1 % (eff1_vm fs_125_3v0_ch_rn@lock: 188.4 -> 190.5 mV); tolerance 5 % |
+| cascade phase at f0 (ap2_phase_f0) | none | 0.40 deg (eff1_high sf_m40_3v0_cl_rn: -194.06 -> -193.65 deg); tolerance 2 deg |
+| AC rows: f0_max | none (a range end) | eff1 tt 17.14 -> 21.55 MHz: the flatness at 400 uA, 2.010 dB, read 1.989 dB against its 2 dB limit, and the range's top moved a whole bias point; tolerance 1 % |
+| AC rows: vm_hp_gain | ff_27_3v6_cl_rn fail -> pass | 1.039 -> 0.995 dB against its 1 dB limit; tolerance 0.2 dB |
+| AC rows: the other f0 and edge figures | none | 0.55 points of f0 (eff1_low f0_tracking_sweep sf_m40_3v0_cl_rn: -17.37 -> -16.82 %) |
+
+So only the THD and cascade benches, and the cross-checks of their rows (THD at half the step,
+the cascade's transient phase), run on the merged netlist (`filter_bench.measure(dut_tran=)`,
+`signoff_flow.transient_netlist`); the AC benches and their cross-checks keep the full
+extraction. TAM's sections stay unmerged altogether: at tt its f0 tracking moved from -1.3 % to
+-16.5 % merged, and 18 of its 75 devices each moved it by more than a point when only that
+device's units were joined (up to 14 points); its post-layout rows are the failing ones of
+issue 30. Per deck at tt (eff1, one core each, beside a gate): AC 6.6 s -> 3.0 s, THD 13.4 s ->
+5.8 s, cascade 3.2 s -> 1.3 s.
+
+### 7. The lock transient checks VC every 0.5 us and stops after one settled check
+
+The lock transient stops 2 us after VC has settled (`loop_bench._lock_control`). It checked
+every microsecond and wanted two settled checks running; it now checks every 0.5 us (the same
+1 us window, the drift limit scaled to the interval) and stops 2 us after the first settled
+check. Read again on the nine lock waveforms of the ec82c2e gate with both rules (script outside
+the repository): the runs end 1 .. 2 us sooner (tt 14.0 -> 13.0 us, fs_125_3v0_ch_rn 21.0 ->
+19.5 us), the lock times identical, the locked VC within 0.94 mV (fs_125_3v0_ch_rn, the corner
+still settling; 0.13 % of f0 at the VCO's gain), within 0.6 mV at the other eight.
+In the gate the stops at other instants also move ngspice's steps, so the acquisition itself
+differs slightly: lock_time moved by up to 0.124 us (fs_m40_3v6_cl_rn 7.558 -> 7.681 us;
+tolerance 0.25 us), slave_master_error by up to 0.075 points (fs_125_3v0_ch_rn -0.334 ->
+-0.259 %; tolerance 0.3), and with the locked bias the Monte Carlo bound by up to 0.075 points
+(fs_125_3v0_ch_rn@lock 3.372 -> 3.297 %; its cross-check holds re-run samples to 1e-4 at the
+same bias and says nothing of a change of bias).
+
+### Figures of 5715838 against ec82c2e
+
+Every spec row of the check (648) and of the six sign-offs (855 after layout): no verdict
+changed; the cross-checks agree in both (72 of the check, 95 of the sign-offs); DRC 0 on both
+decks and LVS clean on all six in both.
+
+| figures of | compared | changed | largest relative change (figure, at: before -> after) |
+|---|---|---|---|
+| check (schematic, PLL, Monte Carlo) | 5228 | 2270 | the PLL's figures at each corner and every figure at the lock biases, with the locked VC (above); the filter figures at the nine corners' own bias unchanged |
+| eff1 after layout | 369 | 195 | 2.1e-02 (ap2_f180_err, sf_m40_3v0_ch_rn: -9.629 -> -9.428 %) |
+| eff1_low after layout | 207 | 55 | 1.8e-02 (ap2_f180_err, sf_m40_3v0_ch_rn: -5.715 -> -5.612 %) |
+| eff1_high after layout | 207 | 50 | 3.6e-02 (ap2_f180_err, fs_m40_3v6_cl_rn: -8.069 -> -7.777 %) |
+| eff1_tam after layout | 270 | 114 | 1.5e-02 (f0_tracking, fs_125_3v0_ch_rn@lock: -0.752 -> -0.740 %: the lock bias) |
+| eff1_tim after layout | 216 | 87 | 4.0e-02 (lp_gain_db, sf_125_3v6_ch_rl@lock: -0.0089 -> -0.0092 dB) |
+| eff1_vm after layout | 270 | 141 | 1.0e-02 (hp_gain_db, fs_125_3v0_ch_rn@lock: 0.4003 -> 0.4044 dB) |
+
+In the rows' units the largest changes: ap2_phase_f0 0.40 deg (eff1_high sf_m40_3v0_cl_rn),
+vm_thd_amp 0.83 mV (eff1_vm fs_125_3v0_ch_rn@lock), tam_hp_f0 0.43 points (eff1_tam
+fs_125_3v0_ch_rn@lock, the lock bias moved; TAM is not merged).
+
+## First round (ca21f2b -> e1e2b9f)
+
+### Profile before and after
 
 Totals per kind of two gates on this machine (8 cores, nothing else running; clean clones, empty
 HOME, CI=true, `bash .ci/run`): ca21f2b before, e1e2b9f after (items 1 to 5 below), each cell
@@ -52,7 +155,7 @@ check's lock transients, nine at once and the 800-step one beside them, set most
 itself failed, its budget still at zero; the other 305 tests passed. The budget was set from its
 profile in 999f86c.)
 
-## What was changed
+### What was changed
 
 ### 1. Each deck saves only the vectors its control block reads (exact)
 
@@ -138,7 +241,7 @@ instances' UP, DN and reset widths moved by 0.13 .. 0.26 ps (the limits: 15 ps o
 `crosscheck.filter_second` started 8 ngspice processes and `pll_second` 4 whatever the cores;
 both are sized to `os.sched_getaffinity` now (the check and the sign-off already were).
 
-## Figures before and after
+### Figures before and after
 
 Every figure of the two gates (ca21f2b before, e1e2b9f after) compared by a script outside
 the repository that reads each run's `figures.json` of the check and `signoff.json` of each
@@ -178,29 +281,38 @@ of each sample's f0).
   took more iterations each and more rejected steps. 160 steps with trtol 1 over 3 us: 33.6 s
   against 28.2 s at 400.
 - ngspice's `bypass=1` on the lock deck: 130 s against 28 s over 3 us, and VC 17 mV off.
+- Every post-layout bench on the merged units, the AC benches too (a gate of f021fba): f0_max
+  moved a whole bias point and vm_hp_gain crossed its limit (item 6).
+- The merged units placed at the first unit's terminals: eff1's tt f0 4 % off (item 6).
+- TAM's sections merged: f0 tracking 15 points off at tt (item 6).
+- The transient cross-checks at 50 steps per period instead of 100 (one core each, the nine
+  tt decks of eff1, eff1_vm and eff1_tim of the 5715838 2-core gate): half the points, the
+  fitted gains within 0.032 dB and the AP phase within 0.1 deg of the 100-step fit. Not made:
+  with the PFD bench over two cycles instead of three (its widths the same to 0.01 ps at tt)
+  it would take about 700 CPU s, 6 minutes, off the 2-core gate: not enough for 60 minutes.
 
 ## What bounds the gate now
 
-The gate of e1e2b9f spent 13 942 CPU s (8 cores); on 2 cores that is close to two hours, and
-the 60 minutes of the brief (45 asked by issue 23) need about a third of today's work. Where it
-is (shares of the e1e2b9f profile):
+A clean clone of 5715838 on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME, CI=true,
+nothing else running on the machine): 308 passed in 1 h 6 min 11 s (real 66 min 32 s; user
+119 min 17 s, so the two cores were busy 90 % of the time); the tool runs took 7082 CPU s
+(the same decks took 6162 on 6 cores the same day). The stages: test_block_signoff 1913 s (the check of the default design and the
+eff1 sign-off), test_crosscheck 1425 s (the other five sign-offs), test_pll_blocks 209 s,
+test_layout_devices 104 s. That is over the brief's 60 minutes and issue 23's 45. Where the
+CPU is (the 2-core profile):
 
-- The lock transients, 29 %: nine closed-loop cold starts and the 800-step cross-check, each 12
-  .. 21 us of simulated time at 400 steps per reference period (0.31 ns) on about 300 BSIM4
-  instances once units are merged (PFD 80, the two VCO sections' EXCCTAs 150, V-to-I 24, charge
-  pump 20, comparator 15); 2.6 Newton iterations per step, two thirds of the time in device
-  evaluation. 280 .. 470 s of CPU each in the 8-core gates, 339 .. 551 s (the 800-step one 635 s) in the
-  2-core run of 999f86c. Fewer steps per period did not cost less (above); the operating point is not part of
-  it (the run starts from `uic`).
-- The cross-checks, 21 %: after layout, three transient decks of four sines each per results
-  key at tt (about 40 s each on the extracted netlists), and the 800-step lock (480 .. 635 s).
-- The THD transients after layout, 19 %: 54 decks of four amplitudes, three periods at 200
-  steps each on the extracted netlist: 354 unmerged BSIM4 instances in eff1's extracted cell
-  (their unit terminals sit on different nodes of the wire resistance), and device evaluation
-  is most of a post-layout transient's time.
+- The lock transients, 25 % (1737 s): nine closed-loop cold starts, each 10.5 .. 19.5 us of
+  simulated time at 400 steps per reference period (0.31 ns) on about 300 BSIM4 instances once
+  units are merged (PFD 80, the two VCO sections' EXCCTAs 150, V-to-I 24, charge pump 20,
+  comparator 15); 2.6 Newton iterations per step, two thirds of the time in device evaluation.
+  Fewer steps per period did not cost less (above); the operating point is not part of it (the
+  run starts from `uic`).
+- The cross-checks, 25 % (1754 s): after layout, three transient decks of four sines each per
+  results key at tt on the full extraction (1012 s in 30 decks), and the 800-step lock (256 s).
+- The THD transients after layout, 11 % (761 s), now on the merged units; the AC and cascade
+  benches after layout, 12 %.
 
-Not done, and where the next saving would have to come from: the extracted netlist's parallel
-unit devices merged where the wire resistance between their terminals does not move a figure
-(held against the full netlist at every corner; the capacitance-only extraction above shows
-that the resistance as a whole does move them), and a cheaper way to the lock transient's
-cold-start acquisition that still measures the lock time at every corner.
+What is left to cut is each a few per cent (the transient cross-checks' steps, the PFD bench's
+cycles, above); 45 minutes would need a third of the work off again. The remaining large item
+is the lock transient's cold start, which measures the lock time and the locked control voltage
+at every corner: a cheaper way to it that still measures both has not been found.

@@ -63,8 +63,28 @@ def _magic(script: str, wd: Path, log: str) -> str:
 
 
 def _read(gds, top) -> str:
+    """The head of every Magic script: read the GDS, load its top cell. A GDS that is not
+    there raises here; a top cell the file does not hold stops Magic with exit 3, as `load`
+    of an absent cell makes an empty one, on which DRC counts 0 and extraction finds nothing."""
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise FileNotFoundError(f"no GDS at {gds}")
     # no `gds flatglob`: it hid 118 errors in the notes' measurement
-    return f"gds read {Path(gds).resolve()}\nload {top}\nselect top cell\n"
+    return (f"gds read {gds}\n"
+            f"if {{[lsearch -exact [cellname list allcells] {top}] < 0}} "
+            f"{{puts \"no cell {top} in {gds}\"; exit 3}}\n"
+            f"load {top}\nselect top cell\n")
+
+
+def drc_count(text: str, log: Path) -> int:
+    """The count of Magic's own `DRCCOUNT n` line (the last one); none, or one that is not a
+    whole number, fails naming the log."""
+    m = re.findall(r"^DRCCOUNT(.*)$", text, re.M)
+    if not m:
+        raise RuntimeError(f"magic DRC gave no count, see {log}")
+    if not re.fullmatch(r"\d+", m[-1].strip()):
+        raise RuntimeError(f"magic DRC count {m[-1].strip()!r} is not a number, see {log}")
+    return int(m[-1])
 
 
 def magic_drc(gds, top: str, out_dir=None) -> tuple[int, list[str]]:
@@ -77,30 +97,43 @@ def magic_drc(gds, top: str, out_dir=None) -> tuple[int, list[str]]:
         "set why [drc listall why]\n"
         "foreach {msg boxes} $why { foreach b $boxes { puts \"DRCMSG $msg :: $b\" } }\n")
     text = _magic(script, wd, "drc.log")
-    m = re.findall(r"DRCCOUNT\s+(\S+)", text)
-    if not m:
-        raise RuntimeError(f"magic DRC gave no count, see {wd / 'drc.log'}")
+    count = drc_count(text, wd / "drc.log")
     msgs = [ln[7:] for ln in text.splitlines() if ln.startswith("DRCMSG ")]
-    count = int(m[-1]) if m[-1].isdigit() else 0
     return max(count, len(msgs)), msgs
 
 
 def klayout_drc(gds, top: str, out_dir=None) -> tuple[int, list[str]]:
     """KLayout sky130A_mr.drc with feol, beol, offgrid (no density/fill): (count, messages)."""
     deck, exe = _kit_file("klayout/drc/sky130A_mr.drc"), _tool("klayout")
+    if not Path(gds).is_file():
+        raise FileNotFoundError(f"no GDS at {Path(gds).resolve()}")
     wd = _workdir(out_dir, "klayout_drc")
     report = wd / f"{top}.lyrdb"
     _run([exe, "-b", "-r", str(deck), "-rd", f"input={Path(gds).resolve()}",
           "-rd", f"top_cell={top}", "-rd", f"report={report}",
           "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"], wd, "drc.log")
-    return _lyrdb_items(report)
+    return _lyrdb_items(report, top)
 
 
-def _lyrdb_items(report: Path) -> tuple[int, list[str]]:
+def _lyrdb_items(report: Path, top: str) -> tuple[int, list[str]]:
+    """(count, messages) of a KLayout report database. A report that is not there, not whole
+    XML, of another top cell or without its items section fails naming the file: only an
+    items section with no item reads 0."""
     import xml.etree.ElementTree as ET
-    root = ET.parse(report).getroot()
+    if not Path(report).is_file():
+        raise RuntimeError(f"KLayout wrote no DRC report at {report}")
+    try:
+        root = ET.parse(report).getroot()
+    except ET.ParseError as e:
+        raise RuntimeError(f"KLayout DRC report {report} is not whole: {e}") from None
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        raise RuntimeError(f"KLayout DRC report {report} has no items section")
+    if root.findtext("top-cell") != top:
+        raise RuntimeError(f"KLayout DRC report {report} is of cell "
+                           f"{root.findtext('top-cell')!r}, not {top}")
     msgs = []
-    for item in root.iter("item"):
+    for item in items.iter("item"):
         cat = (item.findtext("category") or "").strip("'")
         val = item.find("values")
         geo = val[0].text if val is not None and len(val) else ""
@@ -176,10 +209,15 @@ def netgen_lvs(layout_spice, sch_spice, top: str, sch_top: str | None = None,
     text = _run([exe, "-batch", "lvs", f"{layout_spice} {top}",
                  f"{Path(sch_spice).resolve()} {sch_top or top}", str(setup), str(report),
                  "-json"], wd, "netgen.log")
+    return lvs_report(report, wd / "netgen.log", text)
+
+
+def lvs_report(report: Path, log: Path, text: str = "") -> LvsResult:
+    """The verdict of a netgen report. No report, or one without a final result (netgen exits
+    0 even when it cannot read a netlist, e.g. a '.sch' file name), fails naming the log."""
     rep = report.read_text() if report.is_file() else ""
     if "Final result" not in rep:
-        # netgen exits 0 even when it cannot read a netlist (e.g. a '.sch' file name)
-        raise RuntimeError(f"netgen gave no verdict, see {wd / 'netgen.log'}:\n{text[-1500:]}")
+        raise RuntimeError(f"netgen gave no verdict in {report}, see {log}:\n{text[-1500:]}")
     return _verdict(rep, report)
 
 
@@ -204,13 +242,16 @@ def _verdict(rep: str, report: Path) -> LvsResult:
 def node_cap_ff(spice_text: str, net: str) -> float:
     """Total extracted capacitance (fF) on every node of `net` (net, net.t1, net.n2 ...)."""
     mult = {"a": 1e-3, "f": 1.0, "p": 1e3}
-    total = 0.0
+    total, found = 0.0, False
     for ln in spice_text.splitlines():
         t = ln.split()
         if len(t) >= 4 and t[0][:1].upper() == "C" and net in (t[1].split(".")[0],
                                                                 t[2].split(".")[0]):
             v = t[3].lower()
             total += float(v[:-1]) * mult[v[-1]] if v[-1] in mult else float(v) * 1e15
+            found = True
+    if not found:        # a net the extraction lost (unlabelled, renamed) is not 0 fF
+        raise RuntimeError(f"no capacitor on a node of {net} in the extracted netlist")
     return total
 
 

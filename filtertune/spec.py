@@ -14,9 +14,23 @@ import yaml
 DATASHEET = Path(__file__).resolve().parents[1] / "spec" / "datasheet.yaml"
 
 
+SECTIONS = ("parameters", "gates", "blocks")       # the entries that carry limits
+
+
 @lru_cache(maxsize=None)
 def load(path: Path = DATASHEET) -> dict:
-    return yaml.safe_load(Path(path).read_text())
+    """The table. An empty table, a section of limits that is missing or empty, or an entry
+    without a minimum or a maximum fails naming the file: such an entry would pass any value."""
+    data = yaml.safe_load(Path(path).read_text())
+    if not isinstance(data, dict):
+        raise ValueError(f"{path}: not a specification table")
+    for sec in SECTIONS:
+        if not isinstance(data.get(sec), dict) or not data[sec]:
+            raise ValueError(f"{path}: no `{sec}` entries")
+        for name, p in data[sec].items():
+            if _limit(p, "minimum") is None and _limit(p, "maximum") is None:
+                raise ValueError(f"{path}: {sec}.{name} has no limit")
+    return data
 
 
 @dataclass(frozen=True)

@@ -47,9 +47,17 @@ class Open:
 
 @lru_cache(maxsize=None)
 def load(path: Path = UNMET) -> tuple[tuple[SpecRow, ...], tuple[Open, ...]]:
-    data = yaml.safe_load(Path(path).read_text()) or {}
-    rows = tuple(SpecRow(**r) for r in data.get("spec") or [])
-    items = tuple(Open(**o) for o in data.get("open") or [])
+    data = yaml.safe_load(Path(path).read_text())
+    # both lists, by these names, written out ([] for none): an empty file or a misspelled
+    # key must not read as a list with nothing in it
+    if not isinstance(data, dict) or set(data) != {"spec", "open"}:
+        found = sorted(data) if isinstance(data, dict) else type(data).__name__
+        raise ValueError(f"{path}: must hold the two lists `spec` and `open`, found {found}")
+    for k in ("spec", "open"):
+        if not isinstance(data[k], list):
+            raise ValueError(f"{path}: `{k}` is not a list (write [] for none)")
+    rows = tuple(SpecRow(**r) for r in data["spec"])
+    items = tuple(Open(**o) for o in data["open"])
     for r in rows:
         if r.stage not in STAGES:
             raise ValueError(f"{path}: {r.parameter} at {r.corner}: stage {r.stage!r} is not "

@@ -542,6 +542,15 @@ open:
       of f0 off). What remains - the lock transients (25 % of the 2-core profile), the
       cross-checks (25 %, the post-layout transient ones 1012 s), the post-layout benches (23 %)
     issue: 23
+  - item: the ablation of the gate's checks run in the gate
+    kind: check
+    why: tests/ablation/run.sh (a copy per check with that check removed, then the planted-fault
+      test it must catch) is not part of the gate and was not run for this list. As it stands
+      a sed that does not apply just continues, it runs with CI unset (a skipped test reads
+      "caught"), and its spec-row cases write a row without limits, which the specification
+      table's reader now refuses at load (spec.load), so those cases no longer remove only
+      their check
+    issue: 24
   - item: the cross-checks at the eight sign-off corners other than tt
     kind: check
     why: every figure's second measurement (crosscheck.py; the lock transient at twice the

@@ -18,7 +18,7 @@ CASES=(
 "lvs_dnwell|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = True/|tests/test_modes_layout.py::test_planted_fault_dnwell_omitted_fails_lvs"
 "label_cap|spec/datasheet.yaml|/^  cz_cap:/,/spec:/s/spec: .*/spec: {minimum: {value: 0, fail: true}}/|tests/test_block_signoff.py::test_planted_fault_unlabelled_nets_lose_their_capacitance"
 "drc_magic|filtertune/signoff.py|s/    return max(count, len(msgs)), msgs/    return 0, []/|tests/test_block_signoff.py::test_planted_met2_spacing_below_rule_both_decks"
-"drc_klayout|filtertune/signoff.py|s/    return _lyrdb_items(report)/    return 0, []/|tests/test_block_signoff.py::test_planted_met2_spacing_below_rule_both_decks"
+"drc_klayout|filtertune/signoff.py|s/    return _lyrdb_items(report, top)/    return 0, []/|tests/test_block_signoff.py::test_planted_met2_spacing_below_rule_both_decks"
 "drc_gate_magic|filtertune/signoff_flow.py|s/\"drc_magic\": spec.passes(\"gates\", \"drc_magic\", n_magic)/\"drc_magic\": True/|tests/test_layout_devices.py::test_just_past_drc_one_violation_fails_on_each_deck[135-counts1]"
 "drc_gate_klayout|filtertune/signoff_flow.py|s/\"drc_klayout\": spec.passes(\"gates\", \"drc_klayout\", n_klayout)/\"drc_klayout\": True/|tests/test_layout_devices.py::test_just_past_drc_one_violation_fails_on_each_deck[135-counts1]"
 "lock_band|filtertune/pll/loop_bench.py|s/    if bad\[-1\]:/    if False:/|tests/test_pll_loop.py::test_lock_criterion_just_past_its_band[1]"

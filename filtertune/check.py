@@ -200,4 +200,16 @@ def check(out: Path, corners: list[str], full: bool = False, mc_runs: int = 30, 
     for r in disagree:
         log(f"CROSS-CHECK {r.parameter} at {r.corner}: {r.value} {r.unit}, off by "
             f"{r.agreement:.4g} ({r.crosscheck})")
-    return 1 if failed or disagree else 0
+    for r in rs:
+        if r.status in ("pending", "not run"):
+            log(f"NOT MEASURED {r.parameter} at {r.corner}: {r.status}")
+    return exit_code(rs)
+
+
+def exit_code(rows: list[spec.Row]) -> int:
+    """1 when a row fails or its cross-check disagrees; else 3 when a row was not measured
+    (pending, or not run: the PLL or the Monte Carlo left out), so that a check that saw
+    nothing of a row never reads as a pass; else 0."""
+    if any(r.status == "fail" or r.xc == "disagree" for r in rows):
+        return 1
+    return 3 if any(r.status in ("pending", "not run") for r in rows) else 0

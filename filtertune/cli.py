@@ -61,11 +61,11 @@ def main(argv: list[str] | None = None) -> int:
             d, slave = design.load(a.config), design.load_slave(a.config)
             if not a.f0:
                 print(f"wrote {generate.generate(d, a.out, slave)}")
-                return 0
+                return _views_written([a.out])
             ds = [targets.plan(f, d) for f in _floats(a.f0)]     # all valid before any write
             for x in ds:
                 print(f"wrote {generate.generate(x, a.out / x.name)} (C {x.c_pf} pF, IB {x.ib_ua} uA)")
-            return 0
+            return _views_written([a.out / x.name for x in ds])
         if a.cmd == "sweep":
             return _sweep(a)
         if a.cmd == "signoff":
@@ -117,6 +117,14 @@ def _corners(a) -> int:
     return 0 if all("error" not in r for r in res) else 1
 
 
+def _views_written(outs) -> int:
+    """1, naming them, when a generated folder lacks a view (generate.missing_views)."""
+    missing = [m for o in outs for m in generate.missing_views(o)]
+    for m in missing:
+        print(f"error: {m}", file=sys.stderr)
+    return 1 if missing else 0
+
+
 def _sweep(a) -> int:
     mc.validate(a.mc, 1)
     base = design.load(a.config)
@@ -126,7 +134,9 @@ def _sweep(a) -> int:
         from dask.distributed import Client          # only when a cluster is asked for
         ex = Client(a.scheduler).get_executor()
     rows = targets.run(ds, a.out, [c for c in a.corners.split(",") if c], a.mc, ex)
-    return 0 if all(r["status"] == "pass" for r in rows) else 1
+    if any(r["status"] not in ("pass", "not all measured") for r in rows):
+        return 1
+    return 3 if any(r["status"] != "pass" for r in rows) else 0
 
 
 if __name__ == "__main__":

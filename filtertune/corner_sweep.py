@@ -95,9 +95,12 @@ def measure_point(c: Corner, run_dir: Path) -> dict:
         f0_min=None if lo is None else pts[lo]["f0ap"] / 1e6,
         f0_max=None if hi is None else pts[hi]["f0ap"] / 1e6)
     ib_lock = _lock_ib(pts, pd.f_ref_hz)
+    # where no bias puts f0 at the reference, or the bias block cannot reach it, the lock rows
+    # are not measured: None, the worst of each (worst_sets), never left out
+    rows["lock"] = {r: None for r in (*CM_ROWS, "idd_pll")}
     if ib_lock == ib_lock:
         at = filter_bench.ac_points(d, c, run_dir / "lock", [round(ib_lock, 3)])[0]
-        rows["lock"] = {r: _value(r, cm(at), ib_lock) for r in CM_ROWS}
+        rows["lock"].update({r: _value(r, cm(at), ib_lock) for r in CM_ROWS})
     for mode in ("TAM", "TIM", "VM"):
         f = filter_bench.measure(check.mode_design(d, mode), c, run_dir / mode.lower(),
                                  sweep=False, thd=False, ap2=False)
@@ -159,13 +162,21 @@ def _name_of(r: dict) -> str:
 
 
 def worst_sets(results: list[dict]) -> dict[tuple[str, str], tuple[float, float, set[str]]]:
-    """(row, operating point) -> (worst value, its margin, every point within TIE of it)."""
+    """(row, operating point) -> (worst value, its margin, every point within TIE of it). A
+    figure that could not be measured at a point (None, NaN: f0_min is None exactly when the
+    design's own bias fails the range rows) is that row's worst there, margin -inf; a point
+    that failed to measure at all fails the sweep, naming it: a hole in the sweep would leave
+    its rows' worst points unknown."""
+    bad = [f"{r['point']}: {r['error']}" for r in results if "error" in r]
+    if bad:
+        raise RuntimeError(f"{len(bad)} corner point(s) failed to measure: " + "; ".join(bad))
     by: dict[tuple[str, str], dict[str, tuple[float, float]]] = {}
     for r in results:
-        for op, rows in r.get("rows", {}).items():
+        for op, rows in r["rows"].items():
             for row, v in rows.items():
-                if v is not None and v == v:
-                    by.setdefault((row, op), {})[_name_of(r)] = (v, margin(row, v))
+                unmeasured = v is None or v != v
+                by.setdefault((row, op), {})[_name_of(r)] = \
+                    (float("nan"), -math.inf) if unmeasured else (v, margin(row, v))
     out = {}
     for k, pts in by.items():
         v, m = min(pts.values(), key=lambda x: x[1])

@@ -51,6 +51,15 @@ def _write_pll(d: FilterDesign, out: Path, slave: FilterDesign | None) -> None:
     (out / "pll" / f"{d.name}_pll.spice").write_text(top.netlist(pd))
 
 
+# the notes write_views leaves where a view could not be drawn or derived
+NOT_WRITTEN = ("NO_LAYOUT.txt", "pll/NOT_GENERATED.txt")
+
+
+def missing_views(out: Path) -> list[str]:
+    """What a generated folder says it does not hold: each note's text."""
+    return [(Path(out) / n).read_text().strip() for n in NOT_WRITTEN if (Path(out) / n).exists()]
+
+
 def generate(d: FilterDesign, out: Path, slave: FilterDesign | None = None) -> Path:
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)

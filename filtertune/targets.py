@@ -61,7 +61,8 @@ def _one(d: FilterDesign, out: str, corners: list[str], mc_runs: int, share: int
     failed = sorted({r["parameter"] for r in json.loads((path / "results.json").read_text())
                      if r["status"] == "fail"})
     return {"name": d.name, "c_pf": d.c_pf, "ib_ua": d.ib_ua, "f0_hand": f0_hand(d),
-            "dir": str(path), "status": "pass" if rc == 0 else "fail", "failed": failed}
+            "dir": str(path), "failed": failed,
+            "status": {0: "pass", 1: "fail", 3: "not all measured"}.get(rc, f"exit {rc}")}
 
 
 def run(designs: list[FilterDesign], out: Path, corners: list[str], mc_runs: int = 30,

@@ -542,6 +542,12 @@ open:
       of f0 off). What remains - the lock transients (25 % of the 2-core profile), the
       cross-checks (25 %, the post-layout transient ones 1012 s), the post-layout benches (23 %)
     issue: 23
+  - item: the tuning PLL of a TAM, TIM or VM section
+    kind: mode
+    why: the PLL's VCO and slave are CM sections (pll/design.py refuses another mode); for a
+      section in another mode generate writes pll/NOT_GENERATED.txt and exits 1, and no loop
+      biases it
+    issue: 18
   - item: the ablation of the gate's checks run in the gate
     kind: check
     why: tests/ablation/run.sh (a copy per check with that check removed, then the planted-fault

@@ -228,6 +228,7 @@ def test_extraction_uses_each_corners_style(monkeypatch, tmp_path):
     scripts = []
     monkeypatch.setattr(signoff, "_magic", lambda script, wd, log: scripts.append(script))
     monkeypatch.setattr(signoff, "_tool", lambda name: name)
+    (tmp_path / "x.gds").write_bytes(b"")      # there (Magic is not run): _read checks that
     for style in want:
         with pytest.raises(RuntimeError, match="wrote no netlist"):
             signoff.extract_rc(tmp_path / "x.gds", "x", tmp_path, (), style)

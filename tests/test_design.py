@@ -5,7 +5,7 @@ import pytest
 import yaml
 
 from conftest import require_tools
-from filtertune import cli, design, exccta, filter as flt, kit
+from filtertune import cli, design, exccta, filter as flt, generate, kit
 from filtertune.design import DesignError, Dev, FilterDesign
 
 
@@ -128,13 +128,18 @@ def test_unreachable_resistance_is_refused():
 @pytest.mark.parametrize("mode", ["TAM", "TIM", "VM"])
 def test_modes_with_isolated_nmos_get_a_layout(tmp_path, mode):
     """The resistors' NMOS (body on VCM) is drawn in an isolated p-well over deep n-well:
-    generate writes the GDS and the LEF (sign-off of the layout: tests/test_modes_layout.py)."""
+    generate writes the GDS and the LEF (sign-off of the layout: tests/test_modes_layout.py).
+    It exits 1: the tuning PLL takes CM sections only, so its view is not written (an item of
+    the unmet list)."""
     require_tools("magic")                     # the LEF
     cfg = tmp_path / "m.yaml"
     name = f"{mode.lower()}1"
     cfg.write_text(yaml.safe_dump({"filter": {"name": name, "mode": mode}}))
     out = tmp_path / "m"
-    assert cli.main(["generate", str(cfg), "--out", str(out)]) == 0
+    assert cli.main(["generate", str(cfg), "--out", str(out)]) == 1
+    assert generate.missing_views(out) == [
+        f"no PLL view for {name}: section.mode = '{mode}' is invalid: allowed CM "
+        "(current-mode AP section)"]
     assert not (out / "NO_LAYOUT.txt").exists()
     assert (out / f"{name}.gds").stat().st_size > 0
     assert "PIN VC" in (out / f"{name}.lef").read_text()
@@ -151,10 +156,11 @@ def test_isolated_cells_only_for_nmos_bodies_off_vss():
         assert dnw.count() == n_iso, mode
 
 
-def test_undrawable_bodies_raise_unsupported(tmp_path, monkeypatch):
+def test_undrawable_bodies_raise_unsupported(tmp_path, monkeypatch, capsys):
     """What the layout generator still cannot draw is refused with a clear error, never drawn
     with a ring that shorts the body to a rail: a FET whose body is neither its row supply nor
-    its source, a matched pair with its body off its rail. generate says so in NO_LAYOUT.txt."""
+    its source, a matched pair with its body off its rail. generate says so in NO_LAYOUT.txt
+    and on stderr, and exits 1: a folder without its GDS is not a generated design."""
     import klayout.db as kdb
     from filtertune.layout import block
     ly = kdb.Layout()
@@ -175,9 +181,10 @@ def test_undrawable_bodies_raise_unsupported(tmp_path, monkeypatch):
     cfg = tmp_path / "cm.yaml"
     cfg.write_text(yaml.safe_dump({"filter": {"name": "cm1"}}))
     out = tmp_path / "cm"
-    assert cli.main(["generate", str(cfg), "--out", str(out)]) == 0
+    assert cli.main(["generate", str(cfg), "--out", str(out)]) == 1
     assert not (out / "cm1.gds").exists()
     assert "neither the row supply" in (out / "NO_LAYOUT.txt").read_text()
+    assert "error: no GDS/LEF for cm1" in capsys.readouterr().err
 
 
 def test_pair_fingers_must_form_abba_groups():

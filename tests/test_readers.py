@@ -7,6 +7,7 @@ import klayout.db as kdb
 import pytest
 
 from filtertune import signoff, spec, unmet
+from filtertune.pll import loop_bench
 
 
 def _gds(path: Path, cell: str = "c1") -> Path:
@@ -179,3 +180,90 @@ def test_unmet_list_of_nothing_written_out_reads_empty(tmp_path):
     path = tmp_path / "unmet.yaml"
     path.write_text("spec: []\nopen: []\n")
     assert unmet.load.__wrapped__(path) == ((), ())
+
+
+# ------------------------------------------------------------------ the lock criterion
+
+def _edges(n: int, tref: float = 125e-9) -> "np.ndarray":
+    import numpy as np
+    return np.arange(n) * tref
+
+
+def test_lock_of_a_ring_that_never_oscillates_is_no_lock():
+    """No FB edge, or too few: no lock time, never 0."""
+    import math
+    import numpy as np
+    assert math.isnan(loop_bench.lock_time(np.array([]), 125e-9, 10e-6))
+    assert math.isnan(loop_bench.lock_time(_edges(5), 125e-9, 10e-6))
+
+
+def test_lock_of_a_waveform_cut_short_is_no_lock():
+    """Edges that stop before the run's end (a truncated waveform, a ring that died)."""
+    import math
+    e = _edges(60)
+    assert loop_bench.lock_time(e, 125e-9, e[-1]) == 0.0                  # the whole run
+    assert math.isnan(loop_bench.lock_time(e[:40], 125e-9, e[-1]))
+
+
+@pytest.mark.parametrize("garble", ["missing", "truncated line", "not numbers"])
+def test_lock_waveform_file_missing_or_garbled_fails(tmp_path, garble):
+    path = tmp_path / "lock.txt"
+    good = " time v(fb) v(vc)\n 0.0 0.0 0.0\n 1e-9 1.0 0.1\n"
+    if garble != "missing":
+        path.write_text({"truncated line": good + " 2e-9 1.2\n",
+                         "not numbers": good.replace("0.1", "nan?")}[garble])
+    with pytest.raises((OSError, ValueError)):
+        loop_bench._load(path)
+
+
+# ------------------------------------------------------------------ the check's verdict
+
+def _row(status: str, xc: str | None = None) -> spec.Row:
+    return spec.Row("f0_max", "tt", None if status in ("pending", "not run") else 1.0, "MHz",
+                    10.0, None, None, None, status, xc=xc)
+
+
+@pytest.mark.parametrize("statuses, code", [
+    (["pass", "pass"], 0),
+    (["pass", "not run"], 3), (["not run", "pass"], 3), (["pass", "pending"], 3),
+    (["pass", "fail"], 1), (["fail", "not run"], 1), (["not run", "fail"], 1)])
+def test_check_exit_code_never_passes_a_row_it_did_not_measure(statuses, code):
+    """On 7ed7101 `check` exited 0 with rows pending or not run."""
+    from filtertune import check
+    assert check.exit_code([_row(s) for s in statuses]) == code
+
+
+def test_check_exit_code_of_a_disagreeing_cross_check_is_a_failure():
+    from filtertune import check
+    assert check.exit_code([_row("pass"), _row("pass", "disagree")]) == 1
+    assert check.exit_code([_row("pass", "disagree"), _row("not run")]) == 1
+
+
+# ------------------------------------------------------------------ the corner sweep
+
+def _point(name: str, v) -> dict:
+    fet, temp, vdd, cap, res = name.split("_")
+    return {"point": name, "fet": fet, "temp": float(temp), "vdd": float(vdd.replace("v", ".")),
+            "cap": cap[1:], "res": res[1:], "rows": {"design": {"ap_flatness": v}}}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_corner_sweep_point_that_could_not_measure_a_row_is_its_worst(order):
+    """On 7ed7101 a None or NaN figure left the worst set silently (f0_min is None exactly
+    when the design's own bias fails)."""
+    from filtertune import corner_sweep
+    pts = [_point("tt_27_3v3_cn_rn", 0.5), _point("ss_27_3v3_cn_rn", None)]
+    pts = pts if order == 0 else pts[::-1]
+    v, m, at = corner_sweep.worst_sets(pts)[("ap_flatness", "design")]
+    assert m == -float("inf") and at == {"ss_27_3v3_cn_rn"}
+    pts[order]["rows"]["design"]["ap_flatness"] = float("nan")
+    assert corner_sweep.worst_sets(pts)[("ap_flatness", "design")][2] == \
+        {"ss_27_3v3_cn_rn", "tt_27_3v3_cn_rn"}
+
+
+def test_corner_sweep_with_a_point_that_failed_fails():
+    from filtertune import corner_sweep
+    pts = [_point("tt_27_3v3_cn_rn", 0.5), {**_point("ss_27_3v3_cn_rn", 0.4), "error": "boom"}]
+    del pts[1]["rows"]
+    with pytest.raises(RuntimeError, match="ss_27_3v3_cn_rn: boom"):
+        corner_sweep.worst_sets(pts)

@@ -120,9 +120,10 @@ def vco_tuning(pd: PLLDesign, corner, run_dir: Path, short: bool = True,
         o, c1, c2 = (a[sel, 1 + 3 * k + j] for j in range(3))
         e1 = _rising(t[sel], c1, float(c1.mean()))
         e2 = _rising(t[sel], c2, float(c2.mean()))
-        if len(e1) < 3 or np.ptp(c1) < 1e-3:
-            pts.append(dict(vc=v, f=0.0, ib=res[f"ib{k}"], amp_mv=0.0, amp_ua=0.0,
-                            quad_deg=float("nan")))
+        if len(e1) < 3 or np.ptp(c1) < 1e-3:      # no oscillation: no frequency, not 0 Hz
+            nan = float("nan")
+            pts.append(dict(vc=v, f=nan, ib=res[f"ib{k}"], amp_mv=0.25e3 * (np.ptp(c1) + np.ptp(c2)),
+                            amp_ua=0.5e6 * np.ptp(o) / pd.inv_r_ohm, quad_deg=nan))
             continue
         per = float(np.mean(np.diff(e1)))
         # phase of section 2's capacitor voltage against section 1's (lag positive)
@@ -136,7 +137,7 @@ def vco_tuning(pd: PLLDesign, corner, run_dir: Path, short: bool = True,
     kvco = (f[m + 1] - f[m - 1]) / (vcs[m + 1] - vcs[m - 1]) if len(vcs) >= 3 else float("nan")
     ib = np.array([p["ib"] for p in pts])
     kvco_i = (f[m + 1] - f[m - 1]) / (ib[m + 1] - ib[m - 1]) if len(vcs) >= 3 else float("nan")
-    quad = [abs(p["quad_deg"] % 180 - 90) for p in pts if p["f"] > 0]   # +-90 either way
+    quad = [abs(p["quad_deg"] % 180 - 90) for p in pts if p["f"] == p["f"]]   # +-90 either way
     return dict(corner=cor.name, points=pts, kvco_hz_per_v=float(kvco),
                 kvco_hz_per_a=float(kvco_i), quad_err_deg=max(quad) if quad else float("nan"),
                 idd_vco=-res["idd"] / len(vcs), runtime_s=rt)

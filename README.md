@@ -110,7 +110,10 @@ filtertune unmet                                                  # the one list
 
 `generate` writes the SPICE netlist, the full-form benches, xschem symbols and schematics
 (`xschem/`), the GDS (klayout.db, own device drawing) and the LEF (Magic) into a temporary folder
-and moves it into place only when every view is complete. `views/` holds the default design's
+and moves it into place only when every view is complete. A view it cannot write is named in a
+note in the folder (`NO_LAYOUT.txt`: a device the layout generator cannot draw;
+`pll/NOT_GENERATED.txt`: no tuning PLL, which takes CM sections only, for a TAM, TIM or VM
+section) and on stderr, and generate exits 1. `views/` holds the default design's
 netlist and LEF (`make views` refreshes them; a test fails when they are stale).
 
 `check` runs every (corner, mode) bench, the PLL and the Monte Carlo in parallel processes, one ngspice
@@ -124,7 +127,9 @@ the CM, TIM and VM sections run on the extracted netlist with each device's unit
 `signoff_flow.merge_units`, not exact: THD within 1.6 % of the full extraction's, the cascade's
 phase within 0.4 deg; docs/gate_time.md), prints
 progress and one table, writes `results.json` (parameter, corner, value, unit, min, max, hand,
-brief, status) and `figures.json`, and exits 1 when any measured figure fails its limit, 2 on a bad
+brief, status) and `figures.json`, and exits 1 when any measured figure fails its limit or its
+cross-check disagrees, 3 when every measured row passes but a row was not measured (pending, or
+not run: `--no-pll`, or `filtertune sweep`, which runs no PLL per instance), 2 on a bad
 input or a missing tool. A design file may carry a `slave:` section of field overrides for the
 slave section of the master-slave pair (used by the planted fault below).
 
@@ -221,7 +226,8 @@ worktree and runs its fault test: every line must read "fault let through".
 | met2 spacing 0.12 um (< 0.14, m2.2) | `tests/test_block_signoff.py` | Magic DRC and KLayout DRC, each | each deck's count forced to 0 |
 | OTA input pair at half width | `tests/test_filter_benches.py` (`tests/cases/fault_ota_half.yaml`) | spec row `f0_max` at fs_125_3v6_ch_rn and sf_125_3v6_ch_rl (9.32, 9.39 MHz < 10; the good section passes there) | row limit |
 | TAM layout with the deep n-well omitted (NMOS body shorted to the substrate) | `tests/test_modes_layout.py` | netgen LVS (DRC clean on both decks) | LVS verdict forced clean |
-| a body the generator cannot draw (neither row supply nor source) | `tests/test_design.py` | `Unsupported`: generate writes no GDS (NO_LAYOUT.txt), signoff exits 2 | |
+| a body the generator cannot draw (neither row supply nor source) | `tests/test_design.py` | `Unsupported`: generate writes no GDS (NO_LAYOUT.txt) and exits 1, signoff exits 2 | |
+| a GDS that is not there, a top cell the GDS does not hold, a DRC count missing or not a number, a KLayout report missing, empty, cut short, of another cell or without items, a netgen report without a verdict, an extracted net without capacitance, a spec table or unmet list empty or mis-keyed, a lock waveform cut short or garbled | `tests/test_readers.py` | each reader fails naming its input (on 7ed7101 Magic read a missing GDS as 0 errors) | |
 | device mis-sized, net shorted or opened, MV diff and met1 spacing (device cells) | `tests/test_layout_devices.py` | LVS; Magic DRC, KLayout DRC | |
 | ngspice missing, PDK_ROOT unset, kit `nokit`, failed measurement, non-convergence | `tests/test_errors.py` | clear error, exit 2 | |
 | schematic device edited in xschem | `tests/test_xschem.py` | netgen compare of xschem's netlist | |

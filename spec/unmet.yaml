@@ -548,6 +548,15 @@ open:
       section in another mode generate writes pll/NOT_GENERATED.txt and exits 1, and no loop
       biases it
     issue: 18
+  - item: planted faults as patches under tests/faults/, none a switch of the product
+    kind: fault
+    why: the charge pump's mirror fault is a patch (tests/faults/cp_up_mirror_wide.patch, applied
+      to a copy of the generated netlist by tests/conftest.py apply_fault); still switches of
+      the product - `draw_w` of layout/block.py (the mis-sized device of the LVS property
+      tests), the `planted` readings crosscheck.filter_second writes into every check's
+      figures for tests/test_crosscheck.py, and the design file's `slave:` overrides
+      (tests/cases/fault_slave_ota.yaml)
+    issue: 24
   - item: the ablation of the gate's checks run in the gate
     kind: check
     why: tests/ablation/run.sh (a copy per check with that check removed, then the planted-fault

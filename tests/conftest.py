@@ -144,6 +144,36 @@ def listed(design_name: str | None = None, stage: str | None = None) -> set[tupl
     return {r.key for r in rows if (design_name in (None, r.design)) and stage in (None, r.stage)}
 
 
+FAULTS = Path(__file__).resolve().parent / "faults"
+
+
+def apply_fault(name: str, text: str) -> str:
+    """The text with the planted fault tests/faults/<name>.patch applied: a unified diff whose
+    first line says it is a deliberate test bug. Every hunk must apply exactly once (its old
+    lines, context and removed, found once in the text), or the test fails here: a fault that
+    did not apply is never a fault caught."""
+    lines = (FAULTS / f"{name}.patch").read_text().splitlines()
+    assert lines[0].startswith("# DELIBERATE TEST BUG"), f"{name}.patch: no test-bug header"
+    hunks, cur = [], None
+    for ln in lines:
+        if ln.startswith("@@"):
+            cur = ([], [])
+            hunks.append(cur)
+        elif cur is not None and ln[:1] in (" ", "-", "+"):
+            if ln[0] in " -":
+                cur[0].append(ln[1:])
+            if ln[0] in " +":
+                cur[1].append(ln[1:])
+    assert hunks, f"{name}.patch: no hunk"
+    out = text
+    for old, new in hunks:
+        a, b = "\n".join(old) + "\n", "\n".join(new) + "\n"
+        assert out.count(a) == 1, f"{name}.patch does not apply: its hunk is found {out.count(a)} times"
+        out = out.replace(a, b)
+    assert out != text, f"{name}.patch changes nothing"
+    return out
+
+
 def fresh_layout(d, out: Path, gds_name: str):
     """Build d's layout into an emptied folder: (block, GDS path, flat schematic for LVS)."""
     from filtertune.layout import block

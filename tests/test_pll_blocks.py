@@ -2,6 +2,7 @@
 block acceptance limits of spec/datasheet.yaml (`blocks`)."""
 import pytest
 
+from conftest import apply_fault
 from filtertune import kit, spec
 from filtertune.pll import benches, blocks
 from filtertune.pll.design import PLLDesign
@@ -41,10 +42,13 @@ def test_blocks_are_kit_devices_only(text):
         assert model in ALLOWED, line
 
 
-def test_mirror_error_scales_one_device():
-    a, b = blocks.charge_pump(), blocks.charge_pump(mirror_error=0.2)
+def test_cp_mirror_fault_patch_changes_one_device():
+    """tests/faults/cp_up_mirror_wide.patch applies to the generator's charge pump and changes
+    the UP mirror's width only."""
+    a = blocks.charge_pump()
+    b = apply_fault("cp_up_mirror_wide", a)
     diff = [(x, y) for x, y in zip(a.splitlines(), b.splitlines()) if x != y]
-    assert len(diff) == 1 and "w=57.6" in diff[0][1]
+    assert len(diff) == 1 and diff[0][1].startswith("Xp3 ") and " w=57.6 " in diff[0][1]
 
 
 @sim
@@ -62,7 +66,8 @@ def test_charge_pump_matching(at, corner):
 
 @sim
 def test_charge_pump_planted_mirror_fault_is_caught(tmp_path):
-    r = benches.charge_pump(tmp_path, "tt", mirror_error=0.2, short=True)
+    r = benches.charge_pump(tmp_path, "tt", short=True,
+                            netlist=apply_fault("cp_up_mirror_wide", blocks.charge_pump()))
     assert not ok("cp_mid_mismatch", abs(r["mismatch_mid_pct"]))
     assert r["range_lo"] != r["range_lo"]   # NaN: no usable range at all
 

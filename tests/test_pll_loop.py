@@ -8,7 +8,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import failing_rows, listed
+from conftest import apply_fault, failing_rows, listed
 from filtertune import kit, spec
 from filtertune.check import PLL_FIGURES
 from filtertune.design import DesignError, Dev
@@ -113,7 +113,8 @@ def test_planted_slave_ota_fault_fails_slave_master_error(gate_check, tmp_path):
 
 @pytest.mark.sim
 def test_planted_cp_mirror_fault_fails_cp_mismatch(tmp_path):
-    r = loop_bench.cp_mismatch("tt", tmp_path, short=True, mirror_error=0.2)
+    r = loop_bench.cp_mismatch("tt", tmp_path, short=True,
+                               netlist=apply_fault("cp_up_mirror_wide", blocks.charge_pump()))
     assert _fails("cp_mismatch", r["cp_mismatch"]), r
     assert r["cp_mismatch"] > 10
 

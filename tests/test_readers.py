@@ -267,3 +267,31 @@ def test_corner_sweep_with_a_point_that_failed_fails():
     del pts[1]["rows"]
     with pytest.raises(RuntimeError, match="ss_27_3v3_cn_rn: boom"):
         corner_sweep.worst_sets(pts)
+
+
+# ------------------------------------------------------------------ planted faults as patches
+
+def test_a_fault_patch_that_does_not_apply_fails(tmp_path, monkeypatch):
+    """apply_fault: a hunk whose lines are not in the text (the generator moved on), or a
+    patch without the test-bug header, fails the test that plants it."""
+    import conftest
+    from filtertune.pll import blocks
+    text = blocks.charge_pump().replace("w=48 l=8", "w=50 l=8")
+    with pytest.raises(AssertionError, match="does not apply"):
+        conftest.apply_fault("cp_up_mirror_wide", text)
+    body = (conftest.FAULTS / "cp_up_mirror_wide.patch").read_text()
+    (tmp_path / "x.patch").write_text("\\n".join(body.splitlines()[4:]) + "\\n")
+    monkeypatch.setattr(conftest, "FAULTS", tmp_path)
+    with pytest.raises(AssertionError, match="no test-bug header"):
+        conftest.apply_fault("x", blocks.charge_pump())
+
+
+def test_no_planted_fault_switch_in_the_product():
+    """Faults live in tests/faults/ as patches, never as switches of the product (issue 24:
+    the charge pump's mirror_error; the rest of that list is an item of the unmet list)."""
+    import re
+    root = Path(__file__).resolve().parents[1] / "filtertune"
+    hits = [f"{p.relative_to(root)}:{n}" for p in root.rglob("*.py")
+            for n, ln in enumerate(p.read_text().splitlines(), 1)
+            if re.search(r"mirror_error", ln)]
+    assert hits == []

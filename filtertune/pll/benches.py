@@ -52,9 +52,11 @@ def _read_xy(path: Path) -> tuple[np.ndarray, np.ndarray]:
 
 
 # --------------------------------------------------------------------------------------
-def charge_pump(run_dir: Path, corner: str | Corner = "tt", mirror_error: float = 0.0,
-                short: bool = False, icp: float = ICP_NOM, spec_pct: float | None = None) -> dict:
-    """DC sweep of the output voltage with (UP only), (DN only), (both on).
+def charge_pump(run_dir: Path, corner: str | Corner = "tt", short: bool = False,
+                icp: float = ICP_NOM, spec_pct: float | None = None,
+                netlist: str | None = None) -> dict:
+    """DC sweep of the output voltage with (UP only), (DN only), (both on), of `netlist` (a
+    subckt pll_cp: by default the generator's, blocks.charge_pump()).
     Returns I_UP, I_DN at mid-supply, the mismatch there, the worst mismatch and the
     net current with both on inside the usable range, and the usable range itself
     (the contiguous OUT interval around VDD/2 where both |mismatch| and |net|/I_mean stay
@@ -62,9 +64,9 @@ def charge_pump(run_dir: Path, corner: str | Corner = "tt", mirror_error: float 
     spec_pct = cp_mismatch_limit() if spec_pct is None else spec_pct
     cor = _corner(corner)
     vdd = cor.vdd
-    tag = f"cp_me{mirror_error:g}" + ("_s" if short else "")
+    tag = "cp" + ("_s" if short else "")
     step = 0.05 if short else 0.01
-    body = f"""{blocks.charge_pump(mirror_error=mirror_error)}
+    body = f"""{netlist or blocks.charge_pump()}
 X1 UP UPB DN DNB OUT ICP VDD 0 pll_cp
 VDD VDD 0 {vdd}
 IREF VDD ICP {icp}
@@ -107,7 +109,7 @@ VDNB DNB 0 {vdd}
     else:
         rng = (float("nan"), float("nan"))
         worst = worst_net = float("nan")
-    return dict(corner=cor.name, mirror_error=mirror_error, vdd=vdd,
+    return dict(corner=cor.name, vdd=vdd,
                 i_up_mid=float(i_up[mid]), i_dn_mid=float(i_dn[mid]),
                 mismatch_mid_pct=float(mm[mid]), net_mid_pct=float(net[mid]),
                 range_lo=rng[0], range_hi=rng[1], worst_mismatch_pct=worst,

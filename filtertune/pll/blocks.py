@@ -92,7 +92,7 @@ CP_SW_N = dict(w=4.0, l=0.5)
 CP_SW_P = dict(w=10.0, l=0.5)
 
 
-def charge_pump(name: str = "pll_cp", mirror_error: float = 0.0) -> str:
+def charge_pump(name: str = "pll_cp") -> str:
     """Cascoded current-steering charge pump, 1:1 to the reference current into ICP.
 
     ICP is an NMOS input: the bench pushes I_ref into it.  All precise branches are
@@ -105,7 +105,6 @@ def charge_pump(name: str = "pll_cp", mirror_error: float = 0.0) -> str:
       UP:    MP3(VBP) -> MPC3(VCP) -> swp(UPB) -> OUT; steered to VSS by UP
     VCN / VCP come from non-cascoded copies into 1/6-W/L diodes, which also avoids a
     zero-current state (the bias branches do not depend on VCN).
-    `mirror_error` scales the width of the UP output mirror device MP3 (fault planting).
     Pins: UP UPB DN DNB OUT ICP VDD VSS."""
     n, nc, p, pc = CP_N, CP_NC, CP_P, CP_PC
     b = [
@@ -131,7 +130,7 @@ def charge_pump(name: str = "pll_cp", mirror_error: float = 0.0) -> str:
         fet("swn", "OUT", "DN", "dn_d", "VSS", "n", CP_SW_N["w"], CP_SW_N["l"]),
         fet("swnb", "VDD", "DNB", "dn_d", "VSS", "n", CP_SW_N["w"], CP_SW_N["l"]),
         # UP current source
-        fet("p3", "y3", "vbp", "VDD", "VDD", "p", round(p["w"] * (1.0 + mirror_error), 4), p["l"]),
+        fet("p3", "y3", "vbp", "VDD", "VDD", "p", p["w"], p["l"]),
         fet("pc3", "up_d", "vcp", "y3", "VDD", "p", pc["w"], pc["l"]),
         fet("swp", "OUT", "UPB", "up_d", "VDD", "p", CP_SW_P["w"], CP_SW_P["l"]),
         fet("swpb", "VSS", "UP", "up_d", "VDD", "p", CP_SW_P["w"], CP_SW_P["l"]),

@@ -356,14 +356,13 @@ def idd_open(pd: PLLDesign, corner, run_dir: Path, vc: float, t_us: float = 2.0)
 
 
 # --------------------------------------------------------------------------------------
-def cp_mismatch(corner, run_dir: Path, short: bool = True, mirror_error: float = 0.0,
-                icp_ua: float | None = None) -> dict:
+def cp_mismatch(corner, run_dir: Path, short: bool = True, icp_ua: float | None = None,
+                netlist: str | None = None) -> dict:
     """The charge pump's DC bench (pll/benches.py); the figure is the worst |I_UP - I_DN|
     over OUT = m .. VDD - m, m the block limit cp_range_margin (the control range the loop
-    uses)."""
+    uses). netlist: the charge pump to bench (benches.charge_pump)."""
     icp_ua = PLLDesign().icp_ua if icp_ua is None else icp_ua
-    r = benches.charge_pump(run_dir, corner, mirror_error=mirror_error, short=short,
-                            icp=icp_ua * 1e-6)
+    r = benches.charge_pump(run_dir, corner, short=short, icp=icp_ua * 1e-6, netlist=netlist)
     c = r["curve"]
     m = spec.limits("blocks", "cp_range_margin")[1]
     sel = (c["v"] >= m - 1e-9) & (c["v"] <= r["vdd"] - m + 1e-9)
@@ -372,8 +371,7 @@ def cp_mismatch(corner, run_dir: Path, short: bool = True, mirror_error: float =
 
 
 # --------------------------------------------------------------------------------------
-def measure(corner, run_dir, short: bool = True, pd: PLLDesign | None = None,
-            cp_mirror_error: float = 0.0) -> dict:
+def measure(corner, run_dir, short: bool = True, pd: PLLDesign | None = None) -> dict:
     """Spec figures of the PLL at one corner: slave_master_error (%), lock_time (us),
     cp_mismatch (%), idd_pll (A); plus the details behind them."""
     pd = pd or PLLDesign()
@@ -391,6 +389,6 @@ def measure(corner, run_dir, short: bool = True, pd: PLLDesign | None = None,
         sl = slave_f0(pd, lk["vc_locked"], cor, run_dir, short)
         out.update(slave_master_error=sl["error_pct"], f0_slave=sl["f0_slave"],
                    ib_slave=sl["ib_slave"])
-    cp = cp_mismatch(cor, run_dir, short, cp_mirror_error, pd.icp_ua)
+    cp = cp_mismatch(cor, run_dir, short, pd.icp_ua)
     out.update(cp_mismatch=cp["cp_mismatch"], runtime_s=time.perf_counter() - t0)
     return out

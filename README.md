@@ -207,7 +207,7 @@ worktree and runs its fault test: every line must read "fault let through".
 |---|---|---|---|
 | slave OTA input pair mis-sized (40 %) | `tests/test_mc.py` (`tests/cases/fault_slave_ota.yaml`) | spec row `slave_master_mc` (Monte Carlo) at fs_125_3v6_ch_rn's lock, where the good pair passes (2.42 %) | row limit |
 | slave OTA input pair mis-sized (40 %), slave biased at the locked VC | `tests/test_pll_loop.py` | spec row `slave_master_error` | row limit |
-| charge-pump mirror 20 % off | `tests/test_pll_loop.py` (`mirror_error=0.2`) | spec row `cp_mismatch` | row limit |
+| charge-pump UP mirror 20 % wide, a patch to a copy of the generated netlist (`tests/faults/cp_up_mirror_wide.patch`) | `tests/test_pll_loop.py`, `tests/test_pll_blocks.py` | spec row `cp_mismatch`, block limit `cp_mid_mismatch` | row limit |
 | key device (ZP+ copy MZPPP, sets alpha_P) drawn 10 % narrow | `tests/test_block_signoff.py` | netgen LVS property comparison | property errors ignored |
 | two trunks shorted by a met3 bar | `tests/test_block_signoff.py` | netgen LVS | LVS verdict forced clean |
 | an internal trunk cut | `tests/test_block_signoff.py` | netgen LVS | LVS verdict forced clean |

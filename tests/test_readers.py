@@ -135,9 +135,11 @@ def test_capacitance_of_a_net_the_extraction_lost_fails():
 
 # ------------------------------------------------------------------ the project's own tables
 
-def test_spec_table_that_is_not_there_fails(tmp_path):
+@pytest.mark.parametrize("table", ["spec", "unmet"])
+def test_project_table_that_is_not_there_fails(tmp_path, table):
+    load = {"spec": spec.load, "unmet": unmet.load}[table]
     with pytest.raises(FileNotFoundError):
-        spec.load.__wrapped__(tmp_path / "datasheet.yaml")
+        load.__wrapped__(tmp_path / f"{table}.yaml")
 
 
 @pytest.mark.parametrize("garble", ["empty", "no gates", "a row without limits"])
@@ -156,11 +158,6 @@ def test_spec_table_garbled_fails(tmp_path, garble):
     path.write_text(text)
     with pytest.raises(ValueError, match="datasheet.yaml"):
         spec.load.__wrapped__(path)
-
-
-def test_unmet_list_that_is_not_there_fails(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        unmet.load.__wrapped__(tmp_path / "unmet.yaml")
 
 
 @pytest.mark.parametrize("garble", ["empty", "misspelled key", "a list left blank"])

@@ -126,8 +126,8 @@ points from the nominal or the schematic's one; after layout the THD and cascade
 the CM, TIM and VM sections run on the extracted netlist with each device's units merged,
 `signoff_flow.merge_units`, not exact: THD within 1.6 % of the full extraction's, the cascade's
 phase within 0.4 deg; docs/gate_time.md), prints
-progress and one table, writes `results.json` (parameter, corner, value, unit, min, max, hand,
-brief, status) and `figures.json`, and exits 1 when any measured figure fails its limit or its
+progress and one table, writes `results.json` (per row: parameter, corner, value, unit, min, max, hand value, the
+row's description, status) and `figures.json`, and exits 1 when any measured figure fails its limit or its
 cross-check disagrees, 3 when every measured row passes but a row was not measured (pending, or
 not run: `--no-pll`, or `filtertune sweep`, which runs no PLL per instance), 2 on a bad
 input or a missing tool. A design file may carry a `slave:` section of field overrides for the
@@ -273,7 +273,7 @@ findings behind some of them.
   +0.977 dB against +1 dB. At the nine corners of issue 14 they are not (spec/unmet.yaml).
   The two rows pull against each other on some nets (TAIL, TRXP and D1 capacitance move them in
   opposite directions; CZ, IN, TXP, BTXP and D2 capacitance hurts both: docs/hand_analysis.md,
-  "Post-layout, session 5"). What bought the margin: the MIM top plates contacted along one edge
+  "Post-layout at be216c8"). What bought the margin: the MIM top plates contacted along one edge
   (the capacitor node from 320 to 160 fF extracted), one cut list for the N and P rows at
   functional-group boundaries (an X terminal or the OTA in one row pair: its mirror gates need
   no spine), met3 trunks 0.6 um apart instead of 0.3. Circuit fixes that would add margin cost
@@ -281,12 +281,12 @@ findings behind some of them.
   against 5 %): OTA loads at L = 0.5 um (+0.9 % tracking, -0.12 dB HP peaking, MC 5.24 % against
   4.51 % on the same samples); narrower OTA cascodes (+0.7 %, MC 5.25 %, PLL slave error +3.74 %
   at ss_hot); narrower cascode-bias diodes (-0.2 dB HP peaking, MC 5.58 %).
-- Monte Carlo seeds draw disjoint sample sets since session 5 (sample k of seed S uses ngspice
+- Monte Carlo seeds draw disjoint sample sets since be216c8 (sample k of seed S uses ngspice
   seed 1000 S + k; before, S + k made seeds 1 and 2 share 29 of 30 samples). Since issue 14 it
   runs at every sign-off corner at the locked bias through the PLL's own splitter and bounds
   the slave's total error against the reference (docs/hand_analysis.md, "Master-slave error").
 - TAM, TIM and VM are laid out (the resistors' NMOS in an isolated p-well over deep n-well,
-  `layout/devices.isolate`), DRC 0 on both decks and LVS clean. At session 5's three corners,
+  `layout/devices.isolate`), DRC 0 on both decks and LVS clean. At the three corners before issue 14,
   post-layout VM (24 rows) and TIM (18 rows) were in spec, TIM with a thin margin (`tim_f0_tracking` -14.48 % at
   ff_cold against -15 %: the AP output node's wiring cost 2.75 % of it until AP's cells were
   placed next to the ports). TAM fails `tam_hp_gain` (+1.16 dB tt, +2.52 dB ff_cold) and

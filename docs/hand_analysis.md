@@ -136,10 +136,10 @@ AP phase at the predicted f0: -90 deg minus the tracking error expressed in phas
 (d phi = 2 arctan(f/f0) slope: 1 % of f0 = 0.57 deg), so -4.7 % is about -92.7 deg. Limit
 -90 +- 10 deg. The second-order AP doubles it: -180 +- 20 deg.
 
-Post-layout, session 5: -3.9 / -3.4 / -4.4 % f0 shift, tracking -8.34 / -7.46 / -9.28 %
-(tt / ss_hot / ff_cold), from -10.3 / -9.3 / -11.5 % in session 4. Where the shift came from,
+Post-layout at be216c8: -3.9 / -3.4 / -4.4 % f0 shift, tracking -8.34 / -7.46 / -9.28 %
+(tt / ss_hot / ff_cold), from -10.3 / -9.3 / -11.5 % on the layout before it. Where the shift came from,
 measured by deleting one net's extracted capacitors at a time (AC bench at IB = 100 uA): on
-session 4's extraction at tt (-10.34 %), all capacitors gone -4.84 % (the schematic's
+that earlier layout's extraction at tt (-10.34 %), all capacitors gone -4.84 % (the schematic's
 -4.66 %), all resistors shorted -9.92 %, the junctions (ad/as/pd/ps zeroed) -10.14 %, CZ's
 capacitors gone -7.80 %; on the extraction with the edge-contacted MIM at ff_cold (-10.12 %):
 CZ 1.46 %, D2 0.76 %, TAIL 0.59 %, BTXN 0.48 %, TXN 0.45 %, TXP, XN, TRXP and MZPMANS 0.3 ..
@@ -155,7 +155,7 @@ The two limits pull against each other on some nets. An excess lag in the loop (
 poles, the XP node) raises the loop's own pole (the LP and HP -3 dB points sit +6.3 % and +1.8 %
 above gm/(2 pi C) at tt) and peaks |HP| above f0 (+0.62 dB at 7 f0, tt), while the AP -90 deg
 point, which carries the output copies' lag as well, falls below it. Deleting one net's
-extracted capacitors at a time on the session 5 layout at ff_cold (tracking -9.28 %, HP gain
+extracted capacitors at a time on the be216c8 layout at ff_cold (tracking -9.28 %, HP gain
 +0.977 dB): CZ -7.90 % / +0.954 dB, IN -9.00 / +0.928, TXP -8.95 / +0.949, BTXP -9.15 / +0.957
 and D2 -8.51 / +0.970 help both rows; TAIL -8.78 / +1.008 and TRXP -9.02 / +0.998 trade HP
 peaking for tracking; D1 -9.91 / +0.813 the other way. Measured post-layout at ff_cold, tracking
@@ -165,19 +165,19 @@ against HP gain for the layouts of the paragraph above, in its order: -10.12 / +
 bench, not the block) the schematic tracking is -2.8 % instead of -4.7 % and the HP peak +0.27
 dB instead of +0.62 dB at tt: the OTA's mirror poles are half of the error.
 
-Extraction of the capacitor node. Until session 3 the block's internal nets had no label, and
+Extraction of the capacitor node. Until the labels were added the block's internal nets had none, and
 Magic's extraction with extresist wrote an unlabelled net's lumped capacitance as 0 F and kept
 only the node caps of its resistor network (capacitor node: 49 fF unlabelled against 160 fF
-labelled on the session 5 layout), so the post-layout figures of sessions 1 to 3 missed most of
+labelled on the be216c8 layout), so the post-layout figures made before the labels missed most of
 the internal nets' wiring capacitance. Every routed net now carries a label (a planted fault
 deletes them; tests/test_block_signoff.py).
 On a lone 28.72 um MIM tile with a full met4 top plate the extraction reports 72 fF from
 top to bottom plate and 76 fF from top plate to substrate besides the MIM device: met4 over
 met3 at 84 aF/um^2 (the kit tech file's overlap table), where the capm plate in between
 shields the two; the tech file's note says the MiM layers are put out of plane order on
-purpose. With met4 strips at 8 um pitch 53 fF per tile remained (session 4); with the top plate
+purpose. With met4 strips at 8 um pitch 53 fF per tile remained (the layout before be216c8); with the top plate
 contacted by one via3 column under a 1 um met4 spine on its edge, 13 fF (6.0 fF to the bottom
-plate, 7.4 fF to the substrate, session 5). What remains is counted, on the conservative side.
+plate, 7.4 fF to the substrate, be216c8). What remains is counted, on the conservative side.
 
 ## AP flatness
 
@@ -187,7 +187,7 @@ mirrors both are 1 within 1 % (0.1 dB). Near f0 the LP path carries one pole mor
 0.06 rad at f0 growing to 0.2 rad at 3 f0, and the HP path's own peaking (Mode gains below),
 the |AP| bump is about +0.8 dB at 2 .. 5 f0: about 1 dB peak-to-peak (hand). Sim: 1.12 dB tt,
 1.01 dB ss_hot, 1.33 dB ff_cold (highest f0 against the same poles); post-layout 1.45 / 1.27 /
-1.74 dB (session 5). Limit: 2 dB peak-to-peak over 0.1 .. 10 f0 (+-1 dB), the flatness a phase equaliser or
+1.74 dB (be216c8). Limit: 2 dB peak-to-peak over 0.1 .. 10 f0 (+-1 dB), the flatness a phase equaliser or
 the PLL's VCO needs for its amplitude to stay within its limiter's range.
 
 ## Tuning range
@@ -288,7 +288,7 @@ Each group at four times its area would bring the bound to 3.8 .. 4.3 %; the Z m
 what the f0 tracking pays for (their L = 0.5 PMOS: with 10/1 units the bound was 3.5 % and the
 tracking -8 % before layout). Limit 5 %.
 
-Seeds (session 5). Until session 4 sample k of seed S drew with ngspice seed S + k, so seeds 1
+Seeds (be216c8). Before it sample k of seed S drew with ngspice seed S + k, so seeds 1
 and 2 shared 29 of their 30 samples (the table above is seed 1 of that scheme). Sample k now
 draws with S x 1000 + k (`mc.SEED_STRIDE`): seeds 1 .. 5 give sigma 0.93 / 1.42 / 1.31 / 1.40 /
 1.30 % and bounds 2.83 / 4.35 / 4.00 / 4.23 / 4.31 %. A 30-sample sigma sits within -18 .. +28 %
@@ -359,7 +359,7 @@ Rows `*_lp_gain`, `*_hp_gain` (dB against H0 = 1, 1/R1, R2, R2/R1 of Eq. 5-17), 
 - CM: LP is exact at DC (the loop forces I_XP to 0; O- copies O+): 0 dB (hand), sim +0.16 dB
   tt. HP: the closed loop's excess phase lifts |HP| above 1 between f0 and 10 f0: with the
   loop gain f0/f at an excess angle of 3 deg x f/f0, |1 + L| falls to 0.96 at 5 f0: +0.4 dB
-  (hand); sim +0.62 dB tt, +0.81 dB ff_cold (post-layout +0.74 / +0.977 dB, session 5).
+  (hand); sim +0.62 dB tt, +0.81 dB ff_cold (post-layout +0.74 / +0.977 dB, be216c8).
 - TAM: the input voltage sets V(XP) = 0.96 Vin (V(X)/V(Y), Sizing) and R1 sees it: LP -0.35 dB;
   HP also has rx = 0.5 kOhm in series with R1 (-0.4 dB) and the loop's peaking (+0.4 dB):
   -0.2 dB (hand); sim LP -0.13 dB, HP -0.15 dB (tt), -0.55 / -0.74 dB (ss_hot, the lowest gm).

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import design, filter_bench, kit, mc, spec
 
-# What each mode's bench runs (the brief's list): tuning sweep, THD, second-order AP.
+# What each mode's bench runs (the project's list): tuning sweep, THD, second-order AP.
 PLAN = {"CM": dict(sweep=True, thd=True, ap2=True),
         "TAM": dict(sweep=False, thd=False, ap2="CM"),
         "TIM": dict(sweep=False, thd=False, ap2=False),

@@ -298,7 +298,7 @@ nothing else running on the machine): 308 passed in 1 h 6 min 11 s (real 66 min 
 119 min 17 s, so the two cores were busy 90 % of the time); the tool runs took 7082 CPU s
 (the same decks took 6162 on 6 cores the same day). The stages: test_block_signoff 1913 s (the check of the default design and the
 eff1 sign-off), test_crosscheck 1425 s (the other five sign-offs), test_pll_blocks 209 s,
-test_layout_devices 104 s. That is over the brief's 60 minutes and issue 23's 45. Where the
+test_layout_devices 104 s. That is over the project's 60 minutes and issue 23's 45. Where the
 CPU is (the 2-core profile):
 
 - The lock transients, 25 % (1737 s): nine closed-loop cold starts, each 10.5 .. 19.5 us of

@@ -42,7 +42,7 @@ shared source rail with an end dummy each side (`exccta.MATCHED`); the dummies a
 netlist. With the two halves as separate cells joined by a routed TAIL, 40 ohm of source
 resistance per half degenerated gm by 2 % after extraction (measured by zeroing the extracted R
 of that one net); on a shared rail the post-layout f0 shift fell from -3.9 % to -2.3 %.
-The reference case of the brief (10 pF, gm 1 mS, 15.9 MHz) needs IB = 200 uA with this pair.
+The reference case of the project's scope (10 pF, gm 1 mS, 15.9 MHz) needs IB = 200 uA with this pair.
 
 **X stage (translinear, class AB).** Y sits between two diodes carried by the same current
 I0 = x_bias IB = 75 uA (MBP from VDD into A, MBN from B to VSS): an NMOS diode MYN from Y up to A

@@ -52,16 +52,15 @@ def _pll(corner: str, run_dir: str) -> dict:
     return loop_bench.measure(corner, Path(run_dir), short=True)
 
 
-def _pll_design(d: design.FilterDesign, slave: design.FilterDesign | None):
-    """The default loop around d as its VCO sections and `slave` (default: d) as its slave."""
+def pll_design(d: design.FilterDesign):
+    """The default loop around d: two of its sections as the VCO, one as the slave."""
     from .pll.design import PLLDesign
-    return PLLDesign(section=d.with_(name=f"{d.name}_vco"),
-                     slave=(slave or d).with_(name=f"{d.name}_slave"))
+    return PLLDesign(section=d.with_(name=f"{d.name}_vco"), slave=d.with_(name=f"{d.name}_slave"))
 
 
-def _mc(d: design.FilterDesign, slave: design.FilterDesign | None, corner: str, run_dir: str,
-        vc: float, runs: int, seed: int) -> dict:
-    return mc.run(_pll_design(d, slave), kit.corner(corner), Path(run_dir), vc, runs, seed)
+def _mc(d: design.FilterDesign, corner: str, run_dir: str, vc: float, runs: int,
+        seed: int) -> dict:
+    return mc.run(pll_design(d), kit.corner(corner), Path(run_dir), vc, runs, seed)
 
 
 def _xc_filter(d: design.FilterDesign, mode: str, corner: str, bench_dir: str, run_dir: str,
@@ -83,16 +82,15 @@ def _xc_pll(corner: str, run_dir: str, figs: dict) -> dict:
     return {f"xc_{k}": v for k, v in crosscheck.pll_second(corner, Path(run_dir), figs).items()}
 
 
-def _xc_mc(d, slave, corner: str, run_dir: str, figs: dict) -> dict:
+def _xc_mc(d, corner: str, run_dir: str, figs: dict) -> dict:
     from . import crosscheck
-    second = crosscheck.mc_second(_pll_design(d, slave), kit.corner(corner), Path(run_dir), figs)
+    second = crosscheck.mc_second(pll_design(d), kit.corner(corner), Path(run_dir), figs)
     return {f"xc_{k}": v for k, v in second.items()}
 
 
 def measure_corners(d: design.FilterDesign, corners: list[str], out: Path, full: bool = False,
                     modes=tuple(PLAN), executor: Executor | None = None, log=print,
-                    slave: design.FilterDesign | None = None, mc_runs: int = 0,
-                    seed: int = 1, pll: bool = False, workers: int | None = None,
+                    mc_runs: int = 0, seed: int = 1, pll: bool = False, workers: int | None = None,
                     xcheck: tuple = ()) -> dict[str, dict]:
     """Figures per results key (op_key), named `<mode>_<figure>`; every (corner, mode) is one
     task of the executor (threads by default: the work is in the ngspice processes they start).
@@ -148,12 +146,12 @@ def measure_corners(d: design.FilterDesign, corners: list[str], out: Path, full:
                     futs.update({ex.submit(_measure, dl, m, key, run_dir(lk, m.lower()), full,
                                            False): (lk, m) for m in modes})
                     if mc_runs:
-                        futs[ex.submit(_mc, d, slave, key, run_dir(lk, "mc"), res["vc_locked"],
+                        futs[ex.submit(_mc, d, key, run_dir(lk, "mc"), res["vc_locked"],
                                        mc_runs, seed)] = (lk, "MC")
                     if xc:
                         futs[ex.submit(_xc_pll, key, run_dir(key, "xc_pll"), res)] = (key, "XC")
                 if task == "MC" and xc:
-                    futs[ex.submit(_xc_mc, d, slave, corner, run_dir(key, "xc_mc"), res)] = \
+                    futs[ex.submit(_xc_mc, d, corner, run_dir(key, "xc_mc"), res)] = \
                         (key, "XC")
                 log(f"[{done}/{done + len(futs)}] {key} {task} done "
                     f"({time.monotonic() - t0:.0f} s)")
@@ -173,11 +171,10 @@ def check(out: Path, corners: list[str], full: bool = False, mc_runs: int = 30, 
     xcheck, every row's second measurement against its first (a disagreement fails)."""
     from . import crosscheck
     d = design.load(out / "design.yaml")
-    slave = design.load_slave(out / "design.yaml")
     for c in (*corners, *xcheck):
         kit.corner(c)                       # unknown corner: clear error before any run
     xcheck = tuple(c for c in xcheck if c in corners)
-    figs = measure_corners(d, corners, out, full, log=log, slave=slave, mc_runs=mc_runs,
+    figs = measure_corners(d, corners, out, full, log=log, mc_runs=mc_runs,
                            seed=seed, pll=pll, workers=workers, xcheck=xcheck)
     for c in corners:     # no lock: its rows fail; the PLL not run: its rows are not run
         figs.setdefault(op_key(c, LOCK), {} if pll else None)

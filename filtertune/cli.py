@@ -58,9 +58,9 @@ def main(argv: list[str] | None = None) -> int:
         return 0
     try:
         if a.cmd == "generate":
-            d, slave = design.load(a.config), design.load_slave(a.config)
+            d = design.load(a.config)
             if not a.f0:
-                print(f"wrote {generate.generate(d, a.out, slave)}")
+                print(f"wrote {generate.generate(d, a.out)}")
                 return _views_written([a.out])
             ds = [targets.plan(f, d) for f in _floats(a.f0)]     # all valid before any write
             for x in ds:

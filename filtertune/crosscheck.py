@@ -178,6 +178,14 @@ def tran_points(d: FilterDesign, c: Corner, run_dir: Path, freqs: list[float], f
     return out
 
 
+def edges(figs: dict) -> tuple[float, float]:
+    """The LP and HP -3 dB frequencies the AC bench reported (figs: filter_bench.measure's),
+    from the predicted f0 and the two edge tracking figures: where the transient reads each
+    edge's second measurement."""
+    fp = figs["f0_pred"]
+    return fp * (1 + figs["f0_lp_tracking"] / 100), fp * (1 + figs["f0_hp_tracking"] / 100)
+
+
 def f0_from_phase(pts: list[dict], target: float = -90.0) -> float:
     """The frequency where the fitted AP phase crosses target (log-linear between points)."""
     for a, b in zip(pts, pts[1:]):
@@ -245,17 +253,17 @@ def filter_second(d: FilterDesign, c: Corner, bench_dir: Path, run_dir: Path, fi
     alone."""
     run_dir = Path(run_dir)
     f0, fp = figs["f0"], figs["f0_pred"]
-    flp, fhp = fp * (1 + figs["f0_lp_tracking"] / 100), fp * (1 + figs["f0_hp_tracking"] / 100)
-    # the last two: each edge's frequency doubled, for the planted-error tests
+    flp, fhp = edges(figs)
     freqs = [0.1 * f0, 0.9 * f0, f0, 1.1 * f0, 3 * f0, 10 * f0, fp, flp, fhp,
-             hp_peak(bench_dir, figs, d.ib_ua), 2 * flp, 2 * fhp]
+             hp_peak(bench_dir, figs, d.ib_ua)]
     nom = next(x for x in figs["sweep"] if x["ib_ua"] == d.ib_ua)
     sweep = "f0_min" in figs                              # the tuning sweep (CM)
     worst = max(figs["sweep"], key=lambda x: abs(x["track"]))
     ends = {k: ib for k, ib in (("f0_min", figs.get("ib_valid_min")),
                                 ("f0_max", figs.get("ib_valid_max"))) if sweep and ib == ib}
     with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
-        # the main points in three decks of four: the post-layout decks take 6 .. 12 s a point
+        # the main points in three decks of three or four: the post-layout decks take 6 .. 12 s
+        # a point
         main = [ex.submit(tran_points, d, c, run_dir / f"tran_{k}", freqs[k::3], f0, dut)
                 for k in range(3)]
         gm_nom = None if dut else ex.submit(_gm_at, d, c, run_dir / "ota", nom)
@@ -272,8 +280,7 @@ def filter_second(d: FilterDesign, c: Corner, bench_dir: Path, run_dir: Path, fi
         pts = [None] * len(freqs)
         for k, m in enumerate(main):
             pts[k::3] = m.result()
-        p = dict(zip(("f01", "f09", "f0", "f11", "f3", "f10", "fp", "flp", "fhp", "fpk",
-                      "flp2", "fhp2"), pts))
+        p = dict(zip(("f01", "f09", "f0", "f11", "f3", "f10", "fp", "flp", "fhp", "fpk"), pts))
         gm2 = nom["gm"] if dut else gm_nom.result()
         roll = 10 * math.log10(1.01)              # a first-order LP at 0.1 f0
         f0_t = f0_from_phase([p["f09"], p["f0"], p["f11"]])
@@ -286,10 +293,6 @@ def filter_second(d: FilterDesign, c: Corner, bench_dir: Path, run_dir: Path, fi
                # each edge against the first measurement's own passband gain (its rows check it)
                "f0_lp_tracking": p["flp"]["lp_db"] - figs["lp_gain_db"],
                "f0_hp_tracking": p["fhp"]["hp_db"] - figs["hp_gain_db"],
-               "planted": {"f0_lp_tracking x2": p["flp2"]["lp_db"] - figs["lp_gain_db"],
-                           "f0_hp_tracking x2": p["fhp2"]["hp_db"] - figs["hp_gain_db"],
-                           "f0_lp_tracking swapped": p["fhp"]["lp_db"] - figs["lp_gain_db"],
-                           "f0_hp_tracking swapped": p["flp"]["hp_db"] - figs["hp_gain_db"]},
                "idd_filter": p["f0"]["idd"]}
         out.update({k: f.result() for k, f in end_f.items()})
         if sweep:
@@ -329,7 +332,7 @@ def _thd_half_step(d: FilterDesign, c: Corner, run_dir: Path, dut: str | None) -
     deck = run_dir / "thd.cir"
     deck.write_text(fb.thd_deck(d, c, form, steps=2 * fb.THD_STEPS))
     _, log = ngspice.run_log(deck)
-    return fb.parse_thd(log)[0][1]
+    return fb.parse_thd(log, deck)[0][1]
 
 
 def _ap2_phase(d: FilterDesign, c: Corner, run_dir: Path, fp: float, figs: dict,

@@ -182,7 +182,7 @@ def gm_hand(d: FilterDesign) -> float:
 def limit_scales(d: FilterDesign) -> dict[str, float]:
     """Scales of the spec rows marked `scales_with` for this instance (1 for the default).
     f0: the tuning range is measured at fixed IB ends, so it goes as 1/C alone; scaling by the
-        hand f0 would excuse a mis-sized OTA (planted fault fault_ota_half).
+        hand f0 would excuse a mis-sized OTA (the fault case tests/cases/fault_ota_half.yaml).
     ib: supply current and signal-current headroom follow the bias, since every mirror of the
         section is ratioed to IB."""
     base = FilterDesign()
@@ -219,13 +219,6 @@ def from_dict(data: dict) -> FilterDesign:
         raise DesignError(str(e)) from None
 
 
-def _merge(base: dict, over: dict) -> dict:
-    out = dict(base)
-    for k, v in over.items():
-        out[k] = _merge(base[k], v) if isinstance(v, dict) and isinstance(base.get(k), dict) else v
-    return out
-
-
 def _read(path: str | Path) -> dict:
     try:
         data = yaml.safe_load(Path(path).read_text()) or {}
@@ -237,16 +230,12 @@ def _read(path: str | Path) -> dict:
 
 
 def load(path: str | Path) -> FilterDesign:
+    """The design of a file's `filter:` section (or of the whole file). A file with a
+    `filter:` section and anything beside it is refused: the slave of the tuning loop is a
+    replica of the section, never a design of its own (a `slave:` section was read until
+    issue 24)."""
     data = _read(path)
+    if "filter" in data and set(data) != {"filter"}:
+        extra = ", ".join(sorted(map(str, set(data) - {"filter"})))
+        raise DesignError(f"{path}: unknown section(s) beside `filter:`: {extra}")
     return from_dict(data.get("filter", data))
-
-
-def load_slave(path: str | Path) -> FilterDesign:
-    """The slave section of a master-slave pair: the master's design with the `slave:`
-    overrides of the file (none: an identical section), named <master>_slave."""
-    data = _read(path)
-    master = from_dict(data.get("filter", data))
-    over = data.get("slave") or {}
-    if not isinstance(over, dict):
-        raise DesignError(f"{path}: `slave:` must be a mapping of design fields")
-    return from_dict(_merge(master.to_dict(), {**over, "name": f"{master.name}_slave"}))

@@ -242,13 +242,20 @@ def thd_deck(d: FilterDesign, c: Corner, form: Form, steps: int = THD_STEPS,
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def parse_thd(log: str) -> list[tuple[float, float]]:
-    """(amplitude, THD %) pairs from the fourier tables of thd_deck."""
-    amps = [float(a) for a in re.findall(r"^THDAMP (\S+)", log, re.M)]
-    thds = [float(t) for t in re.findall(r"THD:\s*([-+.\deE]+)\s*%", log)]
+def parse_thd(log: str, where="THD bench") -> list[tuple[float, float]]:
+    """(amplitude, THD %) pairs from the fourier tables of thd_deck: one THD line per
+    amplitude, each a finite number, or SimError naming `where` (the deck)."""
+    amps = re.findall(r"^THDAMP (\S+)", log, re.M)
+    thds = re.findall(r"THD:\s*(\S+)\s*%", log)
     if not amps or len(amps) != len(thds):
-        raise ngspice.SimError(f"THD bench: {len(amps)} amplitudes but {len(thds)} results")
-    return list(zip(amps, thds))
+        raise ngspice.SimError(f"{where}: {len(amps)} amplitudes but {len(thds)} THD results")
+    try:
+        out = [(float(a), float(t)) for a, t in zip(amps, thds)]
+    except ValueError as e:
+        raise ngspice.SimError(f"{where}: a THD table that is not a number ({e})") from None
+    if not all(math.isfinite(a) and math.isfinite(t) for a, t in out):
+        raise ngspice.SimError(f"{where}: a THD result that is not finite: {out}")
+    return out
 
 
 def amp_at_thd(points: list[tuple[float, float]], limit: float = THD_LIMIT_PCT) -> float:
@@ -379,7 +386,7 @@ def measure(d: FilterDesign, c: Corner, run_dir: Path, form: Form = SHORT,
         out.update(ap2_phase_f0=r["ph2f0"], ap2_f180_err=r["ap2err"], ap2_flatness=r["ap2flat"])
     if "thd" in paths:
         r, log = ngspice.run_log(paths["thd"])
-        curve = parse_thd(log)
+        curve = parse_thd(log, paths["thd"])
         out.update(thd=dict(curve).get(THD_AT.get(d.mode)), thd_amp=amp_at_thd(curve),
                    thd_curve=curve, thd_f0=r["f0thd"])
     return out

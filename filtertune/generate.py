@@ -16,16 +16,14 @@ from . import filter_bench, kit, xschem
 from .design import DesignError, FilterDesign
 
 
-def write_views(d: FilterDesign, out: Path, slave: FilterDesign | None = None) -> None:
+def write_views(d: FilterDesign, out: Path) -> None:
     doc = {"filter": d.to_dict()}
-    if slave is not None and slave.with_(name=d.name) != d:
-        doc["slave"] = slave.to_dict()
     (out / "design.yaml").write_text(yaml.safe_dump(doc, sort_keys=False))
     (out / f"{d.name}.spice").write_text(flt.netlist(d))
     # The full-form benches at tt, ready to run by hand (ngspice -b) or by `filtertune check`.
     filter_bench.write_benches(d, kit.corner("tt"), out / "benches", filter_bench.FULL)
     xschem.write(d, out / "xschem")
-    _write_pll(d, out, slave)
+    _write_pll(d, out)
     from .layout import block                          # GDS and LEF (klayout.db, Magic)
     try:
         block.write_lef(block.write_gds(d, out), d.name, out)
@@ -33,7 +31,7 @@ def write_views(d: FilterDesign, out: Path, slave: FilterDesign | None = None) -
         (out / "NO_LAYOUT.txt").write_text(f"no GDS/LEF for {d.name}: {e}\n")
 
 
-def _write_pll(d: FilterDesign, out: Path, slave: FilterDesign | None) -> None:
+def _write_pll(d: FilterDesign, out: Path) -> None:
     """The tuning PLL around this section: VCO of two of its sections, slave, loop. The
     reference follows the section's hand f0 (8 MHz for the default design, where the loop
     is verified at the three corners by `filtertune check`, which also writes its decks)."""
@@ -44,7 +42,7 @@ def _write_pll(d: FilterDesign, out: Path, slave: FilterDesign | None) -> None:
     (out / "pll").mkdir()
     try:
         pd = PLLDesign(f_ref_hz=round(f_ref, -3), section=d.with_(name=f"{d.name}_vco"),
-                       slave=(slave or d).with_(name=f"{d.name}_slave"))
+                       slave=d.with_(name=f"{d.name}_slave"))
     except DesignError as e:      # the filter is valid; only its PLL is out of the PLL's range
         (out / "pll" / "NOT_GENERATED.txt").write_text(f"no PLL view for {d.name}: {e}\n")
         return
@@ -60,12 +58,12 @@ def missing_views(out: Path) -> list[str]:
     return [(Path(out) / n).read_text().strip() for n in NOT_WRITTEN if (Path(out) / n).exists()]
 
 
-def generate(d: FilterDesign, out: Path, slave: FilterDesign | None = None) -> Path:
+def generate(d: FilterDesign, out: Path) -> Path:
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = Path(tempfile.mkdtemp(prefix=f".{out.name}.", dir=out.parent))
     try:
-        write_views(d, tmp, slave)
+        write_views(d, tmp)
         if out.exists():
             shutil.rmtree(out)
         tmp.rename(out)

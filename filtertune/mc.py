@@ -69,17 +69,19 @@ def _circuit(pd, c: Corner, vc: float, title: str) -> list[str]:
     return lines
 
 
-def _dut(pd) -> str:
+def dut_netlist(pd) -> str:
+    """The Monte Carlo's circuit: the master section, the slave and the bias block."""
     from .pll import top
     return flt.netlist(pd.section) + flt.netlist(pd.slave) + top.bias_subckt(pd)
 
 
-def nominal_nodes(pd, c: Corner, run_dir: Path, vc: float) -> dict[str, float]:
+def nominal_nodes(pd, c: Corner, run_dir: Path, vc: float, dut: str | None = None
+                  ) -> dict[str, float]:
     """The node voltages of the circuit without mismatch at VC (a deck of its own in
     run_dir/op): each sample's operating point starts from them. From zero, every sample's
-    took gmin stepping, about three quarters of its time (issue 23)."""
+    took gmin stepping, about three quarters of its time (issue 23). dut: as run()'s."""
     d = Path(run_dir) / "op"
-    write_dut(d, _dut(pd), c.with_mismatch())
+    write_dut(d, dut or dut_netlist(pd), c.with_mismatch())
     deck = d / "op.cir"
     deck.write_text("\n".join(_circuit(pd, c, vc, "Monte Carlo: operating point without "
                                                    "mismatch")
@@ -102,22 +104,42 @@ def deck(pd, c: Corner, vc: float, runs: int, seed: int, nodes: dict[str, float]
         ".endc", ".end", ""])
 
 
-def run(pd, c: Corner, run_dir: Path, vc: float, runs: int = 30, seed: int = 1) -> dict:
+def parse(log: str, runs: int, where) -> tuple[tuple[float, float, float],
+                                                list[tuple[int, float, float, float]]]:
+    """The mismatch-free (f1, f2, fs) and the samples' (k, f1, f2, fs) a Monte Carlo deck
+    echoed (MCNOM, MCRUN): one of the first, `runs` of the second numbered 0 .. runs-1, every
+    frequency a finite positive number; else SimError naming `where` (the deck)."""
+    nom = re.findall(r"^MCNOM (\S+) (\S+) (\S+)\s*$", log, re.M)
+    raw = re.findall(r"^MCRUN (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M)
+    if len(nom) != 1 or len(raw) != runs:
+        raise ngspice.SimError(f"Monte Carlo: {len(nom)} nominal line(s) and {len(raw)} of "
+                               f"{runs} samples came back ({where})")
+    try:
+        f0 = tuple(float(x) for x in nom[0])
+        rows = [(int(float(k)), float(a), float(b), float(s)) for k, a, b, s in raw]
+    except ValueError as e:
+        raise ngspice.SimError(f"Monte Carlo: a line that is not numbers in {where} ({e})") from None
+    fs = [x for r in rows for x in r[1:]] + list(f0)
+    if [r[0] for r in rows] != list(range(runs)) or not all(0 < x < float("inf") for x in fs):
+        raise ngspice.SimError(f"Monte Carlo: samples out of order or frequencies not finite "
+                               f"and positive in {where}")
+    return f0, rows
+
+
+def run(pd, c: Corner, run_dir: Path, vc: float, runs: int = 30, seed: int = 1,
+        dut: str | None = None) -> dict:
     """The slave's f0 error against the reference over `runs` mismatch samples at control
     voltage vc (the module's docstring): mean, sigma, worst, |mean| + 3 sigma (%), and e0,
-    the error without mismatch."""
+    the error without mismatch. dut: the netlist of the sections and the bias block to bench
+    (default: pd's own, dut_netlist)."""
     validate(runs, seed)
-    nodes = nominal_nodes(pd, c, run_dir, vc)
-    write_dut(run_dir, _dut(pd), c.with_mismatch())
+    dut = dut or dut_netlist(pd)
+    nodes = nominal_nodes(pd, c, run_dir, vc, dut)
+    write_dut(run_dir, dut, c.with_mismatch())
     path = run_dir / "mc.cir"
     path.write_text(deck(pd, c, vc, runs, seed, nodes))
     _, log = ngspice.run_log(path)
-    nom = re.findall(r"^MCNOM (\S+) (\S+) (\S+)", log, re.M)
-    rows = [(int(float(k)), float(f1), float(f2), float(fs))
-            for k, f1, f2, fs in re.findall(r"^MCRUN (\S+) (\S+) (\S+) (\S+)", log, re.M)]
-    if len(nom) != 1 or len(rows) != runs:
-        raise ngspice.SimError(f"Monte Carlo: {len(rows)} of {runs} samples came back ({path})")
-    f1, f2, fs0 = (float(x) for x in nom[0])
+    (f1, f2, fs0), rows = parse(log, runs, path)
     ratio0 = fs0 / (f1 * f2) ** 0.5
     e0 = fs0 * pd.divider / pd.f_ref_hz - 1
     err = [100 * ((1 + e0) * fs / (a * b) ** 0.5 / ratio0 - 1) for _, a, b, fs in rows]
@@ -137,7 +159,7 @@ def rerun(pd, c: Corner, run_dir: Path, vc: float, seed: int, samples: tuple[int
     nodes = nominal_nodes(pd, c, run_dir, vc)
     for k in samples:
         d = Path(run_dir) / f"sample_{k}"
-        write_dut(d, _dut(pd), c.with_mismatch())
+        write_dut(d, dut_netlist(pd), c.with_mismatch())
         text = deck(pd, c, vc, 1, seed, nodes)
         text = text.replace(f"let s = {seed * SEED_STRIDE} + k", f"let s = {seed * SEED_STRIDE + k}")
         (d / "mc.cir").write_text(text)

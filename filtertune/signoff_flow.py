@@ -47,9 +47,9 @@ def wrap_extracted(spice: Path, d: FilterDesign) -> str:
         raise RuntimeError(f"no subckt {d.name} in {spice}")
     magic_ports = m.group(1).split()
     want = block.ports(d)
-    extra = set(magic_ports) - set(want)
-    if extra or set(want) - set(magic_ports):
-        raise RuntimeError(f"extracted ports {magic_ports} differ from the schematic's {want}")
+    if sorted(magic_ports) != sorted(want):
+        raise RuntimeError(f"extracted ports {magic_ports} of {spice} differ from the "
+                           f"schematic's {want}")
     text = text[:m.start()] + f".subckt {d.name}_ext {' '.join(magic_ports)}" + text[m.end():]
     return (text + f"\n.subckt {d.name} {' '.join(want)}\n"
             f"Xext {' '.join(magic_ports)} {d.name}_ext\n.ends {d.name}\n")

@@ -548,23 +548,14 @@ open:
       section in another mode generate writes pll/NOT_GENERATED.txt and exits 1, and no loop
       biases it
     issue: 18
-  - item: planted faults as patches under tests/faults/, none a switch of the product
-    kind: fault
-    why: the charge pump's mirror fault is a patch (tests/faults/cp_up_mirror_wide.patch, applied
-      to a copy of the generated netlist by tests/conftest.py apply_fault); still switches of
-      the product - `draw_w` of layout/block.py (the mis-sized device of the LVS property
-      tests), the `planted` readings crosscheck.filter_second writes into every check's
-      figures for tests/test_crosscheck.py, and the design file's `slave:` overrides
-      (tests/cases/fault_slave_ota.yaml)
-    issue: 24
   - item: the ablation of the gate's checks run in the gate
     kind: check
     why: tests/ablation/run.sh (a copy per check with that check removed, then the planted-fault
-      test it must catch) is not part of the gate and was not run for this list. As it stands
-      a sed that does not apply just continues, it runs with CI unset (a skipped test reads
-      "caught"), and its spec-row cases write a row without limits, which the specification
-      table's reader now refuses at load (spec.load), so those cases no longer remove only
-      their check
+      test it must catch) is not part of the gate and was not run for this list. It now fails
+      on a removal that does not apply and runs each test with CI=true (a skip is "not run",
+      never "let through"); its spec-row cases still write a row without limits, which the
+      specification table's reader refuses at load (spec.load), so those cases would stop
+      every test of the copy, not remove only their check
     issue: 24
   - item: the cross-checks at the eight sign-off corners other than tt
     kind: check

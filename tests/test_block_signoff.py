@@ -5,12 +5,14 @@ just past each gate. Outputs: build/test_block_signoff/ (faults), build/gate_sig
 gate's sign-off)."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
-from conftest import assert_drc_lvs_clean, fresh_layout, listed, post_layout_failures
+from conftest import (apply_fault, assert_drc_lvs_clean, fresh_layout, listed,
+                      post_layout_failures)
 from filtertune import kit, signoff, signoff_flow, spec
 from filtertune.design import FilterDesign
 from filtertune.layout import block
@@ -82,17 +84,47 @@ def test_lef_has_every_pin(signed, design):
 
 # ---------------------------------------------------------------- planted faults
 
-def test_planted_mis_sized_key_device_is_a_property_error(design, base):
-    """The ZP+ copy's PMOS (MZPPP: with its reference it sets alpha_P, so f0, Eq. 22) drawn
-    10 % narrow on a copy: LVS must report a property error."""
+@pytest.fixture(scope="module")
+def base_lvs(design, base):
+    """The base layout's LVS extraction: the schematic-side damages are held against it."""
+    _, gds, _ = base
+    return signoff.extract_lvs(gds, design.name, gds.parent)
+
+
+def _lvs_of_damaged_schematic(design, base, base_lvs, fault: str):
+    """(undamaged, damaged schematic text, LVS result): the base layout against a copy of its
+    LVS schematic with tests/faults/<fault>.patch applied (a deliberate test bug)."""
     _, _, sch = base
-    fets, _ = block.devices_of(design)
-    z = next(f for f in fets if f.name == "XMZPPP")
-    d = OUT / "faults" / "mis_sized"
-    gds = block.write_gds(design, d, draw_w={"XMZPPP": round(z.w * 0.9 / z.nf, 2) * z.nf})
-    r = _lvs(gds, design.name, sch)
-    assert not r.ok and r.property_errors, r.verdict
-    assert _drc_counts(gds, design.name) == (0, 0)
+    d = OUT / "faults" / fault
+    d.mkdir(parents=True, exist_ok=True)
+    good = sch.read_text()
+    bad = apply_fault(fault, good)
+    (d / "sch.spice").write_text(bad)
+    return good, bad, signoff.netgen_lvs(base_lvs, d / "sch.spice", design.name, out_dir=d)
+
+
+def _mzppp_w(text: str) -> float:
+    """The W (um) the LVS schematic gives each unit of MZPPP (the ZP+ copy's PMOS)."""
+    ws = {float(re.search(r"\bw=(\S+)", ln).group(1)) for ln in text.splitlines()
+          if ln.startswith("XMZPPP_")}
+    assert len(ws) == 1, ws
+    return ws.pop()
+
+
+def test_base_layout_matches_its_schematic(design, base, base_lvs):
+    """The layout the damages are held against passes LVS as it is."""
+    r = signoff.netgen_lvs(base_lvs, base[2], design.name, out_dir=OUT / "faults" / "undamaged")
+    assert r.ok and not r.property_errors, (r.verdict, r.notes)
+
+
+def test_planted_mis_sized_key_device_is_a_property_error(design, base, base_lvs):
+    """The ZP+ copy's PMOS MZPPP (with its reference it sets alpha_P, so f0, Eq. 22) 10 %
+    narrow in a copy of the schematic (tests/faults/lvs_mzppp_narrow.patch): LVS must report
+    a property error, the circuits otherwise matching."""
+    good, bad, r = _lvs_of_damaged_schematic(design, base, base_lvs, "lvs_mzppp_narrow")
+    assert _mzppp_w(bad) == pytest.approx(0.9 * _mzppp_w(good))
+    assert not r.ok and r.property_errors and r.verdict.startswith("Circuits match uniquely"), \
+        (r.verdict, r.notes)
 
 
 def _trunks_by_channel(blk):
@@ -231,32 +263,29 @@ def test_just_past_each_signoff_gate_fails(which):
 
 
 # netgen's property tolerance in the kit's setup (sky130A_setup.tcl): W and L of MOSFETs to
-# 1 % of their mean. Measured on a 5/1 um cell: W 4.96 and L 1.01 pass, W 4.95 and L 0.99 fail.
-# A 5 nm step of W or L (<= 0.5 % on this section's devices, W >= 1 um, L >= 0.5 um) is below
-# it: the smallest mis-sizing LVS reports is the tolerance itself.
+# 1 % of the mean of the two (measured on a 5/1 um cell: W 4.96 and L 1.01 pass, W 4.95 and
+# L 0.99 fail). The layout's grid is 5 nm: the damages below sit one 5 nm step either side.
+GRID_UM = 0.005
 
 
-def _w_step(w: float, nf: int, rel: float) -> float:
-    """The total width, on the 5 nm grid per finger, nearest to w (1 - rel) from below."""
-    wf = round(w * (1 - rel) / nf / 0.005) * 0.005
-    return round(wf * nf, 4)
-
-
-@pytest.mark.parametrize("rel,caught", [(0.9, False), (1.1, True)])
-def test_just_past_lvs_property_tolerance_on_key_device(design, base, rel, caught):
-    """The ZP+ copy MZPPP drawn narrow by just under and just over netgen's W tolerance
-    (relative to the mean of the two widths): LVS passes the first and fails the second with
-    a property error."""
-    _, _, sch = base
+@pytest.mark.parametrize("fault,caught", [("lvs_mzppp_w_inside", False),
+                                          ("lvs_mzppp_w_past", True)])
+def test_just_past_lvs_property_tolerance_on_key_device(design, base, base_lvs, fault, caught):
+    """MZPPP's units in a copy of the schematic one grid step inside and one step past
+    netgen's W tolerance: LVS passes the first whole (no property error, nothing else) and
+    reports a property error on the second, the circuits otherwise matching."""
     tol = signoff.netgen_tolerance("sky130_fd_pr__pfet_g5v0d10v5")["w"]
-    fets, _ = block.devices_of(design)
-    z = next(f for f in fets if f.name == "XMZPPP")
-    w = _w_step(z.w, z.nf, rel * tol)
-    assert (abs(w - z.w) / ((w + z.w) / 2) > tol) == caught, (z.w, w)
-    d = OUT / "faults" / f"lvs_w_{rel:.3f}"
-    gds = block.write_gds(design, d, draw_w={"XMZPPP": w})
-    r = _lvs(gds, design.name, sch)
-    assert (not r.ok and r.property_errors) == caught, (w, r.verdict, r.notes)
+    good, bad, r = _lvs_of_damaged_schematic(design, base, base_lvs, fault)
+    w0, w = _mzppp_w(good), _mzppp_w(bad)
+    off = lambda x: abs(x - w0) / ((x + w0) / 2)
+    assert w < w0 and (off(w) > tol) == caught, (w0, w)
+    # just: one grid step back toward w0 (past) or on (inside) crosses the tolerance
+    assert (off(w + GRID_UM if caught else w - GRID_UM) > tol) != caught, (w0, w)
+    if caught:
+        assert not r.ok and r.property_errors and r.verdict.startswith(
+            "Circuits match uniquely"), (r.verdict, r.notes)
+    else:
+        assert r.ok and not r.property_errors, (r.verdict, r.notes)
 
 
 def test_planted_pin_swap_fails_lvs(design, base):

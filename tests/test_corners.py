@@ -51,7 +51,7 @@ def _decks(corner: str, run_dir: Path, monkeypatch) -> dict[str, Path]:
         out.update({f"filter_{mode}_{k}": p for k, p in paths.items()})
     pd = PLLDesign()
     calls = {
-        "mc": lambda: mc.run(check._pll_design(d, None), c, run_dir / "mc", 1.2, 2, 1),
+        "mc": lambda: mc.run(check.pll_design(d), c, run_dir / "mc", 1.2, 2, 1),
         "vco": lambda: loop_bench.vco_tuning(pd, corner, run_dir),
         "lock": lambda: loop_bench.lock(pd, corner, run_dir),
         "slave": lambda: loop_bench.slave_f0(pd, 1.4, corner, run_dir),
@@ -72,7 +72,7 @@ def _decks(corner: str, run_dir: Path, monkeypatch) -> dict[str, Path]:
         "xc_slave": lambda: loop_bench.slave_tran(pd, 1.4, corner, run_dir, 8e6),
         "xc_idd": lambda: loop_bench.idd_open(pd, corner, run_dir, 1.2),
         "xc_cp": lambda: benches.charge_pump_pulsed(run_dir, corner, c.vdd / 2),
-        "xc_mc": lambda: mc.rerun(check._pll_design(d, None), c, run_dir / "xc_mc", 1.2, 1,
+        "xc_mc": lambda: mc.rerun(check.pll_design(d), c, run_dir / "xc_mc", 1.2, 1,
                                   (0,)),
     }
     for name, call in calls.items():
@@ -191,6 +191,29 @@ def test_planted_fault_edited_corner_fails_the_comparison(decks, key, value):
     bad = [m for n, p in paths.items() for m in mismatches(n, _text(p), corner, sheet)]
     assert bad and len({m.split(":")[0] for m in bad}) == len(paths) - (
         2 if key == "vdd" else 0), bad
+
+
+@pytest.mark.parametrize("garble", ["corner.lib missing", "corner.lib cut short"])
+def test_deck_without_its_corner_includes_fails_the_comparison(decks, tmp_path, garble):
+    """A copy of every deck that includes corner.lib, with that file missing beside it or cut
+    after its first include: the comparison with the spec table names each deck."""
+    corner, paths = decks
+    sheet = _spec_file()
+    named = []
+    for name, deck in paths.items():
+        lib = deck.parent / "corner.lib"
+        if ".include corner.lib" not in deck.read_text():
+            continue
+        copy = tmp_path / name
+        copy.mkdir()
+        (copy / deck.name).write_text(deck.read_text())
+        if garble == "corner.lib cut short":
+            keep = lib.read_text().split("parameters_fet_")[0] + "parameters_fet_"
+            (copy / "corner.lib").write_text(keep)
+        if mismatches(name, _text(copy / deck.name), corner, sheet):
+            named.append(name)
+    assert named and named == [n for n, p in paths.items()
+                               if ".include corner.lib" in p.read_text()]
 
 
 def test_kit_corners_are_the_spec_tables():

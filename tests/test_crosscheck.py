@@ -4,12 +4,14 @@ signs off), each row names its cross-check and agrees with it; and each pair fai
 error it exists for (the figure doubled, a sign or edge swapped, min reported for max),
 planted into a copy of the figures."""
 import math
+import os
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
 
 from conftest import gate_designs
-from filtertune import crosscheck as xc, spec
+from filtertune import check, crosscheck as xc, design, kit, spec
 
 XC = "tt"                 # the corner the gate cross-checks at
 
@@ -56,14 +58,51 @@ def test_post_layout_rows_at_tt_agree_with_their_cross_checks(signed_designs):
 
 # ------------------------------------------------------------------ planted errors
 
-def _plants(name: str, first: float, second, figs: dict, key: str, mode: str):
+@pytest.fixture(scope="module")
+def edge_errors(gate_check, tmp_path_factory):
+    """(results key, mode) -> each edge row's second measurement read where the edge is not:
+    at twice its frequency, and the LP edge's at the HP edge's frequency and back. Measured
+    in transient decks of this test's own (crosscheck.tran_points on the schematic at tt, at
+    the design's bias and at the lock bias), apart from the check's. With them, the edges at
+    their own frequencies in the same decks: they must read what the check's cross-check read
+    there, so that these decks measure what the check's do."""
+    d = design.load(gate_check["dir"] / "design.yaml")
+    tmp = tmp_path_factory.mktemp("edge_errors")
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
+        for key in (XC, f"{XC}@lock"):
+            f = gate_check["figures"][key]
+            for mode in check.PLAN:
+                m = mode.lower()
+                figs = {k[len(m) + 1:]: v for k, v in f.items() if k.startswith(f"{m}_")}
+                md = check.mode_design(d.with_(ib_ua=f["ib_ua"]) if "ib_ua" in f else d, mode)
+                flp, fhp = xc.edges(figs)
+                jobs[(key, m)] = (f, figs, ex.submit(
+                    xc.tran_points, md, kit.corner(XC), tmp / f"{key}_{m}",
+                    [flp, fhp, 2 * flp, 2 * fhp], figs["f0"]))
+    out = {}
+    for (key, m), (f, figs, fut) in jobs.items():
+        lp, hp, lp2, hp2 = fut.result()
+        own = {"f0_lp_tracking": lp["lp_db"] - figs["lp_gain_db"],
+               "f0_hp_tracking": hp["hp_db"] - figs["hp_gain_db"]}
+        for base, v in own.items():
+            assert v == pytest.approx(f[f"xc_{m}_{base}"], abs=1e-3), (key, m, base)
+        out[(key, m)] = {"f0_lp_tracking x2": lp2["lp_db"] - figs["lp_gain_db"],
+                         "f0_hp_tracking x2": hp2["hp_db"] - figs["hp_gain_db"],
+                         "f0_lp_tracking swapped": hp["lp_db"] - figs["lp_gain_db"],
+                         "f0_hp_tracking swapped": lp["hp_db"] - figs["hp_gain_db"]}
+        assert all(math.isfinite(v) for v in out[(key, m)].values()), (key, m, out[(key, m)])
+    return out
+
+
+def _plants(name: str, first: float, second, figs: dict, key: str, mode: str, edges: dict):
     """(label, planted first, second) for each error the row's pair exists for."""
     pair = xc.pair_of(name)
     fig = spec.load()["parameters"][name]["figure"]
     base = fig.split("_", 1)[1] if mode else fig
     out = []
     if pair.kind == "edge":
-        planted = figs[key][f"xc_{mode}_planted"]
+        planted = edges[(key, mode)]
         out.append(("edge doubled", first, planted[f"{base} x2"]))
         if mode == "cm" and key == XC:     # the only section whose LP and HP edges sit apart
             out.append(("edges swapped", first, planted[f"{base} swapped"]))
@@ -100,7 +139,7 @@ def _plants(name: str, first: float, second, figs: dict, key: str, mode: str):
     return out
 
 
-def _check_plants(rows, figs, mode_of):
+def _check_plants(rows, figs, mode_of, edges):
     n = 0
     for r in rows:
         key, name = r["corner"], r["parameter"]
@@ -111,7 +150,7 @@ def _check_plants(rows, figs, mode_of):
         ok, _ = xc.agree(name, f[fig], f[f"xc_{fig}"])
         assert ok, (name, key)
         for label, first, second in _plants(name, f[fig], f[f"xc_{fig}"], figs, key,
-                                            mode_of(fig)):
+                                            mode_of(fig), edges):
             assert not xc.agree(name, first, second)[0], (name, key, label)
             n += 1
     return n
@@ -122,7 +161,9 @@ def _mode_of(fig: str) -> str:
     return head if head in ("cm", "tam", "tim", "vm") else ""
 
 
-def test_planted_error_fails_each_cross_check(gate_check):
-    """Into a copy of the gate's tt figures: each pair's error, each must disagree."""
-    n = _check_plants(_rows_at(gate_check["rows"]), gate_check["figures"], _mode_of)
+def test_planted_error_fails_each_cross_check(gate_check, edge_errors):
+    """Into a copy of the gate's tt figures: each pair's error, each must disagree (the edge
+    rows' errors measured in decks of their own, edge_errors)."""
+    n = _check_plants(_rows_at(gate_check["rows"]), gate_check["figures"], _mode_of,
+                      edge_errors)
     assert n >= len([r for r in _rows_at(gate_check["rows"]) if r["crosscheck"]]), n

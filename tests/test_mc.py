@@ -2,7 +2,8 @@
 new numbers per seed, arguments validated, and a bad slave caught at the gate's locked bias."""
 import pytest
 
-from filtertune import check, cli, design, kit, mc, spec
+from conftest import apply_fault
+from filtertune import check, cli, design, filter as flt, kit, mc, spec
 from filtertune.pll import loop_bench
 
 pytestmark = pytest.mark.sim
@@ -13,7 +14,7 @@ def pd_vc(tmp_path_factory):
     """The default master-slave pair and the control voltage that biases the slave at the
     design's 100 uA at tt (a point of the loop's range; the check runs it at the locked one)."""
     d = design.FilterDesign()
-    pd = check._pll_design(d, None)
+    pd = check.pll_design(d)
     return pd, loop_bench.vc_for(pd, "tt", tmp_path_factory.mktemp("vc"), d.ib_ua)
 
 
@@ -45,17 +46,19 @@ MC_FAULT_CORNER = "fs_125_3v6_ch_rn"
 
 
 def test_planted_fault_missized_slave_ota_fails_mc_row(gate_check, tmp_path):
-    """The slave's OTA pair at 40 % width (tests/cases/fault_slave_ota.yaml) at the gate's lock
-    at MC_FAULT_CORNER: the Monte Carlo row fails, where the gate's own run of the good pair at
-    the same control voltage is in spec; its mismatch-free error e0 is the slave bench's error
-    there (the same AC figure, another deck and resolution)."""
-    d = design.load("tests/cases/fault_slave_ota.yaml")
-    slave = design.load_slave("tests/cases/fault_slave_ota.yaml")
+    """The slave's OTA pair at 40 % width (tests/faults/slave_ota_narrow.patch, applied to the
+    slave's part of a copy of the Monte Carlo's netlist) at the gate's lock at
+    MC_FAULT_CORNER: the Monte Carlo row fails, where the gate's own run of the good pair at
+    the same control voltage is in spec; its mismatch-free error e0 is the slave bench's
+    error there (the same AC figure, another deck and resolution)."""
+    pd = check.pll_design(design.load("configs/default.yaml"))
     key = f"{MC_FAULT_CORNER}@lock"
     lock = gate_check["figures"][key]
     assert spec.judge("slave_master_mc", key, lock).status == "pass", lock["slave_master_mc"]
     assert lock["mc_e0"] == pytest.approx(
         gate_check["figures"][MC_FAULT_CORNER]["slave_master_error"], abs=0.2)
-    r = mc.run(check._pll_design(d, slave), kit.corner(MC_FAULT_CORNER), tmp_path,
-               lock["mc_vc"], 6, 1)
+    good, slave = mc.dut_netlist(pd), flt.netlist(pd.slave)
+    assert good.count(slave) == 1
+    bad = good.replace(slave, apply_fault("slave_ota_narrow", slave))
+    r = mc.run(pd, kit.corner(MC_FAULT_CORNER), tmp_path, lock["mc_vc"], 6, 1, dut=bad)
     assert spec.judge("slave_master_mc", key, r).status == "fail", r["slave_master_mc"]

@@ -1,17 +1,15 @@
 """Closed-loop PLL tests: design validation, kit-only netlists, the PLL rows of the gate's
 check at every sign-off corner, the lock criterion just past its band, planted faults
 (mis-sized slave OTA pair -> slave_master_error; charge-pump mirror 20 % off -> cp_mismatch)."""
-from dataclasses import replace
-
 import math
 
 import numpy as np
 import pytest
 
 from conftest import apply_fault, failing_rows, listed
-from filtertune import kit, spec
+from filtertune import filter as flt, kit, spec
 from filtertune.check import PLL_FIGURES
-from filtertune.design import DesignError, Dev
+from filtertune.design import DesignError
 from filtertune.pll import blocks, loop_bench, top, vco
 from filtertune.pll.design import PLLDesign
 
@@ -102,12 +100,15 @@ def test_planted_fault_slip_after_lock_is_no_lock():
 
 @pytest.mark.sim
 def test_planted_slave_ota_fault_fails_slave_master_error(gate_check, tmp_path):
-    """The slave's pair at 40 % width (tests/cases/fault_slave_ota.yaml). The master loop
-    is the good one, so the slave is re-biased at the locked VC of the gate's tt lock."""
+    """The slave's pair at 40 % width (tests/faults/slave_ota_narrow.patch, applied to the
+    slave's part of a copy of the slave bench's netlist). The master loop is the good one, so
+    the slave is re-biased at the locked VC of the gate's tt lock."""
     pd = PLLDesign()
-    bad = pd.slave.with_(sizes=replace(pd.slave.sizes, ota_in=Dev(24.0, 1.0, 4)))
+    good, slave = top.netlist(pd, with_pll=False), flt.netlist(pd.slave)
+    assert good.count(slave) == 1
+    bad = good.replace(slave, apply_fault("slave_ota_narrow", slave))
     vc = gate_check["figures"]["tt"]["vc_locked"]
-    r = loop_bench.slave_f0(pd.with_(slave=bad), vc, "tt", tmp_path / "fault_slave", short=True)
+    r = loop_bench.slave_f0(pd, vc, "tt", tmp_path / "fault_slave", short=True, netlist=bad)
     assert _fails("slave_master_error", r["error_pct"]), r
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from filtertune import signoff, spec, unmet
+from filtertune import design, signoff, spec, unmet
 from filtertune.pll import loop_bench
 
 
@@ -131,6 +131,71 @@ def test_capacitance_of_a_net_the_extraction_lost_fails():
         signoff.node_cap_ff(text.replace("CZ", "a_12_34#"), "CZ")
     with pytest.raises(RuntimeError, match="no capacitor"):
         signoff.node_cap_ff("", "CZ")
+
+
+def _extracted(ports: str) -> str:
+    return (f".subckt eff1 {ports}\nC0 CZ VSS 10f\n.ends eff1\n")
+
+
+@pytest.mark.parametrize("garble", ["good", "missing", "no cell", "a port lost", "a port more"])
+def test_extracted_netlist_of_another_cell_or_other_ports_fails(tmp_path, garble):
+    """The RC netlist wrapped for the benches: it must hold the design's cell with exactly
+    the schematic's ports (in any order: the wrapper maps them by name)."""
+    from filtertune import signoff_flow
+    from filtertune.layout import block
+    d = design.FilterDesign()
+    ports = block.ports(d)
+    path = tmp_path / "eff1.rc.spice"
+    text = {"good": _extracted(" ".join(reversed(ports))),
+            "no cell": _extracted(" ".join(ports)).replace("eff1", "other"),
+            "a port lost": _extracted(" ".join(ports[:-1])),
+            "a port more": _extracted(" ".join(ports + ["XP"]))}.get(garble)
+    if text is not None:
+        path.write_text(text)
+    if garble == "good":
+        assert f"Xext {' '.join(reversed(ports))} eff1_ext" in signoff_flow.wrap_extracted(path, d)
+        return
+    with pytest.raises((OSError, RuntimeError), match="eff1"):
+        signoff_flow.wrap_extracted(path, d)
+
+
+# ------------------------------------------------------------------ simulator logs
+
+THD_LOG = "THDAMP 1e-06\n THD:  0.0859 %\nTHDAMP 2e-06\n THD:  0.17 %\n"
+
+
+@pytest.mark.parametrize("garble", ["good", "empty", "a result lost", "not a number", "nan"])
+def test_thd_log_missing_or_garbled_fails(garble):
+    from filtertune import filter_bench, ngspice
+    log = {"good": THD_LOG, "empty": "", "a result lost": THD_LOG.replace(" THD:  0.17 %\n", ""),
+           "not a number": THD_LOG.replace("0.17", "abc"),
+           "nan": THD_LOG.replace("0.17", "nan")}[garble]
+    if garble == "good":
+        assert filter_bench.parse_thd(log, "thd.cir") == [(1e-6, 0.0859), (2e-6, 0.17)]
+        return
+    with pytest.raises(ngspice.SimError, match="thd.cir"):
+        filter_bench.parse_thd(log, "thd.cir")
+
+
+MC_LOG = "MCNOM 8e6 8.1e6 7.9e6\nMCRUN 0 8e6 8.1e6 7.9e6\nMCRUN 1 8.01e6 8.1e6 7.92e6\n"
+
+
+@pytest.mark.parametrize("garble", ["good", "empty", "a sample lost", "no nominal",
+                                    "not a number", "zero", "out of order"])
+def test_monte_carlo_log_missing_or_garbled_fails(garble):
+    from filtertune import mc, ngspice
+    log = {"good": MC_LOG, "empty": "",
+           "a sample lost": MC_LOG.replace("MCRUN 1 8.01e6 8.1e6 7.92e6\n", ""),
+           "no nominal": MC_LOG.replace("MCNOM 8e6 8.1e6 7.9e6\n", ""),
+           "not a number": MC_LOG.replace("7.92e6", "7.92e6x"),
+           "zero": MC_LOG.replace("7.92e6", "0"),
+           "out of order": MC_LOG.replace("MCRUN 1", "MCRUN 0")}[garble]
+    if garble == "good":
+        assert mc.parse(log, 2, "mc.cir") == ((8e6, 8.1e6, 7.9e6),
+                                              [(0, 8e6, 8.1e6, 7.9e6), (1, 8.01e6, 8.1e6, 7.92e6)])
+        return
+    with pytest.raises(ngspice.SimError, match="mc.cir"):
+        mc.parse(log, 2, "mc.cir")
 
 
 # ------------------------------------------------------------------ the project's own tables
@@ -284,11 +349,41 @@ def test_a_fault_patch_that_does_not_apply_fails(tmp_path, monkeypatch):
 
 
 def test_no_planted_fault_switch_in_the_product():
-    """Faults live in tests/faults/ as patches, never as switches of the product (issue 24:
-    the charge pump's mirror_error; the rest of that list is an item of the unmet list)."""
+    """Faults live in tests/faults/ as patches applied to copies, never as switches of the
+    product (issue 24: the charge pump's mirror_error, the layout's draw_w, the cross-check's
+    planted readings): no such name in the package."""
     import re
     root = Path(__file__).resolve().parents[1] / "filtertune"
     hits = [f"{p.relative_to(root)}:{n}" for p in root.rglob("*.py")
             for n, ln in enumerate(p.read_text().splitlines(), 1)
-            if re.search(r"mirror_error", ln)]
+            if re.search(r"draw_w|mirror_error|planted", ln)]
     assert hits == []
+
+
+def test_every_fault_patch_says_it_is_a_deliberate_test_bug():
+    """Each patch under tests/faults/ opens with the test-bug header and says what it breaks."""
+    faults = sorted((Path(__file__).resolve().parent / "faults").glob("*.patch"))
+    assert faults
+    for f in faults:
+        head = f.read_text().splitlines()[0]
+        assert head.startswith("# DELIBERATE TEST BUG"), f.name
+
+
+def test_a_design_file_with_a_slave_section_is_refused(tmp_path):
+    """The loop's slave is a replica of the section: a `slave:` section beside `filter:`
+    (read as the slave's own sizes until issue 24) is an error naming it, not ignored."""
+    path = tmp_path / "d.yaml"
+    path.write_text("filter:\n  name: eff1\nslave:\n  sizes:\n    ota_in: {w: 24.0, l: 1.0, nf: 4}\n")
+    with pytest.raises(design.DesignError, match="slave"):
+        design.load(path)
+
+
+def test_a_loop_whose_slave_is_not_the_section_is_refused():
+    """PLLDesign takes a slave only as the section itself, renamed."""
+    from dataclasses import replace
+    from filtertune.pll.design import PLLDesign
+    pd = PLLDesign()
+    bad = pd.slave.with_(sizes=replace(pd.slave.sizes, ota_in=design.Dev(24.0, 1.0, 4)))
+    with pytest.raises(design.DesignError, match="slave"):
+        pd.with_(slave=bad)
+    assert pd.with_(slave=pd.section.with_(name="other")).slave.name == "other"

@@ -264,7 +264,7 @@ def _isolated(f: Fet) -> bool:
     return f.kind == "n" and f.b != "VSS"
 
 
-def _draw_fet(ly: kdb.Layout, f: Fet, cell_name: str, supply: str, w_draw: float | None = None,
+def _draw_fet(ly: kdb.Layout, f: Fet, cell_name: str, supply: str,
               signal_nodes: tuple[str, ...] = ()):
     """The device cell with its access via stacks and straps (cell coordinates).
 
@@ -279,14 +279,13 @@ def _draw_fet(ly: kdb.Layout, f: Fet, cell_name: str, supply: str, w_draw: float
         raise Unsupported(f"{f.name}: body {f.b} is neither the row supply {supply} nor the "
                           f"source {f.s}; only a body on the source can be drawn (own ring)")
     c = ly.create_cell(cell_name)
-    w = f.w if w_draw is None else w_draw
     # Less capacitance on signal nodes: a ring on a body that is not a supply keeps met1 only
     # on its strapped side; a drain on a resistor's signal node gets bare strips when it is a
     # current-source output (strip resistance in series with a high impedance). A source (the
     # X followers) or an active resistor keeps its met1: there the strip resistance adds to R
     # (measured on TAM: -0.2 dB HP gain at ss_hot with bare follower sources).
     bare = "d" if f.d in signal_nodes and f.b in SUPPLIES else ""
-    p = D.fet(c, f.kind, w, f.l, f.nf, f.m, light_ring=f.b not in SUPPLIES, bare=bare)
+    p = D.fet(c, f.kind, f.w, f.l, f.nf, f.m, light_ring=f.b not in SUPPLIES, bare=bare)
     iso = D.isolate(c) if _isolated(f) else None
     top_metal = "met2" if f.kind == "n" else "met4"
     acc = {}
@@ -407,23 +406,17 @@ def _cluster(fets: list[Fet], gid: dict[str, object]) -> list[Fet]:
     return out + home + [f for f in fets if f not in out and f not in home]
 
 
-def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = None) -> Block:
-    """Generate the layout of `d` into a fresh klayout Layout (top cell d.name, flattened).
-
-    draw_w maps an instance base name to a drawn width (um) different from the netlist:
-    used only to plant a mis-sized device in tests."""
+def build(d: FilterDesign, k_pairs: int | None = None) -> Block:
+    """Generate the layout of `d` into a fresh klayout Layout (top cell d.name, flattened)."""
     fets, mims = devices_of(d)
     fets = _pairs(fets)
     grp = groups(d)
     gid = {f.name: grp[f.a.name if isinstance(f, PairFet) else f.name] for f in fets}
     fets = _cluster(fets, gid)
-    unknown = set(draw_w or {}) - {f.name for f in fets if not isinstance(f, PairFet)}
-    if unknown:
-        raise ValueError(f"draw_w names no single-cell device: {', '.join(sorted(unknown))}")
     if k_pairs is None:
         best = None
         for k in (1, 2, 3, 4):
-            b = build(d, k, draw_w)
+            b = build(d, k)
             w, h = b.bbox_um
             score = w * h * (1 + 0.15 * abs(math.log(w / h)))
             if best is None or score < best[0]:
@@ -440,10 +433,8 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
     sig = tuple(_signal_nodes(fets))
     for f in fets:
         supply = "VSS" if f.kind == "n" else "VDD"
-        w = (draw_w or {}).get(f.name)
         cells[f.name] = (_draw_pair(ly, f, f"{d.name}_{f.name[1:]}") if isinstance(f, PairFet)
-                         else _draw_fet(ly, f, f"{d.name}_{f.name[1:]}", supply, w,
-                                        sig))
+                         else _draw_fet(ly, f, f"{d.name}_{f.name[1:]}", supply, sig))
     gap = lambda f: P_GAP if f.kind == "p" else ISO_GAP if _isolated(f) else N_GAP
     n_rows, p_rows = _partition(fets, {f.name: cells[f.name][0].bbox().width() + gap(f)
                                        for f in fets}, gid, k_pairs)
@@ -711,10 +702,10 @@ def build(d: FilterDesign, k_pairs: int | None = None, draw_w: dict | None = Non
     return blk
 
 
-def write_gds(d: FilterDesign, out_dir, k_pairs: int | None = None, draw_w=None) -> Path:
+def write_gds(d: FilterDesign, out_dir, k_pairs: int | None = None) -> Path:
     out = Path(out_dir)
     out.mkdir(parents=True, exist_ok=True)
-    blk = build(d, k_pairs, draw_w)
+    blk = build(d, k_pairs)
     gds = out / f"{d.name}.gds"
     blk.layout.write(str(gds))
     return gds

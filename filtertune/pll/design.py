@@ -22,7 +22,8 @@ class PLLDesign:
     """Reference, loop and master/slave bias of the tuning PLL.
 
     section: the FilterDesign of the two master VCO sections (CM mode).
-    slave:   the slave section (default: the section, renamed <name>_slave).
+    slave:   the slave section: the section itself, renamed (default <name>_slave). The
+             master is the slave's replica; a slave of other sizes is refused.
     split_master / split_slave: PMOS units of the bias splitter per master section and for
              the slave (their ratio is the master/slave mirror ratio; 16/16 = 1; 20/16:
              the ring runs slow by the inverting stage's lag, docs/pll_design.md).
@@ -76,6 +77,8 @@ class PLLDesign:
             _check(d.mode == "CM", f"{f}.mode", d.mode, "CM (current-mode AP section)")
         _check(self.slave.name != self.section.name, "slave.name", self.slave.name,
                f"a name other than the section's ({self.section.name})")
+        _check(self.slave.with_(name=self.section.name) == self.section, "slave",
+               self.slave.name, f"the section {self.section.name} itself, renamed (a replica)")
 
     @property
     def ms_ratio(self) -> float:

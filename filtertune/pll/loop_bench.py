@@ -239,10 +239,12 @@ def lock(pd: PLLDesign, corner, run_dir: Path, short: bool = True,
 
 
 # --------------------------------------------------------------------------------------
-def slave_f0(pd: PLLDesign, vc: float, corner, run_dir: Path, short: bool = True) -> dict:
+def slave_f0(pd: PLLDesign, vc: float, corner, run_dir: Path, short: bool = True,
+             netlist: str | None = None) -> dict:
     """AC of the slave section biased through the same bias block at the locked VC:
     f0 where its AP phase is -90 deg (filter_bench.ap_phase), and the slave's bias current
-    there (the bias the loop runs the slave at)."""
+    there (the bias the loop runs the slave at). netlist: the circuit to bench (default:
+    pd's own, top.netlist without the loop)."""
     cor = _corner(corner)
     run_dir = Path(run_dir)
     vcm = cor.vdd / 2
@@ -256,7 +258,7 @@ def slave_f0(pd: PLLDesign, vc: float, corner, run_dir: Path, short: bool = True
     ctl = "\n".join(["op", "let ibslave = i(vibs)", "print ibslave",
                      f"ac dec {ppd} 100k 100Meg", *ap_phase("-i(vap)", "CM", "p"),
                      "meas ac fs when p=$&pt"])
-    deck = _deck(run_dir, "slave", cor, top.netlist(pd, with_pll=False), body, ctl)
+    deck = _deck(run_dir, "slave", cor, netlist or top.netlist(pd, with_pll=False), body, ctl)
     res, rt = _run(deck)
     return dict(corner=cor.name, f0_slave=res["fs"], ib_slave=res["ibslave"],
                 error_pct=100 * (res["fs"] * pd.divider / pd.f_ref_hz - 1), runtime_s=rt)

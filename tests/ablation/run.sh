@@ -11,7 +11,7 @@ rm -rf "$OUT" && mkdir -p "$OUT"
 # name | file | sed expression that removes the check | test that must now fail
 CASES=(
 "lvs_property|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = verdict.startswith(\"Circuits match uniquely\")/|tests/test_block_signoff.py::test_planted_mis_sized_key_device_is_a_property_error"
-"lvs_property_just_past|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = verdict.startswith(\"Circuits match uniquely\")/|tests/test_block_signoff.py::test_just_past_lvs_property_tolerance_on_key_device[1.1-True]"
+"lvs_property_just_past|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = verdict.startswith(\"Circuits match uniquely\")/|tests/test_block_signoff.py::test_just_past_lvs_property_tolerance_on_key_device[lvs_mzppp_w_past-True]"
 "lvs_short|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = True/|tests/test_block_signoff.py::test_planted_short_between_two_nets_fails_lvs"
 "lvs_open|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = True/|tests/test_block_signoff.py::test_planted_open_trunk_fails_lvs"
 "lvs_pins|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = True/|tests/test_block_signoff.py::test_planted_pin_swap_fails_lvs"
@@ -27,6 +27,7 @@ CASES=(
 "row_slave_master_error|spec/datasheet.yaml|/^  slave_master_error:/,/spec:/s/spec: .*/spec: {}/|tests/test_pll_loop.py::test_planted_slave_ota_fault_fails_slave_master_error"
 "row_cp_mismatch|spec/datasheet.yaml|/^  cp_mismatch:/,/spec:/s/spec: .*/spec: {}/|tests/test_pll_loop.py::test_planted_cp_mirror_fault_fails_cp_mismatch"
 )
+bad=0
 for c in "${CASES[@]}"; do
   IFS='|' read -r name file expr test <<<"$c"
   w="$OUT/$name"
@@ -34,12 +35,22 @@ for c in "${CASES[@]}"; do
   before=$(md5sum "$w/$file")
   sed -i "$expr" "$w/$file"
   if [ "$before" = "$(md5sum "$w/$file")" ]; then
-    echo "$name: ABLATION DID NOT APPLY ($file)"; continue
+    # a removal that did not apply removed nothing: never a fault let through
+    echo "$name: ABLATION DID NOT APPLY ($file)"; bad=1
+    git -C "$ROOT" worktree remove --force "$w"; continue
   fi
-  if (cd "$w" && PYTHONPATH="$w" CI= python3 -m pytest -q -p no:cacheprovider "$test" > "$OUT/$name.log" 2>&1); then
-    echo "$name: fault still caught (another check caught it)"
-  else
+  # CI=true: a missing tool fails the test instead of skipping it, so a skip never reads
+  # as a fault let through
+  (cd "$w" && PYTHONPATH="$w" CI=true python3 -m pytest -q -rs -p no:cacheprovider "$test" \
+     > "$OUT/$name.log" 2>&1)
+  rc=$?
+  if [ $rc -eq 0 ]; then
+    echo "$name: fault still caught (another check caught it)"; bad=1
+  elif grep -qE "^(FAILED|ERROR) " "$OUT/$name.log" && ! grep -q "missing under CI=true" "$OUT/$name.log"; then
     echo "$name: fault let through"
+  else
+    echo "$name: NOT RUN (exit $rc, see $OUT/$name.log)"; bad=1
   fi
   git -C "$ROOT" worktree remove --force "$w"
 done
+exit $bad

@@ -130,8 +130,8 @@ progress and one table, writes `results.json` (per row: parameter, corner, value
 row's description, status) and `figures.json`, and exits 1 when any measured figure fails its limit or its
 cross-check disagrees, 3 when every measured row passes but a row was not measured (pending, or
 not run: `--no-pll`, or `filtertune sweep`, which runs no PLL per instance), 2 on a bad
-input or a missing tool. A design file may carry a `slave:` section of field overrides for the
-slave section of the master-slave pair (used by the planted fault below).
+input or a missing tool. The loop's slave is the section itself (a replica): a design file
+with a section beside `filter:` (such as the `slave:` overrides read until issue 24) is refused.
 
 A design is a YAML file of the `FilterDesign` dataclass (`filtertune/design.py`): `c_pf`,
 `ib_ua`, `mode`, `mirrors` (X-to-Z copies, OTA output mirror, bias ratios) and `sizes` (one
@@ -197,28 +197,32 @@ which git ignores.
 
 ## Planted faults
 
-Each check is shown to fail on a fault planted in a copy of a design; the tests run them, and
-each fault test also asserts that no other check catches its fault (the layout faults are
-DRC-clean when LVS must catch them and LVS-clean when DRC must; the filter faults fail exactly
-one spec row). `tests/ablation/run.sh` (not in CI; each case runs one fault test, 1 to 21 s here) removes each check in a git
-worktree and runs its fault test: every line must read "fault let through".
+Each check is shown to fail on a fault planted in a copy of a design: a patch under
+`tests/faults/` (its first line says it is a deliberate test bug and what it breaks) that
+`tests/conftest.py` `apply_fault` applies to a copy of a generated netlist, asserting every hunk
+applied; a layout fault edits a copy of the GDS in the test. No fault is a switch of the
+product (`tests/test_readers.py` greps the package). The layout faults that LVS must catch are
+DRC-clean; the netlist-side damages leave the layout as drawn. `tests/ablation/run.sh` (not in
+CI, and not run for this commit: an item of the unmet list) removes each check in a git
+worktree and runs its fault test: every line must read "fault let through"; a removal that
+does not apply or a test that does not run fails it.
 
 | fault | test | check that must catch it | removed in the ablation |
 |---|---|---|---|
-| slave OTA input pair mis-sized (40 %) | `tests/test_mc.py` (`tests/cases/fault_slave_ota.yaml`) | spec row `slave_master_mc` (Monte Carlo) at fs_125_3v6_ch_rn's lock, where the good pair passes (2.42 %) | row limit |
-| slave OTA input pair mis-sized (40 %), slave biased at the locked VC | `tests/test_pll_loop.py` | spec row `slave_master_error` | row limit |
+| slave OTA input pair at 40 % width, a patch to the slave's part of a copy of the Monte Carlo's netlist (`tests/faults/slave_ota_narrow.patch`) | `tests/test_mc.py` | spec row `slave_master_mc` (Monte Carlo) at fs_125_3v6_ch_rn's lock, where the good pair passes | row limit |
+| the same patch to a copy of the slave bench's netlist, slave biased at the locked VC | `tests/test_pll_loop.py` | spec row `slave_master_error` | row limit |
 | charge-pump UP mirror 20 % wide, a patch to a copy of the generated netlist (`tests/faults/cp_up_mirror_wide.patch`) | `tests/test_pll_loop.py`, `tests/test_pll_blocks.py` | spec row `cp_mismatch`, block limit `cp_mid_mismatch` | row limit |
-| key device (ZP+ copy MZPPP, sets alpha_P) drawn 10 % narrow | `tests/test_block_signoff.py` | netgen LVS property comparison | property errors ignored |
+| key device (ZP+ copy MZPPP, sets alpha_P) 10 % narrow in a copy of the LVS schematic (`tests/faults/lvs_mzppp_narrow.patch`) | `tests/test_block_signoff.py` | netgen LVS property comparison | property errors ignored |
 | two trunks shorted by a met3 bar | `tests/test_block_signoff.py` | netgen LVS | LVS verdict forced clean |
 | an internal trunk cut | `tests/test_block_signoff.py` | netgen LVS | LVS verdict forced clean |
 | internal-net labels deleted (Magic then drops the nets' lumped capacitance) | `tests/test_block_signoff.py` | gate `cz_cap`: capacitor node carries >= 100 fF after R+C extraction (49 fF unlabelled, 160 fF labelled) | limit set to 0 |
-| MZPPP drawn 1.1 x netgen's W tolerance narrow (0.9 x passes) | `tests/test_block_signoff.py` | netgen property tolerance of the kit's setup (1 %; a 5 nm step of W or L is below it on every device here) | property errors ignored |
+| MZPPP's units one 5 nm step past netgen's W tolerance in a copy of the LVS schematic (w 4 -> 3.96 um, 1.005 %; one step inside, 3.965 um, 0.88 %, passes LVS whole) (`tests/faults/lvs_mzppp_w_past.patch`, `lvs_mzppp_w_inside.patch`) | `tests/test_block_signoff.py` | netgen property tolerance of the kit's setup (1 % of the mean of the two widths) | property errors ignored |
 | HP and LP pin labels swapped | `tests/test_block_signoff.py` | netgen LVS (pin matching) | LVS verdict forced clean |
 | met2 bars 0.135 um apart (one grid step under m2.2; 0.14 passes) | `tests/test_layout_devices.py` | gates `drc_magic`, `drc_klayout` (one violation each) | each gate forced to pass |
 | one DRC error on a deck, an LVS mismatch, CZ 0.1 % under its minimum | `tests/test_block_signoff.py` | `signoff_flow.gates` | |
 | the last VCO period 0.1 % of the band outside it, on each side | `tests/test_pll_loop.py` | lock criterion `loop_bench.lock_time` (gate `lock_band`) | last period not checked |
 | one period slips just out of the band after the loop has held it | `tests/test_pll_loop.py` | lock criterion: no lock | |
-| each figure doubled, its sign or edge swapped, the band's minimum for its maximum, another Monte Carlo sample, planted into a copy of the tt figures | `tests/test_crosscheck.py` | the figure's cross-check (`crosscheck.agree`) | |
+| each figure doubled, its sign or edge swapped, the band's minimum for its maximum, another Monte Carlo sample, planted into a copy of the tt figures (the edge rows' second measurements at the doubled and swapped edges from transient decks of the test's own) | `tests/test_crosscheck.py` | the figure's cross-check (`crosscheck.agree`) | |
 | every limit of `parameters` (at each instance scale), `gates`, `blocks`: 0.1 % past it | `tests/test_spec.py` | `spec.judge`, `spec.passes` | |
 | a corner field edited in a copy of the spec against the decks written | `tests/test_corners.py` | deck-to-spec comparison | |
 | a failing row left out of the unmet list, a listed row that passes | `tests/test_unmet.py` | unmet-list comparison | |

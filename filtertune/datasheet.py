@@ -161,8 +161,20 @@ def _tables(rows: list[dict], post: list[dict] | None = None) -> list[str]:
     return out
 
 
+def _limits(r: dict) -> str:
+    """A row's own limits as a designer reads them: 'min .. max', '>= min' or '<= max'."""
+    fmt = lambda v: f"{v:.4g}"
+    if r["min"] is not None and r["max"] is not None:
+        return f"{fmt(r['min'])} .. {fmt(r['max'])}"
+    return f">= {fmt(r['min'])}" if r["min"] is not None else f"<= {fmt(r['max'])}"
+
+
 def _table(rows: list[dict], post: list[dict] | None = None) -> list[str]:
-    """Spec rows per corner; with post (signoff.json rows), a post-layout column per corner."""
+    """Spec rows per corner; with post (signoff.json rows), a post-layout column per corner.
+    Where a parameter's limits differ between its cells (limits that scale with each lock
+    point's own bias), the min and max columns read "per cell" and every cell carries its own
+    limits beside its verdict (issue 37: a single printed maximum of 0.7928 mA stood over a
+    cell reading 1.668 (pass), judged against its own 1.683)."""
     corners = list(dict.fromkeys(r["corner"] for r in rows))
     params = list(dict.fromkeys(r["parameter"] for r in rows))
     by = {(r["parameter"], r["corner"]): r for r in rows}
@@ -173,14 +185,20 @@ def _table(rows: list[dict], post: list[dict] | None = None) -> list[str]:
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     fmt = lambda v: "" if v is None else f"{v:.4g}"
     for p in params:
-        any_r = next(by[(p, c)] for c in corners if (p, c) in by)
+        mine = [src[(p, c)] for c, src in cols if (p, c) in src]
+        any_r = mine[0]
+        one = len({(r["min"], r["max"]) for r in mine}) == 1
         cells = []
         for c, src in cols:
             r = src.get((p, c))
-            cells.append("" if r is None else
-                         (r["status"] if r["value"] is None else f"{fmt(r['value'])} ({r['status']})"))
-        lines.append("| " + " | ".join([p, any_r["unit"], fmt(any_r["min"]), fmt(any_r["max"]),
-                                        fmt(any_r["hand"]), *cells]) + " |")
+            if r is None:
+                cells.append("")
+                continue
+            verdict = r["status"] if one else f"{r['status']}; {_limits(r)}"
+            cells.append(verdict if r["value"] is None else f"{fmt(r['value'])} ({verdict})")
+        lo, hi = (fmt(any_r["min"]), fmt(any_r["max"])) if one else ("per cell", "per cell")
+        lines.append("| " + " | ".join([p, any_r["unit"], lo, hi, fmt(any_r["hand"]), *cells])
+                     + " |")
     return lines
 
 

@@ -197,6 +197,20 @@ def _stats(xs: list[float]) -> tuple[float, float]:
     return mu, math.sqrt(sum((x - mu) ** 2 for x in xs) / (len(xs) - 1))
 
 
+def _draws(deck: Path, n: int) -> list[float]:
+    """The samples 1 .. n a mismatch deck echoed (sample<i> = value), each drawn with seed i
+    (seed<i> = the seed ngspice held) and each a new draw (ngspice.check_draws). The seeds
+    stay below 1e6, where `$&i` prints whole."""
+    out = ngspice.run(deck)
+    try:
+        held = [out[f"seed{k}"] for k in range(1, n + 1)]
+        xs = [out[f"sample{k}"] for k in range(1, n + 1)]
+    except KeyError as e:
+        raise ngspice.SimError(f"{deck}: sample or seed {e} not echoed") from None
+    ngspice.check_draws(deck, list(range(1, n + 1)), held, xs)
+    return xs
+
+
 def mc_vgs(run_dir: Path, kind: str, w: float = 10.0, l: float = 1.0, idrain: float = 10e-6,
            n: int = 100, corner: Corner = MC_CORNER) -> dict[str, float]:
     """Monte Carlo of |Vgs| of one diode-connected FET at a fixed drain current.
@@ -210,11 +224,10 @@ def mc_vgs(run_dir: Path, kind: str, w: float = 10.0, l: float = 1.0, idrain: fl
     body = (fet("m1", "g", "g", "0", "0", kind, w, l) + "\n"
             f"ib 0 g {s * idrain:g}\n")
     ctl = (f"let i = 1\n"
-           f"while i <= {n}\n  setseed $&i\n  reset\n  op\n"
+           f"while i <= {n}\n  setseed $&i\n  echo \"seed$&i = $rndseed\"\n  reset\n  op\n"
            f"  let vv = abs(v(g))\n  echo \"sample$&i = $&vv\"\n"
            f"  let i = i + 1\nend\n")
-    out = ngspice.run(_deck(run_dir, tag, corner, body, ctl))
-    xs = [out[f"sample{k}"] for k in range(1, n + 1)]
+    xs = _draws(_deck(run_dir, tag, corner, body, ctl), n)
     mu, sig = _stats(xs)
     return {"mean": mu, "sigma": sig, "a_single": sig * math.sqrt(w * l),
             "n": n, "distinct": len(set(xs))}
@@ -238,11 +251,11 @@ def mc_mim(run_dir: Path, w: float = 10.0, l: float = 10.0, n: int = 100,
     tag = f"mc_mim_{w:g}x{l:g}"
     body = mim("c1", "t", "b", w, l) + "\nvt t 0 dc 0 ac 1\nvb b 0 0\n"
     ctl = (f"let i = 1\n"
-           f"while i <= {n}\n  setseed $&i\n  reset\n  ac lin 1 1e6 1e6\n"
+           f"while i <= {n}\n  setseed $&i\n  echo \"seed$&i = $rndseed\"\n  reset\n"
+           f"  ac lin 1 1e6 1e6\n"
            f"  let cc = abs(imag(i(vb)))/(2*pi*1e6)\n  echo \"sample$&i = $&cc\"\n"
            f"  let i = i + 1\nend\n")
-    out = ngspice.run(_deck(run_dir, tag, corner, body, ctl))
-    xs = [out[f"sample{k}"] for k in range(1, n + 1)]
+    xs = _draws(_deck(run_dir, tag, corner, body, ctl), n)
     mu, sig = _stats(xs)
     return {"mean": mu, "sigma": sig, "rel": sig / mu, "n": n}
 

@@ -32,16 +32,23 @@ from .kit import Corner, write_dut
 FIGURES = ("slave_master_mc",)   # spec figures this bench measures
 # Sample k of seed S draws with ngspice seed S * SEED_STRIDE + k, so two seeds give disjoint
 # sample sets (seed + k made seeds 1 and 2 share 29 of 30 samples) as long as runs <= stride.
+# ngspice takes seeds 1 .. 2**31 - 1 (`setseed 0` is ignored with a warning): the top seed's
+# last sample, 1 000 000 999, is inside.
 SEED_STRIDE = 1000
-SEED_MAX = 1_000_000
+SEED_MIN, SEED_MAX = 1, 1_000_000
 SECTIONS = ("M1", "M2", "S")     # the VCO's two master sections and the slave
 
 
 def validate(runs: int, seed: int) -> None:
     if not 2 <= runs <= SEED_STRIDE:
         raise DesignError(f"--mc = {runs} is invalid: allowed 2 .. {SEED_STRIDE} samples")
-    if not 0 <= seed <= SEED_MAX:
-        raise DesignError(f"--seed = {seed} is invalid: allowed 0 .. {SEED_MAX}")
+    if not SEED_MIN <= seed <= SEED_MAX:
+        raise DesignError(f"--seed = {seed} is invalid: allowed {SEED_MIN} .. {SEED_MAX}")
+
+
+def seeds(seed: int, samples) -> list[int]:
+    """The ngspice seed of each sample k of `seed`: seed * SEED_STRIDE + k."""
+    return [seed * SEED_STRIDE + k for k in samples]
 
 
 def _ac(tag: str) -> list[str]:
@@ -90,39 +97,48 @@ def nominal_nodes(pd, c: Corner, run_dir: Path, vc: float, dut: str | None = Non
     return ngspice.node_voltages(ngspice.run_log(deck)[1])
 
 
-def deck(pd, c: Corner, vc: float, runs: int, seed: int, nodes: dict[str, float]) -> str:
-    """The Monte Carlo deck; `nodes` (nominal_nodes) are its operating points' nodesets."""
-    lines = _circuit(pd, c, vc, f"Monte Carlo: {runs} samples from seed {seed}") + [
+def deck(pd, c: Corner, vc: float, seed: int, samples, nodes: dict[str, float]) -> str:
+    """The Monte Carlo deck of the given sample numbers of `seed`; `nodes` (nominal_nodes)
+    are its operating points' nodesets. Each sample's ngspice seed is written whole by Python
+    (`foreach` over the words): until issue 37 the deck computed it as a vector and handed
+    `$&s` to setseed, which ngspice prints with six digits, so from seed 1000 on (1e6 and
+    more) every sample read as `setseed 1.218E+06`, that is seed 1: one draw, repeated. Each
+    sample echoes the seed ngspice then holds ($rndseed), which parse() holds against it."""
+    ks = list(samples)
+    lines = _circuit(pd, c, vc, f"Monte Carlo: samples {ks[0]} .. {ks[-1]} of seed {seed}") + [
         f".options reltol={ngspice.RELTOL_FROM_NODESET:g}",
         *(f".nodeset v({n})={v:.6g}" for n, v in sorted(nodes.items()))]
     return "\n".join(lines + [
         ".control", "alterparam MC_MM_SWITCH=0", "reset", *_ac("0"),
         "echo MCNOM $&fM10 $&fM20 $&fS0", "destroy all", "alterparam MC_MM_SWITCH=1",
-        "let k = 0", f"dowhile k < {runs}", f"  let s = {seed * SEED_STRIDE} + k",
-        "  setseed $&s", "  reset", *(f"  {x}" for x in _ac("")),
-        "  echo MCRUN $&k $&fM1 $&fM2 $&fS", "  destroy all", "  let k = k + 1", "end",
+        f"foreach sd {' '.join(map(str, seeds(seed, ks)))}",
+        "  setseed $sd", "  reset", *(f"  {x}" for x in _ac("")),
+        "  echo MCRUN $rndseed $&fM1 $&fM2 $&fS", "  destroy all", "end",
         ".endc", ".end", ""])
 
 
-def parse(log: str, runs: int, where) -> tuple[tuple[float, float, float],
-                                                list[tuple[int, float, float, float]]]:
-    """The mismatch-free (f1, f2, fs) and the samples' (k, f1, f2, fs) a Monte Carlo deck
-    echoed (MCNOM, MCRUN): one of the first, `runs` of the second numbered 0 .. runs-1, every
-    frequency a finite positive number; else SimError naming `where` (the deck)."""
+def parse(log: str, want: list[int], where) -> tuple[tuple[float, float, float],
+                                                     list[tuple[int, float, float, float]]]:
+    """The mismatch-free (f1, f2, fs) and the samples' (seed, f1, f2, fs) a Monte Carlo deck
+    echoed (MCNOM, MCRUN): one of the first; one of the second per seed of `want`, in its
+    order, each echoing the seed ngspice held (a setseed it ignored or read otherwise shows
+    as another); every frequency finite and positive; as many distinct samples as seeds
+    (a draw repeated is no sample). Else SimError naming `where` (the deck)."""
     nom = re.findall(r"^MCNOM (\S+) (\S+) (\S+)\s*$", log, re.M)
     raw = re.findall(r"^MCRUN (\S+) (\S+) (\S+) (\S+)\s*$", log, re.M)
-    if len(nom) != 1 or len(raw) != runs:
+    if len(nom) != 1 or len(raw) != len(want):
         raise ngspice.SimError(f"Monte Carlo: {len(nom)} nominal line(s) and {len(raw)} of "
-                               f"{runs} samples came back ({where})")
+                               f"{len(want)} samples came back ({where})")
     try:
         f0 = tuple(float(x) for x in nom[0])
-        rows = [(int(float(k)), float(a), float(b), float(s)) for k, a, b, s in raw]
+        rows = [(int(k), float(a), float(b), float(s)) for k, a, b, s in raw]
     except ValueError as e:
         raise ngspice.SimError(f"Monte Carlo: a line that is not numbers in {where} ({e})") from None
+    ngspice.check_draws(f"Monte Carlo {where}", want, [r[0] for r in rows],
+                        [r[1:] for r in rows])
     fs = [x for r in rows for x in r[1:]] + list(f0)
-    if [r[0] for r in rows] != list(range(runs)) or not all(0 < x < float("inf") for x in fs):
-        raise ngspice.SimError(f"Monte Carlo: samples out of order or frequencies not finite "
-                               f"and positive in {where}")
+    if not all(0 < x < float("inf") for x in fs):
+        raise ngspice.SimError(f"Monte Carlo: frequencies not finite and positive in {where}")
     return f0, rows
 
 
@@ -137,13 +153,15 @@ def run(pd, c: Corner, run_dir: Path, vc: float, runs: int = 30, seed: int = 1,
     nodes = nominal_nodes(pd, c, run_dir, vc, dut)
     write_dut(run_dir, dut, c.with_mismatch())
     path = run_dir / "mc.cir"
-    path.write_text(deck(pd, c, vc, runs, seed, nodes))
+    path.write_text(deck(pd, c, vc, seed, range(runs), nodes))
     _, log = ngspice.run_log(path)
-    (f1, f2, fs0), rows = parse(log, runs, path)
+    (f1, f2, fs0), rows = parse(log, seeds(seed, range(runs)), path)
     ratio0 = fs0 / (f1 * f2) ** 0.5
     e0 = fs0 * pd.divider / pd.f_ref_hz - 1
     err = [100 * ((1 + e0) * fs / (a * b) ** 0.5 / ratio0 - 1) for _, a, b, fs in rows]
     mean, sd = statistics.fmean(err), statistics.stdev(err)
+    if not sd > 0:
+        raise ngspice.SimError(f"Monte Carlo: sigma {sd} over {runs} samples in {path}")
     return {"mc_runs": runs, "mc_seed": seed, "mc_vc": vc, "mc_ratio0": ratio0,
             "mc_e0": 100 * e0, "mc_mean": mean, "mc_sigma": sd, "mc_worst": max(err, key=abs),
             "slave_master_mc": abs(mean) + 3 * sd,
@@ -160,12 +178,8 @@ def rerun(pd, c: Corner, run_dir: Path, vc: float, seed: int, samples: tuple[int
     for k in samples:
         d = Path(run_dir) / f"sample_{k}"
         write_dut(d, dut_netlist(pd), c.with_mismatch())
-        text = deck(pd, c, vc, 1, seed, nodes)
-        text = text.replace(f"let s = {seed * SEED_STRIDE} + k", f"let s = {seed * SEED_STRIDE + k}")
-        (d / "mc.cir").write_text(text)
+        (d / "mc.cir").write_text(deck(pd, c, vc, seed, (k,), nodes))
         _, log = ngspice.run_log(d / "mc.cir")
-        row = re.findall(r"^MCRUN \S+ (\S+) (\S+) (\S+)", log, re.M)
-        if len(row) != 1:
-            raise ngspice.SimError(f"Monte Carlo sample {k}: no result ({d})")
-        out.append([float(x) for x in row[0]])
+        _, rows = parse(log, seeds(seed, (k,)), d / "mc.cir")
+        out.append(list(rows[0][1:]))
     return out

@@ -83,6 +83,21 @@ def with_saves(text: str) -> str:
 RELTOL_FROM_NODESET = 1e-6
 
 
+def check_draws(where, written: list[int], held: list, samples: list) -> None:
+    """Mismatch samples are what a deck asked for, or SimError naming `where`: ngspice held
+    each seed the deck wrote (each sample echoes $rndseed after its `setseed`: ngspice ignores
+    `setseed 0` and reads a number printed short, `1.218E+06`, as 1), and every sample is a
+    new draw (as many distinct samples as seeds, issue 37)."""
+    got = [int(float(x)) for x in held]
+    if got != list(written):
+        bad = [(w, g) for w, g in zip(written, got) if w != g][:3] or (len(written), len(got))
+        raise SimError(f"{where}: ngspice drew with other seeds than the deck wrote "
+                       f"(written, held: {bad})")
+    distinct = len({tuple(s) if isinstance(s, (list, tuple)) else s for s in samples})
+    if distinct != len(written):
+        raise SimError(f"{where}: {distinct} distinct samples of {len(written)}: a draw repeated")
+
+
 def node_voltages(log: str, prefix: str = "") -> dict[str, float]:
     """The node voltages a deck printed with `print all` after `op` (names lower case, without
     the prefix); device-internal nodes and branch currents (names with '#') left out."""

@@ -1,5 +1,7 @@
 """Master-slave Monte Carlo (the PLL's bias block at a control voltage): reproducible per seed,
 new numbers per seed, arguments validated, and a bad slave caught at the gate's locked bias."""
+import re
+
 import pytest
 
 from conftest import apply_fault
@@ -28,15 +30,63 @@ def test_same_seed_same_numbers_other_seed_other_numbers(tmp_path, pd_vc):
     assert a["mc_ratio0"] == c["mc_ratio0"]               # the mismatch-free ratio is one run
 
 
-@pytest.mark.parametrize("runs, seed", [(1, 1), (mc.SEED_STRIDE + 1, 1), (30, -1)])
+@pytest.mark.parametrize("runs, seed", [(1, 1), (mc.SEED_STRIDE + 1, 1), (30, -1), (30, 0),
+                                        (30, mc.SEED_MAX + 1)])
 def test_bad_monte_carlo_arguments_are_named(tmp_path, capsys, runs, seed):
-    """Runs beyond the seed stride would overlap the next seed's samples: refused up front,
-    before the folder is even read (it holds no design here)."""
+    """Runs beyond the seed stride would overlap the next seed's samples; ngspice takes no
+    seed 0 (`setseed 0` is ignored); one past the top seed: refused up front, before the
+    folder is even read (it holds no design here), and nothing written."""
     with pytest.raises(design.DesignError, match="--mc|--seed"):
         mc.validate(runs, seed)
     assert cli.main(["check", str(tmp_path), "--mc", str(runs), "--seed", str(seed)]) == 2
-    flag = "--seed" if seed < 0 else "--mc"
-    assert f"{flag} = {seed if seed < 0 else runs} is invalid" in capsys.readouterr().err
+    bad_seed = not mc.SEED_MIN <= seed <= mc.SEED_MAX
+    flag = "--seed" if bad_seed else "--mc"
+    assert f"{flag} = {seed if bad_seed else runs} is invalid" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_the_seed_range_ends_are_accepted():
+    for seed in (mc.SEED_MIN, mc.SEED_MAX):
+        mc.validate(30, seed)
+    assert mc.seeds(mc.SEED_MAX, range(mc.SEED_STRIDE))[-1] < 2 ** 31   # ngspice's top seed
+
+
+@pytest.mark.parametrize("seed", [999, 1000, 1218, mc.SEED_MAX])
+def test_every_seed_draws_distinct_samples(tmp_path, pd_vc, seed):
+    """Each side of the old threshold (seed 1000: ngspice seeds of 1e6 and more), the seed of
+    issue 37's finding and the top of the range: three samples, three draws, each with the
+    seed the deck wrote (mc.parse holds the echoed seeds against it). On c22d831's deck every
+    sample of a seed of 1000 or more drew with ngspice seed 1: one draw, sigma 0."""
+    pd, vc = pd_vc
+    r = mc.run(pd, kit.corner("tt"), tmp_path, vc, 3, seed)
+    assert len(set(r["mc_err"])) == 3 and r["mc_sigma"] > 0, r["mc_err"]
+    held = [int(x) for x in re.findall(r"^MCRUN (\d+) ", (tmp_path / "mc.log").read_text(), re.M)]
+    assert held == [seed * mc.SEED_STRIDE + k for k in range(3)]
+
+
+def test_ngspice_substitution_keeps_six_digits(tmp_path):
+    """What a control statement reads from a vector (`$&x`: tran times, measurement windows,
+    `set f0v = "$&f0pred"`) is the vector to six significant digits, 5e-6 of itself: the
+    lock's checks land within 70 ps of 13 us, a phase read at f0v moves by under 1e-3 deg (its
+    cross-check allows 1 deg). A seed of 1e6 or more does not survive it (`1.218E+06` sets
+    seed 1), so every seed is written whole, and `setseed 0` is ignored: the decks' seeds
+    start at 1."""
+    from filtertune import ngspice
+    vals = {"f0": 10873456.789, "tnext": 13.123456789e-6, "lo": 0.4123456789e6,
+            "c": 9.87654321e-12}
+    lines = ["* substitution", "V1 a 0 1", "R1 a 0 1k", ".control", "op",
+             *(f"let {k} = {v!r}" for k, v in vals.items()),
+             *(f'set s{k} = "$&{k}"' for k in vals), *(f"echo sub_{k} = $s{k}" for k in vals),
+             "let s = 1218000 + 3", "setseed $&s", "echo vecseed = $rndseed",
+             "setseed 1218003", "echo wholeseed = $rndseed",
+             "setseed 0", "echo zeroseed = $rndseed", ".endc", ".end", ""]
+    deck = tmp_path / "sub.cir"
+    deck.write_text("\n".join(lines))
+    out = ngspice.run(deck)
+    for k, v in vals.items():
+        assert out[f"sub_{k}"] == pytest.approx(v, rel=5e-6) and out[f"sub_{k}"] != v, k
+    assert out["vecseed"] == 1 and out["wholeseed"] == 1218003
+    assert out["zeroseed"] == 1218003                          # setseed 0: ignored
 
 
 # The planted fault needs a corner where the good pair's Monte Carlo is in spec, or its

@@ -177,25 +177,34 @@ def test_thd_log_missing_or_garbled_fails(garble):
         filter_bench.parse_thd(log, "thd.cir")
 
 
-MC_LOG = "MCNOM 8e6 8.1e6 7.9e6\nMCRUN 0 8e6 8.1e6 7.9e6\nMCRUN 1 8.01e6 8.1e6 7.92e6\n"
+MC_LOG = "MCNOM 8e6 8.1e6 7.9e6\nMCRUN 1000 8e6 8.1e6 7.9e6\nMCRUN 1001 8.01e6 8.1e6 7.92e6\n"
 
 
 @pytest.mark.parametrize("garble", ["good", "empty", "a sample lost", "no nominal",
-                                    "not a number", "zero", "out of order"])
+                                    "not a number", "zero", "out of order", "a seed ignored",
+                                    "a seed read short", "a draw repeated"])
 def test_monte_carlo_log_missing_or_garbled_fails(garble):
+    """The samples must be what the deck asked: one per seed written, each echoing that seed
+    (ngspice ignores `setseed 0` and read `setseed 1.218E+06` as seed 1), every one a new
+    draw (issue 37: 30 copies of one draw read as a sigma of 0)."""
     from filtertune import mc, ngspice
+    second = "MCRUN 1001 8.01e6 8.1e6 7.92e6\n"
     log = {"good": MC_LOG, "empty": "",
-           "a sample lost": MC_LOG.replace("MCRUN 1 8.01e6 8.1e6 7.92e6\n", ""),
+           "a sample lost": MC_LOG.replace(second, ""),
            "no nominal": MC_LOG.replace("MCNOM 8e6 8.1e6 7.9e6\n", ""),
            "not a number": MC_LOG.replace("7.92e6", "7.92e6x"),
            "zero": MC_LOG.replace("7.92e6", "0"),
-           "out of order": MC_LOG.replace("MCRUN 1", "MCRUN 0")}[garble]
+           "out of order": MC_LOG.replace("MCRUN 1000", "MCRUN 1002"),
+           "a seed ignored": MC_LOG.replace("MCRUN 1001", "MCRUN 1000"),
+           "a seed read short": MC_LOG.replace("MCRUN 1001", "MCRUN 1"),
+           "a draw repeated": MC_LOG.replace(second, "MCRUN 1001 8e6 8.1e6 7.9e6\n")}[garble]
+    want = mc.seeds(1, range(2))
     if garble == "good":
-        assert mc.parse(log, 2, "mc.cir") == ((8e6, 8.1e6, 7.9e6),
-                                              [(0, 8e6, 8.1e6, 7.9e6), (1, 8.01e6, 8.1e6, 7.92e6)])
+        assert mc.parse(log, want, "mc.cir") == ((8e6, 8.1e6, 7.9e6), [
+            (1000, 8e6, 8.1e6, 7.9e6), (1001, 8.01e6, 8.1e6, 7.92e6)])
         return
     with pytest.raises(ngspice.SimError, match="mc.cir"):
-        mc.parse(log, 2, "mc.cir")
+        mc.parse(log, want, "mc.cir")
 
 
 # ------------------------------------------------------------------ the project's own tables

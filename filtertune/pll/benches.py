@@ -316,8 +316,10 @@ VDNB DNB 0 {vdd}
                 f"alter @VDN[dc] = {d}\nalter @VDNB[dc] = {u}\n")
 
     ctl = ""
+    seeds = [k + 11 for k in range(n)]
     for k in range(n):   # unrolled: each op makes a new plot, so no loop vectors
-        ctl += (f"setseed {k + 11}\nreset\n" + st(True) + f"op\nlet iu{k} = i(VOUT)\n"
+        ctl += (f"setseed {seeds[k]}\necho \"cpseed{k} = $rndseed\"\nreset\n" + st(True)
+                + f"op\nlet iu{k} = i(VOUT)\n"
                 f"print iu{k}\n" + st(False) + f"op\nlet idn{k} = -i(VOUT)\nprint idn{k}\n"
                 + st(True) + f"op\nlet iuu{k} = i(VOUT)\nprint iuu{k}\n")
     deck = _write(run_dir, "cp_mc", cor, body, ctl)
@@ -325,6 +327,8 @@ VDNB DNB 0 {vdd}
     iu = np.array([res[f"iu{k}"] for k in range(n)])
     idn = np.array([res[f"idn{k}"] for k in range(n)])
     iu2 = np.array([res[f"iuu{k}"] for k in range(n)])
+    ngspice.check_draws(deck, seeds, [res.get(f"cpseed{k}", -1) for k in range(n)],
+                        list(zip(iu, idn)))
     mm = 100 * (iu - idn) / (0.5 * (iu + idn))
     return dict(corner=cor.name, n=n, mean_pct=float(mm.mean()), sigma_pct=float(mm.std(ddof=1)),
                 max_abs_pct=float(np.abs(mm).max()),

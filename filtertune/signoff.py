@@ -201,7 +201,8 @@ class LvsResult:
 
 def netgen_lvs(layout_spice, sch_spice, top: str, sch_top: str | None = None,
                out_dir=None) -> LvsResult:
-    """netgen LVS with the kit setup; ok only on a unique match without property errors."""
+    """netgen LVS with the kit setup; ok only on a unique match without property errors and
+    with the top cell's ports in the schematic's order (port_order)."""
     layout_spice = Path(layout_spice).resolve()
     exe, setup = _tool("netgen"), _kit_file("netgen/sky130A_setup.tcl")
     wd = _workdir(out_dir or layout_spice.parent.parent, "lvs")
@@ -209,7 +210,32 @@ def netgen_lvs(layout_spice, sch_spice, top: str, sch_top: str | None = None,
     text = _run([exe, "-batch", "lvs", f"{layout_spice} {top}",
                  f"{Path(sch_spice).resolve()} {sch_top or top}", str(setup), str(report),
                  "-json"], wd, "netgen.log")
-    return lvs_report(report, wd / "netgen.log", text)
+    r = lvs_report(report, wd / "netgen.log", text)
+    order = port_order(layout_spice, top, Path(sch_spice), sch_top or top)
+    if r.ok and order:
+        return LvsResult(False, order, r.property_errors, report, r.notes + [order])
+    return r
+
+
+def subckt_ports(spice: Path, cell: str) -> list[str]:
+    """The ports of `.subckt cell` in a SPICE file, in order (continuation lines joined)."""
+    text = re.sub(r"\n\+", " ", Path(spice).read_text())
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise RuntimeError(f"no .subckt {cell} in {spice}")
+    return m.group(1).split()
+
+
+def port_order(layout_spice: Path, top: str, sch_spice: Path, sch_top: str) -> str:
+    """'' when the layout's top cell lists its ports in the schematic's order, else what
+    differs. netgen pairs a top cell's pins by name, so two ports swapped in the schematic's
+    .subckt line pass it, while every bench and the PLL connect the section by position
+    (issue 25); the layout's order is the order its pin labels are drawn in (Magic numbers
+    ports as it reads them), which the generator takes from the netlist's .subckt line."""
+    lay, sch = subckt_ports(layout_spice, top), subckt_ports(sch_spice, sch_top)
+    if lay == sch:
+        return ""
+    return f"port order differs: layout {' '.join(lay)}, schematic {' '.join(sch)}"
 
 
 def lvs_report(report: Path, log: Path, text: str = "") -> LvsResult:

@@ -14,6 +14,7 @@ import time
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
+from . import filter as flt
 from . import filter_bench, kit, ngspice, signoff as so, spec
 from .check import bench_plan
 from .design import FilterDesign, limit_scales
@@ -296,7 +297,10 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
     lef = block.write_lef(gds, d.name, out)
     lap("lef", t)
     sch = out / f"{d.name}.lvs.spice"
-    sch.write_text(block.flat_netlist(d))
+    # LVS against the netlist the benches simulate (filter.netlist, hierarchical: netgen
+    # flattens the EXCCTA it has no layout cell for), not block.flat_netlist, the device list
+    # the layout is drawn from: a device lost in that flattening would be missing from both
+    sch.write_text(flt.netlist(d))
 
     res: dict = {"name": d.name, "gds": str(gds), "lef": str(lef),
                  "area_um": [w_um, h_um], "k_pairs": blk.k_pairs}
@@ -325,7 +329,7 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
 
         def lvs():
             sp = so.extract_lvs(gds, d.name, out)
-            return so.netgen_lvs(sp, sch, d.name, out_dir=out)
+            return sp, so.netgen_lvs(sp, sch, d.name, out_dir=out)
         f_lvs = tx.submit(timed, "lvs", lvs)
         f_rc = {s: tx.submit(timed, f"rc_extraction {s}", so.extract_rc, gds, d.name, out,
                              SUPPLY_NETS, s) for s in by_style}
@@ -346,7 +350,7 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
                                           filter_bench.fixed_from(pre[k]), False)
         n_m, msg_m = f_mag.result()
         n_k, msg_k = f_kl.result()
-        lv = f_lvs.result()
+        lvs_layout, lv = f_lvs.result()
         t = time.monotonic()
         pre_figs = {**{c: pre_of(c) for c in corners}, **{k: pre[k] for k in locks}}
         post = {k: post_f[k].result() for k in keys}
@@ -371,6 +375,7 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
     res.update(drc_magic=n_m, drc_klayout=n_k, drc_magic_msgs=msg_m[:50],
                drc_klayout_msgs=msg_k[:50], lvs_ok=lv.ok, lvs_verdict=lv.verdict,
                lvs_property_errors=lv.property_errors, lvs_report=str(lv.report),
+               lvs_layout=str(lvs_layout), lvs_schematic=str(sch),
                cz_ff=cz, extraction=by_style, gates=g,
                pre={k: _strip(pre_figs[k]) for k in keys}, post={k: _strip(post[k]) for k in keys},
                lock_bias_ua=locks,
@@ -398,7 +403,8 @@ def report_md(r: dict, rows) -> str:
         "| check | result |", "|---|---|",
         f"| DRC Magic (drc(full)) | {r['drc_magic']} errors |",
         f"| DRC KLayout sky130A_mr.drc (feol, beol, offgrid; no density) | {r['drc_klayout']} errors |",
-        f"| LVS netgen vs filter.netlist (flattened) | {'clean' if r['lvs_ok'] else 'FAIL'}: "
+        "| LVS netgen vs filter.netlist (the benches' netlist; port order held) | "
+        f"{'clean' if r['lvs_ok'] else 'FAIL'}: "
         f"{r['lvs_verdict']}{' (property errors)' if r['lvs_property_errors'] else ''} |",
         f"| RC extraction (Magic style: corners) | "
         + "; ".join(f"{s}: {', '.join(cs)}, CZ {r['cz_ff'][s]:.0f} fF" for s, cs in r["extraction"].items())

@@ -548,6 +548,16 @@ open:
       section in another mode generate writes pll/NOT_GENERATED.txt and exits 1, and no loop
       biases it
     issue: 18
+  - item: LVS that compares each unit of a matched group (parallel units unmerged)
+    kind: check
+    why: netgen merges parallel devices before its 1 % property check, so one unit of a group
+      of N can be off by about N times the tolerance and pass. Measured on the default section
+      (commit of issue 25, netgen 1.5.321, the kit's setup) one of XMB0's four units written
+      4.0 % wide in a copy of the schematic passes ("Circuits match uniquely", no property
+      error), 4.025 % is caught; the whole device just past 1 % is caught (tests/test_damages.py).
+      Unmerged comparison was not tried (the layout's units are drawn as fingers that netgen
+      also merges, so the schematic and the layout would have to be unmerged alike)
+    issue: 25
   - item: the ablation of the gate's checks run in the gate
     kind: check
     why: tests/ablation/run.sh (a copy per check with that check removed, then the planted-fault

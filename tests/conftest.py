@@ -148,10 +148,14 @@ FAULTS = Path(__file__).resolve().parent / "faults"
 
 
 def apply_fault(name: str, text: str) -> str:
-    """The text with the planted fault tests/faults/<name>.patch applied: a unified diff whose
-    first line says it is a deliberate test bug. Every hunk must apply exactly once (its old
-    lines, context and removed, found once in the text), or the test fails here: a fault that
-    did not apply is never a fault caught."""
+    """The text with the planted fault tests/faults/<name>.patch (a unified diff) or
+    <name>.edit (a short script of edits: `s|pattern|replacement|` lines, Python regular
+    expressions, multi-line mode) applied; its first line says it is a deliberate test bug.
+    Every hunk must apply exactly once (its old lines, context and removed, found once in the
+    text), every edit match exactly once, or the test fails here: a fault that did not apply
+    is never a fault caught."""
+    if (FAULTS / f"{name}.edit").exists():
+        return _apply_edits(name, text)
     lines = (FAULTS / f"{name}.patch").read_text().splitlines()
     assert lines[0].startswith("# DELIBERATE TEST BUG"), f"{name}.patch: no test-bug header"
     hunks, cur = [], None
@@ -174,8 +178,26 @@ def apply_fault(name: str, text: str) -> str:
     return out
 
 
+def _apply_edits(name: str, text: str) -> str:
+    lines = (FAULTS / f"{name}.edit").read_text().splitlines()
+    assert lines[0].startswith("# DELIBERATE TEST BUG"), f"{name}.edit: no test-bug header"
+    edits = [ln for ln in lines if ln and not ln.startswith("#")]
+    assert edits, f"{name}.edit: no edit"
+    out = text
+    for ln in edits:
+        assert ln.startswith("s") and ln.endswith(ln[1]), f"{name}.edit: not s|a|b|: {ln}"
+        _, pat, rep, _ = ln.split(ln[1])
+        n = len(re.findall(pat, out, re.M))
+        assert n == 1, f"{name}.edit does not apply: {pat!r} matches {n} times"
+        out = re.sub(pat, rep, out, flags=re.M)
+    assert out != text, f"{name}.edit changes nothing"
+    return out
+
+
 def fresh_layout(d, out: Path, gds_name: str):
-    """Build d's layout into an emptied folder: (block, GDS path, flat schematic for LVS)."""
+    """Build d's layout into an emptied folder: (block, GDS path, LVS schematic: the netlist
+    the benches simulate, filter.netlist, as the sign-off's)."""
+    from filtertune import filter as flt
     from filtertune.layout import block
     if out.exists():
         shutil.rmtree(out)
@@ -184,7 +206,7 @@ def fresh_layout(d, out: Path, gds_name: str):
     gds = out / gds_name
     blk.layout.write(str(gds))
     sch = out / "sch.spice"
-    sch.write_text(block.flat_netlist(d))
+    sch.write_text(flt.netlist(d))
     return blk, gds, sch
 
 

@@ -77,9 +77,11 @@ def test_nominal_post_layout_rows_in_spec(signed, design):
 
 
 def test_lef_has_every_pin(signed, design):
+    """Every port, in the schematic's .subckt order (the order the layout draws its pin
+    labels, which the extracted netlist shows too: LVS holds it)."""
     lef = Path(signed["lef"]).read_text()
-    for p in block.ports(design):
-        assert f"PIN {p}" in lef, p
+    assert re.findall(r"^\s*PIN (\S+)", lef, re.M) == block.ports(design)
+    assert signoff.subckt_ports(Path(signed["lvs_layout"]), design.name) == block.ports(design)
 
 
 # ---------------------------------------------------------------- planted faults
@@ -125,91 +127,6 @@ def test_planted_mis_sized_key_device_is_a_property_error(design, base, base_lvs
     assert _mzppp_w(bad) == pytest.approx(0.9 * _mzppp_w(good))
     assert not r.ok and r.property_errors and r.verdict.startswith("Circuits match uniquely"), \
         (r.verdict, r.notes)
-
-
-def _trunks_by_channel(blk):
-    out = {}
-    for (k, net), box in blk.trunks.items():
-        out.setdefault(k, []).append((net, box))
-    return out
-
-
-def test_planted_short_between_two_nets_fails_lvs(design, base):
-    """A met3 bar joins two adjacent trunks of different signal nets."""
-    blk, _, sch = base
-    ly, top, gds = _copy(base, "short")
-    pair = None
-    for k, trunks in _trunks_by_channel(blk).items():
-        trunks.sort(key=lambda t: t[1].center().y)
-        for (na, a), (nb, b) in zip(trunks, trunks[1:]):
-            lo, hi = max(a.left, b.left), min(a.right, b.right)
-            if na != nb and hi - lo > 2000 and b.bottom - a.top < 1000:
-                pair = (a, b, lo + 500)
-                break
-        if pair:
-            break
-    assert pair, "no two adjacent trunks to short"
-    a, b, x = pair
-    top.shapes(ly.layer(*L["met3"])).insert(kdb.Box(x, a.bottom, x + 400, b.top))
-    ly.write(str(gds))
-    r = _lvs(gds, design.name, sch)
-    assert not r.ok, r.verdict
-    assert _drc_counts(gds, design.name) == (0, 0)
-
-
-def _via_xs(blk, box) -> list[int]:
-    """x of every via2/via3 landing on a met3 trunk box (the verticals' connections)."""
-    out = []
-    for name in ("via2", "via3"):
-        it = blk.top.begin_shapes_rec(blk.layout.layer(*L[name]))
-        while not it.at_end():
-            b = it.shape().bbox().transformed(it.trans())
-            if box.contains(b.center()):
-                out.append(b.center().x)
-            it.next()
-    return out
-
-
-def test_planted_open_trunk_fails_lvs(design, base):
-    """The met3 trunk of an internal net (no spine, one channel) cut between two of its vias."""
-    blk, _, sch = base
-    ports = set(block.ports(design))
-    cands = [(net, box) for (k, net), box in blk.trunks.items()
-             if net not in ports and net not in blk.spines and box.width() > 6000]
-    assert cands, "no internal trunk to open"
-    net, box = cands[0]
-    # cut in the widest gap between the trunk's vias (a cut over a via would leave the via
-    # without its met3 enclosure, a DRC error, and both sides keep vias: a true open)
-    xs = sorted(_via_xs(blk, box))
-    gap, cx = max((b - a, (a + b) // 2) for a, b in zip(xs, xs[1:]))
-    assert gap > 1200, (net, xs)
-    ly, top, gds = _copy(base, "open")
-    li = ly.layer(*L["met3"])
-    cx = cx // 10 * 10                              # on the 5 nm grid (no off-grid DRC)
-    cut = kdb.Region(kdb.Box(cx - 300, box.bottom - 10, cx + 300, box.top + 10))
-    reg = kdb.Region(top.begin_shapes_rec(li)) - cut
-    top.shapes(li).clear()
-    top.shapes(li).insert(reg)
-    ly.write(str(gds))
-    r = _lvs(gds, design.name, sch)
-    assert not r.ok, (net, r.verdict)
-    assert _drc_counts(gds, design.name) == (0, 0)
-
-
-def test_planted_met2_spacing_below_rule_both_decks(design, base):
-    """A met2 spine widened towards its neighbour: 0.12 um gap < 0.14 (m2.2)."""
-    blk, _, _ = base
-    spines = sorted(blk.spines.values(), key=lambda b: b.left)
-    a, b = spines[0], spines[1]
-    ly, top, gds = _copy(base, "spacing")
-    y0 = max(a.bottom, b.bottom) + 1000
-    top.shapes(ly.layer(*L["met2"])).insert(kdb.Box(a.right - 10, y0, b.left - 120, y0 + 2000))
-    ly.write(str(gds))
-    n_m, msg_m = signoff.magic_drc(gds, design.name, gds.parent)
-    n_k, msg_k = signoff.klayout_drc(gds, design.name, gds.parent)
-    assert n_m > 0 and any("metal2" in m.lower() and "spacing" in m.lower() for m in msg_m), msg_m
-    assert n_k > 0 and any(m.startswith("m2.2") for m in msg_k), msg_k
-    assert _lvs(gds, design.name, base[2]).ok           # only DRC sees a spacing fault
 
 
 def test_rc_extraction_carries_resistance_and_capacitance(signed, design):
@@ -262,30 +179,22 @@ def test_just_past_each_signoff_gate_fails(which):
     assert [k for k, v in g.items() if not v] == [which if which != "lvs" else "lvs_mismatches"]
 
 
-# netgen's property tolerance in the kit's setup (sky130A_setup.tcl): W and L of MOSFETs to
-# 1 % of the mean of the two (measured on a 5/1 um cell: W 4.96 and L 1.01 pass, W 4.95 and
-# L 0.99 fail). The layout's grid is 5 nm: the damages below sit one 5 nm step either side.
-GRID_UM = 0.005
-
-
-@pytest.mark.parametrize("fault,caught", [("lvs_mzppp_w_inside", False),
-                                          ("lvs_mzppp_w_past", True)])
-def test_just_past_lvs_property_tolerance_on_key_device(design, base, base_lvs, fault, caught):
-    """MZPPP's units in a copy of the schematic one grid step inside and one step past
-    netgen's W tolerance: LVS passes the first whole (no property error, nothing else) and
-    reports a property error on the second, the circuits otherwise matching."""
-    tol = signoff.netgen_tolerance("sky130_fd_pr__pfet_g5v0d10v5")["w"]
-    good, bad, r = _lvs_of_damaged_schematic(design, base, base_lvs, fault)
-    w0, w = _mzppp_w(good), _mzppp_w(bad)
-    off = lambda x: abs(x - w0) / ((x + w0) / 2)
-    assert w < w0 and (off(w) > tol) == caught, (w0, w)
-    # just: one grid step back toward w0 (past) or on (inside) crosses the tolerance
-    assert (off(w + GRID_UM if caught else w - GRID_UM) > tol) != caught, (w0, w)
-    if caught:
-        assert not r.ok and r.property_errors and r.verdict.startswith(
-            "Circuits match uniquely"), (r.verdict, r.notes)
-    else:
-        assert r.ok and not r.property_errors, (r.verdict, r.notes)
+def test_planted_device_dropped_from_the_layout_source_fails_lvs(design, base, monkeypatch):
+    """The layout drawn from a copy of its device source (block.flat_netlist) without the
+    diode MCP (tests/faults/layout_source_drops_mcp.patch): LVS against the netlist the benches
+    simulate fails; against that flattened list, the reference until issue 25, it would pass."""
+    good = block.flat_netlist(design)
+    bad = apply_fault("layout_source_drops_mcp", good)
+    monkeypatch.setattr(block, "flat_netlist", lambda d: bad)
+    d = OUT / "faults" / "source_drops_mcp"
+    gds = block.write_gds(design, d)
+    monkeypatch.undo()
+    sp = signoff.extract_lvs(gds, design.name, d)
+    r = signoff.netgen_lvs(sp, base[2], design.name, out_dir=d / "vs_netlist")
+    assert not r.ok and not r.verdict.startswith("Circuits match uniquely"), r.verdict
+    (d / "flat.spice").write_text(bad)
+    blind = signoff.netgen_lvs(sp, d / "flat.spice", design.name, out_dir=d / "vs_flat")
+    assert blind.ok, blind.verdict                    # the old reference could not see it
 
 
 def test_planted_pin_swap_fails_lvs(design, base):

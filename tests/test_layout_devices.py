@@ -188,7 +188,8 @@ def _inverter(top: str, fault: str = "") -> Path:
 
 
 def _inv_sch(top):
-    return _sch(top, "in out vdd vss",
+    # ports in the order the cell draws its pin labels: LVS holds the order (signoff.port_order)
+    return _sch(top, "out in vss vdd",
                 kit.fet("MN", "out", "in", "vss", "vss", "n", 2, 0.5, 1),
                 kit.fet("MP", "out", "in", "vdd", "vdd", "p", 4, 0.5, 2))
 
@@ -220,7 +221,7 @@ def test_matched_pair_drc_lvs(kind, w, l, pattern):
     gds = _write(ly, top)
     _clean(gds, top)
     na, nb = 2 * pattern.count("A"), 2 * pattern.count("B")
-    sch = _sch(top, "da db ga gb s b",
+    sch = _sch(top, "da s b db ga gb",          # the order the pair draws its pin labels
                kit.fet("MA", "da", "ga", "s", "b", kind, w * na, l, na),
                kit.fet("MB", "db", "gb", "s", "b", kind, w * nb, l, nb),
                kit.fet("MD1", "s", "s", "s", "b", kind, w, l),

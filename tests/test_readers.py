@@ -357,6 +357,17 @@ def test_a_fault_patch_that_does_not_apply_fails(tmp_path, monkeypatch):
         conftest.apply_fault("x", blocks.charge_pump())
 
 
+@pytest.mark.parametrize("edit", ["s|^XNONE |X |", "s|^X|Y|", "s|a|b"])
+def test_a_fault_edit_that_does_not_apply_once_fails(tmp_path, monkeypatch, edit):
+    """A fault script of edits: an edit that matches nothing, one that matches more than
+    once, a line that is not s|a|b|: each fails before any check runs."""
+    import conftest
+    (tmp_path / "x.edit").write_text("# DELIBERATE TEST BUG: a test of the reader\n" + edit + "\n")
+    monkeypatch.setattr(conftest, "FAULTS", tmp_path)
+    with pytest.raises(AssertionError, match="x.edit"):
+        conftest.apply_fault("x", "XA 1 2\nXB 3 4\n")
+
+
 def test_no_planted_fault_switch_in_the_product():
     """Faults live in tests/faults/ as patches applied to copies, never as switches of the
     product (issue 24: the charge pump's mirror_error, the layout's draw_w, the cross-check's

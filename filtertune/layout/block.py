@@ -686,17 +686,18 @@ def build(d: FilterDesign, k_pairs: int | None = None) -> Block:
         if net not in signal_ports:
             top.shapes(lab).insert(kdb.Text(net, kdb.Trans(tb.center().x, tb.center().y)))
 
-    # ---- pins
-    for pn in signal_ports:
-        tb = blk.trunks[(port_ch[pn], pn)]
-        box = kdb.Box(tb.left, tb.bottom, tb.left + 1000, tb.top)
-        pin(top, "met3", box, pn)
-        blk.pins[pn] = ("met3", box)
-    for pn in ("VSS", "VDD"):
-        rb = next(b for n, b in blk.rails if n == pn)
-        box = kdb.Box(rb.left, rb.bottom, rb.left + 1000, rb.top)
-        pin(top, "met1", box, pn)
-        blk.pins[pn] = ("met1", box)
+    # ---- pins, in the schematic's port order: Magic numbers a cell's ports in the order it
+    # reads their labels, so the extracted .subckt line and the LEF list them in this order,
+    # and LVS holds it against the schematic's (signoff.netgen_lvs: netgen pairs pins by name)
+    for pn in ports(d):
+        if pn in signal_ports:
+            tb = blk.trunks[(port_ch[pn], pn)]
+            box, layer = kdb.Box(tb.left, tb.bottom, tb.left + 1000, tb.top), "met3"
+        else:
+            rb = next(b for n, b in blk.rails if n == pn)
+            box, layer = kdb.Box(rb.left, rb.bottom, rb.left + 1000, rb.top), "met1"
+        pin(top, layer, box, pn)
+        blk.pins[pn] = (layer, box)
 
     top.flatten(True)
     return blk

@@ -213,12 +213,15 @@ does not apply or a test that does not run fails it.
 | the same patch to a copy of the slave bench's netlist, slave biased at the locked VC | `tests/test_pll_loop.py` | spec row `slave_master_error` | row limit |
 | charge-pump UP mirror 20 % wide, a patch to a copy of the generated netlist (`tests/faults/cp_up_mirror_wide.patch`) | `tests/test_pll_loop.py`, `tests/test_pll_blocks.py` | spec row `cp_mismatch`, block limit `cp_mid_mismatch` | row limit |
 | key device (ZP+ copy MZPPP, sets alpha_P) 10 % narrow in a copy of the LVS schematic (`tests/faults/lvs_mzppp_narrow.patch`) | `tests/test_block_signoff.py` | netgen LVS property comparison | property errors ignored |
-| two trunks shorted by a met3 bar | `tests/test_block_signoff.py` | netgen LVS | LVS verdict forced clean |
-| an internal trunk cut | `tests/test_block_signoff.py` | netgen LVS | LVS verdict forced clean |
+| two trunks shorted by a met3 bar, on each of the six signed-off designs | `tests/test_damages.py` (`test_planted_short`) | netgen LVS; the copy DRC-clean on both decks | LVS verdict forced clean |
+| an internal trunk cut, on each of the six designs | `tests/test_damages.py` (`test_planted_open`) | netgen LVS; the copy DRC-clean on both decks | LVS verdict forced clean |
+| a met2 gap one grid step under m2.2 (0.135 um), on each of the six designs | `tests/test_damages.py` (`test_planted_spacing_cut`) | both DRC decks, LVS clean (DRC alone) | |
+| W of MZPPP one grid step past netgen's tolerance, narrower and wider (one step inside passes whole), and L of MCP likewise, in a copy of each of the six designs' schematics | `tests/test_damages.py` (`test_planted_w_just_past`, `test_planted_l_just_past`) | netgen property tolerance (LVS alone) | property errors ignored |
+| HP and LP swapped in the .subckt line of a copy of each design's schematic (`tests/faults/subckt_port_swap.edit`) | `tests/test_damages.py` (`test_planted_subckt_port_swap`) | LVS port order, `signoff.port_order` (netgen alone matches it) | |
+| the diode MCP dropped from a copy of the layout's device source (`block.flat_netlist`) | `tests/test_block_signoff.py` | LVS against the netlist the benches simulate (against the flattened list it passes) | |
 | internal-net labels deleted (Magic then drops the nets' lumped capacitance) | `tests/test_block_signoff.py` | gate `cz_cap`: capacitor node carries >= 100 fF after R+C extraction (49 fF unlabelled, 160 fF labelled) | limit set to 0 |
-| MZPPP's units one 5 nm step past netgen's W tolerance in a copy of the LVS schematic (w 4 -> 3.96 um, 1.005 %; one step inside, 3.965 um, 0.88 %, passes LVS whole) (`tests/faults/lvs_mzppp_w_past.patch`, `lvs_mzppp_w_inside.patch`) | `tests/test_block_signoff.py` | netgen property tolerance of the kit's setup (1 % of the mean of the two widths) | property errors ignored |
 | HP and LP pin labels swapped | `tests/test_block_signoff.py` | netgen LVS (pin matching) | LVS verdict forced clean |
-| met2 bars 0.135 um apart (one grid step under m2.2; 0.14 passes) | `tests/test_layout_devices.py` | gates `drc_magic`, `drc_klayout` (one violation each) | each gate forced to pass |
+| met2 bars 0.135 um apart in a test cell (one grid step under m2.2; 0.14 passes) | `tests/test_layout_devices.py` | gates `drc_magic`, `drc_klayout` (one violation each) | each gate forced to pass |
 | one DRC error on a deck, an LVS mismatch, CZ 0.1 % under its minimum | `tests/test_block_signoff.py` | `signoff_flow.gates` | |
 | the last VCO period 0.1 % of the band outside it, on each side | `tests/test_pll_loop.py` | lock criterion `loop_bench.lock_time` (gate `lock_band`) | last period not checked |
 | one period slips just out of the band after the loop has held it | `tests/test_pll_loop.py` | lock criterion: no lock | |

@@ -266,3 +266,33 @@ tighter) locks in 7.1826 us (VC 1.17985 V); trtol = 2, 7.1826 us. The lock bench
 steps (a count); the tt lock took 249 s against 192 s at 160 steps (one run each, 8 cores
 shared), not the 2.5 times the study had estimated, as the run stops once VC has settled. Its
 cross-check runs at twice that, 800.
+
+## The Monte Carlo at five seeds (issue 37)
+
+Until issue 37 the Monte Carlo deck computed each sample's ngspice seed as a vector
+(`let s = seed * 1000 + k`) and handed it to `setseed $&s`. ngspice prints a vector of 1e6 or
+more with six significant digits (`1.218E+06`) and `setseed` reads that as seed 1, so from
+seed 1000 on every sample drew with seed 1: 30 copies of one draw, sigma 0 (on c22d831,
+`mc.run` at tt with seed 1000 and three samples: one distinct sample, sigma 0.0; with seed 999
+three, sigma 1.40 %). `setseed 0` is ignored outright. Since commit 73326b8 each sample's seed
+is written whole by Python (`foreach` over the words), every sample echoes the seed ngspice
+then holds, and the reader (`mc.parse`, `ngspice.check_draws`) fails on a seed other than the
+one written, on a repeated draw and on a sigma of zero; the seeds run 1 .. 1 000 000.
+
+`filtertune check DIR --corners tt,sf_m40_3v0_cl_rn --mc 30 --seed S` on the default design
+(`filtertune generate configs/default.yaml`), commit 73326b8, one run per seed, 2 cores each:
+
+| seed | tt@lock: mean, sigma, bound (%) | sf_m40_3v0_cl_rn@lock: mean, sigma, bound (%) | distinct samples (each point) |
+|---|---|---|---|
+| 1 | -3.061, 1.749, 8.307 | -5.092, 3.068, 14.295 | 30, 30 |
+| 999 | -2.858, 1.579, 7.595 | -4.722, 2.871, 13.336 | 30, 30 |
+| 1000 | -2.878, 1.806, 8.297 | -4.804, 3.188, 14.370 | 30, 30 |
+| 1218 | -2.943, 1.882, 8.589 | -4.622, 3.377, 14.753 | 30, 30 |
+| 1 000 000 (the top) | -2.663, 1.643, 7.592 | -4.459, 2.883, 13.107 | 30, 30 |
+
+The bound is |mean| + 3 sigma (limit 5 %); VC at the two lock points 1.2513 and 1.1003 V, the
+same in every run (the lock transient does not depend on the seed). Seed 1's figures are those
+of the gate before the change (its samples are seeds 1000 .. 1029, written whole now as
+before): c22d831 read 3.51 % at tt@lock with seed 1218 and 6.00 % at sf_m40_3v0_cl_rn@lock,
+each a single draw; the five seeds above span 7.59 .. 8.59 % and 13.11 .. 14.75 %. The gate
+keeps seed 1.

@@ -33,8 +33,8 @@ def write_views(d: FilterDesign, out: Path) -> None:
 
 def _write_pll(d: FilterDesign, out: Path) -> None:
     """The tuning PLL around this section: VCO of two of its sections, slave, loop. The
-    reference follows the section's hand f0 (8 MHz for the default design, where the loop
-    is verified at the three corners by `filtertune check`, which also writes its decks)."""
+    reference follows the section's hand f0 (8 MHz for the default design, whose loop
+    `filtertune check` locks at every sign-off corner, writing its decks)."""
     from .design import f0_hand
     from .pll import top
     from .pll.design import PLLDesign

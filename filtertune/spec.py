@@ -42,7 +42,7 @@ class Row:
     min: float | None
     max: float | None
     hand: float | None
-    brief: str | None
+    requirement: str | None
     status: str            # pass | fail | pending | not run
     crosscheck: str | None = None     # the second measurement (crosscheck.py), where it ran
     agreement: float | None = None    # |first - second|, in the pair's units
@@ -108,7 +108,7 @@ def judge(name: str, corner: str, figures: dict | None, sheet: dict | None = Non
     else:
         value = float(raw) * float(p.get("scale", 1.0))
         status = "pass" if within(value, lo, hi) else "fail"
-    return Row(name, corner, value, p["unit"], lo, hi, p.get("hand"), p.get("brief"), status)
+    return Row(name, corner, value, p["unit"], lo, hi, p.get("hand"), p.get("requirement"), status)
 
 
 def split_key(key: str) -> tuple[str, str]:
@@ -146,12 +146,12 @@ def table(rs: list[Row]) -> str:
     """Plain-text table, one line per row, as a designer reads it."""
     w = max([8] + [len(r.corner) for r in rs])
     head = f"{'parameter':20s} {'corner':{w}s} {'measured':>10s} {'min':>8s} {'max':>8s} " \
-           f"{'hand':>7s} {'unit':5s} {'status':7s} {'cross-check':17s} brief"
+           f"{'hand':>7s} {'unit':5s} {'status':7s} {'cross-check':17s} requirement"
     out = [head, "-" * len(head)]
     f = lambda v: "" if v is None else f"{v:.4g}"
     for r in rs:
         xc = "" if r.xc is None else f"{r.xc} {r.agreement:.2g}"
         out.append(f"{r.parameter:20s} {r.corner:{w}s} {f(r.value):>10s} {f(r.min):>8s} "
                    f"{f(r.max):>8s} {f(r.hand):>7s} {r.unit:5s} {r.status:7s} {xc:17s} "
-                   f"{r.brief or ''}")
+                   f"{r.requirement or ''}")
     return "\n".join(out)

@@ -19,7 +19,7 @@ from .design import C_MAX_PF, IB_MAX_UA, IB_MIN_UA, DesignError, FilterDesign, f
 C_MIN_PF = 2.0    # below it the 0.2 pF on the capacitor node moves f0 by more than 10 %
 F0_MAX_HZ = 11e6  # the loop's parasitic poles (500 .. 750 MHz, docs/hand_analysis.md, Mirror
                   # gain) peak the HP response after layout as f0 rises at the default bias.
-                  # Signed off at ff_cold (session 5): 11 MHz (9.94 pF) +0.981 dB HP gain and
+                  # Signed off at ff_cold (an earlier run, not repeated): 11 MHz (9.94 pF) +0.981 dB HP gain and
                   # -9.32 % tracking, in spec; 12 MHz (9.11 pF) +1.043 dB and -10.02 %, out
 
 

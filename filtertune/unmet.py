@@ -1,5 +1,5 @@
 """The one list of unmet figures (spec/unmet.yaml): every spec row that fails in the landing
-gate's run, and every block, view, size, mode, corner, check or fault of the brief not built
+gate's run, and every block, view, size, mode, corner, check or fault of the project's scope not built
 yet. `filtertune unmet` prints it; the gate prints it in full as the last thing of every run.
 It is empty only when everything is built and met; no release while it holds a row.
 """
@@ -38,7 +38,7 @@ class SpecRow:
 
 @dataclass(frozen=True)
 class Open:
-    """Something of the brief not built (or not shown) yet."""
+    """Something of the project's scope not built (or not shown) yet."""
     item: str
     kind: str
     why: str
@@ -89,7 +89,7 @@ def _wrap(s: str, indent: int) -> str:
 def text(path: Path = UNMET) -> str:
     """The whole list as a designer reads it."""
     rows, items = load(path)
-    out = [f"UNMET: {len(rows)} spec row(s) failing, {len(items)} item(s) of the brief open "
+    out = [f"UNMET: {len(rows)} spec row(s) failing, {len(items)} item(s) of the scope open "
            f"({path.name})"]
     if rows:
         out.append("")
@@ -108,7 +108,7 @@ def text(path: Path = UNMET) -> str:
             out.append(_wrap(head, 4)[4:])
             out.append(_wrap("why: " + o.why, 4))
     if not rows and not items:
-        out.append("(empty: everything of the brief is built and met)")
+        out.append("(empty: everything of the scope is built and met)")
     return "\n".join(out)
 
 

@@ -1,8 +1,9 @@
 # Specification table of the EXCCTA first-order universal filter and its tuning PLL.
-# CACE datasheet format (cace_format 5.x) plus three keys per parameter that every check reads:
+# Laid out after the CACE datasheet (cace_format 5.x; cace itself does not load it: it wants a
+# tool per parameter) plus three keys per parameter that every check reads:
 #   figure: the name of the measured figure the bench returns
 #   hand:   the hand-analysis value (docs/hand_analysis.md, section named in `derivation`)
-#   brief:  the figure the product brief gives, where it gives one
+#   requirement: the figure the project's scope asks for, where it names one
 # Rows whose block does not exist yet carry `status: pending`.
 # conditions: what a row is measured at, where the bench reads it from the table.
 # bias: the operating points (below) a row is held at; without it, those marked default.
@@ -98,9 +99,9 @@ parameters:
     # Limits hold for the default section (10 pF). An instance generated with another C scales
     # them by 10 pF / C: the range is read at bias points, where f0 goes as 1/C.
     # reason (issue 14): read where the section meets its gain and flatness rows; until then
-    # at IB = 10 and 400 uA, where a reviewer found the section failing them (ss_hot, 400 uA)
+    # at IB = 10 and 400 uA, where the section failed them (ss_hot, 400 uA)
     scales_with: f0
-    brief: tuning range over the bias range at the default C
+    requirement: tuning range over the bias range at the default C
   f0_max:
     display: Tuning range, highest f0
     description: AP -90 deg frequency at the highest bias of the range in which the section meets
@@ -116,7 +117,7 @@ parameters:
     # them by 10 pF / C: the range is read at bias points, where f0 goes as 1/C.
     # reason (issue 14): read where the section meets its gain and flatness rows (see f0_min)
     scales_with: f0
-    brief: into the tens of MHz
+    requirement: into the tens of MHz
   ap_flatness:
     display: AP gain flatness
     description: max - min of |AP| over 0.1 f0 .. 10 f0 at IB = 100 uA
@@ -133,7 +134,7 @@ parameters:
     spec: {minimum: {value: -100, fail: true}, typical: {value: -90}, maximum: {value: -80, fail: true}}
     hand: -90
     derivation: f0 tracking
-    brief: -90 deg at f0 (paper Eq. 7)
+    requirement: -90 deg at f0 (paper Eq. 7)
   f0_tracking:
     display: f0 tracking
     description: measured AP f0 against gm/(2 pi C), gm and C read from the operating point, IB = 100 uA
@@ -142,7 +143,7 @@ parameters:
     spec: {minimum: {value: -10, fail: true}, maximum: {value: 10, fail: true}}
     hand: -4
     derivation: f0 tracking
-    brief: f0 = gm/(2 pi C) (paper Eq. 11)
+    requirement: f0 = gm/(2 pi C) (paper Eq. 11)
   f0_tracking_sweep:
     display: f0 tracking over the bias range
     description: worst tracking error over the tuning sweep (IB 10 .. 400 uA)
@@ -195,7 +196,7 @@ parameters:
     # current the X stage and the Z copies carry before they cut off is a fraction of IB, so an
     # instance at another bias scales it by IB / 100 uA (measured post-layout: 15.6 uA at 40 uA, tt).
     scales_with: ib
-    brief: paper reports acceptable THD up to 80 uA (180 nm, +-1.25 V)
+    requirement: paper reports acceptable THD up to 80 uA (180 nm, +-1.25 V)
   lp_gain:
     display: CM LP passband gain
     description: LP gain at low frequency against H0 = 1 (Eq. 5-7), R1 = R2 = 10 kohm
@@ -204,7 +205,7 @@ parameters:
     spec: {minimum: {value: -1.0, fail: true}, maximum: {value: 1.0, fail: true}}
     hand: 0.0
     derivation: Mode gains
-    brief: H0 = 1 (Eq. 5-7)
+    requirement: H0 = 1 (Eq. 5-7)
   hp_gain:
     display: CM HP passband gain
     description: largest HP gain from f0 to 10 f0 against H0 = 1 (Eq. 5-7)
@@ -213,7 +214,7 @@ parameters:
     spec: {minimum: {value: -1.0, fail: true}, maximum: {value: 1.0, fail: true}}
     hand: 0.4
     derivation: Mode gains
-    brief: H0 = 1 (Eq. 5-7)
+    requirement: H0 = 1 (Eq. 5-7)
   lp_f0:
     display: CM LP -3 dB frequency
     description: LP -3 dB frequency against the predicted f0 = gm/(2 pi C) from the operating point
@@ -222,7 +223,7 @@ parameters:
     spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
     hand: -4
     derivation: Mode gains
-    brief: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
+    requirement: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
   hp_f0:
     display: CM HP -3 dB frequency
     description: HP -3 dB frequency against the predicted f0 = gm/(2 pi C) from the operating point
@@ -231,7 +232,7 @@ parameters:
     spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
     hand: -4
     derivation: Mode gains
-    brief: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
+    requirement: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
   tam_lp_gain:
     display: TAM LP passband gain
     description: LP gain at low frequency against H0 = 1/R1 (Eq. 8-10), R1 = R2 = 10 kohm
@@ -240,7 +241,7 @@ parameters:
     spec: {minimum: {value: -1.0, fail: true}, maximum: {value: 1.0, fail: true}}
     hand: -0.2
     derivation: Mode gains
-    brief: H0 = 1/R1 (Eq. 8-10)
+    requirement: H0 = 1/R1 (Eq. 8-10)
   tam_hp_gain:
     display: TAM HP passband gain
     description: largest HP gain from f0 to 10 f0 against H0 = 1/R1 (Eq. 8-10)
@@ -249,7 +250,7 @@ parameters:
     spec: {minimum: {value: -1.0, fail: true}, maximum: {value: 1.0, fail: true}}
     hand: -0.2
     derivation: Mode gains
-    brief: H0 = 1/R1 (Eq. 8-10)
+    requirement: H0 = 1/R1 (Eq. 8-10)
   tam_lp_f0:
     display: TAM LP -3 dB frequency
     description: LP -3 dB frequency against the predicted f0 = gm/(2 pi C) from the operating point
@@ -258,7 +259,7 @@ parameters:
     spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
     hand: -4
     derivation: Mode gains
-    brief: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
+    requirement: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
   tam_hp_f0:
     display: TAM HP -3 dB frequency
     description: HP -3 dB frequency against the predicted f0 = gm/(2 pi C) from the operating point
@@ -267,7 +268,7 @@ parameters:
     spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
     hand: -4
     derivation: Mode gains
-    brief: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
+    requirement: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
   tam_f0_tracking:
     display: TAM f0 tracking
     description: AP -90 deg frequency against gm/(2 pi C) from the operating point (gm x R1/(R1 + rx))
@@ -276,7 +277,7 @@ parameters:
     spec: {minimum: {value: -10, fail: true}, maximum: {value: 10, fail: true}}
     hand: -4
     derivation: f0 tracking
-    brief: f0 = gm/(2 pi C) (paper Eq. 11)
+    requirement: f0 = gm/(2 pi C) (paper Eq. 11)
   tam_ap_flatness:
     display: TAM AP gain flatness
     description: max - min of |AP| over 0.1 f0 .. 10 f0
@@ -293,7 +294,7 @@ parameters:
     spec: {minimum: {value: -1.0, fail: true}, maximum: {value: 1.0, fail: true}}
     hand: 0.0
     derivation: Mode gains
-    brief: H0 = R2 (Eq. 15-17)
+    requirement: H0 = R2 (Eq. 15-17)
   tim_hp_gain:
     display: TIM HP passband gain
     description: largest HP gain from f0 to 10 f0 against H0 = R2 (Eq. 15-17)
@@ -302,7 +303,7 @@ parameters:
     spec: {minimum: {value: -1.0, fail: true}, maximum: {value: 1.0, fail: true}}
     hand: 0.4
     derivation: Mode gains
-    brief: H0 = R2 (Eq. 15-17)
+    requirement: H0 = R2 (Eq. 15-17)
   tim_lp_f0:
     display: TIM LP -3 dB frequency
     description: LP -3 dB frequency against the predicted f0 = gm/(2 pi C) from the operating point
@@ -311,7 +312,7 @@ parameters:
     spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
     hand: -4
     derivation: Mode gains
-    brief: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
+    requirement: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
   tim_hp_f0:
     display: TIM HP -3 dB frequency
     description: HP -3 dB frequency against the predicted f0 = gm/(2 pi C) from the operating point
@@ -320,7 +321,7 @@ parameters:
     spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
     hand: -4
     derivation: Mode gains
-    brief: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
+    requirement: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
   tim_f0_tracking:
     display: TIM f0 tracking
     description: AP -90 deg frequency against gm/(2 pi C) from the operating point
@@ -329,7 +330,7 @@ parameters:
     spec: {minimum: {value: -15, fail: true}, maximum: {value: 15, fail: true}}
     hand: -8
     derivation: f0 tracking
-    brief: f0 = gm/(2 pi C) (paper Eq. 11)
+    requirement: f0 = gm/(2 pi C) (paper Eq. 11)
   tim_ap_flatness:
     display: TIM AP gain flatness
     description: max - min of |AP| over 0.1 f0 .. 10 f0
@@ -346,7 +347,7 @@ parameters:
     spec: {minimum: {value: -1.0, fail: true}, maximum: {value: 1.0, fail: true}}
     hand: -0.2
     derivation: Mode gains
-    brief: H0 = R2/R1 (Eq. 12-14)
+    requirement: H0 = R2/R1 (Eq. 12-14)
   vm_hp_gain:
     display: VM HP passband gain
     description: largest HP gain from f0 to 10 f0 against H0 = R2/R1 (Eq. 12-14)
@@ -355,7 +356,7 @@ parameters:
     spec: {minimum: {value: -1.0, fail: true}, maximum: {value: 1.0, fail: true}}
     hand: -0.2
     derivation: Mode gains
-    brief: H0 = R2/R1 (Eq. 12-14)
+    requirement: H0 = R2/R1 (Eq. 12-14)
   vm_lp_f0:
     display: VM LP -3 dB frequency
     description: LP -3 dB frequency against the predicted f0 = gm/(2 pi C) from the operating point
@@ -364,7 +365,7 @@ parameters:
     spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
     hand: -4
     derivation: Mode gains
-    brief: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
+    requirement: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
   vm_hp_f0:
     display: VM HP -3 dB frequency
     description: HP -3 dB frequency against the predicted f0 = gm/(2 pi C) from the operating point
@@ -373,7 +374,7 @@ parameters:
     spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}
     hand: -4
     derivation: Mode gains
-    brief: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
+    requirement: f0 = gm/(2 pi C) for LP, HP and AP (paper Eq. 11)
   vm_f0_tracking:
     display: VM f0 tracking
     description: AP -90 deg frequency against gm/(2 pi C) from the operating point (gm x R1/(R1 + rx))
@@ -382,7 +383,7 @@ parameters:
     spec: {minimum: {value: -15, fail: true}, maximum: {value: 15, fail: true}}
     hand: -8
     derivation: f0 tracking
-    brief: f0 = gm/(2 pi C) (paper Eq. 11)
+    requirement: f0 = gm/(2 pi C) (paper Eq. 11)
   vm_ap_flatness:
     display: VM AP gain flatness
     description: max - min of |AP| over 0.1 f0 .. 10 f0
@@ -399,7 +400,7 @@ parameters:
     spec: {minimum: {value: -200, fail: true}, typical: {value: -180}, maximum: {value: -160, fail: true}}
     hand: -180
     derivation: f0 tracking
-    brief: cascaded second-order AP in CM and TAM (paper Fig. 19)
+    requirement: cascaded second-order AP in CM and TAM (paper Fig. 19)
   vm_thd:
     display: VM THD of AP at f0, 25 mV
     description: THD of the VM AP output voltage, 25 mV peak sine input at f0
@@ -418,7 +419,7 @@ parameters:
     conditions: {thd: 1.0}            # %: the THD that defines the usable amplitude
     hand: 50
     derivation: Linearity
-    brief: THD of the VM AP against input voltage amplitude
+    requirement: THD of the VM AP against input voltage amplitude
   slave_master_error:
     display: Slave-to-master f0 error over corners
     description: slave filter f0 (AC, locked control current) against the PLL reference
@@ -442,7 +443,7 @@ parameters:
     bias: [lock]
     hand: 5.4
     derivation: Master-slave error
-    brief: 30-run Monte Carlo bounds the slave f0 error
+    requirement: 30-run Monte Carlo bounds the slave f0 error
   lock_time:
     display: PLL lock time
     description: cold start to VCO frequency within +-1 % of the reference, staying there
@@ -461,7 +462,7 @@ parameters:
     bias: [design]
     hand: 1
     derivation: PLL loop
-    brief: matched up/down currents
+    requirement: matched up/down currents
   idd_pll:
     display: PLL supply current
     description: VDD current of the PLL (VCO of two sections, comparator, PFD, CP, V-to-I) at lock
@@ -497,7 +498,7 @@ gates:
     display: Capacitance of the capacitor node after R+C extraction
     description: total extracted capacitance on every node of CZ (the MIM top plate)
     unit: fF
-    # reason (session 5): Magic's extresist writes an unlabelled net's lumped C as 0 F; CZ
+    # reason: Magic's extresist writes an unlabelled net's lumped C as 0 F; CZ
     # labelled carries 160 fF (wiring and the plates' fringe), unlabelled 49 fF: the gate
     # sits between them
     spec: {minimum: {value: 100, fail: true}}

@@ -5,7 +5,7 @@
 #       the run's failing rows and fails unless they equal these: no failure outside the list,
 #       no row here that passes. `measured` is the figure of the last gate run, in the row's unit.
 # open: every block, view, size, mode, variant, corner, operating point, check or fault of the
-#       brief that is not built, or not shown, yet.
+#       project's scope that is not built, or not shown, yet.
 # CI prints the whole list as the last thing of every run (`filtertune unmet`). The list is
 # empty only when everything is built and met; while it holds a row the package version stays
 # a pre-release (.dev) and no release is cut.
@@ -477,10 +477,10 @@ spec:
   issue: 16
 
 open:
-  - item: f0 targets above 11 MHz (the brief asks for corner frequencies into the tens of MHz)
+  - item: f0 targets above 11 MHz (the project's scope asks for corner frequencies into the tens of MHz)
     kind: size
     why: targets.F0_MAX_HZ caps `generate --f0` at 11 MHz at the default bias; the 12 MHz
-      target signed off with HP gain +1.043 dB and tracking -10.02 % at ff_cold (session 5)
+      target signed off with HP gain +1.043 dB and tracking -10.02 % at ff_cold (an earlier sign-off of that target, not re-run since)
     issue: 18
   - item: the PLL laid out (PFD, charge pump, loop filter, comparator, V-to-I, VCO and the top
       level with its slave), DRC and LVS clean, post-layout lock in spec
@@ -503,7 +503,7 @@ open:
     why: not built; every design and corner is at 3.3 V (3.0 .. 3.6 V)
   - item: TIM and VM output resistors (R2) as options
     kind: mode
-    why: R2 is always the active MOS resistor inside the section; the brief's later release
+    why: R2 is always the active MOS resistor inside the section; the scope's later release
       makes it an option
   - item: about 0.3 V of Vds on every mirror's main device over the whole bias range and every
       sign-off corner

@@ -146,7 +146,7 @@ def test_extraction_style_per_corner_is_the_spec_tables(signed):
 
 def test_internal_net_carries_wiring_capacitance(signed):
     """The capacitor node CZ is internal; labelled, it carries its wiring and the MIM top
-    plates' fringe (160 fF measured, session 5): the cz_cap gate passes."""
+    plates' fringe (160 fF measured): the cz_cap gate passes."""
     text = Path(signed["gds"]).parent.joinpath(f"{signed['name']}.post.spice").read_text()
     assert signoff.mim_top_net(text) == "CZ"
     assert signed["gates"]["cz_cap"], signed["cz_ff"]

@@ -19,7 +19,7 @@ def test_default_check_at_every_corner(gate_check):
     want = {(n, c if op == "design" else f"{c}@{op}") for n in spec.load()["parameters"]
             for op in spec.bias_of(n) for c in kit.SIGNOFF}
     assert {(r["parameter"], r["corner"]) for r in rows} == want
-    keys = {"parameter", "corner", "value", "unit", "min", "max", "hand", "brief", "status"}
+    keys = {"parameter", "corner", "value", "unit", "min", "max", "hand", "requirement", "status"}
     assert all(keys <= set(r) for r in rows)
     for c in kit.SIGNOFF:     # the lock bias is the slave's, read from the loop (to 1 nA)
         if "ib_slave" in gate_check["figures"][c]:

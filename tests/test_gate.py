@@ -37,7 +37,7 @@ def test_sim_test_without_its_tools_fails_under_ci(tmp_path, ci):
 
 @pytest.mark.parametrize("ci", [True, False])
 def test_deselected_tests_fail_the_gate_under_ci(tmp_path, ci):
-    p = _pytest(tmp_path, ["tests/test_spec.py", "-k", "rows_of_the_brief"], ci)
+    p = _pytest(tmp_path, ["tests/test_spec.py", "-k", "rows_of_the_specification"], ci)
     out = p.stdout + p.stderr
     assert "1 passed" in out and "deselected" in out, out[-2000:]
     assert p.returncode == (1 if ci else 0), out[-2000:]

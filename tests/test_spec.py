@@ -18,7 +18,7 @@ SCALES = [limit_scales(FilterDesign()), limit_scales(FilterDesign(c_pf=15.0, ib_
           limit_scales(FilterDesign(c_pf=20.0, ib_ua=200.0))]
 
 
-def test_rows_of_the_brief_present_with_hand_values():
+def test_rows_of_the_specification_present_with_hand_values():
     params = spec.load()["parameters"]
     assert BRIEF_ROWS <= set(params)
     for name, p in params.items():

@@ -227,14 +227,13 @@ does not apply or a test that does not run fails it.
 | one period slips just out of the band after the loop has held it | `tests/test_pll_loop.py` | lock criterion: no lock | |
 | each figure doubled, its sign or edge swapped, the band's minimum for its maximum, another Monte Carlo sample, planted into a copy of the tt figures (the edge rows' second measurements at the doubled and swapped edges from transient decks of the test's own) | `tests/test_crosscheck.py` | the figure's cross-check (`crosscheck.agree`) | |
 | every limit of `parameters` (at each instance scale), `gates`, `blocks`: 0.1 % past it | `tests/test_spec.py` | `spec.judge`, `spec.passes` | |
-| a corner field edited in a copy of the spec against the decks written | `tests/test_corners.py` | deck-to-spec comparison | |
+| a corner field edited in a copy of the spec against the decks written; a deck without its corner.lib or with it cut short | `tests/test_corners.py` | deck-to-spec comparison | |
 | a failing row left out of the unmet list, a listed row that passes | `tests/test_unmet.py` | unmet-list comparison | |
 | tools off PATH, tests deselected, under CI=true | `tests/test_gate.py` | the gate fails (error, never a skip) | |
-| met2 spacing 0.12 um (< 0.14, m2.2) | `tests/test_block_signoff.py` | Magic DRC and KLayout DRC, each | each deck's count forced to 0 |
-| OTA input pair at half width | `tests/test_filter_benches.py` (`tests/cases/fault_ota_half.yaml`) | spec row `f0_max` at fs_125_3v6_ch_rn and sf_125_3v6_ch_rl (9.32, 9.39 MHz < 10; the good section passes there) | row limit |
+| OTA input pair at half width | `tests/test_filter_benches.py` (`tests/cases/fault_ota_half.yaml`) | spec row `f0_max` at fs_125_3v6_ch_rn (the good section passes there; no other row fails that the good section passes) | row limit |
 | TAM layout with the deep n-well omitted (NMOS body shorted to the substrate) | `tests/test_modes_layout.py` | netgen LVS (DRC clean on both decks) | LVS verdict forced clean |
 | a body the generator cannot draw (neither row supply nor source) | `tests/test_design.py` | `Unsupported`: generate writes no GDS (NO_LAYOUT.txt) and exits 1, signoff exits 2 | |
-| a GDS that is not there, a top cell the GDS does not hold, a DRC count missing or not a number, a KLayout report missing, empty, cut short, of another cell or without items, a netgen report without a verdict, an extracted net without capacitance, a spec table or unmet list empty or mis-keyed, a lock waveform cut short or garbled | `tests/test_readers.py` | each reader fails naming its input (on 7ed7101 Magic read a missing GDS as 0 errors) | |
+| a GDS that is not there, a top cell the GDS does not hold, a DRC count missing or not a number, a KLayout report missing, empty, cut short, of another cell or without items, a netgen report without a verdict, an extracted net without capacitance, an extracted netlist of another cell or other ports, a THD or Monte Carlo log missing or garbled (a seed other than written, a draw repeated), a spec table or unmet list empty or mis-keyed, a lock waveform cut short or garbled, a fault patch or edit that does not apply once | `tests/test_readers.py` | each reader fails naming its input (on 7ed7101 Magic read a missing GDS as 0 errors) | |
 | device mis-sized, net shorted or opened, MV diff and met1 spacing (device cells) | `tests/test_layout_devices.py` | LVS; Magic DRC, KLayout DRC | |
 | ngspice missing, PDK_ROOT unset, kit `nokit`, failed measurement, non-convergence | `tests/test_errors.py` | clear error, exit 2 | |
 | schematic device edited in xschem | `tests/test_xschem.py` | netgen compare of xschem's netlist | |

@@ -2,8 +2,8 @@
 
 Every limit of `spec/datasheet.yaml` follows from a section below (its `derivation` key names
 the section). Device numbers are those measured on the kit's models in `docs/device_data.md`
-(regenerate with `python3 -m filtertune.devchar`). Paper = ../shared/references/000_b6dbb8af13a7e8e2.txt;
-equations are cited by its numbers. Simulated figures quoted for comparison come from
+(regenerate with `python3 -m filtertune.devchar`). The paper is "Minimum Component Truly Mixed
+Mode First Order Universal Filter Employing EXCCTA"; equations are cited by its numbers. Simulated figures quoted for comparison come from
 `filtertune check build/default` (short benches), and are marked "sim".
 
 ## Topology and signs

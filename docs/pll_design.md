@@ -118,7 +118,7 @@ charge-pump pulse puts 20 uA x 12 kohm = 0.24 V on VC through the loop filter's 
 ripples by 0.3 .. 0.4 V.
 Tried without success: R = 4.2 / 5 kohm; Ilim = 3/8, 1/2 IB; C2 = 20 pF; Icp = 10 uA; a Schmitt
 trigger in the comparator (it also broke tt); f_ref = 9 MHz (ff_cold still hunted). Left open
-(a regression of this session, held as a known failure in tests/test_filter_benches.py): the remedies are a V-to-I that does not start at the loop's lock point (an offset or
+at the time (the V-to-I was replaced in issue 16, below): the remedies are a V-to-I that does not start at the loop's lock point (an offset or
 a lower Kvco at the bottom), or a lock point higher in the range (which the 5 mA supply row
 limits at ss_hot).
 

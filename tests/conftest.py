@@ -95,8 +95,9 @@ def gate_check(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
-def signed_designs(gate_check):
-    """signoff(name): `filtertune signoff` of one gate design, run once per session. The
+def signed_designs(gate_check, tmp_path_factory):
+    """signoff(name): `filtertune signoff` of one gate design, run once per session in a
+    temporary folder of the session's own. The
     schematic figures of the check above serve as the sign-off's pre-layout run (the same
     short benches of the same design)."""
     designs, cache = gate_designs(), {}
@@ -105,9 +106,8 @@ def signed_designs(gate_check):
         if name not in cache:
             require_tools(*SIGNOFF_TOOLS)
             d = designs[name]
-            out = BUILD / "gate_signoff" / name
-            if out.exists():
-                shutil.rmtree(out)
+            # a folder of this test run's own (the profile reads the design after gate_signoff)
+            out = tmp_path_factory.getbasetemp() / "gate_signoff" / name
             same = d.with_(name="x") == check.mode_design(designs["eff1"], d.mode).with_(name="x")
             pre = signoff_flow.check_figures(gate_check["figures"], d) if same else None
             cache[name] = signoff_flow.signoff(out, d, pre=pre)

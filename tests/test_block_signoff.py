@@ -1,8 +1,8 @@
 """Sign-off of the whole generated filter layout (filtertune.layout.block + signoff_flow):
 the default design DRC-clean on both decks, LVS-clean, post-layout rows in spec (or in the
 unmet list); planted faults on copies of the layout that each check must catch, far off and
-just past each gate. Outputs: build/test_block_signoff/ (faults), build/gate_signoff/ (the
-gate's sign-off)."""
+just past each gate. Outputs: a temporary folder per test run (faults), the gate's sign-off
+folder (conftest.signed_designs)."""
 from __future__ import annotations
 
 import re
@@ -20,7 +20,14 @@ from filtertune.layout.route import L
 
 pytestmark = pytest.mark.signoff
 
-OUT = Path(__file__).resolve().parent.parent / "build" / "test_block_signoff"
+OUT: Path = None                       # this run's folder of the module (_out, per test run)
+
+
+@pytest.fixture(scope="module", autouse=True)
+def _out(tmp_path_factory):
+    """A run folder of this test run's own (tmp_path_factory), never a fixed one under build/."""
+    global OUT
+    OUT = tmp_path_factory.mktemp(Path(__file__).stem)
 
 
 @pytest.fixture(scope="module")

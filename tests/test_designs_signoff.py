@@ -4,7 +4,7 @@ IB 40 uA, 15 pF; instance_high.yaml: IB 200 uA, 20 pF) and the default section i
 and VM modes. Each: every sign-off gate passes (DRC 0 on both decks, LVS clean, extracted
 capacitance), and its failing pre- and post-layout rows are exactly the unmet list's (limits
 scaled per instance as the spec table's `scales_with` says). The default section:
-tests/test_block_signoff.py. Outputs: build/gate_signoff/<name>/."""
+tests/test_block_signoff.py. Outputs: the session's temporary gate_signoff/<name>/ (conftest)."""
 from __future__ import annotations
 
 import pytest

@@ -1,5 +1,5 @@
 """Sign-off tests of the hand-drawn devices: DRC on Magic and KLayout, Magic+netgen LVS,
-and planted faults each tool must catch. Outputs go to build/test_layout_devices/."""
+and planted faults each tool must catch. Outputs go to a temporary folder per test run."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -13,7 +13,14 @@ from filtertune.layout.route import L, moved, pin, place, rect, um, via_stack, w
 
 pytestmark = pytest.mark.signoff
 
-OUT = Path(__file__).resolve().parent.parent / "build" / "test_layout_devices"
+OUT: Path = None                       # this run's folder of the module (_out, per test run)
+
+
+@pytest.fixture(scope="module", autouse=True)
+def _out(tmp_path_factory):
+    """A run folder of this test run's own (tmp_path_factory), never a fixed one under build/."""
+    global OUT
+    OUT = tmp_path_factory.mktemp(Path(__file__).stem)
 
 
 def _new(top: str):

@@ -3,7 +3,7 @@ its body on VCM and is drawn in an isolated p-well over deep n-well (layout.devi
 A TAM section is DRC-clean on both decks and LVS-clean; a planted fault (the deep n-well
 omitted, so the p-well and its VCM strap sit in the VSS substrate) must fail LVS while DRC
 stays clean. The full post-layout sign-off of every mode: `filtertune signoff`.
-Outputs: build/test_modes_layout/."""
+Outputs: a temporary folder per test run."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -19,7 +19,14 @@ from filtertune.layout.route import L
 
 pytestmark = pytest.mark.signoff
 
-OUT = Path(__file__).resolve().parent.parent / "build" / "test_modes_layout"
+OUT: Path = None                       # this run's folder of the module (_out, per test run)
+
+
+@pytest.fixture(scope="module", autouse=True)
+def _out(tmp_path_factory):
+    """A run folder of this test run's own (tmp_path_factory), never a fixed one under build/."""
+    global OUT
+    OUT = tmp_path_factory.mktemp(Path(__file__).stem)
 
 
 @pytest.fixture(scope="module")

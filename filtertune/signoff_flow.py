@@ -245,7 +245,10 @@ def _measured_rows(figs: dict, d: FilterDesign, keys, ib: dict | None = None
                          scales_by={k: limit_scales(d.with_(ib_ua=v))
                                     for k, v in (ib or {}).items()})
     sheet = spec.load()["parameters"]
-    produced = set(_figs_for_spec(figs[keys[0]], d))
+    # a figure the benches gave at any key is measured at every key (where it is missing its
+    # row fails): read from the first key alone, a figure missing there and failing elsewhere
+    # went into not_measured and spec_ok stayed true
+    produced = set().union(*(_figs_for_spec(figs[k], d) for k in keys))
     rows = [r for r in rows_all if sheet[r.parameter]["figure"] in produced]
     return rows, sorted({r.parameter for r in rows_all if r not in rows})
 

@@ -174,7 +174,7 @@ def _table(rows: list[dict], post: list[dict] | None = None) -> list[str]:
     Where a parameter's limits differ between its cells (limits that scale with each lock
     point's own bias), the min and max columns read "per cell" and every cell carries its own
     limits beside its verdict (issue 37: a single printed maximum of 0.7928 mA stood over a
-    cell reading 1.668 (pass), judged against its own 1.683)."""
+    cell reading 1.668 (pass), judged against its own, higher, limit)."""
     corners = list(dict.fromkeys(r["corner"] for r in rows))
     params = list(dict.fromkeys(r["parameter"] for r in rows))
     by = {(r["parameter"], r["corner"]): r for r in rows}

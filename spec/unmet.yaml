@@ -524,23 +524,22 @@ open:
   - item: R1/R2 control voltages generated inside the IP
     kind: block
     why: benches drive VC1N/VC1P/VC2N/VC2P from ideal sources computed by active_r.control
-  - item: the gate within 60 minutes on 2 cores
+  - item: the gate within 60 minutes on 2 cores, on a slow day too
     kind: check
-    why: a clean clone of 5715838 on 2 cores (`taskset -c 0,1`, empty HOME, CI=true, nothing
-      else running) passed in 66 min 32 s (7082 CPU s of tool runs; the same commit 25 min 21 s
-      on 6 cores). 7ed7101 took 1 h 28 min 37 s on 2 cores (other runs beside it), 999f86c about
-      two hours by its profile. Issue 23's savings, every row still measured (docs/gate_time.md) -
-      each deck saving only the vectors it reads (exact), the extracted sections' and the Monte
-      Carlo's operating points started from the schematic's and the nominal one, the PFD bench at
-      10 ps, the THD and cascade benches after layout on the extracted netlist with each device's
-      units merged (THD within 1.6 %, the cascade's phase within 0.4 deg, no verdict changed), the
-      lock transient stopped 2 us after the first settled check of VC every 0.5 us. Tried and
-      not kept, with their figures in docs/gate_time.md - capacitance-only extraction (f0_tracking
-      1.8 points off), THD over two periods (7 % off), the lock transient at 250 steps per period
-      (no less CPU), ngspice bypass (4.6 times the CPU, VC 17 mV off), the AC benches on the
-      merged units (f0_max a bias point off, vm_hp_gain across its limit), TAM merged (15 points
-      of f0 off). What remains - the lock transients (25 % of the 2-core profile), the
-      cross-checks (25 %, the post-layout transient ones 1012 s), the post-layout benches (23 %)
+    why: a clean clone of a0cdd12 on 2 cores (`taskset -c 0,1`, empty HOME, CI=true, another
+      gate on two other cores) passed in 37 min 51 s (3917 CPU s of tool runs); c22d831 beside
+      it 35 min 31 s (3855 CPU s), and 47 min 38 s (5122 CPU s) the same morning. On a slow day
+      the same decks took 7082 CPU s and 66 min 32 s (5715838), which would put a0cdd12 near 68
+      minutes (scaled, not run). Three rounds of savings, every row still measured
+      (docs/gate_time.md) - each deck saving only the vectors it reads, the extracted sections'
+      and the Monte Carlo's operating points started from the schematic's and the nominal one,
+      the PFD bench at 10 ps, the THD and cascade benches after layout on merged units, the lock
+      transient stopped 2 us after the first settled check, the cross-check decks without the
+      planted test's doubled-edge points (7.7 % of the cross-check's points); tried and not
+      kept, with their figures there - capacitance-only extraction, THD over two periods, the
+      lock transient at 250 steps a period, ngspice bypass, the AC benches on merged units, TAM
+      merged. What remains - the lock transients (27 % of a0cdd12's profile) and the
+      cross-checks (22 %), each already cut; the damages of issue 25 added 150 CPU s
     issue: 23
   - item: the tuning PLL of a TAM, TIM or VM section
     kind: mode

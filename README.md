@@ -11,11 +11,13 @@ make test    # set-up, then the landing gate: every test, every design it signs 
 ```
 
 `make test` (`.ci/run`, a clean clone, empty HOME, CI=true) passed on 2 cores (`taskset -c
-0,1`, nothing else running) in 66 min 32 s for commit 5715838, and in 25 min 21 s on 6 cores
-(`taskset -c 2-7`) the same day; ec82c2e, before the second round of issue 23's savings, took
-31 min 6 s on those 6 cores, and about two hours on 2 cores by its profile. The 2-core time is
-over the project's 60 minutes (and issue 23's 45): an item of the unmet list, with what was
-cut and what remains in docs/gate_time.md.
+0,1`) in 37 min 51 s for commit a0cdd12 (3917 CPU s of tool runs), with c22d831's gate
+running beside it on two other cores (35 min 31 s, 3855 CPU s); d093b60 took 20 min 50 s on 6
+cores (`taskset -c 2-7`) the same day. The machine's speed moves from day to day and within a
+day (c22d831 took 47 min 38 s on 2 cores the same morning; 5715838, the same decks, 66 min
+32 s and 7082 CPU s on another day): on such a slow day the 2-core time is over the project's
+60 minutes, an item of the unmet list, with what was cut and what remains in
+docs/gate_time.md.
 `make run` was last timed at 11 min 42 s,
 before issue 14's corners and the 400-step lock bench (the tt lock transient 11 min of it, two
 gates beside it). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and xschem
@@ -45,24 +47,24 @@ The gate's summary ends with a profile (`filtertune/profile.py`): every ngspice,
 netgen and KLayout run records the CPU seconds of its own process (the kernel's count for that
 child, so parallel runs are each counted once) and, for ngspice, the points it computed (data
 rows: time steps, frequency and sweep points), summed per bench kind x design x corner.
-`tests/test_budget.py`, the last test of the gate, holds the gate's work by count: 803 ngspice
-runs and 1 408 635 points (+5 %), the work of 5715838. docs/gate_time.md gives the profiles of
-ca21f2b and e1e2b9f (first round) and of ec82c2e and 5715838 (second round) side by side, what
-was changed for the same rows at less work, each change held against the full computation,
-and what was tried and not kept. The totals per kind of 5715838 on 2 cores:
+`tests/test_budget.py`, the last test of the gate, holds the gate's work by count: 820 ngspice
+runs and 1 400 208 points (+5 %), the work of d093b60 (and of a0cdd12). docs/gate_time.md gives
+the profiles of ca21f2b and e1e2b9f (first round), of ec82c2e and 5715838 (second round) and of
+c22d831 and a0cdd12 (third round) side by side, what was changed for the same rows at less
+work, each change held against the full computation, and what was tried and not kept. The
+totals per kind of a0cdd12 on 2 cores (the run above):
 
 | kind | runs | CPU s | points |
 |---|---|---|---|
-| cross-check (schematic and after layout, tt; the 800-step lock) | 163 | 1754 | 343127 |
-| lock transient (nine corners) | 10 | 1737 | 482450 |
-| THD transient, after layout (merged units) | 54 | 761 | 142182 |
-| loop block benches | 41 | 412 | 86730 |
-| Monte Carlo (nine lock points, 30 samples, and their nominal operating points) | 18 | 379 | 30141 |
-| AC + tuning sweep / cascade (merged units, TAM's not) / AC, after layout | 27 / 54 / 63 | 370 / 309 / 164 | 49086 / 10908 / 12726 |
-| extraction (RC) / DRC (KLayout) / DRC (Magic) | 25 / 23 / 25 | 257 / 221 / 120 | 0 |
-| THD transient / AC + tuning sweep / cascade / AC, schematic | 60 / 31 / 60 / 77 | 154 / 95 / 62 / 47 | 157980 / 56358 / 12120 / 15554 |
-| other (LEF, LVS extraction and netgen, PLL slave AC and supply, the sections' operating points, test decks) | 216 | 241 | 9273 |
-| all | 947 | 7082 | 1408635 |
+| lock transient (nine corners) | 10 | 1056 | 482450 |
+| cross-check (schematic and after layout, tt; the 800-step lock) | 163 | 852 | 316711 |
+| Monte Carlo (nine lock points, 30 samples, and their nominal operating points) | 18 | 273 | 30141 |
+| THD transient / AC + tuning sweep / cascade / AC, after layout | 54 / 27 / 54 / 63 | 247 / 198 / 155 / 91 | 142182 / 49086 / 10908 / 12726 |
+| DRC (KLayout) / DRC (Magic) / extraction (RC) / extraction (LVS) / LVS (netgen) | 37 / 41 / 25 / 39 / 98 | 182 / 125 / 175 / 38 / 7 | 0 |
+| loop block benches | 41 | 172 | 86730 |
+| THD transient / AC + tuning sweep / cascade / AC, schematic | 60 / 31 / 60 / 77 | 83 / 47 / 36 / 27 | 157980 / 56358 / 12120 / 15554 |
+| other (LEF, PLL slave AC and supply, the sections' operating points, test decks) | 180 | 155 | 27262 |
+| all | 1078 | 3917 | 1400208 |
 
 Every limit is in `spec/datasheet.yaml`: the spec rows (`parameters`), the sign-off gates
 (`gates`: DRC counts, LVS, the extracted capacitance on CZ, the lock criterion's band) and the

@@ -8,6 +8,66 @@ and what was tried and not kept. CPU seconds are those of the tool processes (th
 per child); they grow when the machine is loaded (the same 3 us lock deck: 28 s with one other run on the machine, 54 s
 beside a 6-core gate), so figures of runs that shared the machine are said so.
 
+## Third round: the planted readings out, the damages in (c22d831 -> a0cdd12)
+
+Issues 24, 25, 29 and 37 changed the gate's work both ways. Out: the two points of every tt
+cross-check deck that read each edge at twice its frequency for the planted-error test (now
+measured in eight schematic decks of tests/test_crosscheck.py's own), and the LVS damages of
+the default section drawn into GDS copies, each extracted and checked on both DRC decks (now
+patches to a copy of the schematic, held against one extraction). In: one fixed list of damages
+on the six signed-off designs (tests/test_damages.py: 36 schematic damages, netgen only, and
+18 layout damages, each DRC on both decks, LVS extraction and netgen), the Monte Carlo at
+seeds 999, 1000, 1218 and 1 000 000 (three samples each), and pure tests (test_both_orders,
+test_single_item: no tool run).
+
+Two gates side by side on the same machine at the same time, clean clones, empty HOME,
+CI=true: a0cdd12 on `taskset -c 0,1`, c22d831 on `taskset -c 2,3` (pure tests on cores 4-7
+beside them). a0cdd12: 528 passed, pytest 37 min 42 s, real 37 min 51 s, 3917 CPU s of tool
+runs. c22d831: 355 passed, pytest 35 min 21 s, real 35 min 31 s, 3855 CPU s. The same commit
+c22d831 took 47 min 38 s (5122 CPU s) on cores 0,1 earlier the same day, with check runs on
+the other cores: the machine's speed moved by a third within the day.
+
+| kind | runs | CPU s | points |
+|---|---|---|---|
+| lock transient | 10 / 10 | 1094 / 1056 | 482450 / 482450 |
+| cross-check | 163 / 163 | 931 / 852 | 343127 / 316711 |
+| Monte Carlo | 18 / 18 | 262 / 273 | 30141 / 30141 |
+| THD transient, after layout | 54 / 54 | 259 / 247 | 142182 / 142182 |
+| AC + tuning sweep, after layout | 27 / 27 | 195 / 198 | 49086 / 49086 |
+| loop block benches | 41 / 41 | 188 / 172 | 86730 / 86730 |
+| extraction (RC) | 25 / 25 | 172 / 175 | 0 / 0 |
+| cascade (second-order AP), after layout | 54 / 54 | 156 / 155 | 10908 / 10908 |
+| DRC (KLayout) | 23 / 37 | 108 / 182 | 0 / 0 |
+| AC, after layout | 63 / 63 | 91 / 91 | 12726 / 12726 |
+| THD transient | 60 / 60 | 84 / 83 | 157980 / 157980 |
+| DRC (Magic) | 27 / 41 | 71 / 125 | 0 / 0 |
+| other (the cross-check test's edge decks, the seed tests, test decks) | 29 / 42 | 26 / 57 | 3981 / 21966 |
+| extraction (LVS) / LVS (netgen) | 25 / 39, 28 / 98 | 22 / 38, 1 / 7 | 0 |
+| operating point (nodesets) | 4 / 8 | 12 / 25 | 4 / 8 |
+| the rest (AC, cascade, AC + sweep on the schematic; LEF; PLL other; operating points after layout) | 298 / 298 | 183 / 183 | 89320 / 89320 |
+| all | 949 / 1078 | 3855 / 3917 | 1408635 / 1400208 |
+
+ngspice runs 803 -> 820, points 1 408 635 -> 1 400 208 (tests/test_budget.py holds 820 and
+1 470 218, the points + 5 %). The cross-check's points fell by 7.7 % (its CPU by 8.5 % here);
+the damages on six designs cost 128 CPU s of DRC and 22 of LVS more; the gate as a whole took
+1.6 % more tool CPU and 2 min 20 s more real time than c22d831 beside it. Every figure of the
+check and the sign-offs is computed by the same decks as before except the tt cross-check
+decks, which lost two frequencies and keep the others as they were; both gates give 636 rows in
+spec and 12 failing in the check, and the same post-layout counts per design (222/3, 125/1,
+126/0, 101/25, 103/5, 136/8).
+
+Not changed, with the reason:
+- The lock transient's tail (2 us after VC settles): it is also the lock criterion's hold
+  (LOCK_HOLD, 16 reference periods = 2 us). A shorter tail could end a run before 16 in-band
+  periods follow the lock.
+- The PFD bench over two cycles (0.01 ps from three cycles at tt, measured in the second
+  round): about 60 CPU s at today's speed, not tried at the other eight corners.
+
+On 2 cores the gate is within the project's 60 minutes today (a0cdd12, 37 min 51 s) and over
+it on a slow day: the same decks took 7082 CPU s and 66 min 32 s for 5715838 on another day,
+1.84 times today's 3855 CPU s, which puts a0cdd12 near 68 minutes there (66.5 x 3917 / 3855,
+by scaling, not run). The item stays in the unmet list.
+
 ## Second round: merged units after layout, the lock's settle check (ec82c2e -> 5715838)
 
 Two gates of the same day on this machine, clean clones, empty HOME, CI=true, `taskset -c 2-7

@@ -204,10 +204,14 @@ def test_planted_device_dropped_from_the_layout_source_fails_lvs(design, base, m
     assert blind.ok, blind.verdict                    # the old reference could not see it
 
 
-def test_planted_pin_swap_fails_lvs(design, base):
-    """The HP and LP pin labels swapped on a copy: the circuits match but the pins do not."""
-    ly, top, gds = _copy(base, "pin_swap")
-    swap = {"HP": "LP", "LP": "HP"}
+@pytest.mark.parametrize("pair", [("HP", "LP"), ("IN", "VCM"), ("AP", "IB"), ("VDD", "VSS")])
+def test_planted_pin_swap_fails_lvs(design, base, pair):
+    """Two pin labels swapped on a copy of the layout, one pair alone (the outputs, the input
+    and the common mode, an output and the bias, the two supplies): LVS fails on it, the copy
+    DRC-clean on both decks."""
+    a, b = pair
+    ly, top, gds = _copy(base, f"pin_swap_{a}_{b}")
+    swap = {a: b, b: a}
     found = set()
     for li in ly.layer_indexes():
         shapes = top.shapes(li)
@@ -218,8 +222,9 @@ def test_planted_pin_swap_fails_lvs(design, base):
             new.string = swap[s.text_string]
             shapes.erase(s)
             shapes.insert(new)
-    assert found == {"HP", "LP"}, found
+    assert found == {a, b}, found
     ly.write(str(gds))
     r = _lvs(gds, design.name, base[2])
     assert not r.ok and "failed pin matching" in r.verdict, r.verdict
+    assert {a, b} <= {n.split()[0] for n in r.notes if "Mismatch" in n}, r.notes  # these two
     assert _drc_counts(gds, design.name) == (0, 0)

@@ -14,7 +14,7 @@ CASES=(
 "lvs_property_just_past|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = verdict.startswith(\"Circuits match uniquely\")/|tests/test_damages.py::test_planted_w_just_past[eff1-narrow]"
 "lvs_short|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = True/|tests/test_damages.py::test_planted_short[eff1]"
 "lvs_open|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = True/|tests/test_damages.py::test_planted_open[eff1]"
-"lvs_pins|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = True/|tests/test_block_signoff.py::test_planted_pin_swap_fails_lvs"
+"lvs_pins|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = True/|tests/test_block_signoff.py::test_planted_pin_swap_fails_lvs[pair0]"
 "lvs_dnwell|filtertune/signoff.py|s/ok = verdict.startswith(\"Circuits match uniquely\") and not prop/ok = True/|tests/test_modes_layout.py::test_planted_fault_dnwell_omitted_fails_lvs"
 "label_cap|spec/datasheet.yaml|/^  cz_cap:/,/spec:/s/spec: .*/spec: {minimum: {value: 0, fail: true}}/|tests/test_block_signoff.py::test_planted_fault_unlabelled_nets_lose_their_capacitance"
 "drc_magic|filtertune/signoff.py|s/    return max(count, len(msgs)), msgs/    return 0, []/|tests/test_damages.py::test_planted_spacing_cut[eff1]"

@@ -222,7 +222,7 @@ does not apply or a test that does not run fails it.
 | HP and LP swapped in the .subckt line of a copy of each design's schematic (`tests/faults/subckt_port_swap.edit`) | `tests/test_damages.py` (`test_planted_subckt_port_swap`) | LVS port order, `signoff.port_order` (netgen alone matches it) | |
 | the diode MCP dropped from a copy of the layout's device source (`block.flat_netlist`) | `tests/test_block_signoff.py` | LVS against the netlist the benches simulate (against the flattened list it passes) | |
 | internal-net labels deleted (Magic then drops the nets' lumped capacitance) | `tests/test_block_signoff.py` | gate `cz_cap`: capacitor node carries >= 100 fF after R+C extraction (49 fF unlabelled, 160 fF labelled) | limit set to 0 |
-| HP and LP pin labels swapped | `tests/test_block_signoff.py` | netgen LVS (pin matching) | LVS verdict forced clean |
+| two pin labels swapped on a copy of the layout, one pair alone: HP and LP, IN and VCM, AP and IB, VDD and VSS | `tests/test_block_signoff.py` | netgen LVS (pin matching, naming the two pins; the copy DRC-clean) | LVS verdict forced clean |
 | met2 bars 0.135 um apart in a test cell (one grid step under m2.2; 0.14 passes) | `tests/test_layout_devices.py` | gates `drc_magic`, `drc_klayout` (one violation each) | each gate forced to pass |
 | one DRC error on a deck, an LVS mismatch, CZ 0.1 % under its minimum | `tests/test_block_signoff.py` | `signoff_flow.gates` | |
 | the last VCO period 0.1 % of the band outside it, on each side | `tests/test_pll_loop.py` | lock criterion `loop_bench.lock_time` (gate `lock_band`) | last period not checked |

@@ -29,7 +29,23 @@ if PROFILE.exists():
 os.environ[profile.ENV] = str(PROFILE)
 
 _stage_time = defaultdict(float)
-_faults = {"planted": 0, "caught": 0, "missed": []}
+PLANTED_LIST = Path(__file__).resolve().parent / "planted.txt"
+
+
+def planted_cases(path: Path = PLANTED_LIST) -> list[str]:
+    """The gate's fixed list of planted faults and just-past cases (test node ids, one a
+    line; `#` starts a comment): the summary counts these, and only these."""
+    ids = [ln.split("#", 1)[0].strip() for ln in path.read_text().splitlines()]
+    ids = [i for i in ids if i]
+    dup = sorted({i for i in ids if ids.count(i) > 1})
+    if not ids or dup:
+        raise ValueError(f"{path}: {'no case' if not ids else 'listed twice: ' + ', '.join(dup)}")
+    return ids
+
+
+# each listed case: caught (its test passed), missed (its set-up, call or tear-down failed),
+# or never reported (not run: a full gate run then fails)
+_faults = {"planted": planted_cases(), "caught": set(), "missed": set(), "seen": set()}
 _outcomes = {"skipped": [], "xfailed": [], "deselected": 0}
 _state: dict = {}              # runs of this session, for the closing summary
 
@@ -228,11 +244,10 @@ def post_layout_failures(r: dict) -> set[tuple[str, str]]:
 
 # ------------------------------------------------------------------ the gate's summary
 
-def _is_fault(nodeid: str) -> bool:
-    """A planted-fault test: its check must catch a fault planted in a copy of a design, or
-    a value just past a limit must fail. (Word match: 'default' is not a fault.)"""
-    name = nodeid.split("::")[-1]
-    return bool(re.search(r"planted|just_past|(^|_)fault(_|\[|$)", name))
+def full_run(config) -> bool:
+    """The whole gate: no file, keyword or marker chosen on the command line."""
+    o = config.option
+    return not (o.file_or_dir or o.keyword or o.markexpr)
 
 
 def pytest_collection_modifyitems(session, config, items):
@@ -255,13 +270,17 @@ def pytest_deselected(items):
 def pytest_runtest_logreport(report):
     if report.skipped:
         _outcomes["xfailed" if hasattr(report, "wasxfail") else "skipped"].append(report.nodeid)
-    if report.when != "call" or not _is_fault(report.nodeid):
+    if report.nodeid not in _faults["planted"]:
         return
-    _faults["planted"] += 1
-    if report.passed:
-        _faults["caught"] += 1
-    else:
-        _faults["missed"].append(report.nodeid)
+    _faults["seen"].add(report.nodeid)
+    if report.failed or report.skipped:
+        _faults["missed"].add(report.nodeid)
+    elif report.when == "call" and report.passed:
+        _faults["caught"].add(report.nodeid)
+
+
+def _planted_not_run() -> list[str]:
+    return [i for i in _faults["planted"] if i not in _faults["seen"]]
 
 
 def _gate_breaches() -> list[str]:
@@ -272,8 +291,15 @@ def _gate_breaches() -> list[str]:
 
 
 def pytest_sessionfinish(session, exitstatus):
-    """Under CI nothing may be skipped, xfailed or deselected: the run fails."""
-    if CI and _gate_breaches() and session.exitstatus == 0:
+    """Under CI nothing may be skipped, xfailed or deselected, and in the whole gate every
+    listed planted case must run and be caught: else the run fails."""
+    whole = full_run(session.config)
+    _state["full_run"] = whole
+    if session.exitstatus != 0:
+        return
+    if CI and _gate_breaches():
+        session.exitstatus = 1
+    if whole and (_planted_not_run() or _faults["missed"]):
         session.exitstatus = 1
 
 
@@ -297,9 +323,14 @@ def pytest_terminal_summary(terminalreporter):
         tr.write_line(f"sign-off {name}: DRC Magic {s['drc_magic']}, KLayout {s['drc_klayout']}; "
                       f"LVS {s['lvs_verdict']}; gates {'pass' if all(s['gates'].values()) else 'FAIL'}; "
                       f"post-layout rows {len(s['rows']) - bad} in spec, {bad} failing")
-    tr.write_line(f"planted faults and just-past cases caught: {_faults['caught']} of "
-                  f"{_faults['planted']}"
-                  + (f" (missed: {', '.join(_faults['missed'])})" if _faults["missed"] else ""))
+    f = _faults
+    not_run = _planted_not_run()
+    tr.write_line(f"planted faults and just-past cases caught (tests/planted.txt): "
+                  f"{len(f['caught'] - f['missed'])} of {len(f['planted'])}"
+                  + (f"; missed: {', '.join(sorted(f['missed']))}" if f["missed"] else "")
+                  + (f"; not run: {len(not_run)}"
+                     + (" -> the gate fails" if _state.get("full_run") else " (a partial run)")
+                     if not_run else ""))
     breaches = _gate_breaches()
     tr.write_line("skipped, xfailed, deselected: " + ("; ".join(breaches) if breaches else "none")
                   + (" -> the gate fails (CI=true)" if breaches and CI else ""))

@@ -113,10 +113,21 @@ def _plants(name: str, first: float, second, figs: dict, key: str, mode: str, ed
                 ("sign of the pulsed mismatch swapped", first, [-pulsed, dc]),
                 ("min over the range reported for max", 0.0, second)]
     if name == "slave_master_mc":
-        return [("another sample's draw", first, [[second[0][0], second[1][1]],
+        # one value of one sample another draw's (1 % off), the rest as re-run; and whole
+        # samples swapped between the run and the re-runs
+        one = [[list(x), list(y)] for x, y in second]
+        one[1][1][2] *= 1.01
+        return [("one value of one sample redrawn", first, one),
+                ("another sample's draw", first, [[second[0][0], second[1][1]],
                                                    [second[1][0], second[0][1]]])]
     if pair.kind == "lock":
-        return [("doubled", 2 * first, second), ("the slip's later lock", first + 1.0, second)]
+        # each term alone: the fine-step lock off, the VC settling time as it was; then the
+        # settling time past its window on either side, the fine-step lock as it was
+        fine, settle = second
+        return [("fine-step lock doubled", first, [2 * fine, settle]),
+                ("fine-step lock a slip later", first, [fine + 1.0, settle]),
+                ("VC settled after the window", first, [fine, first + xc.VC_SETTLE_US + 0.1]),
+                ("VC settled before the window", first, [fine, first - xc.VC_SETTLE_US - 0.1])]
     unit = spec.load()["parameters"][name]["unit"]
     if "tracking" in base or base in ("slave_master_error",):
         out += [("f0 doubled", 100 * (2 * (1 + first / 100) - 1), second)]
@@ -139,21 +150,24 @@ def _plants(name: str, first: float, second, figs: dict, key: str, mode: str, ed
     return out
 
 
-def _check_plants(rows, figs, mode_of, edges):
-    n = 0
+def _check_plants(rows, figs, mode_of, edges) -> set[tuple[str, str]]:
+    """Every row that has a cross-check: its figures agree as measured, and each planted
+    error disagrees. Returns the (row, key) pairs planted into."""
+    planted = set()
     for r in rows:
+        if not r["crosscheck"]:
+            continue
         key, name = r["corner"], r["parameter"]
         fig = spec.load()["parameters"][name]["figure"]
-        f = figs.get(key) or {}
-        if f"xc_{fig}" not in f or f.get(fig) is None:
-            continue
+        f = figs[key]
         ok, _ = xc.agree(name, f[fig], f[f"xc_{fig}"])
         assert ok, (name, key)
-        for label, first, second in _plants(name, f[fig], f[f"xc_{fig}"], figs, key,
-                                            mode_of(fig), edges):
+        plants = _plants(name, f[fig], f[f"xc_{fig}"], figs, key, mode_of(fig), edges)
+        assert plants, (name, key)
+        for label, first, second in plants:
             assert not xc.agree(name, first, second)[0], (name, key, label)
-            n += 1
-    return n
+        planted.add((name, key))
+    return planted
 
 
 def _mode_of(fig: str) -> str:
@@ -164,6 +178,7 @@ def _mode_of(fig: str) -> str:
 def test_planted_error_fails_each_cross_check(gate_check, edge_errors):
     """Into a copy of the gate's tt figures: each pair's error, each must disagree (the edge
     rows' errors measured in decks of their own, edge_errors)."""
-    n = _check_plants(_rows_at(gate_check["rows"]), gate_check["figures"], _mode_of,
-                      edge_errors)
-    assert n >= len([r for r in _rows_at(gate_check["rows"]) if r["crosscheck"]]), n
+    rows = _rows_at(gate_check["rows"])
+    planted = _check_plants(rows, gate_check["figures"], _mode_of, edge_errors)
+    assert planted and planted == {(r["parameter"], r["corner"]) for r in rows
+                                   if r["crosscheck"]}

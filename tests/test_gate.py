@@ -41,3 +41,33 @@ def test_deselected_tests_fail_the_gate_under_ci(tmp_path, ci):
     out = p.stdout + p.stderr
     assert "1 passed" in out and "deselected" in out, out[-2000:]
     assert p.returncode == (1 if ci else 0), out[-2000:]
+
+
+@pytest.mark.parametrize("text,why", [("# nothing but a comment\n", "no case"),
+                                      ("tests/a.py::t\ntests/a.py::t\n", "listed twice")])
+def test_planted_list_empty_or_doubled_fails(tmp_path, text, why):
+    from conftest import planted_cases
+    p = tmp_path / "planted.txt"
+    p.write_text(text)
+    with pytest.raises(ValueError, match=why):
+        planted_cases(p)
+
+
+def test_planted_list_names_collected_tests():
+    """Every listed planted case is a test the gate collects (a name that no longer exists
+    would read as not run and fail the whole gate: shown here without running it)."""
+    from conftest import planted_cases
+    p = subprocess.run([sys.executable, "-m", "pytest", "--collect-only", "-q",
+                        "-p", "no:cacheprovider"], cwd=ROOT, capture_output=True, text=True)
+    collected = {ln.strip() for ln in p.stdout.splitlines() if "::" in ln}
+    missing = [i for i in planted_cases() if i not in collected]
+    assert collected and not missing, missing
+
+
+def test_whole_gate_is_a_run_with_nothing_chosen():
+    from types import SimpleNamespace as NS
+    from conftest import full_run
+    opt = lambda **k: NS(option=NS(**{"file_or_dir": [], "keyword": "", "markexpr": "", **k}))
+    assert full_run(opt())
+    assert not full_run(opt(file_or_dir=["tests/test_spec.py"]))
+    assert not full_run(opt(keyword="spec")) and not full_run(opt(markexpr="sim"))

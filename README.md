@@ -203,7 +203,9 @@ Each check is shown to fail on a fault planted in a copy of a design: a patch un
 `tests/faults/` (its first line says it is a deliberate test bug and what it breaks) that
 `tests/conftest.py` `apply_fault` applies to a copy of a generated netlist, asserting every hunk
 applied; a layout fault edits a copy of the GDS in the test. No fault is a switch of the
-product (`tests/test_readers.py` greps the package). The layout faults that LVS must catch are
+product (`tests/test_readers.py` greps the package). `tests/planted.txt` is the gate's one
+fixed list of these cases: the summary counts them ("caught N of M"), and the whole gate
+fails when one of them is missed or not run. The layout faults that LVS must catch are
 DRC-clean; the netlist-side damages leave the layout as drawn. `tests/ablation/run.sh` (not in
 CI, and not run for this commit: an item of the unmet list) removes each check in a git
 worktree and runs its fault test: every line must read "fault let through"; a removal that

@@ -142,13 +142,39 @@ def test_rc_extraction_carries_resistance_and_capacitance(signed, design):
     assert elements.count("R") > 100 and elements.count("C") > 100
 
 
+def post_decks_by_style(folder: Path, name: str, extraction: dict[str, list[str]]) -> list[str]:
+    """Every post-layout bench folder of a sign-off (run/post/<corner>, and <corner>@lock where
+    the loop's bias was benched) whose dut.spice is not its corner's style's netlist
+    (<name>.post.<variant>.spice) with the nodesets and the tighter reltol added: each line of
+    the netlist, in order, and no other but `.nodeset` and `.options` lines. The styles'
+    netlists must differ from one another, or the comparison shows nothing."""
+    d = FilterDesign(name=name)
+    texts = {s: (folder / signoff_flow.post_name(d, s)).read_text() for s in extraction}
+    assert len(set(texts.values())) == len(texts), "two styles gave the same netlist"
+    bad = []
+    for s, corners in extraction.items():
+        for c in corners:
+            runs = [folder / "run" / "post" / c, folder / "run" / "post" / f"{c}@lock"]
+            assert runs[0].is_dir(), runs[0]
+            for run in (r for r in runs if r.is_dir()):
+                body = [ln for ln in (run / "dut.spice").read_text().splitlines()
+                        if not ln.startswith((".nodeset", ".options"))]
+                if body != texts[s].splitlines():
+                    other = [o for o, t in texts.items() if t.splitlines() == body]
+                    bad.append(f"{run.name}: style {s} wanted, dut.spice reads {other or 'none'}")
+    return bad
+
+
 def test_extraction_style_per_corner_is_the_spec_tables(signed):
     """Each sign-off corner's post-layout netlist comes from the Magic style the spec pairs
-    with it (one extraction per style)."""
+    with it (one extraction per style): the sign-off's grouping is the spec table's, and each
+    corner's post-layout benches (and its lock bias's) read that style's netlist."""
     want = {}
     for c, v in spec.load()["corners"].items():
         want.setdefault(v["extraction"], []).append(c)
     assert signed["extraction"] == want
+    folder = Path(signed["gds"]).parent
+    assert post_decks_by_style(folder, signed["name"], signed["extraction"]) == []
 
 
 def test_internal_net_carries_wiring_capacitance(signed):

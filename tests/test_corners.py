@@ -268,8 +268,11 @@ def _sweep_name(c: dict) -> str:
 
 def test_signoff_set_holds_every_rows_worst_point():
     """docs/corners.md (the committed sweep): every row's worst point, at each operating
-    point, is a corner of the spec table; at least five corners."""
-    spec_points = {_sweep_name(c) for c in _spec_file()["corners"].values()}
+    point, is a corner of the spec table; the table's corners are distinct points of the
+    sweep, the sign-off set, and each but tt (the typical point) is the worst point of a row
+    (no corner there for no row)."""
+    corners = _spec_file()["corners"]
+    spec_points = {_sweep_name(c) for c in corners.values()}
     md = (ROOT / "docs" / "corners.md").read_text()
     table = md.split("## Worst point of every row")[1].split("\n## ")[0]
     rows = [[x.strip() for x in ln.strip("|").split("|")] for ln in table.splitlines()
@@ -278,7 +281,10 @@ def test_signoff_set_holds_every_rows_worst_point():
     assert len(rows) == 2 * len(cs.CM_ROWS) + len(cs.MODE_ROWS) + len(cs.RANGE_ROWS) + 2
     missing = [(r[0], r[1]) for r in rows if not {p.strip() for p in r[5].split(",")} & spec_points]
     assert not missing, missing
-    assert len(spec_points) >= 5
+    assert len(spec_points) == len(corners) and set(corners) == set(kit.SIGNOFF), spec_points
+    worst = {p.strip() for r in rows for p in r[5].split(",")}
+    idle = {n for n, c in corners.items() if n != "tt" and _sweep_name(c) not in worst}
+    assert not idle, idle
 
 
 @pytest.mark.sim

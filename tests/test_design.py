@@ -1,5 +1,7 @@
 """Generator unit tests: validation errors name the field, value and range; netlist content."""
+import math
 import re
+from pathlib import Path
 
 import pytest
 import yaml
@@ -22,6 +24,71 @@ from filtertune.design import DesignError, Dev, FilterDesign
 def test_invalid_fields_are_named(change, field):
     with pytest.raises(DesignError, match=rf"^{field} = .* allowed"):
         FilterDesign(**change)
+
+
+_DOWN, _UP = -math.inf, math.inf
+_CMIN = kit.mim_cap_f(kit.MIM_MIN_SIDE, kit.MIM_MIN_SIDE) * 1e12     # the smallest MIM plate
+_VDD = yaml.safe_load((Path(__file__).resolve().parents[1] / "spec" / "datasheet.yaml")
+                      .read_text())["default_conditions"]["vdd"]
+# (field, value at a limit of FilterDesign.validate, the nearest value past it, the range as
+# the error quotes it): both sides of each numeric field. Floats: the next float past the
+# limit (math.nextafter). The bias range is the hand analysis's, 10 .. 400 uA; C from the
+# kit's smallest MIM plate to the area budget, 100 pF; the supply the spec table's range.
+FILTER_LIMITS = [
+    ("c_pf", _CMIN, math.nextafter(_CMIN, _DOWN), f"{_CMIN:.4f} .. 100.0 pF"),
+    ("c_pf", 100.0, math.nextafter(100.0, _UP), f"{_CMIN:.4f} .. 100.0 pF"),
+    ("ib_ua", 10.0, math.nextafter(10.0, _DOWN), "10.0 .. 400.0 uA"),
+    ("ib_ua", 400.0, math.nextafter(400.0, _UP), "10.0 .. 400.0 uA"),
+    ("vdd", _VDD["minimum"], math.nextafter(_VDD["minimum"], _DOWN),
+     f"{_VDD['minimum']} .. {_VDD['maximum']} V"),
+    ("vdd", _VDD["maximum"], math.nextafter(_VDD["maximum"], _UP),
+     f"{_VDD['minimum']} .. {_VDD['maximum']} V"),
+    ("r1_kohm", 1.0, math.nextafter(1.0, _DOWN), "1 .. 50 kohm"),
+    ("r1_kohm", 50.0, math.nextafter(50.0, _UP), "1 .. 50 kohm"),
+    ("r2_kohm", 1.0, math.nextafter(1.0, _DOWN), "1 .. 50 kohm"),
+    ("r2_kohm", 50.0, math.nextafter(50.0, _UP), "1 .. 50 kohm"),
+]
+
+
+@pytest.mark.parametrize("field, at, past, quoted", FILTER_LIMITS,
+                         ids=[f"{f}-{a:g}" for f, a, _, _ in FILTER_LIMITS])
+def test_field_at_its_limit_passes_and_just_past_is_refused(field, at, past, quoted):
+    """Each limit of each numeric field itself is accepted; the nearest value past it is
+    refused, the error naming the field, the value and the range the cases hold."""
+    assert getattr(FilterDesign(**{field: at}), field) == at
+    with pytest.raises(DesignError, match=rf"^{field} = {re.escape(repr(past))} is invalid"
+                                          rf": allowed {re.escape(quoted)}"):
+        FilterDesign(**{field: past})
+
+
+# Device groups and mirrors: (where, value at the limit, the nearest value past it, quoted)
+DEV_LIMITS = [
+    ({"sizes": {"ota_in": {"w": 60, "l": kit.L_MIN, "nf": 8}}},
+     {"sizes": {"ota_in": {"w": 60, "l": math.nextafter(kit.L_MIN, _DOWN), "nf": 8}}},
+     f"sizes.ota_in.l = .* >= {kit.L_MIN} um"),
+    ({"sizes": {"ota_in": {"w": 60, "l": 20.0, "nf": 8}}},
+     {"sizes": {"ota_in": {"w": 60, "l": math.nextafter(20.0, _UP), "nf": 8}}},
+     "sizes.ota_in.l = .* <= 20 um"),
+    ({"sizes": {"z_n": {"w": 4 * kit.W_MIN, "l": 1.0, "nf": 4}}},
+     {"sizes": {"z_n": {"w": math.nextafter(4 * kit.W_MIN, _DOWN), "l": 1.0, "nf": 4}}},
+     rf"sizes.z_n.w = .* >= {kit.W_MIN} um per finger"),
+    ({"sizes": {"z_n": {"w": 500.0, "l": 1.0, "nf": 4}}},
+     {"sizes": {"z_n": {"w": math.nextafter(500.0, _UP), "l": 1.0, "nf": 4}}},
+     "sizes.z_n.w = .* <= 500 um"),
+    ({"sizes": {"z_n": {"w": 2.4, "l": 0.75, "nf": 1}}},
+     {"sizes": {"z_n": {"w": 2.4, "l": 0.75, "nf": 0}}}, "sizes.z_n.nf = 0 .* >= 1"),
+    ({"mirrors": {"x_to_z": 0.25}}, {"mirrors": {"x_to_z": 0.0}}, "mirrors.x_to_z = 0.0 .* 0.25 .. 8"),
+    ({"mirrors": {"x_to_z": 8.0}}, {"mirrors": {"x_to_z": 8.25}}, "mirrors.x_to_z = 8.25 .* 0.25 .. 8"),
+]
+
+
+@pytest.mark.parametrize("at, past, quoted", DEV_LIMITS, ids=range(len(DEV_LIMITS)))
+def test_device_and_mirror_limits_at_and_just_past(at, past, quoted):
+    """A device group's L, W per finger, W and fingers, a mirror ratio (steps of 0.25): at each
+    limit accepted, the nearest value past it refused naming the field."""
+    design.from_dict(at)
+    with pytest.raises(DesignError, match=quoted):
+        design.from_dict(past)
 
 
 def test_gate_length_below_kit_minimum():

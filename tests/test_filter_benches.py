@@ -22,9 +22,9 @@ def test_default_check_at_every_corner(gate_check):
     keys = {"parameter", "corner", "value", "unit", "min", "max", "hand", "requirement", "status"}
     assert all(keys <= set(r) for r in rows)
     for c in kit.SIGNOFF:     # the lock bias is the slave's, read from the loop (to 1 nA)
-        if "ib_slave" in gate_check["figures"][c]:
-            assert gate_check["figures"][f"{c}@lock"]["ib_ua"] == \
-                round(1e6 * gate_check["figures"][c]["ib_slave"], 3)
+        assert "ib_slave" in gate_check["figures"][c], f"no lock at {c}: no lock bias"
+        assert gate_check["figures"][f"{c}@lock"]["ib_ua"] == \
+            round(1e6 * gate_check["figures"][c]["ib_slave"], 3)
     failing = failing_rows(rows, {})
     assert gate_check["code"] == (1 if failing else 0)
     assert all(r["value"] is not None for r in rows if r["status"] == "pass")
@@ -81,10 +81,21 @@ HOT = "ff_125_3v6_cl_rn"       # the sign-off corner whose fit is furthest from 
 
 
 def test_planted_fault_tt_hand_model_at_a_hot_corner_misses_resistance(tmp_path, monkeypatch):
-    """The control at a hot corner computed from the tt fit: the bench must see the wrong R."""
+    """The control at a hot corner computed from the tt fit: the bench must see the wrong R.
+    With the corner's own fit the same bench gives R in spec there; with tt's (another fit)
+    a finite R past the active_r_error limit."""
+    import math
     from filtertune import active_r
+    (tmp_path / "good").mkdir()
+    (tmp_path / "fault").mkdir()
+    r_good = _r_measured(tmp_path / "good", HOT)
+    assert math.isfinite(r_good) and _r_error_ok(r_good), r_good
+    assert active_r.HAND[HOT] != active_r.HAND["tt"]
     monkeypatch.setitem(active_r.HAND, HOT, active_r.HAND["tt"])
-    r = _r_measured(tmp_path, HOT)
+    assert active_r.HAND[HOT] == active_r.HAND["tt"]             # the fault applied
+    r = _r_measured(tmp_path / "fault", HOT)
+    err = 100 * abs(r / 10e3 - 1)
+    assert math.isfinite(r) and r > 0 and err > spec.limits("blocks", "active_r_error")[1], r
     assert not _r_error_ok(r), r
 
 

@@ -117,21 +117,41 @@ def _mv_diffs(top: str, gap_um: float, met1_gap_um: float | None = None) -> Path
     return _write(ly, top)
 
 
+# (gap, Magic's count, KLayout's count): each deck's diffusion spacing rule at the rule and
+# one 5 nm grid step under it. Magic holds MV diffusion to 0.30 um (diff/tap.15a); the KLayout
+# deck (sky130A_mr.drc) has no MV spacing rule, only difftap.3's 0.27 um for every diffusion,
+# so 0.295 .. 0.27 um is Magic's alone to catch.
+MV_DIFF_GAPS = [(0.30, (0, 0)), (0.295, (1, 0)), (0.27, (1, 0)), (0.265, (1, 1))]
+
+
 def test_fault_mv_diff_spacing():
-    ok = _mv_diffs("mv_diff_gap_030", 0.30)
-    assert signoff.magic_drc(ok, "mv_diff_gap_030", ok.parent)[0] == 0
-    bad = _mv_diffs("mv_diff_gap_028", 0.28)
-    n, msgs = signoff.magic_drc(bad, "mv_diff_gap_028", bad.parent)
-    assert n > 0 and any("spacing" in m.lower() for m in msgs), msgs
+    """Two MV diffusions at and just under each deck's spacing rule (MV_DIFF_GAPS): clean at
+    the rule, one spacing error under it, on each deck, and the deck's gate follows."""
+    for gap_um, counts in MV_DIFF_GAPS:
+        top = f"mv_diff_gap_{round(gap_um * 1000)}"
+        gds = _mv_diffs(top, gap_um)
+        n_m, msg_m = signoff.magic_drc(gds, top, gds.parent)
+        n_k, msg_k = signoff.klayout_drc(gds, top, gds.parent)
+        assert (n_m, n_k) == counts, (gap_um, msg_m, msg_k)
+        assert all("MV Diffusion spacing < 0.3um (diff/tap.15a)" in m for m in msg_m), msg_m
+        assert all(m.startswith("difftap.3") for m in msg_k), msg_k
+        g = signoff_flow.gates(n_m, n_k, True, 1e9)
+        assert (g["drc_magic"], g["drc_klayout"]) == (n_m == 0, n_k == 0)
 
 
 def test_fault_met1_spacing_both_decks():
-    top = "met1_gap_013"
-    gds = _mv_diffs(top, 0.30, met1_gap_um=0.13)
-    n_m, msg_m = signoff.magic_drc(gds, top, gds.parent)
-    n_k, msg_k = signoff.klayout_drc(gds, top, gds.parent)
-    assert n_m > 0 and any("met1" in m.lower() or "metal1" in m.lower() for m in msg_m), msg_m
-    assert n_k > 0 and any(m.startswith("m1.2") for m in msg_k), msg_k
+    """met1 spacing at the rule (0.14 um, m1.2) and one 5 nm grid step under it: clean on both
+    decks at the rule, a met1 spacing error on each deck under it."""
+    for gap_um in (0.14, 0.135):
+        top = f"met1_gap_{round(gap_um * 1000)}"
+        gds = _mv_diffs(top, 0.30, met1_gap_um=gap_um)
+        n_m, msg_m = signoff.magic_drc(gds, top, gds.parent)
+        n_k, msg_k = signoff.klayout_drc(gds, top, gds.parent)
+        if gap_um >= 0.14:
+            assert (n_m, n_k) == (0, 0), (msg_m, msg_k)
+            continue
+        assert n_m > 0 and all("met1" in m.lower() or "metal1" in m.lower() for m in msg_m), msg_m
+        assert n_k > 0 and all(m.startswith("m1.2") for m in msg_k), msg_k
 
 
 def _met2_bars(top: str, gap_nm: int) -> Path:

@@ -98,9 +98,13 @@ MC_FAULT_CORNER = "fs_125_3v6_ch_rn"
 def test_planted_fault_missized_slave_ota_fails_mc_row(gate_check, tmp_path):
     """The slave's OTA pair at 40 % width (tests/faults/slave_ota_narrow.patch, applied to the
     slave's part of a copy of the Monte Carlo's netlist) at the gate's lock at
-    MC_FAULT_CORNER: the Monte Carlo row fails, where the gate's own run of the good pair at
-    the same control voltage is in spec; its mismatch-free error e0 is the slave bench's
-    error there (the same AC figure, another deck and resolution)."""
+    MC_FAULT_CORNER. Like with like: the good pair and the faulty one each run with the same
+    six samples of seed 1 at the same control voltage; the good run's samples are the gate's
+    first six (the same draws), its row in spec; the faulty run's slave error moved and its
+    row fails with a finite figure past the limit. The gate's own 30-sample row there is in
+    spec too, its mismatch-free error e0 the slave bench's error (the same AC figure, another
+    deck and resolution)."""
+    import math
     pd = check.pll_design(design.load("configs/default.yaml"))
     key = f"{MC_FAULT_CORNER}@lock"
     lock = gate_check["figures"][key]
@@ -110,5 +114,17 @@ def test_planted_fault_missized_slave_ota_fails_mc_row(gate_check, tmp_path):
     good, slave = mc.dut_netlist(pd), flt.netlist(pd.slave)
     assert good.count(slave) == 1
     bad = good.replace(slave, apply_fault("slave_ota_narrow", slave))
-    r = mc.run(pd, kit.corner(MC_FAULT_CORNER), tmp_path, lock["mc_vc"], 6, 1, dut=bad)
+    assert bad != good                                         # the fault applied
+    runs, seed, c = 6, lock["mc_seed"], kit.corner(MC_FAULT_CORNER)
+    ok = mc.run(pd, c, tmp_path / "good", lock["mc_vc"], runs, seed)
+    assert [x for smp in ok["mc_samples"] for x in smp] == pytest.approx(
+        [x for smp in lock["mc_samples"][:runs] for x in smp], rel=1e-6)   # the same draws
+    assert math.isfinite(ok["slave_master_mc"]), ok
+    assert spec.judge("slave_master_mc", key, ok).status == "pass", ok["slave_master_mc"]
+    r = mc.run(pd, c, tmp_path / "fault", lock["mc_vc"], runs, seed, dut=bad)
+    assert r["mc_runs"] == ok["mc_runs"] and r["mc_seed"] == ok["mc_seed"]
+    assert abs(r["mc_e0"] - ok["mc_e0"]) > 1, (r["mc_e0"], ok["mc_e0"])   # the slave moved
+    assert all(a != b for a, b in zip(r["mc_err"], ok["mc_err"]))
+    assert math.isfinite(r["slave_master_mc"]), r
+    assert r["slave_master_mc"] > spec.limits("parameters", "slave_master_mc")[1], r
     assert spec.judge("slave_master_mc", key, r).status == "fail", r["slave_master_mc"]

@@ -1,5 +1,7 @@
 """PLL block tests (ngspice, SKY130A): short benches at every sign-off corner, held against the
 block acceptance limits of spec/datasheet.yaml (`blocks`)."""
+import math
+
 import pytest
 
 from conftest import apply_fault
@@ -66,10 +68,21 @@ def test_charge_pump_matching(at, corner):
 
 @sim
 def test_charge_pump_planted_mirror_fault_is_caught(tmp_path):
-    r = benches.charge_pump(tmp_path, "tt", short=True,
-                            netlist=apply_fault("cp_up_mirror_wide", blocks.charge_pump()))
-    assert not ok("cp_mid_mismatch", abs(r["mismatch_mid_pct"]))
-    assert r["range_lo"] != r["range_lo"]   # NaN: no usable range at all
+    """The UP mirror 20 % wide (tests/faults/cp_up_mirror_wide.patch) on a copy of the charge
+    pump, on the same bench as the good pump at tt: the good one passes cp_mid_mismatch, the
+    faulty one gives a finite mid-range mismatch past its limit (about 20 %) and no usable
+    range at all."""
+    good = blocks.charge_pump()
+    bad = apply_fault("cp_up_mirror_wide", good)
+    assert bad != good                                         # the fault applied
+    ok_r = benches.charge_pump(tmp_path / "good", "tt", short=True, netlist=good)
+    assert math.isfinite(ok_r["mismatch_mid_pct"]), ok_r
+    assert ok("cp_mid_mismatch", abs(ok_r["mismatch_mid_pct"])), ok_r["mismatch_mid_pct"]
+    r = benches.charge_pump(tmp_path / "fault", "tt", short=True, netlist=bad)
+    mid = r["mismatch_mid_pct"]
+    assert math.isfinite(mid) and abs(mid) > spec.limits("blocks", "cp_mid_mismatch")[1], mid
+    assert not ok("cp_mid_mismatch", abs(mid)) and abs(mid) > 10, mid
+    assert math.isnan(r["range_lo"]), r["range_lo"]            # no usable range at all
 
 
 @sim
@@ -88,7 +101,9 @@ def test_pfd_pulses_no_dead_zone(at, corner):
         dt = row["dt"]
         # full-height pulses on both outputs every cycle, even at dt = 0
         assert ok("pfd_pulse_width", 1e12 * min(row["w_up"], row["w_dn"])), row
-        assert ok("pfd_rail", 100 * max(1 - row["up_max"] / vdd, row["up_min"] / vdd)), row
+        for out in ("up", "dn"):            # each output swings rail to rail
+            assert ok("pfd_rail", 100 * max(1 - row[f"{out}_max"] / vdd,
+                                            row[f"{out}_min"] / vdd)), (out, row)
         # UP - DN width tracks the phase error down to 20 ps
         assert ok("pfd_tracking", 1e12 * (abs(row["diff"] - dt) - 0.05 * abs(dt))), row
         assert ok("pfd_reset_width", 1e9 * row["w_rst"]), row

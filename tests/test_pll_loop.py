@@ -2,6 +2,7 @@
 check at every sign-off corner, the lock criterion just past its band, planted faults
 (mis-sized slave OTA pair -> slave_master_error; charge-pump mirror 20 % off -> cp_mismatch)."""
 import math
+import re
 
 import numpy as np
 import pytest
@@ -21,12 +22,60 @@ def _fails(name, value):
     return spec.judge(name, "tt", {spec.load()["parameters"][name]["figure"]: value}).status != "pass"
 
 
-@pytest.mark.parametrize("field,value", [("f_ref_hz", 50e6), ("icp_ua", 1.0), ("divider", 2),
-                                         ("lf_c2_pf", 30.0), ("split_slave", 3), ("split_master", 21),
-                                         ("inv_bias", 0.3), ("inv_r_ohm", 100.0)])
-def test_design_rejects_bad_field(field, value):
-    with pytest.raises(DesignError, match=field):
-        PLLDesign(**{field: value})
+_DOWN, _UP = -math.inf, math.inf
+# (field, value at a limit of PLLDesign.validate, the nearest value past it, other fields the
+# case needs): every side of every numeric field's range, each limit as the error text gives
+# it. Floats: the next float past the limit (math.nextafter); integers and grids: the next
+# value of the field's own grid past the limit.
+PLL_LIMITS = [
+    ("f_ref_hz", 1e6, math.nextafter(1e6, _DOWN), {}),
+    ("f_ref_hz", 20e6, math.nextafter(20e6, _UP), {}),
+    ("divider", 1, 0, {}),
+    ("divider", 1, 2, {}),
+    ("icp_ua", 5.0, math.nextafter(5.0, _DOWN), {}),
+    ("icp_ua", 50.0, math.nextafter(50.0, _UP), {}),
+    ("lf_r_ohm", 1e3, math.nextafter(1e3, _DOWN), {}),
+    ("lf_r_ohm", 100e3, math.nextafter(100e3, _UP), {}),
+    ("lf_c1_pf", 1.0, math.nextafter(1.0, _DOWN), {"lf_c2_pf": 0.2}),
+    ("lf_c1_pf", 200.0, math.nextafter(200.0, _UP), {}),
+    ("lf_c2_pf", 0.1, math.nextafter(0.1, _DOWN), {}),
+    ("lf_c2_pf", 80.0 / 4, math.nextafter(80.0 / 4, _UP), {"lf_c1_pf": 80.0}),   # C1/4
+    ("split_slave", 4, 3, {}),
+    ("split_slave", 32, 33, {}),
+    ("split_master", 4, 2, {}),              # even values: the range's own ends
+    ("split_master", 32, 34, {}),
+    ("split_master", 20, 21, {}),            # the even-number rule
+    ("inv_bias", 0.125, 0.0, {}),            # steps of 0.125
+    ("inv_bias", 1.0, 1.125, {}),
+    ("inv_bias", 0.25, math.nextafter(0.25, _UP), {}),        # off the grid
+    ("inv_r_ohm", 1e3, math.nextafter(1e3, _DOWN), {}),
+    ("inv_r_ohm", 20e3, math.nextafter(20e3, _UP), {}),
+]
+
+
+@pytest.mark.parametrize("field, at, past, other", PLL_LIMITS,
+                         ids=[f"{f}-{a:g}" for f, a, _, _ in PLL_LIMITS])
+def test_design_field_at_its_limit_passes_and_just_past_is_refused(field, at, past, other):
+    """Each limit of each field itself is accepted; the nearest value past it is refused with
+    an error naming the field and the value."""
+    assert getattr(PLLDesign(**other, **{field: at}), field) == at
+    with pytest.raises(DesignError, match=rf"^{field} = {re.escape(repr(past))} is invalid"):
+        PLLDesign(**other, **{field: past})
+
+
+def test_design_limits_are_the_ones_its_errors_quote():
+    """The error texts give the ranges the cases above hold (a limit moved in the code and not
+    in its message, or the other way round, fails here)."""
+    quoted = {"f_ref_hz": "1e6 .. 20e6 Hz", "icp_ua": "5 .. 50 uA", "lf_r_ohm": "1e3 .. 100e3",
+              "lf_c1_pf": "1 .. 200 pF", "lf_c2_pf": "0.1 pF .. lf_c1_pf/4",
+              "split_slave": "an integer 4 .. 32", "split_master": "an integer 4 .. 32",
+              "inv_bias": "0.125 .. 1 in steps of 0.125", "inv_r_ohm": "1e3 .. 20e3 ohm",
+              "divider": "allowed 1 "}
+    for field, at, past, other in PLL_LIMITS:
+        with pytest.raises(DesignError) as err:
+            PLLDesign(**other, **{field: past})
+        want = "an even number" if (field, past) == ("split_master", 21) else quoted[field]
+        assert want in str(err.value), str(err.value)
 
 
 def test_netlist_blocks_are_kit_devices_only():
@@ -102,43 +151,86 @@ def test_planted_fault_slip_after_lock_is_no_lock():
 def test_planted_slave_ota_fault_fails_slave_master_error(gate_check, tmp_path):
     """The slave's pair at 40 % width (tests/faults/slave_ota_narrow.patch, applied to the
     slave's part of a copy of the slave bench's netlist). The master loop is the good one, so
-    the slave is re-biased at the locked VC of the gate's tt lock."""
+    the slave is re-biased at the locked VC of the gate's tt lock. The good slave passes at tt
+    (the gate's figure, and the same bench of the good netlist at that VC); the faulty one
+    gives a finite error past the row's limit."""
     pd = PLLDesign()
+    tt = gate_check["figures"]["tt"]
+    assert math.isfinite(tt["slave_master_error"]) and not _fails(
+        "slave_master_error", tt["slave_master_error"]), tt["slave_master_error"]
     good, slave = top.netlist(pd, with_pll=False), flt.netlist(pd.slave)
     assert good.count(slave) == 1
     bad = good.replace(slave, apply_fault("slave_ota_narrow", slave))
-    vc = gate_check["figures"]["tt"]["vc_locked"]
+    assert bad != good                                         # the fault applied
+    vc = tt["vc_locked"]
+    ok = loop_bench.slave_f0(pd, vc, "tt", tmp_path / "good_slave", short=True, netlist=good)
+    assert math.isfinite(ok["error_pct"]) and not _fails("slave_master_error", ok["error_pct"]), ok
     r = loop_bench.slave_f0(pd, vc, "tt", tmp_path / "fault_slave", short=True, netlist=bad)
+    lo, hi = spec.limits("parameters", "slave_master_error")
+    assert math.isfinite(r["error_pct"]) and not lo <= r["error_pct"] <= hi, r
     assert _fails("slave_master_error", r["error_pct"]), r
 
 
 @pytest.mark.sim
 def test_planted_cp_mirror_fault_fails_cp_mismatch(tmp_path):
-    r = loop_bench.cp_mismatch("tt", tmp_path, short=True,
-                               netlist=apply_fault("cp_up_mirror_wide", blocks.charge_pump()))
-    assert _fails("cp_mismatch", r["cp_mismatch"]), r
-    assert r["cp_mismatch"] > 10
+    """The UP mirror 20 % wide (tests/faults/cp_up_mirror_wide.patch) on a copy of the charge
+    pump: the good pump's cp_mismatch passes at tt, the faulty one gives a finite figure past
+    the row's limit (about 20 %: I_UP 1.2 times I_DN)."""
+    good = blocks.charge_pump()
+    bad = apply_fault("cp_up_mirror_wide", good)
+    assert bad != good                                         # the fault applied
+    ok = loop_bench.cp_mismatch("tt", tmp_path / "good", short=True, netlist=good)
+    assert math.isfinite(ok["cp_mismatch"]) and not _fails("cp_mismatch", ok["cp_mismatch"]), ok
+    r = loop_bench.cp_mismatch("tt", tmp_path / "fault", short=True, netlist=bad)
+    assert math.isfinite(r["cp_mismatch"]), r
+    assert r["cp_mismatch"] > spec.limits("parameters", "cp_mismatch")[1], r
+    assert _fails("cp_mismatch", r["cp_mismatch"]) and r["cp_mismatch"] > 10, r
+
+
+def _kit_voltage_factor(w: float, l: float):
+    """rbody's voltage factor of the kit's xhigh_po model as a function of the body voltage:
+    the expression and its parameters read from the kit's model file (not typed here), for
+    a resistor of w x l um."""
+    import re as re_
+    from filtertune import kit
+    path = (kit.pdk_root() / "libs.ref" / "sky130_fd_pr" / "spice"
+            / f"{blocks.RES_XHIGH}.model.spice")
+    text = path.read_text()
+    sub = text[text.index(f".subckt  {blocks.RES_XHIGH} ") if f".subckt  {blocks.RES_XHIGH} "
+               in text else text.index(f".subckt {blocks.RES_XHIGH} "):]
+    env = {"w": w, "l": l, "sqrt": math.sqrt, "log": math.log, "abs": abs, "min": min,
+           "max": max}
+    for name in ("leff", "weff", "bp2", "bq2", "bp22", "bp23", "Efac"):
+        m = re_.search(rf"^\+\s*{name}\s*=\s*\{{?([^}}\n]+)\}}?\s*$", sub, re_.M)
+        assert m, (name, path)
+        env[name] = eval(m.group(1), {"__builtins__": {}}, env)
+    at = sub.index("rbody t1 t2 r = {rbody*(") + len("rbody t1 t2 r = {rbody*")
+    depth, end = 0, at
+    for end, ch in enumerate(sub[at:], at):          # the balanced (...) after rbody*
+        depth += {"(": 1, ")": -1}.get(ch, 0)
+        if depth == 0:
+            break
+    expr = sub[at:end + 1].replace("v(t1,t2)", "V")
+    assert "bp2" in expr and "V" in expr, expr
+    return lambda v: eval(expr, {"__builtins__": {}}, {**env, "V": v})
 
 
 def test_poly_resistors_keep_the_models_negative_branch_far_away():
-    """Every xhigh_po of the PLL is long enough that the kit fit's voltage coefficient,
-    R = Rbody (1.1228 - 0.1228 sqrt(1 + (1.304 V Efac)^2)), stays positive past 30 V across it
-    (eight times the top supply): the old V-to-I's 2.5 kohm at l = 1.16 um turned negative at
-    10.7 V and the ff_cold transient fell into that state (idd 64 mA; docs/pll_design.md)."""
-    import math
-    import re
-    from filtertune.pll import blocks, top
-    from filtertune.pll.design import PLLDesign
-
-    def v_zero(w: float, l: float) -> float:
-        leff = l - 0.0592
-        efac = (1 + -0.2874 / w + 0.5252 * min(0.2, leff - 0.5) * math.log(leff / w)) / leff
-        return math.sqrt((1.1228 / 0.1228) ** 2 - 1) / (1.304 * efac)
-
+    """Every xhigh_po of the PLL is long enough that the kit's voltage coefficient of its body,
+    R = Rbody (1 - bp2 + bp2 sqrt(1 + (bq2 V Efac)^2)) (bp2 < 0), stays positive at 30 V
+    across it (eight times the top supply): the old V-to-I's 2.5 kohm at l = 1.16 um turned
+    negative near 10.7 V and the ff_cold transient fell into that state (idd 64 mA;
+    docs/pll_design.md). The factor is the kit model file's own expression and parameters,
+    evaluated here; the old resistor's turn, read off the same expression, lies between 10 and
+    11 V."""
+    import re as re_
+    from filtertune.pll import top
     lines = [l for l in top.netlist(PLLDesign()).splitlines() if blocks.RES_XHIGH in l]
     assert len(lines) >= 3          # the V-to-I's reference, the VCO, the loop filter
     for ln in lines:
-        w = float(re.search(r"\bw=(\S+)", ln).group(1))
-        l = float(re.search(r"\bl=(\S+)", ln).group(1))
-        assert v_zero(w, l) > 30, ln
-    assert v_zero(1.0, 1.16) < 11          # the old degeneration resistor, for the record
+        w = float(re_.search(r"\bw=(\S+)", ln).group(1))
+        l = float(re_.search(r"\bl=(\S+)", ln).group(1))
+        f = _kit_voltage_factor(w, l)
+        assert f(0.0) == pytest.approx(1.0) and f(30.0) > 0, (ln, f(30.0))
+    old = _kit_voltage_factor(1.0, 1.16)             # the old degeneration resistor
+    assert old(10.0) > 0 > old(11.0), (old(10.0), old(11.0))

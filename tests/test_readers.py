@@ -261,30 +261,92 @@ def _edges(n: int, tref: float = 125e-9) -> "np.ndarray":
 
 
 def test_lock_of_a_ring_that_never_oscillates_is_no_lock():
-    """No FB edge, or too few: no lock time, never 0."""
+    """No FB edge, or too few: no lock time, never 0. The fewest edges that can lock are
+    LOCK_HOLD + 1 (LOCK_HOLD periods in the band, the run's end among them); one edge fewer is
+    no lock. (lock_time's own floor, 10 periods, lies below that: any run it lets through
+    short of LOCK_HOLD periods finds no run of LOCK_HOLD and reads NaN as well.)"""
     import math
     import numpy as np
-    assert math.isnan(loop_bench.lock_time(np.array([]), 125e-9, 10e-6))
-    assert math.isnan(loop_bench.lock_time(_edges(5), 125e-9, 10e-6))
+    tref = 125e-9
+    assert math.isnan(loop_bench.lock_time(np.array([]), tref, 10e-6))
+    assert math.isnan(loop_bench.lock_time(_edges(1), tref, 0.0))
+    for n in (10, 11):                       # each side of lock_time's floor of 10 periods
+        e = _edges(n)
+        assert math.isnan(loop_bench.lock_time(e, tref, e[-1])), n
+    e = _edges(loop_bench.LOCK_HOLD + 1)
+    assert loop_bench.lock_time(e, tref, e[-1]) == 0.0                   # at the count: lock
+    e = _edges(loop_bench.LOCK_HOLD)
+    assert math.isnan(loop_bench.lock_time(e, tref, e[-1]))              # one fewer: none
+
+
+@pytest.mark.parametrize("held, locked", [(loop_bench.LOCK_HOLD, True),
+                                          (loop_bench.LOCK_HOLD - 1, False)])
+def test_lock_needs_exactly_the_hold_count_of_periods_in_the_band(held, locked):
+    """Twenty periods 3 % long (outside the 1 % band), then `held` periods on the reference to
+    the run's end: exactly LOCK_HOLD in the band locks, at the first of them; one fewer does
+    not (the run is long enough either way: 20 + held periods >= lock_time's floor)."""
+    import numpy as np
+    tref = 125e-9
+    per = np.r_[np.full(20, 1.03 * tref), np.full(held, tref)]
+    e = np.r_[0.0, np.cumsum(per)]
+    t = loop_bench.lock_time(e, tref, e[-1])
+    assert (t == t) == locked, (held, t)
+    if locked:
+        assert t == e[20]
 
 
 def test_lock_of_a_waveform_cut_short_is_no_lock():
-    """Edges that stop before the run's end (a truncated waveform, a ring that died)."""
+    """Edges that stop before the run's end (a truncated waveform, a ring that died): the last
+    edge may lie 3 reference periods before the end and still lock; 3 periods and 5 ps
+    before it is no lock. (The period is 2^-23 s, 119 ns, so that 3 periods past the last
+    edge is that time exactly in floating point.)"""
     import math
-    e = _edges(60)
-    assert loop_bench.lock_time(e, 125e-9, e[-1]) == 0.0                  # the whole run
-    assert math.isnan(loop_bench.lock_time(e[:40], 125e-9, e[-1]))
+    tref = 2.0 ** -23
+    e = _edges(60, tref)
+    assert loop_bench.lock_time(e, tref, e[-1]) == 0.0                  # the whole run
+    assert loop_bench.lock_time(e, tref, e[-1] + 3 * tref) == 0.0       # at the limit
+    assert math.isnan(loop_bench.lock_time(e, tref, e[-1] + 3 * tref + 5e-12))
+    assert math.isnan(loop_bench.lock_time(e[:-1], tref, e[-1] + 2 * tref + 5e-12))
 
 
 @pytest.mark.parametrize("garble", ["missing", "truncated line", "not numbers"])
 def test_lock_waveform_file_missing_or_garbled_fails(tmp_path, garble):
+    """What loop_bench._load does today with each garbled lock waveform (numpy's reader):
+    a missing file raises FileNotFoundError naming it; a line cut short or a word that is not
+    a number raises ValueError naming the row, NOT the file (a product finding: the reader
+    does not name its input, as the readers of issue 24 do)."""
     path = tmp_path / "lock.txt"
     good = " time v(fb) v(vc)\n 0.0 0.0 0.0\n 1e-9 1.0 0.1\n"
-    if garble != "missing":
-        path.write_text({"truncated line": good + " 2e-9 1.2\n",
-                         "not numbers": good.replace("0.1", "nan?")}[garble])
-    with pytest.raises((OSError, ValueError)):
+    path.write_text(good)
+    a, names = loop_bench._load(path)                                  # the good input reads
+    assert a.shape == (2, 3) and names == ["time", "v(fb)", "v(vc)"]
+    if garble == "missing":
+        path.unlink()
+        with pytest.raises(FileNotFoundError, match="lock.txt"):
+            loop_bench._load(path)
+        return
+    path.write_text({"truncated line": good + " 2e-9 1.2\n",
+                     "not numbers": good.replace("0.1", "nan?")}[garble])
+    with pytest.raises(ValueError) as err:
         loop_bench._load(path)
+    assert {"truncated line": "number of columns changed from 3 to 2 at row 3",
+            "not numbers": "could not convert string 'nan?'"}[garble] in str(err.value)
+    assert "lock.txt" not in str(err.value)                # today: the file is not named
+
+
+@pytest.mark.parametrize("text", [" time v(fb) v(vc)\n", ""])
+def test_lock_waveform_file_without_data_reads_empty(tmp_path, text):
+    """Today a lock waveform of its header alone (or nothing) is no error at the reader: numpy
+    warns and _load returns an empty (0, 1) array (a product finding: it should fail naming
+    the file). The lock bench then fails on its second column with an IndexError that names
+    neither the file nor the cause; it never reads a lock."""
+    path = tmp_path / "lock.txt"
+    path.write_text(text)
+    with pytest.warns(UserWarning, match="input contained no data"):
+        a, names = loop_bench._load(path)
+    assert a.shape == (0, 1) and names == text.split()
+    with pytest.raises(IndexError):
+        a[:, 1]
 
 
 # ------------------------------------------------------------------ the check's verdict
@@ -351,7 +413,7 @@ def test_a_fault_patch_that_does_not_apply_fails(tmp_path, monkeypatch):
     with pytest.raises(AssertionError, match="does not apply"):
         conftest.apply_fault("cp_up_mirror_wide", text)
     body = (conftest.FAULTS / "cp_up_mirror_wide.patch").read_text()
-    (tmp_path / "x.patch").write_text("\\n".join(body.splitlines()[4:]) + "\\n")
+    (tmp_path / "x.patch").write_text("\n".join(body.splitlines()[4:]) + "\n")
     monkeypatch.setattr(conftest, "FAULTS", tmp_path)
     with pytest.raises(AssertionError, match="no test-bug header"):
         conftest.apply_fault("x", blocks.charge_pump())

@@ -1,6 +1,9 @@
 """What the decks ask of ngspice beyond the circuit (issue 23): each saves only the vectors its
-control block reads, and an operating point started from nodesets lands on the solution a
-cold start finds. A vector the block reads but the deck does not save fails the run."""
+control block reads, and a vector the block reads but the deck does not save fails the run;
+the nodesets of an extracted cell go on its internal nets only, after the tighter reltol
+(with_nodeset), and parallel units of an extracted device merge into one instance. Whether an
+operating point started from those nodesets lands where a cold start does is not compared
+by any test here."""
 import pytest
 
 from filtertune import design, ngspice, signoff_flow

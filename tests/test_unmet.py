@@ -45,15 +45,41 @@ def test_version_stays_a_prerelease_while_the_list_holds_a_row():
         assert ".dev" in version, version
 
 
+def _words(text: str) -> str:
+    """The text with every run of white space one space, and a word the list's wrapping broke
+    at its hyphen ("cross-" at a line's end, "checks" on the next) whole again."""
+    return " ".join(re.sub(r"(?<=\w)-\n\s+", "-", text).split())
+
+
 def test_cli_prints_the_whole_list(capsys):
+    """Every row with its figure, its limits from the spec table and its whole reason; every
+    item with its kind, its whole text and its whole reason, in the list's order."""
     assert cli.main(["unmet"]) == 0
     out = capsys.readouterr().out
+    flat = _words(out)
     rows, items = unmet.load()
     assert f"{len(rows)} spec row(s) failing, {len(items)} item(s)" in out
     for r in rows:
-        assert re.search(rf"{r.design}\s+{r.stage}\s+{r.parameter}\s+{r.corner}", out), r
-    for o in items:
-        assert o.item.split()[0] in out
+        lo, hi = spec.limits("parameters", r.parameter)
+        p = spec.load()["parameters"][r.parameter]
+        limits = _words(f"{'' if lo is None else f'{lo:g}'} .. {'' if hi is None else f'{hi:g}'} "
+                        f"{p['unit']}" + (" (x instance scale)" if "scales_with" in p else ""))
+        why = _words(f"why: {r.why}" + (f" (issue {r.issue})" if r.issue else ""))
+        m = re.search(rf"(?:^| ){re.escape(r.design)} {re.escape(r.stage)} "
+                      rf"{re.escape(r.parameter)} {re.escape(r.corner)} (\S+) "
+                      rf"{re.escape(limits)} {re.escape(why)}(?: |$)", flat)
+        assert m, (r.key, limits, why)
+        if r.measured is None:
+            assert m[1] == "none", (r.key, m[1])
+        else:
+            assert float(m[1]) == pytest.approx(r.measured, rel=5e-4), (r.key, m[1])
+    at = 0
+    for n, o in enumerate(items, 1):
+        head = _words(f"{n}. [{o.kind}] {o.item}" + (f" (issue {o.issue})" if o.issue else "")
+                      + f" why: {o.why}")
+        found = flat.find(head, at)
+        assert found >= 0, head
+        at = found + len(head)
 
 
 def test_planted_fault_comparison_sees_each_kind_of_disagreement():

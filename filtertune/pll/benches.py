@@ -132,7 +132,7 @@ def pfd(run_dir: Path, corner: str | Corner = "tt", short: bool = False, f_ref: 
     """One PFD instance per phase offset dt (FB lags REF by dt; negative = FB leads), all in
     one transient.  Measures, on the 3rd reference cycle, the UP and DN pulse widths, the
     internal reset (clrb low) width, and the resulting (UP - DN) width, which should equal
-    dt including the tiny offsets (no dead zone).  Also the output rail levels."""
+    dt including the tiny offsets (no dead zone).  Also the output rail levels of UP and DN."""
     cor = _corner(corner)
     vdd = cor.vdd
     T = 1.0 / f_ref
@@ -165,7 +165,11 @@ def pfd(run_dir: Path, corner: str | Corner = "tt", short: bool = False, f_ref: 
                 f"targ v(xp{k}.clrb) val={h} {w} rise=1",
                 f"meas tran upmax{k} max v(up{k}) from={t0 + 1.5 * T} to={t0 + 2.5 * T}",
                 f"meas tran upmin{k} min v(up{k}) from={t0 + 1.5 * T} to={t0 + 2.5 * T}",
-                f"meas tran ubmin{k} min v(upb{k}) from={t0 + 1.5 * T} to={t0 + 2.5 * T}"]
+                f"meas tran ubmin{k} min v(upb{k}) from={t0 + 1.5 * T} to={t0 + 2.5 * T}",
+                # DN's levels too: the rail row holds both outputs (measurements only: the
+                # same transient)
+                f"meas tran dnmax{k} max v(dn{k}) from={t0 + 1.5 * T} to={t0 + 2.5 * T}",
+                f"meas tran dnmin{k} min v(dn{k}) from={t0 + 1.5 * T} to={t0 + 2.5 * T}"]
     deck = _write(run_dir, "pfd" + ("_s" if short else ""), cor, "\n".join(lines), "\n".join(ctl))
     res, rt = _run(deck)
     rows = []
@@ -173,7 +177,8 @@ def pfd(run_dir: Path, corner: str | Corner = "tt", short: bool = False, f_ref: 
         wu, wd = res[f"wup{k}"], res[f"wdn{k}"]
         rows.append(dict(dt=dt, w_up=wu, w_dn=wd, w_rst=res[f"wrst{k}"], diff=wu - wd,
                          up_max=res[f"upmax{k}"], up_min=res[f"upmin{k}"],
-                         upb_min=res[f"ubmin{k}"]))
+                         upb_min=res[f"ubmin{k}"], dn_max=res[f"dnmax{k}"],
+                         dn_min=res[f"dnmin{k}"]))
     return dict(corner=cor.name, vdd=vdd, rows=rows, runtime_s=rt)
 
 

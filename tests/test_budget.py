@@ -6,13 +6,13 @@ import pytest
 
 from filtertune import ngspice, profile
 
-# The gate's work at d093b60 (820 ngspice runs, 1 400 208 points: its profile, docs/gate_time.md;
-# 5715838 ran 803 and 1 408 635), the points plus 5 % for the adaptive step counts of another
-# host: every row of every design at every sign-off corner and operating point. A change that
-# adds work raises these in the same commit, with its profile in docs/gate_time.md. (The counts
-# do not see a deck made cheaper per point, as the merged units after layout are: the CPU
-# seconds of the profile do.)
-BUDGET = {"ngspice_runs": 820, "points": 1_470_218}
+# The gate's work at bfbe72b (826 ngspice runs, 1 401 670 points: its profile; d093b60 ran 820
+# and 1 400 208, docs/gate_time.md; the six more are the good circuits beside issue 40's planted
+# cases), the points plus 5 % for the adaptive step counts of another host: every row of every
+# design at every sign-off corner and operating point. A change that adds work raises these in
+# the same commit, with its profile in docs/gate_time.md. (The counts do not see a deck made
+# cheaper per point, as the merged units after layout are: the CPU seconds of the profile do.)
+BUDGET = {"ngspice_runs": 826, "points": 1_471_754}
 
 
 def _rec(kind="AC", points=10):

@@ -47,8 +47,9 @@ the other cores: the machine's speed moved by a third within the day.
 | the rest (AC, cascade, AC + sweep on the schematic; LEF; PLL other; operating points after layout) | 298 / 298 | 183 / 183 | 89320 / 89320 |
 | all | 949 / 1078 | 3855 / 3917 | 1408635 / 1400208 |
 
-ngspice runs 803 -> 820, points 1 408 635 -> 1 400 208 (tests/test_budget.py holds 820 and
-1 470 218, the points + 5 %). The cross-check's points fell by 7.7 % (its CPU by 8.5 % here);
+ngspice runs 803 -> 820, points 1 408 635 -> 1 400 208. Issue 40's planted cases then ran
+their good circuits beside the faulty ones (six more runs: bfbe72b, 826 runs and 1 401 670
+points, on 8 cores; tests/test_budget.py holds 826 and 1 471 754, the points + 5 %). The cross-check's points fell by 7.7 % (its CPU by 8.5 % here);
 the damages on six designs cost 128 CPU s of DRC and 22 of LVS more; the gate as a whole took
 1.6 % more tool CPU and 2 min 20 s more real time than c22d831 beside it. Every figure of the
 check and the sign-offs is computed by the same decks as before except the tt cross-check

@@ -311,10 +311,10 @@ def test_lock_of_a_waveform_cut_short_is_no_lock():
 
 @pytest.mark.parametrize("garble", ["missing", "truncated line", "not numbers"])
 def test_lock_waveform_file_missing_or_garbled_fails(tmp_path, garble):
-    """What loop_bench._load does today with each garbled lock waveform (numpy's reader):
-    a missing file raises FileNotFoundError naming it; a line cut short or a word that is not
-    a number raises ValueError naming the row, NOT the file (a product finding: the reader
-    does not name its input, as the readers of issue 24 do)."""
+    """The lock waveform reader (loop_bench._load) on the good file and on each garbled one:
+    a missing file, a line cut short, a word that is not a number; each fails naming the
+    file."""
+    from filtertune import ngspice
     path = tmp_path / "lock.txt"
     good = " time v(fb) v(vc)\n 0.0 0.0 0.0\n 1e-9 1.0 0.1\n"
     path.write_text(good)
@@ -327,26 +327,22 @@ def test_lock_waveform_file_missing_or_garbled_fails(tmp_path, garble):
         return
     path.write_text({"truncated line": good + " 2e-9 1.2\n",
                      "not numbers": good.replace("0.1", "nan?")}[garble])
-    with pytest.raises(ValueError) as err:
+    with pytest.raises(ngspice.SimError, match="lock.txt"):
         loop_bench._load(path)
-    assert {"truncated line": "number of columns changed from 3 to 2 at row 3",
-            "not numbers": "could not convert string 'nan?'"}[garble] in str(err.value)
-    assert "lock.txt" not in str(err.value)                # today: the file is not named
 
 
-@pytest.mark.parametrize("text", [" time v(fb) v(vc)\n", ""])
-def test_lock_waveform_file_without_data_reads_empty(tmp_path, text):
-    """Today a lock waveform of its header alone (or nothing) is no error at the reader: numpy
-    warns and _load returns an empty (0, 1) array (a product finding: it should fail naming
-    the file). The lock bench then fails on its second column with an IndexError that names
-    neither the file nor the cause; it never reads a lock."""
+@pytest.mark.parametrize("text", [" time v(fb) v(vc)\n", "", " time v(fb) v(vc)\n 0 1 nan\n",
+                                  " time v(fb) v(vc)\n 0 1\n 1e-9 1\n"])
+def test_lock_waveform_file_without_data_fails(tmp_path, text):
+    """A lock waveform of its header alone, of nothing, with a value not finite, or with
+    fewer columns than names: no waveform, and the reader fails naming the file (until this
+    change a header alone read as an empty array, and the lock bench failed later on an
+    IndexError that named neither the file nor the cause)."""
+    from filtertune import ngspice
     path = tmp_path / "lock.txt"
     path.write_text(text)
-    with pytest.warns(UserWarning, match="input contained no data"):
-        a, names = loop_bench._load(path)
-    assert a.shape == (0, 1) and names == text.split()
-    with pytest.raises(IndexError):
-        a[:, 1]
+    with pytest.raises(ngspice.SimError, match="lock.txt"):
+        loop_bench._load(path)
 
 
 # ------------------------------------------------------------------ the check's verdict

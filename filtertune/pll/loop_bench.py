@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import math
 import time
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -68,9 +69,21 @@ def _run(deck: Path) -> tuple[dict, float]:
 
 
 def _load(path: Path) -> tuple[np.ndarray, list[str]]:
+    """A waveform the deck wrote (wrdata with its vector names): the names and one row per
+    point, a column per name (wr_singlescale) and every value a finite number; else SimError
+    naming the file (a line cut short, a word that is not a number, a header alone)."""
     with open(path) as f:
         names = f.readline().split()
-    return np.loadtxt(path, skiprows=1, ndmin=2), names
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error")             # numpy warns on a file of no data
+            a = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (ValueError, UserWarning) as e:
+        raise ngspice.SimError(f"waveform {path} garbled: {e}") from None
+    if not names or a.shape[0] == 0 or a.shape[1] != len(names) or not np.isfinite(a).all():
+        raise ngspice.SimError(f"waveform {path}: {a.shape[0]} rows of {a.shape[1]} columns "
+                               f"for {len(names)} names, or a value not finite")
+    return a, names
 
 
 def _rising(t: np.ndarray, x: np.ndarray, level: float) -> np.ndarray:

@@ -237,7 +237,7 @@ does not apply or a test that does not run fails it.
 | OTA input pair at half width | `tests/test_filter_benches.py` (`tests/cases/fault_ota_half.yaml`) | spec row `f0_max` at fs_125_3v6_ch_rn (the good section passes there; no other row fails that the good section passes) | row limit |
 | TAM layout with the deep n-well omitted (NMOS body shorted to the substrate) | `tests/test_modes_layout.py` | netgen LVS (DRC clean on both decks) | LVS verdict forced clean |
 | a body the generator cannot draw (neither row supply nor source) | `tests/test_design.py` | `Unsupported`: generate writes no GDS (NO_LAYOUT.txt) and exits 1, signoff exits 2 | |
-| a GDS that is not there, a top cell the GDS does not hold, a DRC count missing or not a number, a KLayout report missing, empty, cut short, of another cell or without items, a netgen report without a verdict, an extracted net without capacitance, an extracted netlist of another cell or other ports, a THD or Monte Carlo log missing or garbled (a seed other than written, a draw repeated), a spec table or unmet list empty or mis-keyed, a lock waveform cut short or garbled, a fault patch or edit that does not apply once | `tests/test_readers.py` | each reader fails naming its input (on 7ed7101 Magic read a missing GDS as 0 errors) | |
+| a GDS that is not there, a top cell the GDS does not hold, a DRC count missing or not a number, a KLayout report missing, empty, cut short, of another cell or without items, a netgen report without a verdict, an extracted net without capacitance, an extracted netlist of another cell or other ports, a THD or Monte Carlo log missing or garbled (a seed other than written, a draw repeated), a spec table or unmet list empty or mis-keyed, a waveform (the lock's, the VCO's, the bias curve's) cut short, garbled, not finite or of its header alone, a fault patch or edit that does not apply once | `tests/test_readers.py` | each reader fails naming its input (on 7ed7101 Magic read a missing GDS as 0 errors) | |
 | device mis-sized, net shorted or opened, MV diff and met1 spacing (device cells) | `tests/test_layout_devices.py` | LVS; Magic DRC, KLayout DRC | |
 | ngspice missing, PDK_ROOT unset, kit `nokit`, failed measurement, non-convergence | `tests/test_errors.py` | clear error, exit 2 | |
 | schematic device edited in xschem | `tests/test_xschem.py` | netgen compare of xschem's netlist | |

@@ -526,8 +526,9 @@ open:
     why: benches drive VC1N/VC1P/VC2N/VC2P from ideal sources computed by active_r.control
   - item: the gate within 60 minutes on 2 cores, on a slow day too
     kind: check
-    why: a clean clone of a0cdd12 on 2 cores (`taskset -c 0,1`, empty HOME, CI=true, another
-      gate on two other cores) passed in 37 min 51 s (3917 CPU s of tool runs); c22d831 beside
+    why: a clean clone of 3ff05a9 on 2 cores (`taskset -c 0,1`, empty HOME, CI=true, nothing
+      else running) passed in 31 min 29 s (3298 CPU s of tool runs); a0cdd12 earlier the same
+      day, another gate beside it, 37 min 51 s (3917 CPU s of tool runs); c22d831 beside
       it 35 min 31 s (3855 CPU s), and 47 min 38 s (5122 CPU s) the same morning. On a slow day
       the same decks took 7082 CPU s and 66 min 32 s (5715838), which would put a0cdd12 near 68
       minutes (scaled, not run). Three rounds of savings, every row still measured

@@ -11,9 +11,10 @@ make test    # set-up, then the landing gate: every test, every design it signs 
 ```
 
 `make test` (`.ci/run`, a clean clone, empty HOME, CI=true) passed on 2 cores (`taskset -c
-0,1`) in 37 min 51 s for commit a0cdd12 (3917 CPU s of tool runs), with c22d831's gate
-running beside it on two other cores (35 min 31 s, 3855 CPU s); d093b60 took 20 min 50 s on 6
-cores (`taskset -c 2-7`) the same day. The machine's speed moves from day to day and within a
+0,1`, nothing else running) in 31 min 29 s for commit 3ff05a9 (1178 tests, 3298 CPU s of tool
+runs); earlier the same day a0cdd12 took 37 min 51 s (3917 CPU s) with c22d831's gate running
+beside it on two other cores (35 min 31 s, 3855 CPU s), and d093b60 20 min 50 s on 6 cores
+(`taskset -c 2-7`). The machine's speed moves from day to day and within a
 day (c22d831 took 47 min 38 s on 2 cores the same morning; 5715838, the same decks, 66 min
 32 s and 7082 CPU s on another day): on such a slow day the 2-core time is over the project's
 60 minutes, an item of the unmet list, with what was cut and what remains in

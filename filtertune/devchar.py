@@ -197,10 +197,19 @@ def _stats(xs: list[float]) -> tuple[float, float]:
     return mu, math.sqrt(sum((x - mu) ** 2 for x in xs) / (len(xs) - 1))
 
 
+def _mc_loop(n: int, analysis: str, value: str) -> str:
+    """The control block of a mismatch deck: samples 1 .. n, sample i drawn with seed i,
+    written whole by Python (a vector handed to setseed through `$&` reads with six digits,
+    issue 37), then `analysis` and `let vv = <value>`; it echoes the seed ngspice held and
+    the sample (seed<i>, sample<i>)."""
+    seeds = " ".join(str(i) for i in range(1, n + 1))
+    return (f"foreach i {seeds}\n  setseed $i\n  echo \"seed$i = $rndseed\"\n  reset\n"
+            f"  {analysis}\n  let vv = {value}\n  echo \"sample$i = $&vv\"\nend\n")
+
+
 def _draws(deck: Path, n: int) -> list[float]:
     """The samples 1 .. n a mismatch deck echoed (sample<i> = value), each drawn with seed i
-    (seed<i> = the seed ngspice held) and each a new draw (ngspice.check_draws). The seeds
-    stay below 1e6, where `$&i` prints whole."""
+    (seed<i> = the seed ngspice held) and each a new draw (ngspice.check_draws)."""
     out = ngspice.run(deck)
     try:
         held = [out[f"seed{k}"] for k in range(1, n + 1)]
@@ -215,7 +224,7 @@ def mc_vgs(run_dir: Path, kind: str, w: float = 10.0, l: float = 1.0, idrain: fl
            n: int = 100, corner: Corner = MC_CORNER) -> dict[str, float]:
     """Monte Carlo of |Vgs| of one diode-connected FET at a fixed drain current.
 
-    One deck: `setseed i; reset; op` per sample in a .control loop.
+    One deck: `setseed i; reset; op` per sample in a .control loop (_mc_loop).
     sigma(Vgs) ~ sigma(Vth) when gm/Id is low enough that the beta term is small.
     """
     s = -1.0 if kind == "p" else 1.0
@@ -223,11 +232,7 @@ def mc_vgs(run_dir: Path, kind: str, w: float = 10.0, l: float = 1.0, idrain: fl
     # current forced into the drain (n) / out of it (p); gate tied to drain
     body = (fet("m1", "g", "g", "0", "0", kind, w, l) + "\n"
             f"ib 0 g {s * idrain:g}\n")
-    ctl = (f"let i = 1\n"
-           f"while i <= {n}\n  setseed $&i\n  echo \"seed$&i = $rndseed\"\n  reset\n  op\n"
-           f"  let vv = abs(v(g))\n  echo \"sample$&i = $&vv\"\n"
-           f"  let i = i + 1\nend\n")
-    xs = _draws(_deck(run_dir, tag, corner, body, ctl), n)
+    xs = _draws(_deck(run_dir, tag, corner, body, _mc_loop(n, "op", "abs(v(g))")), n)
     mu, sig = _stats(xs)
     return {"mean": mu, "sigma": sig, "a_single": sig * math.sqrt(w * l),
             "n": n, "distinct": len(set(xs))}
@@ -250,12 +255,8 @@ def mc_mim(run_dir: Path, w: float = 10.0, l: float = 10.0, n: int = 100,
     """Monte Carlo of one MIM plate's capacitance (mismatch section)."""
     tag = f"mc_mim_{w:g}x{l:g}"
     body = mim("c1", "t", "b", w, l) + "\nvt t 0 dc 0 ac 1\nvb b 0 0\n"
-    ctl = (f"let i = 1\n"
-           f"while i <= {n}\n  setseed $&i\n  echo \"seed$&i = $rndseed\"\n  reset\n"
-           f"  ac lin 1 1e6 1e6\n"
-           f"  let cc = abs(imag(i(vb)))/(2*pi*1e6)\n  echo \"sample$&i = $&cc\"\n"
-           f"  let i = i + 1\nend\n")
-    xs = _draws(_deck(run_dir, tag, corner, body, ctl), n)
+    xs = _draws(_deck(run_dir, tag, corner, body,
+                      _mc_loop(n, "ac lin 1 1e6 1e6", "abs(imag(i(vb)))/(2*pi*1e6)")), n)
     mu, sig = _stats(xs)
     return {"mean": mu, "sigma": sig, "rel": sig / mu, "n": n}
 

@@ -128,3 +128,24 @@ def test_planted_fault_missized_slave_ota_fails_mc_row(gate_check, tmp_path):
     assert math.isfinite(r["slave_master_mc"]), r
     assert r["slave_master_mc"] > spec.limits("parameters", "slave_master_mc")[1], r
     assert spec.judge("slave_master_mc", key, r).status == "fail", r["slave_master_mc"]
+
+
+def test_no_deck_hands_setseed_a_substituted_vector():
+    """Every seed is written whole by Python: `setseed $&x` reads a vector of 1e6 or more
+    with six digits (issue 37), so no deck of the package writes it."""
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1] / "filtertune"
+    hits = [f"{p.name}:{n}" for p in root.rglob("*.py")
+            for n, ln in enumerate(p.read_text().splitlines(), 1) if "setseed $&" in ln]
+    assert hits == []
+
+
+@pytest.mark.parametrize("which", ["vgs", "mim"])
+def test_device_mismatch_decks_draw_distinct_samples(tmp_path, which):
+    """The device characterisation's mismatch decks: three samples, three seeds held as
+    written, three draws (its reader, ngspice.check_draws, fails otherwise)."""
+    from filtertune import devchar
+    r = devchar.mc_vgs(tmp_path, "n", n=3) if which == "vgs" else devchar.mc_mim(tmp_path, n=3)
+    assert r["n"] == 3 and r["sigma"] > 0
+    log = next(tmp_path.rglob("*.log")).read_text()
+    assert re.findall(r"^seed(\d) = (\d+)", log, re.M) == [("1", "1"), ("2", "2"), ("3", "3")]

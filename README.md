@@ -48,8 +48,9 @@ The gate's summary ends with a profile (`filtertune/profile.py`): every ngspice,
 netgen and KLayout run records the CPU seconds of its own process (the kernel's count for that
 child, so parallel runs are each counted once) and, for ngspice, the points it computed (data
 rows: time steps, frequency and sweep points), summed per bench kind x design x corner.
-`tests/test_budget.py`, the last test of the gate, holds the gate's work by count: 826 ngspice
-runs and 1 401 670 points (+5 %), the work of bfbe72b (a0cdd12: 820 and 1 400 208). docs/gate_time.md gives
+`tests/test_budget.py`, the last test of the gate, holds the gate's work by count: 828 ngspice
+runs and 1 401 670 points (+5 %), the work of bfbe72b and the two device mismatch decks added
+after it (a0cdd12: 820 and 1 400 208). docs/gate_time.md gives
 the profiles of ca21f2b and e1e2b9f (first round), of ec82c2e and 5715838 (second round) and of
 c22d831 and a0cdd12 (third round) side by side, what was changed for the same rows at less
 work, each change held against the full computation, and what was tried and not kept. The

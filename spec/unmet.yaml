@@ -1,14 +1,16 @@
-# The one list of unmet figures (issue 13).
+# The one list of unmet figures (issues 13 and 29).
 #
 # spec: every spec row that fails in the landing gate's run, schematic or post-layout, of every
 #       design the gate signs off (tests/conftest.py gate_designs). tests/test_unmet.py derives
 #       the run's failing rows and fails unless they equal these: no failure outside the list,
-#       no row here that passes. `measured` is the figure of the last gate run, in the row's unit.
+#       no row here that passes. `measured` is the figure of the last gate run, in the row's unit;
+#       `cause` names the cause below; `best` and `best_run`, when written, a better figure of
+#       the row from another run.
 # open: every block, view, size, mode, variant, corner, operating point, check or fault of the
 #       project's scope that is not built, or not shown, yet.
 # CI prints the whole list as the last thing of every run (`filtertune unmet`). The list is
-# empty only when everything is built and met; while it holds a row the package version stays
-# a pre-release (.dev) and no release is cut.
+# empty only when everything is built and met; while it holds a row that is not shown out of
+# reach (below) the package version stays a pre-release (.dev) and no release is cut.
 
 spec:
 - parameter: f0_tracking
@@ -16,465 +18,436 @@ spec:
   design: eff1
   stage: post-layout
   measured: -10.62
-  why: extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi C) at
-    the cold corners (hrhc extraction)
-  issue: 16
+  cause: layout_c_cold
 - parameter: f0_tracking
   corner: sf_m40_3v0_cl_rn
   design: eff1
   stage: post-layout
   measured: -12.83
-  why: extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi C) at
-    the cold corners (hrhc extraction)
-  issue: 16
+  cause: layout_c_cold
 - parameter: f0_tracking
   corner: sf_m40_3v0_cl_rn@lock
   design: eff1
   stage: post-layout
   measured: -10.38
-  why: 'extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi C)
-    at the cold corners (hrhc extraction): -4.9 % after layout at the lock bias (40 uA) as at 100 uA (-5.6
-    %)'
-  issue: 16
+  cause: layout_c_cold
 - parameter: slave_master_error
   corner: ff_125_3v6_cl_rn
   design: eff1
   stage: schematic
   measured: -3.088
-  why: 'the slave runs slow against the reference by this much: the ring''s lag, trimmed by the
-    20/16 splitter on the old reading of the AP phase; -3.00 % (in) before issue 16, which moved
-    every corner by -0.1 % (the limiter''s bias now comes through a 10-unit copy, and the ring''s
-    amplitude sets part of its frequency)'
-  issue: 17
+  cause: ring_lag
 - parameter: slave_master_error
   corner: ff_27_3v6_cl_rn
   design: eff1
   stage: schematic
   measured: -4.082
-  why: 'the slave runs slow against the reference by this much (read at the absolute AP phase since issue
-    15; the phase normalised at 100 kHz had read it 2.4 % high): the 20/16 splitter trims the ring''s
-    lag on that old reading, and the lag grows at -40 C and 3.6 V'
-  issue: 17
+  cause: ring_lag
 - parameter: slave_master_error
   corner: fs_m40_3v6_cl_rn
   design: eff1
   stage: schematic
   measured: -4.908
-  why: 'the slave runs slow against the reference by this much (read at the absolute AP phase since issue
-    15; the phase normalised at 100 kHz had read it 2.4 % high): the 20/16 splitter trims the ring''s
-    lag on that old reading, and the lag grows at -40 C and 3.6 V'
-  issue: 17
+  cause: ring_lag
 - parameter: slave_master_error
   corner: sf_m40_3v0_cl_rn
   design: eff1
   stage: schematic
   measured: -4.9
-  why: 'the slave runs slow against the reference by this much (read at the absolute AP phase since issue
-    15; the phase normalised at 100 kHz had read it 2.4 % high): the 20/16 splitter trims the ring''s
-    lag on that old reading, and the lag grows at -40 C and 3.6 V'
-  issue: 17
+  cause: ring_lag
 - parameter: slave_master_mc
   corner: ff_125_3v6_cl_rn@lock
   design: eff1
   stage: schematic
   measured: 6.938
-  why: 'the systematic slave error (-2.9 .. -4.1 % at these corners, read at the absolute AP phase
-    since issue 15) plus 3 sigma of mismatch (1.25 .. 1.95 %) exceeds 5 %: the trimmed splitter''s
-    residue takes most of the margin. Seed 1''s samples moved with issue 16''s V-to-I (the kit draws
-    mismatch per instance in netlist order); at tt four seeds give sigma 1.75 .. 1.87 % against 1.22 ..
-    2.04 % before (docs/pll_design.md, Issue 16)'
-  issue: 17
+  cause: ring_lag
 - parameter: slave_master_mc
   corner: ff_27_3v6_cl_rn@lock
   design: eff1
   stage: schematic
   measured: 10.11
-  why: 'the systematic slave error (-2.9 .. -4.1 % at these corners, read at the absolute AP phase
-    since issue 15) plus 3 sigma of mismatch (1.25 .. 1.95 %) exceeds 5 %: the trimmed splitter''s
-    residue takes most of the margin. Seed 1''s samples moved with issue 16''s V-to-I (the kit draws
-    mismatch per instance in netlist order); at tt four seeds give sigma 1.75 .. 1.87 % against 1.22 ..
-    2.04 % before (docs/pll_design.md, Issue 16)'
-  issue: 17
+  cause: ring_lag
 - parameter: slave_master_mc
   corner: fs_m40_3v6_cl_rn@lock
   design: eff1
   stage: schematic
   measured: 13.73
-  why: 'the lock bias at -40 C (38 .. 55 uA): the sections'' own mismatch at low current (sigma 2.5 ..
-    3.1 %) on top of the systematic error (-2.6 .. -4.9 %, read at the absolute AP phase since issue
-    15); a constant-gm reference narrows the control the loop supplies, not the current the slave needs
-    at -40 C (docs/pll_design.md, Issue 16)'
-  issue: 32
+  cause: mismatch_cold_lock
 - parameter: slave_master_mc
   corner: sf_m40_3v0_ch_rn@lock
   design: eff1
   stage: schematic
   measured: 10.33
-  why: 'the lock bias at -40 C (38 .. 55 uA): the sections'' own mismatch at low current (sigma 2.5 ..
-    3.1 %) on top of the systematic error (-2.6 .. -4.9 %, read at the absolute AP phase since issue
-    15); a constant-gm reference narrows the control the loop supplies, not the current the slave needs
-    at -40 C (docs/pll_design.md, Issue 16)'
-  issue: 32
+  cause: mismatch_cold_lock
 - parameter: slave_master_mc
   corner: sf_m40_3v0_cl_rn@lock
   design: eff1
   stage: schematic
   measured: 14.32
-  why: 'the lock bias at -40 C (38 .. 55 uA): the sections'' own mismatch at low current (sigma 2.5 ..
-    3.1 %) on top of the systematic error (-2.6 .. -4.9 %, read at the absolute AP phase since issue
-    15); a constant-gm reference narrows the control the loop supplies, not the current the slave needs
-    at -40 C (docs/pll_design.md, Issue 16)'
-  issue: 32
+  cause: mismatch_cold_lock
 - parameter: slave_master_mc
   corner: tt@lock
   design: eff1
   stage: schematic
   measured: 8.307
-  why: 'the systematic slave error (-2.9 .. -4.1 % at these corners, read at the absolute AP phase
-    since issue 15) plus 3 sigma of mismatch (1.25 .. 1.95 %) exceeds 5 %: the trimmed splitter''s
-    residue takes most of the margin. Seed 1''s samples moved with issue 16''s V-to-I (the kit draws
-    mismatch per instance in netlist order); at tt four seeds give sigma 1.75 .. 1.87 % against 1.22 ..
-    2.04 % before (docs/pll_design.md, Issue 16)'
-  issue: 17
+  cause: ring_lag
 - parameter: f0_tracking
   corner: sf_m40_3v0_cl_rn
   design: eff1_high
   stage: post-layout
   measured: -10.76
-  why: extracted capacitance on the capacitor node and the X terminals lowers f0 against gm/(2 pi C) at
-    the cold corners (hrhc extraction)
-  issue: 16
+  cause: layout_c_cold
 - parameter: tam_ap_flatness
   corner: ff_27_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
   measured: 2.366
-  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
-    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
-    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_ap_flatness
   corner: fs_m40_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
   measured: 3.624
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
-    the HP response inside the f0 .. 10 f0 band
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_ap_flatness
   corner: sf_m40_3v0_cl_rn
   design: eff1_tam
   stage: post-layout
   measured: 2.397
-  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
-    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
-    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: ff_125_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
   measured: 56.45
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
-    the HP response inside the f0 .. 10 f0 band
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: ff_125_3v6_cl_rn@lock
   design: eff1_tam
   stage: post-layout
   measured: 26.73
-  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
-    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
-    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: ff_27_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
   measured: 101.8
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
-    the HP response inside the f0 .. 10 f0 band
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: fs_125_3v0_ch_rn
   design: eff1_tam
   stage: post-layout
   measured: 49.48
-  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
-    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
-    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: fs_125_3v0_ch_rn@lock
   design: eff1_tam
   stage: post-layout
   measured: 81.16
-  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
-    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
-    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: fs_125_3v6_ch_rn
   design: eff1_tam
   stage: post-layout
   measured: 28.87
-  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
-    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
-    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: fs_125_3v6_ch_rn@lock
   design: eff1_tam
   stage: post-layout
   measured: 29.41
-  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
-    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
-    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: fs_m40_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
   measured: 226.2
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
-    the HP response inside the f0 .. 10 f0 band
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: fs_m40_3v6_cl_rn@lock
   design: eff1_tam
   stage: post-layout
   measured: 27.25
-  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
-    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
-    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: sf_125_3v6_ch_rl
   design: eff1_tam
   stage: post-layout
   measured: 29.61
-  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
-    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
-    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: sf_125_3v6_ch_rl@lock
   design: eff1_tam
   stage: post-layout
   measured: 30.11
-  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
-    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
-    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: sf_m40_3v0_ch_rn
   design: eff1_tam
   stage: post-layout
   measured: 39.8
-  why: 'TAM after layout: the extracted capacitance on XP and XN puts a zero near 1/(2 pi R1 C) that peaks
-    the HP response and moves its -3 dB point; since issue 16''s bias devices the floorplan has two row
-    pairs instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it'
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: sf_m40_3v0_cl_rn
   design: eff1_tam
   stage: post-layout
   measured: 81.68
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
-    the HP response inside the f0 .. 10 f0 band
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: tt
   design: eff1_tam
   stage: post-layout
   measured: 72.91
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
-    the HP response inside the f0 .. 10 f0 band
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_hp_gain
   corner: ff_125_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
   measured: 1.314
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
-    the HP response inside the f0 .. 10 f0 band
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_hp_gain
   corner: ff_27_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
   measured: 2.183
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
-    the HP response inside the f0 .. 10 f0 band
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_hp_gain
   corner: fs_125_3v0_ch_rn@lock
   design: eff1_tam
   stage: post-layout
   measured: 1.005
-  why: the highest f0 against the loop's parasitic poles; the layout's capacitance adds HP peaking (hrhc
-    extraction)
-  issue: 30
+  cause: hp_peaking_high_f0
 - parameter: tam_hp_gain
   corner: fs_m40_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
   measured: 3.054
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
-    the HP response inside the f0 .. 10 f0 band
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_hp_gain
   corner: sf_m40_3v0_cl_rn
   design: eff1_tam
   stage: post-layout
   measured: 1.106
-  why: the highest f0 against the loop's parasitic poles; the layout's capacitance adds HP peaking (hrhc
-    extraction)
-  issue: 30
+  cause: hp_peaking_high_f0
 - parameter: tam_hp_gain
   corner: tt
   design: eff1_tam
   stage: post-layout
   measured: 1.534
-  why: the XP node carries about 95 fF of extracted wiring and straps; with R1 = 10 kohm its zero lifts
-    the HP response inside the f0 .. 10 f0 band
-  issue: 30
+  cause: tam_xp_zero
 - parameter: tam_lp_gain
   corner: sf_m40_3v0_ch_rn
   design: eff1_tam
   stage: post-layout
   measured: -1.14
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against R1
-    take the gain below -1 dB'
-  issue: 30
+  cause: x_headroom_cold
 - parameter: tam_lp_gain
   corner: sf_m40_3v0_cl_rn
   design: eff1_tam
   stage: post-layout
   measured: -1.14
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against R1
-    take the gain below -1 dB'
-  issue: 30
+  cause: x_headroom_cold
 - parameter: tim_ap_flatness
   corner: fs_m40_3v6_cl_rn
   design: eff1_tim
   stage: post-layout
   measured: 2.078
-  why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
-  issue: 30
+  cause: tim_layout_c_cold
 - parameter: tim_ap_flatness
   corner: sf_m40_3v0_cl_rn
   design: eff1_tim
   stage: post-layout
   measured: 2.219
-  why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
-  issue: 30
+  cause: tim_layout_c_cold
 - parameter: tim_f0_tracking
   corner: fs_m40_3v6_cl_rn
   design: eff1_tim
   stage: post-layout
   measured: -16.14
-  why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
-  issue: 30
+  cause: tim_layout_c_cold
 - parameter: tim_f0_tracking
   corner: sf_m40_3v0_cl_rn
   design: eff1_tim
   stage: post-layout
   measured: -17.99
-  why: 'the cold corners: the X terminals'' and the AP node''s extracted capacitance against R2 (TIM)'
-  issue: 30
+  cause: tim_layout_c_cold
 - parameter: tim_hp_gain
   corner: fs_m40_3v6_cl_rn@lock
   design: eff1_tim
   stage: post-layout
   measured: 1.173
-  why: at the lock bias (39 .. 71 uA here) the mirrors' cascodes lose Vds and the HP peaks 0.3 dB more
-    than at 100 uA; the extracted AP and R2 nodes add 0.39 .. 0.47 dB more (hrhc)
-  issue: 30
+  cause: tim_lock_cascodes
 - parameter: vm_hp_f0
   corner: ff_27_3v6_cl_rn
   design: eff1_vm
   stage: post-layout
   measured: 37.76
-  why: 'VM after layout: since issue 16''s bias devices the floorplan is two row pairs instead of one
-    (extracted XN 175 against 140 fF, the capacitor node 191 against 163 fF); the HP response peaks and
-    its -3 dB point moves off the predicted f0'
-  issue: 30
+  cause: vm_layout_c
 - parameter: vm_hp_f0
   corner: fs_125_3v0_ch_rn@lock
   design: eff1_vm
   stage: post-layout
   measured: 42.03
-  why: 'VM after layout: since issue 16''s bias devices the floorplan is two row pairs instead of one
-    (extracted XN 175 against 140 fF, the capacitor node 191 against 163 fF); the HP response peaks and
-    its -3 dB point moves off the predicted f0'
-  issue: 30
+  cause: vm_layout_c
 - parameter: vm_hp_f0
   corner: fs_m40_3v6_cl_rn
   design: eff1_vm
   stage: post-layout
   measured: 70.3
-  why: 'VM after layout: since issue 16''s bias devices the floorplan is two row pairs instead of one
-    (extracted XN 175 against 140 fF, the capacitor node 191 against 163 fF); the HP response peaks and
-    its -3 dB point moves off the predicted f0'
-  issue: 30
+  cause: vm_layout_c
 - parameter: vm_hp_f0
   corner: tt
   design: eff1_vm
   stage: post-layout
   measured: 30.16
-  why: 'VM after layout: since issue 16''s bias devices the floorplan is two row pairs instead of one
-    (extracted XN 175 against 140 fF, the capacitor node 191 against 163 fF); the HP response peaks and
-    its -3 dB point moves off the predicted f0'
-  issue: 30
+  cause: vm_layout_c
 - parameter: vm_hp_gain
   corner: ff_27_3v6_cl_rn
   design: eff1_vm
   stage: post-layout
   measured: 1.039
-  why: the highest f0 against the loop's parasitic poles; the layout's capacitance adds HP peaking (hrhc
-    extraction)
-  issue: 30
+  cause: hp_peaking_high_f0
 - parameter: vm_hp_gain
   corner: fs_m40_3v6_cl_rn
   design: eff1_vm
   stage: post-layout
   measured: 1.809
-  why: 'the cold fs corner: the X terminals'' and the AP node''s extracted capacitance against R1 and
-    R2 lift the HP gain (hrhc extraction)'
-  issue: 30
+  cause: vm_layout_c
 - parameter: vm_thd_amp
   corner: sf_m40_3v0_ch_rn
   design: eff1_vm
   stage: post-layout
   measured: 34.51
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; after layout the VM input''s
-    usable amplitude falls under 40 mV'
-  issue: 30
+  cause: x_headroom_cold
 - parameter: vm_thd_amp
   corner: sf_m40_3v0_cl_rn
   design: eff1_vm
   stage: post-layout
   measured: 29.76
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; after layout the VM input''s
-    usable amplitude falls under 40 mV'
-  issue: 30
+  cause: x_headroom_cold
 - parameter: vm_hp_gain
   corner: sf_m40_3v0_ch_rn
   design: eff1_vm
   stage: schematic
   measured: -1.205
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against R1
-    take the gain below -1 dB'
-  issue: 16
+  cause: x_headroom_cold
 - parameter: vm_hp_gain
   corner: sf_m40_3v0_cl_rn
   design: eff1_vm
   stage: schematic
   measured: -1.009
-  why: 'sf, -40 C, 3.0 V: the least headroom under the X stage''s diodes; V(X)/V(Y) and rx against R1
-    take the gain below -1 dB'
+  cause: x_headroom_cold
+
+# causes: why the rows fail, and what was tried against each cause: each attempt with the
+#       figure it gave and the run that gave it (the commit whose tree and records hold the
+#       figure; where the record names no command, the attempt says so). `out_of_reach` is the
+#       analysis that no design reaches the limit (null: not shown). A failing row may stand at
+#       a release only when its cause has that analysis and at least three recorded attempts
+#       (filtertune/unmet.py release_blockers); it stays printed with its best figure.
+causes:
+- id: layout_c_cold
   issue: 16
+  why: extracted capacitance on the capacitor node and the X terminals lowers f0 against
+    gm/(2 pi C) at the cold corners (hrhc extraction), at the lock bias as at 100 uA
+  out_of_reach: null
+  attempts:
+  - tried: the MIM top plates contacted along one edge (extracted capacitor node 320 -> 167 fF)
+    figure: f0_tracking +1.3 points at tt, +1.4 at ff_cold (ff, low MIM, -40 C, 3.6 V); -9.28 %
+      at ff_cold after all three layout changes of be216c8, against -10.12 % before them
+    run: post-layout AC bench at IB = 100 uA on the layout of be216c8, three corners of then
+      (docs/hand_analysis.md, "Post-layout at be216c8"); command not recorded
+  - tried: one cut list for the N and P rows at functional-group boundaries (an X terminal
+      with its mirrors, or the OTA, in one row pair)
+    figure: f0_tracking +0.24 points
+    run: as the attempt above (be216c8); command not recorded
+  - tried: met3 trunks 0.6 um apart instead of 0.3 um
+    figure: f0_tracking +0.6 points
+    run: as the attempt above (be216c8); command not recorded
+  - tried: the capacitor node's cells moved next to the MIM array (not kept)
+    figure: f0_tracking -9.00 % against -9.28 % at ff_cold, hp_gain +1.002 dB (past +1 dB)
+    run: as the attempt above (be216c8); command not recorded
+  - tried: the OTA's loads at L = 0.5 um (not kept)
+    figure: f0_tracking +0.9 points, HP peaking -0.12 dB, slave_master_mc 5.24 % against
+      4.51 % on the same samples (limit 5 %)
+    run: be216c8 (README, "Known open points"); command not recorded
+  - tried: narrower OTA cascodes (not kept)
+    figure: f0_tracking +0.7 points, slave_master_mc 5.25 %, PLL slave error +3.74 % at ss_hot
+    run: be216c8 (README, "Known open points"); command not recorded
+- id: ring_lag
+  issue: 17
+  why: the slave runs slow against the reference (read at the absolute AP phase since issue 15;
+    the phase normalised at 100 kHz had read it 2.4 % high) - the ring's inverting stage lags,
+    and the 20/16 splitter trims that lag on the old reading at one f0 and corner; the lag
+    grows at -40 C and 3.6 V. ff_125_3v6_cl_rn read -3.00 % (in) before issue 16, which moved
+    every corner by -0.1 % (the limiter's bias through a 10-unit copy). In the Monte Carlo rows
+    this systematic error (-2.9 .. -4.1 % at those corners) plus 3 sigma of mismatch (1.25 ..
+    1.95 %) exceeds 5 %; at tt four seeds give sigma 1.75 .. 1.87 % (docs/pll_design.md, Issue 16)
+  out_of_reach: null
+  attempts:
+  - tried: ring resistor 5 kohm, splitter 14/16 (master 16, slave 14 units)
+    figure: slave error -1.2 % at tt, +0.8 % at ss_hot; ff_cold did not lock
+    run: lock transients (20 us, Gear, 160 steps per reference period) of 5ce23d5, three
+      corners of then, AP phase normalised at 100 kHz (docs/pll_design.md, "The cascoded
+      sections"); command not recorded
+  - tried: ring resistor 12 kohm, splitter 20/16
+    figure: slave error -0.17 % at tt, +2.84 % at ss_hot, -1.80 % at ff_cold
+    run: lock transients of 04402be, three corners of then, AP phase normalised at 100 kHz
+      (docs/pll_design.md, "ff_cold locks"); command not recorded
+- id: mismatch_cold_lock
+  issue: 32
+  why: the lock bias at -40 C (38 .. 55 uA) - the sections' own mismatch at low current (sigma
+    2.5 .. 3.1 %) on top of the systematic error (-2.6 .. -4.9 %, read at the absolute AP phase
+    since issue 15); a constant-gm reference narrows the control the loop supplies, not the
+    current the slave needs at -40 C (docs/pll_design.md, Issue 16)
+  out_of_reach: null
+  attempts: []
+- id: tam_xp_zero
+  issue: 30
+  why: TAM after layout - the XP node carries extracted wiring and straps (about 95 fF), and with
+    R1 = 10 kohm its zero near 1/(2 pi R1 C) lifts the HP response inside the f0 .. 10 f0 band
+    and moves its -3 dB point; since issue 16's bias devices the floorplan has two row pairs
+    instead of one (extracted XN 161 against 124 fF, IB 273 against 184 fF), more of it
+  out_of_reach: null
+  attempts: []
+- id: hp_peaking_high_f0
+  issue: 30
+  why: the highest f0 against the loop's parasitic poles; the layout's capacitance adds HP
+    peaking (hrhc extraction)
+  out_of_reach: null
+  attempts: []
+- id: x_headroom_cold
+  issue: 30
+  why: sf, -40 C, 3.0 V - the least headroom under the X stage's diodes; V(X)/V(Y) and rx
+    against R1 take the gain below -1 dB, and after layout the VM input's usable amplitude
+    falls under 40 mV (VM's schematic rows were tagged to issue 16, which left them)
+  out_of_reach: null
+  attempts: []
+- id: tim_layout_c_cold
+  issue: 30
+  why: the cold corners - the X terminals' and the AP node's extracted capacitance against R2
+    (TIM)
+  out_of_reach: null
+  attempts:
+  - tried: the resistor signal nodes placed nearest the ports in the order XP, AP, others (the
+      AP output node's wiring had cost 2.75 points of tim_f0_tracking)
+    figure: tim_f0_tracking -14.48 % at ff_cold against -15 % (in spec at the three corners of
+      then)
+    run: post-layout benches of 2143049, three corners of then (README, "Known open points");
+      command not recorded
+- id: tim_lock_cascodes
+  issue: 30
+  why: at the lock bias (39 .. 71 uA here) the mirrors' cascodes lose Vds and the HP peaks 0.3 dB
+    more than at 100 uA; the extracted AP and R2 nodes add 0.39 .. 0.47 dB more (hrhc)
+  out_of_reach: null
+  attempts: []
+- id: vm_layout_c
+  issue: 30
+  why: VM after layout - since issue 16's bias devices the floorplan is two row pairs instead of
+    one (extracted XN 175 against 140 fF, the capacitor node 191 against 163 fF); the HP response
+    peaks and its -3 dB point moves off the predicted f0; at the cold fs corner the X terminals'
+    and the AP node's extracted capacitance against R1 and R2 lift the HP gain (hrhc)
+  out_of_reach: null
+  attempts: []
 
 open:
   - item: f0 targets above 11 MHz (the project's scope asks for corner frequencies into the tens of MHz)

@@ -341,5 +341,6 @@ def pytest_terminal_summary(terminalreporter):
                   "(filtertune/profile.py):")
     for line in profile.table(runs).splitlines():
         tr.write_line("  " + line)
-    tr.write_line(f"unmet list: {unmet.count()} row(s) in spec/unmet.yaml "
-                  "(printed in full at the end of .ci/run; `filtertune unmet`)")
+    tr.write_line(f"unmet list: {unmet.count()} row(s) in spec/unmet.yaml, a release blocked "
+                  f"by {len(unmet.release_blockers())} (printed in full at the end of .ci/run; "
+                  "`filtertune unmet`)")

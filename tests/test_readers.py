@@ -211,9 +211,9 @@ def test_monte_carlo_log_missing_or_garbled_fails(garble):
 
 @pytest.mark.parametrize("table", ["spec", "unmet"])
 def test_project_table_that_is_not_there_fails(tmp_path, table):
-    load = {"spec": spec.load, "unmet": unmet.load}[table]
+    load = {"spec": spec.load.__wrapped__, "unmet": unmet.read}[table]
     with pytest.raises(FileNotFoundError):
-        load.__wrapped__(tmp_path / f"{table}.yaml")
+        load(tmp_path / f"{table}.yaml")
 
 
 @pytest.mark.parametrize("garble", ["empty", "no gates", "a row without limits"])
@@ -234,23 +234,38 @@ def test_spec_table_garbled_fails(tmp_path, garble):
         spec.load.__wrapped__(path)
 
 
-@pytest.mark.parametrize("garble", ["empty", "misspelled key", "a list left blank"])
+_NO_FIGURE = ("  - tried: met3 trunks 0.6 um apart instead of 0.3 um\n"
+              "    figure: f0_tracking +0.6 points\n")
+
+
+@pytest.mark.parametrize("garble", ["empty", "misspelled key", "a list left blank",
+                                    "an attempt without its figure", "a cause not written",
+                                    "a cause no row names", "a best figure without its run"])
 def test_unmet_list_garbled_fails(tmp_path, garble):
-    """An empty file or a misspelled key read as a list with no row on 7ed7101."""
-    text = unmet.UNMET.read_text()
+    """An empty file or a misspelled key read as a list with no row on 7ed7101; an attempt
+    without its figure is a claim, not a record; a row's cause must be one of the list's."""
+    good = unmet.UNMET.read_text()
     text = {"empty": "",
-            "misspelled key": text.replace("\nopen:", "\nopne:"),
-            "a list left blank": "spec:\nopen: []\n"}[garble]
+            "misspelled key": good.replace("\nopen:", "\nopne:"),
+            "a list left blank": "spec:\ncauses: []\nopen: []\n",
+            "an attempt without its figure": good.replace(_NO_FIGURE, _NO_FIGURE.split("\n")[0]
+                                                          + "\n"),
+            "a cause not written": good.replace("  cause: layout_c_cold", "  cause: layout_c", 1),
+            "a cause no row names": good.replace("  cause: vm_layout_c", "  cause: tam_xp_zero"),
+            "a best figure without its run": good.replace("  cause: layout_c_cold",
+                                                          "  cause: layout_c_cold\n  best: -9.9",
+                                                          1)}[garble]
+    assert garble == "empty" or text != good, "the garble did not apply"
     path = tmp_path / "unmet.yaml"
     path.write_text(text)
     with pytest.raises(ValueError, match="unmet.yaml"):
-        unmet.load.__wrapped__(path)
+        unmet.read(path)[:2]
 
 
 def test_unmet_list_of_nothing_written_out_reads_empty(tmp_path):
     path = tmp_path / "unmet.yaml"
-    path.write_text("spec: []\nopen: []\n")
-    assert unmet.load.__wrapped__(path) == ((), ())
+    path.write_text("spec: []\ncauses: []\nopen: []\n")
+    assert unmet.read(path)[:2] == ((), ())
 
 
 # ------------------------------------------------------------------ the lock criterion

@@ -169,6 +169,9 @@ NOT_LIMITS = {
                                              "control is computed for (hand model)"),
     "filtertune/active_r.py:P_RATIO": (3.5, _CIRCUIT),
     "filtertune/corner_sweep.py:TIE": (1e-06, "relative tie of two sweep points' figures"),
+    "filtertune/unmet.py:ATTEMPTS_FOR_RELEASE": (3, "the project's release rule (a failing "
+                                                    "row stands with an analysis and three "
+                                                    "recorded attempts), not a figure's limit"),
     "filtertune/design.py:IB_MIN_UA": (10.0, "the design validator's bias range (hand "
                                              "analysis) and the tuning sweep's lowest bias "
                                              "point; the datasheet names 10 uA in its text only"),

@@ -1,7 +1,8 @@
 """The one list of unmet figures (spec/unmet.yaml) against the gate's runs: the failing rows of
 the check and of every sign-off (schematic and post-layout, every design the gate signs off)
-are exactly the list's spec rows, with the figures the list gives; the package stays a
-pre-release while the list holds a row; `filtertune unmet` prints all of it."""
+are exactly the list's spec rows, with the figures the list gives; each row's cause records
+what was tried; the package stays a pre-release while the list holds a row that blocks a
+release; `filtertune unmet` prints all of it."""
 import re
 from pathlib import Path
 
@@ -33,7 +34,7 @@ def test_list_names_real_rows_designs_and_corners():
     for r in rows:
         assert r.design in names and spec.split_key(r.corner)[0] in kit.SIGNOFF, r
         assert spec.split_key(r.corner)[1] in spec.bias_of(r.parameter), r
-        assert r.parameter in spec.load()["parameters"] and r.why.strip(), r
+        assert r.parameter in spec.load()["parameters"] and r.cause in unmet.causes(), r
     assert all(o.why.strip() and o.item.strip() for o in items)
     assert len({r.key for r in rows}) == len(rows)
 
@@ -41,8 +42,52 @@ def test_list_names_real_rows_designs_and_corners():
 def test_version_stays_a_prerelease_while_the_list_holds_a_row():
     version = re.search(r'^version = "(.+)"', (ROOT / "pyproject.toml").read_text(), re.M)[1]
     assert version == __version__
-    if unmet.count():
+    if unmet.release_blockers():
         assert ".dev" in version, version
+
+
+def _write_list(tmp_path, causes: list[tuple[str | None, int]], n_open: int = 0):
+    """A list of one failing row per cause: each cause with its analysis (or none) and that
+    many recorded attempts; and n_open open items."""
+    rows = "".join(f"- {{parameter: f0_tracking, corner: {c}, design: eff1, stage: schematic, "
+                   f"measured: -12.0, cause: c{i}}}\n"
+                   for i, c in enumerate(["tt", "ff_125_3v6_cl_rn"][:len(causes)]))
+    cs = "".join(f"- id: c{i}\n  why: w\n  out_of_reach: {'null' if a is None else a}\n"
+                 f"  attempts: [" + ", ".join(f"{{tried: t{k}, figure: f{k}, run: r{k}}}"
+                                              for k in range(n)) + "]\n"
+                 for i, (a, n) in enumerate(causes))
+    items = "".join(f"- {{item: i{k}, kind: block, why: w}}\n" for k in range(n_open))
+    path = tmp_path / "unmet.yaml"
+    path.write_text(f"spec:\n{rows}causes:\n{cs}open:{' []' if not n_open else ''}\n{items}")
+    return path
+
+
+@pytest.mark.parametrize("analysis, attempts, n_open, blocked", [
+    ("shown by the analysis", 3, 0, False),       # the rule at its limit: the row may stand
+    ("shown by the analysis", 2, 0, True),        # one attempt short
+    (None, 3, 0, True),                           # no analysis
+    (None, 2, 0, True),
+    ("shown by the analysis", 3, 1, True),        # an open item never stands
+], ids=["analysis_3", "analysis_2", "none_3", "none_2", "analysis_3_open"])
+def test_release_rule_each_term(tmp_path, analysis, attempts, n_open, blocked):
+    """The release rule (unmet.release_blockers): a failing row stands at a release only with an
+    analysis and three recorded attempts; an open item never."""
+    path = _write_list(tmp_path, [(analysis, attempts)], n_open)
+    got = unmet.release_blockers(path)
+    assert bool(got) == blocked, got
+    assert len(got) == (blocked and n_open == 0) + n_open
+    assert ("release: not blocked" in unmet.text(path)) == (not blocked)
+
+
+@pytest.mark.parametrize("short", [0, 1], ids=["first", "second"])
+@pytest.mark.parametrize("term", ["attempts", "analysis"])
+def test_release_rule_one_row_short_alone(tmp_path, short, term):
+    """Two rows of two causes, each with an analysis and three attempts, but one short of one
+    term: that row alone blocks the release."""
+    causes = [("shown", 3), ("shown", 3)]
+    causes[short] = ("shown", 2) if term == "attempts" else (None, 3)
+    got = unmet.release_blockers(_write_list(tmp_path, causes))
+    assert len(got) == 1 and f"cause c{short} has" in got[0], got
 
 
 def _words(text: str) -> str:
@@ -64,15 +109,32 @@ def test_cli_prints_the_whole_list(capsys):
         p = spec.load()["parameters"][r.parameter]
         limits = _words(f"{'' if lo is None else f'{lo:g}'} .. {'' if hi is None else f'{hi:g}'} "
                         f"{p['unit']}" + (" (x instance scale)" if "scales_with" in p else ""))
-        why = _words(f"why: {r.why}" + (f" (issue {r.issue})" if r.issue else ""))
         m = re.search(rf"(?:^| ){re.escape(r.design)} {re.escape(r.stage)} "
-                      rf"{re.escape(r.parameter)} {re.escape(r.corner)} (\S+) "
-                      rf"{re.escape(limits)} {re.escape(why)}(?: |$)", flat)
-        assert m, (r.key, limits, why)
-        if r.measured is None:
-            assert m[1] == "none", (r.key, m[1])
-        else:
-            assert float(m[1]) == pytest.approx(r.measured, rel=5e-4), (r.key, m[1])
+                      rf"{re.escape(r.parameter)} {re.escape(r.corner)} (\S+) (\S+) "
+                      rf"{re.escape(limits)}; {re.escape(r.cause)}(?: |$)", flat)
+        assert m, (r.key, limits, r.cause)
+        best = r.measured if r.best is None else r.best
+        for got, want in ((m[1], r.measured), (m[2], best)):
+            if want is None:
+                assert got == "none", (r.key, got)
+            else:
+                assert float(got) == pytest.approx(want, rel=5e-4), (r.key, got)
+        if r.best_run:
+            assert _words(f"best figure from: {r.best_run}") in flat, r.key
+    at = 0
+    for c in unmet.causes().values():
+        head = _words(f"[{c.id}]" + (f" (issue {c.issue})" if c.issue else "")
+                      + f", {sum(r.cause == c.id for r in rows)} row(s): {c.why}")
+        head += " " + _words("out of reach: " + (c.out_of_reach or "not shown (no analysis)"))
+        head += f" attempts recorded: {len(c.attempts)}" + ("" if unmet.out_of_reach(c) else
+            f" (a row may stand at a release with an analysis and {unmet.ATTEMPTS_FOR_RELEASE})")
+        for n, a in enumerate(c.attempts, 1):
+            head += " " + _words(f"{n}. tried: {a.tried}; figure: {a.figure}; run: {a.run}")
+        found = flat.find(head, at)
+        assert found >= 0, head
+        at = found + len(head)
+    blockers = unmet.release_blockers()
+    assert f"release: blocked by {len(blockers)} row(s) and item(s)" in out
     at = 0
     for n, o in enumerate(items, 1):
         head = _words(f"{n}. [{o.kind}] {o.item}" + (f" (issue {o.issue})" if o.issue else "")

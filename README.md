@@ -37,12 +37,15 @@ sign-off corner: every mode, the PLL, the 30-run Monte Carlo) and signs off six 
 and bias, and the default section in TAM, TIM and VM.
 
 `spec/unmet.yaml` is the one list of what is not met: every spec row that fails in the gate's
-runs (design, schematic or post-layout, parameter, corner, measured figure, why), and every
-block, view, size, mode, variant, corner, operating point or check of the project's scope not built yet.
-`filtertune unmet` prints it. `tests/test_unmet.py` derives every failing row of the gate's
-runs and fails unless they are exactly the list's spec rows (no failure outside the list, no
-listed row that passes). The package version stays a pre-release (`.dev`) while the list holds
-a row, and no release is cut.
+runs (design, schematic or post-layout, parameter, corner, measured figure, cause), every
+cause with what was tried against it (each attempt with its figure and the run that made it),
+and every block, view, size, mode, variant, corner, operating point or check of the project's
+scope not built yet. `filtertune unmet` prints it. `tests/test_unmet.py` derives every failing
+row of the gate's runs and fails unless they are exactly the list's spec rows (no failure
+outside the list, no listed row that passes). The package version stays a pre-release (`.dev`)
+while the list holds a row or an item that blocks a release (`unmet.release_blockers`): every
+open item, and every failing row whose cause has not both an analysis that shows it out of
+reach and three recorded attempts. No cause has that analysis today.
 
 The gate's summary ends with a profile (`filtertune/profile.py`): every ngspice, Magic,
 netgen and KLayout run records the CPU seconds of its own process (the kernel's count for that

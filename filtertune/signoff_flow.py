@@ -148,12 +148,19 @@ def merge_units(text: str) -> str:
 def schematic_op(d: FilterDesign, corner: str, run_dir: Path) -> dict[str, float]:
     """The flat schematic's operating point at the corner and d's bias, in the AC bench's
     circuit: the voltage of every net the layout labels (its names are block.flat_netlist's)."""
+    return operating_point(d, corner, run_dir, block.flat_netlist(d))
+
+
+def operating_point(d: FilterDesign, corner: str, run_dir: Path, dut: str) -> dict[str, float]:
+    """The operating point of the section netlist dut (the flat schematic, or a wrapped
+    extracted netlist with or without its nodesets) at the corner and d's bias, in the AC
+    bench's circuit: every node voltage under the instance, by its name below it."""
     c = kit.corner(corner)
     run_dir = Path(run_dir)
-    kit.write_dut(run_dir, block.flat_netlist(d), c)
+    kit.write_dut(run_dir, dut, c)
     io, _ = filter_bench._io(d, c)
     deck = run_dir / "op.cir"
-    deck.write_text("\n".join(filter_bench._header(d, c, "flat schematic operating point")
+    deck.write_text("\n".join(filter_bench._header(d, c, "section operating point")
                               + [*io, filter_bench._dut(d, "F", "IN", ""), ".control", "op",
                                  "print all", ".endc", ".end", ""]))
     return ngspice.node_voltages(ngspice.run_log(deck)[1], "xf.")

@@ -8,13 +8,15 @@ from filtertune import ngspice, profile
 
 # The gate's work at bfbe72b (826 ngspice runs, 1 401 670 points: its profile; d093b60 ran 820
 # and 1 400 208, docs/gate_time.md; the six more are the good circuits beside issue 40's planted
-# cases), and two more runs since: the device characterisation's mismatch decks of three
-# samples each (tests/test_mc.py); the points plus 5 % for the adaptive step counts of another
+# cases), and ten more runs since: the device characterisation's mismatch decks of three
+# samples each (tests/test_mc.py), and the VM section's operating points from the nodesets,
+# cold and with the planted loose reltol at two corners (tests/test_solver_setup.py, eight
+# runs of one point each); the points plus 5 % for the adaptive step counts of another
 # host: every row of every
 # design at every sign-off corner and operating point. A change that adds work raises these in
 # the same commit, with its profile in docs/gate_time.md. (The counts do not see a deck made
 # cheaper per point, as the merged units after layout are: the CPU seconds of the profile do.)
-BUDGET = {"ngspice_runs": 828, "points": 1_471_754}
+BUDGET = {"ngspice_runs": 836, "points": 1_471_754}
 
 
 def _rec(kind="AC", points=10):

@@ -1,12 +1,14 @@
 """What the decks ask of ngspice beyond the circuit (issue 23): each saves only the vectors its
 control block reads, and a vector the block reads but the deck does not save fails the run;
 the nodesets of an extracted cell go on its internal nets only, after the tighter reltol
-(with_nodeset), and parallel units of an extracted device merge into one instance. Whether an
-operating point started from those nodesets lands where a cold start does is not compared
-by any test here."""
+(with_nodeset), and an operating point started from them lands where a cold start does;
+parallel units of an extracted device merge into one instance."""
+from pathlib import Path
+
 import pytest
 
-from filtertune import design, ngspice, signoff_flow
+from conftest import apply_fault, gate_designs
+from filtertune import design, kit, ngspice, signoff_flow
 
 DECK = ("* t\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\nR3 b c 1k\nR4 c 0 1k\n.control\nop\n"
         "let x = v(b)\nprint x\nlet y = v(c)\nprint y\nprint i(V1)\n.endc\n.end\n")
@@ -111,3 +113,53 @@ def test_a_labelled_net_keeps_its_name_when_its_units_are_joined():
     out = signoff_flow.merge_units(text)
     assert "X0 A.t1 G VSS.t2 VSS " in out and "R2 G G 3" not in out and "R3 G G" not in out
     assert not any(ln.split()[1:3].count("G.t1") for ln in out.splitlines() if ln[:1] == "R")
+
+
+# How far apart two operating points of one netlist may be and still be the same solution:
+# ngspice prints node voltages to 1 uV here, and the two solves stop within reltol 1e-6 of
+# about 3 V. The planted fault below moves the solution by 80 .. 270 uV.
+SAME_OP_UV = 10.0
+
+
+def _worst_apart(a: dict[str, float], b: dict[str, float]) -> tuple[str, float]:
+    """The node two operating points of one netlist put furthest apart, and by how much (uV);
+    they must hold the same nodes."""
+    assert set(a) == set(b) and a, (sorted(set(a) ^ set(b))[:5], len(a))
+    node = max(a, key=lambda n: abs(a[n] - b[n]))
+    return node, abs(a[node] - b[node]) * 1e6
+
+
+@pytest.mark.parametrize("a, b", [({"x": 1.0, "y": 2.0}, {"x": 1.0, "y": 2.00002}),
+                                  ({"x": 1.00002, "y": 2.0}, {"x": 1.0, "y": 2.0})],
+                         ids=["second", "first"])
+def test_worst_apart_both_orders(a, b):
+    """The node furthest apart, whichever node it is and whichever side is larger."""
+    for p, q in ((a, b), (b, a)):
+        node, uv = _worst_apart(p, q)
+        assert uv == pytest.approx(20.0) and abs(p[node] - q[node]) > 1e-5
+
+
+@pytest.mark.signoff
+@pytest.mark.parametrize("corner", ["fs_m40_3v6_cl_rn", "tt"])
+def test_nodeset_operating_point_is_the_cold_starts(signed_designs, tmp_path, corner):
+    """The VM section's extracted netlist (the gate's sign-off) at the corner's extraction
+    style: its operating point started from the schematic's nodesets (with_nodeset, as every
+    post-layout bench starts) against a cold start at the same reltol, every node within
+    SAME_OP_UV; with the planted fault (the nodesets at the default reltol) at least one node
+    is further apart. fs_m40_3v6_cl_rn is where the loose start was first seen."""
+    d = gate_designs()["eff1_vm"]
+    out = Path(signed_designs("eff1_vm")["gds"]).parent
+    dut = (out / signoff_flow.post_name(d, kit.corner(corner).extraction)).read_text()
+    nets = signoff_flow.schematic_op(d, corner, tmp_path / "schematic")
+    started = signoff_flow.with_nodeset(dut, d, nets)
+    tight = f".options reltol={ngspice.RELTOL_FROM_NODESET:g}\n"
+    assert started.startswith(tight) and ".nodeset" in started
+    cold = signoff_flow.operating_point(d, corner, tmp_path / "cold", tight + dut)
+    good = signoff_flow.operating_point(d, corner, tmp_path / "nodeset", started)
+    node, uv = _worst_apart(good, cold)
+    assert uv <= SAME_OP_UV, (node, uv)
+    loose = apply_fault("nodeset_default_reltol", started)
+    assert tight not in loose
+    bad = signoff_flow.operating_point(d, corner, tmp_path / "loose", loose)
+    node, uv = _worst_apart(bad, cold)
+    assert uv > SAME_OP_UV and uv < 1e6, (node, uv)

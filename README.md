@@ -19,8 +19,8 @@ day (c22d831 took 47 min 38 s on 2 cores the same morning; 5715838, the same dec
 32 s and 7082 CPU s on another day): on such a slow day the 2-core time is over the project's
 60 minutes, an item of the unmet list, with what was cut and what remains in
 docs/gate_time.md.
-`make run` was last timed at 11 min 42 s,
-before issue 14's corners and the 400-step lock bench (the tt lock transient 11 min of it, two
+`make run` was last timed at 11 min 42 s
+for 4fff342 (a fresh venv), before issue 14's corners and the 400-step lock bench (the tt lock transient 11 min of it, two
 gates beside it). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and xschem
 on PATH and the sky130A kit under `$PDK_ROOT` (default
 `/opt/pdk`). `make setup` installs the Python packages with pip (PyYAML, NumPy, matplotlib,
@@ -51,9 +51,10 @@ The gate's summary ends with a profile (`filtertune/profile.py`): every ngspice,
 netgen and KLayout run records the CPU seconds of its own process (the kernel's count for that
 child, so parallel runs are each counted once) and, for ngspice, the points it computed (data
 rows: time steps, frequency and sweep points), summed per bench kind x design x corner.
-`tests/test_budget.py`, the last test of the gate, holds the gate's work by count: 828 ngspice
-runs and 1 401 670 points (+5 %), the work of bfbe72b and the two device mismatch decks added
-after it (a0cdd12: 820 and 1 400 208). docs/gate_time.md gives
+`tests/test_budget.py`, the last test of the gate, holds the gate's work by count: 836 ngspice
+runs and 1 401 670 points (+5 %), the work of bfbe72b (its gate on 8 cores) and the runs added
+after it: the two device mismatch decks (8d89d01) and eight operating points of the VM section
+(2c8ebbe) (a0cdd12: 820 and 1 400 208). docs/gate_time.md gives
 the profiles of ca21f2b and e1e2b9f (first round), of ec82c2e and 5715838 (second round) and of
 c22d831 and a0cdd12 (third round) side by side, what was changed for the same rows at less
 work, each change held against the full computation, and what was tried and not kept. The
@@ -84,12 +85,12 @@ are the table's too, and `tests/test_corners.py` holds every deck any bench writ
 
 `filtertune corners` sweeps the default section in every mode and the loop's blocks over FET
 tt/ss/ff/sf/fs x -40/27/125 C x 3.0/3.3/3.6 V x MIM and resistor low/nom/high (405 points, 16 min
-on 6 cores) and writes `docs/corners.md`; `--styles` also extracts the sign-off set's layouts in
+on 6 cores, the sweep committed in 73505eb) and writes `docs/corners.md`; `--styles` also extracts the sign-off set's layouts in
 every Magic RC style. The sign-off corners of `spec/datasheet.yaml` are the typical point and
 every row's worst point of that sweep (nine corners; `tests/test_corners.py` holds the set to the
 committed sweep), each paired with the extraction style that moves its rows the wrong way.
 That sweep was run on issue 14's design. Its re-run on issue 16's design
-(`docs/corners_rerun.md`) puts eight rows' worst points at eight other corners; they are not
+(`docs/corners_rerun.md`, `filtertune corners --styles` on the tree of 6320d9e) puts eight rows' worst points at eight other corners; they are not
 sign-off corners yet (an item of the unmet list, with the rows and figures).
 Every filter row is held at the design's bias and at the bias the PLL locks the slave at, at
 each corner (`<corner>@lock` in the results; the spec table's `operating_points` and each row's
@@ -126,13 +127,13 @@ netlist and LEF (`make views` refreshes them; a test fails when they are stale).
 `check` runs every (corner, mode) bench, the PLL and the Monte Carlo in parallel processes, one ngspice
 each (the model library loads once per deck; a sweep or Monte Carlo loops inside one deck; a
 deck without mismatch gets the netlist's unit FETs merged into `m=N` instances, `kit.merged`:
-exact there, and the tt lock transient took 233 s against 1071 s; the Monte Carlo keeps them
+exact there, and the tt lock transient took 233 s against 1071 s (bb3568c); the Monte Carlo keeps them
 apart, as each unit draws its own mismatch; every deck saves only the vectors its control
 block reads, and the Monte Carlo's samples and the extracted sections start their operating
 points from the nominal or the schematic's one; after layout the THD and cascade benches of
 the CM, TIM and VM sections run on the extracted netlist with each device's units merged,
 `signoff_flow.merge_units`, not exact: THD within 1.6 % of the full extraction's, the cascade's
-phase within 0.4 deg; docs/gate_time.md), prints
+phase within 0.4 deg in the gate of f021fba against ec82c2e's, docs/gate_time.md), prints
 progress and one table, writes `results.json` (per row: parameter, corner, value, unit, min, max, hand value, the
 row's description, status) and `figures.json`, and exits 1 when any measured figure fails its limit or its
 cross-check disagrees, 3 when every measured row passes but a row was not measured (pending, or
@@ -159,7 +160,7 @@ Carlo samples re-run one by one. `filtertune check` runs them at tt and tt@lock 
 rows name the cross-check and the agreement; a disagreement fails the check), `filtertune
 signoff` for the post-layout rows there; the other eight sign-off corners are a row of the
 unmet list (the 60-minute budget). `tests/test_crosscheck.py` plants each pair's error into a
-copy of the figures. What the first comparison found and changed (issue 15): the AP phase is read
+copy of the figures. What the first comparison found and changed (issue 15; figures of 5e29ba2, command not recorded): the AP phase is read
 absolute, against the mode's DC phase (`filter_bench.DC_PHASE`), so an inverted all-pass shows
 and f0 is no longer high by the phase at the lowest frequency (0.2 % at 10 kHz for the filter
 benches; 2.5 % at 100 kHz for the slave's f0, which moved the slave error at tt from -0.17 % to
@@ -228,7 +229,7 @@ does not apply or a test that does not run fails it.
 | W of MZPPP one grid step past netgen's tolerance, narrower and wider (one step inside passes whole), and L of MCP likewise, in a copy of each of the six designs' schematics | `tests/test_damages.py` (`test_planted_w_just_past`, `test_planted_l_just_past`) | netgen property tolerance (LVS alone) | property errors ignored |
 | HP and LP swapped in the .subckt line of a copy of each design's schematic (`tests/faults/subckt_port_swap.edit`) | `tests/test_damages.py` (`test_planted_subckt_port_swap`) | LVS port order, `signoff.port_order` (netgen alone matches it) | |
 | the diode MCP dropped from a copy of the layout's device source (`block.flat_netlist`) | `tests/test_block_signoff.py` | LVS against the netlist the benches simulate (against the flattened list it passes) | |
-| internal-net labels deleted (Magic then drops the nets' lumped capacitance) | `tests/test_block_signoff.py` | gate `cz_cap`: capacitor node carries >= 100 fF after R+C extraction (49 fF unlabelled, 160 fF labelled) | limit set to 0 |
+| internal-net labels deleted (Magic then drops the nets' lumped capacitance) | `tests/test_block_signoff.py` | gate `cz_cap`: capacitor node carries >= 100 fF after R+C extraction (49 fF unlabelled, 160 fF labelled, on the layout of ceffe11) | limit set to 0 |
 | two pin labels swapped on a copy of the layout, one pair alone: HP and LP, IN and VCM, AP and IB, VDD and VSS | `tests/test_block_signoff.py` | netgen LVS (pin matching, naming the two pins; the copy DRC-clean) | LVS verdict forced clean |
 | met2 bars 0.135 um apart in a test cell (one grid step under m2.2; 0.14 passes) | `tests/test_layout_devices.py` | gates `drc_magic`, `drc_klayout` (one violation each) | each gate forced to pass |
 | one DRC error on a deck, an LVS mismatch, CZ 0.1 % under its minimum | `tests/test_block_signoff.py` | `signoff_flow.gates` | |
@@ -258,34 +259,41 @@ klayout.db; gdstk is not used. Dask (`dask[distributed]`, PyPI) is imported only
 ## Known open points
 
 The open items are the rows of `spec/unmet.yaml` (`filtertune unmet`); the notes below are the
-findings behind some of them.
+findings behind some of them, each with the commit that recorded its figures (no command was
+recorded with them where none is named).
 
 - The tuning PLL locks at the nine sign-off corners of issue 14 (VCO inverting-stage R 12 kohm,
-  splitter 20/16; slave error -4.91 .. -0.33 %, read at the slave's absolute AP phase since
-  issue 15: -2.12 .. +2.47 % before, when the phase normalised at 100 kHz read every slave f0
-  2.4 % high and the splitter was trimmed on that reading); its acquisition was marginal at
+  splitter 20/16; slave error -4.91 .. -0.33 %, `filtertune check` on the tree of 6320d9e, read at
+  the slave's absolute AP phase since issue 15: -2.12 .. +2.47 % before (73505eb), when the phase
+  normalised at 100 kHz read every slave f0 2.4 % high (5e29ba2) and the splitter was trimmed on that reading); its acquisition was marginal at
   the old ff_cold corner (ff, -40 C, 3.6 V): about half of the neighbouring loops tried hunted at
-  VC = 1.0 V (docs/pll_design.md, "ff_cold locks"), a robustness run of issue 17.
+  VC = 1.0 V (lock transients of 04402be, docs/pll_design.md, "ff_cold locks"), a robustness run of
+  issue 17.
 - Issue 16: the cascode gates come from a longer PMOS diode (10/4, its |Vth| 0.1 V above
   the old 2.5/1's) and a denser NMOS one (0.42/1.2): on the schematic LP, HP and AP flatness
   hold over 10 .. 400 uA at all nine sign-off corners but at fs/125 C/3.0 V, 400 uA (29 of those
   81 points failed before); OTA sinks that copied the pair's own current fixed that point too
-  but doubled the Monte Carlo sigma (docs/hand_analysis.md, Sizing). The PLL biases the
+  but doubled the Monte Carlo sigma (docs/hand_analysis.md, Sizing; the bias sweeps,
+  `filter_bench.ac_points`, of 80f3013 and cef4570). The PLL biases the
   sections from a V-to-I on a constant-gm reference with a floor and a clamp (3 and 19 times its
   unit current): the untuned f0 spreads x1.43 over the sign-off corners instead of x2.08, the
   loop locks the slave at 38 .. 111 uA, 6.7 .. 10.6 unit currents, at every corner, and the
-  PLL's supply is within 5 mA everywhere. The lock bench runs at 400 steps per reference period
+  PLL's supply is within 5 mA everywhere (`filtertune check` on the tree of 6320d9e; the untuned
+  f0 of f975e82 and cef4570). The lock bench runs at 400 steps per reference period
   (at 160 the solver stepped the PFD's flip-flop across at fs/-40 C/3.6 V). The lock bias
   cannot stay near 100 uA whatever sets it, since the gm it needs costs 38 .. 111 uA over the
   corners (docs/pll_design.md, "Issue 16").
 - f0 targets (`--f0`) are capped at 11 MHz at the default bias: above it the loop's parasitic
-  poles peak the HP response past +1 dB after layout at ff_cold. Signed off on the three corners before issue 14: the
+  poles peak the HP response past +1 dB after layout at ff_cold. Signed off on the three corners before issue 14 (4fff342): the
   11 MHz target (9.94 pF) +0.981 dB and -9.32 % tracking at ff_cold, in spec; 12 MHz (9.11 pF)
   +1.043 dB and -10.02 %, out (the cap was 12 MHz until then).
-- Before issue 14 (three corners: tt, ss_hot = ss/high MIM/125 C/3.0 V, ff_cold = ff/low MIM/-40 C/3.6 V):
+- Before issue 14 (three corners: tt, ss_hot = ss/high MIM/125 C/3.0 V, ff_cold = ff/low MIM/-40 C/3.6 V;
+  the figures of this note recorded in be216c8):
   post-layout, the default section and the two instances were in spec on every row the filter
   benches measure, with thin margins at ff_cold: `f0_tracking` -9.28 % against -10 %, `hp_gain`
-  +0.977 dB against +1 dB. At the nine corners of issue 14 they are not (spec/unmet.yaml).
+  +0.977 dB against +1 dB. At the nine corners of issue 14 the default section (three rows) and
+  the high instance (one) fail `f0_tracking` at the cold corners, the low instance none
+  (spec/unmet.yaml).
   The two rows pull against each other on some nets (TAIL, TRXP and D1 capacitance move them in
   opposite directions; CZ, IN, TXP, BTXP and D2 capacitance hurts both: docs/hand_analysis.md,
   "Post-layout at be216c8"). What bought the margin: the MIM top plates contacted along one edge
@@ -301,12 +309,13 @@ findings behind some of them.
   runs at every sign-off corner at the locked bias through the PLL's own splitter and bounds
   the slave's total error against the reference (docs/hand_analysis.md, "Master-slave error").
 - TAM, TIM and VM are laid out (the resistors' NMOS in an isolated p-well over deep n-well,
-  `layout/devices.isolate`), DRC 0 on both decks and LVS clean. At the three corners before issue 14,
+  `layout/devices.isolate`), DRC 0 on both decks and LVS clean (held by the gate, which passed for 3ff05a9). At the three
+  corners before issue 14,
   post-layout VM (24 rows) and TIM (18 rows) were in spec, TIM with a thin margin (`tim_f0_tracking` -14.48 % at
   ff_cold against -15 %: the AP output node's wiring cost 2.75 % of it until AP's cells were
-  placed next to the ports). TAM fails `tam_hp_gain` (+1.16 dB tt, +2.52 dB ff_cold) and
-  `tam_hp_f0` (rows of `spec/unmet.yaml`): its XP node carries 95 fF of
-  extracted wiring and straps, a zero at 1/(2 pi R1 C) = 170 MHz (16 f0 at tt) with R1 = 10
+  placed next to the ports; 2143049). TAM failed `tam_hp_gain` (+1.16 dB tt, +2.52 dB ff_cold,
+  be216c8) and `tam_hp_f0`, and fails both at the nine corners (rows of `spec/unmet.yaml`): its
+  XP node carries 95 fF of extracted wiring and straps (be216c8), a zero at 1/(2 pi R1 C) = 170 MHz (16 f0 at tt) with R1 = 10
   kohm, whose rise (+1.4 dB at 10 f0 by hand) the HP row's f0 .. 10 f0 band takes in.
 - Magic issue #550 (coupling of unnamed nets) is moot now that every net is named; the kit's MIM
   plane order (IHP-Open-PDK #853 describes the same effect) is the remaining caveat.

@@ -2,6 +2,7 @@
 # Corner sweep on the schematic
 
 405 points: FET tt, ss, ff, sf, fs x -40, 27, 125 C x 3, 3.3, 3.6 V x MIM low, nom, high x resistor low, nom, high (the kit's continuous parameter files); 14 min with 8 ngspice runs in parallel on the machine that wrote this.
+The run: `filtertune corners --styles` on the tree of 6320d9e (issue 16's design), committed in f975e82.
 The default section (10 pF) and the PLL's blocks; what is measured and how: `filtertune/corner_sweep.py`. Operating points (spec table `operating_points`): design (IB = 100 uA) and lock (the bias at which the section's f0 is the PLL's reference, where the loop runs the slave; estimated here, measured by the loop at the sign-off corners). idd_filter at the lock bias is given per 100 uA of IB; idd_pll is the PLL's supply at its operating point at the lock bias (the lock transient of the check measures it at the sign-off corners). A point is named FET_temperature_supply_MIM_resistor (c: MIM, r: resistor; l, n, h).
 
 ## Sign-off set

@@ -4,7 +4,9 @@ Regenerate everything below the line with
 
     python3 -m filtertune.devchar > build/devchar/out.md   # then paste over the generated part
 
-(about 7 s with ngspice-45; decks and logs go to build/devchar/). Models: the kit's
+(about 7 s with ngspice-45; decks and logs go to build/devchar/). The part below the line, the 7 s
+and the measured m=N and W=40 sigmas of the reading notes are that command's run at commit
+6e0db1f, not regenerated since. Models: the kit's
 `libs.tech/combined/continuous` files composed by `kit.Corner.lib_text()`, `.spiceinit` = the kit's
 spinit. Corners: tt = tt FET / nom cap / 27 C; ss_hot = ss / high cap / 125 C; ff_cold = ff / low
 cap / -40 C. Benches: one W = 10 um device, source and bulk at 0 V (PFET at negative voltages, numbers

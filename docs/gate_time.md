@@ -6,7 +6,9 @@ CPU goes (the profile `filtertune/profile.py` prints at the end of every gate), 
 to do the same measurements for less, how each change was held against the full computation,
 and what was tried and not kept. CPU seconds are those of the tool processes (the kernel's count
 per child); they grow when the machine is loaded (the same 3 us lock deck: 28 s with one other run on the machine, 54 s
-beside a 6-core gate), so figures of runs that shared the machine are said so.
+beside a 6-core gate; 999f86c and 3586bc6), so figures of runs that shared the machine are said so.
+Each figure names the gate or commit that made it (a gate is a run of `.ci/run`); where no
+command is named, none was recorded.
 
 ## Third round: the planted readings out, the damages in (c22d831 -> a0cdd12)
 
@@ -49,7 +51,8 @@ the other cores: the machine's speed moved by a third within the day.
 
 ngspice runs 803 -> 820, points 1 408 635 -> 1 400 208. Issue 40's planted cases then ran
 their good circuits beside the faulty ones (six more runs: bfbe72b, 826 runs and 1 401 670
-points, on 8 cores; tests/test_budget.py holds 826 and 1 471 754, the points + 5 %). The cross-check's points fell by 7.7 % (its CPU by 8.5 % here);
+points, on 8 cores; tests/test_budget.py held 826 and 1 471 754, the points + 5 %, and has
+added the runs of later tests since: 836 at 2c8ebbe). The cross-check's points fell by 7.7 % (its CPU by 8.5 % here);
 the damages on six designs cost 128 CPU s of DRC and 22 of LVS more; the gate as a whole took
 1.6 % more tool CPU and 2 min 20 s more real time than c22d831 beside it. Every figure of the
 check and the sign-offs is computed by the same decks as before except the tt cross-check
@@ -62,7 +65,8 @@ Not changed, with the reason:
   (LOCK_HOLD, 16 reference periods = 2 us). A shorter tail could end a run before 16 in-band
   periods follow the lock.
 - The PFD bench over two cycles (0.01 ps from three cycles at tt, measured in the second
-  round): about 60 CPU s at today's speed, not tried at the other eight corners.
+  round, 19faaf7): about 60 CPU s at today's speed (560ec11), not tried at the other eight
+  corners.
 
 On 2 cores the gate is within the project's 60 minutes today (a0cdd12, 37 min 51 s) and over
 it on a slow day: the same decks took 7082 CPU s and 66 min 32 s for 5715838 on another day,
@@ -99,6 +103,8 @@ only runs of the same day are compared here.
 | all | 947 / 947 | 8102 / 6162 | 1469036 / 1408635 |
 
 ### 6. The THD and cascade benches after layout on the merged units
+
+Figures of this item not otherwise named: 19faaf7.
 
 Magic writes every unit of a device as a device of its own, its terminals on nodes of their
 own (eff1: 348 FETs; 75 devices once the units alike in model, W, L and the nets of all four
@@ -143,7 +149,7 @@ check. Read again on the nine lock waveforms of the ec82c2e gate with both rules
 the repository): the runs end 1 .. 2 us sooner (tt 14.0 -> 13.0 us, fs_125_3v0_ch_rn 21.0 ->
 19.5 us), the lock times identical, the locked VC within 0.94 mV (fs_125_3v0_ch_rn, the corner
 still settling; 0.13 % of f0 at the VCO's gain), within 0.6 mV at the other eight.
-In the gate the stops at other instants also move ngspice's steps, so the acquisition itself
+In the gate (5715838's against ec82c2e's) the stops at other instants also move ngspice's steps, so the acquisition itself
 differs slightly: lock_time moved by up to 0.124 us (fs_m40_3v6_cl_rn 7.558 -> 7.681 us;
 tolerance 0.25 us), slave_master_error by up to 0.075 points (fs_125_3v0_ch_rn -0.334 ->
 -0.259 %; tolerance 0.3), and with the locked bias the Monte Carlo bound by up to 0.075 points
@@ -247,6 +253,8 @@ every printed value and every waveform file (`wrdata`) identical, to the last di
 
 ### 2. The extracted section's operating points start from the schematic's (nodesets)
 
+Figures of this item not otherwise named: 999f86c.
+
 Every operating point of an extracted section (each AC bias point, each transient's start)
 failed Newton's method from zero and went through ngspice's gmin stepping: 712 iterations at
 tt and the design's bias (840 at 10 uA, 375 at 400 uA), three quarters of the post-layout AC
@@ -270,6 +278,8 @@ and 152 s at 93bfd62 (6 cores, the machine shared with the runs of items 3 and 4
 
 ### 3. The Monte Carlo's samples start from the nominal operating point
 
+Figures of this item not otherwise named (the "after" runs of the table too): 999f86c.
+
 `mc.nominal_nodes` solves the three sections and the bias block without mismatch at the locked
 control voltage (a deck of its own, `run/<corner>@lock/mc/op`); the Monte Carlo deck sets a
 nodeset at each of its 172 circuit nodes (device-internal nodes left out) and carries the same
@@ -285,6 +295,8 @@ The cross-check (three samples re-run in decks of their own, tolerance 1e-4 of f
 same nominal start.
 
 ### 4. The PFD bench at a 10 ps step
+
+Figures of this item: 999f86c.
 
 `benches.PFD_STEP_PS` = 10 (was 5): 10 points on each 100 ps edge of REF and FB. At tt the three
 instances' UP, DN and reset widths moved by 0.13 .. 0.26 ps (the limits: 15 ps of tracking,
@@ -330,6 +342,8 @@ of each sample's f0).
 
 ## Tried and not kept
 
+Figures of this list not otherwise named: 999f86c.
+
 - Magic's `extresist tolerance` at 0.01, 0.1, 1, 10 (the flow's), 100 and 1000: the same
   netlist each time (3779 resistors, 3384 capacitors, 354 devices for eff1).
 - Capacitance-only extraction (no wire resistance): 45 s against 148 s at tt, but f0_tracking
@@ -365,7 +379,8 @@ CPU is (the 2-core profile):
 - The lock transients, 25 % (1737 s): nine closed-loop cold starts, each 10.5 .. 19.5 us of
   simulated time at 400 steps per reference period (0.31 ns) on about 300 BSIM4 instances once
   units are merged (PFD 80, the two VCO sections' EXCCTAs 150, V-to-I 24, charge pump 20,
-  comparator 15); 2.6 Newton iterations per step, two thirds of the time in device evaluation.
+  comparator 15); 2.6 Newton iterations per step, two thirds of the time in device evaluation
+  (these counts: 3586bc6).
   Fewer steps per period did not cost less (above); the operating point is not part of it (the
   run starts from `uic`).
 - The cross-checks, 25 % (1754 s): after layout, three transient decks of four sines each per

@@ -3,8 +3,11 @@
 Every limit of `spec/datasheet.yaml` follows from a section below (its `derivation` key names
 the section). Device numbers are those measured on the kit's models in `docs/device_data.md`
 (regenerate with `python3 -m filtertune.devchar`). The paper is "Minimum Component Truly Mixed
-Mode First Order Universal Filter Employing EXCCTA"; equations are cited by its numbers. Simulated figures quoted for comparison come from
-`filtertune check build/default` (short benches), and are marked "sim".
+Mode First Order Universal Filter Employing EXCCTA"; equations are cited by its numbers. Simulated figures quoted for comparison are marked "sim";
+unless another bench is named beside them they come from `filtertune check build/default`
+(short benches). Each paragraph names the commit that recorded its measured figures, whose
+design they are of (before issue 14 at the three corners of then: tt, ss_hot, ff_cold); a
+command other than these was not recorded where none is named.
 
 ## Topology and signs
 
@@ -36,12 +39,13 @@ of one side, `k = 2 x ota_out`, less a fixed NMOS sink of the copy's DC: the sma
 2 x gm1 v/2 = gm1 v). IB = 100 uA and ota_tail = 1 give 50 uA per side. The pair is 60/1
 (nf = 8): 50 uA / 60 = 0.83 uA/sq, where gm/Id = 13.8 /V (device data, nfet tt L = 1, between
 0.3 and 1 uA/sq), so gm = 0.69 mS and f0 = 0.69 mS / (2 pi 10 pF) = 11.0 MHz (sim: gm 0.70 mS
-from the operating point, f0 predicted 11.5 MHz with the MIM's corner value). L = 1 um keeps
+from the operating point, f0 predicted 11.5 MHz with the MIM's corner value; 6142d1c). L = 1 um keeps
 gm/gds = 250. The pair is drawn as one common-centroid row (ABBAABBA, 7.5 um fingers) on a
 shared source rail with an end dummy each side (`exccta.MATCHED`); the dummies are in the
 netlist. With the two halves as separate cells joined by a routed TAIL, 40 ohm of source
 resistance per half degenerated gm by 2 % after extraction (measured by zeroing the extracted R
-of that one net); on a shared rail the post-layout f0 shift fell from -3.9 % to -2.3 %.
+of that one net); on a shared rail the post-layout f0 shift fell from -3.9 % to -2.3 % (extractions of
+6142d1c, before the net labels of ee2f86e).
 The reference case of the project's scope (10 pF, gm 1 mS, 15.9 MHz) needs IB = 200 uA with this pair.
 
 **X stage (translinear, class AB).** Y sits between two diodes carried by the same current
@@ -57,7 +61,7 @@ which was the TAM/VM gain error). V(X)/V(Y) = 1 - (gds_n + gds_p)/(gm_n + gm_p) 
 L = 0.5 (sim 0.96 tt, 0.95 ss_hot). Iq: 1.5 x 75 = 112 uA in the square law, less the
 channel-length modulation between the diodes (Vds = Vgs = 1.1 V) and the outputs (Vds 0.4 ..
 0.5 V) at L = 0.5 (VA about 2.5 V): -30 %, 78 uA (hand); sim 78 uA (tt). rx = 1/(gm_n + gm_p) =
-0.5 kOhm (sim gm_n + gm_p 1.9 mS tt).
+0.5 kOhm (sim gm_n + gm_p 1.9 mS tt). Measured figures: 6142d1c.
 
 Headroom is what sets the mirrors below: MOxN's drain is the PMOS mirror node T at VDD - Vsg,
 its source X at VCM, so Vds(MOxN) = VDD/2 - Vsg(T); at 3.0 V the PMOS mirror must run at
@@ -93,7 +97,9 @@ VCP diode (20/8) buys 0.01 dB at 10 uA and costs Monte Carlo sigma (1.26 against
 ff/125 C/3.6 V. Sinks that copy the pair's own current (half-size copies of both loads summed
 into an NMOS reference) fixed that point (LP -0.67 dB) but doubled the Monte Carlo sigma at tt
 (2.09 against 1.26 %): a mismatch between the two load copies leaks the differential current
-into the sinks of both outputs. They are not in the design.
+into the sinks of both outputs. They are not in the design. (Measured figures: the first
+design's margins, the denser diode and the PMOS thresholds 80f3013; the Vds at 10 uA 7ed7101;
+the bias sweep, the point left and the trials with their Monte Carlo sigma cef4570.)
 
 **Bias reference (issue 16).** The PLL biases the sections from a V-to-I on a constant-gm
 reference (a beta multiplier, K = 4, on a 7.6 kohm xhigh_po: its M1, a quarter of an OTA input
@@ -104,7 +110,8 @@ untuned f0 at the control window's centre goes as 1/(R C): 9.2 MHz by hand at 10
 100 uA, the rest mostly C's corner and R's temperature coefficient. The tail current at lock
 still moves as mu(T) does (a fixed gm/(2 pi C) needs 38 .. 111 uA over the sign-off corners,
 whatever sets it); in units of I_c it needs 6.7 .. 10.6 (x1.6), which the floor and clamp
-bracket with 2.2 and 1.8 times margin. Circuit, measured rows and the lock per corner:
+bracket with 2.2 and 1.8 times margin (measured: the untuned f0 f975e82, at a fixed 100 uA
+cef4570; the lock biases `filtertune check` on the tree of 6320d9e). Circuit, measured rows and the lock per corner:
 docs/pll_design.md, "Issue 16".
 
 **OTA mirrors.** Loads ML1/ML2 and output copies 4.5/0.75 (cascodes 4/0.5), on the same VCP;
@@ -123,21 +130,21 @@ nodes about 3 GHz each (three in the loop). The excess lag at f0 = 11 MHz is
 11/750 + 11/1500 + 11/500 + 3 x 11/3000 = 0.055 rad = 3.2 deg. An excess loop lag phi moves
 the AP -90 deg point down by about phi/(2 x 0.57 deg per %) at first order: -2.8 %; the
 capacitor node also carries the pair's gate and the ZP+ cascodes' drains (0.15 pF, 1.5 % of C):
--4.3 % (hand); sim -4.7 % tt, -4.3 % ss_hot, -5.1 % ff_cold (post-layout: below).
+-4.3 % (hand); sim -4.7 % tt, -4.3 % ss_hot, -5.1 % ff_cold (6142d1c; post-layout: below).
 
 Limit f0_tracking: +-10 %, from the pole term above with 50 % margin and the layout's share.
 
 Over the bias range the pole term grows: f0 rises as gm (close to linear in IB at low current)
 while the mirror poles rise as the square root of Iq in strong inversion, so at IB = 400 uA
 f0/fp is about 2x the nominal ratio: about -9 % (hand, `f0_tracking_sweep`); sim -8.8 % tt,
--11.4 % ss_hot. Limit +-25 %.
+-11.4 % ss_hot (6142d1c). Limit +-25 %.
 
 AP phase at the predicted f0: -90 deg minus the tracking error expressed in phase
 (d phi = 2 arctan(f/f0) slope: 1 % of f0 = 0.57 deg), so -4.7 % is about -92.7 deg. Limit
 -90 +- 10 deg. The second-order AP doubles it: -180 +- 20 deg.
 
 Post-layout at be216c8: -3.9 / -3.4 / -4.4 % f0 shift, tracking -8.34 / -7.46 / -9.28 %
-(tt / ss_hot / ff_cold), from -10.3 / -9.3 / -11.5 % on the layout before it. Where the shift came from,
+(tt / ss_hot / ff_cold), from -10.3 / -9.3 / -11.5 % on the layout before it (ee2f86e). Where the shift came from,
 measured by deleting one net's extracted capacitors at a time (AC bench at IB = 100 uA): on
 that earlier layout's extraction at tt (-10.34 %), all capacitors gone -4.84 % (the schematic's
 -4.66 %), all resistors shorted -9.92 %, the junctions (ad/as/pd/ps zeroed) -10.14 %, CZ's
@@ -163,7 +170,8 @@ against HP gain for the layouts of the paragraph above, in its order: -10.12 / +
 +0.967, -9.28 / +0.977, and -9.00 / +1.002 dB for the cells on CZ moved to the array (CZ 160 ->
 137 fF, but TXP 66 -> 78 fF, BTXP 56 -> 66 fF, TRXP 52 -> 47 fF). With an ideal OTA (scratch
 bench, not the block) the schematic tracking is -2.8 % instead of -4.7 % and the HP peak +0.27
-dB instead of +0.62 dB at tt: the OTA's mirror poles are half of the error.
+dB instead of +0.62 dB at tt: the OTA's mirror poles are half of the error. Measured figures:
+be216c8.
 
 Extraction of the capacitor node. Until the labels were added the block's internal nets had none, and
 Magic's extraction with extresist wrote an unlabelled net's lumped capacitance as 0 F and kept
@@ -172,10 +180,10 @@ labelled on the be216c8 layout), so the post-layout figures made before the labe
 the internal nets' wiring capacitance. Every routed net now carries a label (a planted fault
 deletes them; tests/test_block_signoff.py).
 On a lone 28.72 um MIM tile with a full met4 top plate the extraction reports 72 fF from
-top to bottom plate and 76 fF from top plate to substrate besides the MIM device: met4 over
+top to bottom plate and 76 fF from top plate to substrate besides the MIM device (ee2f86e): met4 over
 met3 at 84 aF/um^2 (the kit tech file's overlap table), where the capm plate in between
 shields the two; the tech file's note says the MiM layers are put out of plane order on
-purpose. With met4 strips at 8 um pitch 53 fF per tile remained (the layout before be216c8); with the top plate
+purpose. With met4 strips at 8 um pitch 53 fF per tile remained (the layout of ee2f86e); with the top plate
 contacted by one via3 column under a 1 um met4 spine on its edge, 13 fF (6.0 fF to the bottom
 plate, 7.4 fF to the substrate, be216c8). What remains is counted, on the conservative side.
 
@@ -185,7 +193,7 @@ plate, 7.4 fF to the substrate, be216c8). What remains is counted, on the conser
 mirrors both are 1 within 1 % (0.1 dB). Near f0 the LP path carries one pole more than the HP path
 (the OTA's O- output), so the two vectors do not cancel exactly: with an excess lag of about
 0.06 rad at f0 growing to 0.2 rad at 3 f0, and the HP path's own peaking (Mode gains below),
-the |AP| bump is about +0.8 dB at 2 .. 5 f0: about 1 dB peak-to-peak (hand). Sim: 1.12 dB tt,
+the |AP| bump is about +0.8 dB at 2 .. 5 f0: about 1 dB peak-to-peak (hand). Sim (6142d1c): 1.12 dB tt,
 1.01 dB ss_hot, 1.33 dB ff_cold (highest f0 against the same poles); post-layout 1.45 / 1.27 /
 1.74 dB (be216c8). Limit: 2 dB peak-to-peak over 0.1 .. 10 f0 (+-1 dB), the flatness a phase equaliser or
 the PLL's VCO needs for its amplitude to stay within its limiter's range.
@@ -197,7 +205,7 @@ its poles approach f0): 5 uA per side, 0.08 uA/sq, weak inversion, gm/Id = 18.7 
 f0 = 1.5 MHz (hand; sim 1.59 MHz). At IB = 400 uA (top: above it the I0 source at node A leaves
 saturation at 3.0 V): 200 uA per side, 3.3 uA/sq, gm/Id = 8.0, gm = 1.6 mS, 25 MHz, less 9 %
 tracking = 23 MHz (hand; sim 22.7 MHz at tt, 14.1 MHz at ss_hot where gm/Id = 6.3 and C is 12 %
-high). Limits: the lowest f0 at most 3 MHz and the highest at least 10 MHz at every corner, so the
+high). Sim figures: 6142d1c. Limits: the lowest f0 at most 3 MHz and the highest at least 10 MHz at every corner, so the
 PLL can pull the default section (11 MHz) onto its reference wherever the corner puts it.
 
 ## Corners
@@ -213,7 +221,8 @@ at FET tt/ss/ff/sf/fs x -40/27/125 C x 3.0/3.3/3.6 V x MIM and resistor low/nom/
 figures per point, at the design's bias and at the bias the loop would lock the slave at. The
 sign-off set of spec/datasheet.yaml is the typical point and the points that are the worst of
 at least one row (`corner_sweep.choose`), each with the Magic extraction style that moves those
-rows the wrong way post-layout. What the sweep found (schematic):
+rows the wrong way post-layout. What the sweep found (schematic; the sweep of 73505eb,
+`filtertune corners --styles`, docs/corners.md):
 
 - the highest f0 (ff, 125 C, 3.6 V, low MIM) sets the HP peaking, the AP flatness and the gains:
   hp_gain +0.99 dB at 100 uA and +1.18 dB at the lock bias (the slave runs lower, where the
@@ -236,7 +245,7 @@ VCO's inverting-stage resistors are xhigh_po and follow the resistor corner.
 From VDD at IB = 100 uA: IB itself 100, the PMOS bias reference (PREF) 100, I0 75, the two
 cascode-gate diodes 25 each, the X outputs and mirrors 11 x Iq (XP: top reference, reflection,
 reflected diode, ZP+, ZP-, ZP-(AP); XN: five) = 11 x 78 = 858, the OTA tail 100 and its two
-output copies 2 x 100. Total 1.48 mA (hand); sim 1.485 mA tt, 1.476 mA ss_hot, 1.521 mA ff_cold.
+output copies 2 x 100. Total 1.48 mA (hand); sim 1.485 mA tt, 1.476 mA ss_hot, 1.521 mA ff_cold (6142d1c).
 Limit 2.0 mA.
 
 ## Linearity
@@ -245,7 +254,7 @@ At f0 the OTA input swing is |V(ZP+)| = Iin / |j omega C + gm| = Iin / (sqrt 2 g
 10 mV. The pair's transfer is tanh(v / (2 n Ut)) with n Ut = 1/(gm/Id) = 72 mV, x = 0.07,
 HD3 = x^2/12 = 0.04 %; the class-AB X stage and the Z mirrors add the even-order terms of the
 mirror mismatch (about the same). THD(10 uA) = 0.1 % (hand; sim 0.06 % tt). THD reaches 1 % at
-x^2/12 = 0.01, x = 0.35, v = 50 mV, Iin = 50 uA (hand; sim 46 uA). Limits: THD at 10 uA at most
+x^2/12 = 0.01, x = 0.35, v = 50 mV, Iin = 50 uA (hand; sim 46 uA; the sim figures of this paragraph 6142d1c). Limits: THD at 10 uA at most
 1 %, and the 1 % amplitude at least 30 uA.
 
 VM (rows `vm_thd`, `vm_thd_amp`): the EXCCTA alone (R1 and R2 replaced by ideal 10 kOhm in a
@@ -256,7 +265,7 @@ P_RATIO = 3.5 (PMOS 3.5x the NMOS width: THD at 50 mV 0.34 / 0.09 / 0.59 % tt / 
 against 0.84 / 0.46 / 1.33 % at 2.5). The residue is a corner-dependent mismatch of the two
 coefficients, delta = 10 .. 30 %, giving HD2 = delta V/(4 Vov): with Vov = 0.2 V at ff_cold (the
 highest k'), 1 % is reached at V = 27 .. 80 mV, about 50 mV (hand). Limits: THD at 25 mV at most
-1 % (hand 0.5 %), and the 1 % amplitude at least 40 mV (hand 50 mV).
+1 % (hand 0.5 %), and the 1 % amplitude at least 40 mV (hand 50 mV). Measured figures: 6142d1c.
 
 ## Master-slave error
 
@@ -273,7 +282,7 @@ ZP+ copy against its references (T, BT), with O+'s copy against the OTA load (ga
 (pair, tail) and with the bias that master and slave share through the splitter. The cascoded
 mirrors trade here against speed: at a given current the mismatch of a mirror in strong
 inversion goes as 1/L, its pole as 1/L^2 (Sizing and f0 tracking). The split below is measured,
-not estimated: one 30-sample Monte Carlo (seed 1) per group with that group's gate area four
+not estimated (6142d1c): one 30-sample Monte Carlo (seed 1) per group with that group's gate area four
 times larger at the same W/L; the variance each removes, times 4/3, is its share.
 
 | group | devices | sigma of the slave-master f0 error it carries |
@@ -286,7 +295,7 @@ times larger at the same W/L; the variance each removes, times 4/3, is its share
 
 Each group at four times its area would bring the bound to 3.8 .. 4.3 %; the Z mirrors' area is
 what the f0 tracking pays for (their L = 0.5 PMOS: with 10/1 units the bound was 3.5 % and the
-tracking -8 % before layout). Limit 5 %.
+tracking -8 % before layout; 6142d1c). Limit 5 %.
 
 Seeds (be216c8). Before it sample k of seed S drew with ngspice seed S + k, so seeds 1
 and 2 shared 29 of their 30 samples (the table above is seed 1 of that scheme). Sample k now
@@ -331,7 +340,8 @@ As built (docs/pll_design.md): the measured Kvco was a third of the hand value, 
 filter is R = 12 kOhm, C1 = 80 pF, C2 = 8 pF and the reference 8 MHz (ss_hot inside the supply
 row). With the cascoded sections the VCO's inverting-stage resistor is 12 kOhm (the ring's
 start-up gain at ff_cold's lock bias, IB = 25 .. 37 uA: 3.5 and 5 kOhm left it hunting) and the
-splitter 20/16 (the master runs slow by the inverting stage's lag). Measured: tt lock 7.1 us,
+splitter 20/16 (the master runs slow by the inverting stage's lag). Measured (lock transients of 04402be, the slave's
+f0 at the AP phase normalised at 100 kHz): tt lock 7.1 us,
 slave -0.17 %; ss_hot 10.7 us, +2.84 %; ff_cold 12.3 us, -1.80 % (docs/pll_design.md,
 "ff_cold locks", with the acquisition margins).
 
@@ -350,11 +360,13 @@ VCN <= VDD and VCP >= 0 bound u by VCM - 0.26 V (1.24 V at ss_hot, 3.0 V). Hand 
 overdrive is 0.29 V (tt), 0.45 V (ss_hot) and 0.20 V (ff_cold). The generator inverts the model
 for the control voltages at each corner and refuses an R it cannot reach. Measured with those
 controls (`tests/test_filter_benches.py`): 9.93, 9.98 and 9.91 kOhm at tt, ss_hot, ff_cold.
+Measured figures: 6142d1c, the threshold with the bodies at the rails ecdaad7.
 
 ## Mode gains
 
 Rows `*_lp_gain`, `*_hp_gain` (dB against H0 = 1, 1/R1, R2, R2/R1 of Eq. 5-17), `*_lp_f0`,
 `*_hp_f0` (the -3 dB frequencies against gm/(2 pi C)), and the TAM/TIM/VM tracking and flatness.
+Sim figures of this section: 6142d1c; post-layout figures as named.
 
 - CM: LP is exact at DC (the loop forces I_XP to 0; O- copies O+): 0 dB (hand), sim +0.16 dB
   tt. HP: the closed loop's excess phase lifts |HP| above 1 between f0 and 10 f0: with the

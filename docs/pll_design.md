@@ -2,7 +2,9 @@
 
 Code: `filtertune/pll/design.py` (PLLDesign), `pll/vco.py`, `pll/top.py`, benches in
 `pll/loop_bench.py`, tests in `tests/test_pll_loop.py`. Blocks (PFD, charge pump, loop filter,
-comparator, V-to-I) are the measured ones of `pll/blocks.py`.
+comparator, V-to-I) are the measured ones of `pll/blocks.py`. Each measured figure below names
+the commit that recorded it (its design, its corners); where no command is named, none was
+recorded.
 
 ## Quadrature VCO
 
@@ -23,7 +25,8 @@ splitter, so the amplitude tracks the tuning current) sinks Ilim(1+tanh) from IN
 side, and a PMOS 1:1 mirror of the other side sources Ilim(1-tanh) into IN1. Small-signal gain
 gm R > 1 starts the ring; the +-2 Ilim bound sets the amplitude.
 
-**Trade-off measured (tt, IB = 100 uA, section f0 10.86 MHz):** the ring runs below the
+**Trade-off measured (tt, IB = 100 uA, section f0 10.86 MHz; d17c66c, the sections before
+their cascoded redesign):** the ring runs below the
 section's f0 because of (a) R against the AP pin's capacitance (excess loop lag phi moves the
 oscillation by about phi/2 in relative frequency, two AP slopes) and (b) gm compression of the
 sections' OTAs at the ring's amplitude:
@@ -37,7 +40,7 @@ sections' OTAs at the ring's amplitude:
 | 8 kohm, IB/8 | 10.30 MHz (-5.2 %) | 28 .. 33 mV | 32 uA |
 
 A first version (NMOS diode + mirror, clipping on one side only) ran at 8.73 MHz (-20 %) with
-100 mV OTA swing: the amplitude limit is what keeps the master on the slave.
+100 mV OTA swing (d17c66c): the amplitude limit is what keeps the master on the slave.
 Chosen first: R = 3.5 kohm, Ilim = IB/4 (gain margin for the hot corner, where 2 kohm did not start at
 tt). The remaining systematic offset (master about 4-5 % slow at equal bias) is taken out by the
 splitter: master copies 16 PMOS units, slave 15 (slave bias 6.25 % lower, about -4.4 % in f0
@@ -47,10 +50,10 @@ corners is what `slave_master_error` measures.
 ## Loop
 
 No divider; reference 8 MHz (not the 11 MHz of the hand analysis): at ss_hot the sections need
-about 115 uA for 8 MHz but about 180 uA for 11 MHz, and the PLL's supply (two sections at
+about 115 uA for 8 MHz but about 180 uA for 11 MHz (d17c66c), and the PLL's supply (two sections at
 ~1.5 mA per 100 uA of IB plus ~1 mA of loop) would exceed the 5 mA limit.
 
-Measured Kvco (tt, VC 1.2 .. 1.5 V, bias block + VCO): 12.8 MHz/V (57 kHz/uA of IB), a third
+Measured Kvco (d17c66c; tt, VC 1.2 .. 1.5 V, bias block + VCO): 12.8 MHz/V (57 kHz/uA of IB), a third
 of the hand value (38 MHz/V assumed a 0.5 mS V-to-I; the block's is about 0.22 mS there). With
 the hand loop (R = 10 kohm, C1 = 20 pF) the crossover fell below the zero: the first closed-loop
 run (tt) hunted with 0.9 V of VC ripple and never locked in 20 us. Re-sized for the measured
@@ -62,7 +65,7 @@ splitter (`<sec>_bias`), which also biases the slave.
 
 ## The linear V-to-I's degeneration resistor (ff_cold failure, fixed; block replaced in issue 16)
 
-Symptom (ff_cold, before the fix): the loop hunted around VC ~ 1.05 V, then at 10.13 us the bias
+Symptom (ff_cold, before the fix; the figures of this section: dbf3171): the loop hunted around VC ~ 1.05 V, then at 10.13 us the bias
 line of both sections and the limiter jumped from 1.05 V to 2.78 V, idd_pll went to 64-66 mA,
 the ring swung rail to rail (OUT 0.2 .. 2.8 V), ran at ~4.7 MHz and the loop pushed VC to 2.1 V.
 It was not the limiter: the event starts inside the V-to-I while VC is steady at 1.07 V.
@@ -78,7 +81,7 @@ through the resistor, and the transient solver fell into it at a charge-pump edg
 V-to-I alone, started from that state with an ideal PR, recovers within ~10 ns; inside the
 PLL it stays.
 
-Fix (top.py, `v2i_subckt`): the same 2.5 kohm drawn 4 um wide, l = 4.85 um (Efac 0.20/um, negative-R
+Fix (dbf3171, top.py's `v2i_subckt` of then): the same 2.5 kohm drawn 4 um wide, l = 4.85 um (Efac 0.20/um, negative-R
 branch beyond 35 V). DC transfer at ff_cold is unchanged within 0.1 % for VC <= 1.4 V and within
 5 % at VC = 3.6 V (the old short resistor's voltage coefficient).
 Note: the VCO's inverting-stage resistor (3.5 kohm, w = 1, l = 1.64 um) has the same model
@@ -90,10 +93,11 @@ range. Since issue 16 it is replaced by the constant-gm V-to-I (below), whose ou
 
 ## Measurements
 
-See the report of the session that built this (figures change with the design; rerun
-`loop_bench.measure`). The lock transient runs until VC has settled (under 10 mV of ripple and
-3 mV of drift over a microsecond, twice running) and 2 us more, at most 30 us (issue 14: the
-nine sign-off corners settled by 15 us; the runs took a third less). Lock time = end of the
+Figures change with the design: rerun `loop_bench.measure`. The lock transient runs until VC
+has settled (under 10 mV of ripple over the last microsecond and under 3 mV per microsecond of
+drift since the previous check, checked every 0.5 us since issue 23) and 2 us more, at most
+30 us (issue 14: the nine sign-off corners settled by 15 us; the runs took a third less,
+73505eb). Lock time = end of the
 last VCO period outside +-1 % of the reference period (spec gate lock_band); slave error = AC of the slave at the locked VC (averaged over the last 2 us) against the
 reference; idd_pll = mean VDD current over the last 2 us (the slave runs from VDDS, its bias copy
 is in VDD); cp_mismatch = worst |I_UP - I_DN| / mean over OUT 0.8 V .. VDD - 0.8 V
@@ -102,6 +106,7 @@ is in VDD); cp_mismatch = worst |I_UP - I_DN| / mean over OUT 0.8 V .. VDD - 0.8
 ## The cascoded sections
 
 The sections were redesigned (cascoded mirrors, like-with-like X stage; docs/hand_analysis.md).
+The figures of this section: 5ce23d5.
 Their AP gain is 1.0 instead of the old 1.1 (the old mirrors gained 4 .. 8 % from channel-length
 modulation), which took the ring's margin at low bias: open loop at ff_cold, VC = 1.05 V
 (IB = 37 uA, 8 MHz), the OTA swing was 6 mV with R = 3.5 kohm and 35 mV with R = 5 kohm
@@ -128,6 +133,9 @@ Gear (`.options method=gear`), about 40 % slower, which keeps that state out; th
 longer in the lock transient (its f0 is the AC bench at the locked VC), which saves a third.
 
 ## ff_cold locks (R = 12 kohm, splitter 20/16)
+
+The figures of this section: 04402be, at the three corners of then (tt, ss_hot, ff_cold), the
+slave's f0 read at the AP phase normalised at 100 kHz.
 
 What held ff_cold: the lock trace (20 us, R = 6 kohm in the loop filter) shows clean FB edges,
 but the ring nearly stops between them: OUT moves by 0.1 .. 0.3 V, with whole periods of a few
@@ -166,7 +174,7 @@ ff_cold is marginal (of the neighbouring loops above, about half hunt), the slav
 Why the lock bias cannot stay at 100 uA: the slave locks where its gm equals 2 pi C f (the
 reference's share), and at a fixed current the OTA pair's gm moves with mu(T) and the FET corner
 (untuned f0 at IB = 100 uA: 7.46 .. 15.50 MHz over the nine sign-off corners, schematic, after the
-issue 16 cascode bias). Whatever biases the section, the tail current at lock stays 38 .. 111 uA;
+issue 16 cascode bias; cef4570). Whatever biases the section, the tail current at lock stays 38 .. 111 uA (the loop below);
 what a constant-gm reference holds near its design value is the *control* the loop has to
 supply, in units of the reference's current, not the current itself.
 
@@ -186,13 +194,13 @@ input device is 4 M1 and runs at IB/2; at the window's centre (11 I_c from the V
 1.1 x that through the splitter's copies, 0.8 x for the slave) it sits at about 1.2 times M1's
 current density, so gm = 4 sqrt(1.2)/R = 0.58 mS and f0 = gm/(2 pi C) = 9.2 MHz at 10 pF,
 whatever the FET corner and temperature (moderate inversion and the mirrors' alpha_P gamma'
-move it a little). Measured (the slave's AP f0 at the window's centre, AC, each sign-off
+move it a little). Measured (f975e82; the slave's AP f0 at the window's centre, AC, each sign-off
 corner): 8.02 .. 11.46 MHz (x1.43; tt 9.32 MHz), against 7.46 .. 15.50 MHz (x2.08) at a fixed
 100 uA; the low-MIM corners give 10.07 .. 11.46 MHz, the high-MIM ones 8.02 .. 9.70: what is
 left is mostly 1/C (+-11 %) and the xhigh_po's temperature coefficient (-1.47e-3/K).
 
 **Why no degeneration resistor in the pair.** A 3 kohm xhigh_po between the pair's sources (two
-half tails) gave the same window, but a DC sweep at fs/-40 C/3.6 V fell into the kit fit's
+half tails) gave the same window (f975e82), but a DC sweep at fs/-40 C/3.6 V fell into the kit fit's
 negative-resistance branch at VC = 1.28 V (45 V across the resistor, 6.9 mA out of the block);
 with one resistor from each source to a common tail it did at four points of the sweep (91 kV on
 a source node). Between two current-source nodes nothing holds the resistor's voltage, so the
@@ -200,7 +208,7 @@ solver can find the fit's spurious solution however wide the resistor is drawn. 
 W/L = 8 sets the window instead; the 7.6 kohm of the beta multiplier has M2's source on one side
 and VSS on the other.
 
-**The block's rows** (`benches.v2i`, OUT held at VDD - 1.2 V, DC sweep of VC in 10 mV steps;
+**The block's rows** (f975e82; `benches.v2i`, OUT held at VDD - 1.2 V, DC sweep of VC in 10 mV steps;
 spec `blocks`, v2i_*; tests/test_pll_blocks.py):
 
 | corner | I_c uA | floor uA | clamp uA | VC at 10 % | VC at 90 % | floor 3.0 -> 3.6 V | compliance V |
@@ -238,29 +246,31 @@ The lock bias band: the slave at 38 .. 111 uA (x2.9; 0.38 .. 1.11 of the design'
 the master at 7.4 .. 11.7 I_c (x1.6), the V-to-I's output at 6.7 .. 10.6 I_c: inside its 3 .. 19
 I_c with at least 2.2 times the floor below it and 1.8 times above it to the clamp at every
 sign-off corner. The supply row is in spec at every corner now (the hot 3.6 V corners 4.94
-and 4.90 mA, were 5.12 and 5.06): the V-to-I draws about 6 I_c for its reference and the pair's
+and 4.90 mA, were 5.12 and 5.06 with the linear V-to-I: run not recorded): the V-to-I draws about 6 I_c for its reference and the pair's
 unused share (the linear one drew twice its output), and the limiter's bias IBI is half a
 master's current (its diode needs only the density; the VCO's limiter current is unchanged).
 The slave error moved by -0.1 % at every corner (the limiter's bias now comes through a
 10-unit copy; the ring's amplitude sets part of its frequency, docs/hand_analysis.md (b)),
-which takes ff_125_3v6_cl_rn past -3 % (-3.09 against -3.00 before): the ring's lag and its
+which takes ff_125_3v6_cl_rn past -3 % (-3.09 against -3.00 before; the -3.00: run not recorded): the ring's lag and its
 trim are issue 17's.
 
-The Monte Carlo bound rose at every corner with seed 1 (tt 6.77 -> 8.31 %). The same 30
+The Monte Carlo bound rose at every corner with seed 1 (tt 6.77 -> 8.31 %; the 6.77 % is the
+figure of the unmet list of d4d0ca7). The same 30
 samples are not the same draws: the kit draws mismatch per instance in netlist order, and the
 V-to-I has 30 devices where the old one had 6, so every section device gets another number.
 Four seeds at tt@lock (slave 61.78 uA, VC from the block's curve): the old V-to-I gives sigma
 1.22 / 1.65 / 1.70 / 2.04 % and bounds 6.70 / 7.36 / 7.40 / 9.05 %, the new one 1.75 / 1.79 /
-1.87 / 1.86 % and 8.14 / 8.52 / 8.39 / 7.98 % (one run each, `mc.run`, seeds 1 .. 4): within
+1.87 / 1.86 % and 8.14 / 8.52 / 8.39 / 7.98 % (one run each, `mc.run`, seeds 1 .. 4; f975e82): within
 the 30-sample spread of each other; seed 1 of the old block was a low draw. The bound fails at
 the six corners where the lock bias is low or the systematic error large: issue 17 (the
 systematic error) and issue 32 (the sections' own mismatch at the cold lock bias).
 
 **The lock transient at 400 steps per reference period.** With the floored V-to-I the ring runs
 from the start, and at fs/-40 C/3.6 V and 160 steps per period (0.78 ns) the loop pulled VC to
-0.90 V and never locked in 30 us (ring 4.8 MHz): the solver stepped the PFD's FB flip-flop across
+0.90 V and never locked in 30 us (ring 4.8 MHz; the figures of this paragraph f975e82 but where
+named): the solver stepped the PFD's FB flip-flop across
 within one step (4 of 19 DN pulses without a rising FB edge, found in the study before this
-block was in the loop). Three runs of that corner, same netlist: 400 steps per period locks in
+block was in the loop, 80f3013). Three runs of that corner, same netlist: 400 steps per period locks in
 7.1826 us (VC 1.17988 V); 160 steps with ngspice's truncation-error tolerance trtol = 1 (7 times
 tighter) locks in 7.1826 us (VC 1.17985 V); trtol = 2, 7.1826 us. The lock bench now runs at 400
 steps (a count); the tt lock took 249 s against 192 s at 160 steps (one run each, 8 cores

@@ -226,6 +226,18 @@ def fresh_layout(d, out: Path, gds_name: str):
     return blk, gds, sch
 
 
+def charge_pump_on_curves(monkeypatch, tmp_path, v, up, dn, both) -> dict:
+    """benches.charge_pump (tt, short) read on crafted UP, DN and both-on currents over the OUT
+    points v, no simulator run: the reductions over the curves alone."""
+    from filtertune.pll import benches
+    curves = {"up.txt": up, "dn.txt": dn, "both.txt": both}
+    deck = tmp_path / "cp" / "bench.cir"
+    monkeypatch.setattr(benches, "_write", lambda *a: deck)
+    monkeypatch.setattr(benches, "_run", lambda deck: ({}, 0.0))
+    monkeypatch.setattr(benches, "_read_xy", lambda path: (v, curves[Path(path).name]))
+    return benches.charge_pump(tmp_path, "tt", short=True)
+
+
 def assert_drc_lvs_clean(r: dict) -> None:
     """A signoff_flow.signoff result: every gate of the spec table passes (DRC on both decks,
     LVS without property errors, the extracted capacitance gate)."""

@@ -13,6 +13,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from conftest import charge_pump_on_curves
 from filtertune import corner_sweep as cs
 from filtertune import crosscheck as xc
 from filtertune import filter_bench as fb
@@ -330,13 +331,8 @@ def test_charge_pump_worst_and_range_both_orders(monkeypatch, tmp_path, flip):
     mm = np.array(_order([5.0, 3.0, -1.5, 0.1, 0.5, 0.3, 0.2], flip))
     net = np.array(_order([0.0, 0.0, 0.2, 0.0, 0.3, -1.8, 0.4], flip))
     icp = benches.ICP_NOM
-    curves = {"up.txt": icp * (1 + mm / 200), "dn.txt": -icp * (1 - mm / 200),
-              "both.txt": icp * net / 100}
-    deck = tmp_path / "cp" / "bench.cir"
-    monkeypatch.setattr(benches, "_write", lambda *a: deck)
-    monkeypatch.setattr(benches, "_run", lambda deck: ({}, 0.0))
-    monkeypatch.setattr(benches, "_read_xy", lambda path: (v, curves[Path(path).name]))
-    r = benches.charge_pump(tmp_path, "tt", short=True)
+    r = charge_pump_on_curves(monkeypatch, tmp_path, v, icp * (1 + mm / 200),
+                              -icp * (1 - mm / 200), icp * net / 100)
     assert (r["range_lo"], r["range_hi"]) == ((1.2, 3.3) if not flip else (0.0, 2.1))
     assert r["worst_mismatch_pct"] == pytest.approx(1.5)
     assert r["worst_net_pct"] == pytest.approx(1.8)

@@ -15,6 +15,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from conftest import charge_pump_on_curves
 from test_corners import mismatches
 from test_unmet import diff
 from filtertune import check, kit, signoff, signoff_flow, spec, unmet
@@ -581,13 +582,8 @@ def _charge_pump(monkeypatch, tmp_path, term: str, sign: int, j: int | None, pas
     else:
         # the strict `mean > ICP / 2`: 0.1 % of it under fails, 0.1 % over passes
         mean = np.array([_near(0.5 * icp, "min", at(i)) for i in range(n)])
-    curves = {"up.txt": mean * (1 + mm / 200), "dn.txt": -mean * (1 - mm / 200),
-              "both.txt": mean * net / 100}
-    deck = tmp_path / "cp" / "bench.cir"
-    monkeypatch.setattr(benches, "_write", lambda *a: deck)
-    monkeypatch.setattr(benches, "_run", lambda deck: ({}, 0.0))
-    monkeypatch.setattr(benches, "_read_xy", lambda path: (v, curves[Path(path).name]))
-    return v, benches.charge_pump(tmp_path, "tt", short=True)
+    return v, charge_pump_on_curves(monkeypatch, tmp_path, v, mean * (1 + mm / 200),
+                                    -mean * (1 - mm / 200), mean * net / 100)
 
 
 @pytest.mark.parametrize("past", [False, True], ids=["inside", "past"])

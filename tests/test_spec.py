@@ -150,10 +150,9 @@ def numbers_in_code(path: Path, root: Path = ROOT) -> dict[str, float]:
 # Numbers in the package that copy a limit of the spec table: each must equal the table's
 # (section, row, 0 minimum | 1 maximum). Each is a second copy of its limit, to be read from
 # the table; listed so that the copy cannot drift from it.
-TABLE_COPIES = {
-    # the lock transient's longest run is the lock_time maximum: a lock later than the run
-    # reads as no lock (NaN), which fails the row
-    "filtertune/pll/loop_bench.py:FULL_T_US": ("parameters", "lock_time", 1),
+TABLE_COPIES: dict[str, tuple[str, str, int]] = {
+    # none today: the lock transient's longest run (loop_bench.FULL_T_US) is read from the
+    # table's lock_time maximum
 }
 
 _XC = ("a cross-check's agreement tolerance (the largest |first - second| of two measurements "

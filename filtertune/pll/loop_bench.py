@@ -20,7 +20,10 @@ from ..kit import Corner, corner as get_corner, write_dut
 from . import benches, top, vco
 from .design import PLLDesign
 
-SHORT_T_US, FULL_T_US = 30.0, 50.0   # the lock transient's longest run (the lock_time limit: 50)
+SHORT_T_US = 30.0
+# the full lock transient's longest run is the lock_time maximum, read from the spec table: a
+# lock later than the run reads as no lock (NaN), which fails the row
+FULL_T_US = spec.limits("parameters", "lock_time")[1]
 # max tran step = T_ref / STEPS_PER_PERIOD. 400 since issue 16: at 160 (0.78 ns) the solver
 # stepped the PFD's FB flip-flop across within one step (DN pulses with no rising FB edge,
 # 4 of 19 at fs/-40 C/3.6 V with the floored V-to-I), and the loop pulled VC to the floor.

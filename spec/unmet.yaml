@@ -499,21 +499,21 @@ open:
     why: benches drive VC1N/VC1P/VC2N/VC2P from ideal sources computed by active_r.control
   - item: the gate within 60 minutes on 2 cores, on a slow day too
     kind: check
-    why: a clean clone of 3ff05a9 on 2 cores (`taskset -c 0,1`, empty HOME, CI=true, nothing
-      else running) passed in 31 min 29 s (3298 CPU s of tool runs); a0cdd12 earlier the same
-      day, another gate beside it, 37 min 51 s (3917 CPU s of tool runs); c22d831 beside
-      it 35 min 31 s (3855 CPU s), and 47 min 38 s (5122 CPU s) the same morning. On a slow day
-      the same decks took 7082 CPU s and 66 min 32 s (5715838), which would put a0cdd12 near 68
-      minutes (scaled, not run). Three rounds of savings, every row still measured
-      (docs/gate_time.md) - each deck saving only the vectors it reads, the extracted sections'
-      and the Monte Carlo's operating points started from the schematic's and the nominal one,
-      the PFD bench at 10 ps, the THD and cascade benches after layout on merged units, the lock
-      transient stopped 2 us after the first settled check, the cross-check decks without the
-      planted test's doubled-edge points (7.7 % of the cross-check's points); tried and not
-      kept, with their figures there - capacitance-only extraction, THD over two periods, the
-      lock transient at 250 steps a period, ngspice bypass, the AC benches on merged units, TAM
-      merged. What remains - the lock transients (27 % of a0cdd12's profile) and the
-      cross-checks (22 %), each already cut; the damages of issue 25 added 150 CPU s
+    why: a clean clone of bcbbec0 on 2 cores (`taskset -c 0,1`, empty HOME, CI=true, nothing
+      else running) passed in 29 min 28 s (3099 CPU s of tool runs), 3ff05a9 earlier in the same way in
+      31 min 29 s (3298 CPU s). On a slow day the same decks took 7082 CPU s and 66 min 32 s
+      (5715838, against 3855 CPU s for c22d831's on a faster one, a factor of 1.84; the
+      machine's speed has moved by up to 1.9 between days), which would put bcbbec0 at 54 to 57
+      minutes on such a day (scaled, not run), with little room under 60. Three rounds of savings, every
+      row still measured (docs/gate_time.md) - each deck saving only the vectors it reads, the
+      extracted sections' and the Monte Carlo's operating points started from the schematic's
+      and the nominal one, the PFD bench at 10 ps, the THD and cascade benches after layout on
+      merged units, the lock transient stopped 2 us after the first settled check, the
+      cross-check decks without the planted test's doubled-edge points (7.7 % of the
+      cross-check's points); tried and not kept, with their figures there - capacitance-only
+      extraction, THD over two periods, the lock transient at 250 steps a period, ngspice
+      bypass, the AC benches on merged units, TAM merged. What remains - the lock transients
+      (26 % of bcbbec0's profile) and the cross-checks (18 %), each already cut
     issue: 23
   - item: the tuning PLL of a TAM, TIM or VM section
     kind: mode

@@ -11,14 +11,14 @@ make test    # set-up, then the landing gate: every test, every design it signs 
 ```
 
 `make test` (`.ci/run`, a clean clone, empty HOME, CI=true) passed on 2 cores (`taskset -c
-0,1`, nothing else running) in 31 min 29 s for commit 3ff05a9 (1178 tests, 3298 CPU s of tool
-runs); earlier the same day a0cdd12 took 37 min 51 s (3917 CPU s) with c22d831's gate running
-beside it on two other cores (35 min 31 s, 3855 CPU s), and d093b60 20 min 50 s on 6 cores
-(`taskset -c 2-7`). The machine's speed moves from day to day and within a
-day (c22d831 took 47 min 38 s on 2 cores the same morning; 5715838, the same decks, 66 min
-32 s and 7082 CPU s on another day): on such a slow day the 2-core time is over the project's
-60 minutes, an item of the unmet list, with what was cut and what remains in
-docs/gate_time.md.
+0,1`, nothing else running) in 29 min 28 s for commit bcbbec0 (1198 tests, 3099 CPU s of tool
+runs); 3ff05a9 took 31 min 29 s (3298 CPU s) earlier, in the same way. The machine's speed
+moves from day to day and within a day (c22d831 took 47 min 38 s on 2 cores one morning with
+other runs beside it, 35 min 31 s that afternoon; 5715838, the same decks, 66 min 32 s and
+7082 CPU s on another day, 1.84 times c22d831's 3855): on a day as slow as that one the 2-core
+time would be 54 to 57 minutes (scaled by 1.84 to 1.9, not run), close to the project's 60.
+That is an item of the
+unmet list, with what was cut and what remains in docs/gate_time.md.
 `make run` was last timed at 11 min 42 s
 for 4fff342 (a fresh venv), before issue 14's corners and the 400-step lock bench (the tt lock transient 11 min of it, two
 gates beside it). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and xschem

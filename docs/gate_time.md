@@ -10,6 +10,41 @@ beside a 6-core gate; 999f86c and 3586bc6), so figures of runs that shared the m
 Each figure names the gate or commit that made it (a gate is a run of `.ci/run`); where no
 command is named, none was recorded.
 
+## The gate on 2 cores now (bcbbec0)
+
+A clean clone of bcbbec0 (`git clone`, a venv with the system's packages, empty HOME,
+CI=true, `taskset -c 0,1 bash .ci/run` under `/usr/bin/time`, nothing else running on the
+machine): 1198 passed, exit 0, pytest 29 min 23 s, real 29 min 28 s, user 3097 s and system
+99 s (180 % of one core); 3099 CPU s of tool runs, 836 ngspice runs and 1 401 684 points;
+planted faults and just-past cases caught 171 of 171. 3ff05a9, run in the same way earlier,
+took 31 min 29 s and 3298 CPU s for 1178 tests. Stages: test_block_signoff 827 s (the check of
+the default design and the eff1 sign-off), test_crosscheck 502 s (the other five sign-offs),
+test_damages 106 s, test_pll_blocks 85 s, test_mc 73 s, test_layout_devices 57 s.
+
+| kind | runs | CPU s | points |
+|---|---|---|---|
+| lock transient | 10 | 800 | 482450 |
+| cross-check | 163 | 561 | 316711 |
+| Monte Carlo | 18 | 244 | 30141 |
+| THD transient, after layout | 54 | 209 | 142182 |
+| DRC (KLayout) / DRC (Magic) | 45 / 47 | 179 / 106 | 0 |
+| loop block benches | 43 | 167 | 87132 |
+| AC + tuning sweep, after layout | 27 | 156 | 49086 |
+| extraction (RC) / extraction (LVS) / LVS (netgen) | 25 / 42 / 101 | 129 / 34 / 7 | 0 |
+| cascade (second-order AP), after layout | 54 | 117 | 10908 |
+| THD transient / AC + tuning sweep / cascade / AC, schematic | 60 / 31 / 60 / 77 | 75 / 42 / 32 / 24 | 157980 / 56358 / 12120 / 15554 |
+| AC, after layout | 63 | 71 | 12726 |
+| operating points (nodesets; schematic, and the VM section's cold and nodeset starts) / after layout | 17 / 90 | 30 / 20 | 17 / 90 |
+| other (test decks, LEF, PLL slave AC, charge pump and supply) | 87 | 95 | 28229 |
+| all | 1114 | 3099 | 1401684 |
+
+The failing rows are the list's (tests/test_unmet.py passed in this gate: 54 spec rows), and
+every cross-check agreed. Issue 23 asked for 45 minutes on 2 cores with nothing else running:
+this run is within it. On a day as slow as 5715838's (7082 CPU s for decks that took 3855 on
+a faster day, a factor of 1.84; the speed has moved by up to 1.9 between days) it would take
+54 to 57 minutes (scaled, not run): within the project's 60, with little room. That stays an
+item of the unmet list until a gate on such a day shows it.
+
 ## Third round: the planted readings out, the damages in (c22d831 -> a0cdd12)
 
 Issues 24, 25, 29 and 37 changed the gate's work both ways. Out: the two points of every tt
@@ -68,7 +103,7 @@ Not changed, with the reason:
   round, 19faaf7): about 60 CPU s at today's speed (560ec11), not tried at the other eight
   corners.
 
-On 2 cores the gate is within the project's 60 minutes today (a0cdd12, 37 min 51 s) and over
+On 2 cores the gate was within the project's 60 minutes that day (a0cdd12, 37 min 51 s) and over
 it on a slow day: the same decks took 7082 CPU s and 66 min 32 s for 5715838 on another day,
 1.84 times today's 3855 CPU s, which puts a0cdd12 near 68 minutes there (66.5 x 3917 / 3855,
 by scaling, not run). The item stays in the unmet list.
@@ -366,7 +401,7 @@ Figures of this list not otherwise named: 999f86c.
   with the PFD bench over two cycles instead of three (its widths the same to 0.01 ps at tt)
   it would take about 700 CPU s, 6 minutes, off the 2-core gate: not enough for 60 minutes.
 
-## What bounds the gate now
+## What bounded the gate at 5715838
 
 A clean clone of 5715838 on 2 cores (`taskset -c 0,1 bash .ci/run`, empty HOME, CI=true,
 nothing else running on the machine): 308 passed in 1 h 6 min 11 s (real 66 min 32 s; user

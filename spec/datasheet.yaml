@@ -508,6 +508,15 @@ gates:
       the transient; lock_time is the end of the last period outside this band
     unit: '%'
     spec: {maximum: {value: 1, fail: true}}
+  lock_phase:
+    display: Lock criterion, phase
+    description: span (largest less least) of the VCO's phase against the reference, (t_k -
+      t_lock) / T_ref - k over the FB edges from the lock time to the end of the transient; a
+      cycle slip spans a whole cycle, a loop in lock only its settling and ripple
+    unit: cycle
+    # reason: half a cycle lies halfway between a loop that holds its phase (0) and one that
+    # slips a cycle (1), through one period far out of lock_band or many a little out of tune
+    spec: {maximum: {value: 0.5, fail: true}}
 
 # Block acceptance limits of the loop's blocks and of the active resistor: the benches of
 # tests/test_pll_blocks.py and tests/test_filter_benches.py hold these (docs/pll_design.md).

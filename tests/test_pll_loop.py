@@ -137,6 +137,40 @@ def test_just_past_lock_criterion_an_early_period_moves_the_lock_time():
     assert loop_bench.lock_time(e, 125e-9, e[-1]) == pytest.approx(e[6])
 
 
+def _tuned_off(step: float, n: int = 64):
+    """Edges of 20 periods on the reference, then n periods each (1 + step) long: inside the
+    lock band for step < 1 %, the phase walking step x n cycles against the reference. The
+    period is 2^-23 s and step a power of two's fraction, so the walk is exact."""
+    tref = 2.0 ** -23
+    per = np.r_[np.full(20, tref), np.full(n, (1 + step) * tref)]
+    return np.r_[0.0, np.cumsum(per)], tref
+
+
+@pytest.mark.parametrize("past", [False, True], ids=["at", "past"])
+def test_lock_criterion_just_past_its_phase(past):
+    """Every period inside the lock band (0.78 % long) but the phase walking half a cycle
+    against the reference over 64 of them: at the gate lock_phase (0.5 cycle) the run locks;
+    0.1 % further (each period 1.001 times as far off) it slips, and is no lock."""
+    lim = spec.limits("gates", "lock_phase")[1]
+    step = lim / 64 * (1.001 if past else 1.0)
+    assert 100 * step < spec.limits("gates", "lock_band")[1]          # in the band throughout
+    e, tref = _tuned_off(step)
+    t = loop_bench.lock_time(e, tref, e[-1])
+    assert math.isnan(t) if past else t == 0.0, t
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["fast", "slow"])
+def test_phase_span_both_orders(sign):
+    """The span of the phase's walk is its largest less its least, whichever way the VCO is
+    off (edges early or late) and wherever the extremes lie: a walk out and back whose
+    largest excursion is in the middle."""
+    tref = 1e-7
+    walk = sign * np.r_[np.linspace(0, 0.3, 11), np.linspace(0.3, 0.1, 11)[1:]]
+    for theta in (walk, walk[::-1]):         # out and part way back, or the reverse
+        e = (np.arange(len(theta)) + theta) * tref
+        assert loop_bench.phase_span(e, tref) == pytest.approx(0.3)
+
+
 def test_planted_fault_slip_after_lock_is_no_lock():
     """The loop holds the band for LOCK_HOLD periods and more, then one period slips just out
     of it: no lock (the criterion reported such a slip as a later lock until issue 15)."""

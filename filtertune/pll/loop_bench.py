@@ -160,18 +160,32 @@ def vco_tuning(pd: PLLDesign, corner, run_dir: Path, short: bool = True,
 
 
 # --------------------------------------------------------------------------------------
+def phase_span(edges: np.ndarray, tref: float) -> float:
+    """How far the VCO's phase walks against the reference over these edges, in cycles: the
+    span (largest less least) of (t_k - t_0) / T_ref - k. A loop in lock holds it to its
+    settling and ripple; a cycle slip spans a whole cycle, whether through one period far out
+    of the lock band or through many a little out of tune."""
+    k = np.arange(len(edges))
+    theta = (edges - edges[0]) / tref - k
+    return float(theta.max() - theta.min())
+
+
 def lock_time(edges: np.ndarray, tref: float, t_stop: float) -> float:
     """The lock: the start of the first run of LOCK_HOLD periods inside the lock band (spec
     gate lock_band on |T / T_ref - 1|); NaN when the run ends unlocked (no such run, too few
-    periods, no edge in the last three reference periods) or slips after it (a period outside
-    the band once locked: issue 15, a slip must not read as lock)."""
+    periods, no edge in the last three reference periods) or slips after it: a period outside
+    the band once locked (issue 15, a slip must not read as lock), or the phase walking
+    further against the reference than the gate lock_phase from the lock to the run's end
+    (issue 17: a slip through periods each inside the band)."""
     per = np.diff(edges)
     if len(per) < 10 or edges[-1] < t_stop - 3 * tref:
         return float("nan")
     bad = np.array([not spec.passes("gates", "lock_band", 100 * abs(x / tref - 1)) for x in per])
     for i in range(len(bad) - LOCK_HOLD + 1):
         if not bad[i:i + LOCK_HOLD].any():
-            return float("nan") if bad[i:].any() else float(edges[i])
+            slipped = bad[i:].any() or not spec.passes("gates", "lock_phase",
+                                                        phase_span(edges[i:], tref))
+            return float("nan") if slipped else float(edges[i])
     return float("nan")
 
 
@@ -241,12 +255,14 @@ def lock(pd: PLLDesign, corner, run_dir: Path, short: bool = True,
     edges = _rising(t, fb, cor.vdd / 2)
     per = np.diff(edges)
     lock_t = lock_time(edges, tref, t_stop)
+    # the phase's walk after the lock (where there is one), for the datasheet and the check
+    span = phase_span(edges[edges >= lock_t], tref) if lock_t == lock_t else float("nan")
     tail = per[edges[1:] > t_avg]
     vc = a[:, 2]
     off = np.nonzero(np.abs(vc - res["vcl"]) > VC_SETTLE_V)[0]
     vc_settle = float(t[off[-1] + 1]) if len(off) and off[-1] + 1 < len(t) else float("nan")
     return dict(corner=cor.name, lock_time_us=lock_t * 1e6, vc_locked=res["vcl"],
-                vc_settle_us=vc_settle * 1e6,
+                vc_settle_us=vc_settle * 1e6, lock_phase_span=span,
                 vc_ripple=res["vcpp"], idd_pll=-res["idd"],
                 f_vco_end=float(1 / tail.mean()) if len(tail) else float("nan"),
                 period_spread_pct=float(100 * np.ptp(tail) / tref) if len(tail) else float("nan"),
@@ -398,7 +414,7 @@ def measure(corner, run_dir, short: bool = True, pd: PLLDesign | None = None) ->
     t0 = time.perf_counter()
     lk = lock(pd, cor, run_dir, short)
     out = dict(lock_time=lk["lock_time_us"], idd_pll=lk["idd_pll"], vc_locked=lk["vc_locked"],
-               vc_settle_us=lk["vc_settle_us"],
+               vc_settle_us=lk["vc_settle_us"], lock_phase_span=lk["lock_phase_span"],
                vc_ripple=lk["vc_ripple"], f_vco_end=lk["f_vco_end"],
                lock_runtime_s=lk["runtime_s"])
     if math.isnan(lk["lock_time_us"]):

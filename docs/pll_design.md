@@ -103,6 +103,18 @@ reference; idd_pll = mean VDD current over the last 2 us (the slave runs from VD
 is in VDD); cp_mismatch = worst |I_UP - I_DN| / mean over OUT 0.8 V .. VDD - 0.8 V
 (`pll/benches.charge_pump`).
 
+A slip after the lock is no lock (`loop_bench.lock_time`): a period outside lock_band once
+locked, or the VCO's phase walking more than half a cycle against the reference from the lock
+to the run's end (spec gate lock_phase; issue 17, item 4: a slip through periods each inside
+the band, which the period band alone let through). The walk is the span of (t_k - t_lock) /
+T_ref - k over the FB edges after the lock. Measured on the default PLL at the nine sign-off
+corners (`loop_bench.lock(PLLDesign(), corner, dir, short=True)`, each on one core, the tree
+of the commit that added the gate): 0.031 (tt), 0.050 (ff_125_3v6_cl_rn), 0.055
+(sf_m40_3v0_cl_rn), 0.062 (sf_m40_3v0_ch_rn), 0.065 (fs_125_3v0_ch_rn), 0.098
+(fs_125_3v6_ch_rn), 0.052 (fs_m40_3v6_cl_rn), 0.038 (ff_27_3v6_cl_rn), 0.046
+(sf_125_3v6_ch_rl) cycles over 27 .. 50 edges after the lock, the lock times those of the
+gate (6.93 .. 14.42 us).
+
 ## The cascoded sections
 
 The sections were redesigned (cascoded mirrors, like-with-like X stage; docs/hand_analysis.md).

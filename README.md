@@ -73,7 +73,8 @@ totals per kind of a0cdd12 on 2 cores (the run above):
 | all | 1078 | 3917 | 1400208 |
 
 Every limit is in `spec/datasheet.yaml`: the spec rows (`parameters`), the sign-off gates
-(`gates`: DRC counts, LVS, the extracted capacitance on CZ, the lock criterion's band) and the
+(`gates`: DRC counts, LVS, the extracted capacitance on CZ, the lock criterion's band and its
+phase walk) and the
 loop blocks' acceptance limits (`blocks`). Each has a case just past it on each side it has that
 must fail, and the limit itself passes (`tests/test_spec.py`, with the instance scales; the DRC
 decks on one violation, `tests/test_layout_devices.py`; netgen's property tolerance and a pin
@@ -235,6 +236,7 @@ does not apply or a test that does not run fails it.
 | one DRC error on a deck, an LVS mismatch, CZ 0.1 % under its minimum | `tests/test_block_signoff.py` | `signoff_flow.gates` | |
 | the last VCO period 0.1 % of the band outside it, on each side | `tests/test_pll_loop.py` | lock criterion `loop_bench.lock_time` (gate `lock_band`) | last period not checked |
 | one period slips just out of the band after the loop has held it | `tests/test_pll_loop.py` | lock criterion: no lock | |
+| every period 0.78 % long, in the band, the phase walking 0.1 % past half a cycle after the lock | `tests/test_pll_loop.py` (`test_lock_criterion_just_past_its_phase`) | lock criterion on the phase (gate `lock_phase`): no lock | |
 | each figure doubled, its sign or edge swapped, the band's minimum for its maximum, another Monte Carlo sample, planted into a copy of the tt figures (the edge rows' second measurements at the doubled and swapped edges from transient decks of the test's own) | `tests/test_crosscheck.py` | the figure's cross-check (`crosscheck.agree`) | |
 | every limit of `parameters` (at each instance scale), `gates`, `blocks`: 0.1 % past it | `tests/test_spec.py` | `spec.judge`, `spec.passes` | |
 | a corner field edited in a copy of the spec against the decks written; a deck without its corner.lib or with it cut short | `tests/test_corners.py` | deck-to-spec comparison | |

@@ -1,4 +1,5 @@
-"""Command line: filtertune generate | check | sweep | signoff | datasheet | unmet."""
+"""Command line: filtertune generate | check | sweep | signoff | datasheet | unmet | corners |
+robustness."""
 from __future__ import annotations
 
 import argparse
@@ -7,7 +8,7 @@ import sys
 from pathlib import Path
 
 from . import check, datasheet, design, generate, mc, targets, unmet
-from .kit import SIGNOFF, KitError
+from .kit import SIGNOFF, KitError, corner
 from .ngspice import SimError
 
 
@@ -52,6 +53,12 @@ def main(argv: list[str] | None = None) -> int:
     cs.add_argument("--styles", action="store_true",
                     help="also extract the sign-off set's layouts in every Magic style and "
                          "pick each corner's (RUN/styles.json)")
+    rb = sub.add_parser("robustness", help="lock transients of the default PLL at every "
+                                           "sign-off corner with each loop element at +-20 %%")
+    rb.add_argument("--run", type=Path, default=Path("build/robustness"), help="run folder")
+    rb.add_argument("--corners", default=",".join(SIGNOFF),
+                    help="comma-separated corners of the spec table (default: all)")
+    rb.add_argument("--workers", type=int, help="parallel ngspice runs (default: every core)")
     a = ap.parse_args(argv)
     if a.cmd == "unmet":
         print(unmet.text())
@@ -77,6 +84,14 @@ def main(argv: list[str] | None = None) -> int:
                 json.loads(figs.read_text()), d).items() if "@" in k} if figs.exists() else None
             res = signoff_flow.signoff(a.dir / "signoff", d, pre=pre)
             return 0 if res["ok"] else 1
+        if a.cmd == "robustness":
+            from .pll import robustness
+            from .pll.design import PLLDesign
+            corners = [corner(c).name for c in a.corners.split(",") if c]   # known, or KitError
+            rows = robustness.run(PLLDesign(), corners, a.run, workers=a.workers)
+            robustness.write(rows, a.run)
+            print(f"wrote {a.run / 'robustness.md'}")
+            return 1 if robustness.hunted(rows) else 0
         if a.cmd == "corners":
             return _corners(a)
         if a.cmd == "datasheet":

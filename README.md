@@ -114,6 +114,7 @@ filtertune signoff build/default                                  # DRC x2, LVS,
 filtertune generate configs/default.yaml --out build/many --f0 4e6,7e6,11e6   # C and IB per target
 filtertune sweep configs/default.yaml --f0 4e6,7e6,11e6 --out build/many [--scheduler tcp://HOST:8786]
 filtertune corners [--styles]                                     # corner sweep -> docs/corners.md
+filtertune robustness [--run build/robustness]                    # lock at each loop element +-20 %, every corner
 filtertune unmet                                                  # the one list of unmet figures
 ```
 

@@ -567,8 +567,13 @@ open:
   - item: acquisition that cannot hunt, with a robustness run (loop values and ring element
       +-20 %, resistor corners)
     kind: operating point
-    why: at ff_cold about half of the neighbouring loops tried (loop-filter R +-1 kohm, C2
-      12 pF, other splitters) hunt at VC = 1.0 V (docs/pll_design.md, "ff_cold locks")
+    why: the robustness run of today's loop (`filtertune robustness`, 24f63b0) locked in all 90
+      runs - loop-filter R, C1, C2, Icp and the ring's gain resistor each at -20 % and +20 %
+      at the nine sign-off corners, lock 5.68 .. 17.80 us, the phase's walk after the lock at
+      most 0.136 cycles (docs/pll_design.md, "Acquisition robustness of today's loop"). Not
+      run - the resistor corners (rl, rh) at every corner, and the loop with issue 17's new
+      VCO; before issue 16, at the old ff_cold corner (not a sign-off corner), about half of
+      the neighbouring loops tried hunted at VC = 1.0 V (docs/pll_design.md, "ff_cold locks")
     issue: 17
   - item: a VCO without a trimmed splitter (master and slave at equal bias)
     kind: block

@@ -115,6 +115,36 @@ of the commit that added the gate): 0.031 (tt), 0.050 (ff_125_3v6_cl_rn), 0.055
 (sf_125_3v6_ch_rl) cycles over 27 .. 50 edges after the lock, the lock times those of the
 gate (6.93 .. 14.42 us).
 
+## Acquisition robustness of today's loop (issue 17, item 3)
+
+`filtertune robustness` on the tree of 24f63b0 (the loop of issue
+16: ring resistor 12 kohm, splitter 20/16; eight runs at a time, one core each): the lock
+transient from a cold start (`loop_bench.lock`, 400 steps a reference period, at most 30 us)
+at each of the nine sign-off corners, with each of loop-filter R (12 kohm), C1 (80 pF), C2
+(8 pF), the charge-pump current (20 uA) and the ring's gain resistor (12 kohm) at -20 % and
++20 %, one at a time: 90 runs, every one locked, lock times 5.68 .. 17.80 us, the phase's walk
+after the lock at most 0.136 cycles (the gate lock_phase: 0.5), locked VC 1.09 .. 1.60 V.
+Lock time in us (the phase's walk after the lock, cycles):
+
+| variant | tt | ff_125_3v6_cl_rn | sf_m40_3v0_cl_rn | sf_m40_3v0_ch_rn | fs_125_3v0_ch_rn | fs_125_3v6_ch_rn | fs_m40_3v6_cl_rn | ff_27_3v6_cl_rn | sf_125_3v6_ch_rl |
+|---|---|---|---|---|---|---|---|---|---|
+| lf_r_ohm -20 % | 9.05 (0.038) | 9.67 (0.037) | 6.55 (0.018) | 9.30 (0.021) | 15.18 (0.069) | 14.30 (0.046) | 7.68 (0.023) | 7.55 (0.029) | 13.43 (0.042) |
+| lf_r_ohm +20 % | 8.81 (0.074) | 7.68 (0.035) | 6.93 (0.076) | 9.06 (0.087) | 12.55 (0.061) | 11.80 (0.029) | 7.68 (0.068) | 7.56 (0.073) | 10.79 (0.062) |
+| lf_c1_pf -20 % | 7.17 (0.035) | 7.67 (0.045) | 5.68 (0.044) | 7.05 (0.016) | 12.80 (0.048) | 11.92 (0.052) | 5.93 (0.045) | 6.05 (0.015) | 11.18 (0.035) |
+| lf_c1_pf +20 % | 9.81 (0.055) | 9.18 (0.023) | 8.06 (0.073) | 10.44 (0.081) | 15.30 (0.064) | 13.92 (0.063) | 8.81 (0.070) | 8.56 (0.064) | 12.54 (0.091) |
+| lf_c2_pf -20 % | 8.80 (0.036) | 8.17 (0.026) | 6.68 (0.059) | 8.81 (0.060) | 12.66 (0.136) | 11.79 (0.088) | 7.31 (0.060) | 7.43 (0.041) | 12.29 (0.062) |
+| lf_c2_pf +20 % | 9.05 (0.026) | 8.30 (0.052) | 6.93 (0.053) | 9.43 (0.058) | 14.67 (0.051) | 12.04 (0.115) | 7.93 (0.053) | 7.56 (0.043) | 12.92 (0.054) |
+| icp_ua -20 % | 10.80 (0.027) | 10.04 (0.075) | 8.31 (0.049) | 10.93 (0.044) | 17.80 (0.065) | 15.29 (0.113) | 9.06 (0.045) | 8.93 (0.019) | 13.91 (0.134) |
+| icp_ua +20 % | 7.31 (0.053) | 6.80 (0.019) | 6.18 (0.056) | 7.31 (0.077) | 10.79 (0.089) | 10.80 (0.043) | 6.43 (0.061) | 6.43 (0.049) | 9.04 (0.101) |
+| inv_r_ohm -20 % | 8.93 (0.033) | 7.80 (0.043) | 7.31 (0.052) | 9.06 (0.064) | 13.54 (0.093) | 12.04 (0.095) | 7.43 (0.055) | 7.05 (0.041) | 12.04 (0.072) |
+| inv_r_ohm +20 % | 8.18 (0.029) | 7.92 (0.045) | 6.93 (0.053) | 9.06 (0.061) | 15.05 (0.056) | 12.17 (0.106) | 7.56 (0.054) | 6.93 (0.038) | 11.42 (0.103) |
+
+Not run: the resistor corners (rl, rh) beyond the one sign-off corner that has rl, and the
+ring's limit current (it steps in eighths of IB, so not by 20 %). The old ff_cold corner (ff,
+-40 C, 3.6 V) at which neighbouring loops hunted before issue 16 (below, "ff_cold locks") is
+not a sign-off corner; the nearest, fs_m40_3v6_cl_rn and ff_27_3v6_cl_rn, lock in every run.
+Item 1 of issue 17 replaces the ring's inverting stage; the run is to be repeated on it.
+
 ## The cascoded sections
 
 The sections were redesigned (cascoded mirrors, like-with-like X stage; docs/hand_analysis.md).

@@ -112,8 +112,11 @@ corners (`loop_bench.lock(PLLDesign(), corner, dir, short=True)`, each on one co
 of the commit that added the gate): 0.031 (tt), 0.050 (ff_125_3v6_cl_rn), 0.055
 (sf_m40_3v0_cl_rn), 0.062 (sf_m40_3v0_ch_rn), 0.065 (fs_125_3v0_ch_rn), 0.098
 (fs_125_3v6_ch_rn), 0.052 (fs_m40_3v6_cl_rn), 0.038 (ff_27_3v6_cl_rn), 0.046
-(sf_125_3v6_ch_rl) cycles over 27 .. 50 edges after the lock, the lock times those of the
-gate (6.93 .. 14.42 us).
+(sf_125_3v6_ch_rl) cycles over 27 .. 50 edges after the lock, lock times 6.93 .. 14.42 us;
+the check of the clean-clone gate of 19cb194 gave the same figures to the last digit. Held
+against the same transient at twice the steps (800 a reference period, each on one core, the
+tree of 19cb194): tt 0.0311 against 0.0312 cycles, lock 9.0539 us both; fs_125_3v6_ch_rn (the
+largest walk) 0.1012 against 0.0977 cycles, lock 11.791 us both.
 
 ## Acquisition robustness of today's loop (issue 17, item 3)
 
@@ -138,6 +141,10 @@ Lock time in us (the phase's walk after the lock, cycles):
 | icp_ua +20 % | 7.31 (0.053) | 6.80 (0.019) | 6.18 (0.056) | 7.31 (0.077) | 10.79 (0.089) | 10.80 (0.043) | 6.43 (0.061) | 6.43 (0.049) | 9.04 (0.101) |
 | inv_r_ohm -20 % | 8.93 (0.033) | 7.80 (0.043) | 7.31 (0.052) | 9.06 (0.064) | 13.54 (0.093) | 12.04 (0.095) | 7.43 (0.055) | 7.05 (0.041) | 12.04 (0.072) |
 | inv_r_ohm +20 % | 8.18 (0.029) | 7.92 (0.045) | 6.93 (0.053) | 9.06 (0.061) | 15.05 (0.056) | 12.17 (0.106) | 7.56 (0.054) | 6.93 (0.038) | 11.42 (0.103) |
+
+The longest lock, Icp -20 % at fs_125_3v0_ch_rn, again at twice the steps (800 a reference
+period, the tree of 19cb194): 17.7965 us against 17.7965 us, the walk 0.0663 against 0.0652
+cycles. The other 89 runs were not repeated at twice the steps.
 
 Not run: the resistor corners (rl, rh) beyond the one sign-off corner that has rl, and the
 ring's limit current (it steps in eighths of IB, so not by 20 %). The old ff_cold corner (ff,

@@ -326,7 +326,7 @@ def style_study(run_dir: Path, corners: dict[str, Corner], workers: int | None =
             folder = run_dir / "layout" / d.name
             gds = block.write_gds(d, folder)
             for style in STYLES:
-                rc = signoff.extract_rc(gds, d.name, folder, signoff_flow.SUPPLY_NETS, style)
+                rc = signoff.extract_rc(gds, d.name, folder, style)
                 dut = signoff_flow.wrap_extracted(rc, d)
                 for n, c in corners.items():
                     sub = run_dir / d.name / n / style.replace("(", "_").replace(")", "")

@@ -153,22 +153,20 @@ def extract_lvs(gds, top: str, out_dir=None) -> Path:
     return out
 
 
-def extract_rc(gds, top: str, out_dir=None, lumped: tuple[str, ...] = (),
-               style: str = "ngspice()") -> Path:
+def extract_rc(gds, top: str, out_dir=None, style: str = "ngspice()") -> Path:
     """Magic R and C (with coupling) extraction in the given extraction style (the RC corner
-    a spec corner pairs with); returns the SPICE netlist path.
-
-    `lumped` nets keep no wire resistance (wide supply rails: on the filter they made 23 500
-    of 26 000 resistors and a 17-minute THD bench). Capacitance is switched on explicitly:
-    `extract no all` would leave a netlist of resistors and no C."""
+    a spec corner pairs with), every net with its wire resistance, the supplies too (issue
+    44: lumped, their IR drop was in no post-layout figure); returns the SPICE netlist path.
+    Capacitance is switched on explicitly: `extract no all` would leave a netlist of
+    resistors and no C. signoff_flow.reduce_supply makes the supply wiring small enough for
+    the benches."""
     _tool("magic"), _kit_file("magic/sky130A.magicrc")
     wd = _workdir(out_dir, "ext_rc")
     out = wd / f"{top}.rc.spice"
     _magic(_read(gds, top) + f"extract style {style}\n"
            "extract do local\nextract do capacitance\n"
            "extract do coupling\nextract do resistance\nextract do adjust\nextract all\n"
-           "ext2sim labels on\next2sim\nextresist tolerance 10\n"
-           + "".join(f"extresist ignore {n}\n" for n in lumped) + "extresist all\n"
+           "ext2sim labels on\next2sim\nextresist tolerance 10\nextresist all\n"
            "ext2spice lvs\next2spice cthresh 0\next2spice extresist on\n"
            f"ext2spice -o {out}\n", wd, "ext.log")
     if not out.is_file():

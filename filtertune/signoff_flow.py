@@ -7,6 +7,7 @@ and each post-layout corner starts as soon as its schematic figures and the RC n
 """
 from __future__ import annotations
 
+import heapq
 import json
 import os
 import re
@@ -22,7 +23,11 @@ from .layout import block
 
 CORNERS = kit.SIGNOFF
 PAPER_AREA_UM = (51.47, 23.33)      # the paper's EXCCTA core, 180 nm
-SUPPLY_NETS = ("VDD", "VSS")
+SUPPLY_NETS = block.SUPPLIES
+# reduce_supply eliminates the supply nets' wire nodes up to this many neighbours each: the
+# post-layout AC and THD benches of eff1 at tt took 11 s each with it, 13 s at 25, 17 s at 12,
+# 38 .. 47 s unreduced, and every figure came out the same to five digits (issue 44)
+SUPPLY_MAX_DEGREE = 40
 
 
 # Where the post-layout benches run on the merged units (merge_units): the THD and cascade
@@ -40,9 +45,10 @@ MERGED_MODES = ("CM", "TIM", "VM")
 
 
 def wrap_extracted(spice: Path, d: FilterDesign) -> str:
-    """The extracted top cell renamed <name>_ext, inside a subckt <name> with the schematic's
-    pin order; the instance follows Magic's own port order."""
-    text = Path(spice).read_text()
+    """The extracted top cell with its supply wiring reduced (reduce_supply), renamed
+    <name>_ext, inside a subckt <name> with the schematic's pin order; the instance follows
+    Magic's own port order."""
+    text = reduce_supply(Path(spice).read_text(), str(spice))
     m = re.search(rf"^\.subckt\s+{d.name}\s+(.*)$", text, re.M)
     if not m:
         raise RuntimeError(f"no subckt {d.name} in {spice}")
@@ -54,6 +60,129 @@ def wrap_extracted(spice: Path, d: FilterDesign) -> str:
     text = text[:m.start()] + f".subckt {d.name}_ext {' '.join(magic_ports)}" + text[m.end():]
     return (text + f"\n.subckt {d.name} {' '.join(want)}\n"
             f"Xext {' '.join(magic_ports)} {d.name}_ext\n.ends {d.name}\n")
+
+
+_UNIT = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def _value(word: str, where: str) -> float:
+    """A SPICE value as Magic writes it (a number, or one with a scale letter: 1.2f)."""
+    try:
+        return float(word[:-1]) * _UNIT[word[-1].lower()] if word[-1:].isalpha() else float(word)
+    except (KeyError, ValueError):
+        raise RuntimeError(f"{where}: {word!r} is not a value") from None
+
+
+def _supply_graph(lines: list[str], nets, where: str):
+    """The supply nets' wire resistors as conductances {node: {node: S}}, their line numbers,
+    and the nodes to keep: every device terminal and the ports (bare net names)."""
+    g: dict[str, dict[str, float]] = {}
+    rows, keep = [], set()
+    for i, ln in enumerate(lines):
+        t = ln.split()
+        kind = ln[:1].upper()
+        if kind == "R" and len(t) != 4:
+            raise RuntimeError(f"{where}: resistor line {ln!r} is not 'R a b value'")
+        if kind == "R" and {_net(t[1]), _net(t[2])} & set(nets):
+            if _net(t[1]) != _net(t[2]):
+                raise RuntimeError(f"{where}: supply resistor {ln!r} is not one net's wire")
+            r = _value(t[3], where)
+            if not r > 0:
+                raise RuntimeError(f"{where}: supply resistor {ln!r} is not positive")
+            if t[1] != t[2]:
+                for a, b in ((t[1], t[2]), (t[2], t[1])):
+                    g.setdefault(a, {})[b] = g.get(a, {}).get(b, 0.0) + 1 / r
+            rows.append(i)
+        elif kind == "X":
+            model = next((k for k, w in enumerate(t) if w.startswith("sky130_")), len(t))
+            keep.update(t[1:model])
+    keep.update(n for n in g if _net(n) == n)
+    return g, rows, keep
+
+
+def _eliminate(g: dict[str, dict[str, float]], keep: set[str], max_degree: int) -> None:
+    """Star-mesh elimination of the nodes not kept, fewest neighbours first, while a node has
+    at most max_degree of them: exact at DC (the kept nodes' voltages and currents stay)."""
+    heap = [(len(nb), n) for n, nb in g.items() if n not in keep]
+    heapq.heapify(heap)
+    while heap:
+        deg, n = heapq.heappop(heap)
+        if n not in g or len(g[n]) != deg:
+            if n in g:
+                heapq.heappush(heap, (len(g[n]), n))
+            continue
+        if deg > max_degree:
+            break
+        nb = g.pop(n)
+        total = sum(nb.values())
+        for a in nb:
+            del g[a][n]
+        items = sorted(nb.items())
+        for i, (a, ga) in enumerate(items):
+            for b, gb in items[i + 1:]:
+                g[a][b] = g[a].get(b, 0.0) + ga * gb / total
+                g[b][a] = g[a][b]
+        for a in nb:
+            if a not in keep:
+                heapq.heappush(heap, (len(g[a]), a))
+
+
+def _reaches_port(g: dict[str, dict[str, float]], net: str) -> set[str]:
+    seen, todo = {net}, [net]
+    while todo:
+        for b in g.get(todo.pop(), {}):
+            if b not in seen:
+                seen.add(b)
+                todo.append(b)
+    return seen
+
+
+def reduce_supply(text: str, where: str = "extracted netlist", nets=SUPPLY_NETS,
+                  max_degree: int = SUPPLY_MAX_DEGREE) -> str:
+    """The extracted netlist with its supply nets' wiring reduced for the benches: every
+    device terminal on VDD and VSS stays a node of its own, joined to the pin through the
+    wire resistance Magic extracted, with the wire nodes between them eliminated (_eliminate,
+    exact at DC); a capacitor on a supply node goes to the supply pin's node, whose wiring
+    puts ohms in series with femtofarads: a time constant of femtoseconds, where the benches
+    run at 1 .. 100 MHz.
+
+    Fails, naming the netlist, when a supply net carries no wire resistance or a device
+    terminal on it does not reach its pin through the wiring: the post-layout figures hold the
+    supply drop only where the extraction kept it (issue 44: without it, the IR drop of the
+    0.4 um spines was in no figure)."""
+    lines = text.splitlines()
+    g, rows, keep = _supply_graph(lines, nets, where)
+    for net in nets:
+        terms = {n for n in keep if _net(n) == net}
+        if not any(_net(n) == net for n in g):
+            raise RuntimeError(f"{where}: supply net {net} carries no wire resistance "
+                               f"(lumped at extraction?)")
+        cut = terms - _reaches_port(g, net)
+        if cut:
+            raise RuntimeError(f"{where}: {len(cut)} terminal(s) of {net} do not reach its pin "
+                               f"through the wiring, e.g. {sorted(cut)[0]}")
+    _eliminate(g, keep, max_degree)
+    end = next(i for i in range(rows[-1], len(lines)) if lines[i].startswith(".ends"))
+    wires = [f"Rsup{k} {a} {b} {1 / ga:.9g}" for k, (a, b, ga) in enumerate(
+        sorted((a, b, ga) for a, nb in g.items() for b, ga in nb.items() if a < b))]
+    caps: dict[tuple[str, str], float] = {}     # moved to a pin: summed per node pair
+    drop, out = set(rows), []
+    for i, ln in enumerate(lines):
+        t = ln.split()
+        if i == end:
+            out += wires + [f"Csup{k} {a} {b} {c:.9g}" for k, ((a, b), c) in
+                            enumerate(sorted(caps.items()))]
+        if i in drop:
+            continue
+        if ln[:1].upper() == "C" and len(t) != 4:
+            raise RuntimeError(f"{where}: capacitor line {ln!r} is not 'C a b value'")
+        if ln[:1].upper() == "C" and {_net(t[1]), _net(t[2])} & set(nets):
+            a, b = sorted(_net(x) if _net(x) in nets else x for x in t[1:3])
+            if a != b:
+                caps[a, b] = caps.get((a, b), 0.0) + _value(t[3], where)
+            continue
+        out.append(ln)
+    return "\n".join(out) + "\n"
 
 
 _FET = re.compile(r"__[np]fet_")
@@ -188,8 +317,10 @@ def with_nodeset(dut: str, d: FilterDesign, nets: dict[str, float]) -> str:
 
 def transient_netlist(dut: str, d: FilterDesign) -> str | None:
     """The netlist of d's post-layout THD and cascade benches where it is not dut itself:
-    dut with its parallel units merged, in the modes of MERGED_MODES."""
-    return merge_units(dut) if d.mode in MERGED_MODES else None
+    dut with its parallel units merged, in the modes of MERGED_MODES, and its supply wiring
+    reduced again to the merged devices' terminals (reduce_supply; eff1's THD and cascade
+    benches at tt: 8.0 s against 9.7 s merged alone, the same figures to six digits)."""
+    return reduce_supply(merge_units(dut)) if d.mode in MERGED_MODES else None
 
 
 def _bench(d: FilterDesign, corner: str, run_dir: str, dut: str | None, fixed,
@@ -341,8 +472,8 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
             sp = so.extract_lvs(gds, d.name, out)
             return sp, so.netgen_lvs(sp, sch, d.name, out_dir=out)
         f_lvs = tx.submit(timed, "lvs", lvs)
-        f_rc = {s: tx.submit(timed, f"rc_extraction {s}", so.extract_rc, gds, d.name, out,
-                             SUPPLY_NETS, s) for s in by_style}
+        f_rc = {s: tx.submit(timed, f"rc_extraction {s}", so.extract_rc, gds, d.name, out, s)
+                for s in by_style}
 
         post_f, cz, duts = {}, {}, {}
         for s, cs in by_style.items():

@@ -191,7 +191,7 @@ def test_planted_fault_unlabelled_nets_lose_their_capacitance(design, base):
     ly, top, gds = _copy(base, "unlabelled")
     top.shapes(ly.layer(*L["met3.label"])).clear()
     ly.write(str(gds))
-    text = signoff.extract_rc(gds, design.name, gds.parent, signoff_flow.SUPPLY_NETS).read_text()
+    text = signoff.extract_rc(gds, design.name, gds.parent).read_text()
     net = signoff.mim_top_net(text)
     assert net != "CZ"
     cz = signoff.node_cap_ff(text, net)

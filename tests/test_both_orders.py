@@ -465,7 +465,7 @@ def test_signoff_cz_is_the_least_over_extraction_styles_both_orders(monkeypatch,
     cz = {"ngspice()": 160.0, "ngspice(hrhc)": 90.0}
     seen = []
 
-    def extract_rc(gds, top, out, lumped, style):
+    def extract_rc(gds, top, out, style):
         p = tmp_path / f"rc_{style.replace('(', '_').replace(')', '')}.spice"
         p.write_text(style)
         return p

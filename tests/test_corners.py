@@ -254,7 +254,7 @@ def test_extraction_uses_each_corners_style(monkeypatch, tmp_path):
     (tmp_path / "x.gds").write_bytes(b"")      # there (Magic is not run): _read checks that
     for style in want:
         with pytest.raises(RuntimeError, match="wrote no netlist"):
-            signoff.extract_rc(tmp_path / "x.gds", "x", tmp_path, (), style)
+            signoff.extract_rc(tmp_path / "x.gds", "x", tmp_path, style)
         assert f"extract style {style}\n" in scripts[-1]
         assert scripts[-1].index("extract style") < scripts[-1].index("extract all")
 

@@ -134,7 +134,11 @@ def test_capacitance_of_a_net_the_extraction_lost_fails():
 
 
 def _extracted(ports: str) -> str:
-    return (f".subckt eff1 {ports}\nC0 CZ VSS 10f\n.ends eff1\n")
+    """A netlist as Magic writes it, its supplies wired (signoff_flow.reduce_supply)."""
+    return (f".subckt eff1 {ports}\nX0 CZ CZ VSS.t1 VSS.t2 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n"
+            "X1 CZ CZ VDD.t1 VDD.t1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1\n"
+            "R0 VSS VSS.t1 1.0\nR1 VSS.t1 VSS.t2 2.0\nR2 VDD VDD.t1 1.0\n"
+            "C0 CZ VSS 10f\n.ends eff1\n")
 
 
 @pytest.mark.parametrize("garble", ["good", "missing", "no cell", "a port lost", "a port more"])

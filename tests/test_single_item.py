@@ -386,7 +386,7 @@ def _signoff(monkeypatch, tmp_path, cz: dict, bench, drc=(0, 0), lvs_ok=True) ->
     """signoff_flow.signoff of the default section at SIGNOFF_CORNERS with every tool replaced:
     Magic and KLayout count drc errors, netgen gives lvs_ok, each extraction style's netlist
     carries cz[style] fF on CZ, the post-layout benches give bench(d, corner, ...)."""
-    def extract_rc(gds, top, out, lumped, style):
+    def extract_rc(gds, top, out, style):
         p = tmp_path / f"rc_{style.replace('(', '_').replace(')', '')}.spice"
         p.write_text(style)
         return p

@@ -192,7 +192,8 @@ NOT_LIMITS = {
     **{f"filtertune/layout/block.py:{n}": (v, _LAYOUT) for n, v in (
         ("TRUNK_W", 400), ("TRACK", 1000), ("VERT_W", 300), ("SPINE_W", 400),
         ("SPINE_PITCH", 800), ("RAIL_H", 1000), ("N_GAP", 0), ("P_GAP", 1300),
-        ("CH_MARGIN", 700), ("MIM_GAP", 2000), ("MIM_TAB", 2000), ("SPINE_TO_MIM", 3000))},
+        ("CH_MARGIN", 700), ("MIM_GAP", 2000), ("MIM_TAB", 2000), ("SPINE_TO_MIM", 3000),
+        ("SUP_W", 3000), ("SUP_GAP", 1000))},
     **{f"filtertune/layout/devices.py:{n}": (v, _LAYOUT) for n, v in (
         ("SD", 290), ("ENDCAP", 150), ("RING_GAP", 400), ("RING_W", 410), ("IMPL", 125),
         ("NW_ENC", 330), ("HVI_ENC", 400), ("ISO_HOLE", 300), ("ISO_NW_IN", 1100),
@@ -203,6 +204,7 @@ NOT_LIMITS = {
     "filtertune/mc.py:SEED_MAX": (1000000, "the largest seed whose samples stay under "
                                            "ngspice's top seed (argument check)"),
     "filtertune/ngspice.py:RELTOL_FROM_NODESET": (1e-06, _SOLVER),
+    "filtertune/signoff_flow.py:SUPPLY_MAX_DEGREE": (40, _SOLVER),
     "filtertune/pll/benches.py:PFD_STEP_PS": (10, _SOLVER),
     "filtertune/pll/blocks.py:RES_XHIGH_SHEET": (2000.0, _KIT),
     "filtertune/pll/blocks.py:RES_XHIGH_HEAD": (79.94902293967714, _KIT),

@@ -2,18 +2,20 @@
 
 Floor plan (nm, dbu 0.001), K row pairs stacked bottom to top, spine column, MIM array:
 
-    VDD rail (met1) ==========================================  |  |  |      +-------+
-    P row  (mirrored cells: ring on the rail, pins face down)   |  |  |      |  MIM  |
-    channel: one met3 trunk per net (tracks shared, left-edge)  s  p  i  ... | plates|
-    N row  (cells: ring on the rail, pins face up)              |  |  |      +-------+
-    VSS rail (met1) ==========================================  |  |  |
-    (next pair above ...)                                        spine column (met2)
+      |  |   VDD rail (met1 + met2 strap) =============================  |  |  |   +-------+
+      |  |   P row  (mirrored cells: ring on the rail, pins face down)   |  |  |   |  MIM  |
+  pins|  |   channel: one met3 trunk per net (tracks shared, left-edge)  s  p  i . | plates|
+      |  |   N row  (cells: ring on the rail, pins face up)              |  |  |   +-------+
+      |  |   VSS rail (met1 + met2 strap) =============================  |  |  |
+     VSS VDD (next pair above ...)                                       spine column (met2)
+   left supply spines (met2 + met4; the supply pins on them)
 
 Every FET of the netlist is one cell (devices.fet, the m multipliers as more fingers of one
 row, own tap ring). Each pin that is not the row supply gets a via stack and a straight
 vertical into the channel of its pair (met2 from N cells, met4 from P cells, so the two
 never meet), then a via onto its net's met3 trunk. Supply sources/bodies strap to the ring,
-the ring to the rail by a met1 stub. Nets present in more than one segment (channels, rails,
+the ring to the rail by a met1 stub; every rail meets its net's left spine and its spine on
+the right (_supply_spines). Nets present in more than one segment (channels, rails,
 the MIM array) get a met2 spine in the column on the right. LVS is exact by construction:
 one trunk per net and channel, one spine per net, nothing else crosses on the same layer.
 """
@@ -70,6 +72,15 @@ ISO_CH = 4500 - D.ISO_DNW_TO_EDGE - D.HVI_ENC
 MIM_GAP = 2000          # capm to capm
 MIM_TAB = 2000          # bottom-plate met3 strip left of the array (via2 to VSS)
 SPINE_TO_MIM = 3000     # last spine to the MIM met3 plane
+# Supply distribution: every rail fed from both ends, by a left spine (met2 and met4, SUP_W
+# wide; the pin sits on it at its middle rail) and by its spine in the column on the right,
+# and strapped with met2 along its length. A mirror copies its reference only as well as
+# their sources sit at one potential: at 0.2 V of overdrive 1 mV between them moves the copy
+# by about 1 %. Fed from the right end alone through 0.4 um spines, with the pins 123 um of
+# rail away, the OTA's sources sat 52 mV under the VDD pin at tt and the supply wiring moved
+# f0 by -4.4 % and THD at 10 uA from 0.085 to 0.65 % (docs/hand_analysis.md, "Supply wiring").
+SUP_W = 3000            # left supply spine width, met2 and met4
+SUP_GAP = 1000          # spine to spine, and the inner spine to the cells
 
 
 @dataclass
@@ -242,6 +253,7 @@ class Block:
     spines: dict = field(default_factory=dict)    # net -> met2 Box
     rails: list = field(default_factory=list)     # (net, met1 Box)
     pins: dict = field(default_factory=dict)      # net -> (metal, Box)
+    supply_pins: dict = field(default_factory=dict)   # VDD/VSS -> met4 Box on its left spine
     k_pairs: int = 1
 
     @property
@@ -310,6 +322,30 @@ def _draw_fet(ly: kdb.Layout, f: Fet, cell_name: str, supply: str,
         cx = snap(p.b.center().x)
         stub = kdb.Box(cx - 500, p.b.bottom, cx + 500, p.b.top)
     return c, acc, stub, p
+
+
+def _supply_spines(top: kdb.Cell, blk: Block, sup_x: dict[str, int], x_strap_end: int) -> None:
+    """The left supply spines (met2 and met4, SUP_W wide) joined to every rail of their net by
+    via arrays (via1, a met3 pad, via2, via3), each rail strapped with met2 up to the spine
+    column (x_strap_end), and the pin: a met4 box on the spine at its middle rail."""
+    for net in SUPPLIES:
+        own = [rb for n, rb in blk.rails if n == net]
+        x1, x2 = sup_x[net], sup_x[net] + SUP_W
+        y1, y2 = min(b.bottom for b in own), max(b.top for b in own)
+        for layer in ("met2", "met4"):
+            rect(top, layer, x1, y1, x2, y2)
+        for rb in own:
+            rect(top, "met3", x1, rb.bottom, x2, rb.top)
+            for cut in ("via1", "via2", "via3"):
+                size = 150 if cut == "via1" else 200
+                cut_array(top, cut, size, 200, x1 + 100, rb.bottom + 100, x2 - 100, rb.top - 100)
+            # the strap starts clear of the other net's spine (the VSS rails cross VDD's)
+            xs = x1 if net == "VDD" else sup_x["VDD"] + SUP_W + 300
+            rect(top, "met2", xs, rb.bottom, x_strap_end - 300, rb.top)
+            cut_array(top, "via1", 150, 170, max(xs, x2) + 100, rb.bottom + 100,
+                      x_strap_end - 400, rb.top - 100)
+        mid = own[len(own) // 2]
+        blk.supply_pins[net] = kdb.Box(x1, mid.bottom, x2, mid.top)
 
 
 def _partition(fets: list[Fet], widths: dict[str, int], group: dict[str, int],
@@ -445,7 +481,10 @@ def build(d: FilterDesign, k_pairs: int | None = None) -> Block:
         ring_y[f.kind] = cells[f.name][3].b
 
     x0 = 0                                   # left edge of the cells (trunks start left of it)
-    X_LEFT = -2000                           # block left edge: port pins
+    # left of the cells: the VDD spine, the VSS spine, then the signal pins at the block's edge
+    sup_x = {"VDD": x0 - SUP_GAP - SUP_W}
+    sup_x["VSS"] = sup_x["VDD"] - SUP_GAP - SUP_W
+    X_LEFT = sup_x["VSS"] - SUP_GAP - 1000   # block left edge: signal port pins
     y = 0
     channels = []                            # per pair: dict(lo, hi, nets:{net:[(x, y, layer)]})
     placed: list[Placed] = []
@@ -603,10 +642,11 @@ def build(d: FilterDesign, k_pairs: int | None = None) -> Block:
             ty = ch["ty"][net]
             blk.trunks[(k, net)] = rect(top, "met3", a, ty - TRUNK_W // 2, b, ty + TRUNK_W // 2)
 
-    # ---- rails
+    # ---- rails: each from its net's left spine to its spine in the column on the right
     for net, lo, hi in rails:
         xr = spine_x[net] + SPINE_W // 2 + 300
-        blk.rails.append((net, rect(top, "met1", X_LEFT, lo, xr, hi)))
+        blk.rails.append((net, rect(top, "met1", sup_x[net], lo, xr, hi)))
+    _supply_spines(top, blk, sup_x, x_sp0)
 
     # ---- MIM array
     mim_ports = {}
@@ -694,8 +734,7 @@ def build(d: FilterDesign, k_pairs: int | None = None) -> Block:
             tb = blk.trunks[(port_ch[pn], pn)]
             box, layer = kdb.Box(tb.left, tb.bottom, tb.left + 1000, tb.top), "met3"
         else:
-            rb = next(b for n, b in blk.rails if n == pn)
-            box, layer = kdb.Box(rb.left, rb.bottom, rb.left + 1000, rb.top), "met1"
+            box, layer = blk.supply_pins[pn], "met4"
         pin(top, layer, box, pn)
         blk.pins[pn] = (layer, box)
 

@@ -25,7 +25,7 @@ test: setup
 
 views: setup
 	filtertune generate $(CONFIG) --out $(OUT)
-	cp $(OUT)/eff1.spice $(OUT)/eff1.lef views/
+	cp $(OUT)/eff1.spice $(OUT)/eff1.lef $(OUT)/eff1.va views/
 
 clean:
 	rm -rf build

@@ -121,7 +121,8 @@ def _op_figures(d: FilterDesign, inst: str, k: str, fixed: tuple | None = None) 
     vcz = "0" if fixed else f"v({inst}.cz)"       # the OTA input's operating point
     return [f"let gm{k} = {gm}", f"let gmraw{k} = {raw}", f"let c{k} = {c}",
             f"let f0pred{k} = gm{k}/(2*pi*c{k})", f"let idd{k} = -i(vdd)", f"let vcz{k} = {vcz}",
-            f"print gm{k} gmraw{k} c{k} f0pred{k} idd{k} vcz{k}", f'set f0v = "$&f0pred{k}"']
+            f"let vib{k} = v(ib)",
+            f"print gm{k} gmraw{k} c{k} f0pred{k} idd{k} vcz{k} vib{k}", f'set f0v = "$&f0pred{k}"']
 
 
 # The AP response's phase at DC in the benches' quantities: the current into the output
@@ -169,7 +170,11 @@ def _ac_measures(q: dict[str, str], k: str, mode: str = "CM") -> list[str]:
         f"meas ac f0lp{k} when lpn=-3.0103 fall=1",
         f"meas ac f0hp{k} when hpn=-3.0103 rise=1",
         f"let track{k} = 100*(f0ap{k}/$f0v - 1)",
-        f"print apflat{k} lpdc{k} hpinf{k} track{k}",
+        # the sign of each output against its input: LP and AP at the lowest frequency, HP at
+        # 10 f0 (the real part: H0's sign, paper Eq. 5-17; the behavioural model's check)
+        f"let lpr = real({q['lp']})", f"let apr = real({q['ap']})", f"let hpr = real({q['hp']})",
+        f"let lpre{k} = lpr[0]", f"let apre{k} = apr[0]", f"meas ac hpre{k} find hpr at=$&hi",
+        f"print apflat{k} lpdc{k} hpinf{k} track{k} lpre{k} apre{k}",
     ]
 
 

@@ -12,7 +12,7 @@ from pathlib import Path
 import yaml
 
 from . import filter as flt
-from . import filter_bench, kit, xschem
+from . import behav, filter_bench, kit, xschem
 from .design import DesignError, FilterDesign
 
 
@@ -20,6 +20,7 @@ def write_views(d: FilterDesign, out: Path) -> None:
     doc = {"filter": d.to_dict()}
     (out / "design.yaml").write_text(yaml.safe_dump(doc, sort_keys=False))
     (out / f"{d.name}.spice").write_text(flt.netlist(d))
+    behav.write(d, out)               # the behavioural model (Verilog-A), same pins as the netlist
     # The full-form benches at tt, ready to run by hand (ngspice -b) or by `filtertune check`.
     filter_bench.write_benches(d, kit.corner("tt"), out / "benches", filter_bench.FULL)
     xschem.write(d, out / "xschem")

@@ -95,6 +95,8 @@ def _kind(where: Path) -> str:
     text = "/".join(parts)
     if any(p.startswith("xc_") or p == "xc" for p in parts):
         return "cross-check"
+    if "behav" in parts[:-1]:
+        return "behavioural model check (AC)"
     if "mc" in parts[:-1]:
         return "Monte Carlo"
     if re.search(r"/(lock|lock_\d+)/", text):
@@ -148,7 +150,7 @@ def load(folder: Path) -> list[dict]:
 
 # kinds of the layout tools' runs; every other record is an ngspice run
 TOOL_KINDS = ("DRC (Magic)", "DRC (KLayout)", "extraction (LVS)", "extraction (RC)",
-              "LVS (netgen)", "LEF (Magic)")
+              "LVS (netgen)", "LEF (Magic)", "Verilog-A compile (OpenVAF)")
 
 
 def work(records: list[dict]) -> dict[str, int]:

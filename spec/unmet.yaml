@@ -584,6 +584,22 @@ open:
   - item: xschem views of the PLL blocks
     kind: view
     why: xschem symbols and schematics are written for the filter section only
+  - item: a behavioural model of the tuning PLL and of its blocks (PFD, charge pump, loop
+      filter, comparator, V-to-I, the VCO of two sections)
+    kind: view
+    why: generate writes a Verilog-A model of the filter section only (<name>.va, behav.py,
+      checked against the section's AC bench at tt by tests/test_behav.py); the loop is handed
+      over as its transistor-level netlist alone
+    issue: 47
+  - item: the section's behavioural model beyond tt small signal - at the sign-off corners,
+      over temperature and supply, after layout, with its distortion, noise and output
+      resistance
+    kind: view
+    why: the model is the hand law at tt, 27 C, 3.3 V (f0 = gm_hand(IB)/(2 pi C), each output's
+      H0 and sign, the supply current, the IB pin's level), checked against the schematic's AC
+      bench at tt only; it has no corner, temperature, supply or post-layout dependence, no
+      THD or amplitude limit, no noise, no output resistance, parasitic poles or offsets
+    issue: 47
   - item: the VCO's open-loop range at every point of the corner sweep, by transient
     kind: check
     why: docs/corners.md gives the slave section's f0 at the bias the V-to-I sets at the ends

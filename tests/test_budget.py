@@ -13,10 +13,12 @@ from filtertune import ngspice, profile
 # cold and with the planted loose reltol at two corners (tests/test_solver_setup.py, eight
 # runs of one point each); the points plus 5 % for the adaptive step counts of another
 # host: every row of every
-# design at every sign-off corner and operating point. A change that adds work raises these in
+# design at every sign-off corner and operating point. Then the behavioural model's check
+# (issue 47, tests/test_behav.py): 16 runs and 3 030 points (fixed AC grids: 15 decks of 202
+# points and one that must not run; about 2 CPU s). A change that adds work raises these in
 # the same commit, with its profile in docs/gate_time.md. (The counts do not see a deck made
 # cheaper per point, as the merged units after layout are: the CPU seconds of the profile do.)
-BUDGET = {"ngspice_runs": 836, "points": 1_471_754}
+BUDGET = {"ngspice_runs": 852, "points": 1_474_784}
 
 
 def _rec(kind="AC", points=10):

@@ -161,8 +161,22 @@ _LAYOUT = "drawing geometry (nm) of the layout generator; DRC signs it off, no s
 _KIT = "a rule or model figure of the process kit (its design rules or its models)"
 _SOLVER = "a simulator or solver setting (steps, tolerances), no limit of a figure"
 _CIRCUIT = "a circuit size or ratio of a generated block, no limit of a figure"
+_MODEL = ("the behavioural model's agreement tolerance with the transistor-level AC bench "
+          "(behav.TOL, its reason beside it); not a limit of a figure")
 # Every other number the package writes, and why it is not a limit of the spec table.
 NOT_LIMITS = {
+    "filtertune/behav.py:KP_BIAS": (8.67e-05, _KIT + " (docs/device_data.md: the bias diode's k')"),
+    "filtertune/behav.py:VGS_1UA": (0.914, _KIT + " (docs/device_data.md: its Vgs at 1 uA/sq)"),
+    "filtertune/behav.py:NUT": (1 / 18.5, _KIT + " (docs/device_data.md: 1/(gm/Id) in weak "
+                                                 "inversion)"),
+    "filtertune/behav.py:IQ_PER_I0": (78 / 75, "the supply current's hand model (Iq/I0)"),
+    "filtertune/behav.py:R_DC": (1e9, "the behavioural model's DC path of an output, not the "
+                                      "block's"),
+    "filtertune/behav.py:G_LEAK": (1e-12, _SOLVER + " (the model's first operating-point "
+                                                    "iteration)"),
+    **{f"filtertune/behav.py:{n}": (v, _MODEL) for n, v in (
+        ("F0_REL", 0.2), ("EDGE_REL", 0.3), ("GAIN_DB", 1.5), ("PHASE_DEG", 15.0),
+        ("IDD_REL", 0.2), ("VIB_V", 0.05), ("LAW_PCT", 1.0))},
     "filtertune/active_r.py:DVT": (0.26, "the active resistor's hand model (threshold shift)"),
     "filtertune/active_r.py:VOV_MIN": (0.08, "the active resistor's smallest overdrive its "
                                              "control is computed for (hand model)"),

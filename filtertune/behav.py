@@ -33,15 +33,15 @@ from . import filter as flt
 from .design import GM_ID, FilterDesign, gm_hand
 from .kit import Corner, KitError
 
-# The IB pin: MB0, UNITS units of sizes.bias_n, diode-connected. I = K vov^2 with
+# The IB pin: MB0, UNITS units of sizes.bias_n, diode-connected. I = (k'/2)(W/L) vov^2 with
 # vov = 2 nUt ln(1 + exp((V - VT)/(2 nUt))): the square law above VT, exponential below.
-# docs/device_data.md (nfet, tt, L = 2): k' = 86.7 uA/V^2, |Vgs| = 0.914 V at 1 uA/sq, so
-# VT = 0.914 - sqrt(2 x 1 uA/86.7 uA/V^2) = 0.762 V; nUt = 1/(gm/Id of the weak-inversion
-# plateau, 18.5 /V).
+# docs/device_data.md (nfet, tt, L = 2): k' = 86.7 uA/V^2 and |Vgs| = 0.914 V at 1 uA/sq, the
+# point the law passes through (VT = 0.792 V); nUt = 1/(gm/Id of the weak-inversion plateau,
+# 18.5 /V).
 KP_BIAS = 86.7e-6
 VGS_1UA = 0.914
-VT_BIAS = VGS_1UA - math.sqrt(2 * 1e-6 / KP_BIAS)
 NUT = 1 / 18.5
+VT_BIAS = VGS_1UA - 2 * NUT * math.log(math.expm1(math.sqrt(2 * 1e-6 / KP_BIAS) / (2 * NUT)))
 # Quiescent current of each class-AB X output against the input diodes' I0 (docs/hand_analysis.md,
 # Supply current: 78 uA at I0 = 75 uA)
 IQ_PER_I0 = 78 / 75
@@ -262,9 +262,11 @@ def ac_points(d: FilterDesign, c: Corner, run_dir: Path, ibs: list[float],
 # Tolerances of the model against the transistor-level AC bench (the deviation of the model's
 # figure from the transistor's), each with its reason; each catches a factor of 2 (f0, gains,
 # supply), a swapped sign and a wrong pin.
+# Figures quoted: `python3 -m filtertune.behav` (sweep_table) at tt.
 # f0 (the AP -90 deg point), relative: the transistor's sits within its f0_tracking limit of
-# gm/(2 pi C) at its operating point (+-10 %, +-15 % TIM and VM) and gm_hand within 5 % of that
-# gm at the checked points (4.8 % at 100 uA, CM, tt). A factor of 2 is +100 % or -50 %.
+# gm/(2 pi C) at its operating point (+-10 %, +-15 % TIM and VM), and gm_hand within 5 % of that
+# gm at the checked points (4.8 % under it at 100 uA, CM). A factor of 2 is +100 % or -50 %.
+# Over the tuning sweep (10 .. 400 uA) the model's f0 is -5.8 .. +19.1 % off the transistor's.
 F0_REL = 0.20
 # the LP and HP -3 dB points, relative: their rows allow +-25 % about gm/(2 pi C) (the HP
 # peaking, the LP path's extra pole); the model's sit at its f0.
@@ -277,12 +279,11 @@ GAIN_DB = 1.5
 # 5 deg of margin. A swapped AP sign reads +90, 180 deg off.
 PHASE_DEG = 15.0
 # supply current, relative: the hand sum of the mirrors' branches against the operating point
-# (-0.7 % at 100 uA, tt; its share per branch moves with IB: -10 % at 10 uA, +17 % at 400 uA on
-# the tuning sweep at tt).
+# (-0.7 % at 100 uA; the branches' shares move with IB: -9.5 % at 10 uA, +15.8 % at 400 uA).
 IDD_REL = 0.20
-# the IB pin's level, V: the square law of one device-table point against the diode at its bias
-# (-17 mV at 100 uA, -31 mV at 40 uA, tt); a reference of half the W/L sits 70 mV higher at
-# 100 uA.
+# the IB pin's level, V: the law through one device-table point against the diode (+14 mV at
+# 100 uA, -0.5 mV at 40 uA, -25 .. +25 mV over 10 .. 400 uA); a reference of half the W/L
+# sits 0.11 V higher at 100 uA.
 VIB_V = 0.05
 # the model's f0 against the hand law it implements (design.f0_hand), %: the Verilog-A and the
 # planner must be one law, to the AC grid's reading.
@@ -339,3 +340,48 @@ def check_model(d: FilterDesign, va: Path, run_dir: Path, tr: dict, c: Corner | 
     except ngspice.SimError as e:           # ModelError too: does not compile
         return [f"{d.name}: {e}"]
     return disagreements(model, tr, f"{d.name}: ")
+
+
+def sweep_table(run_dir: Path, c: Corner | None = None) -> str:
+    """The model against the transistor at corner c (tt) over the short form's tuning sweep
+    (filter_bench.ib_sweep), the default section in every mode and the low instance: one
+    model and one transistor AC deck per design. A table of f0, gains, supply and V(IB), each
+    as model / transistor - 1 (dB for the gains, mV for V(IB)); `*` marks a figure outside
+    TOL (the gate checks the design's bias alone)."""
+    from . import check, design
+    c = c or kit.corner("tt")
+    d0 = FilterDesign()
+    low = design.load(Path(__file__).resolve().parents[1] / "tests" / "cases" / "instance_low.yaml")
+    rows = [f"model against transistor, AC at {c.name} ({filter_bench.SHORT.ac_ppd} points a "
+            "decade); f0, LP and HP edges, supply: model/transistor - 1 (%); gains: dB; AP phase "
+            "at f0: deg; V(IB): mV; * outside behav.TOL",
+            f"{'design':9s} {'IB uA':>7s} {'f0 MHz':>7s} {'f0 %':>6s} {'f0lp %':>7s} "
+            f"{'f0hp %':>7s} {'LP dB':>6s} {'HP dB':>6s} {'ph deg':>6s} {'IDD %':>6s} "
+            f"{'V(IB) mV':>8s}  signs"]
+    for d in [check.mode_design(d0, m) if m != "CM" else d0 for m in ("CM", "TAM", "TIM", "VM")] + [low]:
+        ibs = filter_bench.ib_sweep(d, filter_bench.SHORT)
+        root = Path(run_dir) / "behav" / d.name
+        root.mkdir(parents=True, exist_ok=True)
+        osdi = compile_va(write(d, root))
+        model = ac_points(d, c, root / c.name / "model", ibs, osdi)
+        tr = ac_points(d, c, root / c.name / "transistor", ibs)
+        for m, t in zip(model, tr):
+            bad = {x.split(":")[0] for x in disagreements(m, t)}
+            f = lambda q, v: f"{v:.1f}{'*' if q in bad else ''}"
+            rows.append(
+                f"{d.name:9s} {m['ib_ua']:7.2f} {t['f0ap'] / 1e6:7.3f} "
+                f"{f('f0ap', 100 * (m['f0ap'] / t['f0ap'] - 1)):>6s} "
+                f"{f('f0lp', 100 * (m['f0lp'] / t['f0lp'] - 1)):>7s} "
+                f"{f('f0hp', 100 * (m['f0hp'] / t['f0hp'] - 1)):>7s} "
+                f"{f('lpdc', 20 * math.log10(m['lpdc'] / t['lpdc'])):>6s} "
+                f"{f('hpinf', 20 * math.log10(m['hpinf'] / t['hpinf'])):>6s} "
+                f"{f('phf0', m['phf0'] - t['phf0']):>6s} "
+                f"{f('idd', 100 * (m['idd'] / t['idd'] - 1)):>6s} "
+                f"{f('vib', 1e3 * (m['vib'] - t['vib'])):>8s}  "
+                + ("same" if not bad & set(SIGNS) else "DIFFER"))
+    return "\n".join(rows)
+
+
+if __name__ == "__main__":        # python3 -m filtertune.behav [RUN_DIR]: the sweep table
+    import sys
+    print(sweep_table(Path(sys.argv[1] if len(sys.argv) > 1 else "build/behav")))

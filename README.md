@@ -22,7 +22,8 @@ unmet list, with what was cut and what remains in docs/gate_time.md.
 `make run` was last timed at 11 min 42 s
 for 4fff342 (a fresh venv), before issue 14's corners and the 400-step lock bench (the tt lock transient 11 min of it, two
 gates beside it). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and xschem
-on PATH and the sky130A kit under `$PDK_ROOT` (default
+on PATH (the gate also OpenVAF, `openvaf`, which compiles the behavioural model for its check)
+and the sky130A kit under `$PDK_ROOT` (default
 `/opt/pdk`). `make setup` installs the Python packages with pip (PyYAML, NumPy, matplotlib,
 klayout; pytest and dask[distributed] for the tests). `.ci/run` sets `CI=true`, calls
 `make test` and prints the one list of unmet figures (below) as the last thing, pass or fail.
@@ -51,10 +52,11 @@ The gate's summary ends with a profile (`filtertune/profile.py`): every ngspice,
 netgen and KLayout run records the CPU seconds of its own process (the kernel's count for that
 child, so parallel runs are each counted once) and, for ngspice, the points it computed (data
 rows: time steps, frequency and sweep points), summed per bench kind x design x corner.
-`tests/test_budget.py`, the last test of the gate, holds the gate's work by count: 836 ngspice
+`tests/test_budget.py`, the last test of the gate, holds the gate's work by count: 852 ngspice
 runs and 1 401 670 points (+5 %), the work of bfbe72b (its gate on 8 cores) and the runs added
-after it: the two device mismatch decks (8d89d01) and eight operating points of the VM section
-(2c8ebbe) (a0cdd12: 820 and 1 400 208). docs/gate_time.md gives
+after it: the two device mismatch decks (8d89d01), eight operating points of the VM section
+(2c8ebbe) and the behavioural model's check (16 runs, 3 030 points, issue 47) (a0cdd12: 820 and
+1 400 208). docs/gate_time.md gives
 the profiles of ca21f2b and e1e2b9f (first round), of ec82c2e and 5715838 (second round) and of
 c22d831 and a0cdd12 (third round) side by side, what was changed for the same rows at less
 work, each change held against the full computation, and what was tried and not kept. The
@@ -118,13 +120,15 @@ filtertune robustness [--run build/robustness]                    # lock at each
 filtertune unmet                                                  # the one list of unmet figures
 ```
 
-`generate` writes the SPICE netlist, the full-form benches, xschem symbols and schematics
+`generate` writes the SPICE netlist, the behavioural model (`<name>.va`, Verilog-A: below), the
+full-form benches, xschem symbols and schematics
 (`xschem/`), the GDS (klayout.db, own device drawing) and the LEF (Magic) into a temporary folder
 and moves it into place only when every view is complete. A view it cannot write is named in a
 note in the folder (`NO_LAYOUT.txt`: a device the layout generator cannot draw;
 `pll/NOT_GENERATED.txt`: no tuning PLL, which takes CM sections only, for a TAM, TIM or VM
 section) and on stderr, and generate exits 1. `views/` holds the default design's
-netlist and LEF (`make views` refreshes them; a test fails when they are stale).
+netlist, LEF and behavioural model (`make views` refreshes them; a test fails when they are
+stale).
 
 `check` runs every (corner, mode) bench, the PLL and the Monte Carlo in parallel processes, one ngspice
 each (the model library loads once per deck; a sweep or Monte Carlo loops inside one deck; a
@@ -170,6 +174,78 @@ benches; 2.5 % at 100 kHz for the slave's f0, which moved the slave error at tt 
 harmonic mean (the pair's small-signal current with the tail an AC open); the lock criterion
 fails on a slip after lock.
 
+## Behavioural model
+
+`filtertune generate` writes `<name>.va` beside the netlist: a Verilog-A model of the section
+(`filtertune/behav.py`, one module per design, named as the design, in every mode), whose pins
+are the section's `.subckt` line in its order and the LEF's pins (`views/eff1.va` beside
+`views/eff1.spice` and `views/eff1.lef`). Inside is the one topology of the paper's sections 2.1
+and 2.2 ("Minimum Component Truly Mixed Mode First Order Universal Filter Employing EXCCTA")
+with the ideal gains of its section 3: X follows Y, ZP+ sinks I_XP from the capacitor, O+ feeds
+gm V(ZP+) back into XP, O- makes I_XN, and HP, LP and AP carry the currents of Eq. 5-7; TAM and
+VM add R1 from XP to VCM (the input at Y), TIM and VM R2 from each output to VCM, each following
+its control pins by the active resistor's hand model at tt (`active_r.HAND`). So
+f0 = gm(IB)/(2 pi C) (Eq. 11) in every mode, and each output's gain and sign (H0) come out of
+the topology as the transistor level's do (the current into the pin; the voltage against VCM):
+
+| mode | H0 | LP at DC | HP above f0 | AP at DC (above f0: the opposite) |
+|---|---|---|---|---|
+| CM | 1 | -1 | -1 | +1 |
+| TAM | 1/R1 | +1/R1 | +1/R1 | -1/R1 |
+| TIM | R2 | +R2 | +R2 | -R2 |
+| VM | R2/R1 | -R2/R1 | -R2/R1 | +R2/R1 |
+
+Each mode's three responses are CM's (Eq. 5-7) times one factor: -1/R1 where the input is a
+voltage at Y (TAM, VM), -R2 where the outputs are read across R2 (TIM, VM); the transistor level
+agrees (the signs below). The paper's LP of the other modes (Eq. 9, 13, 16) does not follow that
+rule against its HP and AP, and TIM and VM read their outputs with the opposite sign to Eq.
+12-17 (`filter_bench.DC_PHASE`).
+gm(IB) is the hand model `design.gm_hand` read at the current the IB pin sinks: the law the
+planner (`--f0`) and the spec table's hand values use, not fitted to the benches the model is
+checked against, so the check also holds the planner's law. The supply current is the hand sum
+of the mirrors' branches (docs/hand_analysis.md, Supply current: 13.83 IB at the default mirrors,
+IB itself entering at its pin). Pin levels: IN sits at VCM in CM and TIM (a current input) and is
+a gate in TAM and VM; the IB pin is the bias diode (1.02 V at 100 uA); current outputs (CM, TAM)
+must be held near VCM by their load (the model gives each 1 GOhm to VCM as a DC path, not the
+block's output resistance); voltage outputs (TIM, VM) sit at VCM through R2; VC1N/VC1P/VC2N/VC2P
+are gates, at the levels `filter_bench.controls` gives. To use it in ngspice: `openvaf
+eff1.va`, then `pre_osdi eff1.osdi` in the .control block (it loads before the netlist is
+read), `.model eff1_behav eff1` and an `N` instance with the pins in order (`behav.bench_dut`
+writes this subckt).
+
+`tests/test_behav.py` (in the gate) runs filter_bench's AC deck at tt on the model and on the
+transistor-level schematic: the default section in CM, TAM, TIM and VM at its bias (100 uA,
+10 pF) and `tests/cases/instance_low.yaml` (40 uA, 15 pF) for the f0(IB, C) law at a second bias
+and capacitor. Tolerances (`behav.TOL`, each with its reason there): f0 (AP -90 deg) 20 %, the LP
+and HP -3 dB points 30 %, LP and HP gains 1.5 dB, the AP phase at the predicted f0 15 deg, the
+supply current 20 %, V(IB) 50 mV, each output's sign the same, and the model's own f0 within
+1 % of `design.f0_hand`. A factor of 2 in f0 or a gain, a swapped sign and a wrong pin each fail
+it: planted as edits of a copy of the default model (below). A model that does not compile, an
+.osdi ngspice cannot load, a figure that is not measured: each fails. Its cost: 16 ngspice runs,
+3 030 AC points (about 2 CPU s) and 12 OpenVAF compiles.
+
+Model against transistor at the design's bias, tt (`python3 -m filtertune.behav` on the tree of
+9a23182, whose rows at these biases are the gate's; the gate's own decks gave the same):
+
+| design | f0 model / transistor (MHz) | LP gain | HP gain | AP phase at f0 (deg) | supply (mA) | V(IB) (V) | LP, HP, AP sign |
+|---|---|---|---|---|---|---|---|
+| eff1 (CM) | 10.935 / 10.926 (+0.1 %) | -0.06 dB | -0.53 dB | -90.0 / -93.0 | 1.483 / 1.494 | 1.020 / 1.006 | -, -, + both |
+| eff1_tam | 10.935 / 10.816 (+1.1 %) | +0.27 dB | +0.16 dB | -90.0 / -90.9 | 1.483 / 1.493 | 1.020 / 1.006 | +, +, - both |
+| eff1_tim | 10.935 / 10.620 (+3.0 %) | +0.11 dB | -0.36 dB | -90.0 / -94.8 | 1.483 / 1.494 | 1.020 / 1.006 | +, +, - both |
+| eff1_vm | 10.935 / 10.509 (+4.1 %) | +0.40 dB | +0.49 dB | -90.0 / -92.7 | 1.483 / 1.493 | 1.020 / 1.006 | -, -, + both |
+| eff1_low (CM, 40 uA, 15 pF) | 3.594 / 3.723 (-3.5 %) | -0.14 dB | -0.42 dB | -90.0 / -91.4 | 0.593 / 0.619 | 0.914 / 0.914 | -, -, + both |
+
+Over the tuning sweep (10 .. 400 uA, the same command) the model's f0 is -5.8 .. +19.1 % off
+the transistor's (+11.0 % CM, +19.1 % TIM at 400 uA, where the mirror poles pull the section's
+f0 under gm/(2 pi C), in TIM with R2 against the AP node's capacitance), the supply -9.5 ..
++15.8 %, V(IB) -25 .. +25 mV, the signs the same everywhere; a gain or an edge leaves its tolerance only where the transistor section fails its
+own row (TAM and VM HP -2.0 dB at 10 uA, TAM, TIM and VM LP -2.1 .. -3.8 dB at 400 uA, the TAM
+HP -3 dB point +45 and +132 % off gm/(2 pi C) at 236 and 400 uA). What it leaves out: the
+corners, temperature and supply (it is the tt, 27 C, 3.3 V law), the layout's parasitics, THD and
+the signal amplitude, noise, output resistance, the loop's parasitic poles (the model's LP -3 dB
+point sits 6.6 .. 11.1 % under the transistor's in CM), offsets and mismatch; and the tuning PLL
+has no behavioural model. Both are items of the unmet list.
+
 ## Sign-off instances
 
 The gate signs off the default section (IB 100 uA, 10 pF), the two instances that differ from
@@ -190,6 +266,7 @@ for an instance by `design.limit_scales`, with the engineering reason beside eac
 | `filtertune/filter.py` | the single-EXCCTA first-order universal filter (paper Fig. 2) |
 | `filtertune/active_r.py` | the MOS active resistor R1/R2 of the TAM/TIM/VM modes and its hand model |
 | `filtertune/filter_bench.py` | its ngspice benches: AC/f0/tracking/tuning, second-order AP, THD, all modes |
+| `filtertune/behav.py` | its behavioural model (Verilog-A, every mode) and the model's check against the AC bench |
 | `filtertune/mc.py` | master-slave mismatch Monte Carlo and the bias splitter |
 | `filtertune/pll/` | PLL: blocks (PFD, charge pump, loop filter, comparator, V-to-I), quadrature VCO of two generated sections, top level, lock/slave/supply benches (docs/pll_design.md) |
 | `filtertune/layout/`, `signoff.py` | own device drawing (klayout.db) and the DRC/LVS/extraction runners |
@@ -243,6 +320,8 @@ does not apply or a test that does not run fails it.
 | a corner field edited in a copy of the spec against the decks written; a deck without its corner.lib or with it cut short | `tests/test_corners.py` | deck-to-spec comparison | |
 | a failing row left out of the unmet list, a listed row that passes | `tests/test_unmet.py` | unmet-list comparison | |
 | tools off PATH, tests deselected, under CI=true | `tests/test_gate.py` | the gate fails (error, never a skip) | |
+| the behavioural model's OTA gm at twice the hand law (f0 twice), its LP output at twice I_XN, its AP output's sign swapped, HP and LP swapped in its port list: each an edit of a copy of the default model (`tests/faults/behav_*.edit`) | `tests/test_behav.py` | the model against the transistor-level AC bench (`behav.check_model`): f0 and the model's own law; the LP gain; the AP sign and its phase at f0; the swapped pins leave LP's -3 dB point unmeasurable, a bench failure naming it | |
+| each tolerance of the model's check 0.1 % past it on each side, alone; an output's sign flipped or zero; a figure missing or not finite; a model that does not compile, an .osdi ngspice cannot load, OpenVAF off PATH | `tests/test_behav.py` | `behav.disagreements`, `behav.compile_va`, the bench | |
 | OTA input pair at half width | `tests/test_filter_benches.py` (`tests/cases/fault_ota_half.yaml`) | spec row `f0_max` at fs_125_3v6_ch_rn (the good section passes there; no other row fails that the good section passes) | row limit |
 | TAM layout with the deep n-well omitted (NMOS body shorted to the substrate) | `tests/test_modes_layout.py` | netgen LVS (DRC clean on both decks) | LVS verdict forced clean |
 | a body the generator cannot draw (neither row supply nor source) | `tests/test_design.py` | `Unsupported`: generate writes no GDS (NO_LAYOUT.txt) and exits 1, signoff exits 2 | |

@@ -45,6 +45,18 @@ a faster day, a factor of 1.84; the speed has moved by up to 1.9 between days) i
 54 to 57 minutes (scaled, not run): within the project's 60, with little room. That stays an
 item of the unmet list until a gate on such a day shows it.
 
+## Work added since: the behavioural model's check (issue 47)
+
+`tests/test_behav.py` runs filter_bench's AC deck at tt on the behavioural model and on the
+schematic of five designs (the default section in its four modes, the low instance), the model
+decks of four planted faults, the unedited model once more through the faults' path, and one
+deck that must not run: 16 ngspice runs, 3 030 points (15 decks of one operating point and 201
+AC points; the sixteenth stops at loading its model), 2 CPU s; and 12 OpenVAF compiles, 1 .. 2
+CPU s, a tool kind of the profile that `profile.work` does not count as simulations. The file
+alone on one core (`taskset -c 7 python3 -m pytest tests/test_behav.py`, tree of 9a23182):
+10 s. tests/test_budget.py holds 852 runs and 1 474 784 points (the AC grids are fixed: the
+3 030 points are added without the 5 % of the adaptive steps). Not run: the whole gate with it.
+
 ## Third round: the planted readings out, the damages in (c22d831 -> a0cdd12)
 
 Issues 24, 25, 29 and 37 changed the gate's work both ways. Out: the two points of every tt

@@ -139,7 +139,9 @@ block reads, and the Monte Carlo's samples and the extracted sections start thei
 points from the nominal or the schematic's one; after layout the THD and cascade benches of
 the CM, TIM and VM sections run on the extracted netlist with each device's units merged,
 `signoff_flow.merge_units`, not exact: THD within 1.6 % of the full extraction's, the cascade's
-phase within 0.4 deg in the gate of f021fba against ec82c2e's, docs/gate_time.md), prints
+phase within 0.4 deg in the gate of f021fba against ec82c2e's, docs/gate_time.md, with the
+supplies lumped; with their wiring, eff1 at tt on the layout of 1014c5c: THD 0.1160 % merged
+against 0.1154 % unmerged, the cascade's phase 0.09 deg apart), prints
 progress and one table, writes `results.json` (per row: parameter, corner, value, unit, min, max, hand value, the
 row's description, status) and `figures.json`, and exits 1 when any measured figure fails its limit or its
 cross-check disagrees, 3 when every measured row passes but a row was not measured (pending, or
@@ -256,6 +258,21 @@ limits are written for the default section; rows marked `scales_with: f0` (tunin
 10 pF / C) or `scales_with: ib` (supply current and THD amplitude, times IB / 100 uA) are scaled
 for an instance by `design.limit_scales`, with the engineering reason beside each row.
 
+Every post-layout figure is of the layout as drawn, its supply wiring included. Magic extracts
+every net with its wire resistance, VDD and VSS too (`signoff.extract_rc`), and
+`signoff_flow.reduce_supply` keeps each device terminal on a supply as a node of its own,
+eliminates the wire nodes between them (exact at DC) and moves the supply nodes' capacitors to
+the pins; a netlist whose supplies carry no wiring, or with a device terminal cut from it, is
+refused. Until 1014c5c the supplies were lumped, and on the layout of then (each rail fed from
+its far end through a 0.4 um spine) their wiring moved the default section's f0 by -4.4 % and its
+THD at 10 uA from 0.085 to 0.65 % at tt, unseen by any figure. The layout now feeds every rail
+from both ends, by a left spine per supply that carries its pin, and straps it with met2: there
+the wiring moves f0 by +0.05 % and THD from 0.085 to 0.116 % (docs/hand_analysis.md, "Supply
+wiring", with the run). `tests/test_supply_wiring.py` runs the case c-01-supply-rails (its text
+in `tests/fixtures/`): Magic's own full extraction of the signed-off default layout, in the
+case's script, unreduced, in the CM AC bench at tt, against the sign-off's post-layout figures
+(f0 1 %, supply current 0.5 %, gains and flatness 0.2 dB, each row's verdict the same).
+
 ## Layout of the code
 
 | module | what |
@@ -308,6 +325,8 @@ does not apply or a test that does not run fails it.
 | W of MZPPP one grid step past netgen's tolerance, narrower and wider (one step inside passes whole), and L of MCP likewise, in a copy of each of the six designs' schematics | `tests/test_damages.py` (`test_planted_w_just_past`, `test_planted_l_just_past`) | netgen property tolerance (LVS alone) | property errors ignored |
 | HP and LP swapped in the .subckt line of a copy of each design's schematic (`tests/faults/subckt_port_swap.edit`) | `tests/test_damages.py` (`test_planted_subckt_port_swap`) | LVS port order, `signoff.port_order` (netgen alone matches it) | |
 | the diode MCP dropped from a copy of the layout's device source (`block.flat_netlist`) | `tests/test_block_signoff.py` | LVS against the netlist the benches simulate (against the flattened list it passes) | |
+| the supplies' wiring lumped in a copy of the case c-01's full extraction (VDD alone, VSS alone, both), one VSS terminal's wire resistors removed | `tests/test_supply_wiring.py` | `signoff_flow.reduce_supply`: refused, naming the net (no post-layout figure without the supply wiring) | |
+| a post-layout figure 0.1 % of its tolerance past the case c-01's full extraction, on each side (f0, supply current, gains, flatness) | `tests/test_supply_wiring.py` | the case's comparison | |
 | internal-net labels deleted (Magic then drops the nets' lumped capacitance) | `tests/test_block_signoff.py` | gate `cz_cap`: capacitor node carries >= 100 fF after R+C extraction (49 fF unlabelled, 160 fF labelled, on the layout of ceffe11) | limit set to 0 |
 | two pin labels swapped on a copy of the layout, one pair alone: HP and LP, IN and VCM, AP and IB, VDD and VSS | `tests/test_block_signoff.py` | netgen LVS (pin matching, naming the two pins; the copy DRC-clean) | LVS verdict forced clean |
 | met2 bars 0.135 um apart in a test cell (one grid step under m2.2; 0.14 passes) | `tests/test_layout_devices.py` | gates `drc_magic`, `drc_klayout` (one violation each) | each gate forced to pass |

@@ -187,6 +187,58 @@ purpose. With met4 strips at 8 um pitch 53 fF per tile remained (the layout of e
 contacted by one via3 column under a 1 um met4 spine on its edge, 13 fF (6.0 fF to the bottom
 plate, 7.4 fF to the substrate, be216c8). What remains is counted, on the conservative side.
 
+## Supply wiring
+
+A mirror copies its reference only as well as their sources sit at one potential: at 0.2 V of
+overdrive (gm/Id = 10 /V) 1 mV between the two sources moves the copy by 1 %. The section's
+1.5 mA comes in at one VDD pin and leaves at one VSS pin, so the wiring between the pins and
+the devices is part of every mirror.
+
+On the layout of 9c9954d each rail was fed from its right end only, through a 0.4 um met2 spine
+per supply, and the pins sat at the left end of the first rails, 123 um of 1 um met1 from the
+spine: 15 ohm of rail and 41 ohm of spine by hand (0.125 ohm/sq, the kit's Magic tech file), about
+60 ohm from the VDD pin to the top row pair. The post-layout netlists left the supplies' wiring
+out (`extresist ignore VDD`, `VSS`), so no figure held it. Extracted with it (the case
+c-01-supply-rails; tests/test_supply_wiring.py runs it on today's layout), at tt the OTA's load
+sources sat 52 mV under the VDD pin and the VSS terminals up to 32 mV over it; the AP output
+carried 34 uA of offset current, and:
+
+| figure, eff1 | tt, supplies lumped | tt, wired | sf_m40_3v0_cl_rn (hrhc), lumped | same, wired |
+|---|---|---|---|---|
+| AP f0 (MHz) | 10.489 | 10.022 | 14.017 | 13.010 |
+| f0_tracking (%) | -8.65 | -12.72 | -12.83 | -19.09 |
+| idd_filter (mA) | 1.493 | 1.380 | 1.275 | 1.154 |
+| LP / HP gain, AP flatness (dB) | 0.054 / 0.581 / 1.30 | 0.140 / 0.418 / 0.97 | -0.012 / 0.669 / 1.69 | 0.198 / 0.452 / 1.16 |
+| THD at 10 uA (%), amplitude at 1 % (uA) | 0.085, 43.4 | 0.647, 15.3 | | |
+
+Since 1014c5c every rail is fed from both ends: by a left spine per supply (met2 and met4, 3 um
+each, joined to each rail of its net by via arrays; the pin is a met4 box on it at the middle
+rail) and by its spine on the right, and a met2 strap doubles each rail over its length. By
+hand: the left spine 0.0114 ohm/um (0.125/3 and 0.047/3 ohm/um in parallel), about 1 ohm from
+the pin to the farthest rail; each rail 0.0625 ohm/um, fed at both ends. Measured on that layout
+at tt, wired: VDD terminals 3.2955 .. 3.2995 V, VSS terminals 0.9 .. 9.5 mV (the 9.5 mV one is
+the 0.42 um VCN diode's; the others 0.9 .. 5.4 mV); the devices on one mirror gate net (IB,
+PREF, TXP, BTXP, TRXP, D1, D2 ...) sit at most 2.0 mV apart. With only the left spines and no
+straps the wiring moved f0 by -0.17 % and the supply current by -1.5 % at tt. With both:
+
+| figure, eff1 | tt, supplies lumped | tt, wired | sf_m40_3v0_cl_rn (hrhc), lumped | same, wired |
+|---|---|---|---|---|
+| AP f0 (MHz) | 10.488 | 10.493 | 14.015 | 14.009 |
+| f0_tracking (%) | -8.66 | -8.62 | -12.84 | -12.88 |
+| idd_filter (mA) | 1.493 | 1.472 | 1.275 | 1.253 |
+| LP / HP gain, AP flatness (dB) | 0.054 / 0.583 / 1.30 | 0.014 / 0.479 / 1.13 | -0.012 / 0.672 / 1.69 | -0.061 / 0.516 / 1.45 |
+| THD at 10 uA (%), amplitude at 1 % (uA) | 0.085, 43.3 | 0.116, 42.3 | 0.105, 41.6 | 0.159, 39.4 |
+
+How these were run: the GDS of each layout (block.build), Magic's R+C extraction as
+`signoff.extract_rc` (wired) and the same with `extresist ignore VDD` and `VSS` (lumped), then
+the short CM benches at the design's bias (`filter_bench.measure`, no bias sweep, THD on the
+merged units as the sign-off's) with the schematic's gm and C for the prediction; one run each,
+on the trees of 9c9954d and 1014c5c. The post-layout netlists of the sign-off carry the wiring
+since 1014c5c; `signoff_flow.reduce_supply` keeps every device terminal on a supply as a node
+of its own and eliminates the wire nodes between them (exact at DC), which took the tt AC
+bench with its bias sweep from 38 s unreduced to 11 s (5.1 s with the supplies lumped) and the
+THD and cascade benches from 47 s to 8.0 s (5.5 s), every figure the same to five digits.
+
 ## AP flatness
 
 |AP| at low frequency is the LP path gain, at high frequency the HP path gain; with cascoded

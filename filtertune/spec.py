@@ -15,6 +15,10 @@ DATASHEET = Path(__file__).resolve().parents[1] / "spec" / "datasheet.yaml"
 
 
 SECTIONS = ("parameters", "gates", "blocks")       # the entries that carry limits
+# the `status:` a row of each section may carry: a parameter whose block does not exist yet is
+# pending (judge reports it so, never a pass); a block row whose block was replaced by one
+# without its quantity is not measured (passes refuses it; spec/unmet.yaml names it)
+STATUSES = {"parameters": ("pending",), "gates": (), "blocks": ("not measured",)}
 
 
 @lru_cache(maxsize=None)
@@ -30,6 +34,9 @@ def load(path: Path = DATASHEET) -> dict:
         for name, p in data[sec].items():
             if _limit(p, "minimum") is None and _limit(p, "maximum") is None:
                 raise ValueError(f"{path}: {sec}.{name} has no limit")
+            if "status" in p and p["status"] not in STATUSES[sec]:
+                raise ValueError(f"{path}: {sec}.{name}: status {p['status']!r} is not one of "
+                                 f"{list(STATUSES[sec])}")
     return data
 
 
@@ -83,7 +90,12 @@ def condition(name: str, key: str, sheet: dict | None = None) -> float:
 
 def passes(section: str, name: str, value: float, sheet: dict | None = None) -> bool:
     """A gate (`gates`) or block acceptance limit (`blocks`) held against a measured value in
-    the entry's unit; unknown names raise KeyError."""
+    the entry's unit; unknown names raise KeyError, a row marked not measured ValueError (its
+    block is not there: a value for it measured something else)."""
+    p = (sheet or load())[section][name]
+    if p.get("status") == "not measured":
+        raise ValueError(f"{section}.{name} is marked not measured (its block was replaced; "
+                         f"spec/unmet.yaml): no figure is judged against it")
     return within(float(value), *limits(section, name, sheet))
 
 

@@ -1,6 +1,8 @@
 """The one list of unmet figures (spec/unmet.yaml): every spec row that fails in the landing
-gate's run, and every block, view, size, mode, corner, check or fault of the project's scope not built
-yet. `filtertune unmet` prints it; the gate prints it in full as the last thing of every run.
+gate's run (a `parameters` row, or a `blocks` row the loop's block benches miss), and every
+block, view, size, mode, corner, check or fault of the project's scope not built yet, with the
+spec table's rows it leaves not measured. `filtertune unmet` prints it; the gate prints it in
+full as the last thing of every run.
 
 Each failing row names its cause, and each cause records what was tried against it: each
 attempt with its figure and the run that made it. No release while the list holds a row
@@ -20,6 +22,9 @@ from . import spec
 
 UNMET = Path(__file__).resolve().parents[1] / "spec" / "unmet.yaml"
 STAGES = ("schematic", "post-layout")
+# the table's sections a failing row may name: a spec row (`parameters`, of the check and the
+# sign-offs) or a block acceptance limit (`blocks`, of the loop's block benches)
+ROW_SECTIONS = ("parameters", "blocks")
 KINDS = ("block", "view", "size", "mode", "variant", "corner", "operating point", "check",
          "fault")
 ATTEMPTS_FOR_RELEASE = 3        # the project's rule: analysis and three recorded attempts
@@ -28,7 +33,8 @@ LIST_RUN = "the gate run the list quotes"
 
 @dataclass(frozen=True)
 class SpecRow:
-    """A spec row that fails: parameter at a corner, of a design, schematic or post-layout."""
+    """A spec row that fails: parameter at a corner, of a design, schematic or post-layout;
+    `section: blocks` for a block acceptance limit (the default design's loop, schematic)."""
     parameter: str
     corner: str
     design: str
@@ -37,6 +43,7 @@ class SpecRow:
     cause: str
     best: float | None = None       # a better figure of this row from another run, if any
     best_run: str | None = None
+    section: str = "parameters"
 
     @property
     def key(self) -> tuple[str, str, str, str]:
@@ -68,6 +75,7 @@ class Open:
     kind: str
     why: str
     issue: int | None = None
+    rows: tuple[str, ...] = ()      # rows of the table it leaves not measured (their status)
 
 
 def _text(v) -> bool:
@@ -111,8 +119,12 @@ def read(path: Path) -> tuple[tuple[SpecRow, ...], tuple[Open, ...], dict[str, C
             raise ValueError(f"{path}: cause {c.id} written twice")
         causes[c.id] = c
     rows = tuple(SpecRow(**r) for r in data["spec"])
-    items = tuple(Open(**o) for o in data["open"])
+    items = tuple(Open(**{**o, "rows": tuple(o.get("rows") or ())}) for o in data["open"])
+    sheet = spec.load()
     for r in rows:
+        if r.section not in ROW_SECTIONS:
+            raise ValueError(f"{path}: {r.parameter} at {r.corner}: section {r.section!r} is not "
+                             f"one of {', '.join(ROW_SECTIONS)}")
         if r.stage not in STAGES:
             raise ValueError(f"{path}: {r.parameter} at {r.corner}: stage {r.stage!r} is not "
                              f"one of {', '.join(STAGES)}")
@@ -122,13 +134,27 @@ def read(path: Path) -> tuple[tuple[SpecRow, ...], tuple[Open, ...], dict[str, C
         if (r.best is None) != (r.best_run is None):
             raise ValueError(f"{path}: {r.parameter} at {r.corner}: a best figure goes with "
                              f"the run that made it")
-        spec.judge(r.parameter, r.corner, {})        # an unknown parameter raises KeyError
+        if r.section == "parameters":
+            spec.judge(r.parameter, r.corner, {})    # an unknown parameter raises KeyError
+            continue
+        p = sheet["blocks"][r.parameter]             # an unknown block row raises KeyError
+        if p.get("status"):
+            raise ValueError(f"{path}: blocks.{r.parameter} is {p['status']}: no figure of it "
+                             f"fails (an open item names it)")
+        if r.stage != "schematic" or r.design != sheet["name"] or "@" in r.corner:
+            raise ValueError(f"{path}: blocks.{r.parameter} at {r.corner}: a block row is the "
+                             f"default design's ({sheet['name']}), schematic, at a corner")
     unused = set(causes) - {r.cause for r in rows}
     if unused:
         raise ValueError(f"{path}: causes no row names: {', '.join(sorted(unused))}")
     for o in items:
         if o.kind not in KINDS:
             raise ValueError(f"{path}: {o.item!r}: kind {o.kind!r} is not one of {', '.join(KINDS)}")
+        for name in o.rows:
+            found = [sec for sec in spec.SECTIONS if name in sheet[sec]]
+            if not found or not sheet[found[0]][name].get("status"):
+                raise ValueError(f"{path}: {o.item!r} names {name!r}, not a row of the table "
+                                 f"marked pending or not measured")
     return rows, items, causes
 
 
@@ -166,9 +192,9 @@ def release_blockers(path: Path = UNMET) -> list[str]:
     return out + [f"open: {o.item}" for o in items]
 
 
-def _limits(parameter: str) -> str:
-    p = spec.load()["parameters"][parameter]
-    lo, hi = spec.limits("parameters", parameter)
+def _limits(parameter: str, section: str = "parameters") -> str:
+    p = spec.load()[section][parameter]
+    lo, hi = spec.limits(section, parameter)
     f = lambda v: "" if v is None else f"{v:g}"
     k = " (x instance scale)" if "scales_with" in p else ""
     return f"{f(lo)} .. {f(hi)} {p['unit']}{k}"
@@ -214,7 +240,7 @@ def text(path: Path = UNMET) -> str:
         for r in rows:
             best = r.measured if r.best is None else r.best
             out.append(f"{r.design:10s} {r.stage:11s} {r.parameter:16s} {r.corner:{w}s} "
-                       f"{_num(r.measured):>9s} {_num(best):>9s}  {_limits(r.parameter)}; "
+                       f"{_num(r.measured):>9s} {_num(best):>9s}  {_limits(r.parameter, r.section)}; "
                        f"{r.cause}")
             if r.best_run:
                 out.append(_wrap(f"best figure from: {r.best_run}", 11))
@@ -230,6 +256,8 @@ def text(path: Path = UNMET) -> str:
             head = f"{n:2d}. [{o.kind}] {o.item}" + (f" (issue {o.issue})" if o.issue else "")
             out.append(_wrap(head, 4)[4:])
             out.append(_wrap("why: " + o.why, 4))
+            if o.rows:
+                out.append(_wrap("rows not measured: " + ", ".join(o.rows), 4))
     if not rows and not items:
         out.append("(empty: everything of the scope is built and met)")
     return "\n".join(out)

@@ -4,12 +4,21 @@
 #   figure: the name of the measured figure the bench returns
 #   hand:   the hand-analysis value (docs/hand_analysis.md, section named in `derivation`)
 #   requirement: the figure the project's scope asks for, where it names one
-# Rows whose block does not exist yet carry `status: pending`.
+# Rows whose block does not exist yet carry `status: pending`; a block row whose block was
+# replaced by one that does not have its quantity carries `status: not measured` and stays, with
+# its limits, named in an open item of spec/unmet.yaml (spec.passes refuses to judge it).
 # conditions: what a row is measured at, where the bench reads it from the table.
 # bias: the operating points (below) a row is held at; without it, those marked default.
 # Mode rows (gains, LP/HP f0, TAM/TIM/VM tracking and flatness, VM THD, TAM second-order AP)
 # added by issue 3; the milestone-1 rows keep their limits.
-# FIXED after milestone 1 (issue 2). A limit changes only with a `reason:` written beside it.
+# FIXED after milestone 1 (issue 2): a limit never changes, is never eased and never dropped
+# once written; a row is never removed. A `reason:` beside a row says why its limit, or the way
+# it is read, is what it is; it never licenses a change of the limit. A new quantity, or a new
+# limit on a quantity, is a new row under a new name; a row whose block misses its limit is a
+# failing row of spec/unmet.yaml. Each limit as first fixed, and what decides what it applies
+# to (unit, scale, figure, conditions, bias, scales_with, status, the default conditions, the
+# operating points, the sign-off corners), is recorded in spec/fixed_limits.yaml, read from the
+# table's git history; tests/test_fixed_limits.py fails on any difference (issue 48).
 name: eff1
 description: Tunable single-EXCCTA first-order universal filter (LP, HP, AP) with master-slave PLL tuning
 PDK: sky130A
@@ -573,10 +582,27 @@ blocks:
     unit: input periods
     spec: {maximum: {value: 0.25, fail: true}}
   # The V-to-I on a constant-gm reference (issue 16, blocks.v2i): its output runs between a
-  # floor and a clamp, both multiples of the reference's unit current. The rows of the linear
-  # V-to-I it replaced (control voltage at 10 uA and at 400 uA, copy error between its two
-  # outputs, compliance of the 400 uA copy) name currents and outputs the new block does not
-  # have: it never sinks 10 uA or 400 uA, and it has one output. Its rows:
+  # floor and a clamp, both multiples of the reference's unit current; it replaced the linear
+  # V-to-I at 6320d9e. The linear one's rows keep their limits (fixed at 705ffd1): v2i_vc_10u,
+  # v2i_vc_headroom and v2i_copy_error name currents and outputs the new block does not have
+  # (it never sinks 10 uA or 400 uA, and it has one output), so they are not measured (an open
+  # item of spec/unmet.yaml); v2i_compliance is the same quantity on the new block, read at the
+  # top of the loop's control range, and holds its 1 V (6320d9e had eased it to 1.5 V: issue 48).
+  v2i_vc_10u:
+    display: V-to-I, control voltage at 10 uA
+    unit: V
+    spec: {minimum: {value: 0.5, fail: true}}
+    status: not measured
+  v2i_vc_headroom:
+    display: V-to-I, VDD minus the control voltage at 400 uA
+    unit: V
+    spec: {minimum: {value: 0.4, fail: true}}
+    status: not measured
+  v2i_copy_error:
+    display: V-to-I, largest copy error between outputs over 10 .. 400 uA
+    unit: '%'
+    spec: {maximum: {value: 1, fail: true}}
+    status: not measured
   v2i_floor:
     display: V-to-I, output at VC = 0 (the floor)
     description: the sections' bias when the loop filter is empty; at least the bottom of the
@@ -593,12 +619,11 @@ blocks:
     description: the control window starts inside the charge pump's usable range (cp_range_margin)
     unit: V
     spec: {minimum: {value: 0.8, fail: true}}
-  v2i_vc_headroom:
+  v2i_vc_high_headroom:
     display: V-to-I, VDD minus the control voltage at 90 % of the span
     description: the control window ends inside the charge pump's usable range (cp_range_margin)
-    # reason (issue 16): was VDD minus the control voltage at 400 uA, minimum 0.4 V, for the
-    # linear V-to-I; the new block clamps below 400 uA, and the window's end is held to the
-    # charge pump's range (0.8 V from either rail), stricter than 0.4 V
+    # reason (issue 16): the window's end held to the charge pump's range (0.8 V from either
+    # rail); written at 6320d9e under v2i_vc_headroom's name, a row of its own since issue 48
     unit: V
     spec: {minimum: {value: 0.8, fail: true}}
   v2i_supply:
@@ -607,13 +632,15 @@ blocks:
     unit: '%'
     spec: {maximum: {value: 5, fail: true}}
   v2i_compliance:
-    display: V-to-I, output voltage at which the current at VC = VDD - 0.8 V falls 2 %
-    description: below the voltage the splitter's PMOS diode holds the output at (VDD less its
-      source-gate voltage, 1.7 V or more at the 3.0 V corners)
-    # reason (issue 16): was the compliance of the linear V-to-I's 400 uA copy (maximum 1 V); the
-    # new block's output is the drain of its pair, which follows VC at the top of the range
+    display: V-to-I, output voltage at which the output current at the top of the loop's
+      control range falls 2 %
+    description: the lowest voltage of the output that still sinks 98 % of its current at the top
+      of its range, OUT swept down from VDD; read on the linear V-to-I's 400 uA copy until
+      6320d9e, on the constant-gm block at VC = VDD - cp_range_margin since (its output is the
+      drain of its pair, which follows VC there); the splitter's PMOS diode holds the output at
+      VDD less its source-gate voltage, 1.7 V or more at the 3.0 V corners
     unit: V
-    spec: {maximum: {value: 1.5, fail: true}}
+    spec: {maximum: {value: 1, fail: true}}
   lf_r_error:
     display: Loop filter, R against the design value
     unit: '%'

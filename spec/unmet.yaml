@@ -5,9 +5,12 @@
 #       the run's failing rows and fails unless they equal these: no failure outside the list,
 #       no row here that passes. `measured` is the figure of the last gate run, in the row's unit;
 #       `cause` names the cause below; `best` and `best_run`, when written, a better figure of
-#       the row from another run.
+#       the row from another run. A row with `section: blocks` is a block acceptance limit of
+#       the default design's loop, schematic, at a sign-off corner: tests/test_pll_blocks.py
+#       holds the block benches' failing rows to these the same way.
 # open: every block, view, size, mode, variant, corner, operating point, check or fault of the
-#       project's scope that is not built, or not shown, yet.
+#       project's scope that is not built, or not shown, yet; `rows`: the rows of the spec
+#       table it leaves not measured (each row marked pending or not measured is named by one).
 # CI prints the whole list as the last thing of every run (`filtertune unmet`). The list is
 # empty only when everything is built and met; while it holds a row that is not shown out of
 # reach (below) the package version stays a pre-release (.dev) and no release is cut.
@@ -337,6 +340,55 @@ spec:
   stage: schematic
   measured: -1.009
   cause: x_headroom_cold
+- parameter: v2i_compliance
+  section: blocks
+  corner: tt
+  design: eff1
+  stage: schematic
+  measured: 1.056
+  cause: v2i_pair_compliance
+- parameter: v2i_compliance
+  section: blocks
+  corner: ff_125_3v6_cl_rn
+  design: eff1
+  stage: schematic
+  measured: 1.275
+  cause: v2i_pair_compliance
+- parameter: v2i_compliance
+  section: blocks
+  corner: fs_125_3v0_ch_rn
+  design: eff1
+  stage: schematic
+  measured: 1.082
+  cause: v2i_pair_compliance
+- parameter: v2i_compliance
+  section: blocks
+  corner: fs_125_3v6_ch_rn
+  design: eff1
+  stage: schematic
+  measured: 1.222
+  cause: v2i_pair_compliance
+- parameter: v2i_compliance
+  section: blocks
+  corner: fs_m40_3v6_cl_rn
+  design: eff1
+  stage: schematic
+  measured: 1.252
+  cause: v2i_pair_compliance
+- parameter: v2i_compliance
+  section: blocks
+  corner: ff_27_3v6_cl_rn
+  design: eff1
+  stage: schematic
+  measured: 1.283
+  cause: v2i_pair_compliance
+- parameter: v2i_compliance
+  section: blocks
+  corner: sf_125_3v6_ch_rl
+  design: eff1
+  stage: schematic
+  measured: 1.267
+  cause: v2i_pair_compliance
 
 # causes: why the rows fail, and what was tried against each cause: each attempt with the
 #       figure it gave and the run that gave it (the commit whose tree and records hold the
@@ -438,6 +490,18 @@ causes:
   issue: 30
   why: at the lock bias (39 .. 71 uA here) the mirrors' cascodes lose Vds and the HP peaks 0.3 dB
     more than at 100 uA; the extracted AP and R2 nodes add 0.39 .. 0.47 dB more (hrhc)
+  out_of_reach: null
+  attempts: []
+- id: v2i_pair_compliance
+  issue: 48
+  why: the constant-gm V-to-I (issue 16) sinks its output through the drain of its pair's VC-side
+    device, whose source follows VC - at the top of the loop's control range (VC = VDD - 0.8 V,
+    2.2 .. 2.8 V) its current falls 2 % with the output at 1.06 .. 1.28 V, past the 1 V the row
+    was fixed at on the linear V-to-I's 400 uA copy (705ffd1); only the two sf, -40 C, 3.0 V
+    corners meet it (0.912 V). 6320d9e eased the limit to 1.5 V instead (the splitter's PMOS
+    diode holds the output at 1.7 V or more); issue 48 restored it. Figures - benches.v2i, short
+    form, the nine sign-off corners, tree of 9c9954d (the V-to-I as issue 48 leaves it); a second
+    reading (OUT swept up in 1 mV steps, the 98 % point interpolated) within 0.5 mV of each
   out_of_reach: null
   attempts: []
 - id: vm_layout_c
@@ -581,6 +645,18 @@ open:
       the slave error spreads -4.91 .. -0.33 % over the nine sign-off corners (limit +-3 %;
       -2.12 .. +2.47 % before issue 15 read the slave's f0 at its absolute AP phase)
     issue: 17
+  - item: the linear V-to-I's rows (v2i_vc_10u, v2i_vc_headroom at 400 uA, v2i_copy_error) on a
+      block that has their quantities
+    kind: block
+    why: the constant-gm V-to-I replaced the linear one at 6320d9e (issue 16) and its rows were
+      dropped from the table then; they are back with the limits fixed at 705ffd1 (issue 48),
+      marked not measured - the new block's floor is 18 .. 44 uA and its clamp 112 .. 272 uA over
+      the nine sign-off corners, so no control voltage gives 10 uA or 400 uA, and it has one
+      output (the splitter after it makes the master's and the slave's copies, trimmed 20/16), so
+      there is no copy error between outputs to read. Its own window rows (v2i_vc_low,
+      v2i_vc_high_headroom) are measured
+    issue: 48
+    rows: [v2i_vc_10u, v2i_vc_headroom, v2i_copy_error]
   - item: xschem views of the PLL blocks
     kind: view
     why: xschem symbols and schematics are written for the filter section only

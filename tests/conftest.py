@@ -154,10 +154,12 @@ def failing_rows(check_rows: list[dict], signoffs: dict[str, dict]) -> dict[tupl
 
 
 def listed(design_name: str | None = None, stage: str | None = None) -> set[tuple]:
-    """The unmet list's spec rows as (design, stage, parameter, corner), optionally of one
-    design and stage."""
+    """The unmet list's spec rows (`parameters`: the check's and the sign-offs' rows; its block
+    rows are tests/test_pll_blocks.py's) as (design, stage, parameter, corner), optionally of
+    one design and stage."""
     rows, _ = unmet.load()
-    return {r.key for r in rows if (design_name in (None, r.design)) and stage in (None, r.stage)}
+    return {r.key for r in rows if r.section == "parameters"
+            and (design_name in (None, r.design)) and stage in (None, r.stage)}
 
 
 FAULTS = Path(__file__).resolve().parent / "faults"

@@ -59,11 +59,36 @@ def test_every_row_just_past_each_limit_fails(scales):
 
 @pytest.mark.parametrize("section", ["gates", "blocks"])
 def test_every_gate_and_block_limit_just_past_fails(section):
-    for name in spec.load()[section]:
+    """Each gate and block limit passes at itself and fails 0.1 % past it; a block row marked
+    not measured (its block replaced) is judged by nothing: passes refuses any value for it,
+    and its limits, held as fixed, read the same way."""
+    for name, p in spec.load()[section].items():
         cases = _cases(*spec.limits(section, name))
         assert cases, name
         for value, ok in cases:
-            assert spec.passes(section, name, value) == ok, (section, name, value)
+            if p.get("status") == "not measured":
+                with pytest.raises(ValueError, match="not measured"):
+                    spec.passes(section, name, value)
+                assert spec.within(value, *spec.limits(section, name)) == ok, (name, value)
+            else:
+                assert spec.passes(section, name, value) == ok, (section, name, value)
+
+
+@pytest.mark.parametrize("section, status", [("parameters", "not measured"),
+                                             ("gates", "pending"), ("gates", "not measured"),
+                                             ("blocks", "pending"), ("blocks", "measured")])
+def test_a_status_the_section_does_not_take_fails(tmp_path, section, status):
+    """A row's status is pending (a parameter whose block is not built) or not measured (a
+    block row whose block was replaced), each in its own section only: any other would be
+    read by no check (spec.judge knows pending, spec.passes not measured)."""
+    import yaml
+    sheet = yaml.safe_load(spec.DATASHEET.read_text())
+    name = next(iter(sheet[section]))
+    sheet[section][name]["status"] = status
+    path = tmp_path / "datasheet.yaml"
+    path.write_text(yaml.safe_dump(sheet, sort_keys=False))
+    with pytest.raises(ValueError, match=f"{section}.{name}: status"):
+        spec.load.__wrapped__(path)
 
 
 def test_missing_figure_fails_unless_pending():

@@ -33,10 +33,55 @@ def test_list_names_real_rows_designs_and_corners():
     names = gate_designs()
     for r in rows:
         assert r.design in names and spec.split_key(r.corner)[0] in kit.SIGNOFF, r
-        assert spec.split_key(r.corner)[1] in spec.bias_of(r.parameter), r
-        assert r.parameter in spec.load()["parameters"] and r.cause in unmet.causes(), r
+        assert r.parameter in spec.load()[r.section] and r.cause in unmet.causes(), r
+        if r.section == "parameters":
+            assert spec.split_key(r.corner)[1] in spec.bias_of(r.parameter), r
+        else:           # a block row: the default design's loop, schematic, at a corner
+            assert (r.design, r.stage, spec.split_key(r.corner)[1]) == \
+                ("eff1", "schematic", "design"), r
     assert all(o.why.strip() and o.item.strip() for o in items)
     assert len({r.key for r in rows}) == len(rows)
+
+
+def test_every_row_not_measured_is_named_by_one_open_item():
+    """A row of the spec table marked pending or not measured (its block not there) is named by
+    exactly one open item of the list, and an item names only such rows: a row that no bench
+    measures is never left out of the one list, nor passed."""
+    sheet = spec.load()
+    marked = sorted(n for sec in spec.SECTIONS for n, p in sheet[sec].items() if p.get("status"))
+    _, items = unmet.load()
+    named = sorted(n for o in items for n in o.rows)
+    assert named == marked
+    assert {"v2i_vc_10u", "v2i_vc_headroom", "v2i_copy_error"} <= set(marked)
+
+
+@pytest.mark.parametrize("garble", ["a block row not measured listed as failing",
+                                    "a block row at an operating point",
+                                    "a row of an unknown section",
+                                    "an open item naming a measured row",
+                                    "an open item naming no row of the table"])
+def test_list_with_a_block_row_garbled_fails(tmp_path, garble):
+    """The list's block rows and its items' rows are read against the spec table: a failing
+    figure of a row marked not measured, a block row at an operating point, a section other
+    than parameters or blocks, an item naming a row that is measured or not in the table."""
+    good = unmet.UNMET.read_text()
+    first = "- parameter: v2i_compliance\n  section: blocks\n  corner: tt\n"
+    assert first in good
+    text = {"a block row not measured listed as failing":
+                good.replace(first, first.replace("v2i_compliance", "v2i_vc_10u")),
+            "a block row at an operating point":
+                good.replace(first, first.replace("corner: tt", "corner: tt@lock")),
+            "a row of an unknown section":
+                good.replace(first, first.replace("section: blocks", "section: gates")),
+            "an open item naming a measured row":
+                good.replace("rows: [v2i_vc_10u,", "rows: [v2i_vc_low, v2i_vc_10u,"),
+            "an open item naming no row of the table":
+                good.replace("rows: [v2i_vc_10u,", "rows: [v2i_vc_1ou, v2i_vc_10u,")}[garble]
+    assert text != good, "the garble did not apply"
+    path = tmp_path / "unmet.yaml"
+    path.write_text(text)
+    with pytest.raises(ValueError, match="unmet.yaml"):
+        unmet.read(path)
 
 
 def test_version_stays_a_prerelease_while_the_list_holds_a_row():
@@ -105,8 +150,8 @@ def test_cli_prints_the_whole_list(capsys):
     rows, items = unmet.load()
     assert f"{len(rows)} spec row(s) failing, {len(items)} item(s)" in out
     for r in rows:
-        lo, hi = spec.limits("parameters", r.parameter)
-        p = spec.load()["parameters"][r.parameter]
+        lo, hi = spec.limits(r.section, r.parameter)
+        p = spec.load()[r.section][r.parameter]
         limits = _words(f"{'' if lo is None else f'{lo:g}'} .. {'' if hi is None else f'{hi:g}'} "
                         f"{p['unit']}" + (" (x instance scale)" if "scales_with" in p else ""))
         m = re.search(rf"(?:^| ){re.escape(r.design)} {re.escape(r.stage)} "
@@ -138,7 +183,8 @@ def test_cli_prints_the_whole_list(capsys):
     at = 0
     for n, o in enumerate(items, 1):
         head = _words(f"{n}. [{o.kind}] {o.item}" + (f" (issue {o.issue})" if o.issue else "")
-                      + f" why: {o.why}")
+                      + f" why: {o.why}"
+                      + (f" rows not measured: {', '.join(o.rows)}" if o.rows else ""))
         found = flat.find(head, at)
         assert found >= 0, head
         at = found + len(head)
@@ -162,8 +208,9 @@ def test_planted_fault_comparison_sees_each_kind_of_disagreement():
 
 @pytest.mark.signoff
 def test_failing_rows_of_the_run_are_the_list(gate_check, signed_designs):
-    """Every failing row of the gate's runs is in the list, and every listed row fails."""
+    """Every failing row of the gate's runs is in the list, and every listed row fails (the
+    list's block rows: tests/test_pll_blocks.py, against the block benches)."""
     signoffs = {name: signed_designs(name) for name in gate_designs()}
-    rows, _ = unmet.load()
+    rows = [r for r in unmet.load()[0] if r.section == "parameters"]
     problems = diff(failing_rows(gate_check["rows"], signoffs), rows)
     assert not problems, "\n".join(problems)

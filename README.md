@@ -37,10 +37,13 @@ sign-off corner: every mode, the PLL, the 30-run Monte Carlo) and signs off six 
 and bias, and the default section in TAM, TIM and VM.
 
 `spec/unmet.yaml` is the one list of what is not met: every spec row that fails in the gate's
-runs (design, schematic or post-layout, parameter, corner, measured figure, cause), every
+runs (design, schematic or post-layout, parameter, corner, measured figure, cause) and every
+block acceptance limit the loop's block benches miss (`section: blocks`;
+`tests/test_pll_blocks.py` holds the benches' failing rows to the list's the same way), every
 cause with what was tried against it (each attempt with its figure and the run that made it),
 and every block, view, size, mode, variant, corner, operating point or check of the project's
-scope not built yet. `filtertune unmet` prints it. `tests/test_unmet.py` derives every failing
+scope not built yet, with the spec table's rows it leaves not measured. `filtertune unmet`
+prints it. `tests/test_unmet.py` derives every failing
 row of the gate's runs and fails unless they are exactly the list's spec rows (no failure
 outside the list, no listed row that passes). The package version stays a pre-release (`.dev`)
 while the list holds a row or an item that blocks a release (`unmet.release_blockers`): every
@@ -81,6 +84,26 @@ decks on one violation, `tests/test_layout_devices.py`; netgen's property tolera
 swap on the block, `tests/test_block_signoff.py`; the lock criterion, `tests/test_pll_loop.py`).
 The sign-off corners (FET, MIM and resistor corner, temperature, supply, Magic extraction style)
 are the table's too, and `tests/test_corners.py` holds every deck any bench writes to them.
+
+The table is fixed (issue 2): a limit never changes once written, eased or tightened, and no
+row is dropped. A new quantity, or a stricter limit on one, is a new row; a block that misses a
+limit is a failing row of the unmet list; a row whose block was replaced by one without its
+quantity stays with its limits, marked `status: not measured`, and an open item of the unmet
+list names it (`spec.passes` refuses to judge it). `spec/fixed_limits.yaml` records every limit
+as first fixed, read from the table's git history (its header gives the commands and each
+change the history holds), with what each applies to: unit, scale, figure, conditions, bias,
+instance scaling, status, the default conditions, the operating points and the sign-off
+corners. `tests/test_fixed_limits.py` (no tool run) fails on any difference: each limit one
+step (0.1 %, one count at 0) past its record either way fails alone, as does a limit dropped,
+added or with its fail flag off, a row dropped, renamed or not recorded, a held field changed,
+and a record missing or garbled. It cannot stop an edit of the record itself: that shows as a
+change of `spec/fixed_limits.yaml` in review. The history held one eased limit, one quantity
+changed under an old row's name with a new limit and two dropped rows, all at 6320d9e (issue 16, the constant-gm V-to-I replacing the linear one); issue 48
+restored them: `v2i_compliance` is back at 1 V (the new block misses it at seven of the nine
+sign-off corners, 1.06 .. 1.28 V by `benches.v2i`'s short form on the tree of 9c9954d, the
+V-to-I unchanged since: rows of the unmet list), `v2i_vc_10u`, `v2i_copy_error` and
+`v2i_vc_headroom` (at 400 uA, whose quantity had been changed under its name) are back, not
+measured, and the window's end at 90 % of the span is a row of its own, `v2i_vc_high_headroom`.
 
 ## Corners and operating points
 

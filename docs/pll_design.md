@@ -272,7 +272,14 @@ spec `blocks`, v2i_*; tests/test_pll_blocks.py):
 | sf_125_3v6_ch_rl | 14.69 | 44.1 | 272.4 | 0.984 | 2.123 | 2.79 % | 1.267 |
 
 The window (10 .. 90 % of the span) lies inside the charge pump's usable range (0.8 V from
-either rail) at every corner; the clamp stays below the sections' top bias of 400 uA.
+either rail) at every corner; the clamp stays below the sections' top bias of 400 uA. The
+compliance misses its row's 1 V at seven corners (the same figures on the tree of 9c9954d, the
+bench's short form): the limit was fixed at 1 V on the linear V-to-I's 400 uA copy (705ffd1);
+6320d9e had eased it to 1.5 V with this block, and issue 48 restored it, so those seven are rows
+of the unmet list. The linear V-to-I's rows for VC at 10 uA, VDD less VC at 400 uA and the copy
+error between its outputs stay in the spec table with their limits, not measured (this block
+never sinks 10 or 400 uA and has one output): an open item of the unmet list. The table's
+window-end row at 90 % of the span is v2i_vc_high_headroom.
 
 **In the loop** (`filtertune check` of the default design at all nine corners, 30-run Monte
 Carlo, seed 1, on the tree of commit 6320d9e; lock transient at 400 steps per reference period,

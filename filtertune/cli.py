@@ -66,7 +66,7 @@ def main(argv: list[str] | None = None) -> int:
     try:
         if a.cmd == "generate":
             d = design.load(a.config)
-            if not a.f0:
+            if a.f0 is None:                   # `--f0 ""` is an empty list, refused below
                 print(f"wrote {generate.generate(d, a.out)}")
                 return _views_written([a.out])
             ds = [targets.plan(f, d) for f in _floats(a.f0)]     # all valid before any write
@@ -106,10 +106,16 @@ def main(argv: list[str] | None = None) -> int:
 
 
 def _floats(text: str) -> list[float]:
+    """The f0 targets of `--f0`. An empty item is refused, not skipped: an empty list (`""`,
+    `" , "`) or one cut short (`4e6,`) must not pass for fewer designs or the default one."""
+    items = [x.strip() for x in text.split(",")]
     try:
-        return [float(x) for x in text.split(",") if x.strip()]
-    except ValueError:
-        raise design.DesignError(f"--f0 = {text!r} is invalid: allowed comma-separated numbers (Hz)")
+        if all(items):
+            return [float(x) for x in items]
+    except ValueError:                 # not a number
+        pass
+    raise design.DesignError(f"--f0 = {text!r} is invalid: allowed comma-separated numbers (Hz), "
+                             "at least one, no item empty")
 
 
 def _corners(a) -> int:

@@ -221,21 +221,40 @@ def from_dict(data: dict) -> FilterDesign:
 
 def _read(path: str | Path) -> dict:
     try:
-        data = yaml.safe_load(Path(path).read_text()) or {}
-    except yaml.YAMLError as e:
+        data = yaml.safe_load(Path(path).read_text())
+    except (yaml.YAMLError, UnicodeDecodeError) as e:
         raise DesignError(f"{path}: not valid YAML: {e}") from None
+    # No `or {}` here: a file cut to nothing or saved empty (0 bytes, comments, `---`, `null`)
+    # would build the default section without a word (issue 49)
+    if data is None:
+        raise DesignError(f"{path}: no `filter:` section: the file holds no YAML node "
+                          "(empty, or comments only)")
     if not isinstance(data, dict):
         raise DesignError(f"{path}: expected a mapping with a `filter:` section")
     return data
 
 
 def load(path: str | Path) -> FilterDesign:
-    """The design of a file's `filter:` section (or of the whole file). A file with a
-    `filter:` section and anything beside it is refused: the slave of the tuning loop is a
-    replica of the section, never a design of its own (a `slave:` section was read until
-    issue 24)."""
+    """The design of a file's `filter:` section (or of the whole file, its fields at the top).
+    Every command that reads a design file (generate, sweep, check, signoff, datasheet) reads
+    it here. The default section is built only when asked for, by `filter: {}`: a file or a
+    section that names nothing (empty, comments only, `filter:` without a value, `{}`) is
+    refused. A file with a `filter:` section and anything beside it is refused: the slave of
+    the tuning loop is a replica of the section, never a design of its own (a `slave:`
+    section was read until issue 24)."""
     data = _read(path)
-    if "filter" in data and set(data) != {"filter"}:
+    if "filter" not in data:
+        if not data:
+            raise DesignError(f"{path}: no `filter:` section and no design field")
+        return from_dict(data)
+    if set(data) != {"filter"}:
         extra = ", ".join(sorted(map(str, set(data) - {"filter"})))
         raise DesignError(f"{path}: unknown section(s) beside `filter:`: {extra}")
-    return from_dict(data.get("filter", data))
+    section = data["filter"]
+    if section is None:
+        raise DesignError(f"{path}: the `filter:` section is empty (`filter: {{}}` asks for "
+                          "the default section)")
+    if not isinstance(section, dict):
+        raise DesignError(f"{path}: the `filter:` section must be a mapping of design fields, "
+                          f"got {section!r}")
+    return from_dict(section)

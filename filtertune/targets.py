@@ -21,33 +21,57 @@ F0_MAX_HZ = 11e6  # the loop's parasitic poles (500 .. 750 MHz, docs/hand_analys
                   # gain) peak the HP response after layout as f0 rises at the default bias.
                   # Signed off at ff_cold (an earlier run, not repeated): 11 MHz (9.94 pF) +0.981 dB HP gain and
                   # -9.32 % tracking, in spec; 12 MHz (9.11 pF) +1.043 dB and -10.02 %, out
+IB_TARGET_MIN_UA = 60.0   # the lowest bias the solver picks (issue 46, docs/hand_analysis.md,
+                  # "f0 targets"): below it the X output's rx = 1/(gm_n + gm_p) against R1 and the
+                  # THD row's fixed 10 uA drive eat the rows' margin. At 100 pF, nine sign-off
+                  # corners, schematic: 60 uA leaves vm_hp_gain -0.854 dB at tt; 40 uA -0.978;
+                  # 35 uA (the 0.5 MHz target of then) -1.033, out; 13.5 uA (0.2 MHz) fails 38 rows
+
+
+def _c_pf(base: FilterDesign, ib: float, f0: float) -> float:
+    """C (pF) that puts the hand f0 at f0 with the OTA at bias ib (uA)."""
+    return gm_hand(base.with_(ib_ua=ib)) / (2 * math.pi * f0) * 1e12
 
 
 def tuning_range(base: FilterDesign) -> tuple[float, float]:
-    lo = f0_hand(base.with_(ib_ua=IB_MIN_UA, c_pf=C_MAX_PF))
+    """The f0 targets plan accepts: from the largest C at the lowest bias it picks
+    (IB_TARGET_MIN_UA, not the design validator's IB_MIN_UA) to the smallest C at the top bias,
+    capped at F0_MAX_HZ."""
+    lo = f0_hand(base.with_(ib_ua=IB_TARGET_MIN_UA, c_pf=C_MAX_PF))
     hi = f0_hand(base.with_(ib_ua=IB_MAX_UA, c_pf=C_MIN_PF))
     return lo, min(hi, F0_MAX_HZ)
 
 
 def plan(f0: float, base: FilterDesign) -> FilterDesign:
     """The design for one f0 target: C at the base bias (mid tuning range, so the PLL can pull
-    either way); the bias moves only where C would leave C_MIN_PF .. C_MAX_PF."""
+    either way; a base bias under IB_TARGET_MIN_UA is raised to it); where C would leave
+    C_MIN_PF .. C_MAX_PF, C sits at that end and the bias moves to meet the target (below the
+    base bias: C at C_MAX_PF, the bias no lower than IB_TARGET_MIN_UA)."""
     lo, hi = tuning_range(base)
     if not lo <= f0 <= hi:
-        raise DesignError(f"f0 target = {f0 / 1e6:g} MHz is invalid: allowed "
-                          f"{lo / 1e6:.3g} .. {hi / 1e6:.3g} MHz (C {C_MIN_PF} .. {C_MAX_PF} pF, "
-                          f"IB {IB_MIN_UA:g} .. {IB_MAX_UA:g} uA)")
+        raise DesignError(
+            f"f0 target = {f0 / 1e6:g} MHz is invalid: allowed {lo / 1e6:.3g} .. "
+            f"{hi / 1e6:.3g} MHz (C {C_MIN_PF} .. {C_MAX_PF} pF, IB {IB_TARGET_MIN_UA:g} .. "
+            f"{IB_MAX_UA:g} uA; below {IB_TARGET_MIN_UA:g} uA the TAM/VM HP gain and THD rows "
+            f"lose their margin, above {F0_MAX_HZ / 1e6:g} MHz the HP response peaks past "
+            f"+1 dB after layout)")
     name = f"{base.name}_f{f0 / 1e6:g}".replace(".", "p")
-    ib = base.ib_ua
-    for _ in range(60):
-        c_pf = gm_hand(base.with_(ib_ua=ib)) / (2 * math.pi * f0) * 1e12
-        if c_pf < C_MIN_PF:
-            ib = min(IB_MAX_UA, ib * 1.1)
-        elif c_pf > C_MAX_PF:
-            ib = max(IB_MIN_UA, ib / 1.1)
-        else:
-            return base.with_(name=name, ib_ua=round(ib, 2), c_pf=round(c_pf, 3))
-    raise DesignError(f"f0 target = {f0 / 1e6:g} MHz: no C and bias found")
+    ib = min(max(base.ib_ua, IB_TARGET_MIN_UA), IB_MAX_UA)
+    c_pf = _c_pf(base, ib, f0)
+    if not C_MIN_PF <= c_pf <= C_MAX_PF:
+        # C at the end it would leave; the bias that meets f0 there, by bisection on log IB
+        # (C grows with the bias at a fixed f0): rounded to 0.01 uA toward the inside of the
+        # C range, never below IB_TARGET_MIN_UA
+        low = c_pf > C_MAX_PF
+        end = C_MAX_PF if low else C_MIN_PF
+        a, b = (IB_TARGET_MIN_UA, ib) if low else (ib, IB_MAX_UA)
+        for _ in range(60):
+            m = math.sqrt(a * b)
+            a, b = (m, b) if _c_pf(base, m, f0) < end else (a, m)
+        ib = max(IB_TARGET_MIN_UA, math.floor(a * 100) / 100) if low else \
+            min(IB_MAX_UA, math.ceil(b * 100) / 100)
+        c_pf = min(max(_c_pf(base, ib, f0), C_MIN_PF), C_MAX_PF)
+    return base.with_(name=name, ib_ua=round(ib, 2), c_pf=round(c_pf, 3))
 
 
 def _one(d: FilterDesign, out: str, corners: list[str], mc_runs: int, share: int) -> dict:

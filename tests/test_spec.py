@@ -237,6 +237,8 @@ NOT_LIMITS = {
                                           "with a limit"),
     "filtertune/targets.py:C_MIN_PF": (2.0, "the target solver's smallest C"),
     "filtertune/targets.py:F0_MAX_HZ": (11000000.0, "the target solver's highest f0"),
+    "filtertune/targets.py:IB_TARGET_MIN_UA": (60.0, "the target solver's lowest bias (the "
+                                                    "rows' margin at 100 pF, issue 46)"),
     "filtertune/xschem.py:STEP": (160, "schematic drawing grid"),
     "filtertune/xschem.py:PINS_Y": (40, "schematic drawing grid"),
     "filtertune/crosscheck.py:SETTLE_PERIODS": (3, _SOLVER),

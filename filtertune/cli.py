@@ -18,8 +18,16 @@ def main(argv: list[str] | None = None) -> int:
     g = sub.add_parser("generate", help="write netlist, benches and views of a design")
     g.add_argument("config", type=Path)
     g.add_argument("--out", type=Path, required=True)
-    g.add_argument("--f0", help="comma-separated f0 targets (Hz): one design each, C and IB "
-                               "picked by the hand analysis, written to OUT/<name>_f<MHz>")
+    lo, hi = targets.tuning_range(design.FilterDesign())
+    g.add_argument("--f0", help=f"comma-separated f0 targets (Hz), {lo / 1e6:.3g} .. "
+                               f"{hi / 1e6:.3g} MHz for the default section: one design each, "
+                               "written to OUT/<name>_f<MHz>; C picked by the hand analysis at "
+                               f"the base bias, or, where it would pass {design.C_MAX_PF:g} pF, "
+                               f"C = {design.C_MAX_PF:g} pF and the bias lowered to the target "
+                               f"(never under {targets.IB_TARGET_MIN_UA:g} uA). A target outside "
+                               "is refused (exit 2, nothing written). On the schematic TAM/VM "
+                               "HP gain rows fail at the 3.0 V sign-off corners for targets "
+                               "below the default's f0 (README, Known open points)")
     w = sub.add_parser("sweep", help="generate and check many f0 targets in parallel")
     w.add_argument("config", type=Path)
     w.add_argument("--f0", required=True, help="comma-separated f0 targets (Hz)")

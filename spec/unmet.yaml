@@ -455,6 +455,21 @@ open:
     why: targets.F0_MAX_HZ caps `generate --f0` at 11 MHz at the default bias; the 12 MHz
       target signed off with HP gain +1.043 dB and tracking -10.02 % at ff_cold (an earlier sign-off of that target, not re-run since)
     issue: 18
+  - item: sections planned for f0 targets (`generate --f0`) below the default section's f0 that
+      meet tam_hp_gain and vm_hp_gain at the 3.0 V sign-off corners
+    kind: size
+    why: a larger C loses the loop's peaking that lifts the default section's HP gain at 11 MHz,
+      and at sf_m40_3v0_cl_rn, sf_m40_3v0_ch_rn and fs_125_3v0_ch_rn the X stage's gain
+      (cause x_headroom_cold) and rx against R1 leave less than -1 dB - on the schematic, nine
+      sign-off corners without the PLL, eleven targets from the floor (0.741 MHz, 60 uA, 100 pF)
+      to 11 MHz (tree of 462d79b, docs/hand_analysis.md "f0 targets") - tam_hp_gain fails at
+      sf_m40_3v0_ch_rn under 11 MHz, at sf_m40_3v0_cl_rn at 7 MHz and under, at fs_125_3v0_ch_rn
+      at 2 MHz and under (-1.035 .. -1.374 dB); vm_hp_gain at fs_125_3v0_ch_rn at 7 MHz and under,
+      at the two sf cold corners at every target (-1.005 .. -1.389 dB). No bias at 100 pF passes
+      them (40 .. 100 uA -1.07 dB at best, 150 and 200 uA -2.5 and -3.9 dB; tree of 9c9954d). The
+      planned sections' PLL rows, lock bias and post-layout rows are not run; the gate checks the
+      floor section at tt, ff_125_3v6_cl_rn and sf_125_3v6_ch_rl only
+    issue: 46
   - item: the PLL laid out (PFD, charge pump, loop filter, comparator, V-to-I, VCO and the top
       level with its slave), DRC and LVS clean, post-layout lock in spec
     kind: view

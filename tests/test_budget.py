@@ -11,12 +11,13 @@ from filtertune import ngspice, profile
 # cases), and ten more runs since: the device characterisation's mismatch decks of three
 # samples each (tests/test_mc.py), and the VM section's operating points from the nodesets,
 # cold and with the planted loose reltol at two corners (tests/test_solver_setup.py, eight
-# runs of one point each); the points plus 5 % for the adaptive step counts of another
-# host: every row of every
+# runs of one point each), and the check of the f0 targets' floor section at three corners with
+# its tt cross-checks (issue 46, tests/test_targets.py: 48 runs, 56 871 points); the points
+# (1 401 670 + 56 871) plus 5 % for the adaptive step counts of another host: every row of every
 # design at every sign-off corner and operating point. A change that adds work raises these in
 # the same commit, with its profile in docs/gate_time.md. (The counts do not see a deck made
 # cheaper per point, as the merged units after layout are: the CPU seconds of the profile do.)
-BUDGET = {"ngspice_runs": 836, "points": 1_471_754}
+BUDGET = {"ngspice_runs": 884, "points": 1_531_468}
 
 
 def _rec(kind="AC", points=10):

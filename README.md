@@ -34,7 +34,9 @@ kit or fixture fails its test, naming it, and a skipped, xfailed or deselected t
 run (`tests/test_gate.py` shows both). It checks the default design (`filtertune check` at every
 sign-off corner: every mode, the PLL, the 30-run Monte Carlo) and signs off six designs
 (`tests/conftest.py` `gate_designs`): the default section, the two instances apart from it in C
-and bias, and the default section in TAM, TIM and VM.
+and bias, and the default section in TAM, TIM and VM. It also runs the case c-02-target-range
+(`tests/fixtures/`, the lowest f0 target of issue 46, refused now) and checks the section at the
+floor of the f0 targets `generate --f0` accepts at three corners (Known open points).
 
 `spec/unmet.yaml` is the one list of what is not met: every spec row that fails in the gate's
 runs (design, schematic or post-layout, parameter, corner, measured figure, cause), every
@@ -51,10 +53,11 @@ The gate's summary ends with a profile (`filtertune/profile.py`): every ngspice,
 netgen and KLayout run records the CPU seconds of its own process (the kernel's count for that
 child, so parallel runs are each counted once) and, for ngspice, the points it computed (data
 rows: time steps, frequency and sweep points), summed per bench kind x design x corner.
-`tests/test_budget.py`, the last test of the gate, holds the gate's work by count: 836 ngspice
-runs and 1 401 670 points (+5 %), the work of bfbe72b (its gate on 8 cores) and the runs added
-after it: the two device mismatch decks (8d89d01) and eight operating points of the VM section
-(2c8ebbe) (a0cdd12: 820 and 1 400 208). docs/gate_time.md gives
+`tests/test_budget.py`, the last test of the gate, holds the gate's work by count: 884 ngspice
+runs and 1 458 541 points (+5 %), the work of bfbe72b (its gate on 8 cores) and the runs added
+after it: the two device mismatch decks (8d89d01), eight operating points of the VM section
+(2c8ebbe) and the check of the f0 targets' floor section (issue 46: 48 runs, 56 871 points,
+39 CPU s) (a0cdd12: 820 and 1 400 208). docs/gate_time.md gives
 the profiles of ca21f2b and e1e2b9f (first round), of ec82c2e and 5715838 (second round) and of
 c22d831 and a0cdd12 (third round) side by side, what was changed for the same rows at less
 work, each change held against the full computation, and what was tried and not kept. The
@@ -123,8 +126,15 @@ filtertune unmet                                                  # the one list
 and moves it into place only when every view is complete. A view it cannot write is named in a
 note in the folder (`NO_LAYOUT.txt`: a device the layout generator cannot draw;
 `pll/NOT_GENERATED.txt`: no tuning PLL, which takes CM sections only, for a TAM, TIM or VM
-section) and on stderr, and generate exits 1. `views/` holds the default design's
+section, or a reference under the loop's 1 MHz for a section whose hand f0 is under about
+1.37 MHz) and on stderr, and generate exits 1. `views/` holds the default design's
 netlist and LEF (`make views` refreshes them; a test fails when they are stale).
+
+`generate --f0` plans one section per target (`filtertune/targets.py`): C at the base design's
+bias; where C would pass 100 pF, C = 100 pF and the bias lowered to meet the target, never under
+60 uA. It accepts 0.741 .. 11 MHz for the default section (`generate --help` prints the range);
+a target outside is refused with the range and the reason (exit 2, nothing written, no other
+target of the list either). Where the planned sections meet the table: Known open points.
 
 `check` runs every (corner, mode) bench, the PLL and the Monte Carlo in parallel processes, one ngspice
 each (the model library loads once per deck; a sweep or Monte Carlo loops inside one deck; a
@@ -286,10 +296,36 @@ recorded with them where none is named).
   (at 160 the solver stepped the PFD's flip-flop across at fs/-40 C/3.6 V). The lock bias
   cannot stay near 100 uA whatever sets it, since the gm it needs costs 38 .. 111 uA over the
   corners (docs/pll_design.md, "Issue 16").
-- f0 targets (`--f0`) are capped at 11 MHz at the default bias: above it the loop's parasitic
-  poles peak the HP response past +1 dB after layout at ff_cold. Signed off on the three corners before issue 14 (4fff342): the
+- f0 targets (`--f0`): 0.741 .. 11 MHz at the default section. The top is capped at 11 MHz at
+  the default bias: above it the loop's parasitic poles peak the HP response past +1 dB after
+  layout at ff_cold. Signed off on the three corners before issue 14 (4fff342): the
   11 MHz target (9.94 pF) +0.981 dB and -9.32 % tracking at ff_cold, in spec; 12 MHz (9.11 pF)
   +1.043 dB and -10.02 %, out (the cap was 12 MHz until then).
+- The bottom of the f0 targets (issue 46): the solver picks no bias under 60 uA, with C up to
+  100 pF, so the floor is the hand f0 at 60 uA and 100 pF, 0.741 MHz; until issue 46 it went down
+  to 10 uA (0.149 MHz), and the 0.2 MHz section (13.51 uA) failed 38 rows over the nine sign-off
+  corners on the schematic (thd 3.08 %, tam/vm_hp_gain -1.76/-1.79 dB, tam_f0_tracking +11.2 % at
+  tt), the 0.5 MHz one (35.05 uA) vm_hp_gain at tt (-1.033 dB). Under 60 uA the X output's rx
+  against R1, the THD row's fixed 10 uA drive and the supply's part that does not scale with IB
+  eat the rows' margin: at 60 uA every passing row keeps at least 10 % of its limit, as the
+  100 pF section at 100 uA does (docs/hand_analysis.md, "f0 targets": sections at 100 pF and
+  40 .. 200 uA, the commands, the tree of 9c9954d). Where planned sections meet the table, on the
+  schematic without the PLL (`filtertune check T/<name> --corners <nine> --no-pll` on eleven
+  targets from the floor to 11 MHz, the tree of 462d79b): every measured row at tt,
+  ff_125_3v6_cl_rn, fs_125_3v6_ch_rn, fs_m40_3v6_cl_rn, ff_27_3v6_cl_rn and sf_125_3v6_ch_rl
+  over the whole range; at the three 3.0 V corners the TAM and VM HP gain rows fail below the
+  default's f0 (the floor section -1.05 .. -1.11 dB, 2 MHz -1.04 .. -1.39 dB): tam_hp_gain at
+  sf_m40_3v0_ch_rn under 11 MHz, at sf_m40_3v0_cl_rn at 7 MHz and under, at fs_125_3v0_ch_rn
+  at 2 MHz and under; vm_hp_gain at fs_125_3v0_ch_rn at 7 MHz and under, at the two sf cold
+  corners at every target (as the default section's, rows of the unmet list). The default
+  section passes tam_hp_gain there only by the loop's peaking at 11 MHz, which a larger C loses;
+  no bias at 100 pF passes these rows (40 .. 100 uA: -1.07 dB at best; 150 and 200 uA: -2.5 and
+  -3.9 dB, the X stage's headroom): an item of the unmet list. Not run for planned sections: the
+  PLL's rows and lock bias, the layout and post-layout rows. The gate runs the case c-02, the
+  floor and 0.1 % under it through the solver and `generate` (no simulation), and the floor
+  section's check at tt, ff_125_3v6_cl_rn and sf_125_3v6_ch_rl, where its passing rows are
+  tightest (`tests/test_targets.py`: 48 ngspice runs, 56 871 points, 39 CPU s); the nine-corner
+  runs and the other targets are in docs/hand_analysis.md only.
 - Before issue 14 (three corners: tt, ss_hot = ss/high MIM/125 C/3.0 V, ff_cold = ff/low MIM/-40 C/3.6 V;
   the figures of this note recorded in be216c8):
   post-layout, the default section and the two instances were in spec on every row the filter

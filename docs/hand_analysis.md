@@ -208,6 +208,152 @@ tracking = 23 MHz (hand; sim 22.7 MHz at tt, 14.1 MHz at ss_hot where gm/Id = 6.
 high). Sim figures: 6142d1c. Limits: the lowest f0 at most 3 MHz and the highest at least 10 MHz at every corner, so the
 PLL can pull the default section (11 MHz) onto its reference wherever the corner puts it.
 
+## f0 targets
+
+`filtertune generate --f0` (`targets.plan`) gives each target f0 a C and a bias from the hand
+model f0 = gm_hand(IB)/(2 pi C) (Sizing): C at the base design's bias (100 uA for the default),
+so the PLL can pull the section either way; where that C would pass C_MAX_PF = 100 pF (targets
+below f0_hand(100 uA, 100 pF) = 1.093 MHz) C sits at 100 pF and the bias is lowered to meet the
+target, never under `targets.IB_TARGET_MIN_UA` = 60 uA (issue 46). The accepted range is
+therefore f0_hand(60 uA, 100 pF) = 0.741 MHz to 11 MHz (`targets.F0_MAX_HZ`, the top: Known open
+points of the README); a target outside is refused (exit 2, the range and the reason, nothing
+written). Until issue 46 the solver went down to IB_MIN_UA = 10 uA (0.149 MHz) in steps of 1.1
+and left C under 100 pF (0.2 MHz: 99.73 pF, 13.51 uA; 0.5 MHz: 96.7 pF, 35.05 uA), and its
+sections failed rows at tt.
+
+**What each row does at the bottom of the range.** Every section is the default one with
+another C and IB; the rows move with the bias through the X stage and with f0 through the
+loop's peaking.
+
+- TAM/VM HP gain (`tam_hp_gain`, `vm_hp_gain`): from f0 to 10 f0 the input current is
+  V(X)/R1 with rx = 1/(gm_n + gm_p) of the class-AB output (Iq = 1.125 IB) in series with R1,
+  so the HP gain is the LP gain's error plus 20 log(R1/(R1 + rx)), lifted by the loop's peaking
+  near the parasitic poles (Mirror gain, Mode gains). rx read from the operating point at tt:
+  458 ohm at 100 uA (-0.39 dB), 653 at 60 (-0.55 dB), 892 at 40 (-0.74 dB), 2220 at 13.5 uA
+  (-1.74 dB). The peaking is about +0.46 dB at 11 MHz (10 pF, tt: tam_hp_gain -0.20 dB against
+  -0.27 - 0.39 = -0.66 dB without it) and nil at 100 pF (-0.69 dB against -0.66). So the HP gain
+  falls both with the bias (rx) and with C (no peaking): at 100 pF and 60 uA, tt, the LP error
+  -0.22 dB and rx's -0.55 dB sum to -0.77 dB, -0.774 dB measured.
+- THD at 10 uA (`thd`): the row's drive is a fixed 10 uA, while the amplitude at 1 % THD
+  (`thd_amp`, whose limit `scales_with: ib`) goes with the bias; THD(10 uA) goes as
+  (10 uA/IB)^2: 0.04 % at 100 uA, 0.125 % at 60, 0.31 % at 40, 3.08 % at 13.5 uA (tt; 0.125 %
+  x (60/13.5)^2 = 2.5 % by the square law). The two rows agree only for IB >= 33 uA, where the
+  scaled thd_amp limit (30 uA x IB/100 uA) is at least the thd row's 10 uA.
+- `tam_f0_tracking` (and `tam_ap2_phase_f0`, read at the predicted f0): the prediction
+  gm R1/(R1 + rx) reads the measured f0 higher as rx grows: +2.1 % at 100 uA, +3.2 % at 60,
+  +4.5 % at 40, +11.2 % at 13.5 uA (tt). Not analysed further; at 60 uA it has 5.8 % of its 10 %.
+- `idd_filter` (limit 2 mA x IB/100 uA): a part of the supply that does not follow IB (about
+  0.08 mA at ff, 125 C, 3.6 V: 1.740 mA at 100 uA, 0.745 mA at 40) eats the scaled limit's
+  margin: 13 % at 100 uA, 10 % at 60, 7 % at 40; out under about 24 uA (0.273 mA against 0.270
+  at 13.5 uA).
+- `vm_thd_amp`: at the sf, -40 C, 3.0 V corners the X stage's headroom sets it at 100 uA (44 mV
+  against 40) and less bias helps (125 mV at 60 uA); at 13.5 uA the input current (4 uA at
+  40 mV) is a large part of the X stage's I0 (10 uA): 36.8 mV.
+
+**The floor, 60 uA.** Sections at C = 100 pF and IB 40 .. 200 uA (and the two targets of the
+issue), every row at the nine sign-off corners on the schematic: `filtertune generate X.yaml
+--out X` with X.yaml a `filter:` of c_pf and ib_ua, then `filtertune check X --corners
+tt,ff_125_3v6_cl_rn,sf_m40_3v0_cl_rn,sf_m40_3v0_ch_rn,fs_125_3v0_ch_rn,fs_125_3v6_ch_rn,fs_m40_3v6_cl_rn,ff_27_3v6_cl_rn,sf_125_3v6_ch_rl
+--no-pll`, on the tree of 9c9954d (the 0.2 and 0.5 MHz sections as that tree's `generate
+--f0 0.2e6,0.5e6` wrote them). The least margin is that of any row that passes, as a share of
+its limit (of the half-span for a two-sided row):
+
+| section | C pF | IB uA | rows that fail | least margin of a passing row |
+|---|---|---|---|---|
+| 100 pF, 200 uA | 100 | 200 | 24: tam/vm_hp_gain, tam/vm_lp_gain, tim_lp_gain, vm_thd, vm_thd_amp (the 3.0 V and cold corners; vm_hp_gain at tt too, -1.218 dB) | vm_lp_gain, fs_125_3v6_ch_rn, -0.962 dB (4 %) |
+| 100 pF, 150 uA | 100 | 150 | 17: tam/vm_hp_gain, tam/vm_lp_gain, vm_thd, vm_thd_amp | vm_hp_gain, fs_125_3v6_ch_rn, -0.993 dB (1 %) |
+| 100 pF, 100 uA | 100 | 100 | the six below | vm_thd_amp, sf_m40_3v0_ch_rn, 44.09 mV (10 %) |
+| 100 pF, 80 uA | 100 | 80 | the six below | idd_filter, ff_125_3v6_cl_rn, 1.415 mA (12 %) |
+| 100 pF, 70 uA | 100 | 70 | the six below | idd_filter, ff_125_3v6_cl_rn, 1.251 mA (11 %) |
+| 100 pF, 60 uA | 100 | 60 | the six below | idd_filter, ff_125_3v6_cl_rn, 1.084 mA (10 %); vm_hp_gain, tt, -0.854 dB (15 %) |
+| 100 pF, 55 uA | 100 | 55 | the six below | idd_filter, ff_125_3v6_cl_rn, 1.000 mA (9 %) |
+| 100 pF, 50 uA | 100 | 50 | the six below | idd_filter, ff_125_3v6_cl_rn, 0.916 mA (8 %); vm_hp_gain, tt, -0.902 dB (10 %) |
+| 100 pF, 40 uA | 100 | 40 | the six below | vm_hp_gain, tt, -0.978 dB (2 %) |
+| 0.5 MHz of 9c9954d | 96.695 | 35.05 | the six below and vm_hp_gain at tt, -1.033 dB | tam_hp_gain, fs_m40_3v6_cl_rn, -0.985 dB (2 %) |
+| 0.2 MHz of 9c9954d | 99.73 | 13.51 | 38: thd at every corner (3.02 .. 3.13 %), tam_hp_gain and vm_hp_gain at every corner, tam_f0_tracking at seven (+11.2 .. +13.3 %), tam_ap2_phase_f0 (-159.6 deg, fs_125_3v0_ch_rn), vm_thd_amp (36.8 mV, sf_m40_3v0_*), idd_filter (ff_125_3v6_cl_rn) | |
+
+"The six": tam_hp_gain and vm_hp_gain at sf_m40_3v0_cl_rn, sf_m40_3v0_ch_rn and
+fs_125_3v0_ch_rn (below). tam_hp_gain / vm_hp_gain at 100 pF, dB:
+
+| IB uA | tt | ff_125_3v6_cl_rn | sf_m40_3v0_cl_rn | sf_m40_3v0_ch_rn | fs_125_3v0_ch_rn | fs_125_3v6_ch_rn | fs_m40_3v6_cl_rn | ff_27_3v6_cl_rn | sf_125_3v6_ch_rl |
+|---|---|---|---|---|---|---|---|---|---|
+| 200 | -0.852 / -1.218 | -0.578 / -1.256 | -3.924 / -4.076 | -3.932 / -4.084 | -2.118 / -2.748 | -0.752 / -1.313 | -0.738 / -0.717 | -0.535 / -0.944 | -0.618 / -1.395 |
+| 150 | -0.747 / -0.961 | -0.622 / -0.974 | -2.495 / -2.565 | -2.494 / -2.567 | -1.337 / -1.702 | -0.749 / -0.993 | -0.712 / -0.641 | -0.488 / -0.768 | -0.645 / -1.023 |
+| 100 | -0.694 / -0.821 | -0.613 / -0.820 | -1.372 / -1.389 | -1.374 / -1.391 | -1.055 / -1.179 | -0.713 / -0.827 | -0.727 / -0.607 | -0.472 / -0.664 | -0.657 / -0.880 |
+| 80 | -0.712 / -0.815 | -0.613 / -0.779 | -1.166 / -1.162 | -1.170 / -1.167 | -1.021 / -1.109 | -0.711 / -0.803 | -0.756 / -0.617 | -0.499 / -0.663 | -0.670 / -0.857 |
+| 60 | -0.774 / -0.854 | -0.635 / -0.767 | -1.094 / -1.070 | -1.099 / -1.076 | -1.052 / -1.110 | -0.748 / -0.815 | -0.813 / -0.653 | -0.555 / -0.694 | -0.695 / -0.843 |
+| 50 | -0.833 / -0.902 | -0.674 / -0.790 | -1.114 / -1.080 | -1.121 / -1.087 | -1.106 / -1.150 | -0.799 / -0.851 | -0.859 / -0.689 | -0.601 / -0.727 | -0.723 / -0.856 |
+| 40 | -0.920 / -0.978 | -0.740 / -0.842 | -1.180 / -1.136 | -1.187 / -1.143 | -1.196 / -1.225 | -0.876 / -0.915 | -0.936 / -0.755 | -0.672 / -0.787 | -0.780 / -0.900 |
+
+At 60 uA every row that passes keeps at least 10 % of its limit, as much as the 100 pF
+section at the design's 100 uA keeps (which the range accepted before issue 46), and the gain
+rows at least 0.146 dB; under it the least margin shrinks (9 % at 55 uA, 8 % at 50, 2 % at 40),
+and at 35 uA vm_hp_gain fails at tt. So the solver picks no bias under 60 uA, and the range's
+floor is the hand f0 at 60 uA and 100 pF, 0.741 MHz.
+
+**The 3.0 V corners: not in the solver's reach.** At sf_m40_3v0_cl_rn, sf_m40_3v0_ch_rn and
+fs_125_3v0_ch_rn the TAM and VM HP gain rows fail for every bias at 100 pF: at the cold sf
+corners the LP gain's error (V(X)/V(Y), the X stage's headroom: -0.87 dB at 100 uA, -0.50 dB at
+60, the cause `x_headroom_cold` of the unmet list) and rx pull against each other, and the
+best, about 60 uA, leaves -1.07 .. -1.10 dB; at 150 and 200 uA the X stage runs out of headroom (-2.5,
+-3.9 dB). The default section (10 pF, 11 MHz) passes tam_hp_gain there only through its
+peaking, and fails vm_hp_gain at both sf cold corners itself (-1.009, -1.205 dB, rows of the
+unmet list). No choice of C and IB the solver has meets these rows below the default's f0; it
+is the section's, and stated as the range in which planned sections meet the table (README,
+Known open points; an item of the unmet list).
+
+**Sections across the range**, as the solver of 462d79b plans them: `filtertune generate
+configs/default.yaml --out T --f0 740930.3946872562,0.75e6,0.8e6,1e6,1.5e6,2e6,4e6,7e6,9e6,10e6,11e6`
+(the first the floor itself, `repr` of `targets.tuning_range`'s low end), then `filtertune check
+T/<name> --corners <the nine sign-off corners> --no-pll` each, on the tree of 462d79b (about 26 s
+a section on 3 cores; the floor's: 96 ngspice runs, 105 435 points, 80 CPU s); the cross-checks
+at tt agreed in every run. Every row not named passes at every corner:
+
+| target | C pF | IB uA | rows that fail (schematic) | least margin of a passing row |
+|---|---|---|---|---|
+| 0.741 MHz (floor) | 100.0 | 60.0 | tam_hp_gain, vm_hp_gain at sf_m40_3v0_cl_rn, sf_m40_3v0_ch_rn, fs_125_3v0_ch_rn | idd_filter, ff_125_3v6_cl_rn, 1.084 mA (10 %) |
+| 0.75 MHz | 99.988 | 60.94 | the same six | idd_filter, ff_125_3v6_cl_rn, 1.100 mA (10 %) |
+| 0.8 MHz | 99.997 | 66.26 | the same six | idd_filter, ff_125_3v6_cl_rn, 1.189 mA (10 %) |
+| 1 MHz | 99.993 | 88.8 | the same six | idd_filter, ff_125_3v6_cl_rn, 1.559 mA (12 %) |
+| 1.5 MHz | 72.872 | 100 | the same six | vm_thd_amp, sf_m40_3v0_ch_rn, 44.09 mV (10 %) |
+| 2 MHz | 54.654 | 100 | the same six | vm_thd_amp, sf_m40_3v0_cl_rn, 44.09 mV (10 %) |
+| 4 MHz | 27.327 | 100 | tam_hp_gain at the two sf cold corners, vm_hp_gain at the three | tam_hp_gain, fs_125_3v0_ch_rn, -0.993 dB (1 %) |
+| 7 MHz | 15.615 | 100 | as 4 MHz | vm_thd_amp, sf_m40_3v0_cl_rn, 44.00 mV (10 %) |
+| 9 MHz | 12.145 | 100 | tam_hp_gain at sf_m40_3v0_ch_rn, vm_hp_gain at the two sf cold corners | vm_hp_gain, fs_125_3v0_ch_rn, -0.964 dB (4 %) |
+| 10 MHz | 10.931 | 100 | as 9 MHz | vm_hp_gain, fs_125_3v0_ch_rn, -0.930 dB (7 %) |
+| 11 MHz | 9.937 | 100 | vm_hp_gain at the two sf cold corners (as the default section) | tam_hp_gain, sf_m40_3v0_ch_rn, -0.964 dB (4 %) |
+
+tam_hp_gain / vm_hp_gain, dB (failing figures in bold):
+
+| target | tt | ff_125_3v6_cl_rn | sf_m40_3v0_cl_rn | sf_m40_3v0_ch_rn | fs_125_3v0_ch_rn | fs_125_3v6_ch_rn | fs_m40_3v6_cl_rn | ff_27_3v6_cl_rn | sf_125_3v6_ch_rl |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.741 MHz | -0.774 / -0.854 | -0.635 / -0.767 | **-1.094** / **-1.070** | **-1.099** / **-1.076** | **-1.052** / **-1.110** | -0.748 / -0.815 | -0.813 / -0.653 | -0.555 / -0.694 | -0.695 / -0.843 |
+| 0.75 MHz | -0.771 / -0.852 | -0.634 / -0.767 | **-1.095** / **-1.072** | **-1.100** / **-1.078** | **-1.050** / **-1.109** | -0.746 / -0.813 | -0.810 / -0.652 | -0.548 / -0.688 | -0.695 / -0.844 |
+| 1 MHz | -0.700 / -0.813 | -0.614 / -0.798 | **-1.238** / **-1.243** | **-1.240** / **-1.246** | **-1.032** / **-1.135** | -0.706 / -0.808 | -0.742 / -0.612 | -0.482 / -0.658 | -0.663 / -0.863 |
+| 2 MHz | -0.670 / -0.794 | -0.591 / -0.795 | **-1.374** / **-1.388** | **-1.373** / **-1.388** | **-1.035** / **-1.157** | -0.691 / -0.802 | -0.709 / -0.584 | -0.449 / -0.639 | -0.631 / -0.852 |
+| 4 MHz | -0.627 / -0.751 | -0.541 / -0.746 | **-1.364** / **-1.376** | **-1.371** / **-1.384** | -0.993 / **-1.112** | -0.655 / -0.762 | -0.643 / -0.528 | -0.401 / -0.591 | -0.588 / -0.807 |
+| 7 MHz | -0.498 / -0.668 | -0.420 / -0.660 | **-1.193** / **-1.313** | **-1.319** / **-1.352** | -0.892 / **-1.035** | -0.568 / -0.689 | -0.355 / -0.384 | -0.239 / -0.498 | -0.507 / -0.742 |
+| 9 MHz | -0.352 / -0.601 | -0.301 / -0.595 | -0.895 / **-1.170** | **-1.162** / **-1.310** | -0.794 / -0.964 | -0.483 / -0.632 | -0.094 / -0.265 | -0.089 / -0.425 | -0.434 / -0.693 |
+| 10 MHz | -0.293 / -0.566 | -0.250 / -0.561 | -0.783 / **-1.081** | **-1.088** / **-1.255** | -0.730 / -0.930 | -0.431 / -0.602 | 0.068 / -0.200 | 0.001 / -0.387 | -0.390 / -0.667 |
+| 11 MHz | -0.202 / -0.530 | -0.181 / -0.527 | -0.595 / **-1.005** | -0.964 / **-1.202** | -0.680 / -0.888 | -0.371 / -0.572 | 0.181 / -0.132 | 0.072 / -0.348 | -0.342 / -0.640 |
+
+The floor section's other rows nearest their limits, at the nine corners in the order above:
+thd 0.122 .. 0.161 % (limit 1 %), thd_amp 26.4 .. 26.9 uA (limit 18 uA at 60 uA), idd_filter
+0.782 .. 1.084 mA (limit 1.2 mA), vm_thd_amp 64.1 mV at fs_m40_3v6_cl_rn and 125.5 .. 200 mV
+elsewhere (limit 40 mV), tam_f0_tracking +2.3 .. +4.2 % (10 %), tam_ap2_phase_f0 -173.5 ..
+-175.9 deg (-160 .. -200).
+
+So: over 0.741 .. 11 MHz every planned section meets every schematic row the check measures
+without the PLL at tt, ff_125_3v6_cl_rn, fs_125_3v6_ch_rn, fs_m40_3v6_cl_rn, ff_27_3v6_cl_rn
+and sf_125_3v6_ch_rl; at the three 3.0 V corners the TAM and VM HP gain rows fail as the table
+shows (vm_hp_gain at the two sf cold corners at every target, as the default section's). Not
+run for planned sections: the PLL's rows and the lock bias (one fixed loop, an item of the
+unmet list; below about 1.37 MHz generate writes no PLL view at all, as the reference would
+fall under the loop's 1 MHz), the layout sign-off and the post-layout rows. The gate runs the
+floor section at tt, ff_125_3v6_cl_rn and sf_125_3v6_ch_rl, where its passing rows are
+tightest (tests/test_targets.py; 48 ngspice runs, 56 871 points, 39 CPU s with its tt
+cross-checks and the LEF); the nine-corner runs above are not in the gate.
+
 ## Corners
 
 f0 = gm/(2 pi C) with gm = (gm/Id) Id at a fixed bias current. gm/Id falls with temperature

@@ -57,7 +57,7 @@ rows: time steps, frequency and sweep points), summed per bench kind x design x 
 runs and 1 458 541 points (+5 %), the work of bfbe72b (its gate on 8 cores) and the runs added
 after it: the two device mismatch decks (8d89d01), eight operating points of the VM section
 (2c8ebbe) and the check of the f0 targets' floor section (issue 46: 48 runs, 56 871 points,
-39 CPU s) (a0cdd12: 820 and 1 400 208). docs/gate_time.md gives
+39 .. 45 CPU s, docs/gate_time.md) (a0cdd12: 820 and 1 400 208). docs/gate_time.md gives
 the profiles of ca21f2b and e1e2b9f (first round), of ec82c2e and 5715838 (second round) and of
 c22d831 and a0cdd12 (third round) side by side, what was changed for the same rows at less
 work, each change held against the full computation, and what was tried and not kept. The
@@ -324,7 +324,7 @@ recorded with them where none is named).
   PLL's rows and lock bias, the layout and post-layout rows. The gate runs the case c-02, the
   floor and 0.1 % under it through the solver and `generate` (no simulation), and the floor
   section's check at tt, ff_125_3v6_cl_rn and sf_125_3v6_ch_rl, where its passing rows are
-  tightest (`tests/test_targets.py`: 48 ngspice runs, 56 871 points, 39 CPU s); the nine-corner
+  tightest (`tests/test_targets.py`: 48 ngspice runs, 56 871 points, 39 .. 45 CPU s); the nine-corner
   runs and the other targets are in docs/hand_analysis.md only.
 - Before issue 14 (three corners: tt, ss_hot = ss/high MIM/125 C/3.0 V, ff_cold = ff/low MIM/-40 C/3.6 V;
   the figures of this note recorded in be216c8):

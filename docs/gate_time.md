@@ -51,11 +51,11 @@ tests/test_targets.py runs the case c-02-target-range (its 0.2 MHz target is ref
 simulation), the floor target and 0.1 % under it through the solver and `generate` (no
 simulation; one Magic LEF run), and `filtertune check` of the floor section (60 uA, 100 pF) at
 tt, ff_125_3v6_cl_rn and sf_125_3v6_ch_rl with the tt cross-checks, `--no-pll`. Its profile
-(`pytest tests/test_targets.py -k "not dask"` on 2 cores, `taskset -c 3,4`, the tree of this
-change; nothing else of the gate beside it): 50 tool runs, 48 of them ngspice, 56 871 points,
-39 CPU s, 24 s of pytest on 2 cores - cross-check 24 runs / 19 CPU s / 32 589 points, THD
-transient 6 / 8 / 15 798, AC + tuning sweep 3 / 4 / 5 454, cascade 6 / 3 / 1 212, AC 9 / 3 /
-1 818, LEF (Magic) 2 / 2 / 0. tests/test_budget.py holds 884 runs and 1 531 468 points
+(`python3 -m pytest tests/test_targets.py -k "not dask"` on 2 cores, `taskset -c 3,4`, fef52b0;
+no gate beside it): 50 tool runs, 48 of them ngspice, 56 871 points, 45 CPU s - cross-check 24
+runs / 22 CPU s / 32 589 points, THD transient 6 / 9 / 15 798, AC + tuning sweep 3 / 4 / 5 454,
+cascade 6 / 4 / 1 212, AC 9 / 3 / 1 818, LEF (Magic) 2 / 2 / 0 (39 CPU s and 24 s of pytest in
+the same run on its tree before the commit). tests/test_budget.py holds 884 runs and 1 531 468 points
 ((1 401 670 + 56 871) x 1.05). The floor section's nine-corner check (96 ngspice runs, 105 435
 points, 80 CPU s; docs/hand_analysis.md, "f0 targets") is not in the gate. No gate was run for
 this change.

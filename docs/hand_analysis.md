@@ -351,7 +351,7 @@ run for planned sections: the PLL's rows and the lock bias (one fixed loop, an i
 unmet list; below about 1.37 MHz generate writes no PLL view at all, as the reference would
 fall under the loop's 1 MHz), the layout sign-off and the post-layout rows. The gate runs the
 floor section at tt, ff_125_3v6_cl_rn and sf_125_3v6_ch_rl, where its passing rows are
-tightest (tests/test_targets.py; 48 ngspice runs, 56 871 points, 39 CPU s with its tt
+tightest (tests/test_targets.py; 48 ngspice runs, 56 871 points, 39 .. 45 CPU s with its tt
 cross-checks and the LEF); the nine-corner runs above are not in the gate.
 
 ## Corners

@@ -95,8 +95,7 @@ def main(argv: list[str] | None = None) -> int:
         if a.cmd == "robustness":
             from .pll import robustness
             from .pll.design import PLLDesign
-            corners = [corner(c).name for c in a.corners.split(",") if c]   # known, or KitError
-            rows = robustness.run(PLLDesign(), corners, a.run, workers=a.workers)
+            rows = robustness.run(PLLDesign(), _corner_list(a.corners), a.run, workers=a.workers)
             robustness.write(rows, a.run)
             print(f"wrote {a.run / 'robustness.md'}")
             return 1 if robustness.hunted(rows) else 0
@@ -106,11 +105,20 @@ def main(argv: list[str] | None = None) -> int:
             print(f"wrote {datasheet.write(a.dir)}")
             return 0
         mc.validate(a.mc, a.seed)
-        return check.check(a.dir, [s for s in a.corners.split(",") if s], a.full, a.mc, a.seed,
-                           not a.no_pll)
+        return check.check(a.dir, _corner_list(a.corners), a.full, a.mc, a.seed, not a.no_pll)
     except (ValueError, KitError, SimError, FileNotFoundError) as e:   # DesignError is a ValueError
         print(f"filtertune: error: {e}", file=sys.stderr)
         return 2
+
+
+def _corner_list(text: str) -> list[str]:
+    """The corners of `--corners`, each one of the spec table's (else KitError). An empty item
+    is refused, not skipped, as in `--f0`: an empty list must not run no corner and pass."""
+    items = [x.strip() for x in text.split(",")]
+    if not all(items):
+        raise design.DesignError(f"--corners = {text!r} is invalid: allowed comma-separated "
+                                 "corners of the spec table, at least one, no item empty")
+    return [corner(c).name for c in items]
 
 
 def _floats(text: str) -> list[float]:
@@ -162,7 +170,7 @@ def _sweep(a) -> int:
     if a.scheduler:
         from dask.distributed import Client          # only when a cluster is asked for
         ex = Client(a.scheduler).get_executor()
-    rows = targets.run(ds, a.out, [c for c in a.corners.split(",") if c], a.mc, ex)
+    rows = targets.run(ds, a.out, _corner_list(a.corners), a.mc, ex)
     if any(r["status"] not in ("pass", "not all measured") for r in rows):
         return 1
     return 3 if any(r["status"] != "pass" for r in rows) else 0

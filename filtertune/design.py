@@ -221,8 +221,16 @@ def from_dict(data: dict) -> FilterDesign:
 
 def _read(path: str | Path) -> dict:
     try:
-        data = yaml.safe_load(Path(path).read_text())
-    except (yaml.YAMLError, UnicodeDecodeError) as e:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise
+    except UnicodeDecodeError as e:
+        raise DesignError(f"{path}: not valid YAML (not UTF-8 text): {e}") from None
+    except OSError as e:                                # a folder, no permission
+        raise DesignError(f"{path}: cannot be read as a design file: {e.strerror}") from None
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as e:
         raise DesignError(f"{path}: not valid YAML: {e}") from None
     # No `or {}` here: a file cut to nothing or saved empty (0 bytes, comments, `---`, `null`)
     # would build the default section without a word (issue 49)

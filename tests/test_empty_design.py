@@ -166,3 +166,29 @@ def test_a_changed_or_missing_fixture_file_is_a_difference(tmp_path):
     assert _differences(a, b) == ["empty.yaml"]
     (b / "README.md").unlink()
     assert _differences(a, b) == ["README.md", "empty.yaml"]
+
+
+@pytest.fixture(scope="module")
+def generated(tmp_path_factory):
+    from filtertune import cli
+    d = tmp_path_factory.mktemp("corners") / "D"
+    assert cli.main(["generate", "configs/default.yaml", "--out", str(d)]) == 0
+    return d
+
+
+@pytest.mark.parametrize("corners", ["", " , ", "tt,", ",tt", "tt,,ff_125_3v6_cl_rn"])
+def test_empty_or_cut_corner_list_is_refused(generated, corners):
+    """`--corners` as `--f0`: an empty list or an empty item is refused (exit 2), never a
+    check of no corner that passes; nothing is written into the folder."""
+    from filtertune import cli
+    before = sorted(generated.rglob("*"))
+    assert cli.main(["check", str(generated), "--corners", corners, "--no-pll"]) == 2
+    assert sorted(generated.rglob("*")) == before
+
+
+def test_design_path_that_is_a_folder_is_refused(tmp_path):
+    """A folder given as the design file: exit 2 naming it, nothing written."""
+    from filtertune import cli
+    out = tmp_path / "D"
+    assert cli.main(["generate", str(tmp_path), "--out", str(out)]) == 2
+    assert not out.exists()

@@ -189,9 +189,10 @@ A design is a YAML file of the `FilterDesign` dataclass (`filtertune/design.py`)
 field is validated: a bad one stops the run with its name, value and allowed range, and nothing
 is written. The default section is built only when asked for, by `filter: {}`: a file that
 names nothing (empty, comments only, `null`, `{}`, `filter:` without a value) stops the run
-(exit 2) naming the file and the `filter:` section; an `--f0` list with an empty item (`""`,
-`" , "`, `4e6,`) stops it naming the list. Every command that reads a design file (generate, sweep, check, signoff,
-datasheet) reads it through `design.load`.
+(exit 2) naming the file and the `filter:` section, and so does a path that is not a readable
+text file (a folder); an `--f0` or `--corners` list with an empty item (`""`, `" , "`, `4e6,`)
+stops it naming the list. Every command that reads a design file (generate, sweep, check,
+signoff, datasheet) reads it through `design.load`.
 
 ## Cross-checks
 
@@ -389,7 +390,7 @@ does not apply or a test that does not run fails it.
 | schematic device edited in xschem | `tests/test_xschem.py` | netgen compare of xschem's netlist | |
 | a limit exceeded, a figure missing | `tests/test_spec.py` | every row of `spec/datasheet.yaml` | |
 | invalid design fields | `tests/test_design.py` | design validation (nothing written) | |
-| a design file that names nothing (case c-03, `tests/fixtures/c-03-empty-design`: 0 bytes; comments only; `null`, `{}`, `filter:` without a value) and an `--f0` list with an empty item, for each command that reads a design | `tests/test_empty_design.py` | `design.load`, the `--f0` parser: exit 2 naming the file and `filter:` (or the list), nothing written | |
+| a design file that names nothing (case c-03, `tests/fixtures/c-03-empty-design`: 0 bytes; comments only; `null`, `{}`, `filter:` without a value) an `--f0` or `--corners` list with an empty item, a folder for the design file, for each command that reads a design | `tests/test_empty_design.py` | `design.load`, the `--f0` parser: exit 2 naming the file and `filter:` (or the list), nothing written | |
 
 ## Packages
 

@@ -8,8 +8,13 @@ row, the cross-check's name, the agreement and whether it holds.
 
 The filter's second measurements are transient: small sines at fixed frequencies, each fitted
 over whole periods after settling (`fit`), against the AC benches' frequency-domain readings;
-the OTA's gm from an AC bench of the EXCCTA alone against the operating point's; THD from an
-FFT of the same waveforms and from a run at half the step against ngspice's fourier.
+the OTA's gm from an AC bench of the EXCCTA alone against the operating point's. The THD rows
+share nothing of the THD bench's drive (issue 45): THD from a transient deck of this module's
+own, its sine written here from the spec table's amplitude and unit, read by an FFT over whole
+periods; the usable amplitude from an FFT of the bench's waveforms against the drive their
+fundamental implies over the AC bench's gain; and both rows hold the bench's fundamental at the
+row's amplitude against that amplitude times the AC gain (a drive halved, doubled, in another
+unit or of the other sign is off by 50 % or more).
 """
 from __future__ import annotations
 
@@ -30,7 +35,8 @@ from .kit import Corner, write_dut
 class Pair:
     method: str      # the second measurement
     tol: float       # the largest |first - second| that agrees
-    kind: str        # "abs": in the row's unit; "rel": a fraction of the second
+    kind: str        # "abs": in the row's unit; "rel": a fraction of the second; "thd": a
+    #                  fraction of the second's value, and the drive's |ratio - 1| (the larger)
     why: str         # why the tolerance catches a factor 2, a swapped sign or edge, min for max
     rel: float = 0.0  # "abs" pairs: plus this fraction of |second| (a figure that scales)
 
@@ -66,10 +72,23 @@ FILTER_PAIRS = {
         "edge", "as the LP edge"),
     "idd_filter": Pair("VDD current averaged over whole periods of the transient at f0",
                        0.005, "rel", "0.5 %: the small signal moves it less; a factor 2 is 50 %"),
-    "thd": Pair("FFT of the same waveform, and fourier of a run at half the step",
-                0.1, "rel", "10 % of THD: the grids differ; a factor 2 is 50 %"),
-    "thd_amp": Pair("the same interpolation over the FFT's THD", 0.05, "rel",
-                    "5 %: the FFT THD within 10 % moves the 1 % crossing by less"),
+    "thd": Pair(
+        "FFT over whole periods of a transient deck of its own, its sine written from the spec "
+        "table's amplitude at the AC bench's f0; and the THD bench's fundamental at that "
+        "amplitude against the amplitude times the AC bench's gain there (the drive)", 0.1,
+        "thd", "10 % of THD and of the drive, the larger: at tt the two decks' THD agree to "
+               "0.04 % and the drive to 0.4 % (CM 0.1 %; after layout all within 0.7 %); a "
+               "drive halved or doubled moves THD by 42 % or more (CM x0.39 / x3.2, VM x0.48 "
+               "/ x1.7) and the drive by 50 %, another unit by 99.9 %, the drive's sign "
+               "swapped is 200 % off"),
+    "thd_amp": Pair(
+        "the THD crossing over the FFT of the THD bench's waveforms against the drive each "
+        "waveform's fundamental implies over the AC bench's gain; and the drive at the THD "
+        "row's amplitude (as thd)", 0.05, "thd",
+        "5 %: at tt the crossing on the implied drive is within 0.8 % of the labels' (the "
+        "implied drive 0.1 % under the stated one up to 80 uA, 0.9 % at 200 mV); a drive "
+        "halved or doubled is a factor 2 in both terms, the largest amplitude tried reported "
+        "for the crossing 50 % (VM) or 70 % (CM) off"),
     "ap2_phase_f0": Pair("transient phase of the cascade at the predicted f0", 2.0, "abs",
                          "2 deg: two fitted sections; an inverted section is 180 deg off"),
     "f0_min": Pair("AP f0 from the transient phase at the range's lowest bias", 0.01, "rel",
@@ -215,15 +234,137 @@ def ota_gm(d: FilterDesign, c: Corner, run_dir: Path, vz: float) -> float:
     return ngspice.run(deck)["gmac"]
 
 
-def thd_fft(path: Path, f: float, harmonics: int = 10) -> float:
-    """THD (%) of a THD-bench waveform (time, value) by an FFT of its last period resampled
-    uniformly: harmonics 2 .. 10 against the fundamental."""
-    a = np.loadtxt(path)
+# The THD rows' own transient (thd_tran): THD_SETTLE periods to settle (after one, the
+# start-up still moved THD at 10 uA by 4 %; after two, by less than 1e-4 of itself), then
+# THD_FFT_PERIODS whole periods read by the FFT, THD_STEPS_XC fixed steps a period (256, 512
+# and 40 periods at 256 agree to 5e-4 of THD at tt, CM and VM). The bench: 200 steps, fourier
+# over its third period.
+THD_SETTLE, THD_FFT_PERIODS, THD_STEPS_XC = 3, 4, 256
+HARMONICS = 10                         # harmonics 2 .. 10, as ngspice's fourier of the bench
+# SI factor of an amplitude's unit prefix (the spec table's THD conditions and rows)
+_PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
+
+
+def thd_rows(mode: str) -> tuple[str, str]:
+    """The spec rows (THD at the stated amplitude, usable amplitude) of a mode: those whose
+    figure is <mode>_thd and <mode>_thd_amp. KeyError when the mode has none."""
+    sheet = spec.load()["parameters"]
+    want = (f"{mode.lower()}_thd", f"{mode.lower()}_thd_amp")
+    rows = tuple(next((n for n, p in sheet.items() if p["figure"] == w), None) for w in want)
+    if None in rows:
+        raise KeyError(f"no THD rows of mode {mode} in the spec table")
+    return rows
+
+
+def si(unit: str, mode: str, where: str) -> float:
+    """The SI factor of an amplitude's unit, which must be the input's quantity: a current
+    (A) for a current-input mode, a voltage (V) for TAM and VM (ValueError naming where)."""
+    base = "V" if mode in fb.V_IN else "A"
+    if not unit or unit[-1] != base or unit[:-1] not in _PREFIX:
+        raise ValueError(f"{where}: amplitude unit {unit!r} is not a {base} unit, as the "
+                         f"{mode} input is")
+    return _PREFIX[unit[:-1]]
+
+
+def row_amplitude(mode: str) -> tuple[float, float]:
+    """(the THD row's input amplitude in SI, its value in the table's unit), read from the
+    spec table's conditions (amplitude, amplitude_unit): the peak of the sine."""
+    row = thd_rows(mode)[0]
+    cond = spec.load()["parameters"][row]["conditions"]
+    a = float(cond["amplitude"])
+    return a * si(str(cond.get("amplitude_unit", "")), mode, f"spec row {row}"), a
+
+
+def thd_tran(d: FilterDesign, c: Corner, run_dir: Path, amp: float, f: float,
+             dut: str | None = None) -> tuple[float, complex]:
+    """THD (%) and the fundamental (complex, against sin(2 pi f t)) of the AP output for a
+    sine of amp (A or V, peak) at f, from a deck written here apart from the THD bench: its
+    own source line, a fixed step (THD_STEPS_XC a period), THD_SETTLE periods to settle, an
+    FFT over the THD_FFT_PERIODS whole periods after them, harmonics 2 .. HARMONICS."""
+    run_dir = _setup(Path(run_dir), c, dut or flt.netlist(d))
+    io, q = fb._io(d, c)
+    vcm = c.vdd / 2
+    src = (f"VIN IN 0 DC {vcm:g} SIN({vcm:g} {amp:.9g} {f:.9g})" if d.mode in fb.V_IN
+           else f"IIN 0 IN DC 0 SIN(0 {amp:.9g} {f:.9g})")        # a current into IN
+    h = 1 / (f * THD_STEPS_XC)
+    n = THD_SETTLE + THD_FFT_PERIODS
+    lines = fb._header(d, c, f"{d.mode} THD, the cross-check's own sine") + [
+        src, *io[1:], fb._dut(d, "F", "IN", ""), ".control",
+        f"option reltol={fb.RELTOL_THD:g}",
+        f"tran {h:.9g} {n / f:.9g} 0 {h:.9g}", f"let apw = {q['ap']}", "wrdata xthd.txt apw",
+        ".endc", ".end", ""]
+    deck = run_dir / "xthd.cir"
+    deck.write_text("\n".join(lines))
+    ngspice.run(deck)
+    return spectrum_thd(run_dir / "xthd.txt", f, THD_FFT_PERIODS, THD_STEPS_XC)
+
+
+def spectrum_thd(path: Path, f: float, periods: int, steps: int,
+                 harmonics: int = HARMONICS) -> tuple[float, complex]:
+    """THD (%) and the fundamental phasor (peak, phase against sin(2 pi f t)) of a waveform
+    file (time, value) over its last `periods` whole periods resampled at `steps` a period.
+    A file too short for them, or not finite, fails (SimError)."""
+    a = np.loadtxt(path, ndmin=2)
+    if a.shape[0] < 2 or a.shape[1] < 2 or not np.all(np.isfinite(a[:, :2])):
+        raise ngspice.SimError(f"{path}: no finite waveform")
     t, y = a[:, 0], a[:, 1]
-    n = 1024
-    tu = np.linspace(t[-1] - 1 / f, t[-1], n, endpoint=False)
-    spec_ = np.abs(np.fft.rfft(np.interp(tu, t, y)))
-    return 100 * math.sqrt(sum(spec_[k] ** 2 for k in range(2, harmonics + 1))) / spec_[1]
+    t0 = t[-1] - periods / f
+    if t0 < t[0] - 1e-6 / f:
+        raise ngspice.SimError(f"{path}: {(t[-1] - t[0]) * f:.3g} periods, not {periods}")
+    tu = t0 + np.arange(periods * steps) / (f * steps)
+    x = np.fft.rfft(np.interp(tu, t, y))
+    fund = x[periods]
+    harm = math.sqrt(sum(abs(x[periods * k]) ** 2 for k in range(2, harmonics + 1)))
+    # x[p] = (N/2) (b - j a) for y = a sin(w t') + b cos(w t') = Im((a + j b) e^(j w t')),
+    # t' = t - t0: the phasor a + j b = 2 j x[p] / N, against sin(w t) turned by -w t0
+    ph = 2j * fund / len(tu) * np.exp(-2j * math.pi * f * t0)
+    return float(100 * harm / abs(fund)), complex(ph)
+
+
+def ac_gain(bench_dir: Path, figs: dict, ib_ua: float, f: float, mode: str) -> complex:
+    """The AP response at f from the AC bench's Bode file of that bias point (magnitude in dB
+    and phase less the mode's DC phase, interpolated in log f), as a phasor of the bench's
+    quantity against its input: the gain a sine of the input sees there."""
+    k = [p["ib_ua"] for p in figs["sweep"]].index(ib_ua)
+    b = np.loadtxt(Path(bench_dir) / f"bode_{k}.txt")
+    lf = np.log(b[:, 0])
+    if not b[0, 0] < f < b[-1, 0]:
+        raise ngspice.SimError(f"{bench_dir}: {f:.4g} Hz outside the AC bench's sweep")
+    db = np.interp(math.log(f), lf, b[:, 5])
+    deg = np.interp(math.log(f), lf, b[:, 7]) + fb.DC_PHASE[mode]
+    return 10 ** (db / 20) * complex(math.cos(math.radians(deg)), math.sin(math.radians(deg)))
+
+
+def thd_readings(d: FilterDesign, bench_dir: Path, figs: dict, own: float) -> dict:
+    """The THD rows' second measurements (figs: filter_bench.measure's, its decks in
+    bench_dir; own: thd_tran's THD at the row's amplitude), each [value, drive]:
+    thd: [own, the drive]; thd_amp: [the THD_LIMIT crossing over (the amplitude each bench
+    waveform's fundamental implies over the AC gain, in the row's unit; its THD by FFT), the
+    drive]. The drive: the bench's fundamental at the THD row's amplitude (the waveform the
+    bench labels with it) over that amplitude, read from the spec table, times the AC gain;
+    1 when the bench drives what the row states (crosscheck.agree reads |drive - 1|)."""
+    amp_row = thd_rows(d.mode)[1]
+    amp_si, amp = row_amplitude(d.mode)
+    fm = figs["thd_f0"]
+    h = ac_gain(bench_dir, figs, d.ib_ua, fm, d.mode)
+    waves = [spectrum_thd(Path(bench_dir) / f"thd_{k}.txt", fm, 1, fb.THD_STEPS)
+             for k in range(len(figs["thd_curve"]))]
+    labels = [a for a, _ in figs["thd_curve"]]
+    if amp not in labels:
+        raise ngspice.SimError(f"{bench_dir}: no THD waveform at the row's {amp:g}")
+    drive = waves[labels.index(amp)][1] / (amp_si * h)
+    unit = si(spec.load()["parameters"][amp_row]["unit"], d.mode, f"spec row {amp_row}")
+    implied = [(abs(w[1]) / abs(h) / unit, w[0]) for w in waves]
+    return {"thd": [own, drive.real, drive.imag],
+            "thd_amp": [float(fb.amp_at_thd(sorted(implied))), drive.real, drive.imag]}
+
+
+def thd_second(d: FilterDesign, c: Corner, bench_dir: Path, run_dir: Path, figs: dict,
+               dut: str | None = None) -> dict:
+    """The THD rows' second measurements of one mode's benches (thd_readings), thd_tran run at
+    the spec row's amplitude and the AC bench's f0 in run_dir/thd."""
+    own, _ = thd_tran(d, c, Path(run_dir) / "thd", row_amplitude(d.mode)[0], figs["f0"], dut)
+    return thd_readings(d, bench_dir, figs, own)
 
 
 def hp_peak(bench_dir: Path, figs: dict, ib_ua: float) -> float:
@@ -273,8 +414,8 @@ def filter_second(d: FilterDesign, c: Corner, bench_dir: Path, run_dir: Path, fi
                              figs, dut) if sweep else None
         end_f = {k: ex.submit(_f0_at, d.with_(ib_ua=ib), c, run_dir / k, figs, dut)
                  for k, ib in ends.items()}
-        half = ex.submit(_thd_half_step, d, c, run_dir / "thd_half", dut_tran or dut) \
-            if "thd_curve" in figs else None
+        own = ex.submit(thd_tran, d, c, run_dir / "thd", row_amplitude(d.mode)[0],
+                        figs["f0"], dut_tran or dut) if "thd_curve" in figs else None
         ap2 = ex.submit(_ap2_phase, d, c, run_dir / "ap2", fp, figs, dut_tran or dut) \
             if "ap2_phase_f0" in figs else None
         pts = [None] * len(freqs)
@@ -299,13 +440,8 @@ def filter_second(d: FilterDesign, c: Corner, bench_dir: Path, run_dir: Path, fi
             gmw = worst["gm"] if dut else gm_worst.result()
             out["f0_tracking_worst"] = 100 * (f0_worst.result()
                                               / (gmw / (2 * math.pi * worst["c"])) - 1)
-        if half:
-            fm = figs["thd_f0"]
-            amps = [a for a, _ in figs["thd_curve"]]
-            fft = [(a, thd_fft(bench_dir / f"thd_{k}.txt", fm)) for k, a in enumerate(amps)]
-            out["thd"] = max(dict(fft).get(fb.THD_AT[d.mode]), half.result(),
-                             key=lambda x: abs(x / figs["thd"] - 1))   # the further from the first
-            out["thd_amp"] = fb.amp_at_thd(fft)
+        if own:
+            out.update(thd_readings(d, bench_dir, figs, own.result()[0]))
         if ap2:
             out["ap2_phase_f0"] = ap2.result()
     return out
@@ -321,18 +457,6 @@ def _f0_at(d: FilterDesign, c: Corner, run_dir: Path, figs: dict, dut: str | Non
 def _setup(run_dir: Path, c: Corner, dut: str) -> Path:
     write_dut(run_dir, dut, c)
     return Path(run_dir)
-
-
-def _thd_half_step(d: FilterDesign, c: Corner, run_dir: Path, dut: str | None) -> float:
-    """THD at the row's amplitude from the THD deck at twice the steps per period."""
-    from dataclasses import replace
-    run_dir = _setup(run_dir, c, dut or flt.netlist(d))
-    a = fb.THD_AT[d.mode]
-    form = replace(fb.SHORT, thd_amps_ua=(a,), thd_amps_mv=(a,))
-    deck = run_dir / "thd.cir"
-    deck.write_text(fb.thd_deck(d, c, form, steps=2 * fb.THD_STEPS))
-    _, log = ngspice.run_log(deck)
-    return fb.parse_thd(log, deck)[0][1]
 
 
 def _ap2_phase(d: FilterDesign, c: Corner, run_dir: Path, fp: float, figs: dict,
@@ -411,7 +535,8 @@ def pair_of(name: str) -> Pair | None:
 
 def agree(name: str, first: float | None, second) -> tuple[bool, float]:
     """Whether the second measurement agrees with the first (both in the figure's units) and
-    the measured disagreement in the pair's units (abs: the row's unit; rel: a fraction)."""
+    the measured disagreement in the pair's units (abs: the row's unit; rel: a fraction; thd:
+    the larger of the value's fraction and the drive's |ratio - 1|)."""
     pair = pair_of(name)
     if first is None or second is None or first != first:
         return False, float("nan")
@@ -428,6 +553,12 @@ def agree(name: str, first: float | None, second) -> tuple[bool, float]:
         return dev <= pair.tol and first >= abs(dc) - 1e-9, dev
     if name == "slave_master_mc":
         dev = max(abs(a / b - 1) for x, y in second for a, b in zip(x, y))
+        return dev <= pair.tol, dev
+    if pair.kind == "thd":                             # [value, drive (re, im)]
+        value, re_, im_ = second
+        if not all(map(math.isfinite, (first, value, re_, im_))) or value == 0:
+            return False, float("nan")
+        dev = float(max(abs(first / value - 1), abs(complex(re_, im_) - 1)))
         return dev <= pair.tol, dev
     if second != second:
         return False, float("nan")

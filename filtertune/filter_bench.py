@@ -259,11 +259,20 @@ def parse_thd(log: str, where="THD bench") -> list[tuple[float, float]]:
 
 
 def amp_at_thd(points: list[tuple[float, float]], limit: float = THD_LIMIT_PCT) -> float:
-    """Input amplitude where THD first reaches `limit` (linear interpolation); the largest
-    amplitude tried if it never does (so the figure is a lower bound)."""
+    """Input amplitude where THD first reaches `limit`, interpolated on THD's power law
+    (straight between the two amplitudes tried around it in log THD against log amplitude:
+    THD goes as a^n, n = 1 where the second harmonic leads, 2 where the third does); the
+    largest amplitude tried if it never does (so the figure is a lower bound). Linear
+    interpolation read a convex curve low and a concave one high: the default section at tt
+    45.1 uA (CM, n = 2.0 between 40 and 80 uA) against 47.2 uA on the power law, and an
+    independent transient's 47.4 uA (tests/test_thd_drive.py). A THD of 0 is no power law:
+    that interval is read linearly."""
     for (a0, t0), (a1, t1) in zip(points, points[1:]):
         if t0 < limit <= t1:
-            return a0 + (a1 - a0) * (limit - t0) / (t1 - t0)
+            if min(a0, a1, t0) <= 0:
+                return a0 + (a1 - a0) * (limit - t0) / (t1 - t0)
+            x = math.log(limit / t0) / math.log(t1 / t0)
+            return a0 * (a1 / a0) ** x
     return points[0][0] if points[0][1] >= limit else points[-1][0]
 
 

@@ -180,7 +180,7 @@ parameters:
     unit: '%'
     figure: cm_thd
     spec: {maximum: {value: 1.0, fail: true}}
-    conditions: {amplitude: 10}       # uA peak: the THD row's input
+    conditions: {amplitude: 10, amplitude_unit: uA}   # peak: the THD row's input
     hand: 0.1
     derivation: Linearity
   thd_amp:
@@ -407,7 +407,7 @@ parameters:
     unit: '%'
     figure: vm_thd
     spec: {maximum: {value: 1.0, fail: true}}
-    conditions: {amplitude: 25}       # mV peak: the THD row's input
+    conditions: {amplitude: 25, amplitude_unit: mV}   # peak: the THD row's input
     hand: 0.5
     derivation: Linearity
   vm_thd_amp:

@@ -155,19 +155,19 @@ def test_f0_tracking_worst_is_the_largest_magnitude_both_orders(monkeypatch, tmp
 F0 = 1e6
 
 
-def _second(monkeypatch, tmp_path, sweep=None, at=None, thd=(0.5, 0.5, 0.5)
-            ) -> tuple[dict, list]:
+def _second(monkeypatch, tmp_path, sweep=None, at=None) -> tuple[dict, list]:
     """crosscheck.filter_second of the default section with every deck replaced: `at` gives
     the fitted transient figures per point (f01, f0, f3, f10, fpk ...: filter_second's names),
-    `sweep` the AC sweep, thd (first, FFT, half step) the THD row's three readings. Returns the
-    second measurements and the bias points the sweep's transients ran at."""
+    `sweep` the AC sweep; the THD rows' own transient and readings are stubs (their reductions:
+    tests/test_crosscheck.py, tests/test_thd_drive.py). Returns the second measurements and the
+    bias points the sweep's transients ran at."""
     d = FilterDesign()
     sweep = sweep or [{"ib_ua": ib, **_point(ib)} for ib in (10.0, 100.0, 400.0)]
     fp, fpk = 1.02 * F0, 5 * F0
     figs = {"f0": F0, "f0_pred": fp, "f0_lp_tracking": -5.0, "f0_hp_tracking": 8.0,
             "lp_gain_db": 0.0, "hp_gain_db": 0.5, "sweep": sweep, "f0_min": 1e5, "f0_max": 4e6,
-            "ib_valid_min": 10.0, "ib_valid_max": 400.0, "thd": thd[0], "thd_f0": F0,
-            "thd_curve": [(5.0, 0.2), (fb.THD_AT["CM"], thd[0]), (20.0, 1.5)]}
+            "ib_valid_min": 10.0, "ib_valid_max": 400.0, "thd": 0.5, "thd_f0": F0,
+            "thd_curve": [(5.0, 0.2), (fb.THD_AT["CM"], 0.5), (20.0, 1.5)]}
     freq = {"f01": 0.1 * F0, "f09": 0.9 * F0, "f0": F0, "f11": 1.1 * F0, "f3": 3 * F0,
             "f10": 10 * F0, "fp": fp, "flp": fp * 0.95, "fhp": fp * 1.08, "fpk": fpk}
     phase = {"f09": -80.0, "f0": -90.0, "f11": -100.0}
@@ -184,14 +184,13 @@ def _second(monkeypatch, tmp_path, sweep=None, at=None, thd=(0.5, 0.5, 0.5)
         biased.append(dd.ib_ua)
         return next(x for x in figs["sweep"] if x["ib_ua"] == dd.ib_ua)["f0ap"]
 
-    amps = [a for a, _ in figs["thd_curve"]]
     monkeypatch.setattr(xc, "tran_points", tran_points)
     monkeypatch.setattr(xc, "hp_peak", lambda bench_dir, figs, ib: fpk)
     monkeypatch.setattr(xc, "_gm_at", lambda d, c, run_dir, pt: pt["gm"])
     monkeypatch.setattr(xc, "_f0_at", f0_at)
-    monkeypatch.setattr(xc, "thd_fft", lambda path, f: thd[1] if amps[int(
-        re.search(r"thd_(\d+)", Path(path).name).group(1))] == fb.THD_AT["CM"] else 0.1)
-    monkeypatch.setattr(xc, "_thd_half_step", lambda d, c, run_dir, dut: thd[2])
+    monkeypatch.setattr(xc, "thd_tran", lambda d, c, run_dir, amp, f, dut=None: (0.5, 1j))
+    monkeypatch.setattr(xc, "thd_readings", lambda d, bench_dir, figs, own: {
+        "thd": [own, 1.0, 0.0], "thd_amp": [15.0, 1.0, 0.0]})
     out = xc.filter_second(d, TT, tmp_path / "bench", tmp_path / "xc", figs)
     return out, biased
 
@@ -236,16 +235,6 @@ def test_second_range_ends_at_their_own_bias_both_orders(monkeypatch, tmp_path, 
     assert (out["f0_min"], out["f0_max"]) == (1e5, 4e6)
 
 
-@pytest.mark.parametrize("fft, half", [(1.05, 0.9), (0.9, 1.05), (0.95, 1.1), (1.1, 0.95)])
-def test_second_thd_is_the_reading_further_from_the_first_both_orders(monkeypatch, tmp_path,
-                                                                        fft, half):
-    """The THD row's second measurement is whichever of the FFT and the half-step reading lies
-    further from the first (1.0 %), above or below it: the nearer one, or the further without
-    abs (the higher), is another pick."""
-    out, _ = _second(monkeypatch, tmp_path, thd=(1.0, fft, half))
-    assert out["thd"] == max(fft, half, key=lambda x: abs(x - 1.0))
-
-
 def test_hp_peak_is_the_frequency_of_the_largest_gain_both_orders(tmp_path):
     """crosscheck.hp_peak reads the frequency of HP's largest gain from f0 to 10 f0: the peak
     near the band's low end and the least near its high end, and mirrored; larger gains outside
@@ -265,7 +254,12 @@ def test_hp_peak_is_the_frequency_of_the_largest_gain_both_orders(tmp_path):
     ("lock_time", 8.0, (8.5, 8.0), 0.5), ("lock_time", 8.0, (7.5, 8.0), 0.5),     # fine run
     ("lock_time", 8.0, (8.0, 11.0), 0.0), ("lock_time", 8.0, (8.0, 5.0), 0.0),    # VC settling
     ("cp_mismatch", 1.0, [0.3, 0.1], 0.2), ("cp_mismatch", 1.0, [0.1, 0.3], 0.2),
-    ("cp_mismatch", 1.0, [1.5, 1.5], 0.0), ("cp_mismatch", 1.0, [-1.5, -1.5], 0.0)])
+    ("cp_mismatch", 1.0, [1.5, 1.5], 0.0), ("cp_mismatch", 1.0, [-1.5, -1.5], 0.0),
+    # thd: the larger of the value's fraction and the drive's |ratio - 1|, either term past
+    # its 10 %, above or below (the drive also turned either way), the other term inside
+    ("thd", 1.0, [1.15, 1.02, 0.0], 1 - 1 / 1.15), ("thd", 1.15, [1.0, 0.98, 0.0], 0.15),
+    ("thd", 1.0, [1.05, 1.15, 0.0], 0.15), ("thd", 1.0, [0.95, 0.85, 0.0], 0.15),
+    ("thd", 1.0, [1.0, 1.0, 0.15], 0.15), ("thd", 1.0, [1.0, 1.0, -0.15], 0.15)])
 def test_agree_deviation_both_orders(name, first, second, dev):
     """The cross-check's deviation is a magnitude: each pair with the second reading past its
     tolerance above and below the first (the settling time on either side, the DC mismatch

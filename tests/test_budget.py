@@ -13,10 +13,14 @@ from filtertune import ngspice, profile
 # cold and with the planted loose reltol at two corners (tests/test_solver_setup.py, eight
 # runs of one point each); the points plus 5 % for the adaptive step counts of another
 # host: every row of every
-# design at every sign-off corner and operating point. A change that adds work raises these in
+# design at every sign-off corner and operating point. Issue 45 added 13 runs and 53 345
+# points (+5 %: 56 012): case c-04's deck (1 run, 30 895 points), the four planted THD drive
+# faults (12 runs, 18 540 points) and the THD rows' own transient in place of the half-step
+# run (1 800 points for 1 409, in ten cross-check decks), docs/gate_time.md.
+# A change that adds work raises these in
 # the same commit, with its profile in docs/gate_time.md. (The counts do not see a deck made
 # cheaper per point, as the merged units after layout are: the CPU seconds of the profile do.)
-BUDGET = {"ngspice_runs": 836, "points": 1_471_754}
+BUDGET = {"ngspice_runs": 849, "points": 1_527_766}
 
 
 def _rec(kind="AC", points=10):

@@ -66,7 +66,7 @@ def _decks(corner: str, run_dir: Path, monkeypatch) -> dict[str, Path]:
         # the cross-checks' own decks (crosscheck.py)
         "xc_tran": lambda: crosscheck.tran_points(d, c, run_dir / "xc_tran", [1e7], 1e7),
         "xc_ota": lambda: crosscheck.ota_gm(d, c, run_dir / "xc_ota", c.vdd / 2),
-        "xc_thd": lambda: crosscheck._thd_half_step(d, c, run_dir / "xc_thd", None),
+        "xc_thd": lambda: crosscheck.thd_tran(d, c, run_dir / "xc_thd", 1e-5, 1e7),
         "xc_ap2": lambda: crosscheck._ap2_phase(d, c, run_dir / "xc_ap2", 1e7, {"f0": 1e7},
                                                 None),
         "xc_slave": lambda: loop_bench.slave_tran(pd, 1.4, corner, run_dir, 8e6),

@@ -21,18 +21,22 @@ def _rows_at(rows):
 
 
 def test_fit_and_fft_on_known_signals(tmp_path):
-    """The sine fit reads amplitude and phase, the FFT's THD a known third harmonic, the phase
-    interpolation a first-order all-pass's f0."""
+    """The sine fit reads amplitude and phase, the FFT's THD a known third harmonic and the
+    fundamental's peak and phase against sin(2 pi f t) (over whole periods that start at no
+    whole period), the phase interpolation a first-order all-pass's f0."""
     f = 1e6
     t = np.sort(np.random.default_rng(1).uniform(0, 5 / f, 4000))
     y = 0.3 + 2 * np.sin(2 * math.pi * f * t + math.radians(-37))
     a, ph, m = xc.fit(t, y, f)
     assert (a, ph, m) == pytest.approx((2, -37, 0.3), rel=1e-4)
-    tt = np.linspace(0, 3 / f, 3000)
+    tt = np.linspace(0, 3.37 / f, 6000)
     p = tmp_path / "thd_known.txt"
-    np.savetxt(p, np.column_stack([tt, np.sin(2 * math.pi * f * tt)
-                                   + 0.01 * np.sin(3 * 2 * math.pi * f * tt)]))
-    assert xc.thd_fft(p, f) == pytest.approx(1.0, rel=1e-3)
+    np.savetxt(p, np.column_stack([tt, 1e-6 + 2e-5 * np.sin(2 * math.pi * f * tt - 0.5)
+                                   + 2e-7 * np.sin(3 * 2 * math.pi * f * tt)
+                                   + 1e-7 * np.cos(2 * 2 * math.pi * f * tt)]))
+    thd, fund = xc.spectrum_thd(p, f, 2, 256)
+    assert thd == pytest.approx(100 * math.hypot(0.01, 0.005), rel=1e-3)
+    assert fund == pytest.approx(2e-5 * complex(math.cos(-0.5), math.sin(-0.5)), rel=1e-3)
     pts = [{"f": f * k, "ap_deg": -2 * math.degrees(math.atan(k))} for k in (0.9, 1.0, 1.1)]
     assert xc.f0_from_phase(pts) == pytest.approx(f, rel=2e-3)
 
@@ -128,6 +132,20 @@ def _plants(name: str, first: float, second, figs: dict, key: str, mode: str, ed
                 ("fine-step lock a slip later", first, [fine + 1.0, settle]),
                 ("VC settled after the window", first, [fine, first + xc.VC_SETTLE_US + 0.1]),
                 ("VC settled before the window", first, [fine, first - xc.VC_SETTLE_US - 0.1])]
+    if pair.kind == "thd":
+        # the figure and the drive each off by a factor 2 both ways; the drive's sign swapped,
+        # in another unit (uA read as nA or mA, mV as uV or V); for the usable amplitude, the
+        # largest amplitude tried reported for the crossing (the lower bound's fallback), or
+        # the smallest where the largest is the figure
+        value, re_, im_ = second
+        out += [("doubled", 2 * first, second), ("halved", first / 2, second)]
+        out += [(f"drive x{k:g}", first, [value, k * re_, k * im_])
+                for k in (2, 0.5, -1, 1e3, 1e-3)]
+        if base == "thd_amp":
+            amps = [a for a, _ in figs[key][fig.replace("thd_amp", "thd_curve")]]
+            out.append(("the other end of the amplitudes tried",
+                        max(amps) if first < max(amps) else min(amps), second))
+        return out
     unit = spec.load()["parameters"][name]["unit"]
     if "tracking" in base or base in ("slave_master_error",):
         out += [("f0 doubled", 100 * (2 * (1 + first / 100) - 1), second)]

@@ -243,6 +243,11 @@ NOT_LIMITS = {
     "filtertune/crosscheck.py:SETTLE_TAU": (5, _SOLVER),
     "filtertune/crosscheck.py:FIT_PERIODS": (2, _SOLVER),
     "filtertune/crosscheck.py:STEPS": (100, _SOLVER),
+    "filtertune/crosscheck.py:THD_SETTLE": (3, _SOLVER),
+    "filtertune/crosscheck.py:THD_FFT_PERIODS": (4, _SOLVER),
+    "filtertune/crosscheck.py:THD_STEPS_XC": (256, _SOLVER),
+    "filtertune/crosscheck.py:HARMONICS": (10, "the harmonics THD sums (2 .. 10), as ngspice's "
+                                               "fourier: the figure's definition"),
     "filtertune/crosscheck.py:EDGE_DB": (-3.010299956639812, "-3 dB, the edge's definition"),
     "filtertune/crosscheck.py:VC_SETTLE_US": (2.0, _XC + " (lock time against VC settling)"),
     **{f"filtertune/crosscheck.py:{t}[{n}].{a}": (v, _XC) for t, n, a, v in (

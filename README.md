@@ -51,10 +51,12 @@ The gate's summary ends with a profile (`filtertune/profile.py`): every ngspice,
 netgen and KLayout run records the CPU seconds of its own process (the kernel's count for that
 child, so parallel runs are each counted once) and, for ngspice, the points it computed (data
 rows: time steps, frequency and sweep points), summed per bench kind x design x corner.
-`tests/test_budget.py`, the last test of the gate, holds the gate's work by count: 836 ngspice
-runs and 1 401 670 points (+5 %), the work of bfbe72b (its gate on 8 cores) and the runs added
-after it: the two device mismatch decks (8d89d01) and eight operating points of the VM section
-(2c8ebbe) (a0cdd12: 820 and 1 400 208). docs/gate_time.md gives
+`tests/test_budget.py`, the last test of the gate, holds the gate's work by count: 849 ngspice
+runs and 1 455 015 points (+5 %), the work of bfbe72b (its gate on 8 cores) and the runs added
+after it: the two device mismatch decks (8d89d01), eight operating points of the VM section
+(2c8ebbe) and issue 45's 13 runs and 53 345 points (case c-04's deck, the planted THD drive
+faults, the THD rows' own transient: counted from their decks, not from a gate)
+(a0cdd12: 820 and 1 400 208). docs/gate_time.md gives
 the profiles of ca21f2b and e1e2b9f (first round), of ec82c2e and 5715838 (second round) and of
 c22d831 and a0cdd12 (third round) side by side, what was changed for the same rows at less
 work, each change held against the full computation, and what was tried and not kept. The
@@ -154,15 +156,31 @@ Every row's figure has a second measurement from another deck and another method
 (`filtertune/crosscheck.py`, the table `FILTER_PAIRS` / `PLL_PAIRS` with each tolerance and the
 reason it catches a factor of 2, a swapped sign or edge, and a min reported for a max): AP f0,
 phase, gains and flatness from small sines fitted over whole periods in a transient; the
-OTA's gm from an AC bench of the EXCCTA alone; THD from an FFT of the THD bench's own waveform
-and from a run at half the step; the supply as a transient average; the slave's f0 from its
+OTA's gm from an AC bench of the EXCCTA alone; the THD rows from nothing of the THD bench's
+drive (issue 45): THD at the row's amplitude from a transient deck of the cross-check's own
+(its sine written from the spec table's amplitude and unit, at the AC bench's f0, an FFT over
+whole periods), the usable amplitude from the THD bench's waveforms against the drive their
+fundamentals imply over the AC bench's gain, and both rows hold the THD bench's fundamental at
+the row's amplitude against that amplitude times the AC gain, so a drive halved, doubled, in
+another unit or of the other sign disagrees (until issue 45 they were held against the bench's
+own waveform and a run of the same deck at half the step, which share its drive: a THD bench
+driving at half the amplitude passed both); the supply as a transient average; the slave's f0 from its
 transient phase; the lock at twice the steps per reference period and by VC's settling; the
 charge pump's currents from pulses; the PLL's supply with VC held by a source; three Monte
 Carlo samples re-run one by one. `filtertune check` runs them at tt and tt@lock (`results.json`
 rows name the cross-check and the agreement; a disagreement fails the check), `filtertune
 signoff` for the post-layout rows there; the other eight sign-off corners are a row of the
 unmet list (the 60-minute budget). `tests/test_crosscheck.py` plants each pair's error into a
-copy of the figures. What the first comparison found and changed (issue 15; figures of 5e29ba2, command not recorded): the AP phase is read
+copy of the figures. `tests/test_thd_drive.py` runs case c-04 (`tests/fixtures/c-04-thd-drive`):
+a deck of the test's own (a sine current into IN at the AP -90 deg frequency, 40 periods at 256
+fixed steps, the FFT of the last 10) gives 0.05886 % at 10 uA and 1 % THD at 47.33 uA, against
+which the check's tt figures hold (`thd` within 10 %, `thd_amp` within 5 %), and the THD bench's
+drive halved and doubled, patched into a copy of the package, fails the THD rows' cross-checks.
+The usable amplitude is read on THD's power law between the amplitudes tried (straight in log
+THD against log amplitude, `filter_bench.amp_at_thd`): the linear reading gave 45.12 uA at tt,
+4.7 % under that deck, the power law 47.15 uA, 0.4 % under it (figures of the branch's tree
+before its commit, `python3 -m pytest tests/test_thd_drive.py` and `filter_bench.measure` of
+the CM section at tt; see the commit that made this change). What the first comparison found and changed (issue 15; figures of 5e29ba2, command not recorded): the AP phase is read
 absolute, against the mode's DC phase (`filter_bench.DC_PHASE`), so an inverted all-pass shows
 and f0 is no longer high by the phase at the lowest frequency (0.2 % at 10 kHz for the filter
 benches; 2.5 % at 100 kHz for the slave's f0, which moved the slave error at tt from -0.17 % to
@@ -209,7 +227,8 @@ which git ignores.
 
 Each check is shown to fail on a fault planted in a copy of a design: a patch under
 `tests/faults/` (its first line says it is a deliberate test bug and what it breaks) that
-`tests/conftest.py` `apply_fault` applies to a copy of a generated netlist, asserting every hunk
+`tests/conftest.py` `apply_fault` applies to a copy of a generated netlist (or, for a bench's
+fault, of the package's source, run from that copy in a process of its own), asserting every hunk
 applied; a layout fault edits a copy of the GDS in the test. No fault is a switch of the
 product (`tests/test_readers.py` greps the package). `tests/planted.txt` is the gate's one
 fixed list of these cases: the summary counts them ("caught N of M"), and the whole gate
@@ -239,6 +258,7 @@ does not apply or a test that does not run fails it.
 | one period slips just out of the band after the loop has held it | `tests/test_pll_loop.py` | lock criterion: no lock | |
 | every period 0.78 % long, in the band, the phase walking 0.1 % past half a cycle after the lock | `tests/test_pll_loop.py` (`test_lock_criterion_just_past_its_phase`) | lock criterion on the phase (gate `lock_phase`): no lock | |
 | each figure doubled, its sign or edge swapped, the band's minimum for its maximum, another Monte Carlo sample, planted into a copy of the tt figures (the edge rows' second measurements at the doubled and swapped edges from transient decks of the test's own) | `tests/test_crosscheck.py` | the figure's cross-check (`crosscheck.agree`) | |
+| the THD bench's drive at half and at twice the listed amplitude, for the current input (half: issue 45's bug) and the voltage input, a patch to `filter_bench.py` in a copy of the package run in a process of its own (`tests/faults/thd_drive_half.patch`, `thd_drive_double.patch`, `thd_drive_half_vin.patch`, `thd_drive_double_vin.patch`) | `tests/test_thd_drive.py` | the THD rows' cross-checks (`crosscheck.thd_readings`, `thd_tran`), where the good package's agree (the gate's check at tt) | |
 | every limit of `parameters` (at each instance scale), `gates`, `blocks`: 0.1 % past it | `tests/test_spec.py` | `spec.judge`, `spec.passes` | |
 | a corner field edited in a copy of the spec against the decks written; a deck without its corner.lib or with it cut short | `tests/test_corners.py` | deck-to-spec comparison | |
 | a failing row left out of the unmet list, a listed row that passes | `tests/test_unmet.py` | unmet-list comparison | |

@@ -166,8 +166,9 @@ reads both runs' `signoff.json`):
 | AC rows: vm_hp_gain | ff_27_3v6_cl_rn fail -> pass | 1.039 -> 0.995 dB against its 1 dB limit; tolerance 0.2 dB |
 | AC rows: the other f0 and edge figures | none | 0.55 points of f0 (eff1_low f0_tracking_sweep sf_m40_3v0_cl_rn: -17.37 -> -16.82 %) |
 
-So only the THD and cascade benches, and the cross-checks of their rows (THD at half the step,
-the cascade's transient phase), run on the merged netlist (`filter_bench.measure(dut_tran=)`,
+So only the THD and cascade benches, and the cross-checks of their rows (THD at half the step
+then; since issue 45 the THD rows' own transient, crosscheck.thd_tran; the cascade's transient
+phase), run on the merged netlist (`filter_bench.measure(dut_tran=)`,
 `signoff_flow.transient_netlist`); the AC benches and their cross-checks keep the full
 extraction. TAM's sections stay unmerged altogether: at tt its f0 tracking moved from -1.3 % to
 -16.5 % merged, and 18 of its 75 devices each moved it by more than a point when only that

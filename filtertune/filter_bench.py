@@ -264,8 +264,8 @@ def amp_at_thd(points: list[tuple[float, float]], limit: float = THD_LIMIT_PCT) 
     THD goes as a^n, n = 1 where the second harmonic leads, 2 where the third does); the
     largest amplitude tried if it never does (so the figure is a lower bound). Linear
     interpolation read a convex curve low and a concave one high: the default section at tt
-    45.1 uA (CM, n = 2.0 between 40 and 80 uA) against 47.2 uA on the power law, and an
-    independent transient's 47.4 uA (tests/test_thd_drive.py). A THD of 0 is no power law:
+    45.12 uA (CM, n = 2.0 between 40 and 80 uA) against 47.15 uA on the power law, and 47.33 uA
+    from case c-04's own deck (tests/test_thd_drive.py; issue 45). A THD of 0 is no power law:
     that interval is read linearly."""
     for (a0, t0), (a1, t1) in zip(points, points[1:]):
         if t0 < limit <= t1:

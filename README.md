@@ -156,8 +156,8 @@ Every row's figure has a second measurement from another deck and another method
 (`filtertune/crosscheck.py`, the table `FILTER_PAIRS` / `PLL_PAIRS` with each tolerance and the
 reason it catches a factor of 2, a swapped sign or edge, and a min reported for a max): AP f0,
 phase, gains and flatness from small sines fitted over whole periods in a transient; the
-OTA's gm from an AC bench of the EXCCTA alone; the THD rows from nothing of the THD bench's
-drive (issue 45): THD at the row's amplitude from a transient deck of the cross-check's own
+OTA's gm from an AC bench of the EXCCTA alone; the THD rows from readings that share nothing
+of the THD bench's drive (issue 45): THD at the row's amplitude from a transient deck of the cross-check's own
 (its sine written from the spec table's amplitude and unit, at the AC bench's f0, an FFT over
 whole periods), the usable amplitude from the THD bench's waveforms against the drive their
 fundamentals imply over the AC bench's gain, and both rows hold the THD bench's fundamental at
@@ -177,10 +177,10 @@ fixed steps, the FFT of the last 10) gives 0.05886 % at 10 uA and 1 % THD at 47.
 which the check's tt figures hold (`thd` within 10 %, `thd_amp` within 5 %), and the THD bench's
 drive halved and doubled, patched into a copy of the package, fails the THD rows' cross-checks.
 The usable amplitude is read on THD's power law between the amplitudes tried (straight in log
-THD against log amplitude, `filter_bench.amp_at_thd`): the linear reading gave 45.12 uA at tt,
-4.7 % under that deck, the power law 47.15 uA, 0.4 % under it (figures of the branch's tree
-before its commit, `python3 -m pytest tests/test_thd_drive.py` and `filter_bench.measure` of
-the CM section at tt; see the commit that made this change). What the first comparison found and changed (issue 15; figures of 5e29ba2, command not recorded): the AP phase is read
+THD against log amplitude, `filter_bench.amp_at_thd`): `filtertune check D --corners tt
+--no-pll` gave 45.12 uA on 9c9954d (linear), 4.7 % under that deck, and 47.15 uA on 4903412,
+0.4 % under it (the deck's figures: `python3 -m pytest tests/test_thd_drive.py` on 4903412).
+What the first comparison found and changed (issue 15; figures of 5e29ba2, command not recorded): the AP phase is read
 absolute, against the mode's DC phase (`filter_bench.DC_PHASE`), so an inverted all-pass shows
 and f0 is no longer high by the phase at the lowest frequency (0.2 % at 10 kHz for the filter
 benches; 2.5 % at 100 kHz for the slave's f0, which moved the slave error at tt from -0.17 % to

@@ -45,6 +45,21 @@ a faster day, a factor of 1.84; the speed has moved by up to 1.9 between days) i
 54 to 57 minutes (scaled, not run): within the project's 60, with little room. That stays an
 item of the unmet list until a gate on such a day shows it.
 
+## Added since: the THD rows' cross-check and case c-04 (issue 45, 4903412)
+
+Counted from the decks themselves, not from a gate: the session profile of `taskset -c 6
+python3 -m pytest tests/test_crosscheck.py tests/test_filter_benches.py tests/test_thd_drive.py
+-k "not post_layout_rows_at_tt"` on 4903412 (one core), and for the half-step run it replaces,
+its deck (`crosscheck._thd_half_step`) run alone on 9c9954d at tt: 13 runs and 53 345 points
+more, about 20 CPU s of ngspice. `tests/test_budget.py` holds 849 runs and 1 527 766
+points (the points + 5 %).
+
+| what | runs | points | CPU s |
+|---|---|---|---|
+| case c-04's deck (tests/test_thd_drive.py: an AC and three transients of 40 x 256 steps, 10, 45, 50 uA) | 1 | 30 895 | 9.6 |
+| the four planted THD drive faults, each the AC, THD and cross-check decks of a copy of the package (CM or VM at tt) | 12 | 18 540 | 10.8 |
+| the THD rows' own transient in place of the half-step run: 1 800 points for 1 409, in the ten THD cross-check decks (schematic CM and VM at tt and tt@lock: 3.5 s for the four; after layout eff1 and eff1_vm at tt and tt@lock, eff1_low and eff1_high at tt) | 0 | 3 910 | the new deck after layout 2.0 s (eff1 at tt, its merged netlist, `signoff_flow.signoff` at tt on the tree of 4903412) |
+
 ## Third round: the planted readings out, the damages in (c22d831 -> a0cdd12)
 
 Issues 24, 25, 29 and 37 changed the gate's work both ways. Out: the two points of every tt

@@ -16,10 +16,13 @@ from filtertune import ngspice, profile
 # (1 401 670 + 56 871) plus 5 % for the adaptive step counts of another host: every row of every
 # design at every sign-off corner and operating point. Then the behavioural model's check
 # (issue 47, tests/test_behav.py): 16 runs and 3 030 points (fixed AC grids: 15 decks of 202
-# points and one that must not run; about 2 CPU s). A change that adds work raises these in
+# points and one that must not run; about 2 CPU s). Issue 45 added 13 runs and 53 345
+# points (+5 %: 56 012): case c-04's deck (1 run, 30 895 points), the four planted THD drive
+# faults (12 runs, 18 540 points) and the THD rows' own transient in place of the half-step
+# run (1 800 points for 1 409, in ten cross-check decks), docs/gate_time.md. A change that adds work raises these in
 # the same commit, with its profile in docs/gate_time.md. (The counts do not see a deck made
 # cheaper per point, as the merged units after layout are: the CPU seconds of the profile do.)
-BUDGET = {"ngspice_runs": 900, "points": 1_534_498}
+BUDGET = {"ngspice_runs": 913, "points": 1_590_510}
 
 
 def _rec(kind="AC", points=10):

@@ -230,9 +230,9 @@ NOT_LIMITS = {
     "filtertune/kit.py:MIM_DW_UM": (0.15, _KIT),
     **{f"filtertune/layout/block.py:{n}": (v, _LAYOUT) for n, v in (
         ("TRUNK_W", 400), ("TRACK", 1000), ("VERT_W", 300), ("SPINE_W", 400),
-        ("SPINE_PITCH", 800), ("RAIL_H", 1000), ("N_GAP", 0), ("P_GAP", 1300),
+        ("SPINE_PITCH", 800), ("RAIL_H", 2000), ("N_GAP", 0), ("P_GAP", 1300),
         ("CH_MARGIN", 700), ("MIM_GAP", 2000), ("MIM_TAB", 2000), ("SPINE_TO_MIM", 3000),
-        ("SUP_W", 3000), ("SUP_GAP", 1000))},
+        ("SUP_W", 3000), ("SUP_GAP", 1000), ("STRAP_CUT_W", 1000), ("STRAP_CUT_PITCH", 10000))},
     **{f"filtertune/layout/devices.py:{n}": (v, _LAYOUT) for n, v in (
         ("SD", 290), ("ENDCAP", 150), ("RING_GAP", 400), ("RING_W", 410), ("IMPL", 125),
         ("NW_ENC", 330), ("HVI_ENC", 400), ("ISO_HOLE", 300), ("ISO_NW_IN", 1100),

@@ -33,7 +33,7 @@ from .. import filter as flt
 from ..design import FilterDesign
 from . import devices as D
 from . import matched as M
-from .route import L, cut_array, pin, rect, snap
+from .route import CUTS, STACK, L, cut_array, pin, rect, snap
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -58,7 +58,7 @@ TRACK = 1000            # track pitch: met3 space 600, the rule's 300 doubled (t
 VERT_W = 300            # met2/met4 vertical width
 SPINE_W = 400
 SPINE_PITCH = 800
-RAIL_H = 1000
+RAIL_H = 2000          # the supply rails (met1; strapped, _supply_spines)
 N_GAP = 0               # hvi-to-hvi between NMOS cells (p-tap rings 0.8 um apart)
 P_GAP = 1300            # hvi-to-hvi between PMOS cells: n-wells >= 2.0 um apart (MV nwell)
 CH_MARGIN = 700         # cell edge to first/last track
@@ -81,6 +81,12 @@ SPINE_TO_MIM = 3000     # last spine to the MIM met3 plane
 # f0 by -4.4 % and THD at 10 uA from 0.085 to 0.65 % (docs/hand_analysis.md, "Supply wiring").
 SUP_W = 3000            # left supply spine width, met2 and met4
 SUP_GAP = 1000          # spine to spine, and the inner spine to the cells
+RAIL_STRAPS = ("met2", "met3", "met4")     # over each rail, cut to it at intervals
+# The straps meet the rail through cut arrays STRAP_CUT_W long every STRAP_CUT_PITCH, not along
+# the whole length: Magic's extresist reads a region of stacked cuts as one contact, which
+# conducts as one layer, so full-length arrays left the straps out of the extraction (the VM
+# section's VSS rail: the same 29.8 ohm with met2..met4 strapped along it and with none)
+STRAP_CUT_W, STRAP_CUT_PITCH = 1000, 10000
 
 
 @dataclass
@@ -326,8 +332,8 @@ def _draw_fet(ly: kdb.Layout, f: Fet, cell_name: str, supply: str,
 
 def _supply_spines(top: kdb.Cell, blk: Block, sup_x: dict[str, int], x_strap_end: int) -> None:
     """The left supply spines (met2 and met4, SUP_W wide) joined to every rail of their net by
-    via arrays (via1, a met3 pad, via2, via3), each rail strapped with met2 up to the spine
-    column (x_strap_end), and the pin: a met4 box on the spine at its middle rail."""
+    via arrays (via1, a met3 pad, via2, via3), each rail strapped on RAIL_STRAPS up to the
+    spine column (x_strap_end), and the pin: a met4 box on the spine at its middle rail."""
     for net in SUPPLIES:
         own = [rb for n, rb in blk.rails if n == net]
         x1, x2 = sup_x[net], sup_x[net] + SUP_W
@@ -336,16 +342,22 @@ def _supply_spines(top: kdb.Cell, blk: Block, sup_x: dict[str, int], x_strap_end
             rect(top, layer, x1, y1, x2, y2)
         for rb in own:
             rect(top, "met3", x1, rb.bottom, x2, rb.top)
-            for cut in ("via1", "via2", "via3"):
-                size = 150 if cut == "via1" else 200
-                cut_array(top, cut, size, 200, x1 + 100, rb.bottom + 100, x2 - 100, rb.top - 100)
-            # the strap starts clear of the other net's spine (the VSS rails cross VDD's)
+            _cuts(top, "met1", "met4", x1, rb.bottom, x2, rb.top)
+            # the straps start clear of the other net's spine (the VSS rails cross VDD's)
             xs = x1 if net == "VDD" else sup_x["VDD"] + SUP_W + 300
-            rect(top, "met2", xs, rb.bottom, x_strap_end - 300, rb.top)
-            cut_array(top, "via1", 150, 170, max(xs, x2) + 100, rb.bottom + 100,
-                      x_strap_end - 400, rb.top - 100)
+            for layer in RAIL_STRAPS:
+                rect(top, layer, xs, rb.bottom, x_strap_end - 300, rb.top)
+            a, b = max(xs, x2), x_strap_end - 300
+            for xc in range(a, b - STRAP_CUT_W + 1, STRAP_CUT_PITCH) if RAIL_STRAPS else ():
+                _cuts(top, "met1", RAIL_STRAPS[-1], xc, rb.bottom, xc + STRAP_CUT_W, rb.top)
         mid = own[len(own) // 2]
         blk.supply_pins[net] = kdb.Box(x1, mid.bottom, x2, mid.top)
+
+
+def _cuts(top: kdb.Cell, lo: str, hi: str, x1: int, y1: int, x2: int, y2: int) -> None:
+    """Arrays of every cut between metals lo and hi filling the box (the metals on it)."""
+    for a, b, cut, size, space, _, _ in CUTS[STACK.index(lo):STACK.index(hi)]:
+        cut_array(top, cut, size, space, x1 + 100, y1 + 100, x2 - 100, y2 - 100)
 
 
 def _partition(fets: list[Fet], widths: dict[str, int], group: dict[str, int],

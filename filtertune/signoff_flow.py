@@ -28,6 +28,13 @@ SUPPLY_NETS = block.SUPPLIES
 # post-layout AC and THD benches of eff1 at tt took 11 s each with it, 13 s at 25, 17 s at 12,
 # 38 .. 47 s unreduced, and every figure came out the same to five digits (issue 44)
 SUPPLY_MAX_DEGREE = 40
+# ... and then drops each reduced wire whose conductance is under this fraction of the total
+# at both its ends: the elimination leaves a near-dense mesh among the terminals (eff1: 11 711
+# wires among 705 nodes, their median 46 kohm beside ohms), which tripled the AC factor time
+# against the lumped supplies. At 1e-3 (5 629 wires) eff1's post-layout benches at tt took 25
+# CPU s against 37, f0 moved by +0.02 %, THD by +0.13 %, the supply current by 0.003 %
+# (docs/gate_time.md, "Supply wiring"); the sign-off still meets case c-01's unreduced figures.
+SUPPLY_PRUNE = 1e-3
 
 
 # Where the post-layout benches run on the merged units (merge_units): the THD and cascade
@@ -127,6 +134,28 @@ def _eliminate(g: dict[str, dict[str, float]], keep: set[str], max_degree: int) 
                 heapq.heappush(heap, (len(g[a]), a))
 
 
+def _prune(g: dict[str, dict[str, float]], frac: float) -> None:
+    """Drop every wire under frac of the total conductance at both its ends, except the wires
+    of a maximum spanning tree (by conductance): a weak wire that is a node's only way to
+    the pin stays, so no terminal is ever cut off by it."""
+    total = {n: sum(nb.values()) for n, nb in g.items()}
+    wires = sorted(((ga, a, b) for a, nb in g.items() for b, ga in nb.items() if a < b),
+                   reverse=True)
+    root = {n: n for n in g}
+
+    def find(n: str) -> str:
+        while root[n] != n:
+            root[n] = root[root[n]]
+            n = root[n]
+        return n
+    for ga, a, b in wires:
+        ra, rb = find(a), find(b)
+        if ra != rb:
+            root[ra] = rb                    # a tree wire: kept
+        elif ga < frac * min(total[a], total[b]):
+            del g[a][b], g[b][a]
+
+
 def _reaches_port(g: dict[str, dict[str, float]], net: str) -> set[str]:
     seen, todo = {net}, [net]
     while todo:
@@ -137,12 +166,21 @@ def _reaches_port(g: dict[str, dict[str, float]], net: str) -> set[str]:
     return seen
 
 
+def _all_reach(g: dict[str, dict[str, float]], keep: set[str], nets, where: str,
+               how: str) -> None:
+    for net in nets:
+        cut = {n for n in keep if _net(n) == net} - _reaches_port(g, net)
+        if cut:
+            raise RuntimeError(f"{where}: {len(cut)} terminal(s) of {net} do not reach its pin "
+                               f"{how}, e.g. {sorted(cut)[0]}")
+
+
 def reduce_supply(text: str, where: str = "extracted netlist", nets=SUPPLY_NETS,
-                  max_degree: int = SUPPLY_MAX_DEGREE) -> str:
+                  max_degree: int = SUPPLY_MAX_DEGREE, prune: float = SUPPLY_PRUNE) -> str:
     """The extracted netlist with its supply nets' wiring reduced for the benches: every
     device terminal on VDD and VSS stays a node of its own, joined to the pin through the
     wire resistance Magic extracted, with the wire nodes between them eliminated (_eliminate,
-    exact at DC); a capacitor on a supply node goes to the supply pin's node, whose wiring
+    exact at DC) and the weakest wires of what is left dropped (_prune); a capacitor on a supply node goes to the supply pin's node, whose wiring
     puts ohms in series with femtofarads: a time constant of femtoseconds, where the benches
     run at 1 .. 100 MHz.
 
@@ -153,15 +191,13 @@ def reduce_supply(text: str, where: str = "extracted netlist", nets=SUPPLY_NETS,
     lines = text.splitlines()
     g, rows, keep = _supply_graph(lines, nets, where)
     for net in nets:
-        terms = {n for n in keep if _net(n) == net}
         if not any(_net(n) == net for n in g):
             raise RuntimeError(f"{where}: supply net {net} carries no wire resistance "
                                f"(lumped at extraction?)")
-        cut = terms - _reaches_port(g, net)
-        if cut:
-            raise RuntimeError(f"{where}: {len(cut)} terminal(s) of {net} do not reach its pin "
-                               f"through the wiring, e.g. {sorted(cut)[0]}")
+    _all_reach(g, keep, nets, where, "through the wiring")
     _eliminate(g, keep, max_degree)
+    _prune(g, prune)
+    _all_reach(g, keep, nets, where, f"once wires under {prune:g} of their nodes' were dropped")
     end = next(i for i in range(rows[-1], len(lines)) if lines[i].startswith(".ends"))
     wires = [f"Rsup{k} {a} {b} {1 / ga:.9g}" for k, (a, b, ga) in enumerate(
         sorted((a, b, ga) for a, nb in g.items() for b, ga in nb.items() if a < b))]

@@ -244,6 +244,7 @@ NOT_LIMITS = {
                                            "ngspice's top seed (argument check)"),
     "filtertune/ngspice.py:RELTOL_FROM_NODESET": (1e-06, _SOLVER),
     "filtertune/signoff_flow.py:SUPPLY_MAX_DEGREE": (40, _SOLVER),
+    "filtertune/signoff_flow.py:SUPPLY_PRUNE": (1e-3, _SOLVER),
     "filtertune/pll/benches.py:PFD_STEP_PS": (10, _SOLVER),
     "filtertune/pll/blocks.py:RES_XHIGH_SHEET": (2000.0, _KIT),
     "filtertune/pll/blocks.py:RES_XHIGH_HEAD": (79.94902293967714, _KIT),

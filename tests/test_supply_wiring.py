@@ -10,6 +10,8 @@ tests/fixtures/c-01-supply-rails/README.md).
   before (each net alone, and both), one device terminal cut from its supply's wiring, and
   garbled resistor lines: reduce_supply refuses each, naming it.
 - The reduction is exact at DC: on a crafted network, node voltages before and after agree.
+- Its pruning drops a wire just under SUPPLY_PRUNE of the total at both its ends and keeps one
+  just over at the smaller end, whichever end that is, and never a spanning tree's wire.
 """
 from __future__ import annotations
 
@@ -202,6 +204,42 @@ def test_supply_reduction_is_exact_at_dc():
             if ln[:1] == "C"}
     assert caps == {("A", "VDD"): 1.5e-15, ("VDD", "VSS"): 2e-15}   # C2 joins VDD to itself
     assert out.index("Rsup") < out.index(".ends")
+
+
+def _triangle(x: float, heavy: str) -> dict[str, dict[str, float]]:
+    """Three terminals A, B, C in a ring (A-B and B-C 1 S, A-C x S) and D on `heavy` (5 S):
+    the A-C wire is the ring's weakest, off the maximum spanning tree."""
+    g: dict[str, dict[str, float]] = {n: {} for n in "ABCD"}
+    for a, b, ga in (("A", "B", 1.0), ("B", "C", 1.0), ("A", "C", x), (heavy, "D", 5.0)):
+        g[a][b] = g[b][a] = ga
+    return g
+
+
+@pytest.mark.parametrize("heavy", ["A", "C"])
+def test_prune_reads_the_smaller_end(heavy):
+    """A-C is dropped just under SUPPLY_PRUNE of the total at its lighter end (1 + x S) and
+    kept just over it, with the heavy end (6 + x S) on either side: the weaker end decides."""
+    f = signoff_flow.SUPPLY_PRUNE
+    edge = f / (1 - f)                       # x = f * (1 + x)
+    for x, kept in ((edge * (1 - 1e-6), False), (edge * (1 + 1e-6), True)):
+        g = _triangle(x, heavy)
+        signoff_flow._prune(g, f)
+        assert ("C" in g["A"]) is kept and ("A" in g["C"]) is kept, (x, heavy)
+        assert g["A"]["B"] == g["B"]["C"] == 1.0 and g[heavy]["D"] == 5.0
+
+
+def test_prune_keeps_a_weak_wire_that_is_the_only_way_to_the_pin():
+    """Two strongly wired pairs joined by one weak wire (under SUPPLY_PRUNE of both ends): it
+    is a wire of the spanning tree, and t2, t3 still reach VDD after reduce_supply."""
+    g = {"VDD": {"VDD.t1": 1e3}, "VDD.t1": {"VDD": 1e3, "VDD.t2": 0.5},
+         "VDD.t2": {"VDD.t1": 0.5, "VDD.t3": 1e3}, "VDD.t3": {"VDD.t2": 1e3}}
+    signoff_flow._prune(g, signoff_flow.SUPPLY_PRUNE)
+    assert g["VDD.t1"]["VDD.t2"] == 0.5
+    text = (".subckt top A VDD\nX0 A A VDD.t1 VDD.t1 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1\n"
+            "X1 A A VDD.t2 VDD.t3 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1\n"
+            "R0 VDD VDD.t1 1m\nR1 VDD.t1 VDD.t2 2\nR2 VDD.t2 VDD.t3 1m\n.ends\n")
+    out = signoff_flow.reduce_supply(text, nets=("VDD",))
+    assert "VDD.t1 VDD.t2 2" in out
 
 
 @pytest.mark.parametrize("line,what", [

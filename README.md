@@ -318,14 +318,18 @@ for an instance by `design.limit_scales`, with the engineering reason beside eac
 Every post-layout figure is of the layout as drawn, its supply wiring included. Magic extracts
 every net with its wire resistance, VDD and VSS too (`signoff.extract_rc`), and
 `signoff_flow.reduce_supply` keeps each device terminal on a supply as a node of its own,
-eliminates the wire nodes between them (exact at DC) and moves the supply nodes' capacitors to
-the pins; a netlist whose supplies carry no wiring, or with a device terminal cut from it, is
-refused. Until 1014c5c the supplies were lumped, and on the layout of then (each rail fed from
-its far end through a 0.4 um spine) their wiring moved the default section's f0 by -4.4 % and its
-THD at 10 uA from 0.085 to 0.65 % at tt, unseen by any figure. The layout now feeds every rail
-from both ends, by a left spine per supply that carries its pin, and straps it with met2: there
-the wiring moves f0 by +0.05 % and THD from 0.085 to 0.116 % (docs/hand_analysis.md, "Supply
-wiring", with the run). `tests/test_supply_wiring.py` runs the case c-01-supply-rails (its text
+eliminates the wire nodes between them (exact at DC), drops the reduced wires under 1e-3 of
+the conductance at both their ends (off a spanning tree; the six gate designs' figures at tt
+within 0.5 % or 0.006 dB of the unpruned reduction, docs/gate_time.md, "Supply wiring") and
+moves the supply nodes' capacitors to the pins; a netlist whose supplies carry no wiring, or
+with a device terminal cut from it, is refused. Until 1014c5c the supplies were lumped, and on
+the layout of then (each rail fed from its far end through a 0.4 um spine) their wiring moved
+the default section's f0 by -4.4 % and its THD at 10 uA from 0.085 to 0.65 % at tt, unseen by
+any figure. The layout now feeds every rail from both ends, by a left spine per supply that
+carries its pin, and each rail is 2 um of met1 strapped with met2, met3 and met4 (78ed0f3):
+there the wiring moves the default section's f0 by +0.3 % and THD at 10 uA from 0.086 to
+0.096 % at tt, and the VM section's AP flatness at sf_m40_3v0_cl_rn from 1.63 to 1.83 dB
+(docs/hand_analysis.md, "Supply wiring", with the runs). `tests/test_supply_wiring.py` runs the case c-01-supply-rails (its text
 in `tests/fixtures/`): Magic's own full extraction of the signed-off default layout, in the
 case's script, unreduced, in the CM AC bench at tt, against the sign-off's post-layout figures
 (f0 1 %, supply current 0.5 %, gains and flatness 0.2 dB, each row's verdict the same).

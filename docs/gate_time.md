@@ -45,6 +45,40 @@ a faster day, a factor of 1.84; the speed has moved by up to 1.9 between days) i
 54 to 57 minutes (scaled, not run): within the project's 60, with little room. That stays an
 item of the unmet list until a gate on such a day shows it.
 
+## Supply wiring in the post-layout netlists (issue 44)
+
+Since 1014c5c every post-layout netlist carries the supplies' wire resistance, reduced to the
+device terminals (`signoff_flow.reduce_supply`). A full gate of 798bad8 (7 cores, not 2) took
+5914 CPU s against 3917 at a0cdd12: post-layout cross-checks 852 -> 1468, AC and tuning sweep
+after layout 198 -> 565, THD after layout 247 -> 435, cascade after layout 155 -> 371 CPU s. One
+post-layout AC point of eff1 at tt (`rusage all` after the deck's first `ac`, one core): 2.43 s
+of analysis with the reduced wiring, 0.74 s with the supplies lumped, the factor time 0.98 s
+against 0.15 s, 54 610 non-zeroes after fill-in against 18 115: the elimination leaves a
+near-dense mesh among the 705 terminal nodes (11 711 wires, their median 46 kohm).
+
+a038afe drops the reduced wires under 1e-3 of the total conductance at both their ends, except
+those of a maximum spanning tree (`SUPPLY_PRUNE`). Held against the unpruned reduction, the
+post-layout short benches at tt (bias sweep, THD, cascade where the mode has them) of each gate
+design, on extractions of the layout of 78ed0f3 (`python3 bench.py NAME tt 0 ref|p`, a script
+outside the repository around `signoff_flow._bench`, one core each, cores not shared):
+
+| design | wires, unpruned / pruned | CPU s, unpruned / pruned | the figures that moved most |
+|---|---|---|---|
+| eff1 | 11 711 / 5 629 | 39 / 25 | f0 +0.025 %, THD +0.13 %, LP gain -0.0009 dB |
+| eff1_low | 11 707 / 5 625 | 48 / 26 | f0_tracking +0.017 points, flatness -0.0008 dB |
+| eff1_high | 11 707 / 5 625 | 46 / 31 | f0_lp_tracking +0.024 points, THD +0.35 % |
+| eff1_tam | 12 329 / 5 164 | 28 / 20 | cascade flatness -0.009 dB |
+| eff1_tim | 9 523 / 4 992 | 5 / 3 | flatness -0.003 dB, LP gain +0.0013 dB |
+| eff1_vm | 10 510 / 5 312 | 26 / 21 | LP gain +0.0056 dB, flatness +0.002 dB |
+
+Every other figure moved less; the range ends (f0_min, f0_max) by 0.04 % at most, the valid
+bias range not at all. The VM section's THD bench (17 .. 19 CPU s of its benches, pruned or
+not) barely shrinks; in the last transient of its pruned deck (`rusage all`): 2 432 time points,
+7 148 Newton iterations, 4.7 s of load and 4.8 s of factor of 12.2 s, 27 902 non-zeroes. Tried and not kept: joining each
+device's bulk-only supply terminal (338 of eff1's 510) to the nearest current-carrying one
+along the wiring (22 CPU s for eff1's benches, but f0_max -20 %, flatness +5 %, THD +6.6 %:
+not the same circuit).
+
 ## Work added since: the behavioural model's check (issue 47)
 
 `tests/test_behav.py` runs filter_bench's AC deck at tt on the behavioural model and on the

@@ -48,6 +48,10 @@
 # spec/unmet.yaml at seven corners); v2i_vc_10u, v2i_vc_headroom (0.4 V, at 400 uA) and
 # v2i_copy_error back with their limits, `status: not measured` (an open item of
 # spec/unmet.yaml); the 90 % quantity a row of its own, v2i_vc_high_headroom >= 0.8 V.
+# After issue 48 (not in the history above, which ends at 9c9954d):
+#   4903412  issue 45: each THD row's amplitude condition carries its unit (thd: amplitude 10,
+#            amplitude_unit uA; vm_thd: 25, mV): the peak input the rows were always read at,
+#            now written with its unit; no limit and no quantity changed.
 
 parameters:
   f0_min: {fixed: 6e0db1f, spec: {maximum: {value: 3.0, fail: true}}, unit: MHz, scale: 1.0e-06, figure: cm_f0_min, bias: [design], scales_with: f0}
@@ -58,7 +62,7 @@ parameters:
   f0_tracking_sweep: {fixed: 6e0db1f, spec: {minimum: {value: -25, fail: true}, maximum: {value: 25, fail: true}}, unit: '%', figure: cm_f0_tracking_worst, bias: [design]}
   ap2_phase_f0: {fixed: 6e0db1f, spec: {minimum: {value: -200, fail: true}, maximum: {value: -160, fail: true}}, unit: deg, figure: cm_ap2_phase_f0}
   idd_filter: {fixed: 6e0db1f, spec: {maximum: {value: 2.0, fail: true}}, unit: mA, scale: 1.0e3, figure: cm_idd_filter, scales_with: ib}
-  thd: {fixed: 6e0db1f, spec: {maximum: {value: 1.0, fail: true}}, unit: '%', figure: cm_thd, conditions: {amplitude: 10}}
+  thd: {fixed: 6e0db1f, spec: {maximum: {value: 1.0, fail: true}}, unit: '%', figure: cm_thd, conditions: {amplitude: 10, amplitude_unit: uA}}
   thd_amp: {fixed: 6e0db1f, spec: {minimum: {value: 30, fail: true}}, unit: uA, figure: cm_thd_amp, conditions: {thd: 1.0}, scales_with: ib}
   lp_gain: {fixed: 6142d1c, spec: {minimum: {value: -1.0, fail: true}, maximum: {value: 1.0, fail: true}}, unit: dB, figure: cm_lp_gain_db}
   hp_gain: {fixed: 6142d1c, spec: {minimum: {value: -1.0, fail: true}, maximum: {value: 1.0, fail: true}}, unit: dB, figure: cm_hp_gain_db}
@@ -83,7 +87,7 @@ parameters:
   vm_f0_tracking: {fixed: 6142d1c, spec: {minimum: {value: -15, fail: true}, maximum: {value: 15, fail: true}}, unit: '%', figure: vm_f0_tracking}
   vm_ap_flatness: {fixed: 6142d1c, spec: {maximum: {value: 2.0, fail: true}}, unit: dB, figure: vm_ap_flatness}
   tam_ap2_phase_f0: {fixed: 6142d1c, spec: {minimum: {value: -200, fail: true}, maximum: {value: -160, fail: true}}, unit: deg, figure: tam_ap2_phase_f0}
-  vm_thd: {fixed: 6142d1c, spec: {maximum: {value: 1.0, fail: true}}, unit: '%', figure: vm_thd, conditions: {amplitude: 25}}
+  vm_thd: {fixed: 6142d1c, spec: {maximum: {value: 1.0, fail: true}}, unit: '%', figure: vm_thd, conditions: {amplitude: 25, amplitude_unit: mV}}
   vm_thd_amp: {fixed: 6142d1c, spec: {minimum: {value: 40, fail: true}}, unit: mV, figure: vm_thd_amp, conditions: {thd: 1.0}}
   slave_master_error: {fixed: 6e0db1f, spec: {minimum: {value: -3, fail: true}, maximum: {value: 3, fail: true}}, unit: '%', figure: slave_master_error, bias: [design]}
   slave_master_mc: {fixed: 6e0db1f, spec: {maximum: {value: 5, fail: true}}, unit: '%', figure: slave_master_mc, bias: [lock]}

@@ -110,6 +110,8 @@ def _agreeing(name: str, first: float):
         return [first, first]
     if kind == "slave_master_mc":
         return [[[8.0e6, 8.1e6], [8.0e6, 8.1e6]]]
+    if kind == "thd":                        # [value, the drive's ratio (re, im)]
+        return [first, 1.0, 0.0]
     return first
 
 
@@ -123,6 +125,8 @@ def _disagreeing(name: str, first: float):
         return [first + 1.001 * pair.tol, first]
     if kind == "slave_master_mc":
         return [[[8.0e6, 8.1e6], [8.0e6, 8.1e6 / (1 + 1.001 * pair.tol)]]]
+    if kind == "thd":                        # the value's term past, the drive exact
+        return [first / (1 + 1.001 * pair.tol), 1.0, 0.0]
     return _second(name, first, +1, past=True)
 
 

@@ -38,7 +38,7 @@ SUPPLY_PRUNE = 1e-3
 
 
 # Where the post-layout benches run on the merged units (merge_units): the THD and cascade
-# benches of the CM, TIM and VM sections, and their cross-checks. Held against the unmerged
+# benches of the CM, TIM and VM sections, and every transient of their cross-checks (_xc). Held against the unmerged
 # netlist at every corner and operating point of the gate's five such designs (docs/gate_time.md):
 # THD moved by 1.6 % of itself at most, the usable amplitude by 1.1 %, the cascade's phase at
 # f0 by 0.4 deg (tolerances 10 %, 5 %, 2 deg), no row changed its verdict. The AC benches do
@@ -429,11 +429,16 @@ def _measured_rows(figs: dict, d: FilterDesign, keys, ib: dict | None = None
 
 def _xc(d: FilterDesign, corner: str, bench_dir: str, run_dir: str, figs: dict, dut: str) -> dict:
     """The post-layout rows' second measurements (crosscheck.filter_second on the extracted
-    netlist), under the spec table's figure names."""
+    netlist), under the spec table's figure names. Their transients run on the merged units
+    where the mode's THD and cascade benches do (transient_netlist): against the first
+    measurement's unmerged AC they are a second netlist as well as a second method, and they
+    take a third of the CPU (eff1 at tt: 54 against 151 s; docs/gate_time.md, "Supply
+    wiring"); eff1's and the VM section's at tt used at most 28 % of a pair's tolerance
+    (VM's AP flatness; 30 % unmerged), f0_max 27 % (6 % unmerged)."""
     from . import crosscheck
     dut, tran = _started(d, corner, Path(run_dir), dut)
     second = crosscheck.filter_second(d, kit.corner(corner), Path(bench_dir), Path(run_dir),
-                                      figs, dut, tran)
+                                      figs, tran or dut, tran)
     return {f"xc_{d.mode.lower()}_{k}": v for k, v in second.items()}
 
 

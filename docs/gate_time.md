@@ -79,6 +79,17 @@ device's bulk-only supply terminal (338 of eff1's 510) to the nearest current-ca
 along the wiring (22 CPU s for eff1's benches, but f0_max -20 %, flatness +5 %, THD +6.6 %:
 not the same circuit).
 
+The post-layout cross-checks' transients run on the merged units since the commit after
+9bab197, where the mode's THD and cascade benches do (`signoff_flow._xc`; CM, TIM, VM; TAM's
+stay unmerged): against the first measurement's unmerged AC they are then a second netlist as
+well as a second method. At tt, on the layout of 78ed0f3 (`python3 xcm.py NAME u|m`, a script
+outside the repository around `crosscheck.filter_second`, two processes to a core): eff1's
+cross-checks 54 CPU s merged against 151 unmerged, the VM section's 52 against 127. How much of
+each pair's tolerance the second measurement used, unmerged -> merged: eff1 f0_max 6 -> 27 %,
+f0_min 19 -> 19 %, AP flatness 14 -> 18 %, f0_tracking_worst 2 -> 11 %, the others 5 % or
+less both ways; VM AP flatness 30 -> 28 %, HP gain 24 -> 1 %, LP edge 4 -> 8 %, the others
+6 % or less. THD, its amplitude and the cascade ran on the merged units before too.
+
 ## Work added since: the behavioural model's check (issue 47)
 
 `tests/test_behav.py` runs filter_bench's AC deck at tt on the behavioural model and on the

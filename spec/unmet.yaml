@@ -20,7 +20,7 @@ spec:
   corner: fs_m40_3v6_cl_rn
   design: eff1
   stage: post-layout
-  measured: -10.62
+  measured: -10.31
   cause: layout_c_cold
 - parameter: f0_tracking
   corner: sf_m40_3v0_cl_rn
@@ -98,73 +98,73 @@ spec:
   corner: sf_m40_3v0_cl_rn
   design: eff1_high
   stage: post-layout
-  measured: -10.76
+  measured: -10.51
   cause: layout_c_cold
 - parameter: tam_ap_flatness
   corner: ff_27_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 2.366
+  measured: 2.432
   cause: tam_xp_zero
 - parameter: tam_ap_flatness
   corner: fs_m40_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 3.624
+  measured: 3.724
   cause: tam_xp_zero
 - parameter: tam_ap_flatness
   corner: sf_m40_3v0_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 2.397
+  measured: 2.461
   cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: ff_125_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 56.45
+  measured: 58.42
   cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: ff_125_3v6_cl_rn@lock
   design: eff1_tam
   stage: post-layout
-  measured: 26.73
+  measured: 27.32
   cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: ff_27_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 101.8
+  measured: 106.1
   cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: fs_125_3v0_ch_rn
   design: eff1_tam
   stage: post-layout
-  measured: 49.48
+  measured: 53.22
   cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: fs_125_3v0_ch_rn@lock
   design: eff1_tam
   stage: post-layout
-  measured: 81.16
+  measured: 92.59
   cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: fs_125_3v6_ch_rn
   design: eff1_tam
   stage: post-layout
-  measured: 28.87
+  measured: 29.5
   cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: fs_125_3v6_ch_rn@lock
   design: eff1_tam
   stage: post-layout
-  measured: 29.41
+  measured: 30.11
   cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: fs_m40_3v6_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 226.2
+  measured: 235.6
   cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: fs_m40_3v6_cl_rn@lock
@@ -176,13 +176,13 @@ spec:
   corner: sf_125_3v6_ch_rl
   design: eff1_tam
   stage: post-layout
-  measured: 29.61
+  measured: 30.31
   cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: sf_125_3v6_ch_rl@lock
   design: eff1_tam
   stage: post-layout
-  measured: 30.11
+  measured: 30.89
   cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: sf_m40_3v0_ch_rn
@@ -194,13 +194,13 @@ spec:
   corner: sf_m40_3v0_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 81.68
+  measured: 84.62
   cause: tam_xp_zero
 - parameter: tam_hp_f0
   corner: tt
   design: eff1_tam
   stage: post-layout
-  measured: 72.91
+  measured: 75.01
   cause: tam_xp_zero
 - parameter: tam_hp_gain
   corner: ff_125_3v6_cl_rn
@@ -218,7 +218,7 @@ spec:
   corner: fs_125_3v0_ch_rn@lock
   design: eff1_tam
   stage: post-layout
-  measured: 1.005
+  measured: 1.08
   cause: hp_peaking_high_f0
 - parameter: tam_hp_gain
   corner: fs_m40_3v6_cl_rn
@@ -230,7 +230,7 @@ spec:
   corner: sf_m40_3v0_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: 1.106
+  measured: 1.058
   cause: hp_peaking_high_f0
 - parameter: tam_hp_gain
   corner: tt
@@ -242,13 +242,13 @@ spec:
   corner: sf_m40_3v0_ch_rn
   design: eff1_tam
   stage: post-layout
-  measured: -1.14
+  measured: -1.173
   cause: x_headroom_cold
 - parameter: tam_lp_gain
   corner: sf_m40_3v0_cl_rn
   design: eff1_tam
   stage: post-layout
-  measured: -1.14
+  measured: -1.173
   cause: x_headroom_cold
 - parameter: tim_ap_flatness
   corner: fs_m40_3v6_cl_rn
@@ -278,55 +278,43 @@ spec:
   corner: fs_m40_3v6_cl_rn@lock
   design: eff1_tim
   stage: post-layout
-  measured: 1.173
+  measured: 1.108
   cause: tim_lock_cascodes
 - parameter: vm_hp_f0
   corner: ff_27_3v6_cl_rn
   design: eff1_vm
   stage: post-layout
-  measured: 37.76
+  measured: 33.83
   cause: vm_layout_c
 - parameter: vm_hp_f0
   corner: fs_125_3v0_ch_rn@lock
   design: eff1_vm
   stage: post-layout
-  measured: 42.03
+  measured: 44.36
   cause: vm_layout_c
 - parameter: vm_hp_f0
   corner: fs_m40_3v6_cl_rn
   design: eff1_vm
   stage: post-layout
-  measured: 70.3
+  measured: 68.1
   cause: vm_layout_c
 - parameter: vm_hp_f0
   corner: tt
   design: eff1_vm
   stage: post-layout
-  measured: 30.16
+  measured: 28.61
   cause: vm_layout_c
-- parameter: vm_hp_gain
-  corner: ff_27_3v6_cl_rn
-  design: eff1_vm
-  stage: post-layout
-  measured: 1.039
-  cause: hp_peaking_high_f0
 - parameter: vm_hp_gain
   corner: fs_m40_3v6_cl_rn
   design: eff1_vm
   stage: post-layout
-  measured: 1.809
+  measured: 1.671
   cause: vm_layout_c
-- parameter: vm_thd_amp
-  corner: sf_m40_3v0_ch_rn
-  design: eff1_vm
-  stage: post-layout
-  measured: 34.51
-  cause: x_headroom_cold
 - parameter: vm_thd_amp
   corner: sf_m40_3v0_cl_rn
   design: eff1_vm
   stage: post-layout
-  measured: 29.76
+  measured: 32.94
   cause: x_headroom_cold
 - parameter: vm_hp_gain
   corner: sf_m40_3v0_ch_rn
@@ -396,6 +384,37 @@ spec:
 #       analysis that no design reaches the limit (null: not shown). A failing row may stand at
 #       a release only when its cause has that analysis and at least three recorded attempts
 #       (filtertune/unmet.py release_blockers); it stays printed with its best figure.
+- parameter: tam_lp_gain
+  corner: fs_125_3v0_ch_rn@lock
+  design: eff1_tam
+  stage: post-layout
+  measured: -1.006
+  cause: x_headroom_cold
+- parameter: tam_hp_f0
+  corner: tt@lock
+  design: eff1_tam
+  stage: post-layout
+  measured: 25.55
+  cause: tam_xp_zero
+- parameter: vm_lp_gain
+  corner: sf_m40_3v0_cl_rn
+  design: eff1_vm
+  stage: post-layout
+  measured: -1.002
+  cause: x_headroom_cold
+- parameter: vm_lp_gain
+  corner: sf_m40_3v0_ch_rn
+  design: eff1_vm
+  stage: post-layout
+  measured: -1.002
+  cause: x_headroom_cold
+- parameter: vm_ap_flatness
+  corner: fs_m40_3v6_cl_rn
+  design: eff1_vm
+  stage: post-layout
+  measured: 2.34
+  cause: vm_layout_c
+
 causes:
 - id: layout_c_cold
   issue: 16
@@ -471,7 +490,10 @@ causes:
   issue: 30
   why: sf, -40 C, 3.0 V - the least headroom under the X stage's diodes; V(X)/V(Y) and rx
     against R1 take the gain below -1 dB, and after layout the VM input's usable amplitude
-    falls under 40 mV (VM's schematic rows were tagged to issue 16, which left them)
+    falls under 40 mV (VM's schematic rows were tagged to issue 16, which left them). Since the
+    post-layout netlists carry the supply wiring (issue 44) the VM LP gain at the two sf, -40 C
+    corners is -1.002 dB, -0.998 dB with the supplies lumped (layout of 78ed0f3,
+    docs/hand_analysis.md, "Supply wiring"); TAM's LP gain at fs_125_3v0_ch_rn@lock -1.006 dB
   out_of_reach: null
   attempts: []
 - id: tim_layout_c_cold
@@ -509,7 +531,9 @@ causes:
   why: VM after layout - since issue 16's bias devices the floorplan is two row pairs instead of
     one (extracted XN 175 against 140 fF, the capacitor node 191 against 163 fF); the HP response
     peaks and its -3 dB point moves off the predicted f0; at the cold fs corner the X terminals'
-    and the AP node's extracted capacitance against R1 and R2 lift the HP gain (hrhc)
+    and the AP node's extracted capacitance against R1 and R2 lift the HP gain (hrhc). There the
+    AP flatness is 2.34 dB with the supply wiring, 2.04 dB with the supplies lumped (layout of
+    78ed0f3, docs/hand_analysis.md, "Supply wiring"), past the 2 dB limit either way
   out_of_reach: null
   attempts: []
 

@@ -19,10 +19,12 @@ from filtertune import ngspice, profile
 # points and one that must not run; about 2 CPU s). Issue 45 added 13 runs and 53 345
 # points (+5 %: 56 012): case c-04's deck (1 run, 30 895 points), the four planted THD drive
 # faults (12 runs, 18 540 points) and the THD rows' own transient in place of the half-step
-# run (1 800 points for 1 409, in ten cross-check decks), docs/gate_time.md. A change that adds work raises these in
+# run (1 800 points for 1 409, in ten cross-check decks), docs/gate_time.md. The gate of a038afe
+# (2 cores, docs/gate_time.md, "Supply wiring") ran 916 ngspice runs and 1 517 474 points: the
+# runs are that count, the points it plus 5 %. A change that adds work raises these in
 # the same commit, with its profile in docs/gate_time.md. (The counts do not see a deck made
 # cheaper per point, as the merged units after layout are: the CPU seconds of the profile do.)
-BUDGET = {"ngspice_runs": 913, "points": 1_590_510}
+BUDGET = {"ngspice_runs": 916, "points": 1_593_348}
 
 
 def _rec(kind="AC", points=10):

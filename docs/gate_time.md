@@ -79,8 +79,7 @@ device's bulk-only supply terminal (338 of eff1's 510) to the nearest current-ca
 along the wiring (22 CPU s for eff1's benches, but f0_max -20 %, flatness +5 %, THD +6.6 %:
 not the same circuit).
 
-The post-layout cross-checks' transients run on the merged units since the commit after
-9bab197, where the mode's THD and cascade benches do (`signoff_flow._xc`; CM, TIM, VM; TAM's
+The post-layout cross-checks' transients run on the merged units since 4af8068, where the mode's THD and cascade benches do (`signoff_flow._xc`; CM, TIM, VM; TAM's
 stay unmerged): against the first measurement's unmerged AC they are then a second netlist as
 well as a second method. At tt, on the layout of 78ed0f3 (`python3 xcm.py NAME u|m`, a script
 outside the repository around `crosscheck.filter_second`, two processes to a core): eff1's

@@ -530,18 +530,24 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
                     post_f[k] = px.submit(_bench, d.with_(ib_ua=locks[k]), c,
                                           str(out / "run" / "post" / k), dut,
                                           filter_bench.fixed_from(pre[k]), False)
+        t = time.monotonic()
+        # each cross-checked key's second measurements go to the pool as soon as its own
+        # post-layout benches are done: submitted after every corner's, they left one of the
+        # pool's workers idle while the slowest corner finished
+        post, xc_f = {}, {}
+        for k in sorted(keys, key=lambda k: spec.split_key(k)[0] not in xcheck):
+            post[k] = post_f[k].result()
+            if spec.split_key(k)[0] in xcheck:
+                xc_f[k] = px.submit(_xc, d.with_(ib_ua=locks.get(k, d.ib_ua)),
+                                    spec.split_key(k)[0], str(out / "run" / "post" / k),
+                                    str(out / "run" / "xc" / k), post[k],
+                                    duts[spec.split_key(k)[0]])
+        lap("post_layout_benches(wait)", t)
         n_m, msg_m = f_mag.result()
         n_k, msg_k = f_kl.result()
         lvs_layout, lv = f_lvs.result()
-        t = time.monotonic()
         pre_figs = {**{c: pre_of(c) for c in corners}, **{k: pre[k] for k in locks}}
-        post = {k: post_f[k].result() for k in keys}
-        lap("post_layout_benches(wait)", t)
         t = time.monotonic()
-        xc_f = {k: px.submit(_xc, d.with_(ib_ua=locks.get(k, d.ib_ua)), spec.split_key(k)[0],
-                             str(out / "run" / "post" / k), str(out / "run" / "xc" / k), post[k],
-                             duts[spec.split_key(k)[0]])
-                for k in keys if spec.split_key(k)[0] in xcheck}
         second = {c: f.result() for c, f in xc_f.items()}
         lap("cross-checks", t)
     times["total"] = round(time.monotonic() - t0, 1)

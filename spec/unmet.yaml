@@ -602,21 +602,26 @@ open:
     why: benches drive VC1N/VC1P/VC2N/VC2P from ideal sources computed by active_r.control
   - item: the gate within 60 minutes on 2 cores, on a slow day too
     kind: check
-    why: a clean clone of bcbbec0 on 2 cores (`taskset -c 0,1`, empty HOME, CI=true, nothing
-      else running) passed in 29 min 28 s (3099 CPU s of tool runs), 3ff05a9 earlier in the same way in
-      31 min 29 s (3298 CPU s). On a slow day the same decks took 7082 CPU s and 66 min 32 s
-      (5715838, against 3855 CPU s for c22d831's on a faster one, a factor of 1.84; the
-      machine's speed has moved by up to 1.9 between days), which would put bcbbec0 at 54 to 57
-      minutes on such a day (scaled, not run), with little room under 60. Three rounds of savings, every
-      row still measured (docs/gate_time.md) - each deck saving only the vectors it reads, the
-      extracted sections' and the Monte Carlo's operating points started from the schematic's
-      and the nominal one, the PFD bench at 10 ps, the THD and cascade benches after layout on
-      merged units, the lock transient stopped 2 us after the first settled check, the
-      cross-check decks without the planted test's doubled-edge points (7.7 % of the
-      cross-check's points); tried and not kept, with their figures there - capacitance-only
-      extraction, THD over two periods, the lock transient at 250 steps a period, ngspice
-      bypass, the AC benches on merged units, TAM merged. What remains - the lock transients
-      (26 % of bcbbec0's profile) and the cross-checks (18 %), each already cut
+    why: a clean clone of 40b3b63 on 2 cores (`taskset -c 4,5`, empty HOME, CI=true, nothing
+      else on those cores) passed in 64 min 7 s (6740 CPU s of tool runs), over the 60; a038afe
+      the same day in 65 min 40 s (6832 CPU s). A slow day - the lock transients, unchanged
+      since bcbbec0, took 1490 CPU s against 800 there (1.86 times); bcbbec0 passed in 29 min
+      28 s (3099 CPU s) on its day, and 40b3b63 would take about 35 minutes on such a one
+      (scaled, not run). The supply wiring in the post-layout netlists (issue 44) doubled their
+      AC work and more than doubled the cross-checks'; a038afe prunes the reduced supply
+      network (the six designs' tt benches 192 -> 126 CPU s), 4af8068 runs the cross-checks'
+      transients on merged units (1652 -> 1119 CPU s in the gate), 40b3b63 starts them as soon
+      as their corner is done. Three rounds of savings before, every row still measured
+      (docs/gate_time.md) - each deck saving only the vectors it reads, the extracted sections'
+      and the Monte Carlo's operating points started from the schematic's and the nominal one,
+      the PFD bench at 10 ps, the THD and cascade benches after layout on merged units, the lock
+      transient stopped 2 us after the first settled check, the cross-check decks without the
+      planted test's doubled-edge points; tried and not kept, with their figures there -
+      capacitance-only extraction, THD over two periods, the lock transient at 250 steps a
+      period, ngspice bypass, the AC benches on merged units, TAM merged, the supplies' bulk
+      terminals joined to their neighbours. What remains - the lock transients (22 % of
+      40b3b63's profile), the post-layout AC, THD and cascade benches (26 %), the cross-checks
+      (17 %); the tests outside the sign-offs use 1.35 of the 2 cores
     issue: 23
   - item: the tuning PLL of a TAM, TIM or VM section
     kind: mode

@@ -9,7 +9,8 @@ tests/fixtures/c-01-supply-rails/README.md).
 - Planted on copies of the case's netlist: the supplies lumped as the extraction wrote them
   before (each net alone, and both), one device terminal cut from its supply's wiring, and
   garbled resistor lines: reduce_supply refuses each, naming it.
-- The reduction is exact at DC: on a crafted network, node voltages before and after agree.
+- The elimination is exact at DC: on a crafted network (no wire in it weak enough to be
+  pruned), node voltages before and after agree.
 - Its pruning drops a wire just under SUPPLY_PRUNE of the total at both its ends and keeps one
   just over at the smaller end, whichever end that is, and never a spanning tree's wire.
 """

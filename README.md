@@ -10,15 +10,15 @@ make run     # set-up, generate the default design into build/default, run its b
 make test    # set-up, then the landing gate: every test, every design it signs off, every corner (see below)
 ```
 
-`make test` (`.ci/run`, a clean clone, empty HOME, CI=true) passed on 2 cores (`taskset -c
-0,1`, nothing else running) in 29 min 28 s for commit bcbbec0 (1198 tests, 3099 CPU s of tool
-runs); 3ff05a9 took 31 min 29 s (3298 CPU s) earlier, in the same way. The machine's speed
-moves from day to day and within a day (c22d831 took 47 min 38 s on 2 cores one morning with
-other runs beside it, 35 min 31 s that afternoon; 5715838, the same decks, 66 min 32 s and
-7082 CPU s on another day, 1.84 times c22d831's 3855): on a day as slow as that one the 2-core
-time would be 54 to 57 minutes (scaled by 1.84 to 1.9, not run), close to the project's 60.
-That is an item of the
-unmet list, with what was cut and what remains in docs/gate_time.md.
+`make test` (`.ci/run`, a clean clone, empty HOME, CI=true, `taskset -c 4,5`, nothing else
+on those cores) passed for commit 40b3b63 in 64 min 7 s on 2 cores (1432 tests, 6740 CPU s of
+tool runs): over the project's 60 minutes. It was a slow day: the same lock transients took
+1490 CPU s against 800 for bcbbec0, which passed in 29 min 28 s (3099 CPU s) on a faster one;
+on such a day 40b3b63 would take about 35 minutes (scaled by that factor of 1.86, not run). The
+supply wiring in the post-layout netlists (issue 44) doubled their AC work; a038afe's pruned
+supply network and 4af8068's merged cross-check transients took back part of it (a038afe:
+65 min 40 s, 6832 CPU s, the same day). The gate within 60 minutes on a slow day is an item of
+the unmet list, with what was cut and what remains in docs/gate_time.md.
 `make run` was last timed at 11 min 42 s
 for 4fff342 (a fresh venv), before issue 14's corners and the 400-step lock bench (the tt lock transient 11 min of it, two
 gates beside it). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and xschem
@@ -448,6 +448,14 @@ recorded with them where none is named).
   (at 160 the solver stepped the PFD's flip-flop across at fs/-40 C/3.6 V). The lock bias
   cannot stay near 100 uA whatever sets it, since the gm it needs costs 38 .. 111 uA over the
   corners (docs/pll_design.md, "Issue 16").
+- Supply wiring (issue 44): the post-layout figures carry the supplies' wire resistance since
+  1014c5c, on rails of 2 um met1 strapped with met2, met3 and met4 since 78ed0f3. There the
+  wiring moves the default section's figures little (f0 +0.3 %, THD at 10 uA 0.086 -> 0.096 %
+  at tt) but the VM section's more at the cold corners: its LP gain at the two sf, -40 C corners
+  -0.998 -> -1.002 dB (past -1 dB) and its AP flatness at fs_m40_3v6_cl_rn 2.04 -> 2.34 dB
+  (past 2 dB either way); rows of the unmet list with their causes (docs/hand_analysis.md,
+  "Supply wiring", with the runs). The wiring doubled the post-layout AC work and more than
+  doubled the cross-checks' (docs/gate_time.md, "Supply wiring").
 - f0 targets (`--f0`): 0.741 .. 11 MHz at the default section. The top is capped at 11 MHz at
   the default bias: above it the loop's parasitic poles peak the HP response past +1 dB after
   layout at ff_cold. Signed off on the three corners before issue 14 (4fff342): the

@@ -10,7 +10,44 @@ beside a 6-core gate; 999f86c and 3586bc6), so figures of runs that shared the m
 Each figure names the gate or commit that made it (a gate is a run of `.ci/run`); where no
 command is named, none was recorded.
 
-## The gate on 2 cores now (bcbbec0)
+## The gate on 2 cores now (40b3b63)
+
+A clean clone of 40b3b63 (`git clone`, empty HOME, CI=true, `taskset -c 4,5 bash .ci/run` under
+`/usr/bin/time -v`, nothing else on those two cores of the 8-core machine): 1432 passed, exit 0,
+pytest 63 min 56 s, real 64 min 7 s, user 6844 s and system 165 s; 6740 CPU s of tool runs,
+1209 tool runs of which 916 ngspice runs, 1 517 474 points; planted faults and just-past cases
+caught 251 of 251. Stages: test_block_signoff 1668 s (the check of the default design, 2512 CPU
+s, and the eff1 sign-off, 562), test_crosscheck 1328 s (the other five sign-offs: eff1_high
+541, eff1_low 460, eff1_tam 719, eff1_tim 216, eff1_vm 585 CPU s), test_damages 185 s,
+test_pll_blocks 137 s, test_mc 116 s, test_layout_devices 105 s, test_targets 75 s. The same
+day, a clean clone of a038afe (the pruned supply network, cross-checks on the unmerged
+netlist, submitted after every corner) took 65 min 40 s and 6832 CPU s, its cross-checks 1652
+CPU s against 1119.
+
+| kind | runs | CPU s | points |
+|---|---|---|---|
+| lock transient | 10 | 1490 | 482450 |
+| cross-check | 191 | 1119 | 362751 |
+| AC + tuning sweep, after layout | 27 | 622 | 49086 |
+| THD transient, after layout | 54 | 594 | 142182 |
+| Monte Carlo | 18 | 464 | 30141 |
+| cascade (second-order AP), after layout | 54 | 390 | 10908 |
+| extraction (RC) | 25 | 358 | 0 |
+| DRC (KLayout) / DRC (Magic) | 45 / 47 | 339 / 217 | 0 |
+| loop block benches | 43 | 275 | 87132 |
+| AC, after layout | 63 | 177 | 12726 |
+| THD transient / AC + tuning sweep / cascade / AC, schematic | 70 / 34 / 66 / 91 | 152 / 78 / 62 / 53 | 184310 / 61812 / 13332 / 18382 |
+| other (test decks, c-04's deck), extraction (LVS), LEF, PLL other, operating points, netgen, model check, OpenVAF | 371 | 348 | 62262 |
+| all | 1209 | 6740 | 1517474 |
+
+It was a slow day: the ten lock transients, whose decks have not changed since bcbbec0, took
+1490 CPU s against 800 there (1.86 times), the Monte Carlo 464 against 244 (1.90). Scaled by
+1.86 the gate would take about 35 minutes on bcbbec0's day (not run); today it is over the
+project's 60 minutes, an item of the unmet list. Between a038afe's run and this one the
+machine slowed further (the lock transients 1385 -> 1490 CPU s, the Monte Carlo 340 -> 464 for
+the same decks), so the two runs' difference understates 4af8068's and 40b3b63's saving.
+
+## The gate on 2 cores at bcbbec0
 
 A clean clone of bcbbec0 (`git clone`, a venv with the system's packages, empty HOME,
 CI=true, `taskset -c 0,1 bash .ci/run` under `/usr/bin/time`, nothing else running on the
@@ -88,6 +125,12 @@ each pair's tolerance the second measurement used, unmerged -> merged: eff1 f0_m
 f0_min 19 -> 19 %, AP flatness 14 -> 18 %, f0_tracking_worst 2 -> 11 %, the others 5 % or
 less both ways; VM AP flatness 30 -> 28 %, HP gain 24 -> 1 %, LP edge 4 -> 8 %, the others
 6 % or less. THD, its amplitude and the cascade ran on the merged units before too.
+
+40b3b63 hands each cross-checked key's second measurements to the pool as soon as that key's
+post-layout benches are done (they had waited for every corner's, and one of the two workers
+idled while the slowest corner finished). Its saving was not measured apart: the gates of
+a038afe and 40b3b63, both changes between them, spent 1477 and 1328 s in test_crosscheck (the
+five other sign-offs) on a day that was slowing (above).
 
 ## Work added since: the behavioural model's check (issue 47)
 

@@ -604,7 +604,8 @@ open:
     kind: check
     why: a clean clone of 40b3b63 on 2 cores (`taskset -c 4,5`, empty HOME, CI=true, nothing
       else on those cores) passed in 64 min 7 s (6740 CPU s of tool runs), over the 60; a038afe
-      the same day in 65 min 40 s (6832 CPU s). A slow day - the lock transients, unchanged
+      the same day in 65 min 40 s (6832 CPU s), fd7f96e (the same code) later that day in 51
+      min 42 s (5359 CPU s, the lock transients 1192). A slow day - the lock transients, unchanged
       since bcbbec0, took 1490 CPU s against 800 there (1.86 times); bcbbec0 passed in 29 min
       28 s (3099 CPU s) on its day, and 40b3b63 would take about 35 minutes on such a one
       (scaled, not run). The supply wiring in the post-layout netlists (issue 44) doubled their

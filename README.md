@@ -17,8 +17,10 @@ tool runs): over the project's 60 minutes. It was a slow day: the same lock tran
 on such a day 40b3b63 would take about 35 minutes (scaled by that factor of 1.86, not run). The
 supply wiring in the post-layout netlists (issue 44) doubled their AC work; a038afe's pruned
 supply network and 4af8068's merged cross-check transients took back part of it (a038afe:
-65 min 40 s, 6832 CPU s, the same day). The gate within 60 minutes on a slow day is an item of
-the unmet list, with what was cut and what remains in docs/gate_time.md.
+65 min 40 s, 6832 CPU s, the same day). fd7f96e (40b3b63's code, its docs since) passed in the
+same way later that day in 51 min 42 s (5359 CPU s; the lock transients 1192 CPU s, 1.49 times
+bcbbec0's). The gate within 60 minutes on a slow day is an item of the unmet list, with what
+was cut and what remains in docs/gate_time.md.
 `make run` was last timed at 11 min 42 s
 for 4fff342 (a fresh venv), before issue 14's corners and the 400-step lock bench (the tt lock transient 11 min of it, two
 gates beside it). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and xschem

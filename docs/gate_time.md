@@ -47,6 +47,13 @@ project's 60 minutes, an item of the unmet list. Between a038afe's run and this 
 machine slowed further (the lock transients 1385 -> 1490 CPU s, the Monte Carlo 340 -> 464 for
 the same decks), so the two runs' difference understates 4af8068's and 40b3b63's saving.
 
+fd7f96e (40b3b63's code; README, docs and the unmet list's text since) ran in the same way
+later that day: 1432 passed, exit 0, 51 min 42 s, user 5452 s and system 146 s, 5359 CPU s of
+tool runs, the same 916 ngspice runs and 1 517 474 points, 251 of 251 planted cases caught.
+The machine had sped up: lock transients 1192 CPU s (1490 in 40b3b63's run), cross-checks 846
+(1119), AC and tuning sweep after layout 498 (622), THD after layout 462 (594), Monte Carlo 342
+(464). Stages: test_block_signoff 1295 s, test_crosscheck 1040 s, test_damages 179 s.
+
 ## The gate on 2 cores at bcbbec0
 
 A clean clone of bcbbec0 (`git clone`, a venv with the system's packages, empty HOME,

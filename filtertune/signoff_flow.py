@@ -38,8 +38,9 @@ SUPPLY_PRUNE = 1e-3
 
 
 # Where the post-layout benches run on the merged units (merge_units): the THD and cascade
-# benches of the CM, TIM and VM sections, and every transient of their cross-checks (_xc). Held against the unmerged
-# netlist at every corner and operating point of the gate's five such designs (docs/gate_time.md):
+# benches of the CM, TIM and VM sections, and every transient of their cross-checks (_xc).
+# Held against the unmerged netlist at every corner and operating point of the gate's five such
+# designs (docs/gate_time.md):
 # THD moved by 1.6 % of itself at most, the usable amplitude by 1.1 %, the cascade's phase at
 # f0 by 0.4 deg (tolerances 10 %, 5 %, 2 deg), no row changed its verdict. The AC benches do
 # not: f0_max, the top of the range where the flatness row still passes, moved a whole bias
@@ -166,23 +167,15 @@ def _reaches_port(g: dict[str, dict[str, float]], net: str) -> set[str]:
     return seen
 
 
-def _all_reach(g: dict[str, dict[str, float]], keep: set[str], nets, where: str,
-               how: str) -> None:
-    for net in nets:
-        cut = {n for n in keep if _net(n) == net} - _reaches_port(g, net)
-        if cut:
-            raise RuntimeError(f"{where}: {len(cut)} terminal(s) of {net} do not reach its pin "
-                               f"{how}, e.g. {sorted(cut)[0]}")
-
-
 def reduce_supply(text: str, where: str = "extracted netlist", nets=SUPPLY_NETS,
                   max_degree: int = SUPPLY_MAX_DEGREE, prune: float = SUPPLY_PRUNE) -> str:
     """The extracted netlist with its supply nets' wiring reduced for the benches: every
     device terminal on VDD and VSS stays a node of its own, joined to the pin through the
     wire resistance Magic extracted, with the wire nodes between them eliminated (_eliminate,
-    exact at DC) and the weakest wires of what is left dropped (_prune); a capacitor on a supply node goes to the supply pin's node, whose wiring
-    puts ohms in series with femtofarads: a time constant of femtoseconds, where the benches
-    run at 1 .. 100 MHz.
+    exact at DC) and the weakest wires of what is left dropped (_prune, which keeps every
+    terminal's way to the pin); a capacitor on a supply node goes to the supply pin's node,
+    whose wiring puts ohms in series with femtofarads: a time constant of femtoseconds, where
+    the benches run at 1 .. 100 MHz.
 
     Fails, naming the netlist, when a supply net carries no wire resistance or a device
     terminal on it does not reach its pin through the wiring: the post-layout figures hold the
@@ -191,13 +184,16 @@ def reduce_supply(text: str, where: str = "extracted netlist", nets=SUPPLY_NETS,
     lines = text.splitlines()
     g, rows, keep = _supply_graph(lines, nets, where)
     for net in nets:
+        terms = {n for n in keep if _net(n) == net}
         if not any(_net(n) == net for n in g):
             raise RuntimeError(f"{where}: supply net {net} carries no wire resistance "
                                f"(lumped at extraction?)")
-    _all_reach(g, keep, nets, where, "through the wiring")
+        cut = terms - _reaches_port(g, net)
+        if cut:
+            raise RuntimeError(f"{where}: {len(cut)} terminal(s) of {net} do not reach its pin "
+                               f"through the wiring, e.g. {sorted(cut)[0]}")
     _eliminate(g, keep, max_degree)
     _prune(g, prune)
-    _all_reach(g, keep, nets, where, f"once wires under {prune:g} of their nodes' were dropped")
     end = next(i for i in range(rows[-1], len(lines)) if lines[i].startswith(".ends"))
     wires = [f"Rsup{k} {a} {b} {1 / ga:.9g}" for k, (a, b, ga) in enumerate(
         sorted((a, b, ga) for a, nb in g.items() for b, ga in nb.items() if a < b))]

@@ -42,7 +42,7 @@
 #            (EASED); v2i_vc_headroom 0.4 -> 0.8 V with its quantity changed (VDD - VC at 400 uA
 #            -> at 90 % of the span); v2i_vc_10u and v2i_copy_error REMOVED; v2i_floor,
 #            v2i_clamp, v2i_vc_low, v2i_supply added.
-#   98d98d9  words only (`brief` -> `requirement`).
+#   98d98d9  words only: the column naming the figure each row answers renamed `requirement`.
 #   5371632  gate lock_phase added.
 # Issue 48 restored them: v2i_compliance <= 1 V on the new block (a failing row of
 # spec/unmet.yaml at seven corners); v2i_vc_10u, v2i_vc_headroom (0.4 V, at 400 uA) and

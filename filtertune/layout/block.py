@@ -348,7 +348,7 @@ def _supply_spines(top: kdb.Cell, blk: Block, sup_x: dict[str, int], x_strap_end
             for layer in RAIL_STRAPS:
                 rect(top, layer, xs, rb.bottom, x_strap_end - 300, rb.top)
             a, b = max(xs, x2), x_strap_end - 300
-            for xc in range(a, b - STRAP_CUT_W + 1, STRAP_CUT_PITCH) if RAIL_STRAPS else ():
+            for xc in range(a, b - STRAP_CUT_W + 1, STRAP_CUT_PITCH):
                 _cuts(top, "met1", RAIL_STRAPS[-1], xc, rb.bottom, xc + STRAP_CUT_W, rb.top)
         mid = own[len(own) // 2]
         blk.supply_pins[net] = kdb.Box(x1, mid.bottom, x2, mid.top)

@@ -292,6 +292,15 @@ LAW_PCT = 1.0
 TOL = {"f0ap": F0_REL, "f0lp": EDGE_REL, "f0hp": EDGE_REL, "lpdc": GAIN_DB, "hpinf": GAIN_DB,
        "phf0": PHASE_DEG, "idd": IDD_REL, "vib": VIB_V, "track": LAW_PCT}
 SIGNS = ("lpre", "hpre", "apre")    # LP and AP at DC, HP at 10 f0: must agree exactly
+# The figures of the tuning law, held at every point of the tuning sweep (10 .. 400 uA,
+# filter_bench.ib_sweep's short form) with the tolerances above: the model is the view a tuning
+# loop drives through its IB pin (issue 52: a model whose gm/Id stayed at the design's bias was
+# right at 100 uA and 1.9 times the transistor's f0 at 400 uA). The gains and the LP and HP
+# edges are held at the design's bias alone: away from it the transistor section leaves its own
+# rows where the model keeps H0 and its f0 (`python3 -m filtertune.behav` on 69dd125: the model's
+# HP gain 2.0 dB over the transistor's in TAM and VM at 10 uA, its LP 2.1 .. 3.8 dB over in TAM,
+# TIM and VM at 400 uA, its TAM HP edge 31 and 56 % under the transistor's at 236 and 400 uA).
+SWEEP_KEYS = ("f0ap", "phf0", "idd", "vib", "track")
 _DB, _ABS = ("lpdc", "hpinf"), ("phf0", "vib", "track")
 
 
@@ -308,12 +317,14 @@ def deviation(q: str, model: float, tr: float) -> float:
     return abs(20 * math.log10(model / tr)) if q in _DB else abs(model / tr - 1)
 
 
-def disagreements(model: dict, tr: dict, where: str = "") -> list[str]:
+def disagreements(model: dict, tr: dict, where: str = "", keys: tuple | None = None
+                  ) -> list[str]:
     """Every figure of one bias point of the model's AC bench outside its tolerance of the
-    transistor's, and every output whose sign differs, each named with both values. A figure
-    missing or not a finite number on either side is a disagreement, never a pass."""
+    transistor's, and every output whose sign differs, each named with both values (keys: the
+    TOL figures held, all by default; the signs always). A figure missing or not a finite
+    number on either side is a disagreement, never a pass."""
     out = []
-    for q in (*TOL, *SIGNS):
+    for q in (*(TOL if keys is None else keys), *SIGNS):
         m, t = model.get(q), tr.get(q)
         if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in (m, t)):
             out.append(f"{where}{q}: model {m}, transistor {t}: not a number")
@@ -327,19 +338,35 @@ def disagreements(model: dict, tr: dict, where: str = "") -> list[str]:
     return out
 
 
-def check_model(d: FilterDesign, va: Path, run_dir: Path, tr: dict, c: Corner | None = None
-                ) -> list[str]:
-    """Everything wrong with the model `va` of design d against the transistor's AC point `tr`
-    (ac_points at the design's bias, corner c, tt by default): a model that does not compile
-    or whose bench does not run or measure is one failure naming why, else disagreements."""
+def sweep_disagreements(d: FilterDesign, model: list[dict], tr: list[dict]) -> list[str]:
+    """disagreements over the tuning sweep (ac_points of both at the same biases): every
+    figure at the design's bias, the tuning law's (SWEEP_KEYS and the signs) at every other
+    point. A sweep whose biases differ between the two, or without the design's bias, fails."""
+    ibs = [p.get("ib_ua") for p in model]
+    if ibs != [p.get("ib_ua") for p in tr] or d.ib_ua not in ibs:
+        return [f"{d.name}: the sweeps' biases differ or miss the design's {d.ib_ua:g} uA: "
+                f"model {ibs}, transistor {[p.get('ib_ua') for p in tr]}"]
+    out = []
+    for m, t in zip(model, tr):
+        keys = None if m["ib_ua"] == d.ib_ua else SWEEP_KEYS
+        out += disagreements(m, t, f"{d.name} at {m['ib_ua']:g} uA: ", keys)
+    return out
+
+
+def check_model(d: FilterDesign, va: Path, run_dir: Path, tr: list[dict],
+                c: Corner | None = None) -> list[str]:
+    """Everything wrong with the model `va` of design d against the transistor's AC points
+    `tr` (ac_points over the tuning sweep, filter_bench.ib_sweep, corner c, tt by default): a
+    model that does not compile or whose bench does not run or measure is one failure naming
+    why, else sweep_disagreements."""
     c = c or kit.corner("tt")
     Path(run_dir).mkdir(parents=True, exist_ok=True)
     try:
         osdi = compile_va(va, Path(run_dir) / f"{d.name}.osdi")
-        model = ac_points(d, c, Path(run_dir) / c.name / "model", [d.ib_ua], osdi)[0]
+        model = ac_points(d, c, Path(run_dir) / c.name / "model", [p["ib_ua"] for p in tr], osdi)
     except ngspice.SimError as e:           # ModelError too: does not compile
         return [f"{d.name}: {e}"]
-    return disagreements(model, tr, f"{d.name}: ")
+    return sweep_disagreements(d, model, tr)
 
 
 def sweep_table(run_dir: Path, c: Corner | None = None) -> str:
@@ -347,14 +374,14 @@ def sweep_table(run_dir: Path, c: Corner | None = None) -> str:
     (filter_bench.ib_sweep), the default section in every mode and the low instance: one
     model and one transistor AC deck per design. A table of f0, gains, supply and V(IB), each
     as model / transistor - 1 (dB for the gains, mV for V(IB)); `*` marks a figure outside
-    TOL (the gate checks the design's bias alone)."""
+    TOL where the gate holds it (every figure at the design's bias, SWEEP_KEYS at the others)."""
     from . import check, design
     c = c or kit.corner("tt")
     d0 = FilterDesign()
     low = design.load(Path(__file__).resolve().parents[1] / "tests" / "cases" / "instance_low.yaml")
     rows = [f"model against transistor, AC at {c.name} ({filter_bench.SHORT.ac_ppd} points a "
             "decade); f0, LP and HP edges, supply: model/transistor - 1 (%); gains: dB; AP phase "
-            "at f0: deg; V(IB): mV; * outside behav.TOL",
+            "at f0: deg; V(IB): mV; * outside behav.TOL where the gate holds it",
             f"{'design':9s} {'IB uA':>7s} {'f0 MHz':>7s} {'f0 %':>6s} {'f0lp %':>7s} "
             f"{'f0hp %':>7s} {'LP dB':>6s} {'HP dB':>6s} {'ph deg':>6s} {'IDD %':>6s} "
             f"{'V(IB) mV':>8s}  signs"]
@@ -366,7 +393,8 @@ def sweep_table(run_dir: Path, c: Corner | None = None) -> str:
         model = ac_points(d, c, root / c.name / "model", ibs, osdi)
         tr = ac_points(d, c, root / c.name / "transistor", ibs)
         for m, t in zip(model, tr):
-            bad = {x.split(":")[0] for x in disagreements(m, t)}
+            keys = None if m["ib_ua"] == d.ib_ua else SWEEP_KEYS
+            bad = {x.split(":")[0] for x in disagreements(m, t, keys=keys)}
             f = lambda q, v: f"{v:.1f}{'*' if q in bad else ''}"
             rows.append(
                 f"{d.name:9s} {m['ib_ua']:7.2f} {t['f0ap'] / 1e6:7.3f} "

@@ -1,14 +1,19 @@
 """The section's behavioural model (filtertune/behav.py; `filtertune generate` writes it as
-<name>.va) against the transistor-level schematic: filter_bench's AC deck at tt, one deck on
-each side, for the default section in every mode at its bias (100 uA, 10 pF) and for
-instance_low (40 uA, 15 pF), the f0(IB, C) law at a second bias and capacitor. Every figure
-within its tolerance (behav.TOL, each with its reason), each output's sign the same. Planted
-faults, each an edit of a copy of the default model (tests/faults/behav_*.edit): f0 twice (gm
-at twice the hand law), the LP gain twice, the AP sign swapped, HP and LP swapped in the port
-list. A model that does not compile, an .osdi ngspice cannot load, a figure missing: each fails.
+<name>.va) against the transistor-level schematic: filter_bench's AC deck at tt over the tuning
+sweep (filter_bench.ib_sweep's short form: 10 .. 400 uA, eight points and the design's bias),
+one deck on each side, for the default section in every mode (100 uA, 10 pF) and for
+instance_low (40 uA, 15 pF), the f0(IB, C) law at a second bias and capacitor. At the design's
+bias every figure within its tolerance (behav.TOL, each with its reason), at every other point
+the tuning law's figures (behav.SWEEP_KEYS: f0, the AP phase at the predicted f0, supply, V(IB),
+the model's tracking of the hand law), each output's sign the same everywhere (issue 52: the
+gate had driven each model at its design's bias alone). Planted faults, each an edit of a copy
+of the default model (tests/faults/behav_*.edit): f0 twice (gm at twice the hand law), the LP
+gain twice, the AP sign swapped, HP and LP swapped in the port list, gm/Id read at the design's
+bias instead of the IB pin's current (case c-05; its own decks: tests/test_model_bias.py). A
+model that does not compile, an .osdi ngspice cannot load, a figure missing: each fails.
 
-Cost in the gate: 15 ngspice runs (5 transistor and 5 model AC decks of one bias point, 202
-points each; 4 model decks of the planted faults; one deck that must not run) and 10 OpenVAF
+Cost in the gate: 16 ngspice runs (5 transistor and 5 model AC decks of nine bias points, 202
+points each; 5 model decks of the planted faults; one deck that must not run) and 11 OpenVAF
 compiles."""
 import math
 import re
@@ -36,32 +41,39 @@ def designs() -> dict[str, FilterDesign]:
 
 @pytest.fixture(scope="module")
 def benches(tmp_path_factory):
-    """name -> (model point, transistor point) of filter_bench's AC deck at tt, the design's
-    bias; the model compiled from the text `filtertune generate` writes."""
+    """name -> (model points, transistor points) of filter_bench's AC deck at tt over the
+    tuning sweep; the model compiled from the text `filtertune generate` writes."""
     require_tools("ngspice", "openvaf")
     root = tmp_path_factory.mktemp("model") / "behav"
     out = {}
     for name, d in designs().items():
         (root / name).mkdir(parents=True)
         osdi = behav.compile_va(behav.write(d, root / name))
-        out[name] = (behav.ac_points(d, TT, root / name / "tt" / "model", [d.ib_ua], osdi)[0],
-                     behav.ac_points(d, TT, root / name / "tt" / "transistor", [d.ib_ua])[0])
+        ibs = filter_bench.ib_sweep(d, filter_bench.SHORT)
+        out[name] = (behav.ac_points(d, TT, root / name / "tt" / "model", ibs, osdi),
+                     behav.ac_points(d, TT, root / name / "tt" / "transistor", ibs))
     return out
 
 
 @pytest.mark.sim
 @pytest.mark.parametrize("name", list(designs()))
 def test_model_agrees_with_the_transistor_level_bench(benches, name):
+    """Every figure at the design's bias, the tuning law's over 10 .. 400 uA."""
+    d = designs()[name]
     model, tr = benches[name]
-    for q in (*behav.TOL, *behav.SIGNS):
-        print(f"{name} {q}: model {model[q]:.5g}, transistor {tr[q]:.5g}")
-    assert behav.disagreements(model, tr, f"{name}: ") == []
+    assert [p["ib_ua"] for p in tr][0] == 10 and tr[-1]["ib_ua"] == 400 and len(tr) >= 8
+    for m, t in zip(model, tr):
+        print(f"{name} {m['ib_ua']:g} uA: f0 model {m['f0ap'] / 1e6:.4g} MHz, transistor "
+              f"{t['f0ap'] / 1e6:.4g} ({100 * (m['f0ap'] / t['f0ap'] - 1):+.1f} %)")
+    assert behav.sweep_disagreements(d, model, tr) == []
 
 
 # each planted fault and the figures it must fail on (the pin swap leaves LP's -3 dB point
-# unmeasurable: its bench fails, naming it)
+# unmeasurable: its bench fails, naming it); the gm/Id held at the design's bias fails on f0
+# and on the model's tracking of the hand law above 200 uA, right at the design's bias
 PLANTED = {"behav_gm_double": ("f0ap", "track"), "behav_lp_gain_double": ("lpdc",),
-           "behav_ap_sign": ("apre", "phf0"), "behav_pins_hp_lp": ("f0lp_0",)}
+           "behav_ap_sign": ("apre", "phf0"), "behav_pins_hp_lp": (r"f0lp_\d+",),
+           "behav_gm_design_ib": ("f0ap", "track")}
 
 
 @pytest.mark.sim
@@ -71,8 +83,39 @@ def test_planted_model_fault_is_caught(benches, fault, tmp_path):
     va = tmp_path / f"{d.name}.va"
     va.write_text(apply_fault(fault, behav.module_text(d)))
     got = behav.check_model(d, va, tmp_path / "behav", benches[d.name][1])
+    print("\n".join(got))
     for q in PLANTED[fault]:
         assert any(re.search(rf"\b{q}\b", x) for x in got), (q, got)
+    if fault == "behav_gm_design_ib":       # off the design's bias only, the high end first
+        assert not any(" at 100 uA:" in x for x in got), got
+        assert any(" at 400 uA: f0ap" in x for x in got), got
+
+
+def test_sweep_holds_the_tuning_law_off_the_design_bias_and_everything_at_it():
+    """sweep_disagreements on crafted points: f0 just past its tolerance at one bias of three
+    fails alone, naming that bias, on either side and at either end; a gain past its tolerance
+    fails at the design's bias and is not held off it; sweeps that do not match fail."""
+    d = FilterDesign()
+    tr = [{**_point(), "ib_ua": ib} for ib in (10.0, 100.0, 400.0)]
+    good = [{**p, "track": 0.0} for p in tr]
+    assert behav.sweep_disagreements(d, good, tr) == []
+    for k in (0, 2):
+        for side in (1, -1):
+            at = [dict(p) for p in good]
+            at[k]["f0ap"] = tr[k]["f0ap"] * (1 + side * behav.F0_REL)
+            assert behav.sweep_disagreements(d, at, tr) == []
+            at[k]["f0ap"] = tr[k]["f0ap"] * (1 + side * behav.F0_REL * 1.001)
+            got = behav.sweep_disagreements(d, at, tr)
+            assert len(got) == 1 and f"at {tr[k]['ib_ua']:g} uA: f0ap" in got[0], got
+    off = [dict(p) for p in good]
+    off[0]["lpdc"] = tr[0]["lpdc"] * 2                  # 6 dB, off the design's bias
+    assert behav.sweep_disagreements(d, off, tr) == []
+    off[1]["lpdc"] = tr[1]["lpdc"] * 2                  # at it
+    got = behav.sweep_disagreements(d, off, tr)
+    assert len(got) == 1 and "at 100 uA: lpdc" in got[0], got
+    for m, t in ((good[:2], tr), (good[::-1], tr), ([good[0], good[2]], [tr[0], tr[2]])):
+        got = behav.sweep_disagreements(d, m, t)      # short, reversed, no design bias
+        assert len(got) == 1 and "biases differ or miss" in got[0], got
 
 
 @pytest.mark.sim
@@ -90,7 +133,7 @@ def test_a_model_that_does_not_compile_fails(tmp_path):
     va.write_text(behav.module_text(d).replace("endmodule", ""))      # cut short
     with pytest.raises(behav.ModelError, match="does not compile"):
         behav.compile_va(va)
-    got = behav.check_model(d, va, tmp_path / "run", {})
+    got = behav.check_model(d, va, tmp_path / "run", [])
     assert len(got) == 1 and "does not compile" in got[0], got
     with pytest.raises(behav.ModelError, match="no behavioural model"):
         behav.compile_va(tmp_path / "none.va")

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import yaml
 
-from . import kit, spec
+from . import kit, spec, yamlfile
 
 MODES = ("CM", "VM", "TAM", "TIM")
 
@@ -229,7 +229,9 @@ def _read(path: str | Path) -> dict:
     except OSError as e:                                # a folder, no permission
         raise DesignError(f"{path}: cannot be read as a design file: {e.strerror}") from None
     try:
-        data = yaml.safe_load(text)
+        data = yamlfile.loads(text)
+    except yamlfile.DuplicateKey as e:        # the value is ambiguous: refused (issue 55)
+        raise DesignError(f"{path}: {e}") from None
     except yaml.YAMLError as e:
         raise DesignError(f"{path}: not valid YAML: {e}") from None
     # No `or {}` here: a file cut to nothing or saved empty (0 bytes, comments, `---`, `null`)

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-import yaml
+from . import yamlfile
 
 DATASHEET = Path(__file__).resolve().parents[1] / "spec" / "datasheet.yaml"
 
@@ -25,7 +25,7 @@ STATUSES = {"parameters": ("pending",), "gates": (), "blocks": ("not measured",)
 def load(path: Path = DATASHEET) -> dict:
     """The table. An empty table, a section of limits that is missing or empty, or an entry
     without a minimum or a maximum fails naming the file: such an entry would pass any value."""
-    data = yaml.safe_load(Path(path).read_text())
+    data = yamlfile.loads(Path(path).read_text())
     if not isinstance(data, dict):
         raise ValueError(f"{path}: not a specification table")
     for sec in SECTIONS:

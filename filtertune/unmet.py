@@ -16,9 +16,8 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-import yaml
 
-from . import spec
+from . import spec, yamlfile
 
 UNMET = Path(__file__).resolve().parents[1] / "spec" / "unmet.yaml"
 STAGES = ("schematic", "post-layout")
@@ -103,7 +102,7 @@ def _cause(path: Path, c: dict) -> Cause:
 
 def read(path: Path) -> tuple[tuple[SpecRow, ...], tuple[Open, ...], dict[str, Cause]]:
     """The list's rows, items and causes, read and checked (not cached: `load` caches)."""
-    data = yaml.safe_load(Path(path).read_text())
+    data = yamlfile.loads(Path(path).read_text())
     # every list, by these names, written out ([] for none): an empty file or a misspelled
     # key must not read as a list with nothing in it
     if not isinstance(data, dict) or set(data) != {"spec", "causes", "open"}:

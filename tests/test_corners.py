@@ -11,10 +11,9 @@ import re
 from pathlib import Path
 
 import pytest
-import yaml
 
 from filtertune import active_r, check, corner_sweep, crosscheck, devchar, filter_bench, kit, mc, \
-    ngspice, signoff, signoff_flow, spec
+    ngspice, signoff, signoff_flow, spec, yamlfile
 from filtertune import filter as flt
 from filtertune.design import FilterDesign
 from filtertune.pll import benches, loop_bench
@@ -30,7 +29,7 @@ class Kept(Exception):
 
 def _spec_file() -> dict:
     """The spec table read from its file, apart from the copy the package loaded."""
-    return yaml.safe_load(spec.DATASHEET.read_text())
+    return yamlfile.loads(spec.DATASHEET.read_text())
 
 
 def _decks(corner: str, run_dir: Path, monkeypatch) -> dict[str, Path]:

@@ -7,7 +7,7 @@ import pytest
 import yaml
 
 from conftest import require_tools
-from filtertune import cli, design, exccta, filter as flt, generate, kit
+from filtertune import cli, design, exccta, filter as flt, generate, kit, yamlfile
 from filtertune.design import DesignError, Dev, FilterDesign
 
 
@@ -28,7 +28,7 @@ def test_invalid_fields_are_named(change, field):
 
 _DOWN, _UP = -math.inf, math.inf
 _CMIN = kit.mim_cap_f(kit.MIM_MIN_SIDE, kit.MIM_MIN_SIDE) * 1e12     # the smallest MIM plate
-_VDD = yaml.safe_load((Path(__file__).resolve().parents[1] / "spec" / "datasheet.yaml")
+_VDD = yamlfile.loads((Path(__file__).resolve().parents[1] / "spec" / "datasheet.yaml")
                       .read_text())["default_conditions"]["vdd"]
 # (field, value at a limit of FilterDesign.validate, the nearest value past it, the range as
 # the error quotes it): both sides of each numeric field. Floats: the next float past the

@@ -13,9 +13,8 @@ from functools import lru_cache
 from pathlib import Path
 
 import pytest
-import yaml
 
-from filtertune import spec
+from filtertune import spec, yamlfile
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "spec" / "fixed_limits.yaml"
@@ -33,7 +32,7 @@ def read_record(path: Path = RECORD) -> dict:
     with the commit that fixed it, its unit and at least one limit (a number and a fail flag),
     no key the comparison does not know. A missing file raises FileNotFoundError; anything
     else amiss ValueError naming the file."""
-    data = yaml.safe_load(Path(path).read_text())
+    data = yamlfile.loads(Path(path).read_text())
     want = set(spec.SECTIONS) | set(TABLES)
     if not isinstance(data, dict) or set(data) != want:
         found = sorted(data) if isinstance(data, dict) else type(data).__name__
@@ -126,7 +125,7 @@ def against_record(sheet: dict, record: dict) -> list[str]:
 
 @lru_cache(maxsize=None)
 def _read_table() -> dict:
-    return yaml.safe_load(spec.DATASHEET.read_text())
+    return yamlfile.loads(spec.DATASHEET.read_text())
 
 
 def _table() -> dict:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from filtertune import spec
+from filtertune import spec, yamlfile
 from filtertune.design import FilterDesign, limit_scales
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -82,7 +82,7 @@ def test_a_status_the_section_does_not_take_fails(tmp_path, section, status):
     block row whose block was replaced), each in its own section only: any other would be
     read by no check (spec.judge knows pending, spec.passes not measured)."""
     import yaml
-    sheet = yaml.safe_load(spec.DATASHEET.read_text())
+    sheet = yamlfile.loads(spec.DATASHEET.read_text())
     name = next(iter(sheet[section]))
     sheet[section][name]["status"] = status
     path = tmp_path / "datasheet.yaml"

@@ -5,10 +5,9 @@ import re
 from pathlib import Path
 
 import pytest
-import yaml
 
 from conftest import ROOT, listed, require_tools
-from filtertune import cli, generate, targets
+from filtertune import cli, generate, targets, yamlfile
 from filtertune.design import C_MAX_PF, DesignError, FilterDesign, f0_hand
 
 CASE_C02 = Path(__file__).resolve().parent / "fixtures" / "c-02-target-range" / "README.md"
@@ -62,7 +61,7 @@ def test_floor_target_is_accepted_at_the_bias_floor_and_c_top(tmp_path):
     out = tmp_path / "out"
     assert cli.main(["generate", "configs/default.yaml", "--out", str(out), "--f0", repr(lo)]) == 1
     (folder,) = out.iterdir()
-    written = yaml.safe_load((folder / "design.yaml").read_text())["filter"]
+    written = yamlfile.loads((folder / "design.yaml").read_text())["filter"]
     assert (written["ib_ua"], written["c_pf"]) == (targets.IB_TARGET_MIN_UA, C_MAX_PF)
     assert (folder / f"{folder.name}.spice").exists() and (folder / f"{folder.name}.gds").exists()
     assert [m.split(":")[0] for m in generate.missing_views(folder)] == \

@@ -151,15 +151,65 @@ def tstop(f: float, f0: float) -> float:
     return max(SETTLE_PERIODS / f, SETTLE_TAU / (2 * math.pi * f0)) + FIT_PERIODS / f
 
 
-def _tran_deck(d: FilterDesign, c: Corner, freqs: list[float], amp: float, f0: float,
-               extra: list[str] = ()) -> str:
+# ------------------------------------------------------------------ the decks' own wiring
+# The second measurements' decks are wired here, apart from filter_bench's (issue 53: a bench
+# header that fed IB from a source of its own read the supply current 6.7 % low, and the
+# cross-check, written on the same header, agreed): the corner's includes, the supplies, VCM,
+# the bias current drawn from VDD (the spec row idd_filter's "IB included"), the input source,
+# the output holds and the instance lines. The two share the netlist, the corner and the
+# control voltages' values (filter_bench.controls: the active resistor's, held by the gain
+# rows against H0).
+
+def wiring(d: FilterDesign, c: Corner, title: str, seconds: tuple = (),
+           dut_file: str = "dut.spice") -> list[str]:
+    """A cross-check deck's head: d's bias into IB, each design of `seconds` (a cascade's
+    second section) its own into IB2, IB3, ..., every bias current drawn from VDD."""
+    ctl: dict[str, float] = {}
+    for x in (d, *seconds):
+        ctl.update(fb.controls(x, c))
+    bias = [("IB", d.ib_ua)] + [(f"IB{k}", x.ib_ua) for k, x in enumerate(seconds, 2)]
+    return [f"* cross-check, {title}: {d.name} at corner {c.name}", ".include corner.lib",
+            f".include {dut_file}", f".temp {c.temp:g}", f"VDD VDD 0 {c.vdd:g}",
+            f"VCM VCM 0 {c.vdd / 2:g}",
+            *(f"I{n}FROMVDD VDD {n} DC {ib:g}u" for n, ib in bias),
+            *(f"V{n} {n} 0 {v:g}" for n, v in ctl.items())]
+
+
+def source(d: FilterDesign, c: Corner, amp: float = 0.0, f: float = 1e6) -> tuple[str, str]:
+    """(the input source's line, its name for `alter`): a sine of amp (A into IN, or V about
+    VCM at Y in TAM and VM) at f."""
+    if d.mode in fb.V_IN:
+        vcm = c.vdd / 2
+        return f"VIN IN 0 DC {vcm:g} SIN({vcm:g} {amp:.9g} {f:.9g})", "vin"
+    return f"IIN 0 IN DC 0 SIN(0 {amp:.9g} {f:.9g})", "iin"
+
+
+def outputs(d: FilterDesign, c: Corner, sfx: str = "") -> tuple[list[str], dict[str, str]]:
+    """The outputs' holds and what each output reads: a current output (CM, TAM) held at VCM
+    by a source, read as the current into the pin (minus the source's); a voltage output (TIM,
+    VM) read against ground across the section's own R2."""
+    outs = ("HP", "LP", "AP")
+    if d.mode in fb.V_OUT:
+        return [], {o.lower(): f"v({o}{sfx})" for o in outs}
+    return ([f"VHOLD{o}{sfx} {o}{sfx} 0 {c.vdd / 2:g}" for o in outs],
+            {o.lower(): f"-i(vhold{o.lower()}{sfx})" for o in outs})
+
+
+def instance(d: FilterDesign, name: str, nodes: dict[str, str]) -> str:
+    """The section's instance line, its pins in the .subckt line's order (filter.pins), each
+    on the node `nodes` gives or the pin's own name; VSS on ground."""
+    nodes = {"VSS": "0", **nodes}
+    return f"X{name} " + " ".join(nodes.get(p, p) for p in flt.pins(d)) + f" {d.name}"
+
+
+def _tran_deck(d: FilterDesign, c: Corner, freqs: list[float], amp: float, f0: float) -> str:
     """One transient per frequency: a sine of amp (A or V) at the input; every output and
     -i(VDD) kept per frequency (tr_<k>.txt)."""
-    io, q = fb._io(d, c)
-    vin = d.mode in fb.V_IN
-    src, dc = ("vin", c.vdd / 2) if vin else ("iin", 0.0)
-    lines = fb._header(d, c, f"{d.mode} transient second measurements") + [
-        *io, fb._dut(d, "F", "IN", ""), *extra, ".control"]
+    holds, q = outputs(d, c)
+    line, src = source(d, c)
+    dc = c.vdd / 2 if d.mode in fb.V_IN else 0.0
+    lines = wiring(d, c, f"{d.mode} transient second measurements") + [
+        line, *holds, instance(d, "F", {}), ".control"]
     for k, f in enumerate(freqs):
         lines += [f"alter @{src}[sin] = [ {dc:g} {amp:g} {f:.6g} ]",
                   f"tran {1 / (f * STEPS):.6g} {tstop(f, f0):.6g}",
@@ -222,9 +272,7 @@ def ota_gm(d: FilterDesign, c: Corner, run_dir: Path, vz: float) -> float:
     run_dir = Path(run_dir)
     write_dut(run_dir, flt.netlist(d), c)
     holds = [f"V{n} {n} 0 {vcm:g}" for n in ("XP", "XN", "ZPM", "ZPMA", "ZNP", "ZNM", "OP", "OM")]
-    lines = [f"* OTA gm bench: {d.name} at {c.name}", ".include corner.lib",
-             ".include dut.spice", f".temp {c.temp:g}", f"VDD VDD 0 {c.vdd:g}",
-             f"VCM VCM 0 {vcm:g}", f"IB VDD IB {d.ib_ua:g}u", *holds,
+    lines = [*wiring(d, c, "OTA gm bench"), *holds,
              f"VZPP ZPP 0 DC {vz:.6g} AC 1",
              f"X1 VCM XP XN ZPP ZPM ZPMA ZNP ZNM OP OM VCM IB VDD 0 {d.name}_exccta",
              ".control", "ac lin 1 10k 10k", "let gmac = mag(i(vop))", "print gmac",
@@ -282,14 +330,11 @@ def thd_tran(d: FilterDesign, c: Corner, run_dir: Path, amp: float, f: float,
     own source line, a fixed step (THD_STEPS_XC a period), THD_SETTLE periods to settle, an
     FFT over the THD_FFT_PERIODS whole periods after them, harmonics 2 .. HARMONICS."""
     run_dir = _setup(Path(run_dir), c, dut or flt.netlist(d))
-    io, q = fb._io(d, c)
-    vcm = c.vdd / 2
-    src = (f"VIN IN 0 DC {vcm:g} SIN({vcm:g} {amp:.9g} {f:.9g})" if d.mode in fb.V_IN
-           else f"IIN 0 IN DC 0 SIN(0 {amp:.9g} {f:.9g})")        # a current into IN
+    holds, q = outputs(d, c)
     h = 1 / (f * THD_STEPS_XC)
     n = THD_SETTLE + THD_FFT_PERIODS
-    lines = fb._header(d, c, f"{d.mode} THD, the cross-check's own sine") + [
-        src, *io[1:], fb._dut(d, "F", "IN", ""), ".control",
+    lines = wiring(d, c, f"{d.mode} THD, the cross-check's own sine") + [
+        source(d, c, amp, f)[0], *holds, instance(d, "F", {}), ".control",
         f"option reltol={fb.RELTOL_THD:g}",
         f"tran {h:.9g} {n / f:.9g} 0 {h:.9g}", f"let apw = {q['ap']}", "wrdata xthd.txt apw",
         ".endc", ".end", ""]
@@ -466,12 +511,19 @@ def _ap2_phase(d: FilterDesign, c: Corner, run_dir: Path, fp: float, figs: dict,
     second = d if second is True else second
     nets = (dut or flt.netlist(d)) + ("" if second is d else flt.netlist(second))
     run_dir = _setup(run_dir, c, nets)
-    vin = d.mode in fb.V_IN
-    src, dc, amp = ("vin", c.vdd / 2, 5e-3) if vin else ("iin", 0.0, 1e-6)
-    lines = fb.ap2_circuit(d, c, second) + [
-        ".control", f"alter @{src}[sin] = [ {dc:g} {amp:g} {fp:.6g} ]",
-        f"tran {1 / (fp * STEPS):.6g} {tstop(fp, figs['f0']):.6g}",
-        "let apw = i(vap2)", "wrdata ap2.txt apw", ".endc", ".end", ""]
+    amp = 5e-3 if d.mode in fb.V_IN else 1e-6
+    # the first section's AP current into the second's IN (paper Fig. 19), its other outputs
+    # and the second's held; the second section's own bias current from VDD into IB2
+    holds1, _ = outputs(d, c, "1")
+    holds2, q2 = outputs(second, c, "2")
+    lines = wiring(d, c, "cascaded second-order AP", (second,)) + [
+        source(d, c, amp, fp)[0], *(h for h in holds1 if not h.startswith("VHOLDAP1 ")),
+        instance(d, "F1", {"HP": "HP1", "LP": "LP1", "AP": "MID"}),
+        instance(second, "F2", {"IN": "MID", "HP": "HP2", "LP": "LP2", "AP": "AP2", "IB": "IB2"}),
+        *holds2, ".control", f"tran {1 / (fp * STEPS):.6g} {tstop(fp, figs['f0']):.6g}",
+        # minus the current into AP2: the first section's AP current enters the second
+        # section's IN as its input, so the cascade's DC phase is the first section's
+        f"let apw = -({q2['ap']})", "wrdata ap2.txt apw", ".endc", ".end", ""]
     deck = run_dir / "ap2.cir"
     deck.write_text("\n".join(lines))
     ngspice.run(deck)

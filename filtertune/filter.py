@@ -18,13 +18,40 @@ HAS_R1 = {"TAM", "VM"}
 HAS_R2 = {"TIM", "VM"}
 
 
+# Every pin of the section, in the .subckt's order, with its role: the one place each pin's
+# direction and use are stated (the LEF's DIRECTION and USE: layout/lef.py), and the modes that
+# have it (None: every mode). Directions by the pin's part in the section, the same in every
+# mode: the input (a current into XP in CM/TIM, a voltage on Y in TAM/VM), the signal ground
+# VCM, the bias current IB (into the diode MB0) and the active resistors' gate controls are
+# driven from outside; HP, LP and AP carry the responses out (output currents in CM/TAM, the
+# voltages across R2 in TIM/VM). The supplies are INOUT with USE POWER/GROUND, as the kit's hard
+# macros state theirs (sky130_sram_macros: vccd1 DIRECTION INOUT, USE POWER).
+# USE of the signal pins: SIGNAL, not ANALOG. LEF defines both; the kit's own analog pins
+# (sky130_fd_io's PAD_A_ESD_0_H, PAD_A_NOESD_H, AMUXBUS_A/B) are all USE SIGNAL, and no LEF in
+# the kit says ANALOG, so a flow that places the kit's macros handles these pins as it does those.
+#        name    direction  use       modes
+PIN_TABLE = (("IN", "input", "signal", None),
+             ("VCM", "input", "signal", None),
+             ("HP", "output", "signal", None),
+             ("LP", "output", "signal", None),
+             ("AP", "output", "signal", None),
+             ("IB", "input", "signal", None),
+             ("VC1N", "input", "signal", HAS_R1),        # R1's NMOS gate (active_r)
+             ("VC1P", "input", "signal", HAS_R1),        # R1's PMOS gate
+             ("VC2N", "input", "signal", HAS_R2),        # the three R2s' NMOS gates
+             ("VC2P", "input", "signal", HAS_R2),        # the three R2s' PMOS gates
+             ("VDD", "inout", "power", None),
+             ("VSS", "inout", "ground", None))
+
+
+def pin_roles(d: FilterDesign) -> dict[str, tuple[str, str]]:
+    """{pin: (direction, use)} of d's pins in the .subckt's order (PIN_TABLE): direction
+    input|output|inout, use signal|power|ground, Magic's `port class` / `port use` words."""
+    return {n: (dr, use) for n, dr, use, modes in PIN_TABLE if modes is None or d.mode in modes}
+
+
 def pins(d: FilterDesign) -> list[str]:
-    p = ["IN", "VCM", "HP", "LP", "AP", "IB"]
-    if d.mode in HAS_R1:
-        p += ["VC1N", "VC1P"]
-    if d.mode in HAS_R2:
-        p += ["VC2N", "VC2P"]
-    return p + ["VDD", "VSS"]
+    return list(pin_roles(d))
 
 
 def cap_lines(d: FilterDesign, top: str, bot: str) -> list[str]:

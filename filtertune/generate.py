@@ -27,7 +27,7 @@ def write_views(d: FilterDesign, out: Path) -> None:
     _write_pll(d, out)
     from .layout import block                          # GDS and LEF (klayout.db, Magic)
     try:
-        block.write_lef(block.write_gds(d, out), d.name, out)
+        block.write_lef(block.write_gds(d, out), d, out)
     except block.Unsupported as e:     # a device the generator cannot draw (e.g. a pair off its rail)
         (out / "NO_LAYOUT.txt").write_text(f"no GDS/LEF for {d.name}: {e}\n")
 

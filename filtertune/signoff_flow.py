@@ -472,7 +472,7 @@ def signoff(out_dir, d: FilterDesign, corners=CORNERS, log=print, k_pairs: int |
     w_um, h_um = blk.bbox_um
     lap("layout", t)
     t = time.monotonic()
-    lef = block.write_lef(gds, d.name, out)
+    lef = block.write_lef(gds, d, out)
     lap("lef", t)
     sch = out / f"{d.name}.lvs.spice"
     # LVS against the netlist the benches simulate (filter.netlist, hierarchical: netgen

@@ -256,6 +256,106 @@ def post_layout_failures(r: dict) -> set[tuple[str, str]]:
     return {(x["parameter"], x["corner"]) for x in measured if x["status"] != "pass"}
 
 
+
+# ------------------------------------------------------------------ the LEF view (issue 54)
+
+# Each pin's (DIRECTION, USE) by its role in the section, stated here apart from the package's
+# table (filter.PIN_TABLE), so that a wrong entry there fails: the input, the signal ground,
+# the bias current and the active resistors' gate controls are driven in; the three responses
+# come out; the supplies are power and ground pins, as the kit's macros state theirs.
+LEF_ROLES = {**{p: ("INPUT", "SIGNAL")
+                for p in ("IN", "VCM", "IB", "VC1N", "VC1P", "VC2N", "VC2P")},
+             **{p: ("OUTPUT", "SIGNAL") for p in ("HP", "LP", "AP")},
+             "VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND")}
+# OpenROAD's reading of each role: {pin: (sig type, io type)}
+OR_ROLES = {p: (use, dr) for p, (dr, use) in LEF_ROLES.items()}
+TECH_LEF = "sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"     # under the kit's libs.ref
+
+
+def lef_pins_expected(d) -> list[str]:
+    """d's pins by its mode: the six signal pins, R1's controls (TAM, VM), R2's (TIM, VM),
+    the supplies."""
+    return (["IN", "VCM", "HP", "LP", "AP", "IB"]
+            + ["VC1N", "VC1P"] * (d.mode in ("TAM", "VM"))
+            + ["VC2N", "VC2P"] * (d.mode in ("TIM", "VM")) + ["VDD", "VSS"])
+
+
+def read_lef(text: str) -> tuple[str | None, dict[str, dict[str, str]]]:
+    """(the macro's CLASS, {pin: {"DIRECTION": .., "USE": ..}} in the file's order) of a
+    one-macro LEF, read line by line: a pin's statements before its first PORT."""
+    cls, pins, pin, in_port = None, {}, None, False
+    for ln in text.splitlines():
+        t = ln.replace(";", " ").split()
+        if not t:
+            continue
+        if t[0] == "PIN":
+            pin, in_port = t[1], False
+            pins[pin] = {}
+        elif pin is None:
+            if t[0] == "CLASS" and cls is None:
+                cls = t[1]
+        elif t[0] == "PORT":
+            in_port = True
+        elif t[0] == "END" and len(t) > 1 and t[1] == pin:
+            pin = None
+        elif not in_port and t[0] in ("DIRECTION", "USE"):
+            pins[pin][t[0]] = t[1]
+    return cls, pins
+
+
+def lef_problems(text: str, d) -> list[str]:
+    """What a LEF of d states wrong: its CLASS (BLOCK), its pins (d's, in the netlist's
+    order), each pin's DIRECTION and USE (LEF_ROLES). Empty when right."""
+    from filtertune.layout import block
+    cls, pins = read_lef(text)
+    out = [] if cls == "BLOCK" else [f"CLASS {cls}"]
+    if list(pins) != lef_pins_expected(d) or list(pins) != block.ports(d):
+        out.append(f"pins {list(pins)}")
+    for p in lef_pins_expected(d):
+        got = pins.get(p, {})
+        out += [f"{p} {k} {got.get(k)}" for k, v in zip(("DIRECTION", "USE"), LEF_ROLES[p])
+                if got.get(k) != v]
+    return out
+
+
+def openroad_read(lefs: list[Path], wd: Path) -> dict[str, tuple[str, dict[str, tuple]]]:
+    """{macro: (master type, {pin: (sig type, io type)})} as OpenROAD reads each LEF after the
+    kit's tech LEF (one OpenROAD run, in wd)."""
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / "read.tcl").write_text(
+        f"read_lef {kit.pdk_root() / 'libs.ref' / TECH_LEF}\n"
+        + "".join(f"read_lef {Path(x).resolve()}\n" for x in lefs)
+        + "foreach lib [[ord::get_db] getLibs] { foreach m [$lib getMasters] {\n"
+        "  puts \"MASTER [$m getName] [$m getType]\"\n"
+        "  foreach t [$m getMTerms] { puts \"MTERM [$m getName] [$t getName] [$t getSigType]"
+        " [$t getIoType]\" } } }\nexit\n")
+    p = profile.run([shutil.which("openroad"), "-no_init", "-no_splash", "-threads", "1",
+                     "-exit", "read.tcl"], wd, kind="LEF read (OpenROAD)")
+    text = p.stdout + p.stderr
+    (wd / "read.log").write_text(text)
+    assert p.returncode == 0 and "ERROR" not in text, text[-2000:]
+    out: dict = {}
+    for ln in text.splitlines():
+        t = ln.split()
+        if t[:1] == ["MASTER"]:
+            out[t[1]] = (t[2], {})
+        elif t[:1] == ["MTERM"]:
+            out[t[1]][1][t[2]] = (t[3], t[4])
+    return out
+
+
+def openroad_problems(reading: dict, d) -> list[str]:
+    """What OpenROAD's reading of d's macro has wrong: master type BLOCK, each pin's sig and
+    io type (OR_ROLES), no pin missing or extra. Empty when right."""
+    if d.name not in reading:
+        return [f"no macro {d.name}"]
+    typ, terms = reading[d.name]
+    out = [] if typ == "BLOCK" else [f"master type {typ}"]
+    want = {p: OR_ROLES[p] for p in lef_pins_expected(d)}
+    return out + [f"{p} {terms.get(p)}" for p in sorted(set(want) | set(terms))
+                  if terms.get(p) != want.get(p)]
+
+
 # ------------------------------------------------------------------ the gate's summary
 
 def full_run(config) -> bool:

@@ -473,7 +473,7 @@ def test_signoff_cz_is_the_least_over_extraction_styles_both_orders(monkeypatch,
     blk = SimpleNamespace(layout=SimpleNamespace(write=lambda p: Path(p).write_text("")),
                           bbox_um=(50.0, 20.0), k_pairs=1)
     monkeypatch.setattr(block, "build", lambda d, k=None: blk)
-    monkeypatch.setattr(block, "write_lef", lambda gds, name, out: Path(out) / "x.lef")
+    monkeypatch.setattr(block, "write_lef", lambda gds, d, out: Path(out) / "x.lef")
     monkeypatch.setattr(signoff, "magic_drc", lambda *a: (0, []))
     monkeypatch.setattr(signoff, "klayout_drc", lambda *a: (0, []))
     monkeypatch.setattr(signoff, "extract_lvs", lambda *a: tmp_path / "lvs.spice")

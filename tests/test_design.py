@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from conftest import require_tools
+from conftest import lef_problems, require_tools
 from filtertune import cli, design, exccta, filter as flt, generate, kit
 from filtertune.design import DesignError, Dev, FilterDesign
 
@@ -209,7 +209,8 @@ def test_modes_with_isolated_nmos_get_a_layout(tmp_path, mode):
         "(current-mode AP section)"]
     assert not (out / "NO_LAYOUT.txt").exists()
     assert (out / f"{name}.gds").stat().st_size > 0
-    assert "PIN VC" in (out / f"{name}.lef").read_text()
+    # every pin's DIRECTION and USE, the controls' too (each gate design's: tests/test_lef.py)
+    assert lef_problems((out / f"{name}.lef").read_text(), FilterDesign(name=name, mode=mode)) == []
 
 
 def test_isolated_cells_only_for_nmos_bodies_off_vss():

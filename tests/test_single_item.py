@@ -400,7 +400,7 @@ def _signoff(monkeypatch, tmp_path, cz: dict, bench, drc=(0, 0), lvs_ok=True) ->
     blk = SimpleNamespace(layout=SimpleNamespace(write=lambda p: Path(p).write_text("")),
                           bbox_um=(50.0, 20.0), k_pairs=1)
     monkeypatch.setattr(block, "build", lambda d, k=None: blk)
-    monkeypatch.setattr(block, "write_lef", lambda gds, name, out: Path(out) / "x.lef")
+    monkeypatch.setattr(block, "write_lef", lambda gds, d, out: Path(out) / "x.lef")
     monkeypatch.setattr(signoff, "magic_drc", lambda *a: (drc[0], ["magic"] * drc[0]))
     monkeypatch.setattr(signoff, "klayout_drc", lambda *a: (drc[1], ["klayout"] * drc[1]))
     monkeypatch.setattr(signoff, "extract_lvs", lambda *a: tmp_path / "lvs.spice")

@@ -24,7 +24,8 @@ was cut and what remains in docs/gate_time.md.
 `make run` was last timed at 11 min 42 s
 for 4fff342 (a fresh venv), before issue 14's corners and the 400-step lock bench (the tt lock transient 11 min of it, two
 gates beside it). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and xschem
-on PATH (the gate also OpenVAF, `openvaf`, which compiles the behavioural model for its check)
+on PATH (the gate also OpenVAF, `openvaf`, which compiles the behavioural model for its check,
+and OpenROAD, `openroad`, which reads the LEF views as a placer would: `tests/test_lef.py`)
 and the sky130A kit under `$PDK_ROOT` (default
 `/opt/pdk`). `make setup` installs the Python packages with pip (PyYAML, NumPy, matplotlib,
 klayout; pytest and dask[distributed] for the tests). `.ci/run` sets `CI=true`, calls
@@ -152,7 +153,8 @@ filtertune unmet                                                  # the one list
 
 `generate` writes the SPICE netlist, the behavioural model (`<name>.va`, Verilog-A: below), the
 full-form benches, xschem symbols and schematics
-(`xschem/`), the GDS (klayout.db, own device drawing) and the LEF (Magic) into a temporary folder
+(`xschem/`), the GDS (klayout.db, own device drawing) and the LEF (Magic; a BLOCK macro, each
+pin's DIRECTION and USE from its role, `filter.PIN_TABLE`) into a temporary folder
 and moves it into place only when every view is complete. A view it cannot write is named in a
 note in the folder (`NO_LAYOUT.txt`: a device the layout generator cannot draw;
 `pll/NOT_GENERATED.txt`: no tuning PLL, which takes CM sections only, for a TAM, TIM or VM
@@ -393,6 +395,7 @@ does not apply or a test that does not run fails it.
 | a post-layout figure 0.1 % of its tolerance past the case c-01's full extraction, on each side (f0, supply current, gains, flatness) | `tests/test_supply_wiring.py` | the case's comparison | |
 | internal-net labels deleted (Magic then drops the nets' lumped capacitance) | `tests/test_block_signoff.py` | gate `cz_cap`: capacitor node carries >= 100 fF after R+C extraction (49 fF unlabelled, 160 fF labelled, on the layout of ceffe11) | limit set to 0 |
 | two pin labels swapped on a copy of the layout, one pair alone: HP and LP, IN and VCM, AP and IB, VDD and VSS | `tests/test_block_signoff.py` | netgen LVS (pin matching, naming the two pins; the copy DRC-clean) | LVS verdict forced clean |
+| a copy of the committed LEF garbled: VDD's USE POWER dropped, HP's DIRECTION OUTPUT dropped, VSS USE POWER for GROUND, CLASS CORE for BLOCK | `tests/test_lef.py` | the tests' LEF parser (`conftest.lef_problems`) and OpenROAD's reading after the kit's tech LEF (`conftest.openroad_problems`), each naming the one fault | |
 | met2 bars 0.135 um apart in a test cell (one grid step under m2.2; 0.14 passes) | `tests/test_layout_devices.py` | gates `drc_magic`, `drc_klayout` (one violation each) | each gate forced to pass |
 | one DRC error on a deck, an LVS mismatch, CZ 0.1 % under its minimum | `tests/test_block_signoff.py` | `signoff_flow.gates` | |
 | the last VCO period 0.1 % of the band outside it, on each side | `tests/test_pll_loop.py` | lock criterion `loop_bench.lock_time` (gate `lock_band`) | last period not checked |

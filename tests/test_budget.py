@@ -20,11 +20,16 @@ from filtertune import ngspice, profile
 # points (+5 %: 56 012): case c-04's deck (1 run, 30 895 points), the four planted THD drive
 # faults (12 runs, 18 540 points) and the THD rows' own transient in place of the half-step
 # run (1 800 points for 1 409, in ten cross-check decks), docs/gate_time.md. The gate of a038afe
-# (2 cores, docs/gate_time.md, "Supply wiring") ran 916 ngspice runs and 1 517 474 points: the
-# runs are that count, the points it plus 5 %. A change that adds work raises these in
-# the same commit, with its profile in docs/gate_time.md. (The counts do not see a deck made
-# cheaper per point, as the merged units after layout are: the CPU seconds of the profile do.)
-BUDGET = {"ngspice_runs": 916, "points": 1_593_348}
+# (2 cores, docs/gate_time.md, "Supply wiring") ran 916 ngspice runs and 1 517 474 points.
+# Issue 52: the model's check over the tuning sweep (17 runs and 29 088 points for 16 and 3 030:
+# its profile) and case c-05's own decks (4 runs, 22 019 points); issue 53: case c-06 (two
+# operating points, the planted header's AC bench and supply transient: 4 runs, about 1 000
+# points). The runs are 916 + 9, the points (1 517 474 + 26 058 + 22 019 + 1 000) plus 5 %.
+# A change that adds work raises these in the same commit, with its profile in
+# docs/gate_time.md; the README quotes them (tests/test_readme.py holds it to them). (The counts
+# do not see a deck made cheaper per point, as the merged units after layout are: the CPU
+# seconds of the profile do.)
+BUDGET = {"ngspice_runs": 925, "points": 1_644_879}
 
 
 def _rec(kind="AC", points=10):

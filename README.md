@@ -60,14 +60,12 @@ The gate's summary ends with a profile (`filtertune/profile.py`): every ngspice,
 netgen and KLayout run records the CPU seconds of its own process (the kernel's count for that
 child, so parallel runs are each counted once) and, for ngspice, the points it computed (data
 rows: time steps, frequency and sweep points), summed per bench kind x design x corner.
-`tests/test_budget.py`, the last test of the gate, holds the gate's work by count: 913 ngspice
-runs and 1 590 510 points, the work of bfbe72b (its gate on 8 cores) and the runs added
-after it, with 5 % on the points of adaptive steps: the two device mismatch decks (8d89d01),
-eight operating points of the VM section (2c8ebbe), the check of the f0 targets' floor section
-(issue 46: 48 runs, 56 871 points, 39 .. 45 CPU s, docs/gate_time.md), issue 45's 13 runs and
-53 345 points (case c-04's deck, the planted THD drive faults, the THD rows' own transient) and
-the behavioural model's check (16 runs, 3 030 points of fixed AC grids, issue 47) (a0cdd12: 820
-and 1 400 208). docs/gate_time.md gives
+`tests/test_budget.py`, the last test of the gate, holds the gate's work by count: 925 ngspice
+runs and 1 644 879 points (its `BUDGET`; `tests/test_readme.py` holds this sentence to it): the
+runs of the gate of a038afe (916) and the runs added since (issues 52 and 53: the model's planted
+gm/Id, case c-05's four decks, case c-06's four), the points of that gate and of the added decks
+plus 5 % for adaptive steps on another host; the comment above `BUDGET` gives each step since
+bfbe72b (a0cdd12: 820 runs and 1 400 208 points). docs/gate_time.md gives
 the profiles of ca21f2b and e1e2b9f (first round), of ec82c2e and 5715838 (second round) and of
 c22d831 and a0cdd12 (third round) side by side, what was changed for the same rows at less
 work, each change held against the full computation, and what was tried and not kept. The
@@ -196,8 +194,12 @@ is written. The default section is built only when asked for, by `filter: {}`: a
 names nothing (empty, comments only, `null`, `{}`, `filter:` without a value) stops the run
 (exit 2) naming the file and the `filter:` section, and so does a path that is not a readable
 text file (a folder); an `--f0` or `--corners` list with an empty item (`""`, `" , "`, `4e6,`)
-stops it naming the list. Every command that reads a design file (generate, sweep, check,
-signoff, datasheet) reads it through `design.load`.
+stops it naming the list. A file that gives a key twice in one mapping (a field, a section,
+a device size; YAML holds a mapping's keys unique, and PyYAML kept the last without a word until
+issue 55) stops the run (exit 2) naming the file, the key and its lines (case c-07,
+`tests/test_duplicate_key.py`); the spec table and the unmet list are read the same way
+(`filtertune/yamlfile.py`, the package's one YAML reader). Every command that reads a design
+file (generate, sweep, check, signoff, datasheet) reads it through `design.load`.
 
 ## Cross-checks
 
@@ -216,7 +218,18 @@ own waveform and a run of the same deck at half the step, which share its drive:
 driving at half the amplitude passed both); the supply as a transient average; the slave's f0 from its
 transient phase; the lock at twice the steps per reference period and by VC's settling; the
 charge pump's currents from pulses; the PLL's supply with VC held by a source; three Monte
-Carlo samples re-run one by one. `filtertune check` runs them at tt and tt@lock (`results.json`
+Carlo samples re-run one by one. The filter's second measurements are decks wired apart from
+the benches' (`crosscheck.wiring`, `source`, `outputs`, `instance`: the supplies, VCM, every bias
+current drawn from VDD, the input source, the output holds, the instance lines); they share the
+netlist, the corner and the control voltages' values. Until issue 53 both were written on
+`filter_bench._header`: a header feeding IB from a source of its own read the supply current
+6.7 % low (1.394 mA for 1.494 at tt) and its cross-check, on the same header, agreed.
+`tests/test_idd_bias.py` runs case c-06 (`tests/fixtures/c-06-idd-bias`): an operating point of
+its own gives 1.4939 mA at tt with IB drawn from VDD and 1.3939 mA with IB fed apart, against
+which the check's `idd_filter` holds within the pair's 0.5 %; the planted header
+(`tests/faults/idd_ib_own_source.patch`, a copy of the package) reads 1.3939 mA and its
+cross-check 1.4939 mA, 6.7 % apart: it disagrees (`python3 -m pytest tests/test_idd_bias.py` on
+a86fd55). `filtertune check` runs them at tt and tt@lock (`results.json`
 rows name the cross-check and the agreement; a disagreement fails the check), `filtertune
 signoff` for the post-layout rows there; the other eight sign-off corners are a row of the
 unmet list (the 60-minute budget). `tests/test_crosscheck.py` plants each pair's error into a
@@ -277,15 +290,33 @@ read), `.model eff1_behav eff1` and an `N` instance with the pins in order (`beh
 writes this subckt).
 
 `tests/test_behav.py` (in the gate) runs filter_bench's AC deck at tt on the model and on the
-transistor-level schematic: the default section in CM, TAM, TIM and VM at its bias (100 uA,
-10 pF) and `tests/cases/instance_low.yaml` (40 uA, 15 pF) for the f0(IB, C) law at a second bias
-and capacitor. Tolerances (`behav.TOL`, each with its reason there): f0 (AP -90 deg) 20 %, the LP
+transistor-level schematic over the tuning sweep (10 .. 400 uA: the short form's eight points
+and the design's bias): the default section in CM, TAM, TIM and VM (100 uA, 10 pF) and
+`tests/cases/instance_low.yaml` (40 uA, 15 pF) for the f0(IB, C) law at a second bias and
+capacitor. Tolerances (`behav.TOL`, each with its reason there): f0 (AP -90 deg) 20 %, the LP
 and HP -3 dB points 30 %, LP and HP gains 1.5 dB, the AP phase at the predicted f0 15 deg, the
 supply current 20 %, V(IB) 50 mV, each output's sign the same, and the model's own f0 within
-1 % of `design.f0_hand`. A factor of 2 in f0 or a gain, a swapped sign and a wrong pin each fail
-it: planted as edits of a copy of the default model (below). A model that does not compile, an
-.osdi ngspice cannot load, a figure that is not measured: each fails. Its cost: 16 ngspice runs,
-3 030 AC points (about 2 CPU s) and 12 OpenVAF compiles.
+1 % of `design.f0_hand`. Every figure is held at the design's bias; at the sweep's other points
+the tuning law's (`behav.SWEEP_KEYS`: f0, the AP phase at the predicted f0, the supply current,
+V(IB), the model's own law) and the signs, not the gains and the edges, which the transistor
+section itself leaves there (below). Until issue 52 the gate drove each model at its design's
+bias alone: a model whose gm/Id stayed at the design's 100 uA passed it, 1.9 times the
+transistor's f0 at 400 uA. A factor of 2 in f0 or a gain, a swapped sign, a wrong pin and that
+gm/Id each fail it: planted as edits of a copy of the default model (below). A model that does
+not compile, an .osdi ngspice cannot load, a figure that is not measured: each fails. Its cost
+(the profile of `python3 -m pytest tests/test_behav.py` on 4c0e554, one core): 17 ngspice runs,
+29 088 AC points, 21 CPU s, and 13 OpenVAF compiles (3 CPU s).
+`tests/test_model_bias.py` runs case c-05 (`tests/fixtures/c-05-model-bias`) with decks of its
+own, apart from the project's benches: the model compiled by OpenVAF and the transistor-level
+section, each in one deck that sets the bias source (IB drawn from VDD) to 30, 50, 100, 200, 300
+and 400 uA in turn and runs `ac dec 200 1k 1G` at each (a 1 A AC current into IN, the outputs
+held at VCM; one deck per bias, the case's wording, gave the same f0 to seven digits), f0 where
+the AP current's phase is 90 deg from its DC phase. Its table on 69dd125 (f0 in MHz, transistor / model):
+4.328 / 4.186 (-3.3 %), 6.601 / 6.428 (-2.6 %), 10.921 / 10.931 (+0.1 %), 16.537 / 17.297
+(+4.6 %), 20.187 / 21.717 (+7.6 %), 22.826 / 25.333 (+11.0 %), each within 0.02 % of the case's;
+every bias within the 20 %, and the planted model (gm/Id at the design's bias) misses at 30, 200,
+300 and 400 uA (-24.2, +32.2, +62.4, +91.5 %). 4 ngspice runs, 22 019 points, 3 CPU s (its profile,
+`python3 -m pytest tests/test_model_bias.py` on d56e121).
 
 Model against transistor at the design's bias, tt (`python3 -m filtertune.behav` on the tree of
 9a23182, whose rows at these biases are the gate's; the gate's own decks gave the same):
@@ -298,10 +329,10 @@ Model against transistor at the design's bias, tt (`python3 -m filtertune.behav`
 | eff1_vm | 10.935 / 10.509 (+4.1 %) | +0.40 dB | +0.49 dB | -90.0 / -92.7 | 1.483 / 1.493 | 1.020 / 1.006 | -, -, + both |
 | eff1_low (CM, 40 uA, 15 pF) | 3.594 / 3.723 (-3.5 %) | -0.14 dB | -0.42 dB | -90.0 / -91.4 | 0.593 / 0.619 | 0.914 / 0.914 | -, -, + both |
 
-Over the tuning sweep (10 .. 400 uA, the same command) the model's f0 is -5.8 .. +19.1 % off
+Over the tuning sweep (10 .. 400 uA, `python3 -m filtertune.behav` on 69dd125) the model's f0 is -5.8 .. +19.1 % off
 the transistor's (+11.0 % CM, +19.1 % TIM at 400 uA, where the mirror poles pull the section's
 f0 under gm/(2 pi C), in TIM with R2 against the AP node's capacitance), the supply -9.5 ..
-+15.8 %, V(IB) -25 .. +25 mV, the signs the same everywhere; a gain or an edge leaves its tolerance only where the transistor section fails its
++15.8 %, V(IB) -25 .. +25 mV, the signs the same everywhere (TIM's +19.1 % sits 0.9 % of f0 inside the check's 20 %); a gain or an edge leaves its tolerance only where the transistor section fails its
 own row (TAM and VM HP -2.0 dB at 10 uA, TAM, TIM and VM LP -2.1 .. -3.8 dB at 400 uA, the TAM
 HP -3 dB point +45 and +132 % off gm/(2 pi C) at 236 and 400 uA). What it leaves out: the
 corners, temperature and supply (it is the tt, 27 C, 3.3 V law), the layout's parasitics, THD and
@@ -407,8 +438,10 @@ does not apply or a test that does not run fails it.
 | a corner field edited in a copy of the spec against the decks written; a deck without its corner.lib or with it cut short | `tests/test_corners.py` | deck-to-spec comparison | |
 | a failing row left out of the unmet list, a listed row that passes | `tests/test_unmet.py` | unmet-list comparison | |
 | tools off PATH, tests deselected, under CI=true | `tests/test_gate.py` | the gate fails (error, never a skip) | |
-| the behavioural model's OTA gm at twice the hand law (f0 twice), its LP output at twice I_XN, its AP output's sign swapped, HP and LP swapped in its port list: each an edit of a copy of the default model (`tests/faults/behav_*.edit`) | `tests/test_behav.py` | the model against the transistor-level AC bench (`behav.check_model`): f0 and the model's own law; the LP gain; the AP sign and its phase at f0; the swapped pins leave LP's -3 dB point unmeasurable, a bench failure naming it | |
-| each tolerance of the model's check 0.1 % past it on each side, alone; an output's sign flipped or zero; a figure missing or not finite; a model that does not compile, an .osdi ngspice cannot load, OpenVAF off PATH | `tests/test_behav.py` | `behav.disagreements`, `behav.compile_va`, the bench | |
+| the behavioural model's OTA gm at twice the hand law (f0 twice), its LP output at twice I_XN, its AP output's sign swapped, HP and LP swapped in its port list, its gm/Id read at the design's bias instead of the IB pin's current (case c-05): each an edit of a copy of the default model (`tests/faults/behav_*.edit`) | `tests/test_behav.py` | the model against the transistor-level AC bench over the tuning sweep (`behav.check_model`): f0 and the model's own law; the LP gain; the AP sign and its phase at f0; the swapped pins leave LP's -3 dB point unmeasurable, a bench failure naming it; the gm/Id at the design's bias: f0 and the law off it (at 400 uA), nothing at it | |
+| the same gm/Id at the design's bias, in case c-05's own decks; a bias's f0 0.1 % past the 20 % on each side, one bias alone; a bias without an f0; an AP phase that never crosses, not finite, of the other sign or cut short | `tests/test_model_bias.py` | the case's comparison (`misses`), its f0 reader | |
+| each tolerance of the model's check 0.1 % past it on each side, alone; f0 0.1 % past it at one sweep point of three, at either end, on each side, a gain past its tolerance at the design's bias (held) and off it (not held), sweeps that do not match; an output's sign flipped or zero; a figure missing or not finite; a model that does not compile, an .osdi ngspice cannot load, OpenVAF off PATH | `tests/test_behav.py` | `behav.disagreements`, `behav.compile_va`, the bench | |
+| the benches' header feeding IB from a source of its own, not from VDD (`tests/faults/idd_ib_own_source.patch`, a copy of the package run in a process of its own) | `tests/test_idd_bias.py` | the supply row's cross-check, on its own wiring (`crosscheck.wiring`): 6.7 % off, 13 times its tolerance | |
 | OTA input pair at half width | `tests/test_filter_benches.py` (`tests/cases/fault_ota_half.yaml`) | spec row `f0_max` at fs_125_3v6_ch_rn (the good section passes there; no other row fails that the good section passes) | row limit |
 | TAM layout with the deep n-well omitted (NMOS body shorted to the substrate) | `tests/test_modes_layout.py` | netgen LVS (DRC clean on both decks) | LVS verdict forced clean |
 | a body the generator cannot draw (neither row supply nor source) | `tests/test_design.py` | `Unsupported`: generate writes no GDS (NO_LAYOUT.txt) and exits 1, signoff exits 2 | |
@@ -419,6 +452,7 @@ does not apply or a test that does not run fails it.
 | a limit exceeded, a figure missing | `tests/test_spec.py` | every row of `spec/datasheet.yaml` | |
 | invalid design fields | `tests/test_design.py` | design validation (nothing written) | |
 | a design file that names nothing (case c-03, `tests/fixtures/c-03-empty-design`: 0 bytes; comments only; `null`, `{}`, `filter:` without a value) an `--f0` or `--corners` list with an empty item, a folder for the design file, for each command that reads a design | `tests/test_empty_design.py` | `design.load`, the `--f0` parser: exit 2 naming the file and `filter:` (or the list), nothing written | |
+| a design file that gives a key twice (case c-07: a field, the `filter:` section; a field at each depth, in flow style, with the same value), for each command that reads a design; the spec table and the unmet list with a key twice | `tests/test_duplicate_key.py` | `filtertune/yamlfile.py`: exit 2 naming the file, the key and its lines, nothing written | |
 
 ## Packages
 

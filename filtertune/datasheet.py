@@ -2,6 +2,9 @@
 
 Reads DIR/results.json and DIR/figures.json (written by `filtertune check`) and the Bode data
 the AC bench left in DIR/run/<corner>/<mode>/; writes DIR/datasheet.md with PNG plots beside it.
+After `filtertune signoff DIR`, DIR/signoff/signoff.json too: a post-layout column beside the
+schematic's for every key it measured (each corner, each <corner>@lock) and the Sign-off
+section. tests/test_datasheet.py holds every cell against the figure it stands for (issue 56).
 """
 from __future__ import annotations
 
@@ -150,14 +153,17 @@ def render_layout(out: Path, name: str) -> str | None:
 
 
 def _tables(rows: list[dict], post: list[dict] | None = None) -> list[str]:
-    """One table per operating point of the spec table (the design's bias, the lock bias)."""
+    """One table per operating point of the spec table (the design's bias, the lock bias),
+    each with the post-layout rows of its own operating point (issue 56: the sign-off's rows
+    at <corner>@lock were never printed; the lock table had no post-layout column)."""
     out = []
     for op in spec.load()["operating_points"]:
-        sel = [r for r in rows if spec.split_key(r["corner"])[1] == op]
-        if sel:
+        sel, psel = ([r for r in rs if spec.split_key(r["corner"])[1] == op]
+                     for rs in (rows, post or []))
+        if sel or psel:
             out += ["", f"### At the {op} bias" + ("" if op == "design" else
                                                   " (<corner>@lock)"), "",
-                    *_table(sel, post if op == "design" else None)]
+                    *_table(sel, psel)]
     return out
 
 
@@ -176,12 +182,16 @@ def _table(rows: list[dict], post: list[dict] | None = None) -> list[str]:
     limits beside its verdict (issue 37: a single printed maximum of 0.7928 mA stood over a
     cell reading 1.668 (pass), judged against its own, higher, limit)."""
     corners = list(dict.fromkeys(r["corner"] for r in rows))
-    params = list(dict.fromkeys(r["parameter"] for r in rows))
+    # a post-layout column per corner the sign-off measured, in the schematic columns' order,
+    # then any corner the check did not run (the sign-off's own corners; issue 56)
+    pcorners = list(dict.fromkeys(r["corner"] for r in post or []))
+    pcorners = [c for c in corners if c in pcorners] + [c for c in pcorners if c not in corners]
+    params = list(dict.fromkeys(r["parameter"] for r in [*rows, *(post or [])]))
     by = {(r["parameter"], r["corner"]): r for r in rows}
     pby = {(r["parameter"], r["corner"]): r for r in post or []}
-    cols = [(c, by) for c in corners] + ([(c, pby) for c in corners] if post else [])
+    cols = [(c, by) for c in corners] + [(c, pby) for c in pcorners]
     head = ["parameter", "unit", "min", "max", "hand", *corners,
-            *(f"{c} post-layout" for c in corners if post)]
+            *(f"{c} post-layout" for c in pcorners)]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     fmt = lambda v: "" if v is None else f"{v:.4g}"
     for p in params:

@@ -1,0 +1,2 @@
+# the default section (issue 56's crafted datasheet folder)
+filter: {}

@@ -400,6 +400,8 @@ does not apply or a test that does not run fails it.
 | every period 0.78 % long, in the band, the phase walking 0.1 % past half a cycle after the lock | `tests/test_pll_loop.py` (`test_lock_criterion_just_past_its_phase`) | lock criterion on the phase (gate `lock_phase`): no lock | |
 | each figure doubled, its sign or edge swapped, the band's minimum for its maximum, another Monte Carlo sample, planted into a copy of the tt figures (the edge rows' second measurements at the doubled and swapped edges from transient decks of the test's own) | `tests/test_crosscheck.py` | the figure's cross-check (`crosscheck.agree`) | |
 | the THD bench's drive at half and at twice the listed amplitude, for the current input (half: issue 45's bug) and the voltage input, a patch to `filter_bench.py` in a copy of the package run in a process of its own (`tests/faults/thd_drive_half.patch`, `thd_drive_double.patch`, `thd_drive_half_vin.patch`, `thd_drive_double_vin.patch`) | `tests/test_thd_drive.py` | the THD rows' cross-checks (`crosscheck.thd_readings`, `thd_tran`), where the good package's agree (the gate's check at tt) | |
+| the datasheet's post-layout columns filled from the schematic's rows (issue 56's bug), the PLL's supply current read from the filter's figure, the lock points' post-layout rows dropped: each a patch to `datasheet.py` in a copy of the package run in a process of its own (`tests/faults/datasheet_post_from_schematic.patch`, `datasheet_pll_supply_from_filter.patch`, `datasheet_lock_post_dropped.patch`), on the gate's signed-off default design (its check at every corner and its sign-off in one folder) | `tests/test_datasheet.py` | the check of every datasheet cell against the figure it stands for (results.json, signoff/signoff.json, figures.json), read by the test's own parser of datasheet.md, where the good package's datasheet reads clean | |
+| one figure of a crafted signed-off folder (`tests/cases/datasheet_cells`, no simulation) moved 1.01 half units of its cell's last printed digit (a schematic or post-layout value or limit at either bias, a hand figure, a supply current, the area), or changed outright (a status, a unit, a DRC count, the LVS verdict, the post-layout verdict, a post-layout row the datasheet does not print); each kind alone. 0.99 half units passes | `tests/test_datasheet.py` | the same check: that cell alone | |
 | every limit of `parameters` (at each instance scale), `gates`, `blocks`: 0.1 % past it | `tests/test_spec.py` | `spec.judge`, `spec.passes` | |
 | a corner field edited in a copy of the spec against the decks written; a deck without its corner.lib or with it cut short | `tests/test_corners.py` | deck-to-spec comparison | |
 | a failing row left out of the unmet list, a listed row that passes | `tests/test_unmet.py` | unmet-list comparison | |

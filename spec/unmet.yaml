@@ -709,7 +709,7 @@ open:
       filter, comparator, V-to-I, the VCO of two sections)
     kind: view
     why: generate writes a Verilog-A model of the filter section only (<name>.va, behav.py,
-      checked against the section's AC bench at tt by tests/test_behav.py); the loop is handed
+      checked against the section's AC bench at tt over the tuning sweep by tests/test_behav.py); the loop is handed
       over as its transistor-level netlist alone
     issue: 47
   - item: the section's behavioural model beyond tt small signal - at the sign-off corners,

@@ -212,6 +212,36 @@ def _apply_edits(name: str, text: str) -> str:
     return out
 
 
+def run_faulted_copy(tmp_path: Path, fault: str, module: str, script: str, *args: str) -> str:
+    """Run `script` (python -c, with args) in a copy of the package (filtertune/ and the spec
+    table it reads) whose filtertune/<module> has the planted fault applied, in a process of its
+    own on the copy alone (PYTHONPATH and the working folder the copy's). The script prints
+    `PACKAGE <the module's __file__>` first, so the run is shown to be the copy's. Its stdout;
+    the test fails on a non-zero exit."""
+    import subprocess
+    import sys
+    copy = tmp_path / "pkg"
+    ignore = shutil.ignore_patterns("__pycache__")
+    shutil.copytree(ROOT / "filtertune", copy / "filtertune", ignore=ignore)
+    shutil.copytree(ROOT / "spec", copy / "spec", ignore=ignore)
+    target = copy / "filtertune" / module
+    target.write_text(apply_fault(fault, target.read_text()))
+    p = subprocess.run([sys.executable, "-c", script, *args], cwd=copy, capture_output=True,
+                       env={**os.environ, "PYTHONPATH": str(copy)}, text=True)
+    line = [ln for ln in p.stdout.splitlines() if ln.startswith("PACKAGE ")]
+    assert p.returncode == 0 and line, (p.stdout[-2000:], p.stderr[-3000:])
+    assert Path(line[0][len("PACKAGE "):]).resolve() == target.resolve(), line[0]
+    return p.stdout
+
+
+def result_line(stdout: str) -> dict:
+    """The JSON of the last `RESULT {...}` line a faulted copy's script printed."""
+    import json
+    line = [ln for ln in stdout.splitlines() if ln.startswith("RESULT ")]
+    assert line, stdout[-2000:]
+    return json.loads(line[-1][len("RESULT "):])
+
+
 def fresh_layout(d, out: Path, gds_name: str):
     """Build d's layout into an emptied folder: (block, GDS path, LVS schematic: the netlist
     the benches simulate, filter.netlist, as the sign-off's)."""

@@ -5,16 +5,13 @@ check failing on datasheets written by faulty copies of the package, and a craft
 whose figures are moved just past each kind of cell's printed precision."""
 import json
 import math
-import os
 import re
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-from conftest import CASES, apply_fault
+from conftest import CASES, run_faulted_copy
 from filtertune import cli, kit, spec
 
 pytestmark = pytest.mark.sim
@@ -533,21 +530,9 @@ sys.exit(cli.main(["datasheet", sys.argv[1]]))
 
 
 def datasheet_of_copy(tmp_path: Path, fault: str, folder: Path) -> Path:
-    """`filtertune datasheet folder` by a copy of the package (filtertune/ and the spec table
-    it reads) with the fault applied to its datasheet.py, in a process of its own on the copy
-    alone (PYTHONPATH and the working folder the copy's)."""
-    copy = tmp_path / "pkg"
-    ignore = shutil.ignore_patterns("__pycache__")
-    shutil.copytree(ROOT / "filtertune", copy / "filtertune", ignore=ignore)
-    shutil.copytree(ROOT / "spec", copy / "spec", ignore=ignore)
-    target = copy / "filtertune" / "datasheet.py"
-    target.write_text(apply_fault(fault, target.read_text()))
-    env = {**os.environ, "PYTHONPATH": str(copy)}
-    p = subprocess.run([sys.executable, "-c", RUN_COPY, str(folder)], cwd=copy, env=env,
-                       capture_output=True, text=True)
-    line = [ln for ln in p.stdout.splitlines() if ln.startswith("PACKAGE ")]
-    assert p.returncode == 0 and line, (p.stdout[-2000:], p.stderr[-3000:])
-    assert Path(line[0][len("PACKAGE "):]).resolve() == target.resolve(), line
+    """`filtertune datasheet folder` by a copy of the package with the fault applied to its
+    datasheet.py (conftest.run_faulted_copy)."""
+    run_faulted_copy(tmp_path, fault, "datasheet.py", RUN_COPY, str(folder))
     return folder / "datasheet.md"
 
 

@@ -8,17 +8,12 @@ planted header agreed with itself (1.394 mA, "agree 2e-06").
 
 Cost in the gate: 4 ngspice runs (two operating points; the copy's AC bench at one bias and its
 supply transient at f0)."""
-import json
-import os
 import re
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
-from conftest import apply_fault
+from conftest import result_line, run_faulted_copy
 from filtertune import crosscheck as xc
 from filtertune import filter as flt
 from filtertune import kit, ngspice
@@ -95,35 +90,22 @@ import json, sys
 from pathlib import Path
 from filtertune import crosscheck as xc, filter_bench as fb, kit
 from filtertune.design import FilterDesign
+print("PACKAGE " + fb.__file__)
 out = Path(sys.argv[1])
 d, c = FilterDesign(), kit.corner("tt")
 figs = fb.measure(d, c, out / "bench", sweep=False, thd=False, ap2=False)
 second = xc.tran_points(d, c, out / "xc", [figs["f0"]], figs["f0"])[0]["idd"]
 ok, dev = xc.agree("idd_filter", figs["idd_filter"], second)
-print("RESULT " + json.dumps({"package": fb.__file__, "xc": xc.__file__,
-                              "first": figs["idd_filter"], "second": second,
+print("RESULT " + json.dumps({"first": figs["idd_filter"], "second": second,
                               "agree": ok, "dev": dev}))
 """
 
 
 def run_copy(tmp_path: Path, fault: str) -> dict:
-    """A copy of the package (filtertune/ and the spec table) with the fault applied to its
-    filter_bench.py, run in a process of its own on the copy alone."""
-    copy = tmp_path / "pkg"
-    ignore = shutil.ignore_patterns("__pycache__")
-    shutil.copytree(ROOT / "filtertune", copy / "filtertune", ignore=ignore)
-    shutil.copytree(ROOT / "spec", copy / "spec", ignore=ignore)
-    target = copy / "filtertune" / "filter_bench.py"
-    target.write_text(apply_fault(fault, target.read_text()))
-    env = {**os.environ, "PYTHONPATH": str(copy)}
+    """The supply row of a copy of the package with the fault applied to its filter_bench.py
+    (conftest.run_faulted_copy), its decks under run/tt below a folder named for the fault."""
     out = tmp_path / fault / "run" / "tt"          # the profile's design and corner
-    p = subprocess.run([sys.executable, "-c", RUN_COPY, str(out)], cwd=copy, env=env,
-                       capture_output=True, text=True)
-    line = [ln for ln in p.stdout.splitlines() if ln.startswith("RESULT ")]
-    assert p.returncode == 0 and line, (p.stdout[-2000:], p.stderr[-3000:])
-    got = json.loads(line[-1][len("RESULT "):])
-    assert Path(got["package"]).resolve() == target.resolve(), got["package"]
-    return got
+    return result_line(run_faulted_copy(tmp_path, fault, "filter_bench.py", RUN_COPY, str(out)))
 
 
 @pytest.mark.sim

@@ -3,19 +3,14 @@ test's own, written as the case describes and apart from every deck of the packa
 rows' second measurement (crosscheck.thd_readings) on crafted waveforms; and a THD bench whose
 drive is halved or doubled, planted into a copy of the package and run from it, which the
 cross-checks must see while the good package's (the gate's check at tt) agree."""
-import json
 import math
-import os
 import re
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from conftest import apply_fault
+from conftest import result_line, run_faulted_copy
 from filtertune import crosscheck as xc
 from filtertune import filter as flt
 from filtertune import filter_bench as fb
@@ -242,6 +237,7 @@ import json, sys
 from pathlib import Path
 from filtertune import check, crosscheck as xc, filter_bench as fb, kit
 from filtertune.design import FilterDesign
+print("PACKAGE " + fb.__file__)
 mode, out = sys.argv[1], Path(sys.argv[2])
 d, c = check.mode_design(FilterDesign(), mode), kit.corner("tt")
 figs = fb.measure(d, c, out / "bench", sweep=False, thd=True, ap2=False)
@@ -250,30 +246,17 @@ rows = {}
 for row, fig in zip(xc.thd_rows(mode), ("thd", "thd_amp")):
     ok, dev = xc.agree(row, figs[fig], second[fig])
     rows[row] = {"first": figs[fig], "second": second[fig], "agree": ok, "dev": dev}
-print("RESULT " + json.dumps({"package": fb.__file__, "rows": rows}))
+print("RESULT " + json.dumps(rows))
 """
 
 
 def run_copy(tmp_path: Path, fault: str, mode: str) -> dict:
-    """A copy of the package (filtertune/ and the spec table it reads) with the fault applied
-    to its filter_bench.py, run in a process of its own on the copy alone (PYTHONPATH and the
-    working folder the copy's)."""
-    copy = tmp_path / "pkg"
-    ignore = shutil.ignore_patterns("__pycache__")
-    shutil.copytree(ROOT / "filtertune", copy / "filtertune", ignore=ignore)
-    shutil.copytree(ROOT / "spec", copy / "spec", ignore=ignore)
-    target = copy / "filtertune" / "filter_bench.py"
-    target.write_text(apply_fault(fault, target.read_text()))
-    env = {**os.environ, "PYTHONPATH": str(copy)}
-    # run/<corner> below a folder named for the fault: the profile's design and corner
+    """The THD rows of a copy of the package with the fault applied to its filter_bench.py
+    (conftest.run_faulted_copy), its decks under run/<corner> below a folder named for the
+    fault (the profile's design and corner)."""
     out = tmp_path / fault / "run" / "tt"
-    p = subprocess.run([sys.executable, "-c", RUN_COPY, mode, str(out)], cwd=copy, env=env,
-                       capture_output=True, text=True)
-    line = [ln for ln in p.stdout.splitlines() if ln.startswith("RESULT ")]
-    assert p.returncode == 0 and line, (p.stdout[-2000:], p.stderr[-3000:])
-    out = json.loads(line[-1][len("RESULT "):])
-    assert Path(out["package"]).resolve() == target.resolve(), out["package"]
-    return out["rows"]
+    return result_line(run_faulted_copy(tmp_path, fault, "filter_bench.py", RUN_COPY, mode,
+                                        str(out)))
 
 
 @pytest.mark.sim

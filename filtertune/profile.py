@@ -19,6 +19,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ENV = "FILTERTUNE_PROFILE"
+SIMULATOR = "ngspice"          # the program whose runs and points are the gate's work
 CORNER = re.compile(r"^[a-z]{2}(_(m?\d+)_\dv\d_c[lnh]_r[lnh])?(@\w+)?$")   # tt, sf_m40_3v0_cl_rn@lock
 
 
@@ -55,7 +56,8 @@ def run(cmd: list[str], cwd: Path, kind: str | None = None, where: Path | None =
     cpu = use.ru_utime + use.ru_stime
     done = Done(p.returncode, _text(got["out"]), _text(got["err"]), cpu)
     n = points(done.stdout + done.stderr) if points else 0
-    record(Path(where or cwd), cpu, time.monotonic() - t0, kind or classify(Path(where or cwd)), n)
+    record(Path(where or cwd), cpu, time.monotonic() - t0, kind or classify(Path(where or cwd)), n,
+           Path(cmd[0]).name)
     return done
 
 
@@ -67,13 +69,14 @@ def _text(raw: bytes) -> str:
     return raw.decode(errors="replace").replace("\r\n", "\n").replace("\r", "\n")
 
 
-def record(where: Path, cpu_s: float, wall_s: float, kind: str, points: int = 0) -> None:
+def record(where: Path, cpu_s: float, wall_s: float, kind: str, points: int = 0,
+           tool: str = SIMULATOR) -> None:
     folder = os.environ.get(ENV)
     if not folder:
         return
     design, corner = place(where)
     line = json.dumps({"kind": kind, "design": design, "corner": corner, "cpu_s": cpu_s,
-                       "points": points, "wall_s": wall_s, "where": str(where)})
+                       "points": points, "wall_s": wall_s, "where": str(where), "tool": tool})
     Path(folder).mkdir(parents=True, exist_ok=True)
     # one small write with O_APPEND: lines of parallel threads do not interleave
     fd = os.open(Path(folder) / f"{os.getpid()}.jsonl", os.O_WRONLY | os.O_CREAT | os.O_APPEND)
@@ -148,14 +151,11 @@ def load(folder: Path) -> list[dict]:
     return out
 
 
-# kinds of the layout tools' runs; every other record is an ngspice run
-TOOL_KINDS = ("DRC (Magic)", "DRC (KLayout)", "extraction (LVS)", "extraction (RC)",
-              "LVS (netgen)", "LEF (Magic)", "Verilog-A compile (OpenVAF)")
-
-
 def work(records: list[dict]) -> dict[str, int]:
-    """The gate's work by count: ngspice runs and the points they computed."""
-    sims = [r for r in records if r["kind"] not in TOOL_KINDS]
+    """The gate's work by count: ngspice runs and the points they computed. A run counts by the
+    program it ran, not by its kind: a list of the other tools' kinds counted a kind added
+    later (OpenROAD's LEF reads, issue 54) as 11 ngspice runs of no point."""
+    sims = [r for r in records if r["tool"] == SIMULATOR]
     return {"ngspice_runs": len(sims), "points": sum(int(r["points"]) for r in sims)}
 
 

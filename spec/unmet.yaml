@@ -605,7 +605,8 @@ open:
     why: a clean clone of 40b3b63 on 2 cores (`taskset -c 4,5`, empty HOME, CI=true, nothing
       else on those cores) passed in 64 min 7 s (6740 CPU s of tool runs), over the 60; a038afe
       the same day in 65 min 40 s (6832 CPU s), fd7f96e (the same code) later that day in 51
-      min 42 s (5359 CPU s, the lock transients 1192). A slow day - the lock transients, unchanged
+      min 42 s (5359 CPU s, the lock transients 1192); c7b9ed3 (issues 52-57) on a slower day
+      in 93 min 23 s (9778 CPU s, the lock transients 2525, 3.2 times bcbbec0's). A slow day - the lock transients, unchanged
       since bcbbec0, took 1490 CPU s against 800 there (1.86 times); bcbbec0 passed in 29 min
       28 s (3099 CPU s) on its day, and 40b3b63 would take about 35 minutes on such a one
       (scaled, not run). The supply wiring in the post-layout netlists (issue 44) doubled their

@@ -260,6 +260,12 @@ def test_the_model_is_written_per_design():
     assert behav.idd_per_ib(d) == pytest.approx(behav.idd_per_ib(FilterDesign()) + 3)
 
 
-def test_compiles_are_tool_runs_not_simulations():
-    assert behav.KIND_COMPILE in profile.TOOL_KINDS
+def test_compiles_are_tool_runs_not_simulations(tmp_path, monkeypatch):
+    """An OpenVAF compile is recorded as its program's run, not as an ngspice run."""
+    require_tools("openvaf")
+    monkeypatch.setenv(profile.ENV, str(tmp_path / "prof"))
+    behav.compile_va(behav.write(FilterDesign(), tmp_path))
+    recs = profile.load(tmp_path / "prof")
+    assert [(r["kind"], r["tool"]) for r in recs] == [(behav.KIND_COMPILE, "openvaf")]
+    assert profile.work(recs)["ngspice_runs"] == 0
     assert profile.classify(Path("/x/behav/eff1/tt/model/ac.cir")).startswith("behavioural")

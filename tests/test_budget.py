@@ -23,17 +23,21 @@ from filtertune import ngspice, profile
 # (2 cores, docs/gate_time.md, "Supply wiring") ran 916 ngspice runs and 1 517 474 points.
 # Issue 52: the model's check over the tuning sweep (17 runs and 29 088 points for 16 and 3 030:
 # its profile) and case c-05's own decks (4 runs, 22 019 points); issue 53: case c-06 (two
-# operating points, the planted header's AC bench and supply transient: 4 runs, about 1 000
-# points). The runs are 916 + 9, the points (1 517 474 + 26 058 + 22 019 + 1 000) plus 5 %.
+# operating points, the planted header's AC bench and supply transient: 4 runs, 712 points).
+# The gate of c7b9ed3 (2 cores, docs/gate_time.md) ran 925 ngspice runs (936 counted there: its
+# 11 OpenROAD LEF reads were taken for ngspice runs, which profile.work no longer does) and
+# 1 566 263 points (1 517 474 + 26 058 + 22 019 + 712): the runs are that count, the points it
+# plus 5 %.
 # A change that adds work raises these in the same commit, with its profile in
 # docs/gate_time.md; the README quotes them (tests/test_readme.py holds it to them). (The counts
 # do not see a deck made cheaper per point, as the merged units after layout are: the CPU
 # seconds of the profile do.)
-BUDGET = {"ngspice_runs": 925, "points": 1_644_879}
+BUDGET = {"ngspice_runs": 925, "points": 1_644_576}
 
 
-def _rec(kind="AC", points=10):
-    return {"kind": kind, "design": "eff1", "corner": "tt", "cpu_s": 1.0, "points": points}
+def _rec(kind="AC", points=10, tool="ngspice"):
+    return {"kind": kind, "design": "eff1", "corner": "tt", "cpu_s": 1.0, "points": points,
+            "tool": tool}
 
 
 def test_work_at_the_budget_passes_one_past_fails():
@@ -46,14 +50,24 @@ def test_work_at_the_budget_passes_one_past_fails():
 
 
 def test_layout_tool_runs_are_not_simulations():
-    recs = [_rec(), _rec("DRC (Magic)", 0), _rec("LVS (netgen)", 0)]
+    recs = [_rec(), _rec("DRC (Magic)", 0, "magic"), _rec("LVS (netgen)", 0, "netgen")]
     assert profile.work(recs) == {"ngspice_runs": 1, "points": 10}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_run_counts_by_its_program_not_its_kind(order):
+    """A tool kind no list names (OpenROAD's LEF read, issue 54) is not an ngspice run, and an
+    ngspice deck of a kind never seen before is one; in either order."""
+    recs = [_rec("LEF read (OpenROAD)", 0, "openroad"), _rec("a kind of its own", 7)]
+    recs = recs[::-1] if order else recs
+    assert profile.work(recs) == {"ngspice_runs": 1, "points": 7}
 
 
 def test_a_profile_without_simulations_fails():
     assert profile.over_budget([], {"ngspice_runs": 5, "points": 5}) \
         == ["no ngspice run in the profile"]
-    assert profile.over_budget([_rec("DRC (KLayout)", 0)], {"ngspice_runs": 5, "points": 5})
+    assert profile.over_budget([_rec("DRC (KLayout)", 0, "klayout")],
+                               {"ngspice_runs": 5, "points": 5})
 
 
 def test_points_of_a_run_and_of_a_deck_that_stops_and_resumes():
@@ -66,6 +80,8 @@ def test_points_of_a_run_and_of_a_deck_that_stops_and_resumes():
 def test_a_garbled_record_fails():
     with pytest.raises(KeyError):
         profile.work([{"kind": "AC", "design": "eff1"}])
+    with pytest.raises(KeyError):                   # a record that does not name its program
+        profile.work([{k: v for k, v in _rec().items() if k != "tool"}])
 
 
 def test_gate_work_within_its_budget():

@@ -11,16 +11,14 @@ make test    # set-up, then the landing gate: every test, every design it signs 
 ```
 
 `make test` (`.ci/run`, a clean clone, empty HOME, CI=true, `taskset -c 4,5`, nothing else
-on those cores) passed for commit 40b3b63 in 64 min 7 s on 2 cores (1432 tests, 6740 CPU s of
-tool runs): over the project's 60 minutes. It was a slow day: the same lock transients took
-1490 CPU s against 800 for bcbbec0, which passed in 29 min 28 s (3099 CPU s) on a faster one;
-on such a day 40b3b63 would take about 35 minutes (scaled by that factor of 1.86, not run). The
-supply wiring in the post-layout netlists (issue 44) doubled their AC work; a038afe's pruned
-supply network and 4af8068's merged cross-check transients took back part of it (a038afe:
-65 min 40 s, 6832 CPU s, the same day). fd7f96e (40b3b63's code, its docs since) passed in the
-same way later that day in 51 min 42 s (5359 CPU s; the lock transients 1192 CPU s, 1.49 times
-bcbbec0's). The gate within 60 minutes on a slow day is an item of the unmet list, with what
-was cut and what remains in docs/gate_time.md.
+on those cores) passed for commit fd7f96e in 51 min 42 s on 2 cores (1432 tests, 5359 CPU s of
+tool runs), and for 40b3b63, the same code earlier that day, in 64 min 7 s (6740 CPU s), over
+the project's 60 minutes. The gate of c7b9ed3 (issues 52-57: 1539 tests) took
+93 min 23 s (9778 CPU s of tool runs) on a slower one: the same lock transients took 2525 CPU s
+against 800 for bcbbec0 (3.2 times), which passed in 29 min 28 s (3099 CPU s); it failed on
+the work budget alone (OpenROAD's LEF reads counted as ngspice runs, since mended). The gate
+within 60 minutes on a slow day is an item of the unmet list, with what was cut and what
+remains in docs/gate_time.md.
 `make run` was last timed at 11 min 42 s
 for 4fff342 (a fresh venv), before issue 14's corners and the 400-step lock bench (the tt lock transient 11 min of it, two
 gates beside it). Both need Python 3.11 (`python3`), ngspice, magic, netgen, klayout and xschem
@@ -61,10 +59,11 @@ netgen and KLayout run records the CPU seconds of its own process (the kernel's 
 child, so parallel runs are each counted once) and, for ngspice, the points it computed (data
 rows: time steps, frequency and sweep points), summed per bench kind x design x corner.
 `tests/test_budget.py`, the last test of the gate, holds the gate's work by count: 925 ngspice
-runs and 1 644 879 points (its `BUDGET`; `tests/test_readme.py` holds this sentence to it): the
-runs of the gate of a038afe (916) and the runs added since (issues 52 and 53: the model's planted
-gm/Id, case c-05's four decks, case c-06's four), the points of that gate and of the added decks
-plus 5 % for adaptive steps on another host; the comment above `BUDGET` gives each step since
+runs and 1 644 576 points (its `BUDGET`; `tests/test_readme.py` holds this sentence to it): the
+runs of the gate of c7b9ed3 (925: a038afe's 916, the model's planted gm/Id, case c-05's four
+decks, case c-06's four) and its 1 566 263 points plus 5 % for adaptive steps on another host.
+A run counts as ngspice's by the program it ran (`profile.work`): until then a list of the other
+tools' kinds counted c7b9ed3's 11 OpenROAD LEF reads as ngspice runs, and its gate failed on 936; the comment above `BUDGET` gives each step since
 bfbe72b (a0cdd12: 820 runs and 1 400 208 points). docs/gate_time.md gives
 the profiles of ca21f2b and e1e2b9f (first round), of ec82c2e and 5715838 (second round) and of
 c22d831 and a0cdd12 (third round) side by side, what was changed for the same rows at less

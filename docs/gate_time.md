@@ -10,6 +10,22 @@ beside a 6-core gate; 999f86c and 3586bc6), so figures of runs that shared the m
 Each figure names the gate or commit that made it (a gate is a run of `.ci/run`); where no
 command is named, none was recorded.
 
+## The gate of c7b9ed3 (issues 52-57), a slow day
+
+A clean clone of c7b9ed3 (`git clone`, empty HOME, CI=true, `taskset -c 4,5 bash .ci/run` under
+`/usr/bin/time -v`, nothing else on those two cores): 1538 passed, 1 failed (test_budget: 936
+ngspice runs counted against 925, of which 11 were OpenROAD's LEF reads of issue 54, a kind
+profile.work did not know; it now counts a run by its program), exit 2, real 93 min 23 s, user
+10030 s, system 181 s; 9778 CPU s of tool runs, 1233 tool runs, 925 ngspice runs, 1 566 263
+points; planted faults and just-past cases caught 306 of 306. The lock transients, the same
+decks as bcbbec0's (800 CPU s) and 40b3b63's (1490), took 2525 CPU s: the machine ran at about a
+third of bcbbec0's speed. Stages: test_block_signoff 2554 s, test_crosscheck 1793 s,
+test_damages 291 s, test_pll_blocks 204 s, test_layout_devices 145 s, test_targets 114 s,
+test_mc 110 s, test_thd_drive 46 s, test_datasheet 45 s; the work this change added: the
+model's check over the sweep (17 runs, 29 088 points, 21 CPU s), case c-05's decks (4 runs,
+22 019 points, 3 CPU s), case c-06 (4 runs, 712 points, 3 CPU s), the LEF reads (11 OpenROAD
+runs, 2 CPU s), the datasheet cells (no simulation; the stage 45 s).
+
 ## The gate on 2 cores now (40b3b63)
 
 A clean clone of 40b3b63 (`git clone`, empty HOME, CI=true, `taskset -c 4,5 bash .ci/run` under

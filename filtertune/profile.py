@@ -69,8 +69,9 @@ def _text(raw: bytes) -> str:
     return raw.decode(errors="replace").replace("\r\n", "\n").replace("\r", "\n")
 
 
-def record(where: Path, cpu_s: float, wall_s: float, kind: str, points: int = 0,
-           tool: str = SIMULATOR) -> None:
+def record(where: Path, cpu_s: float, wall_s: float, kind: str, points: int, tool: str) -> None:
+    """One JSON line of a finished run: its kind, place, CPU and wall seconds, points and the
+    program it ran (`work` counts ngspice's runs by it; no default, so no run is taken for one)."""
     folder = os.environ.get(ENV)
     if not folder:
         return

@@ -1,6 +1,6 @@
 """The project's one YAML reader: PyYAML's safe loader, refusing a mapping that gives a key
-twice. YAML 1.2 (section 3.2.1.1, "Nodes") holds a mapping's keys unique, and PyYAML keeps the
-last of a repeated key without a word: a design file with `c_pf: 10` and then `c_pf: 20` built
+twice. The YAML 1.2 specification holds a mapping's keys unique, and PyYAML keeps the last of
+a repeated key without a word: a design file with `c_pf: 10` and then `c_pf: 20` built
 a 20 pF section (issue 55). Every file the package reads (design files, the spec table, the
 unmet list) comes through here."""
 from __future__ import annotations
